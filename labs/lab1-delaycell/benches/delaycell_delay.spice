@@ -1,0 +1,59 @@
+* delaycell_delay -- large-signal propagation delay of the cell (50 % crossing of the
+* differential output) driven by an identical driver cell and loaded by an identical cell.
+* Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@. Pair-2 inputs of all cells balanced.
+.lib @MODELLIB@ @CORNER@
+.include @DUT@
+.option temp=@TEMP@
+VDD vdd 0 @VDD@
+* ---- bench bias (proposal for the array's bias circuit, see README in benches) ----
+* Replica cell XREP: pair 1 fully steered to OUTN, pair 2 to OUTP, so each load side
+* carries one tail current i_t. Poly reference: res_high_po_0p35 (l=10) held at VSW
+* gives i_ref = VSW/Rpoly. Servo 1 (VBN): replica supply current = 2*i_ref.
+* Servo 2 (VBP): replica OUTN = VDD - VSW, i.e. load resistance at balance = Rpoly.
+* Ideal servo amplifiers (B sources, 1 Meg/10 pF low-pass); devices are kit devices.
+.param vsw=0.35 vrfcm=0.8
+VRFCM rfcm 0 {vrfcm}
+VSREP vdd vddrep 0
+XREP vddrep 0 vdd 0 0 vdd repp repn rfcm rfcm vbn vbp delaycell
+XRREF rref 0 0 sky130_fd_pr__res_high_po_0p35 l=10
+VRREF rref 0 {vsw}
+Bbn vbnr 0 V = max(0, min(v(vdd), 0.75 + 2e5*(2*(-i(VRREF)) - i(VSREP))))
+Bbp vbpr 0 V = max(0, min(v(vdd), 0.6 + 300*(v(repn) - v(vdd) + vsw)))
+Rfn vbnr vbn 1Meg
+Cfn vbn 0 10p
+Rfp vbpr vbp 1Meg
+Cfp vbp 0 10p
+* ---- end bench bias ----
+Bcm cm 0 V = v(vdd) - vsw
+* ideal differential source (swing +-0.3 V around CM, 100 ps edges) into the driver cell
+Vst st 0 pulse(-1 1 1n 100p 100p 2.4n 5n)
+Esp sp cm st 0 0.3
+Esn sn cm st 0 -0.3
+X0 vdd 0 sp sn cm cm ap an rfcm rfcm vbn vbp delaycell
+VS1 vdd vdd1 0
+X1 vdd1 0 ap an cm cm outp outn rfcm rfcm vbn vbp delaycell
+X2 vdd 0 outp outn cm cm lp ln rfcm rfcm vbn vbp delaycell
+.control
+tran 5p 12n
+let va = v(ap) - v(an)
+let vo = v(outp) - v(outn)
+* (INP-INN) rising -> (OUTP-OUTN) rising: M1 (gate INP) pulls OUTN
+meas tran ta1 when va=0 rise=2
+meas tran ta2 when va=0 fall=2
+let td1 = ta1
+let td2 = ta2
+meas tran to1 when vo=0 rise=1 td=$&td1
+meas tran to2 when vo=0 fall=1 td=$&td2
+let tplh = (to1 - ta1)*1e12
+let tphl = (to2 - ta2)*1e12
+let tpd_ps = (tphl + tplh)/2
+echo RESULT tphl_ps $&tphl
+echo RESULT tplh_ps $&tplh
+echo RESULT tpd_ps $&tpd_ps
+meas tran vomax max vo from=6n to=12n
+meas tran vomin min vo from=6n to=12n
+let vpp = vomax - vomin
+echo RESULT swing_pp_v $&vpp
+quit
+.endc
+.end
