@@ -6,11 +6,11 @@
 * hand_sizing.tcl into sizes.tcl (a test keeps the two equal).
 .subckt delaycell VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP
 * pair 1: M1/M2, tail node T1
-XM1 OUTN INP T1 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.7 nf=2
-XM2 OUTP INN T1 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.7 nf=2
+XM1 OUTN INP T1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.7 nf=2
+XM2 OUTP INN T1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.7 nf=2
 * pair 2: M3/M4 (coupled ring), tail node T2
-XM3 OUTN CPP T2 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.7 nf=2
-XM4 OUTP CPN T2 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.7 nf=2
+XM3 OUTN CPP T2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.7 nf=2
+XM4 OUTP CPN T2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.7 nf=2
 * symmetric PMOS loads shared by both pairs: diode M5/M6 beside VBP-biased M7/M8
 XM5 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1
 XM6 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1

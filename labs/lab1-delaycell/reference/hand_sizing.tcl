@@ -62,6 +62,8 @@ set i_t  32e-6   ;# tail current per pair (cell = 2*i_t). Low on purpose: f0 ~ I
                   ;# so a low current keeps the gate-C-only load small (area), budget has margin.
 set c_wire 5e-15 ;# wiring estimate per output node (pre-layout; the extraction in Lab 2 replaces it)
 set k_ls 0.35    ;# CALIBRATION (not hand): f_ring(large signal)/f_linear(67.5 deg), tt schematic ring bench (ring4_freerun)
+set k_rf 1.15    ;# CALIBRATION (not hand): f(with 1 V pk diff RF at 0.8 V CM)/f(free-running), tt ring
+                  ;# bench: the RF swing raises the mean injection-tail current (square law), +42 % ring current
 set inj_frac 0.4 ;# DC share of the tail current carried by the injection device at RF DC
 
 # ---------------------------------------------------------------- (a) kit extraction
@@ -163,7 +165,9 @@ proc interp_in {K l jd} {
 # load resistance at balance (replica: drop vsw at i_t through one load side)
 set r_load [expr {$vsw/$i_t}]
 # linear-ring C, corrected by the large-signal factor
-set c_node [expr {tan($phi_stage)/(2*$pi*$f0*$r_load) * $k_ls}]
+set f0_free [expr {$f0/$k_rf}]
+say "DERIVE f0_free_target_hz [fmt $f0_free] (= f0/k_rf, k_rf $k_rf: lock centre under RF drive at fin/8)"
+set c_node [expr {tan($phi_stage)/(2*$pi*$f0_free*$r_load) * $k_ls}]
 say "DERIVE r_load_ohm [fmt $r_load] c_node_linear_F [fmt [expr {$c_node/$k_ls}]] k_ls $k_ls c_node_F [fmt $c_node]"
 # load M7/M8: triode resistor r_load at the worst corner (ss, -40 C, 1.62 V) with VBP >= 0.1 V,
 # at average Vsd = vsw/2:  1/R = k'p (W/L) (Vsg-|Vtp|-Vsd/2)
@@ -213,7 +217,8 @@ set i_bias [expr {2*$i_t + $vsw/$r_load}]    ;# two replica branches of one tail
 set i_ilfd [expr {4*$i_cell + $i_bias}]
 set c_tot [expr {$c_per_win*$w_in + $c_fixed}]
 set f0_est [expr {$k_ls*tan($phi_stage)/(2*$pi*$r_load*$c_tot)}]
-say "DERIVE i_cell_A [fmt $i_cell] i_bias_A [fmt $i_bias] i_ilfd_A [fmt $i_ilfd] (budget $ibudget) c_tot_F [fmt $c_tot] f0_est_hz [fmt $f0_est]"
+set f0_rf_est [expr {$f0_est*$k_rf}]
+say "DERIVE i_cell_A [fmt $i_cell] i_bias_A [fmt $i_bias] i_ilfd_A [fmt $i_ilfd] (budget $ibudget) c_tot_F [fmt $c_tot] f0_free_est_hz [fmt $f0_est] f0_with_rf_est_hz [fmt $f0_rf_est]"
 if {$i_ilfd > $ibudget} { say "WARNING current budget exceeded" }
 # poly reference resistor for the bias (res_high_po, w=0.35): sheet R from the kit is measured in
 # the ring bench; length chosen for r_load:
@@ -234,7 +239,7 @@ dict for {m v} $sizes { puts $f "    $m \{$v\}"; say "SIZE $m $v" }
 puts $f "\}"
 puts $f "set derived \{"
 foreach {k v} [list gain_min [fmt $gain_min] gain_target [fmt $gain_tgt] gain_est [fmt $gain_est] \
-    f0_target [fmt $f0] f0_est [fmt $f0_est] i_t [fmt $i_t] i_cell [fmt $i_cell] i_ilfd [fmt $i_ilfd] \
+    f0_target [fmt $f0] f0_free_est [fmt $f0_est] f0_rf_est [fmt $f0_rf_est] k_rf $k_rf i_t [fmt $i_t] i_cell [fmt $i_cell] i_ilfd [fmt $i_ilfd] \
     r_load [fmt $r_load] c_node [fmt $c_tot] vsw $vsw vrf_dc $vrf_dc k_ls $k_ls] {
     puts $f "    $k $v"
 }
