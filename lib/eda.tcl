@@ -1,0 +1,117 @@
+# Wrappers for Magic (batch), KLayout's full sky130 deck and netgen LVS,
+# each with a verdict that fails closed: anything unexpected is a failure.
+namespace eval ivdl::eda {}
+
+# Run a command with a timeout, output to a log file.
+# Returns {status text}.
+proc ivdl::eda::_exec {dir log timeout cmd} {
+    set cwd [pwd]
+    cd $dir
+    set status [catch {exec timeout -k 5 $timeout {*}$cmd >& $log} msg opts]
+    cd $cwd
+    set code 0
+    if {$status} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code -1 }
+    }
+    set fh [open $log r]; set text [read $fh]; close $fh
+    return [list $code $text]
+}
+
+# Run a Magic Tcl script in batch with the kit's magicrc, in dir.
+# env: dict of environment variables for the script.
+proc ivdl::eda::magic {dir script {env {}} {timeout 600}} {
+    file mkdir $dir
+    dict for {k v} $env { set ::env($k) $v }
+    lassign [_exec $dir [file join $dir magic.log] $timeout \
+                 [list magic -dnull -noconsole -rcfile [ivdl::magicrc] $script]] code text
+    dict for {k v} $env { unset -nocomplain ::env($k) }
+    return [list $code $text]
+}
+
+# Magic DRC count printed by lib/magic_checks.tcl as "DRC_COUNT n".
+proc ivdl::eda::magic_drc_count {text} {
+    if {[regexp {DRC_COUNT (\d+)} $text -> n]} { return $n }
+    return ""
+}
+
+# KLayout full deck on a GDS.  Returns {count|"" reason}.
+proc ivdl::eda::klayout_drc {gds top dir {timeout 900}} {
+    file mkdir $dir
+    set rpt [file normalize [file join $dir $top.lyrdb]]
+    file delete -force $rpt
+    lassign [_exec $dir [file join $dir klayout.log] $timeout \
+                 [list klayout -b -r [ivdl::pdk libs.tech klayout drc sky130A_mr.drc] \
+                      -rd input=[file normalize $gds] -rd top_cell=$top -rd report=$rpt \
+                      -rd feol=true -rd beol=true -rd offgrid=true -rd floating_met=true \
+                      -rd thr=[ivdl::njobs]]] code text
+    if {![file exists $rpt]} { return [list "" "KLayout wrote no report (exit $code)"] }
+    return [list [lyrdb_count $rpt] ""]
+}
+
+# Number of violations in a .lyrdb (<item> elements); also per category.
+proc ivdl::eda::lyrdb_count {rpt} {
+    set fh [open $rpt r]; set x [read $fh]; close $fh
+    return [regexp -all {<item>} $x]
+}
+proc ivdl::eda::lyrdb_categories {rpt} {
+    set fh [open $rpt r]; set x [read $fh]; close $fh
+    set cats {}
+    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>'?([^<']*)'?</category>} $x] {
+        dict incr cats $c
+    }
+    return $cats
+}
+
+# netgen LVS.  Returns dict {verdict match|mismatch reasons {...} report PATH}.
+# own_cells: the project's cells; netgen flattening one of them silently is a failure.
+proc ivdl::eda::lvs {layspice laycell schspice schcell dir {own_cells {}} {timeout 600}} {
+    file mkdir $dir
+    set out [file normalize [file join $dir lvs.out]]
+    file delete -force $out
+    lassign [_exec $dir [file join $dir netgen.log] $timeout \
+                 [list netgen -batch lvs "[file normalize $layspice] $laycell" \
+                      "[file normalize $schspice] $schcell" \
+                      [ivdl::pdk libs.tech netgen sky130A_setup.tcl] $out]] code text
+    if {![file exists $out]} {
+        return [dict create verdict mismatch reasons [list "netgen wrote no report"] report $out]
+    }
+    set fh [open $out r]; set rep [read $fh]; close $fh
+    return [lvs_verdict $rep $text $own_cells $out]
+}
+
+# The verdict from a netgen report (and its console log).  Pure: tested on fixtures.
+proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
+    set reasons {}
+    set all "$rep\n$log"
+    if {![regexp {Final result: Circuits match uniquely\.} $all]} {
+        lappend reasons "netgen: circuits do not match uniquely"
+    }
+    if {[regexp -nocase {property errors|Property error} $all]} {
+        lappend reasons "device property (W/L) errors"
+    }
+    if {[regexp {Cell pin lists are not equivalent|pin lists? (?:are |is )?not (?:equivalent|matching)} $all]} {
+        lappend reasons "pin lists differ"
+    }
+    if {[regexp {Netlists do not match|do not match} $all]} {
+        lappend reasons "netlists do not match"
+    }
+    foreach c $own_cells {
+        if {[regexp "Flattening unmatched subcell $c\\M" $all]} {
+            lappend reasons "own cell $c was flattened (names differ between layout and schematic)"
+        }
+    }
+    # netgen calls the kit's device models black boxes on every run; only an
+    # own cell treated as a black box (or an empty one) is a failure
+    if {[regexp {Circuit \S+ contains no devices} $all]} {
+        lappend reasons "empty cell"
+    }
+    foreach c $own_cells {
+        if {[regexp -nocase "$c\\M\[^\n\]*black ?box|black ?box\[^\n\]*\\m$c\\M" $all]} {
+            lappend reasons "own cell $c treated as a black box"
+        }
+    }
+    set reasons [lsort -unique $reasons]
+    return [dict create verdict [expr {[llength $reasons] ? "mismatch" : "match"}] \
+                reasons $reasons report $path]
+}

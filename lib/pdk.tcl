@@ -1,0 +1,70 @@
+# PDK paths, repository paths and the corner set.
+namespace eval ivdl {
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+    namespace export *
+}
+
+# Repository root and build folder (git-ignored; every generated file lives there).
+proc ivdl::top {} { variable top; return $top }
+proc ivdl::build {args} {
+    set d [file join [top] build {*}$args]
+    file mkdir $d
+    return $d
+}
+
+proc ivdl::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)]} { set r $::env(PDK_ROOT) } else { set r /opt/pdk }
+    if {![file isdirectory [file join $r sky130A]]} {
+        error "PDK not found: $r/sky130A is missing (set PDK_ROOT)"
+    }
+    return $r
+}
+proc ivdl::pdk {args} { return [file join [pdk_root] sky130A {*}$args] }
+proc ivdl::model_lib {} { return [pdk libs.tech combined sky130.lib.spice] }
+proc ivdl::magicrc {} { return [pdk libs.tech magic sky130A.magicrc] }
+
+# Number of parallel jobs: IVDL_JOBS overrides, else the cores we may use.
+proc ivdl::njobs {} {
+    if {[info exists ::env(IVDL_JOBS)] && [string is integer -strict $::env(IVDL_JOBS)]} {
+        return [expr {max(1, $::env(IVDL_JOBS))}]
+    }
+    if {[catch {exec nproc} n] || ![string is integer -strict $n]} { set n 2 }
+    return $n
+}
+
+# Short form (CI, `make test`) or full form (`make`): IVDL_FORM=short|full.
+proc ivdl::form {} {
+    if {[info exists ::env(IVDL_FORM)] && $::env(IVDL_FORM) eq "full"} { return full }
+    return short
+}
+
+# A corner point: process, supply, temperature.
+proc ivdl::corner {process vdd temp} {
+    return [dict create process $process vdd $vdd temp $temp \
+                name [format %s_%sV_%sC $process $vdd $temp]]
+}
+
+# Corner sets.  "three": typical and the two extremes of speed, each with
+# the supply and temperature that make it slowest / fastest.
+proc ivdl::corners {set} {
+    switch -- $set {
+        typical { return [list [corner tt 1.8 27]] }
+        three {
+            return [list [corner tt 1.8 27] [corner ss 1.62 125] [corner ff 1.98 -40]]
+        }
+        pvt16 {
+            set l {}
+            foreach p {ss ff sf fs} { foreach v {1.62 1.98} { foreach t {-40 125} {
+                lappend l [corner $p $v $t]
+            }}}
+            return $l
+        }
+        pvt_short {
+            # short form: the four points that bound the frequency and the
+            # headroom (slowest, fastest, the two skewed at low VDD / hot)
+            return [list [corner ss 1.62 125] [corner ff 1.98 -40] \
+                        [corner sf 1.62 125] [corner fs 1.98 -40]]
+        }
+        default { error "unknown corner set '$set' (typical three pvt16 pvt_short)" }
+    }
+}

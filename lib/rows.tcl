@@ -1,0 +1,101 @@
+# PASS/FAIL rows.  One line per check:
+#   PASS|FAIL  row-id  measured  limit  (brief: figure)  conditions
+# A grader calls `row` (or `unmeasured`) per check and `finish` at the end,
+# which prints the summary line, saves the measured figures for the spec
+# table printer, and returns the exit code (1 on any FAIL).
+namespace eval ivdl::rows {
+    variable log {}
+}
+
+proc ivdl::rows::reset {} { variable log; set log {} }
+
+proc ivdl::rows::_fmt {v} {
+    if {[string is double -strict $v] && ![string is integer -strict $v]} {
+        return [format %.4g $v]
+    }
+    if {[llength $v] > 1} {
+        set o {}
+        foreach x $v { lappend o [_fmt $x] }
+        return [join $o -]
+    }
+    return $v
+}
+
+proc ivdl::rows::_print {verdict id measured cond} {
+    set r [ivdl::spec::row $id]
+    set line [format "%-4s  %-20s %-18s %-22s (brief: %s)  %s" $verdict $id $measured \
+                  [ivdl::spec::limit_text $id] [dict get $r brief] $cond]
+    puts $line
+}
+
+# Judge and print one row.  measured is a number / list / verdict word.
+proc ivdl::rows::row {id measured {cond ""} {note ""}} {
+    variable log
+    set v [ivdl::spec::judge $id $measured]
+    set shown [_fmt $measured]
+    if {$note ne ""} { append shown " ($note)" }
+    _print $v $id $shown $cond
+    lappend log [dict create id $id verdict $v measured $measured cond $cond]
+    return $v
+}
+
+# A check that could not be measured: always FAIL, with the reason.
+proc ivdl::rows::unmeasured {id reason {cond ""}} {
+    variable log
+    # keep the reason on one line so it stays readable in a table
+    set reason [string map {\n " "} [string range $reason 0 200]]
+    _print FAIL $id "(not measured: $reason)" $cond
+    lappend log [dict create id $id verdict FAIL measured "" cond $cond reason $reason]
+    return FAIL
+}
+
+# Print the summary, save the figures (when save is a file name), return exit code.
+proc ivdl::rows::finish {title {save ""}} {
+    variable log
+    set p 0; set f 0
+    foreach e $log { if {[dict get $e verdict] eq "PASS"} { incr p } else { incr f } }
+    puts "$title: $p rows PASS, $f rows FAIL"
+    if {$save ne ""} {
+        file mkdir [file dirname $save]
+        set fh [open $save w]; fconfigure $fh -encoding utf-8
+        foreach e $log { puts $fh [list $e] }
+        close $fh
+    }
+    return [expr {($f > 0 || $p == 0) ? 1 : 0}]
+}
+
+# The whole spec table with measured figures from saved grader results.
+# Rows with no saved figure print "not yet measured" and are never PASS.
+proc ivdl::rows::table {resultfiles} {
+    set meas {}
+    foreach rf $resultfiles {
+        if {![file exists $rf]} continue
+        set fh [open $rf r]; fconfigure $fh -encoding utf-8
+        foreach line [split [read $fh] \n] {
+            if {[string trim $line] eq ""} continue
+            set e [lindex $line 0]
+            dict lappend meas [dict get $e id] $e
+        }
+        close $fh
+    }
+    puts [format "%-6s %-20s %-26s %-30s %s" verdict row limit measured "brief figure"]
+    foreach r [ivdl::spec::load] {
+        set id [dict get $r id]
+        if {![dict exists $meas $id]} {
+            set verdict "-"; set shown "not yet measured"
+        } else {
+            set es [dict get $meas $id]
+            set verdict PASS; set parts {}
+            foreach e $es {
+                if {[dict get $e verdict] ne "PASS"} { set verdict FAIL }
+                lappend parts "[_fmt [dict get $e measured]]@[dict get $e cond]"
+            }
+            set shown [join $parts "; "]
+        }
+        puts [format "%-6s %-20s %-26s %-30s %s" $verdict $id [ivdl::spec::limit_text $id] $shown [dict get $r brief]]
+        set rev [dict get $r revised]
+        if {[dict size $rev]} {
+            puts [format "%-6s %-20s revised from %s: %s" "" "" [dict get $r limit] [dict get $rev reason]]
+        }
+    }
+}

@@ -1,0 +1,190 @@
+# ngspice runner: deck templates, a parallel job pool with a per-job timeout,
+# log scanning and RESULT parsing.
+#
+# Deck convention: a bench prints its figures from .control as
+#     echo RESULT <key> <value> [<value> ...]
+# and the runner returns them as a dict.  A bench that must report a key and
+# does not is an error (never a pass): see `expect` in run_jobs.
+namespace eval ivdl::spice {
+    variable pool
+}
+
+# Fill a bench template: @KEY@ -> value.  Known keys get defaults.
+# An @KEY@ left unfilled is an error, so a typo cannot run silently.
+proc ivdl::spice::deck {template subst} {
+    set fh [open $template r]; set text [read $fh]; close $fh
+    set map [list @MODELLIB@ [ivdl::model_lib]]
+    dict for {k v} $subst { lappend map @[string toupper $k]@ $v }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z_0-9]+@} $text left]} {
+        error "deck [file tail $template]: placeholder $left not filled"
+    }
+    return $text
+}
+
+# Errors that ngspice reports in its log while still exiting 0.
+namespace eval ivdl::spice { variable error_patterns {
+    {\merror\M} {\mfatal\M} {\maborted\M} {there aren't any circuits}
+    {no such file} {could not find} {unknown subckt} {timestep too small}
+    {singular matrix} {simulation interrupted}
+}
+# lines that mention a pattern but are not failures (a warning that
+# names an error is still judged by the \merror\M rule below)
+variable allow_patterns {{^\s*warning} {gmin step} {source step}}
+}
+
+# Scan a log; returns a list of offending lines (empty = clean).
+proc ivdl::spice::scan_log {text} {
+    variable error_patterns
+    variable allow_patterns
+    set bad {}
+    foreach line [split $text \n] {
+        set l [string tolower $line]
+        if {[string match "result *" $l]} continue
+        set hit 0
+        foreach p $error_patterns { if {[regexp -- $p $l]} { set hit 1; break } }
+        if {!$hit} continue
+        foreach p $allow_patterns {
+            if {[regexp -- $p $l] && ![regexp {\merror\M|\mfatal\M} $l]} { set hit 0; break }
+        }
+        if {$hit} { lappend bad [string trim $line] }
+    }
+    return $bad
+}
+
+# Parse RESULT lines into a dict key -> value (a list when several values).
+proc ivdl::spice::parse_results {text} {
+    set d {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*RESULT\s+(\S+)\s*(.*)$} $line -> k v]} {
+            set v [string trim $v]
+            # ngspice prints vectors as "name = value"; keep only the value
+            regsub {^\S+\s*=\s*} $v {} v
+            dict set d $k $v
+        }
+    }
+    return $d
+}
+
+# Prepare a run folder: the deck and the kit's spinit as .spiceinit.
+proc ivdl::spice::prepare {dir text} {
+    file mkdir $dir
+    set fh [open [ivdl::pdk libs.tech combined spinit] r]; set init [read $fh]; close $fh
+    set fh [open [file join $dir .spiceinit] w]
+    # one thread per process: the pool runs processes in parallel instead
+    puts $fh "$init\nset num_threads=1"
+    close $fh
+    set fh [open [file join $dir deck.spice] w]; puts $fh $text; close $fh
+}
+
+# Run jobs in parallel.  jobs: list of dicts with keys
+#   name   unique job name (folder under build/<area>/)
+#   text   deck text (from deck)
+#   expect list of RESULT keys that must appear (missing -> error)
+# options: -area DIR (under build/), -timeout seconds, -jobs N, -quiet 0|1
+# Returns dict name -> {ok 0|1 results DICT error MSG log PATH seconds S}
+proc ivdl::spice::run_jobs {jobs args} {
+    variable pool
+    set opt [dict merge [dict create -area spice -timeout 600 -jobs [ivdl::njobs] -quiet 0] $args]
+    set area [ivdl::build [dict get $opt -area]]
+    set pool [dict create queue $jobs running 0 done {} total [llength $jobs] \
+                  max [dict get $opt -jobs] timeout [dict get $opt -timeout] \
+                  area $area quiet [dict get $opt -quiet] finished 0]
+    set names {}
+    foreach j $jobs {
+        if {[dict get $j name] in $names} { error "job name [dict get $j name] twice" }
+        lappend names [dict get $j name]
+    }
+    _fill
+    while {[dict get $pool finished] < [dict get $pool total]} {
+        vwait ivdl::spice::pool
+    }
+    return [dict get $pool done]
+}
+
+proc ivdl::spice::_fill {} {
+    variable pool
+    while {[dict get $pool running] < [dict get $pool max] && [llength [dict get $pool queue]]} {
+        set q [dict get $pool queue]
+        set job [lindex $q 0]
+        dict set pool queue [lrange $q 1 end]
+        _start $job
+    }
+}
+
+proc ivdl::spice::_start {job} {
+    variable pool
+    set name [dict get $job name]
+    set dir [file join [dict get $pool area] $name]
+    file delete -force $dir
+    prepare $dir [dict get $job text]
+    set log [file join $dir ngspice.log]
+    set t [dict get $pool timeout]
+    # coreutils timeout: the job is killed when over time (KILL 5 s later)
+    set cmd [list timeout -k 5 $t ngspice -b deck.spice]
+    set cwd [pwd]
+    cd $dir
+    set fh [open "|$cmd 2>@1" r]
+    cd $cwd
+    fconfigure $fh -blocking 0
+    set st [dict create fh $fh log $log buf "" t0 [clock milliseconds] job $job dir $dir]
+    dict set pool jobs $name $st
+    dict incr pool running
+    fileevent $fh readable [list ivdl::spice::_read $name]
+}
+
+proc ivdl::spice::_read {name} {
+    variable pool
+    set fh [dict get $pool jobs $name fh]
+    set chunk [read $fh]
+    dict set pool jobs $name buf "[dict get $pool jobs $name buf]$chunk"
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set status 0
+    if {[catch {close $fh} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] } else { set status -1 }
+    }
+    set st [dict get $pool jobs $name]
+    set text [dict get $st buf]
+    set fh2 [open [dict get $st log] w]; puts -nonewline $fh2 $text; close $fh2
+    set secs [expr {([clock milliseconds] - [dict get $st t0]) / 1000.0}]
+    set res [parse_results $text]
+    set err ""
+    if {$status == 124 || $status == 137} {
+        set err "timed out after [dict get $pool timeout] s"
+    } else {
+        set bad [scan_log $text]
+        if {[llength $bad]} {
+            set err "ngspice: [lindex $bad 0]"
+        } elseif {$status != 0} {
+            set err "ngspice exited with status $status"
+        }
+    }
+    if {$err eq "" && [dict exists $st job expect]} {
+        foreach k [dict get $st job expect] {
+            if {![dict exists $res $k]} { set err "measurement '$k' missing from the log"; break }
+            set v [dict get $res $k]
+            foreach x $v {
+                if {![string is double -strict $x]} { set err "measurement '$k' not a number: $v"; break }
+            }
+            if {$err ne ""} break
+        }
+    }
+    dict set pool done $name [dict create ok [expr {$err eq ""}] results $res error $err \
+                                  log [dict get $st log] seconds $secs]
+    dict unset pool jobs $name
+    dict incr pool running -1
+    dict incr pool finished
+    if {![dict get $pool quiet]} {
+        puts stderr [format "  ngspice %d/%d %-34s %6.1f s %s" [dict get $pool finished] \
+                         [dict get $pool total] $name $secs [expr {$err eq "" ? "ok" : "ERROR: $err"}]]
+    }
+    _fill
+}
+
+# Convenience: one job, returns its result dict.
+proc ivdl::spice::run1 {name text expect args} {
+    set r [run_jobs [list [dict create name $name text $text expect $expect]] {*}$args]
+    return [dict get $r $name]
+}

@@ -1,0 +1,92 @@
+# The one table of limits for ivdividerlabs.
+#
+# Every line of the brief's specification and every accept criterion of the
+# five labs is one row.  Benches and graders read limits only from here
+# (through ivdl::spec); no other file holds a limit.
+#
+# Fields of a row:
+#   id        row id printed by the graders
+#   lab       lab that measures it (lab1 .. lab5)
+#   quantity  what is measured
+#   kind      min     measured >= limit
+#             max     measured <= limit
+#             set     measured is one of the listed values (every value measured must be in it)
+#             band    measured band {lo hi} must cover the limit band {lo hi}
+#             zero    violation count must be 0
+#             match   verdict word must equal "match"
+#   limit     the limit (scalar, list or band)
+#   unit      unit of limit and measured value
+#   cond      conditions (corner, VDD, T)
+#   brief     the brief's figure, verbatim; printed beside the limit forever
+#   revised   empty, or {limit L reason R}: written once, at Lab 1, from the
+#             hand analysis (labs/lab1-delaycell/hand-analysis.md).  When set,
+#             L replaces limit and the brief's figure still prints beside it.
+#   derived   for rows the brief does not state: where the limit comes from
+
+set ::ivdl_spec_rows {
+    {id ilfd_lock_range lab lab2 quantity "ILFD input lock range" kind band
+     limit {1.6 2.4} unit GHz cond "tt, 1.8 V, 27 C, RC-extracted"
+     brief "ILFD lock range: at least 1.6-2.4 GHz input." revised {}}
+    {id ilfd_common_band lab lab2 quantity "ILFD locked band common to all PVT extremes" kind band
+     limit {1.8 2.2} unit GHz cond "ss/ff/sf/fs x 1.62/1.98 V x -40/125 C, RC-extracted"
+     brief "ILFD must keep a common locked band of at least 1.8-2.2 GHz at ss/ff/sf/fs, 1.62-1.98 V and -40/125 \u00b0C." revised {}}
+    {id ilfd_phase_error lab lab2 quantity "ILFD phase spacing error (8 phases vs 45 deg steps)" kind max
+     limit 2 unit "% of Tout" cond "tt and extremes, plus mismatch MC"
+     brief "Phase spacing error of ILFD outputs: at most 2 % of the output period." revised {}}
+    {id ilfd_current lab lab2 quantity "ILFD supply current" kind max
+     limit 2 unit mA cond "every PVT point"
+     brief "ILFD current: at most 2 mA." revised {}}
+    {id prescaler_current lab lab3 quantity "Prescaler total supply current (ILFD + mux + /4 + enable)" kind max
+     limit 4 unit mA cond "tt and extremes"
+     brief "Prescaler total current: at most 4 mA." revised {}}
+    {id ilfd_area lab lab2 quantity "ILFD layout area (bounding box)" kind max
+     limit 0.02 unit mm2 cond "layout"
+     brief "ILFD area: at most 0.02 mm\u00b2." revised {}}
+    {id prescaler_ratio lab lab3 quantity "Prescaler ratio (input cycles per output period)" kind set
+     limit {32 33} unit cycles cond "MC=0 -> 32, MC=1 -> 33, every period"
+     brief "Prescaler ratio: exactly 32 or 33." revised {}}
+    {id chain_ratio lab lab4 quantity "Programmable divider ratio N = 32P + S" kind set
+     limit {512 513 514 515 516 517 518 519} unit cycles cond "P=16, S=0..7"
+     brief "Chain ratios: 512-519." revised {}}
+
+    {id cell_dc_gain lab lab1 quantity "Delay cell small-signal differential gain per stage" kind min
+     limit 1.41 unit V/V cond "tt/ss/ff with their VDD and T"
+     brief "Use case 1: DC gain and delay at three corners are measured." revised {}
+     derived "4-stage differential ring, 45 deg per stage: |A| >= 1/cos(45 deg) = 1.41 (Barkhausen)"}
+    {id cell_delay lab lab1 quantity "Delay cell propagation delay" kind max
+     limit 1000 unit ps cond "tt/ss/ff with their VDD and T"
+     brief "Use case 1: DC gain and delay at three corners are measured." revised {}
+     derived "placeholder until Lab 1 hand analysis"}
+    {id cell_offset lab lab1 quantity "Delay cell input-referred offset, mismatch MC (30 runs, fixed seed), max |offset|" kind max
+     limit 20 unit mV cond "tt_mm, 1.8 V, 27 C"
+     brief "Use case 1: A mismatch-only Monte Carlo (30 runs, fixed seed) reports offset." revised {}
+     derived "placeholder until Lab 1 hand analysis"}
+    {id leaf_drc_magic lab lab1 quantity "Leaf cell Magic drc(full) errors" kind zero
+     limit 0 unit errors cond "layout"
+     brief "Use case 1: DRC is clean and LVS matches with device sizes." revised {}}
+    {id leaf_drc_klayout lab lab1 quantity "Leaf cell KLayout sky130A_mr.drc (feol/beol/offgrid/floating_met) items" kind zero
+     limit 0 unit errors cond "layout"
+     brief "Use case 1: DRC is clean and LVS matches with device sizes." revised {}}
+    {id leaf_lvs lab lab1 quantity "Leaf cell netgen LVS with pins and device sizes" kind match
+     limit match unit verdict cond "layout vs schematic"
+     brief "Use case 1: DRC is clean and LVS matches with device sizes." revised {}}
+
+    {id ilfd_layout_check lab lab2 quantity "Dummies at ring ends and closed VSS guard ring present" kind match
+     limit match unit verdict cond "layout"
+     brief "Use case 2: A layout check confirms the dummies and the guard ring are present." revised {}}
+    {id ilfd_drc_klayout lab lab2 quantity "ILFD array KLayout full deck items" kind zero
+     limit 0 unit errors cond "layout"
+     brief "each layout has zero errors on the kit's full DRC deck" revised {}}
+    {id ilfd_lvs lab lab2 quantity "ILFD array netgen LVS" kind match
+     limit match unit verdict cond "layout vs schematic"
+     brief "matches its schematic in LVS with pins and device sizes" revised {}}
+    {id prescaler_glitch lab lab3 quantity "Narrowest pulse at the mux output, in input periods" kind min
+     limit 0.5 unit "Tin" cond "every pulse, across phase switches"
+     brief "Use case 3: No glitch narrower than half an input period appears at the mux output." revised {}}
+    {id chain_519_sequence lab lab4 quantity "Extracted chain at N=519: prescaler cycles per output period" kind match
+     limit match unit "7x33 + 9x32" cond "two output periods, fin 2.0 GHz"
+     brief "Use case 4: The full extracted chain at N = 519 shows 7 cycles of 33 and 9 of 32 over two output periods." revised {}}
+    {id handover_sequence lab lab5 quantity "Verilog model vs ngspice count sequence, N=512 and 519" kind match
+     limit match unit verdict cond "two output periods"
+     brief "Use case 5: Accept when the Verilog model gives the same count sequence as ngspice for N = 512 and N = 519." revised {}}
+}
