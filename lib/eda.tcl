@@ -57,7 +57,7 @@ proc ivdl::eda::lyrdb_count {rpt} {
 proc ivdl::eda::lyrdb_categories {rpt} {
     set fh [open $rpt r]; set x [read $fh]; close $fh
     set cats {}
-    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>'?([^<']*)'?</category>} $x] {
+    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags/>\s*|<tags>[^<]*</tags>\s*)?<category>'?([^<']*)'?</category>} $x] {
         dict incr cats $c
     }
     return $cats

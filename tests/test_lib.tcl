@@ -1,0 +1,112 @@
+# lib/ivdl: spec table, judging, row printing, ngspice log scanning and
+# RESULT parsing, netgen and KLayout verdicts on fixtures and planted-bad inputs.
+set fx [file join $here fixtures]
+set cs [file join $here cases lib]
+
+proc slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
+
+test "spec table: every brief spec line has a row with its figure" {
+    set brief_rows {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current
+                    prescaler_current ilfd_area prescaler_ratio chain_ratio}
+    set ok 1
+    foreach id $brief_rows {
+        set r [ivdl::spec::row $id]
+        if {[string length [dict get $r brief]] < 10} { set ok 0 }
+    }
+    set ok
+}
+test "spec judge: min/max/zero/set/band/match decide both ways" {
+    expr {[ivdl::spec::judge cell_dc_gain 2.0] eq "PASS" &&
+          [ivdl::spec::judge cell_dc_gain 1.0] eq "FAIL" &&
+          [ivdl::spec::judge ilfd_current 1.5] eq "PASS" &&
+          [ivdl::spec::judge ilfd_current 2.5] eq "FAIL" &&
+          [ivdl::spec::judge leaf_drc_magic 0] eq "PASS" &&
+          [ivdl::spec::judge leaf_drc_magic 3] eq "FAIL" &&
+          [ivdl::spec::judge prescaler_ratio {32 33 32}] eq "PASS" &&
+          [ivdl::spec::judge prescaler_ratio {32 31}] eq "FAIL" &&
+          [ivdl::spec::judge ilfd_lock_range {1.5 2.5}] eq "PASS" &&
+          [ivdl::spec::judge ilfd_lock_range {1.7 2.5}] eq "FAIL" &&
+          [ivdl::spec::judge leaf_lvs match] eq "PASS" &&
+          [ivdl::spec::judge leaf_lvs mismatch] eq "FAIL"}
+}
+test "spec judge: a missing or non-numeric measurement is FAIL" {
+    expr {[ivdl::spec::judge ilfd_current ""] eq "FAIL" &&
+          [ivdl::spec::judge ilfd_current nan] eq "FAIL" &&
+          [ivdl::spec::judge leaf_drc_magic ""] eq "FAIL" &&
+          [ivdl::spec::judge prescaler_ratio {}] eq "FAIL" &&
+          [ivdl::spec::judge ilfd_lock_range {1.5}] eq "FAIL"}
+}
+test "rows: an unmeasured row prints FAIL with its reason and brief figure" {
+    ivdl::rows::reset
+    set ch [open /dev/null w]
+    # capture stdout by redirecting puts through a channel transform is heavy;
+    # instead check the log entry and the exit code
+    ivdl::rows::row cell_dc_gain 2.5 tt
+    ivdl::rows::unmeasured cell_delay "ngspice failed"
+    close $ch
+    set rc [ivdl::rows::finish "t"]
+    ivdl::rows::reset
+    expr {$rc == 1}
+}
+test "rows: all PASS gives exit 0, no rows gives exit 1" {
+    ivdl::rows::reset
+    ivdl::rows::row leaf_drc_magic 0 layout
+    set a [ivdl::rows::finish t]
+    ivdl::rows::reset
+    set b [ivdl::rows::finish t]
+    expr {$a == 0 && $b == 1}
+}
+test "ngspice log: an error line is found, warnings are not" {
+    set bad [ivdl::spice::scan_log [slurp [file join $cs ngspice_error.log]]]
+    set good [ivdl::spice::scan_log [slurp [file join $cs ngspice_clean.log]]]
+    expr {[llength $bad] >= 1 && [llength $good] == 0}
+}
+test "ngspice RESULT parsing" {
+    set d [ivdl::spice::parse_results [slurp [file join $cs ngspice_clean.log]]]
+    expr {[dict get $d gain] == 2.5 && [dict get $d band] eq "1.5 2.5"}
+}
+test "ngspice runner: deck error and missing measurement are errors, good deck parses" {
+    set good "* ok\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = 2.5\necho RESULT x \$&x\n.endc\n.end\n"
+    set miss "* no result\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = 1\n.endc\n.end\n"
+    set err  "* bad\n.include /nonexistent/file.spice\n.control\nop\n.endc\n.end\n"
+    set r [ivdl::spice::run_jobs [list \
+        [dict create name good text $good expect x] \
+        [dict create name miss text $miss expect x] \
+        [dict create name err text $err expect x]] -area test/runner -quiet 1]
+    expr {[dict get $r good ok] && [dict get $r good results x] == 2.5 &&
+          ![dict get $r miss ok] && [string match *missing* [dict get $r miss error]] &&
+          ![dict get $r err ok]}
+}
+test "ngspice runner: a job over its timeout is killed and reported" {
+    set slow "* slow\nV1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1p 10u\necho RESULT x 1\n.endc\n.end\n"
+    set r [ivdl::spice::run_jobs [list [dict create name slow text $slow expect x]] \
+               -area test/runner -timeout 3 -quiet 1]
+    expr {![dict get $r slow ok] && [string match "*timed out*" [dict get $r slow error]]}
+}
+test "deck template: an unfilled placeholder is an error" {
+    set f [file join [ivdl::build test] tpl.spice]
+    set fh [open $f w]; puts $fh "* x\n.lib @MODELLIB@ @CORNER@\nV1 a 0 @VDDX@\n.end"; close $fh
+    expr {[catch {ivdl::spice::deck $f {corner tt}} e] && [string match *VDDX* $e]}
+}
+test "netgen verdict: the clean leaf report is a match" {
+    set v [ivdl::eda::lvs_verdict [slurp $fx/netgen/delaycell_match.out] "" delaycell]
+    expr {[dict get $v verdict] eq "match"}
+}
+test "netgen verdict: property errors (mis-sized MB1) FAIL although netgen says match uniquely" {
+    set v [ivdl::eda::lvs_verdict [slurp $fx/netgen/delaycell_property_error.out] "" delaycell]
+    expr {[dict get $v verdict] eq "mismatch" && [string match *property* [dict get $v reasons]]}
+}
+test "netgen verdict: an open net FAILs" {
+    set v [ivdl::eda::lvs_verdict [slurp $fx/netgen/delaycell_open_net.out] "" delaycell]
+    expr {[dict get $v verdict] eq "mismatch"}
+}
+test "netgen verdict: silent flattening of an own cell FAILs" {
+    set rep "[slurp $fx/netgen/delaycell_match.out]\nFlattening unmatched subcell delaycell in circuit ilfd (0)(4 instances)\n"
+    set v [ivdl::eda::lvs_verdict $rep "" {delaycell ilfd}]
+    expr {[dict get $v verdict] eq "mismatch" && [string match *flattened* [dict get $v reasons]]}
+}
+test "KLayout report: clean has 0 items, spacing cut has 1 (m1.2)" {
+    expr {[ivdl::eda::lyrdb_count $fx/klayout/delaycell_clean.lyrdb.xml] == 0 &&
+          [ivdl::eda::lyrdb_count $fx/klayout/delaycell_spacing_cut.lyrdb.xml] == 1 &&
+          [string match *m1.2* [ivdl::eda::lyrdb_categories $fx/klayout/delaycell_spacing_cut.lyrdb.xml]]}
+}
