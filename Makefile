@@ -1,0 +1,36 @@
+# ivdividerlabs -- two commands:
+#   make        build, simulate and grade every lab's reference (full form),
+#               then print the spec table with measured figures
+#   make test   the test suite (short forms of the benches, known-bad cases)
+# All output goes to build/ (git-ignored).
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+export PDK_ROOT ?= /opt/pdk
+LABS := $(sort $(wildcard labs/lab*/grade.tcl))
+
+.PHONY: all test setup spec clean
+
+all: setup
+	@for g in $(LABS); do \
+	  d=$$(dirname $$g); echo "=== $$d (full form)"; \
+	  IVDL_FORM=full $(TCLSH) $$g $$d/reference || true; \
+	done
+	@$(MAKE) --no-print-directory spec
+
+# The spec table, every row with the brief's figure and what was measured.
+spec:
+	@$(TCLSH) spec/print_table.tcl
+
+test: setup
+	@IVDL_FORM=short $(TCLSH) tests/run.tcl
+
+# Install what is missing (Debian packages) and check the tools and the PDK.
+setup: build/.setup-done
+
+build/.setup-done: tools/setup.sh
+	@bash tools/setup.sh
+	@mkdir -p build && touch $@
+
+clean:
+	rm -rf build
