@@ -7,7 +7,7 @@ namespace eval ivdl::eda {}
 proc ivdl::eda::_exec {dir log timeout cmd} {
     set cwd [pwd]
     cd $dir
-    set status [catch {exec timeout -k 5 $timeout {*}$cmd >& $log} msg opts]
+    set status [catch {exec timeout -k 5 $timeout {*}$cmd < /dev/null >& $log} msg opts]
     cd $cwd
     set code 0
     if {$status} {
@@ -90,7 +90,7 @@ proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
     if {[regexp -nocase {property errors|Property error} $all]} {
         lappend reasons "device property (W/L) errors"
     }
-    if {[regexp {Cell pin lists are not equivalent|pin lists? (?:are |is )?not (?:equivalent|matching)} $all]} {
+    if {[regexp {Cell pin lists are not equivalent|failed pin matching|pin lists? (?:are |is )?not (?:equivalent|matching)} $all]} {
         lappend reasons "pin lists differ"
     }
     if {[regexp {Netlists do not match|do not match} $all]} {
@@ -103,10 +103,10 @@ proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
     }
     # netgen calls the kit's device models black boxes on every run; only an
     # own cell treated as a black box (or an empty one) is a failure
-    if {[regexp {Circuit \S+ contains no devices} $all]} {
-        lappend reasons "empty cell"
-    }
     foreach c $own_cells {
+        if {[regexp "Circuit $c contains no devices" $all]} {
+            lappend reasons "own cell $c is empty"
+        }
         if {[regexp -nocase "$c\\M\[^\n\]*black ?box|black ?box\[^\n\]*\\m$c\\M" $all]} {
             lappend reasons "own cell $c treated as a black box"
         }
@@ -114,4 +114,37 @@ proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
     set reasons [lsort -unique $reasons]
     return [dict create verdict [expr {[llength $reasons] ? "mismatch" : "match"}] \
                 reasons $reasons report $path]
+}
+
+# Draw a cell with a layout script (Magic Tcl reading IVDL_SIZES, writing
+# into IVDL_OUTDIR), then run lib/magic_checks.tcl on it: GDS, drc(full),
+# LVS and RC extraction.  fault: optional fault-planter script (tests only).
+# Returns dict: ok reason drc (count or "") drc_why bbox {w h area_um2}
+#               gds lvs_spice rc_spice dir
+proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""}} {
+    file delete -force $dir
+    set laydir [file join $dir layout]
+    set chkdir [file join $dir check]
+    file mkdir $laydir
+    set res [dict create ok 0 reason "" drc "" drc_why {} bbox {} gds "" lvs_spice "" rc_spice "" dir $dir]
+    lassign [magic $laydir $script [dict create IVDL_SIZES $sizes IVDL_OUTDIR $laydir]] code text
+    if {![file exists [file join $laydir $cell.mag]]} {
+        set err [lsearch -inline -regexp [split $text \n] {(?i)error|invalid|can't|couldn't}]
+        dict set res reason "layout script wrote no $cell.mag[expr {$code == 124 ? " (timed out)" : ""}]: [string trim $err]"
+        return $res
+    }
+    set env [dict create IVDL_MAGDIR $laydir IVDL_CELL $cell IVDL_OUTDIR $chkdir IVDL_FAULT $fault IVDL_FAULT_KIND $fault_kind]
+    lassign [magic $chkdir [file join [ivdl::top] lib magic_checks.tcl] $env] code text
+    dict set res drc [magic_drc_count $text]
+    foreach {- r n} [regexp -all -inline -line {^DRC_WHY \{(.*)\} (\d+)$} $text] { dict lappend res drc_why "$r: $n" }
+    if {[regexp -line {^CHECK_BBOX (\S+) (\S+) (\S+)} $text -> w h a]} { dict set res bbox [list $w $h $a] }
+    foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice rc_spice ${cell}_rc.spice] {
+        if {[file exists [file join $chkdir $f]]} { dict set res $k [file join $chkdir $f] }
+    }
+    if {![regexp {CHECK_DONE} $text]} {
+        dict set res reason "Magic checks did not finish (see [file join $chkdir magic.log])"
+        return $res
+    }
+    dict set res ok 1
+    return $res
 }

@@ -3,7 +3,7 @@
 #   IVDL_MAGDIR=/abs/dir-with-mag IVDL_CELL=delaycell IVDL_OUTDIR=/abs/out \
 #   [IVDL_FAULT=/abs/plant_fault.tcl IVDL_FAULT_KIND=spacing] \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         labs/lab1-delaycell/reference/checks_leaf.tcl
+#         lib/magic_checks.tcl
 #
 # Steps (all outputs in IVDL_OUTDIR, the .mag directory is only read):
 #   1. load the cell; if IVDL_FAULT is set, source it (it edits the loaded cell)
@@ -11,7 +11,7 @@
 #   3. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
 #   4. LVS extraction -> CELL_lvs.spice
 #   5. RC extraction (R+C, extresist) -> CELL_rc.spice
-# Printed marker lines are what signoff_leaf.sh / graders parse.
+# Printed marker lines are what lib/eda.tcl and the graders parse.
 
 set magdir [file normalize $::env(IVDL_MAGDIR)]
 set cell   $::env(IVDL_CELL)

@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+# Lab 1 grader: the delay cell.
+#   tclsh labs/lab1-delaycell/grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR
+# The submission holds delaycell.spice (schematic), sizes.tcl (the sizes the
+# hand-sizing script wrote) and layout_delaycell.tcl (Magic Tcl that draws
+# the leaf from IVDL_SIZES into IVDL_OUTDIR).  One row per accept criterion:
+# DC gain and delay at three corners (and on the RC-extracted leaf at tt),
+# mismatch MC offset, Magic DRC, KLayout DRC, LVS.  Exit 1 on any FAIL.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+
+set cell delaycell
+set pins {VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP}
+set devices {M1 M2 M3 M4 M5 M6 M7 M8 MB1 MB2 MT1 MT2}
+set files {delaycell.spice sizes.tcl layout_delaycell.tcl}
+set a [ivdl::grade::args lab1 $argv]
+set work [dict get $a work]
+set sim_rows {cell_dc_gain cell_delay cell_offset}
+set lay_rows {leaf_drc_magic leaf_drc_klayout leaf_lvs}
+
+# Fail every row with one reason (nothing could be measured).
+proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
+proc done {} {
+    global a
+    exit [ivdl::rows::finish "lab1 [file tail [dict get $a sub]]" [dict get $a save]]
+}
+
+lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
+if {!$ok} { fail_all [concat $sim_rows $lay_rows] $why; done }
+set sub [file join $work sub]
+set missing [ivdl::grade::missing $sub $files]
+set sch [file join $sub delaycell.spice]
+set sch_ok [expr {"delaycell.spice" ni $missing}]
+set sch_why "missing file delaycell.spice"
+if {$sch_ok} { lassign [ivdl::grade::check_subckt $sch $cell $pins] sch_ok sch_why }
+set sizes_ok 0
+set sizes_why "missing file sizes.tcl"
+if {"sizes.tcl" ni $missing} {
+    lassign [ivdl::grade::read_sizes [file join $sub sizes.tcl] $devices] sizes_ok sizes_why
+}
+
+# ---- layout: draw, Magic DRC, extraction, KLayout, LVS
+set lay {}
+if {"layout_delaycell.tcl" in $missing} {
+    fail_all $lay_rows "missing file layout_delaycell.tcl"
+} elseif {!$sizes_ok} {
+    fail_all $lay_rows $sizes_why
+} else {
+    puts stderr "lab1: drawing the leaf and running Magic checks"
+    set lay [ivdl::eda::magic_flow [file join $sub layout_delaycell.tcl] \
+                 [file join $sub sizes.tcl] $cell [file join $work magic]]
+    set d [dict get $lay drc]
+    if {$d eq ""} {
+        ivdl::rows::unmeasured leaf_drc_magic [dict get $lay reason] layout
+    } else {
+        ivdl::rows::row leaf_drc_magic $d layout [join [lrange [dict get $lay drc_why] 0 2] "; "]
+    }
+    if {[dict get $lay gds] eq ""} {
+        ivdl::rows::unmeasured leaf_drc_klayout "no GDS: [dict get $lay reason]" layout
+    } else {
+        puts stderr "lab1: KLayout full deck"
+        lassign [ivdl::eda::klayout_drc [dict get $lay gds] $cell [file join $work klayout]] n kwhy
+        if {$n eq ""} {
+            ivdl::rows::unmeasured leaf_drc_klayout $kwhy layout
+        } else {
+            set cats [ivdl::eda::lyrdb_categories [file join $work klayout $cell.lyrdb]]
+            ivdl::rows::row leaf_drc_klayout $n layout [join [lrange $cats 0 5]]
+        }
+    }
+    if {[dict get $lay lvs_spice] eq ""} {
+        ivdl::rows::unmeasured leaf_lvs "no extracted netlist: [dict get $lay reason]" "layout vs schematic"
+    } elseif {!$sch_ok} {
+        ivdl::rows::unmeasured leaf_lvs $sch_why "layout vs schematic"
+    } else {
+        set v [ivdl::eda::lvs [dict get $lay lvs_spice] $cell $sch $cell [file join $work lvs] $cell]
+        ivdl::rows::row leaf_lvs [dict get $v verdict] "layout vs schematic" [join [dict get $v reasons] "; "]
+    }
+}
+
+# ---- simulation: schematic at three corners, RC-extracted leaf at tt, MC
+if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
+set benches [file join $here benches]
+set jobs {}
+set duts [list sch $sch]
+if {[dict exists $lay rc_spice] && [dict get $lay rc_spice] ne ""} {
+    lassign [ivdl::grade::check_subckt [dict get $lay rc_spice] $cell $pins] rc_ok rc_why
+    if {$rc_ok} { lappend duts rc [dict get $lay rc_spice] }
+}
+foreach c [ivdl::corners three] {
+    foreach {kind dut} $duts {
+        # the extracted leaf is simulated at tt only (short and full form)
+        if {$kind eq "rc" && [dict get $c process] ne "tt"} continue
+        set s [dict create corner [dict get $c process] vdd [dict get $c vdd] temp [dict get $c temp] dut $dut]
+        set tag [dict get $c name]_$kind
+        lappend jobs [dict create name gain_$tag expect {gain idd} \
+                          text [ivdl::spice::deck $benches/delaycell_dcgain.spice $s]]
+        lappend jobs [dict create name delay_$tag expect {tpd_ps} \
+                          text [ivdl::spice::deck $benches/delaycell_delay.spice $s]]
+    }
+}
+set mc_seed 1
+set mc_runs 30
+lappend jobs [dict create name offset_mc expect {offset_mean_mv offset_sigma_mv offset_max_mv runs} \
+                  text [ivdl::spice::deck $benches/delaycell_offset_mc.spice \
+                            [dict create corner tt_mm vdd 1.8 temp 27 dut $sch seed $mc_seed runs $mc_runs]]]
+puts stderr "lab1: [llength $jobs] ngspice jobs"
+set r [ivdl::spice::run_jobs $jobs -area [file join grade lab1 [file tail $work] spice] -timeout 300]
+
+foreach c [ivdl::corners three] {
+    foreach {kind dut} $duts {
+        if {$kind eq "rc" && [dict get $c process] ne "tt"} continue
+        set tag [dict get $c name]_$kind
+        set cond "[dict get $c name][expr {$kind eq "rc" ? " RC-extracted" : ""}]"
+        foreach {row job key note} {cell_dc_gain gain gain idd cell_delay delay tpd_ps ""} {
+            set j [dict get $r ${job}_$tag]
+            if {![dict get $j ok]} {
+                ivdl::rows::unmeasured $row [dict get $j error] $cond
+            } else {
+                set n [expr {$note eq "" ? "" : [format "idd %.1f uA" [expr {1e6 * [dict get $j results $note]}]]}]
+                ivdl::rows::row $row [dict get $j results $key] $cond $n
+            }
+        }
+    }
+}
+set j [dict get $r offset_mc]
+if {![dict get $j ok]} {
+    ivdl::rows::unmeasured cell_offset [dict get $j error] "tt_mm 1.8V 27C"
+} elseif {[dict get $j results runs] != $mc_runs} {
+    ivdl::rows::unmeasured cell_offset "MC ran [dict get $j results runs] of $mc_runs runs" "tt_mm 1.8V 27C"
+} else {
+    set m [dict get $j results]
+    ivdl::rows::row cell_offset [dict get $m offset_max_mv] "tt_mm 1.8V 27C seed $mc_seed" \
+        [format "mean %.2f sigma %.2f mV, %d runs" [dict get $m offset_mean_mv] [dict get $m offset_sigma_mv] $mc_runs]
+}
+done
