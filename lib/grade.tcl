@@ -77,6 +77,9 @@ proc ivdl::grade::check_subckt {file cell pins} {
         return [list 0 "[file tail $file] has non-ASCII characters (ngspice reads ASCII)"]
     }
     regsub -all {\n\+} $text " " text
+    if {[regexp -line {^[^*].*\mTODO\M} $text line]} {
+        return [list 0 "[file tail $file] still has a TODO: [string trim $line]"]
+    }
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
             set got {}

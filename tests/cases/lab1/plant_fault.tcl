@@ -12,6 +12,8 @@
 #                              -> LVS mismatch
 #                     short    met1 bridge OUTN <-> OUTP
 #                              -> LVS mismatch
+#                     noguard  all tap / guard-ring diffusion erased
+#                              -> Magic drc(full) tap rules must fail
 # It finds its targets from the port labels and by probing paint, so it follows
 # the generator for any sizes.
 
@@ -101,6 +103,15 @@ switch -- $kind {
         lassign [lab_xy OUTN] xn y
         lassign [lab_xy OUTP] xp y
         paint_box metal1 $xn [expr {$y-30}] $xp [expr {$y+30}]
+    }
+    noguard {
+        # the student who leaves out the taps / guard ring: every substrate
+        # and well tap of the leaf erased (wells and bodies left floating)
+        select top cell
+        erase psubdiff
+        erase psubdiffcont
+        erase nsubdiff
+        erase nsubdiffcont
     }
     default { error "unknown IVDL_FAULT_KIND $kind" }
 }
