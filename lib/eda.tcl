@@ -129,7 +129,9 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""}} {
     set res [dict create ok 0 reason "" drc "" drc_why {} bbox {} gds "" lvs_spice "" rc_spice "" dir $dir]
     lassign [magic $laydir $script [dict create IVDL_SIZES $sizes IVDL_OUTDIR $laydir]] code text
     if {![file exists [file join $laydir $cell.mag]]} {
-        set err [lsearch -inline -regexp [split $text \n] {(?i)error|invalid|can't|couldn't}]
+        # Magic reports a script error as 'Error parsing "FILE": MESSAGE'
+        set err ""
+        regexp -line {^Error parsing "[^"]*": (.*)$} $text -> err
         dict set res reason "layout script wrote no $cell.mag[expr {$code == 124 ? " (timed out)" : ""}]: [string trim $err]"
         return $res
     }
