@@ -1,0 +1,25 @@
+# lib/ — the `ivdl` Tcl package
+
+One small package that every grader, bench driver and test uses
+(`lappend auto_path lib; package require ivdl`).
+
+| file | what it gives |
+|---|---|
+| `pdk.tcl` | repo and `build/` paths, `$PDK_ROOT` (default `/opt/pdk`), model library, magicrc; corner sets `typical`, `three` (tt/1.8/27, ss/1.62/125, ff/1.98/-40), `pvt16`, `pvt_short`; `njobs` (`nproc`, or `IVDL_JOBS`); `form` (`IVDL_FORM=short|full`) |
+| `spec.tcl` | reads `spec/spec.tcl` in a safe interpreter; `limit` (the revised limit when Lab 1 revised it), `judge` (fails closed: a missing or non-numeric value is FAIL) |
+| `spice.tcl` | bench templates (`@KEY@` placeholders; an unfilled one is an error), a job pool running up to `njobs` ngspice processes with a per-job timeout (coreutils `timeout`), the kit's `spinit` as `.spiceinit` with `num_threads=1`, log scan for errors (the exit code is not a verdict), `RESULT key value` parsing; a key a job `expect`s and does not print is an error |
+| `rows.tcl` | `PASS\|FAIL  row-id  measured  limit  (brief: figure)  conditions`; `unmeasured` rows always FAIL; `finish` prints the summary, saves rows for the spec table, returns the exit code; `table` prints the whole spec table |
+| `eda.tcl` | Magic batch (`magic_flow`: layout script, then `magic_checks.tcl`: GDS, `drc(full)` count, LVS and RC extraction), KLayout `sky130A_mr.drc` with feol/beol/offgrid/floating_met on (count of `<item>`s), netgen LVS verdict that also fails on property errors, pin mismatch, silent flattening or black-boxing of own cells |
+| `grade.tcl` | grader arguments, a private copy of the submission (never written), required files, sizes files read safely, `.subckt` pin-order and TODO checks |
+| `magic_checks.tcl` | the Magic script `magic_flow` runs on a drawn cell |
+
+## Loop points inside one ngspice process
+
+Loading the sky130 models costs seconds per process.  `tools/loop_speedup.tcl`
+runs the same 8 operating points both ways, serially, and checks that the answers agree.
+Measured on this machine (8 cores, run serially):
+
+    8 points: one process with a loop 2.9 s, one process per point 27.5 s, ratio 9.4x
+
+So benches loop corners or Monte Carlo runs inside one deck (`alter`, `foreach`,
+`mc_source`) where the bench allows, and the pool runs separate decks side by side.
