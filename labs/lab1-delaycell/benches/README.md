@@ -20,3 +20,20 @@ The servo amplifiers are ideal B sources behind a 1 Meg/10 pF low-pass (slow: th
 a transient starts from the operating point, do not use `uic`). On silicon: two 5-transistor OTAs.
 Known limit: the replica's injection devices sit at the RF common mode, while a 1 V peak RF swing
 raises the mean injection current (+42 % ring current at tt) and the oscillation frequency (x1.15).
+
+## Lock range (ring4_lockrange.spice + lockrange_bisect.tcl)
+`ring4_lockrange.spice`: one fin per run. Extra placeholders `@VRFCM@ @VSW@ @RLEN@ @CW@` (wiring C per
+ring node, ideal, bench only) `@TSTEP@`. RESULT amp_v, nrise, per_err_pct (last 20 output cycles vs
+8/fin), drift_deg (max-min output phase against the input grid over those cycles; one input cycle =
+45 deg, so /7 or /9 slips show), pullin_ns, lock (|per_err| < 0.1 % and drift < 20 deg and >= 60
+cycles), idd_ring_ma, idd_total_ma. Rising crossings are counted with 50 mV hysteresis (a stalled
+ring otherwise "oscillates" on numerical noise).
+
+    tclsh lockrange_bisect.tcl build/lr tt 1.8 27 -fc 2.0e9 -lo 1.5e9 -hi 2.6e9 -tol 10e6 -tstop 400 CW=0
+      -> RESULT lock_lo_ghz / lock_hi_ghz / unlock_below_ghz / unlock_above_ghz / pullin_lo_ns / pullin_hi_ns
+
+Parallel bisection (-jobs/2 points per edge per step, 8 jobs ~25-45 s a step). It assumes a contiguous
+band around the start point; isolated locked points outside a slipping gap were seen (exploration),
+so a grid check of the reported band is worth doing at sign-off.
+Measured (committed cell, tt/1.8/27, CW=0, VRFCM 0.8, ARF 0.5): 1.9625-2.0375 GHz, 91 s wall.
+With CW=15f the same cell did not lock at 1.72/1.94/2.00/2.16/2.38 GHz.
