@@ -13,7 +13,7 @@ namespace eval ivdl::spice {
 # An @KEY@ left unfilled is an error, so a typo cannot run silently.
 proc ivdl::spice::deck {template subst} {
     set fh [open $template r]; set text [read $fh]; close $fh
-    set map [list @MODELLIB@ [ivdl::model_lib]]
+    set map [list @MODELLIB@ [ivdl::model_lib] @BENCHDIR@ [file dirname [file normalize $template]]]
     dict for {k v} $subst { lappend map @[string toupper $k]@ $v }
     set text [string map $map $text]
     if {[regexp {@[A-Z_0-9]+@} $text left]} {

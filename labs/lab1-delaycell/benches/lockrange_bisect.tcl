@@ -23,47 +23,34 @@ for {set i 0} {$i < [llength $rest]} {incr i} {
     elseif {[regexp {^([A-Z0-9_]+)=(.*)$} $a -> k v]} { dict set kv $k $v } \
     else { puts stderr "bad argument $a"; exit 2 }
 }
-set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-if {[file exists $pdk/sky130A]} { set pdk $pdk/sky130A }
+lappend auto_path [file join $here .. .. .. lib]
+package require ivdl
 set outdir [file normalize $outdir]; file mkdir $outdir
-set f [open $here/ring4_lockrange.spice r]; set tmpl [read $f]; close $f
-set f [open $pdk/libs.tech/combined/spinit r]; set spinit [read $f]; close $f
 set nrun 0
 set t_start [clock milliseconds]
 
 # run a list of fin values in parallel; returns dict fin -> result dict
 proc run_fins {fins} {
-    global outdir corner vdd temp opt kv tmpl spinit pdk nrun
-    set dirs {}
+    global outdir corner vdd temp opt kv here nrun
+    set jobs {}
     foreach fin $fins {
-        set d $outdir/[format %s_%s_%s_%.4f $corner $vdd $temp [expr {$fin/1e9}]]
-        file mkdir $d
         set ts [dict get $opt -tstop]
         if {$ts eq "auto"} { set ts [expr {max(400.0, 960.0/$fin*1e9)}] }
-        set map [list @MODELLIB@ $pdk/libs.tech/combined/sky130.lib.spice @CORNER@ $corner @VDD@ $vdd \
-            @TEMP@ $temp @DUT@ [file normalize [dict get $opt -dut]] @FIN@ $fin @TSTOP@ [format %.1f $ts]]
-        dict for {k v} $kv { lappend map @$k@ $v }
-        set deck [string map $map $tmpl]
-        if {[regexp {@[A-Z0-9_]+@} $deck m]} { puts stderr "unfilled placeholder $m"; exit 2 }
-        set fh [open $d/deck.spice w]; puts -nonewline $fh $deck; close $fh
-        set fh [open $d/.spiceinit w]; puts $fh $spinit; puts $fh "set num_threads=1"; close $fh
-        lappend dirs $d
+        set s [dict merge $kv [dict create CORNER $corner VDD $vdd TEMP $temp \
+                   DUT [file normalize [dict get $opt -dut]] FIN $fin TSTOP [format %.1f $ts]]]
+        lappend jobs [dict create name [format %s_%s_%s_%.4f $corner $vdd $temp [expr {$fin/1e9}]] \
+                          expect {lock per_err_pct drift_deg pullin_ns idd_total_ma} \
+                          text [ivdl::spice::deck $here/ring4_lockrange.spice $s]]
         incr nrun
     }
-    set fh [open $outdir/jobs.txt w]; puts $fh [join $dirs \n]; close $fh
-    catch {exec sh -c "xargs -P [dict get $opt -jobs] -I{} sh -c 'cd {} && ngspice -b deck.spice > log 2>&1' < $outdir/jobs.txt"}
+    set out [ivdl::spice::run_jobs $jobs -area [file join lockrange [file tail $outdir]] \
+                 -jobs [dict get $opt -jobs] -quiet 1]
     set res [dict create]
-    foreach fin $fins d $dirs {
-        set fh [open $d/log r]; set log [read $fh]; close $fh
-        set r [dict create]
-        foreach line [split $log \n] {
-            if {[regexp -nocase {\m(error|fatal|aborted|there aren't any circuits|no such file|could not find)\M} $line] \
-                && ![regexp -nocase {warning|gmin step} $line]} { puts stderr "NGSPICE ($d): $line"; exit 1 }
-            if {[string match "RESULT *" $line]} { dict set r [lindex $line 1] [lindex $line 2] }
-        }
-        foreach k {lock per_err_pct drift_deg pullin_ns idd_total_ma} {
-            if {![dict exists $r $k]} { puts stderr "missing RESULT $k in $d/log"; exit 1 }
-        }
+    foreach fin $fins j $jobs {
+        set o [dict get $out [dict get $j name]]
+        # an ngspice error is never counted as "unlocked"
+        if {![dict get $o ok]} { puts stderr "[dict get $j name]: [dict get $o error]"; exit 1 }
+        set r [dict get $o results]
         puts [format "POINT %s %s %s fin_ghz %.4f lock %d per_err_pct %.4g drift_deg %.3g pullin_ns %.1f idd_total_ma %.3f" \
             $corner $vdd $temp [expr {$fin/1e9}] [expr {int([dict get $r lock])}] [dict get $r per_err_pct] \
             [dict get $r drift_deg] [dict get $r pullin_ns] [dict get $r idd_total_ma]]

@@ -19,20 +19,8 @@
 .include @DUT@
 .option temp=@TEMP@
 VDD vdd 0 @VDD@
-* ---- bench bias (replica + poly reference; ideal servo amplifiers, see README) ----
-.param vsw=@VSW@ vrfcm=@VRFCM@
-VRFCM rfcm 0 {vrfcm}
-VSREP vdd vddrep 0
-XREP vddrep 0 vdd 0 0 vdd repp repn rfcm rfcm vbn vbp delaycell
-XRREF rref 0 0 sky130_fd_pr__res_high_po_0p35 l=@RLEN@
-VRREF rref 0 {vsw}
-Bbn vbnr 0 V = max(0, min(v(vdd), 0.75 + 2e5*(2*(-i(VRREF)) - i(VSREP))))
-Bbp vbpr 0 V = max(0, min(v(vdd), 0.6 + 300*(v(repn) - v(vdd) + vsw)))
-Rfn vbnr vbn 1Meg
-Cfn vbn 0 10p
-Rfp vbpr vbp 1Meg
-Cfp vbp 0 10p
-* ---- end bench bias ----
+.param vsw=@VSW@ vrfcm=@VRFCM@ rlen=@RLEN@
+.include @BENCHDIR@/bench_bias.spice
 VRP rfp 0 dc {vrfcm} sin({vrfcm} @ARF@ @FIN@)
 VRN rfn 0 dc {vrfcm} sin({vrfcm} -@ARF@ @FIN@)
 VSA vdd vdda 0

@@ -66,7 +66,7 @@ if {$opt(-fault) ne ""} {
 }
 file delete -force [file join $out check]
 set txt [run magic [file join $out check.log] magic -dnull -noconsole -rcfile $magicrc \
-    [file join $here checks_leaf.tcl]]
+    [file join $repo lib magic_checks.tcl]]
 set ndrc [expr {[regexp {DRC_COUNT (\d+)} $txt -> n] ? $n : ""}]
 row magic_drc [expr {$ndrc eq "0"}] "drc(full) count=$ndrc [join [regexp -all -inline {\(\S+\)\} \d+} $txt]]"
 set lay [file join $out check delaycell_lvs.spice]
