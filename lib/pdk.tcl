@@ -52,6 +52,10 @@ proc ivdl::corners {set} {
         three {
             return [list [corner tt 1.8 27] [corner ss 1.62 125] [corner ff 1.98 -40]]
         }
+        five {
+            # the three plus the skewed corners at their worst supply/temperature
+            return [concat [corners three] [list [corner sf 1.62 125] [corner fs 1.98 -40]]]
+        }
         pvt16 {
             set l {}
             foreach p {ss ff sf fs} { foreach v {1.62 1.98} { foreach t {-40 125} {
@@ -65,6 +69,6 @@ proc ivdl::corners {set} {
             return [list [corner ss 1.62 125] [corner ff 1.98 -40] \
                         [corner sf 1.62 125] [corner fs 1.98 -40]]
         }
-        default { error "unknown corner set '$set' (typical three pvt16 pvt_short)" }
+        default { error "unknown corner set '$set' (typical three five pvt16 pvt_short)" }
     }
 }

@@ -47,6 +47,7 @@ proc ivdl::spec::limit_text {id} {
         max   { return "<= $l $u" }
         set   { return "in {$l}" }
         band  { return "covers [lindex $l 0]-[lindex $l 1] $u" }
+        range { return "[lindex $l 0]..[lindex $l 1] $u" }
         zero  { return "0 $u" }
         match { return "match" }
     }
@@ -55,13 +56,19 @@ proc ivdl::spec::limit_text {id} {
 # Judge a measured value against row id.  Returns PASS or FAIL.
 # A value that is not a proper measurement is always FAIL.
 proc ivdl::spec::judge {id measured} {
-    set r [row $id]
-    set l [limit $id]
-    set kind [dict get $r kind]
+    return [judge_limit [dict get [row $id] kind] [limit $id] $measured]
+}
+
+# The comparison itself, for a kind and a limit.
+proc ivdl::spec::judge_limit {kind l measured} {
     switch -- $kind {
         min - max {
             if {![string is double -strict $measured]} { return FAIL }
             if {$kind eq "min"} { set ok [expr {$measured >= $l}] } else { set ok [expr {$measured <= $l}] }
+        }
+        range {
+            if {![string is double -strict $measured]} { return FAIL }
+            set ok [expr {$measured >= [lindex $l 0] && $measured <= [lindex $l 1]}]
         }
         zero {
             if {![string is integer -strict $measured]} { return FAIL }
@@ -79,7 +86,7 @@ proc ivdl::spec::judge {id measured} {
             set ok [expr {$lo <= [lindex $l 0] && $hi >= [lindex $l 1]}]
         }
         match { set ok [expr {$measured eq "match"}] }
-        default { error "spec row $id: unknown kind '$kind'" }
+        default { error "unknown spec kind '$kind'" }
     }
     return [expr {$ok ? "PASS" : "FAIL"}]
 }

@@ -10,6 +10,7 @@
 #   quantity  what is measured
 #   kind      min     measured >= limit
 #             max     measured <= limit
+#             range   limit {lo hi}: lo <= measured <= hi
 #             set     measured is one of the listed values (every value measured must be in it)
 #             band    measured band {lo hi} must cover the limit band {lo hi}
 #             zero    violation count must be 0

@@ -27,6 +27,8 @@ test "spec judge: min/max/zero/set/band/match decide both ways" {
           [ivdl::spec::judge ilfd_lock_range {1.5 2.5}] eq "PASS" &&
           [ivdl::spec::judge ilfd_lock_range {1.7 2.5}] eq "FAIL" &&
           [ivdl::spec::judge leaf_lvs match] eq "PASS" &&
+          [ivdl::spec::judge_limit range {1 2} 1.5] eq "PASS" &&
+          [ivdl::spec::judge_limit range {1 2} 2.5] eq "FAIL" &&
           [ivdl::spec::judge leaf_lvs mismatch] eq "FAIL"}
 }
 test "spec judge: a missing or non-numeric measurement is FAIL" {

@@ -87,10 +87,12 @@ if {[dict exists $lay rc_spice] && [dict get $lay rc_spice] ne ""} {
     lassign [ivdl::grade::check_subckt [dict get $lay rc_spice] $cell $pins] rc_ok rc_why
     if {$rc_ok} { lappend duts rc [dict get $lay rc_spice] }
 }
-foreach c [ivdl::corners three] {
+# short form: tt/ss/ff, the extracted leaf at tt; full form: five corners, both views
+set corners [ivdl::corners [expr {[ivdl::form] eq "full" ? "five" : "three"}]]
+proc simulated {kind c} { expr {$kind eq "sch" || [ivdl::form] eq "full" || [dict get $c process] eq "tt"} }
+foreach c $corners {
     foreach {kind dut} $duts {
-        # the extracted leaf is simulated at tt only (short and full form)
-        if {$kind eq "rc" && [dict get $c process] ne "tt"} continue
+        if {![simulated $kind $c]} continue
         set s [dict create corner [dict get $c process] vdd [dict get $c vdd] temp [dict get $c temp] dut $dut]
         set tag [dict get $c name]_$kind
         lappend jobs [dict create name gain_$tag expect {gain idd} \
@@ -107,9 +109,9 @@ lappend jobs [dict create name offset_mc expect {offset_mean_mv offset_sigma_mv 
 puts stderr "lab1: [llength $jobs] ngspice jobs"
 set r [ivdl::spice::run_jobs $jobs -area [file join grade lab1 [file tail $work] spice] -timeout 90]
 
-foreach c [ivdl::corners three] {
+foreach c $corners {
     foreach {kind dut} $duts {
-        if {$kind eq "rc" && [dict get $c process] ne "tt"} continue
+        if {![simulated $kind $c]} continue
         set tag [dict get $c name]_$kind
         set cond "[dict get $c name][expr {$kind eq "rc" ? " RC-extracted" : ""}]"
         foreach {row job key note} {cell_dc_gain gain gain idd cell_delay delay tpd_ps ""} {
