@@ -60,3 +60,18 @@ foreach c [lab1_cases] {
         expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
     }
 }
+
+test "lab1: the xschem schematic netlists headless to the reference circuit (LVS with sizes)" {
+    lassign [run_tcl [file join $lab1_dir reference check_schematic.tcl] [ivdl::build cases lab1 schematic]] code out
+    expr {$code == 0 && [string match "*SCHEMATIC match*" $out]}
+}
+test "lab1: a schematic with one width changed is caught" {
+    set d [ivdl::build cases lab1 schematic_bad]
+    file copy -force [file join $lab1_dir reference delaycell.sch] [file join $lab1_dir reference delaycell.sym] $d
+    set f [file join $d delaycell.sch]
+    set fh [open $f r]; set t [read $fh]; close $fh
+    if {![regsub {(\{name=MB1\nL=[0-9.]+\nW=)[0-9.]+} $t {\199} t]} { error "MB1 width not found in the schematic" }
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
+    lassign [run_tcl [file join $lab1_dir reference check_schematic.tcl] [file join $d work] [file join $d delaycell.sch]] code out
+    expr {$code == 1 && [string match "*property*" $out]}
+}

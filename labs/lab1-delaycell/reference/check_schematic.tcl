@@ -10,6 +10,8 @@
 # Prints one line `SCHEMATIC match` (exit 0) or `SCHEMATIC mismatch: reason` (exit 1).
 
 set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. .. lib]
+package require ivdl
 set cell delaycell
 set ports_expected {VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP}
 
@@ -73,26 +75,12 @@ if {[string trim $sports] ne $ports_expected} {
     fail "port order '[string trim $sports]', expected '$ports_expected'"
 }
 
-# netgen LVS (exit code is always 0: read the report)
-set out $work/lvs.out
-file delete -force $out
-catch {exec netgen -batch lvs "$net $cell" "$ref $cell" $setup $out >& $work/netgen.log}
-if {![file exists $out]} { fail "netgen wrote no report (see $work/netgen.log)" }
-set f [open $out]; set rep [read $f]; close $f
+# netgen LVS, judged by the shared verdict (property errors, pins, flattening)
+set v [ivdl::eda::lvs $net $cell $ref $cell $work $cell]
 set t1 [clock milliseconds]
-
-if {[regexp -line {^.*Flattening unmatched subcell.*$} $rep line]} { fail "netgen: [string trim $line]" }
-if {[regexp -nocase {property errors} $rep]} {
-    set what ""
-    if {[regexp -line {^(\S+) vs\. \S+:\s*\n\s*(\S+ circuit1: \S+\s+circuit2: \S+)} $rep -> dev prop]} {
-        set what " ($dev: [regexp -all -inline {\S+} $prop])"
-    }
-    fail "property errors$what, see $out"
-}
-if {[regexp {do not match|Mismatch} $rep m]} { fail "netgen: '$m' in report ($out)" }
-if {![regexp {Final result: Circuits match uniquely\.} $rep]} {
-    fail "netgen: no 'Circuits match uniquely' ($out)"
+if {[dict get $v verdict] ne "match"} {
+    fail "[join [dict get $v reasons] {; }], see [dict get $v report]"
 }
 puts "SCHEMATIC match"
-puts stderr "check_schematic: [file tail $sch] vs [file tail $ref], [expr {($t1-$t0)/1000.0}] s, report $out"
+puts stderr "check_schematic: [file tail $sch] vs [file tail $ref], [expr {($t1-$t0)/1000.0}] s, report [dict get $v report]"
 exit 0
