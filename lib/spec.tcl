@@ -46,6 +46,7 @@ proc ivdl::spec::limit_text {id} {
         min   { return ">= $l $u" }
         max   { return "<= $l $u" }
         set   { return "in {$l}" }
+        list  { return "= {$l}" }
         band  { return "covers [lindex $l 0]-[lindex $l 1] $u" }
         range { return "[lindex $l 0]..[lindex $l 1] $u" }
         zero  { return "0 $u" }
@@ -78,6 +79,12 @@ proc ivdl::spec::judge_limit {kind l measured} {
             if {![llength $measured]} { return FAIL }
             set ok 1
             foreach m $measured { if {$m ni $l} { set ok 0 } }
+        }
+        list {
+            # one measured value per setting, in order, each equal to its limit
+            if {[llength $measured] != [llength $l]} { return FAIL }
+            set ok 1
+            foreach m $measured x $l { if {$m ne $x} { set ok 0 } }
         }
         band {
             if {[llength $measured] != 2} { return FAIL }

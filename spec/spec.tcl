@@ -12,6 +12,7 @@
 #             max     measured <= limit
 #             range   limit {lo hi}: lo <= measured <= hi
 #             set     measured is one of the listed values (every value measured must be in it)
+#             list    measured list equals the limit list element by element (one value per setting, in order)
 #             band    measured band {lo hi} must cover the limit band {lo hi}
 #             zero    violation count must be 0
 #             match   verdict word must equal "match"
@@ -87,6 +88,26 @@ set ::ivdl_spec_rows {
     {id chain_519_sequence lab lab4 quantity "Extracted chain at N=519: prescaler cycles per output period" kind match
      limit match unit "7x33 + 9x32" cond "two output periods, fin 2.0 GHz"
      brief "Use case 4: The full extracted chain at N = 519 shows 7 cycles of 33 and 9 of 32 over two output periods." revised {}}
+    {id counters_ratio_rtl lab lab4 quantity "Counters RTL + behavioural 32/33 prescaler: input cycles per output period, S = 0..7 in order" kind list
+     limit {512 513 514 515 516 517 518 519} unit cycles cond "P=16, every output period, MC sampled at the fck edge and 16 fin cycles before"
+     brief "Chain ratios: 512-519." revised {}
+     derived "N = 32P + S per setting (brief, use case 4); a list so that a ratio off by one at one S cannot hide in the set"}
+    {id counters_ratio_gate lab lab4 quantity "Counters gate netlist (yosys, kit cells, unit delay) + behavioural prescaler: cycles per output period, S = 0..7" kind list
+     limit {512 513 514 515 516 517 518 519} unit cycles cond "P=16, every output period, both MC sample points"
+     brief "Chain ratios: 512-519." revised {}
+     derived "N = 32P + S per setting (brief, use case 4)"}
+    {id counters_sequence lab lab4 quantity "Prescaler modulus per fck period within each output period: S x 33 then (16-S) x 32" kind match
+     limit match unit verdict cond "RTL and gate level, S = 0..7"
+     brief "Use case 4: A swallow counter (S = 0-7) and a program counter (P = 16) give N = 32P + S." revised {}}
+    {id counters_spice lab lab4 quantity "Counters at transistor level (kit cell netlists), clk 62.5 MHz: out period 16 clocks, MC high for the first S periods" kind match
+     limit match unit verdict cond "S = 0 and 7; tt/1.8/27, ss/1.62/125, ff/1.98/-40"
+     brief "CI must run this check on every landing: ngspice runs the short form of every test bench" revised {}}
+    {id counters_drc_klayout lab lab4 quantity "Counters P&R GDS (OpenROAD flow) KLayout sky130A_mr.drc items" kind zero
+     limit 0 unit errors cond "layout, density rules not applied (not a finished tile)"
+     brief "each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile)" revised {}}
+    {id counters_lvs lab lab4 quantity "Counters P&R GDS (Magic extraction) vs power-aware netlist, netgen" kind match
+     limit match unit verdict cond "layout vs openroad write_verilog -include_pwr_gnd"
+     brief "matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells)" revised {}}
     {id handover_sequence lab lab5 quantity "Verilog model vs ngspice count sequence, N=512 and 519" kind match
      limit match unit verdict cond "two output periods"
      brief "Use case 5: Accept when the Verilog model gives the same count sequence as ngspice for N = 512 and N = 519." revised {}}
