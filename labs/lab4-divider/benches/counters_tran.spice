@@ -1,5 +1,5 @@
 * Lab 4: transistor-level check of the synthesized counters (kit standard
-* cells from sky130_fd_sc_hd.spice), tt / 1.8 V / 27 C.
+* cells from sky130_fd_sc_hd.spice) at @CORNER@ / @VDD@ V / @TEMP@ C.
 * clk from a bench source at 62.5 MHz (16 ns; rising edges at 8 + 16k ns);
 * s tied to @S@.  After every clock edge k, MC and out are sampled at mid
 * period (16(k+1) ns): m_k is the modulus control registered on edge k (the
@@ -10,15 +10,17 @@
 *   mc_high      periods of the output period with MC=1 (S)
 *   mc_first     1 when those are exactly periods 0..S-1
 *   mc_high2     the same count for the next output period
-* Placeholders: @NETLIST@ (counters subckt), @S@ (0..7).
-.lib @MODELLIB@ tt
+* Placeholders: @NETLIST@ (counters subckt), @S@ (0..7), @S0@..@S2@ (pin
+* voltages of s), @CORNER@ @VDD@ @TEMP@, @VHALF@ (logic threshold, VDD/2).
+.lib @MODELLIB@ @CORNER@
 .include @NETLIST@
-.temp 27
+.temp @TEMP@
 .csparam sval=@S@
+.csparam vhalf=@VHALF@
 
-VDD vdd 0 1.8
-VCLK clk 0 PULSE(0 1.8 7.95n 0.1n 0.1n 7.9n 16n)
-VRST rst_n 0 PWL(0 0 4n 0 4.1n 1.8)
+VDD vdd 0 @VDD@
+VCLK clk 0 PULSE(0 @VDD@ 7.95n 0.1n 0.1n 7.9n 16n)
+VRST rst_n 0 PWL(0 0 4n 0 4.1n @VDD@)
 VS0 s0 0 @S0@
 VS1 s1 0 @S1@
 VS2 s2 0 @S2@
@@ -41,10 +43,10 @@ while k < nk
   let vo = v(out)[idx]
   let m[k] = 0
   let o[k] = 0
-  if vm > 0.9
+  if vm > vhalf
     let m[k] = 1
   end
-  if vo > 0.9
+  if vo > vhalf
     let o[k] = 1
   end
   let k = k + 1

@@ -1,0 +1,290 @@
+#!/usr/bin/env tclsh
+# Lab 4, counters: swallow counter + program counter (reference/counters.v)
+# from RTL to a routed, checked layout, with one PASS/FAIL row per check.
+#
+#   tclsh labs/lab4-divider/counters_flow.tcl ?-rtl FILE? ?-work DIR?
+#         ?-steps {rtl gate pnr spice}? ?-save ROWSFILE?
+#
+# Steps (all by default; output only under -work, default build/lab4):
+#   rtl    iverilog: RTL + behavioural 32/33 prescaler (benches/tb_counters.v),
+#          every output period for S = 0..7 -> counters_ratio_rtl, counters_sequence
+#   gate   yosys to kit cells (tt liberty), gate-level iverilog with the kit's
+#          Verilog models -> counters_ratio_gate, counters_sequence
+#   pnr    OpenROAD flow (reference/config.mk, sky130hd) on a copy of the RTL;
+#          KLayout full deck on the GDS -> counters_drc_klayout; Magic
+#          extraction vs openroad write_verilog -include_pwr_gnd (netgen)
+#          -> counters_lvs
+#   spice  the gate netlist at transistor level (kit cell SPICE) in ngspice,
+#          S = 0 and 7 (full form: 0..7) at three corners -> counters_spice
+# Exit code 1 on any FAIL.  IVDL_FORM=full|short (default short).
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+source [file join $here vlog2spice.tcl]
+
+set opt [dict create -rtl [file join $here reference counters.v] \
+             -work [file join [ivdl::top] build lab4] \
+             -steps {rtl gate pnr spice} -save ""]
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} {
+        puts stderr "usage: counters_flow.tcl ?-rtl FILE? ?-work DIR? ?-steps {rtl gate pnr spice}? ?-save FILE?"
+        exit 2
+    }
+    dict set opt $k $v
+}
+set rtl  [file normalize [dict get $opt -rtl]]
+set work [file normalize [dict get $opt -work]]
+set steps [dict get $opt -steps]
+file mkdir $work
+set top divider_counters
+set P 16
+set LIB [ivdl::pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set VMOD [ivdl::pdk libs.ref sky130_fd_sc_hd verilog]
+set bench [file join $here benches tb_counters.v]
+set ::times {}
+
+proc info_line {args} { puts "INFO  [join $args]" }
+proc timed {name script} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $script} res opts]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set ::times $name $dt
+    puts [format "TIME  %-22s %7.1f s" $name $dt]
+    return -options $opts $res
+}
+# run a command in dir with output to log; error with the log tail on failure
+proc run_log {dir log cmd {timeout 1800}} {
+    set cwd [pwd]; cd $dir
+    set rc [catch {exec timeout -k 5 $timeout {*}$cmd < /dev/null >& $log} msg]
+    cd $cwd
+    if {$rc} {
+        set fh [open [file join $dir $log] r]; set t [read $fh]; close $fh
+        error "[lindex $cmd 0] failed ([string trim $msg]): [string range [string trim $t] end-600 end]"
+    }
+    set fh [open [file join $dir $log] r]; set t [read $fh]; close $fh
+    return $t
+}
+
+# ---------------------------------------------------------------- iverilog
+# Simulate bench + sources; parse "PERIOD K= S= N= SEQ=" lines.
+# Returns dict S -> list of {K N SEQ}; error when the bench did not finish.
+proc simulate {dir sources defines} {
+    file mkdir $dir
+    set cmd [list iverilog -g2012 -o sim.vvp]
+    foreach d $defines { lappend cmd -D$d }
+    run_log $dir iverilog.log [concat $cmd $sources]
+    set out [run_log $dir vvp.log [list vvp -n sim.vvp] 600]
+    if {![regexp -line {^DONE (\d+)} $out -> n]} {
+        error "bench did not finish (no DONE line[expr {[regexp {TIMEOUT} $out] ? ", TIMEOUT" : ""}])"
+    }
+    set per {}
+    foreach {- k s n seq} [regexp -all -inline -line {^PERIOD K=(\d+) S=(\d+) N=(\d+) SEQ=(.*)$} $out] {
+        dict lappend per $s [list $k $n [string trim $seq]]
+    }
+    return $per
+}
+
+# The ratio list (one N per S, in order) and the sequence verdict.
+proc judge_periods {per P} {
+    set ratios {}
+    set bad {}
+    for {set s 0} {$s < 8} {incr s} {
+        if {![dict exists $per $s]} { lappend ratios none; lappend bad "S=$s: no period"; continue }
+        set ns [lsort -unique [lmap e [dict get $per $s] {lindex $e 1}]]
+        lappend ratios [expr {[llength $ns] == 1 ? $ns : [join $ns /]}]
+        set want [concat [lrepeat $s 33] [lrepeat [expr {$P - $s}] 32]]
+        foreach e [dict get $per $s] {
+            lassign $e k n seq
+            if {$seq ne $want || $n != 32 * $P + $s} {
+                lappend bad "S=$s K=$k: N=$n seq {$seq}"
+            }
+        }
+        # 2 sample points x 3 periods each
+        if {[llength [dict get $per $s]] < 6} { lappend bad "S=$s: only [llength [dict get $per $s]] periods" }
+    }
+    return [list $ratios $bad]
+}
+
+proc show_sequences {per} {
+    foreach s [lsort -integer [dict keys $per]] {
+        set e [lindex [dict get $per $s] 0]
+        set seq [lindex $e 2]
+        set n33 [llength [lsearch -all $seq 33]]; set n32 [llength [lsearch -all $seq 32]]
+        info_line [format "S=%d N=%s moduli: %d x 33, %d x 32 (%s)" $s [lindex $e 1] $n33 $n32 $seq]
+    }
+}
+
+set sequence_verdicts {}
+
+if {"rtl" in $steps} {
+    if {[catch {
+        timed rtl_sim { set per [simulate [file join $work rtl] [list $bench $rtl] {}] }
+        lassign [judge_periods $per $P] ratios bad
+        show_sequences $per
+        ivdl::rows::row counters_ratio_rtl $ratios "RTL, S=0..7, MC sampled at the fck edge and 16 fin cycles before"
+        lappend sequence_verdicts rtl $bad
+    } err]} {
+        ivdl::rows::unmeasured counters_ratio_rtl $err "RTL"
+        lappend sequence_verdicts rtl [list "RTL: $err"]
+    }
+}
+
+set gate_v [file join $work synth $top.v]
+if {"gate" in $steps} {
+    if {[catch {
+        set d [file join $work synth]
+        file mkdir $d
+        set fh [open [file join $d synth.ys] w]
+        puts $fh [join [list \
+            "read_verilog -sv $rtl" \
+            "synth -top $top -flatten" \
+            "dfflibmap -liberty $LIB" \
+            "abc -liberty $LIB -dont_use *lpflow* -dont_use *probe*" \
+            "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO" \
+            "splitnets" "opt_clean -purge" "stat -liberty $LIB" \
+            "write_verilog -noattr -noexpr $gate_v"] \n]
+        close $fh
+        file delete -force $gate_v
+        timed synth { set ylog [run_log $d yosys.log [list yosys -q -l yosys.out synth.ys]] }
+        if {![file exists $gate_v]} { error "yosys wrote no netlist" }
+        set fh [open [file join $d yosys.out] r]; set yo [read $fh]; close $fh
+        regexp {Chip area for module '\\?divider_counters':\s*([0-9.]+)} $yo -> area
+        set cells [regexp -all -line {^\s*sky130_fd_sc_hd__\w+\s+\S+\s*\(} [read [set fh [open $gate_v]]][close $fh]]
+        info_line "synthesis: $cells cells, cell area [expr {[info exists area] ? $area : "?"}] um2"
+        timed gate_sim {
+            set per [simulate [file join $work gate] \
+                         [list $bench $gate_v [file join $VMOD primitives.v] [file join $VMOD sky130_fd_sc_hd.v]] \
+                         {FUNCTIONAL UNIT_DELAY=#1}]
+        }
+        lassign [judge_periods $per $P] ratios bad
+        ivdl::rows::row counters_ratio_gate $ratios "gate netlist, unit delay, S=0..7, both MC sample points"
+        lappend sequence_verdicts gate $bad
+    } err]} {
+        ivdl::rows::unmeasured counters_ratio_gate $err "gate level"
+        lappend sequence_verdicts gate [list "gate: $err"]
+    }
+}
+
+if {[llength $sequence_verdicts]} {
+    set bad {}; set where {}
+    foreach {w b} $sequence_verdicts { lappend where $w; set bad [concat $bad $b] }
+    if {[llength $bad]} {
+        ivdl::rows::row counters_sequence mismatch "[join $where " + "]" [join [lrange $bad 0 2] "; "]
+    } else {
+        ivdl::rows::row counters_sequence match "[join $where " + "], S=0..7: S x 33 then (16-S) x 32"
+    }
+}
+
+# ---------------------------------------------------------------- P&R
+if {"pnr" in $steps} {
+    set d [file join $work pnr]
+    file delete -force $d
+    file mkdir [file join $d src] [file join $d orfs]
+    foreach f {config.mk counters.sdc} { file copy [file join $here reference $f] [file join $d src $f] }
+    file copy $rtl [file join $d src counters.v]
+    set gds ""
+    if {![info exists ::env(FLOW_HOME)]} { set ::env(FLOW_HOME) /opt/orfs/flow }
+    if {[catch {
+        timed pnr {
+            run_log [file join $d orfs] make.log [list make -f [file join $::env(FLOW_HOME) Makefile] \
+                DESIGN_CONFIG=[file join $d src config.mk] WORK_HOME=[file join $d orfs]] 3000
+        }
+        set res [file join $d orfs results sky130hd lab4_counters base]
+        set gds [file join $res 6_final.gds]
+        if {![file exists $gds]} { error "the flow wrote no 6_final.gds" }
+        set fh [open [file join $res 6_final.def] r]; set def [read $fh]; close $fh
+        if {[regexp {UNITS DISTANCE MICRONS (\d+)} $def -> u] &&
+            [regexp {DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $def -> x0 y0 x1 y1]} {
+            info_line [format "die %.1f x %.1f um" [expr {($x1-$x0)/double($u)}] [expr {($y1-$y0)/double($u)}]]
+        }
+    } err]} {
+        ivdl::rows::unmeasured counters_drc_klayout $err
+        ivdl::rows::unmeasured counters_lvs $err
+        set gds ""
+    }
+    if {$gds ne ""} {
+        # KLayout full deck (no density rules: not a finished tile)
+        if {[catch {
+            timed drc_klayout { lassign [ivdl::eda::klayout_drc $gds $top [file join $d drc]] n why }
+            if {$n eq ""} { error $why }
+            if {$n > 0} { info_line "DRC categories: [ivdl::eda::lyrdb_categories [file join $d drc $top.lyrdb]]" }
+            ivdl::rows::row counters_drc_klayout $n "GDS of the OpenROAD flow, feol/beol/offgrid/floating_met"
+        } err]} { ivdl::rows::unmeasured counters_drc_klayout $err }
+        # LVS: Magic extraction vs power-aware netlist
+        if {[catch {
+            set lv [file join $d lvs]
+            file mkdir $lv
+            set fh [open [file join $lv write_pwr.tcl] w]
+            puts $fh "read_db [file join $res 6_final.odb]\nwrite_verilog -include_pwr_gnd [file join $lv ${top}_pwr.v]\nexit"
+            close $fh
+            timed lvs {
+                run_log $lv openroad.log [list openroad -no_init -exit write_pwr.tcl]
+                set fh [open [file join $lv extract.tcl] w]
+                puts $fh [join [list "gds read $gds" "load $top" "select top cell" \
+                    "extract no all" "extract do local" "extract all" "ext2spice lvs" \
+                    "ext2spice -o ${top}_lay.spice" "quit -noprompt"] \n]
+                close $fh
+                lassign [ivdl::eda::magic $lv [file join $lv extract.tcl]] code text
+                if {![file exists [file join $lv ${top}_lay.spice]]} { error "Magic extraction wrote no netlist" }
+                set sch [lab4::vlog2spice [file join $lv ${top}_pwr.v] [file join $lv ${top}_sch.spice] -power {}]
+                set v [ivdl::eda::lvs [file join $lv ${top}_lay.spice] $top [file join $lv ${top}_sch.spice] $top $lv $top]
+            }
+            set n 0; set logic {}
+            dict for {c k} [dict get $sch cells] { incr n $k }
+            info_line "routed netlist: $n cells with devices (fill/tap cells without devices left out)"
+            set fh [open [file join $lv ${top}_pwr.v] r]; set pv [read $fh]; close $fh
+            info_line "routed netlist: [regexp -all {sky130_fd_sc_hd__tapvpwrvgnd_1 } $pv] tap, [regexp -all {sky130_fd_sc_hd__fill_\d+ } $pv] fill cells"
+            if {[dict get $v verdict] eq "match"} {
+                ivdl::rows::row counters_lvs match "Magic extraction vs write_verilog -include_pwr_gnd"
+            } else {
+                ivdl::rows::row counters_lvs mismatch "Magic extraction vs write_verilog -include_pwr_gnd" \
+                    [join [dict get $v reasons] "; "]
+            }
+        } err]} { ivdl::rows::unmeasured counters_lvs $err }
+    }
+}
+
+# ---------------------------------------------------------------- ngspice
+if {"spice" in $steps} {
+    if {[catch {
+        if {![file exists $gate_v]} { error "no gate netlist (run the gate step)" }
+        set d [file join $work spice]
+        file mkdir $d
+        set net [file join $d ${top}_cells.spice]
+        lab4::vlog2spice $gate_v $net -ports {clk rst_n s[0] s[1] s[2] mc out VDD VSS}
+        set svals [expr {[ivdl::form] eq "full" ? {0 1 2 3 4 5 6 7} : {0 7}}]
+        set jobs {}
+        foreach c [ivdl::corners three] {
+            dict with c {}
+            foreach s $svals {
+                set sub [dict create netlist $net s $s corner $process vdd $vdd temp $temp \
+                             vhalf [expr {$vdd / 2.0}]]
+                foreach b {0 1 2} { dict set sub s$b [expr {($s >> $b) & 1 ? $vdd : 0}] }
+                lappend jobs [dict create name ${name}_s$s \
+                    text [ivdl::spice::deck [file join $here benches counters_tran.spice] $sub] \
+                    expect {out_period mc_high mc_first mc_high2} corner $name s $s]
+            }
+        }
+        # the job pool writes under build/: the work folder must be there
+        set b [ivdl::build]/
+        if {[string first $b $d/] != 0} { error "-work must be under $b" }
+        set area [file join [string range $d [string length $b] end] runs]
+        timed spice { set r [ivdl::spice::run_jobs $jobs -area $area] }
+        set bad {}
+        foreach j $jobs {
+            set x [dict get $r [dict get $j name]]
+            if {![dict get $x ok]} { lappend bad "[dict get $j name]: [dict get $x error]"; continue }
+            set m [dict get $x results]
+            set s [dict get $j s]
+            info_line [format "spice %-22s out period %s clocks, MC high %s / %s periods, first S: %s" \
+                           [dict get $j name] [dict get $m out_period] [dict get $m mc_high] [dict get $m mc_high2] [dict get $m mc_first]]
+            if {[dict get $m out_period] != 16 || [dict get $m mc_high] != $s || [dict get $m mc_high2] != $s || [dict get $m mc_first] != 1} {
+                lappend bad "[dict get $j name]: period [dict get $m out_period], MC high [dict get $m mc_high]/[dict get $m mc_high2]"
+            }
+        }
+        ivdl::rows::row counters_spice [expr {[llength $bad] ? "mismatch" : "match"}] \
+            "S={$svals} x tt/ss/ff, 62.5 MHz clk" [join [lrange $bad 0 1] "; "]
+    } err]} { ivdl::rows::unmeasured counters_spice $err }
+}
+
+exit [ivdl::rows::finish "lab4 counters" [dict get $opt -save]]
