@@ -51,14 +51,22 @@ proc row_verdicts {out} {
 
 set files [expr {$argc ? $argv : [lsort [glob -directory $here test_*.tcl]]}]
 set t0 [clock seconds]
-foreach f $files {
-    puts "== [file tail $f]"
-    if {[catch {source $f} err]} {
+set stage_times {}
+# test files run at global level: keep the runner's own state in ::runner
+foreach ::runner(file) $files {
+    set ::runner(name) [file tail $::runner(file)]
+    puts "== $::runner(name)"
+    set ::runner(t) [clock milliseconds]
+    if {[catch {source $::runner(file)} err]} {
         incr ::failed
-        puts "FAIL  [file tail $f] stopped: $err"
+        puts "FAIL  $::runner(name) stopped: $err"
     }
+    lappend stage_times $::runner(name) [expr {([clock milliseconds] - $::runner(t)) / 1000.0}]
 }
-puts "time [expr {[clock seconds] - $t0}] s"
+# where the minutes go (README keeps the measured table)
+puts "time per stage:"
+foreach {f s} $stage_times { puts [format "  %-28s %7.1f s" $f $s] }
+puts "time total [expr {[clock seconds] - $t0}] s on [ivdl::njobs] jobs"
 if {[llength $::failures]} { puts "failures: [join $::failures {, }]" }
 puts "$::passed passed, $::failed failed"
 exit [expr {$::failed > 0 || $::passed == 0}]
