@@ -184,6 +184,9 @@ if {"pnr" in $steps} {
     file copy $rtl [file join $d src counters.v]
     set gds ""
     if {![info exists ::env(FLOW_HOME)]} { set ::env(FLOW_HOME) /opt/orfs/flow }
+    # OpenMP threads that spin while waiting made global placement of this
+    # 40-cell block take 73 s instead of 1 s on a loaded machine
+    if {![info exists ::env(OMP_WAIT_POLICY)]} { set ::env(OMP_WAIT_POLICY) PASSIVE }
     if {[catch {
         timed pnr {
             run_log [file join $d orfs] make.log [list make -f [file join $::env(FLOW_HOME) Makefile] \

@@ -1,0 +1,37 @@
+# Lab 4 counters: known-bad submissions, generated at test time from the
+# reference counters.v by a text edit (never committed as files).
+#
+#   lab4_cases               list of {name edit {from to} fail {rows} pass {rows} why}
+#   lab4_case_make NAME FILE writes the bad counters.v to FILE
+set lab4_ref [file normalize [file join [file dirname [info script]] .. .. .. labs lab4-divider reference counters.v]]
+
+proc lab4_cases {} {
+    return {
+        {name mc_inverted
+         from {mc   <= (sc_next != 0);} to {mc   <= (sc_next == 0);}
+         fail {counters_ratio_rtl counters_sequence} pass {}
+         why "MC polarity inverted: 16-S periods of 33, N = 528-S"}
+        {name swallow_stops_at_one
+         from {mc   <= (sc_next != 0);} to {mc   <= (sc_next > 1);}
+         fail {counters_ratio_rtl counters_sequence} pass {}
+         why "swallow count ends one period early (MC from count > 1): S-1 periods of 33, ratios off by one"}
+        {name swallow_reload_late
+         from {wire          load    = (pcnt == 1);} to {wire          load    = (pcnt == 0);}
+         fail {counters_sequence} pass {counters_ratio_rtl}
+         why "swallow counter reloaded one fck period late: the 33-block moves to periods 1..S (ratios unchanged)"}
+    }
+}
+
+proc lab4_case_make {name file} {
+    foreach c [lab4_cases] {
+        if {[dict get $c name] ne $name} continue
+        set fh [open $::lab4_ref r]; set t [read $fh]; close $fh
+        set from [dict get $c from]
+        if {[string first $from $t] < 0} { error "lab4 case $name: '$from' not in counters.v" }
+        set t [string map [list $from [dict get $c to]] $t]
+        file mkdir [file dirname $file]
+        set fh [open $file w]; puts -nonewline $fh $t; close $fh
+        return $file
+    }
+    error "unknown lab4 case $name"
+}
