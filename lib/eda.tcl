@@ -5,6 +5,9 @@ namespace eval ivdl::eda {}
 # Run a command with a timeout, output to a log file.
 # Returns {status text}.
 proc ivdl::eda::_exec {dir log timeout cmd} {
+    # absolute paths: the command runs in dir
+    set dir [file normalize $dir]
+    set log [file normalize $log]
     set cwd [pwd]
     cd $dir
     set status [catch {exec timeout -k 5 $timeout {*}$cmd < /dev/null >& $log} msg opts]
