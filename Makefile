@@ -14,7 +14,8 @@ LABS := $(sort $(wildcard labs/lab*/grade.tcl))
 all: setup
 	@for g in $(LABS); do \
 	  d=$$(dirname $$g); echo "=== $$d (full form)"; \
-	  IVDL_FORM=full $(TCLSH) $$g $$d/reference || true; \
+	  l=$$(basename $$d); \
+	  IVDL_FORM=full $(TCLSH) $$g -save build/results/$${l%%-*}.rows $$d/reference || true; \
 	done
 	@$(MAKE) --no-print-directory spec
 
