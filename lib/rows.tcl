@@ -99,3 +99,17 @@ proc ivdl::rows::table {resultfiles} {
         }
     }
 }
+
+# Like `row`, but the conditions narrow the spec row's set to `expected`
+# (e.g. the ratio row allows {32 33}; with MC=1 every period must be 33).
+# PASS only when the spec row passes and every measured value is expected.
+proc ivdl::rows::row_expect {id measured expected {cond ""} {note ""}} {
+    variable log
+    set v [ivdl::spec::judge $id $measured]
+    foreach m $measured { if {$m ni $expected} { set v FAIL } }
+    set shown [_fmt $measured]
+    if {$note ne ""} { append shown " ($note)" }
+    _print $v $id $shown $cond
+    lappend log [dict create id $id verdict $v measured $measured cond $cond]
+    return $v
+}

@@ -85,6 +85,10 @@ set ::ivdl_spec_rows {
     {id prescaler_glitch lab lab3 quantity "Narrowest pulse at the mux output, in input periods" kind min
      limit 0.5 unit "Tin" cond "every pulse, across phase switches"
      brief "Use case 3: No glitch narrower than half an input period appears at the mux output." revised {}}
+    {id prescaler_timing_margin lab lab3 quantity "Prescaler phase-step timing margin: slack of the select edges before the windows where the old and new phases differ" kind min
+     limit 0.25 unit Tin cond "every phase step in the window, MC=1"
+     brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {}
+     derived "a select edge inside the window where the two phases differ is a glitch and a miscount; keep 0.25 Tin of slack for the ILFD phase spacing error (2 % of Tout = 0.16 Tin) and mux/extraction skew"}
     {id chain_519_sequence lab lab4 quantity "Extracted chain at N=519: prescaler cycles per output period" kind match
      limit match unit "7x33 + 9x32" cond "two output periods, fin 2.0 GHz"
      brief "Use case 4: The full extracted chain at N = 519 shows 7 cycles of 33 and 9 of 32 over two output periods." revised {}}

@@ -1,0 +1,126 @@
+#!/usr/bin/env tclsh
+# Lab 3 grader: the phase-switching 32/33 prescaler.
+#   tclsh labs/lab3-prescaler/grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR
+# The submission holds prescaler.spice (.subckt prescaler, pins below, kit
+# devices and sky130_fd_sc_hd cells only; internal select nets SEL0..SEL7).
+# One transistor-level transient per corner and fin (MC=0 and MC=1 looped in
+# the process), driven by an ideal 8-phase stand-in for the ILFD.
+# Rows: prescaler_ratio (every period 32 with MC=0, 33 with MC=1, per corner,
+# fin, MC), prescaler_glitch, prescaler_current, prescaler_timing_margin (per
+# corner).  Exit 1 on any FAIL.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+
+set cell prescaler
+set pins {VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT}
+set rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}
+set a [ivdl::grade::args lab3 $argv]
+set work [dict get $a work]
+
+proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
+proc done {} {
+    global a
+    exit [ivdl::rows::finish "lab3 [file tail [dict get $a sub]]" [dict get $a save]]
+}
+
+lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
+if {!$ok} { fail_all $rows $why; done }
+set sub [file join $work sub]
+set dut [file join $sub prescaler.spice]
+if {![file isfile $dut]} { fail_all $rows "missing file prescaler.spice"; done }
+lassign [ivdl::grade::check_subckt $dut $cell $pins] ok why
+if {!$ok} { fail_all $rows $why; done }
+
+# Operating points.  Short form: tt/ss/ff x 1.6/2.0/2.4 GHz x MC 0/1, 1 output
+# period skipped after reset, 4 judged; full form: five corners, 2 skipped,
+# 8 judged (every phase step including the wrap 7 -> 0), finer time step.
+set full [expr {[ivdl::form] eq "full"}]
+set corners [ivdl::corners [expr {$full ? "five" : "three"}]]
+set fins {1.6 2.0 2.4}
+set mcs {0 1}
+set nskip [expr {$full ? 2 : 1}]
+set nper  [expr {$full ? 8 : 4}]
+set bench [dict create vcm 1.45 vsw 0.35 rsrc 1000 trf 1 stepdiv [expr {$full ? 10 : 6}] \
+               nskip $nskip nper $nper \
+               stdcells [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+set tpl [file join $here benches prescaler_ratio.spice]
+set jobs {}
+foreach c $corners {
+    foreach f $fins {
+        set s [dict merge $bench [dict create corner [dict get $c process] vdd [dict get $c vdd] \
+                                      temp [dict get $c temp] dut $dut fin $f mc $mcs]]
+        set expect {}
+        foreach m $mcs { foreach k {counts glitch idd steps} { lappend expect ${k}_${f}_$m } }
+        lappend jobs [dict create name [dict get $c name]_$f expect $expect text [ivdl::spice::deck $tpl $s]]
+    }
+}
+puts stderr "lab3: [llength $jobs] ngspice jobs ([ivdl::form] form)"
+set r [ivdl::spice::run_jobs $jobs -area [file join grade lab3 [file tail $work] spice] \
+           -timeout [expr {$full ? 1800 : 600}]]
+
+# counts as printed by ngspice -> integers where whole
+proc norm {l} {
+    set o {}
+    foreach x $l {
+        if {[string is double -strict $x] && abs($x - round($x)) < 1e-9} { lappend o [expr {int(round($x))}] } else { lappend o $x }
+    }
+    return $o
+}
+set ilfd [ivdl::spec::limit ilfd_current]
+foreach c $corners {
+    set cn [dict get $c name]
+    set gl {}; set id {}; set mg {}; set err ""
+    foreach f $fins {
+        set j [dict get $r ${cn}_$f]
+        foreach m $mcs {
+            set cond "$cn fin $f GHz MC=$m"
+            if {![dict get $j ok]} {
+                ivdl::rows::unmeasured prescaler_ratio [dict get $j error] $cond
+                set err [dict get $j error]
+                continue
+            }
+            set res [dict get $j results]
+            set counts [norm [dict get $res counts_${f}_$m]]
+            set want [expr {32 + $m}]
+            set note "expected $want"
+            if {[llength $counts] < $nper} {
+                set note "only [llength $counts] of $nper periods, expected $want"
+                lappend counts short
+            }
+            ivdl::rows::row_expect prescaler_ratio $counts [list $want] "$cond, $nskip skipped" $note
+            lappend gl [list [dict get $res glitch_${f}_$m] "fin $f MC=$m"]
+            lappend id [list [dict get $res idd_${f}_$m] "fin $f MC=$m"]
+            if {$m == 1} {
+                if {[dict exists $res margin_${f}_$m]} {
+                    lappend mg [list [dict get $res margin_${f}_$m] "fin $f add [format %.2f [dict get $res margin_add_${f}_$m]] remove [format %.2f [dict get $res margin_rem_${f}_$m]]"]
+                } else {
+                    lappend mg [list none "fin $f: no phase step seen"]
+                }
+            }
+        }
+    }
+    set why [expr {$err ne "" ? $err : "no point simulated"}]
+    # narrowest pulse over every fin and MC of this corner
+    if {[llength $gl]} {
+        lassign [lindex [lsort -real -index 0 $gl] 0] v w
+        ivdl::rows::row prescaler_glitch $v "$cn, every pulse, worst at $w" "[llength $gl] points"
+    } else { ivdl::rows::unmeasured prescaler_glitch $why $cn }
+    # current: measured part (mux, converter, /4, enable, pointer) + the ILFD's budget
+    if {[llength $id]} {
+        lassign [lindex [lsort -real -decreasing -index 0 $id] 0] v w
+        ivdl::rows::row prescaler_current [expr {$v + $ilfd}] "$cn, worst at $w" \
+            [format "measured %.3f mA without ILFD + ILFD budget %g mA from ilfd_current" $v $ilfd]
+    } else { ivdl::rows::unmeasured prescaler_current $why $cn }
+    if {[llength $mg]} {
+        set num {}; set bad {}
+        foreach e $mg { if {[string is double -strict [lindex $e 0]]} { lappend num $e } else { lappend bad $e } }
+        if {[llength $bad]} {
+            ivdl::rows::unmeasured prescaler_timing_margin [lindex $bad 0 1] "$cn MC=1"
+        } else {
+            lassign [lindex [lsort -real -index 0 $num] 0] v w
+            ivdl::rows::row prescaler_timing_margin $v "$cn MC=1, worst at $w"
+        }
+    } else { ivdl::rows::unmeasured prescaler_timing_margin $why "$cn MC=1" }
+}
+done

@@ -1,0 +1,130 @@
+* prescaler.spice -- phase-switching 32/33 prescaler (Lab 3 reference)
+*
+* Pins: VDD VSS P0..P7 N0..N7 (ILFD phases, differential CML levels; Pk lags
+*       P(k-1) by one input period Tin = 45 deg at fin/8), MC (1 -> /33),
+*       RST (active high, asynchronous), OUT (fin/32 or fin/33, CMOS, to the counters)
+*
+* Architecture
+*  1. 8:1 mux of the CML phases with transmission gates on P and N (the ILFD
+*     common mode ~1.45 V: the PMOS of each gate conducts), one differential
+*     CML-to-CMOS converter after the mux (NMOS pair, PMOS mirror load, two
+*     inverters) -> MX, the restored mux output (fin/8, rising with the phase).
+*  2. divide-by-4: 2-bit Johnson counter Q1,Q2 clocked by MX rising; OUT = Q2.
+*  3. phase-change enable: MCL = MC sampled on the falling edge of the /4
+*     output (mid output period, MC from the counters is settled);
+*     STEP = MCL & Q1 & !Q2 is high for exactly one MX period, the one that
+*     ends with the rising edge of OUT.
+*  4. phase pointer, make-before-break:
+*       R (one-hot, 8 FFs, MX rising)  : R <= STEP ? rotate(R) : R   (k -> k+1, the lagging phase)
+*       C (copy,    8 FFs, MX falling) : C <= R   (clocked by MXB0, one
+*                                         inverter before MX: early removal)
+*     Reset selects phase 6 (R6 = C6 = 1), so the wrap 7 -> 0 comes in the
+*     first periods of a short bench.
+*       SELk = Rk | Ck  (gate on the transmission gates of phase k)
+*     At the step edge R adds phase k+1 while C still holds phase k: the mux
+*     ORs Pk and Pk+1, identical to Pk until Pk falls (window 4 Tin after the
+*     MX edge).  The falling MX edge (now Pk+1 falling) copies R into C and
+*     drops phase k while both phases are low (window 3 Tin).  Neither step
+*     has a lower bound on its delay, only an upper one (see the timing-margin
+*     row).  The period that contains the step is 9 Tin: 3*8 + 9 = 33.
+*  Slow logic: sky130_fd_sc_hd cells by reference; the bench includes the
+*  kit's sky130_fd_sc_hd.spice (needs the combined model lib, scale=1u).
+*  Internal nets SEL0..SEL7 (active-high mux select) are probed by the bench.
+*
+.subckt prescaler VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT
+* ---- 8:1 transmission-gate mux (P side -> MXP, N side -> MXN)
+XTPN0 MXP SEL0 P0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP0 MXP SELB0 P0 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN0 MXN SEL0 N0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP0 MXN SELB0 N0 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTPN1 MXP SEL1 P1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP1 MXP SELB1 P1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN1 MXN SEL1 N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP1 MXN SELB1 N1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTPN2 MXP SEL2 P2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP2 MXP SELB2 P2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN2 MXN SEL2 N2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP2 MXN SELB2 N2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTPN3 MXP SEL3 P3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP3 MXP SELB3 P3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN3 MXN SEL3 N3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP3 MXN SELB3 N3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTPN4 MXP SEL4 P4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP4 MXP SELB4 P4 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN4 MXN SEL4 N4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP4 MXN SELB4 N4 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTPN5 MXP SEL5 P5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP5 MXP SELB5 P5 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN5 MXN SEL5 N5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP5 MXN SELB5 N5 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTPN6 MXP SEL6 P6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP6 MXP SELB6 P6 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN6 MXN SEL6 N6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP6 MXN SELB6 N6 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTPN7 MXP SEL7 P7 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTPP7 MXP SELB7 P7 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XTNN7 MXN SEL7 N7 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTNP7 MXN SELB7 N7 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+* ---- bias: long PMOS (gate at VSS) into an NMOS diode
+XMBP NB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+* ---- CML-to-CMOS converter
+XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5
+XM1 CA MXP TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XM2 CO MXN TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XM3 CA CA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XM4 CO CA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XI1 CO VSS VSS VDD VDD MXB0 sky130_fd_sc_hd__inv_2
+XI2 MXB0 VSS VSS VDD VDD MX sky130_fd_sc_hd__clkinv_4
+* ---- reset
+XIR RST VSS VSS VDD VDD RB sky130_fd_sc_hd__inv_2
+* ---- divide-by-4 (Johnson), OUT = Q2
+XF1 MX Q2B RB VSS VSS VDD VDD Q1 sky130_fd_sc_hd__dfrtp_1
+XF2 MX Q1 RB VSS VSS VDD VDD Q2 sky130_fd_sc_hd__dfrtp_1
+XIQ2 Q2 VSS VSS VDD VDD Q2B sky130_fd_sc_hd__inv_1
+XBO Q2 VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
+* ---- phase-change enable: MC sampled on the falling edge of OUT (rising Q2B)
+XFE Q2B MC RB VSS VSS VDD VDD MCL sky130_fd_sc_hd__dfrtp_1
+XST MCL Q1 Q2B VSS VSS VDD VDD STEP sky130_fd_sc_hd__and3_1
+* ---- phase pointer R (MX rising) and copy C (MX falling = MXB0 rising)
+XMR0 R0 R7 STEP VSS VSS VDD VDD DR0 sky130_fd_sc_hd__mux2_1
+XR0 MX DR0 RB VSS VSS VDD VDD R0 sky130_fd_sc_hd__dfrtp_1
+XC0 MXB0 R0 RB VSS VSS VDD VDD C0 sky130_fd_sc_hd__dfrtp_1
+XS0 R0 C0 VSS VSS VDD VDD SELB0 sky130_fd_sc_hd__nor2_2
+XSI0 SELB0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__inv_1
+XMR1 R1 R0 STEP VSS VSS VDD VDD DR1 sky130_fd_sc_hd__mux2_1
+XR1 MX DR1 RB VSS VSS VDD VDD R1 sky130_fd_sc_hd__dfrtp_1
+XC1 MXB0 R1 RB VSS VSS VDD VDD C1 sky130_fd_sc_hd__dfrtp_1
+XS1 R1 C1 VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__nor2_2
+XSI1 SELB1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__inv_1
+XMR2 R2 R1 STEP VSS VSS VDD VDD DR2 sky130_fd_sc_hd__mux2_1
+XR2 MX DR2 RB VSS VSS VDD VDD R2 sky130_fd_sc_hd__dfrtp_1
+XC2 MXB0 R2 RB VSS VSS VDD VDD C2 sky130_fd_sc_hd__dfrtp_1
+XS2 R2 C2 VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__nor2_2
+XSI2 SELB2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__inv_1
+XMR3 R3 R2 STEP VSS VSS VDD VDD DR3 sky130_fd_sc_hd__mux2_1
+XR3 MX DR3 RB VSS VSS VDD VDD R3 sky130_fd_sc_hd__dfrtp_1
+XC3 MXB0 R3 RB VSS VSS VDD VDD C3 sky130_fd_sc_hd__dfrtp_1
+XS3 R3 C3 VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__nor2_2
+XSI3 SELB3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__inv_1
+XMR4 R4 R3 STEP VSS VSS VDD VDD DR4 sky130_fd_sc_hd__mux2_1
+XR4 MX DR4 RB VSS VSS VDD VDD R4 sky130_fd_sc_hd__dfrtp_1
+XC4 MXB0 R4 RB VSS VSS VDD VDD C4 sky130_fd_sc_hd__dfrtp_1
+XS4 R4 C4 VSS VSS VDD VDD SELB4 sky130_fd_sc_hd__nor2_2
+XSI4 SELB4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__inv_1
+XMR5 R5 R4 STEP VSS VSS VDD VDD DR5 sky130_fd_sc_hd__mux2_1
+XR5 MX DR5 RB VSS VSS VDD VDD R5 sky130_fd_sc_hd__dfrtp_1
+XC5 MXB0 R5 RB VSS VSS VDD VDD C5 sky130_fd_sc_hd__dfrtp_1
+XS5 R5 C5 VSS VSS VDD VDD SELB5 sky130_fd_sc_hd__nor2_2
+XSI5 SELB5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__inv_1
+XMR6 R6 R5 STEP VSS VSS VDD VDD DR6 sky130_fd_sc_hd__mux2_1
+XR6 MX DR6 RB VSS VSS VDD VDD R6 sky130_fd_sc_hd__dfstp_1
+XC6 MXB0 R6 RB VSS VSS VDD VDD C6 sky130_fd_sc_hd__dfstp_1
+XS6 R6 C6 VSS VSS VDD VDD SELB6 sky130_fd_sc_hd__nor2_2
+XSI6 SELB6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__inv_1
+XMR7 R7 R6 STEP VSS VSS VDD VDD DR7 sky130_fd_sc_hd__mux2_1
+XR7 MX DR7 RB VSS VSS VDD VDD R7 sky130_fd_sc_hd__dfrtp_1
+XC7 MXB0 R7 RB VSS VSS VDD VDD C7 sky130_fd_sc_hd__dfrtp_1
+XS7 R7 C7 VSS VSS VDD VDD SELB7 sky130_fd_sc_hd__nor2_2
+XSI7 SELB7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__inv_1
+.ends prescaler
