@@ -29,6 +29,10 @@ if {!$ok} { fail_all $rows $why; done }
 set sub [file join $work sub]
 set dut [file join $sub prescaler.spice]
 if {![file isfile $dut]} { fail_all $rows "missing file prescaler.spice"; done }
+set fh [open $dut r]; set text [read $fh]; close $fh
+if {[regexp -line {^.*\mTODO\M.*$} $text line]} {
+    fail_all $rows "prescaler.spice still has a TODO: [string trim $line]"; done
+}
 lassign [ivdl::grade::check_subckt $dut $cell $pins] ok why
 if {!$ok} { fail_all $rows $why; done }
 

@@ -97,6 +97,7 @@ foreach f @FIN@
    let np = nper
   end
   set cl = ( )
+  let tre = tstop
   let i = 1
   let tprev = 0
   while i le np + 1

@@ -1,0 +1,37 @@
+# Lab 3 — the phase-switching 32/33 prescaler
+
+The ILFD gives eight phases P0..P7 (differential, N0..N7) at fin/8, 45° (one
+input period Tin) apart; Pk lags P(k-1).  An 8:1 mux picks one, a divide-by-4
+divides it, and once per output period — when MC = 1 — the mux steps to the
+adjacent *lagging* phase, so that period is one Tin longer: 32 -> 33.
+
+Hand in `prescaler.spice` with `.subckt prescaler VDD VSS P0..P7 N0..N7 MC RST OUT`
+(start from `template/`).  Kit devices and `sky130_fd_sc_hd` cells by
+reference only; the select of phase k must be the net `SEL<k>` (active high).
+
+The phases come at CML levels (bench: common mode 1.45 V, 0.35 V swing,
+1 kΩ source): restore them to CMOS in the block.
+
+**The glitch.**  Pk and Pk+1 differ during one Tin after each edge of Pk.
+A select change inside those windows makes a runt pulse and a miscount.
+Either time the switch into the 3-Tin windows where both phases agree, or
+(the reference) switch make-before-break: add Pk+1 on the step edge
+(harmless until Pk falls, 4 Tin later), drop Pk on the following falling
+mux edge (harmless for 3 Tin).
+
+    tclsh labs/lab3-prescaler/grade.tcl path/to/your/folder
+    IVDL_FORM=full tclsh labs/lab3-prescaler/grade.tcl path/to/your/folder
+
+| row | what | limit |
+|---|---|---|
+| `prescaler_ratio` | input cycles of every output period, per corner, fin 1.6/2.0/2.4 GHz, MC | all 32 (MC=0) / all 33 (MC=1) |
+| `prescaler_glitch` | narrowest pulse at the mux output (restored MX and analog MXP−MXN), in Tin | ≥ 0.5 |
+| `prescaler_current` | your block's supply current + the ILFD's 2 mA budget (`ilfd_current`) | ≤ 4 mA |
+| `prescaler_timing_margin` | slack of every SEL edge before the window where old and new phases differ, in Tin | ≥ 0.25 |
+
+Short form: tt/1.8 V/27 °C, ss/1.62 V/125 °C, ff/1.98 V/−40 °C; one output
+period skipped after reset, four judged.  Full form: five corners, two
+skipped, eight judged (every step including the wrap 7 -> 0).
+Periods are measured between OUT rising edges and counted in Tin of the
+ideal input; a period that is not within 0.25 Tin of a whole count is shown
+as a fraction and fails.
