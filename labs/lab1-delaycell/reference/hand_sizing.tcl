@@ -26,8 +26,10 @@
 # from the schematic ring bench (benches/ring4_freerun.spice) at tt.
 
 set here [file dirname [file normalize [info script]]]
-if {[llength $argv] < 1} { puts stderr "usage: tclsh hand_sizing.tcl OUTDIR"; exit 2 }
+if {[llength $argv] < 1} { puts stderr "usage: tclsh hand_sizing.tcl OUTDIR ?SIZES_OUT?"; exit 2 }
 set outdir [file normalize [lindex $argv 0]]
+# where sizes.tcl goes (default beside this script; checks write elsewhere)
+set sizes_out [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : [file join $here sizes.tcl]}]
 file mkdir $outdir
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 if {[file exists $pdk/sky130A]} { set pdk $pdk/sky130A }
@@ -232,7 +234,7 @@ foreach m {M5 M6} { dict set sizes $m [dev $w_d $l_p 1] }
 foreach m {M7 M8} { dict set sizes $m [dev $w_l $l_p 1] }
 foreach m {MB1 MB2} { dict set sizes $m [dev $w_b $l_b 1] }
 foreach m {MT1 MT2} { dict set sizes $m [dev $w_t $l_t 1] }
-set f [open $here/sizes.tcl w]
+set f [open $sizes_out w]
 puts $f "# written by hand_sizing.tcl -- do not edit by hand"
 puts $f "set sizes \{"
 dict for {m v} $sizes { puts $f "    $m \{$v\}"; say "SIZE $m $v" }
@@ -245,4 +247,4 @@ foreach {k v} [list gain_min [fmt $gain_min] gain_target [fmt $gain_tgt] gain_es
 }
 puts $f "\}"
 close $f
-say "WROTE $here/sizes.tcl"
+say "WROTE $sizes_out"
