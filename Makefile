@@ -12,6 +12,8 @@ LABS := $(sort $(wildcard labs/lab*/grade.tcl))
 .PHONY: all test setup spec clean
 
 all: setup
+	@echo "=== Lab 1 hand analysis (figures; regenerates labs/lab1-delaycell/hand-analysis.md)"
+	@$(TCLSH) labs/lab1-delaycell/hand_analysis.tcl -md labs/lab1-delaycell/hand-analysis.md
 	@for g in $(LABS); do \
 	  d=$$(dirname $$g); echo "=== $$d (full form)"; \
 	  l=$$(basename $$d); \

@@ -51,18 +51,18 @@ set ::ivdl_spec_rows {
      limit {512 513 514 515 516 517 518 519} unit cycles cond "P=16, S=0..7"
      brief "Chain ratios: 512-519." revised {}}
 
-    {id cell_dc_gain lab lab1 quantity "Delay cell small-signal differential gain per stage" kind min
-     limit 1.41 unit V/V cond "tt/ss/ff with their VDD and T"
+    {id cell_dc_gain lab lab1 quantity "Delay cell small-signal differential gain per pair, loaded by the next cell" kind min
+     limit 2.0 unit V/V cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}
-     derived "4-stage differential ring, 45 deg per stage: |A| >= 1/cos(45 deg) = 1.41 (Barkhausen)"}
-    {id cell_delay lab lab1 quantity "Delay cell propagation delay" kind max
-     limit 1000 unit ps cond "tt/ss/ff with their VDD and T"
+     derived "Lab 1 hand analysis sec. 1: each cell sums two inputs 45 deg apart and supplies 67.5 deg, |A| >= 1/(2cos22.5 cos67.5) = 1.41; x sqrt(2) margin for start-up and ss/125 C"}
+    {id cell_delay lab lab1 quantity "Delay cell propagation delay driving an identical cell" kind range
+     limit {833 1250} unit ps cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}
-     derived "placeholder until Lab 1 hand analysis"}
+     derived "Lab 1 hand analysis sec. 2: a 2-cell ring with one inversion has T = 4 tpd; f0 = fin/8 over 1.6-2.4 GHz -> tpd 833-1250 ps"}
     {id cell_offset lab lab1 quantity "Delay cell input-referred offset, mismatch MC (30 runs, fixed seed), max |offset|" kind max
-     limit 20 unit mV cond "tt_mm, 1.8 V, 27 C"
+     limit 22 unit mV cond "tt_mm, 1.8 V, 27 C"
      brief "Use case 1: A mismatch-only Monte Carlo (30 runs, fixed seed) reports offset." revised {}
-     derived "placeholder until Lab 1 hand analysis"}
+     derived "Lab 1 hand analysis sec. 6: a crossing moves by Vos/(2 pi A) of the period; half of the 2 % phase row to mismatch at A = 0.35 V -> 22 mV"}
     {id leaf_drc_magic lab lab1 quantity "Leaf cell Magic drc(full) errors" kind zero
      limit 0 unit errors cond "layout"
      brief "Use case 1: DRC is clean and LVS matches with device sizes." revised {}}

@@ -75,3 +75,18 @@ test "lab1: a schematic with one width changed is caught" {
     lassign [run_tcl [file join $lab1_dir reference check_schematic.tcl] [file join $d work] [file join $d delaycell.sch]] code out
     expr {$code == 1 && [string match "*property*" $out]}
 }
+
+test "lab1: hand analysis regenerates the committed hand-analysis.md and the derived limits in the spec table" {
+    set out [file join [ivdl::build cases lab1] hand-analysis.md]
+    lassign [run_tcl [file join $lab1_dir hand_analysis.tcl] -md $out] code log
+    if {$code != 0} { error "hand_analysis.tcl failed:\n[string range $log end-800 end]" }
+    set fig {}
+    foreach line [split $log \n] { if {[regexp {^  (\S+)\s+(\S+)$} $line -> k v]} { dict set fig $k $v } }
+    set fh [open $out r]; set new [read $fh]; close $fh
+    set fh [open [file join $lab1_dir hand-analysis.md] r]; set old [read $fh]; close $fh
+    if {$new ne $old} { error "hand-analysis.md is stale: run make" }
+    # the derived rows hold the analysis' numbers (offset: the analysis may only loosen)
+    expr {[ivdl::spec::limit cell_dc_gain] == [dict get $fig gain_row_limit] &&
+          [ivdl::spec::limit cell_delay] eq [list [dict get $fig tpd_window_lo_ps] [dict get $fig tpd_window_hi_ps]] &&
+          [ivdl::spec::limit cell_offset] <= [dict get $fig vos_limit_mV]}
+}
