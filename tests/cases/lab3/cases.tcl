@@ -7,7 +7,7 @@ set lab3_ref [file normalize [file join [file dirname [info script]] .. .. .. la
 proc lab3_cases {} {
     return {
         {name enable_wrong_edge fail {prescaler_timing_margin} pass {prescaler_current}
-         why "phase-change commit (copy register C) clocked on the rising mux edge, the edge the /4 output switches on, instead of the falling one: the old phase is dropped a cycle late, inside the window where old and new phases differ"}
+         why "phase-change commit (copy register C) clocked on the rising mux edge, the edge the /4 output switches on, instead of the falling one: the old phase is dropped one mux cycle late, outside the window the step is timed for (timing-margin row; the count survives because make-before-break lands in the next clean window)"}
         {name leading_phase fail {prescaler_ratio} pass {prescaler_glitch prescaler_current}
          why "pointer steps to the leading phase (k -> k-1): MC=1 gives 31"}
         {name mc_without_enable fail {prescaler_ratio} pass {prescaler_glitch prescaler_current prescaler_timing_margin}
