@@ -46,7 +46,13 @@ proc ivdl::corner {process vdd temp} {
 
 # Corner sets.  "three": typical and the two extremes of speed, each with
 # the supply and temperature that make it slowest / fastest.
+# IVDL_CORNERS=<set> replaces the sweep sets (three, five) with another set:
+# the tests grade known-bad and bad-input cases at typical only, where the
+# fault is what is tested and not the corner.
 proc ivdl::corners {set} {
+    if {$set in {three five} && [info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) ne ""} {
+        set set $::env(IVDL_CORNERS)
+    }
     switch -- $set {
         typical { return [list [corner tt 1.8 27]] }
         three {

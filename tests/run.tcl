@@ -49,6 +49,44 @@ proc row_verdicts {out} {
     return $d
 }
 
+# Run a grader (or flow) script; a Tcl traceback in its output is an error.
+# corners: "" for the grader's own sets, or a set name for IVDL_CORNERS
+# (known-bad and bad-input cases are graded at typical: the fault is tested,
+# not the corner).
+proc grade {script args} {
+    set corners ""
+    if {[lindex $args 0] eq "-corners"} { set corners [lindex $args 1]; set args [lrange $args 2 end] }
+    if {$corners ne ""} { set ::env(IVDL_CORNERS) $corners }
+    set r [run_tcl $script {*}$args]
+    unset -nocomplain ::env(IVDL_CORNERS)
+    lassign $r code out
+    if {[regexp {while executing|invoked from within} $out]} {
+        error "[file tail $script] printed a Tcl traceback:\n[string range $out 0 600]"
+    }
+    return $r
+}
+
+proc verdict {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "absent"} }
+
+# Rows that must FAIL and rows that must still PASS (a fault fails only its rows).
+proc expect_rows {out fail pass} {
+    set v [row_verdicts $out]
+    foreach r $fail {
+        if {[verdict $v $r] ne "FAIL"} { error "row $r should FAIL, got [verdict $v $r]\n[string range $out 0 1500]" }
+    }
+    foreach r $pass {
+        if {[verdict $v $r] ne "PASS"} { error "row $r should still PASS, got [verdict $v $r]\n[string range $out 0 1500]" }
+    }
+    return 1
+}
+
+# A fingerprint of a folder (names, sizes, mtimes, permissions): a grader
+# writes nothing into and deletes nothing from a submission.
+proc tree_state {dir} {
+    if {![file exists $dir]} { return absent }
+    return [lsort [split [exec find $dir -printf "%P %s %T@ %m\n"] \n]]
+}
+
 set files [expr {$argc ? $argv : [lsort [glob -directory $here test_*.tcl]]}]
 set t0 [clock seconds]
 set stage_times {}

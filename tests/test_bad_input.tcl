@@ -6,22 +6,16 @@ source [file join $here cases bad-input lab1.tcl]
 set lab1_grader [file normalize [file join $here .. labs lab1-delaycell grade.tcl]]
 set bad_dir [ivdl::build cases bad-input]
 
-proc tree_state {dir} {
-    if {![file exists $dir]} { return absent }
-    return [exec find $dir -printf "%P %s %T@ %m\n"]
-}
-
 foreach c [badinput_lab1_cases] {
     set name [dict get $c name]
     test "bad input lab1 $name: FAIL rows with reason, no traceback, submission untouched" {
         set d [file join $bad_dir lab1 $name]
         badinput_lab1_make $name $d
         set before [tree_state $d]
-        lassign [run_tcl $lab1_grader -work [file join $bad_dir work $name] $d] code out
+        lassign [grade $lab1_grader -corners typical -work [file join $bad_dir work $name] $d] code out
         # every one of the six rows is printed, at least one FAILs with the reason
         set v [row_verdicts $out]
         if {[dict size $v] != 6} { error "expected 6 rows, got [dict keys $v]" }
-        if {[regexp {while executing|invoked from within} $out]} { error "traceback:\n$out" }
         if {![regexp -- [dict get $c reason] $out]} { error "reason '[dict get $c reason]' not printed:\n$out" }
         expr {$code == 1 && [tree_state $d] eq $before}
     }
@@ -33,7 +27,7 @@ test "bad input lab1: read-only submission with a non-ASCII folder name grades l
     file copy $::lab1_ref $d
     exec chmod -R a-w $d
     set before [tree_state $d]
-    lassign [run_tcl $lab1_grader -work [file join $bad_dir work readonly] $d] code out
+    lassign [grade $lab1_grader -corners typical -work [file join $bad_dir work readonly] $d] code out
     exec chmod -R u+w $d
     expr {$code == 0 && [tree_state $d] eq $before && ![regexp {while executing} $out]}
 }

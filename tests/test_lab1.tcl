@@ -6,49 +6,24 @@ set lab1_grader [file join $lab1_dir grade.tcl]
 source [file join $here cases lab1 cases.tcl]
 set casedir [ivdl::build cases lab1]
 
-# A fingerprint of a folder (names, sizes, mtimes, permissions) to prove
-# the grader wrote nothing into and deleted nothing from the submission.
-proc tree_print {dir} {
-    set out {}
-    foreach f [lsort [split [exec find $dir -printf "%P %s %T@ %m\n"] \n]] { lappend out $f }
-    return $out
+proc grade_lab1 {dir args} {
+    grade $::lab1_grader {*}$args -work [file join $::casedir work [file tail $dir]] $dir
 }
-
-# Grade DIR, check the exit code and that no Tcl traceback leaked out.
-proc grade_lab1 {dir} {
-    lassign [run_tcl $::lab1_grader -work [file join $::casedir work [file tail $dir]] $dir] code out
-    if {[regexp {while executing|invoked from within} $out]} {
-        error "grader printed a Tcl traceback:\n[string range $out 0 600]"
-    }
-    return [list $code $out]
-}
-
-proc expect_rows {out fail pass} {
-    set v [row_verdicts $out]
-    foreach r $fail {
-        if {![dict exists $v $r] || [dict get $v $r] ne "FAIL"} { error "row $r should FAIL, got [dict_get_or $v $r]" }
-    }
-    foreach r $pass {
-        if {![dict exists $v $r] || [dict get $v $r] ne "PASS"} { error "row $r should still PASS (fault must fail only its own rows)" }
-    }
-    return 1
-}
-proc dict_get_or {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "absent"} }
 
 test "lab1: reference grades all PASS" {
-    set before [tree_print [file join $lab1_dir reference]]
+    set before [tree_state [file join $lab1_dir reference]]
     lassign [grade_lab1 [file join $lab1_dir reference]] code out
     set v [row_verdicts $out]
     set rows {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs}
-    foreach r $rows { if {[dict_get_or $v $r] ne "PASS"} { error "row $r: [dict_get_or $v $r]\n$out" } }
-    expr {$code == 0 && [tree_print [file join $lab1_dir reference]] eq $before}
+    foreach r $rows { if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" } }
+    expr {$code == 0 && [tree_state [file join $lab1_dir reference]] eq $before}
 }
 
 test "lab1: untouched template FAILs with readable reasons" {
     lassign [grade_lab1 [file join $lab1_dir template]] code out
     set v [row_verdicts $out]
     # the template's sizes are TODOs: layout rows say so
-    expr {$code == 1 && [dict_get_or $v leaf_lvs] eq "FAIL" && [regexp {TODO} $out]}
+    expr {$code == 1 && [verdict $v leaf_lvs] eq "FAIL" && [regexp {TODO} $out]}
 }
 
 foreach c [lab1_cases] {
@@ -56,7 +31,7 @@ foreach c [lab1_cases] {
     test "lab1 known-bad $name: [dict get $c why]" {
         set d [file join $casedir $name]
         lab1_case_make $name $d
-        lassign [grade_lab1 $d] code out
+        lassign [grade_lab1 $d -corners typical] code out
         expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
     }
 }

@@ -3,20 +3,13 @@
 set lab4_flow [file normalize [file join $here .. labs lab4-divider counters_flow.tcl]]
 source [file join $here cases lab4 cases.tcl]
 
-proc lab4_run {args} {
-    lassign [run_tcl $::lab4_flow {*}$args] code out
-    if {[regexp {while executing|invoked from within} $out]} {
-        error "flow printed a Tcl traceback:\n[string range $out 0 600]"
-    }
-    return [list $code $out]
-}
-proc lab4_get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "absent"} }
+proc lab4_run {args} { grade $::lab4_flow {*}$args }
 
 test "lab4 counters: reference flow (RTL, gate, P&R, DRC, LVS, ngspice) all PASS" {
     lassign [lab4_run -work [ivdl::build test lab4 reference]] code out
     set v [row_verdicts $out]
     foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs counters_spice} {
-        if {[lab4_get $v $r] ne "PASS"} { error "row $r: [lab4_get $v $r]\n$out" }
+        if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
     expr {$code == 0}
 }
@@ -27,13 +20,6 @@ foreach c [lab4_cases] {
         set d [ivdl::build cases lab4 $name]
         set f [lab4_case_make $name [file join $d counters.v]]
         lassign [lab4_run -rtl $f -work [file join $d work] -steps rtl] code out
-        set v [row_verdicts $out]
-        foreach r [dict get $c fail] {
-            if {[lab4_get $v $r] ne "FAIL"} { error "row $r should FAIL, got [lab4_get $v $r]\n$out" }
-        }
-        foreach r [dict get $c pass] {
-            if {[lab4_get $v $r] ne "PASS"} { error "row $r should PASS, got [lab4_get $v $r]\n$out" }
-        }
-        expr {$code == 1}
+        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
     }
 }
