@@ -1,20 +1,19 @@
-* bench_bias.spice -- the bench's stand-in for the ring array's bias circuit,
-* included by every Lab 1 bench after `.param vsw=.. vrfcm=.. rlen=..`.
-* ---- bench bias (proposal for the array's bias circuit, see README in benches) ----
-* Replica cell XREP: pair 1 fully steered to OUTN, pair 2 to OUTP, so each load side
-* carries one tail current i_t. Poly reference: res_high_po_0p35 (l={rlen}) held at VSW
-* gives i_ref = VSW/Rpoly. Servo 1 (VBN): replica supply current = 2*i_ref.
-* Servo 2 (VBP): replica OUTN = VDD - VSW, i.e. load resistance at balance = Rpoly.
-* Ideal servo amplifiers (B sources, 1 Meg/10 pF low-pass); devices are kit devices.
+* bench_bias.spice -- the bench's bias for the Lab 1 cell benches, included by every Lab 1
+* cell bench after `.param vsw=.. vrfcm=.. rlen=..`.
+* ---- bench bias ----
+* The cell is biased exactly as it works in the latch ring (ring4_lockrange.spice):
+*  - VBP = 0 V fixed: the PMOS loads M7/M8 sit fully on, in triode (a resistor set by W/L).
+*    No servo: in the ring the pairs switch hard, the swing is set by the load and the
+*    clamp diodes, not by a replica loop. (Re-centring the band over PVT by trimming VBP
+*    or the injection current is Lab 2's job.)
+*  - VBN = 0 V fixed: the DC tails MT1/MT2 are off (minimum devices); the tail current is the
+*    injection devices' current at the RF common mode VRFCM (0.8 V in the benches).
+*  - node repcm: output common mode of a balanced cell = a replica cell with every input and
+*    output tied to one node (pair 1 and pair 2 balanced, each load side one tail's half),
+*    used by the benches as the input CM (self-consistent: the output CM the next stage sees).
 VRFCM rfcm 0 {vrfcm}
+VBPB vbp 0 0
+VBNB vbn 0 0
 VSREP vdd vddrep 0
-XREP vddrep 0 vdd 0 0 vdd repp repn rfcm rfcm vbn vbp delaycell
-XRREF rref 0 0 sky130_fd_pr__res_high_po_0p35 l={rlen}
-VRREF rref 0 {vsw}
-Bbn vbnr 0 V = max(0, min(v(vdd), 0.75 + 2e5*(2*(-i(VRREF)) - i(VSREP))))
-Bbp vbpr 0 V = max(0, min(v(vdd), 0.6 + 300*(v(repn) - v(vdd) + vsw)))
-Rfn vbnr vbn 1Meg
-Cfn vbn 0 10p
-Rfp vbpr vbp 1Meg
-Cfp vbp 0 10p
+XREP vddrep 0 repcm repcm repcm repcm repcm repcm rfcm rfcm vbn vbp delaycell
 * ---- end bench bias ----

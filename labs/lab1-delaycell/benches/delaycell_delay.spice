@@ -1,21 +1,21 @@
 * delaycell_delay -- large-signal propagation delay of the cell (50 % crossing of the
 * differential output) driven by an identical driver cell and loaded by an identical cell.
-* Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@. Pair-2 inputs of all cells balanced.
+* Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@. Pair 2 of every cell latched on its own outputs (as in the ring).
 .lib @MODELLIB@ @CORNER@
 .include @DUT@
 .option temp=@TEMP@
 VDD vdd 0 @VDD@
 .param vsw=0.35 vrfcm=0.8 rlen=10
 .include @BENCHDIR@/bench_bias.spice
-Bcm cm 0 V = v(vdd) - vsw
+Bcm cm 0 V = v(repcm)
 * ideal differential source (swing +-0.3 V around CM, 100 ps edges) into the driver cell
 Vst st 0 pulse(-1 1 1n 100p 100p 2.4n 5n)
 Esp sp cm st 0 0.3
 Esn sn cm st 0 -0.3
-X0 vdd 0 sp sn cm cm ap an rfcm rfcm vbn vbp delaycell
+X0 vdd 0 sp sn ap an ap an rfcm rfcm vbn vbp delaycell
 VS1 vdd vdd1 0
-X1 vdd1 0 ap an cm cm outp outn rfcm rfcm vbn vbp delaycell
-X2 vdd 0 outp outn cm cm lp ln rfcm rfcm vbn vbp delaycell
+X1 vdd1 0 ap an outp outn outp outn rfcm rfcm vbn vbp delaycell
+X2 vdd 0 outp outn lp ln lp ln rfcm rfcm vbn vbp delaycell
 .control
 tran 5p 12n
 let va = v(ap) - v(an)

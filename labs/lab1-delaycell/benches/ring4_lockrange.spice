@@ -1,10 +1,15 @@
 * ring4_lockrange -- lock test of the 4-cell ring array (8 phases) at one input frequency.
-* Array as ring4_freerun.spice: two 2-stage rings closed through pair 1 (IL1->IL2->x IL1,
-* IL3->IL4->x IL3), coupled through pair 2 (IL1->IL3->IL2->IL4->x IL1).
+* Array: plain 4-stage differential ring (latch ring). Cell k pair 1 (INP/INN) is driven by
+* cell k-1, the last stage crossed (one inversion) -> 8 phases 45 deg apart; each cell's
+* pair 2 (CPP/CPN) is cross-coupled on its own outputs (CPP=OUTP, CPN=OUTN: regenerative
+* latch), so the pairs switch hard and the tail injection reaches fin/8 through the
+* 7th/9th switching harmonics. Bias: fixed bench sources VBP (triode-load gate) and VBN
+* (DC tail gate; 0 = tails driven by the RF injection devices only).
 * RF: RFP/RFN = VRFCM +- ARF sin(2 pi FIN t), ARF=0.5 -> 1 V peak differential.
-* Wiring estimate CW per ring node (ideal C, bench only; extraction replaces it in Lab 2).
+* CW: wiring estimate per ring node (bench-only capacitor = estimated wiring C, not a design
+* capacitor; the extraction replaces it in Lab 2).
 * Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@ @FIN@ @ARF@ @TSTOP@ (ns) @VRFCM@ @VSW@
-*           @RLEN@ (poly reference length, um) @CW@ (F) @TSTEP@ (s, max step)
+*           @RLEN@ (unused here) @CW@ (F) @TSTEP@ (s, max step) @VBP@ @VBN@ (V)
 * Lock test (printed as RESULT lines):
 *   amp_v        differential amplitude of v(o1p)-v(o1n) over the second half (< 0.1 V: no oscillation)
 *   nrise        rising zero crossings of v(o1p)-v(o1n) after 5 ns (50 mV hysteresis)
@@ -14,20 +19,23 @@
 *   lock         1 when |per_err_pct| < 0.1 and drift_deg < 20 and nrise >= 60
 *   pullin_ns    time of the last crossing whose phase (mod one input cycle) is more than
 *                10 deg from its final value (pull-in time; meaningful when lock = 1)
-*   idd_ring_ma / idd_total_ma  mean array / total (array + replica + reference) supply current
+*   idd_ring_ma / idd_total_ma  mean array / total supply current (equal: no bias circuit here)
 .lib @MODELLIB@ @CORNER@
 .include @DUT@
 .option temp=@TEMP@
 VDD vdd 0 @VDD@
 .param vsw=@VSW@ vrfcm=@VRFCM@ rlen=@RLEN@
-.include @BENCHDIR@/bench_bias.spice
+VBP vbp 0 @VBP@
+VBN vbn 0 @VBN@
+VRFCM rfcm 0 {vrfcm}
 VRP rfp 0 dc {vrfcm} sin({vrfcm} @ARF@ @FIN@)
 VRN rfn 0 dc {vrfcm} sin({vrfcm} -@ARF@ @FIN@)
 VSA vdd vdda 0
-X1 vdda 0 o2n o2p o4n o4p o1p o1n rfp rfn vbn vbp delaycell
-X2 vdda 0 o1p o1n o3p o3n o2p o2n rfp rfn vbn vbp delaycell
-X3 vdda 0 o4n o4p o1p o1n o3p o3n rfp rfn vbn vbp delaycell
-X4 vdda 0 o3p o3n o2p o2n o4p o4n rfp rfn vbn vbp delaycell
+* cell: VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP
+X1 vdda 0 o4n o4p o1p o1n o1p o1n rfp rfn vbn vbp delaycell
+X2 vdda 0 o1p o1n o2p o2n o2p o2n rfp rfn vbn vbp delaycell
+X3 vdda 0 o2p o2n o3p o3n o3p o3n rfp rfn vbn vbp delaycell
+X4 vdda 0 o3p o3n o4p o4n o4p o4n rfp rfn vbn vbp delaycell
 CW1P o1p 0 @CW@
 CW1N o1n 0 @CW@
 CW2P o2p 0 @CW@
