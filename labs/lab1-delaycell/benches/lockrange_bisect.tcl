@@ -6,7 +6,7 @@
 #   Start: -fc if given and locked, else a grid of -jobs points over [-lo,-hi]; the locked band is
 #   assumed contiguous around the start point. Each step tests -jobs/2 points per edge inside the
 #   current bracket (bisection when -jobs 2), until both brackets are narrower than -tol.
-#   KEY=VAL: bench placeholders (defaults VRFCM=0.8 VSW=0.35 RLEN=10 CW=15e-15 ARF=0.5 TSTEP=20p).
+#   KEY=VAL: bench placeholders (defaults VRFCM=0.8 VSW=0.35 RLEN=10 CW=15e-15 ARF=0.5 TSTEP=20p VBP=0 VBN=0).
 #   -tstop auto: 120 output cycles (960/fin), at least 400 ns.
 # Prints RESULT lock_lo_ghz / lock_hi_ghz (0 when no lock found), pull-in times at the innermost
 # locked points next to each edge, and the number of ngspice runs / wall time.
@@ -15,7 +15,7 @@ set here [file dirname [file normalize [info script]]]
 if {[llength $argv] < 4} { puts stderr "usage: tclsh lockrange_bisect.tcl OUTDIR CORNER VDD TEMP ?options? ?KEY=VAL...?"; exit 2 }
 lassign $argv outdir corner vdd temp
 set opt [dict create -dut $here/../reference/delaycell.spice -lo 1.0e9 -hi 3.4e9 -fc "" -tol 10e6 -jobs 8 -tstop auto]
-set kv [dict create VRFCM 0.8 VSW 0.35 RLEN 10 CW 15e-15 ARF 0.5 TSTEP 20p]
+set kv [dict create VRFCM 0.8 VSW 0.35 RLEN 10 CW 15e-15 ARF 0.5 TSTEP 20p VBP 0 VBN 0]
 set rest [lrange $argv 4 end]
 for {set i 0} {$i < [llength $rest]} {incr i} {
     set a [lindex $rest $i]
