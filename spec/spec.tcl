@@ -54,11 +54,11 @@ set ::ivdl_spec_rows {
     {id cell_dc_gain lab lab1 quantity "Delay cell small-signal differential gain per pair, loaded by the next cell" kind min
      limit 2.0 unit V/V cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}
-     derived "Lab 1 hand analysis sec. 1: each cell sums two inputs 45 deg apart and supplies 67.5 deg, |A| >= 1/(2cos22.5 cos67.5) = 1.41; x sqrt(2) margin for start-up and ss/125 C"}
+     derived "Lab 1 hand analysis sec. 1: 4-stage ring, 45 deg per cell, |A| >= 1/cos45 = 1.41; x sqrt(2) margin for start-up and ss/125 C"}
     {id cell_delay lab lab1 quantity "Delay cell propagation delay driving an identical cell" kind range
-     limit {833 1250} unit ps cond "tt/ss/ff with their VDD and T; tt RC-extracted"
+     limit {417 625} unit ps cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}
-     derived "Lab 1 hand analysis sec. 2: a 2-cell ring with one inversion has T = 4 tpd; f0 = fin/8 over 1.6-2.4 GHz -> tpd 833-1250 ps"}
+     derived "Lab 1 hand analysis sec. 2: 4 stages and one inversion make half a period, T = 8 tpd; f0 = fin/8 over 1.6-2.4 GHz -> tpd 417-625 ps"}
     {id cell_offset lab lab1 quantity "Delay cell input-referred offset, mismatch MC (30 runs, fixed seed), max |offset|" kind max
      limit 22 unit mV cond "tt_mm, 1.8 V, 27 C"
      brief "Use case 1: A mismatch-only Monte Carlo (30 runs, fixed seed) reports offset." revised {}

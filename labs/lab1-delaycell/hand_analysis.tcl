@@ -54,14 +54,14 @@ fig vt_n_inj_V $vt_b
 
 # ---------------------------------------------------------------- 1 oscillation condition
 say "1. Oscillation condition of the 8-phase array"
-# Each cell sums pair 1 (input 90 deg ahead) and pair 2 (45 deg ahead):
-# equal phasors 45 deg apart -> |sum| = 2 cos 22.5, leading by 67.5 deg, so the
-# cell's pole must supply 67.5 deg and |A| * 2cos22.5 * cos67.5 >= 1.
-set phi [fig phase_per_cell_deg 67.5 %.1f]
-set sum [fig phasor_sum [expr {2*cos(22.5*$pi/180)}]]
-set gmin [fig gain_min [expr {1.0/($sum*cos($phi*$pi/180))}]]
-# margin 1.41x: startup with the injection devices' share of the tail, and
-# the ss/hot corner where gm falls
+# A 4-stage differential ring (one inversion) gives 8 phases 45 deg apart: each
+# cell supplies 45 deg.  Pair 2 is cross-coupled on the cell's own outputs
+# (regeneration: it subtracts gm2 from the load conductance), so one cell is
+# A(jw) = gm1 / (G_L - gm2 + jwC):  |A(0)| cos45 >= 1  ->  |A(0)| >= 1/cos45.
+set phi [fig phase_per_cell_deg 45 %.1f]
+set gmin [fig gain_min [expr {1.0/cos($phi*$pi/180)}]]
+# margin sqrt(2): start-up with the tail current swinging with the RF, and
+# the ss/125 C corner where gm falls
 set gmargin [fig gain_row_limit [expr {$gmin*sqrt(2)}] %.2f]
 
 # ---------------------------------------------------------------- 2 free-running frequency
@@ -82,9 +82,9 @@ set fin_lo [lindex [ivdl::spec::limit ilfd_lock_range] 0]
 set fin_hi [lindex [ivdl::spec::limit ilfd_lock_range] 1]
 fig f0_band_lo_MHz [expr {$fin_lo*1e3/8}]
 fig f0_band_hi_MHz [expr {$fin_hi*1e3/8}]
-# delay window: pair-1 path of a 2-cell ring with inversion: T = 4 tpd
-fig tpd_window_lo_ps [expr {1e12/(4*$fin_hi*1e9/8)}] %.0f
-fig tpd_window_hi_ps [expr {1e12/(4*$fin_lo*1e9/8)}] %.0f
+# delay window: 4 stages and one inversion make half a period: T = 8 tpd
+fig tpd_window_lo_ps [expr {1e12/(8*$fin_hi*1e9/8)}] %.0f
+fig tpd_window_hi_ps [expr {1e12/(8*$fin_lo*1e9/8)}] %.0f
 
 # ---------------------------------------------------------------- 3 lock range
 say "3. Injection lock range against injection strength"
@@ -130,9 +130,9 @@ fig switch_h1 $s1
 fig switch_h7 $s7
 fig switch_h9 $s9
 fig switch_h7_hard [expr {4/(7*$pi)}]
-# Adler: dw/w0 = (1/2Q) * I_eff / I_osc; ring of single-pole cells at phase phi:
-# Q = (w/2) dphi/dw over the 2-cell loop = 2 * sin(2 phi)/4
-set Q [fig ring_Q [expr {2*sin(2*$phi*$pi/180)/4}]]
+# Adler: dw/w0 = (1/2Q) * I_eff / I_osc; ring of 4 single-pole cells at phase
+# phi: Q = (w/2) dphi/dw over the loop = 4 * sin(2 phi)/4
+set Q [fig ring_Q [expr {4*sin(2*$phi*$pi/180)/4}]]
 set itot [expr {$it + $a0}]
 set i_osc [expr {$itot*$s1}]
 set i_eff [expr {0.5*$a1*(abs($s7) + abs($s9))}]
@@ -145,7 +145,6 @@ fig lock_halfwidth_needed_pct [expr {100*($fin_hi-$fin_lo)/($fin_hi+$fin_lo)}] %
 say "4. Current budget"
 set icell [dict get $D i_cell]
 fig i_cell_uA [expr {$icell*1e6}]
-fig i_cell_with_rf_uA [expr {($icell + 2*($a0 - [dict get $D i_t]*0.4))*1e6}]
 fig i_ilfd_estimate_mA [expr {[dict get $D i_ilfd]*1e3}]
 fig i_budget_mA [ivdl::spec::limit ilfd_current]
 

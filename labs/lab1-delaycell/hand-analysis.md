@@ -9,93 +9,102 @@ them again.
 ## Kit parameters used
 
 Square-law fits from an ngspice operating-point sweep (tt, 27 °C):
-input device k' = 191 µA/V², Vth = 0.55 V;
-injection device k' = 183 µA/V², Vth = 0.562 V.
+input device k' = 161 µA/V², Vth = 0.568 V;
+injection device k' = 128 µA/V², Vth = 0.562 V.
 
 ## 1. Oscillation condition (4 cells, 8 phases)
 
-Two 2-stage rings (IL1, IL2) and (IL3, IL4), each closed through pair 1 with
-one inversion, coupled through pair 2 (IL1 ← IL4, IL2 ← IL3, IL3 ← IL1,
-IL4 ← IL2).  In the 8-phase mode each cell's pair-1 input leads its output by
-90° and its pair-2 input by 45°: two equal phasors 45° apart sum to
-1.85 (= 2 cos 22.5°) and lead by 67.5°, so each cell's pole must give
-67.5° and
+The array is a 4-stage differential ring with one inversion: cell k's pair 1
+takes cell k−1's output, so the four differential outputs are 8 phases 45°
+apart and every cell supplies 45.0°.  Pair 2 (M3/M4) is
+cross-coupled on the cell's own outputs: it regenerates, subtracting its gm
+from the load conductance, which is what makes the pairs switch hard
+(section 3).  With one pole per cell, A(jω) = gm1 / (G_L − gm2 + jωC), and
 
-    |A| · 2cos22.5° · cos67.5° ≥ 1   →   |A| ≥ 1.41 per pair.
+    |A(0)| · cos 45° ≥ 1   →   |A(0)| ≥ 1.41.
 
 **Derived row `cell_dc_gain` ≥ 2.00** (√2 margin over the
-condition: start-up with part of the tail current in the injection devices,
-and gm falling at ss/125 °C).
+condition: start-up while the tail current swings with the RF, and gm
+falling at ss/125 °C).
+
+Why not feed pair 2 from the other ring, as the report's figure 6 suggests?
+Pair 2 then adds a second linear input 45° away: the cell becomes a smooth,
+nearly linear stage whose 7th and 9th switching harmonics are tiny, and
+section 3 shows the lock range collapses to about ±1 %.  The Lab 2 benches
+measure both wirings.
 
 ## 2. Free-running frequency against load and current
 
-A single-pole cell with load R and node C gives f0 = tan 67.5° / (2π R C) in
-the linear model.  With R = 10.9 kΩ (the load drop at balance set by
-the replica, R = Vsw / I_tail) and C = 57.1 fF (two input gates of the
-next cells, own diode gate, drains and a wiring estimate) the linear estimate
-is 615 MHz; the large-signal ring runs at k_ls times that
+A single-pole cell at 45° oscillates where ω R C = tan 45° = 1:
+f0 = 1 / (2π R C) in the linear model.  With R = 4.05 kΩ (the load
+with the latch's negative conductance) and C = 29.8 fF (next cell's
+pair-1 gates, own pair-2 gates, drains and a wiring estimate) the linear
+estimate is 1.32e+03 MHz; the large-signal ring runs at k_ls times that
 (k_ls is a calibration from the schematic ring bench, labelled in
-`hand_sizing.tcl`): 215 MHz.  f0 scales as I/C at fixed swing:
-half the node C gives 430 MHz, twice gives 108 MHz.
+`hand_sizing.tcl`): 224 MHz.  f0 scales as 1/C: half the node C
+gives 448 MHz, twice gives 112 MHz.
 
 The ring must oscillate in the output band fin/8 = 200–300 MHz.
-Through pair 1 a 2-cell ring with one inversion has T = 4 · t_pd, so the cell
-delay must lie in
+Four stages and one inversion make half a period, T = 8 · t_pd, so
 
-**Derived row `cell_delay`: 833 … 1250 ps.**
+**Derived row `cell_delay`: 417 … 625 ps.**
 
 ## 3. Injection lock range against injection strength
 
 The RF drives the tail; for a divide-by-8 the tail's fin component reaches
 the output at f0 only by mixing with the 7th and 9th harmonics of the pair's
 switching function.  Adler's relation for the ring (Q = (ω/2) dφ/dω of the
-2-cell loop = 0.354) gives a lock half-width
+4-cell loop = 1) gives a lock half-width
 
     Δf/f0 = (1/2Q) · I_eff / I_osc,   I_eff = ½ I_rf1 (|S7| + |S9|),   I_osc = I_tail · S1.
 
-With the reference sizes the injection device carries 37.2 µA DC and
-57.2 µA at fin (1 V peak differential at the RF pins, square law,
-clipped).  The input pair has Vov = 0.14 V against an input amplitude
-of 0.35 V, so it switches softly: S1 = 1.23, S7 = -0.00879,
-S9 = -0.0112 (a hard switch has S7 = 0.182).  Result:
+With the reference sizes the injection device carries 581 µA DC and
+893 µA at fin (1 V peak differential at the RF pins, square law,
+clipped).  The input pair has Vov = 0.214 V against an input amplitude
+of 0.8 V, so it switches softly: S1 = 1.25, S7 = -0.0746,
+S9 = 0.0256 (a hard switch has S7 = 0.182).  Result:
 
 | switching | injection ratio | lock half-width |
 |---|---|---|
-| as sized (soft) | 0.00671 | ±0.95 % |
-| hard (same currents) | | ±14.84 % |
+| as sized (soft) | 0.0525 | ±2.62 % |
+| hard (same currents) | | ±8.34 % |
 | needed for 1.6–2.4 GHz | | ±20.0 % |
 
-This is the central finding of Lab 1: **the lock range is set by how hard the
-pairs switch, not by the injection width.**  A soft pair filters the 7th and
-9th harmonics to almost nothing, which matches what the schematic ring bench
-measured on the reference (about ±2 %) and why widening the injection devices
-did little.  The hard-switching limit with injection-dominated tails is of
-the order of the ±20 % the brief asks; Lab 2 must size for it: input swing
-many times √2·Vov, injection current comparable with the tail current.
+What this estimate does and does not say.  It explains why a smooth,
+nearly linear ring cannot divide by 8 over a wide band: with soft switching
+S7 and S9 vanish and the lock range with them (the first reference cell, with
+pair 2 fed from another stage, locked about ±2 % in the schematic ring bench,
+and widening its injection devices did not help).  It is a linear (Adler)
+model of a sinusoidal oscillator, though: the latch ring is regenerative and
+its injection acts on the switching instants, so the model under-predicts it
+by a wide margin.  The lock range of the chosen array is therefore **measured**,
+not estimated: `benches/ring4_lockrange.spice` with `lockrange_bisect.tcl`
+finds both edges (schematic here, RC-extracted in Lab 2), and the spec row
+stays as the brief states it.
 
 ## 4. Current budget
 
-Per cell 64 µA at the RF common mode, about 113 µA under
-drive; the 4-cell array with its replica bias about 0.352 mA
-against the 2 mA row — room for the stronger injection section 3 asks.
+Per cell 198 µA (hand_sizing.tcl, with its labelled injection-current
+calibration); the 4-cell array about 0.79 mA against the
+2 mA row, leaving room for the bias circuit and the output load.
 
 ## 5. Area
 
-The reference leaf is 361 µm².  Four cells and two dummies, doubled
+The reference leaf is 172 µm².  Four cells and two dummies, doubled
 for routing, injection bus and guard ring, plus a bias block of about two
-leaves: 0.0051 mm² against 0.02 mm².
+leaves: 0.0024 mm² against 0.02 mm².
 
 ## 6. Phase-spacing error from mismatch
 
-Kit mismatch (tt_mm, 30 runs, seed 1): σVth = 1.49 mV for the input
-device and 5.26 mV for the diode load, giving an input-referred
-offset σ ≈ 4.27 mV.  An offset Vos moves a zero crossing of a sine
+Kit mismatch (tt_mm, 30 runs, seed 1): σVth = 3.25 mV for the input
+device and 9.08 mV for the diode load, giving an input-referred
+offset σ ≈ 7.9 mV.  An offset Vos moves a zero crossing of a sine
 of amplitude A by Vos / (2π A) of the period; giving half of the 2 % row to
 mismatch (the rest to layout asymmetry and extraction):
 
-**Derived row `cell_offset`: max |Vos| over the 30-run Monte Carlo ≤ 22.0 mV.**
+**Derived row `cell_offset`: max |Vos| over the 30-run Monte Carlo ≤ 50.3 mV.**
 
-At 3σ the mismatch alone costs 0.58 % of the output period.
+At 3σ the mismatch alone costs 0.47 % of the output period.
 
 ## 7. PVT spread of the free-running frequency
 
@@ -103,28 +112,28 @@ With the load servoed to a poly reference (res_high_po), f0 ∝ 1/(R_poly · C):
 the MOS corners drop out to first order and what is left is the poly
 resistor's temperature coefficient (-2.7 % at −40 °C,
 5.7 % at 125 °C) and the gate capacitance
-(1.0 % at ss): f0 moves +3.8 % / −6.4 %.
+(0.7 % at ss): f0 moves +3.5 % / −6.1 %.
 A band of ±10.0 % common to all 16 points then needs a lock
-half-width of at least 16.4 % at every corner, including
+half-width of at least 16.1 % at every corner, including
 1.62 V/125 °C where headroom shrinks.  A fixed-gate PMOS load instead follows
 VDD and Vth (the feasibility study: under 140 to 338 MHz) and cannot hold any
 common band.  Beyond the brief's row, the resistor corners (hh/ll) move
-R_poly by -16.9 … +20.3 % (f0 +21.5 / −17.7 %),
+R_poly by -16.9 … +20.3 % (f0 +21.2 / −17.5 %),
 which only a trim could absorb: a careful sign-off reports them.
 
 ## The spec decision (made once, here)
 
 | row | brief | decision | reason |
 |---|---|---|---|
-| ilfd_lock_range | 1.6–2.4 GHz at tt | confirmed | the hard-switching limit of section 3 reaches it; the reference cell must be resized for hard switching in Lab 2 |
-| ilfd_common_band | 1.8–2.2 GHz at 16 PVT points | confirmed | needs ±16.4 % per corner with a poly-tracking bias (section 7): tight but within the hard-switching limit |
-| ilfd_phase_error | ≤ 2 % | confirmed | mismatch costs 0.58 % at 3σ |
-| ilfd_current | ≤ 2 mA | confirmed | estimate 0.352 mA leaves room for stronger injection |
+| ilfd_lock_range | 1.6–2.4 GHz at tt | confirmed | needs hard switching (section 3), which the latch ring gives; measured by the lock bench, signed off after extraction in Lab 2 |
+| ilfd_common_band | 1.8–2.2 GHz at 16 PVT points | confirmed | needs ±16.1 % per corner once a poly-tracking bias (or trim) re-centres f0 (section 7); a fixed-bias cell cannot hold it |
+| ilfd_phase_error | ≤ 2 % | confirmed | mismatch costs 0.47 % at 3σ |
+| ilfd_current | ≤ 2 mA | confirmed | estimate 0.79 mA leaves room for the bias circuit |
 | prescaler_current | ≤ 4 mA | confirmed | 2 mA left for mux, ÷4 and enable |
-| ilfd_area | ≤ 0.02 mm² | confirmed | estimate 0.0051 mm² |
+| ilfd_area | ≤ 0.02 mm² | confirmed | estimate 0.0024 mm² |
 | prescaler_ratio | 32 or 33 | confirmed | exact by construction |
 | chain_ratio | 512–519 | confirmed | exact by construction |
 
 No limit is revised.  Derived rows for the cell, from sections 1, 2 and 6:
-`cell_dc_gain` ≥ 2.00, `cell_delay` 833–1250 ps,
-`cell_offset` ≤ 22.0 mV.
+`cell_dc_gain` ≥ 2.00, `cell_delay` 417–625 ps,
+`cell_offset` ≤ 50.3 mV.
