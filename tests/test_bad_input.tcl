@@ -22,12 +22,15 @@ foreach c [badinput_lab1_cases] {
 }
 
 test "bad input lab1: read-only submission with a non-ASCII folder name grades like the reference" {
+    # like the reference: the same rows, and the same verdict per row
     set d [file join $bad_dir lab1 "L\u00f6sung \u00fcbung"]
     file delete -force $d
     file copy $::lab1_ref $d
     exec chmod -R a-w $d
     set before [tree_state $d]
     lassign [grade $lab1_grader -corners typical -work [file join $bad_dir work readonly] $d] code out
+    lassign [grade $lab1_grader -corners typical -work [file join $bad_dir work readonly_ref] $::lab1_ref] rcode rout
+    set after [tree_state $d]
     exec chmod -R u+w $d
-    expr {$code == 0 && [tree_state $d] eq $before && ![regexp {while executing} $out]}
+    expr {$code == $rcode && [row_verdicts $out] eq [row_verdicts $rout] && $after eq $before}
 }

@@ -13,8 +13,8 @@ proc lab1_cases {} {
     return {
         {name spacing_cut fail {leaf_drc_magic leaf_drc_klayout} pass {leaf_lvs cell_dc_gain}
          why "met1 spacing cut in the leaf: DRC fails in both tools"}
-        {name tail_wrong_width fail {leaf_lvs} pass {leaf_drc_klayout cell_dc_gain}
-         why "injection tail MB1 drawn at half width: LVS property error"}
+        {name load_wrong_width fail {leaf_lvs} pass {leaf_drc_klayout cell_offset}
+         why "triode load M7 drawn at half width: LVS property error"}
         {name ring_tap_open fail {leaf_lvs} pass {leaf_drc_klayout}
          why "T1 wire cut in the layout: LVS fails"}
         {name outputs_shorted fail {leaf_lvs} pass {leaf_drc_klayout}
@@ -23,8 +23,8 @@ proc lab1_cases {} {
          why "taps / guard ring left out: Magic drc(full) tap rules fail"}
         {name sizes_disagree fail {leaf_lvs} pass {leaf_drc_magic leaf_drc_klayout}
          why "sizes.tcl has MB1 at another width than the schematic: LVS property error"}
-        {name swapped_input_pair fail {leaf_lvs cell_dc_gain} pass {leaf_drc_magic}
-         why "M1/M2 gates swapped in the schematic: cell inverts (negative gain) and LVS fails"}
+        {name swapped_input_pair fail {leaf_lvs cell_delay} pass {leaf_drc_magic cell_offset}
+         why "M1/M2 gates swapped in the schematic: the cell inverts (delay ~3 ns) and LVS fails"}
     }
 }
 
@@ -40,10 +40,10 @@ proc lab1_edit {file from to} {
 }
 
 # A layout script that draws the reference, then plants a fault before saving.
-proc lab1_fault_layout {dir kind} {
+proc lab1_fault_layout {dir kind {device XMB1}} {
     file rename [file join $dir layout_delaycell.tcl] [file join $dir layout_reference.tcl]
     set fh [open [file join $dir layout_delaycell.tcl] w]
-    puts $fh [string map [list @KIND@ $kind @PLANTER@ $::lab1_planter] {
+    puts $fh [string map [list @KIND@ $kind @DEVICE@ $device @PLANTER@ $::lab1_planter] {
 # known-bad case: the reference leaf with one planted fault (@KIND@)
 rename quit ivdl_quit
 proc quit {args} {}
@@ -52,6 +52,7 @@ rename quit {}
 rename ivdl_quit quit
 load delaycell
 set ::env(IVDL_FAULT_KIND) @KIND@
+set ::env(IVDL_FAULT_DEVICE) @DEVICE@
 source @PLANTER@
 # the width fault edits a device cell: save it too
 if {[info exists child]} { save $child }
@@ -65,7 +66,19 @@ proc lab1_case_make {name dir} {
     lab1_copy_ref $dir
     switch -- $name {
         spacing_cut        { lab1_fault_layout $dir spacing }
-        tail_wrong_width   { lab1_fault_layout $dir width }
+        load_wrong_width {
+            # the layout script draws M7 from its own copy of the sizes at half width;
+            # sizes.tcl and the schematic keep the right width
+            file copy [file join $dir sizes.tcl] [file join $dir sizes_drawn.tcl]
+            set fh [open [file join $dir sizes_drawn.tcl] r]; set t [read $fh]; close $fh
+            regexp -line {^\s*M7\s+\{w\s+([0-9.]+)} $t -> w
+            lab1_edit [file join $dir sizes_drawn.tcl] {^(\s*M7\s+\{w\s+)[0-9.]+} "\\1[format %.2f [expr {$w / 2}]]"
+            file rename [file join $dir layout_delaycell.tcl] [file join $dir layout_reference.tcl]
+            set fh [open [file join $dir layout_delaycell.tcl] w]
+            puts $fh {set ::env(IVDL_SIZES) [file join [file dirname [info script]] sizes_drawn.tcl]}
+            puts $fh {source [file join [file dirname [info script]] layout_reference.tcl]}
+            close $fh
+        }
         ring_tap_open      { lab1_fault_layout $dir open }
         outputs_shorted    { lab1_fault_layout $dir short }
         no_guard_ring      { lab1_fault_layout $dir noguard }

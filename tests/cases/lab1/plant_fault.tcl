@@ -53,14 +53,17 @@ switch -- $kind {
         # device cell of MB1 (centred on its origin): remove the diffusion
         # above y=0 and put poly back where the channel was, so every finger
         # keeps its gate and contacts: W_drawn = W/2, connectivity unchanged
-        set child [instance list celldef XMB1]
+        set target [expr {[info exists ::env(IVDL_FAULT_DEVICE)] ? $::env(IVDL_FAULT_DEVICE) : "XMB1"}]
+        set child [instance list celldef $target]
         set fh [open [file join [pwd] $child.mag] r]; set txt [read $fh]; close $fh
         set f 2
         if {[regexp -line {^magscale (\d+) (\d+)} $txt -> ma mb]} {set f [expr {2*$ma/$mb}]}
+        # n or p device: its gate, diffusion and contact layer names
+        set t [expr {[string match *pfet* $child] ? "p" : "n"}]
         set gates {}; set layer ""
         foreach line [split $txt \n] {
             if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-            if {$layer eq "nmos" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            if {$layer eq "${t}mos" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
                 lappend gates [list [expr {$a*$f}] [expr {$b*$f}] [expr {$c*$f}] [expr {$e*$f}]]
             }
         }
@@ -68,9 +71,9 @@ switch -- $kind {
         units internal
         snap internal
         box values -100000 0 100000 100000
-        erase ndiffc
-        erase nfet
-        erase ndiff
+        erase ${t}diffc
+        erase ${t}fet
+        erase ${t}diff
         foreach g $gates {
             lassign $g a b c e
             if {$e > 0} { box values $a [expr {max($b,0)}] $c $e ; paint poly }
