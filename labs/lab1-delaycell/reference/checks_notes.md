@@ -2,20 +2,16 @@
 
 All outputs go under build/ (git-ignored). From the repository root:
 
-    # everything (layout + Magic DRC/extraction + KLayout + netgen), PASS/FAIL rows
-    tclsh labs/lab1-delaycell/reference/signoff_leaf.tcl -sizes labs/lab1-delaycell/reference/sizes.tcl \
-          -out build/lab1/signoff [-resize-sch] [-fault spacing|width|open|short]
+    # everything (layout, Magic DRC and extraction, KLayout, netgen, benches), PASS/FAIL rows
+    tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference
 
-`-resize-sch` runs LVS against a copy of delaycell.spice with W/L/nf from the sizes
-file (only for trying other size sets; the sign-off compares with delaycell.spice).
-
-Single steps (what signoff_leaf.tcl runs):
+Single steps (what the grader runs through lib/eda.tcl):
 
     IVDL_SIZES=<sizes> IVDL_OUTDIR=<abs out>/layout magic -dnull -noconsole \
         -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc labs/lab1-delaycell/reference/layout_delaycell.tcl
     IVDL_MAGDIR=<abs out>/layout IVDL_CELL=delaycell IVDL_OUTDIR=<abs out>/check \
         [IVDL_FAULT=$PWD/tests/cases/lab1/plant_fault.tcl IVDL_FAULT_KIND=<kind>] \
-        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc labs/lab1-delaycell/reference/checks_leaf.tcl
+        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lib/magic_checks.tcl
         # prints DRC_COUNT n (drc(full), counted from drc listall why), writes check/delaycell.gds,
         # delaycell_lvs.spice (ext2spice lvs, hierarchy off, subcircuit top on), delaycell_rc.spice (extresist)
     klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=<out>/check/delaycell.gds \
