@@ -39,10 +39,39 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `lib/` | the `ivdl` Tcl package (see `lib/README.md`) |
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
 | `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md` |
+| `labs/lab4-divider/` | swallow and program counters: Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice (`counters_flow.tcl`) |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
 | `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
 | `tests/fixtures/` | tool output taken as it came, for the verdict logic |
 | `tools/` | set-up and measurement scripts |
+
+## Where the labs stand
+
+| lab | state |
+|---|---|
+| 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
+| 2 ILFD array | not yet built: the latch-ring lock bench of Lab 1 is its starting point |
+| 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; no layout yet |
+| 4 divider | counters RTL to routed, DRC- and LVS-clean layout and ngspice; no grader, template or chain bench yet |
+| 5 hand-over | not yet built |
+
+## Test time
+
+`make test` prints the time of each stage before its closing line.
+Measured on this machine:
+
+| stage | 2 cores (`taskset -c 0,1`, `IVDL_JOBS=2`) | all 8 cores |
+|---|---|---|
+| test_bad_input.tcl | 133 s | 110 s |
+| test_lab1.tcl | 255 s | 169 s |
+| test_lab3.tcl | 511 s | 316 s |
+| test_lab4.tcl | 121 s | 91 s |
+| test_lib.tcl | 3 s | 3 s |
+| total (`make test`, wall) | 17 min 3 s (45 passed, 0 failed) | 11 min 29 s (45 passed, 0 failed) |
+
+Lab 3's reference grading (nine transistor-level transients at three
+corners) is the largest stage; the known-bad and bad-input cases are graded
+at typical only (`IVDL_CORNERS=typical`), the references at all their corners.
 
 ## Packages
 
