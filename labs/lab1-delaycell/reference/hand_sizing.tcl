@@ -25,6 +25,8 @@
 # against the saturated square law), both from the tt latch-ring lock bench.
 
 set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. .. lib]
+package require ivdl
 if {[llength $argv] < 1} { puts stderr "usage: tclsh hand_sizing.tcl OUTDIR ?SIZES_OUT?"; exit 2 }
 set outdir [file normalize [lindex $argv 0]]
 # where sizes.tcl goes (default beside this script; checks write elsewhere)
@@ -95,22 +97,15 @@ proc charz_deck {modellib corner temp lens} {
     append d "quit\n.endc\n.end\n"
     return $d
 }
+# ngspice through the shared runner (spinit, timeout, log scan); the deck
+# repeats RESULT keys per device and point, so the lines are read from the log
 proc run_ng {outdir name deck pdk} {
-    set dir $outdir/$name; file mkdir $dir
-    set f [open $pdk/libs.tech/combined/spinit r]; set si [read $f]; close $f
-    set f [open $dir/.spiceinit w]; puts $f $si; puts $f "set num_threads=1"; close $f
-    set f [open $dir/deck.spice w]; puts $f $deck; close $f
-    catch {exec sh -c "cd $dir && ngspice -b deck.spice > log 2>&1"}
-    set f [open $dir/log r]; set log [read $f]; close $f
-    foreach line [split $log \n] {
-        if {[regexp -nocase {\m(error|fatal|aborted|no such file|could not find)\M} $line] \
-            && ![regexp -nocase {warning|gmin step} $line]} {
-            puts stderr "ngspice problem in $dir/log: $line"; exit 1
-        }
-    }
+    set r [ivdl::spice::run1 $name $deck {} -area [file join lab1 hand_sizing] -quiet 1]
+    if {![dict get $r ok]} { puts stderr "ngspice problem ([dict get $r log]): [dict get $r error]"; exit 1 }
+    set f [open [dict get $r log] r]; set log [read $f]; close $f
     set res {}
     foreach line [split $log \n] { if {[string match "RESULT *" $line]} { lappend res [lrange $line 1 end] } }
-    if {![llength $res]} { puts stderr "no RESULT in $dir/log"; exit 1 }
+    if {![llength $res]} { puts stderr "no RESULT in [dict get $r log]"; exit 1 }
     return $res
 }
 set K [dict create]
