@@ -67,6 +67,12 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
 
+# IVDL_NO_RC=1: LVS netlist only (the fault tests need no RC extraction)
+if {[info exists ::env(IVDL_NO_RC)] && $::env(IVDL_NO_RC) eq "1"} {
+    puts "CHECK_DONE"
+    quit -noprompt
+}
+
 # ---- RC extraction
 file mkdir [file join $outdir ext_rc]
 extract path [file join $outdir ext_rc]

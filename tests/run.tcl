@@ -88,6 +88,10 @@ proc tree_state {dir} {
 }
 
 set files [expr {$argc ? $argv : [lsort [glob -directory $here test_*.tcl]]}]
+# test_faults.tcl plants faults into the layouts the lab stages built (it
+# builds what is missing itself): it runs last
+set i [lsearch $files *test_faults.tcl]
+if {$i >= 0 && !$argc} { set files [concat [lreplace $files $i $i] [lindex $files $i]] }
 set t0 [clock seconds]
 set stage_times {}
 # test files run at global level: keep the runner's own state in ::runner

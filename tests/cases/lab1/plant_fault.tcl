@@ -60,11 +60,14 @@ switch -- $kind {
         if {[regexp -line {^magscale (\d+) (\d+)} $txt -> ma mb]} {set f [expr {2*$ma/$mb}]}
         # n or p device: its gate, diffusion and contact layer names
         set t [expr {[string match *pfet* $child] ? "p" : "n"}]
-        set gates {}; set layer ""
+        set gates {}; set contacts {}; set layer ""
         foreach line [split $txt \n] {
             if {[regexp {^<< (\S+) >>} $line -> layer]} continue
             if {$layer eq "${t}mos" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
                 lappend gates [list [expr {$a*$f}] [expr {$b*$f}] [expr {$c*$f}] [expr {$e*$f}]]
+            }
+            if {$layer eq "${t}diffc" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+                lappend contacts [list [expr {$a*$f}] [expr {$b*$f}] [expr {$c*$f}] [expr {$e*$f}]]
             }
         }
         load $child
@@ -77,6 +80,12 @@ switch -- $kind {
         foreach g $gates {
             lassign $g a b c e
             if {$e > 0} { box values $a [expr {max($b,0)}] $c $e ; paint poly }
+        }
+        # contacts cut at y=0 end flush with the new diffusion edge: pull
+        # them back 0.06 um (licon.5a, diffusion overlap of contact 0.04 um)
+        foreach k $contacts {
+            lassign $k a b c e
+            if {$b < 0 && $e > 0} { box values $a -12 $c 0; erase ${t}diffc; paint ${t}diff }
         }
         load delaycell
     }

@@ -1,0 +1,160 @@
+# Planted layout faults (CI): a registry of layouts, each with the faults
+# to plant into it, and the cheap checks that must catch them (Magic
+# drc(full), the KLayout full deck, netgen LVS).  Faults are made at test
+# time from the good layout, never stored.  tests/test_faults.tcl drives it;
+# tests/cases/faults/layouts.tcl registers the layouts (one call each).
+#
+#   ivdl::plant::register NAME PREPARE FAULTS
+#     PREPARE  command prefix, called with a work folder; returns a dict:
+#                cell       top cell
+#                mag DIR  | gds FILE   the good layout (.mag folder or GDS)
+#                schematic  SPICE netlist LVS compares with; schcell (default cell)
+#                own_cells  cells netgen must not flatten (default the cell)
+#     FAULTS   list of dicts, one per fault:
+#                name       short id
+#                kind       passed to the planter as IVDL_FAULT_KIND
+#                planter    Magic script sourced on the loaded good cell
+#                           (default lib/plant_magic.tcl: spacing/short/open
+#                           by label); "" plants nothing in the layout
+#                args       dict for the planter (IVDL_FAULT_ARGS); env: more env vars
+#                schematic  command prefix called with {in out}: writes the
+#                           schematic with the fault (a mis-size on the reference side)
+#                expect     what must catch it, the right way:
+#                  lvs         match | mismatch (no property error) | property (only)
+#                  drc_magic   same | RE (a drc(full) rule matching RE gains errors)
+#                  drc_klayout same | RE (a deck category matching RE gains errors)
+#                why        one line for the test name
+#
+#   ivdl::plant::check NAME FAULT DIR   -> result dict (FAULT "" = the good layout)
+#   ivdl::plant::judge BASE RESULT EXPECT -> list of problems (empty: caught right)
+namespace eval ivdl::plant {
+    variable layouts {}
+    variable prepared {}
+    variable here [file dirname [file normalize [info script]]]
+}
+
+proc ivdl::plant::register {name prepare faults} {
+    variable layouts
+    set names {}
+    foreach f $faults {
+        foreach k {name kind expect} {
+            if {![dict exists $f $k]} { error "plant: layout $name: a fault without '$k'" }
+        }
+        if {[dict get $f name] in $names} { error "plant: layout $name: fault [dict get $f name] twice" }
+        lappend names [dict get $f name]
+    }
+    dict set layouts $name [dict create prepare $prepare faults $faults]
+}
+proc ivdl::plant::names {} { variable layouts; dict keys $layouts }
+proc ivdl::plant::faults {name} { variable layouts; dict get $layouts $name faults }
+
+# The good layout of NAME, made once per run.
+proc ivdl::plant::prepared {name dir} {
+    variable layouts
+    variable prepared
+    if {![dict exists $prepared $name]} {
+        set p [{*}[dict get $layouts $name prepare] [file join $dir prepare]]
+        foreach k {schcell own_cells} {
+            if {![dict exists $p $k]} { dict set p $k [dict get $p cell] }
+        }
+        dict set prepared $name $p
+    }
+    return [dict get $prepared $name]
+}
+
+# Plant FAULT (a dict from FAULTS, or "" for none) into NAME's good layout
+# and run the checks.  Returns dict:
+#   ok reason drc_magic N drc_why {rule n ...} klayout N klayout_cats {cat n ...}
+#   lvs {verdict reasons report} plant_log
+proc ivdl::plant::check {name fault dir} {
+    variable here
+    set p [prepared $name $dir]
+    set tag [expr {$fault eq "" ? "good" : [dict get $fault name]}]
+    set d [file join $dir $tag]
+    file delete -force $d
+    set cell [dict get $p cell]
+    set res [dict create ok 0 reason "" drc_magic "" drc_why {} klayout "" klayout_cats {} lvs {} plant_log ""]
+    set env {}
+    if {$fault ne "" && [dict exists $fault planter] && [dict get $fault planter] eq ""} {
+        # nothing planted in the layout
+    } elseif {$fault ne ""} {
+        set pl [expr {[dict exists $fault planter] ? [dict get $fault planter] : [file join $here plant_magic.tcl]}]
+        dict set env IVDL_FAULT $pl
+        dict set env IVDL_FAULT_KIND [dict get $fault kind]
+        if {[dict exists $fault args]} { dict set env IVDL_FAULT_ARGS [dict get $fault args] }
+        if {[dict exists $fault env]} { set env [dict merge $env [dict get $fault env]] }
+    }
+    set chk [file join $d magic]
+    if {[dict exists $p mag]} {
+        dict set env IVDL_MAGDIR [dict get $p mag]
+        dict set env IVDL_NO_RC 1
+        set script [file join $here magic_checks.tcl]
+        set lay [file join $chk ${cell}_lvs.spice]
+    } else {
+        dict set env IVDL_GDS [dict get $p gds]
+        set script [file join $here plant_gds_checks.tcl]
+        set lay [file join $chk ${cell}_lay.spice]
+    }
+    dict set env IVDL_CELL $cell
+    dict set env IVDL_OUTDIR $chk
+    lassign [ivdl::eda::magic $chk $script $env] code text
+    dict set res plant_log [join [regexp -all -inline -line {^PLANT: .*$} $text] \n]
+    if {![regexp {CHECK_DONE} $text]} {
+        set err ""
+        regexp -line {^Error parsing "[^"]*": (.*)$} $text -> err
+        regexp -line {^plant.*: .*$} $text err
+        dict set res reason "Magic checks did not finish: [string trim $err] (see [file join $chk magic.log])"
+        return $res
+    }
+    dict set res drc_magic [ivdl::eda::magic_drc_count $text]
+    set why {}
+    foreach {- r n} [regexp -all -inline -line {^DRC_WHY \{(.*)\} (\d+)$} $text] { dict incr why $r $n }
+    dict set res drc_why $why
+    lassign [ivdl::eda::klayout_drc [file join $chk $cell.gds] $cell [file join $d klayout]] n why
+    if {$n eq ""} { dict set res reason "KLayout: $why"; return $res }
+    dict set res klayout $n
+    dict set res klayout_cats [ivdl::eda::lyrdb_categories [file join $d klayout $cell.lyrdb]]
+    set sch [dict get $p schematic]
+    if {$fault ne "" && [dict exists $fault schematic]} {
+        set s2 [file join $d [file tail $sch]]
+        {*}[dict get $fault schematic] $sch $s2
+        set sch $s2
+    }
+    if {![file exists $lay]} { dict set res reason "no extracted netlist $lay"; return $res }
+    dict set res lvs [ivdl::eda::lvs $lay $cell $sch [dict get $p schcell] [file join $d lvs] [dict get $p own_cells]]
+    dict set res ok 1
+    return $res
+}
+
+proc ivdl::plant::_count {d re} {
+    set n 0
+    dict for {k v} $d { if {[regexp -- $re $k]} { incr n $v } }
+    return $n
+}
+
+# Did the right check catch the fault, for the right reason, and only it?
+proc ivdl::plant::judge {base res expect} {
+    if {![dict get $res ok]} { return [list [dict get $res reason]] }
+    set bad {}
+    set lvs [dict get $res lvs]
+    set reasons [dict get $lvs reasons]
+    set prop [expr {"device property (W/L) errors" in $reasons}]
+    set mism [expr {[lsearch -regexp $reasons {do not match}] >= 0}]
+    switch -- [dict get $expect lvs] {
+        match    { if {[dict get $lvs verdict] ne "match"} { lappend bad "LVS should still match: $reasons" } }
+        mismatch { if {!$mism || $prop} { lappend bad "LVS should fail on connectivity only, got: [expr {$reasons eq {} ? {match} : $reasons}]" } }
+        property { if {!$prop || $mism} { lappend bad "LVS should fail on device properties only, got: [expr {$reasons eq {} ? {match} : $reasons}]" } }
+        default  { error "plant: expect lvs [dict get $expect lvs]?" }
+    }
+    foreach {k count cats label} {drc_magic drc_magic drc_why "Magic drc(full)" drc_klayout klayout klayout_cats "KLayout deck"} {
+        set e [dict get $expect $k]
+        if {$e eq "same"} {
+            if {[dict get $res $count] != [dict get $base $count]} {
+                lappend bad "$label count changed [dict get $base $count] -> [dict get $res $count]: [dict get $res $cats]"
+            }
+        } elseif {[_count [dict get $res $cats] $e] <= [_count [dict get $base $cats] $e]} {
+            lappend bad "$label shows no new '$e' error (got [dict get $res $cats])"
+        }
+    }
+    return $bad
+}
