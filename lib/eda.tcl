@@ -146,6 +146,10 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""}} {
     foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice rc_spice ${cell}_rc.spice] {
         if {[file exists [file join $chkdir $f]]} { dict set res $k [file join $chkdir $f] }
     }
+    if {[regexp -line {^CHECK_ERROR (.*)$} $text -> err]} {
+        dict set res reason $err
+        return $res
+    }
     if {![regexp {CHECK_DONE} $text]} {
         dict set res reason "Magic checks did not finish (see [file join $chkdir magic.log])"
         return $res

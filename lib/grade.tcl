@@ -77,6 +77,11 @@ proc ivdl::grade::check_subckt {file cell pins} {
         return [list 0 "[file tail $file] has non-ASCII characters (ngspice reads ASCII)"]
     }
     regsub -all {\n\+} $text " " text
+    # the bench sets the analysis, options and temperature: a card of the
+    # student's own test bench left in the netlist would change or skip them
+    if {[regexp -nocase -line {^\s*(\.(?:tran|ac|dc|op|noise|pz|sens|tf|disto|control|endc|options?|temp|ic|nodeset)\M.*)$} $text -> card]} {
+        return [list 0 "[file tail $file] has a test-bench card '[string range [string trim $card] 0 40]': the grader's bench sets the analysis; remove it"]
+    }
     if {[regexp -line {^[^*].*\mTODO\M} $text line]} {
         return [list 0 "[file tail $file] still has a TODO: [string trim $line]"]
     }

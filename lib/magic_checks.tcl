@@ -24,6 +24,15 @@ load $cell
 units internal
 snap internal
 select clear
+# a .mag that does not load leaves an empty new cell: checks on it would
+# pass (0 DRC errors); say so and stop
+select top cell
+set bb [box values]
+select clear
+if {[lindex $bb 2] - [lindex $bb 0] <= 1 || [lindex $bb 3] - [lindex $bb 1] <= 1} {
+    puts "CHECK_ERROR $cell.mag did not load in Magic or holds no layout (is it a Magic .mag file?)"
+    quit -noprompt
+}
 
 if {[info exists ::env(IVDL_FAULT)] && $::env(IVDL_FAULT) ne ""} {
     source $::env(IVDL_FAULT)

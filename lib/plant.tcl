@@ -99,6 +99,10 @@ proc ivdl::plant::check {name fault dir} {
     dict set env IVDL_OUTDIR $chk
     lassign [ivdl::eda::magic $chk $script $env] code text
     dict set res plant_log [join [regexp -all -inline -line {^PLANT: .*$} $text] \n]
+    if {[regexp -line {^CHECK_ERROR (.*)$} $text -> err]} {
+        dict set res reason $err
+        return $res
+    }
     if {![regexp {CHECK_DONE} $text]} {
         set err ""
         regexp -line {^Error parsing "[^"]*": (.*)$} $text -> err

@@ -86,6 +86,11 @@ proc ivdl::spice::prepare {dir text} {
 proc ivdl::spice::run_jobs {jobs args} {
     variable pool
     set opt [dict merge [dict create -area spice -timeout 600 -jobs [ivdl::njobs] -quiet 0] $args]
+    # IVDL_JOB_TIMEOUT caps every job's timeout (the bad-input tests: a
+    # submission that runs forever costs that long, not the bench's budget)
+    if {[info exists ::env(IVDL_JOB_TIMEOUT)] && [string is integer -strict $::env(IVDL_JOB_TIMEOUT)]} {
+        dict set opt -timeout [expr {min([dict get $opt -timeout], max(1, $::env(IVDL_JOB_TIMEOUT)))}]
+    }
     set area [ivdl::build [dict get $opt -area]]
     set pool [dict create queue $jobs running 0 done {} total [llength $jobs] \
                   max [dict get $opt -jobs] timeout [dict get $opt -timeout] \

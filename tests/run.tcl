@@ -11,7 +11,9 @@ set ::failed 0
 set ::failures {}
 
 # test NAME BODY: BODY must return true; an error or false is a failure.
+# IVDL_TEST_MATCH=GLOB (development): run only the tests whose name matches.
 proc test {name body} {
+    if {[info exists ::env(IVDL_TEST_MATCH)] && ![string match $::env(IVDL_TEST_MATCH) $name]} return
     set t0 [clock milliseconds]
     set rc [catch {uplevel 1 $body} res]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -27,8 +29,11 @@ proc test {name body} {
 }
 
 # Run a tclsh script, return {exitcode output}.
+# ::run_timeout (seconds, optional): the script is killed when over time
+# (exit code 124).
 proc run_tcl {args} {
-    set rc [catch {exec tclsh {*}$args 2>@1} out opts]
+    set pre [expr {[info exists ::run_timeout] && $::run_timeout ne "" ? [list timeout -k 5 $::run_timeout] : {}}]
+    set rc [catch {exec {*}$pre tclsh {*}$args 2>@1} out opts]
     set code 0
     if {$rc} {
         set ec [dict get $opts -errorcode]

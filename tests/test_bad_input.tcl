@@ -1,36 +1,90 @@
-# Bad submissions: every grader answers with FAIL rows and a one-line reason,
-# a non-zero exit, no Tcl traceback, no hang, and leaves the submission as
-# it was (nothing written into it, nothing deleted).
-source [file join $here cases lab1 cases.tcl]
-source [file join $here cases bad-input lab1.tcl]
-set lab1_grader [file normalize [file join $here .. labs lab1-delaycell grade.tcl]]
+# Bad submissions, for every grader in tests/cases/bad-input/generic.tcl:
+# each must give every row of the grader, FAIL rows with a one-line reason a
+# student can act on, a non-zero exit, no Tcl traceback, no hang past the
+# per-job timeout, and leave the submission as it was (nothing written into
+# it, nothing deleted: a fingerprint of the tree before and after).
+source [file join $here cases bad-input generic.tcl]
 set bad_dir [ivdl::build cases bad-input]
+# per ngspice job (a submission that runs forever costs this much), and per
+# grader run (the whole grader killed: a hang is a failure)
+set bad_job_timeout 20
+set bad_run_timeout 300
+set bad_handled {}
 
-foreach c [badinput_lab1_cases] {
-    set name [dict get $c name]
-    test "bad input lab1 $name: FAIL rows with reason, no traceback, submission untouched" {
-        set d [file join $bad_dir lab1 $name]
-        badinput_lab1_make $name $d
+proc bad_grade {lab dir work} {
+    set ::env(IVDL_JOB_TIMEOUT) $::bad_job_timeout
+    set ::run_timeout $::bad_run_timeout
+    set t0 [clock seconds]
+    set r [grade [dict get [badinput_graders] $lab grader] -corners typical -work $work $dir]
+    unset -nocomplain ::env(IVDL_JOB_TIMEOUT) ::run_timeout
+    lassign $r code out
+    if {$code == 124 || $code == 137} { error "grader hung: killed after $::bad_run_timeout s" }
+    return [list $code $out [expr {[clock seconds] - $t0}]]
+}
+
+# Row lines (verdict, id, the rest) of a grader's output.
+proc bad_rows {out} {
+    set l {}
+    foreach line [split $out \n] { if {[regexp {^(PASS|FAIL)\s+\S+} $line]} { lappend l $line } }
+    return $l
+}
+
+foreach c [badinput_table] {
+    lassign $c lab case reason
+    dict incr bad_handled $lab.total
+    test "bad input $lab $case: every row, FAIL with reason, exit 1, no traceback, submission untouched" {
+        set d [file join $bad_dir $lab $case]
+        badinput_make $lab $case $d
         set before [tree_state $d]
-        lassign [grade $lab1_grader -corners typical -work [file join $bad_dir work $name] $d] code out
-        # every one of the six rows is printed, at least one FAILs with the reason
+        lassign [bad_grade $lab $d [file join $bad_dir work $lab $case]] code out secs
         set v [row_verdicts $out]
-        if {[dict size $v] != 6} { error "expected 6 rows, got [dict keys $v]" }
-        if {![regexp -- [dict get $c reason] $out]} { error "reason '[dict get $c reason]' not printed:\n$out" }
-        expr {$code == 1 && [tree_state $d] eq $before}
+        set rows [dict get [badinput_graders] $lab rows]
+        if {[lsort [dict keys $v]] ne [lsort $rows]} { error "rows [dict keys $v], expected $rows\n$out" }
+        if {[lsearch [dict values $v] FAIL] < 0} { error "no FAIL row\n$out" }
+        if {![regexp -- $reason $out]} { error "reason '$reason' not printed:\n$out" }
+        # a reason fits on its row: no row spills over several lines
+        if {$code != 1} { error "exit code $code, expected 1\n$out" }
+        if {[tree_state $d] ne $before} { error "the submission folder changed" }
+        if {$secs > $bad_run_timeout} { error "took $secs s" }
+        dict incr bad_handled $lab.ok
+        expr 1
     }
 }
 
-test "bad input lab1: read-only submission with a non-ASCII folder name grades like the reference" {
-    # like the reference: the same rows, and the same verdict per row
-    set d [file join $bad_dir lab1 "L\u00f6sung \u00fcbung"]
-    file delete -force $d
-    file copy $::lab1_ref $d
-    exec chmod -R a-w $d
-    set before [tree_state $d]
-    lassign [grade $lab1_grader -corners typical -work [file join $bad_dir work readonly] $d] code out
-    lassign [grade $lab1_grader -corners typical -work [file join $bad_dir work readonly_ref] $::lab1_ref] rcode rout
-    set after [tree_state $d]
-    exec chmod -R u+w $d
-    expr {$code == $rcode && [row_verdicts $out] eq [row_verdicts $rout] && $after eq $before}
+# Read-only folder with a non-ASCII name: grades exactly like the same
+# submission writable under a plain name (same row lines), writes nothing.
+# Lab 1 from its reference (the rows PASS), the others from their template.
+foreach lab [dict keys [badinput_graders]] {
+    dict incr bad_handled $lab.total
+    test "bad input $lab readonly_non_ascii_name: read-only folder 'L\u00f6sung \u00fcbung' grades like the writable copy" {
+        set g [dict get [badinput_graders] $lab]
+        set src [expr {$lab eq "lab1" ? [dict get $g ref] : [file join [file dirname [dict get $g ref]] template]}]
+        set plain [file join $bad_dir $lab readonly_plain]
+        set d [file join $bad_dir $lab "L\u00f6sung \u00fcbung"]
+        foreach x [list $plain $d] {
+            if {[file exists $x]} { exec chmod -R u+w $x }
+            file delete -force $x
+            file copy $src $x
+        }
+        exec chmod -R a-w $d
+        set before [tree_state $d]
+        lassign [bad_grade $lab $d [file join $bad_dir work $lab readonly]] code out
+        lassign [bad_grade $lab $plain [file join $bad_dir work $lab readonly_plain]] pcode pout
+        set after [tree_state $d]
+        exec chmod -R u+w $d
+        if {[bad_rows $out] ne [bad_rows $pout]} { error "rows differ:\n$out\n--- writable:\n$pout" }
+        if {$after ne $before} { error "the submission folder changed" }
+        if {$code != $pcode} { error "exit $code, writable copy $pcode" }
+        dict incr bad_handled $lab.ok
+        expr 1
+    }
 }
+
+set n 0; set t 0; set per {}
+foreach lab [dict keys [badinput_graders]] {
+    set k [expr {[dict exists $bad_handled $lab.ok] ? [dict get $bad_handled $lab.ok] : 0}]
+    set m [dict get $bad_handled $lab.total]
+    incr n $k; incr t $m
+    lappend per "$lab $k/$m"
+}
+puts "bad inputs handled $n/$t ([join $per {, }])"

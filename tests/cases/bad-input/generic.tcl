@@ -1,0 +1,122 @@
+# Bad inputs a careless student hands to a grader, made at test time from
+# the lab's reference (or template).  The table is {grader case reason}: add
+# a grader with one line in badinput_graders and its lines in badinput_table.
+#
+#   badinput_graders            dict lab -> {grader ref netlist cell rows}
+#   badinput_table              list of {lab case reason}; reason: a pattern the
+#                               grader's one-line reason must match
+#   badinput_make LAB CASE DIR  writes the submission for CASE into DIR
+# Generic cases (any grader whose submission holds a SPICE netlist):
+#   empty_folder no_such_folder wrong_file_name spice_syntax_error
+#   wrong_pin_order wrong_pin_names non_ascii_netlist nonconvergent
+#   runs_forever huge_timestep
+# readonly_non_ascii_name is run by test_bad_input.tcl itself.  Lab-specific
+# makers: badinput_<lab>_make (tests/cases/bad-input/<lab>.tcl).
+set badinput_top [file normalize [file join [file dirname [info script]] .. .. ..]]
+source [file join [file dirname [info script]] lab1.tcl]
+
+proc badinput_graders {} {
+    set t $::badinput_top
+    return [dict create \
+        lab1 [dict create grader [file join $t labs lab1-delaycell grade.tcl] \
+                  ref [file join $t labs lab1-delaycell reference] netlist delaycell.spice cell delaycell \
+                  rows {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs}] \
+        lab3 [dict create grader [file join $t labs lab3-prescaler grade.tcl] \
+                  ref [file join $t labs lab3-prescaler reference] netlist prescaler.spice cell prescaler \
+                  rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}]]
+}
+
+proc badinput_table {} {
+    return {
+        {lab1 empty_folder        {missing file delaycell.spice}}
+        {lab1 no_such_folder      {does not exist}}
+        {lab1 wrong_file_name     {missing file delaycell.spice}}
+        {lab1 missing_sizes       {missing file sizes.tcl}}
+        {lab1 spice_syntax_error  {ngspice: }}
+        {lab1 wrong_pin_order     {pins are .* expected}}
+        {lab1 wrong_pin_names     {pins are .* expected}}
+        {lab1 non_ascii_netlist   {non-ASCII}}
+        {lab1 nonconvergent       {ngspice: .*(timestep too small|singular|converge|iteration limit)}}
+        {lab1 runs_forever        {timed out after}}
+        {lab1 huge_timestep       {test-bench card '\.tran}}
+        {lab1 magic_script_error  {layout script wrote no delaycell.mag}}
+        {lab1 mag_does_not_load   {delaycell.mag did not load}}
+        {lab1 sizes_not_tcl       {sizes file does not load}}
+        {lab3 empty_folder        {missing file prescaler.spice}}
+        {lab3 no_such_folder      {does not exist}}
+        {lab3 wrong_file_name     {missing file prescaler.spice}}
+        {lab3 spice_syntax_error  {ngspice: }}
+        {lab3 wrong_pin_order     {pins are .* expected}}
+        {lab3 wrong_pin_names     {pins are .* expected}}
+        {lab3 non_ascii_netlist   {non-ASCII}}
+        {lab3 nonconvergent       {ngspice: .*(timestep too small|singular|converge|iteration limit)}}
+        {lab3 runs_forever        {timed out after}}
+        {lab3 huge_timestep       {test-bench card '\.tran}}
+    }
+}
+
+proc badinput_edit {file from to} {
+    set fh [open $file r]; fconfigure $fh -encoding utf-8; set t [read $fh]; close $fh
+    set n [regsub -line -- $from $t $to t]
+    if {$n == 0} { error "bad-input edit: '$from' not found in [file tail $file]" }
+    set fh [open $file w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $t; close $fh
+}
+
+# The .subckt line's pins (continuation lines joined).
+proc badinput_pins {file cell} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t " " t
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $t -> pins]} { error "no .subckt $cell in [file tail $file]" }
+    return [lmap p $pins {expr {[string first = $p] < 0 ? $p : [continue]}}]
+}
+
+proc badinput_make {lab case dir} {
+    set g [dict get [badinput_graders] $lab]
+    file delete -force $dir
+    file mkdir [file dirname $dir]
+    switch -- $case {
+        empty_folder   { file mkdir $dir; return }
+        no_such_folder { return }
+    }
+    file copy [dict get $g ref] $dir
+    set net [dict get $g netlist]
+    set sp [file join $dir $net]
+    set cell [dict get $g cell]
+    set pins [badinput_pins $sp $cell]
+    switch -- $case {
+        wrong_file_name { file rename $sp [file join $dir [file rootname $net].sp] }
+        spice_syntax_error {
+            # the first instance line inside the subckt cut to two nodes
+            badinput_edit $sp {^([XxMm]\S*\s+\S+\s+\S+)\s.*$} {\1}
+        }
+        wrong_pin_order {
+            lassign $pins a b
+            badinput_edit $sp "^(\\s*\\.subckt\\s+$cell\\s+)$a\\s+$b\\M" "\\1$b $a"
+        }
+        wrong_pin_names {
+            # the last pin renamed on the .subckt line only (a typo)
+            set p [lindex $pins end]
+            badinput_edit $sp "^(\\s*\\.subckt\\s+$cell\\s.*)\\m$p\\M" "\\1${p}_x"
+        }
+        non_ascii_netlist {
+            badinput_edit $sp "^(\\s*\\.subckt\\s+$cell\\s)" "* Schaltung f\u00fcr \u00dcbung \u2014 Referenz\n\\1"
+        }
+        nonconvergent {
+            # supply shorted by a voltage source inside the block: the bench's
+            # VDD source and this one form a loop (singular matrix)
+            badinput_edit $sp "^(\\s*\\.ends\\M)" "Vshort [lindex $pins 0] [lindex $pins 1] 0\n\\1"
+        }
+        runs_forever {
+            # a 1 PHz source coupled into the last pin: the time step follows it
+            badinput_edit $sp "^(\\s*\\.ends\\M)" "Vfast ivdl_fast [lindex $pins 1] SIN(0 0.1 1e15)\nCfast ivdl_fast [lindex $pins end] 1f\n\\1"
+        }
+        huge_timestep {
+            # the student's own bench card left in: a 1 us step over 100 ms
+            badinput_edit $sp "^(\\s*\\.ends\\M)" "\\1\n.tran 1u 100m"
+        }
+        default {
+            if {[info commands badinput_${lab}_make] eq ""} { error "unknown bad-input case $lab $case" }
+            badinput_${lab}_make $case $dir
+        }
+    }
+}
