@@ -112,3 +112,41 @@ test "KLayout report: clean has 0 items, spacing cut has 1 (m1.2)" {
           [ivdl::eda::lyrdb_count $fx/klayout/delaycell_spacing_cut.lyrdb.xml] == 1 &&
           [string match *m1.2* [ivdl::eda::lyrdb_categories $fx/klayout/delaycell_spacing_cut.lyrdb.xml]]}
 }
+test "ngspice runner: IVDL_JOB_TIMEOUT caps a job's timeout" {
+    set slow "* slow\nV1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1p 10u\necho RESULT x 1\n.endc\n.end\n"
+    set ::env(IVDL_JOB_TIMEOUT) 2
+    set cap_t0 [clock seconds]
+    set r [ivdl::spice::run_jobs [list [dict create name capped text $slow expect x]] \
+               -area test/runner -timeout 600 -quiet 1]
+    unset ::env(IVDL_JOB_TIMEOUT)
+    expr {![dict get $r capped ok] && [string match "*timed out after 2 s*" [dict get $r capped error]] &&
+          [clock seconds] - $cap_t0 < 30}
+}
+test "grade: a netlist with the student's own bench cards is refused, the subckt alone is not" {
+    set d [ivdl::build test grade]
+    set ok 1
+    foreach {card want} {".tran 1u 100m" 0 ".OPTIONS reltol=1e-6" 0 ".control\nrun\n.endc" 0 ".temp 27" 0 "* .tran in a comment" 1 ".include x.spice" 1} {
+        set f [file join $d cards.spice]
+        set fh [open $f w]; puts $fh ".subckt c A B\nR1 A B 1k\n.ends c\n$card"; close $fh
+        lassign [ivdl::grade::check_subckt $f c {A B}] got why
+        if {$got != $want || (!$got && ![string match "*test-bench card*" $why])} { set ok 0 }
+    }
+    set ok
+}
+test "plant judge: each expectation passes only its own catch" {
+    set base {ok 1 drc_magic 0 drc_why {} klayout 0 klayout_cats {} lvs {verdict match reasons {}}}
+    set spacing [dict merge $base {drc_magic 2 drc_why {{Metal1 spacing < 28 (met1.2)} 2} klayout 1 klayout_cats {m1.2 1}}]
+    set open [dict merge $base {lvs {verdict mismatch reasons {{netgen: circuits do not match uniquely} {netlists do not match}}}}]
+    set prop [dict merge $base {lvs {verdict mismatch reasons {{device property (W/L) errors}}}}]
+    set es {lvs match drc_magic {met1\.2} drc_klayout {^m1\.2$}}
+    set eo {lvs mismatch drc_magic same drc_klayout same}
+    set ep {lvs property drc_magic same drc_klayout same}
+    set r {}
+    foreach {res e} [list $spacing $es $open $eo $prop $ep] {
+        foreach other [list $spacing $open $prop $base] {
+            lappend r [expr {[llength [ivdl::plant::judge $base $other $e]] == 0}]
+        }
+    }
+    # each expectation accepts exactly its own result (the diagonal)
+    expr {$r eq {1 0 0 0 0 1 0 0 0 0 1 0}}
+}
