@@ -1,0 +1,63 @@
+# tests/ — the test suite (`make test`)
+
+`tests/run.tcl` sources every `tests/test_*.tcl` (or the files named on its
+command line), prints `ok`/`FAIL` per test with its time, the time per stage,
+and ends with `N passed, N failed`.  `test_faults.tcl` runs last: it reuses
+the layouts the lab stages built.  `IVDL_TEST_MATCH=GLOB` runs only the tests
+whose name matches (development).
+
+| file | what |
+|---|---|
+| `test_lib.tcl` | the `ivdl` package on fixtures and small decks |
+| `test_lab*.tcl` | each lab: reference PASS, template FAIL, known-bad cases FAIL on their rows |
+| `test_bad_input.tcl` | bad submissions for every grader; ends `bad inputs handled N/N` |
+| `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
+| `cases/` | inputs the project writes (made at test time from the references) |
+| `fixtures/` | tool output taken as it came |
+
+## Planted faults (`test_faults.tcl`, `lib/plant.tcl`)
+
+Each layout in `cases/faults/layouts.tcl` is checked good (Magic drc(full)
+0, KLayout full deck 0, LVS match), then each fault is planted into a fresh
+copy and must be caught by the right check for the right reason:
+
+| fault | must show |
+|---|---|
+| spacing cut | the layer's spacing rule in Magic drc(full) **and** the KLayout deck; LVS still matches |
+| short, open | LVS connectivity mismatch, no property error; DRC counts unchanged (or the deck category named, e.g. floating metal for a pin stub cut off) |
+| mis-size | LVS property error only; DRC unchanged |
+
+Register a layout with one call (Lab 2's ILFD array, Lab 3's prescaler):
+
+    proc faults_lab2_prepare {dir} {
+        # draw or find the good layout; return where it is
+        return [dict create cell ilfd mag DIR_WITH_MAG_FILES schematic REF.spice]
+        # or: cell TOP gds FILE.gds schematic REF.spice  (own_cells, schcell optional)
+    }
+    ivdl::plant::register lab2_ilfd faults_lab2_prepare [faults_generic \
+        {net T1 layer metal1} {nets {T1 T2} layer metal1} {net T3 layer metal1}]
+
+`faults_generic` gives the spacing cut, short and open of
+`lib/plant_magic.tcl`, which finds its targets from port labels by probing
+paint, so it needs only labelled nets.  A mis-size is one more fault dict:
+either a Magic planter that edits a device (`planter FILE kind K env {...}`,
+as `cases/lab1/plant_fault.tcl` does for the leaf) or a `schematic` edit of
+the reference side (as the counters' flip-flop).  `.mag` layouts are checked
+with `lib/magic_checks.tcl` (the graders' script), GDS layouts with
+`lib/plant_gds_checks.tcl`.
+
+## Bad inputs (`test_bad_input.tcl`, `cases/bad-input/`)
+
+`cases/bad-input/generic.tcl` holds the table `{grader case reason}`.  Every
+case must give every row of the grader, at least one FAIL, the reason
+pattern, exit 1, no Tcl traceback, no run past the per-job timeout (ngspice
+jobs capped by `IVDL_JOB_TIMEOUT`, the whole grader by `timeout`), and leave
+the submission tree exactly as it was (names, sizes, mtimes, modes).  A
+read-only copy under a non-ASCII folder name must grade exactly like a
+writable copy.  Add a grader with one entry in `badinput_graders` (grader,
+reference folder, netlist, cell, rows) and one line per case in
+`badinput_table`; the generic cases (empty folder, no such folder, netlist
+under the wrong name, SPICE syntax error, pin order, pin names, non-ASCII
+netlist, non-convergent, runs forever, a test-bench `.tran` card left in)
+work on any grader whose submission is a SPICE subcircuit.  Lab-specific
+cases go in `cases/bad-input/<lab>.tcl` as `badinput_<lab>_make`.
