@@ -7,7 +7,7 @@ source [file join $here cases bad-input generic.tcl]
 set bad_dir [ivdl::build cases bad-input]
 # per ngspice job (a submission that runs forever costs this much), and per
 # grader run (the whole grader killed: a hang is a failure)
-set bad_job_timeout 20
+set bad_job_timeout 45
 set bad_run_timeout 300
 set bad_handled {}
 

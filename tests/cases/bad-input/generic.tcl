@@ -107,8 +107,9 @@ proc badinput_make {lab case dir} {
             badinput_edit $sp "^(\\s*\\.ends\\M)" "Vshort [lindex $pins 0] [lindex $pins 1] 0\n\\1"
         }
         runs_forever {
-            # a 1 PHz source coupled into the last pin: the time step follows it
-            badinput_edit $sp "^(\\s*\\.ends\\M)" "Vfast ivdl_fast [lindex $pins 1] SIN(0 0.1 1e15)\nCfast ivdl_fast [lindex $pins end] 1f\n\\1"
+            # a clock source with its period typed in fs instead of ns: every
+            # edge is a breakpoint, the transient crawls at 1 fs steps
+            badinput_edit $sp "^(\\s*\\.ends\\M)" "Vclk ivdl_clk [lindex $pins 1] PULSE(0 0.1 0 1f 1f 1f 4f)\nCclk ivdl_clk [lindex $pins end] 1f\n\\1"
         }
         huge_timestep {
             # the student's own bench card left in: a 1 us step over 100 ms
