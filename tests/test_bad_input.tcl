@@ -11,8 +11,8 @@ set bad_job_timeout 45
 set bad_run_timeout 300
 set bad_handled {}
 
-proc bad_grade {lab dir work} {
-    set ::env(IVDL_JOB_TIMEOUT) $::bad_job_timeout
+proc bad_grade {lab dir work {cap 1}} {
+    if {$cap} { set ::env(IVDL_JOB_TIMEOUT) $::bad_job_timeout }
     set ::run_timeout $::bad_run_timeout
     set t0 [clock seconds]
     set r [grade [dict get [badinput_graders] $lab grader] -corners typical -work $work $dir]
@@ -68,11 +68,17 @@ foreach lab [dict keys [badinput_graders]] {
         }
         exec chmod -R a-w $d
         set before [tree_state $d]
-        lassign [bad_grade $lab $d [file join $bad_dir work $lab readonly]] code out
-        lassign [bad_grade $lab $plain [file join $bad_dir work $lab readonly_plain]] pcode pout
+        # the benches' own job timeouts: this case is about the folder, not a hang
+        lassign [bad_grade $lab $d [file join $bad_dir work $lab readonly] 0] code out
+        lassign [bad_grade $lab $plain [file join $bad_dir work $lab readonly_plain] 0] pcode pout
         set after [tree_state $d]
         exec chmod -R u+w $d
-        if {[bad_rows $out] ne [bad_rows $pout]} { error "rows differ:\n$out\n--- writable:\n$pout" }
+        set ro [bad_rows $out]; set rw [bad_rows $pout]
+        if {$ro ne $rw} {
+            set diff {}
+            foreach a $ro b $rw { if {$a ne $b} { lappend diff "read-only: $a" "writable:  $b" } }
+            error "rows differ:\n[join [lrange $diff 0 3] \n]"
+        }
         if {$after ne $before} { error "the submission folder changed" }
         if {$code != $pcode} { error "exit $code, writable copy $pcode" }
         dict incr bad_handled $lab.ok
