@@ -69,6 +69,15 @@ Measured on this machine:
 | test_lib.tcl | 3 s | 3 s |
 | total (`make test`, wall) | 17 min 3 s (45 passed, 0 failed) | 11 min 29 s (45 passed, 0 failed) |
 
+Issue 8 (CI as the sign-off gate) added `test_faults.tcl` (planted layout
+faults: `faults caught 8/8`) and widened `test_bad_input.tcl` to every
+grader (`bad inputs handled 26/26`).  Measured on 2 cores (`taskset -c 0,1`,
+`IVDL_JOBS=2`) while other jobs loaded the machine (load average 12-22 on 8
+cores), so these figures are high: test_bad_input.tcl 657 s,
+test_faults.tcl 117 s (reusing test_lab4's routed layout), test_lib.tcl 5 s;
+in the same conditions the whole `make test` took 42 min 29 s (lab stages
+1.5-2.5x their figures above).  See `tests/README.md`.
+
 Lab 3's reference grading (nine transistor-level transients at three
 corners) is the largest stage; the known-bad and bad-input cases are graded
 at typical only (`IVDL_CORNERS=typical`), the references at all their corners.
