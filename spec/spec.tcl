@@ -115,4 +115,15 @@ set ::ivdl_spec_rows {
     {id handover_sequence lab lab5 quantity "Verilog model vs ngspice count sequence, N=512 and 519" kind match
      limit match unit verdict cond "two output periods"
      brief "Use case 5: Accept when the Verilog model gives the same count sequence as ngspice for N = 512 and N = 519." revised {}}
+    {id handover_symbol lab lab5 quantity "xschem symbol pins = .subckt pins (order, also as xschem netlists it) = layout ports" kind match
+     limit match unit verdict cond "divider, ILFD, prescaler"
+     brief "Use case 5: The hand-over set is a symbol, LEF, behavioural Verilog of the prescaler and a datasheet table." revised {}
+     derived "a symbol whose pins differ from the layout makes the PLL team's LVS fail"}
+    {id handover_lef lab lab5 quantity "LEF (Magic lef write) read back: pins and size equal to the layout" kind match
+     limit match unit verdict cond "every signed-off layout"
+     brief "Use case 5: The hand-over set is a symbol, LEF, behavioural Verilog of the prescaler and a datasheet table." revised {}
+     derived "size within one 0.005 um grid step; every layout port a LEF pin and no other"}
+    {id handover_datasheet lab lab5 quantity "Datasheet generated from the graders' saved rows: every spec row listed with its measured figures" kind match
+     limit match unit verdict cond "build/results/*.rows"
+     brief "Use case 5: The hand-over set is a symbol, LEF, behavioural Verilog of the prescaler and a datasheet table." revised {}}
 }

@@ -1,0 +1,196 @@
+#!/usr/bin/env tclsh
+# Lab 5 grader: the hand-over set of the divider.
+#   tclsh labs/lab5-handover/grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR
+# The submission holds
+#   prescaler_3233.v   behavioural 32/33 prescaler (module prescaler_3233)
+#   divider.v          the whole divider (module divider: prescaler + counters)
+#   prescaler.sym ilfd.sym divider.sym   xschem symbols
+# Rows (one per N, per block; exit 1 on any FAIL):
+#   handover_sequence  the Verilog model (iverilog) and ngspice (Lab 3
+#       transistor prescaler + Lab 4 counters in kit cells, ideal 8-phase
+#       source) give the same input-cycle counts per prescaler period and per
+#       output period, N = 512 and 519, over two output periods after reset
+#   handover_symbol    each symbol's pins = its .subckt (names and order, also
+#       as xschem netlists an instance) = the ports of its layout
+#   handover_lef       Magic `lef write` of every signed-off layout; the LEF
+#       read back (Magic `lef read`, and its text) has the layout's pins and size
+#   handover_datasheet the datasheet generated from the saved rows lists every
+#       spec row, with the figures the graders measured
+# A block whose layout has not landed is a FAIL "not yet available".
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+source [file join $here handover.tcl]
+
+set files {prescaler_3233.v divider.v prescaler.sym ilfd.sym divider.sym}
+set a [ivdl::grade::args lab5 $argv]
+set work [dict get $a work]
+set full [expr {[ivdl::form] eq "full"}]
+proc done {} {
+    global a
+    exit [ivdl::rows::finish "lab5 [file tail [dict get $a sub]]" [dict get $a save]]
+}
+proc note {args} { puts "INFO  [join $args]" }
+
+lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
+if {!$ok} {
+    foreach r {handover_sequence handover_symbol handover_lef handover_datasheet} { ivdl::rows::unmeasured $r $why }
+    done
+}
+set sub [file join $work sub]
+set missing [ivdl::grade::missing $sub $files]
+
+# ------------------------------------------------------------ 1. sequence
+set nvals {512 519}
+set corners [ivdl::corners [expr {$full ? "three" : "typical"}]]
+set stepdiv [expr {$full ? 4 : 3}]
+set vfiles [list [file join $sub prescaler_3233.v] [file join $sub divider.v]]
+set verr ""
+foreach f {prescaler_3233.v divider.v} {
+    if {$f in $missing} { set verr "missing file $f"; break }
+    set fh [open [file join $sub $f] r]; set t [read $fh]; close $fh
+    if {[regexp -line {^.*\mTODO\M.*$} $t line]} { set verr "$f still has a TODO: [string trim $line]"; break }
+}
+# the Verilog side first: cheap, and a broken model needs no transistor run
+set vseq {}
+if {$verr eq ""} {
+    foreach n $nvals {
+        if {[catch {lab5::verilog_edges $vfiles [expr {$n - 512}] [file join $work verilog n$n]} e]} {
+            set verr $e; break
+        }
+        dict set vseq $n [lab5::counts [dict get $e fck] [dict get $e out] 0]
+    }
+}
+if {$verr ne ""} {
+    foreach n $nvals { ivdl::rows::unmeasured handover_sequence $verr "N=$n" }
+} else {
+    set counters_v [file join $work counters synth divider_counters.v]
+    set cerr ""
+    if {[catch {exec tclsh [file join $here .. lab4-divider counters_flow.tcl] -steps gate \
+                    -work [file join $work counters] 2>@1} out] && ![file exists $counters_v]} {
+        set cerr "counters synthesis: [string range $out end-300 end]"
+    } elseif {![file exists $counters_v]} { set cerr "counters synthesis wrote no netlist" }
+    foreach c $corners {
+        if {$cerr ne ""} {
+            foreach n $nvals { ivdl::rows::unmeasured handover_sequence $cerr "N=$n [dict get $c name]" }
+            continue
+        }
+        puts stderr "lab5: ngspice, transistor prescaler + counters, N = [join $nvals " and "], [dict get $c name], max step Tin/$stepdiv"
+        set t0 [clock milliseconds]
+        set sp [lab5::spice_edges [lmap n $nvals {expr {$n - 512}}] $counters_v -corner $c -stepdiv $stepdiv]
+        set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+        foreach n $nvals {
+            set s [expr {$n - 512}]
+            set j [dict get $sp $s]
+            set cond "N=$n [dict get $c name], 2 output periods after reset"
+            if {![dict get $j ok]} { ivdl::rows::unmeasured handover_sequence [dict get $j error] $cond; continue }
+            set sq [lab5::counts [dict get $j fck] [dict get $j out]]
+            set vq [dict get $vseq $n]
+            puts [lab5::side_by_side "N=$n [dict get $c name]: input cycles per prescaler period and per output period" $vq $sq]
+            note [format "ngspice N=%d %s: %.1f s%s (wall of this corner %.1f s), IDD prescaler+counters %.3f mA" \
+                      $n [dict get $c name] [dict get $j seconds] [expr {[dict get $j cached] ? " (cached run)" : ""}] \
+                      $wall [dict get $j idd]]
+            # for the datasheet (sequence table and plot), when the rows are saved
+            if {[dict get $a save] ne ""} {
+            set fh [open [file join [ivdl::build lab5] sequence_[dict get $c name].txt] [expr {$n == [lindex $nvals 0] ? "w" : "a"}]]
+            puts $fh "N=$n verilog prescaler {[dict get $vq prescaler]} output {[dict get $vq output]}"
+            puts $fh "N=$n ngspice prescaler {[dict get $sq prescaler]} output {[dict get $sq output]}"
+            close $fh
+            }
+            set bad {}
+            if {[dict get $vq prescaler] ne [dict get $sq prescaler]} { lappend bad "prescaler counts differ" }
+            if {[dict get $vq output] ne [dict get $sq output]} { lappend bad "output counts differ" }
+            set no [llength [dict get $sq output]]
+            if {$no < 2} { lappend bad "only $no output periods in ngspice" }
+            if {[llength [dict get $vq output]] < 2} { lappend bad "only [llength [dict get $vq output]] output periods in Verilog" }
+            ivdl::rows::row handover_sequence [expr {[llength $bad] ? "mismatch" : "match"}] $cond \
+                [expr {[llength $bad] ? [join $bad "; "] : "[llength [dict get $sq prescaler]] prescaler periods, output {[dict get $sq output]}"}]
+        }
+    }
+}
+
+# ------------------------------------------------------------ 2. symbols
+foreach b {prescaler ilfd divider} {
+    set d [dict get [lab5::blocks] $b]
+    set sym [dict get $d symbol]
+    set cond "$b.sym"
+    if {$sym in $missing} { ivdl::rows::unmeasured handover_symbol "missing file $sym" $cond; continue }
+    if {[catch {lab5::sym_pins [file join $sub $sym]} sp]} { ivdl::rows::unmeasured handover_symbol $sp $cond; continue }
+    set names [lmap p $sp {lindex $p 0}]
+    set bad {}
+    set checked {}
+    # the schematic netlist
+    set schf [file join [ivdl::top] [dict get $d schematic]]
+    if {![file exists $schf]} {
+        lappend bad "schematic [dict get $d schematic] not yet available"
+    } elseif {[catch {lab5::subckt_pins $schf [dict get $d cell]} sub_pins]} {
+        lappend bad $sub_pins
+    } else {
+        lappend checked ".subckt"
+        if {$names ne $sub_pins} { lappend bad "symbol pins {$names} != .subckt {$sub_pins}" }
+    }
+    # xschem reads the symbol and netlists its pins in that order
+    if {[catch {lab5::xschem_instance_pins [file join $sub $sym] [file join $work xschem $b]} xp]} {
+        lappend bad "xschem: $xp"
+    } else {
+        lappend checked xschem
+        if {[llength $xp] != [llength $names]} { lappend bad "xschem netlists [llength $xp] pins, symbol has [llength $names]" }
+    }
+    # the layout's ports
+    set lay [lab5::layout_of $b]
+    if {$lay eq ""} {
+        lappend bad [lab5::missing_layout $b]
+    } elseif {[catch {lab5::magic_view write [dict get $d cell] [file join $work view $b] IVDL_LAYOUT $lay} lv]} {
+        lappend bad "layout ports: $lv"
+    } else {
+        lappend checked layout
+        if {[lsort [dict get $lv ports]] ne [lsort $names]} {
+            lappend bad "symbol pins {$names} != layout ports {[dict get $lv ports]}"
+        }
+    }
+    if {[llength $bad]} {
+        ivdl::rows::row handover_symbol mismatch $cond "checked: [join $checked ", "]; [join $bad "; "]"
+    } else {
+        ivdl::rows::row handover_symbol match $cond "[llength $names] pins = [join $checked " = "]"
+    }
+}
+
+# ------------------------------------------------------------ 3. LEF
+set lefdir [ivdl::build lab5 lef]
+foreach b {delaycell divider_counters ilfd prescaler divider} {
+    set d [dict get [lab5::blocks] $b]
+    set cell [dict get $d cell]
+    set lay [lab5::layout_of $b]
+    set cond "$cell ([dict get $d lab])"
+    if {$lay eq ""} { ivdl::rows::unmeasured handover_lef [lab5::missing_layout $b] $cond; continue }
+    if {[catch {lab5::magic_view write $cell [file join $work lef $b] IVDL_LAYOUT $lay} lv]} {
+        ivdl::rows::unmeasured handover_lef $lv $cond; continue
+    }
+    file copy -force [dict get $lv lef] [file join $lefdir $cell.lef]
+    lassign [lab5::lef_check [file join $lefdir $cell.lef] $cell $lv [file join $work lef $b read]] v notes
+    lassign [dict get $lv bbox] w h
+    ivdl::rows::row handover_lef $v $cond [expr {$v eq "match" ? \
+        "[llength [dict get $lv ports]] pins, $w x $h um, build/lab5/lef/$cell.lef" : [join $notes "; "]}]
+}
+
+# ------------------------------------------------------------ 4. datasheet
+set ds [file join $work datasheet datasheet.md]
+if {[catch {exec tclsh [file join $here datasheet.tcl] -out $ds -plots [file join $work datasheet] 2>@1} out]} {
+    ivdl::rows::unmeasured handover_datasheet "datasheet.tcl failed: [string range $out end-300 end]"
+} else {
+    set fh [open $ds r]; set t [read $fh]; close $fh
+    set bad {}
+    foreach r [ivdl::spec::load] {
+        set id [dict get $r id]
+        if {![regexp "\\m$id\\M" $t]} { lappend bad "row $id missing" }
+    }
+    foreach {- png} [regexp -all -inline {\]\(([^)]+\.png)\)} $t] {
+        if {![file exists [file join [file dirname $ds] $png]]} { lappend bad "plot $png not written" }
+    }
+    if {![regexp {GENERATED} $t]} { lappend bad "no generation stamp" }
+    set nmeas [regexp -all -line {^\| `[a-z0-9_]+` \|[^\n]*\| (PASS|FAIL) \|} $t]
+    ivdl::rows::row handover_datasheet [expr {[llength $bad] ? "mismatch" : "match"}] \
+        "generated from build/results/*.rows" \
+        [expr {[llength $bad] ? [join [lrange $bad 0 3] "; "] : "[llength [ivdl::spec::load]] spec rows, $nmeas measured"}]
+}
+done
