@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 LABS := $(sort $(wildcard labs/lab*/grade.tcl))
 
-.PHONY: all test setup spec clean
+.PHONY: all test setup spec datasheet clean
 
 all: setup
 	@echo "=== Lab 1 hand analysis (figures; regenerates labs/lab1-delaycell/hand-analysis.md)"
@@ -19,7 +19,13 @@ all: setup
 	  l=$$(basename $$d); \
 	  IVDL_FORM=full $(TCLSH) $$g -save build/results/$${l%%-*}.rows $$d/reference || true; \
 	done
+	@$(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory spec
+
+# The hand-over datasheet (and its PNG plots), generated from the rows the
+# graders saved under build/results/ and the Lab 5 grader's sequences.
+datasheet:
+	@$(TCLSH) labs/lab5-handover/datasheet.tcl
 
 # The spec table, every row with the brief's figure and what was measured.
 spec:

@@ -140,7 +140,7 @@ foreach b {prescaler ilfd divider} {
     set lay [lab5::layout_of $b]
     if {$lay eq ""} {
         lappend bad [lab5::missing_layout $b]
-    } elseif {[catch {lab5::magic_view write [dict get $d cell] [file join $work view $b] IVDL_LAYOUT $lay} lv]} {
+    } elseif {[catch {lab5::layout_view [dict get $d cell] $lay [file join $work view $b]} lv]} {
         lappend bad "layout ports: $lv"
     } else {
         lappend checked layout
@@ -163,7 +163,7 @@ foreach b {delaycell divider_counters ilfd prescaler divider} {
     set lay [lab5::layout_of $b]
     set cond "$cell ([dict get $d lab])"
     if {$lay eq ""} { ivdl::rows::unmeasured handover_lef [lab5::missing_layout $b] $cond; continue }
-    if {[catch {lab5::magic_view write $cell [file join $work lef $b] IVDL_LAYOUT $lay} lv]} {
+    if {[catch {lab5::layout_view $cell $lay [file join $work lef $b]} lv]} {
         ivdl::rows::unmeasured handover_lef $lv $cond; continue
     }
     file copy -force [dict get $lv lef] [file join $lefdir $cell.lef]

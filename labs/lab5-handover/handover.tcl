@@ -25,35 +25,35 @@ proc lab5::blocks {} {
             schematic labs/lab1-delaycell/reference/delaycell.spice symbol ""
             layouts {build/grade/lab1/reference/magic/layout/delaycell.mag
                      build/cases/lab1/work/reference/magic/layout/delaycell.mag}
-            made_by "make (Lab 1 grader on its reference)"
+            made_by "Lab 1 grader"
         }
         divider_counters {
             lab lab4 cell divider_counters
             schematic "" symbol ""
             layouts {build/lab4/pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds
                      build/test/lab4/reference/pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds}
-            made_by "tclsh labs/lab4-divider/counters_flow.tcl (pnr step)"
+            made_by "counters_flow.tcl pnr"
         }
         ilfd {
             lab lab2 cell ilfd
             schematic labs/lab2-ilfd/reference/ilfd.spice symbol ilfd.sym
             layouts {build/grade/lab2/reference/magic/layout/ilfd.mag
                      build/cases/lab2/work/reference/magic/layout/ilfd.mag}
-            made_by "the Lab 2 grader on its reference (Lab 2 layout not yet landed)"
+            made_by "Lab 2 grader"
         }
         prescaler {
             lab lab3 cell prescaler
             schematic labs/lab3-prescaler/reference/prescaler.spice symbol prescaler.sym
             layouts {build/grade/lab3/reference/magic/layout/prescaler.mag
                      build/cases/lab3/work/reference/magic/layout/prescaler.mag}
-            made_by "the Lab 3 grader on its reference (prescaler layout not yet landed)"
+            made_by "Lab 3 grader"
         }
         divider {
             lab lab4 cell divider
             schematic labs/lab4-divider/reference/divider.spice symbol divider.sym
             layouts {build/grade/lab4/reference/magic/layout/divider.mag
                      build/lab4/chain/divider.gds}
-            made_by "the Lab 4 chain (not yet landed)"
+            made_by "Lab 4 chain"
         }
     }
 }
@@ -70,7 +70,7 @@ proc lab5::layout_of {b} {
 # "not yet available" reason for a block without layout.
 proc lab5::missing_layout {b} {
     set d [dict get [blocks] $b]
-    return "layout of $b not yet available (looked for [join [dict get $d layouts] ", "]; made by [dict get $d made_by])"
+    return "layout of $b not yet available: no [join [dict get $d layouts] " or "] (made by [dict get $d made_by])"
 }
 
 # ---------------------------------------------------------------- netlists
@@ -204,6 +204,33 @@ proc lab5::magic_view {mode cell dir args} {
     return $r
 }
 
+# magic_view write, reused while the layout is unchanged (same path, size
+# and modification time): the view is a function of the layout alone, so
+# grading a second submission does not re-read a P&R GDS.  Returns the
+# same dict as magic_view (the LEF in dir).
+proc lab5::layout_view {cell layout dir} {
+    set key [list $layout [file size $layout] [file mtime $layout] [_slurp [file join $::lab5::here lef_magic.tcl]]]
+    set cdir [ivdl::build lab5 views $cell]
+    set cf [file join $cdir view.tcl]
+    if {[file exists $cf]} {
+        set c [_slurp $cf]
+        if {[dict get $c key] eq $key && [file exists [dict get $c view lef]]} {
+            file delete -force $dir; file mkdir $dir
+            set v [dict get $c view]
+            file copy -force [dict get $v lef] [file join $dir $cell.lef]
+            dict set v lef [file join $dir $cell.lef]
+            dict set v cached 1
+            return $v
+        }
+    }
+    set v [magic_view write $cell $dir IVDL_LAYOUT $layout]
+    file copy -force [dict get $v lef] [file join $cdir $cell.lef]
+    set keep $v; dict set keep lef [file join $cdir $cell.lef]
+    set fh [open $cf w]; puts -nonewline $fh [dict create key $key view $keep]; close $fh
+    dict set v cached 0
+    return $v
+}
+
 # The LEF text itself: MACRO, SIZE and PIN names (Tcl parse, independent of Magic).
 proc lab5::lef_parse {file cell} {
     set fh [open $file r]; set t [read $fh]; close $fh
@@ -290,15 +317,16 @@ proc lab5::_whole {q} {
 # ngspice: transistor-level prescaler + counters in kit cells, one job per S
 # (run in parallel).  counters_v: the yosys netlist of the counters.
 # options: -fin GHz -corner {ivdl::corner} -stepdiv (max step = Tin/stepdiv) -nout
+# (out edges to reach) or -ncyc (input cycles simulated), -tag (folder suffix)
 # Returns dict S -> {ok 0|1 error E fck {t/Tin} out {t/Tin} idd mA seconds s wave FILE}.
 proc lab5::spice_edges {svals counters_v args} {
     variable here
-    set opt [dict merge [dict create -fin 2.0 -corner [ivdl::corner tt 1.8 27] -stepdiv 3 -nout 3] $args]
+    set opt [dict merge [dict create -fin 2.0 -corner [ivdl::corner tt 1.8 27] -stepdiv 3 -nout 3 -ncyc 0 -tag ""] $args]
     set fin [dict get $opt -fin]
     set tin [expr {1e-9 / $fin}]
     set c [dict get $opt -corner]
     # one fixed folder per corner and step: the cache and the waves live there
-    set area [file join lab5 seq [dict get $c name]_d[dict get $opt -stepdiv]]
+    set area [file join lab5 seq [dict get $c name]_d[dict get $opt -stepdiv][dict get $opt -tag]]
     set d [ivdl::build $area]
     set net [file join $d divider_counters_cells.spice]
     lab4::vlog2spice $counters_v $net -ports {clk rst_n s[0] s[1] s[2] mc out VDD VSS} -include 0
@@ -306,6 +334,7 @@ proc lab5::spice_edges {svals counters_v args} {
     foreach s $svals {
         # reset + first fck (<= 2 prescaler periods) + (nout-1) output periods + slack
         set ncyc [expr {80 + ([dict get $opt -nout] - 1) * (512 + $s) + 16}]
+        if {[dict get $opt -ncyc] > 0} { set ncyc [dict get $opt -ncyc] }
         set vdd [dict get $c vdd]
         set sub [dict create corner [dict get $c process] vdd $vdd temp [dict get $c temp] \
                      stdcells [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \

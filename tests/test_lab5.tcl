@@ -1,0 +1,117 @@
+# Lab 5 hand-over: the grader on the reference (every row PASS except the
+# listed blocks whose layouts have not landed, each FAIL saying "not yet
+# available"), the template (FAIL with its TODO), and the known-bad cases
+# (generated at test time from the reference, tests/cases/lab5/cases.tcl).
+set lab5_dir [file normalize [file join $here .. labs lab5-handover]]
+set lab5_grader [file join $lab5_dir grade.tcl]
+source [file join $here cases lab5 cases.tcl]
+source [file join $lab5_dir handover.tcl]
+set lab5_casedir [ivdl::build cases lab5]
+
+proc grade_lab5 {dir args} {
+    grade $::lab5_grader {*}$args -work [file join $::lab5_casedir work [file tail $dir]] $dir
+}
+
+# Rows of the reference that FAIL today because a layout is not on this
+# branch yet (Lab 2 ILFD, Lab 3 prescaler, Lab 4 chain).  Pinned exactly: a
+# block that lands must be removed from this list, and each of these rows
+# may fail for no other reason than the missing layout.
+proc lab5_expected_open {} {
+    set open {}
+    foreach b {prescaler ilfd divider} {
+        if {[lab5::layout_of $b] eq ""} { lappend open [list handover_symbol $b.sym] }
+    }
+    foreach b {ilfd prescaler divider} {
+        if {[lab5::layout_of $b] eq ""} { lappend open [list handover_lef "[dict get [lab5::blocks] $b cell] "] }
+    }
+    return $open
+}
+
+# The rows of a grader's output: list of {verdict id rest-of-line}
+proc lab5_rows {out} {
+    set l {}
+    foreach line [split $out \n] {
+        if {[regexp {^(PASS|FAIL)\s+(\S+)\s+(.*)$} $line -> v id rest]} { lappend l [list $v $id $rest] }
+    }
+    return $l
+}
+
+set lab5_ref_out ""
+test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol rows PASS where the layout exists" {
+    # a fresh transistor-level run (no cached result) for the reference
+    foreach d [glob -nocomplain -directory [ivdl::build lab5 seq] -type d *] { file delete -force [file join $d cache] }
+    set ref [file join $lab5_dir reference]
+    set before [tree_state $ref]
+    lassign [grade_lab5 $ref] code out
+    set ::lab5_ref_out $out
+    set open [lab5_expected_open]
+    set seen {}
+    set nseq 0
+    foreach r [lab5_rows $out] {
+        lassign $r v id rest
+        if {$id eq "handover_sequence"} { incr nseq }
+        if {$v eq "PASS"} continue
+        set known 0
+        foreach o $open {
+            lassign $o oid key
+            if {$id eq $oid && [string first $key $rest] >= 0} {
+                # only the missing layout may fail it
+                if {![regexp {not yet available} $rest]} { error "open row $id $key fails for another reason: $rest" }
+                if {$id eq "handover_symbol" && [regexp {!=|xschem:|has no} $rest]} { error "symbol $key also mismatches: $rest" }
+                set known 1; lappend seen $o
+            }
+        }
+        if {!$known} { error "unexpected FAIL: $id $rest\n[string range $out 0 3000]" }
+    }
+    foreach o $open { if {$o ni $seen} { error "expected-open row $o did not FAIL (remove it from the list?)" } }
+    if {$nseq != 2} { error "expected 2 handover_sequence rows, got $nseq\n$out" }
+    foreach id {handover_sequence handover_lef handover_datasheet} {
+        if {![regexp -line "^PASS  $id" $out]} { error "no PASS row $id\n$out" }
+    }
+    # side-by-side print of both sides
+    if {![regexp {Verilog\s+32\s+33} $out] || ![regexp {ngspice\s+32\s+33} $out]} { error "no side-by-side sequence print\n$out" }
+    expr {$code == 1 && [tree_state $ref] eq $before}
+}
+
+test "lab5: untouched template FAILs the sequence with its TODO" {
+    lassign [grade_lab5 [file join $lab5_dir template]] code out
+    expr {$code == 1 && [regexp -line {^FAIL  handover_sequence .*TODO} $out]}
+}
+
+set lab5_leaf_lef ""
+foreach c [lab5_cases] {
+    set name [dict get $c name]
+    test "lab5 known-bad $name: [dict get $c why]" {
+        set d [file join $lab5_casedir $name]
+        switch -- [dict get $c kind] {
+            grade {
+                lab5_case_make $name $d
+                lassign [grade_lab5 $d -corners typical] code out
+                expect_rows $out [dict get $c fail] [dict get $c pass]
+                if {$name eq "symbol_pin_swapped" && ![regexp -line {^FAIL  handover_symbol .*prescaler\.sym.*symbol pins \{[^\}]*\} != \.subckt} $out]} {
+                    error "the swapped symbol did not fail on its pin order\n$out"
+                }
+                if {$name eq "mc_one_period_late" && ![regexp {\^} $out]} { error "no difference marked in the side-by-side print\n$out" }
+                expr {$code == 1}
+            }
+            lef {
+                # the leaf's layout and LEF, then the LEF with a pin cut out
+                set lay [lab5::layout_of delaycell]
+                if {$lay eq ""} {
+                    # draw the leaf (Lab 1 reference script) when no grader left one
+                    set ld [file join $d leaf]
+                    file mkdir $ld
+                    lassign [ivdl::eda::magic $ld [file join $here .. labs lab1-delaycell reference layout_delaycell.tcl] \
+                                 [dict create IVDL_SIZES [file join $here .. labs lab1-delaycell reference sizes.tcl] IVDL_OUTDIR $ld]] c t
+                    set lay [file join $ld delaycell.mag]
+                }
+                set lv [lab5::magic_view write delaycell [file join $d write] IVDL_LAYOUT $lay]
+                lassign [lab5::lef_check [dict get $lv lef] delaycell $lv [file join $d good]] vgood notes
+                if {$vgood ne "match"} { error "the good LEF does not match: $notes" }
+                set bad [lab5_case_make $name [file join $d case] [dict get $lv lef]]
+                lassign [lab5::lef_check $bad delaycell $lv [file join $d bad]] vbad notes
+                expr {$vbad eq "mismatch" && [regexp {missing \{RFN\}} [join $notes]]}
+            }
+        }
+    }
+}
