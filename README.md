@@ -17,6 +17,10 @@ when missing, and checks that `magic`, `netgen`, `klayout`, `ngspice`,
 are there, naming whatever is not.  Every generated file (GDS, extraction,
 raw files, logs, DRC reports) goes to `build/`, which git ignores.
 
+`make datasheet` regenerates `labs/lab5-handover/datasheet.md` (and its
+plots) from the rows the graders saved under `build/results/`; `make` runs
+it after the graders.
+
 `make spec` prints the spec table alone: every row of the brief with the
 brief's figure beside the limit, and `not yet measured` for rows no lab
 has measured yet.
@@ -40,6 +44,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
 | `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md` |
 | `labs/lab4-divider/` | swallow and program counters: Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice (`counters_flow.tcl`) |
+| `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated `datasheet.md`, `grade.tcl` |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
 | `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
 | `tests/fixtures/` | tool output taken as it came, for the verdict logic |
@@ -53,7 +58,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 2 ILFD array | not yet built: the latch-ring lock bench of Lab 1 is its starting point |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; no layout yet |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout and ngspice; no grader, template or chain bench yet |
-| 5 hand-over | not yet built |
+| 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols, LEF (leaf, counters) and the generated datasheet; rows for the ILFD, prescaler and divider layouts FAIL "not yet available" until those layouts land |
 
 ## Test time
 
