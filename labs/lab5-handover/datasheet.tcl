@@ -184,10 +184,10 @@ if {$wave ne "" && [dict exists $seqs 519 ngspice]} {
             if {[llength $c] < 24} continue
             set tt [lindex $c 0]
             if {$tt < $t0 || $tt > $t1} continue
-            set o [list [format %.4f [expr {($tt - $t0) / $tin}]]]
-            foreach k {1 3 5} { lappend o [lindex $c $k] }
-            for {set k 0} {$k < 8} {incr k} { lappend o [lindex $c [expr {7 + 2 * $k}]] }
-            puts $fh [join $o " "]
+            set ov [list [format %.4f [expr {($tt - $t0) / $tin}]]]
+            foreach k {1 3 5} { lappend ov [lindex $c $k] }
+            for {set k 0} {$k < 8} {incr k} { lappend ov [lindex $c [expr {7 + 2 * $k}]] }
+            puts $fh [join $ov " "]
         }
         close $fh
         set pl "plot '$dat' u 1:(\$2+20) w l lw 2 t 'fck (prescaler out)', '' u 1:(\$3+18) w l t 'MX (mux, restored)', '' u 1:(\$4+16) w l t 'MC'"
@@ -307,7 +307,7 @@ if {[llength $figs]} {
     lappend L "## Plots" ""
     foreach {png cap} $figs {
         set rel [file join [::fileutil::relative [file dirname $out] $plots] $png]
-        lappend L "![$cap]($rel)" "" "*$cap*" ""
+        lappend L "!\[$cap\]($rel)" "" "*$cap*" ""
     }
 }
 if {![llength $lock]} { lappend L "Lock range per PVT point: no Lab 2 rows yet (plotted when \`ilfd_lock_range\` / \`ilfd_common_band\` are saved)." }
