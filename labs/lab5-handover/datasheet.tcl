@@ -151,9 +151,13 @@ set wave ""
 foreach w [lsort [glob -nocomplain [file join [ivdl::top] build lab5 seq tt_1.8V_27C_d* runs s7 wave.dat]]] { set wave $w }
 set seqf [file join [ivdl::top] build lab5 sequence_tt_1.8V_27C.txt]
 set seqs {}
+set seqidd {}
 if {[file exists $seqf]} {
     set fh [open $seqf r]
     foreach line [split [read $fh] \n] {
+        if {[regexp {^N=(\d+) ngspice idd (\S+) seconds (\S+) stepdiv (\S+)} $line -> n i sec sd]} {
+            dict set seqidd $n [list $i $sec $sd]
+        }
         if {[regexp {^N=(\d+) (verilog|ngspice) prescaler \{([^\}]*)\} output \{([^\}]*)\}} $line -> n w p op]} {
             dict set seqs $n $w [dict create prescaler $p output $op]
         }
@@ -267,6 +271,11 @@ foreach id {ilfd_current prescaler_current} {
     }
 }
 
+dict for {n v} $seqidd {
+    lassign $v i sec sd
+    lappend L "| prescaler without ILFD + counters, N = $n, tt (Lab 5 sequence bench, mean from reset release) | [f $i] mA | - | lab5 grader |"
+}
+
 # area
 lappend L "" "## Area (LEF views, \`build/lab5/lef/\`)" ""
 lappend L "| block | LEF SIZE (um) | area (mm2) | pins |" "|---|---|---|---|"
@@ -299,6 +308,10 @@ if {[dict size $seqs]} {
             if {[dict exists $seqs $n $w]} {
                 lappend L "- N = $n, $w: prescaler periods \`[dict get $seqs $n $w prescaler]\`, output periods \`[dict get $seqs $n $w output]\`"
             }
+        }
+        if {[dict exists $seqidd $n]} {
+            lassign [dict get $seqidd $n] i sec sd
+            lappend L "- N = $n: ngspice run [f $sec] s wall (max step Tin/$sd, the machine shared)"
         }
     }
 } else { lappend L "not yet measured (Lab 5 grader)" }

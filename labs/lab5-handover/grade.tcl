@@ -31,6 +31,8 @@ proc done {} {
     exit [ivdl::rows::finish "lab5 [file tail [dict get $a sub]]" [dict get $a save]]
 }
 proc note {args} { puts "INFO  [join $args]" }
+set ::t_start [clock milliseconds]
+proc part_time {what} { puts stderr [format "lab5: %-10s done at %6.1f s" $what [expr {([clock milliseconds] - $::t_start) / 1000.0}]] }
 
 lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
 if {!$ok} {
@@ -95,6 +97,7 @@ if {$verr ne ""} {
             set fh [open [file join [ivdl::build lab5] sequence_[dict get $c name].txt] [expr {$n == [lindex $nvals 0] ? "w" : "a"}]]
             puts $fh "N=$n verilog prescaler {[dict get $vq prescaler]} output {[dict get $vq output]}"
             puts $fh "N=$n ngspice prescaler {[dict get $sq prescaler]} output {[dict get $sq output]}"
+            puts $fh "N=$n ngspice idd [dict get $j idd] seconds [dict get $j seconds] stepdiv $stepdiv"
             close $fh
             }
             set bad {}
@@ -109,6 +112,7 @@ if {$verr ne ""} {
     }
 }
 
+part_time sequence
 # ------------------------------------------------------------ 2. symbols
 foreach b {prescaler ilfd divider} {
     set d [dict get [lab5::blocks] $b]
@@ -155,6 +159,7 @@ foreach b {prescaler ilfd divider} {
     }
 }
 
+part_time symbols
 # ------------------------------------------------------------ 3. LEF
 set lefdir [ivdl::build lab5 lef]
 foreach b {delaycell divider_counters ilfd prescaler divider} {
@@ -173,6 +178,7 @@ foreach b {delaycell divider_counters ilfd prescaler divider} {
         "[llength [dict get $lv ports]] pins, $w x $h um, build/lab5/lef/$cell.lef" : [join $notes "; "]}]
 }
 
+part_time LEF
 # ------------------------------------------------------------ 4. datasheet
 set ds [file join $work datasheet datasheet.md]
 if {[catch {exec tclsh [file join $here datasheet.tcl] -out $ds -plots [file join $work datasheet] 2>@1} out]} {
@@ -193,4 +199,5 @@ if {[catch {exec tclsh [file join $here datasheet.tcl] -out $ds -plots [file joi
         "generated from build/results/*.rows" \
         [expr {[llength $bad] ? [join [lrange $bad 0 3] "; "] : "[llength [ivdl::spec::load]] spec rows, $nmeas measured"}]
 }
+part_time datasheet
 done

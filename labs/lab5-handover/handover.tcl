@@ -234,7 +234,11 @@ proc lab5::layout_view {cell layout dir} {
 # The LEF text itself: MACRO, SIZE and PIN names (Tcl parse, independent of Magic).
 proc lab5::lef_parse {file cell} {
     set fh [open $file r]; set t [read $fh]; close $fh
-    if {![regexp "MACRO\\s+$cell\\M(.*?)END\\s+$cell\\M" $t -> body]} { error "[file tail $file] has no MACRO $cell" }
+    # plain string search: a non-greedy regexp over a P&R LEF took seconds
+    set i [string first "MACRO $cell\n" $t]
+    set j [string first "END $cell\n" $t]
+    if {$i < 0 || $j < $i} { error "[file tail $file] has no MACRO $cell ... END $cell" }
+    set body [string range $t $i $j]
     if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> w h]} { error "MACRO $cell has no SIZE" }
     set pins {}
     foreach {- p} [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} $body] { lappend pins $p }
