@@ -13,7 +13,8 @@ proc grade_lab5 {dir args} {
 }
 
 # Rows of the reference that FAIL today because a layout is not on this
-# branch yet (Lab 2 ILFD, Lab 3 prescaler, Lab 4 chain).  Pinned exactly: a
+# branch yet (Lab 2 ILFD, Lab 3 prescaler, Lab 4 chain; the Lab 1 leaf and
+# the Lab 4 counters when their tests have not run before this file).  Pinned exactly: a
 # block that lands must be removed from this list, and each of these rows
 # may fail for no other reason than the missing layout.
 proc lab5_expected_open {} {
@@ -21,8 +22,8 @@ proc lab5_expected_open {} {
     foreach b {prescaler ilfd divider} {
         if {[lab5::layout_of $b] eq ""} { lappend open [list handover_symbol $b.sym] }
     }
-    foreach b {ilfd prescaler divider} {
-        if {[lab5::layout_of $b] eq ""} { lappend open [list handover_lef "[dict get [lab5::blocks] $b cell] "] }
+    dict for {b d} [lab5::blocks] {
+        if {[lab5::layout_of $b] eq ""} { lappend open [list handover_lef "[dict get $d cell] ([dict get $d lab])"] }
     }
     return $open
 }
@@ -88,7 +89,7 @@ foreach c [lab5_cases] {
                 lab5_case_make $name $d
                 lassign [grade_lab5 $d -corners typical] code out
                 expect_rows $out [dict get $c fail] [dict get $c pass]
-                if {$name eq "symbol_pin_swapped" && ![regexp -line {^FAIL  handover_symbol .*prescaler\.sym.*symbol pins \{[^\}]*\} != \.subckt} $out]} {
+                if {$name eq "symbol_pin_swapped" && ![regexp -line {^FAIL  handover_symbol .*symbol pins \{[^\}]*RST MC OUT\} != \.subckt.*prescaler\.sym} $out]} {
                     error "the swapped symbol did not fail on its pin order\n$out"
                 }
                 if {$name eq "mc_one_period_late" && ![regexp {\^} $out]} { error "no difference marked in the side-by-side print\n$out" }
@@ -102,7 +103,7 @@ foreach c [lab5_cases] {
                     set ld [file join $d leaf]
                     file mkdir $ld
                     lassign [ivdl::eda::magic $ld [file join $here .. labs lab1-delaycell reference layout_delaycell.tcl] \
-                                 [dict create IVDL_SIZES [file join $here .. labs lab1-delaycell reference sizes.tcl] IVDL_OUTDIR $ld]] c t
+                                 [dict create IVDL_SIZES [file join $here .. labs lab1-delaycell reference sizes.tcl] IVDL_OUTDIR $ld]] mcode mtext
                     set lay [file join $ld delaycell.mag]
                 }
                 set lv [lab5::magic_view write delaycell [file join $d write] IVDL_LAYOUT $lay]

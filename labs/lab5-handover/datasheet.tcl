@@ -27,6 +27,8 @@ if {[catch {array set o [cmdline::getoptions argv $opts "datasheet.tcl ?options?
 set out [file normalize $o(out)]
 set plots [expr {$o(plots) eq "" ? [file dirname $out] : [file normalize $o(plots)]}]
 file mkdir [file dirname $out] $plots
+# gnuplot's data files are build products; only the PNGs sit beside the datasheet
+set pdata [ivdl::build lab5 plotdata]
 
 # ---------------------------------------------------------------- rows
 set meas {}
@@ -69,7 +71,8 @@ proc summary {r es} {
             if {[num $m]} { lappend vals $m; if {$typ eq "" && [is_typ $c]} { set typ $m } }
         } elseif {$kind in {set list}} {
             foreach x $m { if {[num $x]} { lappend vals $x } }
-            if {$typ eq "" && [is_typ $c]} { set typ [lsort -unique $m] }
+            # typ: every value seen at tt (e.g. 32 and 33 for the ratio row)
+            if {[is_typ $c]} { set typ [lsort -unique -dictionary [concat $typ $m]] }
         } else {
             lappend vals $m
         }
@@ -127,7 +130,7 @@ foreach id {ilfd_lock_range ilfd_common_band} {
     }
 }
 if {[llength $lock]} {
-    set dat [file join $plots lockrange.dat]
+    set dat [file join $pdata lockrange.dat]
     set fh [open $dat w]
     set i 0
     foreach l $lock { lassign $l c lo hi; puts $fh "$i $lo $hi \"[string map {\" '} $c]\""; incr i }
@@ -181,7 +184,7 @@ if {$wave ne "" && [dict exists $seqs 519 ngspice]} {
         set tin 0.5e-9
         set t0 [expr {[lindex $ups 1] - 4 * $tin}]
         set t1 [expr {[lindex $ups 2] + 6 * $tin}]
-        set dat [file join $plots switch33.dat]
+        set dat [file join $pdata switch33.dat]
         set fh [open $dat w]
         foreach line $rows {
             set c [regexp -all -inline {\S+} $line]
@@ -208,7 +211,7 @@ $pl"
     }
 }
 if {[dict exists $seqs 519 ngspice]} {
-    set dat [file join $plots seq519.dat]
+    set dat [file join $pdata seq519.dat]
     set fh [open $dat w]
     set i 0
     set vp [dict get $seqs 519 verilog prescaler]
