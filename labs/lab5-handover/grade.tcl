@@ -45,7 +45,7 @@ set missing [ivdl::grade::missing $sub $files]
 # ------------------------------------------------------------ 1. sequence
 set nvals {512 519}
 set corners [ivdl::corners [expr {$full ? "three" : "typical"}]]
-set stepdiv [expr {$full ? 4 : 3}]
+set stepdiv [expr {$full ? 6 : 3}]
 set vfiles [list [file join $sub prescaler_3233.v] [file join $sub divider.v]]
 set verr ""
 foreach f {prescaler_3233.v divider.v} {

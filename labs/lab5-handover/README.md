@@ -27,7 +27,7 @@ symbols, LEF views and a datasheet, each checked by the grader.
   period from the first fck edge after reset, and of every output period,
   over two output periods: iverilog on the submission's model against ngspice
   on the transistor circuit, printed side by side.  Short form tt, max step
-  Tin/3; full form tt/ss/ff, Tin/4 (see `maxstep-study.md`).  The ngspice
+  Tin/3; full form tt/ss/ff, Tin/6 (see `maxstep-study.md`: Tin/3 moves the fck edges by at most 16 ps against Tin/6, Tin/2 by 0.4 ns).  The ngspice
   result is cached under `build/lab5/seq/` keyed by the md5 of the deck and
   both netlists, so grading a second model does not re-run it.
 * `handover_symbol` — per symbol: pins = `.subckt` (names and order), xschem
