@@ -79,34 +79,44 @@ test "lab5: untouched template FAILs the sequence with its TODO" {
     expr {$code == 1 && [regexp -line {^FAIL  handover_sequence .*TODO} $out]}
 }
 
-set lab5_leaf_lef ""
+# the Lab 1 leaf's layout (drawn by the Lab 1 reference script when no
+# grader left one) and its LEF, for the LEF cases
+proc lab5_leaf {d} {
+    set lay [lab5::layout_of delaycell]
+    if {$lay eq ""} {
+        set ld [file join $d leaf]
+        file mkdir $ld
+        set l1 [file join $::here .. labs lab1-delaycell reference]
+        ivdl::eda::magic $ld [file join $l1 layout_delaycell.tcl] \
+            [dict create IVDL_SIZES [file join $l1 sizes.tcl] IVDL_OUTDIR $ld]
+        set lay [file join $ld delaycell.mag]
+    }
+    return [lab5::magic_view write delaycell [file join $d write] IVDL_LAYOUT $lay]
+}
+
 foreach c [lab5_cases] {
     set name [dict get $c name]
     test "lab5 known-bad $name: [dict get $c why]" {
         set d [file join $lab5_casedir $name]
         switch -- [dict get $c kind] {
             grade {
-                lab5_case_make $name $d
+                set leaf_lef ""
+                if {[string match lef_* $name]} { set leaf_lef [dict get [lab5_leaf [file join $lab5_casedir leaf_$name]] lef] }
+                lab5_case_make $name $d $leaf_lef
                 lassign [grade_lab5 $d -corners typical] code out
                 expect_rows $out [dict get $c fail] [dict get $c pass]
                 if {$name eq "symbol_pin_swapped" && ![regexp -line {^FAIL  handover_symbol .*symbol pins \{[^\}]*RST MC OUT\} != \.subckt.*prescaler\.sym} $out]} {
                     error "the swapped symbol did not fail on its pin order\n$out"
+                }
+                if {$name eq "lef_missing_pin_graded" && ![regexp -line {^FAIL  handover_lef .*missing \{RFN\}.*delaycell \(lab1\), submitted lef/delaycell\.lef} $out]} {
+                    error "the cut LEF did not fail on its missing pin\n$out"
                 }
                 if {$name eq "mc_one_period_late" && ![regexp {\^} $out]} { error "no difference marked in the side-by-side print\n$out" }
                 expr {$code == 1}
             }
             lef {
                 # the leaf's layout and LEF, then the LEF with a pin cut out
-                set lay [lab5::layout_of delaycell]
-                if {$lay eq ""} {
-                    # draw the leaf (Lab 1 reference script) when no grader left one
-                    set ld [file join $d leaf]
-                    file mkdir $ld
-                    lassign [ivdl::eda::magic $ld [file join $here .. labs lab1-delaycell reference layout_delaycell.tcl] \
-                                 [dict create IVDL_SIZES [file join $here .. labs lab1-delaycell reference sizes.tcl] IVDL_OUTDIR $ld]] mcode mtext
-                    set lay [file join $ld delaycell.mag]
-                }
-                set lv [lab5::magic_view write delaycell [file join $d write] IVDL_LAYOUT $lay]
+                set lv [lab5_leaf $d]
                 lassign [lab5::lef_check [dict get $lv lef] delaycell $lv [file join $d good]] vgood notes
                 if {$vgood ne "match"} { error "the good LEF does not match: $notes" }
                 set bad [lab5_case_make $name [file join $d case] [dict get $lv lef]]

@@ -5,6 +5,8 @@
 #   prescaler_3233.v   behavioural 32/33 prescaler (module prescaler_3233)
 #   divider.v          the whole divider (module divider: prescaler + counters)
 #   prescaler.sym ilfd.sym divider.sym   xschem symbols
+#   lef/CELL.lef       optional: LEF views handed in; checked instead of the
+#                      ones Magic writes from the layouts into build/lab5/lef/
 # Rows (one per N, per block; exit 1 on any FAIL):
 #   handover_sequence  the Verilog model (iverilog) and ngspice (Lab 3
 #       transistor prescaler + Lab 4 counters in kit cells, ideal 8-phase
@@ -171,11 +173,20 @@ foreach b {delaycell divider_counters ilfd prescaler divider} {
     if {[catch {lab5::layout_view $cell $lay [file join $work lef $b]} lv]} {
         ivdl::rows::unmeasured handover_lef $lv $cond; continue
     }
-    file copy -force [dict get $lv lef] [file join $lefdir $cell.lef]
-    lassign [lab5::lef_check [file join $lefdir $cell.lef] $cell $lv [file join $work lef $b read]] v notes
+    # a LEF handed in with the submission (lef/CELL.lef) is checked as it is;
+    # otherwise the one Magic just wrote, kept in build/lab5/lef/
+    set given [file join $sub lef $cell.lef]
+    if {[file isfile $given]} {
+        set lef $given
+        append cond ", submitted lef/$cell.lef"
+    } else {
+        set lef [file join $lefdir $cell.lef]
+        file copy -force [dict get $lv lef] $lef
+    }
+    lassign [lab5::lef_check $lef $cell $lv [file join $work lef $b read]] v notes
     lassign [dict get $lv bbox] w h
     ivdl::rows::row handover_lef $v $cond [expr {$v eq "match" ? \
-        "[llength [dict get $lv ports]] pins, $w x $h um, build/lab5/lef/$cell.lef" : [join $notes "; "]}]
+        "[llength [dict get $lv ports]] pins, $w x $h um, [file tail $lef]" : [join $notes "; "]}]
 }
 
 part_time LEF

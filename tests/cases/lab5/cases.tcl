@@ -3,6 +3,7 @@
 #   lab5_cases                list of {name kind fail {rows} pass {rows} why}
 # kind grade: DIR is a submission for labs/lab5-handover/grade.tcl
 # kind lef:   DIR holds a LEF (made from the Lab 1 leaf) for lab5::lef_check
+# leaf_lef: the good LEF of the Lab 1 leaf (for the LEF cases)
 
 set lab5_ref [file normalize [file join [file dirname [info script]] .. .. .. labs lab5-handover reference]]
 
@@ -12,6 +13,8 @@ proc lab5_cases {} {
          why "the model samples MC on the falling edge of out but applies it one prescaler period later (a second register): still 32/33 and N = 519 per output period, but the 33-periods sit one period late - the sequence differs from ngspice"}
         {name lef_missing_pin kind lef fail {handover_lef} pass {}
          why "the leaf's LEF with the PIN block of RFN deleted: the read-back pin list misses a layout port"}
+        {name lef_missing_pin_graded kind grade fail {handover_lef} pass {handover_sequence}
+         why "the reference hand-over set with lef/delaycell.lef handed in, its PIN RFN deleted: the grader's LEF row fails on the leaf"}
         {name symbol_pin_swapped kind grade fail {handover_symbol} pass {handover_sequence}
          why "prescaler.sym with MC and RST swapped in order: xschem would netlist the instance with MC on the reset pin"}
     }
@@ -46,6 +49,11 @@ proc lab5_case_make {name dir {leaf_lef ""}} {
             set t [string map {name=RST name=MC {T {RST}} {T {MC}}} $t]
             set t [string map {name=@TMP@ name=RST {T {@TMPT@}} {T {RST}}} $t]
             set fh [open $f w]; puts -nonewline $fh $t; close $fh
+        }
+        lef_missing_pin_graded {
+            file copy $::lab5_ref $dir
+            lab5_case_make lef_missing_pin [file join $dir lef] $leaf_lef
+            return $dir
         }
         lef_missing_pin {
             file mkdir $dir

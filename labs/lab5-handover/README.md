@@ -47,7 +47,17 @@ ILFD (Lab 2), the prescaler layout (Lab 3) and the whole divider (Lab 4 chain)
 do not, and the ILFD and divider symbols' pin lists are a proposal until
 their netlists land.
 
+A submission may hand in its own LEF views as `lef/CELL.lef`: the grader
+then checks those against the layout instead of the ones it writes.
+
 Known-bad cases (`tests/cases/lab5/cases.tcl`, made at test time): a model
 that applies MC one prescaler period late (ratios still 32/33 and 519 per
-output period, the sequence differs), a LEF with a pin deleted, a prescaler
-symbol with MC and RST swapped.
+output period, the sequence differs), a LEF with a pin deleted (checked by
+`lab5::lef_check` and, handed in as `lef/delaycell.lef`, by the grader), a
+prescaler symbol with MC and RST swapped.
+
+`tests/test_lab5.tcl` took 323 s with `IVDL_JOBS=2` on the shared machine
+(load ~15 on 8 cores): 314 s of it is the reference's fresh transistor-level
+run (two ngspice jobs, N = 512 and 519, ~1100 input cycles each at max step
+Tin/3); the known-bad cases reuse that run (cached by the md5 of deck and
+netlists) and take seconds.
