@@ -19,7 +19,7 @@ proc grade_lab5 {dir args} {
 # may fail for no other reason than the missing layout.
 proc lab5_expected_open {} {
     set open {}
-    foreach b {prescaler ilfd divider} {
+    foreach b {delaycell prescaler ilfd divider} {
         if {[lab5::layout_of $b] eq ""} { lappend open [list handover_symbol $b.sym] }
     }
     dict for {b d} [lab5::blocks] {
@@ -66,6 +66,7 @@ test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol
     }
     foreach o $open { if {$o ni $seen} { error "expected-open row $o did not FAIL (remove it from the list?)" } }
     if {$nseq != 2} { error "expected 2 handover_sequence rows, got $nseq\n$out" }
+    if {[lab5::layout_of delaycell] ne "" && ![regexp -line {^PASS  handover_symbol .*delaycell\.sym} $out]} { error "the leaf's symbol check did not PASS\n$out" }
     foreach id {handover_sequence handover_lef handover_datasheet} {
         if {![regexp -line "^PASS  $id" $out]} { error "no PASS row $id\n$out" }
     }

@@ -116,15 +116,24 @@ if {$verr ne ""} {
 
 part_time sequence
 # ------------------------------------------------------------ 2. symbols
-foreach b {prescaler ilfd divider} {
+# the Lab 1 leaf's own symbol too (its layout exists: the whole check runs)
+foreach b {delaycell prescaler ilfd divider} {
     set d [dict get [lab5::blocks] $b]
-    set sym [dict get $d symbol]
-    set cond "$b.sym"
-    if {$sym in $missing} { ivdl::rows::unmeasured handover_symbol "missing file $sym" $cond; continue }
-    if {[catch {lab5::sym_pins [file join $sub $sym]} sp]} { ivdl::rows::unmeasured handover_symbol $sp $cond; continue }
+    if {$b eq "delaycell"} {
+        set sym delaycell.sym
+        set symf [file join [ivdl::top] labs lab1-delaycell reference delaycell.sym]
+        set cond "delaycell.sym (Lab 1 reference)"
+    } else {
+        set sym [dict get $d symbol]
+        set symf [file join $sub $sym]
+        set cond "$b.sym"
+        if {$sym in $missing} { ivdl::rows::unmeasured handover_symbol "missing file $sym" $cond; continue }
+    }
+    if {[catch {lab5::sym_pins $symf} sp]} { ivdl::rows::unmeasured handover_symbol $sp $cond; continue }
     set names [lmap p $sp {lindex $p 0}]
     set bad {}
     set checked {}
+    unset -nocomplain sub_pins
     # the schematic netlist
     set schf [file join [ivdl::top] [dict get $d schematic]]
     if {![file exists $schf]} {
@@ -136,11 +145,12 @@ foreach b {prescaler ilfd divider} {
         if {$names ne $sub_pins} { lappend bad "symbol pins {$names} != .subckt {$sub_pins}" }
     }
     # xschem reads the symbol and netlists its pins in that order
-    if {[catch {lab5::xschem_instance_pins [file join $sub $sym] [file join $work xschem $b]} xp]} {
+    if {[catch {lab5::xschem_instance_pins $symf [file join $work xschem $b]} xp]} {
         lappend bad "xschem: $xp"
     } else {
-        lappend checked xschem
-        if {[llength $xp] != [llength $names]} { lappend bad "xschem netlists [llength $xp] pins, symbol has [llength $names]" }
+        lappend checked "xschem netlist"
+        if {[string toupper $xp] ne [string toupper $names]} { lappend bad "xschem netlists the instance as {$xp}, symbol pins {$names}" }
+        if {[info exists sub_pins] && [string toupper $xp] ne [string toupper $sub_pins]} { lappend bad "xschem netlists {$xp} != .subckt {$sub_pins}" }
     }
     # the layout's ports
     set lay [lab5::layout_of $b]

@@ -139,9 +139,9 @@ proc lab5::write_sym {file cell pins} {
     set fh [open $file w]; puts -nonewline $fh $s; close $fh
 }
 
-# xschem (headless) netlists a one-instance schematic of the symbol: the
-# instance line must carry the pins in the symbol's order.  Returns the pin
-# list of the instance line as xschem wrote it, or error.
+# xschem (headless) netlists a one-instance schematic of the symbol with a
+# net label named after each pin: returns the nets of the instance line in
+# the order xschem wrote them (must equal the .subckt's pins), or error.
 proc lab5::xschem_instance_pins {symfile dir} {
     file delete -force $dir
     file mkdir $dir
@@ -151,10 +151,14 @@ proc lab5::xschem_instance_pins {symfile dir} {
     set pins [sym_pins $sym]
     set sch "v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     append sch "C {[file tail $sym]} 0 0 0 0 {name=x1}\n"
+    # a net label on every pin (at the pin box's centre): net name = pin
+    # name, so the instance line shows the order xschem netlists the pins in
+    set fh [open $sym r]; set st [read $fh]; close $fh
     set i 0
-    foreach p $pins {
-        # a wire label on every pin: net name = pin name, so the order shows
-        incr i
+    foreach {- x0 y0 x1 y1 attrs} [regexp -all -inline -line {^B 5 (\S+) (\S+) (\S+) (\S+) \{([^\}]*)\}} $st] {
+        regexp {(?:^|\s)name=(\S+)} $attrs -> n
+        set x [expr {($x0 + $x1) / 2.0}]; set y [expr {($y0 + $y1) / 2.0}]
+        append sch "C {lab_pin.sym} $x $y 0 0 {name=l[incr i] sig_type=std_logic lab=$n}\n"
     }
     set fh [open [file join $dir top.sch] w]; puts -nonewline $fh $sch; close $fh
     set cwd [pwd]; cd $dir
