@@ -116,7 +116,8 @@ proc summary {r es} {
 
 # ---------------------------------------------------------------- plots
 proc gnuplot {script} {
-    if {[catch {exec gnuplot << $script 2>@1} msg]} { error "gnuplot: $msg" }
+    # noenhanced: corner names carry underscores, not subscripts
+    if {[catch {exec gnuplot << "set termoption noenhanced\n$script" 2>@1} msg]} { error "gnuplot: $msg" }
 }
 set figs {}
 
@@ -136,7 +137,7 @@ if {[llength $lock]} {
     foreach l $lock { lassign $l c lo hi; puts $fh "$i $lo $hi \"[string map {\" '} $c]\""; incr i }
     close $fh
     set band [ivdl::spec::limit ilfd_common_band]
-    gnuplot "set terminal pngcairo size 900,[expr {200 + 22 * $i}]
+    gnuplot "set terminal pngcairo noenhanced size 900,[expr {200 + 22 * $i}]
 set output '[file join $plots lockrange.png]'
 set xlabel 'input frequency (GHz)'
 set ytics out
@@ -199,7 +200,7 @@ if {$wave ne "" && [dict exists $seqs 519 ngspice]} {
         close $fh
         set pl "plot '$dat' u 1:(\$2+20) w l lw 2 t 'fck (prescaler out)', '' u 1:(\$3+18) w l t 'MX (mux, restored)', '' u 1:(\$4+16) w l t 'MC'"
         for {set k 0} {$k < 8} {incr k} { append pl ", '' u 1:(\$[expr {5 + $k}]+[expr {14 - 2 * $k}]) w l t 'SEL$k'" }
-        gnuplot "set terminal pngcairo size 1000,600
+        gnuplot "set terminal pngcairo noenhanced size 1000,600
 set output '[file join $plots switch33.png]'
 set xlabel 'time (input periods from 4 Tin before the 2nd fck edge after reset)'
 set ytics ()
@@ -217,7 +218,7 @@ if {[dict exists $seqs 519 ngspice]} {
     set vp [dict get $seqs 519 verilog prescaler]
     foreach c [dict get $seqs 519 ngspice prescaler] { puts $fh "[incr i] $c [lindex $vp [expr {$i - 1}]]" }
     close $fh
-    gnuplot "set terminal pngcairo size 1000,400
+    gnuplot "set terminal pngcairo noenhanced size 1000,400
 set output '[file join $plots seq519.png]'
 set xlabel 'prescaler period after reset'
 set ylabel 'input cycles'

@@ -30,8 +30,11 @@ symbols, LEF views and a datasheet, each checked by the grader.
   Tin/3; full form tt/ss/ff, Tin/6 (see `maxstep-study.md`: Tin/3 moves the fck edges by at most 16 ps against Tin/6, Tin/2 by 0.4 ns).  The ngspice
   result is cached under `build/lab5/seq/` keyed by the md5 of the deck and
   both netlists, so grading a second model does not re-run it.
-* `handover_symbol` — per symbol: pins = `.subckt` (names and order), xschem
-  netlists an instance with that many pins, pins = the ports of the layout.
+* `handover_symbol` — per symbol: pins = `.subckt` (names and order); xschem
+  netlists a one-instance schematic with a net label named after each pin,
+  and the instance line's nets must come in the `.subckt`'s order; pins = the
+  ports of the layout (Magic).  The Lab 1 leaf's own symbol is checked the
+  same way: the one block whose check runs end to end today.
 * `handover_lef` — per block with a layout: Magic `lef write` into
   `build/lab5/lef/`, read back with Magic `lef read` and parsed as text; the
   pins and the size (the P&R die area where the layout has one) equal the
