@@ -30,30 +30,32 @@ proc lab5::blocks {} {
         divider_counters {
             lab lab4 cell divider_counters
             schematic "" symbol ""
-            layouts {build/lab4/pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds
+            layouts {build/grade/lab4/reference/flow/pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds
+                     build/lab4/pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds
+                     build/cases/lab4/work/reference/flow/pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds
                      build/test/lab4/reference/pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds}
-            made_by "counters_flow.tcl pnr"
+            made_by "Lab 4 grader / counters_flow.tcl pnr"
         }
         ilfd {
             lab lab2 cell ilfd
             schematic labs/lab2-ilfd/reference/ilfd.spice symbol ilfd.sym
-            layouts {build/grade/lab2/reference/magic/layout/ilfd.mag
-                     build/cases/lab2/work/reference/magic/layout/ilfd.mag}
-            made_by "Lab 2 grader"
+            layouts {build/lab2/signoff/magic/layout/ilfd.mag
+                     build/cases/lab2layout/reference/magic/layout/ilfd.mag}
+            made_by "Lab 2 layout/flow.tcl signoff"
         }
         prescaler {
             lab lab3 cell prescaler
             schematic labs/lab3-prescaler/reference/prescaler.spice symbol prescaler.sym
-            layouts {build/grade/lab3/reference/magic/layout/prescaler.mag
-                     build/cases/lab3/work/reference/magic/layout/prescaler.mag}
-            made_by "Lab 3 grader"
+            layouts {build/lab3/layout/magic/layout/prescaler.mag
+                     build/cases/lab3/layout/ref/magic/layout/prescaler.mag}
+            made_by "Lab 3 layout_flow.tcl"
         }
         divider {
             lab lab4 cell divider
             schematic labs/lab4-divider/reference/divider.spice symbol divider.sym
-            layouts {build/grade/lab4/reference/magic/layout/divider.mag
-                     build/lab4/chain/divider.gds}
-            made_by "Lab 4 chain"
+            layouts {build/lab4/divider/magic/layout/divider.mag
+                     build/grade/lab4/reference/divider/magic/layout/divider.mag}
+            made_by "a whole-divider layout (none planned yet)"
         }
     }
 }

@@ -4,10 +4,13 @@
 # them against the .subckt, xschem and the layout):
 #   tclsh labs/lab5-handover/make_symbols.tcl ?OUTDIR?
 # Pin order = the .subckt's where one exists (xschem netlists the symbol's
-# pins in file order).  The ILFD and the whole divider have no netlist on
-# this branch yet: their pin lists below are the hand-over's proposal
-# (RF pair in, 8 differential phases out; divider: RF pair, S, RST, OUT) and
-# the grader FAILs them until a layout with these ports lands.
+# pins in file order).  The ILFD's netlist is not on this branch yet: its
+# list below is the Lab 2 interface (labs/lab2-ilfd/reference/INTERFACE.md
+# on the Lab 2 branch: phases o1p..o4n, VBN/VBP monitor pins) and is read
+# from labs/lab2-ilfd/reference/ilfd.spice once that lands.  The whole
+# divider has no netlist or layout: its list is the hand-over's proposal
+# (RF pair, S, RST, OUT).  The grader FAILs both until layouts with these
+# ports land.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
@@ -23,20 +26,23 @@ proc dir_side {p} {
         default          { return {out r} }
     }
 }
-set phases {}
-foreach k {0 1 2 3 4 5 6 7} { lappend phases P$k }
-foreach k {0 1 2 3 4 5 6 7} { lappend phases N$k }
+set ilfd_sch [file join $here .. lab2-ilfd reference ilfd.spice]
+if {[file exists $ilfd_sch]} {
+    set ilfd_pins [lab5::subckt_pins $ilfd_sch ilfd]
+} else {
+    set ilfd_pins {VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP}
+}
 set pres [lab5::subckt_pins [file join $here .. lab3-prescaler reference prescaler.spice] prescaler]
 set lists [dict create \
     prescaler $pres \
-    ilfd [concat VDD VSS RFP RFN $phases] \
+    ilfd $ilfd_pins \
     divider {VDD VSS RFP RFN S0 S1 S2 RST OUT}]
 dict for {cell pins} $lists {
     set l {}
     foreach p $pins {
         lassign [dir_side $p] d s
         # the ILFD drives its phases
-        if {$cell eq "ilfd" && [regexp {^[PN][0-7]$} $p]} { set d out; set s r }
+        if {$cell eq "ilfd" && [regexp {^(o[1-4][pn]|VB[NP])$} $p]} { set d out; set s r }
         lappend l [list $p $d $s]
     }
     lab5::write_sym [file join $out $cell.sym] $cell $l

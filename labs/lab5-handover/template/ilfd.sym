@@ -8,66 +8,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -170 60 170 {}
+B 4 -60 -110 60 110 {}
 T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 -200 0 0 0.25 0.25 {hcenter=true}
-L 7 -20 -190 -20 -170 {}
-B 5 -22.5 -192.5 -17.5 -187.5 {name=VDD dir=inout}
-T {VDD} -17 -165 0 0 0.2 0.2 {}
-L 7 -20 190 -20 170 {}
-B 5 -22.5 187.5 -17.5 192.5 {name=VSS dir=inout}
-T {VSS} -17 150 0 0 0.2 0.2 {}
-L 7 -80 -150 -60 -150 {}
-B 5 -82.5 -152.5 -77.5 -147.5 {name=RFP dir=in}
-T {RFP} -55 -158 0 0 0.2 0.2 {}
-L 7 -80 -130 -60 -130 {}
-B 5 -82.5 -132.5 -77.5 -127.5 {name=RFN dir=in}
-T {RFN} -55 -138 0 0 0.2 0.2 {}
-L 7 80 -150 60 -150 {}
-B 5 77.5 -152.5 82.5 -147.5 {name=P0 dir=out}
-T {P0} 55 -158 0 1 0.2 0.2 {}
-L 7 80 -130 60 -130 {}
-B 5 77.5 -132.5 82.5 -127.5 {name=P1 dir=out}
-T {P1} 55 -138 0 1 0.2 0.2 {}
-L 7 80 -110 60 -110 {}
-B 5 77.5 -112.5 82.5 -107.5 {name=P2 dir=out}
-T {P2} 55 -118 0 1 0.2 0.2 {}
+T {@name} 0 -140 0 0 0.25 0.25 {hcenter=true}
+L 7 -20 -130 -20 -110 {}
+B 5 -22.5 -132.5 -17.5 -127.5 {name=VDD dir=inout}
+T {VDD} -17 -105 0 0 0.2 0.2 {}
+L 7 -20 130 -20 110 {}
+B 5 -22.5 127.5 -17.5 132.5 {name=VSS dir=inout}
+T {VSS} -17 90 0 0 0.2 0.2 {}
+L 7 -80 -90 -60 -90 {}
+B 5 -82.5 -92.5 -77.5 -87.5 {name=RFP dir=in}
+T {RFP} -55 -98 0 0 0.2 0.2 {}
+L 7 -80 -70 -60 -70 {}
+B 5 -82.5 -72.5 -77.5 -67.5 {name=RFN dir=in}
+T {RFN} -55 -78 0 0 0.2 0.2 {}
 L 7 80 -90 60 -90 {}
-B 5 77.5 -92.5 82.5 -87.5 {name=P3 dir=out}
-T {P3} 55 -98 0 1 0.2 0.2 {}
+B 5 77.5 -92.5 82.5 -87.5 {name=o1p dir=out}
+T {o1p} 55 -98 0 1 0.2 0.2 {}
 L 7 80 -70 60 -70 {}
-B 5 77.5 -72.5 82.5 -67.5 {name=P4 dir=out}
-T {P4} 55 -78 0 1 0.2 0.2 {}
+B 5 77.5 -72.5 82.5 -67.5 {name=o1n dir=out}
+T {o1n} 55 -78 0 1 0.2 0.2 {}
 L 7 80 -50 60 -50 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=P5 dir=out}
-T {P5} 55 -58 0 1 0.2 0.2 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=o2p dir=out}
+T {o2p} 55 -58 0 1 0.2 0.2 {}
 L 7 80 -30 60 -30 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=P6 dir=out}
-T {P6} 55 -38 0 1 0.2 0.2 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=o2n dir=out}
+T {o2n} 55 -38 0 1 0.2 0.2 {}
 L 7 80 -10 60 -10 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=P7 dir=out}
-T {P7} 55 -18 0 1 0.2 0.2 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=o3p dir=out}
+T {o3p} 55 -18 0 1 0.2 0.2 {}
 L 7 80 10 60 10 {}
-B 5 77.5 7.5 82.5 12.5 {name=N0 dir=out}
-T {N0} 55 2 0 1 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=o3n dir=out}
+T {o3n} 55 2 0 1 0.2 0.2 {}
 L 7 80 30 60 30 {}
-B 5 77.5 27.5 82.5 32.5 {name=N1 dir=out}
-T {N1} 55 22 0 1 0.2 0.2 {}
+B 5 77.5 27.5 82.5 32.5 {name=o4p dir=out}
+T {o4p} 55 22 0 1 0.2 0.2 {}
 L 7 80 50 60 50 {}
-B 5 77.5 47.5 82.5 52.5 {name=N2 dir=out}
-T {N2} 55 42 0 1 0.2 0.2 {}
+B 5 77.5 47.5 82.5 52.5 {name=o4n dir=out}
+T {o4n} 55 42 0 1 0.2 0.2 {}
 L 7 80 70 60 70 {}
-B 5 77.5 67.5 82.5 72.5 {name=N3 dir=out}
-T {N3} 55 62 0 1 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=VBN dir=out}
+T {VBN} 55 62 0 1 0.2 0.2 {}
 L 7 80 90 60 90 {}
-B 5 77.5 87.5 82.5 92.5 {name=N4 dir=out}
-T {N4} 55 82 0 1 0.2 0.2 {}
-L 7 80 110 60 110 {}
-B 5 77.5 107.5 82.5 112.5 {name=N5 dir=out}
-T {N5} 55 102 0 1 0.2 0.2 {}
-L 7 80 130 60 130 {}
-B 5 77.5 127.5 82.5 132.5 {name=N6 dir=out}
-T {N6} 55 122 0 1 0.2 0.2 {}
-L 7 80 150 60 150 {}
-B 5 77.5 147.5 82.5 152.5 {name=N7 dir=out}
-T {N7} 55 142 0 1 0.2 0.2 {}
+B 5 77.5 87.5 82.5 92.5 {name=VBP dir=out}
+T {VBP} 55 82 0 1 0.2 0.2 {}
