@@ -46,9 +46,12 @@ A block whose layout has not landed fails its rows with
 `not yet available` (the list of paths looked at is in `handover.tcl`,
 `lab5::blocks`).  Today on this branch: the Lab 1 leaf (from the Lab 1
 grader) and the Lab 4 counters (from `counters_flow.tcl`'s P&R) exist; the
-ILFD (Lab 2), the prescaler layout (Lab 3) and the whole divider (Lab 4 chain)
-do not, and the ILFD and divider symbols' pin lists are a proposal until
-their netlists land.
+ILFD (Lab 2), the prescaler layout (Lab 3) and a whole-divider layout do
+not.  The ILFD symbol follows the Lab 2 interface (`ilfd VDD VSS RFP RFN
+o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP`); `make_symbols.tcl` reads it from
+`labs/lab2-ilfd/reference/ilfd.spice` once that lands.  The divider symbol's
+pins (`VDD VSS RFP RFN S0 S1 S2 RST OUT`) are the hand-over's proposal: no
+netlist or layout of the whole divider exists yet.
 
 A submission may hand in its own LEF views as `lef/CELL.lef`: the grader
 then checks those against the layout instead of the ones it writes.
