@@ -62,6 +62,8 @@ proc summary {r es} {
         set c [dict get $e cond]
         if {$c ni $conds} { lappend conds $c }
         set m [dict get $e measured]
+        # an unmeasured entry (FAIL with a reason) has no figure: counted, not shown
+        if {$m eq ""} continue
         if {$kind eq "band"} {
             if {[llength $m] == 2 && [num [lindex $m 0]] && [num [lindex $m 1]]} {
                 lappend vals $m
