@@ -72,7 +72,7 @@ Measured on this machine:
 | test_lab3.tcl | 511 s | 316 s |
 | test_lab4.tcl | 121 s | 91 s |
 | test_lib.tcl | 3 s | 3 s |
-| test_lab5.tcl | 323 s (`IVDL_JOBS=2`, machine shared with other runs; load ~15 on 8 cores) | not measured |
+| test_lab5.tcl | 323-385 s (`IVDL_JOBS=2`, machine shared with other runs; load ~15 on 8 cores) | not measured |
 | total (`make test`, wall) | 17 min 3 s (45 passed, 0 failed) | 11 min 29 s (45 passed, 0 failed) |
 
 Lab 3's reference grading (nine transistor-level transients at three

@@ -66,8 +66,8 @@ The full form (`make`) matched at tt, ss/1.62 V/125 C and ff/1.98 V/-40 C
 for both N; its ngspice runs took 479 s (tt), 327 s (ss) and 1384 s (ff) per
 pair on the shared machine, 37 min for the grader in all.
 
-`tests/test_lab5.tcl` took 323 s with `IVDL_JOBS=2` on the shared machine
-(load ~15 on 8 cores): 314 s of it is the reference's fresh transistor-level
+`tests/test_lab5.tcl` (6 tests) took 323 s and 385 s in two runs with
+`IVDL_JOBS=2` on the shared machine (load ~15 on 8 cores): 314-364 s of it is the reference's fresh transistor-level
 run (two ngspice jobs, N = 512 and 519, ~1100 input cycles each at max step
 Tin/3); the known-bad cases reuse that run (cached by the md5 of deck and
 netlists) and take seconds.
