@@ -3,13 +3,14 @@
 # reading a sizes file safely, and checking a subcircuit's pin list.
 namespace eval ivdl::grade {}
 
-# Parse grader arguments.  Returns dict {sub DIR save FILE work DIR}.
+# Parse grader arguments.  Returns dict {sub DIR save FILE work DIR} plus
+# one key per extra option (cmdline form {name.arg default help}).
 # Usage errors exit 2 with a one-line message.
-proc ivdl::grade::args {lab argv} {
+proc ivdl::grade::args {lab argv {extra {}}} {
     package require cmdline
-    set usage "usage: tclsh grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR"
-    set opts {{save.arg "" "save measured rows to FILE (for the spec table)"}
-              {work.arg "" "work folder (default build/grade/LAB/NAME)"}}
+    set usage "usage: tclsh grade.tcl ?-save FILE? ?-work DIR?[join [lmap e $extra { format " ?-%s %s?" [lindex [split [lindex $e 0] .] 0] [string toupper [lindex [split [lindex $e 0] .] 0]] }] ""] SUBMISSION_DIR"
+    set opts [concat {{save.arg "" "save measured rows to FILE (for the spec table)"}
+              {work.arg "" "work folder (default build/grade/LAB/NAME)"}} $extra]
     if {[catch {array set o [cmdline::getoptions argv $opts $usage]} msg]} {
         puts stderr [lindex [split $msg \n] 0]; puts stderr $usage; exit 2
     }
@@ -17,7 +18,12 @@ proc ivdl::grade::args {lab argv} {
     set sub [file normalize [lindex $argv 0]]
     set name [regsub -all {[^A-Za-z0-9_.-]} [file tail $sub] _]
     set work [expr {$o(work) ne "" ? [file normalize $o(work)] : [file join [ivdl::top] build grade $lab $name]}]
-    return [dict create sub $sub save $o(save) work $work]
+    set r [dict create sub $sub save $o(save) work $work]
+    foreach e $extra {
+        set k [lindex [split [lindex $e 0] .] 0]
+        dict set r $k $o($k)
+    }
+    return $r
 }
 
 # Copy the submission into WORK/sub.  Returns {ok reason}.

@@ -106,6 +106,10 @@ set ::ivdl_spec_rows {
     {id counters_spice lab lab4 quantity "Counters at transistor level (kit cell netlists), clk 62.5 MHz: out period 16 clocks, MC high for the first S periods" kind match
      limit match unit verdict cond "S = 0 and 7; tt/1.8/27, ss/1.62/125, ff/1.98/-40"
      brief "CI must run this check on every landing: ngspice runs the short form of every test bench" revised {}}
+    {id counters_mc_slack lab lab4 quantity "MC settles before the prescaler samples it: falling edge of the prescaler output minus the MC edge, in the chain transient" kind min
+     limit 2.0 unit ns cond "every MC edge in the window; tt, and ss/1.62/125 (slow corner) in the full form"
+     brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {}
+     derived "setup time of the prescaler's MC flip-flop (sky130_fd_sc_hd__dfrtp_1): at most 1.99 ns in the kit's ss_100C_1v60 liberty (slowest slews)"}
     {id counters_drc_klayout lab lab4 quantity "Counters P&R GDS (OpenROAD flow) KLayout sky130A_mr.drc items" kind zero
      limit 0 unit errors cond "layout, density rules not applied (not a finished tile)"
      brief "each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile)" revised {}}

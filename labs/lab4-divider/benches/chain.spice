@@ -1,0 +1,50 @@
+* chain -- Lab 4 bench: the divider chain, 8 ILFD phases -> 32/33 prescaler
+* -> swallow/program counters, at corner / vdd V / temp C.
+* The DUT netlists are parameters (schematic or extracted):
+*   prescaler  .subckt prescaler VDD VSS P0..P7 N0..N7 MC RST OUT (Lab 3)
+*   counters   .subckt divider_counters (pins matched by name in xcounters)
+*   phases     the ILFD: an ideal 8-phase stand-in (phases_ideal.spice) or
+*                an injection-locked ILFD netlist driven by RF (phases_ring4.spice)
+* Bench sources only: supply, RF / phase drive, reset, the swallow count S
+* (pins s0..s2, a PWL spwl0..spwl2 that steps S during the run: the
+* counters sample s at one edge per output period, so each output period has
+* one S), and the fck / out loads.
+* The grader reads the waveforms: wrdata chain.dat (time, fck = prescaler
+* OUT, out = divider output, mc, s0, s1, s2) and judges them in Tcl.
+* Fills: tstep (max step, s) tstop (s) trst (s) threads stdcells
+.lib @MODELLIB@ @CORNER@
+.include @STDCELLS@
+.include @PRESCALER@
+.include @COUNTERS@
+.option temp=@TEMP@
+VSUP vdd 0 @VDD@
+VPRE vdd vddp 0
+VCNT vdd vddc 0
+@PHASES@
+* reset: prescaler RST active high, counters rst_n active low, released together
+VRST rst 0 pwl(0 @VDD@ @TRST@ @VDD@ {@TRST@+100p} 0)
+VRSTN rstn 0 pwl(0 0 @TRST@ 0 {@TRST@+100p} @VDD@)
+VS0 s0 0 pwl(@SPWL0@)
+VS1 s1 0 pwl(@SPWL1@)
+VS2 s2 0 pwl(@SPWL2@)
+XPRE vddp 0 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 mc rst fck prescaler
+@XCOUNTERS@
+* the phase detector's input as the divider output's load
+COUT out 0 10f
+.control
+set num_threads=@THREADS@
+tran @TSTEP@ @TSTOP@
+set wr_singlescale
+set wr_vecnames
+wrdata chain.dat v(fck) v(out) v(mc) v(s0) v(s1) v(s2)
+meas tran iddp avg i(VPRE) from=@TRST@ to=@TSTOP@
+meas tran iddc avg i(VCNT) from=@TRST@ to=@TSTOP@
+let npts = length(time)
+echo RESULT npts $&npts
+let ip = iddp*1e3
+let ic = iddc*1e3
+echo RESULT idd_prescaler_ma $&ip
+echo RESULT idd_counters_ma $&ic
+quit
+.endc
+.end

@@ -1,0 +1,306 @@
+# Lab 4 chain: build the chain bench (benches/chain.spice) from DUT netlists
+# and judge its waveforms.  Sourced by grade.tcl and chain_timing.tcl.
+#
+#   lab4chain::prepare_dut FILE OUTFILE PREFIX
+#       copy a DUT netlist, renaming any sky130_fd_sc_hd__* subckt it defines
+#       (an extracted netlist carries its own cell subckts, with another pin
+#       order than the kit's) to PREFIX_sky130_fd_sc_hd__*, so that it cannot
+#       clash with the kit's cells that the prescaler uses.
+#   lab4chain::counters_instance FILE  -> the X line of divider_counters,
+#       pins matched by name (clk rst_n s[0..2] mc out VDD VSS)
+#   lab4chain::deck OPTS -> deck text.  OPTS: corner vdd temp fin prescaler
+#       counters ilfd (ideal | FILE with .subckt delaycell) schedule
+#       ({S periods} ...) tstep threads
+#   lab4chain::read_data FILE -> dict of edge lists (ns) and s samples
+#   lab4chain::periods DATA FIN -> list of output periods, each a dict
+#       {t N S seq ok why} (N in input cycles, seq the prescaler moduli)
+#   lab4chain::mc_slack DATA -> smallest time (ns) from an MC edge to the
+#       next falling edge of the prescaler output (where it samples MC)
+namespace eval lab4chain {
+    variable here [file dirname [file normalize [info script]]]
+    # prescaler reset release and the time the ideal phases start (s)
+    variable trst 2e-9
+    variable P 16
+}
+
+proc lab4chain::prepare_dut {file out prefix} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    set own [regexp -all -inline -line -nocase {^\s*\.subckt\s+(sky130_fd_sc_hd__\w+)} $t]
+    set names {}
+    foreach {- n} $own { lappend names $n }
+    if {[llength $names]} {
+        # every reference and definition of those cells, whole words only
+        foreach n [lsort -unique $names] {
+            regsub -all "(?w)(^|\\s)${n}(\\s|$)" $t "\\1${prefix}_$n\\2" t
+        }
+    }
+    set fh [open $out w]; puts -nonewline $fh $t; close $fh
+    return [llength [lsort -unique $names]]
+}
+
+# The .subckt line of CELL in FILE (continuations joined) -> pin list
+proc lab4chain::subckt_pins {file cell} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t " " t
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $t -> pins]} {
+        error "[file tail $file] has no .subckt $cell"
+    }
+    return [lmap p $pins { if {[string match *=* $p]} continue; set p }]
+}
+
+proc lab4chain::has_subckt {file cell} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    return [regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $t]
+}
+
+proc lab4chain::ilfd_instance {file} {
+    set map {VDD vddi VSS 0 RFP rfp RFN rfn VBP vbp VBN vbn}
+    foreach k {0 1 2 3 4 5 6 7} { lappend map P$k p$k N$k n$k }
+    set nets {}
+    foreach p [subckt_pins $file ilfd] {
+        set u [string toupper $p]
+        if {![dict exists $map $u]} { error "ilfd pin '$p' is not one of: [dict keys $map]" }
+        lappend nets [dict get $map $u]
+    }
+    return "XILFD [join $nets] ilfd"
+}
+
+# How a DUT netlist was made: "RC-extracted" (Magic, with R and C),
+# "C-extracted", or "schematic"
+proc lab4chain::extraction {file} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    if {![regexp -nocase {file created from \S+\.ext} $t]} { return schematic }
+    set nr [regexp -all -line -nocase {^R\S*\s+\S+\s+\S+\s+[0-9.]} $t]
+    set nc [regexp -all -line -nocase {^C\S*\s+\S+\s+\S+\s+[0-9.]} $t]
+    if {$nr > 0 && $nc > 0} { return RC-extracted }
+    if {$nc > 0} { return C-extracted }
+    return "extracted without parasitics"
+}
+
+proc lab4chain::counters_instance {file} {
+    set map {clk fck rst_n rstn s[0] s0 s[1] s1 s[2] s2 mc mc out out VDD vddc VSS 0}
+    set nets {}
+    set pins [subckt_pins $file divider_counters]
+    foreach p $pins {
+        if {![dict exists $map $p]} { error "divider_counters pin '$p' is not one of: [dict keys $map]" }
+        lappend nets [dict get $map $p]
+    }
+    if {[llength [lsort -unique $pins]] != [dict size $map]} {
+        error "divider_counters pins {$pins}: want each of [dict keys $map] once"
+    }
+    return "XCNT [join $nets] divider_counters"
+}
+
+# S schedule -> the PWL of one s bit.  sched: list of {S nperiods}; the first
+# entry holds from time 0, each change is made half an output period after
+# the nominal start of the previous S's last period, well away from the load
+# edge that samples s (one fck period before an output period starts).
+# Returns {pwl0 pwl1 pwl2 tstop windows} with windows a list of {S nper}.
+proc lab4chain::schedule {sched fin vdd} {
+    variable trst
+    variable P
+    set tin [expr {1e-9 / $fin}]
+    # first output period start: reset release, one fck period to load, one to start
+    set t [expr {$trst + 2 * 32 * $tin + 8 * $tin}]
+    set pts {0 {} 1 {} 2 {}}
+    set tr 100e-12
+    set prev ""
+    set first 1
+    foreach e $sched {
+        lassign $e s n
+        if {$prev ne ""} {
+            # change half an output period before the end of the previous block
+            set tc [expr {$t - 0.5 * (32 * $P + $prev) * $tin}]
+            foreach b {0 1 2} {
+                set v0 [expr {($prev >> $b) & 1 ? $vdd : 0}]
+                set v1 [expr {($s >> $b) & 1 ? $vdd : 0}]
+                dict lappend pts $b [format %.6g $tc] $v0 [format %.6g [expr {$tc + $tr}]] $v1
+            }
+        } else {
+            foreach b {0 1 2} { dict lappend pts $b 0 [expr {($s >> $b) & 1 ? $vdd : 0}] }
+        }
+        # the first block also holds the output period that runs from reset
+        set k [expr {$first ? $n + 1 : $n}]
+        set t [expr {$t + $k * (32 * $P + $s) * $tin}]
+        set prev $s
+        set first 0
+    }
+    foreach b {0 1 2} { dict lappend pts $b [format %.6g [expr {$t + 100e-9}]] [lindex [dict get $pts $b] end] }
+    # one more fck period so that the last output period's closing edge is in
+    set tstop [expr {$t + 40 * $tin}]
+    return [list [dict get $pts 0] [dict get $pts 1] [dict get $pts 2] $tstop]
+}
+
+proc lab4chain::deck {opts} {
+    variable here
+    variable trst
+    set o [dict merge [dict create fin 2.0 tstep 50e-12 threads 1 vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
+                           vrfcm 0.8 arf 0.5 cw 15e-15 vbp 0 vbn 0] $opts]
+    dict with o {}
+    lassign [schedule $schedule $fin $vdd] p0 p1 p2 tstop
+    if {$ilfd eq "ideal"} {
+        set ph [ivdl::spice::deck [file join $here benches phases_ideal.spice] \
+                    [dict create fin $fin t0 [format %g [expr {$trst + 1e-9}]] vcm $vcm vsw $vsw trf $trf rsrc $rsrc]]
+    } elseif {[has_subckt $ilfd ilfd]} {
+        set ph [ivdl::spice::deck [file join $here benches phases_ilfd.spice] \
+                    [dict create ilfd $ilfd fin $fin vrfcm $vrfcm arf $arf vbp $vbp vbn $vbn \
+                         xilfd [ilfd_instance $ilfd]]]
+    } else {
+        subckt_pins $ilfd delaycell
+        set ph [ivdl::spice::deck [file join $here benches phases_ring4.spice] \
+                    [dict create ilfd $ilfd fin $fin vrfcm $vrfcm arf $arf cw $cw vbp $vbp vbn $vbn vddi $vdd]]
+    }
+    set text [ivdl::spice::deck [file join $here benches chain.spice] [dict create \
+        corner $corner vdd $vdd temp $temp \
+        stdcells [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
+        prescaler $prescaler counters $counters phases $ph \
+        xcounters [counters_instance $counters] \
+        spwl0 $p0 spwl1 $p1 spwl2 $p2 trst [format %g $trst] \
+        tstep [format %g $tstep] tstop [format %.6g $tstop] threads $threads]]
+    return [list $text $tstop]
+}
+
+# Crossings of column col through th (rising r / falling f), linear
+# interpolation, times in ns.
+proc lab4chain::edges {tv vv th} {
+    set r {}; set f {}
+    set pt [lindex $tv 0]; set pv [lindex $vv 0]
+    foreach t [lrange $tv 1 end] v [lrange $vv 1 end] {
+        if {$pv < $th && $v >= $th} {
+            lappend r [expr {($pt + ($th - $pv) * ($t - $pt) / ($v - $pv)) * 1e9}]
+        } elseif {$pv >= $th && $v < $th} {
+            lappend f [expr {($pt + ($th - $pv) * ($t - $pt) / ($v - $pv)) * 1e9}]
+        }
+        set pt $t; set pv $v
+    }
+    return [list $r $f]
+}
+
+proc lab4chain::read_data {file vdd} {
+    if {![file exists $file]} { error "no waveform file [file tail $file] (ngspice wrote none)" }
+    set fh [open $file r]; gets $fh hdr; set t [read $fh]; close $fh
+    set cols {time fck out mc s0 s1 s2}
+    foreach c $cols { set $c {} }
+    foreach line [split $t \n] {
+        if {[llength $line] != 7} continue
+        lassign $line {*}$cols
+        foreach c $cols { lappend v_$c [set $c] }
+    }
+    if {![info exists v_time] || [llength $v_time] < 100} { error "waveform file [file tail $file] is empty" }
+    set th [expr {$vdd / 2.0}]
+    set d [dict create tend [expr {[lindex $v_time end] * 1e9}]]
+    foreach c {fck out mc} {
+        lassign [edges $v_time [set v_$c] $th] r f
+        dict set d ${c}_rise $r
+        dict set d ${c}_fall $f
+    }
+    # s: sampled by value at any time (ns) through a coarse table of changes
+    set sv {}
+    set last ""
+    foreach tt $v_time a $v_s0 b $v_s1 c $v_s2 {
+        set s [expr {($a > $th) + 2 * ($b > $th) + 4 * ($c > $th)}]
+        if {$s ne $last} { lappend sv [expr {$tt * 1e9}] $s; set last $s }
+    }
+    dict set d s_changes $sv
+    return $d
+}
+
+proc lab4chain::s_at {d t} {
+    set s ""
+    foreach {tc v} [dict get $d s_changes] { if {$tc <= $t} { set s $v } }
+    return $s
+}
+
+# Output periods: out rising edge to the next.  For each: N (input cycles,
+# must be whole within 0.25), the prescaler moduli of the fck periods that
+# start in it (an fck edge starts an output period about a clock-to-q
+# before out rises), S (s at the load edge, one fck period before the
+# period starts, and unchanged over the two fck periods around it).
+proc lab4chain::periods {d fin} {
+    variable P
+    set tin [expr {1.0 / $fin}]
+    set orise [dict get $d out_rise]
+    set frise [dict get $d fck_rise]
+    set out {}
+    for {set i 0} {$i + 1 < [llength $orise]} {incr i} {
+        set ta [lindex $orise $i]; set tb [lindex $orise [expr {$i + 1}]]
+        set q [expr {($tb - $ta) / $tin}]
+        set n [expr {round($q)}]
+        set why {}
+        if {abs($q - $n) > 0.25} { lappend why [format "period %.2f input cycles, not whole" $q]; set n [format %.2f $q] }
+        # fck edges belonging to this output period: the last fck edge at or
+        # before ta starts it
+        set k0 -1; set k1 -1
+        for {set k 0} {$k < [llength $frise]} {incr k} {
+            if {[lindex $frise $k] <= $ta} { set k0 $k }
+            if {[lindex $frise $k] <= $tb} { set k1 $k }
+        }
+        set seq {}
+        if {$k0 < 1 || $k1 < 0} {
+            lappend why "no prescaler edge before the output period"
+        } else {
+            for {set k $k0} {$k < $k1} {incr k} {
+                set m [expr {([lindex $frise [expr {$k + 1}]] - [lindex $frise $k]) / $tin}]
+                lappend seq [expr {abs($m - round($m)) < 0.25 ? round($m) : [format %.2f $m]}]
+            }
+        }
+        set s ""
+        if {$k0 >= 1} {
+            set tl [lindex $frise [expr {$k0 - 1}]]
+            set s [s_at $d [expr {$tl - 32 * $tin}]]
+            set s2 [s_at $d [expr {$tl + 16 * $tin}]]
+            if {$s ne $s2} { lappend why "s changed at the load edge ($s -> $s2)"; set s "" }
+        }
+        lappend out [dict create t $ta N $n S $s seq $seq why $why]
+    }
+    return $out
+}
+
+# Does a period have its S's sequence and ratio?
+proc lab4chain::period_ok {p} {
+    variable P
+    set s [dict get $p S]
+    if {![string is integer -strict $s]} { return 0 }
+    set want [concat [lrepeat $s 33] [lrepeat [expr {$P - $s}] 32]]
+    return [expr {[llength [dict get $p why]] == 0 && [dict get $p seq] eq $want
+                  && [dict get $p N] == 32 * $P + $s}]
+}
+
+# The sequence as text: "7x33 9x32" (runs in order)
+proc lab4chain::seq_text {seq} {
+    set o {}; set prev ""; set n 0
+    foreach m $seq {
+        if {$m eq $prev} { incr n; continue }
+        if {$prev ne ""} { lappend o ${n}x$prev }
+        set prev $m; set n 1
+    }
+    if {$prev ne ""} { lappend o ${n}x$prev }
+    return [join $o " "]
+}
+
+# MC timing: the prescaler samples MC on the falling edge of its output,
+# half an fck period after the rising edge that clocks the counters.  For
+# every MC edge: slack = (first fck falling edge after the fck rising edge
+# that precedes the MC edge) - (MC edge), ns; negative = MC too late.
+# Returns {smallest slack, number of MC edges, largest fck-rise-to-MC delay}
+proc lab4chain::mc_slack {d} {
+    set fr [dict get $d fck_rise]
+    set ff [dict get $d fck_fall]
+    set best ""; set n 0; set dmax ""
+    foreach tm [concat [dict get $d mc_rise] [dict get $d mc_fall]] {
+        set tr ""
+        foreach x $fr { if {$x <= $tm} { set tr $x } else break }
+        if {$tr eq ""} continue
+        foreach tf $ff {
+            if {$tf > $tr} {
+                set sl [expr {$tf - $tm}]
+                if {$best eq "" || $sl < $best} { set best $sl }
+                set dl [expr {$tm - $tr}]
+                if {$dmax eq "" || $dl > $dmax} { set dmax $dl }
+                incr n
+                break
+            }
+        }
+    }
+    return [list $best $n $dmax]
+}

@@ -1,0 +1,189 @@
+#!/usr/bin/env tclsh
+# Lab 4 grader: the programmable divider N = 32P + S (swallow and program
+# counters around the 32/33 prescaler).
+#   tclsh labs/lab4-divider/grade.tcl ?-save FILE? ?-work DIR?
+#         ?-prescaler FILE? ?-ilfd FILE|ideal? SUBMISSION_DIR
+# The submission holds counters.v (module divider_counters, ports clk rst_n
+# s[2:0] mc out).  The grader takes it from RTL to a routed, RC-extracted
+# layout (counters_flow.tcl: rows counters_ratio_rtl, counters_ratio_gate,
+# counters_sequence, counters_drc_klayout, counters_lvs) and simulates the
+# chain at transistor level (benches/chain.spice, chain.tcl):
+#   chain_ratio         ideal 8-phase stand-in for the ILFD + prescaler
+#                       (-prescaler, default the Lab 3 reference) + the
+#                       RC-extracted counters; S stepped 0..7 by the bench in
+#                       one transient per corner; every output period of
+#                       the window must count exactly 512 + S input cycles
+#                       with S x 33 then (16-S) x 32 prescaler cycles
+#                       (short form: tt, one period per S; full: tt/ss/ff,
+#                       two periods per S)
+#   counters_mc_slack   MC edge to the prescaler's sampling edge, same runs
+#   chain_519_sequence  the chain driven by RF at 2.0 GHz through the ILFD
+#                       (-ilfd, default the Lab 1 delay cell in the 4-cell
+#                       ring, schematic) at N = 519: two consecutive output
+#                       periods of 7 x 33 then 9 x 32.  PASS needs all three
+#                       DUTs RC-extracted; the row says which are not.
+# Exit 1 on any FAIL.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+source [file join $here chain.tcl]
+
+set flow_rows {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs}
+set chain_rows {chain_ratio counters_mc_slack chain_519_sequence}
+set a [ivdl::grade::args lab4 $argv [list \
+    [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
+    [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"]]]
+set work [dict get $a work]
+
+proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
+proc done {} {
+    global a
+    exit [ivdl::rows::finish "lab4 [file tail [dict get $a sub]]" [dict get $a save]]
+}
+
+lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
+if {!$ok} { fail_all [concat $flow_rows $chain_rows] $why; done }
+set sub [file join $work sub]
+set rtl [file join $sub counters.v]
+if {![file isfile $rtl]} { fail_all [concat $flow_rows $chain_rows] "missing file counters.v"; done }
+set fh [open $rtl r]; set text [read $fh]; close $fh
+if {[regexp -line {^.*\mTODO\M.*$} $text line]} {
+    fail_all [concat $flow_rows $chain_rows] "counters.v still has a TODO: [string trim $line]"; done
+}
+if {![regexp {\mmodule\s+divider_counters\M} $text]} {
+    fail_all [concat $flow_rows $chain_rows] "counters.v has no module divider_counters"; done
+}
+foreach k {prescaler ilfd} {
+    set f [dict get $a $k]
+    if {$f ne "ideal" && ![file isfile $f]} {
+        fail_all $chain_rows "-$k: no file $f"
+        set f ""
+    }
+    set dut($k) [expr {$f eq "ideal" || $f eq "" ? $f : [file normalize $f]}]
+}
+
+# ---- counters: RTL, gate level, P&R, DRC, LVS, RC extraction
+puts stderr "lab4: counters flow (RTL, synthesis, P&R, DRC, LVS, RC extraction)"
+set ::lab4_flow_embedded 1
+set flow_work [file join $work flow]
+set ::argv [list -rtl $rtl -work $flow_work -steps {rtl gate pnr}]
+source [file join $here counters_flow.tcl]
+# the flow's globals (work, rtl, ...) are its own: take the grader's back
+set work [dict get $a work]
+set rtl [file join $sub counters.v]
+set rcnet [file join $flow_work pnr rcx divider_counters_rc.spice]
+if {![file exists $rcnet]} { fail_all $chain_rows "no RC-extracted counters (the P&R or extraction step failed)"; done }
+if {$dut(prescaler) eq "" || $dut(ilfd) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
+
+# ---- chain benches
+set full [expr {[ivdl::form] eq "full"}]
+set corners [ivdl::corners [expr {$full ? "three" : "typical"}]]
+set nper [expr {$full ? 2 : 1}]
+set fin 2.0
+# settings of the transient (chain_timing.tcl measured them; see README)
+set tstep 100e-12
+set cdir [file join $work chain]
+file mkdir $cdir
+set counters [file join $cdir counters_rc.spice]
+lab4chain::prepare_dut $rcnet $counters cnt
+set prescaler [file join $cdir prescaler.spice]
+lab4chain::prepare_dut $dut(prescaler) $prescaler pre
+lassign [ivdl::grade::check_subckt $prescaler prescaler {VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT}] ok why
+if {!$ok} { fail_all $chain_rows "prescaler: $why"; done }
+set ilfd $dut(ilfd)
+if {$ilfd ne "ideal"} {
+    set ilfd [file join $cdir ilfd.spice]
+    lab4chain::prepare_dut $dut(ilfd) $ilfd ilfd
+}
+set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab4chain::extraction $prescaler] \
+               ILFD [expr {$ilfd eq "ideal" ? "ideal stand-in" : [lab4chain::extraction $ilfd]}]]
+
+set sched {}
+for {set s 0} {$s < 8} {incr s} { lappend sched [list $s $nper] }
+set jobs {}
+set build_err ""
+if {[catch {
+    foreach c $corners {
+        dict with c {}
+        lassign [lab4chain::deck [dict create corner $process vdd $vdd temp $temp fin $fin \
+            prescaler $prescaler counters $counters ilfd ideal schedule $sched tstep $tstep]] text tstop
+        lappend jobs [dict create name ratio_$name text $text expect {npts} corner $c what ratio]
+    }
+    set c [ivdl::corner tt 1.8 27]
+    lassign [lab4chain::deck [dict create corner tt vdd 1.8 temp 27 fin $fin \
+        prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep]] text tstop
+    lappend jobs [dict create name chain519 text $text expect {npts} corner $c what 519]
+} err]} {
+    fail_all $chain_rows "chain bench: $err"; done
+}
+puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, max step [expr {$tstep*1e12}] ps)"
+set r [ivdl::spice::run_jobs $jobs -area [file join grade lab4 [file tail $work] chain] -timeout 5400]
+
+set dutnote "counters [dict get $kinds counters], prescaler [dict get $kinds prescaler]"
+foreach j $jobs {
+    set x [dict get $r [dict get $j name]]
+    set cn [dict get $j corner name]
+    set vdd [dict get $j corner vdd]
+    set data ""
+    if {[dict get $x ok]} {
+        if {[catch {lab4chain::read_data [file join [file dirname [dict get $x log]] chain.dat] $vdd} data]} {
+            dict set x ok 0; dict set x error $data
+        }
+    }
+    puts stderr [format "lab4: %s %.0f s" [dict get $j name] [dict get $x seconds]]
+    if {[dict get $j what] eq "ratio"} {
+        set cond "$cn, ideal 8-phase, $dutnote"
+        if {![dict get $x ok]} {
+            ivdl::rows::unmeasured chain_ratio [dict get $x error] $cond
+            ivdl::rows::unmeasured counters_mc_slack [dict get $x error] $cond
+            continue
+        }
+        # the output period that runs from reset is not in the window
+        set per [lrange [lab4chain::periods $data $fin] 1 end]
+        for {set s 0} {$s < 8} {incr s} {
+            set ns {}; set bad {}
+            foreach p $per {
+                if {[dict get $p S] ne $s} continue
+                lappend ns [dict get $p N]
+                if {![lab4chain::period_ok $p]} {
+                    lappend bad "[lab4chain::seq_text [dict get $p seq]] [join [dict get $p why] {; }]"
+                }
+            }
+            set note ""
+            if {[llength $ns] < $nper} { lappend ns short; set note "[llength $ns] of $nper periods" }
+            if {[llength $bad]} {
+                lappend ns wrong-sequence
+                set note [string trim "$note sequence [lindex $bad 0]"]
+            }
+            set seq ""
+            foreach p $per { if {[dict get $p S] eq $s} { set seq [lab4chain::seq_text [dict get $p seq]]; break } }
+            ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), ideal 8-phase" $note
+        }
+        lassign [lab4chain::mc_slack $data] sl n dmax
+        if {$n == 0} {
+            ivdl::rows::unmeasured counters_mc_slack "no MC edge in the run" $cond
+        } else {
+            ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns"
+        }
+    } else {
+        set notex {}
+        dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
+        set cond "tt, RF $fin GHz, N=519; ILFD [dict get $kinds ILFD], $dutnote"
+        if {![dict get $x ok]} { ivdl::rows::unmeasured chain_519_sequence [dict get $x error] $cond; continue }
+        set per [lrange [lab4chain::periods $data $fin] 1 end]
+        set s7 [lmap p $per { if {[dict get $p S] ne 7} continue; set p }]
+        set last [lrange $s7 end-1 end]
+        set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [lab4chain::seq_text [dict get $p seq]] }] " | "]
+        set ok [expr {[llength $last] == 2}]
+        foreach p $last { if {![lab4chain::period_ok $p]} { set ok 0 } }
+        puts "INFO  chain N=519 sequences: $shown"
+        if {!$ok} {
+            ivdl::rows::row chain_519_sequence mismatch $cond "[llength $last] periods: $shown"
+        } elseif {[llength $notex]} {
+            ivdl::rows::row chain_519_sequence "not-extracted" $cond "$shown; not extracted: [join $notex {, }]"
+        } else {
+            ivdl::rows::row chain_519_sequence match $cond $shown
+        }
+    }
+}
+done

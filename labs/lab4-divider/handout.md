@@ -1,0 +1,54 @@
+# Lab 4 — the programmable divider N = 32P + S
+
+The Lab 3 prescaler divides the ILFD's phases by 32 (MC = 0) or 33
+(MC = 1).  Around it a **program counter** counts P = 16 prescaler periods
+per output period and a **swallow counter** keeps MC = 1 for the first S of
+them (S = 0..7 from the pins `s[2:0]`):
+
+    N = 33·S + 32·(16 − S) = 512 + S        (512 .. 519 input cycles)
+
+Hand in `counters.v` with `module divider_counters` and the ports of
+`template/counters.v` (`clk rst_n s[2:0] mc out`).  Start from `template/`:
+the grader run on it FAILs with the first TODO it finds.
+
+## The MC contract (where most designs go wrong)
+
+* `clk` is the prescaler output fck; its rising edge starts a prescaler period.
+* The prescaler samples MC on the **falling** edge of fck in period k−1
+  (mid-period) and uses it for period k: the phase step happens at the end
+  of period k−1 and lengthens period k to 33.
+* So MC must be a **flip-flop output registered on rising edge k−1**
+  (a look-ahead by one period), glitch-free, and settled at least the
+  prescaler flip-flop's setup time (row `counters_mc_slack`, 2 ns) before
+  the falling edge, at the slow corner too.
+* MC = 1 for exactly periods 0 .. S−1 of every output period; `out` rises
+  at the start of period 0.  So the swallow counter is loaded with S on the
+  edge **before** the program counter's reload.  Loaded one edge late,
+  the 33-block moves to periods 1..S — the ratio stays, the sequence
+  (row `counters_sequence`) does not.
+
+## Running the grader
+
+    tclsh labs/lab4-divider/grade.tcl path/to/your/folder
+    IVDL_FORM=full tclsh labs/lab4-divider/grade.tcl path/to/your/folder
+
+It works on a copy under `build/grade/lab4/`: RTL and gate-level simulation
+with a behavioural prescaler, yosys to `sky130_fd_sc_hd` cells, OpenROAD
+place and route (50 × 50 µm), KLayout full DRC, LVS, a Magic RC extraction,
+and then transistor-level transients of the whole chain.
+
+| row | what | limit |
+|---|---|---|
+| `counters_ratio_rtl`, `counters_ratio_gate` | input cycles per output period for S = 0..7, RTL and gate netlist, behavioural prescaler | 512 … 519 in order |
+| `counters_sequence` | moduli of the 16 prescaler periods of every output period | S × 33 then (16 − S) × 32 |
+| `counters_drc_klayout`, `counters_lvs` | the routed counters | 0 items, match |
+| `chain_ratio` | ideal 8-phase source → Lab 3 prescaler (transistors) → your RC-extracted counters; S stepped 0..7 during one transient; every output period in the window | exactly 512 + S, with S × 33 then (16 − S) × 32 |
+| `counters_mc_slack` | fck falling edge minus every MC edge, same transient | ≥ 2 ns |
+| `chain_519_sequence` | RF at 2.0 GHz → ILFD → prescaler → counters at N = 519, two consecutive output periods | 7 × 33 + 9 × 32 each, all three blocks RC-extracted |
+
+Short form: tt only, one output period per S.  Full form: tt, ss/1.62 V/125 °C
+and ff/1.98 V/−40 °C, two output periods per S.  Until Labs 2 and 3 hand in
+extracted layouts, `chain_519_sequence` prints the sequences and FAILs with
+`not-extracted`, naming the blocks that are schematics.
+`-prescaler FILE` and `-ilfd FILE` (a netlist with `.subckt ilfd` or the
+Lab 1 `.subckt delaycell`, or `ideal`) choose the other blocks.
