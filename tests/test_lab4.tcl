@@ -1,25 +1,64 @@
-# Lab 4 counters: the flow on the reference passes every row; known-bad
-# counters (made from the reference at test time) fail their rows.
-set lab4_flow [file normalize [file join $here .. labs lab4-divider counters_flow.tcl]]
+# Lab 4: the counters flow (transistor-level counters alone at three
+# corners), the grader on the reference (every row PASS but the extracted
+# N=519 chain, which is known open until Labs 2 and 3 land extracted
+# layouts: it must show the right sequences and say what is not extracted),
+# the template (FAIL, readable) and the known-bad counters (made from the
+# reference at test time, graded by the grader: they fail their rows).
+set lab4_dir [file normalize [file join $here .. labs lab4-divider]]
+set lab4_flow [file join $lab4_dir counters_flow.tcl]
+set lab4_grader [file join $lab4_dir grade.tcl]
 source [file join $here cases lab4 cases.tcl]
+set lab4_casedir [ivdl::build cases lab4]
 
 proc lab4_run {args} { grade $::lab4_flow {*}$args }
+proc grade_lab4 {dir args} {
+    grade $::lab4_grader {*}$args -work [file join $::lab4_casedir work [file tail $dir]] $dir
+}
 
-test "lab4 counters: reference flow (RTL, gate, P&R, DRC, LVS, ngspice) all PASS" {
-    lassign [lab4_run -work [ivdl::build test lab4 reference]] code out
+test "lab4 counters: flow on the reference (RTL, gate, ngspice at three corners) all PASS" {
+    lassign [lab4_run -work [ivdl::build test lab4 reference] -steps {rtl gate spice}] code out
     set v [row_verdicts $out]
-    foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs counters_spice} {
+    foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_spice} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
     expr {$code == 0}
 }
 
+test "lab4: reference grades PASS (chain 512..519 at tt, MC slack); N=519 sequences right, row open: not extracted" {
+    set ref [file join $lab4_dir reference]
+    set before [tree_state $ref]
+    lassign [grade_lab4 $ref] code out
+    set v [row_verdicts $out]
+    foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs
+               chain_ratio counters_mc_slack} {
+        if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
+    }
+    # eight chain_ratio rows, one per S, each at 512 + S
+    for {set s 0} {$s < 8} {incr s} {
+        if {![regexp -line "^PASS\\s+chain_ratio\\s+[expr {512 + $s}]\\s.*S=$s " $out]} {
+            error "no PASS chain_ratio row for S=$s\n$out"
+        }
+    }
+    # known open: the chain row FAILs as not extracted, with both sequences right
+    if {![regexp -line {^FAIL\s+chain_519_sequence\s+not-extracted .*N=519: 7x33 9x32 \| N=519: 7x33 9x32; not extracted: .*ILFD schematic.*prescaler schematic} $out]} {
+        error "chain_519_sequence is not the known-open FAIL with the two sequences:\n$out"
+    }
+    expr {$code == 1 && [tree_state $ref] eq $before}
+}
+
+test "lab4: untouched template FAILs with readable reasons" {
+    lassign [grade_lab4 [file join $lab4_dir template]] code out
+    set v [row_verdicts $out]
+    expr {$code == 1 && [verdict $v chain_ratio] eq "FAIL" && [verdict $v counters_ratio_rtl] eq "FAIL"
+          && [regexp {TODO} $out]}
+}
+
 foreach c [lab4_cases] {
     set name [dict get $c name]
     test "lab4 known-bad $name: [dict get $c why]" {
-        set d [ivdl::build cases lab4 $name]
-        set f [lab4_case_make $name [file join $d counters.v]]
-        lassign [lab4_run -rtl $f -work [file join $d work] -steps rtl] code out
+        set d [file join $lab4_casedir $name]
+        lab4_case_make $name [file join $d counters.v]
+        lassign [grade_lab4 $d {*}[dict get $c args]] code out
         expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
     }
 }

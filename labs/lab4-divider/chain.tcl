@@ -18,7 +18,8 @@
 #       next falling edge of the prescaler output (where it samples MC)
 namespace eval lab4chain {
     variable here [file dirname [file normalize [info script]]]
-    # prescaler reset release and the time the ideal phases start (s)
+    # default prescaler/counters reset release (s); the ideal phases start
+    # 1 ns later.  An injection-locked ILFD needs its pull-in time first.
     variable trst 2e-9
     variable P 16
 }
@@ -96,8 +97,7 @@ proc lab4chain::counters_instance {file} {
 # the nominal start of the previous S's last period, well away from the load
 # edge that samples s (one fck period before an output period starts).
 # Returns {pwl0 pwl1 pwl2 tstop windows} with windows a list of {S nper}.
-proc lab4chain::schedule {sched fin vdd} {
-    variable trst
+proc lab4chain::schedule {sched fin vdd trst} {
     variable P
     set tin [expr {1e-9 / $fin}]
     # first output period start: reset release, one fck period to load, one to start
@@ -119,9 +119,7 @@ proc lab4chain::schedule {sched fin vdd} {
         } else {
             foreach b {0 1 2} { dict lappend pts $b 0 [expr {($s >> $b) & 1 ? $vdd : 0}] }
         }
-        # the first block also holds the output period that runs from reset
-        set k [expr {$first ? $n + 1 : $n}]
-        set t [expr {$t + $k * (32 * $P + $s) * $tin}]
+        set t [expr {$t + $n * (32 * $P + $s) * $tin}]
         set prev $s
         set first 0
     }
@@ -133,11 +131,10 @@ proc lab4chain::schedule {sched fin vdd} {
 
 proc lab4chain::deck {opts} {
     variable here
-    variable trst
-    set o [dict merge [dict create fin 2.0 tstep 50e-12 threads 1 vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
+    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts {trtol=7} threads 1 vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
                            vrfcm 0.8 arf 0.5 cw 15e-15 vbp 0 vbn 0] $opts]
     dict with o {}
-    lassign [schedule $schedule $fin $vdd] p0 p1 p2 tstop
+    lassign [schedule $schedule $fin $vdd $trst] p0 p1 p2 tstop
     if {$ilfd eq "ideal"} {
         set ph [ivdl::spice::deck [file join $here benches phases_ideal.spice] \
                     [dict create fin $fin t0 [format %g [expr {$trst + 1e-9}]] vcm $vcm vsw $vsw trf $trf rsrc $rsrc]]
@@ -156,7 +153,7 @@ proc lab4chain::deck {opts} {
         prescaler $prescaler counters $counters phases $ph \
         xcounters [counters_instance $counters] \
         spwl0 $p0 spwl1 $p1 spwl2 $p2 trst [format %g $trst] \
-        tstep [format %g $tstep] tstop [format %.6g $tstop] threads $threads]]
+        tranopts $tranopts tstep [format %g $tstep] tstop [format %.6g $tstop] threads $threads]]
     return [list $text $tstop]
 }
 
@@ -206,7 +203,8 @@ proc lab4chain::read_data {file vdd} {
 }
 
 proc lab4chain::s_at {d t} {
-    set s ""
+    # before the first sample: the value at time 0 (the bench holds s from 0)
+    set s [lindex [dict get $d s_changes] 1]
     foreach {tc v} [dict get $d s_changes] { if {$tc <= $t} { set s $v } }
     return $s
 }

@@ -32,8 +32,20 @@ set flow_rows {counters_ratio_rtl counters_ratio_gate counters_sequence counters
 set chain_rows {chain_ratio counters_mc_slack chain_519_sequence}
 set a [ivdl::grade::args lab4 $argv [list \
     [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
-    [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"]]]
+    [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"] \
+    [list steps.arg "rtl gate pnr chain" "grade only these steps (rows of the others are not printed)"]]]
 set work [dict get $a work]
+set steps [dict get $a steps]
+foreach st $steps {
+    if {$st ni {rtl gate pnr chain}} { puts stderr "-steps: unknown step '$st' (rtl gate pnr chain)"; exit 2 }
+}
+if {"chain" in $steps && "pnr" ni $steps} { puts stderr "-steps: chain needs pnr (the RC-extracted counters)"; exit 2 }
+set grade_steps $steps
+set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
+                   [expr {"gate" in $steps ? "counters_ratio_gate" : ""}] \
+                   [expr {"rtl" in $steps || "gate" in $steps ? "counters_sequence" : ""}] \
+                   [expr {"pnr" in $steps ? "counters_drc_klayout counters_lvs" : ""}]]
+if {"chain" ni $steps} { set chain_rows {} }
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
 proc done {} {
@@ -66,11 +78,13 @@ foreach k {prescaler ilfd} {
 puts stderr "lab4: counters flow (RTL, synthesis, P&R, DRC, LVS, RC extraction)"
 set ::lab4_flow_embedded 1
 set flow_work [file join $work flow]
-set ::argv [list -rtl $rtl -work $flow_work -steps {rtl gate pnr}]
+set ::argv [list -rtl $rtl -work $flow_work -steps [lsearch -all -inline -not $grade_steps chain]]
 source [file join $here counters_flow.tcl]
-# the flow's globals (work, rtl, ...) are its own: take the grader's back
+# the flow's globals (work, rtl, steps, ...) are its own: take the grader's back
 set work [dict get $a work]
 set rtl [file join $sub counters.v]
+set steps $grade_steps
+if {"chain" ni $steps} done
 set rcnet [file join $flow_work pnr rcx divider_counters_rc.spice]
 if {![file exists $rcnet]} { fail_all $chain_rows "no RC-extracted counters (the P&R or extraction step failed)"; done }
 if {$dut(prescaler) eq "" || $dut(ilfd) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
@@ -82,6 +96,8 @@ set nper [expr {$full ? 2 : 1}]
 set fin 2.0
 # settings of the transient (chain_timing.tcl measured them; see README)
 set tstep 100e-12
+# the ILFD locks before the prescaler and counters leave reset
+set ilfd_pullin 100e-9
 set cdir [file join $work chain]
 file mkdir $cdir
 set counters [file join $cdir counters_rc.spice]
@@ -111,7 +127,8 @@ if {[catch {
     }
     set c [ivdl::corner tt 1.8 27]
     lassign [lab4chain::deck [dict create corner tt vdd 1.8 temp 27 fin $fin \
-        prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep]] text tstop
+        prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep \
+        trst [expr {$ilfd eq "ideal" ? 2e-9 : $ilfd_pullin}]]] text tstop
     lappend jobs [dict create name chain519 text $text expect {npts} corner $c what 519]
 } err]} {
     fail_all $chain_rows "chain bench: $err"; done
@@ -138,8 +155,9 @@ foreach j $jobs {
             ivdl::rows::unmeasured counters_mc_slack [dict get $x error] $cond
             continue
         }
-        # the output period that runs from reset is not in the window
-        set per [lrange [lab4chain::periods $data $fin] 1 end]
+        # every output period from the first out rising edge after reset:
+        # the swallow counter is loaded one fck edge before it, like later
+        set per [lab4chain::periods $data $fin]
         for {set s 0} {$s < 8} {incr s} {
             set ns {}; set bad {}
             foreach p $per {
@@ -170,7 +188,7 @@ foreach j $jobs {
         dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
         set cond "tt, RF $fin GHz, N=519; ILFD [dict get $kinds ILFD], $dutnote"
         if {![dict get $x ok]} { ivdl::rows::unmeasured chain_519_sequence [dict get $x error] $cond; continue }
-        set per [lrange [lab4chain::periods $data $fin] 1 end]
+        set per [lab4chain::periods $data $fin]
         set s7 [lmap p $per { if {[dict get $p S] ne 7} continue; set p }]
         set last [lrange $s7 end-1 end]
         set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [lab4chain::seq_text [dict get $p seq]] }] " | "]

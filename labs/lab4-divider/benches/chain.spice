@@ -17,6 +17,8 @@
 .include @PRESCALER@
 .include @COUNTERS@
 .option temp=@TEMP@
+* integration options (trtol: truncation-error control; see chain_timing.tcl)
+.option @TRANOPTS@
 VSUP vdd 0 @VDD@
 VPRE vdd vddp 0
 VCNT vdd vddc 0

@@ -1,7 +1,7 @@
 # Lab 4 counters: known-bad submissions, generated at test time from the
 # reference counters.v by a text edit (never committed as files).
 #
-#   lab4_cases               list of {name edit {from to} fail {rows} pass {rows} why}
+#   lab4_cases               list of {name from to args {grader options} fail {rows} pass {rows} why}
 #   lab4_case_make NAME FILE writes the bad counters.v to FILE
 set lab4_ref [file normalize [file join [file dirname [info script]] .. .. .. labs lab4-divider reference counters.v]]
 
@@ -9,15 +9,18 @@ proc lab4_cases {} {
     return {
         {name mc_inverted
          from {mc   <= (sc_next != 0);} to {mc   <= (sc_next == 0);}
-         fail {counters_ratio_rtl counters_sequence} pass {}
+         args {-steps {rtl gate}}
+         fail {counters_ratio_rtl counters_ratio_gate counters_sequence} pass {}
          why "MC polarity inverted: 16-S periods of 33, N = 528-S"}
         {name swallow_stops_at_one
          from {mc   <= (sc_next != 0);} to {mc   <= (sc_next > 1);}
-         fail {counters_ratio_rtl counters_sequence} pass {}
+         args {-steps {rtl gate}}
+         fail {counters_ratio_rtl counters_ratio_gate counters_sequence} pass {}
          why "swallow count ends one period early (MC from count > 1): S-1 periods of 33, ratios off by one"}
         {name swallow_reload_late
          from {wire          load    = (pcnt == 1);} to {wire          load    = (pcnt == 0);}
-         fail {counters_sequence} pass {counters_ratio_rtl}
+         args {-steps {rtl gate}}
+         fail {counters_sequence} pass {counters_ratio_rtl counters_ratio_gate}
          why "swallow counter reloaded one fck period late: the 33-block moves to periods 1..S (ratios unchanged)"}
     }
 }
