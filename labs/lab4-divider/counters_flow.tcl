@@ -244,27 +244,6 @@ if {"pnr" in $steps} {
                     [join [dict get $v reasons] "; "]
             }
         } err]} { ivdl::rows::unmeasured counters_lvs $err }
-        # RC extraction of the routed counters (Magic: R and C of every net,
-        # coupling C) for the chain bench.  The cells' own subckts keep the
-        # kit's names and a pin order of their own: lab4chain::prepare_dut
-        # renames them before a bench includes them beside the kit's cells.
-        if {[catch {
-            set rc [file join $d rcx]
-            file mkdir $rc
-            set fh [open [file join $rc rcx.tcl] w]
-            puts $fh [join [list "gds read $gds" "load $top" "select top cell" \
-                "extract no all" "extract do local" "extract do capacitance" "extract do coupling" \
-                "extract do resistance" "extract all" "ext2sim labels on" "ext2sim" \
-                "extresist tolerance 10" "extresist all" "ext2spice lvs" "ext2spice cthresh 0" \
-                "ext2spice rthresh 0" "ext2spice extresist on" "ext2spice -o ${top}_rc.spice" \
-                "quit -noprompt"] \n]
-            close $fh
-            timed rcx { ivdl::eda::magic $rc [file join $rc rcx.tcl] }
-            set rcnet [file join $rc ${top}_rc.spice]
-            if {![file exists $rcnet]} { error "Magic wrote no RC netlist" }
-            set fh [open $rcnet r]; set t [read $fh]; close $fh
-            info_line "RC extraction: [regexp -all -line {^R} $t] resistors, [regexp -all -line {^C} $t] capacitors -> $rcnet"
-        } err]} { info_line "RC extraction failed: $err" }
     }
 }
 

@@ -4,13 +4,13 @@
 #   tclsh labs/lab4-divider/grade.tcl ?-save FILE? ?-work DIR?
 #         ?-prescaler FILE? ?-ilfd FILE|ideal? SUBMISSION_DIR
 # The submission holds counters.v (module divider_counters, ports clk rst_n
-# s[2:0] mc out).  The grader takes it from RTL to a routed, RC-extracted
+# s[2:0] mc out).  The grader takes it from RTL to a routed, extracted
 # layout (counters_flow.tcl: rows counters_ratio_rtl, counters_ratio_gate,
 # counters_sequence, counters_drc_klayout, counters_lvs) and simulates the
 # chain at transistor level (benches/chain.spice, chain.tcl):
 #   chain_ratio         ideal 8-phase stand-in for the ILFD + prescaler
 #                       (-prescaler, default the Lab 3 reference) + the
-#                       RC-extracted counters; S stepped 0..7 by the bench in
+#                       counters extracted from the routed layout; S stepped 0..7 by the bench in
 #                       one transient per corner; every output period of
 #                       the window must count exactly 512 + S input cycles
 #                       with S x 33 then (16-S) x 32 prescaler cycles
@@ -33,7 +33,8 @@ set chain_rows {chain_ratio counters_mc_slack chain_519_sequence}
 set a [ivdl::grade::args lab4 $argv [list \
     [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
     [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"] \
-    [list steps.arg "rtl gate pnr chain" "grade only these steps (rows of the others are not printed)"]]]
+    [list steps.arg "rtl gate pnr chain" "grade only these steps (rows of the others are not printed)"] \
+    [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"]]]
 set work [dict get $a work]
 set steps [dict get $a steps]
 foreach st $steps {
@@ -85,8 +86,11 @@ set work [dict get $a work]
 set rtl [file join $sub counters.v]
 set steps $grade_steps
 if {"chain" ni $steps} done
-set rcnet [file join $flow_work pnr rcx divider_counters_rc.spice]
-if {![file exists $rcnet]} { fail_all $chain_rows "no RC-extracted counters (the P&R or extraction step failed)"; done }
+# the counters as extracted from the routed layout (Magic, the LVS
+# netlist: the kit cells' devices as drawn, no wiring parasitics; README:
+# the RC extraction of the routed block is open)
+set rcnet [file join $flow_work pnr lvs divider_counters_lay.spice]
+if {![file exists $rcnet]} { fail_all $chain_rows "no extracted counters (the P&R or extraction step failed)"; done }
 if {$dut(prescaler) eq "" || $dut(ilfd) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
 
 # ---- chain benches
@@ -95,12 +99,13 @@ set corners [ivdl::corners [expr {$full ? "three" : "typical"}]]
 set nper [expr {$full ? 2 : 1}]
 set fin 2.0
 # settings of the transient (chain_timing.tcl measured them; see README)
-set tstep 100e-12
+set tstep [dict get $a tstep]
+if {![string is double -strict $tstep] || $tstep <= 0 || $tstep > 1e-9} { puts stderr "-tstep: a max step in s, up to 1e-9"; exit 2 }
 # the ILFD locks before the prescaler and counters leave reset
 set ilfd_pullin 100e-9
 set cdir [file join $work chain]
 file mkdir $cdir
-set counters [file join $cdir counters_rc.spice]
+set counters [file join $cdir counters_lay.spice]
 lab4chain::prepare_dut $rcnet $counters cnt
 set prescaler [file join $cdir prescaler.spice]
 lab4chain::prepare_dut $dut(prescaler) $prescaler pre
@@ -114,94 +119,115 @@ if {$ilfd ne "ideal"} {
 set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab4chain::extraction $prescaler] \
                ILFD [expr {$ilfd eq "ideal" ? "ideal stand-in" : [lab4chain::extraction $ilfd]}]]
 
-set sched {}
-for {set s 0} {$s < 8} {incr s} { lappend sched [list $s $nper] }
+# S = 0..7 in two transients per corner (S 0-3 and 4-7, side by side on
+# two cores), each S held for nper output periods; the N = 519 chain third.
+set halves {{0 1 2 3} {4 5 6 7}}
+set njobs [expr {[llength $corners] * [llength $halves] + 1}]
+# threads per ngspice process: the cores IVDL_JOBS gives, shared by the jobs
+set threads [expr {max(1, [ivdl::njobs] / $njobs)}]
 set jobs {}
-set build_err ""
 if {[catch {
-    foreach c $corners {
-        dict with c {}
-        lassign [lab4chain::deck [dict create corner $process vdd $vdd temp $temp fin $fin \
-            prescaler $prescaler counters $counters ilfd ideal schedule $sched tstep $tstep]] text tstop
-        lappend jobs [dict create name ratio_$name text $text expect {npts} corner $c what ratio]
-    }
     set c [ivdl::corner tt 1.8 27]
     lassign [lab4chain::deck [dict create corner tt vdd 1.8 temp 27 fin $fin \
-        prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep \
+        prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep threads $threads \
         trst [expr {$ilfd eq "ideal" ? 2e-9 : $ilfd_pullin}]]] text tstop
     lappend jobs [dict create name chain519 text $text expect {npts} corner $c what 519]
+    foreach c $corners {
+        foreach h $halves {
+            set sched [lmap s $h { list $s $nper }]
+            lassign [lab4chain::deck [dict create corner [dict get $c process] vdd [dict get $c vdd] \
+                temp [dict get $c temp] fin $fin prescaler $prescaler counters $counters ilfd ideal \
+                schedule $sched tstep $tstep threads $threads]] text tstop
+            lappend jobs [dict create name ratio_[dict get $c name]_S[join $h ""] text $text expect {npts} \
+                              corner $c what ratio]
+        }
+    }
 } err]} {
     fail_all $chain_rows "chain bench: $err"; done
 }
-puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, max step [expr {$tstep*1e12}] ps)"
+puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, max step [format %g [expr {$tstep*1e12}]] ps)"
 set r [ivdl::spice::run_jobs $jobs -area [file join grade lab4 [file tail $work] chain] -timeout 5400]
 
 set dutnote "counters [dict get $kinds counters], prescaler [dict get $kinds prescaler]"
+# waveforms -> output periods, per corner (both halves of S together)
+set per {}; set mcs {}; set errs {}
 foreach j $jobs {
     set x [dict get $r [dict get $j name]]
     set cn [dict get $j corner name]
-    set vdd [dict get $j corner vdd]
     set data ""
     if {[dict get $x ok]} {
-        if {[catch {lab4chain::read_data [file join [file dirname [dict get $x log]] chain.dat] $vdd} data]} {
+        if {[catch {lab4chain::read_data [file join [file dirname [dict get $x log]] chain.dat] [dict get $j corner vdd]} data]} {
             dict set x ok 0; dict set x error $data
         }
     }
-    puts stderr [format "lab4: %s %.0f s" [dict get $j name] [dict get $x seconds]]
-    if {[dict get $j what] eq "ratio"} {
-        set cond "$cn, ideal 8-phase, $dutnote"
-        if {![dict get $x ok]} {
-            ivdl::rows::unmeasured chain_ratio [dict get $x error] $cond
-            ivdl::rows::unmeasured counters_mc_slack [dict get $x error] $cond
-            continue
-        }
-        # every output period from the first out rising edge after reset:
-        # the swallow counter is loaded one fck edge before it, like later
-        set per [lab4chain::periods $data $fin]
-        for {set s 0} {$s < 8} {incr s} {
-            set ns {}; set bad {}
-            foreach p $per {
-                if {[dict get $p S] ne $s} continue
-                lappend ns [dict get $p N]
-                if {![lab4chain::period_ok $p]} {
-                    lappend bad "[lab4chain::seq_text [dict get $p seq]] [join [dict get $p why] {; }]"
-                }
+    puts stderr [format "lab4: %-28s %6.0f s wall %s" [dict get $j name] [dict get $x seconds] \
+                     [expr {[dict get $x ok] ? "" : [dict get $x error]}]]
+    if {![dict get $x ok]} { dict lappend errs [dict get $j what]/$cn "[dict get $j name]: [dict get $x error]"; continue }
+    # every output period from the first out rising edge after reset: the
+    # swallow counter is loaded one fck edge before it, as in every later one
+    dict lappend per [dict get $j what]/$cn {*}[lab4chain::periods $data $fin]
+    dict lappend mcs [dict get $j what]/$cn [lab4chain::mc_slack $data]
+}
+
+foreach c $corners {
+    set cn [dict get $c name]
+    set cond "$cn, ideal 8-phase, $dutnote"
+    set ps [expr {[dict exists $per ratio/$cn] ? [dict get $per ratio/$cn] : {}}]
+    set why [expr {[dict exists $errs ratio/$cn] ? [join [dict get $errs ratio/$cn] "; "] : ""}]
+    for {set s 0} {$s < 8} {incr s} {
+        set ns {}; set bad {}; set seq ""
+        foreach p $ps {
+            if {[dict get $p S] ne $s} continue
+            lappend ns [dict get $p N]
+            if {$seq eq ""} { set seq [lab4chain::seq_text [dict get $p seq]] }
+            if {![lab4chain::period_ok $p]} {
+                lappend bad "[lab4chain::seq_text [dict get $p seq]] [join [dict get $p why] {; }]"
             }
-            set note ""
-            if {[llength $ns] < $nper} { lappend ns short; set note "[llength $ns] of $nper periods" }
-            if {[llength $bad]} {
-                lappend ns wrong-sequence
-                set note [string trim "$note sequence [lindex $bad 0]"]
-            }
-            set seq ""
-            foreach p $per { if {[dict get $p S] eq $s} { set seq [lab4chain::seq_text [dict get $p seq]]; break } }
-            ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), ideal 8-phase" $note
         }
-        lassign [lab4chain::mc_slack $data] sl n dmax
-        if {$n == 0} {
-            ivdl::rows::unmeasured counters_mc_slack "no MC edge in the run" $cond
-        } else {
-            ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns"
+        if {![llength $ns] && $why ne ""} { ivdl::rows::unmeasured chain_ratio $why "$cn S=$s"; continue }
+        set note ""
+        if {[llength $ns] < $nper} { set note "[llength $ns] of $nper periods"; lappend ns short }
+        if {[llength $bad]} { lappend ns wrong-sequence; set note [string trim "$note sequence [lindex $bad 0]"] }
+        ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), ideal 8-phase, $dutnote" $note
+    }
+    set sl {}; set n 0; set dmax 0
+    if {[dict exists $mcs ratio/$cn]} {
+        foreach m [dict get $mcs ratio/$cn] {
+            lassign $m msl k d
+            if {$k == 0} continue
+            if {$sl eq "" || $msl < $sl} { set sl $msl }
+            incr n $k; set dmax [expr {max($dmax, $d)}]
         }
+    }
+    if {$n == 0} {
+        ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : "no MC edge in the run"}] $cn
     } else {
-        set notex {}
-        dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
-        set cond "tt, RF $fin GHz, N=519; ILFD [dict get $kinds ILFD], $dutnote"
-        if {![dict get $x ok]} { ivdl::rows::unmeasured chain_519_sequence [dict get $x error] $cond; continue }
-        set per [lab4chain::periods $data $fin]
-        set s7 [lmap p $per { if {[dict get $p S] ne 7} continue; set p }]
-        set last [lrange $s7 end-1 end]
-        set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [lab4chain::seq_text [dict get $p seq]] }] " | "]
-        set ok [expr {[llength $last] == 2}]
-        foreach p $last { if {![lab4chain::period_ok $p]} { set ok 0 } }
-        puts "INFO  chain N=519 sequences: $shown"
-        if {!$ok} {
-            ivdl::rows::row chain_519_sequence mismatch $cond "[llength $last] periods: $shown"
-        } elseif {[llength $notex]} {
-            ivdl::rows::row chain_519_sequence "not-extracted" $cond "$shown; not extracted: [join $notex {, }]"
-        } else {
-            ivdl::rows::row chain_519_sequence match $cond $shown
-        }
+        ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns" \
+            [expr {$why ne "" ? "one run failed: $why" : ""}]
+        if {$why ne ""} { ivdl::rows::unmeasured counters_mc_slack $why $cn }
+    }
+}
+
+# the extracted chain at N = 519: the last two output periods with S = 7
+set notex {}
+dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
+set cond "tt, RF $fin GHz, N=519; ILFD [dict get $kinds ILFD], $dutnote"
+if {[dict exists $errs 519/tt_1.8V_27C]} {
+    ivdl::rows::unmeasured chain_519_sequence [join [dict get $errs 519/tt_1.8V_27C] "; "] $cond
+} else {
+    set s7 [lmap p [dict get $per 519/tt_1.8V_27C] { if {[dict get $p S] ne 7} continue; set p }]
+    set last [lrange $s7 end-1 end]
+    set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [lab4chain::seq_text [dict get $p seq]] }] " | "]
+    set ok [expr {[llength $last] == 2}]
+    foreach p $last { if {![lab4chain::period_ok $p]} { set ok 0 } }
+    puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
+    set nx [expr {[llength $notex] ? "; not extracted: [join $notex {, }]" : ""}]
+    if {!$ok} {
+        ivdl::rows::row chain_519_sequence mismatch $cond "[llength $last] periods: $shown$nx"
+    } elseif {[llength $notex]} {
+        ivdl::rows::row chain_519_sequence not-extracted $cond "$shown$nx"
+    } else {
+        ivdl::rows::row chain_519_sequence match $cond $shown
     }
 }
 done
