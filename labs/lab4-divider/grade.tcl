@@ -40,7 +40,7 @@ set steps [dict get $a steps]
 foreach st $steps {
     if {$st ni {rtl gate pnr chain}} { puts stderr "-steps: unknown step '$st' (rtl gate pnr chain)"; exit 2 }
 }
-if {"chain" in $steps && "pnr" ni $steps} { puts stderr "-steps: chain needs pnr (the RC-extracted counters)"; exit 2 }
+if {"chain" in $steps && "pnr" ni $steps} { puts stderr "-steps: chain needs pnr (the extracted counters)"; exit 2 }
 set grade_steps $steps
 set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
                    [expr {"gate" in $steps ? "counters_ratio_gate" : ""}] \
@@ -75,8 +75,8 @@ foreach k {prescaler ilfd} {
     set dut($k) [expr {$f eq "ideal" || $f eq "" ? $f : [file normalize $f]}]
 }
 
-# ---- counters: RTL, gate level, P&R, DRC, LVS, RC extraction
-puts stderr "lab4: counters flow (RTL, synthesis, P&R, DRC, LVS, RC extraction)"
+# ---- counters: RTL, gate level, P&R, DRC, LVS, extraction
+puts stderr "lab4: counters flow (RTL, synthesis, P&R, DRC, LVS, extraction)"
 set ::lab4_flow_embedded 1
 set flow_work [file join $work flow]
 set ::argv [list -rtl $rtl -work $flow_work -steps [lsearch -all -inline -not $grade_steps chain]]

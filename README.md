@@ -39,7 +39,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `lib/` | the `ivdl` Tcl package (see `lib/README.md`) |
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
 | `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md` |
-| `labs/lab4-divider/` | swallow and program counters: Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice (`counters_flow.tcl`) |
+| `labs/lab4-divider/` | programmable divider: counters (Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice: `counters_flow.tcl`), the chain bench (`benches/chain.spice`, `chain.tcl`), `template/`, `grade.tcl`, `handout.md` |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
 | `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
 | `tests/fixtures/` | tool output taken as it came, for the verdict logic |
@@ -52,7 +52,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
 | 2 ILFD array | not yet built: the latch-ring lock bench of Lab 1 is its starting point |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; no layout yet |
-| 4 divider | counters RTL to routed, DRC- and LVS-clean layout and ngspice; no grader, template or chain bench yet |
+| 4 divider | counters RTL to routed, DRC- and LVS-clean layout; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, counters extracted from the layout) counts 512..519; the extracted N = 519 chain is open (no ILFD or prescaler layout yet, counters without wiring parasitics; the Lab 1 latch ring driving the prescaler mux miscounts) |
 | 5 hand-over | not yet built |
 
 ## Test time
