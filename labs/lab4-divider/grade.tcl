@@ -119,21 +119,23 @@ if {$ilfd ne "ideal"} {
 set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab4chain::extraction $prescaler] \
                ILFD [expr {$ilfd eq "ideal" ? "ideal stand-in" : [lab4chain::extraction $ilfd]}]]
 
-# S = 0..7 in two transients per corner (S 0-3 and 4-7, side by side on
-# two cores), each S held for nper output periods; the N = 519 chain third.
-set halves {{0 1 2 3} {4 5 6 7}}
-set njobs [expr {[llength $corners] * [llength $halves] + 1}]
+# S = 0..7 in three transients per corner (S 0-2, 3-5, 6-7), each S held
+# for nper output periods, and the N = 519 chain: ordered longest first so
+# that two cores finish together (short form, measured: 14 + 10.5 and
+# 14 + 9.5 min on a loaded machine)
+set chunks {{0 1 2} {3 4 5} {6 7}}
+set njobs [expr {[llength $corners] * [llength $chunks] + 1}]
 # threads per ngspice process: the cores IVDL_JOBS gives, shared by the jobs
 set threads [expr {max(1, [ivdl::njobs] / $njobs)}]
 set jobs {}
 if {[catch {
-    set c [ivdl::corner tt 1.8 27]
+    set c519 [ivdl::corner tt 1.8 27]
     lassign [lab4chain::deck [dict create corner tt vdd 1.8 temp 27 fin $fin \
         prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep threads $threads \
         trst [expr {$ilfd eq "ideal" ? 2e-9 : $ilfd_pullin}]]] text tstop
-    lappend jobs [dict create name chain519 text $text expect {npts} corner $c what 519]
+    set j519 [dict create name chain519 text $text expect {npts} corner $c519 what 519]
     foreach c $corners {
-        foreach h $halves {
+        foreach h $chunks {
             set sched [lmap s $h { list $s $nper }]
             lassign [lab4chain::deck [dict create corner [dict get $c process] vdd [dict get $c vdd] \
                 temp [dict get $c temp] fin $fin prescaler $prescaler counters $counters ilfd ideal \
@@ -142,6 +144,8 @@ if {[catch {
                               corner $c what ratio]
         }
     }
+    # after the two longest ratio transients
+    set jobs [linsert $jobs 2 $j519]
 } err]} {
     fail_all $chain_rows "chain bench: $err"; done
 }

@@ -65,7 +65,7 @@ Measured on this machine:
 | test_bad_input.tcl | 133 s | 110 s |
 | test_lab1.tcl | 255 s | 169 s |
 | test_lab3.tcl | 511 s | 316 s |
-| test_lab4.tcl | 121 s | 91 s |
+| test_lab4.tcl | 2241 s (with the transistor-level chain; load ~11 on 8 cores) | not measured |
 | test_lib.tcl | 3 s | 3 s |
 | total (`make test`, wall) | 17 min 3 s (45 passed, 0 failed) | 11 min 29 s (45 passed, 0 failed) |
 
