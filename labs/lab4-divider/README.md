@@ -60,8 +60,8 @@ window exactly 512 + S input cycles, with S × 33 then (16 − S) × 32 prescale
 periods), `counters_mc_slack` (every MC edge to the next fck falling edge,
 where the prescaler samples MC), `chain_519_sequence` (the last two output
 periods at S = 7 of the RF-driven chain; PASS needs all three DUTs
-RC-extracted, the row names those that are not).  Short form: tt, S 0-3 and
-4-7 in two transients (one output period per S) + the N = 519 chain;
+RC-extracted, the row names those that are not).  Short form: tt, S 0-2, 3-5 and 6-7
+in three transients (one output period per S) + the N = 519 chain;
 full form (`make`): tt, ss/1.62/125, ff/1.98/−40, two periods per S.
 The output period that starts at the first out edge after reset is judged
 too (the swallow counter is loaded one edge before it, as in every later one).

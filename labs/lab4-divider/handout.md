@@ -46,7 +46,7 @@ and then transistor-level transients of the whole chain.
 | `counters_ratio_rtl`, `counters_ratio_gate` | input cycles per output period for S = 0..7, RTL and gate netlist, behavioural prescaler | 512 … 519 in order |
 | `counters_sequence` | moduli of the 16 prescaler periods of every output period | S × 33 then (16 − S) × 32 |
 | `counters_drc_klayout`, `counters_lvs` | the routed counters | 0 items, match |
-| `chain_ratio` | ideal 8-phase source → Lab 3 prescaler (transistors) → your counters as extracted from the routed layout; S stepped by the bench (0-3 and 4-7, two transients); every output period in the window | exactly 512 + S, with S × 33 then (16 − S) × 32 |
+| `chain_ratio` | ideal 8-phase source → Lab 3 prescaler (transistors) → your counters as extracted from the routed layout; S stepped by the bench (0-2, 3-5, 6-7: three transients); every output period in the window | exactly 512 + S, with S × 33 then (16 − S) × 32 |
 | `counters_mc_slack` | fck falling edge minus every MC edge, same transient | ≥ 2 ns |
 | `chain_519_sequence` | RF at 2.0 GHz → ILFD → prescaler → counters at N = 519, two consecutive output periods | 7 × 33 + 9 × 32 each, all three blocks RC-extracted |
 
