@@ -290,4 +290,8 @@ if {"spice" in $steps} {
     } err]} { ivdl::rows::unmeasured counters_spice $err }
 }
 
-exit [ivdl::rows::finish "lab4 counters" [dict get $opt -save]]
+# the grader sources this file with ::lab4_flow_embedded set: it goes on
+# with the chain and finishes the rows itself
+if {![info exists ::lab4_flow_embedded]} {
+    exit [ivdl::rows::finish "lab4 counters" [dict get $opt -save]]
+}

@@ -1,0 +1,237 @@
+#!/usr/bin/env tclsh
+# Lab 4 grader: the programmable divider N = 32P + S (swallow and program
+# counters around the 32/33 prescaler).
+#   tclsh labs/lab4-divider/grade.tcl ?-save FILE? ?-work DIR?
+#         ?-prescaler FILE? ?-ilfd FILE|ideal? SUBMISSION_DIR
+# The submission holds counters.v (module divider_counters, ports clk rst_n
+# s[2:0] mc out).  The grader takes it from RTL to a routed, extracted
+# layout (counters_flow.tcl: rows counters_ratio_rtl, counters_ratio_gate,
+# counters_sequence, counters_drc_klayout, counters_lvs) and simulates the
+# chain at transistor level (benches/chain.spice, chain.tcl):
+#   chain_ratio         ideal 8-phase stand-in for the ILFD + prescaler
+#                       (-prescaler, default the Lab 3 reference) + the
+#                       counters extracted from the routed layout; S stepped 0..7 by the bench in
+#                       one transient per corner; every output period of
+#                       the window must count exactly 512 + S input cycles
+#                       with S x 33 then (16-S) x 32 prescaler cycles
+#                       (short form: tt, one period per S; full: tt/ss/ff,
+#                       two periods per S)
+#   counters_mc_slack   MC edge to the prescaler's sampling edge, same runs
+#   chain_519_sequence  the chain driven by RF at 2.0 GHz through the ILFD
+#                       (-ilfd, default the Lab 1 delay cell in the 4-cell
+#                       ring, schematic) at N = 519: two consecutive output
+#                       periods of 7 x 33 then 9 x 32.  PASS needs all three
+#                       DUTs RC-extracted; the row says which are not.
+# Exit 1 on any FAIL.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+source [file join $here chain.tcl]
+
+set flow_rows {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs}
+set chain_rows {chain_ratio counters_mc_slack chain_519_sequence}
+set a [ivdl::grade::args lab4 $argv [list \
+    [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
+    [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"] \
+    [list steps.arg "rtl gate pnr chain" "grade only these steps (rows of the others are not printed)"] \
+    [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"]]]
+set work [dict get $a work]
+set steps [dict get $a steps]
+foreach st $steps {
+    if {$st ni {rtl gate pnr chain}} { puts stderr "-steps: unknown step '$st' (rtl gate pnr chain)"; exit 2 }
+}
+if {"chain" in $steps && "pnr" ni $steps} { puts stderr "-steps: chain needs pnr (the extracted counters)"; exit 2 }
+set grade_steps $steps
+set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
+                   [expr {"gate" in $steps ? "counters_ratio_gate" : ""}] \
+                   [expr {"rtl" in $steps || "gate" in $steps ? "counters_sequence" : ""}] \
+                   [expr {"pnr" in $steps ? "counters_drc_klayout counters_lvs" : ""}]]
+if {"chain" ni $steps} { set chain_rows {} }
+
+proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
+proc done {} {
+    global a
+    exit [ivdl::rows::finish "lab4 [file tail [dict get $a sub]]" [dict get $a save]]
+}
+
+lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
+if {!$ok} { fail_all [concat $flow_rows $chain_rows] $why; done }
+set sub [file join $work sub]
+set rtl [file join $sub counters.v]
+if {![file isfile $rtl]} { fail_all [concat $flow_rows $chain_rows] "missing file counters.v"; done }
+set fh [open $rtl r]; set text [read $fh]; close $fh
+if {[regexp -line {^.*\mTODO\M.*$} $text line]} {
+    fail_all [concat $flow_rows $chain_rows] "counters.v still has a TODO: [string trim $line]"; done
+}
+if {![regexp {\mmodule\s+divider_counters\M} $text]} {
+    fail_all [concat $flow_rows $chain_rows] "counters.v has no module divider_counters"; done
+}
+foreach k {prescaler ilfd} {
+    set f [dict get $a $k]
+    if {$f ne "ideal" && ![file isfile $f]} {
+        fail_all $chain_rows "-$k: no file $f"
+        set f ""
+    }
+    set dut($k) [expr {$f eq "ideal" || $f eq "" ? $f : [file normalize $f]}]
+}
+
+# ---- counters: RTL, gate level, P&R, DRC, LVS, extraction
+puts stderr "lab4: counters flow (RTL, synthesis, P&R, DRC, LVS, extraction)"
+set ::lab4_flow_embedded 1
+set flow_work [file join $work flow]
+set ::argv [list -rtl $rtl -work $flow_work -steps [lsearch -all -inline -not $grade_steps chain]]
+source [file join $here counters_flow.tcl]
+# the flow's globals (work, rtl, steps, ...) are its own: take the grader's back
+set work [dict get $a work]
+set rtl [file join $sub counters.v]
+set steps $grade_steps
+if {"chain" ni $steps} done
+# the counters as extracted from the routed layout (Magic, the LVS
+# netlist: the kit cells' devices as drawn, no wiring parasitics; README:
+# the RC extraction of the routed block is open)
+set rcnet [file join $flow_work pnr lvs divider_counters_lay.spice]
+if {![file exists $rcnet]} { fail_all $chain_rows "no extracted counters (the P&R or extraction step failed)"; done }
+if {$dut(prescaler) eq "" || $dut(ilfd) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
+
+# ---- chain benches
+set full [expr {[ivdl::form] eq "full"}]
+set corners [ivdl::corners [expr {$full ? "three" : "typical"}]]
+set nper [expr {$full ? 2 : 1}]
+set fin 2.0
+# settings of the transient (chain_timing.tcl measured them; see README)
+set tstep [dict get $a tstep]
+if {![string is double -strict $tstep] || $tstep <= 0 || $tstep > 1e-9} { puts stderr "-tstep: a max step in s, up to 1e-9"; exit 2 }
+# the ILFD locks before the prescaler and counters leave reset
+set ilfd_pullin 100e-9
+set cdir [file join $work chain]
+file mkdir $cdir
+set counters [file join $cdir counters_lay.spice]
+lab4chain::prepare_dut $rcnet $counters cnt
+set prescaler [file join $cdir prescaler.spice]
+lab4chain::prepare_dut $dut(prescaler) $prescaler pre
+lassign [ivdl::grade::check_subckt $prescaler prescaler {VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT}] ok why
+if {!$ok} { fail_all $chain_rows "prescaler: $why"; done }
+set ilfd $dut(ilfd)
+if {$ilfd ne "ideal"} {
+    set ilfd [file join $cdir ilfd.spice]
+    lab4chain::prepare_dut $dut(ilfd) $ilfd ilfd
+}
+set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab4chain::extraction $prescaler] \
+               ILFD [expr {$ilfd eq "ideal" ? "ideal stand-in" : [lab4chain::extraction $ilfd]}]]
+
+# S = 0..7 in three transients per corner (S 0-2, 3-5, 6-7), each S held
+# for nper output periods, and the N = 519 chain: ordered longest first so
+# that two cores finish together (short form, measured: 14 + 10.5 and
+# 14 + 9.5 min on a loaded machine)
+set chunks {{0 1 2} {3 4 5} {6 7}}
+set njobs [expr {[llength $corners] * [llength $chunks] + 1}]
+# threads per ngspice process: the cores IVDL_JOBS gives, shared by the jobs
+set threads [expr {max(1, [ivdl::njobs] / $njobs)}]
+set jobs {}
+if {[catch {
+    set c519 [ivdl::corner tt 1.8 27]
+    lassign [lab4chain::deck [dict create corner tt vdd 1.8 temp 27 fin $fin \
+        prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep threads $threads \
+        trst [expr {$ilfd eq "ideal" ? 2e-9 : $ilfd_pullin}]]] text tstop
+    set j519 [dict create name chain519 text $text expect {npts} corner $c519 what 519]
+    foreach c $corners {
+        foreach h $chunks {
+            set sched [lmap s $h { list $s $nper }]
+            lassign [lab4chain::deck [dict create corner [dict get $c process] vdd [dict get $c vdd] \
+                temp [dict get $c temp] fin $fin prescaler $prescaler counters $counters ilfd ideal \
+                schedule $sched tstep $tstep threads $threads]] text tstop
+            lappend jobs [dict create name ratio_[dict get $c name]_S[join $h ""] text $text expect {npts} \
+                              corner $c what ratio]
+        }
+    }
+    # after the two longest ratio transients
+    set jobs [linsert $jobs 2 $j519]
+} err]} {
+    fail_all $chain_rows "chain bench: $err"; done
+}
+puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, max step [format %g [expr {$tstep*1e12}]] ps)"
+set r [ivdl::spice::run_jobs $jobs -area [file join grade lab4 [file tail $work] chain] -timeout 5400]
+
+set dutnote "counters [dict get $kinds counters], prescaler [dict get $kinds prescaler]"
+# waveforms -> output periods, per corner (both halves of S together)
+set per {}; set mcs {}; set errs {}
+foreach j $jobs {
+    set x [dict get $r [dict get $j name]]
+    set cn [dict get $j corner name]
+    set data ""
+    if {[dict get $x ok]} {
+        if {[catch {lab4chain::read_data [file join [file dirname [dict get $x log]] chain.dat] [dict get $j corner vdd]} data]} {
+            dict set x ok 0; dict set x error $data
+        }
+    }
+    puts stderr [format "lab4: %-28s %6.0f s wall %s" [dict get $j name] [dict get $x seconds] \
+                     [expr {[dict get $x ok] ? "" : [dict get $x error]}]]
+    if {![dict get $x ok]} { dict lappend errs [dict get $j what]/$cn "[dict get $j name]: [dict get $x error]"; continue }
+    # every output period from the first out rising edge after reset: the
+    # swallow counter is loaded one fck edge before it, as in every later one
+    dict lappend per [dict get $j what]/$cn {*}[lab4chain::periods $data $fin]
+    dict lappend mcs [dict get $j what]/$cn [lab4chain::mc_slack $data]
+}
+
+foreach c $corners {
+    set cn [dict get $c name]
+    set cond "$cn, ideal 8-phase, $dutnote"
+    set ps [expr {[dict exists $per ratio/$cn] ? [dict get $per ratio/$cn] : {}}]
+    set why [expr {[dict exists $errs ratio/$cn] ? [join [dict get $errs ratio/$cn] "; "] : ""}]
+    for {set s 0} {$s < 8} {incr s} {
+        set ns {}; set bad {}; set seq ""
+        foreach p $ps {
+            if {[dict get $p S] ne $s} continue
+            lappend ns [dict get $p N]
+            if {$seq eq ""} { set seq [lab4chain::seq_text [dict get $p seq]] }
+            if {![lab4chain::period_ok $p]} {
+                lappend bad "[lab4chain::seq_text [dict get $p seq]] [join [dict get $p why] {; }]"
+            }
+        }
+        if {![llength $ns] && $why ne ""} { ivdl::rows::unmeasured chain_ratio $why "$cn S=$s"; continue }
+        set note ""
+        if {[llength $ns] < $nper} { set note "[llength $ns] of $nper periods"; lappend ns short }
+        if {[llength $bad]} { lappend ns wrong-sequence; set note [string trim "$note sequence [lindex $bad 0]"] }
+        ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), ideal 8-phase, $dutnote" $note
+    }
+    set sl {}; set n 0; set dmax 0
+    if {[dict exists $mcs ratio/$cn]} {
+        foreach m [dict get $mcs ratio/$cn] {
+            lassign $m msl k d
+            if {$k == 0} continue
+            if {$sl eq "" || $msl < $sl} { set sl $msl }
+            incr n $k; set dmax [expr {max($dmax, $d)}]
+        }
+    }
+    if {$n == 0} {
+        ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : "no MC edge in the run"}] $cn
+    } else {
+        ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns" \
+            [expr {$why ne "" ? "one run failed: $why" : ""}]
+        if {$why ne ""} { ivdl::rows::unmeasured counters_mc_slack $why $cn }
+    }
+}
+
+# the extracted chain at N = 519: the last two output periods with S = 7
+set notex {}
+dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
+set cond "tt, RF $fin GHz, N=519; ILFD [dict get $kinds ILFD], $dutnote"
+if {[dict exists $errs 519/tt_1.8V_27C]} {
+    ivdl::rows::unmeasured chain_519_sequence [join [dict get $errs 519/tt_1.8V_27C] "; "] $cond
+} else {
+    set s7 [lmap p [dict get $per 519/tt_1.8V_27C] { if {[dict get $p S] ne 7} continue; set p }]
+    set last [lrange $s7 end-1 end]
+    set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [lab4chain::seq_text [dict get $p seq]] }] " | "]
+    set ok [expr {[llength $last] == 2}]
+    foreach p $last { if {![lab4chain::period_ok $p]} { set ok 0 } }
+    puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
+    set nx [expr {[llength $notex] ? "; not extracted: [join $notex {, }]" : ""}]
+    if {!$ok} {
+        ivdl::rows::row chain_519_sequence mismatch $cond "[llength $last] periods: $shown$nx"
+    } elseif {[llength $notex]} {
+        ivdl::rows::row chain_519_sequence not-extracted $cond "$shown$nx"
+    } else {
+        ivdl::rows::row chain_519_sequence match $cond $shown
+    }
+}
+done

@@ -43,7 +43,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `lib/` | the `ivdl` Tcl package (see `lib/README.md`) |
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
 | `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md` |
-| `labs/lab4-divider/` | swallow and program counters: Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice (`counters_flow.tcl`) |
+| `labs/lab4-divider/` | programmable divider: counters (Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice: `counters_flow.tcl`), the chain bench (`benches/chain.spice`, `chain.tcl`), `template/`, `grade.tcl`, `handout.md` |
 | `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated `datasheet.md`, `grade.tcl` |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
 | `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
@@ -57,7 +57,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
 | 2 ILFD array | not yet built: the latch-ring lock bench of Lab 1 is its starting point |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; no layout yet |
-| 4 divider | counters RTL to routed, DRC- and LVS-clean layout and ngspice; no grader, template or chain bench yet |
+| 4 divider | counters RTL to routed, DRC- and LVS-clean layout; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, counters extracted from the layout) counts 512..519; the extracted N = 519 chain is open (no ILFD or prescaler layout yet, counters without wiring parasitics; the Lab 1 latch ring driving the prescaler mux miscounts) |
 | 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols, LEF (leaf, counters) and the generated datasheet; rows for the ILFD, prescaler and divider layouts FAIL "not yet available" until those layouts land |
 
 ## Test time
@@ -70,7 +70,7 @@ Measured on this machine:
 | test_bad_input.tcl | 133 s | 110 s |
 | test_lab1.tcl | 255 s | 169 s |
 | test_lab3.tcl | 511 s | 316 s |
-| test_lab4.tcl | 121 s | 91 s |
+| test_lab4.tcl | 2241 s (with the transistor-level chain; load ~11 on 8 cores) | not measured |
 | test_lib.tcl | 3 s | 3 s |
 | test_lab5.tcl | 323-385 s (`IVDL_JOBS=2`, machine shared with other runs; load ~15 on 8 cores) | not measured |
 | total (`make test`, wall) | 17 min 3 s (45 passed, 0 failed) | 11 min 29 s (45 passed, 0 failed) |
