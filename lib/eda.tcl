@@ -122,15 +122,20 @@ proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
 # Draw a cell with a layout script (Magic Tcl reading IVDL_SIZES, writing
 # into IVDL_OUTDIR), then run lib/magic_checks.tcl on it: GDS, drc(full),
 # LVS and RC extraction.  fault: optional fault-planter script (tests only).
+# opts (dict, all optional): hier 1 (hierarchical LVS netlist), rc 0 (no RC
+# extraction), drc 0 (no Magic DRC), env {NAME VALUE ...} (more environment for
+# the layout script).
 # Returns dict: ok reason drc (count or "") drc_why bbox {w h area_um2}
-#               gds lvs_spice rc_spice dir
-proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""}} {
+#               gds lvs_spice rc_spice dir rc_seconds
+proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {opts {}}} {
     file delete -force $dir
     set laydir [file join $dir layout]
     set chkdir [file join $dir check]
     file mkdir $laydir
     set res [dict create ok 0 reason "" drc "" drc_why {} bbox {} gds "" lvs_spice "" rc_spice "" dir $dir]
-    lassign [magic $laydir $script [dict create IVDL_SIZES $sizes IVDL_OUTDIR $laydir]] code text
+    set lenv [dict create IVDL_SIZES $sizes IVDL_OUTDIR $laydir]
+    if {[dict exists $opts env]} { set lenv [dict merge $lenv [dict get $opts env]] }
+    lassign [magic $laydir $script $lenv] code text
     if {![file exists [file join $laydir $cell.mag]]} {
         # Magic reports a script error as 'Error parsing "FILE": MESSAGE'
         set err ""
@@ -139,10 +144,15 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""}} {
         return $res
     }
     set env [dict create IVDL_MAGDIR $laydir IVDL_CELL $cell IVDL_OUTDIR $chkdir IVDL_FAULT $fault IVDL_FAULT_KIND $fault_kind]
+    foreach {k e v} {hier IVDL_EXT_HIER 1 rc IVDL_NO_RC 0 drc IVDL_NO_DRC 0} {
+        if {[dict exists $opts $k] && [dict get $opts $k] == $v} { dict set env $e 1 }
+    }
+    dict set res rc_seconds ""
     lassign [magic $chkdir [file join [ivdl::top] lib magic_checks.tcl] $env] code text
     dict set res drc [magic_drc_count $text]
     foreach {- r n} [regexp -all -inline -line {^DRC_WHY \{(.*)\} (\d+)$} $text] { dict lappend res drc_why "$r: $n" }
     if {[regexp -line {^CHECK_BBOX (\S+) (\S+) (\S+)} $text -> w h a]} { dict set res bbox [list $w $h $a] }
+    if {[regexp -line {^CHECK_RC_SECONDS (\S+)} $text -> s]} { dict set res rc_seconds $s }
     foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice rc_spice ${cell}_rc.spice] {
         if {[file exists [file join $chkdir $f]]} { dict set res $k [file join $chkdir $f] }
     }

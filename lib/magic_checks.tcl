@@ -12,6 +12,11 @@
 #   4. LVS extraction -> CELL_lvs.spice
 #   5. RC extraction (R+C, extresist) -> CELL_rc.spice
 # Printed marker lines are what lib/eda.tcl and the graders parse.
+# Options (environment): IVDL_EXT_HIER=1 writes the LVS netlist hierarchically
+# (own subcells stay subcircuits, for LVS of an array against its hierarchical
+# schematic); IVDL_NO_RC=1 skips the RC extraction; IVDL_NO_DRC=1 skips Magic DRC
+# (fault cases that test other rows).
+proc ivdl_opt {name} { expr {[info exists ::env($name)] && $::env($name) eq "1"} }
 
 set magdir [file normalize $::env(IVDL_MAGDIR)]
 set cell   $::env(IVDL_CELL)
@@ -43,6 +48,7 @@ select clear
 gds write [file join $outdir $cell.gds]
 
 # ---- Magic full DRC
+if {![ivdl_opt IVDL_NO_DRC]} {
 drc style drc(full)
 drc euclidean on
 select top cell
@@ -57,17 +63,20 @@ foreach {rule boxes} $why {
     foreach b [lrange $boxes 0 3] { puts "DRC_AT [lmap v $b {expr {$v*0.005}}]" }
 }
 puts "DRC_COUNT $n"
+}
 
 # ---- LVS extraction
 extract path [file join $outdir ext_lvs]
 file mkdir [file join $outdir ext_lvs]
 extract all
 ext2spice lvs
-ext2spice hierarchy off
+ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
 ext2spice subcircuit top on
 ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
 
 # ---- RC extraction
+if {[ivdl_opt IVDL_NO_RC]} { puts "CHECK_DONE"; quit -noprompt }
+set t0 [exec date +%s%N]
 file mkdir [file join $outdir ext_rc]
 extract path [file join $outdir ext_rc]
 extract do resistance
@@ -83,5 +92,6 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -p [file join $outdir ext_rc] -o [file join $outdir ${cell}_rc.spice]
+puts [format "CHECK_RC_SECONDS %.1f" [expr {([exec date +%s%N] - $t0) / 1e9}]]
 puts "CHECK_DONE"
 quit -noprompt
