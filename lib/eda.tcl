@@ -126,7 +126,7 @@ proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
 # extraction), drc 0 (no Magic DRC), env {NAME VALUE ...} (more environment for
 # the layout script).
 # Returns dict: ok reason drc (count or "") drc_why bbox {w h area_um2}
-#               gds lvs_spice rc_spice dir rc_seconds
+#               gds lvs_spice rc_spice c_spice dir rc_seconds
 proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {opts {}}} {
     file delete -force $dir
     set laydir [file join $dir layout]
@@ -153,7 +153,8 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {op
     foreach {- r n} [regexp -all -inline -line {^DRC_WHY \{(.*)\} (\d+)$} $text] { dict lappend res drc_why "$r: $n" }
     if {[regexp -line {^CHECK_BBOX (\S+) (\S+) (\S+)} $text -> w h a]} { dict set res bbox [list $w $h $a] }
     if {[regexp -line {^CHECK_RC_SECONDS (\S+)} $text -> s]} { dict set res rc_seconds $s }
-    foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice rc_spice ${cell}_rc.spice] {
+    dict set res c_spice ""
+    foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice rc_spice ${cell}_rc.spice c_spice ${cell}_c.spice] {
         if {[file exists [file join $chkdir $f]]} { dict set res $k [file join $chkdir $f] }
     }
     if {![regexp {CHECK_DONE} $text]} {

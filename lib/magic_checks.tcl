@@ -10,7 +10,7 @@
 #   2. write CELL.gds (for the KLayout deck)
 #   3. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
 #   4. LVS extraction -> CELL_lvs.spice
-#   5. RC extraction (R+C, extresist) -> CELL_rc.spice
+#   5. C-only extraction -> CELL_c.spice; RC extraction (R+C, extresist) -> CELL_rc.spice
 # Printed marker lines are what lib/eda.tcl and the graders parse.
 # Options (environment): IVDL_EXT_HIER=1 writes the LVS netlist hierarchically
 # (own subcells stay subcircuits, for LVS of an array against its hierarchical
@@ -73,6 +73,15 @@ ext2spice lvs
 ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
 ext2spice subcircuit top on
 ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
+
+# ---- C-only extraction (flat, every coupling and ground C), for comparison with RC
+if {![ivdl_opt IVDL_NO_RC]} {
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_c.spice]
+}
 
 # ---- RC extraction
 if {[ivdl_opt IVDL_NO_RC]} { puts "CHECK_DONE"; quit -noprompt }

@@ -76,6 +76,9 @@ set ::ivdl_spec_rows {
     {id ilfd_layout_check lab lab2 quantity "Dummies at ring ends and closed VSS guard ring present" kind match
      limit match unit verdict cond "layout"
      brief "Use case 2: A layout check confirms the dummies and the guard ring are present." revised {}}
+    {id ilfd_drc_magic lab lab2 quantity "ILFD array Magic drc(full) errors" kind zero
+     limit 0 unit errors cond "layout"
+     brief "each layout has zero errors on the kit's full DRC deck" revised {}}
     {id ilfd_drc_klayout lab lab2 quantity "ILFD array KLayout full deck items" kind zero
      limit 0 unit errors cond "layout"
      brief "each layout has zero errors on the kit's full DRC deck" revised {}}
