@@ -186,15 +186,22 @@ proc net {s pin} {
 }
 
 # tracks above the row: one per phase, full row length
+# TP: track pitch; TW: track width (0.30 um, the met4 minimum: less side-wall coupling
+# between phases).  A VSS shield track below the first and above the last phase gives
+# every phase track two neighbours: equal C on all eight phases.
 set TP 200
-set yTRK0 [expr {$ly1 + 160}]
+set TW 60
+set yTRK0 [expr {$ly1 + 160 + $TP}]
 array set YT {}
 set t 0
 foreach n $ring_nets { set YT($n) [expr {$yTRK0 + $t * $TP}]; incr t }
 set yTRKN [expr {$yTRK0 + ($t - 1) * $TP}]
 set xrow0 [expr {[xl DL] - $CH}]
 set xrow1 [expr {[xr DR] + $CH}]
-foreach n $ring_nets { hw metal4 $YT($n) $xrow0 $xrow1 }
+foreach n $ring_nets { hw metal4 $YT($n) $xrow0 $xrow1 $TW }
+set ySH0 [expr {$yTRK0 - $TP}]
+set yTRKN [expr {$yTRKN + $TP}]
+set ySH1 $yTRKN
 
 # a met2 column from the pin height up to its net's track
 proc column_up {x ypin n} {
@@ -352,6 +359,11 @@ tapstrip [expr {$gx0-$TAPH}] [expr {$gy0-$TAPH}] [expr {$gx0+$TAPH}] [expr {$gy1
 tapstrip [expr {$gx1-$TAPH}] [expr {$gy0-$TAPH}] [expr {$gx1+$TAPH}] [expr {$gy1+$TAPH}]
 # the VSS rail reaches both sides of the ring (drawn above to gx0/gx1)
 hw metal1 $yVSS $gx0 $gx1 60
+# shield tracks, tied to the ring's left side
+foreach y [list $ySH0 $ySH1] {
+    hw metal4 $y $gx0 $xrow1 $TW
+    v34 $gx0 $y ; v23 $gx0 $y ; v12 $gx0 $y
+}
 
 # ---------------------------------------------------------------- pins
 proc pin {name layer x y} {
