@@ -175,6 +175,14 @@ proc ivdl::ilfd::signoff {args} {
         dict set res check_lines [regexp -all -inline -line {^LAYOUT_CHECK (?:PASS|FAIL) .*$} $text]
         if {[regexp -line {^LAYOUT_CHECK_VERDICT (\S+)} $text -> verdict]} { dict set res check $verdict }
     }
+    # a planted fault (tests) must have been planted
+    dict set res planted ""
+    set mlog [file join $work magic check magic.log]
+    if {[dict get $o fault] ne "" && [file exists $mlog]} {
+        set fh [open $mlog r]; set t [read $fh]; close $fh
+        regexp -line {^PLANT: (\S+) done} $t -> k
+        if {[info exists k]} { dict set res planted $k }
+    }
     dict set res ok [dict get $flow ok]
     dict set res seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return $res
@@ -232,6 +240,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         rc      { puts [ivdl::ilfd::rc {*}[lrange $::argv 1 end]] }
         signoff {
             set r [ivdl::ilfd::signoff {*}[lrange $::argv 1 end]]
+            if {[dict get $r planted] ne ""} { puts "lab2 layout: fault planted: [dict get $r planted]" }
             ivdl::ilfd::rows $r
             puts [format "lab2 layout: RC %d R %d C, C-only %d C; extraction %s s; flow %s s" \
                 [dict get $r rc_counts r] [dict get $r rc_counts c] [dict get $r c_counts c] \

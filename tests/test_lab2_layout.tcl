@@ -1,0 +1,84 @@
+# Lab 2 layout: the ILFD array drawn from the Lab 1 leaf, signed off (Magic and KLayout
+# DRC, hierarchical LVS, layout check, area), RC-extracted; every planted fault is
+# caught by its row and only there.  Faults are planted at test time into the
+# reference layout by tests/cases/lab2/plant_fault.tcl.
+#
+# The array schematic is labs/lab2-ilfd/reference/ilfd.spice (IVDL_LAB2_SCHEMATIC
+# names another one, e.g. to check the layout against a schematic in progress).
+set lab2_flow [file normalize [file join $here .. labs lab2-ilfd layout flow.tcl]]
+source $lab2_flow
+set lab2_planter [file normalize [file join $here cases lab2 plant_fault.tcl]]
+set lab2_sch [file normalize [file join $here .. labs lab2-ilfd reference ilfd.spice]]
+if {[info exists ::env(IVDL_LAB2_SCHEMATIC)] && $::env(IVDL_LAB2_SCHEMATIC) ne ""} {
+    set lab2_sch [file normalize $::env(IVDL_LAB2_SCHEMATIC)]
+}
+set lab2_dir [ivdl::build cases lab2layout]
+
+proc lab2_signoff {name args} {
+    grade $::lab2_flow signoff -schematic $::lab2_sch -work [file join $::lab2_dir $name] {*}$args
+}
+
+test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check, area), RC netlist has the schematic's pins" {
+    lassign [lab2_signoff reference] code out
+    set v [row_verdicts $out]
+    foreach r {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area} {
+        if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
+    }
+    if {![regexp {RC (\d+) R (\d+) C, C-only (\d+) C} $out -> nr nc ncc] || $nr == 0 || $nc == 0 || $ncc == 0} {
+        error "no RC counts: $out"
+    }
+    set rc [file join $::lab2_dir reference magic check ilfd_rc.spice]
+    lassign [ivdl::grade::check_subckt $rc ilfd [ivdl::ilfd::pins_of $::lab2_sch ilfd]] ok why
+    if {!$ok} { error "RC netlist: $why" }
+    puts "      [lindex [regexp -inline -line {^lab2 layout: RC.*$} $out] 0]"
+    expr {$code == 0}
+}
+
+test "lab2 layout: the array follows a resized leaf (DC tails MT1/MT2 at W=2 um in 2 fingers)" {
+    set d [file join $::lab2_dir resized_src]
+    file mkdir $d
+    set ref1 [file normalize [file join $::here .. labs lab1-delaycell reference]]
+    set fh [open [file join $ref1 sizes.tcl] r]; set t [read $fh]; close $fh
+    set n [regsub -all -line {^(\s*MT[12]\s+)\{[^\}]*\}} $t {\1{w 2.00 l 1.0 nf 2}} t]
+    if {$n != 2} { error "MT1/MT2 not found in sizes.tcl" }
+    set fh [open [file join $d sizes.tcl] w]; puts -nonewline $fh $t; close $fh
+    # the schematic: the leaf with the same tails, the array subckt(s) from the reference
+    set fh [open [file join $ref1 delaycell.spice] r]; set leaf [read $fh]; close $fh
+    set n [regsub -all -line {^(XMT[12] .* sky130_fd_pr__nfet_01v8) W=\S+ L=\S+ nf=\S+} $leaf {\1 W=2 L=1 nf=2} leaf]
+    if {$n != 2} { error "XMT1/XMT2 not found in delaycell.spice" }
+    set fh [open [file join $d delaycell.spice] w]; puts -nonewline $fh $leaf; close $fh
+    lassign [ivdl::ilfd::lvs_source $::lab2_sch {} [file join $d array.spice]] ok why
+    set fh [open [file join $d array.spice] r]; set a [read $fh]; close $fh
+    # drop the reference leaf from the array source: the resized one replaces it
+    regsub -all -nocase {\.subckt delaycell .*?\.ends[^\n]*\n} $a "" a
+    set fh [open [file join $d ilfd.spice] w]; puts $fh ".include delaycell.spice"; puts -nonewline $fh $a; close $fh
+    lassign [grade $::lab2_flow signoff -schematic [file join $d ilfd.spice] -sizes [file join $d sizes.tcl] \
+                 -leafsch [file join $d delaycell.spice] -rc 0 -work [file join $::lab2_dir resized]] code out
+    set v [row_verdicts $out]
+    if {![regexp {XMT1 .* W=2 L=1 nf=2} $leaf]} { error "schematic edit failed" }
+    expect_rows $out {} {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}
+}
+
+# name kind fail pass why
+set lab2_layout_cases {
+    {ring_tap_open ring_tap_open {ilfd_lvs} {ilfd_drc_magic ilfd_drc_klayout}
+     "one ring tap opened in the layout (stage 3 input column cut): LVS fails"}
+    {net_short short {ilfd_lvs} {ilfd_drc_magic ilfd_drc_klayout}
+     "phase tracks o1p/o1n shorted in met4: LVS fails"}
+    {spacing_cut spacing {ilfd_drc_magic ilfd_drc_klayout} {ilfd_lvs ilfd_layout_check}
+     "met1 0.07 um from the VDD rail: DRC fails in both tools"}
+    {guard_ring_removed no_guard_ring {ilfd_layout_check} {ilfd_lvs ilfd_drc_magic ilfd_drc_klayout}
+     "guard-ring taps removed: the layout check fails"}
+    {guard_ring_gap ring_gap {ilfd_layout_check} {ilfd_lvs ilfd_drc_magic ilfd_drc_klayout}
+     "1 um gap in the guard ring (DRC-clean cut): the layout check fails"}
+    {no_dummies no_dummies {ilfd_layout_check ilfd_lvs} {ilfd_drc_magic}
+     "both dummy cells left out: the layout check (and LVS) fail"}
+}
+foreach c $lab2_layout_cases {
+    lassign $c name kind fail pass why
+    test "lab2 layout known-bad $name: $why" {
+        lassign [lab2_signoff $name -rc 0 -fault $::lab2_planter -kind $kind] code out
+        if {![regexp "fault planted: $kind" $out]} { error "fault not planted:\n$out" }
+        expr {$code == 1 && [expect_rows $out $fail $pass]}
+    }
+}
