@@ -132,7 +132,7 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {op
     set laydir [file join $dir layout]
     set chkdir [file join $dir check]
     file mkdir $laydir
-    set res [dict create ok 0 reason "" drc "" drc_why {} bbox {} gds "" lvs_spice "" rc_spice "" dir $dir]
+    set res [dict create ok 0 reason "" drc "" drc_why {} bbox {} gds "" lvs_spice "" rc_spice "" c_spice "" rc_seconds "" dir $dir]
     set lenv [dict create IVDL_SIZES $sizes IVDL_OUTDIR $laydir]
     if {[dict exists $opts env]} { set lenv [dict merge $lenv [dict get $opts env]] }
     lassign [magic $laydir $script $lenv] code text

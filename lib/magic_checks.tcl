@@ -7,10 +7,10 @@
 #
 # Steps (all outputs in IVDL_OUTDIR, the .mag directory is only read):
 #   1. load the cell; if IVDL_FAULT is set, source it (it edits the loaded cell)
-#   2. write CELL.gds (for the KLayout deck)
-#   3. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
-#   4. LVS extraction -> CELL_lvs.spice
-#   5. C-only extraction -> CELL_c.spice; RC extraction (R+C, extresist) -> CELL_rc.spice
+#   2. LVS extraction -> CELL_lvs.spice
+#   3. C-only extraction -> CELL_c.spice; RC extraction (R+C, extresist) -> CELL_rc.spice
+#   4. write CELL.gds (for the KLayout deck)
+#   5. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
 # Printed marker lines are what lib/eda.tcl and the graders parse.
 # Options (environment): IVDL_EXT_HIER=1 writes the LVS netlist hierarchically
 # (own subcells stay subcircuits, for LVS of an array against its hierarchical
@@ -44,6 +44,47 @@ puts [format "CHECK_BBOX %.3f %.3f %.2f" [expr {([lindex $bb 2]-[lindex $bb 0])*
     [expr {([lindex $bb 2]-[lindex $bb 0])*([lindex $bb 3]-[lindex $bb 1])*0.005*0.005}]]
 select clear
 
+# ---- LVS extraction
+# extraction runs before `gds write` and drc(full): after either of them Magic 8.3
+# extracts no device from a poly resistor (res_high_po), checked on this machine
+extract path [file join $outdir ext_lvs]
+file mkdir [file join $outdir ext_lvs]
+extract all
+ext2spice lvs
+ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
+ext2spice subcircuit top on
+ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
+
+# ---- C-only extraction (flat, every coupling and ground C), for comparison with RC
+if {![ivdl_opt IVDL_NO_RC]} {
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_c.spice]
+}
+
+# ---- RC extraction
+if {![ivdl_opt IVDL_NO_RC]} {
+set t0 [exec date +%s%N]
+file mkdir [file join $outdir ext_rc]
+extract path [file join $outdir ext_rc]
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim -p [file join $outdir ext_rc]
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -p [file join $outdir ext_rc] -o [file join $outdir ${cell}_rc.spice]
+puts [format "CHECK_RC_SECONDS %.1f" [expr {([exec date +%s%N] - $t0) / 1e9}]]
+}
+
 # ---- GDS
 gds write [file join $outdir $cell.gds]
 
@@ -65,42 +106,5 @@ foreach {rule boxes} $why {
 puts "DRC_COUNT $n"
 }
 
-# ---- LVS extraction
-extract path [file join $outdir ext_lvs]
-file mkdir [file join $outdir ext_lvs]
-extract all
-ext2spice lvs
-ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
-ext2spice subcircuit top on
-ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
-
-# ---- C-only extraction (flat, every coupling and ground C), for comparison with RC
-if {![ivdl_opt IVDL_NO_RC]} {
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice cthresh 0
-    ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_c.spice]
-}
-
-# ---- RC extraction
-if {[ivdl_opt IVDL_NO_RC]} { puts "CHECK_DONE"; quit -noprompt }
-set t0 [exec date +%s%N]
-file mkdir [file join $outdir ext_rc]
-extract path [file join $outdir ext_rc]
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim -p [file join $outdir ext_rc]
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -p [file join $outdir ext_rc] -o [file join $outdir ${cell}_rc.spice]
-puts [format "CHECK_RC_SECONDS %.1f" [expr {([exec date +%s%N] - $t0) / 1e9}]]
 puts "CHECK_DONE"
 quit -noprompt

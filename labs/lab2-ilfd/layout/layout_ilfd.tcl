@@ -40,7 +40,8 @@
 #           OUTP/OUTN to VDD: no current, no load on the ring.
 # All coordinates in Magic internal units (1 = 0.005 um).
 
-set ivdl_here [file dirname [file normalize [info script]]]
+set ilfd_here [file dirname [file normalize [info script]]]
+set ivdl_here $ilfd_here
 set ivdl_repo [file normalize [file join $ivdl_here .. .. ..]]
 proc ivdl_env {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return [file normalize $::env($name)] }
@@ -79,6 +80,9 @@ proc quit {args} {}
 source $leaf_script
 rename quit {}
 rename ivdl_quit quit
+# the leaf script set its own ivdl_here / ivdl_repo
+set ivdl_here $ilfd_here
+set ivdl_repo [file normalize [file join $ivdl_here .. .. ..]]
 cd $outdir
 puts "IVDL: leaf drawn by $leaf_script"
 
@@ -113,13 +117,7 @@ select top cell
 lassign [box values] lx0 ly0 lx1 ly1
 select clear
 
-# ---------------------------------------------------------------- new cell
-foreach c {ilfd} { catch {file delete [file join $outdir $c.mag]} }
-load ilfd -silent
-units internal
-snap internal
-select clear
-
+# ---------------------------------------------------------------- drawing helpers
 proc R {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
@@ -137,6 +135,21 @@ proc v34 {x y} { C via3 $x $y 32 32 ; C metal3 $x $y 62 53 ; C metal4 $x $y 40 4
 # vertical / horizontal wires (w = full width)
 proc vw {layer x y1 y2 {w 60}} { R $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 proc hw {layer y x1 x2 {w 80}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+
+# ---------------------------------------------------------------- bias cell
+# drawn first, in its own cell, from its schematic (layout_bias.tcl sets BIAS)
+set have_bias 0
+if {[file exists $bias_spice]} {
+    source [file join $ivdl_here layout_bias.tcl]
+    set have_bias 1
+}
+
+# ---------------------------------------------------------------- new cell
+foreach c {ilfd} { catch {file delete [file join $outdir $c.mag]} }
+load ilfd -silent
+units internal
+snap internal
+select clear
 
 # ---------------------------------------------------------------- placement
 set CH 540                           ;# routing channel between cells (2.7 um)
@@ -324,20 +337,54 @@ foreach x $RFP_leaf y [lreverse $RFN_leaf] {
 set xRFP [tree $RFP_leaf $yL2P $yL1P $yRFPIN RFP]
 set xRFN [tree [lsort -integer -decreasing $RFN_leaf] $yL2N $yL1N $yRFPIN RFN]
 
-# ---------------------------------------------------------------- bias cell
-set have_bias 0
-if {[file exists $bias_spice] && [file exists [file join $ivdl_here layout_bias.tcl]]} {
-    source [file join $ivdl_here layout_bias.tcl]
-    set have_bias 1
+# ---------------------------------------------------------------- bias cell placement
+# right of the row, its VSS bar on the array's VSS rail (y = 0); VBN / VBP reach its pin
+# stubs from the array's met4 lines through met3 risers left of it; VDD by a met1 jog
+if {$have_bias} {
+    lassign [dict get $BIAS bb] bbx0 bby0 bbx1 bby1
+    set bias_dx [expr {$xrow1 + 600 - $bbx0}]
+    box values [expr {$bias_dx + $bbx0}] $bby0 [expr {$bias_dx + $bbx0}] $bby0
+    getcell ilfd_bias
+    identify XB
+    select clear
+    select cell XB
+    lassign [box values] a b
+    select clear
+    if {$a != $bias_dx + $bbx0 || $b != $bby0} { error "instance XB placed at $a $b" }
+    set bias_x0 [expr {$bias_dx + $bbx0}]
+    set bias_x1 [expr {$bias_dx + $bbx1}]
+    set bias_y0 $bby0
+    set bias_y1 $bby1
+    set xr_up [expr {$bias_x0 - 150}]
+    foreach p {VBN VBP} y [list [LY VBN] [LY VBP]] {
+        if {![dict exists $BIAS pin $p]} { error "ilfd_bias has no pin $p" }
+        lassign [dict get $BIAS pin $p] px py side
+        set px [expr {$px + $bias_dx}]
+        hw metal4 $y $xbias1 [expr {$xr_up + 40}]
+        v34 $xr_up $y
+        if {$p eq "VBP" && min($y, $py) < [LY VBN]} { error "bias VBP riser would cross the VBN riser" }
+        vw metal3 $xr_up $y $py 80
+        hw metal3 $py [expr {$xr_up - 40}] [expr {$px + 62}] 106
+    }
+    # VDD: the array rail continued, down/up to the bias VDD bar at its left end
+    set yb_vdd [dict get $BIAS yvdd]
+    set xj [expr {$bias_x0 - 400}]
+    hw metal1 $yVDD $railR [expr {$xj + 30}] 60
+    vw metal1 $xj $yVDD $yb_vdd 60
+    hw metal1 $yb_vdd [expr {$xj - 30}] [expr {$bias_dx + [dict get $BIAS xbl] + 10}] 60
 }
 
 # ---------------------------------------------------------------- guard ring
 set TAPH 41
 set gx0 [expr {$xrow0 - 400}]
 set gx1 [expr {$xrow1 + 400}]
-if {$have_bias} { set gx1 [expr {max($gx1, $bias_x1 + 400)}] }
 set gy0 [expr {$yRFPIN - 300}]
 set gy1 [expr {$yTRKN + 300}]
+if {$have_bias} {
+    set gx1 [expr {max($gx1, $bias_x1 + 400)}]
+    set gy0 [expr {min($gy0, $bias_y0 - 300)}]
+    set gy1 [expr {max($gy1, $bias_y1 + 300)}]
+}
 proc tapstrip {x1 y1 x2 y2} {
     R psd $x1 $y1 $x2 $y2
     set cx [expr {($x1+$x2)/2}]; set cy [expr {($y1+$y2)/2}]
@@ -377,10 +424,9 @@ pin VSS metal1 $xmid $yVSS
 pin RFP metal2 $xRFP $yRFPIN
 pin RFN metal2 $xRFN $yRFPIN
 foreach n $ring_nets { pin $n metal4 [expr {$xrow0 + 100}] $YT($n) }
-if {!$have_bias} {
-    pin VBN metal4 [expr {$xbias1 - 40}] [LY VBN]
-    pin VBP metal4 [expr {$xbias1 - 40}] [LY VBP]
-}
+# bias monitor pins on the met4 bias lines
+pin VBN metal4 [expr {$xbias1 - 40}] [LY VBN]
+pin VBP metal4 [expr {$xbias1 - 40}] [LY VBP]
 # port numbers in the schematic's order; every schematic pin must be drawn
 set idx 1
 foreach p $pin_order {
