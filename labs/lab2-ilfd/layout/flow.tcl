@@ -15,7 +15,7 @@
 #                                                    and prints its path last
 #   tclsh labs/lab2-ilfd/layout/flow.tcl signoff  -> prints the sign-off rows, exit 1 on a FAIL
 #
-# Defaults: the layout script beside this file, the Lab 1 reference sizes, the schematic
+# Defaults: the layout script labs/lab2-ilfd/reference/layout_ilfd.tcl, the Lab 1 reference sizes, the schematic
 # labs/lab2-ilfd/reference/ilfd.spice (and ilfd_bias.spice), the leaf schematic
 # labs/lab1-delaycell/reference/delaycell.spice when the array schematic does not define it.
 set ::ivdl_ilfd_here [file dirname [file normalize [info script]]]
@@ -35,7 +35,7 @@ proc ivdl::ilfd::defaults {} {
     set top [ivdl::top]
     return [dict create \
         work [file join $top build lab2 signoff] \
-        layout [file join $here layout_ilfd.tcl] \
+        layout [file join $here .. reference layout_ilfd.tcl] \
         sizes [file join $top labs lab1-delaycell reference sizes.tcl] \
         schematic [file join $here .. reference ilfd.spice] \
         bias [file join $here .. reference ilfd_bias.spice] \
@@ -114,7 +114,7 @@ proc ivdl::ilfd::signoff {args} {
     set work [file normalize [dict get $o work]]
     file mkdir $work
     set t0 [clock milliseconds]
-    set lenv [dict create IVDL_ILFD_SPICE [dict get $o schematic] IVDL_BIAS_SPICE [dict get $o bias]]
+    set lenv [dict create IVDL_ILFD_SPICE [dict get $o schematic] IVDL_BIAS_SPICE [dict get $o bias] IVDL_REPO [ivdl::top]]
     if {[dict get $o leafscript] ne ""} { dict set lenv IVDL_LEAF_SCRIPT [dict get $o leafscript] }
     set res [dict create ok 0 reason "" drc_magic "" drc_why {} drc_klayout "" klayout_cats {} \
                  klayout_why "" lvs {} lvs_why "" check "" check_lines {} area_mm2 "" bbox {} \

@@ -6,7 +6,7 @@
 # Run (from anywhere):
 #   IVDL_SIZES=/abs/sizes.tcl IVDL_OUTDIR=/abs/outdir \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         labs/lab2-ilfd/layout/layout_ilfd.tcl
+#         labs/lab2-ilfd/reference/layout_ilfd.tcl
 #
 # Inputs (environment; each has a default):
 #   IVDL_SIZES        Lab 1 sizes file for the leaf (default: lab1 reference sizes.tcl)
@@ -14,11 +14,13 @@
 #   IVDL_LEAF_SCRIPT  the leaf generator (default: layout_delaycell.tcl beside this script,
 #                     else labs/lab1-delaycell/reference/layout_delaycell.tcl).  It is run
 #                     first, so the array follows any resizing of the leaf.
-#   IVDL_ILFD_SPICE   the array schematic (default: ../reference/ilfd.spice beside this
-#                     folder): only its `.subckt ilfd` pin list is read, for the port order.
-#   IVDL_BIAS_SPICE   the bias schematic (default: ../reference/ilfd_bias.spice); when it
-#                     exists, layout_bias.tcl draws cell ilfd_bias from its sizes and the
-#                     array wires VBN/VBP to it.
+#   IVDL_ILFD_SPICE   the array schematic (default: ilfd.spice beside this script): only
+#                     its `.subckt ilfd` pin list is read, for the port order.
+#   IVDL_BIAS_SPICE   the bias schematic (default: ilfd_bias.spice beside this script); when
+#                     it exists, layout_bias.tcl (beside this script, else the course's in
+#                     labs/lab2-ilfd/layout/) draws cell ilfd_bias from its sizes and
+#                     connections, and the array wires VDD, VSS, VBN and VBP to it.
+#   IVDL_REPO         the repository (default: three folders up from this script)
 #
 # Floorplan (one row, x to the right; the leaf keeps its own coordinates, origin at the
 # centre of its VSS rail):
@@ -42,17 +44,22 @@
 
 set ilfd_here [file dirname [file normalize [info script]]]
 set ivdl_here $ilfd_here
-set ivdl_repo [file normalize [file join $ivdl_here .. .. ..]]
 proc ivdl_env {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return [file normalize $::env($name)] }
     return $default
 }
+# the repository (IVDL_REPO when run on a graded copy of a submission)
+set ilfd_repo [ivdl_env IVDL_REPO [file normalize [file join $ivdl_here .. .. ..]]]
+set ivdl_repo $ilfd_repo
 set outdir [ivdl_env IVDL_OUTDIR [file join $ivdl_repo build lab2 layout]]
 set leaf_script [file join $ivdl_here layout_delaycell.tcl]
 if {![file exists $leaf_script]} { set leaf_script [file join $ivdl_repo labs lab1-delaycell reference layout_delaycell.tcl] }
 set leaf_script [ivdl_env IVDL_LEAF_SCRIPT $leaf_script]
-set ilfd_spice [ivdl_env IVDL_ILFD_SPICE [file join $ivdl_here .. reference ilfd.spice]]
-set bias_spice [ivdl_env IVDL_BIAS_SPICE [file join $ivdl_here .. reference ilfd_bias.spice]]
+set ilfd_spice [ivdl_env IVDL_ILFD_SPICE [file join $ivdl_here ilfd.spice]]
+set bias_spice [ivdl_env IVDL_BIAS_SPICE [file join $ivdl_here ilfd_bias.spice]]
+# the bias generator: beside this script, else the course's (labs/lab2-ilfd/layout)
+set bias_script [file join $ivdl_here layout_bias.tcl]
+if {![file exists $bias_script]} { set bias_script [file join $ilfd_repo labs lab2-ilfd layout layout_bias.tcl] }
 if {![info exists ::env(IVDL_SIZES)] || $::env(IVDL_SIZES) eq ""} {
     set ::env(IVDL_SIZES) [file join $ivdl_repo labs lab1-delaycell reference sizes.tcl]
 }
@@ -82,7 +89,7 @@ rename quit {}
 rename ivdl_quit quit
 # the leaf script set its own ivdl_here / ivdl_repo
 set ivdl_here $ilfd_here
-set ivdl_repo [file normalize [file join $ivdl_here .. .. ..]]
+set ivdl_repo $ilfd_repo
 cd $outdir
 puts "IVDL: leaf drawn by $leaf_script"
 
@@ -140,7 +147,7 @@ proc hw {layer y x1 x2 {w 80}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/
 # drawn first, in its own cell, from its schematic (layout_bias.tcl sets BIAS)
 set have_bias 0
 if {[file exists $bias_spice]} {
-    source [file join $ivdl_here layout_bias.tcl]
+    source $bias_script
     set have_bias 1
 }
 

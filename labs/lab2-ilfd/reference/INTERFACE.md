@@ -16,3 +16,23 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
 - Leaf sizes (Lab 1 `sizes.tcl`): unchanged so far.  If they change this note says so.
 - Benches include, in order: `delaycell.spice`, `ilfd_bias.spice`, `ilfd.spice` (or the
   extracted `ilfd` netlist in place of the last two).
+
+## Layout side (written by the layout helper)
+
+- Layout script: `layout_ilfd.tcl` (this folder).  It runs the leaf script first (so a leaf
+  resize is followed), draws `ilfd_bias` from `ilfd_bias.spice` (generator
+  `../layout/layout_bias.tcl`; nfet, pfet and `res_high_po_*` only, nfet bulk VSS, pfet bulk
+  VDD, no `m=`), and reads the `ilfd` pin order from `ilfd.spice`.  Instance names in the layout:
+  `X1..X4`, `XDL`, `XDR`, `XB` (as in `ilfd.spice`).
+- Sign-off rows (`ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area`):
+  `source ../layout/flow.tcl`, `set r [ivdl::ilfd::signoff -work DIR -layout ... -sizes ...
+  -schematic ilfd.spice -bias ilfd_bias.spice -leafsch delaycell.spice -leafscript ...]`,
+  `ivdl::ilfd::rows $r`.  LVS is hierarchical (delaycell, ilfd_bias stay cells).
+- RC netlist: `dict get $r rc_spice` (flat `.subckt ilfd`, same pins as the schematic, bias
+  inside), or from the shell `tclsh labs/lab2-ilfd/layout/flow.tcl rc` ->
+  `build/lab2/ilfd_rc.spice` (C-only beside it: `ilfd_c.spice`).  The RC netlist calls
+  `sky130_fd_pr__res_high_po_0p35` (from the model library).
+- Wiring C per phase node (C-only extraction, to ground and coupling, leaf internals excluded):
+  25.3-28.1 fF (bench estimate `cw` 15 fF in Lab 1): the phase tracks run the full row length
+  so that all eight phases see the same wire.  RFP 18.5 fF, RFN 16.1 fF (same lengths, mirrored
+  trees; the difference is their neighbours).
