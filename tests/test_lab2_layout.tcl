@@ -31,6 +31,20 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
     lassign [ivdl::grade::check_subckt $rc ilfd [ivdl::ilfd::pins_of $::lab2_sch ilfd]] ok why
     if {!$ok} { error "RC netlist: $why" }
     puts "      [lindex [regexp -inline -line {^lab2 layout: RC.*$} $out] 0]"
+    puts "      [lindex [regexp -inline -line {^lab2 layout: wiring C.*$} $out] 0]"
+    puts "      [lindex [regexp -inline -line {^lab2 layout: effective phase C.*$} $out] 0]"
+    # layout symmetry: the eight phases' effective wiring C within 15 % of each other,
+    # RF+ and RF- wiring C within 20 %
+    foreach {key pat} {eff {^lab2 layout: effective phase C[^:]*: (.*)$} raw {^lab2 layout: wiring C[^:]*: (.*)$}} {
+        if {![regexp -line $pat $out -> caps]} { error "no $key C line" }
+        set c($key) {}
+        foreach item [split $caps ,] { lassign $item n v; dict set c($key) $n $v }
+    }
+    set ph [dict values $c(eff)]
+    set lo [tcl::mathfunc::min {*}$ph]; set hi [tcl::mathfunc::max {*}$ph]
+    if {[llength $ph] != 8 || $lo <= 0 || $hi / $lo > 1.15} { error "effective phase C spread $lo..$hi fF" }
+    set rp [dict get $c(raw) RFP]; set rn [dict get $c(raw) RFN]
+    if {$rp <= 0 || $rn <= 0 || max($rp,$rn) / min($rp,$rn) > 1.2} { error "RF C $rp / $rn fF" }
     expr {$code == 0}
 }
 

@@ -100,6 +100,45 @@ proc ivdl::ilfd::rc_counts {file} {
     return [dict create r [regexp -all -line -nocase {^R} $t] c [regexp -all -line -nocase {^C} $t]]
 }
 
+# Total capacitance (fF) on each of NETS in an extracted netlist: every C element
+# touching the net (to ground or coupling), as a dict net -> fF.
+proc ivdl::ilfd::node_caps {file nets} {
+    set out {}
+    foreach n $nets { dict set out $n 0.0 }
+    if {$file eq "" || ![file exists $file]} { return $out }
+    set fh [open $file r]; set t [read $fh]; close $fh
+    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
+    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} $t] {
+        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
+        foreach n [list $a $b] { if {[dict exists $out $n]} { dict set out $n [expr {[dict get $out $n] + $ff}] } }
+    }
+    return $out
+}
+
+# Effective (switched) capacitance of each phase node, fF: coupling to a net that does
+# not swing counts fully, coupling between two phases k*45 deg apart (lag order
+# o1p o2p o3p o4p o1n o2n o3n o4n) by 1 - cos(k*45 deg) (0 for in-phase, 2 for
+# antiphase: the Miller factor of a sine-like swing).  The measure of how evenly the
+# wiring loads the eight phases.
+proc ivdl::ilfd::phase_ceff {file} {
+    set lag {o1p o2p o3p o4p o1n o2n o3n o4n}
+    set out {}
+    foreach n $lag { dict set out $n 0.0 }
+    if {$file eq "" || ![file exists $file]} { return $out }
+    set fh [open $file r]; set t [read $fh]; close $fh
+    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
+    set pi [expr {acos(-1)}]
+    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} $t] {
+        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
+        set ia [lsearch -exact $lag $a]; set ib [lsearch -exact $lag $b]
+        set w [expr {$ia >= 0 && $ib >= 0 ? 1.0 - cos(($ia - $ib) * $pi / 4) : 1.0}]
+        foreach i [list $ia $ib] n [list $a $b] {
+            if {$i >= 0} { dict set out $n [expr {[dict get $out $n] + $w * $ff}] }
+        }
+    }
+    return $out
+}
+
 # Draw the array, run Magic DRC / extraction, KLayout, netgen LVS, the layout check.
 proc ivdl::ilfd::signoff {args} {
     variable cell
@@ -116,7 +155,7 @@ proc ivdl::ilfd::signoff {args} {
     set t0 [clock milliseconds]
     set lenv [dict create IVDL_ILFD_SPICE [dict get $o schematic] IVDL_BIAS_SPICE [dict get $o bias] IVDL_REPO [ivdl::top]]
     if {[dict get $o leafscript] ne ""} { dict set lenv IVDL_LEAF_SCRIPT [dict get $o leafscript] }
-    set res [dict create ok 0 reason "" drc_magic "" drc_why {} drc_klayout "" klayout_cats {} \
+    set res [dict create ok 0 reason "" node_caps {} phase_ceff {} drc_magic "" drc_why {} drc_klayout "" klayout_cats {} \
                  klayout_why "" lvs {} lvs_why "" check "" check_lines {} area_mm2 "" bbox {} \
                  rc_spice "" c_spice "" rc_counts {} c_counts {} rc_seconds "" seconds "" work $work]
     puts stderr "lab2 layout: drawing the array and running Magic checks"
@@ -132,6 +171,8 @@ proc ivdl::ilfd::signoff {args} {
     }
     foreach k {rc_spice c_spice rc_seconds} { dict set res $k [dict get $flow $k] }
     dict set res rc_counts [rc_counts [dict get $flow rc_spice]]
+    dict set res node_caps [node_caps [dict get $flow c_spice] {o1p o1n o2p o2n o3p o3n o4p o4n RFP RFN VBN VBP}]
+    dict set res phase_ceff [phase_ceff [dict get $flow c_spice]]
     dict set res c_counts [rc_counts [dict get $flow c_spice]]
     # pins of the extracted netlists in the schematic's order
     set spins [pins_of [dict get $o schematic] $cell]
@@ -245,6 +286,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             puts [format "lab2 layout: RC %d R %d C, C-only %d C; extraction %s s; flow %s s" \
                 [dict get $r rc_counts r] [dict get $r rc_counts c] [dict get $r c_counts c] \
                 [dict get $r rc_seconds] [dict get $r seconds]]
+            puts "lab2 layout: wiring C per node (C-only extraction, fF): [join [lmap {n c} [dict get $r node_caps] {format {%s %.1f} $n $c}] {, }]"
+            puts "lab2 layout: effective phase C (couplings weighted by 1-cos of the phase step, fF): [join [lmap {n c} [dict get $r phase_ceff] {format {%s %.1f} $n $c}] {, }]"
             exit [ivdl::rows::finish "lab2 layout"]
         }
         default { puts stderr $usage; exit 2 }

@@ -25,9 +25,9 @@
 # Floorplan (one row, x to the right; the leaf keeps its own coordinates, origin at the
 # centre of its VSS rail):
 #   guard ring (p-tap, met1, VSS) around everything
-#   top:    one met4 track per ring phase o1p..o4n, each the full row long (equal C per
-#           phase); met2 columns from the channels and met3 risers from the cell outputs
-#           climb to their track.
+#   top:    one met4 track per ring phase, each the full row long (equal C per phase),
+#           in lag order (45 deg between neighbours); met2 columns from the channels and
+#           met3 risers from the cell outputs climb to their track.
 #   row:    DL | 1 | 2 | 3 | 4 | DR  cells at a fixed pitch, a routing channel between
 #           neighbours (met2 columns; the leaf's edge pins are extended into it).  Nwell
 #           is filled across the channels so the PMOS wells form one well.
@@ -205,23 +205,23 @@ proc net {s pin} {
     error "no ring net for $pin"
 }
 
-# tracks above the row: one per phase, full row length
-# TP: track pitch; TW: track width (0.30 um, the met4 minimum: less side-wall coupling
-# between phases).  A VSS shield track below the first and above the last phase gives
-# every phase track two neighbours: equal C on all eight phases.
+# tracks above the row: one per phase, full row length (the same wire on every phase).
+# Stacked in lag order o1p o2p o3p o4p o1n o2n o3n o4n, so neighbouring tracks are 45 deg
+# apart: little effective (Miller) coupling, where complementary neighbours (o1p next to
+# o1n) would double it.  No grounded shields at the ends: a shield couples an end track
+# fully, a 45-deg neighbour only by about 1 - cos 45 = 0.3 of it.
+# TP: track pitch; TW: track width (0.30 um, the met4 minimum).
+set track_order {o1p o2p o3p o4p o1n o2n o3n o4n}
 set TP 200
 set TW 60
-set yTRK0 [expr {$ly1 + 160 + $TP}]
+set yTRK0 [expr {$ly1 + 160}]
 array set YT {}
 set t 0
-foreach n $ring_nets { set YT($n) [expr {$yTRK0 + $t * $TP}]; incr t }
+foreach n $track_order { set YT($n) [expr {$yTRK0 + $t * $TP}]; incr t }
 set yTRKN [expr {$yTRK0 + ($t - 1) * $TP}]
 set xrow0 [expr {[xl DL] - $CH}]
 set xrow1 [expr {[xr DR] + $CH}]
-foreach n $ring_nets { hw metal4 $YT($n) $xrow0 $xrow1 $TW }
-set ySH0 [expr {$yTRK0 - $TP}]
-set yTRKN [expr {$yTRKN + $TP}]
-set ySH1 $yTRKN
+foreach n $track_order { hw metal4 $YT($n) $xrow0 $xrow1 $TW }
 
 # a met2 column from the pin height up to its net's track
 proc column_up {x ypin n} {
@@ -281,6 +281,14 @@ for {set i 0} {$i < [llength $order] - 1} {incr i} {
         stub [xl $Rr] $c4 $yRF; lappend RFN_leaf $c4
     }
 }
+# the two channel slots beside the dummies that carry no ring net get a VSS column of
+# the full height, so every ring column has a neighbour on both sides (equal phase C)
+proc filler_col {x} {
+    vw metal2 $x [expr {$::yVSS - 26}] [expr {$::yTRKN + 73}]
+    v12 $x $::yVSS
+}
+filler_col [lindex [cols DL] 1]
+filler_col [lindex [cols 4] 2]
 # outer channels: the dummies' outer pins to VSS
 dummy_col [xl DL] [expr {[xl DL] - 90}]
 dummy_col [xr DR] [expr {[xr DR] + 90}]
@@ -413,11 +421,6 @@ tapstrip [expr {$gx0-$TAPH}] [expr {$gy0-$TAPH}] [expr {$gx0+$TAPH}] [expr {$gy1
 tapstrip [expr {$gx1-$TAPH}] [expr {$gy0-$TAPH}] [expr {$gx1+$TAPH}] [expr {$gy1+$TAPH}]
 # the VSS rail reaches both sides of the ring (drawn above to gx0/gx1)
 hw metal1 $yVSS $gx0 $gx1 60
-# shield tracks, tied to the ring's left side
-foreach y [list $ySH0 $ySH1] {
-    hw metal4 $y $gx0 $xrow1 $TW
-    v34 $gx0 $y ; v23 $gx0 $y ; v12 $gx0 $y
-}
 
 # ---------------------------------------------------------------- pins
 proc pin {name layer x y} {
