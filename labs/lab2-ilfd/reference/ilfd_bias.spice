@@ -7,7 +7,8 @@
 * VBP = VDD - Vsg1, so a load PMOS of the same L with W/L = S_L, gate at VBP, has the
 * small-signal triode conductance k'p S_L Vov1 = (S_L/S1) / R: it follows the poly resistor
 * instead of VDD, the PMOS corner and the mobility's temperature drift (the fixed-gate load
-* follows all three, design-evidence.md).  At the slow corners VBP runs into its floor
+* follows all three, design-evidence.md).  Measured (op, 17 PVT points): VBP 0.08-0.44 V,
+* 33-82 uA.  At the slow corners VBP runs into its floor
 * (MN1 leaves saturation) and the loads are simply fully on.
 * Start-up: MS1 (long, always on) pulls SU high while no current flows; MS3 then pulls VBP
 * low until MN2's current lifts VBN and MS2 pulls SU down again.
@@ -15,8 +16,8 @@
 XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 nf=1
 XMP2 VBN VBP S2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=4
 XR1 VDD S2 VSS sky130_fd_pr__res_high_po_0p35 l=8
-XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XMN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XMN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
 XMS3 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1

@@ -1,0 +1,201 @@
+#!/usr/bin/env tclsh
+# Lab 2 grader: the ring-array ILFD (divide-by-8, 8 phases).
+#   tclsh labs/lab2-ilfd/grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR
+# The submission holds ilfd.spice (.subckt ilfd, pins below; instances of the Lab 1 leaf,
+# dummies and ilfd_bias), ilfd_bias.spice (.subckt ilfd_bias, kit devices only) and
+# layout_ilfd.tcl (Magic Tcl drawing the array).  The leaf (delaycell.spice, sizes.tcl,
+# layout_delaycell.tcl) is taken from the submission when present, else from the Lab 1
+# reference.  Benches: benches/ilfd_lock.spice through benches/ilfd_bench.tcl, on the
+# schematic (with a bench wiring estimate) and on the RC-extracted layout.
+# Rows: ilfd_lock_range (tt), ilfd_common_band (PVT), ilfd_phase_error (tt, extremes, MC),
+# ilfd_current (every PVT point, with the free-running frequency), layout rows and area.
+# Short form: lock checked at fixed points inside the row's band; full form: both edges by
+# bisection at every point.  Exit 1 on any FAIL.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+source [file join $here benches ilfd_bench.tcl]
+source [file join $here layout flow.tcl]
+
+set pins {VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP}
+set files {ilfd.spice ilfd_bias.spice layout_ilfd.tcl}
+set sim_rows {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current}
+set lay_rows {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}
+set a [ivdl::grade::args lab2 $argv]
+set work [dict get $a work]
+set full [expr {[ivdl::form] eq "full"}]
+set lab1 [file join $here .. lab1-delaycell reference]
+
+proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
+proc done {} { global a; exit [ivdl::rows::finish "lab2 [file tail [dict get $a sub]]" [dict get $a save]] }
+
+lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
+if {!$ok} { fail_all [concat $sim_rows $lay_rows] $why; done }
+set sub [file join $work sub]
+set missing [ivdl::grade::missing $sub $files]
+# the leaf: the submission's own, else Lab 1's reference
+foreach {k f} {leafsch delaycell.spice sizes sizes.tcl leafscript layout_delaycell.tcl} {
+    set leaf($k) [expr {[file isfile [file join $sub $f]] ? [file join $sub $f] : [file join $lab1 $f]}]
+}
+set sch_ok 1; set sch_why ""
+foreach {f cell p} [list ilfd.spice ilfd $pins ilfd_bias.spice ilfd_bias {VDD VSS VBP VBN} \
+                        [file tail $leaf(leafsch)] delaycell {VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP}] {
+    set path [expr {$f eq "delaycell.spice" ? $leaf(leafsch) : [file join $sub $f]}]
+    if {$f in $missing} { set sch_ok 0; set sch_why "missing file $f"; break }
+    lassign [ivdl::grade::check_subckt $path $cell $p] ok why
+    if {!$ok} { set sch_ok 0; set sch_why $why; break }
+}
+# no ideal element inside the block: kit devices (X...) only, no R/C/L/V/I/E/G/B elements
+if {$sch_ok} {
+    foreach f [list [file join $sub ilfd.spice] [file join $sub ilfd_bias.spice]] {
+        set fh [open $f r]; set t [read $fh]; close $fh
+        if {[regexp -line -nocase {^\s*([rclvibegfh][^\s]*)\s} $t -> el]} {
+            set sch_ok 0; set sch_why "[file tail $f]: element $el is not a kit device (only X instances inside the block)"
+        }
+    }
+}
+
+# ---- layout: draw, DRC, LVS, layout check, area, RC extraction
+set rc_spice ""
+if {"layout_ilfd.tcl" in $missing} {
+    fail_all $lay_rows "missing file layout_ilfd.tcl"
+    set rc_why "missing file layout_ilfd.tcl"
+} elseif {!$sch_ok} {
+    fail_all $lay_rows $sch_why
+    set rc_why $sch_why
+} else {
+    set fh [open [file join $sub layout_ilfd.tcl] r]; set t [read $fh]; close $fh
+    if {[regexp -line {^[^#]*\mTODO\M.*$} $t line]} {
+        fail_all $lay_rows "layout_ilfd.tcl still has a TODO: [string trim $line]"
+        set rc_why "layout_ilfd.tcl has TODOs"
+    } else {
+        set lay [ivdl::ilfd::signoff -work [file join $work layout] -layout [file join $sub layout_ilfd.tcl] \
+                     -sizes $leaf(sizes) -schematic [file join $sub ilfd.spice] \
+                     -bias [file join $sub ilfd_bias.spice] -leafsch $leaf(leafsch) -leafscript $leaf(leafscript)]
+        ivdl::ilfd::rows $lay
+        set rc_spice [dict get $lay rc_spice]
+        set rc_why "no RC-extracted netlist: [dict get $lay reason]"
+    }
+}
+if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
+
+# ---- simulation
+set duts [list sch [dict create files [list $leaf(leafsch) [file join $sub ilfd_bias.spice] [file join $sub ilfd.spice]] cw 25e-15]]
+if {$rc_spice ne ""} { lappend duts rc [dict create files [list $rc_spice] cw 0] }
+proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + 25 fF wiring estimate"} }
+set tt [ivdl::corners typical]
+# PVT points per view: the RC-extracted array is signed off at every point (full: 16, short:
+# the four bounding ones); the schematic is reported beside it (full: the four, short: tt only).
+# IVDL_CORNERS=typical (known-bad cases): tt only, the PVT rows then say so.
+set pvt_of [dict create rc [ivdl::corners [expr {$full ? "pvt16" : "pvt_short"}]] \
+                sch [expr {$full ? [ivdl::corners pvt_short] : {}}]]
+set only_tt [expr {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"}]
+if {$only_tt} { dict set pvt_of rc {}; dict set pvt_of sch {} }
+set ::ilfd::area [file join grade lab2 [file tail $work] spice]
+set fin_ph 2.0e9
+# lock rows are signed off on the RC-extracted array; the schematic's figures print beside
+# them as INFO lines (judged the same way, but not rows)
+proc lockrow {kind id measured cond note} {
+    if {$kind eq "rc"} { return [ivdl::rows::row $id $measured $cond $note] }
+    puts [format "INFO  %-20s %-18s %s  %s (%s; %s)" $id [ivdl::rows::_fmt $measured] \
+              [ivdl::spec::judge $id $measured] $cond $note "schematic, not a sign-off row"]
+}
+proc ghz {l} { join [lmap f $l {format %.2f [expr {$f/1e9}]}] "," }
+
+# band over a set of checked points: the contiguous locked run around the centre
+proc checked_band {res t fins} {
+    set c [lsearch -exact $fins 2.0e9]
+    if {![ilfd::locked [dict get $res [list $t 2.0e9]]]} { return {0 0} }
+    set a $c; while {$a > 0 && [ilfd::locked [dict get $res [list $t [lindex $fins [expr {$a-1}]]]]]} { incr a -1 }
+    set b $c; while {$b < [llength $fins]-1 && [ilfd::locked [dict get $res [list $t [lindex $fins [expr {$b+1}]]]]]} { incr b }
+    return [list [expr {[lindex $fins $a]/1e9}] [expr {[lindex $fins $b]/1e9}]]
+}
+
+set phase {}; set current {}
+foreach {kind dut} $duts {
+    set v [view $kind]
+    set pvt [dict get $pvt_of $kind]
+    if {[catch {
+        set fr [ilfd::freerun $dut [concat $tt $pvt]]
+        foreach c [concat $tt $pvt] {
+            set r [dict get $fr [ilfd::tag $c]]
+            dict lappend current [list $kind [ilfd::tag $c]] [list [dict get $r idd_ma] [format "free-running %.0f MHz" [dict get $r fout_mhz]]]
+        }
+        if {$full} {
+            puts stderr "lab2: $kind: lock edges by bisection at [llength [concat $tt $pvt]] points"
+            set bands [ilfd::bands $dut [concat $tt $pvt] -lo 1.0e9 -hi 3.4e9 -grid 9 -tol 20e6]
+            set ph [ilfd::points $dut [concat $tt [expr {[llength $pvt] ? [ivdl::corners pvt_short] : {}}]] [list $fin_ph]]
+        } else {
+            set tfins {1.6e9 1.8e9 2.0e9 2.2e9 2.4e9}
+            set pfins {1.8e9 2.0e9 2.2e9}
+            puts stderr "lab2: $kind: lock at [ghz $tfins] GHz (tt) and [ghz $pfins] GHz ([llength $pvt] PVT points)"
+            set rt [ilfd::points $dut $tt $tfins]
+            set rp [ilfd::points $dut $pvt $pfins]
+            set bands {}
+            foreach c $tt { lassign [checked_band $rt [ilfd::tag $c] $tfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
+            foreach c $pvt { lassign [checked_band $rp [ilfd::tag $c] $pfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
+            set ph [dict merge $rt $rp]
+        }
+        # lock range at tt
+        set b [dict get $bands [ilfd::tag [lindex $tt 0]]]
+        set how [expr {$full ? [format "bisection, pull-in %s / %s ns at the edges" [dict get $b pull_lo] [dict get $b pull_hi]] : "locked at every checked point [ghz $tfins] GHz"}]
+        lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] "[ilfd::tag [lindex $tt 0]], $v" $how
+        # phase spacing at 2.0 GHz (tt and extremes)
+        foreach c [concat $tt [ivdl::corners pvt_short]] {
+            set k [list [ilfd::tag $c] $fin_ph]
+            if {[dict exists $ph $k]} {
+                set r [dict get $ph $k]
+                if {[ilfd::locked $r]} { lappend phase [list [dict get $r phase_err_pct] "[ilfd::tag $c] $v"] } \
+                else { lappend phase [list 100 "[ilfd::tag $c] $v: not locked at 2.0 GHz"] }
+            }
+        }
+        foreach k [dict keys $ph] { dict lappend current [list $kind [lindex $k 0]] [list [dict get $ph $k idd_ma] [format "locked at %.2f GHz" [expr {[lindex $k 1]/1e9}]]] }
+        # common band
+        if {![llength $pvt]} {
+            if {$kind eq "rc" || $only_tt} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run ([expr {$only_tt ? "IVDL_CORNERS=typical" : "short form"}])" $v }
+            error skip
+        }
+        set lo 0; set hi 1e9; set per {}
+        foreach c $pvt {
+            set b [dict get $bands [ilfd::tag $c]]
+            lappend per [format "%s %.2f-%.2f" [ilfd::tag $c] [dict get $b lo] [dict get $b hi]]
+            set lo [expr {max($lo, [dict get $b lo])}]; set hi [expr {min($hi, [dict get $b hi])}]
+        }
+        if {$hi < $lo} { set lo 0; set hi 0 }
+        puts "INFO  lab2 per-PVT locked bands ($v): [join $per {; }]"
+        lockrow $kind ilfd_common_band [list $lo $hi] "[llength $pvt] PVT points, $v" \
+            [expr {$full ? "bisection per point" : "short form: checked at [ghz $pfins] GHz"}]
+    } err]} {
+        if {$err ne "skip"} {
+            if {$kind eq "rc"} { foreach r {ilfd_lock_range ilfd_common_band} { ivdl::rows::unmeasured $r $err $v } } \
+            else { puts "INFO  schematic benches failed: $err" }
+        }
+    }
+}
+if {$rc_spice eq ""} {
+    foreach r {ilfd_lock_range ilfd_common_band} { ivdl::rows::unmeasured $r $rc_why "RC-extracted" }
+}
+# mismatch MC (tt_mm, fixed seeds) on the schematic at 2.0 GHz
+set seeds [expr {$full ? 8 : 2}]
+set batch {}
+for {set s 1} {$s <= $seeds} {incr s} {
+    lappend batch $s [ilfd::job mc_seed$s tt_mm 1.8 27 $fin_ph 0.5 [dict get $duts sch] mc 1 seed $s]
+}
+if {[catch {ilfd::run $batch} mc]} {
+    ivdl::rows::unmeasured ilfd_phase_error "MC: $mc" "tt_mm"
+} else {
+    set w {}
+    dict for {s r} $mc {
+        lappend w [expr {[ilfd::locked $r] ? [dict get $r phase_err_pct] : 100}]
+    }
+    lappend phase [list [tcl::mathfunc::max {*}$w] "tt_mm MC $seeds seeds, schematic"]
+}
+foreach p $phase { ivdl::rows::row ilfd_phase_error [lindex $p 0] [lindex $p 1] "fin 2.0 GHz" }
+# supply current: the worst run (free-running or locked) at each point; the free-running
+# frequency is printed beside it
+dict for {k v} $current {
+    set w [lindex [lsort -real -decreasing -index 0 $v] 0]
+    set f [lsearch -inline -glob -index 1 $v "free-running*"]
+    ivdl::rows::row ilfd_current [lindex $w 0] "[lindex $k 1] [view [lindex $k 0]]" "worst: [lindex $w 1]; [lindex $f 1]"
+}
+done

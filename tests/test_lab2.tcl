@@ -1,0 +1,59 @@
+# Lab 2: the grader on the reference (all PASS except the pinned known-open rows), the
+# template (FAIL, readable), and every known-bad case (FAILs on its row, not elsewhere).
+set lab2_dir [file normalize [file join $here .. labs lab2-ilfd]]
+set lab2_grader [file join $lab2_dir grade.tcl]
+source [file join $here cases lab2 cases.tcl]
+set lab2_casedir [ivdl::build cases lab2]
+
+proc grade_lab2 {dir args} {
+    grade $::lab2_grader {*}$args -work [file join $::lab2_casedir work [file tail $dir]] $dir
+}
+
+# Rows of the reference that FAIL today, each an open design problem (handout.md, "State"):
+# the test pins the list exactly: a fix must remove its line, a new failure fails the test.
+set lab2_known_open {
+}
+
+test "lab2: reference grades all PASS except the listed known-open rows" {
+    set ref [file join $lab2_dir reference]
+    set before [tree_state $ref]
+    set save [file join $lab2_casedir reference.rows]
+    lassign [grade_lab2 $ref -save $save] code out
+    set fh [open $save r]; set rows [split [string trim [read $fh]] \n]; close $fh
+    set failing {}; set seen {}
+    foreach line $rows {
+        set e [lindex $line 0]
+        dict set seen [dict get $e id] 1
+        if {[dict get $e verdict] ne "PASS"} { lappend failing [list [dict get $e id] [dict get $e cond]] }
+    }
+    foreach r {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current ilfd_area ilfd_lvs ilfd_drc_klayout ilfd_layout_check} {
+        if {![dict exists $seen $r]} { error "row $r missing\n$out" }
+    }
+    if {[lsort -unique $failing] ne [lsort -unique $lab2_known_open]} { error "failing rows $failing, known open $lab2_known_open\n$out" }
+    expr {$code == ([llength $lab2_known_open] ? 1 : 0) && [tree_state $ref] eq $before}
+}
+
+test "lab2: untouched template FAILs with readable reasons" {
+    lassign [grade_lab2 [file join $lab2_dir template]] code out
+    set v [row_verdicts $out]
+    expr {$code == 1 && [verdict $v ilfd_lock_range] eq "FAIL" && [verdict $v ilfd_lvs] eq "FAIL" && [regexp {TODO} $out]}
+}
+
+test "lab2: a block with an ideal element inside is refused" {
+    set d [file join $lab2_casedir ideal_cap]
+    lab2_copy_ref $d
+    set fh [open [file join $d ilfd.spice] a]; puts $fh ""; close $fh
+    lab2_edit [file join $d ilfd.spice] {^(\.ends ilfd)} "CX o1p VSS 10f\n\\1"
+    lassign [grade_lab2 $d -corners typical] code out
+    expr {$code == 1 && [regexp {not a kit device} $out]}
+}
+
+foreach c [lab2_cases] {
+    set name [dict get $c name]
+    test "lab2 known-bad $name: [dict get $c why]" {
+        set d [file join $lab2_casedir $name]
+        lab2_case_make $name $d
+        lassign [grade_lab2 $d -corners typical] code out
+        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
+    }
+}
