@@ -37,3 +37,19 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
   phase step).  The phase tracks run the full row length (same wire on every phase) in lag
   order, so neighbours are 45 deg apart; the end tracks (o1p, o4n) have one neighbour and
   less raw C.  Lab 1's bench estimate `cw` was 15 fF per node.
+
+## What the grader (`labs/lab2-ilfd/grade.tcl`) expects in a submission folder
+
+- required: `ilfd.spice`, `ilfd_bias.spice`, `layout_ilfd.tcl` (the Magic script; the grader
+  calls `ivdl::ilfd::signoff -layout <sub>/layout_ilfd.tcl ...` from `layout/flow.tcl` and
+  prints `ivdl::ilfd::rows`; the RC netlist it returns is the DUT of the sign-off benches).
+  The reference folder therefore needs `reference/layout_ilfd.tcl` (layout side), which must
+  work from a copy of the folder under `build/grade/` (no path relative to the repo folder
+  other than through `info script` of the repo's own files, or the env variables).
+- optional: `delaycell.spice`, `sizes.tcl`, `layout_delaycell.tcl` (the leaf); when absent the
+  grader uses `labs/lab1-delaycell/reference/`.  The known-bad case `inj_tail_quarter` ships
+  its own leaf with MB1/MB2 at a quarter width (schematic and sizes agree, so LVS must pass).
+- known-bad cases: `tests/cases/lab2/cases.tcl` (`lab2_cases`, `lab2_case_make`); layout
+  faults can be added there in the same form, or kept in `tests/test_lab2_layout.tcl`.
+- bias pins: `VBN VBP` stay pins of `ilfd` (monitor only).  Bias sizes may still change
+  (values only; the device list `XMP1 XMP2 XR1 XMN1 XMN2 XMS1 XMS2 XMS3` is fixed).
