@@ -37,13 +37,13 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
     # RF+ and RF- wiring C within 20 %
     foreach {key pat} {eff {^lab2 layout: effective phase C[^:]*: (.*)$} raw {^lab2 layout: wiring C[^:]*: (.*)$}} {
         if {![regexp -line $pat $out -> caps]} { error "no $key C line" }
-        set c($key) {}
-        foreach item [split $caps ,] { lassign $item n v; dict set c($key) $n $v }
+        set capsd($key) {}
+        foreach item [split $caps ,] { lassign $item n v; dict set capsd($key) $n $v }
     }
-    set ph [dict values $c(eff)]
+    set ph [dict values $capsd(eff)]
     set lo [tcl::mathfunc::min {*}$ph]; set hi [tcl::mathfunc::max {*}$ph]
     if {[llength $ph] != 8 || $lo <= 0 || $hi / $lo > 1.15} { error "effective phase C spread $lo..$hi fF" }
-    set rp [dict get $c(raw) RFP]; set rn [dict get $c(raw) RFN]
+    set rp [dict get $capsd(raw) RFP]; set rn [dict get $capsd(raw) RFN]
     if {$rp <= 0 || $rn <= 0 || max($rp,$rn) / min($rp,$rn) > 1.2} { error "RF C $rp / $rn fF" }
     expr {$code == 0}
 }
