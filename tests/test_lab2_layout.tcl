@@ -73,6 +73,19 @@ test "lab2 layout: the array follows a resized leaf (DC tails MT1/MT2 at W=2 um 
     expect_rows $out {} {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}
 }
 
+test "lab2 layout: the bias cell follows its schematic (MS2 at W=2 in 2 fingers, R1 at l=6)" {
+    set d [file join $::lab2_dir bias_resized_src]
+    file mkdir $d
+    set fh [open [file join [file dirname $::lab2_sch] ilfd_bias.spice] r]; set t [read $fh]; close $fh
+    set n [regsub -line {^(XMS2 .* sky130_fd_pr__nfet_01v8) W=\S+ L=(\S+) nf=\S+} $t {\1 W=2 L=\2 nf=2} t]
+    incr n [regsub -line {^(XR1 .* sky130_fd_pr__res_high_po_0p35) l=\S+} $t {\1 l=6} t]
+    if {$n != 2} { error "MS2 / R1 not found in ilfd_bias.spice" }
+    set fh [open [file join $d ilfd_bias.spice] w]; puts -nonewline $fh $t; close $fh
+    lassign [lab2_signoff bias_resized -bias [file join $d ilfd_bias.spice] -rc 0 -klayout 0] code out
+    # LVS with sizes against the edited schematic: the drawn bias follows it
+    expect_rows $out {} {ilfd_drc_magic ilfd_lvs ilfd_layout_check ilfd_area}
+}
+
 # name kind fail pass why
 set lab2_layout_cases {
     {ring_tap_open ring_tap_open {ilfd_lvs} {ilfd_drc_magic ilfd_drc_klayout}
