@@ -152,9 +152,8 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {op
     dict set res drc [magic_drc_count $text]
     foreach {- r n} [regexp -all -inline -line {^DRC_WHY \{(.*)\} (\d+)$} $text] { dict lappend res drc_why "$r: $n" }
     if {[regexp -line {^CHECK_BBOX (\S+) (\S+) (\S+)} $text -> w h a]} { dict set res bbox [list $w $h $a] }
-    if {[regexp -line {^CHECK_RC_SECONDS (\S+)} $text -> s]} { dict set res rc_seconds $s }
     dict set res c_spice ""
-    foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice rc_spice ${cell}_rc.spice c_spice ${cell}_c.spice] {
+    foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice c_spice ${cell}_c.spice] {
         if {[file exists [file join $chkdir $f]]} { dict set res $k [file join $chkdir $f] }
     }
     if {![regexp {CHECK_DONE} $text]} {
@@ -162,5 +161,18 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {op
         return $res
     }
     dict set res ok 1
+    # RC extraction: its own Magic process on the checked cells (lib/magic_checks.tcl)
+    if {![dict exists $env IVDL_NO_RC]} {
+        set rcdir [file join $dir rc]
+        lassign [magic $rcdir [file join [ivdl::top] lib magic_checks.tcl] \
+                     [dict create IVDL_MAGDIR $chkdir IVDL_CELL $cell IVDL_OUTDIR $rcdir IVDL_CHECK_STEP rc]] code text
+        if {[regexp -line {^CHECK_RC_SECONDS (\S+)} $text -> s]} { dict set res rc_seconds $s }
+        set f [file join $rcdir ${cell}_rc.spice]
+        if {[regexp {CHECK_RC_DONE} $text] && [file exists $f]} {
+            dict set res rc_spice $f
+        } else {
+            dict set res reason "RC extraction did not finish[expr {$code == 124 ? " (timed out)" : ""}] (see [file join $rcdir magic.log])"
+        }
+    }
     return $res
 }

@@ -6,11 +6,13 @@
 #         lib/magic_checks.tcl
 #
 # Steps (all outputs in IVDL_OUTDIR, the .mag directory is only read):
-#   1. load the cell; if IVDL_FAULT is set, source it (it edits the loaded cell)
+#   1. load the cell; if IVDL_FAULT is set, source it (it edits the loaded cell, saved)
 #   2. LVS extraction -> CELL_lvs.spice
-#   3. C-only extraction -> CELL_c.spice; RC extraction (R+C, extresist) -> CELL_rc.spice
+#   3. C-only extraction -> CELL_c.spice
 #   4. write CELL.gds (for the KLayout deck)
 #   5. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
+# With IVDL_CHECK_STEP=rc (a second run, IVDL_MAGDIR = the first run's IVDL_OUTDIR):
+#   RC extraction (R+C, extresist) -> CELL_rc.spice, "CHECK_RC_DONE"
 # Printed marker lines are what lib/eda.tcl and the graders parse.
 # Options (environment): IVDL_EXT_HIER=1 writes the LVS netlist hierarchically
 # (own subcells stay subcircuits, for LVS of an array against its hierarchical
@@ -30,42 +32,11 @@ units internal
 snap internal
 select clear
 
-if {[info exists ::env(IVDL_FAULT)] && $::env(IVDL_FAULT) ne ""} {
-    source $::env(IVDL_FAULT)
-    load $cell
-    save $cell
-    puts "CHECK: fault planted: [expr {[info exists ::env(IVDL_FAULT_KIND)] ? $::env(IVDL_FAULT_KIND) : {?}}]"
-}
-
-select top cell
-set bb [box values]
-puts [format "CHECK_BBOX %.3f %.3f %.2f" [expr {([lindex $bb 2]-[lindex $bb 0])*0.005}] \
-    [expr {([lindex $bb 3]-[lindex $bb 1])*0.005}] \
-    [expr {([lindex $bb 2]-[lindex $bb 0])*([lindex $bb 3]-[lindex $bb 1])*0.005*0.005}]]
-select clear
-
-# ---- LVS extraction
-# extraction runs before `gds write` and drc(full): after either of them Magic 8.3
-# extracts no device from a poly resistor (res_high_po), checked on this machine
-extract path [file join $outdir ext_lvs]
-file mkdir [file join $outdir ext_lvs]
-extract all
-ext2spice lvs
-ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
-ext2spice subcircuit top on
-ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
-
-# ---- C-only extraction (flat, every coupling and ground C), for comparison with RC
-if {![ivdl_opt IVDL_NO_RC]} {
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice cthresh 0
-    ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_c.spice]
-}
-
+# ---- step "rc" (a fresh Magic on the cells the checks step saved): RC extraction only.
+# It runs in its own process: after `gds write` or drc(full) Magic 8.3 extracts no device
+# from a poly resistor (res_high_po), and an extresist crash must not cost the DRC rows.
+if {[info exists ::env(IVDL_CHECK_STEP)] && $::env(IVDL_CHECK_STEP) eq "rc"} {
 # ---- RC extraction
-if {![ivdl_opt IVDL_NO_RC]} {
 set t0 [exec date +%s%N]
 file mkdir [file join $outdir ext_rc]
 extract path [file join $outdir ext_rc]
@@ -83,6 +54,43 @@ ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -p [file join $outdir ext_rc] -o [file join $outdir ${cell}_rc.spice]
 puts [format "CHECK_RC_SECONDS %.1f" [expr {([exec date +%s%N] - $t0) / 1e9}]]
+puts "CHECK_RC_DONE"
+quit -noprompt
+}
+
+if {[info exists ::env(IVDL_FAULT)] && $::env(IVDL_FAULT) ne ""} {
+    source $::env(IVDL_FAULT)
+    load $cell
+    save $cell
+    puts "CHECK: fault planted: [expr {[info exists ::env(IVDL_FAULT_KIND)] ? $::env(IVDL_FAULT_KIND) : {?}}]"
+}
+
+select top cell
+set bb [box values]
+puts [format "CHECK_BBOX %.3f %.3f %.2f" [expr {([lindex $bb 2]-[lindex $bb 0])*0.005}] \
+    [expr {([lindex $bb 3]-[lindex $bb 1])*0.005}] \
+    [expr {([lindex $bb 2]-[lindex $bb 0])*([lindex $bb 3]-[lindex $bb 1])*0.005*0.005}]]
+select clear
+
+# ---- LVS extraction
+# extraction runs before `gds write` and drc(full): after either of them Magic 8.3
+# extracts no device from a poly resistor (res_high_po), checked on this machine
+# (the RC extraction is the separate step "rc", see above)
+extract path [file join $outdir ext_lvs]
+file mkdir [file join $outdir ext_lvs]
+extract all
+ext2spice lvs
+ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
+ext2spice subcircuit top on
+ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
+
+# ---- C-only extraction (flat, every coupling and ground C), for comparison with RC
+if {![ivdl_opt IVDL_NO_RC]} {
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_c.spice]
 }
 
 # ---- GDS

@@ -27,7 +27,7 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
     if {![regexp {RC (\d+) R (\d+) C, C-only (\d+) C} $out -> nr nc ncc] || $nr == 0 || $nc == 0 || $ncc == 0} {
         error "no RC counts: $out"
     }
-    set rc [file join $::lab2_dir reference magic check ilfd_rc.spice]
+    set rc [file join $::lab2_dir reference magic rc ilfd_rc.spice]
     lassign [ivdl::grade::check_subckt $rc ilfd [ivdl::ilfd::pins_of $::lab2_sch ilfd]] ok why
     if {!$ok} { error "RC netlist: $why" }
     puts "      [lindex [regexp -inline -line {^lab2 layout: RC.*$} $out] 0]"
