@@ -80,9 +80,9 @@ if {"layout_ilfd.tcl" in $missing} {
 if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
 
 # ---- simulation
-set duts [list sch [dict create files [list $leaf(leafsch) [file join $sub ilfd_bias.spice] [file join $sub ilfd.spice]] cw 25e-15]]
+set duts [list sch [dict create files [list $leaf(leafsch) [file join $sub ilfd_bias.spice] [file join $sub ilfd.spice]] cw 20e-15]]
 if {$rc_spice ne ""} { lappend duts rc [dict create files [list $rc_spice] cw 0] }
-proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + 25 fF wiring estimate"} }
+proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + 20 fF wiring estimate"} }
 set tt [ivdl::corners typical]
 # PVT points per view: the RC-extracted array is signed off at every point (full: 16, short:
 # the four bounding ones); the schematic is reported beside it (full: the four, short: tt only).

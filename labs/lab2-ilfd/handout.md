@@ -1,0 +1,74 @@
+# Lab 2 — the ring-array injection-locked divide-by-8 (ILFD)
+
+Tile the Lab 1 leaf into two coupled 4-stage rings that divide the input by 8 and give eight
+outputs 45° apart, inject the RF into every stage, add a dummy cell at each ring end, and give
+the block the bias it needs from kit devices only.
+
+Hand in a folder with
+
+| file | what |
+|---|---|
+| `ilfd.spice` | `.subckt ilfd VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP`: instances of `delaycell`, two dummies, one `ilfd_bias`; only `X` instances (kit devices or your own cells) |
+| `ilfd_bias.spice` | `.subckt ilfd_bias VDD VSS VBP VBN`, kit devices only (no ideal source, resistor or capacitor) |
+| `layout_ilfd.tcl` | Magic Tcl that draws `ilfd` (see `reference/layout_ilfd.tcl` and `layout/README.md`) |
+| `delaycell.spice`, `sizes.tcl`, `layout_delaycell.tcl` | optional: your own leaf; without them Lab 1's reference leaf is used |
+
+Start from `template/`: the grader run on it FAILs and names the TODOs.
+
+    tclsh labs/lab2-ilfd/grade.tcl path/to/your/folder
+    IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl path/to/your/folder
+
+## The array
+
+The P ring o1p→o2p→o3p→o4p and the N ring o1n→…→o4n are coupled in every cell: pair 1 takes
+the previous stage, pair 2 latches the cell's own outputs (the two rings in antiphase); the
+last stage feeds the first crossed (one inversion).  Four stages and one inversion make half an
+output period, so the phases o1p o2p o3p o4p o1n o2n o3n o4n lag each other by 45° (phase k+4
+is the complement of phase k: the prescaler's P_k / N_k).  RF+ drives the pair-1 tails and RF−
+the pair-2 tails of every cell (antiphase injection into both pairs).
+
+## The bias (reference)
+
+A fixed load gate (VBP = 0 V, Lab 1) lets the free-running frequency follow VDD, the PMOS
+corner and the mobility's temperature drift: the band moves more over the 16 PVT points than
+the lock range is wide (`/work/shared/design-evidence.md`, Lab 1 hand analysis sec. 7).  The
+reference `ilfd_bias` is a constant-gm (beta-multiplier) cell with a `res_high_po` reference:
+VBP = VDD − Vsg of a PMOS diode whose overdrive is set by the resistor, so the loads' Vsg no
+longer follows VDD; at the slow corners VBP runs into its floor and the loads are fully on.
+A start-up branch leaves the zero-current state.  No IREF pin is needed.
+
+## Benches (`benches/`)
+
+One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
+
+- **free-running**: RF pins held at 0.8 V DC; output frequency and supply current at every PVT point.
+- **lock**: RF 1 V peak differential at 0.8 V DC (as in Lab 1).  Locked when the mean output
+  period over the last 20 cycles is 8/fin within 0.1 % **and** the output phase against the
+  input grid drifts less than 20° over those cycles **and** ≥ 60 cycles ran.  A ratio test alone
+  is wrong: the ring also locks to /16 or beats near /7../9 with the right mean period over a
+  short window.  The run is 1000/fin long (≥ 400 ns); the pull-in time (last crossing more than
+  10° from its final phase) is measured, and a run whose pull-in reaches into the judged
+  cycles is not a lock (`run_margin_ns`).
+- **phase spacing**: at lock (2.0 GHz), the differential crossings of the 8 phases against
+  45° steps, worst over two cycles, in % of the output period; plus a fixed-seed mismatch Monte
+  Carlo (`tt_mm`, `setseed`, `mc_source`).
+- **load**: every phase drives the prescaler's mux input as kit devices (a transmission gate's
+  drains and the converter input gate); the schematic DUT adds a 20 fF wiring estimate per
+  phase (the layout's measured effective phase C is 18.5–20.9 fF); the RC-extracted DUT adds none.
+
+## Rows
+
+| row | what | limit |
+|---|---|---|
+| `ilfd_lock_range` | tt/1.8 V/27 °C, RC-extracted: locked input band | covers 1.6–2.4 GHz |
+| `ilfd_common_band` | intersection of the locked bands at ss/ff/sf/fs × 1.62/1.98 V × −40/125 °C, RC-extracted | covers 1.8–2.2 GHz |
+| `ilfd_phase_error` | 8 phases vs 45° steps, tt and extremes, MC | ≤ 2 % of Tout |
+| `ilfd_current` | worst supply current (free-running or locked) per PVT point | ≤ 2 mA |
+| `ilfd_area` | layout bounding box | ≤ 0.02 mm² |
+| `ilfd_drc_magic`, `ilfd_drc_klayout`, `ilfd_lvs`, `ilfd_layout_check` | layout sign-off (see `layout/README.md`) | 0 / 0 / match / match |
+
+Schematic figures print beside the extracted ones as `INFO` lines.  Short form (`make test`):
+lock checked at 1.6/1.8/2.0/2.2/2.4 GHz at tt and at 1.8/2.0/2.2 GHz at the four bounding PVT
+points (ss/1.62 V/125 °C, ff/1.98 V/−40 °C, sf/1.62 V/125 °C, fs/1.98 V/−40 °C), schematic
+at tt only, MC 2 seeds.  Full form (`make`): both lock edges by bisection (20 MHz) at tt and
+all 16 points (extracted), schematic at tt and the four bounding points, MC 8 seeds.
