@@ -112,6 +112,7 @@ proc checked_band {res t fins} {
 }
 
 set phase {}; set current {}
+set mc_fin $fin_ph
 foreach {kind dut} $duts {
     set v [view $kind]
     set pvt [dict get $pvt_of $kind]
@@ -124,7 +125,13 @@ foreach {kind dut} $duts {
         if {$full} {
             puts stderr "lab2: $kind: lock edges by bisection at [llength [concat $tt $pvt]] points"
             set bands [ilfd::bands $dut [concat $tt $pvt] -lo 1.0e9 -hi 3.4e9 -grid 9 -tol 20e6]
-            set ph [ilfd::points $dut [concat $tt [expr {[llength $pvt] ? [ivdl::corners pvt_short] : {}}]] [list $fin_ph]]
+            # phase spacing at the centre of each point's locked band (tt and the extremes)
+            set ph {}
+            foreach c [concat $tt [expr {[llength $pvt] ? [ivdl::corners pvt_short] : {}}]] {
+                set b [dict get $bands [ilfd::tag $c]]
+                set f [expr {[dict get $b hi] > 0 ? round(([dict get $b lo] + [dict get $b hi]) / 2.0 * 1e9 / 1e6) * 1e6 : $fin_ph}]
+                set ph [dict merge $ph [ilfd::points $dut [list $c] [list $f]]]
+            }
         } else {
             set tfins {1.6e9 1.8e9 2.0e9 2.2e9 2.4e9}
             set pfins {1.8e9 2.0e9 2.2e9}
@@ -140,14 +147,22 @@ foreach {kind dut} $duts {
         set b [dict get $bands [ilfd::tag [lindex $tt 0]]]
         set how [expr {$full ? [format "bisection, pull-in %s / %s ns at the edges" [dict get $b pull_lo] [dict get $b pull_hi]] : "locked at every checked point [ghz $tfins] GHz"}]
         lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] "[ilfd::tag [lindex $tt 0]], $v" $how
-        # phase spacing at 2.0 GHz (tt and extremes)
+        # phase spacing (tt and extremes): at the locked point nearest 2.0 GHz
         foreach c [concat $tt [ivdl::corners pvt_short]] {
-            set k [list [ilfd::tag $c] $fin_ph]
-            if {[dict exists $ph $k]} {
-                set r [dict get $ph $k]
-                if {[ilfd::locked $r]} { lappend phase [list [dict get $r phase_err_pct] "[ilfd::tag $c] $v"] } \
-                else { lappend phase [list 100 "[ilfd::tag $c] $v: not locked at 2.0 GHz"] }
+            set t [ilfd::tag $c]
+            set runs [lsort -real -index 0 [lmap k [dict keys $ph] {expr {[lindex $k 0] eq $t ? [list [expr {abs([lindex $k 1] - 2.0e9)}] $k] : [continue]}}]]
+            if {![llength $runs]} continue
+            set got 0
+            foreach e $runs {
+                set r [dict get $ph [lindex $e 1]]
+                if {[ilfd::locked $r]} {
+                    set f [lindex $e 1 1]
+                    lappend phase [list [dict get $r phase_err_pct] "$t $v" [format "locked at %.2f GHz" [expr {$f/1e9}]]]
+                    if {$kind eq "sch" && $t eq [ilfd::tag [lindex $tt 0]]} { set mc_fin $f }
+                    set got 1; break
+                }
             }
+            if {!$got} { lappend phase [list 100 "$t $v" "not locked at any run fin"] }
         }
         foreach k [dict keys $ph] { dict lappend current [list $kind [lindex $k 0]] [list [dict get $ph $k idd_ma] [format "locked at %.2f GHz" [expr {[lindex $k 1]/1e9}]]] }
         # common band
@@ -175,11 +190,11 @@ foreach {kind dut} $duts {
 if {$rc_spice eq ""} {
     foreach r {ilfd_lock_range ilfd_common_band} { ivdl::rows::unmeasured $r $rc_why "RC-extracted" }
 }
-# mismatch MC (tt_mm, fixed seeds) on the schematic at 2.0 GHz
-set seeds [expr {$full ? 8 : 2}]
+# mismatch MC (tt_mm, fixed seeds) on the schematic, at tt's locked fin nearest 2.0 GHz
+set seeds [expr {$full ? 8 : ($only_tt ? 1 : 2)}]
 set batch {}
 for {set s 1} {$s <= $seeds} {incr s} {
-    lappend batch $s [ilfd::job mc_seed$s tt_mm 1.8 27 $fin_ph 0.5 [dict get $duts sch] mc 1 seed $s]
+    lappend batch $s [ilfd::job mc_seed$s tt_mm 1.8 27 $mc_fin 0.5 [dict get $duts sch] mc 1 seed $s]
 }
 if {[catch {ilfd::run $batch} mc]} {
     ivdl::rows::unmeasured ilfd_phase_error "MC: $mc" "tt_mm"
@@ -188,9 +203,9 @@ if {[catch {ilfd::run $batch} mc]} {
     dict for {s r} $mc {
         lappend w [expr {[ilfd::locked $r] ? [dict get $r phase_err_pct] : 100}]
     }
-    lappend phase [list [tcl::mathfunc::max {*}$w] "tt_mm MC $seeds seeds, schematic"]
+    lappend phase [list [tcl::mathfunc::max {*}$w] "tt_mm MC $seeds seeds (setseed 1..$seeds), schematic" [format "worst run, fin %.2f GHz" [expr {$mc_fin/1e9}]]]
 }
-foreach p $phase { ivdl::rows::row ilfd_phase_error [lindex $p 0] [lindex $p 1] "fin 2.0 GHz" }
+foreach p $phase { ivdl::rows::row ilfd_phase_error [lindex $p 0] [lindex $p 1] [lindex $p 2] }
 # supply current: the worst run (free-running or locked) at each point; the free-running
 # frequency is printed beside it
 dict for {k v} $current {
