@@ -46,7 +46,7 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
   period over the last 20 cycles is 8/fin within 0.1 % **and** the output phase against the
   input grid drifts less than 20° over those cycles **and** ≥ 60 cycles ran.  A ratio test alone
   is wrong: the ring also locks to /16 or beats near /7../9 with the right mean period over a
-  short window.  The run is 1000/fin long (≥ 400 ns); the pull-in time (last crossing more than
+  short window.  The run is 800/fin long (100 output cycles) (≥ 400 ns); the pull-in time (last crossing more than
   10° from its final phase) is measured, and a run whose pull-in reaches into the judged
   cycles is not a lock (`run_margin_ns`).
 - **phase spacing**: at lock (2.0 GHz), the differential crossings of the 8 phases against
