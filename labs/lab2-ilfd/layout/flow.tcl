@@ -194,6 +194,8 @@ proc ivdl::ilfd::signoff {args} {
         if {$n ne ""} { dict set res klayout_cats [ivdl::eda::lyrdb_categories [file join $work klayout $cell.lyrdb]] }
     } elseif {[dict get $o klayout]} {
         dict set res klayout_why "no GDS: [dict get $flow reason]"
+    } else {
+        dict set res klayout_why "KLayout deck not run (-klayout 0)"
     }
     # LVS against the hierarchical schematic
     if {[dict get $flow lvs_spice] eq ""} {
