@@ -102,13 +102,22 @@ proc lockrow {kind id measured cond note} {
 }
 proc ghz {l} { join [lmap f $l {format %.2f [expr {$f/1e9}]}] "," }
 
-# band over a set of checked points: the contiguous locked run around the centre
+# band over a set of checked points: the contiguous locked run around the locked point
+# nearest 2.0 GHz ({0 0} when none locks)
 proc checked_band {res t fins} {
-    set c [lsearch -exact $fins 2.0e9]
-    if {![ilfd::locked [dict get $res [list $t 2.0e9]]]} { return {0 0} }
-    set a $c; while {$a > 0 && [ilfd::locked [dict get $res [list $t [lindex $fins [expr {$a-1}]]]]]} { incr a -1 }
-    set b $c; while {$b < [llength $fins]-1 && [ilfd::locked [dict get $res [list $t [lindex $fins [expr {$b+1}]]]]]} { incr b }
+    set l [lmap f $fins {ilfd::locked [dict get $res [list $t $f]]}]
+    set c -1
+    foreach f $fins x $l i [lsearch -all $fins *] {
+        if {$x && ($c < 0 || abs($f-2.0e9) < abs([lindex $fins $c]-2.0e9))} { set c $i }
+    }
+    if {$c < 0} { return {0 0} }
+    set a $c; while {$a > 0 && [lindex $l [expr {$a-1}]]} { incr a -1 }
+    set b $c; while {$b < [llength $fins]-1 && [lindex $l [expr {$b+1}]]} { incr b }
     return [list [expr {[lindex $fins $a]/1e9}] [expr {[lindex $fins $b]/1e9}]]
+}
+proc locked_list {res t fins} {
+    set o [lmap f $fins {expr {[ilfd::locked [dict get $res [list $t $f]]] ? [format %.2f [expr {$f/1e9}]] : [continue]}}]
+    expr {[llength $o] ? "locked at [join $o ,] of [ghz $fins] GHz" : "no lock at [ghz $fins] GHz"}
 }
 
 set phase {}; set current {}
@@ -145,7 +154,7 @@ foreach {kind dut} $duts {
         }
         # lock range at tt
         set b [dict get $bands [ilfd::tag [lindex $tt 0]]]
-        set how [expr {$full ? [format "bisection, pull-in %s / %s ns at the edges" [dict get $b pull_lo] [dict get $b pull_hi]] : "locked at every checked point [ghz $tfins] GHz"}]
+        set how [expr {$full ? [format "bisection, pull-in %s / %s ns at the edges" [dict get $b pull_lo] [dict get $b pull_hi]] : "short form: [locked_list $rt [ilfd::tag [lindex $tt 0]] $tfins]"}]
         lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] "[ilfd::tag [lindex $tt 0]], $v" $how
         # phase spacing (tt and extremes): at the locked point nearest 2.0 GHz
         foreach c [concat $tt [ivdl::corners pvt_short]] {
