@@ -38,6 +38,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `spec/spec.tcl` | the one table of limits, each with the brief's figure; `spec/print_table.tcl` prints it |
 | `lib/` | the `ivdl` Tcl package (see `lib/README.md`) |
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
+| `labs/lab2-ilfd/` | ring-array ILFD: `reference/`, `template/`, `benches/`, `layout/`, `grade.tcl`, `handout.md` |
 | `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md` |
 | `labs/lab4-divider/` | swallow and program counters: Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice (`counters_flow.tcl`) |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
@@ -50,7 +51,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | lab | state |
 |---|---|
 | 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
-| 2 ILFD array | not yet built: the latch-ring lock bench of Lab 1 is its starting point |
+| 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; lock range and common band known open: the Lab 1 leaf is too slow once wiring and mux load are on it (RC-extracted ring locks /16 at tt, `labs/lab2-ilfd/handout.md`) |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; no layout yet |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout and ngspice; no grader, template or chain bench yet |
 | 5 hand-over | not yet built |

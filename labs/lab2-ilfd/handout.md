@@ -72,3 +72,27 @@ lock checked at 1.6/1.8/2.0/2.2/2.4 GHz at tt and at 1.8/2.0/2.2 GHz at the four
 points (ss/1.62 V/125 °C, ff/1.98 V/−40 °C, sf/1.62 V/125 °C, fs/1.98 V/−40 °C), schematic
 at tt only, MC 2 seeds.  Full form (`make`): both lock edges by bisection (20 MHz) at tt and
 all 16 points (extracted), schematic at tt and the four bounding points, MC 8 seeds.
+
+## State of the reference (measured by the grader, short form, this machine)
+
+The reference array, its bias and its layout sign off (DRC 0/0, LVS match, dummies and guard
+ring present, 118.24 × 33.05 µm = 0.0039 mm²), but **the ring built from Lab 1's leaf is too
+slow for the divide-by-8 band once it drives a realistic load** (rows pinned as known open in
+`tests/test_lab2.tcl`):
+
+- schematic + 20 fF/phase + mux load, tt: locks /8 at 1.6 and 1.8 GHz, not at 2.0–2.4 GHz
+  (free-running with the RF at DC: 104 MHz, i.e. a /8 centre near 0.83 GHz; the injection
+  pulls the lock up to ~1.8 GHz but not to 2.4 GHz).
+- RC-extracted, tt: no /8 lock at 1.6–2.4 GHz; at 1.6 and 1.8 GHz it locks to **/16**
+  (fout = 100.0 / 112.5 MHz), which the lock test rejects (period ≠ 8/fin).
+- Lab 1's lock range (1.26–2.90 GHz) was measured with 15 fF per node and no output load;
+  the leaf's hand sizing (`hand_sizing.tcl`) spends the node-C budget on gate C (L = 0.3 µm
+  input pairs, "sets f0 without a capacitor") and leaves nothing for the array's wiring
+  (18.5–20.9 fF effective per phase, measured on the layout), the mux load and the leaf's
+  own extracted junction C (Lab 1's known-open `cell_delay` RC row).
+
+What has to change, in order: the leaf (shorter input/latch pairs, the node-C budget taken
+from the measured wiring and load, `k_ls` re-calibrated on this array bench; the layout
+follows `sizes.tcl`), then the bias resistor re-centred so that VBP sits mid-range at tt.
+The bias itself does what it is for: VBP 0.08–0.44 V over the 16 points (op), so the loads'
+Vsg no longer follows VDD.
