@@ -11,7 +11,18 @@ proc grade_lab2 {dir args} {
 
 # Rows of the reference that FAIL today, each an open design problem (handout.md, "State"):
 # the test pins the list exactly: a fix must remove its line, a new failure fails the test.
+# The Lab 1 leaf is too slow once the array's wiring, the mux load and its own extracted
+# junction C are on it: the RC-extracted ring locks /16 (not /8) at 1.6-2.2 GHz at tt, ff and
+# fs and does not lock at ss/sf, so there is no /8 band and no locked point for the phase
+# row (the schematic with a 20 fF estimate locks /8 at 1.6-1.8 GHz; its phase rows PASS).
 set lab2_known_open {
+    {ilfd_common_band {4 PVT points, RC-extracted}}
+    {ilfd_lock_range {tt_1.8V_27C, RC-extracted}}
+    {ilfd_phase_error {ff_1.98V_-40C RC-extracted}}
+    {ilfd_phase_error {fs_1.98V_-40C RC-extracted}}
+    {ilfd_phase_error {sf_1.62V_125C RC-extracted}}
+    {ilfd_phase_error {ss_1.62V_125C RC-extracted}}
+    {ilfd_phase_error {tt_1.8V_27C RC-extracted}}
 }
 
 test "lab2: reference grades all PASS except the listed known-open rows" {

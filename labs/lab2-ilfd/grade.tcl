@@ -173,7 +173,7 @@ foreach {kind dut} $duts {
             }
             if {!$got} { lappend phase [list 100 "$t $v" "not locked at any run fin"] }
         }
-        foreach k [dict keys $ph] { dict lappend current [list $kind [lindex $k 0]] [list [dict get $ph $k idd_ma] [format "locked at %.2f GHz" [expr {[lindex $k 1]/1e9}]]] }
+        foreach k [dict keys $ph] { dict lappend current [list $kind [lindex $k 0]] [list [dict get $ph $k idd_ma] [format "RF at %.2f GHz" [expr {[lindex $k 1]/1e9}]]] }
         # common band
         if {![llength $pvt]} {
             if {$kind eq "rc" || $only_tt} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run ([expr {$only_tt ? "IVDL_CORNERS=typical" : "short form"}])" $v }
