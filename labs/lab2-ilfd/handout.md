@@ -85,6 +85,13 @@ slow for the divide-by-8 band once it drives a realistic load** (rows pinned as 
   pulls the lock up to ~1.8 GHz but not to 2.4 GHz).
 - RC-extracted, tt: no /8 lock at 1.6–2.4 GHz; at 1.6 and 1.8 GHz it locks to **/16**
   (fout = 100.0 / 112.5 MHz), which the lock test rejects (period ≠ 8/fin).
+- RC-extracted, the four bounding PVT points at 1.8/2.0/2.2 GHz: ff/1.98 V/−40 °C and
+  fs/1.98 V/−40 °C run at fin/15–fin/16 (120–137.5 MHz), ss and sf/1.62 V/125 °C at 85–91 MHz
+  (no lock): no common /8 band.
+- Phase spacing where it locks /8 (schematic, tt, 1.8 GHz): 0.03 %; mismatch MC (tt_mm,
+  seeds 1–2): 0.45 / 0.47 % of the output period.  Supply current 0.46–0.83 mA
+  (RC-extracted, every point run), bias included (33–82 µA).
+- Short-form reference grade on this machine (shared, load ~20, 4 ngspice jobs): 47 min.
 - Lab 1's lock range (1.26–2.90 GHz) was measured with 15 fF per node and no output load;
   the leaf's hand sizing (`hand_sizing.tcl`) spends the node-C budget on gate C (L = 0.3 µm
   input pairs, "sets f0 without a capacitor") and leaves nothing for the array's wiring

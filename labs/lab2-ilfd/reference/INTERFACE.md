@@ -13,7 +13,8 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
 - Phases in lag order: o1p o2p o3p o4p o1n o2n o3n o4n (45 deg apart at fin/8).
 - VBN / VBP are pins for monitoring only (benches leave them open); the bias is inside.
 - No IREF pin: the bias is a self-biased constant-gm cell referenced to a poly resistor.
-- Leaf sizes (Lab 1 `sizes.tcl`): unchanged so far.  If they change this note says so.
+- Leaf sizes (Lab 1 `sizes.tcl`): unchanged.  The array needs a faster leaf (handout.md,
+  "State"); when the leaf is resized, this note will say so and the layout follows sizes.tcl.
 - Benches include, in order: `delaycell.spice`, `ilfd_bias.spice`, `ilfd.spice` (or the
   extracted `ilfd` netlist in place of the last two).
 
