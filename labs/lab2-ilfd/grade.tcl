@@ -142,7 +142,9 @@ foreach {kind dut} $duts {
                 set ph [dict merge $ph [ilfd::points $dut [list $c] [list $f]]]
             }
         } else {
-            set tfins {1.6e9 1.8e9 2.0e9 2.2e9 2.4e9}
+            # the row's edges and centre: an RC-extracted run costs ~3.5 CPU-min, and CI runs
+            # the short form on 2 cores within its 60-minute budget
+            set tfins {1.6e9 2.0e9 2.4e9}
             set pfins {1.8e9 2.0e9 2.2e9}
             puts stderr "lab2: $kind: lock at [ghz $tfins] GHz (tt) and [ghz $pfins] GHz ([llength $pvt] PVT points)"
             set rt [ilfd::points $dut $tt $tfins]
