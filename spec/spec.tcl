@@ -89,6 +89,15 @@ set ::ivdl_spec_rows {
      limit 0.25 unit Tin cond "every phase step in the window, MC=1"
      brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {}
      derived "a select edge inside the window where the two phases differ is a glitch and a miscount; keep 0.25 Tin of slack for the ILFD phase spacing error (2 % of Tout = 0.16 Tin) and mux/extraction skew"}
+    {id prescaler_drc_klayout lab lab3 quantity "Prescaler layout KLayout full deck items" kind zero
+     limit 0 unit errors cond "layout (analog front end + routed slow logic)"
+     brief "each layout has zero errors on the kit's full DRC deck" revised {}}
+    {id prescaler_drc_magic lab lab3 quantity "Prescaler layout Magic drc(full) items" kind zero
+     limit 0 unit errors cond "layout (analog front end + routed slow logic)"
+     brief "each layout has zero errors on the kit's full DRC deck" revised {}}
+    {id prescaler_lvs lab lab3 quantity "Prescaler netgen LVS against the reference netlist" kind match
+     limit match unit verdict cond "layout vs reference/prescaler.spice"
+     brief "matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells)" revised {}}
     {id chain_519_sequence lab lab4 quantity "Extracted chain at N=519: prescaler cycles per output period" kind match
      limit match unit "7x33 + 9x32" cond "two output periods, fin 2.0 GHz"
      brief "Use case 4: The full extracted chain at N = 519 shows 7 cycles of 33 and 9 of 32 over two output periods." revised {}}

@@ -316,4 +316,5 @@ puts "FE_BBOX $x0 0 $xend $ytop"
 save prescaler_fe
 foreach k [array names DEF] { save [dict get $DEF($k) def] }
 puts "FE_DONE"
-quit -noprompt
+# assemble.tcl sources this script and goes on
+if {![info exists ::ivdl_assemble]} { quit -noprompt }
