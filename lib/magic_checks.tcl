@@ -10,7 +10,7 @@
 #   2. write CELL.gds (for the KLayout deck)
 #   3. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
 #   4. LVS extraction -> CELL_lvs.spice
-#   5. RC extraction (R+C, extresist) -> CELL_rc.spice
+#   5. RC extraction (R+C, extresist) -> CELL_rc.spice (not with IVDL_NO_RC=1)
 # Printed marker lines are what lib/eda.tcl and the graders parse.
 
 set magdir [file normalize $::env(IVDL_MAGDIR)]
@@ -67,7 +67,13 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
 
-# ---- RC extraction
+# ---- RC extraction (IVDL_NO_RC=1: skipped, for planted-fault runs that only
+# need DRC and LVS)
+if {[info exists ::env(IVDL_NO_RC)] && $::env(IVDL_NO_RC) eq "1"} {
+    puts "CHECK: RC extraction skipped (IVDL_NO_RC)"
+    puts "CHECK_DONE"
+    quit -noprompt
+}
 file mkdir [file join $outdir ext_rc]
 extract path [file join $outdir ext_rc]
 extract do resistance

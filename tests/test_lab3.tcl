@@ -35,3 +35,37 @@ foreach c [lab3_cases] {
         expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
     }
 }
+
+# ---- layout: the reference layout signs off; planted layout faults fail
+# their rows and only those.  The fault cases reuse the reference run's routed
+# logic (DEF): the faults are in the drawn part and the assembly.
+set lab3_flow [file join $lab3_dir layout_flow.tcl]
+set lab3_laydir [file join $lab3_casedir layout]
+proc lab3_layout_rows {out} {
+    if {[regexp {while executing|invoked from within} $out]} { error "layout_flow printed a Tcl traceback:\n[string range $out 0 600]" }
+    return [row_verdicts $out]
+}
+test "lab3 layout: reference layout DRC-clean (KLayout full deck, Magic drc(full)) and LVS match with sizes" {
+    lassign [run_tcl $lab3_flow -work [file join $lab3_laydir ref]] code out
+    set v [lab3_layout_rows $out]
+    foreach r {prescaler_drc_klayout prescaler_drc_magic prescaler_lvs} {
+        if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n[string range $out end-1500 end]" }
+    }
+    expr {$code == 0 && [regexp {match \((\d+) devices} $out -> n] && $n > 700}
+}
+foreach c [lab3_layout_cases] {
+    set name [dict get $c name]
+    test "lab3 layout fault $name: [dict get $c why]" {
+        set def [file join $lab3_laydir ref pnr prescaler_logic.def]
+        if {![file exists $def]} { error "no routed logic from the reference layout run" }
+        set args [list -def $def -work [file join $lab3_laydir $name]]
+        if {[dict get $c kind] eq "width"} {
+            lappend args -netlist [lab3_missized_netlist [file join $lab3_laydir ${name}_src]]
+        } else {
+            lappend args -fault $::lab3_planter -fault_kind [dict get $c kind]
+        }
+        lassign [run_tcl $lab3_flow {*}$args] code out
+        lab3_layout_rows $out
+        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
+    }
+}

@@ -43,6 +43,9 @@ set full [expr {[ivdl::form] eq "full"}]
 set corners [ivdl::corners [expr {$full ? "five" : "three"}]]
 set fins {1.6 2.0 2.4}
 set mcs {0 1}
+# MC toggled by a kit flop on OUT, as the counters drive it (mode 2): the
+# sequence must follow MC period by period.  One fin per corner (2.0 GHz).
+set mc_toggle_fin 2.0
 set nskip [expr {$full ? 2 : 1}]
 set nper  [expr {$full ? 8 : 4}]
 set bench [dict create vcm 1.45 vsw 0.35 rsrc 1000 trf 1 stepdiv [expr {$full ? 10 : 6}] \
@@ -52,10 +55,12 @@ set tpl [file join $here benches prescaler_ratio.spice]
 set jobs {}
 foreach c $corners {
     foreach f $fins {
+        set ms [expr {$f eq $mc_toggle_fin ? [concat $mcs 2] : $mcs}]
         set s [dict merge $bench [dict create corner [dict get $c process] vdd [dict get $c vdd] \
-                                      temp [dict get $c temp] dut $dut fin $f mc $mcs]]
+                                      temp [dict get $c temp] dut $dut fin $f mc $ms]]
         set expect {}
-        foreach m $mcs { foreach k {counts glitch idd steps} { lappend expect ${k}_${f}_$m } }
+        foreach m $ms { foreach k {counts glitch idd steps} { lappend expect ${k}_${f}_$m } }
+        if {2 in $ms} { lappend expect mcbits_${f}_2 }
         lappend jobs [dict create name [dict get $c name]_$f expect $expect text [ivdl::spice::deck $tpl $s]]
     }
 }
@@ -77,8 +82,8 @@ foreach c $corners {
     set gl {}; set id {}; set mg {}; set err ""
     foreach f $fins {
         set j [dict get $r ${cn}_$f]
-        foreach m $mcs {
-            set cond "$cn fin $f GHz MC=$m"
+        foreach m [expr {$f eq $mc_toggle_fin ? [concat $mcs 2] : $mcs}] {
+            set cond "$cn fin $f GHz MC=[expr {$m == 2 ? "toggled on OUT" : $m}]"
             if {![dict get $j ok]} {
                 ivdl::rows::unmeasured prescaler_ratio [dict get $j error] $cond
                 set err [dict get $j error]
@@ -86,13 +91,23 @@ foreach c $corners {
             }
             set res [dict get $j results]
             set counts [norm [dict get $res counts_${f}_$m]]
-            set want [expr {32 + $m}]
-            set note "expected $want"
-            if {[llength $counts] < $nper} {
-                set note "only [llength $counts] of $nper periods, expected $want"
-                lappend counts short
+            if {$m == 2} {
+                # period by period: 32 + the MC the counters hold in that period
+                set want {}
+                foreach b [norm [dict get $res mcbits_${f}_2]] { lappend want [expr {32 + $b}] }
+                set note "expected [join $want -]"
+                set ok [expr {[llength $counts] >= $nper && $counts eq $want && 32 in $want && 33 in $want}]
+                if {[llength $counts] < $nper} { set note "only [llength $counts] of $nper periods, $note"; lappend counts short }
+                ivdl::rows::row_expect prescaler_ratio $counts [expr {$ok ? {32 33} : {}}] "$cond, $nskip skipped" $note
+            } else {
+                set want [expr {32 + $m}]
+                set note "expected $want"
+                if {[llength $counts] < $nper} {
+                    set note "only [llength $counts] of $nper periods, expected $want"
+                    lappend counts short
+                }
+                ivdl::rows::row_expect prescaler_ratio $counts [list $want] "$cond, $nskip skipped" $note
             }
-            ivdl::rows::row_expect prescaler_ratio $counts [list $want] "$cond, $nskip skipped" $note
             lappend gl [list [dict get $res glitch_${f}_$m] "fin $f MC=$m"]
             lappend id [list [dict get $res idd_${f}_$m] "fin $f MC=$m"]
             if {$m == 1} {

@@ -79,11 +79,13 @@ set def [file normalize $def]
 set ::env(IVDL_LOGIC_DEF) $def
 set ::env(IVDL_NETLIST) $netlist
 set fault [dict get $opt -fault]
+# a planted fault or another netlist only needs DRC and LVS: no RC extraction
+set ::env(IVDL_NO_RC) [expr {$fault ne "" || $netlist ne $ref}]
 timed magic {
     set m [ivdl::eda::magic_flow [file join $here layout assemble.tcl] "" prescaler [file join $work magic] \
                [expr {$fault eq "" ? "" : [file normalize $fault]}] [dict get $opt -fault_kind]]
 }
-unset ::env(IVDL_LOGIC_DEF) ::env(IVDL_NETLIST)
+unset ::env(IVDL_LOGIC_DEF) ::env(IVDL_NETLIST) ::env(IVDL_NO_RC)
 if {![dict get $m ok]} {
     foreach r $rows { ivdl::rows::unmeasured $r [dict get $m reason] }
     finish
@@ -129,7 +131,7 @@ if {[dict get $m lvs_spice] eq ""} {
         [expr {[dict get $v verdict] eq "match" ? "$dev devices, pins and sizes" : [join [dict get $v reasons] "; "]}]
 }
 if {[dict get $m rc_spice] ne "" && $fault eq "" && $netlist eq $ref} {
-    file copy -force [dict get $m rc_spice] [ivdl::build lab3 prescaler_rc.spice]
-    puts "INFO  RC netlist: [ivdl::build lab3 prescaler_rc.spice]"
+    file copy -force [dict get $m rc_spice] [file join [ivdl::build lab3] prescaler_rc.spice]
+    puts "INFO  RC netlist: [file join [ivdl::build lab3] prescaler_rc.spice]"
 }
 finish

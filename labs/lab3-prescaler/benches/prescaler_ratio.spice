@@ -2,7 +2,11 @@
 * the 32/33 prescaler, driven by an ideal 8-phase stand-in for the ILFD.
 * Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@ @STDCELLS@
 *   @FIN@    input frequencies in GHz (a list: looped inside this one process)
-*   @MC@     modulus control values 0/1 (a list: looped inside each fin)
+*   @MC@     modulus control values 0/1 (a list: looped inside each fin);
+*            2 = MC driven the way the counters drive it: a kit flop clocked
+*            by OUT toggles MC on every OUT rising edge (after its clock-to-Q),
+*            so MC holds for one output period and changes right after the
+*            edge that starts it.  That period must count 32 + MC.
 *   @NSKIP@  output periods skipped after reset (settling), @NPER@ periods judged
 *   @VCM@ @VSW@ phase common mode and single-ended peak-to-peak swing (V)
 *   @RSRC@   source resistance of each phase (ohm), @TRF@ phase edge time in Tin
@@ -22,6 +26,7 @@
 *                after its rising edge), removal of the old phase before the
 *                new one rises again (3 Tin after its falling edge)
 *   steps_TAG    number of phase steps seen in the window
+*   mcbits_TAG   (MC mode 2) MC (0/1) in the middle of every counted period
 .lib @MODELLIB@ @CORNER@
 .include @STDCELLS@
 .include @DUT@
@@ -32,7 +37,11 @@
 .param wo={0.785398163397448*fin*1e9} ash={2.8/trf}
 VSUP vdd 0 {vdd}
 VDUT vdd vddd 0
-VMC mc 0 {mcv*vdd}
+* MC: static (mcv 0/1) or toggled by the counters' stand-in (mcv 2)
+BMC mc 0 V = mcv < 1.5 ? mcv*vdd : v(mcq)
+XMCR rst 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1
+XMCT out mcnb rstb 0 0 vdd vdd mcq sky130_fd_sc_hd__dfrtp_1
+XMCI mcq 0 0 vdd vdd mcnb sky130_fd_sc_hd__inv_1
 BP0 sp0 0 V = vcm + vsw/2*tanh(ash*sin(wo*(time-t0) - 0*pi/4))/tanh(ash)
 BP1 sp1 0 V = vcm + vsw/2*tanh(ash*sin(wo*(time-t0) - 1*pi/4))/tanh(ash)
 BP2 sp2 0 V = vcm + vsw/2*tanh(ash*sin(wo*(time-t0) - 2*pi/4))/tanh(ash)
@@ -97,6 +106,7 @@ foreach f @FIN@
    let np = nper
   end
   set cl = ( )
+  set ml = ( )
   let tre = tstop
   let i = 1
   let tprev = 0
@@ -111,11 +121,18 @@ foreach f @FIN@
      let c = floor(q*100 + 0.5)/100
     end
     set cl = ( $cl $&c )
+    let tmid = (tre + tprev)/2
+    meas tran mcmid find v(mc) at=$&tmid
+    let mb = mcmid gt vth
+    set ml = ( $ml $&mb )
    end
    let tprev = tre
    let i = i + 1
   end
   echo RESULT counts_{$f}_{$m} $cl
+  if $m eq 2
+   echo RESULT mcbits_{$f}_{$m} $ml
+  end
   * ---- narrowest pulse at MX (restored) and at MXP-MXN (analog mux output)
   let gmin = 1e9
   foreach node mx mxd
