@@ -65,8 +65,11 @@ foreach c $corners {
     }
 }
 puts stderr "lab3: [llength $jobs] ngspice jobs ([ivdl::form] form)"
+# an extracted netlist (MBs of R and C) runs several times longer than the
+# schematic: the per-job timeout scales with it
+set big [expr {[file size $dut] > 1000000 ? 4 : 1}]
 set r [ivdl::spice::run_jobs $jobs -area [file join grade lab3 [file tail $work] spice] \
-           -timeout [expr {$full ? 1800 : 600}]]
+           -timeout [expr {($full ? 1800 : 600) * $big}]]
 
 # counts as printed by ngspice -> integers where whole
 proc norm {l} {
@@ -77,11 +80,14 @@ proc norm {l} {
     return $o
 }
 set ilfd [ivdl::spec::limit ilfd_current]
+# IVDL_VIEW (e.g. "extracted RC") is put in front of every row's conditions,
+# so that figures of the extracted netlist stand beside the schematic's
+set view [expr {[info exists ::env(IVDL_VIEW)] && $::env(IVDL_VIEW) ne "" ? "$::env(IVDL_VIEW) " : ""}]
 foreach c $corners {
-    set cn [dict get $c name]
+    set cn $view[dict get $c name]
     set gl {}; set id {}; set mg {}; set err ""
     foreach f $fins {
-        set j [dict get $r ${cn}_$f]
+        set j [dict get $r [dict get $c name]_$f]
         foreach m [expr {$f eq $mc_toggle_fin ? [concat $mcs 2] : $mcs}] {
             set cond "$cn fin $f GHz MC=[expr {$m == 2 ? "toggled on OUT" : $m}]"
             if {![dict get $j ok]} {
