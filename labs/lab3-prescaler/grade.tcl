@@ -98,7 +98,8 @@ foreach c $corners {
             set res [dict get $j results]
             set counts [norm [dict get $res counts_${f}_$m]]
             if {$m == 2} {
-                # period by period: 32 + the MC the counters hold in that period
+                # period by period: 32 + MC 16 Tin before the period starts
+                # (held by the counters through the middle of the period before)
                 set want {}
                 foreach b [norm [dict get $res mcbits_${f}_2]] { lappend want [expr {32 + $b}] }
                 set note "expected [join $want -]"

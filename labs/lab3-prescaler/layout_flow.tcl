@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # layout_flow.tcl -- the prescaler layout and its sign-off.
 #   tclsh labs/lab3-prescaler/layout_flow.tcl ?-work DIR? ?-netlist SPICE? ?-def DEF?
-#         ?-fault TCL -fault_kind KIND? ?-save FILE?
+#         ?-fault TCL -fault_kind KIND? ?-save FILE? ?-bench none|short|full -bench_save FILE?
 # Steps (everything under -work, default build/lab3/layout):
 #   1. the sky130_fd_sc_hd cells of the netlist -> structural Verilog
 #      (layout/logic_netlist.tcl); OpenROAD places and routes them
@@ -15,13 +15,19 @@
 # always against the reference.  -fault plants a layout fault (tests only).
 # Rows: prescaler_drc_klayout, prescaler_drc_magic, prescaler_lvs.
 # The RC netlist of the default run is copied to build/lab3/prescaler_rc.spice.
+# -bench short|full: then the grader's ratio/glitch/current/margin bench runs on
+# the extracted netlist (supply mesh merged into the pins, layout/rc_lump_supply.tcl):
+# short = tt only, short form; full = tt + the two extremes (ss/1.62 V/125 C,
+# ff/1.98 V/-40 C), full form.  Its rows say "extracted RC" in their conditions.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
 source [file join $here layout logic_netlist.tcl]
+source [file join $here layout rc_lump_supply.tcl]
 
 set ref [file join $here reference prescaler.spice]
-set opt [dict create -work [ivdl::build lab3 layout] -netlist $ref -def "" -fault "" -fault_kind "" -save ""]
+set opt [dict create -work [ivdl::build lab3 layout] -netlist $ref -def "" -fault "" -fault_kind "" -save "" \
+             -bench none -bench_save ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
         puts stderr "usage: layout_flow.tcl ?-work DIR? ?-netlist SPICE? ?-def DEF? ?-fault TCL -fault_kind KIND? ?-save FILE?"
@@ -133,5 +139,20 @@ if {[dict get $m lvs_spice] eq ""} {
 if {[dict get $m rc_spice] ne "" && $fault eq "" && $netlist eq $ref} {
     file copy -force [dict get $m rc_spice] [file join [ivdl::build lab3] prescaler_rc.spice]
     puts "INFO  RC netlist: [file join [ivdl::build lab3] prescaler_rc.spice]"
+    set bench [dict get $opt -bench]
+    if {$bench in {short full}} {
+        set sub [file join $work rc_sub]
+        file mkdir $sub
+        set n [lab3::rc_lump_supply [dict get $m rc_spice] [file join $sub prescaler.spice]]
+        puts "INFO  extracted bench ($bench form): $n supply-mesh resistors merged into VDD/VSS"
+        set ::env(IVDL_VIEW) "extracted RC"
+        set ::env(IVDL_FORM) $bench
+        set ::env(IVDL_CORNERS) [expr {$bench eq "short" ? "typical" : "three"}]
+        set cmd [list tclsh [file join $here grade.tcl] -work [file join $work rc_grade]]
+        if {[dict get $opt -bench_save] ne ""} { lappend cmd -save [dict get $opt -bench_save] }
+        timed rc_bench { catch {exec {*}$cmd $sub 2>@1} out }
+        unset ::env(IVDL_VIEW) ::env(IVDL_CORNERS)
+        puts $out
+    }
 }
 finish

@@ -6,7 +6,9 @@
 *            2 = MC driven the way the counters drive it: a kit flop clocked
 *            by OUT toggles MC on every OUT rising edge (after its clock-to-Q),
 *            so MC holds for one output period and changes right after the
-*            edge that starts it.  That period must count 32 + MC.
+*            edge that starts it.  As in Lab 4's contract, the modulus of the
+*            period starting at OUT edge k is MC sampled 16 input cycles before
+*            edge k (mid previous period): that period must count 32 + it.
 *   @NSKIP@  output periods skipped after reset (settling), @NPER@ periods judged
 *   @VCM@ @VSW@ phase common mode and single-ended peak-to-peak swing (V)
 *   @RSRC@   source resistance of each phase (ohm), @TRF@ phase edge time in Tin
@@ -26,7 +28,7 @@
 *                after its rising edge), removal of the old phase before the
 *                new one rises again (3 Tin after its falling edge)
 *   steps_TAG    number of phase steps seen in the window
-*   mcbits_TAG   (MC mode 2) MC (0/1) in the middle of every counted period
+*   mcbits_TAG   (MC mode 2) MC (0/1) 16 Tin before the start of every counted period
 .lib @MODELLIB@ @CORNER@
 .include @STDCELLS@
 .include @DUT@
@@ -121,7 +123,7 @@ foreach f @FIN@
      let c = floor(q*100 + 0.5)/100
     end
     set cl = ( $cl $&c )
-    let tmid = (tre + tprev)/2
+    let tmid = tprev - 16*tin
     meas tran mcmid find v(mc) at=$&tmid
     let mb = mcmid gt vth
     set ml = ( $ml $&mb )

@@ -35,3 +35,24 @@ skipped, eight judged (every step including the wrap 7 -> 0).
 Periods are measured between OUT rising edges and counted in Tin of the
 ideal input; a period that is not within 0.25 Tin of a whole count is shown
 as a fraction and fails.
+
+## Layout (reference)
+
+    tclsh labs/lab3-prescaler/layout_flow.tcl                  # layout, DRC, LVS, RC extraction
+    tclsh labs/lab3-prescaler/layout_flow.tcl -bench short     # + the bench on the extracted netlist at tt
+    tclsh labs/lab3-prescaler/layout_flow.tcl -bench full      # + tt and the two extremes, full form
+
+The layout is built from `reference/prescaler.spice` itself, in `layout/`:
+
+| file | what |
+|---|---|
+| `floorplan.tcl` | the shared floorplan (um): lane and pin x positions on the sky130hd met2 grid, logic die and core, front-end origin |
+| `analog_frontend.tcl` | Magic Tcl, cell `prescaler_fe`: the 32 transmission-gate devices and the 7 bias/converter devices as kit gencells (guard ring each, sizes read from the netlist), wired by the script: per mux column two gate links and two strip links in met1, met2 jogs to met3 lanes (phases up to the pins, selects down to the logic); the converter's terminals to horizontal met2 tracks |
+| `logic_netlist.tcl` | the 49 `sky130_fd_sc_hd` instances of the netlist as structural Verilog (`prescaler_logic`), connected by name |
+| `logic_pnr.tcl` | OpenROAD: floorplan, taps, fixed pins under the mux lanes, placement, fill, global and detailed route (met1-met3).  No synthesis, resizing, buffering or clock tree: the routed block holds exactly the netlist's cells, plus taps and fill (no devices) |
+| `assemble.tcl` | Magic Tcl, cell `prescaler`: the front end above the routed logic (read from DEF; kit cells by reference from `$PDK_ROOT`, never copied), select/converter lanes dropped onto the logic pins, row rails to two met2 straps and on to the front-end supply buses, pins of `.subckt prescaler` |
+| `rc_lump_supply.tcl` | the RC netlist with the supply resistor mesh merged into VDD/VSS for the bench (signal R and all C kept) |
+
+Rows: `prescaler_drc_klayout` (kit's full KLayout deck, feol/beol/offgrid/floating_met: zero items),
+`prescaler_drc_magic` (`drc(full)`: zero), `prescaler_lvs` (netgen against the reference netlist with
+the kit's cell netlists: match with pins and sizes, no property errors, no own cell flattened or black-boxed).
