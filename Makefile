@@ -19,6 +19,9 @@ all: setup
 	  l=$$(basename $$d); \
 	  IVDL_FORM=full $(TCLSH) $$g -save build/results/$${l%%-*}.rows $$d/reference || true; \
 	done
+	@echo "=== labs/lab3-prescaler layout: DRC, LVS, RC extraction; bench on the extracted netlist (tt + two extremes, full form)"
+	@IVDL_FORM=full $(TCLSH) labs/lab3-prescaler/layout_flow.tcl -save build/results/lab3_layout.rows \
+	  -bench full -bench_save build/results/lab3_rc.rows || true
 	@$(MAKE) --no-print-directory spec
 
 # The spec table, every row with the brief's figure and what was measured.

@@ -53,19 +53,45 @@ test "lab3 layout: reference layout DRC-clean (KLayout full deck, Magic drc(full
     }
     expr {$code == 0 && [regexp {match \((\d+) devices} $out -> n] && $n > 700}
 }
+# the four fault runs are independent (one Magic, one KLayout each): run them
+# IVDL_JOBS at a time, then judge each from its log
+proc lab3_layout_fault_runs {} {
+    set def [file join $::lab3_laydir ref pnr prescaler_logic.def]
+    if {![file exists $def]} { return "no routed logic from the reference layout run" }
+    set queue [lab3_layout_cases]
+    set running {}
+    set nj [ivdl::njobs]
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $nj} {
+            set c [lindex $queue 0]; set queue [lrange $queue 1 end]
+            set name [dict get $c name]
+            set args [list -def $def -work [file join $::lab3_laydir $name]]
+            if {[dict get $c kind] eq "width"} {
+                lappend args -netlist [lab3_missized_netlist [file join $::lab3_laydir ${name}_src]]
+            } else {
+                lappend args -fault $::lab3_planter -fault_kind [dict get $c kind]
+            }
+            set log [file join $::lab3_laydir $name.log]
+            set ::env(IVDL_JOBS) 1
+            set pid [exec tclsh $::lab3_flow {*}$args >& $log &]
+            lappend running $pid
+        }
+        after 1000
+        set still {}
+        foreach pid $running { if {[file exists /proc/$pid]} { lappend still $pid } }
+        set running $still
+    }
+    return ""
+}
+set lab3_jobs_saved [expr {[info exists ::env(IVDL_JOBS)] ? $::env(IVDL_JOBS) : ""}]
+set lab3_fault_err [lab3_layout_fault_runs]
+if {$lab3_jobs_saved eq ""} { unset -nocomplain ::env(IVDL_JOBS) } else { set ::env(IVDL_JOBS) $lab3_jobs_saved }
 foreach c [lab3_layout_cases] {
     set name [dict get $c name]
     test "lab3 layout fault $name: [dict get $c why]" {
-        set def [file join $lab3_laydir ref pnr prescaler_logic.def]
-        if {![file exists $def]} { error "no routed logic from the reference layout run" }
-        set args [list -def $def -work [file join $lab3_laydir $name]]
-        if {[dict get $c kind] eq "width"} {
-            lappend args -netlist [lab3_missized_netlist [file join $lab3_laydir ${name}_src]]
-        } else {
-            lappend args -fault $::lab3_planter -fault_kind [dict get $c kind]
-        }
-        lassign [run_tcl $lab3_flow {*}$args] code out
+        if {$lab3_fault_err ne ""} { error $lab3_fault_err }
+        set fh [open [file join $lab3_laydir $name.log] r]; set out [read $fh]; close $fh
         lab3_layout_rows $out
-        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
+        expr {[regexp {, (\d+) rows FAIL} $out -> nf] && $nf > 0 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
     }
 }
