@@ -2,6 +2,7 @@
 # layout_flow.tcl -- the prescaler layout and its sign-off.
 #   tclsh labs/lab3-prescaler/layout_flow.tcl ?-work DIR? ?-netlist SPICE? ?-def DEF?
 #         ?-fault TCL -fault_kind KIND? ?-save FILE? ?-bench none|short|full -bench_save FILE?
+#         ?-bench_corners typical|three?
 # Steps (everything under -work, default build/lab3/layout):
 #   1. the sky130_fd_sc_hd cells of the netlist -> structural Verilog
 #      (layout/logic_netlist.tcl); OpenROAD places and routes them
@@ -27,7 +28,7 @@ source [file join $here layout rc_lump_supply.tcl]
 
 set ref [file join $here reference prescaler.spice]
 set opt [dict create -work [ivdl::build lab3 layout] -netlist $ref -def "" -fault "" -fault_kind "" -save "" \
-             -bench none -bench_save ""]
+             -bench none -bench_save "" -bench_corners ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
         puts stderr "usage: layout_flow.tcl ?-work DIR? ?-netlist SPICE? ?-def DEF? ?-fault TCL -fault_kind KIND? ?-save FILE?"
@@ -147,7 +148,9 @@ if {[dict get $m rc_spice] ne "" && $fault eq "" && $netlist eq $ref} {
         puts "INFO  extracted bench ($bench form): $n supply-mesh resistors merged into VDD/VSS"
         set ::env(IVDL_VIEW) "extracted RC"
         set ::env(IVDL_FORM) $bench
-        set ::env(IVDL_CORNERS) [expr {$bench eq "short" ? "typical" : "three"}]
+        set bc [dict get $opt -bench_corners]
+        if {$bc eq ""} { set bc [expr {$bench eq "short" ? "typical" : "three"}] }
+        set ::env(IVDL_CORNERS) $bc
         set cmd [list tclsh [file join $here grade.tcl] -work [file join $work rc_grade]]
         if {[dict get $opt -bench_save] ne ""} { lappend cmd -save [dict get $opt -bench_save] }
         timed rc_bench { catch {exec {*}$cmd $sub 2>@1} out }

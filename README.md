@@ -38,7 +38,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `spec/spec.tcl` | the one table of limits, each with the brief's figure; `spec/print_table.tcl` prints it |
 | `lib/` | the `ivdl` Tcl package (see `lib/README.md`) |
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
-| `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md` |
+| `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md`; `layout/` and `layout_flow.tcl` (layout, DRC, LVS, RC extraction, bench on the extracted netlist) |
 | `labs/lab4-divider/` | swallow and program counters: Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice (`counters_flow.tcl`) |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
 | `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
@@ -51,7 +51,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 |---|---|
 | 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
 | 2 ILFD array | not yet built: the latch-ring lock bench of Lab 1 is its starting point |
-| 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; no layout yet |
+| 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout and ngspice; no grader, template or chain bench yet |
 | 5 hand-over | not yet built |
 
