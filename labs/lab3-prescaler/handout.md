@@ -24,10 +24,18 @@ mux edge (harmless for 3 Tin).
 
 | row | what | limit |
 |---|---|---|
-| `prescaler_ratio` | input cycles of every output period, per corner, fin 1.6/2.0/2.4 GHz, MC | all 32 (MC=0) / all 33 (MC=1) |
+| `prescaler_ratio` | input cycles of every output period, per corner, fin 1.6/2.0/2.4 GHz, MC | all 32 (MC=0) / all 33 (MC=1); with MC toggled on OUT (2.0 GHz) each period 32 + MC |
 | `prescaler_glitch` | narrowest pulse at the mux output (restored MX and analog MXP−MXN), in Tin | ≥ 0.5 |
 | `prescaler_current` | your block's supply current + the ILFD's 2 mA budget (`ilfd_current`) | ≤ 4 mA |
 | `prescaler_timing_margin` | slack of every SEL edge before the window where old and new phases differ, in Tin | ≥ 0.25 |
+
+**MC as the counters drive it.**  The counters are clocked by OUT, so MC
+changes just after the OUT edge that starts a period.  At 2.0 GHz the bench
+also drives MC from a kit flop toggled by OUT; as in Lab 4's contract, the
+period starting at OUT edge k must count 32 + (MC 16 Tin before edge k).  An
+enable register that samples MC on the wrong edge of the /4 output (the rising
+one, where MC changes) takes the previous MC and misses 33 there, though it
+passes with MC held static.
 
 Short form: tt/1.8 V/27 °C, ss/1.62 V/125 °C, ff/1.98 V/−40 °C; one output
 period skipped after reset, four judged.  Full form: five corners, two
