@@ -69,6 +69,14 @@ Measured on this machine:
 | test_lib.tcl | 3 s | 3 s |
 | total (`make test`, wall) | 17 min 3 s (45 passed, 0 failed) | 11 min 29 s (45 passed, 0 failed) |
 
+After the Lab 3 layout (issue 5: MC-toggled bench point, one more known-bad
+case, the layout sign-off and four planted layout faults) `test_lab3.tcl`
+took 1891 s with `IVDL_JOBS=2` (11 passed, 0 failed) on a shared machine
+(load average 12-16 on 8 cores): reference 903 s, known-bad cases 167-272 s
+each, layout 73 s plus 31-36 s per fault (then run one after the other; the
+test now runs them `IVDL_JOBS` at a time).  Not yet re-measured on an idle
+machine.
+
 Lab 3's reference grading (nine transistor-level transients at three
 corners) is the largest stage; the known-bad and bad-input cases are graded
 at typical only (`IVDL_CORNERS=typical`), the references at all their corners.
