@@ -41,9 +41,13 @@ set netlist [file normalize [dict get $opt -netlist]]
 if {![file isfile $netlist]} { puts stderr "layout_flow: no netlist $netlist"; exit 2 }
 file mkdir $work
 set rows {prescaler_drc_klayout prescaler_drc_magic prescaler_lvs}
+set bench_failed 0
 proc finish {} {
     global opt
-    exit [ivdl::rows::finish "lab3 layout [file tail [dict get $opt -work]]" [dict get $opt -save]]
+    set code [ivdl::rows::finish "lab3 layout [file tail [dict get $opt -work]]" [dict get $opt -save]]
+    # the extracted bench's rows are the grader's; any FAIL there fails the flow too
+    if {$::bench_failed} { puts "lab3 layout: the bench on the extracted netlist has FAIL rows"; set code 1 }
+    exit $code
 }
 proc timed {name script} {
     set t0 [clock milliseconds]
@@ -153,9 +157,10 @@ if {[dict get $m rc_spice] ne "" && $fault eq "" && $netlist eq $ref} {
         set ::env(IVDL_CORNERS) $bc
         set cmd [list tclsh [file join $here grade.tcl] -work [file join $work rc_grade]]
         if {[dict get $opt -bench_save] ne ""} { lappend cmd -save [dict get $opt -bench_save] }
-        timed rc_bench { catch {exec {*}$cmd $sub 2>@1} out }
+        timed rc_bench { set bench_failed [catch {exec {*}$cmd $sub 2>@1} out] }
         unset ::env(IVDL_VIEW) ::env(IVDL_CORNERS)
         puts $out
+        if {$bench_failed} { set ::bench_failed 1 }
     }
 }
 finish

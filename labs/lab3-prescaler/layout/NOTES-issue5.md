@@ -26,7 +26,13 @@ Extracted = `build/lab3/prescaler_rc.spice` (Magic extresist R+C, 11 537 R, 9 47
 | ss/1.62 V/125 C | schematic | 32 / 33 / follows MC, every fin | 3.989 | 0.123-0.155 | 1.26 / 0.85 / 0.36 |
 | ss/1.62 V/125 C | extracted | 1.6, 2.0 GHz right; **2.4 GHz: no OUT edge** | 3.991 (analog mux output) | 0.169-0.209 | **-1.49** / **-2.64** / none |
 | ff/1.98 V/-40 C | schematic | 32 / 33 / follows MC, every fin | 3.968 | 0.260-0.303 | 2.66 / 2.44 / 2.20 |
-| ff/1.98 V/-40 C | extracted | FF_EXTRACTED_RATIO | FF_EXTRACTED_GLITCH | FF_EXTRACTED_IDD | FF_EXTRACTED_MARGIN |
+| ff/1.98 V/-40 C | extracted | 32 / 33 / follows MC, every fin | 3.989 | 0.305-0.394 | 1.36 / 0.83 / 0.31 |
+
+Grader verdicts on the extracted netlist: 26 rows PASS, 4 FAIL (timing margin at tt and ss,
+ratio at ss/2.4 GHz for MC 0 and 1).  Wall times (IVDL_JOBS=2): schematic short form, three
+corners, 9 ngspice jobs: 903 s (inside the test run, machine loaded); extracted short form, three
+corners: 1418 s for the bench, 1485 s for the whole layout_flow (P&R 15 s, Magic 40 s, KLayout 11 s,
+LVS 1 s), load average ~8.
 
 Removal margins (old phase dropped on the falling mux edge) are the binding ones:
 tt 2.4 GHz removal -1.13, add -0.004 Tin extracted vs 1.53 / 2.45 schematic.
