@@ -43,7 +43,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `lib/` | the `ivdl` Tcl package (see `lib/README.md`) |
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
 | `labs/lab2-ilfd/` | ring-array ILFD: `reference/`, `template/`, `benches/`, `layout/`, `grade.tcl`, `handout.md` |
-| `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md` |
+| `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md`; `layout/` and `layout_flow.tcl` (layout, DRC, LVS, RC extraction, bench on the extracted netlist) |
 | `labs/lab4-divider/` | programmable divider: counters (Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice: `counters_flow.tcl`), the chain bench (`benches/chain.spice`, `chain.tcl`), `template/`, `grade.tcl`, `handout.md` |
 | `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated `datasheet.md`, `grade.tcl` |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
@@ -57,7 +57,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 |---|---|
 | 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
 | 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; lock range and common band known open: the Lab 1 leaf is too slow once wiring and mux load are on it (RC-extracted ring locks /16 at tt, `labs/lab2-ilfd/handout.md`) |
-| 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; no layout yet |
+| 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, counters extracted from the layout) counts 512..519; the extracted N = 519 chain is open (no ILFD or prescaler layout yet, counters without wiring parasitics; the Lab 1 latch ring driving the prescaler mux miscounts) |
 | 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols, LEF (leaf, counters) and the generated datasheet; rows for the ILFD, prescaler and divider layouts FAIL "not yet available" until those layouts land |
 
@@ -84,6 +84,14 @@ cores), so these figures are high: test_bad_input.tcl 657 s,
 test_faults.tcl 117 s (reusing test_lab4's routed layout), test_lib.tcl 5 s;
 in the same conditions the whole `make test` took 42 min 29 s (lab stages
 1.5-2.5x their figures above).  See `tests/README.md`.
+
+After the Lab 3 layout (issue 5: MC-toggled bench point, one more known-bad
+case, the layout sign-off and four planted layout faults) `test_lab3.tcl`
+took 1891 s with `IVDL_JOBS=2` (11 passed, 0 failed) on a shared machine
+(load average 12-16 on 8 cores): reference 903 s, known-bad cases 167-272 s
+each, layout 73 s plus 31-36 s per fault (then run one after the other; the
+test now runs them `IVDL_JOBS` at a time).  Not yet re-measured on an idle
+machine.
 
 Lab 3's reference grading (nine transistor-level transients at three
 corners) is the largest stage; the known-bad and bad-input cases are graded

@@ -24,10 +24,18 @@ mux edge (harmless for 3 Tin).
 
 | row | what | limit |
 |---|---|---|
-| `prescaler_ratio` | input cycles of every output period, per corner, fin 1.6/2.0/2.4 GHz, MC | all 32 (MC=0) / all 33 (MC=1) |
+| `prescaler_ratio` | input cycles of every output period, per corner, fin 1.6/2.0/2.4 GHz, MC | all 32 (MC=0) / all 33 (MC=1); with MC toggled on OUT (2.0 GHz) each period 32 + MC |
 | `prescaler_glitch` | narrowest pulse at the mux output (restored MX and analog MXP−MXN), in Tin | ≥ 0.5 |
 | `prescaler_current` | your block's supply current + the ILFD's 2 mA budget (`ilfd_current`) | ≤ 4 mA |
 | `prescaler_timing_margin` | slack of every SEL edge before the window where old and new phases differ, in Tin | ≥ 0.25 |
+
+**MC as the counters drive it.**  The counters are clocked by OUT, so MC
+changes just after the OUT edge that starts a period.  At 2.0 GHz the bench
+also drives MC from a kit flop toggled by OUT; as in Lab 4's contract, the
+period starting at OUT edge k must count 32 + (MC 16 Tin before edge k).  An
+enable register that samples MC on the wrong edge of the /4 output (the rising
+one, where MC changes) takes the previous MC and misses 33 there, though it
+passes with MC held static.
 
 Short form: tt/1.8 V/27 °C, ss/1.62 V/125 °C, ff/1.98 V/−40 °C; one output
 period skipped after reset, four judged.  Full form: five corners, two
@@ -35,3 +43,24 @@ skipped, eight judged (every step including the wrap 7 -> 0).
 Periods are measured between OUT rising edges and counted in Tin of the
 ideal input; a period that is not within 0.25 Tin of a whole count is shown
 as a fraction and fails.
+
+## Layout (reference)
+
+    tclsh labs/lab3-prescaler/layout_flow.tcl                  # layout, DRC, LVS, RC extraction
+    tclsh labs/lab3-prescaler/layout_flow.tcl -bench short     # + the bench on the extracted netlist at tt
+    tclsh labs/lab3-prescaler/layout_flow.tcl -bench full      # + tt and the two extremes, full form
+
+The layout is built from `reference/prescaler.spice` itself, in `layout/`:
+
+| file | what |
+|---|---|
+| `floorplan.tcl` | the shared floorplan (um): lane and pin x positions on the sky130hd met2 grid, logic die and core, front-end origin |
+| `analog_frontend.tcl` | Magic Tcl, cell `prescaler_fe`: the 32 transmission-gate devices and the 7 bias/converter devices as kit gencells (guard ring each, sizes read from the netlist), wired by the script: per mux column two gate links and two strip links in met1, met2 jogs to met3 lanes (phases up to the pins, selects down to the logic); the converter's terminals to horizontal met2 tracks |
+| `logic_netlist.tcl` | the 49 `sky130_fd_sc_hd` instances of the netlist as structural Verilog (`prescaler_logic`), connected by name |
+| `logic_pnr.tcl` | OpenROAD: floorplan, taps, fixed pins under the mux lanes, placement, fill, global and detailed route (met1-met3).  No synthesis, resizing, buffering or clock tree: the routed block holds exactly the netlist's cells, plus taps and fill (no devices) |
+| `assemble.tcl` | Magic Tcl, cell `prescaler`: the front end above the routed logic (read from DEF; kit cells by reference from `$PDK_ROOT`, never copied), select/converter lanes dropped onto the logic pins, row rails to two met2 straps and on to the front-end supply buses, pins of `.subckt prescaler` |
+| `rc_lump_supply.tcl` | the RC netlist with the supply resistor mesh merged into VDD/VSS for the bench (signal R and all C kept) |
+
+Rows: `prescaler_drc_klayout` (kit's full KLayout deck, feol/beol/offgrid/floating_met: zero items),
+`prescaler_drc_magic` (`drc(full)`: zero), `prescaler_lvs` (netgen against the reference netlist with
+the kit's cell netlists: match with pins and sizes, no property errors, no own cell flattened or black-boxed).
