@@ -78,7 +78,13 @@ proc lab3_layout_fault_runs {} {
         }
         after 1000
         set still {}
-        foreach pid $running { if {[file exists /proc/$pid]} { lappend still $pid } }
+        # a finished child stays a zombie (Tcl does not reap background
+        # execs): running = /proc entry present and state not Z
+        foreach pid $running {
+            if {[catch {open /proc/$pid/stat r} fh]} continue
+            set st [read $fh]; close $fh
+            if {[lindex [regexp -inline {\) (\S)} $st] 1] ne "Z"} { lappend still $pid }
+        }
         set running $still
     }
     return ""

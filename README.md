@@ -74,8 +74,8 @@ case, the layout sign-off and four planted layout faults) `test_lab3.tcl`
 took 1891 s with `IVDL_JOBS=2` (11 passed, 0 failed) on a shared machine
 (load average 12-16 on 8 cores): reference 903 s, known-bad cases 167-272 s
 each, layout 73 s plus 31-36 s per fault (then run one after the other; the
-test now runs them `IVDL_JOBS` at a time).  Not yet re-measured on an idle
-machine.
+test now runs them `IVDL_JOBS` at a time: the layout part alone then took 84 s
+at load average ~8).  The whole stage is not yet re-measured on an idle machine.
 
 Lab 3's reference grading (nine transistor-level transients at three
 corners) is the largest stage; the known-bad and bad-input cases are graded
