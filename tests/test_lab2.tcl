@@ -30,7 +30,7 @@ test "lab2: reference grades all PASS except the listed known-open rows" {
     # graded at typical (the PVT rows then FAIL as not run, pinned below): the 4-point
     # short form of the RC-extracted array costs ~60 CPU-min, over CI's 60-minute budget on
     # 2 cores; `make` runs the full form at all 16 points
-    lassign [grade_lab2 $ref -save $save -corners typical] code out
+    lassign [grade_lab2 $ref -corners typical -save $save] code out
     set fh [open $save r]; set rows [split [string trim [read $fh]] \n]; close $fh
     set failing {}; set seen {}
     foreach line $rows {
