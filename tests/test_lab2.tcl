@@ -23,6 +23,11 @@ set lab2_known_open {
     {ilfd_phase_error {tt_1.8V_27C RC-extracted}}
 }
 
+# CI budget: the reference's RC-extracted transients cost ~12 min on 2 cores, as much as the
+# known-bad case below, which runs the same benches on the same array; CI (short form) runs the
+# known-bad case, `IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl` runs this one too
+# (and `make` grades the reference in full).
+if {[ivdl::form] eq "full"} {
 test "lab2: reference grades all PASS except the listed known-open rows" {
     set ref [file join $lab2_dir reference]
     set before [tree_state $ref]
@@ -43,6 +48,9 @@ test "lab2: reference grades all PASS except the listed known-open rows" {
     }
     if {[lsort -unique $failing] ne [lsort -unique $lab2_known_open]} { error "failing rows $failing, known open $lab2_known_open\n$out" }
     expr {$code == ([llength $lab2_known_open] ? 1 : 0) && [tree_state $ref] eq $before}
+}
+} else {
+    puts "note  lab2 reference grade runs in the full form only (IVDL_FORM=full), see test_lab2.tcl"
 }
 
 test "lab2: untouched template FAILs with readable reasons" {
