@@ -145,6 +145,9 @@ foreach {kind dut} $duts {
             # the row's edges and centre: an RC-extracted run costs ~3.5 CPU-min, and CI runs
             # the short form on 2 cores within its 60-minute budget
             set tfins {1.6e9 2.0e9 2.4e9}
+            # IVDL_CORNERS=typical (known-bad cases: the fault is tested, not the band's shape):
+            # one fin, 2.0 GHz, so that CI's 60-minute budget on 2 cores holds
+            if {$only_tt} { set tfins {2.0e9} }
             set pfins {1.8e9 2.0e9 2.2e9}
             puts stderr "lab2: $kind: lock at [ghz $tfins] GHz (tt) and [ghz $pfins] GHz ([llength $pvt] PVT points)"
             set rt [ilfd::points $dut $tt $tfins]

@@ -41,11 +41,17 @@ if {!$ok} { fail_all $rows $why; done }
 # 8 judged (every phase step including the wrap 7 -> 0), finer time step.
 set full [expr {[ivdl::form] eq "full"}]
 set corners [ivdl::corners [expr {$full ? "five" : "three"}]]
-set fins {1.6 2.0 2.4}
+# short form (CI): 2.0 GHz, the fin with the MC-toggled point, at every corner (CI's 60-minute
+# budget on 2 cores); full form: 1.6, 2.0 and 2.4 GHz
+set fins [expr {$full ? {1.6 2.0 2.4} : {2.0}}]
 set mcs {0 1}
 # MC toggled by a kit flop on OUT, as the counters drive it (mode 2): the
 # sequence must follow MC period by period.  One fin per corner (2.0 GHz).
 set mc_toggle_fin 2.0
+# IVDL_CORNERS=typical (known-bad and bad-input cases: the fault is tested, not the corner or
+# the input frequency): the one fin that carries the MC-toggled point, so that CI's 60-minute
+# budget holds; the reference is graded at every fin.
+if {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"} { set fins [list $mc_toggle_fin] }
 set nskip [expr {$full ? 2 : 1}]
 set nper  [expr {$full ? 8 : 4}]
 set bench [dict create vcm 1.45 vsw 0.35 rsrc 1000 trf 1 stepdiv [expr {$full ? 10 : 6}] \
