@@ -63,39 +63,38 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 
 ## Test time
 
-`make test` prints the time of each stage before its closing line.
-Measured on this machine:
+`make test` prints the time of each stage before its closing line.  CI runs
+it on 2 cores within 60 minutes, so the short forms below sample fewer points
+than `make` (which grades every reference in its full form):
 
-| stage | 2 cores (`taskset -c 0,1`, `IVDL_JOBS=2`) | all 8 cores |
-|---|---|---|
-| test_bad_input.tcl | 133 s | 110 s |
-| test_lab1.tcl | 255 s | 169 s |
-| test_lab3.tcl | 511 s | 316 s |
-| test_lab4.tcl | 2241 s (with the transistor-level chain; load ~11 on 8 cores) | not measured |
-| test_lib.tcl | 3 s | 3 s |
-| test_lab5.tcl | 323-385 s (`IVDL_JOBS=2`, machine shared with other runs; load ~15 on 8 cores) | not measured |
-| total (`make test`, wall) | 17 min 3 s (45 passed, 0 failed) | 11 min 29 s (45 passed, 0 failed) |
+- Lab 2: the RC-extracted array costs ~3.5 CPU-min per transient.  The
+  short form checks the tt row at 1.6/2.0/2.4 GHz; in CI the known-bad case
+  is graded at tt and 2.0 GHz, and the reference's own grade runs only with
+  `IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl` (it took 613 s on
+  6 cores and pins the known-open rows).
+- Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
+  the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt.
+- Lab 4: CI grades the RTL, gate-level and P&R steps; the transistor-level
+  chain (eight S values, 37 min on 2 cores) runs in `make`.  The
+  transistor-level prescaler + counters count at N = 512 and 519 is in CI
+  through test_lab5 (Verilog vs ngspice sequence).
 
-Issue 8 (CI as the sign-off gate) added `test_faults.tcl` (planted layout
-faults: `faults caught 8/8`) and widened `test_bad_input.tcl` to every
-grader (`bad inputs handled 26/26`).  Measured on 2 cores (`taskset -c 0,1`,
-`IVDL_JOBS=2`) while other jobs loaded the machine (load average 12-22 on 8
-cores), so these figures are high: test_bad_input.tcl 657 s,
-test_faults.tcl 117 s (reusing test_lab4's routed layout), test_lib.tcl 5 s;
-in the same conditions the whole `make test` took 42 min 29 s (lab stages
-1.5-2.5x their figures above).  See `tests/README.md`.
+Measured on 2 cores (`taskset -c 0,1`, `IVDL_JOBS=2`, a clean clone, other
+jobs on the other cores), stage by stage (sum of test times):
 
-After the Lab 3 layout (issue 5: MC-toggled bench point, one more known-bad
-case, the layout sign-off and four planted layout faults) `test_lab3.tcl`
-took 1891 s with `IVDL_JOBS=2` (11 passed, 0 failed) on a shared machine
-(load average 12-16 on 8 cores): reference 903 s, known-bad cases 167-272 s
-each, layout 73 s plus 31-36 s per fault (then run one after the other; the
-test now runs them `IVDL_JOBS` at a time: the layout part alone then took 84 s
-at load average ~8).  The whole stage is not yet re-measured on an idle machine.
+| stage | 2 cores |
+|---|---|
+| test_bad_input.tcl | 501 s |
+| test_lab1.tcl | 370 s |
+| test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
+| test_lab2_layout.tcl | 124 s |
+| test_lab3.tcl, test_lab4.tcl, test_lab5.tcl, test_faults.tcl, test_lib.tcl | not yet measured on 2 cores after the cuts above (earlier, on a loaded machine: 1891 s, 2241 s with the chain, 323-385 s, 117 s, 5 s) |
 
-Lab 3's reference grading (nine transistor-level transients at three
-corners) is the largest stage; the known-bad and bad-input cases are graded
-at typical only (`IVDL_CORNERS=typical`), the references at all their corners.
+Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
+on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
+fault and bad-input harnesses (`faults caught 8/8`, `bad inputs handled
+26/26` on Lab 1 and Lab 3; Lab 2 and Lab 3 layouts carry their own planted
+faults, 6/6 and 4/4).
 
 ## Packages
 
