@@ -28,6 +28,9 @@ test "lab3: untouched template FAILs with readable reasons" {
 
 foreach c [lab3_cases] {
     set name [dict get $c name]
+    # CI budget: the fourth case (a variant of the wrong-edge fault that only the timing-margin
+    # row sees) runs in the full form only (IVDL_FORM=full)
+    if {$name eq "commit_wrong_mux_edge" && [ivdl::form] ne "full"} continue
     test "lab3 known-bad $name: [dict get $c why]" {
         set d [file join $lab3_casedir $name]
         lab3_case_make $name $d
