@@ -35,7 +35,7 @@ spec:
 	@$(TCLSH) spec/print_table.tcl
 
 test: setup
-	@IVDL_FORM=short $(TCLSH) tests/run.tcl
+	@IVDL_FORM=short bash tests/run_split.sh
 
 # Install what is missing (Debian packages) and check the tools and the PDK.
 setup: build/.setup-done

@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# `make test` on a 2-core CI machine: most test stages keep one core busy (one grader,
+# one transient at a time), so two runners side by side, each on half of the test files,
+# fill both cores.  Each runner writes its own log; both logs are printed, and the
+# closing line sums them: "N passed, N failed".
+# Runner B keeps test_lab4 before test_faults (the faults reuse the routed counters).
+set -u
+cd "$(dirname "$0")/.."
+mkdir -p build
+a="tests/test_bad_input.tcl tests/test_lab3.tcl tests/test_lib.tcl"
+b="tests/test_lab1.tcl tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl"
+# each runner gets half the cores for its own ngspice pool (unless IVDL_JOBS is set), so
+# that the two never oversubscribe the machine and per-job timeouts keep their meaning
+if [ -z "${IVDL_JOBS:-}" ]; then
+    n=$(nproc); export IVDL_JOBS=$(( n / 2 > 0 ? n / 2 : 1 ))
+fi
+t0=$(date +%s)
+tclsh tests/run.tcl $a > build/test-a.log 2>&1 & pa=$!
+tclsh tests/run.tcl $b > build/test-b.log 2>&1 & pb=$!
+wait $pa; wait $pb
+p=0; f=0
+for l in build/test-a.log build/test-b.log; do
+    echo "=== runner log $l"
+    last=$(tail -n 1 "$l")
+    head -n -1 "$l"
+    if [[ $last =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed ]]; then
+        p=$((p + BASH_REMATCH[1])); f=$((f + BASH_REMATCH[2]))
+    else
+        echo "runner $l ended without its summary line: $last"; f=$((f + 1))
+    fi
+done
+echo "time total (two runners side by side) $(( $(date +%s) - t0 )) s"
+echo "$p passed, $f failed"
+[ "$f" -eq 0 ]
