@@ -63,7 +63,9 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 
 ## Test time
 
-`make test` prints the time of each stage before its closing line.  CI runs
+`make test` runs two test runners side by side (`tests/run_split.sh`, half
+the cores each: most stages keep one core busy), prints both logs with the
+time of each stage, and ends with the summed `N passed, N failed`.  CI runs
 it on 2 cores within 60 minutes, so the short forms below sample fewer points
 than `make` (which grades every reference in its full form):
 
@@ -88,7 +90,10 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab1.tcl | 370 s |
 | test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
 | test_lab2_layout.tcl | 124 s |
-| test_lab3.tcl, test_lab4.tcl, test_lab5.tcl, test_faults.tcl, test_lib.tcl | not yet measured on 2 cores after the cuts above (earlier, on a loaded machine: 1891 s, 2241 s with the chain, 323-385 s, 117 s, 5 s) |
+| test_lab4.tcl (RTL, gate, P&R; chain in make) | 113 s |
+| test_lab5.tcl, reference | 278 s |
+| test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores) |
+| the whole `make test` after the cuts and with two runners | not measured end to end before the session stopped |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
