@@ -103,3 +103,68 @@ proc ivdl::grade::check_subckt {file cell pins} {
     }
     return [list 0 "[file tail $file] has no .subckt $cell"]
 }
+
+# Check a Verilog submission before any flow runs on it (fast, seconds):
+# ASCII code (comments may hold any text), that iverilog compiles FILES
+# (plus EXTRA, e.g. a reference module they instantiate), that module TOP
+# has every port of PORTS (a wrapper connects them by name), and that a
+# short simulation of it advances time (a zero-delay loop hangs a simulator
+# forever: killed after SMOKE seconds, at most IVDL_JOB_TIMEOUT).
+# DIR: a scratch folder (in the grader's work area).  Returns {ok reason};
+# the reason is one line naming the file and what to fix.
+proc ivdl::grade::check_verilog {files top ports dir {extra {}} {smoke 10}} {
+    foreach f $files {
+        set fh [open $f r]; fconfigure $fh -encoding binary; set t [read $fh]; close $fh
+        # code only: comments may be in any language
+        regsub -all {/\*.*?\*/} $t "" code
+        regsub -all -line {//.*$} $code "" code
+        if {![string is ascii $code]} {
+            set n 0
+            foreach line [split $code \n] { incr n; if {![string is ascii $line]} break }
+            return [list 0 "[file tail $f] has non-ASCII characters in its code (about line $n): Verilog names and text outside comments must be ASCII"]
+        }
+    }
+    file delete -force $dir
+    file mkdir $dir
+    # the wrapper: every port by name, inputs toggled, a few hundred ns
+    set w "`timescale 1ns/1ps\nmodule ivdl_check_top;\n    reg \[31:0\] ivdl_in = 0;\n    always #1 ivdl_in = ivdl_in + 1;\n"
+    set conn {}
+    set i 0
+    foreach p $ports {
+        append w "    wire \[31:0\] w_$p = ivdl_in >> $i;\n"
+        lappend conn ".$p\(w_$p\)"
+        incr i
+    }
+    append w "    $top dut ([join $conn {, }]);\n    initial begin #300; \$display(\"IVDL_SMOKE_DONE\"); \$finish; end\nendmodule\n"
+    set wf [file join $dir ivdl_check_top.v]
+    set fh [open $wf w]; puts -nonewline $fh $w; close $fh
+    set vvp [file join $dir check.vvp]
+    if {[catch {exec timeout -k 2 60 iverilog -g2012 -s ivdl_check_top -o $vvp {*}$files {*}$extra $wf 2>@1} msg]} {
+        set lines [split [string trim $msg] \n]
+        # the first line that names an error (a port the wrapper asked for comes out as
+        # "port ``x'' is not a port of dut")
+        set first [lsearch -inline -regexp $lines {(?i)error|syntax|not a port|unknown module}]
+        if {$first eq ""} { set first [lindex $lines 0] }
+        if {[regexp {port ``(\S+)'' is not a port of} $first -> p]} {
+            return [list 0 "module $top has no port '$p' (it needs ports [join $ports {, }])"]
+        }
+        if {[regexp {Unknown module type: (\S+)} $first -> m] && $m eq $top} {
+            return [list 0 "no module $top in [join [lmap f $files {file tail $f}] {, }]"]
+        }
+        # iverilog names the file with its path in the grader's copy: the tail is enough
+        regsub -all {/\S*/([^/\s:]+):} $first {\1:} first
+        return [list 0 "iverilog cannot compile it: [string range [string trim $first] 0 200]"]
+    }
+    if {[info exists ::env(IVDL_JOB_TIMEOUT)] && [string is integer -strict $::env(IVDL_JOB_TIMEOUT)]} {
+        set smoke [expr {min($smoke, max(1, $::env(IVDL_JOB_TIMEOUT)))}]
+    }
+    set rc [catch {exec timeout -k 2 $smoke vvp -n $vvp 2>@1} out opts]
+    if {![regexp {IVDL_SMOKE_DONE} $out]} {
+        set code [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : ""}]
+        if {$code == 124 || $code == 137} {
+            return [list 0 "a 300 ns simulation of $top did not finish in $smoke s: a zero-delay loop (a block that re-triggers itself with no delay)?"]
+        }
+        return [list 0 "simulating $top stopped early: [string range [lindex [split [string trim $out] \n] 0] 0 200]"]
+    }
+    return [list 1 ""]
+}

@@ -66,6 +66,10 @@ if {[regexp -line {^.*\mTODO\M.*$} $text line]} {
 if {![regexp {\mmodule\s+divider_counters\M} $text]} {
     fail_all [concat $flow_rows $chain_rows] "counters.v has no module divider_counters"; done
 }
+# compiles, has the ports, simulates (seconds): a broken file fails here, not
+# after synthesis and P&R
+lassign [ivdl::grade::check_verilog [list $rtl] divider_counters {clk rst_n s mc out} [file join $work check]] ok why
+if {!$ok} { fail_all [concat $flow_rows $chain_rows] $why; done }
 foreach k {prescaler ilfd} {
     set f [dict get $a $k]
     if {$f ne "ideal" && ![file isfile $f]} {

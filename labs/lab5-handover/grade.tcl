@@ -44,6 +44,65 @@ if {!$ok} {
 set sub [file join $work sub]
 set missing [ivdl::grade::missing $sub $files]
 
+# ------------------------------------------------------------ 0. the inputs
+# One pass over every file handed in, in seconds, before any flow runs: a
+# missing or broken file fails every row at once (each with the problem of
+# its own file, or what to fix first), so a careless submission costs no
+# transistor-level run and no layout flow.
+set problems {}
+proc problem {key why} { dict lappend ::problems $key $why }
+foreach f $missing { problem $f "missing file $f" }
+set counters_rtl [file join $here .. lab4-divider reference counters.v]
+foreach {f top ports extra} [list prescaler_3233.v prescaler_3233 {fin mc rst out} {} \
+                                  divider.v divider {fin rst s fck mc out} [list $counters_rtl]] {
+    if {$f in $missing} continue
+    set fh [open [file join $sub $f] r]; fconfigure $fh -encoding binary; set t [read $fh]; close $fh
+    if {[regexp -line {^.*\mTODO\M.*$} $t line]} { problem $f "$f still has a TODO: [string trim $line]"; continue }
+    # divider.v instantiates the prescaler model: compile them together
+    set fs [list [file join $sub $f]]
+    if {$f eq "divider.v"} {
+        if {"prescaler_3233.v" in $missing || [dict exists $problems prescaler_3233.v]} continue
+        set fs [list [file join $sub prescaler_3233.v] [file join $sub divider.v]]
+    }
+    lassign [ivdl::grade::check_verilog $fs $top $ports [file join $work check $top] $extra] ok why
+    if {!$ok} { problem $f "$f: $why" }
+}
+foreach f {prescaler.sym ilfd.sym divider.sym} {
+    if {$f in $missing} continue
+    set fh [open [file join $sub $f] r]; fconfigure $fh -encoding binary; set t [read $fh]; close $fh
+    if {![string is ascii $t]} { problem $f "$f has non-ASCII characters: xschem pin names are ASCII"; continue }
+    if {[catch {lab5::sym_pins [file join $sub $f]} e]} { problem $f "$f: [lindex [split $e \n] 0]" }
+}
+# LEF views handed in: lef/CELL.lef of a block of the hand-over, a MACRO CELL in it
+set cells [lmap {b d} [lab5::blocks] {dict get $d cell}]
+foreach f [glob -nocomplain -directory [file join $sub lef] *] {
+    set n [file tail $f]
+    set cell [file rootname $n]
+    if {[file extension $n] ne ".lef" || $cell ni $cells} {
+        problem lef/$n "lef/$n: not a LEF of the hand-over (expected lef/CELL.lef, CELL one of [join $cells {, }])"
+    } elseif {[catch {lab5::lef_parse $f $cell} e]} {
+        problem lef/$n "lef/$n: [lindex [split $e \n] 0]"
+    }
+}
+if {[dict size $problems]} {
+    set first [lindex [dict values $problems] 0 0]
+    set others [expr {[dict size $problems] > 1 ? " (and [expr {[dict size $problems] - 1}] more file(s))" : ""}]
+    proc own {keys} {
+        foreach k $keys { if {[dict exists $::problems $k]} { return [lindex [dict get $::problems $k] 0] } }
+        return "not checked until the inputs are fixed: $::first$::others"
+    }
+    foreach n {512 519} { ivdl::rows::unmeasured handover_sequence [own {prescaler_3233.v divider.v}] "N=$n" }
+    foreach b {delaycell prescaler ilfd divider} {
+        ivdl::rows::unmeasured handover_symbol [own [expr {$b eq "delaycell" ? {} : [list $b.sym]}]] \
+            [expr {$b eq "delaycell" ? "delaycell.sym (Lab 1 reference)" : "$b.sym"}]
+    }
+    dict for {b d} [lab5::blocks] {
+        ivdl::rows::unmeasured handover_lef [own [list lef/[dict get $d cell].lef]] "[dict get $d cell] ([dict get $d lab])"
+    }
+    ivdl::rows::unmeasured handover_datasheet [own {}] "generated from build/results/*.rows"
+    done
+}
+
 # ------------------------------------------------------------ 1. sequence
 set nvals {512 519}
 set corners [ivdl::corners [expr {$full ? "three" : "typical"}]]
@@ -162,6 +221,16 @@ foreach b {delaycell prescaler ilfd divider} {
         lappend checked layout
         if {[lsort [dict get $lv ports]] ne [lsort $names]} {
             lappend bad "symbol pins {$names} != layout ports {[dict get $lv ports]}"
+        }
+        # the extracted netlist LVS matched: its .subckt line, names and order
+        set lvsnet [lab5::lvs_netlist_of $b]
+        if {$lvsnet eq ""} {
+            lappend bad "no extracted LVS netlist beside [file tail $lay]"
+        } elseif {[catch {lab5::subckt_pins $lvsnet [dict get $d cell]} lp]} {
+            lappend bad "LVS netlist: $lp"
+        } else {
+            lappend checked "LVS netlist"
+            if {[string toupper $lp] ne [string toupper $names]} { lappend bad "symbol pins {$names} != extracted LVS netlist {$lp}" }
         }
     }
     if {[llength $bad]} {

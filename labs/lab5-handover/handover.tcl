@@ -16,6 +16,12 @@ source [file join [file dirname [file normalize [info script]]] .. lab4-divider 
 #   layouts    candidate layouts, repo-relative, the first that exists is used:
 #              a .mag (its folder holds the subcells) or a GDS; where each
 #              lab's grader / flow leaves its signed-off layout
+#   flow       instead of layouts: the lab's own sign-off flow (repo-relative
+#              script and options; `-work DIR` is added).  The hand-over runs
+#              it (lab5::signoff_layout) and takes the layout only when every
+#              sign-off row of the flow PASSes, so a change in that lab (a
+#              leaf resized, buffers added) is followed, never copied
+#   sources    with flow: the files/folders whose contents key the cached run
 #   made_by    the command that builds the layout (printed when it is missing)
 # A block whose layout does not exist yet gets FAIL rows "not yet available".
 proc lab5::blocks {} {
@@ -39,15 +45,17 @@ proc lab5::blocks {} {
         ilfd {
             lab lab2 cell ilfd
             schematic labs/lab2-ilfd/reference/ilfd.spice symbol ilfd.sym
-            layouts {build/lab2/signoff/magic/layout/ilfd.mag
-                     build/cases/lab2layout/reference/magic/layout/ilfd.mag}
+            flow {labs/lab2-ilfd/layout/flow.tcl signoff -rc 0}
+            sources {labs/lab2-ilfd/layout labs/lab2-ilfd/reference labs/lab1-delaycell/reference
+                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
             made_by "Lab 2 layout/flow.tcl signoff"
         }
         prescaler {
             lab lab3 cell prescaler
             schematic labs/lab3-prescaler/reference/prescaler.spice symbol prescaler.sym
-            layouts {build/lab3/layout/magic/layout/prescaler.mag
-                     build/cases/lab3/layout/ref/magic/layout/prescaler.mag}
+            flow {labs/lab3-prescaler/layout_flow.tcl}
+            sources {labs/lab3-prescaler/layout_flow.tcl labs/lab3-prescaler/layout labs/lab3-prescaler/reference
+                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
             made_by "Lab 3 layout_flow.tcl"
         }
         divider {
@@ -60,19 +68,134 @@ proc lab5::blocks {} {
     }
 }
 
-# The first existing layout of a block (absolute), or "".
+# The layout of a block (absolute .mag or GDS), or "".  A block with a
+# flow: the signed-off layout of lab5::signoff_layout (the flow is run when
+# its sources changed since the last run); else the first existing
+# candidate.
 proc lab5::layout_of {b} {
-    foreach rel [dict get [blocks] $b layouts] {
+    set d [dict get [blocks] $b]
+    if {[dict exists $d flow]} {
+        set r [signoff_layout $b]
+        return [expr {[dict get $r ok] ? [dict get $r layout] : ""}]
+    }
+    foreach rel [dict get $d layouts] {
         set f [file join [ivdl::top] $rel]
         if {[file isfile $f]} { return $f }
     }
     return ""
 }
 
-# "not yet available" reason for a block without layout.
+# The extracted LVS netlist beside a Magic layout (.../magic/layout/CELL.mag
+# -> .../magic/check/CELL_lvs.spice, where lib/magic_checks.tcl writes it), or "".
+proc lab5::lvs_netlist_of {b} {
+    set lay [layout_of $b]
+    if {$lay eq "" || ![string match *.mag $lay]} { return "" }
+    set cell [dict get [blocks] $b cell]
+    set f [file join [file dirname [file dirname $lay]] check ${cell}_lvs.spice]
+    return [expr {[file isfile $f] ? $f : ""}]
+}
+
+# Reason for a block without layout: "not yet available" when nothing
+# builds it, else why its sign-off flow gave none.
 proc lab5::missing_layout {b} {
     set d [dict get [blocks] $b]
+    if {[dict exists $d flow]} {
+        set r [signoff_layout $b]
+        return "layout of $b not signed off: [dict get $r why] ([dict get $d made_by], log [dict get $r log])"
+    }
     return "layout of $b not yet available: no [join [dict get $d layouts] " or "] (made by [dict get $d made_by])"
+}
+
+# Key of a flow block's sources: md5 over the names and contents of every
+# file under its sources (sorted), so an edit anywhere re-runs the flow.
+proc lab5::sources_key {b} {
+    package require md5
+    set files {}
+    foreach rel [dict get [blocks] $b sources] {
+        set p [file join [ivdl::top] $rel]
+        if {[file isfile $p]} { lappend files $p; continue }
+        lappend files {*}[split [string trim [exec find $p -type f -not -name *.pyc]] \n]
+    }
+    set ctx [md5::MD5Init]
+    foreach f [lsort $files] {
+        md5::MD5Update $ctx "[string range $f [string length [ivdl::top]] end]\n"
+        set fh [open $f rb]; md5::MD5Update $ctx [read $fh]; close $fh
+    }
+    return [string tolower [string range [md5::Hex [md5::MD5Final $ctx]] 0 11]]
+}
+
+# Run (or reuse) a block's sign-off flow.  The run goes into
+# build/lab5/layouts/BLOCK-KEY (KEY = sources_key), its verdict into
+# result.tcl there; a second grader asking for the same key waits for the
+# first (lock file with the owner's pid) instead of running it twice.
+# Returns dict ok 0|1 layout MAG why TEXT log FILE seconds S cached 0|1.
+proc lab5::signoff_layout {b} {
+    variable signoff_memo
+    if {[info exists signoff_memo($b)]} { return $signoff_memo($b) }
+    set d [dict get [blocks] $b]
+    set cell [dict get $d cell]
+    set key [sources_key $b]
+    set dir [ivdl::build lab5 layouts $b-$key]
+    set res [file join $dir result.tcl]
+    set lock [file join [file dirname $dir] $b-$key.lock]
+    set waited 0
+    while {![file exists $res]} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} fh]} {
+            puts $fh [pid]; close $fh
+            set r [_run_signoff $b $dir]
+            set fh [open $res.tmp w]; puts -nonewline $fh $r; close $fh
+            file rename -force $res.tmp $res
+            file delete $lock
+            # runs of older sources are of no use any more
+            foreach old [glob -nocomplain -type d -directory [file dirname $dir] $b-*] {
+                if {$old ne $dir} { file delete -force $old }
+            }
+            break
+        }
+        # another grader is running this flow: wait, unless it died
+        set owner ""
+        catch { set fh [open $lock r]; set owner [string trim [read $fh]]; close $fh }
+        if {$owner ne "" && ![file exists /proc/$owner]} { file delete $lock; continue }
+        if {$waited == 0} { puts stderr "lab5: waiting for the $b sign-off flow run by pid $owner" }
+        after 5000
+        incr waited 5
+        if {$waited > 2400} { return [dict create ok 0 layout "" why "waited $waited s for the $b flow of pid $owner" log $lock seconds 0 cached 0] }
+    }
+    set fh [open $res r]; set r [read $fh]; close $fh
+    if {![dict exists $r cached]} { dict set r cached 1 }
+    set signoff_memo($b) $r
+    return $r
+}
+
+proc lab5::_run_signoff {b dir} {
+    set d [dict get [blocks] $b]
+    set cell [dict get $d cell]
+    file delete -force $dir
+    file mkdir $dir
+    set log [file join $dir flow.log]
+    set flow [dict get $d flow]
+    set script [file join [ivdl::top] [lindex $flow 0]]
+    puts stderr "lab5: running the $b sign-off flow ([lindex $flow 0]) into $dir"
+    set t0 [clock milliseconds]
+    set rc [catch {exec timeout -k 5 2400 tclsh $script {*}[lrange $flow 1 end] -work [file join $dir work] \
+                       < /dev/null >& $log} msg]
+    set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set fh [open $log r]; set text [read $fh]; close $fh
+    set rows [regexp -all -inline -line {^(?:PASS|FAIL)\s+\S+.*$} $text]
+    set fails [lsearch -all -inline -glob $rows FAIL*]
+    set mag [file join $dir work magic layout $cell.mag]
+    set why ""
+    if {$rc} {
+        set why "flow exited non-zero[expr {[llength $fails] ? "" : ": [string range [string trim $msg] end-200 end]"}]"
+    }
+    if {![llength $rows]} { set why [string trim "$why; the flow printed no sign-off row" "; "] }
+    if {[llength $fails]} {
+        set why [string trim "$why; [join [lmap l [lrange $fails 0 2] {regsub -all {\s+} [string range $l 0 140] " "}] "; "]" "; "]
+    }
+    if {$why eq "" && ![file isfile $mag]} { set why "the flow left no $cell.mag" }
+    set ok [expr {$why eq ""}]
+    return [dict create ok $ok layout [expr {$ok ? $mag : ""}] why $why log $log seconds $secs cached 0 \
+                rows [lmap l $rows {lrange $l 0 2}]]
 }
 
 # ---------------------------------------------------------------- netlists
@@ -196,12 +319,12 @@ proc lab5::magic_view {mode cell dir args} {
         set e ""; regexp -line {^Error[^\n]*} $text e
         error "Magic ($mode) did not finish: $e (see [file join $dir magic.log])"
     }
-    set ports {}; set uses {}
-    foreach {- i n u} [regexp -all -inline -line {^VIEW_PORT (\d+) (\S+) (\S+)} $text] {
-        lappend ports $n; dict set uses $n $u
+    set ports {}; set uses {}; set classes {}
+    foreach {- i n u c} [regexp -all -inline -line {^VIEW_PORT (\d+) (\S+) (\S+) (\S+)} $text] {
+        lappend ports $n; dict set uses $n $u; dict set classes $n $c
     }
     if {![regexp -line {^VIEW_BBOX (\S+) (\S+)} $text -> w h]} { error "Magic ($mode) printed no bounding box" }
-    set r [dict create ports $ports uses $uses bbox [list $w $h]]
+    set r [dict create ports $ports uses $uses classes $classes bbox [list $w $h]]
     if {$mode eq "write"} {
         set lef [file join $dir $cell.lef]
         if {![file exists $lef]} { error "Magic wrote no $cell.lef" }
@@ -214,8 +337,27 @@ proc lab5::magic_view {mode cell dir args} {
 # and modification time): the view is a function of the layout alone, so
 # grading a second submission does not re-read a P&R GDS.  Returns the
 # same dict as magic_view (the LEF in dir).
+# Directions and uses the LEF carries, from the hand-over's reference symbol
+# of the block (Lab 1's for the leaf): lines "NAME CLASS USE", or "" when the
+# block has no symbol (the counters: their P&R ports keep what OpenROAD gave).
+proc lab5::port_dirs {cell} {
+    variable here
+    set sym [expr {$cell eq "delaycell" ? [file join $here .. lab1-delaycell reference delaycell.sym] \
+                       : [file join $here reference $cell.sym]}]
+    if {![file isfile $sym] || [catch {sym_pins $sym} pins]} { return "" }
+    set l {}
+    foreach p $pins {
+        lassign $p n d
+        set use [expr {$n eq "VDD" ? "power" : ($n eq "VSS" ? "ground" : "signal")}]
+        set class [dict get {in input out output inout bidirectional} $d]
+        lappend l "$n $class $use"
+    }
+    return [join $l \n]
+}
+
 proc lab5::layout_view {cell layout dir} {
-    set key [list $layout [file size $layout] [file mtime $layout] [_slurp [file join $::lab5::here lef_magic.tcl]]]
+    set dirs [port_dirs $cell]
+    set key [list $layout [file size $layout] [file mtime $layout] [_slurp [file join $::lab5::here lef_magic.tcl]] $dirs]
     set cdir [ivdl::build lab5 views $cell]
     set cf [file join $cdir view.tcl]
     if {[file exists $cf]} {
@@ -229,7 +371,14 @@ proc lab5::layout_view {cell layout dir} {
             return $v
         }
     }
-    set v [magic_view write $cell $dir IVDL_LAYOUT $layout]
+    set extra {}
+    if {$dirs ne ""} {
+        file mkdir $cdir
+        set df [file join $cdir port_dirs.txt]
+        set fh [open $df w]; puts $fh $dirs; close $fh
+        set extra [list IVDL_PORT_DIRS_FILE $df]
+    }
+    set v [magic_view write $cell $dir IVDL_LAYOUT $layout {*}$extra]
     file copy -force [dict get $v lef] [file join $cdir $cell.lef]
     set keep $v; dict set keep lef [file join $cdir $cell.lef]
     set fh [open $cf w]; puts -nonewline $fh [dict create key $key view $keep]; close $fh
@@ -247,8 +396,26 @@ proc lab5::lef_parse {file cell} {
     set body [string range $t $i $j]
     if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> w h]} { error "MACRO $cell has no SIZE" }
     set pins {}
-    foreach {- p} [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} $body] { lappend pins $p }
-    return [dict create pins $pins size [list $w $h]]
+    set info {}
+    # each PIN ... END name block (line by line: a regexp over a P&R LEF is slow):
+    # DIRECTION, USE, and the shapes and layers of its PORT
+    set cur ""; set obs 0
+    foreach line [split $body \n] {
+        set l [string trim $line]
+        if {$cur eq ""} {
+            if {[regexp {^PIN\s+(\S+)$} $l -> cur]} {
+                lappend pins $cur
+                dict set info $cur [dict create direction "" use "" shapes 0 layers {}]
+            } elseif {$l eq "OBS"} { set obs 1 }
+            continue
+        }
+        if {$l eq "END $cur"} { set cur ""; continue }
+        if {[regexp {^DIRECTION\s+(\S+)\s*;} $l -> x]} { dict set info $cur direction $x }
+        if {[regexp {^USE\s+(\S+)\s*;} $l -> x]} { dict set info $cur use $x }
+        if {[regexp {^(RECT|POLYGON)\M} $l]} { dict set info $cur shapes [expr {[dict get $info $cur shapes] + 1}] }
+        if {[regexp {^LAYER\s+(\S+)\s*;} $l -> x] && $x ni [dict get $info $cur layers]} { dict lappend info $cur layers $x }
+    }
+    return [dict create pins $pins size [list $w $h] info $info obs $obs]
 }
 
 # Compare a LEF with the layout it came from.  layout: dict from magic_view write.
@@ -266,6 +433,25 @@ proc lab5::lef_check {lef cell layout dir} {
             set miss [lmap x $lp { if {$x in $got} continue; set x }]
             set extra [lmap x $got { if {$x in $lp} continue; set x }]
             lappend notes "$what differs from the layout ports: missing {$miss} extra {$extra}"
+        }
+    }
+    # every pin has a shape on a layer; the macro has an obstruction
+    dict for {pin x} [dict get $p info] {
+        if {[dict get $x shapes] == 0} { set ok 0; lappend notes "PIN $pin has no shape (no RECT/POLYGON in its PORT)" }
+    }
+    if {![dict get $p obs]} { set ok 0; lappend notes "MACRO $cell has no OBS (obstruction) section" }
+    # directions and uses as set from the symbol (where the layout view has them)
+    set lefdir {input INPUT output OUTPUT bidirectional INOUT}
+    if {[dict exists $layout classes]} {
+        dict for {pin c} [dict get $layout classes] {
+            if {![dict exists $p info $pin]} continue
+            set want [expr {[dict exists $lefdir $c] ? [dict get $lefdir $c] : ""}]
+            set got [dict get $p info $pin direction]
+            if {$want ne "" && $got ne $want} { set ok 0; lappend notes "PIN $pin DIRECTION '$got', the symbol says $want" }
+            set u [string toupper [dict get $layout uses $pin]]
+            if {$u in {POWER GROUND} && [dict get $p info $pin use] ne $u} {
+                set ok 0; lappend notes "PIN $pin USE '[dict get $p info $pin use]', expected $u"
+            }
         }
     }
     lassign [dict get $layout bbox] lw lh
@@ -291,7 +477,14 @@ proc lab5::verilog_edges {files s dir} {
     set bench [file join $here benches tb_sequence.v]
     set cmd [concat [list iverilog -g2012 -o [file join $dir seq.vvp]] $files [list $counters $bench]]
     if {[catch {exec {*}$cmd 2>@1} msg]} { error "iverilog: [string range $msg 0 400]" }
-    if {[catch {exec timeout 120 vvp -n [file join $dir seq.vvp] +S=$s 2>@1} out]} {
+    # the bench takes well under a second: a model that hangs is killed
+    # (120 s, or IVDL_JOB_TIMEOUT when smaller)
+    set tmo 120
+    if {[info exists ::env(IVDL_JOB_TIMEOUT)] && [string is integer -strict $::env(IVDL_JOB_TIMEOUT)]} {
+        set tmo [expr {min($tmo, max(1, $::env(IVDL_JOB_TIMEOUT)))}]
+    }
+    if {[catch {exec timeout -k 2 $tmo vvp -n [file join $dir seq.vvp] +S=$s 2>@1} out]} {
+        if {[regexp {^\s*$} $out]} { set out "killed after $tmo s (a model that never reaches the third out edge?)" }
         error "vvp: [string range $out 0 400]"
     }
     if {![regexp -line {^DONE$} $out]} {

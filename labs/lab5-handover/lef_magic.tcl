@@ -4,6 +4,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lef_magic.tcl
 #     loads the layout (a .mag beside its subcells, or a GDS), prints its ports
 #     and bounding box, writes OUTDIR/CELL.lef (`lef write`)
+#     IVDL_PORT_DIRS_FILE=/abs/file (optional): lines "NAME CLASS USE" set on
+#     the ports before the LEF is written (DIRECTION and USE of each PIN)
 #   IVDL_MODE=read IVDL_LEF=/abs/CELL.lef IVDL_CELL=CELL IVDL_OUTDIR=/abs/dir ...
 #     reads the LEF into an empty session (`lef read`) and prints the same
 #     lines for the macro it made
@@ -48,6 +50,24 @@ if {$mode eq "write"} {
     }
     load $cell
     units internal
+    # pin directions and uses for the LEF (the hand-over's symbol: in ->
+    # INPUT, out -> OUTPUT, supplies USE POWER / GROUND), set on this copy
+    # only: lines "NAME CLASS USE"
+    if {[info exists ::env(IVDL_PORT_DIRS_FILE)]} {
+        set fh [open $::env(IVDL_PORT_DIRS_FILE) r]; set dirs [read $fh]; close $fh
+        select top cell
+        set p [port first]
+        while {$p ne "" && $p >= 0} {
+            set n [port $p name]
+            foreach line [split $dirs \n] {
+                if {[lindex $line 0] eq $n} {
+                    port $p class [lindex $line 1]
+                    port $p use [lindex $line 2]
+                }
+            }
+            set p [port $p next]
+        }
+    }
     view_report
     lef write [file join $outdir $cell.lef]
 } elseif {$mode eq "read"} {
