@@ -168,3 +168,50 @@ proc ivdl::grade::check_verilog {files top ports dir {extra {}} {smoke 10}} {
     }
     return [list 1 ""]
 }
+
+# Check the subcircuit calls of SPICE netlists before any simulation or
+# layout (milliseconds): every X line calls a subcircuit one of FILES
+# defines, with as many nodes as its pins, or a kit device with its terminal
+# count (sky130_fd_pr__ fets 4, resistors 3).  A line cut short or a typo'd
+# cell name fails here with the line, instead of as an ngspice or LVS error
+# minutes later.  Returns {ok reason}.
+proc ivdl::grade::check_instances {files} {
+    set pins {}
+    set texts {}
+    foreach f $files {
+        set fh [open $f r]; fconfigure $fh -encoding binary; set t [read $fh]; close $fh
+        regsub -all {\n\+} $t " " t
+        dict set texts $f $t
+        foreach {- c rest} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)(.*)$} $t] {
+            dict set pins [string tolower $c] [llength [lmap w $rest { if {[string first = $w] >= 0} continue; set w }]]
+        }
+    }
+    dict for {f t} $texts {
+        set n 0
+        foreach line [split $t \n] {
+            incr n
+            if {![regexp -nocase {^\s*(x\S*)\s+(.*)$} $line -> inst rest]} continue
+            # strip inline comments; tokens before the first param= are nodes + cell
+            regsub {\s[;$].*$} $rest "" rest
+            set words {}
+            foreach w $rest { if {[string first = $w] >= 0} break; lappend words $w }
+            set cell [string tolower [lindex $words end]]
+            set nodes [expr {[llength $words] - 1}]
+            if {[dict exists $pins $cell]} {
+                set want [dict get $pins $cell]
+            } elseif {[regexp {^sky130_fd_pr__(nfet|pfet)_} $cell]} {
+                set want 4
+            } elseif {[regexp {^sky130_fd_pr__res_} $cell]} {
+                set want 3
+            } elseif {[string match sky130_* $cell]} {
+                continue
+            } else {
+                return [list 0 "[file tail $f]: $inst calls subcircuit '[lindex $words end]', which no file defines (a line cut short or a name mistyped?)"]
+            }
+            if {$nodes != $want} {
+                return [list 0 "[file tail $f]: $inst connects $nodes nodes, subcircuit [lindex $words end] has $want pins"]
+            }
+        }
+    }
+    return [list 1 ""]
+}

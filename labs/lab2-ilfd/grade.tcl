@@ -54,6 +54,12 @@ if {$sch_ok} {
         }
     }
 }
+# every subcircuit call resolves, with the right node count (a line cut short fails
+# here, in milliseconds, not in the layout flow and the benches)
+if {$sch_ok} {
+    lassign [ivdl::grade::check_instances [list [file join $sub ilfd.spice] [file join $sub ilfd_bias.spice] $leaf(leafsch)]] sch_ok why
+    if {!$sch_ok} { set sch_why $why }
+}
 
 # ---- layout: draw, DRC, LVS, layout check, area, RC extraction
 set rc_spice ""

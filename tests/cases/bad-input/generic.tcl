@@ -11,9 +11,13 @@
 #   wrong_pin_order wrong_pin_names non_ascii_netlist nonconvergent
 #   runs_forever huge_timestep
 # readonly_non_ascii_name is run by test_bad_input.tcl itself.  Lab-specific
-# makers: badinput_<lab>_make (tests/cases/bad-input/<lab>.tcl).
+# makers: badinput_<lab>_make (tests/cases/bad-input/<lab>.tcl); a grader
+# whose submission is Verilog (kind verilog: Labs 4 and 5) gets only
+# empty_folder, no_such_folder and wrong_file_name here, the rest from its
+# maker (Verilog syntax error, port names, non-ASCII names, a zero-delay
+# loop, and Lab 5's symbol and LEF files).
 set badinput_top [file normalize [file join [file dirname [info script]] .. .. ..]]
-source [file join [file dirname [info script]] lab1.tcl]
+foreach badinput_f {lab1.tcl lab2.tcl lab4.tcl lab5.tcl} { source [file join [file dirname [info script]] $badinput_f] }
 
 proc badinput_graders {} {
     set t $::badinput_top
@@ -23,7 +27,18 @@ proc badinput_graders {} {
                   rows {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs}] \
         lab3 [dict create grader [file join $t labs lab3-prescaler grade.tcl] \
                   ref [file join $t labs lab3-prescaler reference] netlist prescaler.spice cell prescaler \
-                  rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}]]
+                  rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}] \
+        lab2 [dict create grader [file join $t labs lab2-ilfd grade.tcl] \
+                  ref [file join $t labs lab2-ilfd reference] netlist ilfd.spice cell ilfd \
+                  rows {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current
+                        ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}] \
+        lab4 [dict create grader [file join $t labs lab4-divider grade.tcl] \
+                  ref [file join $t labs lab4-divider reference] netlist counters.v cell divider_counters kind verilog \
+                  rows {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs
+                        chain_ratio counters_mc_slack chain_519_sequence}] \
+        lab5 [dict create grader [file join $t labs lab5-handover grade.tcl] \
+                  ref [file join $t labs lab5-handover reference] netlist prescaler_3233.v cell prescaler_3233 kind verilog \
+                  rows {handover_sequence handover_symbol handover_lef handover_datasheet}]]
 }
 
 proc badinput_table {} {
@@ -52,6 +67,36 @@ proc badinput_table {} {
         {lab3 nonconvergent       {ngspice: .*(timestep too small|singular|converge|iteration limit)}}
         {lab3 runs_forever        {timed out after}}
         {lab3 huge_timestep       {test-bench card '\.tran}}
+        {lab2 empty_folder        {missing file ilfd.spice}}
+        {lab2 no_such_folder      {does not exist}}
+        {lab2 wrong_file_name     {missing file ilfd.spice}}
+        {lab2 spice_syntax_error  {ilfd.spice: X1 calls subcircuit 'VSS', which no file defines}}
+        {lab2 wrong_pin_order     {pins are .* expected}}
+        {lab2 wrong_pin_names     {pins are .* expected}}
+        {lab2 non_ascii_netlist   {non-ASCII}}
+        {lab2 nonconvergent       {element Vshort is not a kit device}}
+        {lab2 runs_forever        {element Vclk is not a kit device}}
+        {lab2 huge_timestep       {test-bench card '\.tran}}
+        {lab2 magic_script_error  {layout script wrote no ilfd.mag}}
+        {lab2 mag_does_not_load   {ilfd.mag did not load}}
+        {lab4 empty_folder        {missing file counters.v}}
+        {lab4 no_such_folder      {does not exist}}
+        {lab4 wrong_file_name     {missing file counters.v}}
+        {lab4 verilog_syntax_error {iverilog cannot compile it: counters.v:\d+: syntax error}}
+        {lab4 wrong_port_names    {module divider_counters has no port 'rst_n'}}
+        {lab4 wrong_module_name   {counters.v has no module divider_counters}}
+        {lab4 non_ascii_names     {counters.v has non-ASCII characters in its code}}
+        {lab4 runs_forever        {did not finish in \d+ s: a zero-delay loop}}
+        {lab5 empty_folder        {missing file prescaler_3233.v}}
+        {lab5 no_such_folder      {does not exist}}
+        {lab5 wrong_file_name     {missing file prescaler_3233.v}}
+        {lab5 verilog_syntax_error {prescaler_3233.v: iverilog cannot compile it: prescaler_3233.v:\d+: syntax error}}
+        {lab5 wrong_port_names    {prescaler_3233.v: module prescaler_3233 has no port 'mc'}}
+        {lab5 non_ascii_names     {prescaler_3233.v has non-ASCII characters in its code}}
+        {lab5 runs_forever        {did not finish in \d+ s: a zero-delay loop}}
+        {lab5 symbol_not_xschem   {prescaler.sym: prescaler.sym is not a subcircuit symbol}}
+        {lab5 lef_not_lef         {lef/prescaler.lef: prescaler.lef has no MACRO prescaler}}
+        {lab5 lef_unknown_cell    {lef/prescaler_v2.lef: not a LEF of the hand-over}}
     }
 }
 
@@ -79,6 +124,16 @@ proc badinput_make {lab case dir} {
         no_such_folder { return }
     }
     file copy [dict get $g ref] $dir
+    # a Verilog submission: its own makers (the SPICE cases below do not apply)
+    if {[dict exists $g kind] && [dict get $g kind] eq "verilog"} {
+        if {$case eq "wrong_file_name"} {
+            set f [file join $dir [dict get $g netlist]]
+            file rename $f [file rootname $f].sv
+            return
+        }
+        badinput_${lab}_make $case $dir
+        return
+    }
     set net [dict get $g netlist]
     set sp [file join $dir $net]
     set cell [dict get $g cell]
