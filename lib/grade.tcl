@@ -215,3 +215,39 @@ proc ivdl::grade::check_instances {files} {
     }
     return [list 1 ""]
 }
+
+# Run a submission's Magic layout script once, before the sign-off flow and
+# the benches, and check that it writes CELL.mag and that the file loads in
+# Magic with some layout in it (seconds for a leaf or an array).  A script
+# that stops halfway or hands over a file that is not a Magic layout fails
+# every row here, instead of after minutes of benches.  env: the script's
+# environment (IVDL_OUTDIR is set to DIR/layout).  Returns {ok reason}.
+proc ivdl::grade::check_magic_script {script cell dir {env {}} {timeout 300}} {
+    if {[info exists ::env(IVDL_JOB_TIMEOUT)] && [string is integer -strict $::env(IVDL_JOB_TIMEOUT)]} {
+        set timeout [expr {min($timeout, max(10, $::env(IVDL_JOB_TIMEOUT)))}]
+    }
+    file delete -force $dir
+    set laydir [file join $dir layout]
+    file mkdir $laydir
+    lassign [ivdl::eda::magic $laydir $script [dict merge $env [dict create IVDL_OUTDIR $laydir]] $timeout] code text
+    if {![file exists [file join $laydir $cell.mag]]} {
+        # Magic reports a script error as 'Error parsing "FILE": MESSAGE'
+        set err ""
+        regexp -line {^Error parsing "[^"]*": (.*)$} $text -> err
+        return [list 0 "layout script wrote no $cell.mag[expr {$code == 124 ? " (timed out after $timeout s)" : ""}]: [string trim $err]"]
+    }
+    # load it from a copy (Magic may write into the folder it loads from)
+    set ld [file join $dir load]
+    file mkdir $ld
+    foreach f [glob -directory $laydir *.mag] { file copy -force $f $ld }
+    set chk [file join $dir load_check.tcl]
+    set fh [open $chk w]
+    puts $fh "cd [list $ld]\nload [list $cell]\nselect top cell\nset bb \[box values\]\n"
+    puts $fh "if {\[lindex \$bb 2\] - \[lindex \$bb 0\] > 1 && \[lindex \$bb 3\] - \[lindex \$bb 1\] > 1} { puts LOAD_OK } else { puts LOAD_EMPTY }\nquit -noprompt"
+    close $fh
+    lassign [ivdl::eda::magic $ld $chk {} 60] code text
+    if {![regexp -line {^LOAD_OK} $text]} {
+        return [list 0 "$cell.mag did not load in Magic or holds no layout (is it a Magic .mag file?)"]
+    }
+    return [list 1 ""]
+}

@@ -46,6 +46,7 @@ foreach c [badinput_table] {
         if {$code != 1} { error "exit code $code, expected 1\n$out" }
         if {[tree_state $d] ne $before} { error "the submission folder changed" }
         if {$secs > $bad_run_timeout} { error "took $secs s" }
+        set ::bad_out($lab,$case) [bad_rows $out]
         dict incr bad_handled $lab.ok
         expr 1
     }
@@ -53,34 +54,51 @@ foreach c [badinput_table] {
 
 # Read-only folder with a non-ASCII name: grades exactly like the same
 # submission writable under a plain name (same row lines), writes nothing.
-# Lab 1 from its reference (the rows PASS), the others from their template.
+# The submission is one of the cases above, whose writable run gave the row
+# lines to compare with (graded once more only when that case was not run):
+# Lab 1's huge_timestep (the reference with a .tran card left in: the whole
+# layout flow, Magic, KLayout and LVS, runs from the read-only folder), the
+# others' templates (graded as they are).  The reference itself used to be
+# graded twice here (270 s of the stage's 500 s).
+proc bad_readonly_source {lab} {
+    return [dict get {lab1 huge_timestep lab2 template lab3 template lab4 template lab5 template} $lab]
+}
 foreach lab [dict keys [badinput_graders]] {
     dict incr bad_handled $lab.total
     test "bad input $lab readonly_non_ascii_name: read-only folder 'L\u00f6sung \u00fcbung' grades like the writable copy" {
         set g [dict get [badinput_graders] $lab]
-        set src [expr {$lab eq "lab1" ? [dict get $g ref] : [file join [file dirname [dict get $g ref]] template]}]
-        set plain [file join $bad_dir $lab readonly_plain]
+        set what [bad_readonly_source $lab]
         set d [file join $bad_dir $lab "L\u00f6sung \u00fcbung"]
-        foreach x [list $plain $d] {
-            if {[file exists $x]} { exec chmod -R u+w $x }
-            file delete -force $x
-            file copy $src $x
+        if {[file exists $d]} { exec chmod -R u+w $d }
+        file delete -force $d
+        if {$what eq "template"} {
+            file copy [file join [file dirname [dict get $g ref]] template] $d
+        } else {
+            badinput_make $lab $what $d
         }
         exec chmod -R a-w $d
         set before [tree_state $d]
         # the benches' own job timeouts: this case is about the folder, not a hang
         lassign [bad_grade $lab $d [file join $bad_dir work $lab readonly] 0] code out
-        lassign [bad_grade $lab $plain [file join $bad_dir work $lab readonly_plain] 0] pcode pout
         set after [tree_state $d]
         exec chmod -R u+w $d
-        set ro [bad_rows $out]; set rw [bad_rows $pout]
+        set key $lab,$what
+        if {![info exists ::bad_out($key)]} {
+            set plain [file join $bad_dir $lab readonly_plain]
+            if {[file exists $plain]} { exec chmod -R u+w $plain }
+            file delete -force $plain
+            if {$what eq "template"} { file copy [file join [file dirname [dict get $g ref]] template] $plain } else { badinput_make $lab $what $plain }
+            lassign [bad_grade $lab $plain [file join $bad_dir work $lab readonly_plain] 0] pcode pout
+            set ::bad_out($key) [bad_rows $pout]
+        }
+        set ro [bad_rows $out]; set rw $::bad_out($key)
         if {$ro ne $rw} {
             set diff {}
             foreach a $ro b $rw { if {$a ne $b} { lappend diff "read-only: $a" "writable:  $b" } }
             error "rows differ:\n[join [lrange $diff 0 3] \n]"
         }
         if {$after ne $before} { error "the submission folder changed" }
-        if {$code != $pcode} { error "exit $code, writable copy $pcode" }
+        if {$code != 1} { error "exit $code, expected 1 (the writable copy FAILs)" }
         dict incr bad_handled $lab.ok
         expr 1
     }

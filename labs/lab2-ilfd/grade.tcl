@@ -60,6 +60,18 @@ if {$sch_ok} {
     lassign [ivdl::grade::check_instances [list [file join $sub ilfd.spice] [file join $sub ilfd_bias.spice] $leaf(leafsch)]] sch_ok why
     if {!$sch_ok} { set sch_why $why }
 }
+# the layout script runs to its end and its ilfd.mag loads (Magic, seconds): a
+# script that stops halfway or a .mag that is not one fails every row here,
+# before the sign-off flow and the benches (the flow draws it once more)
+if {$sch_ok && "layout_ilfd.tcl" ni $missing} {
+    set fh [open [file join $sub layout_ilfd.tcl] r]; set t [read $fh]; close $fh
+    if {![regexp -line {^[^#]*\mTODO\M.*$} $t]} {
+        set lenv [dict create IVDL_SIZES $leaf(sizes) IVDL_ILFD_SPICE [file join $sub ilfd.spice] \
+                      IVDL_BIAS_SPICE [file join $sub ilfd_bias.spice] IVDL_REPO [ivdl::top] IVDL_LEAF_SCRIPT $leaf(leafscript)]
+        lassign [ivdl::grade::check_magic_script [file join $sub layout_ilfd.tcl] ilfd [file join $work check] $lenv] ok why
+        if {!$ok} { fail_all [concat $sim_rows $lay_rows] $why; done }
+    }
+}
 
 # ---- layout: draw, DRC, LVS, layout check, area, RC extraction
 set rc_spice ""

@@ -300,9 +300,21 @@ lappend L "" "## Pins (xschem symbols in \`labs/lab5-handover/reference/\`)" ""
 foreach b {divider ilfd prescaler} {
     set sym [file join $here reference $b.sym]
     if {[catch {lab5::sym_pins $sym} pins]} { lappend L "$b: $pins" ""; continue }
-    lappend L "**$b** ([llength $pins] pins, symbol order)" ""
-    lappend L "| pin | direction |" "|---|---|"
-    foreach p $pins { lappend L "| [lindex $p 0] | [lindex $p 1] |" }
+    # the LEF the grader wrote from the signed-off layout, where there is one
+    set info {}
+    set lef [file join [ivdl::top] build lab5 lef $b.lef]
+    if {[file exists $lef] && ![catch {lab5::lef_parse $lef $b} lp]} { set info [dict get $lp info] }
+    lappend L "**$b** ([llength $pins] pins, symbol order[expr {[dict size $info] ? "; LEF columns from build/lab5/lef/$b.lef" : "; no LEF yet"}])" ""
+    lappend L "| pin | direction | LEF DIRECTION / USE | LEF pin layers |" "|---|---|---|---|"
+    foreach p $pins {
+        set n [lindex $p 0]
+        if {[dict exists $info $n]} {
+            set x [dict get $info $n]
+            lappend L "| $n | [lindex $p 1] | [dict get $x direction] / [dict get $x use] | [join [dict get $x layers] {, }] |"
+        } else {
+            lappend L "| $n | [lindex $p 1] | - | - |"
+        }
+    }
     lappend L ""
 }
 

@@ -63,7 +63,7 @@ proc lab5::blocks {} {
             schematic labs/lab4-divider/reference/divider.spice symbol divider.sym
             layouts {build/lab4/divider/magic/layout/divider.mag
                      build/grade/lab4/reference/divider/magic/layout/divider.mag}
-            made_by "a whole-divider layout (none planned yet)"
+            made_by "a top-level assembly of the ILFD, prescaler and counters layouts: not drawn yet (open in Lab 5 README)"
         }
     }
 }
