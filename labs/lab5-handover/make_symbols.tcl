@@ -4,13 +4,12 @@
 # them against the .subckt, xschem and the layout):
 #   tclsh labs/lab5-handover/make_symbols.tcl ?OUTDIR?
 # Pin order = the .subckt's where one exists (xschem netlists the symbol's
-# pins in file order).  The ILFD's netlist is not on this branch yet: its
-# list below is the Lab 2 interface (labs/lab2-ilfd/reference/INTERFACE.md
-# on the Lab 2 branch: phases o1p..o4n, VBN/VBP monitor pins) and is read
-# from labs/lab2-ilfd/reference/ilfd.spice once that lands.  The whole
+# pins in file order).  The ILFD's pins are read from
+# labs/lab2-ilfd/reference/ilfd.spice (the list below is the Lab 2 interface,
+# INTERFACE.md, used only if that file is missing).  The whole
 # divider has no netlist or layout: its list is the hand-over's proposal
-# (RF pair, S, RST, OUT).  The grader FAILs both until layouts with these
-# ports land.
+# (RF pair, S, RST, OUT).  The grader FAILs its rows until a layout with these
+# ports lands.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl

@@ -33,25 +33,72 @@ symbols, LEF views and a datasheet, each checked by the grader.
 * `handover_symbol` — per symbol: pins = `.subckt` (names and order); xschem
   netlists a one-instance schematic with a net label named after each pin,
   and the instance line's nets must come in the `.subckt`'s order; pins = the
-  ports of the layout (Magic).  The Lab 1 leaf's own symbol is checked the
-  same way: the one block whose check runs end to end today.
+  ports of the layout (Magic); pins = the `.subckt` line of the extracted
+  netlist that LVS matched (`magic/check/CELL_lvs.spice` beside the layout),
+  names and order.  The Lab 1 leaf's own symbol is checked the same way.
 * `handover_lef` — per block with a layout: Magic `lef write` into
-  `build/lab5/lef/`, read back with Magic `lef read` and parsed as text; the
-  pins and the size (the P&R die area where the layout has one) equal the
-  layout's.
+  `build/lab5/lef/`, each PIN's DIRECTION and USE set from the hand-over's
+  symbol (in → INPUT, out → OUTPUT, VDD/VSS INOUT with USE POWER / GROUND;
+  on a copy of the layout, the lab's own files are not touched); read back
+  with Magic `lef read` and parsed as text: the pins and the size (the P&R
+  die area where the layout has one) equal the layout's, every PIN has
+  shapes, DIRECTION and USE as the symbol says, the macro has an OBS section.
 * `handover_datasheet` — the generator lists every spec row and writes every
   plot it names.
 
-A block whose layout has not landed fails its rows with
-`not yet available` (the list of paths looked at is in `handover.tcl`,
-`lab5::blocks`).  Today on this branch: the Lab 1 leaf (from the Lab 1
-grader) and the Lab 4 counters (from `counters_flow.tcl`'s P&R) exist; the
-ILFD (Lab 2), the prescaler layout (Lab 3) and a whole-divider layout do
-not.  The ILFD symbol follows the Lab 2 interface (`ilfd VDD VSS RFP RFN
-o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP`); `make_symbols.tcl` reads it from
-`labs/lab2-ilfd/reference/ilfd.spice` once that lands.  The divider symbol's
-pins (`VDD VSS RFP RFN S0 S1 S2 RST OUT`) are the hand-over's proposal: no
-netlist or layout of the whole divider exists yet.
+### Where the layouts come from
+
+| block | layout | how |
+|---|---|---|
+| delaycell (Lab 1) | `build/grade/lab1/reference/magic/layout/delaycell.mag` (or the Lab 1 test's) | left by the Lab 1 grader |
+| divider_counters (Lab 4) | the OpenROAD `6_final.gds` | left by the Lab 4 grader / `counters_flow.tcl` |
+| ilfd (Lab 2) | `build/lab5/layouts/ilfd-KEY/work/magic/layout/ilfd.mag` | `labs/lab2-ilfd/layout/flow.tcl signoff -rc 0` run by the hand-over |
+| prescaler (Lab 3) | `build/lab5/layouts/prescaler-KEY/work/magic/layout/prescaler.mag` | `labs/lab3-prescaler/layout_flow.tcl` run by the hand-over |
+| divider (whole) | none | not assembled: FAIL "not yet available" |
+
+The ILFD and the prescaler are taken through their own labs' sign-off flows
+(`lab5::signoff_layout`): KEY is the md5 of every file those flows read (the
+lab's layout scripts and reference netlists, the Lab 1 leaf for the ILFD,
+`lib/eda.tcl`, `lib/magic_checks.tcl`, `spec/spec.tcl`, ...), so a resized
+leaf or a buffer added to the prescaler re-runs the flow on the next grade,
+and the run is reused while nothing changed.  The layout is handed over only
+when every sign-off row of that flow PASSes (ILFD: Magic and KLayout DRC 0,
+LVS match, dummies/guard ring, area; prescaler: both DRC decks 0, LVS match
+with sizes); otherwise the symbol and LEF rows FAIL with the flow's failing
+rows.  Two graders asking at once share one run (a lock file with the
+owner's pid).  Measured on the shared machine: ILFD flow 32 s, prescaler
+flow 118 s (OpenROAD 33 s, Magic 90 s with RC extraction).
+
+Measured LEF / symbol check on this branch (Magic 8.3 `lef write`, read
+back with `lef read`):
+
+| block | pins | LEF SIZE (um) | read-back | symbol = .subckt = xschem = layout = LVS netlist |
+|---|---|---|---|---|
+| ilfd | 14 | 118.240 x 33.050 | pins and size equal; 14 PINs with DIRECTION/USE | match |
+| prescaler | 21 | 114.020 x 60.150 | pins and size equal; 21 PINs with DIRECTION/USE | match |
+
+The whole divider has no layout: assembling the ILFD, the prescaler and the
+counters (eight phase wires, MC, fck, reset of opposite polarity on the two
+blocks, supplies) into one DRC-clean (both decks) and LVS-clean top level was
+not started; its symbol row and LEF row FAIL with "not yet available".  The
+ILFD symbol is read from `labs/lab2-ilfd/reference/ilfd.spice`
+(`make_symbols.tcl`); the divider symbol's pins (`VDD VSS RFP RFN S0 S1 S2
+RST OUT`) are the hand-over's proposal: no netlist or layout of the whole
+divider exists yet.
+
+### Inputs checked first
+
+Before anything runs, the grader checks every file of the submission in one
+pass (seconds): the five files are there, the Verilog models have no TODO,
+are ASCII outside comments, compile with iverilog, have their ports
+(`prescaler_3233`: fin mc rst out; `divider`: fin rst s fck mc out; a
+wrapper connects them by name) and simulate 300 ns without hanging (a
+zero-delay loop is killed after 10 s, or `IVDL_JOB_TIMEOUT`); the symbols
+are ASCII xschem subcircuit symbols with named pins; any `lef/*.lef` is
+`lef/CELL.lef` of a hand-over block with its MACRO.  Any problem fails every
+row at once (the row of the broken file names its problem, the others say
+what to fix first), so a careless submission costs no transistor-level run
+and no layout flow (`tests/cases/bad-input/lab5.tcl`, 11 cases).
 
 A submission may hand in its own LEF views as `lef/CELL.lef`: the grader
 then checks those against the layout instead of the ones it writes.
