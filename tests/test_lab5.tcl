@@ -67,6 +67,13 @@ test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol
     foreach o $open { if {$o ni $seen} { error "expected-open row $o did not FAIL (remove it from the list?)" } }
     if {$nseq != 2} { error "expected 2 handover_sequence rows, got $nseq\n$out" }
     if {[lab5::layout_of delaycell] ne "" && ![regexp -line {^PASS  handover_symbol .*delaycell\.sym} $out]} { error "the leaf's symbol check did not PASS\n$out" }
+    # the ILFD (Lab 2) and prescaler (Lab 3) layouts are signed off: their symbol rows
+    # (= .subckt = xschem = layout ports = extracted LVS netlist) and LEF rows PASS
+    foreach {b lab} {ilfd lab2 prescaler lab3} {
+        if {[lab5::layout_of $b] eq ""} { error "$b: [lab5::missing_layout $b]" }
+        if {![regexp -line "^PASS  handover_symbol .*= LVS netlist.*$b\\.sym" $out]} { error "the $b symbol row did not PASS with the LVS netlist\n$out" }
+        if {![regexp -line "^PASS  handover_lef .*$b \\($lab\\)" $out]} { error "the $b LEF row did not PASS\n$out" }
+    }
     foreach id {handover_sequence handover_lef handover_datasheet} {
         if {![regexp -line "^PASS  $id" $out]} { error "no PASS row $id\n$out" }
     }
@@ -103,6 +110,12 @@ foreach c [lab5_cases] {
             grade {
                 set leaf_lef ""
                 if {[string match lef_* $name]} { set leaf_lef [dict get [lab5_leaf [file join $lab5_casedir leaf_$name]] lef] }
+                if {$name eq "ilfd_lef_wrong_direction"} {
+                    # the ILFD's LEF from its signed-off layout (the Lab 2 flow, run or reused)
+                    set lay [lab5::layout_of ilfd]
+                    if {$lay eq ""} { error "no signed-off ILFD layout: [lab5::missing_layout ilfd]" }
+                    set leaf_lef [dict get [lab5::layout_view ilfd $lay [file join $lab5_casedir ilfd_view]] lef]
+                }
                 lab5_case_make $name $d $leaf_lef
                 lassign [grade_lab5 $d -corners typical] code out
                 expect_rows $out [dict get $c fail] [dict get $c pass]
@@ -113,6 +126,9 @@ foreach c [lab5_cases] {
                     error "the cut LEF did not fail on its missing pin\n$out"
                 }
                 if {$name eq "mc_one_period_late" && ![regexp {\^} $out]} { error "no difference marked in the side-by-side print\n$out" }
+                if {$name eq "ilfd_lef_wrong_direction" && ![regexp -line {^FAIL  handover_lef .*PIN RFP DIRECTION 'OUTPUT', the symbol says INPUT.*ilfd \(lab2\), submitted lef/ilfd\.lef} $out]} {
+                    error "the ILFD LEF with a wrong direction did not fail on it\n$out"
+                }
                 expr {$code == 1}
             }
             lef {

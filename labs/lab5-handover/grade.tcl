@@ -265,7 +265,7 @@ foreach b {delaycell divider_counters ilfd prescaler divider} {
     lassign [lab5::lef_check $lef $cell $lv [file join $work lef $b read]] v notes
     lassign [dict get $lv bbox] w h
     ivdl::rows::row handover_lef $v $cond [expr {$v eq "match" ? \
-        "[llength [dict get $lv ports]] pins, $w x $h um, [file tail $lef]" : [join $notes "; "]}]
+        "[llength [dict get $lv ports]] pins[expr {[lab5::port_dirs $cell] ne "" ? " (DIRECTION/USE as the symbol)" : ""}], $w x $h um, OBS, read back, [file tail $lef]" : [join $notes "; "]}]
 }
 
 part_time LEF

@@ -15,6 +15,8 @@ proc lab5_cases {} {
          why "the leaf's LEF with the PIN block of RFN deleted: the read-back pin list misses a layout port"}
         {name lef_missing_pin_graded kind grade fail {handover_lef} pass {handover_sequence}
          why "the reference hand-over set with lef/delaycell.lef handed in, its PIN RFN deleted: the grader's LEF row fails on the leaf"}
+        {name ilfd_lef_wrong_direction kind grade fail {handover_lef} pass {handover_sequence}
+         why "lef/ilfd.lef handed in as Magic wrote it from the signed-off ILFD layout, but with RFP's DIRECTION turned to OUTPUT: the LEF row fails on the pin direction the symbol gives"}
         {name symbol_pin_swapped kind grade fail {handover_symbol} pass {handover_sequence}
          why "prescaler.sym with MC and RST swapped in order: xschem would netlist the instance with MC on the reset pin"}
     }
@@ -53,6 +55,16 @@ proc lab5_case_make {name dir {leaf_lef ""}} {
         lef_missing_pin_graded {
             file copy $::lab5_ref $dir
             lab5_case_make lef_missing_pin [file join $dir lef] $leaf_lef
+            return $dir
+        }
+        ilfd_lef_wrong_direction {
+            # leaf_lef: here the ILFD's LEF written from its signed-off layout
+            file copy $::lab5_ref $dir
+            file mkdir [file join $dir lef]
+            set fh [open $leaf_lef r]; set t [read $fh]; close $fh
+            set n [regsub {(\n\s*PIN RFP\n\s*)DIRECTION INPUT ;} $t "\\1DIRECTION OUTPUT ;" t]
+            if {$n != 1} { error "case ilfd_lef_wrong_direction: no 'PIN RFP / DIRECTION INPUT' in [file tail $leaf_lef]" }
+            set fh [open [file join $dir lef ilfd.lef] w]; puts -nonewline $fh $t; close $fh
             return $dir
         }
         lef_missing_pin {
