@@ -13,8 +13,8 @@ proc grade_lab5 {dir args} {
 }
 
 # Rows of the reference that FAIL today because a layout is not on this
-# branch yet (Lab 2 ILFD, Lab 3 prescaler, Lab 4 chain; the Lab 1 leaf and
-# the Lab 4 counters when their tests have not run before this file).  Pinned exactly: a
+# branch yet (the whole divider; the Lab 4 counters when the Lab 4 tests have
+# not run before this file).  Pinned exactly: a
 # block that lands must be removed from this list, and each of these rows
 # may fail for no other reason than the missing layout.
 proc lab5_expected_open {} {

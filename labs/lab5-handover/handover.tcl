@@ -29,9 +29,10 @@ proc lab5::blocks {} {
         delaycell {
             lab lab1 cell delaycell
             schematic labs/lab1-delaycell/reference/delaycell.spice symbol ""
-            layouts {build/grade/lab1/reference/magic/layout/delaycell.mag
-                     build/cases/lab1/work/reference/magic/layout/delaycell.mag}
-            made_by "Lab 1 grader"
+            flow {labs/lab5-handover/leaf_signoff.tcl}
+            sources {labs/lab5-handover/leaf_signoff.tcl labs/lab1-delaycell/reference
+                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
+            made_by "the Lab 1 leaf's layout sign-off (leaf_signoff.tcl: Lab 1 reference script, the Lab 1 grader's layout checks)"
         }
         divider_counters {
             lab lab4 cell divider_counters

@@ -61,3 +61,20 @@ under the wrong name, SPICE syntax error, pin order, pin names, non-ASCII
 netlist, non-convergent, runs forever, a test-bench `.tran` card left in)
 work on any grader whose submission is a SPICE subcircuit.  Lab-specific
 cases go in `cases/bad-input/<lab>.tcl` as `badinput_<lab>_make`.
+A grader whose submission is Verilog (`kind verilog` in `badinput_graders`:
+Labs 4 and 5) takes only the empty/no-such folder and wrong file name cases
+from the generic set and the rest from its maker.
+
+| grader | cases | what fails fast, before any flow |
+|---|---|---|
+| Lab 1 | 14 + read-only | (grader unchanged: the leaf's layout flow runs even when the netlist is broken) |
+| Lab 2 | 12 + read-only | pins, non-ASCII, bench cards, non-kit elements, subcircuit calls and node counts (`ivdl::grade::check_instances`), the Magic script run once and its `ilfd.mag` loaded (`check_magic_script`, ~3 s) |
+| Lab 3 | 10 + read-only | (as before) |
+| Lab 4 | 8 + read-only | `counters.v`: TODO, module name, ASCII code, iverilog compile, ports by name, a 300 ns simulation that must finish (`check_verilog`): no synthesis or P&R on a broken file |
+| Lab 5 | 10 + read-only | every file in one pass: Verilog as Lab 4, symbols parse as xschem subcircuit symbols, `lef/CELL.lef` names a hand-over block and holds its MACRO; no ngspice run, no layout flow |
+
+The read-only case grades one submission once: Lab 1 a copy of its
+`huge_timestep` case (the whole layout flow runs from the read-only folder),
+compared with the row lines the writable case gave in the table; the other
+labs their templates.  (It used to grade the Lab 1 reference twice, 270 s of
+the stage.)

@@ -16,6 +16,7 @@ symbols, LEF views and a datasheet, each checked by the grader.
 | `template/` | the student's start: `prescaler_3233.v` with TODOs, the rest as in the reference |
 | `benches/tb_sequence.v` | iverilog bench: fin-edge index of every fck and out rising edge after reset |
 | `benches/divider_seq.spice` | ngspice bench: transistor prescaler (Lab 3) + counters in kit cells (Lab 4 yosys netlist through `vlog2spice`), ideal 8-phase stand-in for the ILFD |
+| `leaf_signoff.tcl` | the Lab 1 leaf's layout half of the Lab 1 grader (draw, Magic DRC, KLayout, LVS), so the hand-over needs no Lab 1 grade before it |
 | `handover.tcl` | shared procs: the block list and where each layout is built, sequences, symbol pins, LEF write/read-back |
 | `lef_magic.tcl` | Magic batch: `lef write` of a layout (.mag or GDS) and `lef read` back, printing ports and size |
 | `datasheet.tcl` → `datasheet.md`, `*.png` | the datasheet, generated from `build/results/*.rows` (never typed) |
@@ -50,13 +51,13 @@ symbols, LEF views and a datasheet, each checked by the grader.
 
 | block | layout | how |
 |---|---|---|
-| delaycell (Lab 1) | `build/grade/lab1/reference/magic/layout/delaycell.mag` (or the Lab 1 test's) | left by the Lab 1 grader |
+| delaycell (Lab 1) | `build/lab5/layouts/delaycell-KEY/work/magic/layout/delaycell.mag` | `leaf_signoff.tcl` run by the hand-over: the Lab 1 reference script and the Lab 1 grader's layout checks (Magic drc(full), KLayout full deck, LVS with sizes), 19 s |
 | divider_counters (Lab 4) | the OpenROAD `6_final.gds` | left by the Lab 4 grader / `counters_flow.tcl` |
 | ilfd (Lab 2) | `build/lab5/layouts/ilfd-KEY/work/magic/layout/ilfd.mag` | `labs/lab2-ilfd/layout/flow.tcl signoff -rc 0` run by the hand-over |
 | prescaler (Lab 3) | `build/lab5/layouts/prescaler-KEY/work/magic/layout/prescaler.mag` | `labs/lab3-prescaler/layout_flow.tcl` run by the hand-over |
 | divider (whole) | none | not assembled: FAIL "not yet available" |
 
-The ILFD and the prescaler are taken through their own labs' sign-off flows
+The leaf, the ILFD and the prescaler are taken through their sign-off flows
 (`lab5::signoff_layout`): KEY is the md5 of every file those flows read (the
 lab's layout scripts and reference netlists, the Lab 1 leaf for the ILFD,
 `lib/eda.tcl`, `lib/magic_checks.tcl`, `spec/spec.tcl`, ...), so a resized
