@@ -59,7 +59,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; lock range and common band known open: the Lab 1 leaf is too slow once wiring and mux load are on it (RC-extracted ring locks /16 at tt, `labs/lab2-ilfd/handout.md`) |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, counters extracted from the layout) counts 512..519; the extracted N = 519 chain is open (no ILFD or prescaler layout yet, counters without wiring parasitics; the Lab 1 latch ring driving the prescaler mux miscounts) |
-| 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols, LEF (leaf, counters) and the generated datasheet; rows for the ILFD, prescaler and divider layouts FAIL "not yet available" until those layouts land |
+| 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF (Magic `lef write`, read back) of the leaf, the ILFD array, the prescaler (each taken through its lab's sign-off flow by the hand-over, re-run when its sources change) and the counters; the generated datasheet; the whole-divider layout is not assembled (its rows FAIL "not yet available") |
 
 ## Test time
 
@@ -86,19 +86,19 @@ jobs on the other cores), stage by stage (sum of test times):
 
 | stage | 2 cores |
 |---|---|
-| test_bad_input.tcl | 501 s |
+| test_bad_input.tcl | 501 s with 26 cases (Labs 1, 3); 59 cases (Labs 1-5) now: 713 s against 1263 s for the old 26, both on the shared machine at load ~9 with one job, so about 280 s on 2 cores (Lab 1's grader is 600 s of it: it runs the leaf's layout flow and benches even on a broken netlist) |
 | test_lab1.tcl | 370 s |
 | test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
 | test_lab2_layout.tcl | 124 s |
 | test_lab4.tcl (RTL, gate, P&R; chain in make) | 113 s |
-| test_lab5.tcl, reference | 278 s |
+| test_lab5.tcl | 278 s for the reference; 562 s for the file on the shared machine (2 jobs), of which the ILFD, prescaler and leaf sign-off flows the hand-over runs are ~170 s on a fresh build (cached while their sources do not change) |
 | test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores) |
 | the whole `make test` after the cuts and with two runners | not measured end to end before the session stopped |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
 fault and bad-input harnesses (`faults caught 8/8`, `bad inputs handled
-26/26` on Lab 1 and Lab 3; Lab 2 and Lab 3 layouts carry their own planted
+59/59`: Lab 1 15, Lab 2 13, Lab 3 11, Lab 4 9, Lab 5 11; Lab 2 and Lab 3 layouts carry their own planted
 faults, 6/6 and 4/4).
 
 ## Packages
