@@ -93,7 +93,23 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab4.tcl (RTL, gate, P&R; chain in make) | 113 s |
 | test_lab5.tcl | 278 s for the reference; 562 s for the file on the shared machine (2 jobs), of which the ILFD, prescaler and leaf sign-off flows the hand-over runs are ~170 s on a fresh build (cached while their sources do not change) |
 | test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores) |
-| the whole `make test` after the cuts and with two runners | not measured end to end before the session stopped |
+| the whole `make test` after the cuts and with two runners | 3625 s (60.4 min), 135 passed, 0 failed: `IVDL_JOBS=1 make test` from an empty `build/`, two runners (2 jobs in all) on the shared 8-core machine at load 7-10 (other sessions' jobs), 2026-12-16 |
+
+That end-to-end run, stage by stage (runner A: bad inputs, Lab 3, lib; runner
+B: the rest).  Every stage ran 2-3x slower than the quiet 2-core figures
+above (Lab 3's reference 2190 s against 348 s), so the run says little about
+a quiet 2-core CI machine, which was not available; runner B is the long
+one:
+
+| runner A | s | runner B | s |
+|---|---|---|---|
+| test_bad_input.tcl (59 cases) | 720 | test_lab1.tcl | 852 |
+| test_lab3.tcl | 2190 | test_lab2.tcl | 924 |
+| test_lib.tcl | 5 | test_lab2_layout.tcl | 179 |
+| | | test_lab4.tcl | 513 |
+| | | test_faults.tcl | 282 |
+| | | test_lab5.tcl (leaf, ILFD, prescaler flows + the sequence at 1 job) | 875 |
+| total | 2915 | total | 3625 |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
