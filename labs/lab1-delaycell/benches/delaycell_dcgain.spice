@@ -15,6 +15,7 @@
 .option temp=@TEMP@
 VDD vdd 0 @VDD@
 .param vsw=0.35 vrfcm=0.8 rlen=10
+.include @BENCHDIR@/../../lab2-ilfd/reference/ilfd_bias.spice
 .include @BENCHDIR@/bench_bias.spice
 Bcm cm 0 V = v(repcm)
 Vid id 0 0 pwl(0 -0.3 100n 0.3 200n -0.3)

@@ -7,22 +7,28 @@
 #
 # (a) runs ngspice on the kit models (sky130.lib.spice, tt 27 C and ss -40 C)
 #     to extract Vth, k' (square law), gm/Id and Cgg per um^2 of nfet_01v8 and
-#     pfet_01v8 at the lengths used below. No datasheet number is typed in.
+#     pfet_01v8 at the lengths used below, and the operating point of the array's own
+#     bias (Lab 2 reference ilfd_bias.spice: VBP, VBN at tt).  No datasheet number is typed in.
 # (b) derives the sizes for the latch ring:
 #     - array = plain 4-stage differential ring (cell k pair 1 from cell k-1, last stage
 #       crossed): 8 phases 45 deg apart, 45 deg per stage, f0 = 1/(8 tpd).
-#     - pair 2 of each cell is cross-coupled on its own outputs (regenerative latch): the
-#       pairs switch hard, so the tail's fin component reaches fin/8 through the 7th/9th
-#       switching harmonics (4/(pi k)), see hand_analysis.tcl.
-#     - loads: PMOS M7/M8 in triode (VBP = 0 V), weak diodes M5/M6 only clamp the low level.
-#     - tails: injection devices MB only (RF 0.8 V DC +- 0.5 V, antiphase); DC tails MT off
-#       at VBN = 0 (minimum devices, kept for a Lab 2 trim current).
-#     - no design capacitor: node C = device gate/drain C + wiring estimate.
+#     - pair 2 of each cell is cross-coupled on its own outputs, at half the width of pair 1:
+#       a weak latch (gm2 R < 1) that couples the two rings and adds gain, without the
+#       bistable stage whose delay follows the NMOS corner (the Lab 1 leaf had pair 2 = pair 1).
+#     - loads: PMOS M7/M8 in triode, gate VBP from the array's bias (a constant-gm cell whose
+#       PMOS diode has the loads' L: Vov_load = 1/(k'p S1 R_poly), so the triode conductance
+#       k'p S_L Vov follows the poly resistor).  L = 0.15: the lowest |Vtp|, the most overdrive
+#       left at 1.62 V.  Weak diodes M5/M6 only clamp the low level.
+#     - tails: DC mirror tails MT (gate VBN, same L as the bias mirror) set a floor of the
+#       pair current; the injection devices MB (RF 0.8 V DC +- 0.5 V, antiphase) carry the
+#       rest and inject.
+#     - no design capacitor: node C = device gate/drain C + the array's MEASURED wiring C
+#       (Lab 2 layout, effective phase C) + the prescaler mux load of the Lab 2 bench.
 # (c) writes sizes.tcl (dict device -> {w l nf}, plus derived figures).
 #
-# Two numbers are not hand analysis and are labelled CALIBRATION: k_ls (large-signal delay of a
-# hard-switching latch stage against the RC estimate) and k_inj (mean injection-tail current
-# against the saturated square law), both from the tt latch-ring lock bench.
+# Two numbers are not hand analysis and are labelled CALIBRATION: k_ls (large-signal delay of
+# the stage against the RC estimate) and k_inj (mean injection-tail current against the
+# saturated square law), both measured on the RC-extracted Lab 2 array at tt (lock bench).
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. .. lib]
@@ -55,19 +61,28 @@ say "SPEC phase_per_stage_deg 45 gain_min [fmt $gain_min] (1/cos45) gain_target 
 # ---------------------------------------------------------------- design choices (with reasons)
 set vrf_dc 0.8   ;# RF common mode (bench), RF amplitude 0.5 V per side, antiphase
 set arf 0.5
-set l_in 0.3     ;# input/latch pair L: longer than minimum for gate C (sets f0 without a capacitor)
-set l_p  0.3     ;# triode load L: weak load (high R) at moderate area
+set l_in 0.15    ;# input/latch pair L: minimum -- least gate C per gm; the node C is the array's
+                  ;# wiring and the mux load (measured), not the pairs' gates
+set l_p  0.15    ;# triode load L: minimum -- lowest |Vtp|, most triode overdrive at 1.62 V;
+                  ;# the bias diode (ilfd_bias MP1) has the same L, so the loads track it
 set l_d  1.0     ;# clamp diode L: long and narrow (0.42) -> weak, only limits the low level
 set l_b  0.15    ;# injection L: minimum, largest current per gate C at the RF swing
-set l_t  1.0     ;# DC tail L (off at VBN=0; minimum-width placeholder for a Lab 2 trim)
-set i_ilfd_tgt 0.8e-3 ;# array current target: 40 % of the 2 mA budget (ss/ff spread, bias block)
-set c_wire 15e-15 ;# wiring estimate per output node (pre-layout; the extraction in Lab 2 replaces it)
-set k_ls 0.17    ;# CALIBRATION (not hand): f0(latch ring, lock centre)/f(RC estimate 1/(8*0.69 R C)), tt ring
-                  ;# bench: each stage must first overpower its own latch, and the tail conducts only
-                  ;# while the RF gate is above Vt, so a stage takes ~6 RC instead of 0.69 RC
-set k_inj 0.17   ;# CALIBRATION (not hand): mean ring current / saturated square-law estimate of the
-                  ;# injection devices, tt ring bench: the tail node sits ~0.1-0.3 V, MB run in triode
-                  ;# and velocity-saturated at L = 0.15
+set l_t  1.0     ;# DC tail L: the bias mirror's L (ilfd_bias MN2, VBN) -> MT mirrors it
+set latch_ratio 0.5 ;# W(pair 2)/W(pair 1): gm2/gm1 = sqrt(0.5) -> gm2 R < 1 (weak latch)
+set i_ilfd_tgt 0.9e-3 ;# array current target under RF drive: 45 % of the 2 mA budget
+set dc_share 0.25 ;# share of the pair current from the DC mirror tail (the rest: injection device)
+set v_bal 0.35   ;# load drop at balance (i_t through each load), below the load's Vov (triode);
+                  ;# the full switch (2 i_t) would drop 0.7 V, past Vov: the load saturates there
+                  ;# and limits the low level (the next pair still switches fully)
+set c_wire 20e-15 ;# wiring per phase node: Lab 2 layout, effective phase C measured 15.6-20.9 fF
+                  ;# (C-only extraction, couplings weighted by 1-cos of the phase step); upper end
+set k_ls 0.095   ;# CALIBRATION (not hand): f0 measured / f(RC estimate 1/(8*0.69 R C)) on the
+                  ;# RC-extracted Lab 2 array at tt (locks /8 at 1.6-2.4 GHz, centre ~2.0 GHz).
+                  ;# Small because the RC estimate misses most of the real node C: the kit's Cdd
+                  ;# at AD = AS = 0 has no junction C, and the leaf's own wiring is not in c_wire;
+                  ;# and the stage must overcome its latch and its saturating load
+set k_inj 0.17   ;# CALIBRATION (not hand): mean injection current / saturated square-law estimate:
+                  ;# the tail node sits ~0.1-0.3 V, MB run in triode and velocity-saturated at L = 0.15
 
 # ---------------------------------------------------------------- (a) kit extraction
 set lens [lsort -unique -real [list $l_in $l_p $l_d $l_b $l_t]]
@@ -137,9 +152,27 @@ foreach corner {tt ss} {
         }
     }
 }
+# ---------------------------------------------------------------- (a') the array's bias at tt
+# VBP (load gate) and VBN (DC tail gate) come from the Lab 2 bias cell, kit devices only.
+set bias_spice [file normalize [file join $here .. .. lab2-ilfd reference ilfd_bias.spice]]
+set bdeck "* ilfd_bias operating point\n.lib $modellib tt\n.include $bias_spice\n.option temp=27\n"
+append bdeck "VDD vdd 0 1.8\nXB vdd 0 vbp vbn ilfd_bias\n.control\nop\n"
+append bdeck "echo RESULT bias \$&v(vbp) \$&v(vbn)\nquit\n.endc\n.end\n"
+lassign [lindex [run_ng $outdir bias_tt $bdeck $pdk] 0] - vbp_tt vbn_tt
+say "BIAS tt 1.8 V 27 C (ilfd_bias.spice op): VBP_V [fmt $vbp_tt] VBN_V [fmt $vbn_tt]"
+
 # ---------------------------------------------------------------- (b) derivation
-# 1. tail current per pair i_t (mean, under RF drive): array = 4 cells x 2 pairs
-set i_t_tgt [expr {$i_ilfd_tgt/8.0}]
+# 1. pair current i_t (mean, under RF drive): array = 4 cells x 2 pairs
+set i_t [expr {$i_ilfd_tgt/8.0}]
+set i_tdc_tgt [expr {$dc_share*$i_t}]
+set i_inj_tgt [expr {$i_t-$i_tdc_tgt}]
+# DC tail MT: square law at VBN (saturated: the tail node sits above Vov)
+set kp_t [dict get $kitpar tt n $l_t kp]; set vt_t [dict get $kitpar tt n $l_t vt_sq]
+set vov_t [expr {$vbn_tt-$vt_t}]
+set wl_t [expr {$i_tdc_tgt/(0.5*$kp_t*$vov_t*$vov_t)}]
+set w_t [format %.2f [expr {max(0.42, round($wl_t*$l_t))}]]
+set i_tdc [expr {0.5*$kp_t*$w_t/$l_t*$vov_t*$vov_t}]
+say "DERIVE i_t_A [fmt $i_t] dc_share $dc_share: DC tail kp [fmt $kp_t] Vt [fmt $vt_t] Vov(VBN) [fmt $vov_t] W/L [fmt $wl_t] -> W_t $w_t L $l_t i_tdc_A [fmt $i_tdc]"
 # injection MB: clipped square law, gate = vrf_dc + arf cos(th); mean current per W/L
 set kp_b [dict get $kitpar tt n $l_b kp]; set vt_b [dict get $kitpar tt n $l_b vt_sq]
 set n 720; set m 0
@@ -147,23 +180,22 @@ for {set i 0} {$i < $n} {incr i} {
     set vov [expr {$vrf_dc + $arf*cos(2*$pi*$i/$n) - $vt_b}]
     if {$vov > 0} { set m [expr {$m + 0.5*$kp_b*$vov*$vov/$n}] }
 }
-set wl_b [expr {$i_t_tgt/($m*$k_inj)}]
+set wl_b [expr {$i_inj_tgt/($m*$k_inj)}]
 set nf_b 2
-set w_b [format %.2f [expr {$nf_b*max(0.42, round($wl_b*$l_b/$nf_b))}]]
-set i_t [expr {$k_inj*$m*$w_b/$l_b}]
-say "DERIVE i_t_target_A [fmt $i_t_tgt] inj kp [fmt $kp_b] Vt [fmt $vt_b] mean_Id_per_sq_A(square law) [fmt $m] k_inj $k_inj W/L [fmt $wl_b] -> W_b $w_b L $l_b nf $nf_b i_t_A [fmt $i_t]"
-# 2. output swing: hard switching steers both tails (pair 1 and the latch agree) to one side,
-#    so one load carries 2 i_t: single-ended swing = 2 i_t R.  Hard switching needs the pair's
-#    input amplitude vsw >> sqrt(2) Vov: take vsw = 0.8 V (half the supply minus the tail headroom).
-set vsw 0.8
-set r_load [expr {$vsw/(2*$i_t)}]
-# triode load M7/M8, VBP = 0: R = 1/(k'p W/L (VDD-|Vtp|)) (Vsd -> 0 value; over the swing the
-# channel pinches at the low end, but the square-law k' underestimates the short-L current:
-# the two roughly cancel, checked in the ring bench)
+# rounded UP to whole um per finger: the lock range grows with the injection width
+set w_b [format %.2f [expr {$nf_b*max(0.42, ceil($wl_b*$l_b/$nf_b))}]]
+set i_inj [expr {$k_inj*$m*$w_b/$l_b}]
+set i_t [expr {$i_tdc+$i_inj}]
+say "DERIVE injection target_A [fmt $i_inj_tgt] kp [fmt $kp_b] Vt [fmt $vt_b] mean_Id_per_sq_A(square law) [fmt $m] k_inj $k_inj W/L [fmt $wl_b] -> W_b $w_b L $l_b nf $nf_b i_inj_A [fmt $i_inj] i_t_A [fmt $i_t]"
+# 2. load: each load carries i_t at balance; drop v_bal there -> R_load = v_bal / i_t.
+#    Triode at the bias' overdrive: I = k'p S (Vov - Vsd/2) Vsd -> S = 1/(R k'p (Vov - v_bal/2))
+set r_load [expr {$v_bal/$i_t}]
 set kp_p [dict get $kitpar tt p $l_p kp]; set vtp [dict get $kitpar tt p $l_p vt_sq]
-set wl_l [expr {1.0/($r_load*$kp_p*(1.8-$vtp))}]
+set vov_p [expr {1.8-$vbp_tt-$vtp}]
+set wl_l [expr {1.0/($r_load*$kp_p*($vov_p-$v_bal/2))}]
 set w_l [format %.2f [expr {max(0.42, round($wl_l*$l_p/0.5)*0.5)}]]
-say "DERIVE vsw_V $vsw r_load_ohm [fmt $r_load] load kp [fmt $kp_p] |Vtp| [fmt $vtp] W/L [fmt $wl_l] -> W_load $w_l L $l_p"
+set vsw [expr {2*$v_bal}]
+say "DERIVE v_bal_V $v_bal r_load_ohm [fmt $r_load] load kp [fmt $kp_p] |Vtp| [fmt $vtp] Vov(VBP) [fmt $vov_p] W/L [fmt $wl_l] -> W_load $w_l L $l_p (full-switch drop vsw [fmt $vsw] V)"
 # clamp diode M5/M6: minimum width, long: at the low level (VDD - vsw) it carries
 set kp_d [dict get $kitpar tt p $l_d kp]; set vtd [dict get $kitpar tt p $l_d vt_sq]
 set w_d 0.42
@@ -175,30 +207,32 @@ set cg_in [dict get $kitpar tt n $l_in cgg_um2]
 set cg_p  [dict get $kitpar tt p $l_p cgg_um2]
 set cg_d  [dict get $kitpar tt p $l_d cgg_um2]
 set cd_p [dict get $kitpar tt p $l_p cdd_um]
+set cd_pd [dict get $kitpar tt p $l_d cdd_um]
 set cd_n [dict get $kitpar tt n $l_in cdd_um]
-# per node: wire + own diode gate + drains of M5, M7 (fixed); gate of next pair 1 + own
-# latch gate (pair 2 of the same cell) + drains of own M1, M3 (nf=2 -> shared drain, W/2 each)
-set c_fixed [expr {$c_wire + $cg_d*$w_d*$l_d + $cd_p*($w_d+$w_l)}]
-set c_per_win [expr {2*$cg_in*$l_in + $cd_n}]
+# mux load per phase (Lab 2 bench `phaseload`): transmission-gate drains (nfet 0.84, pfet 1.68)
+# and the converter's input gate (nfet 2/0.15)
+set c_mux [expr {$cg_in*2*0.15 + $cd_n*0.84 + $cd_p*1.68}]
+# per node: wire + mux + own diode gate + drains of M5, M7 (fixed); gate of next pair 1 + own
+# latch gate (pair 2, latch_ratio of W_in) + drains of own M1, M3
+set c_fixed [expr {$c_wire + $c_mux + $cg_d*$w_d*$l_d + $cd_pd*$w_d + $cd_p*$w_l}]
+set c_per_win [expr {(1+$latch_ratio)*($cg_in*$l_in + $cd_n)}]
 set w_in_raw [expr {($c_node_need-$c_fixed)/$c_per_win}]
 set nf_in 2
-set w_in [format %.2f [expr {$nf_in*max(0.42, round($w_in_raw/$nf_in))}]]
-set c_node [expr {$c_per_win*$w_in + $c_fixed}]
-say "DERIVE c_node_need_F [fmt $c_node_need] Cgg_in_F/um2 [fmt $cg_in] Cdd_n_F/um [fmt $cd_n] Cdd_p_F/um [fmt $cd_p] c_fixed_F [fmt $c_fixed] W_in_raw [fmt $w_in_raw] -> W_in $w_in L_in $l_in nf $nf_in c_node_F [fmt $c_node]"
-# 4. hard switching check: square-law Vov of an input device at i_t/2
+set w_in [format %.2f [expr {$nf_in*max(0.5, round($w_in_raw/$nf_in))}]]
+set w_2 [format %.2f [expr {max($nf_in*0.42, $latch_ratio*$w_in)}]]
+set c_node [expr {$c_fixed + (1+$latch_ratio)*$cg_in*$l_in*$w_in + $cd_n*($w_in+$w_2)}]
+say "DERIVE c_node_need_F [fmt $c_node_need] c_wire_F [fmt $c_wire] c_mux_F [fmt $c_mux] Cgg_in_F/um2 [fmt $cg_in] c_fixed_F [fmt $c_fixed] W_in_raw [fmt $w_in_raw] -> W_in $w_in L_in $l_in nf $nf_in, latch W_2 $w_2 c_node_F [fmt $c_node]"
+# 4. switching check: square-law Vov of an input device at i_t/2
 set kp_in [dict get $kitpar tt n $l_in kp]
 set vov_in [expr {sqrt($i_t/($kp_in*$w_in/$l_in))}]
-say "DERIVE pair Vov_V [fmt $vov_in] sqrt2_Vov_V [fmt [expr {sqrt(2)*$vov_in}]] vsw/(sqrt2 Vov) [fmt [expr {$vsw/(sqrt(2)*$vov_in)}]] (hard switching: >> 1)"
-# 5. gain (balanced, small signal, pair 1): gm1 R; latch: gm2 R > 1 (regenerative)
+say "DERIVE pair Vov_V [fmt $vov_in] sqrt2_Vov_V [fmt [expr {sqrt(2)*$vov_in}]] vsw/(sqrt2 Vov) [fmt [expr {$vsw/(sqrt(2)*$vov_in)}]] (hard switching: > 1)"
+# 5. gain (balanced, small signal): gm1 R; weak latch gm2 R = gm1 R sqrt(latch_ratio) < 1
 set gm_in [expr {2*($i_t/2)/$vov_in}]
 set gain_p1 [expr {$gm_in*$r_load}]
-# with the latch (same size, same current): A = gm1 R / |1 - gm2 R| at the balance point
-set gain_est [expr {$gain_p1/abs(1.0-$gain_p1)}]
-say "DERIVE gm_in_S [fmt $gm_in] gm1_R [fmt $gain_p1] latch gm2_R [fmt $gain_p1] (> 1: bistable, hard switching) gain_est gm1R/|1-gm2R| [fmt $gain_est] (need >= [fmt $gain_tgt])"
+set gain_p2 [expr {$gain_p1*sqrt($latch_ratio)}]
+set gain_est [expr {$gain_p1/abs(1.0-$gain_p2)}]
+say "DERIVE gm_in_S [fmt $gm_in] gm1_R [fmt $gain_p1] latch gm2_R [fmt $gain_p2] ([expr {$gain_p2 < 1 ? "< 1: monostable" : ">= 1: bistable"}]) gain_est gm1R/|1-gm2R| [fmt $gain_est] (need >= [fmt $gain_tgt])"
 if {$gain_est < $gain_tgt} { say "WARNING gain_est below target" }
-# 6. DC tail: minimum device, off at VBN = 0
-set w_t 0.42
-say "DERIVE dc tail W $w_t L $l_t (off at VBN = 0)"
 # current and frequency estimates
 set i_cell [expr {2*$i_t}]
 set i_ilfd [expr {4*$i_cell}]
@@ -209,7 +243,8 @@ if {$i_ilfd > $ibudget} { say "WARNING current budget exceeded" }
 # ---------------------------------------------------------------- (c) sizes.tcl
 proc dev {w l nf} { return [list w $w l $l nf $nf] }
 set sizes [dict create]
-foreach m {M1 M2 M3 M4} { dict set sizes $m [dev $w_in $l_in $nf_in] }
+foreach m {M1 M2} { dict set sizes $m [dev $w_in $l_in $nf_in] }
+foreach m {M3 M4} { dict set sizes $m [dev $w_2 $l_in $nf_in] }
 foreach m {M5 M6} { dict set sizes $m [dev $w_d $l_d 1] }
 foreach m {M7 M8} { dict set sizes $m [dev $w_l $l_p 1] }
 foreach m {MB1 MB2} { dict set sizes $m [dev $w_b $l_b $nf_b] }
@@ -222,7 +257,7 @@ puts $f "\}"
 puts $f "set derived \{"
 foreach {k v} [list gain_min [fmt $gain_min] gain_target [fmt $gain_tgt] gain_est [fmt $gain_est] \
     f0_target [fmt $f0] f0_est [fmt $f0_est] i_t [fmt $i_t] i_cell [fmt $i_cell] i_ilfd [fmt $i_ilfd] \
-    r_load [fmt $r_load] c_node [fmt $c_node] c_wire [fmt $c_wire] vsw $vsw vrf_dc $vrf_dc arf $arf vov_in [fmt $vov_in] k_ls $k_ls k_inj $k_inj] {
+    r_load [fmt $r_load] c_node [fmt $c_node] c_wire [fmt $c_wire] vsw [fmt $vsw] vbp_tt [fmt $vbp_tt] vbn_tt [fmt $vbn_tt] i_tdc [fmt $i_tdc] i_inj [fmt $i_inj] latch_ratio $latch_ratio vrf_dc $vrf_dc arf $arf vov_in [fmt $vov_in] k_ls $k_ls k_inj $k_inj] {
     puts $f "    $k $v"
     say "DERIVED $k $v"
 }
