@@ -13,7 +13,7 @@ proc lab1_cases {} {
     return {
         {name spacing_cut fail {leaf_drc_magic leaf_drc_klayout} pass {leaf_lvs cell_dc_gain}
          why "met1 spacing cut in the leaf: DRC fails in both tools"}
-        {name load_wrong_width fail {leaf_lvs} pass {leaf_drc_klayout cell_offset}
+        {name load_wrong_width fail {leaf_lvs} pass {leaf_drc_klayout cell_dc_gain}
          why "triode load M7 drawn at half width: LVS property error"}
         {name ring_tap_open fail {leaf_lvs} pass {leaf_drc_klayout}
          why "T1 wire cut in the layout: LVS fails"}
@@ -23,7 +23,7 @@ proc lab1_cases {} {
          why "taps / guard ring left out: Magic drc(full) tap rules fail"}
         {name sizes_disagree fail {leaf_lvs} pass {leaf_drc_magic leaf_drc_klayout}
          why "sizes.tcl has MB1 at another width than the schematic: LVS property error"}
-        {name swapped_input_pair fail {leaf_lvs cell_delay} pass {leaf_drc_magic cell_offset}
+        {name swapped_input_pair fail {leaf_lvs cell_delay} pass {leaf_drc_magic leaf_drc_klayout}
          why "M1/M2 gates swapped in the schematic: the cell inverts (delay ~3 ns) and LVS fails"}
     }
 }

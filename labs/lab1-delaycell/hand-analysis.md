@@ -2,14 +2,15 @@
 
 Written by `tclsh labs/lab1-delaycell/hand_analysis.tcl -md labs/lab1-delaycell/hand-analysis.md`
 from `hand-analysis.md.in`: every number below is computed by that script
-(kit parameters by ngspice on the kit models, sizes from the reference
-`sizes.tcl`, the leaf drawn by the reference Magic script).  `make` prints
+(kit parameters by ngspice on the kit models, the array bias' VBP/VBN by an
+ngspice operating point, sizes from the reference `sizes.tcl`, the leaf drawn by
+the reference Magic script).  `make` prints
 them again.
 
 ## Kit parameters used
 
 Square-law fits from an ngspice operating-point sweep (tt, 27 °C):
-input device k' = 161 µA/V², Vth = 0.568 V;
+input device k' = 128 µA/V², Vth = 0.562 V;
 injection device k' = 128 µA/V², Vth = 0.562 V.
 
 ## 1. Oscillation condition (4 cells, 8 phases)
@@ -18,8 +19,10 @@ The array is a 4-stage differential ring with one inversion: cell k's pair 1
 takes cell k−1's output, so the four differential outputs are 8 phases 45°
 apart and every cell supplies 45.0°.  Pair 2 (M3/M4) is
 cross-coupled on the cell's own outputs: it regenerates, subtracting its gm
-from the load conductance, which is what makes the pairs switch hard
-(section 3).  With one pole per cell, A(jω) = gm1 / (G_L − gm2 + jωC), and
+from the load conductance, which sharpens the switching (section 3).  It is
+drawn at half the width of pair 1 (gm2 R < 1): a latch as strong as pair 1
+(the first reference leaf) makes the stage bistable, and its delay then
+follows the NMOS corner (the stage must overpower its own latch).  With one pole per cell, A(jω) = gm1 / (G_L − gm2 + jωC), and
 
     |A(0)| · cos 45° ≥ 1   →   |A(0)| ≥ 1.41.
 
@@ -36,13 +39,17 @@ measure both wirings.
 ## 2. Free-running frequency against load and current
 
 A single-pole cell at 45° oscillates where ω R C = tan 45° = 1:
-f0 = 1 / (2π R C) in the linear model.  With R = 4.05 kΩ (the load
-with the latch's negative conductance) and C = 29.8 fF (next cell's
+f0 = 1 / (2π R C) in the linear model.  With R = 2.72 kΩ (the load
+with the latch's negative conductance) and C = 25.5 fF (next cell's
 pair-1 gates, own pair-2 gates, drains and a wiring estimate) the linear
-estimate is 1.32e+03 MHz; the large-signal ring runs at k_ls times that
-(k_ls is a calibration from the schematic ring bench, labelled in
-`hand_sizing.tcl`): 224 MHz.  f0 scales as 1/C: half the node C
-gives 448 MHz, twice gives 112 MHz.
+estimate is 2.3e+03 MHz; the large-signal ring runs at k_ls times that
+(k_ls is a calibration measured on the RC-extracted Lab 2 array, labelled in
+`hand_sizing.tcl`; it also absorbs the junction and leaf-internal wiring C that
+this estimate leaves out): 218 MHz.  The wiring part of C is the
+array's MEASURED effective phase C (Lab 2 layout) plus the prescaler mux load, not
+a guess: the first reference leaf spent its C budget on L = 0.3 µm gates, sized
+for a 15 fF estimate, and ran at less than half the band once wired.  f0 scales as 1/C: half the node C
+gives 436 MHz, twice gives 109 MHz.
 
 The ring must oscillate in the output band fin/8 = 200–300 MHz.
 Four stages and one inversion make half a period, T = 8 · t_pd, so
@@ -60,14 +67,14 @@ switching function.  Adler's relation for the ring (Q = (ω/2) dφ/dω of the
 
 With the reference sizes the injection device carries 581 µA DC and
 893 µA at fin (1 V peak differential at the RF pins, square law,
-clipped).  The input pair has Vov = 0.214 V against an input amplitude
-of 0.8 V, so it switches softly: S1 = 1.25, S7 = -0.0746,
-S9 = 0.0256 (a hard switch has S7 = 0.182).  Result:
+clipped).  The input pair has Vov = 0.274 V against an input amplitude
+of 0.7 V, so it switches softly: S1 = 1.23, S7 = -0.0116,
+S9 = -0.0107 (a hard switch has S7 = 0.182).  Result:
 
 | switching | injection ratio | lock half-width |
 |---|---|---|
-| as sized (soft) | 0.0525 | ±2.62 % |
-| hard (same currents) | | ±8.34 % |
+| as sized (soft) | 0.0114 | ±0.57 % |
+| hard (same currents) | | ±7.99 % |
 | needed for 1.6–2.4 GHz | | ±20.0 % |
 
 What this estimate does and does not say.  It explains why a smooth,
@@ -84,27 +91,27 @@ stays as the brief states it.
 
 ## 4. Current budget
 
-Per cell 198 µA (hand_sizing.tcl, with its labelled injection-current
-calibration); the 4-cell array about 0.79 mA against the
+Per cell 258 µA (hand_sizing.tcl, with its labelled injection-current
+calibration); the 4-cell array about 1.03 mA against the
 2 mA row, leaving room for the bias circuit and the output load.
 
 ## 5. Area
 
-The reference leaf is 172 µm².  Four cells and two dummies, doubled
+The reference leaf is 169 µm².  Four cells and two dummies, doubled
 for routing, injection bus and guard ring, plus a bias block of about two
 leaves: 0.0024 mm² against 0.02 mm².
 
 ## 6. Phase-spacing error from mismatch
 
-Kit mismatch (tt_mm, 30 runs, seed 1): σVth = 3.25 mV for the input
+Kit mismatch (tt_mm, 30 runs, seed 1): σVth = 9.2 mV for the input
 device and 9.08 mV for the diode load, giving an input-referred
-offset σ ≈ 7.9 mV.  An offset Vos moves a zero crossing of a sine
+offset σ ≈ 14.5 mV.  An offset Vos moves a zero crossing of a sine
 of amplitude A by Vos / (2π A) of the period; giving half of the 2 % row to
 mismatch (the rest to layout asymmetry and extraction):
 
-**Derived row `cell_offset`: max |Vos| over the 30-run Monte Carlo ≤ 50.3 mV.**
+**Derived row `cell_offset`: max |Vos| over the 30-run Monte Carlo ≤ 44.0 mV.**
 
-At 3σ the mismatch alone costs 0.47 % of the output period.
+At 3σ the mismatch alone costs 0.99 % of the output period.
 
 ## 7. PVT spread of the free-running frequency
 
@@ -112,13 +119,13 @@ With the load servoed to a poly reference (res_high_po), f0 ∝ 1/(R_poly · C):
 the MOS corners drop out to first order and what is left is the poly
 resistor's temperature coefficient (-2.7 % at −40 °C,
 5.7 % at 125 °C) and the gate capacitance
-(0.7 % at ss): f0 moves +3.5 % / −6.1 %.
+(0.5 % at ss): f0 moves +3.3 % / −5.9 %.
 A band of ±10.0 % common to all 16 points then needs a lock
-half-width of at least 16.1 % at every corner, including
+half-width of at least 15.9 % at every corner, including
 1.62 V/125 °C where headroom shrinks.  A fixed-gate PMOS load instead follows
 VDD and Vth (the feasibility study: under 140 to 338 MHz) and cannot hold any
 common band.  Beyond the brief's row, the resistor corners (hh/ll) move
-R_poly by -16.9 … +20.3 % (f0 +21.2 / −17.5 %),
+R_poly by -16.9 … +20.3 % (f0 +21.0 / −17.3 %),
 which only a trim could absorb: a careful sign-off reports them.
 
 ## The spec decision (made once, here)
@@ -126,9 +133,9 @@ which only a trim could absorb: a careful sign-off reports them.
 | row | brief | decision | reason |
 |---|---|---|---|
 | ilfd_lock_range | 1.6–2.4 GHz at tt | confirmed | needs hard switching (section 3), which the latch ring gives; measured by the lock bench, signed off after extraction in Lab 2 |
-| ilfd_common_band | 1.8–2.2 GHz at 16 PVT points | confirmed | needs ±16.1 % per corner once a poly-tracking bias (or trim) re-centres f0 (section 7); a fixed-bias cell cannot hold it |
-| ilfd_phase_error | ≤ 2 % | confirmed | mismatch costs 0.47 % at 3σ |
-| ilfd_current | ≤ 2 mA | confirmed | estimate 0.79 mA leaves room for the bias circuit |
+| ilfd_common_band | 1.8–2.2 GHz at 16 PVT points | confirmed | needs ±15.9 % per corner once a poly-tracking bias (or trim) re-centres f0 (section 7); a fixed-bias cell cannot hold it |
+| ilfd_phase_error | ≤ 2 % | confirmed | mismatch costs 0.99 % at 3σ |
+| ilfd_current | ≤ 2 mA | confirmed | estimate 1.03 mA leaves room for the bias circuit |
 | prescaler_current | ≤ 4 mA | confirmed | 2 mA left for mux, ÷4 and enable |
 | ilfd_area | ≤ 0.02 mm² | confirmed | estimate 0.0024 mm² |
 | prescaler_ratio | 32 or 33 | confirmed | exact by construction |
@@ -136,4 +143,4 @@ which only a trim could absorb: a careful sign-off reports them.
 
 No limit is revised.  Derived rows for the cell, from sections 1, 2 and 6:
 `cell_dc_gain` ≥ 2.00, `cell_delay` 417–625 ps,
-`cell_offset` ≤ 50.3 mV.
+`cell_offset` ≤ 44.0 mV.
