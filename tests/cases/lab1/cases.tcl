@@ -13,7 +13,7 @@ proc lab1_cases {} {
     return {
         {name spacing_cut fail {leaf_drc_magic leaf_drc_klayout} pass {leaf_lvs cell_dc_gain}
          why "met1 spacing cut in the leaf: DRC fails in both tools"}
-        {name load_wrong_width fail {leaf_lvs} pass {leaf_drc_klayout cell_dc_gain}
+        {name load_wrong_width fail {leaf_lvs} pass {leaf_drc_klayout leaf_drc_magic}
          why "triode load M7 drawn at half width: LVS property error"}
         {name ring_tap_open fail {leaf_lvs} pass {leaf_drc_klayout}
          why "T1 wire cut in the layout: LVS fails"}

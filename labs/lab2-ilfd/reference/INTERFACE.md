@@ -13,8 +13,13 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
 - Phases in lag order: o1p o2p o3p o4p o1n o2n o3n o4n (45 deg apart at fin/8).
 - VBN / VBP are pins for monitoring only (benches leave them open); the bias is inside.
 - No IREF pin: the bias is a self-biased constant-gm cell referenced to a poly resistor.
-- Leaf sizes (Lab 1 `sizes.tcl`): unchanged.  The array needs a faster leaf (handout.md,
-  "State"); when the leaf is resized, this note will say so and the layout follows sizes.tcl.
+- Leaf sizes (Lab 1 `sizes.tcl`): RESIZED for the array (same 12 devices, same connections):
+  pairs M1/M2 2/0.15 (nf 2), latch M3/M4 1/0.15 (nf 2, half of pair 1), loads M7/M8 3/0.15,
+  injection MB1/MB2 8/0.15 (nf 2), DC mirror tails MT1/MT2 4/1 (gate VBN, mirror of the bias
+  cell's MN2 4/1).  The layout follows sizes.tcl (leaf script unchanged).
+- Bias (`ilfd_bias.spice`): same device list and nets; MP1/MP2 now L = 0.15 (the loads' L, so
+  VBP tracks them; VBP 0.57 V at tt, 0.21-0.93 V over the 16 PVT points).  VBN now sets a
+  real share of the leaf's tail current (MT1/MT2 were minimum placeholders before).
 - Benches include, in order: `delaycell.spice`, `ilfd_bias.spice`, `ilfd.spice` (or the
   extracted `ilfd` netlist in place of the last two).
 
