@@ -11,16 +11,13 @@ proc grade_lab2 {dir args} {
 
 # Rows of the reference that FAIL today, each an open design problem (handout.md, "State"):
 # the test pins the list exactly: a fix must remove its line, a new failure fails the test.
-# The Lab 1 leaf is too slow once the array's wiring, the mux load and its own extracted
-# junction C are on it: the RC-extracted ring locks /16 (not /8) at 1.6-2.2 GHz at tt, ff and
-# fs and does not lock at ss/sf, so there is no /8 band and no locked point for the phase
-# row (the schematic with a 20 fF estimate locks /8 at 1.6-1.8 GHz; its phase rows PASS).
-# (graded at typical: the PVT rows are then "not measured" FAILs, one per view)
+# Graded at typical (IVDL_CORNERS=typical: lock checked at the row's edges 1.6 and 2.4 GHz),
+# the PVT rows are "not measured" FAILs, one per view.  The redesigned leaf locks /8 at tt on
+# the RC-extracted array (1.6-2.4 GHz); the common band over PVT is open on its own (the
+# free-running frequency still rises with temperature: handout.md, "State").
 set lab2_known_open {
-    {ilfd_common_band {schematic + 20 fF wiring estimate}}
+    {ilfd_common_band {schematic + 40 fF/phase parasitic estimate}}
     {ilfd_common_band RC-extracted}
-    {ilfd_lock_range {tt_1.8V_27C, RC-extracted}}
-    {ilfd_phase_error {tt_1.8V_27C RC-extracted}}
 }
 
 # CI budget: the reference's RC-extracted transients cost ~12 min on 2 cores, as much as the

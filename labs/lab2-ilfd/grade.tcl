@@ -80,9 +80,15 @@ if {"layout_ilfd.tcl" in $missing} {
 if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
 
 # ---- simulation
-set duts [list sch [dict create files [list $leaf(leafsch) [file join $sub ilfd_bias.spice] [file join $sub ilfd.spice]] cw 20e-15]]
+# schematic DUT: a lumped C per phase stands for what the schematic lacks -- the phase track's
+# wiring (measured on the reference layout: 15.8-18.1 fF effective) AND the leaf's own junction
+# and internal wiring C.  Calibrated on the reference at tt: free-running with RF at DC, the
+# schematic with 40 fF runs at 181.8 MHz, the RC-extracted array at 191.9 MHz (with 20 fF, the
+# estimate before, the schematic ran at 306.2 MHz).
+set sch_cw 40e-15
+set duts [list sch [dict create files [list $leaf(leafsch) [file join $sub ilfd_bias.spice] [file join $sub ilfd.spice]] cw $sch_cw]]
 if {$rc_spice ne ""} { lappend duts rc [dict create files [list $rc_spice] cw 0] }
-proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + 20 fF wiring estimate"} }
+proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + [format %.0f [expr {$::sch_cw*1e15}]] fF/phase parasitic estimate"} }
 set tt [ivdl::corners typical]
 # PVT points per view: the RC-extracted array is signed off at every point (full: 16, short:
 # the four bounding ones); the schematic is reported beside it (full: the four, short: tt only).
@@ -126,8 +132,10 @@ foreach {kind dut} $duts {
     set v [view $kind]
     set pvt [dict get $pvt_of $kind]
     if {[catch {
-        set fr [ilfd::freerun $dut [concat $tt $pvt]]
-        foreach c [concat $tt $pvt] {
+        # free-running at every point (IVDL_CORNERS=typical: skipped, its CPU goes to the
+        # second lock edge; the current row then takes the locked runs)
+        set fr [expr {$only_tt ? {} : [ilfd::freerun $dut [concat $tt $pvt]]}]
+        foreach c [expr {$only_tt ? {} : [concat $tt $pvt]}] {
             set r [dict get $fr [ilfd::tag $c]]
             dict lappend current [list $kind [ilfd::tag $c]] [list [dict get $r idd_ma] [format "free-running %.0f MHz" [dict get $r fout_mhz]]]
         }
@@ -145,9 +153,10 @@ foreach {kind dut} $duts {
             # the row's edges and centre: an RC-extracted run costs ~3.5 CPU-min, and CI runs
             # the short form on 2 cores within its 60-minute budget
             set tfins {1.6e9 2.0e9 2.4e9}
-            # IVDL_CORNERS=typical (known-bad cases: the fault is tested, not the band's shape):
-            # one fin, 2.0 GHz, so that CI's 60-minute budget on 2 cores holds
-            if {$only_tt} { set tfins {2.0e9} }
+            # IVDL_CORNERS=typical (known-bad cases): the row's two edges only, 1.6 and 2.4 GHz
+            # (the free-running run is dropped instead, below), so that a case that narrows the
+            # band (injection tail at a quarter) is told from the reference at the same CI cost
+            if {$only_tt} { set tfins {1.6e9 2.4e9} }
             set pfins {1.8e9 2.0e9 2.2e9}
             puts stderr "lab2: $kind: lock at [ghz $tfins] GHz (tt) and [ghz $pfins] GHz ([llength $pvt] PVT points)"
             set rt [ilfd::points $dut $tt $tfins]

@@ -22,7 +22,8 @@ proc ilfd::includes {files} {
 
 # run length: long enough for pull-in near the edges (measured: pullin_ns, run_margin_ns)
 proc ilfd::tstop_ns {fin arf} {
-    if {$arf == 0} { return 400 }
+    # free-running: 250 ns leaves >= 22 judged cycles down to ~90 MHz
+    if {$arf == 0} { return 250 }
     return [format %.0f [expr {max(400.0, 800.0 / $fin * 1e9)}]]
 }
 
