@@ -55,8 +55,8 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 
 | lab | state |
 |---|---|
-| 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
-| 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; lock range and common band known open: the Lab 1 leaf is too slow once wiring and mux load are on it (RC-extracted ring locks /16 at tt, `labs/lab2-ilfd/handout.md`) |
+| 1 delay cell | reference (leaf redesigned for the array: L = 0.15 pairs, weak latch, loads and DC tails on the array's bias), template, grader, known-bad cases, hand analysis and the spec decision; the RC-extracted delay is in its window (506.6 ps); known open, pinned in `tests/test_lab1.tcl`: the schematic delay at tt/ss/ff (no junction/internal C: 271-391 ps) and the offset (41.6 mV against 22) |
+| 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; the RC-extracted array locks /8 at tt over 1.6-2.4 GHz (phase error <= 1.41 %, ~1 mA); the common band over PVT is known open (the free-running frequency still rises with temperature; ss/1.62 V/125 C does not lock at 2.0 GHz, `labs/lab2-ilfd/handout.md`) |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, counters extracted from the layout) counts 512..519; the extracted N = 519 chain is open (no ILFD or prescaler layout yet, counters without wiring parasitics; the Lab 1 latch ring driving the prescaler mux miscounts) |
 | 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols, LEF (leaf, counters) and the generated datasheet; rows for the ILFD, prescaler and divider layouts FAIL "not yet available" until those layouts land |
@@ -69,9 +69,11 @@ time of each stage, and ends with the summed `N passed, N failed`.  CI runs
 it on 2 cores within 60 minutes, so the short forms below sample fewer points
 than `make` (which grades every reference in its full form):
 
-- Lab 2: the RC-extracted array costs ~3.5 CPU-min per transient.  The
+- Lab 2: the RC-extracted array costs ~3.5-6 CPU-min per transient (400-500 ns).  The
   short form checks the tt row at 1.6/2.0/2.4 GHz; in CI the known-bad case
-  is graded at tt and 2.0 GHz, and the reference's own grade runs only with
+  is graded at tt at the row's two edges, 1.6 and 2.4 GHz, with no free-running
+  run (before: one free-running run + 2.0 GHz, 800 ns of RC transient; now
+  900 ns), and the reference's own grade runs only with
   `IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl` (it took 613 s on
   6 cores and pins the known-open rows).
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;

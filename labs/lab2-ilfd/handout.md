@@ -53,8 +53,11 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
   45° steps, worst over two cycles, in % of the output period; plus a fixed-seed mismatch Monte
   Carlo (`tt_mm`, `setseed`, `mc_source`).
 - **load**: every phase drives the prescaler's mux input as kit devices (a transmission gate's
-  drains and the converter input gate); the schematic DUT adds a 20 fF wiring estimate per
-  phase (the layout's measured effective phase C is 18.5–20.9 fF); the RC-extracted DUT adds none.
+  drains and the converter input gate); the schematic DUT adds 40 fF per phase for what the
+  schematic lacks: the phase track's wiring (measured effective phase C 15.8–18.1 fF on the
+  reference layout) and the leaf's own junction and internal wiring C.  Calibrated at tt with the
+  RF at DC: schematic + 40 fF 181.8 MHz, RC-extracted 191.9 MHz (with the 20 fF estimate used
+  before, the schematic ran at 306.2 MHz).  The RC-extracted DUT adds none.
 
 ## Rows
 
@@ -67,39 +70,44 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
 | `ilfd_area` | layout bounding box | ≤ 0.02 mm² |
 | `ilfd_drc_magic`, `ilfd_drc_klayout`, `ilfd_lvs`, `ilfd_layout_check` | layout sign-off (see `layout/README.md`) | 0 / 0 / match / match |
 
-Schematic figures print beside the extracted ones as `INFO` lines.  Short form (`make test`):
-lock checked at 1.6/1.8/2.0/2.2/2.4 GHz at tt and at 1.8/2.0/2.2 GHz at the four bounding PVT
+Schematic figures print beside the extracted ones as `INFO` lines.  Short form:
+lock checked at 1.6/2.0/2.4 GHz at tt (`IVDL_CORNERS=typical`, the known-bad cases in CI: at
+1.6 and 2.4 GHz only, no free-running run) and at 1.8/2.0/2.2 GHz at the four bounding PVT
 points (ss/1.62 V/125 °C, ff/1.98 V/−40 °C, sf/1.62 V/125 °C, fs/1.98 V/−40 °C), schematic
 at tt only, MC 2 seeds.  Full form (`make`): both lock edges by bisection (20 MHz) at tt and
 all 16 points (extracted), schematic at tt and the four bounding points, MC 8 seeds.
 
-## State of the reference (measured by the grader, short form, this machine)
+## State of the reference (measured on this machine)
 
-The reference array, its bias and its layout sign off (DRC 0/0, LVS match, dummies and guard
-ring present, 118.24 × 33.05 µm = 0.0039 mm²), but **the ring built from Lab 1's leaf is too
-slow for the divide-by-8 band once it drives a realistic load** (rows pinned as known open in
-`tests/test_lab2.tcl`):
+The Lab 1 leaf was redesigned for the array (Lab 1 `hand_sizing.tcl`, same 12 devices and
+connections): input pairs 2/0.15 µm, the latch pair at half that width (a weak latch: the
+first leaf's latch, as strong as pair 1, made a bistable stage whose delay followed the NMOS
+corner), triode loads 3/0.15 µm on VBP, injection devices 8/0.15 µm, DC mirror tails 4/1 µm on
+VBN.  The node-C budget now comes from the measured wiring and the mux load instead of L = 0.3 µm
+gates.  The bias keeps its devices; its PMOS diode pair went to L = 0.15 µm (the loads' L), so VBP
+sits mid-range: 0.57 V at tt, 0.21–0.93 V over the 16 PVT points (op).
 
-- schematic + 20 fF/phase + mux load, tt: locks /8 at 1.6 and 1.8 GHz, not at 2.0–2.4 GHz
-  (free-running with the RF at DC: 104 MHz, i.e. a /8 centre near 0.83 GHz; the injection
-  pulls the lock up to ~1.8 GHz but not to 2.4 GHz).
-- RC-extracted, tt: no /8 lock at 1.6–2.4 GHz; at 1.6 and 1.8 GHz it locks to **/16**
-  (fout = 100.0 / 112.5 MHz), which the lock test rejects (period ≠ 8/fin).
-- RC-extracted, the four bounding PVT points at 1.8/2.0/2.2 GHz: ff/1.98 V/−40 °C and
-  fs/1.98 V/−40 °C run at fin/15–fin/16 (120–137.5 MHz), ss and sf/1.62 V/125 °C at 85–91 MHz
-  (no lock): no common /8 band.
-- Phase spacing where it locks /8 (schematic, tt, 1.8 GHz): 0.03 %; mismatch MC (tt_mm,
-  seeds 1–2): 0.45 / 0.47 % of the output period.  Supply current 0.46–0.83 mA
-  (RC-extracted, every point run), bias included (33–82 µA).
-- Short-form reference grade on this machine (shared, load ~20, 4 ngspice jobs): 47 min.
-- Lab 1's lock range (1.26–2.90 GHz) was measured with 15 fF per node and no output load;
-  the leaf's hand sizing (`hand_sizing.tcl`) spends the node-C budget on gate C (L = 0.3 µm
-  input pairs, "sets f0 without a capacitor") and leaves nothing for the array's wiring
-  (18.5–20.9 fF effective per phase, measured on the layout), the mux load and the leaf's
-  own extracted junction C (Lab 1's known-open `cell_delay` RC row).
+- Layout: DRC 0 (Magic `drc(full)`) / 0 (KLayout full deck), LVS match with sizes, dummies and
+  guard ring present, 116.33 × 33.05 µm = 0.0038 mm²; effective phase C 15.8–18.1 fF.
+- **RC-extracted, tt: locks /8 at 1.6, 1.8, 2.2 and 2.4 GHz** (phase error 0.34 / 0.44 / 0.94 /
+  1.41 % of the output period), supply current 0.98–1.00 mA locked.
+- Schematic + 40 fF/phase, tt: locks /8 at 1.6, 2.0 and 2.4 GHz.
+- RC-extracted, free-running (RF at DC, 150 ns runs): tt 191.9 MHz; over the 16 PVT points
+  156 MHz (fs/1.62 V/−40 °C) to 289 MHz (sf/1.62 V/125 °C), one outlier at 389 MHz
+  (ss/1.98 V/−40 °C); worst free-running current 1.30 mA (sf/1.98 V/125 °C).  With the RF
+  applied the ring runs faster than free (the injection devices' mean current rises with the RF
+  swing): at tt the /8 band centres near 2.0 GHz although free-running × 8 is 1.54 GHz.
+- RC-extracted at 2.0 GHz, the four bounding points: ff/1.98 V/−40 °C, sf/1.62 V/125 °C and
+  fs/1.98 V/−40 °C lock /8; **ss/1.62 V/125 °C does not** (runs at 300 MHz, too fast).
+  The common band is therefore open (pinned in `tests/test_lab2.tcl`).
 
-What has to change, in order: the leaf (shorter input/latch pairs, the node-C budget taken
-from the measured wiring and load, `k_ls` re-calibrated on this array bench; the layout
-follows `sizes.tcl`), then the bias resistor re-centred so that VBP sits mid-range at tt.
-The bias itself does what it is for: VBP 0.08–0.44 V over the 16 points (op), so the loads'
-Vsg no longer follows VDD.
+What is still open, in order: the common band.  The free-running frequency still rises with
+temperature (hot corners 20–50 % faster than cold ones at the same process): the constant-gm
+bias makes the loads' small-signal conductance follow the poly resistor, but the loads carry a
+large Vsd (0.35 V at balance against a 0.58 V overdrive), and the triode term k'p S Vsd/2 that
+does not track grows as the mobility falls; the weak latch's gm also falls when hot.  Candidates:
+a smaller swing (more linear loads), a replica loop that servos the load at its real Vsd (the
+design-evidence's Maneatis-style loop, with an output stage that reaches VBP ≈ 0.2 V at ss/1.62 V),
+or a temperature-shaped tail current.  Lab 1's schematic delay rows and its offset row are also
+open (`tests/test_lab1.tcl`): the schematic leaf without its junction/internal C is 20–45 % faster
+than the extracted one, and the small pairs give 41.6 mV worst offset (30 runs) against 22 mV.
