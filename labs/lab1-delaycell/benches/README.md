@@ -16,9 +16,13 @@ give the rest.  Every deck prints `RESULT key value` lines.  By hand:
 | `kit_vth_mismatch.spice` | σVth of one nfet and one pfet from the kit's mismatch models | `sigma_vth_n_mv sigma_vth_p_mv runs` |
 | `kit_polyres.spice` | the poly reference resistor at −40/27/125 °C in one resistor section | `r_-40 r_27 r_125` |
 
-`bench_bias.spice` is included by the cell benches: fixed VBP = VBN = 0 V and
-RF pins at 0.8 V, the bias the ring runs with until Lab 2's tracking bias
-exists (hand-analysis.md, section 7, says why one is needed).
+`bench_bias.spice` is included by the cell benches: VBP and VBN from the
+array's own bias cell (Lab 2 `reference/ilfd_bias.spice`, kit devices; each
+cell deck includes it) and RF pins at 0.8 V, i.e. the cell biased as in the
+array (hand-analysis.md, section 7, says why a tracking bias is needed).
+`delaycell_delay.spice` loads the DUT as in the array: an identical cell, the
+phase track's measured wiring C (20 fF, the upper end of the Lab 2 layout's
+effective phase C) and the prescaler mux input (kit devices).
 
 `lockrange_bisect.tcl OUTDIR CORNER VDD TEMP ?options? ?KEY=VAL?` finds both
 lock edges by parallel bisection on the lib's job pool; it assumes a
