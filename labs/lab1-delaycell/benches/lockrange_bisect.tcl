@@ -15,7 +15,10 @@ set here [file dirname [file normalize [info script]]]
 if {[llength $argv] < 4} { puts stderr "usage: tclsh lockrange_bisect.tcl OUTDIR CORNER VDD TEMP ?options? ?KEY=VAL...?"; exit 2 }
 lassign $argv outdir corner vdd temp
 set opt [dict create -dut $here/../reference/delaycell.spice -lo 1.0e9 -hi 3.4e9 -fc "" -tol 10e6 -jobs 8 -tstop auto]
-set kv [dict create VRFCM 0.8 VSW 0.35 RLEN 10 CW 15e-15 ARF 0.5 TSTEP 20p VBP 0 VBN 0]
+# defaults: the array bias' tt operating point (ilfd_bias.spice op: VBP 0.573 V, VBN 0.814 V;
+# at other corners pass its VBP=/VBN= there) and 40 fF per node (the Lab 2 grader's schematic
+# estimate, calibrated against the RC-extracted array at tt)
+set kv [dict create VRFCM 0.8 VSW 0.35 RLEN 10 CW 40e-15 ARF 0.5 TSTEP 20p VBP 0.573 VBN 0.814]
 set rest [lrange $argv 4 end]
 for {set i 0} {$i < [llength $rest]} {incr i} {
     set a [lindex $rest $i]
