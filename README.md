@@ -74,8 +74,12 @@ than `make` (which grades every reference in its full form):
   is graded at tt at the row's two edges, 1.6 and 2.4 GHz, with no free-running
   run (before: one free-running run + 2.0 GHz, 800 ns of RC transient; now
   900 ns), and the reference's own grade runs only with
-  `IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl` (it took 613 s on
-  6 cores and pins the known-open rows).
+  `IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl` (pins the known-open
+  rows; the full form bisects both tt edges, schematic and RC-extracted: the
+  reference's grade took 2135 s with IVDL_JOBS=4 on the shared machine).
+  The CI short form of test_lab2 (template, ideal element, the known-bad case
+  at 1.6/2.4 GHz) took 279 s with IVDL_JOBS=2 on the shared machine (not
+  taskset-measured).
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
   the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt.
 - Lab 4: CI grades the RTL, gate-level and P&R steps; the transistor-level
