@@ -89,9 +89,13 @@ sits mid-range: 0.57 V at tt, 0.21–0.93 V over the 16 PVT points (op).
 
 - Layout: DRC 0 (Magic `drc(full)`) / 0 (KLayout full deck), LVS match with sizes, dummies and
   guard ring present, 116.33 × 33.05 µm = 0.0038 mm²; effective phase C 15.8–18.1 fF.
-- **RC-extracted, tt: locks /8 at 1.6, 1.8, 2.2 and 2.4 GHz** (phase error 0.34 / 0.44 / 0.94 /
-  1.41 % of the output period), supply current 0.98–1.00 mA locked.
-- Schematic + 40 fF/phase, tt: locks /8 at 1.6, 2.0 and 2.4 GHz.
+- **RC-extracted, tt: locks /8 over 1.5625–2.50 GHz** (full-form grade, bisection to 20 MHz;
+  also checked at 1.6, 1.8, 2.2 and 2.4 GHz: phase error 0.34 / 0.44 / 0.94 / 1.41 % of the
+  output period; 0.69 % at the band centre), supply current 0.99 mA locked.
+- Schematic + 40 fF/phase, tt: locks /8 over 1.506–2.631 GHz; mismatch MC (tt_mm, 8 seeds):
+  phase error at most 0.34 %.
+- Known-bad `inj_tail_quarter` (RC-extracted, tt): locks at 1.6 GHz, not at 2.4 GHz (runs at
+  209 MHz) -> its lock row fails where the reference's passes.
 - RC-extracted, free-running (RF at DC, 150 ns runs): tt 191.9 MHz; over the 16 PVT points
   156 MHz (fs/1.62 V/−40 °C) to 289 MHz (sf/1.62 V/125 °C), one outlier at 389 MHz
   (ss/1.98 V/−40 °C); worst free-running current 1.30 mA (sf/1.98 V/125 °C).  With the RF
