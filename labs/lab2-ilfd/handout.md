@@ -101,8 +101,10 @@ sits mid-range: 0.57 V at tt, 0.21–0.93 V over the 16 PVT points (op).
   (ss/1.98 V/−40 °C); worst free-running current 1.30 mA (sf/1.98 V/125 °C).  With the RF
   applied the ring runs faster than free (the injection devices' mean current rises with the RF
   swing): at tt the /8 band centres near 2.0 GHz although free-running × 8 is 1.54 GHz.
-- RC-extracted at 2.0 GHz, the four bounding points: ff/1.98 V/−40 °C, sf/1.62 V/125 °C and
-  fs/1.98 V/−40 °C lock /8; **ss/1.62 V/125 °C does not** (runs at 300 MHz, too fast).
+- RC-extracted at 1.8/2.0/2.2 GHz (the short form's points), the four bounding points:
+  ff/1.98 V/−40 °C and fs/1.98 V/−40 °C lock /8 at all three (phase error ≤ 1.37 %);
+  sf/1.62 V/125 °C locks at 2.0 and 2.2 GHz, not at 1.8 (runs at 255 MHz);
+  **ss/1.62 V/125 °C locks at none** (runs at 300 MHz: its band lies above 2.2 GHz).
   The common band is therefore open (pinned in `tests/test_lab2.tcl`).
 
 What is still open, in order: the common band.  The free-running frequency still rises with
