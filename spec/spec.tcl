@@ -118,6 +118,9 @@ set ::ivdl_spec_rows {
     {id counters_spice lab lab4 quantity "Counters at transistor level (kit cell netlists), clk 62.5 MHz: out period 16 clocks, MC high for the first S periods" kind match
      limit match unit verdict cond "S = 0 and 7; tt/1.8/27, ss/1.62/125, ff/1.98/-40"
      brief "CI must run this check on every landing: ngspice runs the short form of every test bench" revised {}}
+    {id counters_spice_rcx lab lab4 quantity "Counters RC-extracted from the routed layout (signal nets R+C, supplies C), clk 62.5 MHz: out period 16 clocks, MC high for the first S periods" kind match
+     limit match unit verdict cond "short form tt S = 7; full form S = 0 and 7 at tt/1.8/27, ss/1.62/125, ff/1.98/-40"
+     brief "each layout ... meets its figures after parasitic extraction" revised {}}
     {id counters_mc_slack lab lab4 quantity "MC settles before the prescaler samples it: falling edge of the prescaler output minus the MC edge, in the chain transient" kind min
      limit 2.0 unit ns cond "every MC edge in the window; tt, and ss/1.62/125 (slow corner) in the full form"
      brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {}

@@ -13,9 +13,13 @@
 #   pnr    OpenROAD flow (reference/config.mk, sky130hd) on a copy of the RTL;
 #          KLayout full deck on the GDS -> counters_drc_klayout; Magic
 #          extraction vs openroad write_verilog -include_pwr_gnd (netgen)
-#          -> counters_lvs
+#          -> counters_lvs; and the RC extraction of the routed layout
+#          (extract_rc below) -> pnr/rcx/divider_counters_rc.spice
 #   spice  the gate netlist at transistor level (kit cell SPICE) in ngspice,
 #          S = 0 and 7 (full form: 0..7) at three corners -> counters_spice
+#   rcx    the same bench on the RC-extracted counters (needs pnr): short
+#          form tt, S = 7 (one transient, ~1 min); full form S = 0 and 7 at
+#          three corners -> counters_spice_rcx
 # Exit code 1 on any FAIL.  IVDL_FORM=full|short (default short).
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
@@ -24,13 +28,16 @@ source [file join $here vlog2spice.tcl]
 
 set opt [dict create -rtl [file join $here reference counters.v] \
              -work [file join [ivdl::top] build lab4] \
-             -steps {rtl gate pnr spice} -save ""]
+             -steps {rtl gate pnr spice rcx} -save ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
-        puts stderr "usage: counters_flow.tcl ?-rtl FILE? ?-work DIR? ?-steps {rtl gate pnr spice}? ?-save FILE?"
+        puts stderr "usage: counters_flow.tcl ?-rtl FILE? ?-work DIR? ?-steps {rtl gate pnr spice rcx}? ?-save FILE?"
         exit 2
     }
     dict set opt $k $v
+}
+foreach st [dict get $opt -steps] {
+    if {$st ni {rtl gate pnr spice rcx}} { puts stderr "-steps: unknown step '$st' (rtl gate pnr spice rcx)"; exit 2 }
 }
 set rtl  [file normalize [dict get $opt -rtl]]
 set work [file normalize [dict get $opt -work]]
@@ -63,6 +70,104 @@ proc run_log {dir log cmd {timeout 1800}} {
     }
     set fh [open [file join $dir $log] r]; set t [read $fh]; close $fh
     return $t
+}
+
+# RC extraction of the routed counters for the chain and the rcx bench:
+# the GDS flattened (the flow writes its vias as GDS cells; extresist on
+# abutted cells of a hierarchy is not reliable), every signal net as an R
+# network with its C (coupling and to ground), the two supply nets with
+# their C only (their R networks were 5400 of 7100 resistors and made the
+# transient 5x slower; a 50 um block on full rails).  Defaults of the
+# extractor are kept: `extract no all` followed by `extract do ...` left a
+# hidden option off in Magic 8.3 and gave coupling caps ~90x too large (a
+# 24 pF block; the inverter's A-Y 4.26 fF instead of 0.048 fF) -- that
+# was why the first RC netlist never toggled.  ngspice does not take
+# Magic's "**FLOATING" remark after a capacitor value: it is removed.
+# Returns a dict {file R C ctotal_ff}.
+proc lab4::extract_rc {gds top dir} {
+    file mkdir $dir
+    set flat ${top}_flat
+    set fh [open [file join $dir rcx.tcl] w]
+    puts $fh [join [list "gds read $gds" "load $top" "select top cell" "flatten $flat" \
+        "load $flat" "select top cell" "extract do local" "extract do resistance" \
+        "extract all" "ext2sim labels on" "ext2sim" "extresist tolerance 10" \
+        "extresist ignore VDD" "extresist ignore VSS" "extresist all" \
+        "ext2spice subcircuit top on" "ext2spice cthresh 0" "ext2spice rthresh 0" \
+        "ext2spice extresist on" "ext2spice -o ${flat}.spice" "quit -noprompt"] \n]
+    close $fh
+    foreach f [glob -nocomplain -directory $dir *.ext *.spice *.res.ext *.sim *.nodes] { file delete $f }
+    lassign [ivdl::eda::magic $dir [file join $dir rcx.tcl]] code text
+    set raw [file join $dir ${flat}.spice]
+    if {![file exists $raw]} { error "Magic wrote no RC netlist (exit $code): [string range $text end-400 end]" }
+    set fh [open $raw r]; set n [read $fh]; close $fh
+    if {![regsub -line "^\\.subckt $flat " $n ".subckt $top " n]} { error "RC netlist has no .subckt $flat" }
+    regsub -all -line {\s+\*\*FLOATING\s*$} $n "" n
+    set nr 0; set nc 0; set ct 0.0
+    foreach line [split $n \n] {
+        if {[regexp {^R\S*\s+\S+\s+\S+\s+[0-9.]} $line]} { incr nr }
+        if {[regexp {^C\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)([fp]?)\s*$} $line -> v u]} {
+            incr nc
+            set ct [expr {$ct + $v * ($u eq "p" ? 1000.0 : $u eq "f" ? 1.0 : 1e15)}]
+        }
+    }
+    if {$nr == 0 || $nc == 0} { error "RC netlist has $nr resistors and $nc capacitors" }
+    set out [file join $dir ${top}_rc.spice]
+    set fh [open $out w]; puts -nonewline $fh $n; close $fh
+    return [dict create file $out R $nr C $nc ctotal_ff $ct]
+}
+
+# The instance line of the counters subckt in FILE for counters_tran.spice,
+# pins matched by name
+proc lab4::tran_instance {file top} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t " " t
+    if {![regexp -line "^\\.subckt\\s+$top\\s+(.*)\$" $t -> pins]} { error "[file tail $file] has no .subckt $top" }
+    set map {clk clk rst_n rst_n s[0] s0 s[1] s1 s[2] s2 mc mc out out VDD vdd VSS 0}
+    set nets {}
+    foreach p $pins {
+        if {![dict exists $map $p]} { error "$top pin '$p' is not one of: [dict keys $map]" }
+        lappend nets [dict get $map $p]
+    }
+    return "XDUT [join $nets] $top"
+}
+
+# counters_tran.spice jobs: one per corner and S
+proc lab4::tran_jobs {net top corners svals tstep prefix} {
+    set here $::here
+    set jobs {}
+    foreach c $corners {
+        dict with c {}
+        foreach s $svals {
+            set sub [dict create netlist $net xdut [tran_instance $net $top] s $s corner $process \
+                         vdd $vdd temp $temp vhalf [expr {$vdd / 2.0}] tstep $tstep \
+                         spp [expr {round(16e-9 / $tstep)}]]
+            foreach b {0 1 2} { dict set sub s$b [expr {($s >> $b) & 1 ? $vdd : 0}] }
+            lappend jobs [dict create name ${prefix}${name}_s$s \
+                text [ivdl::spice::deck [file join $here benches counters_tran.spice] $sub] \
+                expect {out_period mc_high mc_first mc_high2} corner $name s $s]
+        }
+    }
+    return $jobs
+}
+
+# Run the jobs, judge them: out period 16 clocks, MC high exactly for the
+# first S periods of two output periods.  Returns {verdict notes}.
+proc lab4::tran_judge {jobs area} {
+    set r [ivdl::spice::run_jobs $jobs -area $area -timeout 1800]
+    set bad {}
+    foreach j $jobs {
+        set x [dict get $r [dict get $j name]]
+        if {![dict get $x ok]} { lappend bad "[dict get $j name]: [dict get $x error]"; continue }
+        set m [dict get $x results]
+        set s [dict get $j s]
+        info_line [format "spice %-26s out period %s clocks, MC high %s / %s periods, first S: %s (%.0f s)" \
+                       [dict get $j name] [dict get $m out_period] [dict get $m mc_high] [dict get $m mc_high2] \
+                       [dict get $m mc_first] [dict get $x seconds]]
+        if {[dict get $m out_period] != 16 || [dict get $m mc_high] != $s || [dict get $m mc_high2] != $s || [dict get $m mc_first] != 1} {
+            lappend bad "[dict get $j name]: period [dict get $m out_period], MC high [dict get $m mc_high]/[dict get $m mc_high2]"
+        }
+    }
+    return [list [expr {[llength $bad] ? "mismatch" : "match"}] $bad]
 }
 
 # ---------------------------------------------------------------- iverilog
@@ -244,10 +349,23 @@ if {"pnr" in $steps} {
                     [join [dict get $v reasons] "; "]
             }
         } err]} { ivdl::rows::unmeasured counters_lvs $err }
+        # RC extraction for the chain and the rcx step (no row of its own:
+        # the rcx step and the chain judge the netlist by simulating it)
+        if {[catch {
+            timed rcx_extract { set x [lab4::extract_rc $gds $top [file join $d rcx]] }
+            info_line [format "RC extraction: %d resistors, %d capacitors, %.0f fF in all -> %s" \
+                           [dict get $x R] [dict get $x C] [dict get $x ctotal_ff] [dict get $x file]]
+        } err]} { info_line "RC extraction failed: $err" }
     }
 }
 
 # ---------------------------------------------------------------- ngspice
+# the job pool writes under build/: the work folder must be there
+proc build_area {d sub} {
+    set b [ivdl::build]/
+    if {[string first $b $d/] != 0} { error "-work must be under $b" }
+    return [file join [string range $d [string length $b] end] $sub]
+}
 if {"spice" in $steps} {
     if {[catch {
         if {![file exists $gate_v]} { error "no gate netlist (run the gate step)" }
@@ -256,38 +374,30 @@ if {"spice" in $steps} {
         set net [file join $d ${top}_cells.spice]
         lab4::vlog2spice $gate_v $net -ports {clk rst_n s[0] s[1] s[2] mc out VDD VSS}
         set svals [expr {[ivdl::form] eq "full" ? {0 1 2 3 4 5 6 7} : {0 7}}]
-        set jobs {}
-        foreach c [ivdl::corners three] {
-            dict with c {}
-            foreach s $svals {
-                set sub [dict create netlist $net s $s corner $process vdd $vdd temp $temp \
-                             vhalf [expr {$vdd / 2.0}]]
-                foreach b {0 1 2} { dict set sub s$b [expr {($s >> $b) & 1 ? $vdd : 0}] }
-                lappend jobs [dict create name ${name}_s$s \
-                    text [ivdl::spice::deck [file join $here benches counters_tran.spice] $sub] \
-                    expect {out_period mc_high mc_first mc_high2} corner $name s $s]
-            }
-        }
-        # the job pool writes under build/: the work folder must be there
-        set b [ivdl::build]/
-        if {[string first $b $d/] != 0} { error "-work must be under $b" }
-        set area [file join [string range $d [string length $b] end] runs]
-        timed spice { set r [ivdl::spice::run_jobs $jobs -area $area] }
-        set bad {}
-        foreach j $jobs {
-            set x [dict get $r [dict get $j name]]
-            if {![dict get $x ok]} { lappend bad "[dict get $j name]: [dict get $x error]"; continue }
-            set m [dict get $x results]
-            set s [dict get $j s]
-            info_line [format "spice %-22s out period %s clocks, MC high %s / %s periods, first S: %s" \
-                           [dict get $j name] [dict get $m out_period] [dict get $m mc_high] [dict get $m mc_high2] [dict get $m mc_first]]
-            if {[dict get $m out_period] != 16 || [dict get $m mc_high] != $s || [dict get $m mc_high2] != $s || [dict get $m mc_first] != 1} {
-                lappend bad "[dict get $j name]: period [dict get $m out_period], MC high [dict get $m mc_high]/[dict get $m mc_high2]"
-            }
-        }
-        ivdl::rows::row counters_spice [expr {[llength $bad] ? "mismatch" : "match"}] \
+        set jobs [lab4::tran_jobs $net $top [ivdl::corners three] $svals 0.5e-9 ""]
+        timed spice { lassign [lab4::tran_judge $jobs [build_area $d runs]] verdict bad }
+        ivdl::rows::row counters_spice $verdict \
             "S={$svals} x tt/ss/ff, 62.5 MHz clk" [join [lrange $bad 0 1] "; "]
     } err]} { ivdl::rows::unmeasured counters_spice $err }
+}
+
+if {"rcx" in $steps} {
+    if {[catch {
+        set net [file join $work pnr rcx ${top}_rc.spice]
+        if {![file exists $net]} { error "no RC-extracted counters (run the pnr step)" }
+        # short form: one transient (tt, S = 7: MC toggles, both counters
+        # reload); 2 ns max step (README: samples equal to the 0.5 ns run)
+        if {[ivdl::form] eq "full"} {
+            set corners [ivdl::corners three]; set svals {0 7}
+        } else {
+            set corners [ivdl::corners typical]; set svals {7}
+        }
+        set jobs [lab4::tran_jobs $net $top $corners $svals 2e-9 rcx_]
+        timed spice_rcx { lassign [lab4::tran_judge $jobs [build_area [file join $work spice] runs]] verdict bad }
+        ivdl::rows::row counters_spice_rcx $verdict \
+            "RC-extracted layout, S={$svals} x [join [lmap c $corners {dict get $c name}] /], 62.5 MHz clk" \
+            [join [lrange $bad 0 1] "; "]
+    } err]} { ivdl::rows::unmeasured counters_spice_rcx $err }
 }
 
 # the grader sources this file with ::lab4_flow_embedded set: it goes on

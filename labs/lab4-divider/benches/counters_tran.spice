@@ -10,13 +10,19 @@
 *   mc_high      periods of the output period with MC=1 (S)
 *   mc_first     1 when those are exactly periods 0..S-1
 *   mc_high2     the same count for the next output period
-* Placeholders: @NETLIST@ (counters subckt), @S@ (0..7), @S0@..@S2@ (pin
-* voltages of s), @CORNER@ @VDD@ @TEMP@, @VHALF@ (logic threshold, VDD/2).
+* Placeholders: @NETLIST@ (counters subckt), @XDUT@ (its instance line,
+* pins by name: nets clk rst_n s0 s1 s2 mc out vdd 0), @S@ (0..7), @S0@..@S2@
+* (pin voltages of s), @CORNER@ @VDD@ @TEMP@, @VHALF@ (logic threshold,
+* VDD/2), @TSTEP@ (max step; the samples are read from the linearized
+* waveform on that grid, so it divides 16 ns: @SPP@ = 16 ns / TSTEP).
 .lib @MODELLIB@ @CORNER@
 .include @NETLIST@
 .temp @TEMP@
+* KLU: the RC-extracted counters (1760 nodes) run 1.8x faster than with Sparse 1.3
+.option klu
 .csparam sval=@S@
 .csparam vhalf=@VHALF@
+.csparam spp=@SPP@
 
 VDD vdd 0 @VDD@
 VCLK clk 0 PULSE(0 @VDD@ 7.95n 0.1n 0.1n 7.9n 16n)
@@ -24,21 +30,20 @@ VRST rst_n 0 PWL(0 0 4n 0 4.1n @VDD@)
 VS0 s0 0 @S0@
 VS1 s1 0 @S1@
 VS2 s2 0 @S2@
-* pin order fixed by the netlister: clk rst_n s[0] s[1] s[2] mc out VDD VSS
-XDUT clk rst_n s0 s1 s2 mc out vdd 0 divider_counters
+@XDUT@
 CMC mc 0 5f
 COUT out 0 5f
 
 .control
 set noaskquit
-tran 0.5n 820n
+tran @TSTEP@ 820n
 linearize v(mc) v(out)
 let nk = 50
 let m = vector(nk)
 let o = vector(nk)
 let k = 0
 while k < nk
-  let idx = 32*(k+1)
+  let idx = spp*(k+1)
   let vm = v(mc)[idx]
   let vo = v(out)[idx]
   let m[k] = 0
