@@ -6,11 +6,12 @@
 # The submission holds counters.v (module divider_counters, ports clk rst_n
 # s[2:0] mc out).  The grader takes it from RTL to a routed, extracted
 # layout (counters_flow.tcl: rows counters_ratio_rtl, counters_ratio_gate,
-# counters_sequence, counters_drc_klayout, counters_lvs) and simulates the
+# counters_sequence, counters_drc_klayout, counters_lvs; step rcx:
+# counters_spice_rcx, the RC-extracted counters alone) and simulates the
 # chain at transistor level (benches/chain.spice, chain.tcl):
 #   chain_ratio         ideal 8-phase stand-in for the ILFD + prescaler
 #                       (-prescaler, default the Lab 3 reference) + the
-#                       counters extracted from the routed layout; S stepped 0..7 by the bench in
+#                       counters RC-extracted from the routed layout; S stepped 0..7 by the bench in
 #                       one transient per corner; every output period of
 #                       the window must count exactly 512 + S input cycles
 #                       with S x 33 then (16-S) x 32 prescaler cycles
@@ -33,19 +34,22 @@ set chain_rows {chain_ratio counters_mc_slack chain_519_sequence}
 set a [ivdl::grade::args lab4 $argv [list \
     [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
     [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"] \
-    [list steps.arg "rtl gate pnr chain" "grade only these steps (rows of the others are not printed)"] \
+    [list steps.arg "rtl gate pnr rcx chain" "grade only these steps (rows of the others are not printed)"] \
     [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"]]]
 set work [dict get $a work]
 set steps [dict get $a steps]
 foreach st $steps {
-    if {$st ni {rtl gate pnr chain}} { puts stderr "-steps: unknown step '$st' (rtl gate pnr chain)"; exit 2 }
+    if {$st ni {rtl gate pnr rcx chain}} { puts stderr "-steps: unknown step '$st' (rtl gate pnr rcx chain)"; exit 2 }
 }
-if {"chain" in $steps && "pnr" ni $steps} { puts stderr "-steps: chain needs pnr (the extracted counters)"; exit 2 }
+foreach st {rcx chain} {
+    if {$st in $steps && "pnr" ni $steps} { puts stderr "-steps: $st needs pnr (the extracted counters)"; exit 2 }
+}
 set grade_steps $steps
 set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
                    [expr {"gate" in $steps ? "counters_ratio_gate" : ""}] \
                    [expr {"rtl" in $steps || "gate" in $steps ? "counters_sequence" : ""}] \
-                   [expr {"pnr" in $steps ? "counters_drc_klayout counters_lvs" : ""}]]
+                   [expr {"pnr" in $steps ? "counters_drc_klayout counters_lvs" : ""}] \
+                   [expr {"rcx" in $steps ? "counters_spice_rcx" : ""}]]
 if {"chain" ni $steps} { set chain_rows {} }
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
@@ -86,11 +90,10 @@ set work [dict get $a work]
 set rtl [file join $sub counters.v]
 set steps $grade_steps
 if {"chain" ni $steps} done
-# the counters as extracted from the routed layout (Magic, the LVS
-# netlist: the kit cells' devices as drawn, no wiring parasitics; README:
-# the RC extraction of the routed block is open)
-set rcnet [file join $flow_work pnr lvs divider_counters_lay.spice]
-if {![file exists $rcnet]} { fail_all $chain_rows "no extracted counters (the P&R or extraction step failed)"; done }
+# the counters RC-extracted from the routed layout (counters_flow.tcl,
+# lab4::extract_rc: signal nets R + C, supply nets C)
+set rcnet [file join $flow_work pnr rcx divider_counters_rc.spice]
+if {![file exists $rcnet]} { fail_all $chain_rows "no RC-extracted counters (the P&R or extraction step failed)"; done }
 if {$dut(prescaler) eq "" || $dut(ilfd) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
 
 # ---- chain benches
