@@ -12,9 +12,30 @@ proc grade_lab5 {dir args} {
     grade $::lab5_grader {*}$args -work [file join $::lab5_casedir work [file tail $dir]] $dir
 }
 
+# The Lab 1 leaf: the hand-over grader takes it where a Lab 1 grader run left
+# it (lab5::blocks).  When none is in build/ (this file run alone, or before
+# test_lab1), the Lab 1 reference script draws it into test_lab1's grading
+# folder (the same script and sizes that grader runs; test_lab1 redraws it
+# there), so that the reference and graded-LEF cases do not depend on the
+# test order.  Nothing is done when a leaf is there.
+proc lab5_ensure_leaf {} {
+    if {[lab5::layout_of delaycell] ne ""} return
+    set rel [lsearch -inline -glob [dict get [lab5::blocks] delaycell layouts] build/cases/lab1/*]
+    if {$rel eq ""} { error "lab5::blocks lists no build/cases/lab1 layout of the leaf" }
+    set ld [file dirname [file join [ivdl::top] $rel]]
+    file delete -force $ld
+    file mkdir $ld
+    set l1 [file join $::here .. labs lab1-delaycell reference]
+    lassign [ivdl::eda::magic $ld [file join $l1 layout_delaycell.tcl] \
+                 [dict create IVDL_SIZES [file join $l1 sizes.tcl] IVDL_OUTDIR $ld]] code text
+    if {[lab5::layout_of delaycell] eq ""} { error "the Lab 1 reference script drew no leaf in $ld (exit $code)" }
+    puts "  (lab5: no Lab 1 leaf in build/: drew it with the Lab 1 reference script into $ld)"
+}
+if {[catch lab5_ensure_leaf err]} { puts "  (lab5: $err)" }
+
 # Rows of the reference that FAIL today because a layout is not on this
-# branch yet (Lab 2 ILFD, Lab 3 prescaler, Lab 4 chain; the Lab 1 leaf and
-# the Lab 4 counters when their tests have not run before this file).  Pinned exactly: a
+# branch yet (Lab 2 ILFD, Lab 3 prescaler, Lab 4 chain; the Lab 4 counters
+# when their tests have not run before this file).  Pinned exactly: a
 # block that lands must be removed from this list, and each of these rows
 # may fail for no other reason than the missing layout.
 proc lab5_expected_open {} {
