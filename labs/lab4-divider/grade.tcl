@@ -35,7 +35,10 @@ set a [ivdl::grade::args lab4 $argv [list \
     [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
     [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"] \
     [list steps.arg "rtl gate pnr rcx chain" "grade only these steps (rows of the others are not printed)"] \
-    [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"]]]
+    [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"] \
+    [list corners.arg "" "corners of the ratio transients: a set name (typical three five) or p/vdd/temp points, e.g. {ss/1.62/125 ff/1.98/-40} (default typical, full form three)"] \
+    [list periods.arg "" "output periods per S in the ratio transients (default 1, full form 2)"] \
+    [list chain519.arg 1 "run the RF-driven N=519 chain (0: skip it and its row)"]]]
 set work [dict get $a work]
 set steps [dict get $a steps]
 foreach st $steps {
@@ -51,6 +54,8 @@ set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
                    [expr {"pnr" in $steps ? "counters_drc_klayout counters_lvs" : ""}] \
                    [expr {"rcx" in $steps ? "counters_spice_rcx" : ""}]]
 if {"chain" ni $steps} { set chain_rows {} }
+if {[dict get $a chain519] ni {0 1}} { puts stderr "-chain519: 0 or 1"; exit 2 }
+if {![dict get $a chain519]} { set chain_rows [lsearch -all -inline -not $chain_rows chain_519_sequence] }
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
 proc done {} {
@@ -98,8 +103,23 @@ if {$dut(prescaler) eq "" || $dut(ilfd) eq ""} { fail_all {chain_519_sequence} "
 
 # ---- chain benches
 set full [expr {[ivdl::form] eq "full"}]
-set corners [ivdl::corners [expr {$full ? "three" : "typical"}]]
-set nper [expr {$full ? 2 : 1}]
+set cset [dict get $a corners]
+if {$cset eq ""} { set cset [expr {$full ? "three" : "typical"}] }
+if {[llength $cset] == 1 && ![string match */* $cset]} {
+    if {[catch {ivdl::corners $cset} corners]} { puts stderr "-corners: $corners"; exit 2 }
+} else {
+    set corners {}
+    foreach pt $cset {
+        lassign [split $pt /] pr v tc
+        if {$pr ni {tt ss ff sf fs} || ![string is double -strict $v] || ![string is double -strict $tc]} {
+            puts stderr "-corners: '$pt' is not process/vdd/temp (e.g. ss/1.62/125)"; exit 2
+        }
+        lappend corners [ivdl::corner $pr $v $tc]
+    }
+}
+set nper [dict get $a periods]
+if {$nper eq ""} { set nper [expr {$full ? 2 : 1}] }
+if {![string is integer -strict $nper] || $nper < 1 || $nper > 4} { puts stderr "-periods: 1..4"; exit 2 }
 set fin 2.0
 # settings of the transient (chain_timing.tcl measured them; see README)
 set tstep [dict get $a tstep]
@@ -127,7 +147,7 @@ set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab
 # that two cores finish together (short form, measured: 14 + 10.5 and
 # 14 + 9.5 min on a loaded machine)
 set chunks {{0 1 2} {3 4 5} {6 7}}
-set njobs [expr {[llength $corners] * [llength $chunks] + 1}]
+set njobs [expr {[llength $corners] * [llength $chunks] + [dict get $a chain519]}]
 # threads per ngspice process: the cores IVDL_JOBS gives, shared by the jobs
 set threads [expr {max(1, [ivdl::njobs] / $njobs)}]
 set jobs {}
@@ -148,7 +168,7 @@ if {[catch {
         }
     }
     # after the two longest ratio transients
-    set jobs [linsert $jobs 2 $j519]
+    if {[dict get $a chain519]} { set jobs [linsert $jobs 2 $j519] }
 } err]} {
     fail_all $chain_rows "chain bench: $err"; done
 }
@@ -216,6 +236,7 @@ foreach c $corners {
 }
 
 # the extracted chain at N = 519: the last two output periods with S = 7
+if {![dict get $a chain519]} done
 set notex {}
 dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
 set cond "tt, RF $fin GHz, N=519; ILFD [dict get $kinds ILFD], $dutnote"
