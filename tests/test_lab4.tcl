@@ -8,6 +8,7 @@ set lab4_dir [file normalize [file join $here .. labs lab4-divider]]
 set lab4_flow [file join $lab4_dir counters_flow.tcl]
 set lab4_grader [file join $lab4_dir grade.tcl]
 source [file join $here cases lab4 cases.tcl]
+source [file join $lab4_dir chain.tcl]
 set lab4_casedir [ivdl::build cases lab4]
 
 proc lab4_run {args} { grade $::lab4_flow {*}$args }
@@ -26,17 +27,21 @@ test "lab4 counters: flow on the reference (RTL, gate, ngspice at three corners)
 
 # CI budget: the transistor-level chain (eight S values in three transients plus the N=519
 # chain) took 37 min on 2 cores, over CI's 60-minute budget with the other labs; CI grades the
-# reference's RTL, gate and P&R steps here, and the transistor-level prescaler + counters
-# count at S = 0 and 7 (N = 512, 519) is checked by test_lab5 (Verilog vs ngspice sequence).
+# reference's RTL, gate, P&R steps and one transient of the RC-extracted counters (rcx step:
+# tt, S = 7, ~2 min on one core), and the transistor-level prescaler + counters count at S = 0
+# and 7 (N = 512, 519) is checked by test_lab5 (Verilog vs ngspice sequence).
 # `make` runs the chain step (full form).
-test "lab4: reference grades PASS (RTL, gate, P&R steps; chain step in make)" {
+test "lab4: reference grades PASS (RTL, gate, P&R, RC-extracted counters; chain step in make)" {
     set ref [file join $lab4_dir reference]
     set before [tree_state $ref]
-    lassign [grade_lab4 $ref -steps {rtl gate pnr}] code out
+    lassign [grade_lab4 $ref -steps {rtl gate pnr rcx}] code out
     set v [row_verdicts $out]
-    foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs} {
+    foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs counters_spice_rcx} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
+    # the chain takes the RC-extracted counters: R and C in the netlist
+    set rc [file join $::lab4_casedir work reference flow pnr rcx divider_counters_rc.spice]
+    if {[lab4chain::extraction $rc] ne "RC-extracted"} { error "[file tail $rc]: [lab4chain::extraction $rc]" }
     expr {$code == 0 && [tree_state $ref] eq $before}
 }
 
