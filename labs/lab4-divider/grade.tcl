@@ -128,7 +128,7 @@ if {![string is double -strict $tstep] || $tstep <= 0 || $tstep > 1e-9} { puts s
 set ilfd_pullin 100e-9
 set cdir [file join $work chain]
 file mkdir $cdir
-set counters [file join $cdir counters_lay.spice]
+set counters [file join $cdir counters_rc.spice]
 lab4chain::prepare_dut $rcnet $counters cnt
 set prescaler [file join $cdir prescaler.spice]
 lab4chain::prepare_dut $dut(prescaler) $prescaler pre

@@ -58,7 +58,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 1 delay cell | reference, template, grader, known-bad cases, hand analysis and the spec decision; two rows of the reference are known open (ff delay with fixed bias, RC-extracted delay), pinned in `tests/test_lab1.tcl` |
 | 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; lock range and common band known open: the Lab 1 leaf is too slow once wiring and mux load are on it (RC-extracted ring locks /16 at tt, `labs/lab2-ilfd/handout.md`) |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
-| 4 divider | counters RTL to routed, DRC- and LVS-clean layout; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, counters extracted from the layout) counts 512..519; the extracted N = 519 chain is open (no ILFD or prescaler layout yet, counters without wiring parasitics; the Lab 1 latch ring driving the prescaler mux miscounts) |
+| 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters) counts 512..519 at tt and ss/1.62/125 (MC slack 6.75 / 6.21 ns); the extracted N = 519 chain is open (no ILFD or prescaler layout yet; the Lab 1 latch ring driving the prescaler mux miscounts) |
 | 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols, LEF (leaf, counters) and the generated datasheet; rows for the ILFD, prescaler and divider layouts FAIL "not yet available" until those layouts land |
 
 ## Test time
@@ -76,8 +76,9 @@ than `make` (which grades every reference in its full form):
   6 cores and pins the known-open rows).
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
   the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt.
-- Lab 4: CI grades the RTL, gate-level and P&R steps; the transistor-level
-  chain (eight S values, 37 min on 2 cores) runs in `make`.  The
+- Lab 4: CI grades the RTL, gate-level and P&R steps and one transient of
+  the RC-extracted counters (tt, S = 7, about 2 min on one core); the
+  transistor-level chain (eight S values, 37 min on 2 cores) runs in `make`.  The
   transistor-level prescaler + counters count at N = 512 and 519 is in CI
   through test_lab5 (Verilog vs ngspice sequence).
 

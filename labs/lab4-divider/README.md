@@ -11,19 +11,23 @@ loaded with S on the edge before the program counter's reload, so MC = 1 for
 exactly periods 0..S−1 of every output period; `out` (program counter MSB)
 rises at each output period start.
 
-    tclsh labs/lab4-divider/counters_flow.tcl [-rtl FILE] [-work DIR] [-steps "rtl gate pnr spice"]
+    tclsh labs/lab4-divider/counters_flow.tcl [-rtl FILE] [-work DIR] [-steps "rtl gate pnr spice rcx"]
 
 runs everything into `build/lab4/` and prints PASS/FAIL rows:
 `counters_ratio_rtl`, `counters_ratio_gate` (N for S = 0..7, in order),
 `counters_sequence` (S×33 then (16−S)×32 in every output period),
-`counters_drc_klayout`, `counters_lvs`, `counters_spice`.
+`counters_drc_klayout`, `counters_lvs`, `counters_spice`,
+`counters_spice_rcx` (the same transistor-level bench on the RC-extracted
+layout: short form tt, S = 7, one transient; full form S = 0 and 7 at
+tt/ss/ff).  The pnr step also writes the RC extraction
+`pnr/rcx/divider_counters_rc.spice` that the chain uses.
 
 | file | what |
 |---|---|
 | `reference/counters.v` | the counters (RTL) |
 | `reference/config.mk`, `counters.sdc` | OpenROAD flow (sky130hd), 50×50 µm die, clk 10 ns constraint |
 | `benches/tb_counters.v` | iverilog bench with a behavioural 32/33 prescaler, MC sampled at the fck edge or 16 fin cycles before |
-| `benches/counters_tran.spice` | ngspice bench of the synthesized counters in kit cells (clk 62.5 MHz) |
+| `benches/counters_tran.spice` | ngspice bench of the counters (kit-cell netlist or the RC extraction; instance by pin name, max step a parameter; clk 62.5 MHz) |
 | `vlog2spice.tcl` | gate Verilog → SPICE subcircuit on the kit's `sky130_fd_sc_hd.spice` |
 | `counters_flow.tcl` | the driver |
 
@@ -32,11 +36,57 @@ time (`tests/cases/lab4/cases.tcl`).  A swallow counter reloaded one period
 late keeps every ratio (the 33-block only moves to periods 1..S): only the
 sequence row catches it.
 
+## RC extraction of the counters (`lab4::extract_rc` in `counters_flow.tcl`)
+
+Magic reads the routed GDS, flattens it, extracts with the extractor's
+defaults, and runs `extresist` on every net but VDD and VSS
+(`extresist tolerance 10`, `ext2spice extresist on`, `cthresh 0`,
+`rthresh 0`).  Signal nets come out as R networks with coupling C and C to
+ground; the two supplies keep their C only.  Measured on the reference:
+1764 resistors, 2133 capacitors, 491 fF in all, 3.5 s.
+
+Why the earlier RC netlist never toggled (each cause measured on this layout):
+
+1. **`extract no all` then `extract do capacitance/coupling/resistance`.**
+   After `extract no all`, re-enabling every option that `extract do`
+   lists still leaves a hidden one off in Magic 8.3.629.  The node
+   area/perimeter is then 0 and the coupling capacitances come out about
+   90x too large.  The kit's `sky130_fd_sc_hd__inv_1`, extracted alone,
+   gets A-Y 4.26 fF instead of 0.048 fF, and the routed block gets 24 pF
+   in all.  `extract do all` restores the right values.  The counters
+   bench (`counters_tran.spice`, tt, S = 7) on that C netlist gives an out
+   period of 9 clocks and MC high 2/0 periods, so `counters_spice_rcx` FAILs
+   it.  The flow now keeps the defaults.
+2. **`**FLOATING` after capacitor values.**  ngspice rejects Magic's
+   remark ("unknown parameter (*)"), so the netlist does not load.  The
+   flow strips it.
+3. **Hierarchical extraction.**  The flow writes its vias as GDS cells,
+   and `extresist` on abutted cells of a hierarchy is not reliable.  The
+   extraction is flat: no cell subckts, so nothing clashes with the kit's
+   names.
+4. **Resistance of the supply nets.**  With VDD and VSS R-extracted there
+   are 7123 resistors, 5359 of them on the supplies, with values down to
+   4 mΩ.  The counters bench then did not finish in 1200 s, against 240 s
+   without them at 0.5 ns max step.  The rails of a 50 µm block are ideal
+   enough: VDD and VSS keep their C only.
+
+The port order (VDD VSS clk out rst_n s[0] s[1] s[2] mc) and the device
+terminals are the ones in the LVS netlist.  The substrate and wells are
+VSS/VDD through the cells' taps, with no floating well node (`VPB`/`VNB`
+merge into VDD/VSS in the flat netlist).
+
+The counters bench on this netlist at tt, S = 7: 2 ns max step (the
+samples are identical to a 0.5 ns run), `.option klu`.  Analysis took 96 s
+against 172 s with Sparse 1.3, and the whole job 111 s on one core at a
+machine load of ~6-11.  The gate-level kit-cell netlist at 2 ns takes 42 s
+of analysis.
+
 ## Grader and the chain bench
 
-    tclsh labs/lab4-divider/grade.tcl ?-prescaler FILE? ?-ilfd FILE|ideal? ?-steps "rtl gate pnr chain"? ?-tstep S? FOLDER
+    tclsh labs/lab4-divider/grade.tcl ?-prescaler FILE? ?-ilfd FILE|ideal? ?-steps "rtl gate pnr rcx chain"?
+          ?-tstep S? ?-corners SET|{p/vdd/temp ...}? ?-periods N? ?-chain519 0|1? FOLDER
 
-`FOLDER/counters.v` goes through `counters_flow.tcl` (rtl, gate, pnr) and
+`FOLDER/counters.v` goes through `counters_flow.tcl` (rtl, gate, pnr, rcx) and
 then into `benches/chain.spice`, one deck for every chain measurement with
 the DUT netlists as parameters (`chain.tcl` builds it and judges the
 waveforms in Tcl from `wrdata chain.dat`: fck, out, mc, s):
@@ -48,8 +98,10 @@ waveforms in Tcl from `wrdata chain.dat`: fck, out, mc, s):
   VDD VSS RFP RFN P0..P7 N0..N7, optional VBP VBN — `phases_ilfd.spice`).
 * prescaler: any netlist with `.subckt prescaler` and the Lab 3 pins
   (default `labs/lab3-prescaler/reference/prescaler.spice`).
-* counters: `.subckt divider_counters`, pins by name.  An extracted netlist
-  that defines its own `sky130_fd_sc_hd__*` cells gets them renamed
+* counters: the RC extraction of the routed layout
+  (`pnr/rcx/divider_counters_rc.spice`), `.subckt divider_counters`, pins
+  by name.  A netlist that defines its own `sky130_fd_sc_hd__*` cells
+  (a hierarchical extraction) gets them renamed
   (`lab4chain::prepare_dut`) so they cannot clash with the kit's cells.
 * S is a bench PWL on `s[2:0]`, changed half an output period before a
   load edge; each output period is judged against the S read from the
@@ -63,6 +115,8 @@ periods at S = 7 of the RF-driven chain; PASS needs all three DUTs
 RC-extracted, the row names those that are not).  Short form: tt, S 0-2, 3-5 and 6-7
 in three transients (one output period per S) + the N = 519 chain;
 full form (`make`): tt, ss/1.62/125, ff/1.98/−40, two periods per S.
+`-corners`, `-periods` and `-chain519 0` choose other corners, periods
+per S, or leave out the RF-driven chain (the measurement below).
 The output period that starts at the first out edge after reset is judged
 too (the swallow counter is loaded one edge before it, as in every later one).
 
@@ -70,24 +124,42 @@ too (the swallow counter is loaded one edge before it, as in every later one).
 N = 519 chain with several max steps and prints wall time and the edge
 differences against the finest run.
 
-## Measured (tt/1.8 V/27 °C, fin 2.0 GHz, short form, 2 jobs on a machine at load ~11 of 8 cores)
+## Measured: the chain with the RC-extracted counters
 
-Chain, ideal 8-phase stand-in → Lab 3 reference prescaler → counters
-extracted from the routed layout, one output period per S (grader output):
+Ideal 8-phase stand-in at 2.0 GHz → Lab 3 reference prescaler (schematic,
+the current `labs/lab3-prescaler/reference/prescaler.spice`) → counters
+RC-extracted from the routed layout.  One output period per S, S = 0-2,
+3-5 and 6-7 in three transients per corner, 100 ps max step, KLU.  Run:
+`grade.tcl -corners three -periods 1 -chain519 0 labs/lab4-divider/reference`
+(`IVDL_JOBS=2`, 2 transients at a time, machine load 6-11 of 8 cores):
 
-| S | N | prescaler moduli |
-|---|---|---|
-| 0 | 512 | 16x32 |
-| 1 | 513 | 1x33 15x32 |
-| 2 | 514 | 2x33 14x32 |
-| 3 | 515 | 3x33 13x32 |
-| 4 | 516 | 4x33 12x32 |
-| 5 | 517 | 5x33 11x32 |
-| 6 | 518 | 6x33 10x32 |
-| 7 | 519 | 7x33 9x32 |
+| S | N | prescaler moduli | tt/1.8/27 | ss/1.62/125 | ff/1.98/−40 |
+|---|---|---|---|---|---|
+| 0 | 512 | 16x32 | PASS | PASS | @FF0@ |
+| 1 | 513 | 1x33 15x32 | PASS | PASS | @FF1@ |
+| 2 | 514 | 2x33 14x32 | PASS | PASS | @FF2@ |
+| 3 | 515 | 3x33 13x32 | PASS | PASS | @FF3@ |
+| 4 | 516 | 4x33 12x32 | PASS | PASS | @FF4@ |
+| 5 | 517 | 5x33 11x32 | PASS | PASS | @FF5@ |
+| 6 | 518 | 6x33 10x32 | PASS | PASS | @FF6@ |
+| 7 | 519 | 7x33 9x32 | PASS | PASS | @FF7@ |
 
-MC slack (fck falling edge − MC edge): 7.09 ns at tt (fck rise to MC at
-most 0.90 ns), limit 2 ns.  The slow corner is in the full form only.
+MC slack: the prescaler's sampling edge (fck falling) minus the MC edge,
+over every MC edge of the three transients.  Limit 2 ns, the ss setup
+time of the prescaler's MC flip-flop.
+
+| corner | MC slack | fck rise → MC, worst | MC edges | wall time per transient (S 0-2 / 3-5 / 6-7) |
+|---|---|---|---|---|
+| tt/1.8/27 | 6.75 ns | 1.23 ns | 18 | 798 / 818 / 506 s |
+| ss/1.62/125 | 6.21 ns | 1.82 ns | 18 | 632 / 582 / 421 s |
+| ff/1.98/−40 | @FFSLACK@ | @FFD@ | @FFN@ | @FFT@ |
+
+Without wiring parasitics (the LVS netlist, earlier run) tt had 7.09 ns
+and 0.90 ns.  The RC wiring adds 0.33 ns to fck → MC.  At the slow corner
+MC settles 6.2 ns before the prescaler samples it, 3x the setup limit.  The
+counters draw 0.031-0.033 mA on average at tt (`idd_counters_ma`).
+
+### Earlier runs (counters without wiring parasitics: the LVS netlist)
 
 N = 519 chain driven by RF at 2.0 GHz through the Lab 1 latch ring
 (schematic, VBP = VBN = 0, 15 fF wiring estimate per node):
@@ -137,16 +209,18 @@ checked by building the decks only, not by a full run.
 ## Open
 
 * The extracted N = 519 chain (`chain_519_sequence`) FAILs.  There is no
-  ILFD or prescaler layout yet.  The counters netlist is the Magic
-  extraction of the routed GDS, without wiring parasitics.  The ring
-  ILFD miscounts, as described above.
-* The RC extraction of the routed counters is not usable yet:
-  * Magic's hierarchical `extresist` gave a netlist whose `out` never
-    rises.
-  * The C-only extraction gave 0.1-0.5 pF on single nets and 1 mA of DC
-    supply current.
-
-  Both look like extraction set-up problems, not the layout: LVS matches.
-* The short form takes longer than the ~12 min asked for (see above).
-* The full form (`make`) runs ten transients of 2.1 µs and longer, which
-  will take hours on 2 cores.  Its runtime has not been measured.
+  ILFD or prescaler layout yet, and the ring ILFD miscounts, as described
+  above.  The counters in it are now RC-extracted.  It was not rerun
+  with them: the RF-driven ring run takes about 10.5 min and fails for
+  the ring, not the counters.
+* @FFOPEN@
+* The short form of the chain (tt, four transients) takes longer than the
+  ~12 min asked for.  With the RC counters a tt transient of three output
+  periods took 13-14 min at 2 jobs, against about 14 min with the LVS
+  netlist, so the extraction costs little there.  CI runs only the rcx
+  step (one transient of the counters alone, about 2 min).
+* The full form (`make`: tt/ss/ff, two periods per S, and the ring
+  chain) has not been run end to end.  Its runtime is the corner times
+  above, doubled, plus the ring chain.
+* The RC netlist has no R in VDD/VSS.  IR drop in the 50 µm block is not
+  modelled.
