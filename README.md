@@ -91,7 +91,7 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab1.tcl | 370 s |
 | test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
 | test_lab2_layout.tcl | 124 s |
-| test_lab4.tcl (RTL, gate, P&R; chain in make) | 113 s |
+| test_lab4.tcl (RTL, gate, P&R, one RC-extracted counters transient; chain in make) | 113 s before the rcx step; 216 s with it (IVDL_JOBS=1, machine load ~10 of 8 cores) |
 | test_lab5.tcl, reference | 278 s |
 | test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores) |
 | the whole `make test` after the cuts and with two runners | not measured end to end before the session stopped |
