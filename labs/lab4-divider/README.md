@@ -135,14 +135,14 @@ RC-extracted from the routed layout.  One output period per S, S = 0-2,
 
 | S | N | prescaler moduli | tt/1.8/27 | ss/1.62/125 | ff/1.98/−40 |
 |---|---|---|---|---|---|
-| 0 | 512 | 16x32 | PASS | PASS | @FF0@ |
-| 1 | 513 | 1x33 15x32 | PASS | PASS | @FF1@ |
-| 2 | 514 | 2x33 14x32 | PASS | PASS | @FF2@ |
-| 3 | 515 | 3x33 13x32 | PASS | PASS | @FF3@ |
-| 4 | 516 | 4x33 12x32 | PASS | PASS | @FF4@ |
-| 5 | 517 | 5x33 11x32 | PASS | PASS | @FF5@ |
-| 6 | 518 | 6x33 10x32 | PASS | PASS | @FF6@ |
-| 7 | 519 | 7x33 9x32 | PASS | PASS | @FF7@ |
+| 0 | 512 | 16x32 | PASS | PASS | PASS |
+| 1 | 513 | 1x33 15x32 | PASS | PASS | PASS |
+| 2 | 514 | 2x33 14x32 | PASS | PASS | PASS |
+| 3 | 515 | 3x33 13x32 | PASS | PASS | not measured |
+| 4 | 516 | 4x33 12x32 | PASS | PASS | not measured |
+| 5 | 517 | 5x33 11x32 | PASS | PASS | not measured |
+| 6 | 518 | 6x33 10x32 | PASS | PASS | not measured |
+| 7 | 519 | 7x33 9x32 | PASS | PASS | not measured |
 
 MC slack: the prescaler's sampling edge (fck falling) minus the MC edge,
 over every MC edge of the three transients.  Limit 2 ns, the ss setup
@@ -152,7 +152,7 @@ time of the prescaler's MC flip-flop.
 |---|---|---|---|---|
 | tt/1.8/27 | 6.75 ns | 1.23 ns | 18 | 798 / 818 / 506 s |
 | ss/1.62/125 | 6.21 ns | 1.82 ns | 18 | 632 / 582 / 421 s |
-| ff/1.98/−40 | @FFSLACK@ | @FFD@ | @FFN@ | @FFT@ |
+| ff/1.98/−40 | 7.15 ns (S 0-2 only) | 0.84 ns | 6 | 2217 s / stopped at 3588 s / stopped at 3862 s |
 
 Without wiring parasitics (the LVS netlist, earlier run) tt had 7.09 ns
 and 0.90 ns.  The RC wiring adds 0.33 ns to fck → MC.  At the slow corner
@@ -213,7 +213,13 @@ checked by building the decks only, not by a full run.
   above.  The counters in it are now RC-extracted.  It was not rerun
   with them: the RF-driven ring run takes about 10.5 min and fails for
   the ring, not the counters.
-* @FFOPEN@
+* ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
+  transient took 2217 s against 798 s at tt: 10179 accepted points
+  against 8303, so most of the extra time went to more Newton iterations
+  per point.  The S 3-5 and S 6-7 transients were stopped after 60 and
+  64 min to meet the deadline.  Why ff at −40 °C is this slow (prescaler
+  or counters) is not known yet.  Rerun with
+  `grade.tcl -corners ff/1.98/-40 -periods 1 -chain519 0`.
 * The short form of the chain (tt, four transients) takes longer than the
   ~12 min asked for.  With the RC counters a tt transient of three output
   periods took 13-14 min at 2 jobs, against about 14 min with the LVS
