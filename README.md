@@ -58,7 +58,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 1 delay cell | reference (leaf redesigned for the array: L = 0.15 pairs, weak latch, loads and DC tails on the array's bias), template, grader, known-bad cases, hand analysis and the spec decision; the RC-extracted delay is in its window (506.6 ps); known open, pinned in `tests/test_lab1.tcl`: the schematic delay at tt/ss/ff (no junction/internal C: 271-391 ps) and the offset (41.6 mV against 22) |
 | 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; the RC-extracted array locks /8 at tt over 1.6-2.4 GHz (phase error <= 1.41 %, ~1 mA); the common band over PVT is known open (the free-running frequency still rises with temperature; ss/1.62 V/125 C does not lock at 2.0 GHz, `labs/lab2-ilfd/handout.md`) |
 | 3 prescaler | transistor-level reference with an ideal 8-phase source, grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
-| 4 divider | counters RTL to routed, DRC- and LVS-clean layout; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, counters extracted from the layout) counts 512..519; the extracted N = 519 chain is open (no ILFD or prescaler layout yet, counters without wiring parasitics; the Lab 1 latch ring driving the prescaler mux miscounts) |
+| 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters) counts 512..519 at tt and ss/1.62/125 (MC slack 6.75 / 6.21 ns); the RF-driven extracted N = 519 chain (ILFD + prescaler + counters, all extracted) is not yet run |
 | 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF (Magic `lef write`, read back) of the leaf, the ILFD array, the prescaler (each taken through its lab's sign-off flow by the hand-over, re-run when its sources change) and the counters; the generated datasheet; the whole-divider layout is not assembled (its rows FAIL "not yet available") |
 
 ## Test time
@@ -82,8 +82,9 @@ than `make` (which grades every reference in its full form):
   taskset-measured).
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
   the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt.
-- Lab 4: CI grades the RTL, gate-level and P&R steps; the transistor-level
-  chain (eight S values, 37 min on 2 cores) runs in `make`.  The
+- Lab 4: CI grades the RTL, gate-level and P&R steps and one transient of
+  the RC-extracted counters (tt, S = 7, about 2 min on one core); the
+  transistor-level chain (eight S values, 37 min on 2 cores) runs in `make`.  The
   transistor-level prescaler + counters count at N = 512 and 519 is in CI
   through test_lab5 (Verilog vs ngspice sequence).
 
@@ -96,7 +97,7 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab1.tcl | 370 s |
 | test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
 | test_lab2_layout.tcl | 124 s |
-| test_lab4.tcl (RTL, gate, P&R; chain in make) | 113 s |
+| test_lab4.tcl (RTL, gate, P&R, one RC-extracted counters transient; chain in make) | 113 s before the rcx step; 216 s with it (IVDL_JOBS=1, machine load ~10 of 8 cores) |
 | test_lab5.tcl | 278 s for the reference; 562 s for the file on the shared machine (2 jobs), of which the ILFD, prescaler and leaf sign-off flows the hand-over runs are ~170 s on a fresh build (cached while their sources do not change) |
 | test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores) |
 | the whole `make test` after the cuts and with two runners | 3625 s (60.4 min), 135 passed, 0 failed: `IVDL_JOBS=1 make test` from an empty `build/`, two runners (2 jobs in all) on the shared 8-core machine at load 7-10 (other sessions' jobs), 2026-12-16 |
