@@ -20,8 +20,9 @@
 * RESULT lines per point (tag = <fin GHz>_<MC>):
 *   counts_TAG   input cycles of every OUT period in the window (integers;
 *                a period that is not a whole number of Tin is printed as is)
-*   glitch_TAG   narrowest pulse (high or low) at the mux output MX in the
-*                window, in Tin; also at the analog mux output (MXP-MXN)
+*   glitch_TAG   narrowest pulse (high or low) at the mux output MX (the
+*                restored, CMOS mux output that clocks the divide-by-4) in
+*                the window, in Tin
 *   idd_TAG      prescaler supply current (no ILFD), mean over the window, mA
 *   margin_TAG   (MC=1) smallest timing margin of a phase step, in Tin:
 *                add of the lagging phase before the old phase falls (4 Tin
@@ -135,14 +136,10 @@ foreach f @FIN@
   if $m eq 2
    echo RESULT mcbits_{$f}_{$m} $ml
   end
-  * ---- narrowest pulse at MX (restored) and at MXP-MXN (analog mux output)
+  * ---- narrowest pulse at MX (the mux output as the divide-by-4 sees it)
   let gmin = 1e9
-  foreach node mx mxd
-   if $node eq mx
-    let w = v(x1.mx) - vth
-   else
-    let w = v(x1.mxp) - v(x1.mxn)
-   end
+  foreach node mx
+   let w = v(x1.mx) - vth
    let b = w[ist,nt-1] gt 0
    let nc = floor(mean(abs(b[1,nb-1] - b[0,nb-2]) gt 0.5)*(nb-1) + 0.5)
    let i = 1

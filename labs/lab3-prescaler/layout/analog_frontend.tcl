@@ -1,28 +1,24 @@
 # analog_frontend.tcl -- Magic Tcl: the analog front end of the prescaler as
-# the cell prescaler_fe: the 8:1 transmission-gate mux of the CML phases
-# (32 devices), the bias and the CML-to-CMOS converter (7 devices), all kit
-# gencells (guard ring each) wired by this script.  Sizes come from the
-# reference netlist (reference/prescaler.spice, or IVDL_NETLIST), so the
-# layout follows the schematic and LVS compares sizes.
+# the cell prescaler_fe: eight CML-to-CMOS converters, one per ILFD phase
+# (tail, NMOS pair, PMOS mirror, output inverter: 7 devices each) and the
+# shared bias (2 devices), all kit gencells (guard ring each) wired by this
+# script.  Sizes come from the reference netlist (reference/prescaler.spice,
+# or IVDL_NETLIST), so the layout follows the schematic and LVS compares sizes.
 #
 #   IVDL_OUTDIR=/abs/dir [IVDL_NETLIST=/abs/prescaler.spice] \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc analog_frontend.tcl
 #
 # Floorplan (x in top-level um from floorplan.tcl; y from 0 = bottom of the cell):
-#   y 0.5    VSS bus (met2)              y 1.5   MXP bus (met2, bottom)
-#   mux column k (device centre x_cx(k)), top to bottom:
-#     R1 XTPPk pfet (MXP, SELBk, Pk)  gate down  \ one nwell strip over R1, R2
-#     R2 XTNPk pfet (MXN, SELBk, Nk)  gate up    /
-#     R3 XTNNk nfet (MXN, SELk,  Nk)  gate down
-#     R4 XTPNk nfet (MXP, SELk,  Pk)  gate up
-#   R1/R2 gates joined in met1 (SELB), R3/R4 gates (SEL); R2/R3 strips joined
-#   (Nk, MXN); R1 and R4 drains go up/down to the MXP buses.  Each column has
-#   four met3 lanes on its right (P, N up to the phase pins; SELB, SEL down to
-#   the logic) and two on its left (VDD, VSS of the guard rings).  met2 jogs
-#   take each terminal to its lane.
-#   converter right of the columns: one row of devices, each terminal jogged
-#   (met2) to its own met3 lane, lanes to horizontal met2 tracks below the row
-#   (VSS MXP TAIL NB CA CO MXN) or up to the VDD bus.
+#   eight block rows stacked, converter k in row k (row 0 at the bottom, the
+#   bias devices at the end of row 0).  In each row one line of devices; each
+#   terminal is jogged (met2) to its own met3 lane and the lanes go down to
+#   horizontal met2 tracks below the devices (VSS P N TAIL NB CA CO PH) or up
+#   to the row's VDD bus.  The P/N tracks end at the left edge (the phase
+#   pins: the ILFD docks on the left, each tap sees one gate and a short
+#   track).  On the right, vertical met3 risers at fixed x (floorplan): NB
+#   (joins the rows to the bias), PH0..PH7 (each from its row down to the
+#   logic's PH pin under the cell), VSS and VDD (join the rows' buses).
+#   Row 0's buses also meet the logic's supply straps on the left.
 # Internal units (1 = 0.005 um) inside; helpers R/C paint rectangles.
 
 set here [file dirname [file normalize [info script]]]
@@ -38,10 +34,10 @@ foreach f [glob -nocomplain *.mag] { file delete $f }
 set fh [open $netlist r]; set nt [read $fh]; close $fh
 array set SZ {}
 foreach {- name type w l} [regexp -all -inline -line \
-        {^(XT[PN][PN][0-7]|XMBP|XMBN|XMT|XM[1-4])\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(nfet_01v8|pfet_01v8)\s+w=(\S+)\s+l=(\S+)} $nt] {
+        {^(XC(?:T|A|B|LA|LB|IP|IN)[0-7]|XMBP|XMBN)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(nfet_01v8|pfet_01v8)\s+w=(\S+)\s+l=(\S+)} $nt] {
     set SZ($name) [list $type $w $l]
 }
-if {[array size SZ] != 39} { error "expected 39 analog devices in $netlist, found [array size SZ]" }
+if {[array size SZ] != 58} { error "expected 58 analog devices (8 x 7 + bias) in $netlist, found [array size SZ]" }
 
 load prescaler_fe -silent
 units internal
@@ -145,173 +141,154 @@ proc place {type w l nf gate cx cy} {
                 rtop [dict get $d rtop] well [dict get $d well] type $type]
 }
 
-# ---------------------------------------------------------------- mux columns
-set y4 700; set y3 1354; set y2 2119; set y1 2951
-set yVSS 100; set yMXPb 300; set yMXN 1692; set ySEL 1027; set ySELB 2535
-set yMXPt 3467; set yVDD 3667; set ytop 3950
-set nw_x0 1e9; set nw_x1 -1e9
-for {set k 0} {$k < 8} {incr k} {
-    set cx [U [fp::x_cx $k]]
-    set xP [U [fp::x_p $k]]; set xN [U [fp::x_n $k]]; set xSB [U [fp::x_selb $k]]; set xS [U [fp::x_sel $k]]
-    set xVD [U [fp::x_vdd $k]]; set xVS [U [fp::x_vss $k]]
-    foreach {row name gate y} [list 1 XTPP$k down $y1 2 XTNP$k up $y2 3 XTNN$k down $y3 4 XTPN$k up $y4] {
+# ---------------------------------------------------------------- block rows
+# y offsets inside a row (internal units): tracks below the device line
+array set TOFF {VSS 100 P 300 N 500 TAIL 700 NB 900 CA 1100 CO 1300 PH 1500}
+set ycv_off 2700; set yvdd_off 3867
+set H [U $fp::row_h]
+set x0 [U $fp::x_fe0]
+# converter k: name nf {strip nets left to right} gate-net ring-net
+# (nfets first, then the pfets under one nwell; a single-finger device's
+# left strip on the ring's net is tied to its ring).  The bias NMOS ends
+# row 0, the bias PMOS row 1 (rows of equal width)
+proc conv_devs {k} {
+    set l [list \
+        XCT$k  3 {VSS TAIL VSS TAIL} NB VSS \
+        XCA$k  1 {TAIL CA}  N   VSS \
+        XCB$k  1 {TAIL CO}  P   VSS \
+        XCIN$k 1 {VSS PH}   CO  VSS]
+    if {$k == 0} { lappend l XMBN 1 {VSS NB} NB VSS }
+    lappend l \
+        XCLA$k 1 {VDD CA}   CA  VDD \
+        XCLB$k 1 {VDD CO}   CA  VDD \
+        XCIP$k 1 {VDD PH}   CO  VDD
+    if {$k == 1} { lappend l XMBP 1 {VDD NB} VSS VDD }
+    return $l
+}
+# one row of devices from x xs, base y yb; fills TX(net) with the lanes'
+# x on each track; returns the x where the row ends
+proc devrow {devs yb xs} {
+    global SZ TOFF ycv_off yvdd_off TX
+    set ycv [expr {$yb + $ycv_off}]
+    set yVDD [expr {$yb + $yvdd_off}]
+    foreach n [array names TOFF] { set TRK($n) [expr {$yb + $TOFF($n)}] }
+    set TRK(VDD) $yVDD
+    set xc $xs
+    set pw_x0 1e9; set pw_x1 -1e9; set pw_y0 1e9; set pw_y1 -1e9
+    set prevtype nfet_01v8
+    foreach {name nf nets gnet rnet} $devs {
         lassign $SZ($name) type w l
-        set D($row) [place $type $w $l 1 $gate $cx $y]
-    }
-    set xl [lindex [dict get $D(1) xs] 0]; set xr [lindex [dict get $D(1) xs] 1]
-    # gate links: R1-R2 (SELB), R3-R4 (SEL)
-    R metal1 [expr {$cx-26}] [dict get $D(2) gy] [expr {$cx+26}] [dict get $D(1) gy]
-    R metal1 [expr {$cx-26}] [dict get $D(4) gy] [expr {$cx+26}] [dict get $D(3) gy]
-    via1 $cx $ySELB; jog $cx $xSB $ySELB; via2 $xSB $ySELB; lane $xSB 0 $ySELB
-    via1 $cx $ySEL;  jog $cx $xS $ySEL;   via2 $xS $ySEL;   lane $xS 0 $ySEL
-    # R2-R3 strips: N (left), MXN (right) -> MXN bus
-    R metal1 [expr {$xl-23}] [dict get $D(3) sy1] [expr {$xl+23}] [dict get $D(2) sy0]
-    R metal1 [expr {$xr-23}] [dict get $D(3) sy1] [expr {$xr+23}] [dict get $D(2) sy0]
-    via1 $xr $yMXN
-    set yN $y3
-    via1 $xl $yN; jog [expr {$xl-32}] $xN $yN; via2 $xN $yN; lane $xN $yN $ytop
-    # R1 / R4: P (left) to the P lane, MXP (right) up / down to the buses
-    set yP1 [expr {([dict get $D(1) sy0] + [dict get $D(1) sy1]) / 2}]
-    set yP4 [expr {([dict get $D(4) sy0] + [dict get $D(4) sy1]) / 2}]
-    via1 $xl $yP1; jog [expr {$xl-32}] $xP $yP1; via2 $xP $yP1
-    via1 $xl $yP4; jog [expr {$xl-32}] $xP $yP4; via2 $xP $yP4
-    lane $xP $yP4 $ytop
-    R metal1 [expr {$xr-23}] [dict get $D(1) sy1] [expr {$xr+23}] [expr {$yMXPt+32}]
-    via1 $xr $yMXPt
-    R metal1 [expr {$xr-23}] [expr {$yMXPb-32}] [expr {$xr+23}] [dict get $D(4) sy0]
-    via1 $xr $yMXPb
-    # guard rings: R1, R2 -> VDD lane (up to the VDD bus); R3, R4 -> VSS lane
-    set xrb [expr {$cx - [dict get $D(1) ring] + 23}]
-    foreach row {1 2} { set y [dict get $D($row) cy]; via1 $xrb $y; jog $xVD [expr {$xrb+32}] $y; via2 $xVD $y }
-    lane $xVD $y2 $yVDD; via2 $xVD $yVDD
-    set xrb [expr {$cx - [dict get $D(3) ring] + 23}]
-    foreach row {3 4} { set y [dict get $D($row) cy]; via1 $xrb $y; jog $xVS [expr {$xrb+32}] $y; via2 $xVS $y }
-    lane $xVS $yVSS $y3; via2 $xVS $yVSS
-    # phase pins at the top of the P/N lanes
-    lbl $xP [expr {$ytop-40}] metal3 P$k
-    lbl $xN [expr {$ytop-40}] metal3 N$k
-    set nw_x0 [expr {min($nw_x0, $cx - 700)}]; set nw_x1 [expr {max($nw_x1, $cx + 700)}]
-    set well [dict get $D(1) well]
-    set nw_y0 [expr {$y2 + [lindex $well 1]}]; set nw_y1 [expr {$y1 + [lindex $well 3]}]
-}
-R nwell $nw_x0 $nw_y0 $nw_x1 $nw_y1
-
-# columns -> converter: MXP top/bottom joined by a lane, MXN brought down
-set xJP [U [expr {[fp::x_sel 7] + 1.00}]]
-set xJN [U [expr {[fp::x_sel 7] + 1.92}]]
-set xCO [U $fp::x_co]
-set x0 [U [expr {[fp::x_vss 0] - 0.4}]]
-R metal2 [U [fp::x_cx 0]] [expr {$yMXPt-30}] [expr {$xJP+37}] [expr {$yMXPt+30}]
-via2 $xJP $yMXPt; via2 $xJP $yMXPb; lane $xJP $yMXPb $yMXPt
-R metal2 [U [fp::x_cx 0]] [expr {$yMXPb-30}] [expr {$xJP+37}] [expr {$yMXPb+30}]
-R metal2 [U [fp::x_cx 0]] [expr {$yMXN-30}] [expr {$xJN+37}] [expr {$yMXN+30}]
-
-# ---------------------------------------------------------------- converter
-# tracks (met2, below the device row) and nets of each terminal
-array set TRK [list VSS $yVSS MXP $yMXPb TAIL 500 NB 700 CA 900 CO 1100 MXN 1300 VDD $yVDD]
-via2 $xJN $yMXN; lane $xJN $TRK(MXN) $yMXN; via2 $xJN $TRK(MXN)
-# CO: lane at the logic's CO pin, from the CO track down to the cell edge
-via2 $xCO $TRK(CO); lane $xCO 0 $TRK(CO)
-array set TX {}
-foreach n [array names TRK] { set TX($n) {} }
-lappend TX(MXP) $xJP; lappend TX(MXN) $xJN; lappend TX(CO) $xCO
-# device: name nf {strip nets left to right} gate-net ring-net
-set conv {
-    XM1  1 {TAIL CA}            MXP VSS
-    XM2  1 {TAIL CO}            MXN VSS
-    XMT  4 {VSS TAIL VSS TAIL VSS} NB VSS
-    XMBN 1 {VSS NB}             NB  VSS
-    XM3  1 {VDD CA}             CA  VDD
-    XM4  1 {VDD CO}             CA  VDD
-    XMBP 1 {VDD NB}             VSS VDD
-}
-set ycv 2500
-set xc [expr {$xCO + 400}]
-set pw_x0 1e9; set pw_x1 -1e9; set pw_y0 1e9; set pw_y1 -1e9
-set prevtype nfet_01v8
-foreach {name nf nets gnet rnet} $conv {
-    lassign $SZ($name) type w l
-    set d [devdef $type $w $l $nf down]
-    set hw [dict get $d ring]
-    if {$type ne $prevtype} { incr xc 400 }
-    set prevtype $type
-    # left: ring lane; centre; right: one lane per distinct net (strips, then gate)
-    set cx [expr {$xc + 200 + $hw + 100}]
-    set g [place $type $w $l $nf down $cx $ycv]
-    set xs [dict get $g xs]
-    set sy0 [dict get $g sy0]; set sy1 [dict get $g sy1]
-    set rnets {}
-    foreach n $nets { if {$n ni $rnets} { lappend rnets $n } }
-    set lx [expr {$cx + $hw + 140}]
-    # jog heights: two nets on different rows of the strips where they are
-    # tall enough; a short single-finger device has its left strip tied to
-    # the ring (checked below), so one height serves
-    set jy(0) [expr {$sy1 - 100}]; set jy(1) [expr {$sy0 + 40}]
-    if {$sy1 - $sy0 < 200} { set jy(0) [expr {($sy0 + $sy1) / 2}]; set jy(1) $jy(0) }
-    set i 0
-    foreach n $rnets {
-        set xsn {}
-        foreach x $xs nn $nets { if {$nn eq $n} { lappend xsn $x } }
-        if {$nf == 1 && $i == 0} {
-            # single finger: the left strip goes left (tied to the ring when it is the ring's net)
-            if {$n eq $rnet} {
-                R metal1 [expr {$cx - $hw + 5}] [expr {$jy(0)-17}] [lindex $xsn 0] [expr {$jy(0)+17}]
-                incr i; continue
+        set d [devdef $type $w $l $nf down]
+        set hw [dict get $d ring]
+        if {$type ne $prevtype} { incr xc 400 }
+        set prevtype $type
+        set cx [expr {$xc + 200 + $hw + 100}]
+        set g [place $type $w $l $nf down $cx $ycv]
+        set xsl [dict get $g xs]
+        set sy0 [dict get $g sy0]; set sy1 [dict get $g sy1]
+        set rnets {}
+        foreach n $nets { if {$n ni $rnets} { lappend rnets $n } }
+        set lx [expr {$cx + $hw + 140}]
+        set jy(0) [expr {$sy1 - 100}]; set jy(1) [expr {$sy0 + 40}]
+        if {$sy1 - $sy0 < 200} { set jy(0) [expr {($sy0 + $sy1) / 2}]; set jy(1) $jy(0) }
+        set i 0
+        foreach n $rnets {
+            set xsn {}
+            foreach x $xsl nn $nets { if {$nn eq $n} { lappend xsn $x } }
+            if {$nf == 1 && $i == 0} {
+                if {$n eq $rnet} {
+                    R metal1 [expr {$cx - $hw + 5}] [expr {$jy(0)-17}] [lindex $xsn 0] [expr {$jy(0)+17}]
+                    incr i; continue
+                }
+                set ll [expr {$cx - $hw - 300}]
+                via1 [lindex $xsn 0] $jy(0); jog $ll [expr {[lindex $xsn 0]+32}] $jy(0); via2 $ll $jy(0)
+                set y $jy(0); set lxn $ll
+            } else {
+                set y $jy([expr {$nf == 1 ? 1 : $i}])
+                if {$nf == 1 && $jy(0) == $jy(1) && [lindex $nets 0] ne $rnet} { error "$name: strips too short for two jogs" }
+                foreach x $xsn { via1 $x $y }
+                jog [expr {[lindex $xsn 0]-32}] $lx $y; via2 $lx $y
+                set lxn $lx; incr lx 160
             }
-            set ll [expr {$cx - $hw - 300}]
-            via1 [lindex $xsn 0] $jy(0); jog $ll [expr {[lindex $xsn 0]+32}] $jy(0); via2 $ll $jy(0)
-            set y $jy(0); set lxn $ll
-        } else {
-            set y $jy([expr {$nf == 1 ? 1 : $i}])
-            if {$nf == 1 && $jy(0) == $jy(1) && [lindex $nets 0] ne $rnet} { error "$name: strips too short for two jogs" }
-            foreach x $xsn { via1 $x $y }
-            jog [expr {[lindex $xsn 0]-32}] $lx $y; via2 $lx $y
-            set lxn $lx; incr lx 160
+            if {$n eq "VDD"} { lane $lxn $y $TRK(VDD) } else { lane $lxn $TRK($n) $y }
+            via2 $lxn $TRK($n); lappend TX($n) $lxn
+            incr i
         }
-        if {$n eq "VDD"} { lane $lxn $y $TRK(VDD) } else { lane $lxn $TRK($n) $y }
-        via2 $lxn $TRK($n); lappend TX($n) $lxn
-        incr i
+        set gy [dict get $g gy]
+        jog $cx $lx $gy; via2 $lx $gy
+        if {$gnet eq "VDD"} { lane $lx $gy $TRK(VDD) } else { lane $lx $TRK($gnet) $gy }
+        via2 $lx $TRK($gnet); lappend TX($gnet) $lx
+        incr lx 160
+        set rl [expr {$cx - $hw - 140}]
+        set ry [expr {$ycv + [dict get $g rtop] - 45}]
+        set xrb [expr {$cx - $hw + 23}]
+        via1 $xrb $ry; jog $rl [expr {$xrb+32}] $ry; via2 $rl $ry
+        if {$rnet eq "VDD"} { lane $rl $ry $TRK(VDD) } else { lane $rl $TRK($rnet) $ry }
+        via2 $rl $TRK($rnet); lappend TX($rnet) $rl
+        if {$type eq "pfet_01v8"} {
+            set well [dict get $g well]
+            set pw_x0 [expr {min($pw_x0, $cx + [lindex $well 0])}]; set pw_x1 [expr {max($pw_x1, $cx + [lindex $well 2])}]
+            set pw_y0 [expr {min($pw_y0, $ycv + [lindex $well 1])}]; set pw_y1 [expr {max($pw_y1, $ycv + [lindex $well 3])}]
+        }
+        set xc $lx
     }
-    # gate
-    set gy [dict get $g gy]
-    jog $cx $lx $gy; via2 $lx $gy
-    if {$gnet eq "VDD"} { lane $lx $gy $TRK(VDD) } else { lane $lx $TRK($gnet) $gy }
-    via2 $lx $TRK($gnet); lappend TX($gnet) $lx
-    incr lx 160
-    # ring (left bar) -> ring lane
-    set rl [expr {$cx - $hw - 140}]
-    set ry [expr {$ycv + [dict get $g rtop] - 45}]
-    set xrb [expr {$cx - $hw + 23}]
-    via1 $xrb $ry; jog $rl [expr {$xrb+32}] $ry; via2 $rl $ry
-    if {$rnet eq "VDD"} { lane $rl $ry $TRK(VDD) } else { lane $rl $TRK($rnet) $ry }
-    via2 $rl $TRK($rnet); lappend TX($rnet) $rl
-    if {$type eq "pfet_01v8"} {
-        set well [dict get $g well]
-        set pw_x0 [expr {min($pw_x0, $cx + [lindex $well 0])}]; set pw_x1 [expr {max($pw_x1, $cx + [lindex $well 2])}]
-        set pw_y0 [expr {min($pw_y0, $ycv + [lindex $well 1])}]; set pw_y1 [expr {max($pw_y1, $ycv + [lindex $well 3])}]
+    R nwell $pw_x0 $pw_y0 $pw_x1 $pw_y1
+    return $xc
+}
+
+# risers (x, internal units) and the nets each row hands to them
+set xR(NB) [U $fp::x_nb]
+for {set k 0} {$k < 8} {incr k} { set xR(PH$k) [U [fp::x_ph $k]] }
+set xR(VSS) [U $fp::x_rvss]; set xR(VDD) [U $fp::x_rvdd]
+set xend 0
+for {set k 0} {$k < 8} {incr k} {
+    set yb [expr {$k * $H}]
+    array unset TX; array set TX {}
+    foreach n {VSS VDD P N TAIL NB CA CO PH} { set TX($n) {} }
+    set xe [devrow [conv_devs $k] $yb [expr {$x0 + 200}]]
+    puts "ROW_END $k [expr {$xe/200.0}]"
+    if {$xe + 200 > $xR(NB) - 100} { error "row $k ends at [expr {$xe/200.0}] um, over the risers at $fp::x_nb um" }
+    set xend [expr {max($xend, $xe)}]
+    # tracks: local nets between their lanes; P/N from the left edge (pins);
+    # PH and NB out to their risers; supply buses from the left edge to the
+    # supply risers
+    foreach n {TAIL CA CO} {
+        set xs [lsort -integer $TX($n)]
+        set y [expr {$yb + $TOFF($n)}]
+        R metal2 [expr {[lindex $xs 0]-37}] [expr {$y-30}] [expr {[lindex $xs end]+37}] [expr {$y+30}]
     }
-    set xc $lx
+    foreach n {P N} {
+        set xs [lsort -integer $TX($n)]
+        set y [expr {$yb + $TOFF($n)}]
+        R metal2 $x0 [expr {$y-30}] [expr {[lindex $xs end]+37}] [expr {$y+30}]
+        lbl [expr {$x0 + 60}] $y metal2 $n$k
+    }
+    foreach {n r} [list PH PH$k NB NB] {
+        set xs [lsort -integer $TX($n)]
+        set y [expr {$yb + $TOFF($n)}]
+        R metal2 [expr {[lindex $xs 0]-37}] [expr {$y-30}] [expr {$xR($r)+37}] [expr {$y+30}]
+        via2 $xR($r) $y
+    }
+    set yv [expr {$yb + $TOFF(VSS)}]; set yd [expr {$yb + $yvdd_off}]
+    R metal2 $x0 [expr {$yv-50}] [expr {$xR(VSS)+60}] [expr {$yv+50}]
+    R metal2 $x0 [expr {$yd-50}] [expr {$xR(VDD)+60}] [expr {$yd+50}]
+    via2 $xR(VSS) $yv; via2 $xR(VDD) $yd
+    set YPH($k) [expr {$yb + $TOFF(PH)}]
+    if {$k == 0} { set yVSS $yv; set yVDD $yd }
 }
-R nwell $pw_x0 $pw_y0 $pw_x1 $pw_y1
-set xend [expr {$xc + 200}]
-# tracks
-foreach n {TAIL NB CA CO MXN MXP} {
-    set xs [lsort -integer $TX($n)]
-    R metal2 [expr {[lindex $xs 0]-37}] [expr {$TRK($n)-30}] [expr {[lindex $xs end]+37}] [expr {$TRK($n)+30}]
+set ytop [expr {8 * $H}]
+# risers: NB over rows 0..7; PH k from its row down to the cell's bottom
+# edge (the logic's PH pin lies under it); supply risers over all rows
+lane $xR(NB) [expr {$TOFF(NB)}] [expr {7 * $H + $TOFF(NB)}]
+for {set k 0} {$k < 8} {incr k} {
+    lane $xR(PH$k) 0 $YPH($k)
+    lbl $xR(PH$k) 60 metal3 PH$k
 }
-# supply buses over the whole cell
-R metal2 $x0 [expr {$yVSS-50}] $xend [expr {$yVSS+50}]
-R metal2 $x0 [expr {$yVDD-50}] $xend [expr {$yVDD+50}]
-# names (internal nets; the top level names them again on its own geometry)
+lane $xR(VSS) $TOFF(VSS) [expr {7 * $H + $TOFF(VSS)}]
+lane $xR(VDD) $yvdd_off [expr {7 * $H + $yvdd_off}]
 lbl [expr {$x0+60}] $yVSS metal2 VSS
 lbl [expr {$x0+60}] $yVDD metal2 VDD
-lbl $xJP [expr {$yMXPb+200}] metal3 MXP
-lbl $xJN [expr {$yMXN-100}] metal3 MXN
-lbl $xCO 60 metal3 CO
-for {set k 0} {$k < 8} {incr k} {
-    lbl [U [fp::x_sel $k]] 60 metal3 SEL$k
-    lbl [U [fp::x_selb $k]] 60 metal3 SELB$k
-}
+set xend [expr {$xR(VDD) + 200}]
 puts "FE_BBOX $x0 0 $xend $ytop"
 save prescaler_fe
 foreach k [array names DEF] { save [dict get $DEF($k) def] }

@@ -5,9 +5,10 @@
 # 2. reads the routed slow logic (DEF of logic_pnr.tcl; the kit's tech LEF for
 #    its vias; sky130_fd_sc_hd cells by reference from $PDK_ROOT, never copied)
 # 3. places both (logic die at the origin, front end above it at fp::y_ana),
-#    joins the select/converter lanes to the logic's pins, brings the logic
-#    rows' VPWR/VGND rails to two met2 straps on the left and the straps to the
-#    front end's supply buses, and makes the pins of .subckt prescaler.
+#    joins the PH risers of the front end to the logic's PH pins, brings the
+#    logic rows' VPWR/VGND rails to two met2 straps on the left and the straps
+#    to row 0's supply buses, and makes the pins of .subckt prescaler (phase
+#    pins on the front end's left edge, one P/N pair per converter row).
 set ivdl_assemble 1
 set here [file dirname [file normalize [info script]]]
 source [file join $here analog_frontend.tcl]
@@ -27,7 +28,7 @@ getcell prescaler_fe child 0 0 parent 0 $ya
 select clear
 set dh [U $fp::die_h]
 
-# selects and converter output: met3 lane down from the front end to the pin
+# restored phases: met3 lane down from the front end's PH riser to the logic pin
 proc drop {x name} {
     global ya dh
     lane $x $dh [expr {$ya + 40}]
@@ -36,10 +37,8 @@ proc drop {x name} {
     if {$name ne ""} { lbl $x [expr {($dh + $ya) / 2}] metal3 $name }
 }
 for {set k 0} {$k < 8} {incr k} {
-    drop [U [fp::x_sel $k]] SEL$k
-    drop [U [fp::x_selb $k]] SELB$k
+    drop [U [fp::x_ph $k]] PH$k
 }
-drop [U $fp::x_co] CO
 
 # supply: rails of the logic rows -> straps; straps -> front-end buses
 set xvd [U $fp::x_vdd_strap]; set xvs [U $fp::x_vss_strap]
@@ -66,26 +65,19 @@ proc pin {x y layer name} {
 }
 pin $xvd [expr {$yb + 200}] metal2 VDD
 pin $xvs [expr {$yb + 200}] metal2 VSS
-for {set k 0} {$k < 8} {incr k} {
-    set x [U [fp::x_p $k]]
-    R metal3 [expr {$x-34}] [expr {$ya+$ytop-100}] [expr {$x+34}] [expr {$ya+$ytop}]
-    pin $x [expr {$ya+$ytop-50}] metal3 P$k
-}
-for {set k 0} {$k < 8} {incr k} {
-    set x [U [fp::x_n $k]]
-    R metal3 [expr {$x-34}] [expr {$ya+$ytop-100}] [expr {$x+34}] [expr {$ya+$ytop}]
-    pin $x [expr {$ya+$ytop-50}] metal3 N$k
+foreach s {P N} {
+    for {set k 0} {$k < 8} {incr k} {
+        set y [expr {$ya + $k * $H + $TOFF($s)}]
+        R metal2 $x0 [expr {$y-30}] [expr {$x0+120}] [expr {$y+30}]
+        pin [expr {$x0+60}] $y metal2 $s$k
+    }
 }
 foreach {name x} $fp::bottom_pins {
     set x [U $x]
     R metal2 [expr {$x-28}] -80 [expr {$x+28}] 80
-    if {$name eq "MX"} { lbl $x 0 metal2 MX } else { pin $x 0 metal2 $name }
+    # MX and SEL0..SEL7 are internal nets (probed by the bench), named here
+    if {$name eq "MX" || [string match SEL* $name]} { lbl $x 0 metal2 $name } else { pin $x 0 metal2 $name }
 }
-# analog mux outputs (probed by the bench): patches on the join lanes
-R metal3 [expr {$xJP-34}] [expr {$ya+$yMXPb+150}] [expr {$xJP+34}] [expr {$ya+$yMXPb+250}]
-lbl $xJP [expr {$ya+$yMXPb+200}] metal3 MXP
-R metal3 [expr {$xJN-34}] [expr {$ya+$TRK(MXN)+150}] [expr {$xJN+34}] [expr {$ya+$TRK(MXN)+250}]
-lbl $xJN [expr {$ya+$TRK(MXN)+200}] metal3 MXN
 save prescaler
 puts "ASSEMBLE_DONE"
 quit -noprompt

@@ -3,8 +3,9 @@
 # prescaler, connected by name, power pins left to the router's global connect.
 #   lab3::logic_verilog SPICE VOUT   -> dict {cells N ports {...}}
 # Ports of prescaler_logic: what the cells share with the analog front end
-# (CO in, SEL/SELB out), the block pins (MC RST in, OUT out) and MX (out, the
-# restored mux output, so that the top level can name it).
+# (PH0..PH7 in, the restored phases), the block pins (MC RST in, OUT out) and
+# MX, SEL0..SEL7 (out: the mux output and selects, so that the top level can
+# name the nets the bench probes).
 namespace eval lab3 {}
 
 proc lab3::kit_pins {} {
@@ -24,9 +25,9 @@ proc lab3::logic_verilog {spice vout} {
     if {$i < 0 || $e < 0} { error "no .subckt prescaler ... .ends in $spice" }
     set body [string range $t $i $e]
     set kit [kit_pins]
-    set inputs {CO MC RST}
+    set inputs {MC RST}
     set outputs {OUT MX}
-    for {set k 0} {$k < 8} {incr k} { lappend outputs SEL$k SELB$k }
+    for {set k 0} {$k < 8} {incr k} { lappend inputs PH$k; lappend outputs SEL$k }
     set lines {}; set n 0
     foreach line [split $body \n] {
         if {![regexp {^(X\S+)\s+(.*\S)\s+(sky130_fd_sc_hd__\S+)\s*$} $line -> inst nets cell]} continue

@@ -26,13 +26,11 @@ make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 
-# pins: selects on the top edge under the mux lanes, converter output on the
-# top edge under the converter, the rest on the bottom edge
+# pins: restored phases PH0..PH7 on the top edge under the front end's PH
+# risers; block pins and the probed internal nets on the bottom edge
 for {set k 0} {$k < 8} {incr k} {
-    place_pin -pin_name SEL$k  -layer met2 -location [list [fp::x_sel $k]  $fp::die_h] -pin_size {0.28 0.8}
-    place_pin -pin_name SELB$k -layer met2 -location [list [fp::x_selb $k] $fp::die_h] -pin_size {0.28 0.8}
+    place_pin -pin_name PH$k -layer met2 -location [list [fp::x_ph $k] $fp::die_h] -pin_size {0.28 0.8}
 }
-place_pin -pin_name CO -layer met2 -location [list $fp::x_co $fp::die_h] -pin_size {0.28 0.8}
 foreach {p x} $fp::bottom_pins {
     place_pin -pin_name $p -layer met2 -location [list $x 0] -pin_size {0.28 0.8}
 }

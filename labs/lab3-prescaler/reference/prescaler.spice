@@ -32,49 +32,80 @@
 *  Internal nets SEL0..SEL7 (active-high mux select) are probed by the bench.
 *
 .subckt prescaler VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT
-* ---- 8:1 transmission-gate mux (P side -> MXP, N side -> MXN)
-XTPN0 MXP SEL0 P0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP0 MXP SELB0 P0 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN0 MXN SEL0 N0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP0 MXN SELB0 N0 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTPN1 MXP SEL1 P1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP1 MXP SELB1 P1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN1 MXN SEL1 N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP1 MXN SELB1 N1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTPN2 MXP SEL2 P2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP2 MXP SELB2 P2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN2 MXN SEL2 N2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP2 MXN SELB2 N2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTPN3 MXP SEL3 P3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP3 MXP SELB3 P3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN3 MXN SEL3 N3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP3 MXN SELB3 N3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTPN4 MXP SEL4 P4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP4 MXP SELB4 P4 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN4 MXN SEL4 N4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP4 MXN SELB4 N4 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTPN5 MXP SEL5 P5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP5 MXP SELB5 P5 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN5 MXN SEL5 N5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP5 MXN SELB5 N5 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTPN6 MXP SEL6 P6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP6 MXP SELB6 P6 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN6 MXN SEL6 N6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP6 MXN SELB6 N6 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTPN7 MXP SEL7 P7 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTPP7 MXP SELB7 P7 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XTNN7 MXN SEL7 N7 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTNP7 MXN SELB7 N7 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-* ---- bias: long PMOS (gate at VSS) into an NMOS diode
+* ---- bias: long PMOS (gate at VSS) into an NMOS diode; NB is shared by the 8 converters
 XMBP NB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
 XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
-* ---- CML-to-CMOS converter
-XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5
-XM1 CA MXP TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
-XM2 CO MXN TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
-XM3 CA CA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XM4 CO CA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XI1 CO VSS VSS VDD VDD MXB0 sky130_fd_sc_hd__inv_2
+* ---- one CML-to-CMOS converter per phase (isolates the ILFD taps: each
+*      tap sees only the gate of one pair device): NMOS pair, PMOS mirror,
+*      an inverter beside it drives PHk (= Pk restored) to the logic mux
+XCT0 TAIL0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA0 CA0 N0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB0 CO0 P0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA0 CA0 CA0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB0 CO0 CA0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP0 PH0 CO0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN0 PH0 CO0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCT1 TAIL1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA1 CA1 N1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB1 CO1 P1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA1 CA1 CA1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB1 CO1 CA1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP1 PH1 CO1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN1 PH1 CO1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCT2 TAIL2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA2 CA2 N2 TAIL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB2 CO2 P2 TAIL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA2 CA2 CA2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB2 CO2 CA2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP2 PH2 CO2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN2 PH2 CO2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCT3 TAIL3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA3 CA3 N3 TAIL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB3 CO3 P3 TAIL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA3 CA3 CA3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB3 CO3 CA3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP3 PH3 CO3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN3 PH3 CO3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCT4 TAIL4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA4 CA4 N4 TAIL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB4 CO4 P4 TAIL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA4 CA4 CA4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB4 CO4 CA4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP4 PH4 CO4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN4 PH4 CO4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCT5 TAIL5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA5 CA5 N5 TAIL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB5 CO5 P5 TAIL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA5 CA5 CA5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB5 CO5 CA5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP5 PH5 CO5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN5 PH5 CO5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCT6 TAIL6 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA6 CA6 N6 TAIL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB6 CO6 P6 TAIL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA6 CA6 CA6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB6 CO6 CA6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP6 PH6 CO6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN6 PH6 CO6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCT7 TAIL7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
+XCA7 CA7 N7 TAIL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB7 CO7 P7 TAIL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCLA7 CA7 CA7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCLB7 CO7 CA7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIP7 PH7 CO7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCIN7 PH7 CO7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* ---- 8:1 logic mux (AND-OR): MX = OR_k (PHk & SELk); make-before-break is a true OR
+XA0 PH0 SEL0 VSS VSS VDD VDD TN0 sky130_fd_sc_hd__nand2_1
+XA1 PH1 SEL1 VSS VSS VDD VDD TN1 sky130_fd_sc_hd__nand2_1
+XA2 PH2 SEL2 VSS VSS VDD VDD TN2 sky130_fd_sc_hd__nand2_1
+XA3 PH3 SEL3 VSS VSS VDD VDD TN3 sky130_fd_sc_hd__nand2_1
+XA4 PH4 SEL4 VSS VSS VDD VDD TN4 sky130_fd_sc_hd__nand2_1
+XA5 PH5 SEL5 VSS VSS VDD VDD TN5 sky130_fd_sc_hd__nand2_1
+XA6 PH6 SEL6 VSS VSS VDD VDD TN6 sky130_fd_sc_hd__nand2_1
+XA7 PH7 SEL7 VSS VSS VDD VDD TN7 sky130_fd_sc_hd__nand2_1
+XGA TN0 TN1 TN2 TN3 VSS VSS VDD VDD MXG0 sky130_fd_sc_hd__nand4_2
+XGB TN4 TN5 TN6 TN7 VSS VSS VDD VDD MXG1 sky130_fd_sc_hd__nand4_2
+XI1 MXG0 MXG1 VSS VSS VDD VDD MXB0 sky130_fd_sc_hd__nor2_2
 XI2 MXB0 VSS VSS VDD VDD MX sky130_fd_sc_hd__clkinv_4
 * ---- reset
 XIR RST VSS VSS VDD VDD RB sky130_fd_sc_hd__inv_2
@@ -89,42 +120,42 @@ XST MCL Q1 Q2B VSS VSS VDD VDD STEP sky130_fd_sc_hd__and3_1
 * ---- phase pointer R (MX rising) and copy C (MX falling = MXB0 rising)
 XMR0 R0 R7 STEP VSS VSS VDD VDD DR0 sky130_fd_sc_hd__mux2_1
 XR0 MX DR0 RB VSS VSS VDD VDD R0 sky130_fd_sc_hd__dfrtp_1
-XC0 MXB0 R0 RB VSS VSS VDD VDD C0 sky130_fd_sc_hd__dfrtp_1
+XC0 PH1 R0 RB VSS VSS VDD VDD C0 sky130_fd_sc_hd__dfrtn_1
 XS0 R0 C0 VSS VSS VDD VDD SELB0 sky130_fd_sc_hd__nor2_2
 XSI0 SELB0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__inv_1
 XMR1 R1 R0 STEP VSS VSS VDD VDD DR1 sky130_fd_sc_hd__mux2_1
 XR1 MX DR1 RB VSS VSS VDD VDD R1 sky130_fd_sc_hd__dfrtp_1
-XC1 MXB0 R1 RB VSS VSS VDD VDD C1 sky130_fd_sc_hd__dfrtp_1
+XC1 PH2 R1 RB VSS VSS VDD VDD C1 sky130_fd_sc_hd__dfrtn_1
 XS1 R1 C1 VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__nor2_2
 XSI1 SELB1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__inv_1
 XMR2 R2 R1 STEP VSS VSS VDD VDD DR2 sky130_fd_sc_hd__mux2_1
 XR2 MX DR2 RB VSS VSS VDD VDD R2 sky130_fd_sc_hd__dfrtp_1
-XC2 MXB0 R2 RB VSS VSS VDD VDD C2 sky130_fd_sc_hd__dfrtp_1
+XC2 PH3 R2 RB VSS VSS VDD VDD C2 sky130_fd_sc_hd__dfrtn_1
 XS2 R2 C2 VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__nor2_2
 XSI2 SELB2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__inv_1
 XMR3 R3 R2 STEP VSS VSS VDD VDD DR3 sky130_fd_sc_hd__mux2_1
 XR3 MX DR3 RB VSS VSS VDD VDD R3 sky130_fd_sc_hd__dfrtp_1
-XC3 MXB0 R3 RB VSS VSS VDD VDD C3 sky130_fd_sc_hd__dfrtp_1
+XC3 PH4 R3 RB VSS VSS VDD VDD C3 sky130_fd_sc_hd__dfrtn_1
 XS3 R3 C3 VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__nor2_2
 XSI3 SELB3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__inv_1
 XMR4 R4 R3 STEP VSS VSS VDD VDD DR4 sky130_fd_sc_hd__mux2_1
 XR4 MX DR4 RB VSS VSS VDD VDD R4 sky130_fd_sc_hd__dfrtp_1
-XC4 MXB0 R4 RB VSS VSS VDD VDD C4 sky130_fd_sc_hd__dfrtp_1
+XC4 PH5 R4 RB VSS VSS VDD VDD C4 sky130_fd_sc_hd__dfrtn_1
 XS4 R4 C4 VSS VSS VDD VDD SELB4 sky130_fd_sc_hd__nor2_2
 XSI4 SELB4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__inv_1
 XMR5 R5 R4 STEP VSS VSS VDD VDD DR5 sky130_fd_sc_hd__mux2_1
 XR5 MX DR5 RB VSS VSS VDD VDD R5 sky130_fd_sc_hd__dfrtp_1
-XC5 MXB0 R5 RB VSS VSS VDD VDD C5 sky130_fd_sc_hd__dfrtp_1
+XC5 PH6 R5 RB VSS VSS VDD VDD C5 sky130_fd_sc_hd__dfrtn_1
 XS5 R5 C5 VSS VSS VDD VDD SELB5 sky130_fd_sc_hd__nor2_2
 XSI5 SELB5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__inv_1
 XMR6 R6 R5 STEP VSS VSS VDD VDD DR6 sky130_fd_sc_hd__mux2_1
 XR6 MX DR6 RB VSS VSS VDD VDD R6 sky130_fd_sc_hd__dfstp_1
-XC6 MXB0 R6 RB VSS VSS VDD VDD C6 sky130_fd_sc_hd__dfstp_1
+XC6 PH7 R6 RB VSS VSS VDD VDD C6 sky130_fd_sc_hd__dfrtn_1
 XS6 R6 C6 VSS VSS VDD VDD SELB6 sky130_fd_sc_hd__nor2_2
 XSI6 SELB6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__inv_1
 XMR7 R7 R6 STEP VSS VSS VDD VDD DR7 sky130_fd_sc_hd__mux2_1
 XR7 MX DR7 RB VSS VSS VDD VDD R7 sky130_fd_sc_hd__dfrtp_1
-XC7 MXB0 R7 RB VSS VSS VDD VDD C7 sky130_fd_sc_hd__dfrtp_1
+XC7 PH0 R7 RB VSS VSS VDD VDD C7 sky130_fd_sc_hd__dfrtn_1
 XS7 R7 C7 VSS VSS VDD VDD SELB7 sky130_fd_sc_hd__nor2_2
 XSI7 SELB7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__inv_1
 .ends prescaler
