@@ -9,14 +9,15 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc analog_frontend.tcl
 #
 # Floorplan (x in top-level um from floorplan.tcl; y from 0 = bottom of the cell):
-#   eight block rows stacked, converter k in row k (row 0 at the bottom, the
-#   bias devices at the end of row 0).  In each row one line of devices; each
+#   eight block rows stacked, converter k in row k (row 0 at the bottom), the
+#   bias pair in a short row 8 on top.  In each row one line of devices; each
 #   terminal is jogged (met2) to its own met3 lane and the lanes go down to
-#   horizontal met2 tracks below the devices (VSS P N TAIL NB CA CO PH) or up
+#   horizontal met2 tracks below the devices (VSS P N TAIL NB CA CO PH PHB) or up
 #   to the row's VDD bus.  The P/N tracks end at the left edge (the phase
 #   pins: the ILFD docks on the left, each tap sees one gate and a short
 #   track).  On the right, vertical met3 risers at fixed x (floorplan): NB
-#   (joins the rows to the bias), PH0..PH7 (each from its row down to the
+#   (joins the rows to the bias), PH0..PH7 (1.38 um apart: the riser-to-riser
+#   coupling was 10 fF per neighbour at 0.92 um) (each from its row down to the
 #   logic's PH pin under the cell), VSS and VDD (join the rows' buses).
 #   Row 0's buses also meet the logic's supply straps on the left.
 # Internal units (1 = 0.005 um) inside; helpers R/C paint rectangles.
@@ -34,10 +35,10 @@ foreach f [glob -nocomplain *.mag] { file delete $f }
 set fh [open $netlist r]; set nt [read $fh]; close $fh
 array set SZ {}
 foreach {- name type w l} [regexp -all -inline -line \
-        {^(XC(?:T|A|B|LA|LB|IP|IN)[0-7]|XMBP|XMBN)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(nfet_01v8|pfet_01v8)\s+w=(\S+)\s+l=(\S+)} $nt] {
+        {^(XC(?:T|A|B|LA|LB|IP|IN|DP|DN)[0-7]|XMBP|XMBN)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(nfet_01v8|pfet_01v8)\s+w=(\S+)\s+l=(\S+)} $nt] {
     set SZ($name) [list $type $w $l]
 }
-if {[array size SZ] != 58} { error "expected 58 analog devices (8 x 7 + bias) in $netlist, found [array size SZ]" }
+if {[array size SZ] != 74} { error "expected 74 analog devices (8 x 9 + bias) in $netlist, found [array size SZ]" }
 
 load prescaler_fe -silent
 units internal
@@ -143,27 +144,25 @@ proc place {type w l nf gate cx cy} {
 
 # ---------------------------------------------------------------- block rows
 # y offsets inside a row (internal units): tracks below the device line
-array set TOFF {VSS 100 P 300 N 500 TAIL 700 NB 900 CA 1100 CO 1300 PH 1500}
-set ycv_off 2700; set yvdd_off 3867
+array set TOFF {VSS 100 P 300 N 500 TAIL 700 NB 900 CA 1100 CO 1300 PH 1500 PHB 1700}
+set ycv_off 2900; set yvdd_off 4067
 set H [U $fp::row_h]
 set x0 [U $fp::x_fe0]
 # converter k: name nf {strip nets left to right} gate-net ring-net
 # (nfets first, then the pfets under one nwell; a single-finger device's
-# left strip on the ring's net is tied to its ring).  The bias NMOS ends
-# row 0, the bias PMOS row 1 (rows of equal width)
+# left strip on the ring's net is tied to its ring).  The bias pair has
+# a short row of its own on top (row 8)
 proc conv_devs {k} {
-    set l [list \
+    return [list \
         XCT$k  3 {VSS TAIL VSS TAIL} NB VSS \
-        XCA$k  1 {TAIL CA}  N   VSS \
-        XCB$k  1 {TAIL CO}  P   VSS \
-        XCIN$k 1 {VSS PH}   CO  VSS]
-    if {$k == 0} { lappend l XMBN 1 {VSS NB} NB VSS }
-    lappend l \
+        XCA$k  1 {TAIL CA}  P   VSS \
+        XCB$k  1 {TAIL CO}  N   VSS \
+        XCIN$k 1 {VSS PHB}  CO  VSS \
+        XCDN$k 1 {VSS PH}   PHB VSS \
         XCLA$k 1 {VDD CA}   CA  VDD \
         XCLB$k 1 {VDD CO}   CA  VDD \
-        XCIP$k 1 {VDD PH}   CO  VDD
-    if {$k == 1} { lappend l XMBP 1 {VDD NB} VSS VDD }
-    return $l
+        XCIP$k 1 {VDD PHB}  CO  VDD \
+        XCDP$k 1 {VDD PH}   PHB VDD]
 }
 # one row of devices from x xs, base y yb; fills TX(net) with the lanes'
 # x on each track; returns the x where the row ends
@@ -244,7 +243,7 @@ set xend 0
 for {set k 0} {$k < 8} {incr k} {
     set yb [expr {$k * $H}]
     array unset TX; array set TX {}
-    foreach n {VSS VDD P N TAIL NB CA CO PH} { set TX($n) {} }
+    foreach n {VSS VDD P N TAIL NB CA CO PH PHB} { set TX($n) {} }
     set xe [devrow [conv_devs $k] $yb [expr {$x0 + 200}]]
     puts "ROW_END $k [expr {$xe/200.0}]"
     if {$xe + 200 > $xR(NB) - 100} { error "row $k ends at [expr {$xe/200.0}] um, over the risers at $fp::x_nb um" }
@@ -252,7 +251,7 @@ for {set k 0} {$k < 8} {incr k} {
     # tracks: local nets between their lanes; P/N from the left edge (pins);
     # PH and NB out to their risers; supply buses from the left edge to the
     # supply risers
-    foreach n {TAIL CA CO} {
+    foreach n {TAIL CA CO PHB} {
         set xs [lsort -integer $TX($n)]
         set y [expr {$yb + $TOFF($n)}]
         R metal2 [expr {[lindex $xs 0]-37}] [expr {$y-30}] [expr {[lindex $xs end]+37}] [expr {$y+30}]
@@ -276,16 +275,28 @@ for {set k 0} {$k < 8} {incr k} {
     set YPH($k) [expr {$yb + $TOFF(PH)}]
     if {$k == 0} { set yVSS $yv; set yVDD $yd }
 }
-set ytop [expr {8 * $H}]
-# risers: NB over rows 0..7; PH k from its row down to the cell's bottom
+# bias row (row 8): NB track to the NB riser, buses to the supply risers
+set yb [expr {8 * $H}]
+array unset TX; array set TX {}
+foreach n {VSS VDD NB} { set TX($n) {} }
+set xe [devrow {XMBN 1 {VSS NB} NB VSS  XMBP 1 {VDD NB} VSS VDD} $yb [expr {$x0 + 200}]]
+set y [expr {$yb + $TOFF(NB)}]
+R metal2 [expr {[lindex [lsort -integer $TX(NB)] 0]-37}] [expr {$y-30}] [expr {$xR(NB)+37}] [expr {$y+30}]
+via2 $xR(NB) $y
+set yv [expr {$yb + $TOFF(VSS)}]; set yd [expr {$yb + $yvdd_off}]
+R metal2 $x0 [expr {$yv-50}] [expr {$xR(VSS)+60}] [expr {$yv+50}]
+R metal2 $x0 [expr {$yd-50}] [expr {$xR(VDD)+60}] [expr {$yd+50}]
+via2 $xR(VSS) $yv; via2 $xR(VDD) $yd
+set ytop [expr {9 * $H}]
+# risers: NB over rows 0..8; PH k from its row down to the cell's bottom
 # edge (the logic's PH pin lies under it); supply risers over all rows
-lane $xR(NB) [expr {$TOFF(NB)}] [expr {7 * $H + $TOFF(NB)}]
+lane $xR(NB) [expr {$TOFF(NB)}] [expr {8 * $H + $TOFF(NB)}]
 for {set k 0} {$k < 8} {incr k} {
     lane $xR(PH$k) 0 $YPH($k)
     lbl $xR(PH$k) 60 metal3 PH$k
 }
-lane $xR(VSS) $TOFF(VSS) [expr {7 * $H + $TOFF(VSS)}]
-lane $xR(VDD) $yvdd_off [expr {7 * $H + $yvdd_off}]
+lane $xR(VSS) $TOFF(VSS) [expr {8 * $H + $TOFF(VSS)}]
+lane $xR(VDD) $yvdd_off [expr {8 * $H + $yvdd_off}]
 lbl [expr {$x0+60}] $yVSS metal2 VSS
 lbl [expr {$x0+60}] $yVDD metal2 VDD
 set xend [expr {$xR(VDD) + 200}]

@@ -11,7 +11,7 @@
 namespace eval fp {
     variable track 0.46
     # logic die and core (sites unithd 0.46 x 2.72)
-    variable die_w 69.92
+    variable die_w 75.90
     variable die_h 35.36
     variable core {3.68 2.72 60.72 32.64}
     # the block pins of the logic on its bottom edge, and taps of internal
@@ -22,12 +22,12 @@ namespace eval fp {
     # front end: eight converter rows of row_h um, left edge (phase pins) x_fe0;
     # risers right of the rows: NB, PH0..PH7 (down to the logic's PH pins on
     # its top edge, so on the met2 track grid), VSS, VDD
-    variable row_h 20.5
+    variable row_h 21.5
     variable x_fe0 2.6
-    variable x_nb [expr {0.23 + 0.46 * 124}]
-    proc x_ph {k} { return [expr {0.23 + 0.46 * (126 + 2 * $k)}] }
-    variable x_rvss 65.8
-    variable x_rvdd 67.0
+    variable x_nb [expr {0.23 + 0.46 * 131}]
+    proc x_ph {k} { return [expr {0.23 + 0.46 * (134 + 3 * $k)}] }
+    variable x_rvss 73.0
+    variable x_rvdd 74.2
     # supply straps of the logic rows, left of the core (met2, vertical)
     variable x_vdd_strap 0.80
     variable x_vss_strap 2.00

@@ -36,77 +36,94 @@
 XMBP NB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
 XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 * ---- one CML-to-CMOS converter per phase (isolates the ILFD taps: each
-*      tap sees only the gate of one pair device): NMOS pair, PMOS mirror,
-*      an inverter beside it drives PHk (= Pk restored) to the logic mux
+*      tap sees only the gate of one pair device): NMOS pair, PMOS mirror
+*      (CO follows Pk), a small inverter on the weak node CO and a driver
+*      inverter beside it: PHk (= Pk restored) drives the wire to the logic
 XCT0 TAIL0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA0 CA0 N0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB0 CO0 P0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA0 CA0 P0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB0 CO0 N0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA0 CA0 CA0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB0 CO0 CA0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP0 PH0 CO0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN0 PH0 CO0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP0 PHB0 CO0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN0 PHB0 CO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP0 PH0 PHB0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN0 PH0 PHB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCT1 TAIL1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA1 CA1 N1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB1 CO1 P1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA1 CA1 P1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB1 CO1 N1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA1 CA1 CA1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB1 CO1 CA1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP1 PH1 CO1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN1 PH1 CO1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP1 PHB1 CO1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN1 PHB1 CO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP1 PH1 PHB1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN1 PH1 PHB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCT2 TAIL2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA2 CA2 N2 TAIL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB2 CO2 P2 TAIL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA2 CA2 P2 TAIL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB2 CO2 N2 TAIL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA2 CA2 CA2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB2 CO2 CA2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP2 PH2 CO2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN2 PH2 CO2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP2 PHB2 CO2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN2 PHB2 CO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP2 PH2 PHB2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN2 PH2 PHB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCT3 TAIL3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA3 CA3 N3 TAIL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB3 CO3 P3 TAIL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA3 CA3 P3 TAIL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB3 CO3 N3 TAIL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA3 CA3 CA3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB3 CO3 CA3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP3 PH3 CO3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN3 PH3 CO3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP3 PHB3 CO3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN3 PHB3 CO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP3 PH3 PHB3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN3 PH3 PHB3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCT4 TAIL4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA4 CA4 N4 TAIL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB4 CO4 P4 TAIL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA4 CA4 P4 TAIL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB4 CO4 N4 TAIL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA4 CA4 CA4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB4 CO4 CA4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP4 PH4 CO4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN4 PH4 CO4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP4 PHB4 CO4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN4 PHB4 CO4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP4 PH4 PHB4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN4 PH4 PHB4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCT5 TAIL5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA5 CA5 N5 TAIL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB5 CO5 P5 TAIL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA5 CA5 P5 TAIL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB5 CO5 N5 TAIL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA5 CA5 CA5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB5 CO5 CA5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP5 PH5 CO5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN5 PH5 CO5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP5 PHB5 CO5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN5 PHB5 CO5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP5 PH5 PHB5 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN5 PH5 PHB5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCT6 TAIL6 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA6 CA6 N6 TAIL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB6 CO6 P6 TAIL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA6 CA6 P6 TAIL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB6 CO6 N6 TAIL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA6 CA6 CA6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB6 CO6 CA6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP6 PH6 CO6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN6 PH6 CO6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP6 PHB6 CO6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN6 PHB6 CO6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP6 PH6 PHB6 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN6 PH6 PHB6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCT7 TAIL7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XCA7 CA7 N7 TAIL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XCB7 CO7 P7 TAIL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCA7 CA7 P7 TAIL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCB7 CO7 N7 TAIL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCLA7 CA7 CA7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCLB7 CO7 CA7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCIP7 PH7 CO7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XCIN7 PH7 CO7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCIP7 PHB7 CO7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCIN7 PHB7 CO7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XCDP7 PH7 PHB7 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XCDN7 PH7 PHB7 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * ---- 8:1 logic mux (AND-OR): MX = OR_k (PHk & SELk); make-before-break is a true OR
-XA0 PH0 SEL0 VSS VSS VDD VDD TN0 sky130_fd_sc_hd__nand2_1
-XA1 PH1 SEL1 VSS VSS VDD VDD TN1 sky130_fd_sc_hd__nand2_1
-XA2 PH2 SEL2 VSS VSS VDD VDD TN2 sky130_fd_sc_hd__nand2_1
-XA3 PH3 SEL3 VSS VSS VDD VDD TN3 sky130_fd_sc_hd__nand2_1
-XA4 PH4 SEL4 VSS VSS VDD VDD TN4 sky130_fd_sc_hd__nand2_1
-XA5 PH5 SEL5 VSS VSS VDD VDD TN5 sky130_fd_sc_hd__nand2_1
-XA6 PH6 SEL6 VSS VSS VDD VDD TN6 sky130_fd_sc_hd__nand2_1
-XA7 PH7 SEL7 VSS VSS VDD VDD TN7 sky130_fd_sc_hd__nand2_1
+XA0 PH0 SEL0 VSS VSS VDD VDD TN0 sky130_fd_sc_hd__nand2_2
+XA1 PH1 SEL1 VSS VSS VDD VDD TN1 sky130_fd_sc_hd__nand2_2
+XA2 PH2 SEL2 VSS VSS VDD VDD TN2 sky130_fd_sc_hd__nand2_2
+XA3 PH3 SEL3 VSS VSS VDD VDD TN3 sky130_fd_sc_hd__nand2_2
+XA4 PH4 SEL4 VSS VSS VDD VDD TN4 sky130_fd_sc_hd__nand2_2
+XA5 PH5 SEL5 VSS VSS VDD VDD TN5 sky130_fd_sc_hd__nand2_2
+XA6 PH6 SEL6 VSS VSS VDD VDD TN6 sky130_fd_sc_hd__nand2_2
+XA7 PH7 SEL7 VSS VSS VDD VDD TN7 sky130_fd_sc_hd__nand2_2
 XGA TN0 TN1 TN2 TN3 VSS VSS VDD VDD MXG0 sky130_fd_sc_hd__nand4_2
 XGB TN4 TN5 TN6 TN7 VSS VSS VDD VDD MXG1 sky130_fd_sc_hd__nand4_2
-XI1 MXG0 MXG1 VSS VSS VDD VDD MXB0 sky130_fd_sc_hd__nor2_2
-XI2 MXB0 VSS VSS VDD VDD MX sky130_fd_sc_hd__clkinv_4
+XI1 MXG0 MXG1 VSS VSS VDD VDD MXB0 sky130_fd_sc_hd__nor2_4
+XI2 MXB0 VSS VSS VDD VDD MX sky130_fd_sc_hd__clkinv_8
 * ---- reset
 XIR RST VSS VSS VDD VDD RB sky130_fd_sc_hd__inv_2
 * ---- divide-by-4 (Johnson), OUT = Q2
@@ -122,40 +139,40 @@ XMR0 R0 R7 STEP VSS VSS VDD VDD DR0 sky130_fd_sc_hd__mux2_1
 XR0 MX DR0 RB VSS VSS VDD VDD R0 sky130_fd_sc_hd__dfrtp_1
 XC0 PH1 R0 RB VSS VSS VDD VDD C0 sky130_fd_sc_hd__dfrtn_1
 XS0 R0 C0 VSS VSS VDD VDD SELB0 sky130_fd_sc_hd__nor2_2
-XSI0 SELB0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__inv_1
+XSI0 SELB0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__inv_2
 XMR1 R1 R0 STEP VSS VSS VDD VDD DR1 sky130_fd_sc_hd__mux2_1
 XR1 MX DR1 RB VSS VSS VDD VDD R1 sky130_fd_sc_hd__dfrtp_1
 XC1 PH2 R1 RB VSS VSS VDD VDD C1 sky130_fd_sc_hd__dfrtn_1
 XS1 R1 C1 VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__nor2_2
-XSI1 SELB1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__inv_1
+XSI1 SELB1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__inv_2
 XMR2 R2 R1 STEP VSS VSS VDD VDD DR2 sky130_fd_sc_hd__mux2_1
 XR2 MX DR2 RB VSS VSS VDD VDD R2 sky130_fd_sc_hd__dfrtp_1
 XC2 PH3 R2 RB VSS VSS VDD VDD C2 sky130_fd_sc_hd__dfrtn_1
 XS2 R2 C2 VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__nor2_2
-XSI2 SELB2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__inv_1
+XSI2 SELB2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__inv_2
 XMR3 R3 R2 STEP VSS VSS VDD VDD DR3 sky130_fd_sc_hd__mux2_1
 XR3 MX DR3 RB VSS VSS VDD VDD R3 sky130_fd_sc_hd__dfrtp_1
 XC3 PH4 R3 RB VSS VSS VDD VDD C3 sky130_fd_sc_hd__dfrtn_1
 XS3 R3 C3 VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__nor2_2
-XSI3 SELB3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__inv_1
+XSI3 SELB3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__inv_2
 XMR4 R4 R3 STEP VSS VSS VDD VDD DR4 sky130_fd_sc_hd__mux2_1
 XR4 MX DR4 RB VSS VSS VDD VDD R4 sky130_fd_sc_hd__dfrtp_1
 XC4 PH5 R4 RB VSS VSS VDD VDD C4 sky130_fd_sc_hd__dfrtn_1
 XS4 R4 C4 VSS VSS VDD VDD SELB4 sky130_fd_sc_hd__nor2_2
-XSI4 SELB4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__inv_1
+XSI4 SELB4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__inv_2
 XMR5 R5 R4 STEP VSS VSS VDD VDD DR5 sky130_fd_sc_hd__mux2_1
 XR5 MX DR5 RB VSS VSS VDD VDD R5 sky130_fd_sc_hd__dfrtp_1
 XC5 PH6 R5 RB VSS VSS VDD VDD C5 sky130_fd_sc_hd__dfrtn_1
 XS5 R5 C5 VSS VSS VDD VDD SELB5 sky130_fd_sc_hd__nor2_2
-XSI5 SELB5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__inv_1
+XSI5 SELB5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__inv_2
 XMR6 R6 R5 STEP VSS VSS VDD VDD DR6 sky130_fd_sc_hd__mux2_1
 XR6 MX DR6 RB VSS VSS VDD VDD R6 sky130_fd_sc_hd__dfstp_1
 XC6 PH7 R6 RB VSS VSS VDD VDD C6 sky130_fd_sc_hd__dfrtn_1
 XS6 R6 C6 VSS VSS VDD VDD SELB6 sky130_fd_sc_hd__nor2_2
-XSI6 SELB6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__inv_1
+XSI6 SELB6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__inv_2
 XMR7 R7 R6 STEP VSS VSS VDD VDD DR7 sky130_fd_sc_hd__mux2_1
 XR7 MX DR7 RB VSS VSS VDD VDD R7 sky130_fd_sc_hd__dfrtp_1
 XC7 PH0 R7 RB VSS VSS VDD VDD C7 sky130_fd_sc_hd__dfrtn_1
 XS7 R7 C7 VSS VSS VDD VDD SELB7 sky130_fd_sc_hd__nor2_2
-XSI7 SELB7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__inv_1
+XSI7 SELB7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__inv_2
 .ends prescaler
