@@ -57,6 +57,12 @@ set nper  [expr {$full ? 8 : 4}]
 set bench [dict create vcm 1.45 vsw 0.35 rsrc 1000 trf 1 stepdiv [expr {$full ? 10 : 6}] \
                nskip $nskip nper $nper \
                stdcells [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+# A mux after per-phase level restoring (nets PH0..PH7, the restored phases,
+# as in the reference): the phases that must agree during a select change are
+# PHk, so the timing window is taken at them (their measured delay from the
+# ideal phases moves the window); otherwise at the ideal phases.
+set phref [regexp -line -nocase {^\s*[xm]\S*\s.*\mPH0\M} $text]
+dict set bench phref $phref
 set tpl [file join $here benches prescaler_ratio.spice]
 set jobs {}
 foreach c $corners {
@@ -65,7 +71,10 @@ foreach c $corners {
         set s [dict merge $bench [dict create corner [dict get $c process] vdd [dict get $c vdd] \
                                       temp [dict get $c temp] dut $dut fin $f mc $ms]]
         set expect {}
-        foreach m $ms { foreach k {counts glitch idd steps} { lappend expect ${k}_${f}_$m } }
+        foreach m $ms {
+            foreach k {counts glitch idd steps} { lappend expect ${k}_${f}_$m }
+            if {$phref} { lappend expect phdelay_${f}_$m }
+        }
         if {2 in $ms} { lappend expect mcbits_${f}_2 }
         lappend jobs [dict create name [dict get $c name]_$f expect $expect text [ivdl::spice::deck $tpl $s]]
     }
@@ -125,7 +134,9 @@ foreach c $corners {
             lappend id [list [dict get $res idd_${f}_$m] "fin $f MC=$m"]
             if {$m == 1} {
                 if {[dict exists $res margin_${f}_$m]} {
-                    lappend mg [list [dict get $res margin_${f}_$m] "fin $f add [format %.2f [dict get $res margin_add_${f}_$m]] remove [format %.2f [dict get $res margin_rem_${f}_$m]]"]
+                    set at [expr {[dict exists $res phdelay_${f}_$m] ?
+                                  ", window at PH0..PH7 (delay rise [format %.2f [lindex [dict get $res phdelay_${f}_$m] 0]] fall [format %.2f [lindex [dict get $res phdelay_${f}_$m] 1]] Tin)" : ""}]
+                    lappend mg [list [dict get $res margin_${f}_$m] "fin $f add [format %.2f [dict get $res margin_add_${f}_$m]] remove [format %.2f [dict get $res margin_rem_${f}_$m]]$at"]
                 } else {
                     lappend mg [list none "fin $f: no phase step seen"]
                 }

@@ -1,6 +1,6 @@
 * prescaler_ratio -- Lab 3 bench: counts, glitches, current and timing margin of
 * the 32/33 prescaler, driven by an ideal 8-phase stand-in for the ILFD.
-* Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@ @STDCELLS@
+* Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@ @STDCELLS@ @PHREF@
 *   @FIN@    input frequencies in GHz (a list: looped inside this one process)
 *   @MC@     modulus control values 0/1 (a list: looped inside each fin);
 *            2 = MC driven the way the counters drive it: a kit flop clocked
@@ -27,7 +27,12 @@
 *   margin_TAG   (MC=1) smallest timing margin of a phase step, in Tin:
 *                add of the lagging phase before the old phase falls (4 Tin
 *                after its rising edge), removal of the old phase before the
-*                new one rises again (3 Tin after its falling edge)
+*                new one rises again (3 Tin after its falling edge).  The
+*                phase edges are the ideal ones, or with @PHREF@ = 1 those of
+*                the DUT's restored phases PH0..PH7 (a mux after per-phase
+*                level restoring: the window lies at its inputs)
+*   phdelay_TAG  (@PHREF@ = 1) mean delay of PH0..PH7 rising / falling edges
+*                after the ideal phase edges, in Tin
 *   steps_TAG    number of phase steps seen in the window
 *   mcbits_TAG   (MC mode 2) MC (0/1) 16 Tin before the start of every counted period
 .lib @MODELLIB@ @CORNER@
@@ -160,6 +165,32 @@ foreach f @FIN@
   meas tran iavg avg i(VDUT) from=$&tstart to=$&tre
   let idd = iavg*1e3
   echo RESULT idd_{$f}_{$m} $&idd
+  * ---- where the window lies: at the ideal phases, or (@PHREF@ = 1) at the
+  * DUT's restored phases PH0..PH7 when it restores each phase before its mux:
+  * mean delay of their rising and falling edges from the ideal phase edges
+  let dphr = 0
+  let dphf = 0
+  if @PHREF@ gt 0
+   foreach k 0 1 2 3 4 5 6 7
+    meas tran tphr when v(x1.ph$k)=$&vth rise=1 td=$&tstart
+    meas tran tphf when v(x1.ph$k)=$&vth fall=1 td=$&tstart
+    let x = tphr - t0 - $k*tin
+    let y = x - 8*tin*floor(x/(8*tin))
+    if y gt 4*tin
+     let y = y - 8*tin
+    end
+    let dphr = dphr + y/8
+    let x = tphf - t0 - ($k + 4)*tin
+    let y = x - 8*tin*floor(x/(8*tin))
+    if y gt 4*tin
+     let y = y - 8*tin
+    end
+    let dphf = dphf + y/8
+   end
+   let phr = dphr/tin
+   let phf = dphf/tin
+   echo RESULT phdelay_{$f}_{$m} $&phr $&phf
+  end
   * ---- phase steps: add and removal margins (Tin)
   let madd = 99
   let mrem = 99
@@ -174,7 +205,7 @@ foreach f @FIN@
     meas tran ts when w=0 rise=$&i td=$&tstart
     let x = ts - t0 - ($k - 1)*tin
     let d = x - 8*tin*floor(x/(8*tin))
-    let mg = 4 - d/tin
+    let mg = 4 - (d - dphf)/tin
     if mg lt madd
      let madd = mg
     end
@@ -186,7 +217,7 @@ foreach f @FIN@
     meas tran ts when w=0 fall=$&i td=$&tstart
     let x = ts - t0 - ($k + 5)*tin
     let d = x - 8*tin*floor(x/(8*tin))
-    let mg = 3 - d/tin
+    let mg = 3 - (d - dphr)/tin
     if mg lt mrem
      let mrem = mg
     end

@@ -153,16 +153,18 @@ set x0 [U $fp::x_fe0]
 # left strip on the ring's net is tied to its ring).  The bias pair has
 # a short row of its own on top (row 8)
 proc conv_devs {k} {
+    # order: the weak node CO (XCB, XCIN | XCLB, XCIP) spans the n/p
+    # boundary in the middle of the row, its track as short as the row allows
     return [list \
         XCT$k  3 {VSS TAIL VSS TAIL} NB VSS \
         XCA$k  1 {TAIL CA}  P   VSS \
-        XCB$k  1 {TAIL CO}  N   VSS \
-        XCIN$k 1 {VSS PHB}  CO  VSS \
         XCDN$k 1 {VSS PH}   PHB VSS \
-        XCLA$k 1 {VDD CA}   CA  VDD \
+        XCIN$k 1 {VSS PHB}  CO  VSS \
+        XCB$k  1 {TAIL CO}  N   VSS \
         XCLB$k 1 {VDD CO}   CA  VDD \
         XCIP$k 1 {VDD PHB}  CO  VDD \
-        XCDP$k 1 {VDD PH}   PHB VDD]
+        XCDP$k 1 {VDD PH}   PHB VDD \
+        XCLA$k 1 {VDD CA}   CA  VDD]
 }
 # one row of devices from x xs, base y yb; fills TX(net) with the lanes'
 # x on each track; returns the x where the row ends
