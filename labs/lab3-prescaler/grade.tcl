@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Lab 3 grader: the phase-switching 32/33 prescaler.
-#   tclsh labs/lab3-prescaler/grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR
+#   tclsh labs/lab3-prescaler/grade.tcl ?-save FILE? ?-work DIR? ?-mc {0 1 2}? SUBMISSION_DIR
 # The submission holds prescaler.spice (.subckt prescaler, pins below, kit
 # devices and sky130_fd_sc_hd cells only; internal select nets SEL0..SEL7).
 # One transistor-level transient per corner and fin (MC=0 and MC=1 looped in
@@ -15,7 +15,7 @@ package require ivdl
 set cell prescaler
 set pins {VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT}
 set rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}
-set a [ivdl::grade::args lab3 $argv]
+set a [ivdl::grade::args lab3 $argv {{mc.arg "" "modulus-control points to run (subset of 0 1 2; default all)"}}]
 set work [dict get $a work]
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
@@ -45,6 +45,12 @@ set corners [ivdl::corners [expr {$full ? "five" : "three"}]]
 # budget on 2 cores); full form: 1.6, 2.0 and 2.4 GHz
 set fins [expr {$full ? {1.6 2.0 2.4} : {2.0}}]
 set mcs {0 1}
+# -mc: a subset of the MC points (CI's extracted bench runs MC=1 only: the
+# 33 count and the timing margin of every step, at a third of the cost)
+set mc_only [dict get $a mc]
+foreach m $mc_only {
+    if {$m ni {0 1 2}} { puts stderr "lab3 grade: -mc takes 0, 1 and/or 2, not '$m'"; exit 2 }
+}
 # MC toggled by a kit flop on OUT, as the counters drive it (mode 2): the
 # sequence must follow MC period by period.  One fin per corner (2.0 GHz).
 set mc_toggle_fin 2.0
@@ -68,6 +74,8 @@ set jobs {}
 foreach c $corners {
     foreach f $fins {
         set ms [expr {$f eq $mc_toggle_fin ? [concat $mcs 2] : $mcs}]
+        if {[llength $mc_only]} { set ms [lmap m $ms { expr {$m in $mc_only ? $m : [continue]} }] }
+        if {![llength $ms]} continue
         set s [dict merge $bench [dict create corner [dict get $c process] vdd [dict get $c vdd] \
                                       temp [dict get $c temp] dut $dut fin $f mc $ms]]
         set expect {}
@@ -102,8 +110,11 @@ foreach c $corners {
     set cn $view[dict get $c name]
     set gl {}; set id {}; set mg {}; set err ""
     foreach f $fins {
+        if {![dict exists $r [dict get $c name]_$f]} continue
         set j [dict get $r [dict get $c name]_$f]
-        foreach m [expr {$f eq $mc_toggle_fin ? [concat $mcs 2] : $mcs}] {
+        set ms [expr {$f eq $mc_toggle_fin ? [concat $mcs 2] : $mcs}]
+        if {[llength $mc_only]} { set ms [lmap m $ms { expr {$m in $mc_only ? $m : [continue]} }] }
+        foreach m $ms {
             set cond "$cn fin $f GHz MC=[expr {$m == 2 ? "toggled on OUT" : $m}]"
             if {![dict get $j ok]} {
                 ivdl::rows::unmeasured prescaler_ratio [dict get $j error] $cond

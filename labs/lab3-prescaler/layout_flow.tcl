@@ -2,7 +2,7 @@
 # layout_flow.tcl -- the prescaler layout and its sign-off.
 #   tclsh labs/lab3-prescaler/layout_flow.tcl ?-work DIR? ?-netlist SPICE? ?-def DEF?
 #         ?-fault TCL -fault_kind KIND? ?-save FILE? ?-bench none|short|full -bench_save FILE?
-#         ?-bench_corners typical|three?
+#         ?-bench_corners typical|three? ?-bench_mc {0 1 2}?
 # Steps (everything under -work, default build/lab3/layout):
 #   1. the sky130_fd_sc_hd cells of the netlist -> structural Verilog
 #      (layout/logic_netlist.tcl); OpenROAD places and routes them
@@ -20,6 +20,7 @@
 # the extracted netlist (supply mesh merged into the pins, layout/rc_lump_supply.tcl):
 # short = tt only, short form; full = tt + the two extremes (ss/1.62 V/125 C,
 # ff/1.98 V/-40 C), full form.  Its rows say "extracted RC" in their conditions.
+# -bench_mc: only these MC points (the test suite's short extracted bench: MC=1).
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
@@ -28,10 +29,10 @@ source [file join $here layout rc_lump_supply.tcl]
 
 set ref [file join $here reference prescaler.spice]
 set opt [dict create -work [ivdl::build lab3 layout] -netlist $ref -def "" -fault "" -fault_kind "" -save "" \
-             -bench none -bench_save "" -bench_corners ""]
+             -bench none -bench_save "" -bench_corners "" -bench_mc ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
-        puts stderr "usage: layout_flow.tcl ?-work DIR? ?-netlist SPICE? ?-def DEF? ?-fault TCL -fault_kind KIND? ?-save FILE?"
+        puts stderr "usage: layout_flow.tcl ?-work DIR? ?-netlist SPICE? ?-def DEF? ?-fault TCL -fault_kind KIND? ?-save FILE? ?-bench none|short|full? ?-bench_save FILE? ?-bench_corners typical|three? ?-bench_mc LIST?"
         exit 2
     }
     dict set opt $k $v
@@ -157,6 +158,7 @@ if {[dict get $m rc_spice] ne "" && $fault eq "" && $netlist eq $ref} {
         set ::env(IVDL_CORNERS) $bc
         set cmd [list tclsh [file join $here grade.tcl] -work [file join $work rc_grade]]
         if {[dict get $opt -bench_save] ne ""} { lappend cmd -save [dict get $opt -bench_save] }
+        if {[dict get $opt -bench_mc] ne ""} { lappend cmd -mc [dict get $opt -bench_mc] }
         timed rc_bench { set bench_failed [catch {exec {*}$cmd $sub 2>@1} out] }
         unset ::env(IVDL_VIEW) ::env(IVDL_CORNERS)
         puts $out

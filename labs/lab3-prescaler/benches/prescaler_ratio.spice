@@ -32,7 +32,9 @@
 *                the DUT's restored phases PH0..PH7 (a mux after per-phase
 *                level restoring: the window lies at its inputs)
 *   phdelay_TAG  (@PHREF@ = 1) mean delay of PH0..PH7 rising / falling edges
-*                after the ideal phase edges, in Tin
+*                after the ideal phase edges, and the spread of the rising
+*                delays over the eight phases, in Tin (each step's window
+*                uses the delay of its own phase)
 *   steps_TAG    number of phase steps seen in the window
 *   mcbits_TAG   (MC mode 2) MC (0/1) 16 Tin before the start of every counted period
 .lib @MODELLIB@ @CORNER@
@@ -167,9 +169,9 @@ foreach f @FIN@
   echo RESULT idd_{$f}_{$m} $&idd
   * ---- where the window lies: at the ideal phases, or (@PHREF@ = 1) at the
   * DUT's restored phases PH0..PH7 when it restores each phase before its mux:
-  * mean delay of their rising and falling edges from the ideal phase edges
-  let dphr = 0
-  let dphf = 0
+  * delay of each PHk's rising and falling edge from the ideal phase edge
+  let dpr = vector(8)*0
+  let dpf = vector(8)*0
   if @PHREF@ gt 0
    foreach k 0 1 2 3 4 5 6 7
     meas tran tphr when v(x1.ph$k)=$&vth rise=1 td=$&tstart
@@ -179,17 +181,18 @@ foreach f @FIN@
     if y gt 4*tin
      let y = y - 8*tin
     end
-    let dphr = dphr + y/8
+    let dpr[$k] = y
     let x = tphf - t0 - ($k + 4)*tin
     let y = x - 8*tin*floor(x/(8*tin))
     if y gt 4*tin
      let y = y - 8*tin
     end
-    let dphf = dphf + y/8
+    let dpf[$k] = y
    end
-   let phr = dphr/tin
-   let phf = dphf/tin
-   echo RESULT phdelay_{$f}_{$m} $&phr $&phf
+   let phr = mean(dpr)/tin
+   let phf = mean(dpf)/tin
+   let phs = (maximum(dpr) - minimum(dpr))/tin
+   echo RESULT phdelay_{$f}_{$m} $&phr $&phf $&phs
   end
   * ---- phase steps: add and removal margins (Tin)
   let madd = 99
@@ -205,7 +208,8 @@ foreach f @FIN@
     meas tran ts when w=0 rise=$&i td=$&tstart
     let x = ts - t0 - ($k - 1)*tin
     let d = x - 8*tin*floor(x/(8*tin))
-    let mg = 4 - (d - dphf)/tin
+    let kold = $k + 7 - 8*floor(($k + 7)/8)
+    let mg = 4 - (d - dpf[kold])/tin
     if mg lt madd
      let madd = mg
     end
@@ -217,7 +221,7 @@ foreach f @FIN@
     meas tran ts when w=0 fall=$&i td=$&tstart
     let x = ts - t0 - ($k + 5)*tin
     let d = x - 8*tin*floor(x/(8*tin))
-    let mg = 3 - (d - dphr)/tin
+    let mg = 3 - (d - dpr[$k])/tin
     if mg lt mrem
      let mrem = mg
     end

@@ -9,7 +9,7 @@ proc lab3_cases {} {
         {name enable_wrong_edge fail {prescaler_ratio} pass {prescaler_glitch prescaler_current prescaler_timing_margin}
          why "enable register (MC sample) clocked on the rising edge of the /4 output -- the edge on which the counters change MC -- instead of the falling one: it takes the old MC, so with MC toggled by the counters' stand-in the period that should be 33 counts 32 (ratio row, MC toggled on OUT); static MC hides it"}
         {name commit_wrong_mux_edge fail {prescaler_timing_margin} pass {prescaler_current}
-         why "phase-change commit (copy register C) clocked on the rising mux edge instead of the falling one: the old phase is dropped one mux cycle late, outside the window the step is timed for (timing-margin row; the count survives because make-before-break lands in the next clean window)"}
+         why "phase-change commit (copy register C of phase k) clocked on the rising edge of the lagging phase k+1 instead of its falling edge: the old phase is dropped 3 Tin early, while both phases are high, outside the window the step is timed for (timing-margin row; the count survives because the mux ORs the two phases)"}
         {name leading_phase fail {prescaler_ratio} pass {prescaler_glitch prescaler_current}
          why "pointer steps to the leading phase (k -> k-1): MC=1 gives 31"}
         {name mc_without_enable fail {prescaler_ratio} pass {prescaler_glitch prescaler_current prescaler_timing_margin}
@@ -31,7 +31,7 @@ proc lab3_case_make {name dir} {
     set f [file join $dir prescaler.spice]
     switch -- $name {
         enable_wrong_edge { lab3_edit $f {^XFE Q2B MC } {XFE Q2 MC } }
-        commit_wrong_mux_edge { lab3_edit $f {^(XC[0-7]) MXB0 } {\1 MX } }
+        commit_wrong_mux_edge { lab3_edit $f {^(XC[0-7] PH[0-7] .*)sky130_fd_sc_hd__dfrtn_1$} {\1sky130_fd_sc_hd__dfrtp_1} }
         leading_phase {
             # mux2 A1 input of bit k: R(k-1) -> R(k+1)
             for {set k 0} {$k < 8} {incr k} {
@@ -48,19 +48,19 @@ proc lab3_case_make {name dir} {
 }
 
 # Layout faults, planted at test time into the reference layout: the
-# mis-sized device is drawn from a copy of the reference netlist with XM1 (the
-# converter input device on MXP) at half width, LVS against the reference; the
+# mis-sized device is drawn from a copy of the reference netlist with XCB0 (an
+# input device of converter 0) at half width, LVS against the reference; the
 # others are planted by plant_layout_fault.tcl into the assembled layout.
 #   lab3_layout_cases   list of {name kind fail {rows} pass {rows} why}
 set lab3_planter [file normalize [file join [file dirname [info script]] plant_layout_fault.tcl]]
 proc lab3_layout_cases {} {
     return {
         {name layout_missized kind width fail {prescaler_lvs} pass {prescaler_drc_klayout prescaler_drc_magic}
-         why "converter input device XM1 drawn at W=3 instead of 6 um: netgen property error"}
+         why "converter 0 input device XCB0 drawn at W=1 instead of 2 um: netgen property error"}
         {name layout_short kind short fail {prescaler_lvs} pass {prescaler_drc_klayout prescaler_drc_magic}
-         why "met3 bridge between the SEL0 and SELB0 lanes: LVS mismatch, DRC clean"}
+         why "met3 bridge between the PH0 and PH1 risers: LVS mismatch, DRC clean"}
         {name layout_open kind open fail {prescaler_lvs} pass {prescaler_drc_klayout prescaler_drc_magic}
-         why "SEL3 lane cut between the front end and the logic: LVS mismatch, DRC clean"}
+         why "PH3 riser cut between the front end and the logic: LVS mismatch, DRC clean"}
         {name layout_spacing kind spacing fail {prescaler_drc_klayout prescaler_drc_magic} pass {prescaler_lvs}
          why "met2 block 0.07 um from the VDD strap: both DRC tools fail, LVS still matches"}
     }
@@ -70,6 +70,6 @@ proc lab3_missized_netlist {dir} {
     file mkdir $dir
     set f [file join $dir prescaler.spice]
     file copy -force [file join $::lab3_ref prescaler.spice] $f
-    lab3_edit $f {^(XM1 CA MXP TAIL VSS sky130_fd_pr__nfet_01v8) w=6 } {\1 w=3 }
+    lab3_edit $f {^(XCB0 CO0 N0 TAIL0 VSS sky130_fd_pr__nfet_01v8) w=2 } {\1 w=1 }
     return $f
 }

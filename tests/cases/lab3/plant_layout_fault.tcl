@@ -1,10 +1,10 @@
 # plant_layout_fault.tcl -- plant one known fault into the loaded, good
 # `prescaler` layout (Magic Tcl; sourced by lib/magic_checks.tcl with
 # IVDL_FAULT=<this file> IVDL_FAULT_KIND=<kind>).  Targets are found from the
-# labels the assembly puts on the select lanes between the front end and the
+# labels the assembly puts on the PH risers between the front end and the
 # routed logic, and from the floorplan, so the planter follows the layout.
-#   short    met3 bridge SEL0 <-> SELB0 across the gap        -> LVS mismatch
-#   open     0.4 um of the SEL3 lane cut out under its label   -> LVS mismatch
+#   short    met3 bridge PH0 <-> PH1 across the gap            -> LVS mismatch
+#   open     0.4 um of the PH3 riser cut out under its label   -> LVS mismatch
 #   spacing  met2 block 0.07 um beside the VDD strap (met2.2 is 0.14 um)
 #            -> Magic drc(full) and the KLayout deck must fail
 set kind $::env(IVDL_FAULT_KIND)
@@ -18,13 +18,13 @@ proc lab_xy {name} {
 }
 switch -- $kind {
     short {
-        lassign [lab_xy SEL0] xs y
-        lassign [lab_xy SELB0] xb y
-        box values $xb [expr {$y-40}] $xs [expr {$y+40}]
+        lassign [lab_xy PH0] xs y
+        lassign [lab_xy PH1] xb y
+        box values $xs [expr {$y-40}] $xb [expr {$y+40}]
         paint metal3
     }
     open {
-        lassign [lab_xy SEL3] x y
+        lassign [lab_xy PH3] x y
         box values [expr {$x-60}] [expr {$y-200}] [expr {$x+60}] [expr {$y-120}]
         erase metal3
     }
