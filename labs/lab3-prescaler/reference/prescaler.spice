@@ -5,31 +5,39 @@
 *       RST (active high, asynchronous), OUT (fin/32 or fin/33, CMOS, to the counters)
 *
 * Architecture
-*  1. 8:1 mux of the CML phases with transmission gates on P and N (the ILFD
-*     common mode ~1.45 V: the PMOS of each gate conducts), one differential
-*     CML-to-CMOS converter after the mux (NMOS pair, PMOS mirror load, two
-*     inverters) -> MX, the restored mux output (fin/8, rising with the phase).
-*  2. divide-by-4: 2-bit Johnson counter Q1,Q2 clocked by MX rising; OUT = Q2.
-*  3. phase-change enable: MCL = MC sampled on the falling edge of the /4
+*  1. one CML-to-CMOS converter per phase (NMOS pair, PMOS mirror, a small
+*     inverter on the mirror output CO and a driver inverter): PHk = Pk
+*     restored.  Each ILFD tap sees only the gate of one pair device, so no
+*     select change can join two taps (a transmission-gate mux did: during a
+*     step it tied two ring nodes together for ~4 Tin and pulled the ring).
+*  2. 8:1 logic mux (AND-OR, kit cells): MX = OR_k (PHk & SELk); MXB0 = not MX
+*     (nor of the two nand4 halves), MX = its inverse (clock buffer).
+*  3. divide-by-4: 2-bit Johnson counter Q1,Q2 clocked by MX rising; OUT = Q2.
+*  4. phase-change enable: MCL = MC sampled on the falling edge of the /4
 *     output (mid output period, MC from the counters is settled);
 *     STEP = MCL & Q1 & !Q2 is high for exactly one MX period, the one that
 *     ends with the rising edge of OUT.
-*  4. phase pointer, make-before-break:
-*       R (one-hot, 8 FFs, MX rising)  : R <= STEP ? rotate(R) : R   (k -> k+1, the lagging phase)
-*       C (copy,    8 FFs, MX falling) : C <= R   (clocked by MXB0, one
-*                                         inverter before MX: early removal)
-*     Reset selects phase 6 (R6 = C6 = 1), so the wrap 7 -> 0 comes in the
+*  5. phase pointer, make-before-break:
+*       R (one-hot, 8 FFs, MX rising)   : R <= STEP ? rotate(R) : R   (k -> k+1, the lagging phase)
+*       C (copy, one FF per phase)      : Ck <= Rk on the falling edge of
+*                                         PH(k+1), the lagging restored phase
+*     Reset selects phase 6 (R6 = 1, C = 0), so the wrap 7 -> 0 comes in the
 *     first periods of a short bench.
-*       SELk = Rk | Ck  (gate on the transmission gates of phase k)
-*     At the step edge R adds phase k+1 while C still holds phase k: the mux
-*     ORs Pk and Pk+1, identical to Pk until Pk falls (window 4 Tin after the
-*     MX edge).  The falling MX edge (now Pk+1 falling) copies R into C and
-*     drops phase k while both phases are low (window 3 Tin).  Neither step
-*     has a lower bound on its delay, only an upper one (see the timing-margin
-*     row).  The period that contains the step is 9 Tin: 3*8 + 9 = 33.
+*       SELk = Rk | Ck
+*     At the step edge (PHk rising) R adds phase k+1 while C still holds k:
+*     the mux ORs PHk and PHk+1, identical to PHk until PHk falls (window
+*     4 Tin after the edge).  The falling edge of PHk+1 (1 Tin after PHk
+*     fell) copies Rk = 0 into Ck and drops phase k while both phases are
+*     low (window 3 Tin).  Ck is clocked from its own lagging phase, not
+*     from the mux output: its path (converter, flop, SEL) is short, and Rk
+*     changes only on MX edges at phases k-1 or k, 5-6 Tin away from the
+*     edge of PHk+1 that samples it.  The period that contains the step is
+*     9 Tin: 3*8 + 9 = 33.
 *  Slow logic: sky130_fd_sc_hd cells by reference; the bench includes the
 *  kit's sky130_fd_sc_hd.spice (needs the combined model lib, scale=1u).
-*  Internal nets SEL0..SEL7 (active-high mux select) are probed by the bench.
+*  Internal nets SEL0..SEL7 (active-high select) and PH0..PH7 (the restored
+*  phases, the mux inputs: the bench times each step's window at them) are
+*  probed by the bench.
 *
 .subckt prescaler VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT
 * ---- bias: long PMOS (gate at VSS) into an NMOS diode; NB is shared by the 8 converters

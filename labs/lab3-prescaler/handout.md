@@ -7,7 +7,12 @@ adjacent *lagging* phase, so that period is one Tin longer: 32 -> 33.
 
 Hand in `prescaler.spice` with `.subckt prescaler VDD VSS P0..P7 N0..N7 MC RST OUT`
 (start from `template/`).  Kit devices and `sky130_fd_sc_hd` cells by
-reference only; the select of phase k must be the net `SEL<k>` (active high).
+reference only; the select of phase k must be the net `SEL<k>` (active high),
+and the mux output as the divide-by-4 sees it the net `MX`.  If you restore
+each phase before the mux (as the reference does), name the restored phase k
+`PH<k>`: the bench then times each step's window at those nets, the mux's
+real inputs (the delay of each `PH<k>` from its ideal phase is measured and
+printed), otherwise at the ideal phases.
 
 The phases come at CML levels (bench: common mode 1.45 V, 0.35 V swing,
 1 kΩ source): restore them to CMOS in the block.
@@ -16,8 +21,12 @@ The phases come at CML levels (bench: common mode 1.45 V, 0.35 V swing,
 A select change inside those windows makes a runt pulse and a miscount.
 Either time the switch into the 3-Tin windows where both phases agree, or
 (the reference) switch make-before-break: add Pk+1 on the step edge
-(harmless until Pk falls, 4 Tin later), drop Pk on the following falling
-mux edge (harmless for 3 Tin).
+(harmless until Pk falls, 4 Tin later), drop Pk after Pk+1 has fallen too
+(harmless for 3 Tin).  Make-before-break joins two phases for a while: with
+transmission gates on the ILFD's taps that ties two ring nodes together and
+pulls the ring (Lab 4's chain miscounted that way).  The reference restores
+every phase with its own converter first and ORs the restored phases in
+logic, so the ILFD only ever sees one gate per tap.
 
     tclsh labs/lab3-prescaler/grade.tcl path/to/your/folder
     IVDL_FORM=full tclsh labs/lab3-prescaler/grade.tcl path/to/your/folder
@@ -25,9 +34,9 @@ mux edge (harmless for 3 Tin).
 | row | what | limit |
 |---|---|---|
 | `prescaler_ratio` | input cycles of every output period, per corner, fin 1.6/2.0/2.4 GHz, MC | all 32 (MC=0) / all 33 (MC=1); with MC toggled on OUT (2.0 GHz) each period 32 + MC |
-| `prescaler_glitch` | narrowest pulse at the mux output (restored MX and analog MXP−MXN), in Tin | ≥ 0.5 |
+| `prescaler_glitch` | narrowest pulse at the mux output MX (CMOS, as the divide-by-4 sees it), in Tin | ≥ 0.5 |
 | `prescaler_current` | your block's supply current + the ILFD's 2 mA budget (`ilfd_current`) | ≤ 4 mA |
-| `prescaler_timing_margin` | slack of every SEL edge before the window where old and new phases differ, in Tin | ≥ 0.25 |
+| `prescaler_timing_margin` | slack of every SEL edge before the window where old and new phases differ (at `PH<k>` if present, else at the ideal phases), in Tin | ≥ 0.25 |
 
 **MC as the counters drive it.**  The counters are clocked by OUT, so MC
 changes just after the OUT edge that starts a period.  At 2.0 GHz the bench
@@ -54,11 +63,11 @@ The layout is built from `reference/prescaler.spice` itself, in `layout/`:
 
 | file | what |
 |---|---|
-| `floorplan.tcl` | the shared floorplan (um): lane and pin x positions on the sky130hd met2 grid, logic die and core, front-end origin |
-| `analog_frontend.tcl` | Magic Tcl, cell `prescaler_fe`: the 32 transmission-gate devices and the 7 bias/converter devices as kit gencells (guard ring each, sizes read from the netlist), wired by the script: per mux column two gate links and two strip links in met1, met2 jogs to met3 lanes (phases up to the pins, selects down to the logic); the converter's terminals to horizontal met2 tracks |
-| `logic_netlist.tcl` | the 49 `sky130_fd_sc_hd` instances of the netlist as structural Verilog (`prescaler_logic`), connected by name |
-| `logic_pnr.tcl` | OpenROAD: floorplan, taps, fixed pins under the mux lanes, placement, fill, global and detailed route (met1-met3).  No synthesis, resizing, buffering or clock tree: the routed block holds exactly the netlist's cells, plus taps and fill (no devices) |
-| `assemble.tcl` | Magic Tcl, cell `prescaler`: the front end above the routed logic (read from DEF; kit cells by reference from `$PDK_ROOT`, never copied), select/converter lanes dropped onto the logic pins, row rails to two met2 straps and on to the front-end supply buses, pins of `.subckt prescaler` |
+| `floorplan.tcl` | the shared floorplan (um): riser and pin x positions on the sky130hd met2 grid, logic die and core, front-end origin and row height |
+| `analog_frontend.tcl` | Magic Tcl, cell `prescaler_fe`: eight converter rows (9 kit gencells each, guard ring each, sizes read from the netlist) and a bias row, wired by the script: every terminal jogged in met2 to its own met3 lane, lanes to horizontal met2 tracks under the row; P/N tracks end at the left edge (phase pins); on the right met3 risers join NB and the supply buses of all rows and take PH0..PH7 down to the logic |
+| `logic_netlist.tcl` | the 59 `sky130_fd_sc_hd` instances of the netlist as structural Verilog (`prescaler_logic`), connected by name |
+| `logic_pnr.tcl` | OpenROAD: floorplan, taps, fixed pins (PH0..PH7 under the risers), placement, fill, global and detailed route (met1-met3).  No synthesis, resizing, buffering or clock tree: the routed block holds exactly the netlist's cells, plus taps and fill (no devices) |
+| `assemble.tcl` | Magic Tcl, cell `prescaler`: the front end above the routed logic (read from DEF; kit cells by reference from `$PDK_ROOT`, never copied), PH risers dropped onto the logic pins, row rails to two met2 straps and on to row 0's supply buses, pins of `.subckt prescaler` |
 | `rc_lump_supply.tcl` | the RC netlist with the supply resistor mesh merged into VDD/VSS for the bench (signal R and all C kept) |
 
 Rows: `prescaler_drc_klayout` (kit's full KLayout deck, feol/beol/offgrid/floating_met: zero items),
