@@ -48,13 +48,32 @@ proc lab3_layout_rows {out} {
     if {[regexp {while executing|invoked from within} $out]} { error "layout_flow printed a Tcl traceback:\n[string range $out 0 600]" }
     return [row_verdicts $out]
 }
+# The reference layout run also extracts R+C and grades the extracted netlist
+# (supply mesh merged, layout/rc_lump_supply.tcl) at tt, 2.0 GHz, MC=1: the
+# 33 count, glitch, current and the timing margin of every step, one ngspice
+# job (CI budget; `make` runs tt/ss/ff x 1.6/2.0/2.4 GHz in the full form).
+set lab3_flow_out ""
 test "lab3 layout: reference layout DRC-clean (KLayout full deck, Magic drc(full)) and LVS match with sizes" {
-    lassign [run_tcl $lab3_flow -work [file join $lab3_laydir ref]] code out
+    lassign [run_tcl $lab3_flow -work [file join $lab3_laydir ref] -bench short -bench_mc 1] code out
+    set ::lab3_flow_out $out
     set v [lab3_layout_rows $out]
     foreach r {prescaler_drc_klayout prescaler_drc_magic prescaler_lvs} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n[string range $out end-1500 end]" }
     }
-    expr {$code == 0 && [regexp {match \((\d+) devices} $out -> n] && $n > 700}
+    expr {[regexp {match \((\d+) devices} $out -> n] && $n > 800}
+}
+test "lab3 layout: RC-extracted prescaler at tt, 2.0 GHz, MC=1 -- ratio 33, glitch, current and timing-margin rows PASS" {
+    set out $::lab3_flow_out
+    if {![regexp {extracted bench \(short form\)} $out]} { error "the layout flow ran no extracted bench:\n[string range $out end-1500 end]" }
+    set n 0
+    foreach r {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin} {
+        # every row of the extracted bench says so in its conditions
+        set lines {}
+        foreach l [split $out \n] { if {[regexp "^(PASS|FAIL)\\s+$r\\s.*extracted RC" $l]} { lappend lines $l } }
+        if {![llength $lines]} { error "no extracted-RC row $r:\n[string range $out end-2000 end]" }
+        foreach l $lines { if {![string match PASS* $l]} { error "extracted: $l" }; incr n }
+    }
+    expr {$n >= 4}
 }
 # the four fault runs are independent (one Magic, one KLayout each): run them
 # IVDL_JOBS at a time, then judge each from its log

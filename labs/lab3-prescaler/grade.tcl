@@ -88,9 +88,10 @@ foreach c $corners {
     }
 }
 puts stderr "lab3: [llength $jobs] ngspice jobs ([ivdl::form] form)"
-# an extracted netlist (MBs of R and C) runs several times longer than the
-# schematic: the per-job timeout scales with it
-set big [expr {[file size $dut] > 1000000 ? 4 : 1}]
+# an extracted netlist (~1.7 MB of R and C, 0.8 MB with the supply mesh
+# merged) runs several times longer than the schematic: the per-job timeout
+# scales with it
+set big [expr {[file size $dut] > 300000 ? 4 : 1}]
 set r [ivdl::spice::run_jobs $jobs -area [file join grade lab3 [file tail $work] spice] \
            -timeout [expr {($full ? 1800 : 600) * $big}]]
 
