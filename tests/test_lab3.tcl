@@ -34,7 +34,7 @@ foreach c [lab3_cases] {
     test "lab3 known-bad $name: [dict get $c why]" {
         set d [file join $lab3_casedir $name]
         lab3_case_make $name $d
-        lassign [grade_lab3 $d -corners typical] code out
+        lassign [grade_lab3 $d -corners typical -mc [dict get $c mc]] code out
         expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
     }
 }

@@ -93,7 +93,7 @@ puts stderr "lab3: [llength $jobs] ngspice jobs ([ivdl::form] form)"
 # scales with it
 set big [expr {[file size $dut] > 300000 ? 4 : 1}]
 set r [ivdl::spice::run_jobs $jobs -area [file join grade lab3 [file tail $work] spice] \
-           -timeout [expr {($full ? 1800 : 600) * $big}]]
+           -timeout [expr {($full ? 1800 : 1200) * $big}]]
 
 # counts as printed by ngspice -> integers where whole
 proc norm {l} {

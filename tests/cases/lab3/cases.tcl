@@ -1,18 +1,20 @@
 # Lab 3 known-bad submissions, generated from the reference at test time.
 #   lab3_case_make NAME DIR   writes the submission for case NAME into DIR
-#   lab3_cases                list of {name fail {rows} pass {rows} why}
+#   lab3_cases                list of {name mc {points} fail {rows} pass {rows} why}
+#                             (mc: the MC points that show the fault and
+#                             measure the rows that must still pass -- CI cost)
 
 set lab3_ref [file normalize [file join [file dirname [info script]] .. .. .. labs lab3-prescaler reference]]
 
 proc lab3_cases {} {
     return {
-        {name enable_wrong_edge fail {prescaler_ratio} pass {prescaler_glitch prescaler_current prescaler_timing_margin}
+        {name enable_wrong_edge mc {1 2} fail {prescaler_ratio} pass {prescaler_glitch prescaler_current prescaler_timing_margin}
          why "enable register (MC sample) clocked on the rising edge of the /4 output -- the edge on which the counters change MC -- instead of the falling one: it takes the old MC, so with MC toggled by the counters' stand-in the period that should be 33 counts 32 (ratio row, MC toggled on OUT); static MC hides it"}
-        {name commit_wrong_mux_edge fail {prescaler_timing_margin} pass {prescaler_current}
+        {name commit_wrong_mux_edge mc {1} fail {prescaler_timing_margin} pass {prescaler_current}
          why "phase-change commit (copy register C of phase k) clocked on the rising edge of the lagging phase k+1 instead of its falling edge: the old phase is dropped 3 Tin early, while both phases are high, outside the window the step is timed for (timing-margin row; the count survives because the mux ORs the two phases)"}
-        {name leading_phase fail {prescaler_ratio} pass {prescaler_glitch prescaler_current}
+        {name leading_phase mc {1} fail {prescaler_ratio} pass {prescaler_glitch prescaler_current}
          why "pointer steps to the leading phase (k -> k-1): MC=1 gives 31"}
-        {name mc_without_enable fail {prescaler_ratio} pass {prescaler_glitch prescaler_current prescaler_timing_margin}
+        {name mc_without_enable mc {1} fail {prescaler_ratio} pass {prescaler_glitch prescaler_current prescaler_timing_margin}
          why "MC used as the step enable without the /4 decode: the pointer steps every mux cycle, MC=1 gives 36"}
     }
 }
