@@ -99,6 +99,11 @@ which shifts the ring's phase by a further input period (34 instead of
 33).  The same prescaler and counters count 7x33 9x32 exactly from the
 ideal source (1 kΩ per phase).  So Lab 2 has to isolate the ring from
 the mux, with a buffer per phase or a mux that does not short two taps.
+Since 2026-12-16 the Lab 3 reference restores every phase with its own
+converter and ORs the restored phases in logic (no tap ever sees another).
+The same N = 519 ring chain job (tt, 100 ns pull-in, 100 ps max step, counters
+extracted from the routed layout) then counts **N = 519: 7x33 9x32 | N = 519:
+7x33 9x32**, wall time 1184 s (see `labs/lab3-prescaler/layout/NOTES-issue5.md`).
 
 Max step of the chain transient (`tran TSTEP`: ngspice takes TSTEP as its
 max step, and the accepted points were exactly TSTOP/TSTEP, so the
