@@ -144,7 +144,8 @@ checked by building the decks only, not by a full run.
 * The extracted N = 519 chain (`chain_519_sequence`) FAILs.  There is no
   ILFD or prescaler layout yet.  The counters netlist is the Magic
   extraction of the routed GDS, without wiring parasitics.  The ring
-  ILFD miscounts, as described above.
+  ILFD miscounted with the old transmission-gate mux; with the per-phase
+  converters it counts 519 (schematic prescaler, above).
 * The RC extraction of the routed counters is not usable yet:
   * Magic's hierarchical `extresist` gave a netlist whose `out` never
     rises.
