@@ -51,14 +51,14 @@ proc lab3_case_make {name dir} {
 
 # Layout faults, planted at test time into the reference layout: the
 # mis-sized device is drawn from a copy of the reference netlist with XCB0 (an
-# input device of converter 0) at half width, LVS against the reference; the
+# input device of converter 0) at 1.5 times its width, LVS against the reference; the
 # others are planted by plant_layout_fault.tcl into the assembled layout.
 #   lab3_layout_cases   list of {name kind fail {rows} pass {rows} why}
 set lab3_planter [file normalize [file join [file dirname [info script]] plant_layout_fault.tcl]]
 proc lab3_layout_cases {} {
     return {
         {name layout_missized kind width fail {prescaler_lvs} pass {prescaler_drc_klayout prescaler_drc_magic}
-         why "converter 0 input device XCB0 drawn at W=1 instead of 2 um: netgen property error"}
+         why "converter 0 input device XCB0 drawn at W=3 instead of 2 um: netgen property error"}
         {name layout_short kind short fail {prescaler_lvs} pass {prescaler_drc_klayout prescaler_drc_magic}
          why "met3 bridge between the PH0 and PH1 risers: LVS mismatch, DRC clean"}
         {name layout_open kind open fail {prescaler_lvs} pass {prescaler_drc_klayout prescaler_drc_magic}
@@ -72,6 +72,6 @@ proc lab3_missized_netlist {dir} {
     file mkdir $dir
     set f [file join $dir prescaler.spice]
     file copy -force [file join $::lab3_ref prescaler.spice] $f
-    lab3_edit $f {^(XCB0 CO0 N0 TAIL0 VSS sky130_fd_pr__nfet_01v8) w=2 } {\1 w=1 }
+    lab3_edit $f {^(XCB0 CO0 N0 TAIL0 VSS sky130_fd_pr__nfet_01v8) w=2 } {\1 w=3 }
     return $f
 }
