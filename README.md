@@ -75,7 +75,11 @@ than `make` (which grades every reference in its full form):
   `IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl` (it took 613 s on
   6 cores and pins the known-open rows).
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
-  the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt.
+  the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt, each
+  with only the MC points that show its fault.  The reference layout run
+  also grades its RC extraction (supply mesh merged) at tt, 2.0 GHz, MC=1:
+  one transient, 99 s.  `make` grades the extraction at tt/ss/ff in the
+  full form.
 - Lab 4: CI grades the RTL, gate-level and P&R steps; the transistor-level
   chain (eight S values, 37 min on 2 cores) runs in `make`.  The
   transistor-level prescaler + counters count at N = 512 and 519 is in CI
@@ -92,7 +96,8 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab2_layout.tcl | 124 s |
 | test_lab4.tcl (RTL, gate, P&R; chain in make) | 113 s |
 | test_lab5.tcl, reference | 278 s |
-| test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores) |
+| test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores), before the per-phase converters |
+| test_lab3.tcl after the per-phase converters (reference 1001 s, known-bad 283 s, layout + extracted bench 169 s, faults 91 s) | 1535 s with IVDL_JOBS=2 on a machine at load 9-12; with one job per runner the reference's three transients run in series (tt 456 s, ss 416 s, ff ~700 s, measured one at a time) |
 | the whole `make test` after the cuts and with two runners | not measured end to end before the session stopped |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
