@@ -68,6 +68,7 @@ All points in this table are MC=1 (every step), 4 periods judged. "sch" = schema
 | ff | 2.4 | sch (ideal-phase window) | 33x4 | 3.60 | 1.24 | 2.89 / 2.15 / 2.15 | -- |
 | tt | 2.4 | RC | 33x4 | 3.40 | 1.14 | 1.67 / 1.60 / 1.60 | 1.45 / 1.42 |
 | ss | 2.4 | RC | 33x4 | 3.07 | 0.85 | 0.54 / 0.88 / **0.54** | 2.06 / 2.04 |
+| ff | 2.4 | RC | 33x4 | 3.55 | 1.56 | 2.25 / 1.96 / 1.96 | 1.04 / 1.03 |
 | tt | 2.0 | RC (grader, MC 0/1/toggled) | 32 / 33 / follows MC | 3.50 | 1.06 | 2.02 / 1.83 / 1.83 | 1.24 / 1.20 |
 | ss | 2.0 | RC (grader, MC 0/1/toggled) | 32 / 33 / follows MC | 3.23 | 0.78 | 1.11 / 1.21 / 1.11 | 1.76 / 1.71 |
 
@@ -145,12 +146,31 @@ LVS extraction reports no errors.
 - Coupling between adjacent risers is 7-8 fF per neighbour.
 - Extracted PH6 net: 35.8 fF. Weak node CO: 10.3 fF, versus about 3 fF in the schematic.
 
+## Tests and wall times (IVDL_JOBS=2, load 9-12)
+
+- `tclsh tests/run.tcl tests/test_lab3.tcl` (short form): 1535 s in total.
+  - reference grade: 1001 s (tt 456 s, ss 416 s, ff over 600 s for its three MC points:
+    ff at -40 C takes ~18 Newton iterations per time point, so the short-form job
+    timeout is now 1200 s);
+  - known-bad cases: 146 + 65 + 72 s (each runs only the MC points that show its fault);
+  - layout flow with the extracted bench (tt, 2.0 GHz, MC=1): 169 s, of which the bench
+    is 99 s;
+  - planted layout faults: 91 s, 4/4 caught. The mis-sized case is now XCB0 at W=3,
+    because at W=1 the row router cannot place its two jogs.
+- Extracted bench, 3 MC points at 2.0 GHz: tt 591 s and ss 517 s per job. One MC point
+  at 2.4 GHz: 170-310 s.
+
 ## Open
 
 - The converter latency after extraction is 1.2-2.1 Tin (500-860 ps). It does not eat
   into the margin when the window is measured at PH, but it is large. The extra
   capacitance comes from the CO and PHB tracks, and a two-line device layout per
   converter would shorten them.
-- Only part of the corner/frequency grid was run on the extracted netlist (see Results).
-  The full form (`make`) runs tt/ss/ff x 1.6/2.0/2.4 GHz.
+- Only part of the corner/frequency grid was run on the extracted netlist (see Results):
+  not 1.6 GHz, not ff at 2.0 GHz, and MC 0/toggled only at 2.0 GHz. The full form
+  (`make`) runs tt/ss/ff x 1.6/2.0/2.4 GHz.
+- CI: with one job per runner (2-core CI) the Lab 3 runner takes longer than before (the
+  three schematic corners run in series). `make test` has not been timed end to end.
+- The known-bad case `commit_wrong_mux_edge` (full form only) was redefined (copy flop on
+  the rising edge of the lagging phase) and was not run in this session.
 - Lab 2 should re-check its lock range with the new, heavier `phaseload`.
