@@ -53,8 +53,9 @@ phase and shifts that phase's window by it. The limit (0.25 Tin) is unchanged.
 Without PH nets (for example the TG template), the window stays at the ideal phases as
 before. Measured against the ideal phases, the new design would be charged its converter
 latency twice over: the latency is common to the clock path and to the gated data, so it
-does not erode the real margin. For example, extracted tt/2.4 GHz gives a margin of 0.13
-against the ideal phases and 1.60 against PH, with a PH delay of 1.45 Tin.
+does not erode the real margin. For example, at extracted tt/2.4 GHz the margin
+is 1.60 against PH, whose delay is 1.45 Tin. An earlier layout of the same netlist
+(before the row reorder) measured 0.13 against the ideal phases.
 
 ## Results
 
