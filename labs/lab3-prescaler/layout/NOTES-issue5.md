@@ -149,7 +149,8 @@ LVS extraction reports no errors.
 
 ## Tests and wall times (IVDL_JOBS=2, load 9-12)
 
-- `tclsh tests/run.tcl tests/test_lab3.tcl` (short form): 1535 s in total.
+- `tclsh tests/run.tcl tests/test_lab3.tcl` (short form): 11 passed, 0 failed, in 1867 s
+  (final run; reference grade 1332 s, because ff alone took about 18 min). First run: 1535 s.
   - reference grade: 1001 s (tt 456 s, ss 416 s, ff over 600 s for its three MC points:
     ff at -40 C takes ~18 Newton iterations per time point, so the short-form job
     timeout is now 1200 s);
