@@ -1,6 +1,6 @@
 * prescaler_ratio -- Lab 3 bench: counts, glitches, current and timing margin of
 * the 32/33 prescaler, driven by an ideal 8-phase stand-in for the ILFD.
-* Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@ @STDCELLS@
+* Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@ @STDCELLS@ @PHREF@
 *   @FIN@    input frequencies in GHz (a list: looped inside this one process)
 *   @MC@     modulus control values 0/1 (a list: looped inside each fin);
 *            2 = MC driven the way the counters drive it: a kit flop clocked
@@ -20,13 +20,21 @@
 * RESULT lines per point (tag = <fin GHz>_<MC>):
 *   counts_TAG   input cycles of every OUT period in the window (integers;
 *                a period that is not a whole number of Tin is printed as is)
-*   glitch_TAG   narrowest pulse (high or low) at the mux output MX in the
-*                window, in Tin; also at the analog mux output (MXP-MXN)
+*   glitch_TAG   narrowest pulse (high or low) at the mux output MX (the
+*                restored, CMOS mux output that clocks the divide-by-4) in
+*                the window, in Tin
 *   idd_TAG      prescaler supply current (no ILFD), mean over the window, mA
 *   margin_TAG   (MC=1) smallest timing margin of a phase step, in Tin:
 *                add of the lagging phase before the old phase falls (4 Tin
 *                after its rising edge), removal of the old phase before the
-*                new one rises again (3 Tin after its falling edge)
+*                new one rises again (3 Tin after its falling edge).  The
+*                phase edges are the ideal ones, or with @PHREF@ = 1 those of
+*                the DUT's restored phases PH0..PH7 (a mux after per-phase
+*                level restoring: the window lies at its inputs)
+*   phdelay_TAG  (@PHREF@ = 1) mean delay of PH0..PH7 rising / falling edges
+*                after the ideal phase edges, and the spread of the rising
+*                delays over the eight phases, in Tin (each step's window
+*                uses the delay of its own phase)
 *   steps_TAG    number of phase steps seen in the window
 *   mcbits_TAG   (MC mode 2) MC (0/1) 16 Tin before the start of every counted period
 .lib @MODELLIB@ @CORNER@
@@ -135,14 +143,10 @@ foreach f @FIN@
   if $m eq 2
    echo RESULT mcbits_{$f}_{$m} $ml
   end
-  * ---- narrowest pulse at MX (restored) and at MXP-MXN (analog mux output)
+  * ---- narrowest pulse at MX (the mux output as the divide-by-4 sees it)
   let gmin = 1e9
-  foreach node mx mxd
-   if $node eq mx
-    let w = v(x1.mx) - vth
-   else
-    let w = v(x1.mxp) - v(x1.mxn)
-   end
+  foreach node mx
+   let w = v(x1.mx) - vth
    let b = w[ist,nt-1] gt 0
    let nc = floor(mean(abs(b[1,nb-1] - b[0,nb-2]) gt 0.5)*(nb-1) + 0.5)
    let i = 1
@@ -163,6 +167,33 @@ foreach f @FIN@
   meas tran iavg avg i(VDUT) from=$&tstart to=$&tre
   let idd = iavg*1e3
   echo RESULT idd_{$f}_{$m} $&idd
+  * ---- where the window lies: at the ideal phases, or (@PHREF@ = 1) at the
+  * DUT's restored phases PH0..PH7 when it restores each phase before its mux:
+  * delay of each PHk's rising and falling edge from the ideal phase edge
+  let dpr = vector(8)*0
+  let dpf = vector(8)*0
+  if @PHREF@ gt 0
+   foreach k 0 1 2 3 4 5 6 7
+    meas tran tphr when v(x1.ph$k)=$&vth rise=1 td=$&tstart
+    meas tran tphf when v(x1.ph$k)=$&vth fall=1 td=$&tstart
+    let x = tphr - t0 - $k*tin
+    let y = x - 8*tin*floor(x/(8*tin))
+    if y gt 4*tin
+     let y = y - 8*tin
+    end
+    let dpr[$k] = y
+    let x = tphf - t0 - ($k + 4)*tin
+    let y = x - 8*tin*floor(x/(8*tin))
+    if y gt 4*tin
+     let y = y - 8*tin
+    end
+    let dpf[$k] = y
+   end
+   let phr = mean(dpr)/tin
+   let phf = mean(dpf)/tin
+   let phs = (maximum(dpr) - minimum(dpr))/tin
+   echo RESULT phdelay_{$f}_{$m} $&phr $&phf $&phs
+  end
   * ---- phase steps: add and removal margins (Tin)
   let madd = 99
   let mrem = 99
@@ -177,7 +208,8 @@ foreach f @FIN@
     meas tran ts when w=0 rise=$&i td=$&tstart
     let x = ts - t0 - ($k - 1)*tin
     let d = x - 8*tin*floor(x/(8*tin))
-    let mg = 4 - d/tin
+    let kold = $k + 7 - 8*floor(($k + 7)/8)
+    let mg = 4 - (d - dpf[kold])/tin
     if mg lt madd
      let madd = mg
     end
@@ -189,7 +221,7 @@ foreach f @FIN@
     meas tran ts when w=0 fall=$&i td=$&tstart
     let x = ts - t0 - ($k + 5)*tin
     let d = x - 8*tin*floor(x/(8*tin))
-    let mg = 3 - d/tin
+    let mg = 3 - (d - dpr[$k])/tin
     if mg lt mrem
      let mrem = mg
     end

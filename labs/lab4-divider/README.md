@@ -171,6 +171,11 @@ which shifts the ring's phase by a further input period (34 instead of
 33).  The same prescaler and counters count 7x33 9x32 exactly from the
 ideal source (1 kΩ per phase).  So Lab 2 has to isolate the ring from
 the mux, with a buffer per phase or a mux that does not short two taps.
+Since 2026-12-16 the Lab 3 reference restores every phase with its own
+converter and ORs the restored phases in logic (no tap ever sees another).
+The same N = 519 ring chain job (tt, 100 ns pull-in, 100 ps max step, counters
+extracted from the routed layout) then counts **N = 519: 7x33 9x32 | N = 519:
+7x33 9x32**, wall time 1184 s (see `labs/lab3-prescaler/layout/NOTES-issue5.md`).
 
 Max step of the chain transient (`tran TSTEP`: ngspice takes TSTEP as its
 max step, and the accepted points were exactly TSTOP/TSTEP, so the
@@ -209,10 +214,10 @@ checked by building the decks only, not by a full run.
 ## Open
 
 * The extracted N = 519 chain (`chain_519_sequence`) FAILs.  There is no
-  ILFD or prescaler layout yet, and the ring ILFD miscounts, as described
-  above.  The counters in it are now RC-extracted.  It was not rerun
-  with them: the RF-driven ring run takes about 10.5 min and fails for
-  the ring, not the counters.
+  ILFD-to-prescaler extracted run yet.  The ring ILFD miscounted with the
+  old transmission-gate mux; with Lab 3's per-phase converters the Lab 1
+  ring (schematic) driving the schematic prescaler counts 519 (above).
+  The counters in it are now RC-extracted.
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
   transient took 2217 s against 798 s at tt: 10179 accepted points
   against 8303, so most of the extra time went to more Newton iterations
