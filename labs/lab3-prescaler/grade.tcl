@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Lab 3 grader: the phase-switching 32/33 prescaler.
-#   tclsh labs/lab3-prescaler/grade.tcl ?-save FILE? ?-work DIR? ?-mc {0 1 2}? SUBMISSION_DIR
+#   tclsh labs/lab3-prescaler/grade.tcl ?-save FILE? ?-work DIR? ?-mc {0 1 2}? ?-fins {1.6 2.0 2.4}? SUBMISSION_DIR
 # The submission holds prescaler.spice (.subckt prescaler, pins below, kit
 # devices and sky130_fd_sc_hd cells only; internal select nets SEL0..SEL7).
 # One transistor-level transient per corner and fin (MC=0 and MC=1 looped in
@@ -15,7 +15,8 @@ package require ivdl
 set cell prescaler
 set pins {VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT}
 set rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}
-set a [ivdl::grade::args lab3 $argv {{mc.arg "" "modulus-control points to run (subset of 0 1 2; default all)"}}]
+set a [ivdl::grade::args lab3 $argv {{mc.arg "" "modulus-control points to run (subset of 0 1 2; default all)"}
+                                   {fins.arg "" "input frequencies in GHz (subset of 1.6 2.0 2.4; default: the form's)"}}]
 set work [dict get $a work]
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
@@ -58,6 +59,13 @@ set mc_toggle_fin 2.0
 # the input frequency): the one fin that carries the MC-toggled point, so that CI's 60-minute
 # budget holds; the reference is graded at every fin.
 if {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"} { set fins [list $mc_toggle_fin] }
+# -fins: a subset of the input frequencies (one fin of the full grid rerun alone)
+if {[dict get $a fins] ne ""} {
+    foreach f [dict get $a fins] {
+        if {$f ni {1.6 2.0 2.4}} { puts stderr "lab3 grade: -fins takes 1.6, 2.0 and/or 2.4, not '$f'"; exit 2 }
+    }
+    set fins [dict get $a fins]
+}
 set nskip [expr {$full ? 2 : 1}]
 set nper  [expr {$full ? 8 : 4}]
 set bench [dict create vcm 1.45 vsw 0.35 rsrc 1000 trf 1 stepdiv [expr {$full ? 10 : 6}] \
