@@ -501,7 +501,7 @@ proc lab5::verilog_edges {files s dir} {
 # Counts from edge positions (in input cycles): prescaler periods from the
 # first fck edge up to the last out edge, output periods between out edges.
 # pos: edge positions in input periods (integers for Verilog, t/Tin for
-# ngspice; within 0.25 of a whole count, else the fraction is kept).
+# ngspice; within 0.4 of a whole count, else the fraction is kept).
 proc lab5::counts {fck out {slack 0.5}} {
     set last [lindex $out end]
     set f {}
@@ -512,9 +512,14 @@ proc lab5::counts {fck out {slack 0.5}} {
     foreach a [lrange $out 0 end-1] b [lrange $out 1 end] { lappend oc [_whole [expr {$b - $a}]] }
     return [dict create prescaler $pc output $oc]
 }
+# Tolerance 0.4: ngspice edges are interpolated crossings at a max step of
+# Tin/3, after the per-phase converters and the logic; a period (difference of
+# two edges) was measured up to 0.25 from whole (31.75 in a run of 32s whose
+# output periods sum to 512), so 0.25 called a numerical error a miscount.  A
+# real miscount is a whole input cycle; 0.4 still keeps half-cycle glitches.
 proc lab5::_whole {q} {
     set r [expr {round($q)}]
-    if {abs($q - $r) < 0.25} { return $r }
+    if {abs($q - $r) < 0.4} { return $r }
     return [format %.2f $q]
 }
 
