@@ -4,11 +4,14 @@
 # fill both cores.  Each runner writes its own log; both logs are printed, and the
 # closing line sums them: "N passed, N failed".
 # Runner B keeps test_lab4 before test_faults (the faults reuse the routed counters).
+# test_lab1 runs first in runner A: it is done long before test_lab5 (runner B, last)
+# looks for the leaf layout it leaves in build/cases/lab1.  Split measured on 2 cores
+# (2026-12-16, shared machine): A 2586 s + lab1 465 s, B 3481 s - lab1.
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
-a="tests/test_bad_input.tcl tests/test_lab3.tcl tests/test_lib.tcl"
-b="tests/test_lab1.tcl tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl"
+a="tests/test_lab1.tcl tests/test_bad_input.tcl tests/test_lab3.tcl tests/test_lib.tcl"
+b="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl"
 # each runner gets half the cores for its own ngspice pool (unless IVDL_JOBS is set), so
 # that the two never oversubscribe the machine and per-job timeouts keep their meaning
 if [ -z "${IVDL_JOBS:-}" ]; then
