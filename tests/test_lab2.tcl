@@ -13,9 +13,11 @@ proc grade_lab2 {dir args} {
 # the test pins the list exactly: a fix must remove its line, a new failure fails the test.
 # Graded at typical (IVDL_CORNERS=typical: lock checked at the row's edges 1.6 and 2.4 GHz),
 # the PVT rows are "not measured" FAILs, one per view.  The redesigned leaf locks /8 at tt on
-# the RC-extracted array (1.6-2.4 GHz); the common band over PVT is open on its own (the
-# free-running frequency still rises with temperature: handout.md, "State").
+# the RC-extracted array with the old transmission-gate phase load; with the Lab 3 converter
+# load (phaseload, 24.8 fF per tap) it no longer reaches 2.4 GHz (RC, tt: locks 1.6-2.0 GHz,
+# not 2.1; handout.md, "State"), and the common band over PVT is open on its own.
 set lab2_known_open {
+    {ilfd_lock_range {tt_1.8V_27C, RC-extracted}}
     {ilfd_common_band {schematic + 40 fF/phase parasitic estimate}}
     {ilfd_common_band RC-extracted}
 }
