@@ -52,12 +52,15 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
 - **phase spacing**: at lock (2.0 GHz), the differential crossings of the 8 phases against
   45° steps, worst over two cycles, in % of the output period; plus a fixed-seed mismatch Monte
   Carlo (`tt_mm`, `setseed`, `mc_source`).
-- **load**: every phase drives the prescaler's mux input as kit devices (a transmission gate's
-  drains and the converter input gate); the schematic DUT adds 40 fF per phase for what the
-  schematic lacks: the phase track's wiring (measured effective phase C 15.8–18.1 fF on the
-  reference layout) and the leaf's own junction and internal wiring C.  Calibrated at tt with the
-  RF at DC: schematic + 40 fF 181.8 MHz, RC-extracted 191.9 MHz (with the 20 fF estimate used
-  before, the schematic ran at 306.2 MHz).  The RC-extracted DUT adds none.
+- **load**: every phase drives the Lab 3 prescaler's input as kit devices (`phaseload`: two
+  replicas of its CML-to-CMOS converter, one per role of the tap, plus its extracted input
+  wiring: 24.8 fF per tap against 24 fF measured on the extracted prescaler); the schematic DUT
+  adds 40 fF per phase for what the schematic lacks (the phase track's wiring, measured effective
+  phase C 15.8–18.1 fF on the reference layout, and the leaf's own junction and internal wiring
+  C).  The 40 fF was calibrated with the earlier transmission-gate load (tt, RF at DC: schematic
+  + 40 fF 181.8 MHz, RC-extracted 191.9 MHz); with the converter load the two views still agree
+  at tt (both lock at 2.0 GHz and not at 2.2) but not at fs/1.98 V/−40 °C (see State).  The
+  RC-extracted DUT adds none.
 
 ## Rows
 
@@ -87,6 +90,51 @@ VBN.  The node-C budget now comes from the measured wiring and the mux load inst
 gates.  The bias keeps its devices; its PMOS diode pair went to L = 0.15 µm (the loads' L), so VBP
 sits mid-range: 0.57 V at tt, 0.21–0.93 V over the 16 PVT points (op).
 
+### Re-measured with the Lab 3 converter load (the current bench)
+
+The bench's `phaseload` now models the prescaler's CML-to-CMOS converters (24.8 fF per tap,
+kit devices) instead of the transmission gate the leaf was sized against.  Same leaf, bias and
+layout (RC netlist from `tclsh labs/lab2-ilfd/layout/flow.tcl rc`), `IVDL_JOBS=4`:
+
+- **RC-extracted, tt: locks /8 at 1.6, 1.8 and 2.0 GHz, not at 2.1, 2.2 or 2.4 GHz**
+  (also locks at 1.5 GHz; not at 2.05 GHz: upper edge between 2.0 and 2.05 GHz, lower edge
+  below 1.5 GHz, not bisected further): the heavier load moved the band down and the upper edge from 2.50 GHz to below
+  2.1 GHz, so the `ilfd_lock_range` row (1.6–2.4 GHz) now FAILs (pinned in `tests/test_lab2.tcl`).
+  Phase error 0.51 / 0.77 / 1.36 % of the output period at 1.6 / 1.8 / 2.0 GHz; supply current
+  0.99–1.00 mA locked.
+- RC-extracted at 1.8/2.0/2.2 GHz, the four bounding points (phase error where locked, current):
+
+  | point | 1.8 GHz | 2.0 GHz | 2.2 GHz | IDD locked |
+  |---|---|---|---|---|
+  | ss/1.62 V/125 °C | no (232 MHz) | lock (0.52 %) | no (257 MHz) | 0.95–0.96 mA |
+  | sf/1.62 V/125 °C | lock (0.53 %) | lock (0.75 %) | no (244 MHz) | 0.95–0.96 mA |
+  | ff/1.98 V/−40 °C | lock (0.88 %) | lock (1.28 %) | no (226 MHz) | 1.08–1.09 mA |
+  | fs/1.98 V/−40 °C | lock (1.08 %) | no (222 MHz) | no (209 MHz) | 1.05 mA |
+
+  No point locks at 2.2 GHz and fs/1.98 V/−40 °C loses 2.0 GHz: the common band (1.8–2.2 GHz)
+  stays open, now because every band moved down (at ss/1.62 V/125 °C also because its band is
+  narrower than 0.4 GHz), no longer because the hot corners run fast.
+- RC-extracted, free-running (RF at DC, 250 ns runs): tt 147.3 MHz (191.9 MHz with the
+  transmission-gate load); over the 16 PVT points 115.6 MHz (fs/1.62 V/−40 °C) to 229.0 MHz
+  (sf/1.62 V/125 °C), outlier 274.6 MHz at ss/1.98 V/−40 °C (swing only 0.57 V there).
+  ss: 161.3 / 274.6 / 194.3 / 190.6 MHz at 1.62 V −40 °C / 1.98 V −40 °C / 1.62 V 125 °C /
+  1.98 V 125 °C; ff: 145.4 / 164.6 / 211.5 / 208.0; sf: 142.7 / 153.7 / 229.0 / 219.6;
+  fs: 115.6 / 151.4 / 178.7 / 171.3.  Hot corners still run 20–55 % faster than cold ones at
+  the same process and supply.  Worst free-running current 1.305 mA (sf/1.98 V/125 °C).
+- Schematic + 40 fF/phase with the converter load: tt locks at 1.6 and 2.0 GHz, not at 2.2 or
+  2.4 GHz; ss/1.62 V/125 °C and sf/1.62 V/125 °C lock at 2.0 and 2.2, not 1.8; ff/1.98 V/−40 °C
+  at 1.8 and 2.0, not 2.2; fs/1.98 V/−40 °C at none (runs at 159–162 MHz, where the RC netlist
+  locks 1.8 GHz): the 40 fF calibration, made with the transmission-gate load, no longer holds
+  at the corners.
+- The known-bad `inj_tail_quarter` still FAILs its lock row, but so does the reference now: the
+  case no longer tells a narrowed band from the reference until the reference's band is restored.
+
+What this asks of the redesign: a ring about 10–15 % faster under the converter load at every
+point (tt upper edge back above 2.4 GHz) and a lock range of at least 0.4 GHz at
+ss/1.62 V/125 °C, before the temperature tracking below is worth tuning.
+
+### Earlier, with the transmission-gate load (before the converter `phaseload`)
+
 - Layout: DRC 0 (Magic `drc(full)`) / 0 (KLayout full deck), LVS match with sizes, dummies and
   guard ring present, 116.33 × 33.05 µm = 0.0038 mm²; effective phase C 15.8–18.1 fF.
 - **RC-extracted, tt: locks /8 over 1.5625–2.50 GHz** (full-form grade, bisection to 20 MHz;
@@ -107,7 +155,8 @@ sits mid-range: 0.57 V at tt, 0.21–0.93 V over the 16 PVT points (op).
   **ss/1.62 V/125 °C locks at none** (runs at 300 MHz: its band lies above 2.2 GHz).
   The common band is therefore open (pinned in `tests/test_lab2.tcl`).
 
-What is still open, in order: the common band.  The free-running frequency still rises with
+What is still open, in order: the tt lock range under the converter load (above), then the
+common band.  With the transmission-gate load the free-running frequency still rises with
 temperature (hot corners 20–50 % faster than cold ones at the same process): the constant-gm
 bias makes the loads' small-signal conductance follow the poly resistor, but the loads carry a
 large Vsd (0.35 V at balance against a 0.58 V overdrive), and the triode term k'p S Vsd/2 that
