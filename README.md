@@ -105,7 +105,7 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab5.tcl | 278 s for the reference; 562 s for the file on the shared machine (2 jobs), of which the ILFD, prescaler and leaf sign-off flows the hand-over runs are ~170 s on a fresh build (cached while their sources do not change) |
 | test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores), before the per-phase converters |
 | test_lab3.tcl after the per-phase converters (reference 1001 s, known-bad 283 s, layout + extracted bench 169 s, faults 91 s) | 1535 s with IVDL_JOBS=2 on a machine at load 9-12; with one job per runner the reference's three transients run in series (tt 456 s, ss 416 s, ff ~700 s, measured one at a time) |
-| the whole `make test` | see the measurement below |
+| the whole `make test` | 3481 s (58 min) on a clean clone, `taskset -c 0,1 .ci/run`, 2026-12-16, with other sessions' jobs (4-6) on the same machine: runner A (bad inputs, Lab 3, lib) 2586 s, runner B (Lab 1, 2, 2 layout, 4, faults, 5) 3481 s; 124 passed, 12 failed (8 bad-input rows list and the Lab 5 count tolerance, both fixed after the run).  Test times summed per stage: bad inputs 504, Lab 3 1892, Lab 1 465, Lab 2 1050, Lab 2 layout 101, Lab 4 294, faults 146, Lab 5 ~1100 (two 460-520 s transistor-level sequences).  Lab 1 then moved to runner A to balance the runners (~3050 / ~3020 s at that load); the quiet 2-core time of this tree is not yet measured |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
