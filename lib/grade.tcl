@@ -26,6 +26,34 @@ proc ivdl::grade::args {lab argv {extra {}}} {
     return $r
 }
 
+# A grader option that takes some of a fixed set of values (Lab 3: -mc of
+# {0 1 2}, -fins of {1.6 2.0 2.4}).  VALUE is a Tcl list; numbers compare by
+# value (2 is 2.0).  Returns the values chosen, in ALLOWED's spelling and
+# order, each once ({} for an empty VALUE: the grader's default); a bad value
+# is an error with a one-line message that names the option and its values.
+proc ivdl::grade::subset {opt value allowed} {
+    set want "$opt takes [join [lrange $allowed 0 end-1] {, }] and/or [lindex $allowed end]"
+    set shown [string range [regsub -all {\s+} $value " "] 0 60]
+    if {[catch {llength $value}]} { error "$want, not '$shown' (not a list)" }
+    set picked {}
+    foreach v $value {
+        set i [lsearch -exact $allowed $v]
+        if {$i < 0 && [string is double -strict $v]} {
+            set i [lsearch -exact [lmap x $allowed { expr {[string is double -strict $x] && $x == $v} }] 1]
+        }
+        if {$i < 0} { error "$want, not '[string range [regsub -all {\s+} $v " "] 0 60]'" }
+        lappend picked $i
+    }
+    return [lmap i [lsort -integer -unique $picked] { lindex $allowed $i }]
+}
+
+# subset for a grader's command line: a bad value prints "LAB grade: MESSAGE"
+# (one line, stderr) and exits 2.
+proc ivdl::grade::subset_option {lab opt value allowed} {
+    if {[catch {subset $opt $value $allowed} r]} { puts stderr "$lab grade: $r"; exit 2 }
+    return $r
+}
+
 # Copy the submission into WORK/sub.  Returns {ok reason}.
 proc ivdl::grade::copy_submission {sub work} {
     if {![file exists $sub]} { return [list 0 "submission folder $sub does not exist"] }

@@ -104,6 +104,37 @@ foreach lab [dict keys [badinput_graders]] {
     }
 }
 
+# Bad grader options (not submissions: not in the count above).  Lab 3's -fins and -mc take a
+# subset of their values (ivdl::grade::subset); a bad value is one line on stderr, exit 2, no
+# traceback, checked before the submission is copied (the work folder stays absent).
+set lab3_grader [dict get [badinput_graders] lab3 grader]
+set lab3_ref [dict get [badinput_graders] lab3 ref]
+test "bad option lab3 -fins/-mc: a bad value exits 2 with one line naming the values, nothing run" {
+    foreach {opt val shown} {-fins 3.0 3.0  -fins {2.0 2.5} 2.5  -fins "\{2.0" "\{2.0"  -fins 2GHz 2GHz  -mc 3 3  -mc {1 one} one} {
+        set w [file join $bad_dir work lab3 bad_option]
+        file delete -force $w
+        lassign [grade $lab3_grader -work $w $opt $val $lab3_ref] code out
+        # exec's own remark on a non-zero exit
+        regsub {\n?child process exited abnormally$} $out "" out
+        set want [expr {$opt eq "-fins" ? "1.6, 2.0 and/or 2.4" : "0, 1 and/or 2"}]
+        if {$code != 2 || [string trim $out] ne "lab3 grade: $opt takes $want, not '$shown'[expr {$shown eq "\{2.0" ? " (not a list)" : ""}]"} {
+            error "$opt '$val': exit $code, output:\n$out"
+        }
+        if {[file exists $w]} { error "$opt '$val': the grader went on (work folder written)" }
+    }
+    expr 1
+}
+test "bad option lab3 -fins/-mc: good values pass the option check (no such folder: rows FAIL, exit 1)" {
+    foreach {opt val} {-fins 2 -fins {2.4 1.6} -mc {1 2} -fins {}} {
+        lassign [grade $lab3_grader -work [file join $bad_dir work lab3 good_option] $opt $val \
+                     [file join $bad_dir lab3 no_such_option_folder]] code out
+        if {$code != 1 || [regexp {takes} $out] || ![regexp -line {^FAIL\s+prescaler_ratio\M.*does not exist} $out]} {
+            error "$opt '$val': exit $code, output:\n$out"
+        }
+    }
+    expr 1
+}
+
 set n 0; set t 0; set per {}
 foreach lab [dict keys [badinput_graders]] {
     set k [expr {[dict exists $bad_handled $lab.ok] ? [dict get $bad_handled $lab.ok] : 0}]

@@ -45,6 +45,36 @@ test "lab4: reference grades PASS (RTL, gate, P&R, RC-extracted counters; chain 
     expr {$code == 0 && [tree_state $ref] eq $before}
 }
 
+# The routed GDS of the reference (the grade above made it; P&R again, ~1.5 min, when that
+# test was not run: IVDL_TEST_MATCH)
+proc lab4_reference_gds {} {
+    set res {pnr orfs results sky130hd lab4_counters base 6_final.gds}
+    set gds [file join $::lab4_casedir work reference flow {*}$res]
+    if {[file exists $gds]} { return $gds }
+    set w [file join $::lab4_casedir rcx_bad_pnr]
+    lab4_run -work $w -steps pnr
+    set gds [file join $w {*}$res]
+    if {![file exists $gds]} { error "P&R of the reference wrote no GDS" }
+    return $gds
+}
+
+# Known-bad extraction (tests/cases/lab4/cases.tcl): the routed reference extracted with
+# `extract no all` + `extract do ...`; the rcx step on it alone (one tt transient, ~25 s: the
+# counters stop in the first clocks) must FAIL counters_spice_rcx because they do not count.
+test "lab4 known-bad extraction (extract no all + extract do): counters_spice_rcx FAILs, counters do not count" {
+    set w [file join $lab4_casedir rcx_bad_extraction]
+    file delete -force $w
+    set x [lab4_rcx_case_make [lab4_reference_gds] $w]
+    # the planted fault took: C in all far above the reference's ~0.5 pF
+    if {[dict get $x ctotal_ff] < 5000} { error "bad extraction has only [dict get $x ctotal_ff] fF: fault not planted" }
+    lassign [lab4_run -work $w -steps rcx] code out
+    if {![expect_rows $out counters_spice_rcx {}]} { return 0 }
+    if {![regexp -line {^FAIL\s+counters_spice_rcx\s+mismatch\M.*the counters do not count} $out]} {
+        error "counters_spice_rcx FAILs for another reason:\n$out"
+    }
+    expr {$code == 1}
+}
+
 test "lab4: untouched template FAILs with readable reasons" {
     lassign [grade_lab4 [file join $lab4_dir template]] code out
     set v [row_verdicts $out]

@@ -133,6 +133,24 @@ test "grade: a netlist with the student's own bench cards is refused, the subckt
     }
     set ok
 }
+test "grade subset: values by number in the allowed spelling and order, once each; {} is the default" {
+    expr {[ivdl::grade::subset -fins {2.4 2 1.60 2.0} {1.6 2.0 2.4}] eq {1.6 2.0 2.4} &&
+          [ivdl::grade::subset -fins 2 {1.6 2.0 2.4}] eq {2.0} &&
+          [ivdl::grade::subset -mc {1 0} {0 1 2}] eq {0 1} &&
+          [ivdl::grade::subset -mc {} {0 1 2}] eq {} &&
+          [ivdl::grade::subset -steps {gate rtl} {rtl gate pnr}] eq {rtl gate}}
+}
+test "grade subset: a bad value is a one-line error naming the option, its values and the value" {
+    set ok 1
+    foreach {val want} [list 3.0 "-fins takes 1.6, 2.0 and/or 2.4, not '3.0'" \
+                            {2.0 x} "-fins takes 1.6, 2.0 and/or 2.4, not 'x'" \
+                            "\{2.0" "-fins takes 1.6, 2.0 and/or 2.4, not '\{2.0' (not a list)" \
+                            "2.0 {1.6\n2.4}" "-fins takes 1.6, 2.0 and/or 2.4, not '1.6 2.4'" \
+                            NaN "-fins takes 1.6, 2.0 and/or 2.4, not 'NaN'"] {
+        if {![catch {ivdl::grade::subset -fins $val {1.6 2.0 2.4}} msg] || $msg ne $want} { set ok 0; puts "  '$val': $msg" }
+    }
+    set ok
+}
 test "plant judge: each expectation passes only its own catch" {
     set base {ok 1 drc_magic 0 drc_why {} klayout 0 klayout_cats {} lvs {verdict match reasons {}}}
     set spacing [dict merge $base {drc_magic 2 drc_why {{Metal1 spacing < 28 (met1.2)} 2} klayout 1 klayout_cats {m1.2 1}}]

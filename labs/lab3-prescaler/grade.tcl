@@ -18,6 +18,12 @@ set rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_ma
 set a [ivdl::grade::args lab3 $argv {{mc.arg "" "modulus-control points to run (subset of 0 1 2; default all)"}
                                    {fins.arg "" "input frequencies in GHz (subset of 1.6 2.0 2.4; default: the form's)"}}]
 set work [dict get $a work]
+# -mc: a subset of the MC points (CI's extracted bench runs MC=1 only: the
+# 33 count and the timing margin of every step, at a third of the cost);
+# -fins: a subset of the input frequencies (one fin of the full grid rerun
+# alone).  Checked before anything runs: a bad value exits 2 with one line.
+set mc_only [ivdl::grade::subset_option lab3 -mc [dict get $a mc] {0 1 2}]
+set fins_only [ivdl::grade::subset_option lab3 -fins [dict get $a fins] {1.6 2.0 2.4}]
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
 proc done {} {
@@ -46,12 +52,6 @@ set corners [ivdl::corners [expr {$full ? "five" : "three"}]]
 # budget on 2 cores); full form: 1.6, 2.0 and 2.4 GHz
 set fins [expr {$full ? {1.6 2.0 2.4} : {2.0}}]
 set mcs {0 1}
-# -mc: a subset of the MC points (CI's extracted bench runs MC=1 only: the
-# 33 count and the timing margin of every step, at a third of the cost)
-set mc_only [dict get $a mc]
-foreach m $mc_only {
-    if {$m ni {0 1 2}} { puts stderr "lab3 grade: -mc takes 0, 1 and/or 2, not '$m'"; exit 2 }
-}
 # MC toggled by a kit flop on OUT, as the counters drive it (mode 2): the
 # sequence must follow MC period by period.  One fin per corner (2.0 GHz).
 set mc_toggle_fin 2.0
@@ -59,13 +59,7 @@ set mc_toggle_fin 2.0
 # the input frequency): the one fin that carries the MC-toggled point, so that CI's 60-minute
 # budget holds; the reference is graded at every fin.
 if {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"} { set fins [list $mc_toggle_fin] }
-# -fins: a subset of the input frequencies (one fin of the full grid rerun alone)
-if {[dict get $a fins] ne ""} {
-    foreach f [dict get $a fins] {
-        if {$f ni {1.6 2.0 2.4}} { puts stderr "lab3 grade: -fins takes 1.6, 2.0 and/or 2.4, not '$f'"; exit 2 }
-    }
-    set fins [dict get $a fins]
-}
+if {[llength $fins_only]} { set fins $fins_only }
 set nskip [expr {$full ? 2 : 1}]
 set nper  [expr {$full ? 8 : 4}]
 set bench [dict create vcm 1.45 vsw 0.35 rsrc 1000 trf 1 stepdiv [expr {$full ? 10 : 6}] \

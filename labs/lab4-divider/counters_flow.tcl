@@ -25,6 +25,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
 source [file join $here vlog2spice.tcl]
+source [file join $here extract_rc.tcl]
 
 set opt [dict create -rtl [file join $here reference counters.v] \
              -work [file join [ivdl::top] build lab4] \
@@ -72,50 +73,6 @@ proc run_log {dir log cmd {timeout 1800}} {
     return $t
 }
 
-# RC extraction of the routed counters for the chain and the rcx bench:
-# the GDS flattened (the flow writes its vias as GDS cells; extresist on
-# abutted cells of a hierarchy is not reliable), every signal net as an R
-# network with its C (coupling and to ground), the two supply nets with
-# their C only (their R networks were 5400 of 7100 resistors and made the
-# transient 5x slower; a 50 um block on full rails).  Defaults of the
-# extractor are kept: `extract no all` followed by `extract do ...` left a
-# hidden option off in Magic 8.3 and gave coupling caps ~90x too large (a
-# 24 pF block; the inverter's A-Y 4.26 fF instead of 0.048 fF) -- that
-# was why the first RC netlist never toggled.  ngspice does not take
-# Magic's "**FLOATING" remark after a capacitor value: it is removed.
-# Returns a dict {file R C ctotal_ff}.
-proc lab4::extract_rc {gds top dir} {
-    file mkdir $dir
-    set flat ${top}_flat
-    set fh [open [file join $dir rcx.tcl] w]
-    puts $fh [join [list "gds read $gds" "load $top" "select top cell" "flatten $flat" \
-        "load $flat" "select top cell" "extract do local" "extract do resistance" \
-        "extract all" "ext2sim labels on" "ext2sim" "extresist tolerance 10" \
-        "extresist ignore VDD" "extresist ignore VSS" "extresist all" \
-        "ext2spice subcircuit top on" "ext2spice cthresh 0" "ext2spice rthresh 0" \
-        "ext2spice extresist on" "ext2spice -o ${flat}.spice" "quit -noprompt"] \n]
-    close $fh
-    foreach f [glob -nocomplain -directory $dir *.ext *.spice *.res.ext *.sim *.nodes] { file delete $f }
-    lassign [ivdl::eda::magic $dir [file join $dir rcx.tcl]] code text
-    set raw [file join $dir ${flat}.spice]
-    if {![file exists $raw]} { error "Magic wrote no RC netlist (exit $code): [string range $text end-400 end]" }
-    set fh [open $raw r]; set n [read $fh]; close $fh
-    if {![regsub -line "^\\.subckt $flat " $n ".subckt $top " n]} { error "RC netlist has no .subckt $flat" }
-    regsub -all -line {\s+\*\*FLOATING\s*$} $n "" n
-    set nr 0; set nc 0; set ct 0.0
-    foreach line [split $n \n] {
-        if {[regexp {^R\S*\s+\S+\s+\S+\s+[0-9.]} $line]} { incr nr }
-        if {[regexp {^C\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)([fp]?)\s*$} $line -> v u]} {
-            incr nc
-            set ct [expr {$ct + $v * ($u eq "p" ? 1000.0 : $u eq "f" ? 1.0 : 1e15)}]
-        }
-    }
-    if {$nr == 0 || $nc == 0} { error "RC netlist has $nr resistors and $nc capacitors" }
-    set out [file join $dir ${top}_rc.spice]
-    set fh [open $out w]; puts -nonewline $fh $n; close $fh
-    return [dict create file $out R $nr C $nc ctotal_ff $ct]
-}
-
 # The instance line of the counters subckt in FILE for counters_tran.spice,
 # pins matched by name
 proc lab4::tran_instance {file top} {
@@ -144,14 +101,16 @@ proc lab4::tran_jobs {net top corners svals tstep prefix} {
             foreach b {0 1 2} { dict set sub s$b [expr {($s >> $b) & 1 ? $vdd : 0}] }
             lappend jobs [dict create name ${prefix}${name}_s$s \
                 text [ivdl::spice::deck [file join $here benches counters_tran.spice] $sub] \
-                expect {out_period mc_high mc_first mc_high2} corner $name s $s]
+                expect {starts} corner $name s $s]
         }
     }
     return $jobs
 }
 
 # Run the jobs, judge them: out period 16 clocks, MC high exactly for the
-# first S periods of two output periods.  Returns {verdict notes}.
+# first S periods of two output periods.  Counters that do not count (out
+# rising fewer than 3 times in the 50 sampled clocks: no period to measure)
+# are a mismatch that says so.  Returns {verdict notes}.
 proc lab4::tran_judge {jobs area} {
     set r [ivdl::spice::run_jobs $jobs -area $area -timeout 1800]
     set bad {}
@@ -160,6 +119,14 @@ proc lab4::tran_judge {jobs area} {
         if {![dict get $x ok]} { lappend bad "[dict get $j name]: [dict get $x error]"; continue }
         set m [dict get $x results]
         set s [dict get $j s]
+        if {[dict get $m starts] < 3} {
+            info_line [format "spice %-26s out rose %s times in 50 clocks (%.0f s)" \
+                           [dict get $j name] [dict get $m starts] [dict get $x seconds]]
+            lappend bad "[dict get $j name]: out rose [dict get $m starts] times in 50 clocks (3 output periods needed): the counters do not count"
+            continue
+        }
+        set miss [lmap k {out_period mc_high mc_first mc_high2} { expr {[dict exists $m $k] ? [continue] : $k} }]
+        if {[llength $miss]} { lappend bad "[dict get $j name]: no [join $miss {, }] in the log"; continue }
         info_line [format "spice %-26s out period %s clocks, MC high %s / %s periods, first S: %s (%.0f s)" \
                        [dict get $j name] [dict get $m out_period] [dict get $m mc_high] [dict get $m mc_high2] \
                        [dict get $m mc_first] [dict get $x seconds]]
