@@ -101,7 +101,7 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab1.tcl | 370 s |
 | test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
 | test_lab2_layout.tcl | 124 s |
-| test_lab4.tcl (RTL, gate, P&R, one RC-extracted counters transient; chain in make) | 113 s before the rcx step; 216 s with it (IVDL_JOBS=1, machine load ~10 of 8 cores) |
+| test_lab4.tcl (RTL, gate, P&R, one RC-extracted counters transient; chain in make) | 113 s before the rcx step; 216 s with it (IVDL_JOBS=1, machine load ~10 of 8 cores); 245 s with the known-bad extraction (34.5 s of it: one rcx transient on the broken netlist, which stops early; `taskset -c 0,1`, IVDL_JOBS=2, load ~12) |
 | test_lab5.tcl | 278 s for the reference; 562 s for the file on the shared machine (2 jobs), of which the ILFD, prescaler and leaf sign-off flows the hand-over runs are ~170 s on a fresh build (cached while their sources do not change) |
 | test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores), before the per-phase converters |
 | test_lab3.tcl after the per-phase converters (reference 1001 s, known-bad 283 s, layout + extracted bench 169 s, faults 91 s) | 1535 s with IVDL_JOBS=2 on a machine at load 9-12; with one job per runner the reference's three transients run in series (tt 456 s, ss 416 s, ff ~700 s, measured one at a time) |
@@ -111,7 +111,9 @@ Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
 fault and bad-input harnesses (`faults caught 8/8`, `bad inputs handled
 59/59`: Lab 1 15, Lab 2 13, Lab 3 11, Lab 4 9, Lab 5 11; Lab 2 and Lab 3 layouts carry their own planted
-faults, 6/6 and 4/4).
+faults, 6/6 and 4/4; Lab 4's RC extraction has a known-bad extraction in
+`tests/test_lab4.tcl`; Lab 3's `-fins`/`-mc` bad values are tested in
+`tests/test_bad_input.tcl`, outside the count).
 
 ## Packages
 

@@ -10,7 +10,7 @@ One small package that every grader, bench driver and test uses
 | `spice.tcl` | bench templates (`@KEY@` placeholders; an unfilled one is an error), a job pool running up to `njobs` ngspice processes with a per-job timeout (coreutils `timeout`), the kit's `spinit` as `.spiceinit` with `num_threads=1`, log scan for errors (the exit code is not a verdict), `RESULT key value` parsing; a key a job `expect`s and does not print is an error |
 | `rows.tcl` | `PASS\|FAIL  row-id  measured  limit  (brief: figure)  conditions`; `unmeasured` rows always FAIL; `finish` prints the summary, saves rows for the spec table, returns the exit code; `table` prints the whole spec table |
 | `eda.tcl` | Magic batch (`magic_flow`: layout script, then `magic_checks.tcl`: GDS, `drc(full)` count, LVS and RC extraction), KLayout `sky130A_mr.drc` with feol/beol/offgrid/floating_met on (count of `<item>`s), netgen LVS verdict that also fails on property errors, pin mismatch, silent flattening or black-boxing of own cells |
-| `grade.tcl` | grader arguments, a private copy of the submission (never written), required files, sizes files read safely, `.subckt` pin-order and TODO checks |
+| `grade.tcl` | grader arguments, a private copy of the submission (never written), required files, sizes files read safely, `.subckt` pin-order and TODO checks; `subset`/`subset_option`: an option taking some of a fixed set of values (Lab 3's `-mc`, `-fins`; numbers by value, one-line error, exit 2) |
 | `magic_checks.tcl` | the Magic script `magic_flow` runs on a drawn cell (`IVDL_NO_RC=1`: no RC extraction; a cell that does not load fails closed) |
 | `plant.tcl` | planted layout faults for CI: a registry of layouts and faults, `check` (plant, Magic drc(full), KLayout, LVS), `judge` (caught by the right check for the right reason); see `tests/README.md` |
 | `plant_magic.tcl` | generic Magic planter: spacing cut, short, open, found from port labels |

@@ -65,6 +65,12 @@ A grader whose submission is Verilog (`kind verilog` in `badinput_graders`:
 Labs 4 and 5) takes only the empty/no-such folder and wrong file name cases
 from the generic set and the rest from its maker.
 
+Bad grader options are tests of their own, not in the count: Lab 3's
+`-fins`/`-mc` with a value outside their set (or not a list) must exit 2
+with one line `lab3 grade: -fins takes 1.6, 2.0 and/or 2.4, not '…'` before
+anything is copied or run; good values (`2` is `2.0`) must pass the check
+(graded on a missing folder: rows FAIL, exit 1; no simulation).
+
 | grader | cases | what fails fast, before any flow |
 |---|---|---|
 | Lab 1 | 14 + read-only | (grader unchanged: the leaf's layout flow runs even when the netlist is broken) |

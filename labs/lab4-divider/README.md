@@ -30,13 +30,22 @@ tt/ss/ff).  The pnr step also writes the RC extraction
 | `benches/counters_tran.spice` | ngspice bench of the counters (kit-cell netlist or the RC extraction; instance by pin name, max step a parameter; clk 62.5 MHz) |
 | `vlog2spice.tcl` | gate Verilog → SPICE subcircuit on the kit's `sky130_fd_sc_hd.spice` |
 | `counters_flow.tcl` | the driver |
+| `extract_rc.tcl` | `lab4::extract_rc`: the RC extraction of the routed GDS (Magic settings a parameter, for the tests' known-bad extraction) |
 
 Known-bad counters for the tests are generated from `counters.v` at test
 time (`tests/cases/lab4/cases.tcl`).  A swallow counter reloaded one period
 late keeps every ratio (the 33-block only moves to periods 1..S): only the
 sequence row catches it.
 
-## RC extraction of the counters (`lab4::extract_rc` in `counters_flow.tcl`)
+The rcx row has a known-bad case of its own (`lab4_rcx_case_make`,
+`tests/test_lab4.tcl`): the routed reference GDS extracted with cause 1
+below (`extract no all` + `extract do local/capacitance/coupling/resistance`,
+flat R+C as the flow does otherwise: 126 pF in all against 0.49 pF).  The
+rcx step alone on it (tt, S = 7, ~25 s) gives `out` never rising in 50
+clocks, and `counters_spice_rcx` must FAIL with "the counters do not
+count".  DRC and LVS (their own extraction) cannot see this fault.
+
+## RC extraction of the counters (`lab4::extract_rc` in `extract_rc.tcl`)
 
 Magic reads the routed GDS, flattens it, extracts with the extractor's
 defaults, and runs `extresist` on every net but VDD and VSS
@@ -56,7 +65,8 @@ Why the earlier RC netlist never toggled (each cause measured on this layout):
    in all.  `extract do all` restores the right values.  The counters
    bench (`counters_tran.spice`, tt, S = 7) on that C netlist gives an out
    period of 9 clocks and MC high 2/0 periods, so `counters_spice_rcx` FAILs
-   it.  The flow now keeps the defaults.
+   it.  The flow now keeps the defaults.  (The same settings on today's
+   flat R+C extraction: 126 pF in all, and `out` does not rise at all.)
 2. **`**FLOATING` after capacitor values.**  ngspice rejects Magic's
    remark ("unknown parameter (*)"), so the netlist does not load.  The
    flow strips it.
