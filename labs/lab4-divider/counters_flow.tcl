@@ -14,7 +14,7 @@
 #          KLayout full deck on the GDS -> counters_drc_klayout; Magic
 #          extraction vs openroad write_verilog -include_pwr_gnd (netgen)
 #          -> counters_lvs; and the RC extraction of the routed layout
-#          (extract_rc below) -> pnr/rcx/divider_counters_rc.spice
+#          (extract_rc.tcl) -> pnr/rcx/divider_counters_rc.spice
 #   spice  the gate netlist at transistor level (kit cell SPICE) in ngspice,
 #          S = 0 and 7 (full form: 0..7) at three corners -> counters_spice
 #   rcx    the same bench on the RC-extracted counters (needs pnr): short
