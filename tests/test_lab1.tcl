@@ -12,14 +12,14 @@ proc grade_lab1 {dir args} {
 
 # Rows of the reference that FAIL today, each a known open design problem
 # (issue 3/4 notes).  The test pins this list exactly: a fix must remove its line, a new
-# failure fails the test.  The leaf was redesigned for the array (L = 0.15 pairs, weak latch,
-# loads on the array's constant-gm VBP): the RC-extracted leaf now sits in the delay window
-# (506.6 ps at tt), the schematic leaf does not -- without its junction and internal wiring C
-# it is 391 ps at tt, 296 ps at ss/1.62 V/125 C and 271 ps at ff/1.98 V/-40 C against
-# 417-625 ps.  The offset row is the price of the small (L = 0.15, W = 2/1 um) pairs:
-# max |Vos| 41.6 mV (sigma 17.1 mV, 30 runs, seed 1) against 22 mV.
+# failure fails the test.  The leaf was re-sized for the Lab 3 converter load (latch as wide as
+# pair 1, loads 5/0.15 um; hand_sizing.tcl): the RC-extracted leaf sits in the delay window
+# (567 ps at tt) and so does the schematic leaf at tt (448 ps); at the extremes the schematic
+# leaf, without its junction and internal wiring C, is outside it: 250.5 ps at ss/1.62 V/125 C
+# and 406.5 ps at ff/1.98 V/-40 C against 417-625 ps.  The offset row is the price of the small
+# (L = 0.15, W = 2 um) pairs and the latch: max |Vos| 46.7 mV (sigma 18.1 mV, 30 runs, seed 1)
+# against 22 mV.
 set lab1_known_open {
-    {cell_delay tt_1.8V_27C}
     {cell_delay ss_1.62V_125C}
     {cell_delay ff_1.98V_-40C}
     {cell_offset {tt_mm 1.8V 27C seed 1}}

@@ -1,6 +1,6 @@
 * delaycell_delay -- large-signal propagation delay of the cell (50 % crossing of the
 * differential output) driven by an identical driver cell and loaded as in the array: an
-* identical cell, the measured wiring C of a phase track and the prescaler's mux input.
+* identical cell, the measured wiring C of a phase track and the prescaler's input (Lab 3 converters).
 * Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@. Pair 2 of every cell latched on its own outputs (as in the ring).
 .lib @MODELLIB@ @CORNER@
 .include @DUT@
@@ -20,15 +20,12 @@ X1 vdd1 0 ap an outp outn outp outn rfcm rfcm vbn vbp delaycell
 X2 vdd 0 outp outn lp ln lp ln rfcm rfcm vbn vbp delaycell
 * the rest of the DUT's load in the array (the Lab 2 bench's load model): the phase track's
 * wiring C as measured on the Lab 2 layout (effective phase C, upper end 20 fF) and the
-* prescaler mux input on every phase (transmission-gate drains + converter gate, kit devices)
+* prescaler's input on every phase (Lab 3's CML-to-CMOS converters, kit devices: phaseload)
 CWP outp 0 20f
 CWN outn 0 20f
-XTNP outp 0 mxp 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-XTPP outp vdd mxp vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
-XCVP 0 outp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-XTNN outn 0 mxn 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-XTPN outn vdd mxn vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
-XCVN 0 outn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
+.include @BENCHDIR@/../../lab2-ilfd/benches/phaseload.spice
+XLP outp vdd phaseload
+XLN outn vdd phaseload
 .control
 tran 5p 12n
 let va = v(ap) - v(an)

@@ -1,7 +1,7 @@
 * delaycell_offset_mc -- mismatch-only Monte Carlo (use @CORNER@ = tt_mm or another *_mm),
 * @RUNS@ runs (30 for the lab), seed @SEED@. Input-referred offset of pair 1 = the differential
 * input at which the differential output crosses 0 (pair 2 latched on own outputs as in the ring,
-* one cell load). The latched cell has hysteresis, so the input is a slow triangle (+-0.2 V,
+* one cell load). The latched cell has hysteresis, so the input is a slow triangle (+-0.4 V,
 * 100 ns per edge) and the offset is the mean of the rising and falling trip points.
 * The bias replica (input CM) is mismatched too, as on silicon.
 * Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @DUT@ @SEED@ @RUNS@.
@@ -13,7 +13,7 @@ VDD vdd 0 @VDD@
 .include @BENCHDIR@/../../lab2-ilfd/reference/ilfd_bias.spice
 .include @BENCHDIR@/bench_bias.spice
 Bcm cm 0 V = v(repcm)
-Vid id 0 0 pwl(0 -0.2 100n 0.2 200n -0.2)
+Vid id 0 0 pwl(0 -0.4 100n 0.4 200n -0.4)
 Einp inp cm id 0 0.5
 Einn inn cm id 0 -0.5
 X1 vdd 0 inp inn outp outn outp outn rfcm rfcm vbn vbp delaycell

@@ -11,15 +11,16 @@
 * pair 1: M1/M2 (ring input), tail node T1; L = 0.15: least gate C per gm
 XM1 OUTN INP T1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2
 XM2 OUTP INN T1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2
-* pair 2: M3/M4 (latch on own outputs in the ring) at half the width of pair 1 (weak latch),
-* tail node T2
-XM3 OUTN CPP T2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=2
-XM4 OUTP CPN T2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=2
+* pair 2: M3/M4 (latch on own outputs in the ring) as wide as pair 1, tail node T2: RF+
+* opens pair 1 (transparent), RF- the latch (hold); the hold keeps a fast ring from racing
+* through a stage within one input cycle (the low lock edge)
+XM3 OUTN CPP T2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2
+XM4 OUTP CPN T2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2
 * weak diode clamps M5/M6 (limit the low level only) beside the triode loads M7/M8 (gate VBP)
 XM5 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1
 XM6 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1
-XM7 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
-XM8 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
+XM7 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1
+XM8 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1
 * injection tails Mb1/Mb2: RF+ into pair 1, RF- into pair 2 (antiphase)
 XMB1 T1 RFP VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2
 XMB2 T2 RFN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2

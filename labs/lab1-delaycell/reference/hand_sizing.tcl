@@ -12,9 +12,10 @@
 # (b) derives the sizes for the latch ring:
 #     - array = plain 4-stage differential ring (cell k pair 1 from cell k-1, last stage
 #       crossed): 8 phases 45 deg apart, 45 deg per stage, f0 = 1/(8 tpd).
-#     - pair 2 of each cell is cross-coupled on its own outputs, at half the width of pair 1:
-#       a weak latch (gm2 R < 1) that couples the two rings and adds gain, without the
-#       bistable stage whose delay follows the NMOS corner (the Lab 1 leaf had pair 2 = pair 1).
+#     - pair 2 of each cell is cross-coupled on its own outputs, as wide as pair 1: RF+ opens
+#       pair 1 and RF- the latch, so each cell passes on RF+ and holds on RF-; the hold sets
+#       the low lock edge (a fast ring races through a stage within one input cycle).
+#       Measured choice: see latch_ratio below.
 #     - loads: PMOS M7/M8 in triode, gate VBP from the array's bias (a constant-gm cell whose
 #       PMOS diode has the loads' L: Vov_load = 1/(k'p S1 R_poly), so the triode conductance
 #       k'p S_L Vov follows the poly resistor).  L = 0.15: the lowest |Vtp|, the most overdrive
@@ -68,16 +69,32 @@ set l_p  0.15    ;# triode load L: minimum -- lowest |Vtp|, most triode overdriv
 set l_d  1.0     ;# clamp diode L: long and narrow (0.42) -> weak, only limits the low level
 set l_b  0.15    ;# injection L: minimum, largest current per gate C at the RF swing
 set l_t  1.0     ;# DC tail L: the bias mirror's L (ilfd_bias MN2, VBN) -> MT mirrors it
-set latch_ratio 0.5 ;# W(pair 2)/W(pair 1): gm2/gm1 = sqrt(0.5) -> gm2 R < 1 (weak latch)
+set latch_ratio 1.0 ;# W(pair 2)/W(pair 1).  RF+ feeds pair 1's tail, RF- the latch's: each cell is a
+                  ;# latch, transparent on RF+ and holding on RF-, and the ring steps one stage per
+                  ;# input cycle (/8).  The hold must stop a fast ring from racing through a stage in
+                  ;# one cycle (the low lock edge); measured on the RC-extracted array at tt with the
+                  ;# converter load (tools/ilfd_sizing_study.tcl; locked/unlocked points):
+                  ;# ratio 0.5, loads 3 um: 1.5-2.0 GHz; 0.5, loads 4: 1.8-2.4 (not 1.7, 2.6);
+                  ;# 0.75, loads 4: 1.4-2.2 (not 2.4); 1.0, loads 5: 1.4-2.4 (not 2.6);
+                  ;# 1.25, loads 5: 2.4 lost.  A stronger latch widens the band downwards, a
+                  ;# stronger load moves it up.  ss/1.62 V/125 C races (/7 at 1.8 GHz) up to
+                  ;# ratio 1.0 and holds at 1.25: the common-band row wants both (open).
 set i_ilfd_tgt 0.9e-3 ;# array current target under RF drive: 45 % of the 2 mA budget
 set dc_share 0.25 ;# share of the pair current from the DC mirror tail (the rest: injection device)
-set v_bal 0.35   ;# load drop at balance (i_t through each load), below the load's Vov (triode);
-                  ;# the full switch (2 i_t) would drop 0.7 V, past Vov: the load saturates there
-                  ;# and limits the low level (the next pair still switches fully)
+set v_sw 0.7     ;# large-signal swing per side: the full switch (2 i_t) drives the triode load past
+                  ;# its Vov, the load saturates and limits the low level near VDD - 0.7 V
+                  ;# (measured: 1.62-1.67 V differential peak on the RC-extracted array at tt)
+set w_in 2.00    ;# input pair, two fingers of 1 um at L = 0.15: the smallest whose hard-switching
+                  ;# check below passes; the node C is the wiring and the converter, not the pairs
 set c_wire 20e-15 ;# wiring per phase node: Lab 2 layout, effective phase C measured 15.6-20.9 fF
                   ;# (C-only extraction, couplings weighted by 1-cos of the phase step); upper end
-set k_ls 0.095   ;# CALIBRATION (not hand): f0 measured / f(RC estimate 1/(8*0.69 R C)) on the
-                  ;# RC-extracted Lab 2 array at tt (locks /8 at 1.6-2.4 GHz, centre ~2.0 GHz).
+set c_mux 24.8e-15 ;# the prescaler's input per ILFD tap (Lab 3: one CML-to-CMOS converter per phase,
+                  ;# a tap drives the P input of one and the N input of another, Miller on the
+                  ;# latter): measured 24 fF per tap on the extracted prescaler; the Lab 2 bench's
+                  ;# `phaseload` (kit devices + the extracted input wiring) gives 24.8 fF
+set k_ls 0.105   ;# CALIBRATION (not hand): f0 measured / f(RC estimate 1/(8*0.69 R C)) on the
+                  ;# RC-extracted Lab 2 array at tt with the converter load (locked band centre
+                  ;# ~2.0 GHz, f0 ~250 MHz); 0.095 with the transmission-gate load before.
                   ;# Small because the RC estimate misses most of the real node C: the kit's Cdd
                   ;# at AD = AS = 0 has no junction C, and the leaf's own wiring is not in c_wire;
                   ;# and the stage must overcome its latch and its saturating load
@@ -187,46 +204,45 @@ set w_b [format %.2f [expr {$nf_b*max(0.42, ceil($wl_b*$l_b/$nf_b))}]]
 set i_inj [expr {$k_inj*$m*$w_b/$l_b}]
 set i_t [expr {$i_tdc+$i_inj}]
 say "DERIVE injection target_A [fmt $i_inj_tgt] kp [fmt $kp_b] Vt [fmt $vt_b] mean_Id_per_sq_A(square law) [fmt $m] k_inj $k_inj W/L [fmt $wl_b] -> W_b $w_b L $l_b nf $nf_b i_inj_A [fmt $i_inj] i_t_A [fmt $i_t]"
-# 2. load: each load carries i_t at balance; drop v_bal there -> R_load = v_bal / i_t.
-#    Triode at the bias' overdrive: I = k'p S (Vov - Vsd/2) Vsd -> S = 1/(R k'p (Vov - v_bal/2))
-set r_load [expr {$v_bal/$i_t}]
-set kp_p [dict get $kitpar tt p $l_p kp]; set vtp [dict get $kitpar tt p $l_p vt_sq]
-set vov_p [expr {1.8-$vbp_tt-$vtp}]
-set wl_l [expr {1.0/($r_load*$kp_p*($vov_p-$v_bal/2))}]
-set w_l [format %.2f [expr {max(0.42, round($wl_l*$l_p/0.5)*0.5)}]]
-set vsw [expr {2*$v_bal}]
-say "DERIVE v_bal_V $v_bal r_load_ohm [fmt $r_load] load kp [fmt $kp_p] |Vtp| [fmt $vtp] Vov(VBP) [fmt $vov_p] W/L [fmt $wl_l] -> W_load $w_l L $l_p (full-switch drop vsw [fmt $vsw] V)"
-# clamp diode M5/M6: minimum width, long: at the low level (VDD - vsw) it carries
-set kp_d [dict get $kitpar tt p $l_d kp]; set vtd [dict get $kitpar tt p $l_d vt_sq]
-set w_d 0.42
-set i_d [expr {0.5*$kp_d*$w_d/$l_d*pow(max(0,$vsw-$vtd),2)}]
-say "DERIVE diode W $w_d L $l_d: current at the low level [fmt $i_d] A = [fmt [expr {100*$i_d/(2*$i_t)}]] % of 2 i_t (clamp only)"
-# 3. node C for f0: large-signal stage delay tpd = 1/(8 f0), RC estimate tpd = 0.69 R C / k_ls
-set c_node_need [expr {$k_ls/(8*$f0*0.69*$r_load)}]
+# 2./3. node C and load: the node C is fixed by the wiring and the converter (measured) plus
+#    the devices on the node; the load R is what makes the stage delay 1/(8 f0) at that C:
+#    tpd = 0.69 R C / k_ls  ->  R_load = k_ls / (8 f0 0.69 C).  At balance each load carries
+#    i_t and drops v_bal = R_load i_t (triode):
+#    I = k'p S (Vov - Vsd/2) Vsd  ->  S = 1/(R k'p (Vov - v_bal/2)).
+#    C depends on the load's drain width: two passes.
 set cg_in [dict get $kitpar tt n $l_in cgg_um2]
-set cg_p  [dict get $kitpar tt p $l_p cgg_um2]
 set cg_d  [dict get $kitpar tt p $l_d cgg_um2]
 set cd_p [dict get $kitpar tt p $l_p cdd_um]
 set cd_pd [dict get $kitpar tt p $l_d cdd_um]
 set cd_n [dict get $kitpar tt n $l_in cdd_um]
-# mux load per phase (Lab 2 bench `phaseload`): transmission-gate drains (nfet 0.84, pfet 1.68)
-# and the converter's input gate (nfet 2/0.15)
-set c_mux [expr {$cg_in*2*0.15 + $cd_n*0.84 + $cd_p*1.68}]
-# per node: wire + mux + own diode gate + drains of M5, M7 (fixed); gate of next pair 1 + own
-# latch gate (pair 2, latch_ratio of W_in) + drains of own M1, M3
-set c_fixed [expr {$c_wire + $c_mux + $cg_d*$w_d*$l_d + $cd_pd*$w_d + $cd_p*$w_l}]
-set c_per_win [expr {(1+$latch_ratio)*($cg_in*$l_in + $cd_n)}]
-set w_in_raw [expr {($c_node_need-$c_fixed)/$c_per_win}]
+set kp_p [dict get $kitpar tt p $l_p kp]; set vtp [dict get $kitpar tt p $l_p vt_sq]
+set vov_p [expr {1.8-$vbp_tt-$vtp}]
 set nf_in 2
-set w_in [format %.2f [expr {$nf_in*max(0.5, round($w_in_raw/$nf_in))}]]
 set w_2 [format %.2f [expr {max($nf_in*0.42, $latch_ratio*$w_in)}]]
-set c_node [expr {$c_fixed + (1+$latch_ratio)*$cg_in*$l_in*$w_in + $cd_n*($w_in+$w_2)}]
-say "DERIVE c_node_need_F [fmt $c_node_need] c_wire_F [fmt $c_wire] c_mux_F [fmt $c_mux] Cgg_in_F/um2 [fmt $cg_in] c_fixed_F [fmt $c_fixed] W_in_raw [fmt $w_in_raw] -> W_in $w_in L_in $l_in nf $nf_in, latch W_2 $w_2 c_node_F [fmt $c_node]"
+set w_d 0.42
+set w_l 3.0
+foreach pass {1 2} {
+    # per node: wire + converter + own diode gate + drains of M5, M7; gate of the next pair 1
+    # + own latch gate + drains of own M1, M3
+    set c_node [expr {$c_wire + $c_mux + $cg_d*$w_d*$l_d + $cd_pd*$w_d + $cd_p*$w_l
+                      + $cg_in*$l_in*($w_in+$w_2) + $cd_n*($w_in+$w_2)}]
+    set r_load [expr {$k_ls/(8*$f0*0.69*$c_node)}]
+    set v_bal [expr {$r_load*$i_t}]
+    set wl_l [expr {1.0/($r_load*$kp_p*($vov_p-$v_bal/2))}]
+    set w_l [format %.2f [expr {max(0.42, round($wl_l*$l_p/0.5)*0.5)}]]
+}
+set vsw $v_sw
+say "DERIVE c_wire_F [fmt $c_wire] c_mux_F [fmt $c_mux] Cgg_in_F/um2 [fmt $cg_in] W_in $w_in L_in $l_in nf $nf_in latch W_2 $w_2 c_node_F [fmt $c_node]"
+say "DERIVE r_load_ohm [fmt $r_load] v_bal_V [fmt $v_bal] load kp [fmt $kp_p] |Vtp| [fmt $vtp] Vov(VBP) [fmt $vov_p] W/L [fmt $wl_l] -> W_load $w_l L $l_p (large-signal swing v_sw $v_sw V)"
+# clamp diode M5/M6: minimum width, long: at the low level (VDD - vsw) it carries
+set kp_d [dict get $kitpar tt p $l_d kp]; set vtd [dict get $kitpar tt p $l_d vt_sq]
+set i_d [expr {0.5*$kp_d*$w_d/$l_d*pow(max(0,$vsw-$vtd),2)}]
+say "DERIVE diode W $w_d L $l_d: current at the low level [fmt $i_d] A = [fmt [expr {100*$i_d/(2*$i_t)}]] % of 2 i_t (clamp only)"
 # 4. switching check: square-law Vov of an input device at i_t/2
 set kp_in [dict get $kitpar tt n $l_in kp]
 set vov_in [expr {sqrt($i_t/($kp_in*$w_in/$l_in))}]
 say "DERIVE pair Vov_V [fmt $vov_in] sqrt2_Vov_V [fmt [expr {sqrt(2)*$vov_in}]] vsw/(sqrt2 Vov) [fmt [expr {$vsw/(sqrt(2)*$vov_in)}]] (hard switching: > 1)"
-# 5. gain (balanced, small signal): gm1 R; weak latch gm2 R = gm1 R sqrt(latch_ratio) < 1
+# 5. gain (balanced, small signal): gm1 R; latch gm2 R = gm1 R sqrt(latch_ratio)
 set gm_in [expr {2*($i_t/2)/$vov_in}]
 set gain_p1 [expr {$gm_in*$r_load}]
 set gain_p2 [expr {$gain_p1*sqrt($latch_ratio)}]

@@ -1,0 +1,91 @@
+#!/usr/bin/env tclsh
+# ilfd_sizing_study.tcl -- one leaf-sizing variant of the ILFD array, RC-extracted and run
+# through the Lab 2 lock bench.  The study behind the Lab 1 sizing choices (latch ratio, load
+# width): hand_sizing.tcl quotes the figures it measured.
+#
+#   tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes "DEV {w W l L nf N} ..."? ?-bias FILE?
+#         ?-points "PROCESS VDD TEMP ..."? ?-fins "GHz ..."? ?-free 1?
+#
+# NAME: the variant's folder under build/study/.  -sizes overrides devices of the Lab 1
+# reference sizes (w = total width); the leaf schematic is the reference's with those sizes.
+# -bias: another ilfd_bias.spice.  The array is drawn by the Lab 2 reference layout script,
+# checked (Magic DRC, LVS with sizes) and RC-extracted; then every point x fin is one lock
+# run (ilfd_lock.spice), in parallel on IVDL_JOBS.  Prints one line per run:
+#   CORNER FIN lock 0|1 fout MHz drift deg perr % ph % idd mA pull ns amp V
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. lib]
+package require ivdl
+package require cmdline
+source [file join $here .. labs lab2-ilfd layout flow.tcl]
+source [file join $here .. labs lab2-ilfd benches ilfd_bench.tcl]
+
+set usage "usage: tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes OVERRIDES? ?-bias FILE? ?-points LIST? ?-fins LIST? ?-free 1?"
+if {![llength $argv] || [string match -* [lindex $argv 0]]} { puts stderr $usage; exit 2 }
+set name [lindex $argv 0]
+set rest [lrange $argv 1 end]
+if {[catch {cmdline::getoptions rest {
+    {sizes.arg "" "device overrides"}
+    {bias.arg "" "ilfd_bias.spice"}
+    {points.arg "tt 1.8 27" "process vdd temp triples"}
+    {fins.arg "1.6 2.0 2.4" "input frequencies, GHz"}
+    {free.arg 0 "free-running run instead of lock runs"}
+} $usage} o]} { puts stderr $o; exit 2 }
+if {[llength [dict get $o points]] % 3} { puts stderr "-points takes process vdd temp triples"; exit 2 }
+
+set top [ivdl::top]
+set ref [file join $top labs lab1-delaycell reference]
+set d [ivdl::build study $name]
+# sizes: the reference's with the overrides
+set si [interp create -safe]
+set fh [open [file join $ref sizes.tcl] r]; $si eval [read $fh]; close $fh
+set sizes [$si eval {set sizes}]
+interp delete $si
+foreach {m v} [dict get $o sizes] {
+    if {![dict exists $sizes $m]} { puts stderr "no device $m in the leaf"; exit 2 }
+    dict set sizes $m $v
+}
+set fh [open [file join $d sizes.tcl] w]
+puts $fh "set sizes {"; dict for {m v} $sizes { puts $fh "    $m {$v}" }; puts $fh "}\nset derived {}"
+close $fh
+# the leaf schematic with the same sizes
+set fh [open [file join $ref delaycell.spice] r]; set t [read $fh]; close $fh
+set out {}
+foreach line [split $t \n] {
+    if {[regexp {^X(M\w+)\s} $line -> m] && [dict exists $sizes $m]} {
+        set v [dict get $sizes $m]
+        regsub {W=\S+} $line "W=[format %g [dict get $v w]]" line
+        regsub {L=\S+} $line "L=[dict get $v l]" line
+        regsub {nf=\S+} $line "nf=[dict get $v nf]" line
+    }
+    lappend out $line
+}
+set fh [open [file join $d delaycell.spice] w]; puts $fh [join $out \n]; close $fh
+set bias [expr {[dict get $o bias] ne "" ? [dict get $o bias] : [file join $top labs lab2-ilfd reference ilfd_bias.spice]}]
+file copy -force $bias [file join $d ilfd_bias.spice]
+
+puts stderr "study $name: layout, checks, RC extraction"
+set r [ivdl::ilfd::signoff -work [file join $d flow] -sizes [file join $d sizes.tcl] \
+           -leafsch [file join $d delaycell.spice] -bias [file join $d ilfd_bias.spice] -klayout 0]
+puts "study $name: Magic DRC [dict get $r drc_magic], LVS [expr {[dict size [dict get $r lvs]] ? [dict get $r lvs verdict] : "not run"}] [dict get $r lvs_why]"
+if {[dict get $r rc_spice] eq ""} { puts stderr "study $name: no RC netlist: [dict get $r reason]"; exit 1 }
+set dut [dict create files [list [dict get $r rc_spice]] cw 0]
+set cs {}
+foreach {p v t} [dict get $o points] { lappend cs [ivdl::corner $p $v $t] }
+set ::ilfd::area [file join study $name runs]
+set t0 [clock seconds]
+puts stderr "study $name: [expr {[dict get $o free] ? [llength $cs] : [llength $cs]*[llength [dict get $o fins]]}] runs on [ivdl::njobs] jobs"
+if {[dict get $o free]} {
+    dict for {k v} [ilfd::freerun $dut $cs] {
+        puts [format "%-20s free fout %.1f idd %.3f" $k [dict get $v fout_mhz] [dict get $v idd_ma]]
+    }
+} else {
+    set res [ilfd::points $dut $cs [lmap f [dict get $o fins] {expr {$f*1e9}}]]
+    foreach k [lsort [dict keys $res]] {
+        set v [dict get $res $k]
+        puts [format "%-20s %.2f lock %d fout %.1f drift %.1f perr %.3f ph %.2f idd %.3f pull %.0f" \
+                  [lindex $k 0] [expr {[lindex $k 1]/1e9}] [expr {int([dict get $v lock])}] [dict get $v fout_mhz] \
+                  [dict get $v drift_deg] [dict get $v per_err_pct] [dict get $v phase_err_pct] \
+                  [dict get $v idd_ma] [dict get $v pullin_ns]]
+    }
+}
+puts "study $name: wall [expr {[clock seconds]-$t0}] s"

@@ -39,17 +39,17 @@ measure both wirings.
 ## 2. Free-running frequency against load and current
 
 A single-pole cell at 45° oscillates where ω R C = tan 45° = 1:
-f0 = 1 / (2π R C) in the linear model.  With R = 2.72 kΩ (the load
-with the latch's negative conductance) and C = 25.5 fF (next cell's
+f0 = 1 / (2π R C) in the linear model.  With R = 1.54 kΩ (the load
+with the latch's negative conductance) and C = 49.5 fF (next cell's
 pair-1 gates, own pair-2 gates, drains and a wiring estimate) the linear
-estimate is 2.3e+03 MHz; the large-signal ring runs at k_ls times that
+estimate is 2.09e+03 MHz; the large-signal ring runs at k_ls times that
 (k_ls is a calibration measured on the RC-extracted Lab 2 array, labelled in
 `hand_sizing.tcl`; it also absorbs the junction and leaf-internal wiring C that
-this estimate leaves out): 218 MHz.  The wiring part of C is the
+this estimate leaves out): 220 MHz.  The wiring part of C is the
 array's MEASURED effective phase C (Lab 2 layout) plus the prescaler mux load, not
 a guess: the first reference leaf spent its C budget on L = 0.3 µm gates, sized
 for a 15 fF estimate, and ran at less than half the band once wired.  f0 scales as 1/C: half the node C
-gives 436 MHz, twice gives 109 MHz.
+gives 439 MHz, twice gives 110 MHz.
 
 The ring must oscillate in the output band fin/8 = 200–300 MHz.
 Four stages and one inversion make half a period, T = 8 · t_pd, so
@@ -97,9 +97,9 @@ calibration); the 4-cell array about 1.03 mA against the
 
 ## 5. Area
 
-The reference leaf is 169 µm².  Four cells and two dummies, doubled
+The reference leaf is 190 µm².  Four cells and two dummies, doubled
 for routing, injection bus and guard ring, plus a bias block of about two
-leaves: 0.0024 mm² against 0.02 mm².
+leaves: 0.0027 mm² against 0.02 mm².
 
 ## 6. Phase-spacing error from mismatch
 
@@ -137,7 +137,7 @@ which only a trim could absorb: a careful sign-off reports them.
 | ilfd_phase_error | ≤ 2 % | confirmed | mismatch costs 0.99 % at 3σ |
 | ilfd_current | ≤ 2 mA | confirmed | estimate 1.03 mA leaves room for the bias circuit |
 | prescaler_current | ≤ 4 mA | confirmed | 2 mA left for mux, ÷4 and enable |
-| ilfd_area | ≤ 0.02 mm² | confirmed | estimate 0.0024 mm² |
+| ilfd_area | ≤ 0.02 mm² | confirmed | estimate 0.0027 mm² |
 | prescaler_ratio | 32 or 33 | confirmed | exact by construction |
 | chain_ratio | 512–519 | confirmed | exact by construction |
 

@@ -22,7 +22,9 @@ cell deck includes it) and RF pins at 0.8 V, i.e. the cell biased as in the
 array (hand-analysis.md, section 7, says why a tracking bias is needed).
 `delaycell_delay.spice` loads the DUT as in the array: an identical cell, the
 phase track's measured wiring C (20 fF, the upper end of the Lab 2 layout's
-effective phase C) and the prescaler mux input (kit devices).
+effective phase C) and the prescaler's input: Lab 3's CML-to-CMOS converters
+as kit devices (`labs/lab2-ilfd/benches/phaseload.spice`, the load the Lab 2
+bench puts on every phase: 24.8 fF per tap).
 
 `lockrange_bisect.tcl OUTDIR CORNER VDD TEMP ?options? ?KEY=VAL?` finds both
 lock edges by parallel bisection on the lib's job pool; it assumes a
