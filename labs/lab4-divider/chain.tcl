@@ -9,9 +9,14 @@
 #   lab4chain::counters_instance FILE  -> the X line of divider_counters,
 #       pins matched by name (clk rst_n s[0..2] mc out VDD VSS)
 #   lab4chain::deck OPTS -> deck text.  OPTS: corner vdd temp fin prescaler
-#       counters ilfd (ideal | FILE with .subckt delaycell) schedule
-#       ({S periods} ...) tstep threads
+#       counters ilfd (ideal | FILE with .subckt ilfd, the Lab 2 array |
+#       FILE with .subckt delaycell, a 4-cell ring) schedule ({S periods} ...)
+#       tstep threads trst
 #   lab4chain::read_data FILE -> dict of edge lists (ns) and s samples
+#       (and ph_rise: rising crossings of the phase-0 differential)
+#   lab4chain::ilfd_lock DATA FIN TFROM -> the ILFD's lock and pull-in
+#   lab4chain::judge519 DATA FIN TRST KINDS -> {verdict sequences note} of
+#       the chain_519_sequence row (used by grade.tcl and chain519.tcl)
 #   lab4chain::periods DATA FIN -> list of output periods, each a dict
 #       {t N S seq ok why} (N in input cycles, seq the prescaler moduli)
 #   lab4chain::mc_slack DATA -> smallest time (ns) from an MC edge to the
@@ -54,16 +59,35 @@ proc lab4chain::has_subckt {file cell} {
     return [regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $t]
 }
 
+# The Lab 2 array (.subckt ilfd VDD VSS RFP RFN o1p o1n ... o4n VBN VBP,
+# labs/lab2-ilfd/reference/INTERFACE.md): phases in lag order o1p o2p o3p
+# o4p o1n o2n o3n o4n = phase 0..7, i.e. net pk; VBN/VBP are monitors (left
+# open on nets vbnm/vbpm: the bias is inside).  The prescaler's Nk is the
+# complement of Pk, phase k+4: no separate n nets (prescaler_nets).
 proc lab4chain::ilfd_instance {file} {
-    set map {VDD vddi VSS 0 RFP rfp RFN rfn VBP vbp VBN vbn}
-    foreach k {0 1 2 3 4 5 6 7} { lappend map P$k p$k N$k n$k }
+    set map {VDD vddi VSS 0 RFP rfp RFN rfn VBN vbnm VBP vbpm
+             O1P p0 O2P p1 O3P p2 O4P p3 O1N p4 O2N p5 O3N p6 O4N p7}
     set nets {}
-    foreach p [subckt_pins $file ilfd] {
+    set pins [subckt_pins $file ilfd]
+    foreach p $pins {
         set u [string toupper $p]
         if {![dict exists $map $u]} { error "ilfd pin '$p' is not one of: [dict keys $map]" }
         lappend nets [dict get $map $u]
     }
+    foreach u {VDD VSS RFP RFN O1P O2P O3P O4P O1N O2N O3N O4N} {
+        if {$u ni [lmap p $pins { string toupper $p }]} { error "ilfd has no pin $u (pins: $pins)" }
+    }
     return "XILFD [join $nets] ilfd"
+}
+
+# The prescaler's phase nets P0..P7 N0..N7: pk and nk for the ideal source
+# and the 4-cell ring, pk and p(k+4) for the ILFD array (one net per tap)
+proc lab4chain::prescaler_nets {kind} {
+    if {$kind eq "array"} {
+        return [concat [lmap k {0 1 2 3 4 5 6 7} { string cat p $k }] \
+                       [lmap k {0 1 2 3 4 5 6 7} { string cat p [expr {($k + 4) % 8}] }]]
+    }
+    return [concat [lmap k {0 1 2 3 4 5 6 7} { string cat p $k }] [lmap k {0 1 2 3 4 5 6 7} { string cat n $k }]]
 }
 
 # How a DUT netlist was made: "RC-extracted" (Magic, with R and C),
@@ -135,13 +159,17 @@ proc lab4chain::deck {opts} {
                            vrfcm 0.8 arf 0.5 cw 15e-15 vbp 0 vbn 0] $opts]
     dict with o {}
     lassign [schedule $schedule $fin $vdd $trst] p0 p1 p2 tstop
+    # a shorter run (the max-step study): tstop given
+    if {[dict exists $o tstop]} { set tstop [dict get $o tstop] }
+    set phkind pair
     if {$ilfd eq "ideal"} {
         set ph [ivdl::spice::deck [file join $here benches phases_ideal.spice] \
                     [dict create fin $fin t0 [format %g [expr {$trst + 1e-9}]] vcm $vcm vsw $vsw trf $trf rsrc $rsrc]]
     } elseif {[has_subckt $ilfd ilfd]} {
         set ph [ivdl::spice::deck [file join $here benches phases_ilfd.spice] \
-                    [dict create ilfd $ilfd fin $fin vrfcm $vrfcm arf $arf vbp $vbp vbn $vbn \
+                    [dict create ilfd $ilfd fin $fin vrfcm $vrfcm arf $arf vdd $vdd \
                          xilfd [ilfd_instance $ilfd]]]
+        set phkind array
     } else {
         subckt_pins $ilfd delaycell
         set ph [ivdl::spice::deck [file join $here benches phases_ring4.spice] \
@@ -150,7 +178,7 @@ proc lab4chain::deck {opts} {
     set text [ivdl::spice::deck [file join $here benches chain.spice] [dict create \
         corner $corner vdd $vdd temp $temp \
         stdcells [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
-        prescaler $prescaler counters $counters phases $ph \
+        prescaler $prescaler counters $counters phases $ph phnets [prescaler_nets $phkind] \
         xcounters [counters_instance $counters] \
         spwl0 $p0 spwl1 $p1 spwl2 $p2 trst [format %g $trst] \
         tranopts $tranopts tstep [format %g $tstep] tstop [format %.6g $tstop] threads $threads]]
@@ -176,20 +204,26 @@ proc lab4chain::edges {tv vv th} {
 proc lab4chain::read_data {file vdd} {
     if {![file exists $file]} { error "no waveform file [file tail $file] (ngspice wrote none)" }
     set fh [open $file r]; gets $fh hdr; set t [read $fh]; close $fh
+    # columns: time fck out mc s0 s1 s2, and ph (phase-0 differential) when written
     set cols {time fck out mc s0 s1 s2}
-    foreach c $cols { set $c {} }
+    if {[llength $hdr] == 8} { lappend cols ph }
+    set nc [llength $cols]
+    foreach c $cols { set v_$c {} }
     foreach line [split $t \n] {
-        if {[llength $line] != 7} continue
+        if {[llength $line] != $nc} continue
         lassign $line {*}$cols
         foreach c $cols { lappend v_$c [set $c] }
     }
-    if {![info exists v_time] || [llength $v_time] < 100} { error "waveform file [file tail $file] is empty" }
+    if {[llength $v_time] < 100} { error "waveform file [file tail $file] is empty" }
     set th [expr {$vdd / 2.0}]
     set d [dict create tend [expr {[lindex $v_time end] * 1e9}]]
     foreach c {fck out mc} {
         lassign [edges $v_time [set v_$c] $th] r f
         dict set d ${c}_rise $r
         dict set d ${c}_fall $f
+    }
+    if {"ph" in $cols} {
+        dict set d ph_rise [lindex [edges $v_time $v_ph 0.0] 0]
     }
     # s: sampled by value at any time (ns) through a coarse table of changes
     set sv {}
@@ -200,6 +234,86 @@ proc lab4chain::read_data {file vdd} {
     }
     dict set d s_changes $sv
     return $d
+}
+
+# Lock of the ILFD, from the rising zero crossings of phase 0 (o1p - o1n):
+# the output phase against the RF input grid (one input cycle = 45 output
+# degrees), as labs/lab2-ilfd/benches/ilfd_lock.spice judges it.  Over the
+# crossings from tfrom (ns) to the end: mean period 8/fin within 0.1 %, drift
+# of the phase (max - min) under 20 output degrees; pull-in = the last
+# crossing (whole run) more than 10 degrees (mod one input cycle) from the
+# final phase.  Returns dict {ok n per_err_pct drift_deg pullin_ns why}.
+proc lab4chain::ilfd_lock {d fin tfrom} {
+    set r [dict create ok 0 n 0 per_err_pct "" drift_deg "" pullin_ns "" why ""]
+    if {![dict exists $d ph_rise]} { dict set r why "no phase-0 waveform (ph) in the data"; return $r }
+    set all [dict get $d ph_rise]
+    set w [lmap t $all { if {$t < $tfrom} continue; set t }]
+    dict set r n [llength $w]
+    if {[llength $w] < 10} { dict set r why "[llength $w] phase-0 cycles after $tfrom ns: not oscillating"; return $r }
+    set tnom [expr {8.0 / $fin}]
+    set tper [expr {([lindex $w end] - [lindex $w 0]) / ([llength $w] - 1)}]
+    set perr [expr {($tper - $tnom) / $tnom * 100}]
+    set dev [lmap t $w { expr {($t - [lindex $w 0] - round(($t - [lindex $w 0]) / $tnom) * $tnom) / $tnom * 360} }]
+    set drift [expr {[tcl::mathfunc::max {*}$dev] - [tcl::mathfunc::min {*}$dev]}]
+    set tl [lindex $all end]
+    set tpull [lindex $all 0]
+    foreach t $all {
+        set e [expr {($t - $tl) * $fin}]
+        set e [expr {abs($e - floor($e + 0.5)) * 45}]
+        if {$e > 10} { set tpull $t }
+    }
+    dict set r per_err_pct [format %.3f $perr]
+    dict set r drift_deg [format %.1f $drift]
+    dict set r pullin_ns [format %.1f $tpull]
+    set why {}
+    if {abs($perr) >= 0.1} { lappend why [format "period %+.3f %% off 8/fin" $perr] }
+    if {$drift >= 20} { lappend why [format "phase drifts %.1f deg" $drift] }
+    if {$tpull >= $tfrom} { lappend why [format "pull-in at %.1f ns, after the reset release %.1f ns" $tpull $tfrom] }
+    dict set r why [join $why "; "]
+    dict set r ok [expr {[llength $why] == 0}]
+    return $r
+}
+
+# The N = 519 judgement: the last two output periods with S = 7 must each
+# be 7 x 33 then 9 x 32 (period_ok), the ILFD locked before the reset
+# release (ilfd_lock, when the phase waveform is there).  kinds: dict
+# DUT -> extraction (RC-extracted needed for a match).  Returns
+# {verdict shown note}: verdict match | mismatch | not-extracted | not-locked.
+proc lab4chain::judge519 {d fin trst_ns kinds} {
+    set per [periods $d $fin]
+    set s7 [lmap p $per { if {[dict get $p S] ne 7} continue; set p }]
+    set last [lrange $s7 end-1 end]
+    set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [seq_text [dict get $p seq]] }] " | "]
+    if {$shown eq ""} { set shown "no output period with S=7" }
+    set ok [expr {[llength $last] == 2}]
+    set bad {}
+    foreach p $last {
+        if {![period_ok $p]} { set ok 0; lappend bad "seq {[dict get $p seq]} [join [dict get $p why] {; }]" }
+    }
+    set notex {}
+    dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
+    set lk ""
+    if {[dict exists $d ph_rise]} {
+        set lk [ilfd_lock $d $fin $trst_ns]
+        set lknote [format "ILFD pull-in %s ns (reset release %.0f ns), period %s %%, drift %s deg" \
+                        [dict get $lk pullin_ns] $trst_ns [dict get $lk per_err_pct] [dict get $lk drift_deg]]
+    } else {
+        set lknote "ILFD lock not checked (no phase waveform)"
+    }
+    set note $lknote
+    if {[llength $bad]} { append note "; [llength $last] periods: [join $bad { | }]" }
+    if {[llength $last] < 2} { append note "; [llength $last] of 2 periods with S=7" }
+    if {[llength $notex]} { append note "; not extracted: [join $notex {, }]" }
+    if {!$ok} {
+        set v mismatch
+    } elseif {$lk ne "" && ![dict get $lk ok]} {
+        set v not-locked; append note "; [dict get $lk why]"
+    } elseif {[llength $notex]} {
+        set v not-extracted
+    } else {
+        set v match
+    }
+    return [list $v $shown $note]
 }
 
 proc lab4chain::s_at {d t} {

@@ -19,10 +19,13 @@
 #                       two periods per S)
 #   counters_mc_slack   MC edge to the prescaler's sampling edge, same runs
 #   chain_519_sequence  the chain driven by RF at 2.0 GHz through the ILFD
-#                       (-ilfd, default the Lab 1 delay cell in the 4-cell
-#                       ring, schematic) at N = 519: two consecutive output
-#                       periods of 7 x 33 then 9 x 32.  PASS needs all three
-#                       DUTs RC-extracted; the row says which are not.
+#                       at N = 519 (chain519.tcl, run beside the ratio
+#                       transients with these counters RC-extracted; -ilfd
+#                       and -prescaler519 default to the Lab 2 array and the
+#                       Lab 3 prescaler, both RC-extracted by their flows):
+#                       two consecutive output periods of 7 x 33 then 9 x 32,
+#                       the ILFD locked before the reset release.  PASS needs
+#                       all three DUTs RC-extracted; the row says which are not.
 # Exit 1 on any FAIL.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
@@ -33,7 +36,9 @@ set flow_rows {counters_ratio_rtl counters_ratio_gate counters_sequence counters
 set chain_rows {chain_ratio counters_mc_slack chain_519_sequence}
 set a [ivdl::grade::args lab4 $argv [list \
     [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
-    [list ilfd.arg [file join $here .. lab1-delaycell reference delaycell.spice] "ILFD for the N=519 chain: netlist with .subckt ilfd or delaycell, or 'ideal'"] \
+    [list ilfd.arg build "ILFD for the N=519 chain: 'build' (the Lab 2 array, RC-extracted by its flow), a netlist with .subckt ilfd or delaycell, or 'ideal'"] \
+    [list prescaler519.arg build "prescaler for the N=519 chain: 'build' (Lab 3 layout flow, RC-extracted) or a netlist"] \
+    [list tstep519.arg 50e-12 "max step of the N=519 chain transient, s (chain519.tcl; see the Lab 4 README)"] \
     [list steps.arg "rtl gate pnr rcx chain" "grade only these steps (rows of the others are not printed)"] \
     [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"] \
     [list corners.arg "" "corners of the ratio transients: a set name (typical three five) or p/vdd/temp points, e.g. {ss/1.62/125 ff/1.98/-40} (default typical, full form three)"] \
@@ -79,13 +84,13 @@ if {![regexp {\mmodule\s+divider_counters\M} $text]} {
 # after synthesis and P&R
 lassign [ivdl::grade::check_verilog [list $rtl] divider_counters {clk rst_n s mc out} [file join $work check]] ok why
 if {!$ok} { fail_all [concat $flow_rows $chain_rows] $why; done }
-foreach k {prescaler ilfd} {
+foreach k {prescaler ilfd prescaler519} {
     set f [dict get $a $k]
-    if {$f ne "ideal" && ![file isfile $f]} {
+    if {$f ni {ideal build} && ![file isfile $f]} {
         fail_all $chain_rows "-$k: no file $f"
         set f ""
     }
-    set dut($k) [expr {$f eq "ideal" || $f eq "" ? $f : [file normalize $f]}]
+    set dut($k) [expr {$f in {ideal build ""} ? $f : [file normalize $f]}]
 }
 
 # ---- counters: RTL, gate level, P&R, DRC, LVS, extraction
@@ -103,7 +108,7 @@ if {"chain" ni $steps} done
 # lab4::extract_rc: signal nets R + C, supply nets C)
 set rcnet [file join $flow_work pnr rcx divider_counters_rc.spice]
 if {![file exists $rcnet]} { fail_all $chain_rows "no RC-extracted counters (the P&R or extraction step failed)"; done }
-if {$dut(prescaler) eq "" || $dut(ilfd) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
+if {$dut(prescaler) eq "" || $dut(ilfd) eq "" || $dut(prescaler519) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
 
 # ---- chain benches
 set full [expr {[ivdl::form] eq "full"}]
@@ -128,8 +133,6 @@ set fin 2.0
 # settings of the transient (chain_timing.tcl measured them; see README)
 set tstep [dict get $a tstep]
 if {![string is double -strict $tstep] || $tstep <= 0 || $tstep > 1e-9} { puts stderr "-tstep: a max step in s, up to 1e-9"; exit 2 }
-# the ILFD locks before the prescaler and counters leave reset
-set ilfd_pullin 100e-9
 set cdir [file join $work chain]
 file mkdir $cdir
 set counters [file join $cdir counters_rc.spice]
@@ -138,29 +141,31 @@ set prescaler [file join $cdir prescaler.spice]
 lab4chain::prepare_dut $dut(prescaler) $prescaler pre
 lassign [ivdl::grade::check_subckt $prescaler prescaler {VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT}] ok why
 if {!$ok} { fail_all $chain_rows "prescaler: $why"; done }
-set ilfd $dut(ilfd)
-if {$ilfd ne "ideal"} {
-    set ilfd [file join $cdir ilfd.spice]
-    lab4chain::prepare_dut $dut(ilfd) $ilfd ilfd
-}
-set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab4chain::extraction $prescaler] \
-               ILFD [expr {$ilfd eq "ideal" ? "ideal stand-in" : [lab4chain::extraction $ilfd]}]]
+set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab4chain::extraction $prescaler]]
 
 # S = 0..7 in three transients per corner (S 0-2, 3-5, 6-7), each S held
-# for nper output periods, and the N = 519 chain: ordered longest first so
-# that two cores finish together (short form, measured: 14 + 10.5 and
-# 14 + 9.5 min on a loaded machine)
+# for nper output periods
 set chunks {{0 1 2} {3 4 5} {6 7}}
-set njobs [expr {[llength $corners] * [llength $chunks] + [dict get $a chain519]}]
+set njobs [expr {[llength $corners] * [llength $chunks]}]
 # threads per ngspice process: the cores IVDL_JOBS gives, shared by the jobs
-set threads [expr {max(1, [ivdl::njobs] / $njobs)}]
+set threads [expr {max(1, [ivdl::njobs] / ($njobs + [dict get $a chain519]))}]
 set jobs {}
+# the N = 519 chain (chain519.tcl: builds the extracted ILFD and prescaler,
+# one long transient) runs beside the ratio transients: it takes the cores
+# the pool leaves (IVDL_JOBS - 1 ratio jobs)
+set p519 ""
+if {[dict get $a chain519]} {
+    set jobs519 [expr {max(1, [ivdl::njobs] - 1)}]
+    set save519 [file join $cdir chain519.rows]
+    file delete $save519
+    set cmd [list [info nameofexecutable] [file join $here chain519.tcl] -counters $rcnet -ilfd $dut(ilfd) \
+                 -prescaler $dut(prescaler519) -tstep [dict get $a tstep519] -threads $threads \
+                 -work [file join $cdir chain519] -save $save519]
+    puts stderr "lab4: N=519 chain (chain519.tcl) in the background: [file join $cdir chain519 sim ngspice.log]"
+    set t519 [clock milliseconds]
+    set p519 [open "|$cmd 2>@1" r]
+} else { set jobs519 0 }
 if {[catch {
-    set c519 [ivdl::corner tt 1.8 27]
-    lassign [lab4chain::deck [dict create corner tt vdd 1.8 temp 27 fin $fin \
-        prescaler $prescaler counters $counters ilfd $ilfd schedule {{7 2}} tstep $tstep threads $threads \
-        trst [expr {$ilfd eq "ideal" ? 2e-9 : $ilfd_pullin}]]] text tstop
-    set j519 [dict create name chain519 text $text expect {npts} corner $c519 what 519]
     foreach c $corners {
         foreach h $chunks {
             set sched [lmap s $h { list $s $nper }]
@@ -171,13 +176,12 @@ if {[catch {
                               corner $c what ratio]
         }
     }
-    # after the two longest ratio transients
-    if {[dict get $a chain519]} { set jobs [linsert $jobs 2 $j519] }
 } err]} {
     fail_all $chain_rows "chain bench: $err"; done
 }
 puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, max step [format %g [expr {$tstep*1e12}]] ps)"
-set r [ivdl::spice::run_jobs $jobs -area [file join grade lab4 [file tail $work] chain] -timeout 5400]
+set r [ivdl::spice::run_jobs $jobs -area [file join grade lab4 [file tail $work] chain] -timeout 5400 \
+           -jobs [expr {max(1, [ivdl::njobs] - ($p519 ne ""))}]]
 
 set dutnote "counters [dict get $kinds counters], prescaler [dict get $kinds prescaler]"
 # waveforms -> output periods, per corner (both halves of S together)
@@ -239,27 +243,28 @@ foreach c $corners {
     }
 }
 
-# the extracted chain at N = 519: the last two output periods with S = 7
-if {![dict get $a chain519]} done
-set notex {}
-dict for {k v} $kinds { if {$v ne "RC-extracted"} { lappend notex "$k $v" } }
-set cond "tt, RF $fin GHz, N=519; ILFD [dict get $kinds ILFD], $dutnote"
-if {[dict exists $errs 519/tt_1.8V_27C]} {
-    ivdl::rows::unmeasured chain_519_sequence [join [dict get $errs 519/tt_1.8V_27C] "; "] $cond
-} else {
-    set s7 [lmap p [dict get $per 519/tt_1.8V_27C] { if {[dict get $p S] ne 7} continue; set p }]
-    set last [lrange $s7 end-1 end]
-    set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [lab4chain::seq_text [dict get $p seq]] }] " | "]
-    set ok [expr {[llength $last] == 2}]
-    foreach p $last { if {![lab4chain::period_ok $p]} { set ok 0 } }
-    puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
-    set nx [expr {[llength $notex] ? "; not extracted: [join $notex {, }]" : ""}]
-    if {!$ok} {
-        ivdl::rows::row chain_519_sequence mismatch $cond "[llength $last] periods: $shown$nx"
-    } elseif {[llength $notex]} {
-        ivdl::rows::row chain_519_sequence not-extracted $cond "$shown$nx"
-    } else {
-        ivdl::rows::row chain_519_sequence match $cond $shown
+# the extracted chain at N = 519 (chain519.tcl): its row joins ours
+if {$p519 eq ""} done
+set out519 [read $p519]
+catch {close $p519}
+puts stderr [format "lab4: %-28s %6.0f s wall" chain519 [expr {([clock milliseconds] - $t519) / 1000.0}]]
+foreach l [split $out519 \n] { if {[regexp {^(INFO|RESULT|TIME)\s} $l]} { puts $l } }
+set got 0
+if {[file exists $save519]} {
+    set fh [open $save519 r]; set rows [read $fh]; close $fh
+    foreach e [split $rows \n] {
+        if {[string trim $e] eq ""} continue
+        set e [lindex $e 0]
+        if {[dict get $e id] ne "chain_519_sequence"} continue
+        if {[dict get $e measured] eq ""} {
+            ivdl::rows::unmeasured chain_519_sequence [dict get $e reason] [dict get $e cond]
+        } else {
+            ivdl::rows::row chain_519_sequence [dict get $e measured] [dict get $e cond]
+        }
+        incr got
     }
+}
+if {!$got} {
+    ivdl::rows::unmeasured chain_519_sequence "chain519.tcl gave no row: [string range [string trim $out519] end-300 end]"
 }
 done

@@ -4,13 +4,16 @@
 *   prescaler  .subckt prescaler VDD VSS P0..P7 N0..N7 MC RST OUT (Lab 3)
 *   counters   .subckt divider_counters (pins matched by name in xcounters)
 *   phases     the ILFD: an ideal 8-phase stand-in (phases_ideal.spice) or
-*                an injection-locked ILFD netlist driven by RF (phases_ring4.spice)
+*                the Lab 2 ILFD array driven by RF (phases_ilfd.spice), or the
+*                Lab 1 delay cell in a 4-cell ring driven by RF (phases_ring4.spice)
+*   phnets     the prescaler's P0..P7 N0..N7 nets (chain.tcl prescaler_nets)
 * Bench sources only: supply, RF / phase drive, reset, the swallow count S
 * (pins s0..s2, a PWL spwl0..spwl2 that steps S during the run: the
 * counters sample s at one edge per output period, so each output period has
 * one S), and the fck / out loads.
 * The grader reads the waveforms: wrdata chain.dat (time, fck = prescaler
-* OUT, out = divider output, mc, s0, s1, s2) and judges them in Tcl.
+* OUT, out = divider output, mc, s0, s1, s2, ph = v(p0)-v(p4), phase 0
+* differential: the ILFD's lock) and judges them in Tcl.
 * Fills: tstep (max step, s) tstop (s) trst (s) threads stdcells
 .lib @MODELLIB@ @CORNER@
 .include @STDCELLS@
@@ -29,7 +32,7 @@ VRSTN rstn 0 pwl(0 0 @TRST@ 0 {@TRST@+100p} @VDD@)
 VS0 s0 0 pwl(@SPWL0@)
 VS1 s1 0 pwl(@SPWL1@)
 VS2 s2 0 pwl(@SPWL2@)
-XPRE vddp 0 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 mc rst fck prescaler
+XPRE vddp 0 @PHNETS@ mc rst fck prescaler
 @XCOUNTERS@
 * the phase detector's input as the divider output's load
 COUT out 0 10f
@@ -38,7 +41,8 @@ set num_threads=@THREADS@
 tran @TSTEP@ @TSTOP@
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat v(fck) v(out) v(mc) v(s0) v(s1) v(s2)
+let ph = v(p0)-v(p4)
+wrdata chain.dat v(fck) v(out) v(mc) v(s0) v(s1) v(s2) ph
 meas tran iddp avg i(VPRE) from=@TRST@ to=@TSTOP@
 meas tran iddc avg i(VCNT) from=@TRST@ to=@TSTOP@
 let npts = length(time)

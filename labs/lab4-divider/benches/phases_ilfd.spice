@@ -1,13 +1,16 @@
-* phases_ilfd -- the ILFD array of Lab 2 (.subckt ilfd, schematic or
-* extracted), injection-locked by the RF drive; included into chain.spice.
-* Pins matched by name: VDD VSS RFP RFN P0..P7 N0..N7 (Pk lags P(k-1) by
-* one input period), optional VBP VBN (fixed bench sources).  Lab 2's
-* pin names are this contract.
-* Fills: ilfd (netlist) fin vrfcm arf vbp vbn xilfd (instance line)
+* phases_ilfd -- the Lab 2 ILFD array (.subckt ilfd VDD VSS RFP RFN o1p o1n
+* o2p o2n o3p o3n o4p o4n VBN VBP; schematic or the RC-extracted netlist of
+* labs/lab2-ilfd/layout/flow.tcl rc), injection-locked by the RF drive of
+* labs/lab2-ilfd/benches/ilfd_lock.spice (differential sine at RFP/RFN,
+* vrfcm V DC, arf V peak per side); included into chain.spice.
+* Phases in lag order o1p o2p o3p o4p o1n o2n o3n o4n = nets p0..p7 (pk
+* lags p(k-1) by one input period); the prescaler's Nk is p(k+4)
+* (chain.tcl prescaler_nets).  VBN/VBP are monitors, left open (vbnm vbpm).
+* Start-up kick as in ilfd_lock.spice (.ic on o1p/o1n).
+* Fills: ilfd (netlist) fin vrfcm arf vdd xilfd (instance line, chain.tcl)
 .include @ILFD@
 VRP rfp 0 dc @VRFCM@ sin(@VRFCM@ @ARF@ @FIN@e9)
 VRN rfn 0 dc @VRFCM@ sin(@VRFCM@ -@ARF@ @FIN@e9)
-VBP vbp 0 @VBP@
-VBN vbn 0 @VBN@
 VILFD vdd vddi 0
 @XILFD@
+.ic v(p0)=@VDD@ v(p4)=1.2

@@ -1,0 +1,199 @@
+#!/usr/bin/env tclsh
+# chain519.tcl -- the full RC-extracted chain at N = 519 (issue 6, row
+# chain_519_sequence): the Lab 2 ILFD array (RC-extracted), the Lab 3
+# prescaler (RC-extracted, supply mesh merged into its pins as in Lab 3's
+# extracted bench) and the Lab 4 counters (RC-extracted from the routed
+# layout), driven by the RF input (differential sine at RFP/RFN, 0.8 V DC,
+# 0.5 V peak per side, as labs/lab2-ilfd/benches/ilfd_lock.spice) at -fin GHz.
+# The prescaler and counters are held in reset for -trst while the ILFD pulls
+# in; the judge (lab4chain::judge519) reads the last two output periods with
+# S = 7 from the waveforms and prints their prescaler moduli; it also checks
+# from the phase-0 waveform that the ILFD locked before the reset release.
+#
+#   tclsh labs/lab4-divider/chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE?
+#         ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-threads N?
+#         ?-trst S? ?-tstop S? ?-work DIR? ?-save ROWS? ?-judge DATFILE?
+#
+# -ilfd build (default): runs `tclsh labs/lab2-ilfd/layout/flow.tcl rc` every
+#     time (seconds), so a changed ILFD (leaf, bias, array) is what runs.
+# -prescaler build / -counters build (default): the Lab 3 layout flow / the
+#     Lab 4 counters flow (pnr step), re-run only when their netlist is missing
+#     or older than the sources it is made from.
+# -tstop: stop early (the max-step study; no verdict then).
+# -judge FILE: only judge an existing chain.dat (no simulation).
+# ngspice runs in the foreground with its progress ("Reference value : t")
+# streaming into WORK/ngspice.log; wall time is printed.  Exit 1 on a FAIL.
+set here [file dirname [file normalize [info script]]]
+set top [file normalize [file join $here .. ..]]
+lappend auto_path [file join $top lib]
+package require ivdl
+source [file join $here chain.tcl]
+
+set opt [dict create -ilfd build -prescaler build -counters build -corner tt -fin 2.0 \
+             -tstep 50e-12 -threads 3 -trst 100e-9 -tstop "" -work "" -save "" -judge ""]
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} {
+        puts stderr "usage: chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE? ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-threads N? ?-trst S? ?-tstop S? ?-work DIR? ?-save ROWS? ?-judge DATFILE?"
+        exit 2
+    }
+    dict set opt $k $v
+}
+dict with opt {}
+set cset [dict create tt {tt 1.8 27} ss {ss 1.62 125} ff {ff 1.98 -40}]
+if {![dict exists $cset ${-corner}]} { puts stderr "-corner: tt, ss or ff"; exit 2 }
+lassign [dict get $cset ${-corner}] proc vdd temp
+foreach k {-fin -tstep -trst} {
+    if {![string is double -strict [dict get $opt $k]] || [dict get $opt $k] <= 0} { puts stderr "$k: a positive number"; exit 2 }
+}
+if {![string is integer -strict ${-threads}] || ${-threads} < 1} { puts stderr "-threads: a positive integer"; exit 2 }
+set fin ${-fin}
+set work [expr {${-work} eq "" ? [ivdl::build lab4 chain519 ${-corner}] : [file normalize ${-work}]}]
+file mkdir $work
+set cond [format "%s/%g V/%g C, RF %g GHz (0.8 V DC, 0.5 V/side), N=519" $proc $vdd $temp $fin]
+
+proc finish {} {
+    global opt
+    exit [ivdl::rows::finish "lab4 chain519" [dict get $opt -save]]
+}
+proc newest {paths} {
+    set m 0
+    foreach p $paths {
+        foreach f [expr {[file isdirectory $p] ? [glob -nocomplain -directory $p *] : [list $p]}] {
+            if {[file isfile $f]} { set m [expr {max($m, [file mtime $f])}] }
+        }
+    }
+    return $m
+}
+proc flow {log args} {
+    set t0 [clock milliseconds]
+    set rc [catch {exec {*}$args >& $log} err]
+    puts [format "TIME  %-28s %7.1f s  (log %s)" [file tail [lindex $args 1]] \
+              [expr {([clock milliseconds] - $t0) / 1000.0}] $log]
+    return $rc
+}
+
+# ---- judge only
+if {${-judge} ne ""} {
+    set d [lab4chain::read_data [file normalize ${-judge}] $vdd]
+    set kinds [dict create ILFD given prescaler given counters given]
+    lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds] v shown note
+    puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
+    # only the sequence and lock are judged here: the DUTs' extraction is unknown
+    if {$v eq "not-extracted"} { set v match }
+    ivdl::rows::row chain_519_sequence $v "$cond; judged from [file tail ${-judge}] only; sequences $shown; $note"
+    finish
+}
+
+# ---- the three extracted DUTs
+set logs [file join $work logs]
+file mkdir $logs
+set duts [dict create]
+if {${-ilfd} eq "build"} {
+    set f [file join $top build lab2 ilfd_rc.spice]
+    file delete $f
+    flow [file join $logs lab2_rc.log] tclsh [file join $top labs lab2-ilfd layout flow.tcl] rc
+    if {![file exists $f]} { ivdl::rows::unmeasured chain_519_sequence "the Lab 2 RC flow made no [file tail $f] (see $logs/lab2_rc.log)" $cond; finish }
+    dict set duts ilfd $f
+} elseif {${-ilfd} eq "ideal"} {
+    dict set duts ilfd ideal
+} else { dict set duts ilfd [file normalize ${-ilfd}] }
+if {${-prescaler} eq "build"} {
+    set f [file join $top build lab3 prescaler_rc.spice]
+    set src [list [file join $top labs lab3-prescaler reference] [file join $top labs lab3-prescaler layout] \
+                 [file join $top labs lab3-prescaler layout_flow.tcl]]
+    if {![file exists $f] || [file mtime $f] < [newest $src]} {
+        flow [file join $logs lab3_layout.log] tclsh [file join $top labs lab3-prescaler layout_flow.tcl]
+    } else { puts "INFO  prescaler RC netlist up to date: $f" }
+    if {![file exists $f]} { ivdl::rows::unmeasured chain_519_sequence "the Lab 3 layout flow made no [file tail $f]" $cond; finish }
+    dict set duts prescaler_raw $f
+} else { dict set duts prescaler_raw [file normalize ${-prescaler}] }
+if {${-counters} eq "build"} {
+    set f [file join $top build lab4 pnr rcx divider_counters_rc.spice]
+    set src [list [file join $top labs lab4-divider reference] [file join $top labs lab4-divider counters_flow.tcl]]
+    if {![file exists $f] || [file mtime $f] < [newest $src]} {
+        flow [file join $logs lab4_pnr.log] tclsh [file join $top labs lab4-divider counters_flow.tcl] -steps pnr
+    } else { puts "INFO  counters RC netlist up to date: $f" }
+    if {![file exists $f]} { ivdl::rows::unmeasured chain_519_sequence "the counters flow made no [file tail $f]" $cond; finish }
+    dict set duts counters $f
+} else { dict set duts counters [file normalize ${-counters}] }
+foreach k {ilfd prescaler_raw counters} {
+    if {[dict get $duts $k] eq "ideal"} continue
+    if {![file isfile [dict get $duts $k]]} { ivdl::rows::unmeasured chain_519_sequence "no file [dict get $duts $k]" $cond; finish }
+}
+
+# copies for the deck: kit-cell subckts renamed (prepare_dut), the
+# prescaler's supply mesh merged into VDD/VSS (Lab 3's extracted bench)
+source [file join $top labs lab3-prescaler layout rc_lump_supply.tcl]
+set dd [file join $work dut]
+file mkdir $dd
+set lumped [file join $dd prescaler_lumped.spice]
+set nl [lab3::rc_lump_supply [dict get $duts prescaler_raw] $lumped]
+set prescaler [file join $dd prescaler.spice]
+lab4chain::prepare_dut $lumped $prescaler pre
+set counters [file join $dd counters.spice]
+lab4chain::prepare_dut [dict get $duts counters] $counters cnt
+if {[dict get $duts ilfd] eq "ideal"} {
+    set ilfd ideal
+    set ilfdkind "ideal stand-in"
+} else {
+    set ilfd [file join $dd ilfd.spice]
+    lab4chain::prepare_dut [dict get $duts ilfd] $ilfd ilfd
+    set ilfdkind [lab4chain::extraction $ilfd]
+}
+set kinds [dict create ILFD $ilfdkind prescaler [lab4chain::extraction $prescaler] \
+               counters [lab4chain::extraction $counters]]
+puts "INFO  DUTs: ILFD [dict get $kinds ILFD] ([dict get $duts ilfd]); prescaler [dict get $kinds prescaler] ($nl supply-mesh R merged; [dict get $duts prescaler_raw]); counters [dict get $kinds counters] ([dict get $duts counters])"
+
+# ---- the deck
+set dopts [dict create corner $proc vdd $vdd temp $temp fin $fin prescaler $prescaler counters $counters \
+               ilfd $ilfd schedule {{7 2}} tstep ${-tstep} threads ${-threads} trst ${-trst}]
+if {${-tstop} ne ""} { dict set dopts tstop ${-tstop} }
+if {[catch {lab4chain::deck $dopts} res]} { ivdl::rows::unmeasured chain_519_sequence "chain deck: $res" $cond; finish }
+lassign $res text tstop
+set sim [file join $work sim]
+file delete -force $sim
+ivdl::spice::prepare $sim $text
+# the deck sets num_threads in its control block; say so in .spiceinit as well
+set fh [open [file join $sim .spiceinit] a]; puts $fh "set num_threads=${-threads}"; close $fh
+set log [file join $sim ngspice.log]
+puts [format "INFO  ngspice: tstop %.1f ns, max step %g ps, %d threads, reset release %.0f ns; progress: tail -c 200 %s" \
+          [expr {$tstop * 1e9}] [expr {${-tstep} * 1e12}] ${-threads} [expr {${-trst} * 1e9}] $log]
+set t0 [clock milliseconds]
+set cwd [pwd]; cd $sim
+set rc [catch {exec ngspice -b deck.spice >& $log} err]
+cd $cwd
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+set fh [open $log r]; set ltext [read $fh]; close $fh
+set bad [ivdl::spice::scan_log $ltext]
+set res [ivdl::spice::parse_results $ltext]
+set npts [expr {[dict exists $res npts] ? [dict get $res npts] : "?"}]
+puts [format "RESULT wall %.1f s  points %s  max step %g ps  threads %d  tstop %.1f ns" $wall $npts \
+          [expr {${-tstep} * 1e12}] ${-threads} [expr {$tstop * 1e9}]]
+set fh [open [file join $work wall.txt] w]
+puts $fh [list wall $wall npts $npts tstep ${-tstep} threads ${-threads} tstop $tstop trst ${-trst} \
+              cpu_count [ivdl::njobs] date [clock format [clock seconds] -gmt 1]]
+close $fh
+if {[llength $bad] || ($rc && ![file exists [file join $sim chain.dat]])} {
+    ivdl::rows::unmeasured chain_519_sequence "ngspice: [expr {[llength $bad] ? [lindex $bad 0] : $err}]" $cond
+    finish
+}
+set dutnote "ILFD [dict get $kinds ILFD], prescaler [dict get $kinds prescaler] (supply mesh merged), counters [dict get $kinds counters]"
+if {[catch {lab4chain::read_data [file join $sim chain.dat] $vdd} d]} {
+    ivdl::rows::unmeasured chain_519_sequence $d $cond; finish
+}
+if {${-tstop} ne ""} {
+    # study run: edges only
+    set lk [lab4chain::ilfd_lock $d $fin [expr {${-trst} * 1e9}]]
+    puts "INFO  short run (tstop given): [llength [dict get $d fck_rise]] prescaler rising edges, ILFD lock: $lk"
+    exit 0
+}
+lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds] v shown note
+puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
+set s7 [lmap p [lab4chain::periods $d $fin] { if {[dict get $p S] ne 7} continue; set p }]
+foreach p [lrange $s7 end-1 end] {
+    puts "INFO  output period at [format %.2f [dict get $p t]] ns: N=[dict get $p N], moduli [dict get $p seq]"
+}
+# the sequences and the note go into the conditions: a grader that re-reads
+# the saved row (grade.tcl) prints them as well
+ivdl::rows::row chain_519_sequence $v "$cond; $dutnote; max step [format %g [expr {${-tstep}*1e12}]] ps, ${-threads} threads, wall [format %.0f $wall] s; sequences $shown; $note"
+finish
