@@ -75,11 +75,10 @@ proc flow {log args} {
 # ---- judge only
 if {${-judge} ne ""} {
     set d [lab4chain::read_data [file normalize ${-judge}] $vdd]
-    set kinds [dict create ILFD given prescaler given counters given]
+    # only the sequence and the lock are judged here: the DUTs are unknown
+    set kinds {}
     lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds] v shown note
     puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
-    # only the sequence and lock are judged here: the DUTs' extraction is unknown
-    if {$v eq "not-extracted"} { set v match }
     ivdl::rows::row chain_519_sequence $v "$cond; judged from [file tail ${-judge}] only; sequences $shown; $note"
     finish
 }
