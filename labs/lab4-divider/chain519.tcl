@@ -12,7 +12,7 @@
 #
 #   tclsh labs/lab4-divider/chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE?
 #         ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-threads N?
-#         ?-trst S? ?-tstop S? ?-work DIR? ?-save ROWS? ?-judge DATFILE?
+#         ?-trst S? ?-tstop S? ?-arf V? ?-work DIR? ?-save ROWS? ?-judge DATFILE?
 #
 # -ilfd build (default): runs `tclsh labs/lab2-ilfd/layout/flow.tcl rc` every
 #     time (seconds), so a changed ILFD (leaf, bias, array) is what runs.
@@ -20,6 +20,7 @@
 #     Lab 4 counters flow (pnr step), re-run only when their netlist is missing
 #     or older than the sources it is made from.
 # -tstop: stop early (the max-step study; no verdict then).
+# -arf: RF amplitude per side (0: the ILFD runs free, loaded by the prescaler).
 # -judge FILE: only judge an existing chain.dat (no simulation).
 # ngspice runs in the foreground with its progress ("Reference value : t")
 # streaming into WORK/ngspice.log; wall time is printed.  Exit 1 on a FAIL.
@@ -30,10 +31,10 @@ package require ivdl
 source [file join $here chain.tcl]
 
 set opt [dict create -ilfd build -prescaler build -counters build -corner tt -fin 2.0 \
-             -tstep 50e-12 -threads 3 -trst 100e-9 -tstop "" -work "" -save "" -judge ""]
+             -tstep 25e-12 -threads 3 -trst 100e-9 -arf 0.5 -tstop "" -work "" -save "" -judge ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
-        puts stderr "usage: chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE? ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-threads N? ?-trst S? ?-tstop S? ?-work DIR? ?-save ROWS? ?-judge DATFILE?"
+        puts stderr "usage: chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE? ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-threads N? ?-trst S? ?-tstop S? ?-arf V? ?-work DIR? ?-save ROWS? ?-judge DATFILE?"
         exit 2
     }
     dict set opt $k $v
@@ -42,6 +43,7 @@ dict with opt {}
 set cset [dict create tt {tt 1.8 27} ss {ss 1.62 125} ff {ff 1.98 -40}]
 if {![dict exists $cset ${-corner}]} { puts stderr "-corner: tt, ss or ff"; exit 2 }
 lassign [dict get $cset ${-corner}] proc vdd temp
+if {![string is double -strict ${-arf}] || ${-arf} < 0} { puts stderr "-arf: V per side, >= 0"; exit 2 }
 foreach k {-fin -tstep -trst} {
     if {![string is double -strict [dict get $opt $k]] || [dict get $opt $k] <= 0} { puts stderr "$k: a positive number"; exit 2 }
 }
@@ -145,7 +147,7 @@ puts "INFO  DUTs: ILFD [dict get $kinds ILFD] ([dict get $duts ilfd]); prescaler
 
 # ---- the deck
 set dopts [dict create corner $proc vdd $vdd temp $temp fin $fin prescaler $prescaler counters $counters \
-               ilfd $ilfd schedule {{7 2}} tstep ${-tstep} threads ${-threads} trst ${-trst}]
+               ilfd $ilfd schedule {{7 2}} tstep ${-tstep} threads ${-threads} trst ${-trst} arf ${-arf}]
 if {${-tstop} ne ""} { dict set dopts tstop ${-tstop} }
 if {[catch {lab4chain::deck $dopts} res]} { ivdl::rows::unmeasured chain_519_sequence "chain deck: $res" $cond; finish }
 lassign $res text tstop
@@ -159,7 +161,12 @@ puts [format "INFO  ngspice: tstop %.1f ns, max step %g ps, %d threads, reset re
           [expr {$tstop * 1e9}] [expr {${-tstep} * 1e12}] ${-threads} [expr {${-trst} * 1e9}] $log]
 set t0 [clock milliseconds]
 set cwd [pwd]; cd $sim
-set rc [catch {exec ngspice -b deck.spice >& $log} err]
+# IVDL_JOB_TIMEOUT caps the run (as ivdl::spice::run_jobs); default 4 h
+set tmo 14400
+if {[info exists ::env(IVDL_JOB_TIMEOUT)] && [string is integer -strict $::env(IVDL_JOB_TIMEOUT)]} {
+    set tmo [expr {min($tmo, max(1, $::env(IVDL_JOB_TIMEOUT)))}]
+}
+set rc [catch {exec timeout -k 5 $tmo ngspice -b deck.spice >& $log} err]
 cd $cwd
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $log r]; set ltext [read $fh]; close $fh
@@ -172,8 +179,8 @@ set fh [open [file join $work wall.txt] w]
 puts $fh [list wall $wall npts $npts tstep ${-tstep} threads ${-threads} tstop $tstop trst ${-trst} \
               cpu_count [ivdl::njobs] date [clock format [clock seconds] -gmt 1]]
 close $fh
-if {[llength $bad] || ($rc && ![file exists [file join $sim chain.dat]])} {
-    ivdl::rows::unmeasured chain_519_sequence "ngspice: [expr {[llength $bad] ? [lindex $bad 0] : $err}]" $cond
+if {[llength $bad] || $rc} {
+    ivdl::rows::unmeasured chain_519_sequence "ngspice: [expr {[llength $bad] ? [lindex $bad 0] : "exit [lindex $::errorCode end] after [format %.0f $wall] s (timeout ${tmo} s)"}]" $cond
     finish
 }
 set dutnote "ILFD [dict get $kinds ILFD], prescaler [dict get $kinds prescaler] (supply mesh merged), counters [dict get $kinds counters]"
@@ -184,6 +191,14 @@ if {${-tstop} ne ""} {
     # study run: edges only
     set lk [lab4chain::ilfd_lock $d $fin [expr {${-trst} * 1e9}]]
     puts "INFO  short run (tstop given): [llength [dict get $d fck_rise]] prescaler rising edges, ILFD lock: $lk"
+    set r [dict get $d ph_rise]
+    if {[llength $r] > 6} {
+        set w [lrange $r end-5 end]
+        puts [format "INFO  phase 0: last 5 periods %.4f ns (%.2f MHz), %.4f input periods" \
+                  [expr {([lindex $w end] - [lindex $w 0]) / 5}] [expr {5e3 / ([lindex $w end] - [lindex $w 0])}] \
+                  [expr {([lindex $w end] - [lindex $w 0]) / 5 * $fin}]]
+    }
+    puts "INFO  prescaler rising edges (ns): [lmap x [dict get $d fck_rise] { format %.3f $x }]"
     exit 0
 }
 lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds] v shown note

@@ -38,7 +38,7 @@ set a [ivdl::grade::args lab4 $argv [list \
     [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
     [list ilfd.arg build "ILFD for the N=519 chain: 'build' (the Lab 2 array, RC-extracted by its flow), a netlist with .subckt ilfd or delaycell, or 'ideal'"] \
     [list prescaler519.arg build "prescaler for the N=519 chain: 'build' (Lab 3 layout flow, RC-extracted) or a netlist"] \
-    [list tstep519.arg 50e-12 "max step of the N=519 chain transient, s (chain519.tcl; see the Lab 4 README)"] \
+    [list tstep519.arg 25e-12 "max step of the N=519 chain transient, s (chain519.tcl; see the Lab 4 README)"] \
     [list steps.arg "rtl gate pnr rcx chain" "grade only these steps (rows of the others are not printed)"] \
     [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"] \
     [list corners.arg "" "corners of the ratio transients: a set name (typical three five) or p/vdd/temp points, e.g. {ss/1.62/125 ff/1.98/-40} (default typical, full form three)"] \
@@ -151,11 +151,10 @@ set njobs [expr {[llength $corners] * [llength $chunks]}]
 set threads [expr {max(1, [ivdl::njobs] / ($njobs + [dict get $a chain519]))}]
 set jobs {}
 # the N = 519 chain (chain519.tcl: builds the extracted ILFD and prescaler,
-# one long transient) runs beside the ratio transients: it takes the cores
-# the pool leaves (IVDL_JOBS - 1 ratio jobs)
+# one long transient) runs beside the ratio transients (the pool runs
+# IVDL_JOBS - 1 of them)
 set p519 ""
 if {[dict get $a chain519]} {
-    set jobs519 [expr {max(1, [ivdl::njobs] - 1)}]
     set save519 [file join $cdir chain519.rows]
     file delete $save519
     set cmd [list [info nameofexecutable] [file join $here chain519.tcl] -counters $rcnet -ilfd $dut(ilfd) \
@@ -164,7 +163,7 @@ if {[dict get $a chain519]} {
     puts stderr "lab4: N=519 chain (chain519.tcl) in the background: [file join $cdir chain519 sim ngspice.log]"
     set t519 [clock milliseconds]
     set p519 [open "|$cmd 2>@1" r]
-} else { set jobs519 0 }
+}
 if {[catch {
     foreach c $corners {
         foreach h $chunks {
