@@ -304,15 +304,22 @@ proc lab4chain::judge519 {d fin trst_ns kinds} {
     if {[llength $bad]} { append note "; [llength $last] periods: [join $bad { | }]" }
     if {[llength $last] < 2} { append note "; [llength $last] of 2 periods with S=7" }
     if {[llength $notex]} { append note "; not extracted: [join $notex {, }]" }
-    if {!$ok} {
-        set v mismatch
-    } elseif {$lk ne "" && ![dict get $lk ok]} {
-        set v not-locked; append note "; [dict get $lk why]"
-    } elseif {[llength $notex]} {
-        set v not-extracted
-    } else {
-        set v match
+    set v ""
+    if {!$ok} { set v mismatch }
+    if {$lk ne "" && ![dict get $lk ok]} {
+        if {$v eq ""} { set v not-locked }
+        append note "; ILFD not locked /8: [dict get $lk why]"
     }
+    # an ILFD off 8/fin (e.g. locked /9): the prescaler moduli counted in
+    # the ILFD's own phase steps (its measured period / 8) tell whether the
+    # prescaler and counters still do 7 x 33 + 9 x 32
+    if {$lk ne "" && [dict get $lk per_err_pct] ne "" && abs([dict get $lk per_err_pct]) >= 0.1} {
+        set feff [expr {$fin / (1 + [dict get $lk per_err_pct] / 100.0)}]
+        set pe [lmap p [periods $d $feff] { if {[dict get $p S] ne 7} continue; set p }]
+        append note [format "; counted in ILFD phase steps (%.4f GHz = 8/its period): %s" $feff \
+            [join [lmap p [lrange $pe end-1 end] { format "N=%s: %s" [dict get $p N] [seq_text [dict get $p seq]] }] " | "]]
+    }
+    if {$v eq ""} { set v [expr {[llength $notex] ? "not-extracted" : "match"}] }
     return [list $v $shown $note]
 }
 

@@ -83,8 +83,9 @@ of analysis.
 
 ## Grader and the chain bench
 
-    tclsh labs/lab4-divider/grade.tcl ?-prescaler FILE? ?-ilfd FILE|ideal? ?-steps "rtl gate pnr rcx chain"?
-          ?-tstep S? ?-corners SET|{p/vdd/temp ...}? ?-periods N? ?-chain519 0|1? FOLDER
+    tclsh labs/lab4-divider/grade.tcl ?-prescaler FILE? ?-ilfd build|FILE|ideal? ?-prescaler519 build|FILE?
+          ?-steps "rtl gate pnr rcx chain"? ?-tstep S? ?-tstep519 S? ?-corners SET|{p/vdd/temp ...}?
+          ?-periods N? ?-chain519 0|1? FOLDER
 
 `FOLDER/counters.v` goes through `counters_flow.tcl` (rtl, gate, pnr, rcx) and
 then into `benches/chain.spice`, one deck for every chain measurement with
@@ -94,8 +95,14 @@ waveforms in Tcl from `wrdata chain.dat`: fck, out, mc, s):
 * ILFD: `phases_ideal.spice` (ideal 8-phase stand-in, bench sources), or an
   injection-locked ILFD driven by RF: a netlist with `.subckt delaycell`
   (Lab 1 cell in the 4-cell latch ring of `ring4_lockrange.spice`,
-  `phases_ring4.spice`) or with `.subckt ilfd` (Lab 2; pins matched by name:
-  VDD VSS RFP RFN P0..P7 N0..N7, optional VBP VBN — `phases_ilfd.spice`).
+  `phases_ring4.spice`) or with `.subckt ilfd` (the Lab 2 array, schematic
+  or RC-extracted; pins matched by name: VDD VSS RFP RFN o1p o1n o2p o2n
+  o3p o3n o4p o4n VBN VBP — `phases_ilfd.spice`).  The array's taps in lag
+  order o1p o2p o3p o4p o1n o2n o3n o4n are phases 0..7: nets p0..p7 on the
+  prescaler's P0..P7, and its Nk (the complement of Pk) on p(k+4)
+  (`lab4chain::prescaler_nets`); VBN/VBP are monitors and stay open; the
+  RF drive and the `.ic` start-up kick are those of Lab 2's
+  `ilfd_lock.spice`.
 * prescaler: any netlist with `.subckt prescaler` and the Lab 3 pins
   (default `labs/lab3-prescaler/reference/prescaler.spice`).
 * counters: the RC extraction of the routed layout
@@ -106,6 +113,11 @@ waveforms in Tcl from `wrdata chain.dat`: fck, out, mc, s):
 * S is a bench PWL on `s[2:0]`, changed half an output period before a
   load edge; each output period is judged against the S read from the
   waveform at its load edge (and unchanged around it).
+
+`chain.dat` also holds `ph` = v(p0) − v(p4), the ILFD's phase 0, from which
+`lab4chain::ilfd_lock` judges the lock as Lab 2 does (period 8/fin within
+0.1 %, phase drift against the RF grid under 20°, pull-in before the reset
+release).
 
 Rows: `chain_ratio` (one row per corner and S: every output period of the
 window exactly 512 + S input cycles, with S × 33 then (16 − S) × 32 prescaler

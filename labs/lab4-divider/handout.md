@@ -48,11 +48,19 @@ and then transistor-level transients of the whole chain.
 | `counters_drc_klayout`, `counters_lvs` | the routed counters | 0 items, match |
 | `chain_ratio` | ideal 8-phase source → Lab 3 prescaler (transistors) → your counters as extracted from the routed layout; S stepped by the bench (0-2, 3-5, 6-7: three transients); every output period in the window | exactly 512 + S, with S × 33 then (16 − S) × 32 |
 | `counters_mc_slack` | fck falling edge minus every MC edge, same transient | ≥ 2 ns |
-| `chain_519_sequence` | RF at 2.0 GHz → ILFD → prescaler → counters at N = 519, two consecutive output periods | 7 × 33 + 9 × 32 each, all three blocks RC-extracted |
+| `chain_519_sequence` | RF at 2.0 GHz (differential sine at RFP/RFN, 0.8 V DC, 0.5 V per side) → Lab 2 ILFD array → Lab 3 prescaler → your counters at N = 519, the prescaler and counters released from reset after the ILFD's pull-in; two consecutive output periods | 7 × 33 + 9 × 32 each, ILFD locked /8 before the reset release, all three blocks RC-extracted |
 
 Short form: tt only, one output period per S.  Full form: tt, ss/1.62 V/125 °C
-and ff/1.98 V/−40 °C, two output periods per S.  Until Labs 2 and 3 hand in
-extracted layouts, `chain_519_sequence` prints the sequences and FAILs with
-`not-extracted`, naming the blocks that are schematics.
-`-prescaler FILE` and `-ilfd FILE` (a netlist with `.subckt ilfd` or the
-Lab 1 `.subckt delaycell`, or `ideal`) choose the other blocks.
+and ff/1.98 V/−40 °C, two output periods per S.  `chain_519_sequence` runs
+`chain519.tcl` beside the ratio transients: by default the ILFD is the Lab 2
+array RC-extracted by `labs/lab2-ilfd/layout/flow.tcl rc` and the prescaler
+the Lab 3 layout RC-extracted by `layout_flow.tcl`.  The ILFD's eight taps
+go to the prescaler in lag order, o1p o2p o3p o4p o1n o2n o3n o4n = P0..P7,
+and Nk is the complementary tap P(k+4).  The row prints both sequences.  It
+FAILs with `mismatch` (a sequence or ratio), `not-locked` (the ILFD's
+phase 0 is not at 8/fin, drifts, or pulls in after the reset release), or
+`not-extracted` (a block is a schematic; the row names it).
+`-prescaler519 FILE` and `-ilfd FILE` (a netlist with `.subckt ilfd` or the
+Lab 1 `.subckt delaycell`, or `ideal`) choose other blocks for that row;
+`-prescaler FILE` is the prescaler of the ratio rows.  The N = 519 transient
+is long (see the Lab 4 README), so `make test` only checks its judge.
