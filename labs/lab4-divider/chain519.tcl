@@ -19,7 +19,8 @@
 # -prescaler build / -counters build (default): the Lab 3 layout flow / the
 #     Lab 4 counters flow (pnr step), re-run only when their netlist is missing
 #     or older than the sources it is made from.
-# -tstop: stop early (the max-step study; no verdict then).
+# -tstop: stop early (the max-step study; no verdict then), or run longer
+#     than the schedule (judged as usual).
 # -arf: RF amplitude per side (0: the ILFD runs free, loaded by the prescaler).
 # -judge FILE: only judge an existing chain.dat (no simulation).
 # ngspice runs in the foreground with its progress ("Reference value : t")
@@ -148,9 +149,16 @@ puts "INFO  DUTs: ILFD [dict get $kinds ILFD] ([dict get $duts ilfd]); prescaler
 # ---- the deck
 set dopts [dict create corner $proc vdd $vdd temp $temp fin $fin prescaler $prescaler counters $counters \
                ilfd $ilfd schedule {{7 2}} tstep ${-tstep} threads ${-threads} trst ${-trst} arf ${-arf}]
-if {${-tstop} ne ""} { dict set dopts tstop ${-tstop} }
 if {[catch {lab4chain::deck $dopts} res]} { ivdl::rows::unmeasured chain_519_sequence "chain deck: $res" $cond; finish }
 lassign $res text tstop
+# -tstop shorter than the schedule's: a study run (no verdict); longer: the
+# whole judgement on a longer run (e.g. an ILFD locked /9 needs 9/8 of it)
+set study 0
+if {${-tstop} ne ""} {
+    set study [expr {${-tstop} < $tstop}]
+    dict set dopts tstop ${-tstop}
+    lassign [lab4chain::deck $dopts] text tstop
+}
 set sim [file join $work sim]
 file delete -force $sim
 ivdl::spice::prepare $sim $text
@@ -181,7 +189,7 @@ puts $fh [list wall $wall npts $npts tstep ${-tstep} threads ${-threads} tstop $
 close $fh
 # a short study run stops before the deck's current measurements (their
 # window starts at the reset release): those errors are not the run's
-if {${-tstop} ne "" && ${-tstop} <= ${-trst}} {
+if {$study && ${-tstop} <= ${-trst}} {
     set bad [lsearch -all -inline -not -regexp $bad {measure\s+idd[pc]}]
     set rc 0
 }
@@ -193,7 +201,7 @@ set dutnote "ILFD [dict get $kinds ILFD], prescaler [dict get $kinds prescaler] 
 if {[catch {lab4chain::read_data [file join $sim chain.dat] $vdd} d]} {
     ivdl::rows::unmeasured chain_519_sequence $d $cond; finish
 }
-if {${-tstop} ne ""} {
+if {$study} {
     # study run: edges only
     set lk [lab4chain::ilfd_lock $d $fin [expr {${-trst} * 1e9}]]
     puts "INFO  short run (tstop given): [llength [dict get $d fck_rise]] prescaler rising edges, ILFD lock: $lk"

@@ -223,13 +223,86 @@ ring, 0.66 µs simulated, about 10.5 min; each S half (4 output periods,
 of chain plus about 6 min for the flow; that split has been
 checked by building the decks only, not by a full run.
 
+## The RC-extracted chain at N = 519 (`chain519.tcl`, row `chain_519_sequence`)
+
+    tclsh labs/lab4-divider/chain519.tcl                 # rebuilds the ILFD RC netlist, runs, judges
+    tclsh labs/lab4-divider/chain519.tcl -fin 1.8 -threads 2 -tstep 25e-12 -tstop 745e-9 ...
+    tclsh labs/lab4-divider/chain519.tcl -judge build/lab4/chain519/tt/sim/chain.dat
+
+Three RC-extracted blocks, in one deck (`benches/chain.spice` with
+`phases_ilfd.spice`):
+
+* ILFD: the Lab 2 array, `build/lab2/ilfd_rc.spice`.  The default
+  `-ilfd build` re-runs `tclsh labs/lab2-ilfd/layout/flow.tcl rc` on every
+  call, so a changed leaf, bias or array is the one that
+  runs.  It is driven at RFP/RFN as in `ilfd_lock.spice`: 0.8 V DC, 0.5 V
+  per side, with the same `.ic` kick.
+* prescaler: the Lab 3 layout's RC netlist, `build/lab3/prescaler_rc.spice`.
+  Its supply mesh is merged into VDD/VSS (`rc_lump_supply`, 8896 R, as in
+  Lab 3's extracted bench).  It is re-made by `layout_flow.tcl` when its
+  sources are newer.
+* counters: `build/lab4/pnr/rcx/divider_counters_rc.spice`, re-made by
+  `counters_flow.tcl -steps pnr` when `reference/` is newer.
+
+The prescaler and counters stay in reset for 100 ns (`-trst`) while the
+ILFD pulls in.  The judge (`lab4chain::judge519`) takes the last two output
+periods with S = 7 and prints their moduli.  It also checks the ILFD's lock
+from `ph` (period 8/fin, drift, pull-in before the reset release).  When the
+ILFD runs at another ratio, the note also gives the moduli counted in the
+ILFD's own phase steps.  ngspice streams its progress
+(`Reference value : t`) into `WORK/sim/ngspice.log`; the wall time goes to
+`WORK/wall.txt`.  The grader runs the same script for its row, beside the
+ratio transients.
+
+Max step (`chain519_steps.tcl`: the first 150 ns, i.e. pull-in, reset
+release and three prescaler periods; one thread each, run side by side on
+the shared machine at load 7-12 of 8 cores; edges compared with the
+12.5 ps run):
+
+| max step | wall | points | fck edges vs 12.5 ps | ILFD phase 0 vs 12.5 ps |
+|---|---|---|---|---|
+| 12.5 ps | 635 s | 12014 | — | — |
+| 25 ps | 374 s | 6014 | 6.3 ps | 1.7 ps |
+| 50 ps | 234 s | 3016 | 25.4 ps | 2.9 ps |
+| 100 ps | 223 s | 1956 | 1091 ps | 1283 ps |
+
+25 ps is the largest step that keeps the edges within a few ps, so it is
+the default (`-tstep`, grader `-tstep519`).  At 100 ps the ILFD's phase
+comes out wrong by more than 2 input periods.  The 2.0 GHz runs below
+are at 25 ps with `.option klu`.
+
+Measured (tt/1.8 V/27 °C, RF 0.5 V per side, reset release 100 ns,
+25 ps, KLU; Lab 2 ILFD and Lab 3 prescaler as on main at 077fc19):
+
+| RF | threads | tstop | wall | points | ILFD | sequences (last two output periods, S = 7) | row |
+|---|---|---|---|---|---|---|---|
+| 2.0 GHz | 2 | 675 ns | 1300 s | 27014 | locked **/9** (phase 0 period 4.500 ns = 9 Tin) | N = 584: 7x37 9x36 (only one period in the run); in ILFD phase steps (8/4.5 ns = 1.7778 GHz) N = 519: 7x33 9x32 | FAIL (mismatch, not locked /8) |
+| 1.8 GHz | 3 | 739 ns | 1336 s | 29570 | locked /8, pull-in 1.9 ns | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 | PASS (but not at the row's 2.0 GHz) |
+
+So the extracted prescaler and counters count 7 × 33 + 9 × 32 with the
+extracted ILFD.  At 2.0 GHz the array does not divide by 8 under the
+extracted prescaler's load: it locks /9 from the start, within the first
+20 ns.  Running free under that load (`-arf 0`, 80 ns), phase 0 runs at
+144.6 MHz.  Lab 2's bench (`ilfd_lock.spice`, `phaseload`, same RC
+netlist, 2.0 GHz, 250 ns, 20 ps) reports lock /8, pull-in 0 ns.  Its
+free-running run (150 ns, 25 ps) gave 21 rising crossings, one short of the
+22 it needs to report a frequency.
+The ILFD and its load model are open in Lab 2.  Short runs (100 ns) at
+1.6 and 1.8 GHz locked /8 (phase 0 period 5.000 and 4.445 ns).
+
+Threads: with 2-3 threads on a machine loaded by other jobs (load 7-12 of 8
+cores), a run advanced 20-37 ns of simulated time per minute, against
+about 25 ns/min for the one-thread 25 ps study run.  The gain was not
+measured on a quiet machine.
+
 ## Open
 
-* The extracted N = 519 chain (`chain_519_sequence`) FAILs.  There is no
-  ILFD-to-prescaler extracted run yet.  The ring ILFD miscounted with the
-  old transmission-gate mux; with Lab 3's per-phase converters the Lab 1
-  ring (schematic) driving the schematic prescaler counts 519 (above).
-  The counters in it are now RC-extracted.
+* The extracted N = 519 chain (`chain_519_sequence`) FAILs at 2.0 GHz:
+  the RC-extracted ILFD array locks /9 under the extracted prescaler's
+  load (above).  At 1.8 GHz the same three extracted blocks count 7x33
+  9x32 in both periods.  Re-run after an ILFD change with
+  `tclsh labs/lab4-divider/chain519.tcl` (about 22 min on 2-3 threads).
+  Not run yet: the lock-range edges (full form) and ss/ff.
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
   transient took 2217 s against 798 s at tt: 10179 accepted points
   against 8303, so most of the extra time went to more Newton iterations
