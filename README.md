@@ -58,7 +58,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 1 delay cell | reference (leaf redesigned for the array: L = 0.15 pairs, weak latch, loads and DC tails on the array's bias), template, grader, known-bad cases, hand analysis and the spec decision; the RC-extracted delay is in its window (506.6 ps); known open, pinned in `tests/test_lab1.tcl`: the schematic delay at tt/ss/ff (no junction/internal C: 271-391 ps) and the offset (41.6 mV against 22) |
 | 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC), grader, template, known-bad cases; the RC-extracted array locked /8 at tt over 1.56-2.50 GHz with the old transmission-gate phase load, but with Lab 3's per-phase converters (24.8 fF per tap) it locks only 1.5-2.0 GHz: lock range and common band are known open, pinned in `tests/test_lab2.tcl` (free-running still rises with temperature; no PVT corner locks at 2.2 GHz, `labs/lab2-ilfd/handout.md`) |
 | 3 prescaler | transistor-level reference (one CML-to-CMOS converter per ILFD phase, logic mux, per-phase copy register) with an ideal 8-phase source, meets its rows schematic and RC-extracted at tt/ss/ff; grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
-| 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters) counts 512..519 at tt and ss/1.62/125 (MC slack 6.75 / 6.21 ns); the RF-driven extracted N = 519 chain (ILFD + prescaler + counters, all RC-extracted; `labs/lab4-divider/chain519.tcl`) counts 7x33 9x32 in both output periods at 1.8 GHz but FAILs at 2.0 GHz: the extracted ILFD locks /9 under the extracted prescaler (N = 584: 7x37 9x36, i.e. 7x33 9x32 in ILFD phase steps); 25 ps max step, ~22 min per run |
+| 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters) counts 512..519 at tt and ss/1.62/125 (MC slack 6.75 / 6.21 ns); the RF-driven extracted N = 519 chain (ILFD + prescaler + counters, all RC-extracted; `labs/lab4-divider/chain519.tcl`) counts 7x33 9x32 in both output periods at 1.8 GHz but FAILs at 2.0 GHz: the extracted ILFD locks /9 under the extracted prescaler (N = 584: 7x37 9x36 in both periods, i.e. 7x33 9x32 in ILFD phase steps); 25 ps max step, 1300-1534 s per run on 2-3 threads |
 | 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF (Magic `lef write`, read back) of the leaf, the ILFD array, the prescaler (each taken through its lab's sign-off flow by the hand-over, re-run when its sources change) and the counters; the generated datasheet; the whole-divider layout is not assembled (its rows FAIL "not yet available") |
 
 ## Test time

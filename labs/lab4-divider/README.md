@@ -277,6 +277,7 @@ Measured (tt/1.8 V/27 °C, RF 0.5 V per side, reset release 100 ns,
 | RF | threads | tstop | wall | points | ILFD | sequences (last two output periods, S = 7) | row |
 |---|---|---|---|---|---|---|---|
 | 2.0 GHz | 2 | 675 ns | 1300 s | 27014 | locked **/9** (phase 0 period 4.500 ns = 9 Tin) | N = 584: 7x37 9x36 (only one period in the run); in ILFD phase steps (8/4.5 ns = 1.7778 GHz) N = 519: 7x33 9x32 | FAIL (mismatch, not locked /8) |
+| 2.0 GHz | 3 | 745 ns (`-tstop 745e-9`: two /9 periods) | 1534 s | 29814 | locked **/9** | N = 584: 7x37 9x36 \| N = 584: 7x37 9x36; in ILFD phase steps N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 | FAIL (mismatch, not locked /8) |
 | 1.8 GHz | 3 | 739 ns | 1336 s | 29570 | locked /8, pull-in 1.9 ns | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 | PASS (but not at the row's 2.0 GHz) |
 
 So the extracted prescaler and counters count 7 × 33 + 9 × 32 with the
