@@ -174,7 +174,8 @@ set tmo 14400
 if {[info exists ::env(IVDL_JOB_TIMEOUT)] && [string is integer -strict $::env(IVDL_JOB_TIMEOUT)]} {
     set tmo [expr {min($tmo, max(1, $::env(IVDL_JOB_TIMEOUT)))}]
 }
-set rc [catch {exec timeout -k 5 $tmo ngspice -b deck.spice >& $log} err]
+set rc [catch {exec timeout -k 5 $tmo ngspice -b deck.spice >& $log} err eopts]
+set status [expr {$rc ? [lindex [dict get $eopts -errorcode] end] : 0}]
 cd $cwd
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $log r]; set ltext [read $fh]; close $fh
@@ -194,7 +195,7 @@ if {$study && ${-tstop} <= ${-trst}} {
     set rc 0
 }
 if {[llength $bad] || $rc} {
-    ivdl::rows::unmeasured chain_519_sequence "ngspice: [expr {[llength $bad] ? [lindex $bad 0] : "exit [lindex $::errorCode end] after [format %.0f $wall] s (timeout ${tmo} s)"}]" $cond
+    ivdl::rows::unmeasured chain_519_sequence "ngspice: [expr {[llength $bad] ? [lindex $bad 0] : "[expr {$status in {124 137} ? "timed out" : "exit status $status"}] after [format %.0f $wall] s (limit ${tmo} s)"}]" $cond
     finish
 }
 set dutnote "ILFD [dict get $kinds ILFD], prescaler [dict get $kinds prescaler] (supply mesh merged), counters [dict get $kinds counters]"
