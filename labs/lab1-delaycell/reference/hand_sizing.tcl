@@ -92,9 +92,10 @@ set c_mux 24.8e-15 ;# the prescaler's input per ILFD tap (Lab 3: one CML-to-CMOS
                   ;# a tap drives the P input of one and the N input of another, Miller on the
                   ;# latter): measured 24 fF per tap on the extracted prescaler; the Lab 2 bench's
                   ;# `phaseload` (kit devices + the extracted input wiring) gives 24.8 fF
-set k_ls 0.105   ;# CALIBRATION (not hand): f0 measured / f(RC estimate 1/(8*0.69 R C)) on the
-                  ;# RC-extracted Lab 2 array at tt with the converter load (locked band centre
-                  ;# ~2.0 GHz, f0 ~250 MHz); 0.095 with the transmission-gate load before.
+set k_ls 0.099   ;# CALIBRATION (not hand): f0 measured / f(RC estimate 1/(8*0.69 R C)) on the
+                  ;# RC-extracted Lab 2 array at tt with the converter load: locks 1.4-2.4 GHz,
+                  ;# not 1.3 or 2.45 (tools/ilfd_sizing_study.tcl), centre ~1.89 GHz, f0 ~236 MHz,
+                  ;# with this R_load and C; 0.095 with the transmission-gate load before.
                   ;# Small because the RC estimate misses most of the real node C: the kit's Cdd
                   ;# at AD = AS = 0 has no junction C, and the leaf's own wiring is not in c_wire;
                   ;# and the stage must overcome its latch and its saturating load

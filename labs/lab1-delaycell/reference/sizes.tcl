@@ -16,13 +16,13 @@ set sizes {
 set derived {
     gain_min 1.414
     gain_target 2
-    gain_est 2.593
+    gain_est 2.129
     f0_target 2.5e+08
     f0_est 2.5e+08
     i_t 0.0001288
     i_cell 0.0002576
     i_ilfd 0.00103
-    r_load 1536
+    r_load 1449
     c_node 4.952e-14
     c_wire 2e-14
     vsw 0.7
@@ -34,6 +34,6 @@ set derived {
     vrf_dc 0.8
     arf 0.5
     vov_in 0.2742
-    k_ls 0.105
+    k_ls 0.099
     k_inj 0.17
 }
