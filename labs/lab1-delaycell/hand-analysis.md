@@ -39,10 +39,10 @@ measure both wirings.
 ## 2. Free-running frequency against load and current
 
 A single-pole cell at 45° oscillates where ω R C = tan 45° = 1:
-f0 = 1 / (2π R C) in the linear model.  With R = 1.54 kΩ (the load
+f0 = 1 / (2π R C) in the linear model.  With R = 1.45 kΩ (the load
 with the latch's negative conductance) and C = 49.5 fF (next cell's
 pair-1 gates, own pair-2 gates, drains and a wiring estimate) the linear
-estimate is 2.09e+03 MHz; the large-signal ring runs at k_ls times that
+estimate is 2.22e+03 MHz; the large-signal ring runs at k_ls times that
 (k_ls is a calibration measured on the RC-extracted Lab 2 array, labelled in
 `hand_sizing.tcl`; it also absorbs the junction and leaf-internal wiring C that
 this estimate leaves out): 220 MHz.  The wiring part of C is the
