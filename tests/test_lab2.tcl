@@ -12,12 +12,11 @@ proc grade_lab2 {dir args} {
 # Rows of the reference that FAIL today, each an open design problem (handout.md, "State"):
 # the test pins the list exactly: a fix must remove its line, a new failure fails the test.
 # Graded at typical (IVDL_CORNERS=typical: lock checked at the row's edges 1.6 and 2.4 GHz),
-# the PVT rows are "not measured" FAILs, one per view.  The redesigned leaf locks /8 at tt on
-# the RC-extracted array with the old transmission-gate phase load; with the Lab 3 converter
-# load (phaseload, 24.8 fF per tap) it no longer reaches 2.4 GHz (RC, tt: locks 1.6-2.0 GHz,
-# not 2.1; handout.md, "State"), and the common band over PVT is open on its own.
+# the PVT rows are "not measured" FAILs, one per view.  The leaf re-sized for the Lab 3
+# converter load (latch as wide as pair 1, loads 5/0.15) locks /8 at tt on the RC-extracted
+# array over 1.4-2.4 GHz (not 1.3, not 2.45); the common band over PVT is open on its own
+# (ss/1.62 V/125 C locks /7 at 1.8 GHz; handout.md, "State").
 set lab2_known_open {
-    {ilfd_lock_range {tt_1.8V_27C, RC-extracted}}
     {ilfd_common_band {schematic + 40 fF/phase parasitic estimate}}
     {ilfd_common_band RC-extracted}
 }

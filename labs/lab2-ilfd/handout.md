@@ -52,7 +52,7 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
 - **phase spacing**: at lock (2.0 GHz), the differential crossings of the 8 phases against
   45° steps, worst over two cycles, in % of the output period; plus a fixed-seed mismatch Monte
   Carlo (`tt_mm`, `setseed`, `mc_source`).
-- **load**: every phase drives the Lab 3 prescaler's input as kit devices (`phaseload`: two
+- **load**: every phase drives the Lab 3 prescaler's input as kit devices (`phaseload.spice`, also the Lab 1 delay bench's load: two
   replicas of its CML-to-CMOS converter, one per role of the tap, plus its extracted input
   wiring: 24.8 fF per tap against 24 fF measured on the extracted prescaler); the schematic DUT
   adds 40 fF per phase for what the schematic lacks (the phase track's wiring, measured effective
