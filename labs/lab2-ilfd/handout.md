@@ -82,15 +82,63 @@ all 16 points (extracted), schematic at tt and the four bounding points, MC 8 se
 
 ## State of the reference (measured on this machine)
 
-The Lab 1 leaf was redesigned for the array (Lab 1 `hand_sizing.tcl`, same 12 devices and
-connections): input pairs 2/0.15 µm, the latch pair at half that width (a weak latch: the
-first leaf's latch, as strong as pair 1, made a bistable stage whose delay followed the NMOS
-corner), triode loads 3/0.15 µm on VBP, injection devices 8/0.15 µm, DC mirror tails 4/1 µm on
-VBN.  The node-C budget now comes from the measured wiring and the mux load instead of L = 0.3 µm
-gates.  The bias keeps its devices; its PMOS diode pair went to L = 0.15 µm (the loads' L), so VBP
-sits mid-range: 0.57 V at tt, 0.21–0.93 V over the 16 PVT points (op).
+### The leaf re-sized for the converter load (the current reference)
 
-### Re-measured with the Lab 3 converter load (the current bench)
+Lab 3's per-phase CML-to-CMOS converters load every tap with 24.8 fF, where the leaf had been
+sized for a transmission gate (~2 fF): the band fell to 1.5-2.0 GHz at tt (below).  Lab 1's
+`hand_sizing.tcl` now takes the node C from the measured wiring (20 fF) and the measured
+converter load (24.8 fF), 49.5 fF in all, and derives the load R from it: triode loads
+5/0.15 µm (were 3).  The latch pair is as wide as pair 1 (was half): RF+ opens pair 1, RF− the
+latch, so each cell passes on RF+ and holds on RF−, and a strong hold keeps a fast ring from
+racing through a stage within one input cycle (the low lock edge).  Pairs 2/0.15 µm, injection
+8/0.15 µm, DC tails 4/1 µm and the bias are unchanged.
+
+The choice came from a sizing study on the RC-extracted array at tt
+(`tclsh tools/ilfd_sizing_study.tcl NAME -sizes ... -points ... -fins ...`; locked / not):
+
+| latch / pair 1 | loads (µm) | tt, RC-extracted | ss/1.62 V/125 °C at 1.8 GHz |
+|---|---|---|---|
+| 0.5 | 3 (before) | 1.5-2.0 GHz | — |
+| 0.5 | 4 | 1.8, 2.2, 2.4; not 1.7, 2.6 | — |
+| 0.75 | 4 | 1.4, 1.6, 2.0, 2.2; not 2.4 | — |
+| **1.0** | **5** | **1.4, 1.5, 1.6, 2.4; not 1.3, 2.45** | **/7 (257 MHz)** |
+| 1.25 | 5 | not 2.4 | locks |
+| 1.25 | 5.25 | not 2.4 | locks |
+| 1.25 | 5.5 | 2.4; not 2.6 | not (252 MHz) |
+| 1.5 | 6 | 2.4 | not (231 MHz) |
+| 1.0, DC tails 2 µm | 5 | not 2.4 | not |
+| 1.0, DC tails 6 or 8 µm | 5 | 2.4; not 2.6 | /7 |
+| 1.0, pair 1 at 1.5 µm | 5 | not 2.4 | locks |
+| 1.0, injection L 0.18 | 5 | not 2.4 | not |
+
+A stronger latch widens the band downwards, stronger loads move it up, and more injection
+current ("cur": injection 12 µm, loads 4.5) narrowed it (2.2-2.6 GHz, not 2.0).  The tt band
+and the hot slow corner pull against each other: every variant that holds ss/1.62 V/125 °C at
+1.8 GHz loses 2.4 GHz at tt.
+
+With the chosen sizes (RC-extracted, IVDL_JOBS 2-6 on a loaded machine, ~4-10 min per run):
+
+- **tt: locks /8 at 1.4, 1.5, 1.6, 2.0 and 2.4 GHz, not at 1.3 or 2.45 GHz**: the
+  `ilfd_lock_range` row (1.6-2.4 GHz) passes, with 0.2-0.3 GHz margin below and under
+  0.05 GHz above.  Phase error 0.19-1.02 % of the output period; 1.48-1.51 mA locked.
+- The four bounding points at 1.8/2.0/2.2 GHz (phase error where locked, current):
+
+  | point | 1.8 GHz | 2.0 GHz | 2.2 GHz | IDD locked |
+  |---|---|---|---|---|
+  | ss/1.62 V/125 °C | no (/7, 257 MHz) | lock (0.43 %) | lock (0.35 %) | 1.42 mA |
+  | sf/1.62 V/125 °C | lock (0.24 %) | lock (0.23 %) | lock (0.29 %) | 1.45-1.46 mA |
+  | ff/1.98 V/−40 °C | lock (0.36 %) | lock (0.48 %) | lock (0.62 %) | 1.68-1.69 mA |
+  | fs/1.98 V/−40 °C | lock (0.28 %) | lock (0.48 %) | lock (0.97 %) | 1.54-1.55 mA |
+
+  11 of 12; the common band (1.8-2.2 GHz) stays open only because ss/1.62 V/125 °C races to /7
+  at 1.8 GHz (`tests/test_lab2.tcl` pins it).  Next: a hold that strengthens when hot (the
+  latch tail from a PTAT share of the bias, or the latch's tail on VBN alone), so that the hot
+  slow corner holds without slowing tt.
+- Layout: Magic `drc(full)` 0, KLayout full deck 0, LVS match with sizes, dummies and guard
+  ring present; 116.33 × 35.05 µm = 0.0041 mm² (the wider loads added 2 µm of height).
+
+### Before the re-size, with the converter load
+
 
 The bench's `phaseload` now models the prescaler's CML-to-CMOS converters (24.8 fF per tap,
 kit devices) instead of the transmission gate the leaf was sized against.  Same leaf, bias and
