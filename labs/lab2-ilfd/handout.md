@@ -108,6 +108,8 @@ The choice came from a sizing study on the RC-extracted array at tt
 | 1.5 | 6 | 2.4 | not (231 MHz) |
 | 1.0, DC tails 2 µm | 5 | not 2.4 | not |
 | 1.0, DC tails 6 or 8 µm | 5 | 2.4; not 2.6 | /7 |
+| 1.0, latch DC tail 8 µm (pair 1's 4) | 5 | not 2.4 (242 MHz) | locks |
+| 1.0, DC tails 2 / 8 µm (pair 1 / latch) | 5 | not 2.4 (240 MHz) | locks |
 | 1.0, pair 1 at 1.5 µm | 5 | not 2.4 | locks |
 | 1.0, injection L 0.18 | 5 | not 2.4 | not |
 
@@ -131,9 +133,10 @@ With the chosen sizes (RC-extracted, IVDL_JOBS 2-6 on a loaded machine, ~4-10 mi
   | fs/1.98 V/−40 °C | lock (0.28 %) | lock (0.48 %) | lock (0.97 %) | 1.54-1.55 mA |
 
   11 of 12; the common band (1.8-2.2 GHz) stays open only because ss/1.62 V/125 °C races to /7
-  at 1.8 GHz (`tests/test_lab2.tcl` pins it).  Next: a hold that strengthens when hot (the
-  latch tail from a PTAT share of the bias, or the latch's tail on VBN alone), so that the hot
-  slow corner holds without slowing tt.
+  at 1.8 GHz (`tests/test_lab2.tcl` pins it).  A stronger latch DC tail alone (table) holds
+  the hot slow corner but slows tt below 2.4 GHz, like every other hold tried: the next step is
+  a hold that strengthens only when hot (the latch tail from a PTAT share of the bias), or more
+  speed at every corner to pay for the hold.
 - Layout: Magic `drc(full)` 0, KLayout full deck 0, LVS match with sizes, dummies and guard
   ring present; 116.33 × 35.05 µm = 0.0041 mm² (the wider loads added 2 µm of height).
 
