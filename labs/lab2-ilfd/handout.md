@@ -110,6 +110,8 @@ The choice came from a sizing study on the RC-extracted array at tt
 | 1.0, DC tails 6 or 8 µm | 5 | 2.4; not 2.6 | /7 |
 | 1.0, latch DC tail 8 µm (pair 1's 4) | 5 | not 2.4 (242 MHz) | locks |
 | 1.0, DC tails 2 / 8 µm (pair 1 / latch) | 5 | not 2.4 (240 MHz) | locks |
+| 1.0, latch DC tail 8 µm | 5.5 | 2.4 | /7 |
+| 1.0, latch DC tail 8 µm | 6 | 2.4 | not (296 MHz) |
 | 1.0, pair 1 at 1.5 µm | 5 | not 2.4 | locks |
 | 1.0, injection L 0.18 | 5 | not 2.4 | not |
 
@@ -122,7 +124,12 @@ With the chosen sizes (RC-extracted, IVDL_JOBS 2-6 on a loaded machine, ~4-10 mi
 
 - **tt: locks /8 at 1.4, 1.5, 1.6, 2.0 and 2.4 GHz, not at 1.3 or 2.45 GHz**: the
   `ilfd_lock_range` row (1.6-2.4 GHz) passes, with 0.2-0.3 GHz margin below and under
-  0.05 GHz above.  Phase error 0.19-1.02 % of the output period; 1.48-1.51 mA locked.
+  0.05 GHz above.  Phase error 0.19-1.02 % of the output period (0.29 % at 2.0 GHz);
+  1.48-1.51 mA locked; free-running (RF at DC) 204 MHz.  The short-form grade
+  (`IVDL_FORM=short tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference`) gives
+  `ilfd_lock_range` PASS (1.6/2.0/2.4 GHz locked), `ilfd_phase_error` PASS (worst 0.48 %
+  RC-extracted, 0.17 % over 2 mismatch seeds), `ilfd_current` PASS (worst 1.69 mA,
+  ff/1.98 V/−40 °C), layout rows PASS, `ilfd_common_band` FAIL (2.0-2.2 GHz).
 - The four bounding points at 1.8/2.0/2.2 GHz (phase error where locked, current):
 
   | point | 1.8 GHz | 2.0 GHz | 2.2 GHz | IDD locked |
