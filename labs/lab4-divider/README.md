@@ -290,6 +290,18 @@ Measured (tt/1.8 V/27 °C, RF 0.5 V per side, reset release 100 ns,
 | 2.0 GHz | 3 | 745 ns (`-tstop 745e-9`: two /9 periods) | 1534 s | 29814 | locked **/9** | N = 584: 7x37 9x36 \| N = 584: 7x37 9x36; in ILFD phase steps N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 | FAIL (mismatch, not locked /8) |
 | 1.8 GHz | 3 | 739 ns | 1336 s | 29570 | locked /8, pull-in 1.9 ns | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 | PASS (but not at the row's 2.0 GHz) |
 
+With the leaf re-sized for the converter load (Lab 2 ILFD at 3eb7a5b: latch as
+wide as pair 1, loads 5/0.15; prescaler and counters unchanged), same deck and
+step, on a machine loaded by two other sessions' simulations (load 12-14 of 8
+cores; `taskset -c 2-4`):
+
+| RF | threads | tstop | wall | points | ILFD | sequences (last two output periods, S = 7) | row |
+|---|---|---|---|---|---|---|---|
+| 2.0 GHz | 3 | 745 ns | 2685 s | 29814 | locked /8, pull-in 1.7 ns, period error 0.000 %, drift 0.0° | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 (output periods from 123.54 and 383.03 ns) | **PASS** |
+
+The /9 at 2.0 GHz was the old leaf at its upper lock edge (Lab 2: tt band
+1.5-2.0 GHz under the converter load then, 1.4-2.4 GHz now).
+
 So the extracted prescaler and counters count 7 × 33 + 9 × 32 with the
 extracted ILFD.  At 2.0 GHz the array does not divide by 8 under the
 extracted prescaler's load: it locks /9 from the start, within the first
@@ -308,12 +320,13 @@ measured on a quiet machine.
 
 ## Open
 
-* The extracted N = 519 chain (`chain_519_sequence`) FAILs at 2.0 GHz:
-  the RC-extracted ILFD array locks /9 under the extracted prescaler's
-  load (above).  At 1.8 GHz the same three extracted blocks count 7x33
-  9x32 in both periods.  Re-run after an ILFD change with
-  `tclsh labs/lab4-divider/chain519.tcl` (about 22 min on 2-3 threads).
-  Not run yet: the lock-range edges (full form) and ss/ff.
+* The extracted N = 519 chain (`chain_519_sequence`) PASSes at 2.0 GHz
+  with the re-sized leaf (7x33 9x32 in both periods, table above).
+  Re-run after an ILFD change with `tclsh labs/lab4-divider/chain519.tcl`
+  (22-45 min on 2-3 threads, depending on the machine's load).
+  Not run yet: the lock-range edges (full form) and ss/ff.  CI runs only
+  the judge on generated waveforms: one extracted chain transient does not
+  fit the 60-minute 2-core budget beside the other stages.
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
   transient took 2217 s against 798 s at tt: 10179 accepted points
   against 8303, so most of the extra time went to more Newton iterations
