@@ -131,6 +131,15 @@ set ::ivdl_spec_rows {
     {id counters_lvs lab lab4 quantity "Counters P&R GDS (Magic extraction) vs power-aware netlist, netgen" kind match
      limit match unit verdict cond "layout vs openroad write_verilog -include_pwr_gnd"
      brief "matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells)" revised {}}
+    {id divider_drc_magic lab lab5 quantity "Whole divider layout (ILFD + prescaler + counters + top wiring) Magic drc(full) items" kind zero
+     limit 0 unit errors cond "layout"
+     brief "The central block is laid out whole; each layout has zero errors on the kit's full DRC deck" revised {}}
+    {id divider_drc_klayout lab lab5 quantity "Whole divider layout KLayout sky130A_mr.drc (feol/beol/offgrid/floating_met) items" kind zero
+     limit 0 unit errors cond "layout, density rules not applied (not a finished tile)"
+     brief "The central block is laid out whole; each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile)" revised {}}
+    {id divider_lvs lab lab5 quantity "Whole divider layout vs its hierarchical schematic, netgen" kind match
+     limit match unit verdict cond "layout vs labs/lab4-divider/reference/divider.spice"
+     brief "matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells)" revised {}}
     {id handover_sequence lab lab5 quantity "Verilog model vs ngspice count sequence, N=512 and 519" kind match
      limit match unit verdict cond "two output periods"
      brief "Use case 5: Accept when the Verilog model gives the same count sequence as ngspice for N = 512 and N = 519." revised {}}

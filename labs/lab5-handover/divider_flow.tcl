@@ -1,0 +1,179 @@
+#!/usr/bin/env tclsh
+# divider_flow.tcl -- the whole divider's layout (cell `divider`) and its sign-off.
+#   tclsh labs/lab5-handover/divider_flow.tcl ?-work DIR? ?-fault TCL -fault_kind KIND? ?-save FILE?
+# Steps (everything under -work, default build/lab5/divider):
+#   1. the block layouts, each signed off by its own flow: the ILFD (Lab 2
+#      layout/flow.tcl) and the prescaler (Lab 3 layout_flow.tcl) through
+#      lab5::layout_of (run, or reused while their sources are unchanged); the
+#      counters' routed GDS of the Lab 4 OpenROAD flow, reused from a run the
+#      tests or the grader left when its copied sources equal
+#      labs/lab4-divider/reference/{counters.v,config.mk,counters.sdc}, else
+#      routed here (counters_flow.tcl -steps pnr), and its power-aware netlist
+#   2. Magic: divider_layout.tcl places the three blocks and draws the wiring;
+#      lib/magic_checks.tcl writes the GDS, counts drc(full) and extracts a
+#      hierarchical LVS netlist (own cells stay subcircuits)
+#   3. KLayout full deck (feol/beol/offgrid/floating_met) on the GDS; netgen
+#      LVS against labs/lab4-divider/reference/divider.spice with the blocks'
+#      schematics (ILFD, bias, leaf, prescaler), the counters' routed netlist
+#      and the kit's cell netlists; own cells may not be flattened
+# Rows: divider_drc_magic, divider_drc_klayout, divider_lvs.  INFO lines: area,
+# device count, the drawn length of each phase net.  -fault plants a layout
+# fault (tests only; lib/plant_magic.tcl style planter sourced in magic_checks).
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. lib]
+package require ivdl
+source [file join $here handover.tcl]
+
+set opt [dict create -work [ivdl::build lab5 divider] -fault "" -fault_kind "" -save ""]
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} {
+        puts stderr "usage: divider_flow.tcl ?-work DIR? ?-fault TCL -fault_kind KIND? ?-save FILE?"
+        exit 2
+    }
+    dict set opt $k $v
+}
+set work [file normalize [dict get $opt -work]]
+file mkdir $work
+set rows {divider_drc_magic divider_drc_klayout divider_lvs}
+proc finish {} {
+    exit [ivdl::rows::finish "lab5 divider layout [file tail $::work]" [dict get $::opt -save]]
+}
+proc fail_all {why} {
+    foreach r $::rows { ivdl::rows::unmeasured $r $why }
+    finish
+}
+proc timed {name script} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $script} res o]
+    puts [format "TIME  %-14s %7.1f s" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return -options $o $res
+}
+proc slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
+
+# ---- 1. blocks
+set mags {}
+foreach b {ilfd prescaler} {
+    timed $b { set lay [lab5::layout_of $b] }
+    if {$lay eq ""} { fail_all [lab5::missing_layout $b] }
+    dict set mags $b $lay
+    puts "INFO  $b layout: $lay"
+}
+# the counters: a routed run of the reference sources, or a run of our own
+set ref4 [file join $here .. lab4-divider reference]
+proc pnr_matches {gds} {
+    # .../pnr/orfs/results/sky130hd/lab4_counters/base/6_final.gds -> .../pnr/src
+    set pnr [file dirname [file dirname [file dirname [file dirname [file dirname [file dirname $gds]]]]]]
+    foreach {f g} {counters.v counters.v config.mk config.mk counters.sdc counters.sdc} {
+        set a [file join $pnr src $f]
+        if {![file isfile $a] || [slurp $a] ne [slurp [file join $::ref4 $g]]} { return "" }
+    }
+    return $pnr
+}
+set cgds ""
+foreach rel [dict get [lab5::blocks] divider_counters layouts] {
+    set g [file join [ivdl::top] $rel]
+    if {[file isfile $g] && [set pnr [pnr_matches $g]] ne ""} { set cgds $g; break }
+}
+if {$cgds eq ""} {
+    set cw [file join $work counters]
+    timed counters_pnr {
+        catch {exec tclsh [file join $here .. lab4-divider counters_flow.tcl] -steps pnr -work $cw 2>@1} out
+    }
+    set g [file join $cw pnr orfs results sky130hd lab4_counters base 6_final.gds]
+    if {![file isfile $g]} { fail_all "counters P&R wrote no GDS: [string range $out end-300 end]" }
+    set cgds $g
+    set pnr [file join $cw pnr]
+    puts "INFO  counters routed here: $cgds"
+} else {
+    puts "INFO  counters: reused $cgds (its sources equal the reference)"
+}
+# power-aware netlist of that routed counters (the one counters_flow's LVS wrote, or written now)
+set lvd [file join $work lvs]
+file mkdir $lvd
+set pwr [file join $pnr lvs divider_counters_pwr.v]
+if {![file isfile $pwr] || [file mtime $pwr] < [file mtime $cgds]} {
+    set pwr [file join $lvd divider_counters_pwr.v]
+    set odb [file join [file dirname $cgds] 6_final.odb]
+    set fh [open [file join $lvd write_pwr.tcl] w]
+    puts $fh "read_db $odb\nwrite_verilog -include_pwr_gnd $pwr\nexit"
+    close $fh
+    lassign [ivdl::eda::_exec $lvd [file join $lvd openroad.log] 300 [list openroad -no_init -exit [file join $lvd write_pwr.tcl]]] code text
+    if {![file isfile $pwr]} { fail_all "openroad wrote no power-aware counters netlist (exit $code)" }
+}
+
+# ---- 2. Magic: assemble, GDS, DRC, hierarchical LVS extraction
+set fault [dict get $opt -fault]
+set menv [dict create IVDL_BLOCK_DIRS [list [file dirname [dict get $mags ilfd]] [file dirname [dict get $mags prescaler]]] \
+             IVDL_COUNTERS_GDS $cgds]
+timed magic {
+    set m [ivdl::eda::magic_flow [file join $here divider_layout.tcl] "" divider [file join $work magic] \
+               [expr {$fault eq "" ? "" : [file normalize $fault]}] [dict get $opt -fault_kind] \
+               [dict create hier 1 rc 0 env $menv]]
+}
+set llog [file join $work magic layout magic.log]
+if {[file exists $llog]} {
+    set lt [slurp $llog]
+    foreach l [regexp -all -inline -line {^PHASE_LEN .*$} $lt] { puts "INFO  $l" }
+    if {[regexp -line {^LAYOUT_ERROR (.*)$} $lt -> e]} { fail_all $e }
+}
+if {![dict get $m ok]} { fail_all [dict get $m reason] }
+lassign [dict get $m bbox] bw bh ba
+puts [format "INFO  divider layout %.2f x %.2f um = %.0f um2 (%.4f mm2)" $bw $bh $ba [expr {$ba * 1e-6}]]
+
+# ---- 3. sign-off
+set n [dict get $m drc]
+if {$n eq ""} {
+    ivdl::rows::unmeasured divider_drc_magic "Magic printed no DRC count" layout
+} else {
+    ivdl::rows::row divider_drc_magic $n "whole divider layout, drc(full)" [join [lrange [dict get $m drc_why] 0 3] "; "]
+}
+timed klayout {
+    lassign [ivdl::eda::klayout_drc [dict get $m gds] divider [file join $work klayout]] n why
+}
+if {$n eq ""} {
+    ivdl::rows::unmeasured divider_drc_klayout $why layout
+} else {
+    set cats [expr {$n > 0 ? [ivdl::eda::lyrdb_categories [file join $work klayout divider.lyrdb]] : ""}]
+    ivdl::rows::row divider_drc_klayout $n "whole divider layout, feol/beol/offgrid/floating_met" [lrange $cats 0 7]
+}
+# schematic: divider.spice over the blocks' schematics, the routed counters and the kit's cells
+set sch [file join $lvd divider_sch.spice]
+set cnt [file join $lvd divider_counters_sch.spice]
+lab4::vlog2spice $pwr $cnt -power {} -include 0 -ports {clk rst_n s[0] s[1] s[2] mc out VDD VSS}
+set fh [open $sch w]
+puts $fh "* LVS source of the divider (divider_flow.tcl): kit cells, Lab 1 leaf, Lab 2 bias + array,"
+puts $fh "* Lab 3 prescaler, routed Lab 4 counters, the divider top"
+puts $fh ".include [lab4::kit_cells_spice]"
+set top [ivdl::top]
+foreach f [list labs/lab1-delaycell/reference/delaycell.spice labs/lab2-ilfd/reference/ilfd_bias.spice \
+                labs/lab2-ilfd/reference/ilfd.spice labs/lab3-prescaler/reference/prescaler.spice \
+                $cnt labs/lab4-divider/reference/divider.spice] {
+    set t [slurp [file join $top $f]]
+    puts $fh "* ---- [file tail $f]"
+    foreach line [split $t \n] {
+        if {[regexp -nocase {^\s*\.(include|lib|end|option|param|temp)\M} $line] && ![regexp -nocase {^\s*\.ends} $line]} continue
+        puts $fh $line
+    }
+}
+close $fh
+set own {divider ilfd delaycell ilfd_bias prescaler divider_counters}
+if {[dict get $m lvs_spice] eq ""} {
+    ivdl::rows::unmeasured divider_lvs "Magic wrote no LVS netlist" "layout vs divider.spice"
+} else {
+    timed lvs {
+        set v [ivdl::eda::lvs [dict get $m lvs_spice] divider $sch divider $lvd $own]
+    }
+    set rep [slurp [dict get $v report]]
+    # device count of the top-level comparison (flattened: the last "Number of devices")
+    set devs [regexp -all -inline {Number of devices:\s*(\d+)} $rep]
+    set dev [lindex $devs end]
+    # the cells netgen compared as cells: every own cell must be among them
+    set matched {}
+    foreach c $own {
+        if {[regexp "Subcircuit summary:\[^\n\]*\n(?:\[^\n\]*\n){0,3}?\[^\n\]*Circuit 1: $c \\M" $rep] ||
+            [regexp "Circuit 1: $c\\s+\\|Circuit 2: $c\\M" $rep]} { lappend matched $c }
+    }
+    ivdl::rows::row divider_lvs [dict get $v verdict] "layout vs labs/lab4-divider/reference/divider.spice (hierarchical)" \
+        [expr {[dict get $v verdict] eq "match" ? "top $dev devices, pins and sizes; cells compared: [join $matched {, }]" : [join [dict get $v reasons] "; "]}]
+}
+finish

@@ -1,0 +1,298 @@
+# divider_layout.tcl -- Magic Tcl: the whole divider, cell `divider`, from the
+# three signed-off block layouts and the wiring drawn here.
+#
+#   IVDL_OUTDIR=/abs/layoutdir IVDL_BLOCK_DIRS="/abs/ilfd/layout /abs/prescaler/layout" \
+#   IVDL_COUNTERS_GDS=/abs/6_final.gds \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc divider_layout.tcl
+#
+# The .mag files of the ILFD (Lab 2 flow: ilfd, delaycell, ilfd_bias and their
+# device cells) and of the prescaler (Lab 3 flow: prescaler, prescaler_fe,
+# prescaler_logic and device cells) are copied from IVDL_BLOCK_DIRS.  The counters are read from the OpenROAD GDS; only the
+# routed cell divider_counters and its via cells are saved here: the
+# sky130_fd_sc_hd cells stay the kit's own (found on the magicrc path, as the
+# prescaler's logic uses them), never copied.
+#
+# Floorplan (um, prescaler origin at 0,0):
+#   prescaler       as drawn by Lab 3; phase pins P0..P7 / N0..N7 on its left
+#                   edge (x 2.9, one converter row each, 21.5 um apart), MC RST
+#                   OUT at its bottom edge (y 0)
+#   phase bus       left of the prescaler: eight vertical met2 lines, one per
+#                   ILFD phase, each between two VSS met2 shields (pitch 1.2);
+#                   line k carries phase p_k = ILFD tap k (o1p o2p o3p o4p o1n
+#                   o2n o3n o4n) to P_k and to N_(k+4 mod 8) (Nk = p(k+4), as the
+#                   chain benches wire it) through met3 stubs; every line spans
+#                   the two rows it feeds (4 rows apart), so the ILFD docks at
+#                   the middle (its taps between rows 3 and 4) and each phase
+#                   has the same length of wire: the shorter ones get a tail
+#   ILFD            mirrored (taps face the bus), its met4 tap tracks extended
+#                   to their bus lines (via3/via2 down to met2)
+#   counters        under the prescaler: MC, fck (prescaler OUT -> clk) through
+#                   a met3 channel below the prescaler
+#   reset inverter  sky130_fd_sc_hd__inv_2 + tapvpwrvgnd_1 (kit cells by
+#                   reference): RST (prescaler, active high) -> rst_n (counters)
+#   supplies        VDD rail (met3) and VSS rail (met4) along the bottom; the
+#                   ILFD's rails, the prescaler's logic straps, the counters'
+#                   met4 straps and the inverter row go down to them; the
+#                   phase shields tie to VSS at the prescaler's VSS strap
+#   pins            VDD VSS on the rails; RFP RFN S0 S1 S2 RST OUT on met2 at
+#                   the bottom edge (port order of divider.sym)
+# Printed: PHASE_LEN k total met2 met3 met4 (um of drawn centre line per phase
+# net), LAYOUT_DONE.
+set outdir [file normalize $::env(IVDL_OUTDIR)]
+cd $outdir
+# the blocks' cells, copied from their sign-off folders (IVDL_BLOCK_DIRS); a
+# cell name in two blocks must be the same cell (gencell names carry a hash of
+# their parameters)
+foreach d $::env(IVDL_BLOCK_DIRS) {
+    foreach f [glob -directory $d *.mag] {
+        set t [file join $outdir [file tail $f]]
+        if {[file exists $t]} {
+            set a [open $f r]; set ta [read $a]; close $a
+            set b [open $t r]; set tb [read $b]; close $b
+            regsub -line {^timestamp.*$} $ta "" ta; regsub -line {^timestamp.*$} $tb "" tb
+            if {$ta ne $tb} { puts "LAYOUT_ERROR two blocks define different cells [file tail $f]"; quit -noprompt }
+            continue
+        }
+        file copy $f $t
+    }
+}
+foreach f {divider.mag divider_counters.mag} { file delete -force $f }
+foreach f [glob -nocomplain VIA_*.mag] { file delete -force $f }
+
+# ---- the counters from the routed GDS: keep the routed cell and its vias
+gds read [file normalize $::env(IVDL_COUNTERS_GDS)]
+foreach c [cellname list allcells] {
+    if {$c eq "divider_counters" || [string match VIA_* $c] || [string match via* $c]} {
+        load $c
+        save $c
+    }
+}
+
+load divider -silent
+units internal
+snap internal
+proc U {um} { return [expr {int(round($um * 200.0))}] }
+# rectangles and vias in um
+proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    box values [U $x1] [U $y1] [U $x2] [U $y2]
+    paint $layer
+}
+proc C {layer x y w h} { R $layer [expr {$x-$w/2.0}] [expr {$y-$h/2.0}] [expr {$x+$w/2.0}] [expr {$y+$h/2.0}] }
+# via sizes from the kit's Magic rules (as the Lab 2 array uses them): via1
+# 0.26, via2 0.28 with 0.045 of met2 in one direction, via3 0.32; met3/met4
+# pads large enough for the 0.24 um2 minimum area where they stand alone
+proc v12 {x y} { C via1 $x $y 0.26 0.26; C metal1 $x $y 0.32 0.32; C metal2 $x $y 0.32 0.32 }
+proc v23v {x y} { C via2 $x $y 0.28 0.28; C metal2 $x $y 0.30 0.73; C metal3 $x $y 0.62 0.53 }
+proc v23h {x y} { C via2 $x $y 0.28 0.28; C metal2 $x $y 0.73 0.30; C metal3 $x $y 0.34 0.34 }
+proc v34 {x y} { C via3 $x $y 0.32 0.32; C metal3 $x $y 0.62 0.53; C metal4 $x $y 0.40 0.40 }
+# wires: vertical / horizontal centre line, full width w
+proc vw {layer x y1 y2 {w 0.3}} { R $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc hw {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+
+# ---------------------------------------------------------------- blocks
+box values 0 0 0 0
+getcell prescaler child 0 0 parent 0 0
+# ILFD, mirrored: its tap tracks end at x = -8.025 (own coordinates) on the
+# left; mirrored they end at +8.025, the ring's outer edge at +10.23
+set xI [expr {-14.3 - 10.23}]
+set yI [expr {113.0 - 18.435}]
+box values 0 0 0 0
+getcell ilfd h child 0 0 parent [U $xI] [U $yI]
+# counters: die 50 x 50, lower-left at (xc, yc)
+set xc 4.0; set yc -58.0
+box values 0 0 0 0
+getcell divider_counters child 0 0 parent [U $xc] [U $yc]
+select clear
+
+# ---------------------------------------------------------------- phase bus
+# prescaler phase pins (own = top coordinates): Pk at y 41.5 + 21.5k, Nk one um above
+proc yP {k} { expr {41.5 + 21.5 * $k} }
+proc yN {k} { expr {42.5 + 21.5 * $k} }
+set xpad 2.9
+# ILFD taps: p_k at y (tap track k of the mirrored array), track end x
+proc ytap {k} { expr {$::yI + 18.435 + $k} }
+set xtap_end [expr {$xI + 8.025}]
+# slots: shields at -0.6 - 1.2j (j = 0..8), lines at -1.2 - 1.2m (m = 0..7);
+# the phases with the longer vertical run (p0..p3: 87 um) nearest the prescaler
+array set XL {}
+foreach k {0 1 2 3 4 5 6 7} m {0 1 2 3 4 5 6 7} { set XL($k) [expr {-1.2 - 1.2 * $m}] }
+# geometry per phase: drawn lengths before the tail
+set len {}
+set tops {}
+foreach k {0 1 2 3 4 5 6 7} {
+    set ya [yP $k]; set yb [yN [expr {($k + 4) % 8}]]
+    set lo [expr {min($ya, $yb, [ytap $k])}]; set hi [expr {max($ya, $yb, [ytap $k])}]
+    set m4 [expr {$XL($k) - $xtap_end}]
+    set m3 [expr {2 * ($xpad - $XL($k))}]
+    set m2 [expr {$hi - $lo}]
+    dict set len $k [list $lo $hi $m2 $m3 $m4]
+}
+set tmax 0
+dict for {k v} $len { lassign $v lo hi m2 m3 m4; set tmax [expr {max($tmax, $m2 + $m3 + $m4)}] }
+set ytop 0
+foreach k {0 1 2 3 4 5 6 7} {
+    lassign [dict get $len $k] lo hi m2 m3 m4
+    set tail [expr {$tmax - ($m2 + $m3 + $m4)}]
+    set x $XL($k)
+    # the line, with its tail above the upper stub
+    vw metal2 $x $lo [expr {$hi + $tail}]
+    set ytop [expr {max($ytop, $hi + $tail)}]
+    # ILFD tap: met4 from the track end to the line, via3 + via2 down
+    set yt [ytap $k]
+    hw metal4 $yt [expr {$xtap_end - 0.2}] $x
+    v34 $x $yt
+    v23v $x $yt
+    # stubs to P_k and N_(k+4): via2 on the line, met3 to the pin, via2 on the pin track
+    foreach y [list [yP $k] [yN [expr {($k + 4) % 8}]]] {
+        v23v $x $y
+        hw metal3 $y $x $xpad
+        v23h $xpad $y
+    }
+    puts [format "PHASE_LEN p%d %.3f met2 %.3f met3 %.3f met4 %.3f tail %.3f" $k [expr {$m2 + $tail + $m3 + $m4}] \
+              [expr {$m2 + $tail}] $m3 $m4 $tail]
+}
+# shields: VSS, from the tie at y 39 to above the longest line
+set ysh 39.0
+for {set j 0} {$j <= 8} {incr j} {
+    set x [expr {-0.6 - 1.2 * $j}]
+    vw metal2 $x [expr {$ysh - 0.4}] [expr {$ytop + 0.6}]
+    v23v $x $ysh
+}
+# tie: met3 from the outer shield to the prescaler's VSS strap (met2, x 2.0)
+hw metal3 $ysh [expr {-0.6 - 1.2 * 8 - 0.31}] 2.31 0.53
+v23v 2.0 $ysh
+
+# ---------------------------------------------------------------- supplies
+set yVDD -61.0; set yVSS -64.0; set ybot -66.0
+set xL [expr {$xI - 106.1 - 1.0}]
+set xRt 76.0
+hw metal3 $yVDD $xL $xRt 2.0
+hw metal4 $yVSS $xL $xRt 2.0
+proc to_vdd {x} { v23v $x $::yVDD }
+proc to_vss {x} { v23v $x $::yVSS; v34 $x $::yVSS }
+# prescaler: logic straps (met2, VDD x 0.8, VSS x 2.0) from their lower end (2.22) down
+vw metal2 0.8 [expr {$yVDD - 0.4}] 2.5 0.4
+vw metal2 2.0 [expr {$yVSS - 0.4}] 2.5 0.4
+to_vdd 0.8; to_vss 2.0
+# ILFD (mirrored): VDD rail end (own x -7.725..-7.4, y 17.25), VSS rail (own y 0) inside
+# the ring; via1 up, met2 out over the ring; VSS lead met2 at x -12.2, VDD lead met3 at -13.4
+set xvI [expr {$xI + 7.55}]; set yvI [expr {$yI + 17.25}]
+set xsI [expr {$xI + 8.6}];  set ysI $yI
+v12 $xvI $yvI
+hw metal2 $yvI [expr {$xvI - 0.16}] -13.4 0.3
+v23v -13.4 $yvI
+vw metal3 -13.4 $yVDD [expr {$yvI + 0.26}] 0.6
+v12 $xsI $ysI
+hw metal2 $ysI [expr {$xsI - 0.16}] -12.05 0.3
+vw metal2 -12.2 [expr {$yVSS - 0.4}] [expr {$ysI + 0.15}] 0.6
+to_vss -12.2
+# counters: met4 straps (own x 18.63 VSS from y 5.2, 32.2 VDD from y 7.92, 1.6 wide) down
+R metal4 [expr {$xc + 18.63 - 0.8}] [expr {$yVSS - 1.0}] [expr {$xc + 18.63 + 0.8}] [expr {$yc + 5.2 + 0.5}]
+R metal4 [expr {$xc + 32.2 - 0.8}] [expr {$yVDD - 1.0}] [expr {$xc + 32.2 + 0.8}] [expr {$yc + 7.92 + 0.5}]
+foreach dx {-0.45 0.45} { C via3 [expr {$xc + 32.2 + $dx}] $yVDD 0.32 0.32 }
+
+# ---------------------------------------------------------------- logic wiring
+# prescaler pins (bottom edge, met2 stubs y -0.4..0.4)
+set xMC 20.93; set xRST 25.53; set xFCK 30.13
+# MC: counters' mc (top edge, own x 24.15, met2) -> prescaler MC; met3 at y -3
+set xmc [expr {$xc + 24.15}]
+vw metal2 $xMC -3.0 -0.2
+v23v $xMC -3.0
+hw metal3 -3.0 $xMC $xmc
+v23v $xmc -3.0
+vw metal2 $xmc [expr {$yc + 50.0 - 0.1}] -3.0
+R metal2 [expr {$xmc - 0.07}] [expr {$yc + 50.0 - 0.3}] [expr {$xmc + 0.07}] [expr {$yc + 50.0}]
+# fck: prescaler OUT -> counters clk (left edge, own y 32.98, met3); met3 at y -5, met2 down at x 3
+vw metal2 $xFCK -5.0 -0.2
+v23v $xFCK -5.0
+hw metal3 -5.0 3.0 $xFCK
+v23v 3.0 -5.0
+set yclk [expr {$yc + 32.98}]
+vw metal2 3.0 $yclk -5.0
+v23v 3.0 $yclk
+hw metal3 $yclk 3.0 [expr {$xc + 0.4}]
+# S0..S2: counters' left edge (own y 22.1 20.74 23.46, met3) -> met2 down to the bottom edge
+set pinx {}
+foreach {name own x} {S0 22.1 -1.3 S1 20.74 -0.5 S2 23.46 -2.1} {
+    set y [expr {$yc + $own}]
+    hw metal3 $y $x [expr {$xc + 0.4}]
+    v23v $x $y
+    vw metal2 $x $ybot $y
+    dict set pinx $name $x
+}
+# reset inverter row (tap + inv_2, kit cells), right of the counters
+set xt 56.0; set yr -41.98
+box values 0 0 0 0
+getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [U $xt] [U $yr]
+getcell sky130_fd_sc_hd__inv_2 child 0 0 parent [U [expr {$xt + 0.46}]] [U $yr]
+select clear
+set xi [expr {$xt + 0.46}]
+# A (li 0.105..0.435 x 1.075..1.325): mcon, met1, via1 -> met2 right to the RST line
+set xA [expr {$xi + 0.27}]; set yA [expr {$yr + 1.2}]
+C mcon $xA $yA 0.17 0.17
+C metal1 $xA $yA 0.29 0.35
+v12 $xA $yA
+set xRl 58.3
+hw metal2 $yA [expr {$xA - 0.16}] $xRl 0.3
+# Y (li column 0.605..0.855, up to y 2.465): mcon, met1, via1, via2 -> met3 left to rst_n
+set xY [expr {$xi + 0.73}]; set yY [expr {$yr + 2.0}]
+C mcon $xY $yY 0.17 0.17
+C metal1 $xY $yY 0.29 0.35
+v12 $xY $yY
+C metal2 $xY $yY 0.32 0.5
+v23h $xY $yY
+set yrst [expr {$yc + 18.02}]
+if {abs($yrst - $yY) > 0.001} { error "inverter output y $yY != rst_n pin y $yrst" }
+hw metal3 $yY [expr {$xc + 50.0 - 0.4}] $xY
+# RST: the line at x 58.3 from the bottom edge up to y -2, met3 left to the prescaler's RST
+vw metal2 $xRl $ybot -2.0
+v23v $xRl -2.0
+hw metal3 -2.0 $xRST $xRl
+v23v $xRST -2.0
+vw metal2 $xRST -2.0 -0.2
+dict set pinx RST $xRl
+# OUT: counters' out (right edge, own y 16.66) -> met3 right to x 54.6, met2 down
+set yout [expr {$yc + 16.66}]
+hw metal3 $yout [expr {$xc + 50.0 - 0.4}] 54.6
+v23v 54.6 $yout
+vw metal2 54.6 $ybot $yout
+dict set pinx OUT 54.6
+# inverter row supplies: VPWR (met1, y yr+2.72) and VGND (y yr) extended left, leads down
+hw metal1 [expr {$yr + 2.72}] 55.0 $xt 0.48
+hw metal1 $yr 55.6 $xt 0.48
+v12 55.2 [expr {$yr + 2.72}]
+vw metal2 55.2 [expr {$yVDD - 0.4}] [expr {$yr + 2.72}] 0.3
+to_vdd 55.2
+v12 55.8 $yr
+vw metal2 55.8 [expr {$yVSS - 0.4}] $yr 0.3
+to_vss 55.8
+# RF: ILFD pins (own x 39.15 RFP, 27.6 RFN at y -6.2, met2), mirrored, straight down
+foreach {name own} {RFP 39.15 RFN 27.6} {
+    set x [expr {$xI - $own}]
+    vw metal2 $x $ybot [expr {$yI - 6.2}]
+    dict set pinx $name $x
+}
+
+# ---------------------------------------------------------------- pins
+# order of divider.sym: VDD VSS RFP RFN S0 S1 S2 RST OUT
+set idx 0
+proc pin {name layer x y w h} {
+    global idx
+    C $layer $x $y $w $h
+    box values [U [expr {$x - $w/2.0}]] [U [expr {$y - $h/2.0}]] [U [expr {$x + $w/2.0}]] [U [expr {$y + $h/2.0}]]
+    label $name c $layer
+    port make [incr idx]
+    select clear
+}
+pin VDD metal3 [expr {$xL + 1.0}] $yVDD 2.0 2.0
+pin VSS metal4 [expr {$xL + 1.0}] $yVSS 2.0 2.0
+foreach n {RFP RFN S0 S1 S2 RST OUT} {
+    pin $n metal2 [dict get $pinx $n] [expr {$ybot + 0.3}] 0.3 0.6
+}
+save divider
+select top cell
+puts "DIVIDER_BBOX [lmap v [box values] {expr {$v / 200.0}}]"
+puts "LAYOUT_DONE"
+quit -noprompt
