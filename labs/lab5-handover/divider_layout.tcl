@@ -150,6 +150,12 @@ foreach k {0 1 2 3 4 5 6 7} {
         hw metal3 $y $x $xpad
         v23h $xpad $y
     }
+    # the net's name on the line, between its lower pin stub and the ILFD tap
+    # (the tests' planter cuts the line there: the lower pin comes off the phase)
+    set ylab [expr {(min([yP $k], [yN [expr {($k + 4) % 8}]]) + $yt) / 2.0}]
+    box values [U $x] [U $ylab] [U $x] [U $ylab]
+    label p$k c metal2
+    select clear
     puts [format "PHASE_LEN p%d %.3f met2 %.3f met3 %.3f met4 %.3f tail %.3f" $k [expr {$m2 + $tail + $m3 + $m4}] \
               [expr {$m2 + $tail}] $m3 $m4 $tail]
 }
@@ -273,6 +279,14 @@ foreach {name own} {RFP 39.15 RFN 27.6} {
     set x [expr {$xI - $own}]
     vw metal2 $x $ybot [expr {$yI - 6.2}]
     dict set pinx $name $x
+}
+
+# internal nets named as in divider.spice (on this cell's own wiring)
+foreach {name x y layer} [list MC [expr {($xMC + $xmc) / 2}] -3.0 metal3 FCK 10.0 -5.0 metal3 \
+                              RSTN [expr {$xc + 51.0}] $yY metal3] {
+    box values [U $x] [U $y] [U $x] [U $y]
+    label $name c $layer
+    select clear
 }
 
 # ---------------------------------------------------------------- pins

@@ -62,9 +62,14 @@ proc lab5::blocks {} {
         divider {
             lab lab4 cell divider
             schematic labs/lab4-divider/reference/divider.spice symbol divider.sym
-            layouts {build/lab4/divider/magic/layout/divider.mag
-                     build/grade/lab4/reference/divider/magic/layout/divider.mag}
-            made_by "a top-level assembly of the ILFD, prescaler and counters layouts: not drawn yet (open in Lab 5 README)"
+            flow {labs/lab5-handover/divider_flow.tcl}
+            sources {labs/lab5-handover/divider_flow.tcl labs/lab5-handover/divider_layout.tcl labs/lab5-handover/handover.tcl
+                     labs/lab4-divider/reference labs/lab4-divider/counters_flow.tcl labs/lab4-divider/extract_rc.tcl
+                     labs/lab4-divider/vlog2spice.tcl
+                     labs/lab2-ilfd/layout labs/lab2-ilfd/reference labs/lab1-delaycell/reference
+                     labs/lab3-prescaler/layout_flow.tcl labs/lab3-prescaler/layout labs/lab3-prescaler/reference
+                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
+            made_by "the whole-divider assembly (divider_flow.tcl: the signed-off ILFD and prescaler layouts, the routed counters, top wiring; Magic and KLayout DRC, hierarchical LVS)"
         }
     }
 }

@@ -1,0 +1,50 @@
+# Lab 5: the whole-divider layout (labs/lab5-handover/divider_flow.tcl): the
+# reference signs off (Magic drc(full) and the KLayout full deck 0, hierarchical
+# LVS match against labs/lab4-divider/reference/divider.spice with the own cells
+# compared as cells), and a planted fault -- one phase wire of the top-level bus
+# opened -- is caught by LVS and only there.
+# The good layout is the hand-over's own run (lab5::signoff_layout, keyed by its
+# sources): after tests/test_lab5.tcl in the same runner it is reused, not redrawn.
+set lab5d_dir [file normalize [file join $here .. labs lab5-handover]]
+source [file join $lab5d_dir handover.tcl]
+set lab5d_flow [file join $lab5d_dir divider_flow.tcl]
+set lab5d_planter [file normalize [file join $here cases lab5 plant_divider.tcl]]
+set lab5d_work [ivdl::build cases lab5divider]
+
+test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS match with the own cells as cells), pins as divider.sym" {
+    set r [lab5::signoff_layout divider]
+    set log [dict get $r log]
+    if {![dict get $r ok]} { error "divider not signed off: [dict get $r why] (log $log)" }
+    set fh [open $log r]; set out [read $fh]; close $fh
+    set v [row_verdicts $out]
+    foreach row {divider_drc_magic divider_drc_klayout divider_lvs} {
+        if {[verdict $v $row] ne "PASS"} { error "row $row: [verdict $v $row]\n$out" }
+    }
+    # every own cell compared as a cell (none flattened), the top with its 4 instances
+    if {![regexp -line {^PASS  divider_lvs .*top 4 devices.*cells compared: divider, ilfd, delaycell, ilfd_bias, prescaler, divider_counters} $out]} {
+        error "LVS did not compare every own cell: [lindex [regexp -inline -line {^PASS  divider_lvs .*$} $out] 0]"
+    }
+    # the eight phase nets have the same drawn length
+    set lens [lmap {- l} [regexp -all -inline -line {^INFO  PHASE_LEN p\d (\S+)} $out] {set l}]
+    if {[llength $lens] != 8} { error "expected 8 PHASE_LEN lines, got [llength $lens]" }
+    if {[tcl::mathfunc::max {*}$lens] - [tcl::mathfunc::min {*}$lens] > 0.01} { error "phase lengths differ: $lens" }
+    # the extracted netlist LVS matched has the symbol's pins in its order
+    set sym [lmap p [lab5::sym_pins [file join $lab5d_dir reference divider.sym]] {lindex $p 0}]
+    set lvsnet [lab5::lvs_netlist_of divider]
+    if {$lvsnet eq "" || [lab5::subckt_pins $lvsnet divider] ne $sym} { error "LVS netlist pins [expr {$lvsnet eq "" ? "missing" : [lab5::subckt_pins $lvsnet divider]}] != symbol $sym" }
+    foreach l [regexp -all -inline -line {^(?:INFO  divider layout|PASS  divider_lvs|INFO  PHASE_LEN p0) .*$} $out] { puts "      [string range $l 0 160]" }
+    puts "      sign-off flow [dict get $r seconds] s[expr {[dict get $r cached] ? " (reused)" : ""}]"
+    expr 1
+}
+
+test "lab5 divider layout: the p0 phase wire opened in the top cell: LVS FAILs, both DRC decks stay clean" {
+    lassign [grade $lab5d_flow -fault $lab5d_planter -fault_kind phase_open -work [file join $lab5d_work phase_open]] code out
+    set plog [file join $lab5d_work phase_open magic check magic.log]
+    set fh [open $plog r]; set ml [read $fh]; close $fh
+    if {![regexp -line {^PLANT: phase_open done} $ml]} { error "fault not planted (see $plog)" }
+    expect_rows $out {divider_lvs} {divider_drc_magic divider_drc_klayout}
+    # a connectivity mismatch, not a property error
+    set l [lindex [regexp -inline -line {^FAIL  divider_lvs .*$} $out] 0]
+    if {![regexp {do not match} $l] || [regexp {property} $l]} { error "LVS failed for another reason: $l" }
+    expr {$code == 1}
+}
