@@ -33,7 +33,7 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     set lvsnet [lab5::lvs_netlist_of divider]
     if {$lvsnet eq "" || [lab5::subckt_pins $lvsnet divider] ne $sym} { error "LVS netlist pins [expr {$lvsnet eq "" ? "missing" : [lab5::subckt_pins $lvsnet divider]}] != symbol $sym" }
     foreach l [regexp -all -inline -line {^(?:INFO  divider layout|PASS  divider_lvs|INFO  PHASE_LEN p0) .*$} $out] { puts "      [string range $l 0 160]" }
-    puts "      sign-off flow [dict get $r seconds] s[expr {[dict get $r cached] ? " (reused)" : ""}]"
+    puts "      sign-off flow [dict get $r seconds] s (the run that made this layout, build/lab5/layouts/)"
     expr 1
 }
 
@@ -45,6 +45,9 @@ test "lab5 divider layout: the p0 phase wire opened in the top cell: LVS FAILs, 
     expect_rows $out {divider_lvs} {divider_drc_magic divider_drc_klayout}
     # a connectivity mismatch, not a property error
     set l [lindex [regexp -inline -line {^FAIL  divider_lvs .*$} $out] 0]
-    if {![regexp {do not match} $l] || [regexp {property} $l]} { error "LVS failed for another reason: $l" }
+    if {![regexp {^FAIL  divider_lvs\s+mismatch \(([^)]*)\)} $l -> reasons] || ![regexp {do not match} $reasons] || [regexp {property} $reasons]} {
+        error "LVS failed for another reason: $l"
+    }
+    puts "      $l"
     expr {$code == 1}
 }
