@@ -1,6 +1,7 @@
 # Lab 5 hand-over: the grader on the reference (every row PASS except the
-# listed blocks whose layouts have not landed, each FAIL saying "not yet
-# available"), the template (FAIL with its TODO), and the known-bad cases
+# listed blocks whose layouts are not there, each FAIL saying "not yet
+# available"; the whole divider is assembled and signed off by
+# divider_flow.tcl since issue 7, see tests/test_lab5_divider.tcl), the template (FAIL with its TODO), and the known-bad cases
 # (generated at test time from the reference, tests/cases/lab5/cases.tcl).
 set lab5_dir [file normalize [file join $here .. labs lab5-handover]]
 set lab5_grader [file join $lab5_dir grade.tcl]
@@ -12,9 +13,9 @@ proc grade_lab5 {dir args} {
     grade $::lab5_grader {*}$args -work [file join $::lab5_casedir work [file tail $dir]] $dir
 }
 
-# Rows of the reference that FAIL today because a layout is not on this
-# branch yet (the whole divider; the Lab 4 counters when the Lab 4 tests have
-# not run before this file).  Pinned exactly: a
+# Rows of the reference that FAIL because a layout is not there (the Lab 4
+# counters' LEF when no Lab 4 run left its routed GDS; every flow-built block
+# -- leaf, ILFD, prescaler, whole divider -- is built by the hand-over itself).  Pinned exactly: a
 # block that lands must be removed from this list, and each of these rows
 # may fail for no other reason than the missing layout.
 proc lab5_expected_open {} {
@@ -67,9 +68,10 @@ test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol
     foreach o $open { if {$o ni $seen} { error "expected-open row $o did not FAIL (remove it from the list?)" } }
     if {$nseq != 2} { error "expected 2 handover_sequence rows, got $nseq\n$out" }
     if {[lab5::layout_of delaycell] ne "" && ![regexp -line {^PASS  handover_symbol .*delaycell\.sym} $out]} { error "the leaf's symbol check did not PASS\n$out" }
-    # the ILFD (Lab 2) and prescaler (Lab 3) layouts are signed off: their symbol rows
-    # (= .subckt = xschem = layout ports = extracted LVS netlist) and LEF rows PASS
-    foreach {b lab} {ilfd lab2 prescaler lab3} {
+    # the ILFD (Lab 2), prescaler (Lab 3) and whole-divider layouts are signed off:
+    # their symbol rows (= .subckt = xschem = layout ports = extracted LVS netlist)
+    # and LEF rows PASS
+    foreach {b lab} {ilfd lab2 prescaler lab3 divider lab4} {
         if {[lab5::layout_of $b] eq ""} { error "$b: [lab5::missing_layout $b]" }
         if {![regexp -line "^PASS  handover_symbol .*= LVS netlist.*$b\\.sym" $out]} { error "the $b symbol row did not PASS with the LVS netlist\n$out" }
         if {![regexp -line "^PASS  handover_lef .*$b \\($lab\\)" $out]} { error "the $b LEF row did not PASS\n$out" }
