@@ -50,6 +50,35 @@ proc timed {name script} {
 }
 proc slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
 
+# devices of a (hierarchical) SPICE netlist under CELL, flattened: dict model -> count
+proc flat_devices {file cell} {
+    set t [slurp $file]
+    regsub -all {\n\+} $t " " t
+    set body {}; set cur ""
+    foreach line [split $t \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> c]} { set cur $c; dict set body $c {}; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set cur ""; continue }
+        if {$cur ne "" && [regexp -nocase {^[xm]} $line]} {
+            set w [lmap x $line { if {[string first = $x] >= 0} continue; set x }]
+            dict lappend body $cur [lindex $w end]
+        }
+    }
+    set memo {}
+    proc _fd {c} {
+        upvar body body memo memo
+        if {[dict exists $memo $c]} { return [dict get $memo $c] }
+        set n {}
+        foreach m [dict get $body $c] {
+            if {[dict exists $body $m]} {
+                dict for {k v} [_fd $m] { dict incr n $k $v }
+            } else { dict incr n $m }
+        }
+        dict set memo $c $n
+        return $n
+    }
+    return [_fd $cell]
+}
+
 # ---- 1. blocks
 set mags {}
 foreach b {ilfd prescaler} {
@@ -119,6 +148,10 @@ if {[file exists $llog]} {
 if {![dict get $m ok]} { fail_all [dict get $m reason] }
 lassign [dict get $m bbox] bw bh ba
 puts [format "INFO  divider layout %.2f x %.2f um = %.0f um2 (%.4f mm2)" $bw $bh $ba [expr {$ba * 1e-6}]]
+if {[dict get $m lvs_spice] ne "" && ![catch {flat_devices [dict get $m lvs_spice] divider} fd]} {
+    set tot 0; dict for {k v} $fd { incr tot $v }
+    puts "INFO  extracted divider: $tot devices, flattened, parallel fingers counted apart ([join [lmap {k v} $fd {string cat "$v " [string map {sky130_fd_pr__ ""} $k]}] {, }])"
+}
 
 # ---- 3. sign-off
 set n [dict get $m drc]
