@@ -6,10 +6,10 @@
 # Pin order = the .subckt's where one exists (xschem netlists the symbol's
 # pins in file order).  The ILFD's pins are read from
 # labs/lab2-ilfd/reference/ilfd.spice (the list below is the Lab 2 interface,
-# INTERFACE.md, used only if that file is missing).  The whole
-# divider has no netlist or layout: its list is the hand-over's proposal
-# (RF pair, S, RST, OUT).  The grader FAILs its rows until a layout with these
-# ports lands.
+# INTERFACE.md, used only if that file is missing).  The whole divider's
+# pins are read from labs/lab4-divider/reference/divider.spice (the list
+# below, the hand-over's first proposal: RF pair, S, RST, OUT, only if that
+# file is missing); its layout (divider_flow.tcl) has the same ports.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
@@ -32,10 +32,12 @@ if {[file exists $ilfd_sch]} {
     set ilfd_pins {VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP}
 }
 set pres [lab5::subckt_pins [file join $here .. lab3-prescaler reference prescaler.spice] prescaler]
+set div_sch [file join $here .. lab4-divider reference divider.spice]
+set div_pins [expr {[file exists $div_sch] ? [lab5::subckt_pins $div_sch divider] : {VDD VSS RFP RFN S0 S1 S2 RST OUT}}]
 set lists [dict create \
     prescaler $pres \
     ilfd $ilfd_pins \
-    divider {VDD VSS RFP RFN S0 S1 S2 RST OUT}]
+    divider $div_pins]
 dict for {cell pins} $lists {
     set l {}
     foreach p $pins {

@@ -45,7 +45,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | `labs/lab2-ilfd/` | ring-array ILFD: `reference/`, `template/`, `benches/`, `layout/`, `grade.tcl`, `handout.md` |
 | `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md`; `layout/` and `layout_flow.tcl` (layout, DRC, LVS, RC extraction, bench on the extracted netlist) |
 | `labs/lab4-divider/` | programmable divider: counters (Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice: `counters_flow.tcl`), the chain bench (`benches/chain.spice`, `chain.tcl`), `template/`, `grade.tcl`, `handout.md` |
-| `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated `datasheet.md`, `grade.tcl` |
+| `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated `datasheet.md`, `grade.tcl`; the whole divider's layout and sign-off (`divider_flow.tcl`, `divider_layout.tcl`) |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
 | `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
 | `tests/fixtures/` | tool output taken as it came, for the verdict logic |
@@ -59,7 +59,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area 0.0041 mm²), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC; the load is Lab 3's converters, `benches/phaseload.spice`), grader, template, known-bad cases; with the re-sized leaf the RC-extracted array locks /8 at tt over 1.4-2.4 GHz (not 1.3, not 2.45: the row passes with a thin upper margin) and 11 of the 12 bounding PVT points at 1.8/2.0/2.2 GHz; the common band is known open (ss/1.62 V/125 °C locks /7 at 1.8 GHz), pinned in `tests/test_lab2.tcl` (`labs/lab2-ilfd/handout.md`, State) |
 | 3 prescaler | transistor-level reference (one CML-to-CMOS converter per ILFD phase, logic mux, per-phase copy register) with an ideal 8-phase source, meets its rows schematic and RC-extracted at tt/ss/ff; grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters) counts 512..519 at tt and ss/1.62/125 (MC slack 6.75 / 6.21 ns); the RF-driven extracted N = 519 chain (ILFD + prescaler + counters, all RC-extracted; `labs/lab4-divider/chain519.tcl`) counts 7x33 9x32 in both output periods at 1.8 GHz but FAILs at 2.0 GHz: the extracted ILFD locks /9 under the extracted prescaler (N = 584: 7x37 9x36 in both periods, i.e. 7x33 9x32 in ILFD phase steps); 25 ps max step, 1300-1534 s per run on 2-3 threads |
-| 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF (Magic `lef write`, read back) of the leaf, the ILFD array, the prescaler (each taken through its lab's sign-off flow by the hand-over, re-run when its sources change) and the counters; the generated datasheet; the whole-divider layout is not assembled (its rows FAIL "not yet available") |
+| 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF (Magic `lef write`, read back) of the leaf, the ILFD array, the prescaler, the counters and the whole divider (each flow-built block taken through its sign-off flow by the hand-over, re-run when its sources change); the generated datasheet; the whole divider is laid out (`labs/lab5-handover/divider_flow.tcl`: the signed-off ILFD, prescaler and routed counters + top wiring with a matched, shielded phase bus; schematic `labs/lab4-divider/reference/divider.spice`): 207.6 x 298.6 um, Magic drc(full) 0, KLayout full deck 0, hierarchical LVS match (own cells compared as cells), all 12 hand-over rows PASS; a phase wire opened in the top is caught by LVS (`tests/test_lab5_divider.tcl`); open: no RC-extracted bench of the whole layout (the top wiring is not in the Lab 4 N = 519 chain) |
 
 ## Test time
 
@@ -105,6 +105,7 @@ jobs on the other cores), stage by stage (sum of test times):
 | test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
 | test_lab2_layout.tcl | 124 s |
 | test_lab4.tcl (RTL, gate, P&R, one RC-extracted counters transient; chain in make) | 113 s before the rcx step; 216 s with it (IVDL_JOBS=1, machine load ~10 of 8 cores); 245 s with the known-bad extraction (34.5 s of it: one rcx transient on the broken netlist, which stops early; `taskset -c 0,1`, IVDL_JOBS=2, load ~12) |
+| test_lab5_divider.tcl (the whole divider: reference sign-off, one planted fault) | 46 s (`taskset -c 2,3`, IVDL_JOBS=2, machine load ~15, 2026-12-16): 1 s for the reference (the hand-over's run that test_lab5 made, reused by its key; 59 s when it is drawn fresh with the ILFD and prescaler layouts reused) + 45 s for the p0-opened layout (Magic 35 s, KLayout 9 s, LVS 1 s); in runner B after test_lab5 |
 | test_lab5.tcl | 278 s for the reference; 562 s for the file on the shared machine (2 jobs), of which the ILFD, prescaler and leaf sign-off flows the hand-over runs are ~170 s on a fresh build (cached while their sources do not change) |
 | test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores), before the per-phase converters |
 | test_lab3.tcl after the per-phase converters (reference 1001 s, known-bad 283 s, layout + extracted bench 169 s, faults 91 s) | 1535 s with IVDL_JOBS=2 on a machine at load 9-12; with one job per runner the reference's three transients run in series (tt 456 s, ss 416 s, ff ~700 s, measured one at a time) |

@@ -25,6 +25,7 @@ tt/ss/ff).  The pnr step also writes the RC extraction
 | file | what |
 |---|---|
 | `reference/counters.v` | the counters (RTL) |
+| `reference/divider.spice` | the whole divider's hierarchical schematic (`.subckt divider`: ILFD + prescaler + `divider_counters` + reset inverter, pins of the hand-over's `divider.sym`); its layout and LVS: `labs/lab5-handover/divider_flow.tcl` |
 | `reference/config.mk`, `counters.sdc` | OpenROAD flow (sky130hd), 50×50 µm die, clk 10 ns constraint |
 | `benches/tb_counters.v` | iverilog bench with a behavioural 32/33 prescaler, MC sampled at the fck edge or 16 fin cycles before |
 | `benches/counters_tran.spice` | ngspice bench of the counters (kit-cell netlist or the RC extraction; instance by pin name, max step a parameter; clk 62.5 MHz) |

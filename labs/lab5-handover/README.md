@@ -18,6 +18,8 @@ symbols, LEF views and a datasheet, each checked by the grader.
 | `benches/divider_seq.spice` | ngspice bench: transistor prescaler (Lab 3) + counters in kit cells (Lab 4 yosys netlist through `vlog2spice`), ideal 8-phase stand-in for the ILFD |
 | `leaf_signoff.tcl` | the Lab 1 leaf's layout half of the Lab 1 grader (draw, Magic DRC, KLayout, LVS), so the hand-over needs no Lab 1 grade before it |
 | `handover.tcl` | shared procs: the block list and where each layout is built, sequences, symbol pins, LEF write/read-back |
+| `divider_flow.tcl` | the whole divider's layout and sign-off (rows `divider_drc_magic`, `divider_drc_klayout`, `divider_lvs`): the three block layouts, `divider_layout.tcl`, Magic drc(full), KLayout full deck, hierarchical LVS against `labs/lab4-divider/reference/divider.spice` |
+| `divider_layout.tcl` | Magic Tcl: cell `divider` = the signed-off ILFD (mirrored), prescaler and routed counters + the top wiring (phase bus, MC/fck channel, reset inverter, supply rails, pins) |
 | `lef_magic.tcl` | Magic batch: `lef write` of a layout (.mag or GDS) and `lef read` back, printing ports and size |
 | `datasheet.tcl` → `datasheet.md`, `*.png` | the datasheet, generated from `build/results/*.rows` (never typed) |
 | `maxstep_study.tcl` → `maxstep-study.md` | run time and edge accuracy of the sequence bench against the max step |
@@ -55,14 +57,21 @@ symbols, LEF views and a datasheet, each checked by the grader.
 | divider_counters (Lab 4) | the OpenROAD `6_final.gds` | left by the Lab 4 grader / `counters_flow.tcl` |
 | ilfd (Lab 2) | `build/lab5/layouts/ilfd-KEY/work/magic/layout/ilfd.mag` | `labs/lab2-ilfd/layout/flow.tcl signoff -rc 0` run by the hand-over |
 | prescaler (Lab 3) | `build/lab5/layouts/prescaler-KEY/work/magic/layout/prescaler.mag` | `labs/lab3-prescaler/layout_flow.tcl` run by the hand-over |
-| divider (whole) | none | not assembled: FAIL "not yet available" |
+| divider (whole) | `build/lab5/layouts/divider-KEY/work/magic/layout/divider.mag` | `divider_flow.tcl` run by the hand-over: the ILFD and prescaler layouts above (`lab5::layout_of`, reused), the counters' routed GDS (below), `divider_layout.tcl`; both DRC decks and LVS |
 
-The leaf, the ILFD and the prescaler are taken through their sign-off flows
-(`lab5::signoff_layout`): KEY is the md5 of every file those flows read (the
-lab's layout scripts and reference netlists, the Lab 1 leaf for the ILFD,
-`lib/eda.tcl`, `lib/magic_checks.tcl`, `spec/spec.tcl`, ...), so a resized
-leaf or a buffer added to the prescaler re-runs the flow on the next grade,
-and the run is reused while nothing changed.  The layout is handed over only
+The leaf, the ILFD, the prescaler and the whole divider are taken through
+their sign-off flows (`lab5::signoff_layout`): KEY is the md5 of every file
+those flows read (the lab's layout scripts and reference netlists, the Lab 1
+leaf for the ILFD, `lib/eda.tcl`, `lib/magic_checks.tcl`, `spec/spec.tcl`,
+...; for the divider the union of the ILFD's and the prescaler's sources, the
+Lab 4 reference folder and counters flow, its own two scripts and
+`handover.tcl`), so a resized leaf or a buffer added to the prescaler re-runs
+the flows on the next grade, and a run is reused while nothing changed.
+The divider flow takes the counters' `6_final.gds` from a Lab 4 run that
+the tests or the grader left (the candidate paths of `divider_counters`) when
+the `counters.v`, `config.mk` and `counters.sdc` that run copied equal the
+reference's, and otherwise routes them itself (`counters_flow.tcl -steps pnr`
+into its own folder).  The layout is handed over only
 when every sign-off row of that flow PASSes (ILFD: Magic and KLayout DRC 0,
 LVS match, dummies/guard ring, area; prescaler: both DRC decks 0, LVS match
 with sizes); otherwise the symbol and LEF rows FAIL with the flow's failing
@@ -71,21 +80,77 @@ owner's pid).  Measured on the shared machine: ILFD flow 32 s, prescaler
 flow 118 s (OpenROAD 33 s, Magic 90 s with RC extraction).
 
 Measured LEF / symbol check on this branch (Magic 8.3 `lef write`, read
-back with `lef read`):
+back with `lef read`; the reference graded with `-work build/grade/lab5ref`,
+2026-12-16, all 12 rows PASS):
 
 | block | pins | LEF SIZE (um) | read-back | symbol = .subckt = xschem = layout = LVS netlist |
 |---|---|---|---|---|
-| ilfd | 14 | 118.240 x 33.050 | pins and size equal; 14 PINs with DIRECTION/USE | match |
-| prescaler | 21 | 114.020 x 60.150 | pins and size equal; 21 PINs with DIRECTION/USE | match |
+| delaycell | 12 | 10.650 x 17.840 | pins and size equal; 12 PINs with DIRECTION/USE | match |
+| divider_counters | 9 | 50.000 x 50.000 | pins and size equal (P&R die area) | (no symbol) |
+| ilfd | 14 | 116.330 x 35.050 | pins and size equal; 14 PINs with DIRECTION/USE | match |
+| prescaler | 21 | 73.900 x 232.985 | pins and size equal; 21 PINs with DIRECTION/USE | match |
+| divider | 9 | 207.630 x 298.585 | pins and size equal; 9 PINs with DIRECTION/USE | match |
 
-The whole divider has no layout: assembling the ILFD, the prescaler and the
-counters (eight phase wires, MC, fck, reset of opposite polarity on the two
-blocks, supplies) into one DRC-clean (both decks) and LVS-clean top level was
-not started; its symbol row and LEF row FAIL with "not yet available".  The
-ILFD symbol is read from `labs/lab2-ilfd/reference/ilfd.spice`
-(`make_symbols.tcl`); the divider symbol's pins (`VDD VSS RFP RFN S0 S1 S2
-RST OUT`) are the hand-over's proposal: no netlist or layout of the whole
-divider exists yet.
+### The whole divider (issue 7)
+
+Schematic: `labs/lab4-divider/reference/divider.spice`, `.subckt divider
+VDD VSS RFP RFN S0 S1 S2 RST OUT` (the symbol's pins and order): the ILFD
+array `ilfd`, the prescaler `prescaler`, the counters `divider_counters` and
+one kit `sky130_fd_sc_hd__inv_2` (RST is the prescaler's active-high reset;
+the counters take rst_n), wired as the chain benches wire them: ILFD taps
+o1p o2p o3p o4p o1n o2n o3n o4n = p0..p7 on P0..P7, Nk = p(k+4), prescaler
+OUT (fck) -> counters clk, counters mc -> prescaler MC; VBN/VBP of the ILFD
+are left open (monitors).  The counters' subcircuit is a build product (the
+routed netlist, `openroad write_verilog -include_pwr_gnd` through
+`lab4::vlog2spice`), so the file does not include it: `divider_flow.tcl`
+writes the LVS source (kit cells, leaf, bias, array, prescaler, counters,
+divider).
+
+Layout (`divider_layout.tcl`, floorplan in its header): the prescaler as
+Lab 3 draws it; left of it a bus of eight vertical met2 phase lines, each
+between two VSS met2 shields (1.2 um pitch), met3 stubs to the P/N pins; the
+ILFD mirrored so that its met4 tap tracks face the bus, docked at the middle
+of the prescaler's converter rows (its taps between rows 3 and 4), so each
+phase line spans only the two rows it feeds (4 rows apart); the counters
+under the prescaler with a met3 channel for MC and fck; the reset inverter
+(kit inv_2 + tap cell) right of the counters; VDD (met3) and VSS (met4) rails
+along the bottom edge, to which the ILFD's rails, the prescaler's logic
+straps, the counters' met4 straps and the inverter row are brought down; the
+signal pins on met2 at the bottom edge.  The kit cells of the prescaler, the
+counters and the inverter are the kit's own (by reference, `libs.ref`); the
+counters' routed cell and its via cells are read from the GDS into
+`build/`.
+
+Measured by `divider_flow.tcl` (the reference, 2026-12-16, shared machine
+at load ~15):
+
+| figure | value |
+|---|---|
+| size | 207.63 x 298.58 um = 61995 um2 (0.0620 mm2; the prescaler's height and the ILFD's width set it: the area above and below the ILFD is empty) |
+| Magic drc(full) | 0 |
+| KLayout sky130A_mr.drc, feol/beol/offgrid/floating_met | 0 items |
+| netgen LVS | `Circuits match uniquely`, no property errors; the top has 4 instances and 22 nets; divider, ilfd, delaycell, ilfd_bias, prescaler and divider_counters compared as cells (only the layout-only cells prescaler_fe, prescaler_logic and the gencell wrappers are flattened) |
+| extracted devices | 1553, flattened, parallel fingers counted apart (711 nfet_01v8, 104 special_nfet_01v8, 63 pfet_01v8, 674 pfet_01v8_hvt, 1 res_high_po_0p35) |
+| phase nets | 116.905 um of drawn centre line each (met2 85.0-93.4 including a tail of 0-6.4, met3 8.2-25.0, met4 6.9-15.3): equal in total, not per layer |
+| flow time | 41-47 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.5 s LVS; 59 s in all with the ILFD and prescaler layouts reused |
+
+Known limits: the phase nets are matched in drawn length, not in extracted
+C per layer (no C extraction of the top in this flow); RFP and RFN run
+~154 um of met2 each, equal, from the ILFD down to the bottom edge; the
+whole divider has no RC-extracted bench of its own (the N = 519 chain of
+Lab 4 simulates the three blocks' extractions without the top wiring).
+
+Symbols: `make_symbols.tcl` reads the ILFD's pins from
+`labs/lab2-ilfd/reference/ilfd.spice` and the divider's from
+`labs/lab4-divider/reference/divider.spice` (the same 9 pins the hand-over
+first proposed; the symbol file is unchanged).
+
+`tests/test_lab5_divider.tcl`: the reference signs off (rows PASS, every
+own cell compared as a cell, eight equal phase lengths, the LVS netlist's
+pins = the symbol), and a planted fault (`tests/cases/lab5/plant_divider.tcl`,
+the p0 line cut 1 um at its net label between P0's stub and the ILFD tap)
+FAILs `divider_lvs` with a connectivity mismatch (netgen: net p0 loses
+prescaler/P0) while both DRC rows still PASS.
 
 ### Inputs checked first
 
