@@ -81,7 +81,8 @@ test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol
     }
     # side-by-side print of both sides
     if {![regexp {Verilog\s+32\s+33} $out] || ![regexp {ngspice\s+32\s+33} $out]} { error "no side-by-side sequence print\n$out" }
-    expr {$code == 1 && [tree_state $ref] eq $before}
+    # exit 1 only while some row is open (a layout not there), else 0
+    expr {$code == ([llength $open] ? 1 : 0) && [tree_state $ref] eq $before}
 }
 
 test "lab5: untouched template FAILs the sequence with its TODO" {
