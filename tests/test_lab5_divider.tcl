@@ -28,11 +28,16 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     set lens [lmap {- l} [regexp -all -inline -line {^INFO  PHASE_LEN p\d (\S+)} $out] {set l}]
     if {[llength $lens] != 8} { error "expected 8 PHASE_LEN lines, got [llength $lens]" }
     if {[tcl::mathfunc::max {*}$lens] - [tcl::mathfunc::min {*}$lens] > 0.01} { error "phase lengths differ: $lens" }
+    # their wiring C (C-only extraction of the whole divider: ILFD taps, bus, prescaler
+    # tracks) evenly spread: effective C within 10 % (the Lab 2 test allows 15 % in the array)
+    if {![regexp -line {^INFO  phase effective C spread: max/min (\S+)} $out -> spread] || $spread > 1.10} {
+        error "phase effective C spread [expr {[info exists spread] ? $spread : {not printed}}]"
+    }
     # the extracted netlist LVS matched has the symbol's pins in its order
     set sym [lmap p [lab5::sym_pins [file join $lab5d_dir reference divider.sym]] {lindex $p 0}]
     set lvsnet [lab5::lvs_netlist_of divider]
     if {$lvsnet eq "" || [lab5::subckt_pins $lvsnet divider] ne $sym} { error "LVS netlist pins [expr {$lvsnet eq "" ? "missing" : [lab5::subckt_pins $lvsnet divider]}] != symbol $sym" }
-    foreach l [regexp -all -inline -line {^(?:INFO  divider layout|PASS  divider_lvs|INFO  PHASE_LEN p0) .*$} $out] { puts "      [string range $l 0 160]" }
+    foreach l [regexp -all -inline -line {^(?:INFO  divider layout|PASS  divider_lvs|INFO  PHASE_LEN p0|INFO  phase) .*$} $out] { puts "      [string range $l 0 200]" }
     puts "      sign-off flow [dict get $r seconds] s (the run that made this layout, build/lab5/layouts/)"
     expr 1
 }

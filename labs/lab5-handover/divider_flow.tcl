@@ -153,6 +153,37 @@ if {[dict get $m lvs_spice] ne "" && ![catch {flat_devices [dict get $m lvs_spic
     puts "INFO  extracted divider: $tot devices, flattened, parallel fingers counted apart ([join [lmap {k v} $fd {string cat "$v " [string map {sky130_fd_pr__ ""} $k]}] {, }])"
 }
 
+# wiring C of the eight phase nets (named p0..p7 in the top): a flat C-only
+# netlist written from the LVS extraction's .ext files (ext2spice cthresh 0,
+# seconds), every C touching the net; effective C weighs a coupling between two
+# phases k*45 deg apart by 1 - cos(k*45 deg), as the Lab 2 flow does
+set chk [file join $work magic check]
+set fh [open [file join $chk c_netlist.tcl] w]
+puts $fh [join [list "cd $chk" "load divider" "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on" \
+                    "ext2spice cthresh 0" "ext2spice -p ext_lvs -o divider_c.spice" "puts C_DONE" "quit -noprompt"] \n]
+close $fh
+lassign [ivdl::eda::magic [file join $chk cnet] [file join $chk c_netlist.tcl]] code text
+set cfile [file join $chk divider_c.spice]
+if {[regexp {C_DONE} $text] && [file isfile $cfile]} {
+    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
+    set lag {p0 p1 p2 p3 p4 p5 p6 p7}
+    foreach n $lag { set ctot($n) 0.0; set ceff($n) 0.0 }
+    set pi [expr {acos(-1)}]
+    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} [slurp $cfile]] {
+        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
+        set ia [lsearch -exact $lag $a]; set ib [lsearch -exact $lag $b]
+        set w [expr {$ia >= 0 && $ib >= 0 ? 1.0 - cos(($ia - $ib) * $pi / 4) : 1.0}]
+        foreach i [list $ia $ib] nn [list $a $b] {
+            if {$i >= 0} { set ctot($nn) [expr {$ctot($nn) + $ff}]; set ceff($nn) [expr {$ceff($nn) + $w * $ff}] }
+        }
+    }
+    puts "INFO  phase wiring C of the whole divider (C-only, fF, total / effective): [join [lmap n $lag {format {%s %.1f/%.1f} $n $ctot($n) $ceff($n)}] {, }]"
+    set e [lmap n $lag {set ceff($n)}]
+    puts [format "INFO  phase effective C spread: max/min %.3f" [expr {[tcl::mathfunc::max {*}$e] / max(1e-9, [tcl::mathfunc::min {*}$e])}]]
+} else {
+    puts "INFO  phase wiring C: no C netlist (see [file join $chk cnet magic.log])"
+}
+
 # ---- 3. sign-off
 set n [dict get $m drc]
 if {$n eq ""} {

@@ -132,10 +132,11 @@ at load ~15):
 | netgen LVS | `Circuits match uniquely`, no property errors; the top has 4 instances and 22 nets; divider, ilfd, delaycell, ilfd_bias, prescaler and divider_counters compared as cells (only the layout-only cells prescaler_fe, prescaler_logic and the gencell wrappers are flattened) |
 | extracted devices | 1553, flattened, parallel fingers counted apart (711 nfet_01v8, 104 special_nfet_01v8, 63 pfet_01v8, 674 pfet_01v8_hvt, 1 res_high_po_0p35) |
 | phase nets | 116.905 um of drawn centre line each (met2 85.0-93.4 including a tail of 0-6.4, met3 8.2-25.0, met4 6.9-15.3): equal in total, not per layer |
+| phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 53.3/50.7, p1 57.7/50.9, p2 57.5/51.0, p3 57.7/51.5, p4 57.3/50.4, p5 56.7/50.1, p6 57.6/51.1, p7 51.7/49.6 fF; effective spread max/min 1.038 (the end taps p0 and p7 have one neighbour track in the ILFD) |
 | flow time | 41-47 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.5 s LVS; 59 s in all with the ILFD and prescaler layouts reused |
 
-Known limits: the phase nets are matched in drawn length, not in extracted
-C per layer (no C extraction of the top in this flow); RFP and RFN run
+Known limits: the phase nets are matched in drawn length (equal in total, not
+per layer) and come out within 4 % in effective wiring C; RFP and RFN run
 ~154 um of met2 each, equal, from the ILFD down to the bottom edge; the
 whole divider has no RC-extracted bench of its own (the N = 519 chain of
 Lab 4 simulates the three blocks' extractions without the top wiring).
@@ -146,8 +147,8 @@ Symbols: `make_symbols.tcl` reads the ILFD's pins from
 first proposed; the symbol file is unchanged).
 
 `tests/test_lab5_divider.tcl`: the reference signs off (rows PASS, every
-own cell compared as a cell, eight equal phase lengths, the LVS netlist's
-pins = the symbol), and a planted fault (`tests/cases/lab5/plant_divider.tcl`,
+own cell compared as a cell, eight equal phase lengths, effective phase C
+within 10 %, the LVS netlist's pins = the symbol), and a planted fault (`tests/cases/lab5/plant_divider.tcl`,
 the p0 line cut 1 um at its net label between P0's stub and the ILFD tap)
 FAILs `divider_lvs` with a connectivity mismatch (netgen: net p0 loses
 prescaler/P0) while both DRC rows still PASS.
