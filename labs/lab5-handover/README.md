@@ -74,10 +74,12 @@ reference's, and otherwise routes them itself (`counters_flow.tcl -steps pnr`
 into its own folder).  The layout is handed over only
 when every sign-off row of that flow PASSes (ILFD: Magic and KLayout DRC 0,
 LVS match, dummies/guard ring, area; prescaler: both DRC decks 0, LVS match
-with sizes); otherwise the symbol and LEF rows FAIL with the flow's failing
+with sizes; divider: both DRC decks 0, hierarchical LVS match); otherwise the symbol and LEF rows FAIL with the flow's failing
 rows.  Two graders asking at once share one run (a lock file with the
 owner's pid).  Measured on the shared machine: ILFD flow 32 s, prescaler
-flow 118 s (OpenROAD 33 s, Magic 90 s with RC extraction).
+flow 118 s (OpenROAD 33 s, Magic 90 s with RC extraction); on 2026-12-16 at
+load ~10-15: ILFD 12-13 s, prescaler 69-85 s, whole divider 59-72 s with the
+others reused.
 
 Measured LEF / symbol check on this branch (Magic 8.3 `lef write`, read
 back with `lef read`; the reference graded with `-work build/grade/lab5ref`,
