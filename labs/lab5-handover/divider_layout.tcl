@@ -2,12 +2,14 @@
 # three signed-off block layouts and the wiring drawn here.
 #
 #   IVDL_OUTDIR=/abs/layoutdir IVDL_BLOCK_DIRS="/abs/ilfd/layout /abs/prescaler/layout" \
-#   IVDL_COUNTERS_GDS=/abs/6_final.gds \
+#   IVDL_COUNTERS_GDS=/abs/6_final.gds (6_final.def beside it: die, pins, straps) \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc divider_layout.tcl
 #
 # The .mag files of the ILFD (Lab 2 flow: ilfd, delaycell, ilfd_bias and their
 # device cells) and of the prescaler (Lab 3 flow: prescaler, prescaler_fe,
-# prescaler_logic and device cells) are copied from IVDL_BLOCK_DIRS.  The counters are read from the OpenROAD GDS; only the
+# prescaler_logic and device cells) are copied from IVDL_BLOCK_DIRS.  The
+# counters are read from the OpenROAD GDS (their die, pin and strap positions
+# from the DEF beside it); only the
 # routed cell divider_counters and its via cells are saved here: the
 # sky130_fd_sc_hd cells stay the kit's own (found on the magicrc path, as the
 # prescaler's logic uses them), never copied.
@@ -27,7 +29,9 @@
 #   ILFD            mirrored (taps face the bus), its met4 tap tracks extended
 #                   to their bus lines (via3/via2 down to met2)
 #   counters        under the prescaler: MC, fck (prescaler OUT -> clk) through
-#                   a met3 channel below the prescaler
+#                   a met3 channel below the prescaler; the wiring expects clk and
+#                   s[2:0] on the die's left edge, mc on top, out and rst_n (out
+#                   the lower) on the right, and stops with an error otherwise
 #   reset inverter  sky130_fd_sc_hd__inv_2 + tapvpwrvgnd_1 (kit cells by
 #                   reference): RST (prescaler, active high) -> rst_n (counters)
 #   supplies        VDD rail (met3) and VSS rail (met4) along the bottom; the
@@ -100,8 +104,46 @@ set xI [expr {-14.3 - 10.23}]
 set yI [expr {113.0 - 18.435}]
 box values 0 0 0 0
 getcell ilfd h child 0 0 parent [U $xI] [U $yI]
-# counters: die 50 x 50, lower-left at (xc, yc)
-set xc 4.0; set yc -58.0
+# counters: the routed die (DIEAREA of the flow's 6_final.def, beside the GDS),
+# lower-left at (xc, yc), 8 um under the prescaler; its pins and met4 supply
+# straps are read from the same DEF, so the wiring follows a re-routed block
+# as long as each pin stays on the edge the wiring expects
+proc def_read {def} {
+    set fh [open $def r]; set t [read $fh]; close $fh
+    regexp {UNITS DISTANCE MICRONS (\d+)} $t -> u
+    regexp {DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $t -> x0 y0 x1 y1
+    set d [dict create w [expr {($x1 - $x0) / double($u)}] h [expr {($y1 - $y0) / double($u)}] pins {} straps {}]
+    set i [string first "\nPINS " $t]; set j [string first "\nEND PINS" $t]
+    foreach {- n l a b c e px py} [regexp -all -inline {\n\s*- (\S+) \+ NET [^;]*?\+ LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)\s*\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) N ;} [string range $t $i $j]] {
+        set r [lmap {v o} [list $a $px $b $py $c $px $e $py] {expr {($v + $o) / double($u)}}]
+        dict set d pins $n [list $l {*}$r]
+    }
+    # met4 straps of the supplies: {x ybottom width}
+    set i [string first "\nSPECIALNETS " $t]; set j [string first "\nEND SPECIALNETS" $t]
+    regsub -all {\n\s*- } [string range $t $i $j] \x01 sec
+    foreach blk [split $sec \x01] {
+        if {![regexp {^\s*(VDD|VSS)\s} $blk -> net]} continue
+        foreach {- w x ya yb} [regexp -all -inline {met4 (\d+) \+ SHAPE STRIPE \( (\d+) (\d+) \) \( \S+ (\d+) \)} $blk] {
+            if {![dict exists $d straps $net]} {
+                dict set d straps $net [list [expr {$x / double($u)}] [expr {min($ya, $yb) / double($u)}] [expr {$w / double($u)}]]
+            }
+        }
+    }
+    return $d
+}
+set cdef [def_read [file join [file dirname [file normalize $::env(IVDL_COUNTERS_GDS)]] 6_final.def]]
+set CW [dict get $cdef w]; set CH [dict get $cdef h]
+# own coordinates of a pin's centre, checked against the edge the wiring expects
+proc cpin {name edge} {
+    global cdef CW CH
+    if {![dict exists $cdef pins $name]} { error "counters DEF has no pin $name" }
+    lassign [dict get $cdef pins $name] l x0 y0 x1 y1
+    set ok [dict get [dict create left [expr {$x0 <= 0.001}] right [expr {$x1 >= $CW - 0.001}] top [expr {$y1 >= $CH - 0.001}]] $edge]
+    if {!$ok} { error "counters pin $name is not on the $edge edge ($x0 $y0 $x1 $y1): divider_layout.tcl wires it there" }
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] $l]
+}
+foreach n {VDD VSS} { if {![dict exists $cdef straps $n]} { error "counters DEF has no met4 $n strap" } }
+set xc 4.0; set yc [expr {-8.0 - $CH}]
 box values 0 0 0 0
 getcell divider_counters child 0 0 parent [U $xc] [U $yc]
 select clear
@@ -171,9 +213,9 @@ hw metal3 $ysh [expr {-0.6 - 1.2 * 8 - 0.31}] 2.31 0.53
 v23v 2.0 $ysh
 
 # ---------------------------------------------------------------- supplies
-set yVDD -61.0; set yVSS -64.0; set ybot -66.0
+set yVDD [expr {$yc - 3.0}]; set yVSS [expr {$yc - 6.0}]; set ybot [expr {$yc - 8.0}]
 set xL [expr {$xI - 106.1 - 1.0}]
-set xRt 76.0
+set xRt [expr {max(76.0, $xc + $CW + 8.0)}]
 hw metal3 $yVDD $xL $xRt 2.0
 hw metal4 $yVSS $xL $xRt 2.0
 proc to_vdd {x} { v23v $x $::yVDD }
@@ -194,42 +236,51 @@ v12 $xsI $ysI
 hw metal2 $ysI [expr {$xsI - 0.16}] -12.05 0.3
 vw metal2 -12.2 [expr {$yVSS - 0.4}] [expr {$ysI + 0.15}] 0.6
 to_vss -12.2
-# counters: met4 straps (own x 18.63 VSS from y 5.2, 32.2 VDD from y 7.92, 1.6 wide) down
-R metal4 [expr {$xc + 18.63 - 0.8}] [expr {$yVSS - 1.0}] [expr {$xc + 18.63 + 0.8}] [expr {$yc + 5.2 + 0.5}]
-R metal4 [expr {$xc + 32.2 - 0.8}] [expr {$yVDD - 1.0}] [expr {$xc + 32.2 + 0.8}] [expr {$yc + 7.92 + 0.5}]
-foreach dx {-0.45 0.45} { C via3 [expr {$xc + 32.2 + $dx}] $yVDD 0.32 0.32 }
+# counters: met4 straps (DEF: x, lower end, width; 18.63 / 5.2 / 1.6 VSS and
+# 32.2 / 7.92 / 1.6 VDD in the reference) extended down to the rails
+lassign [dict get $cdef straps VSS] sx sy sw
+R metal4 [expr {$xc + $sx - $sw/2}] [expr {$yVSS - 1.0}] [expr {$xc + $sx + $sw/2}] [expr {$yc + $sy + 0.5}]
+lassign [dict get $cdef straps VDD] dx dy dw
+R metal4 [expr {$xc + $dx - $dw/2}] [expr {$yVDD - 1.0}] [expr {$xc + $dx + $dw/2}] [expr {$yc + $dy + 0.5}]
+foreach o {-0.45 0.45} { C via3 [expr {$xc + $dx + $o}] $yVDD 0.32 0.32 }
 
 # ---------------------------------------------------------------- logic wiring
 # prescaler pins (bottom edge, met2 stubs y -0.4..0.4)
 set xMC 20.93; set xRST 25.53; set xFCK 30.13
-# MC: counters' mc (top edge, own x 24.15, met2) -> prescaler MC; met3 at y -3
-set xmc [expr {$xc + 24.15}]
+# MC: counters' mc (top edge, met2; own x 24.15 in the reference) -> prescaler MC; met3 at y -3
+set xmc [expr {$xc + [lindex [cpin mc top] 0]}]
 vw metal2 $xMC -3.0 -0.2
 v23v $xMC -3.0
 hw metal3 -3.0 $xMC $xmc
 v23v $xmc -3.0
-vw metal2 $xmc [expr {$yc + 50.0 - 0.1}] -3.0
-R metal2 [expr {$xmc - 0.07}] [expr {$yc + 50.0 - 0.3}] [expr {$xmc + 0.07}] [expr {$yc + 50.0}]
-# fck: prescaler OUT -> counters clk (left edge, own y 32.98, met3); met3 at y -5, met2 down at x 3
+vw metal2 $xmc [expr {$yc + $CH - 0.1}] -3.0
+R metal2 [expr {$xmc - 0.07}] [expr {$yc + $CH - 0.3}] [expr {$xmc + 0.07}] [expr {$yc + $CH}]
+# fck: prescaler OUT -> counters clk (left edge, met3; own y 32.98); met3 at y -5, met2 down at x 3
 vw metal2 $xFCK -5.0 -0.2
 v23v $xFCK -5.0
 hw metal3 -5.0 3.0 $xFCK
 v23v 3.0 -5.0
-set yclk [expr {$yc + 32.98}]
+set yclk [expr {$yc + [lindex [cpin clk left] 1]}]
 vw metal2 3.0 $yclk -5.0
 v23v 3.0 $yclk
 hw metal3 $yclk 3.0 [expr {$xc + 0.4}]
-# S0..S2: counters' left edge (own y 22.1 20.74 23.46, met3) -> met2 down to the bottom edge
+# S0..S2: counters' left edge (met3; own y 22.1 20.74 23.46) -> met2 down to the
+# bottom edge; the lowest pin takes the line nearest the block, so no stub
+# crosses another line's via
 set pinx {}
-foreach {name own x} {S0 22.1 -1.3 S1 20.74 -0.5 S2 23.46 -2.1} {
+set sl [lsort -real -index 1 [lmap i {0 1 2} {list S$i [lindex [cpin s\[$i\] left] 1]}]]
+foreach e $sl x {-0.5 -1.3 -2.1} {
+    lassign $e name own
     set y [expr {$yc + $own}]
     hw metal3 $y $x [expr {$xc + 0.4}]
     v23v $x $y
     vw metal2 $x $ybot $y
     dict set pinx $name $x
 }
-# reset inverter row (tap + inv_2, kit cells), right of the counters
-set xt 56.0; set yr -41.98
+# reset inverter row (tap + inv_2, kit cells), right of the counters, its output
+# (Y contact 2.0 um above the row) level with rst_n (right edge, own y 18.02)
+set yrst [expr {$yc + [lindex [cpin rst_n right] 1]}]
+set xt [expr {$xc + $CW + 2.0}]; set yr [expr {$yrst - 2.0}]
 box values 0 0 0 0
 getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [U $xt] [U $yr]
 getcell sky130_fd_sc_hd__inv_2 child 0 0 parent [U [expr {$xt + 0.46}]] [U $yr]
@@ -240,7 +291,7 @@ set xA [expr {$xi + 0.27}]; set yA [expr {$yr + 1.2}]
 C mcon $xA $yA 0.17 0.17
 C metal1 $xA $yA 0.29 0.35
 v12 $xA $yA
-set xRl 58.3
+set xRl [expr {$xt + 2.3}]
 hw metal2 $yA [expr {$xA - 0.16}] $xRl 0.3
 # Y (li column 0.605..0.855, up to y 2.465): mcon, met1, via1, via2 -> met3 left to rst_n
 set xY [expr {$xi + 0.73}]; set yY [expr {$yr + 2.0}]
@@ -249,9 +300,7 @@ C metal1 $xY $yY 0.29 0.35
 v12 $xY $yY
 C metal2 $xY $yY 0.32 0.5
 v23h $xY $yY
-set yrst [expr {$yc + 18.02}]
-if {abs($yrst - $yY) > 0.001} { error "inverter output y $yY != rst_n pin y $yrst" }
-hw metal3 $yY [expr {$xc + 50.0 - 0.4}] $xY
+hw metal3 $yY [expr {$xc + $CW - 0.4}] $xY
 # RST: the line at x 58.3 from the bottom edge up to y -2, met3 left to the prescaler's RST
 vw metal2 $xRl $ybot -2.0
 v23v $xRl -2.0
@@ -259,21 +308,24 @@ hw metal3 -2.0 $xRST $xRl
 v23v $xRST -2.0
 vw metal2 $xRST -2.0 -0.2
 dict set pinx RST $xRl
-# OUT: counters' out (right edge, own y 16.66) -> met3 right to x 54.6, met2 down
-set yout [expr {$yc + 16.66}]
-hw metal3 $yout [expr {$xc + 50.0 - 0.4}] 54.6
-v23v 54.6 $yout
-vw metal2 54.6 $ybot $yout
-dict set pinx OUT 54.6
+# OUT: counters' out (right edge, met3; own y 16.66) -> met3 right, met2 down
+set yout [expr {$yc + [lindex [cpin out right] 1]}]
+if {$yout > $yrst - 0.8} { error "counters out (y $yout) not below rst_n (y $yrst): divider_layout.tcl wires out under the reset inverter" }
+set xo [expr {$xc + $CW + 0.6}]
+hw metal3 $yout [expr {$xc + $CW - 0.4}] $xo
+v23v $xo $yout
+vw metal2 $xo $ybot $yout
+dict set pinx OUT $xo
 # inverter row supplies: VPWR (met1, y yr+2.72) and VGND (y yr) extended left, leads down
-hw metal1 [expr {$yr + 2.72}] 55.0 $xt 0.48
-hw metal1 $yr 55.6 $xt 0.48
-v12 55.2 [expr {$yr + 2.72}]
-vw metal2 55.2 [expr {$yVDD - 0.4}] [expr {$yr + 2.72}] 0.3
-to_vdd 55.2
-v12 55.8 $yr
-vw metal2 55.8 [expr {$yVSS - 0.4}] $yr 0.3
-to_vss 55.8
+set xp [expr {$xc + $CW + 1.2}]; set xg [expr {$xc + $CW + 1.8}]
+hw metal1 [expr {$yr + 2.72}] [expr {$xp - 0.2}] $xt 0.48
+hw metal1 $yr [expr {$xg - 0.2}] $xt 0.48
+v12 $xp [expr {$yr + 2.72}]
+vw metal2 $xp [expr {$yVDD - 0.4}] [expr {$yr + 2.72}] 0.3
+to_vdd $xp
+v12 $xg $yr
+vw metal2 $xg [expr {$yVSS - 0.4}] $yr 0.3
+to_vss $xg
 # RF: ILFD pins (own x 39.15 RFP, 27.6 RFN at y -6.2, met2), mirrored, straight down
 foreach {name own} {RFP 39.15 RFN 27.6} {
     set x [expr {$xI - $own}]
@@ -283,7 +335,7 @@ foreach {name own} {RFP 39.15 RFN 27.6} {
 
 # internal nets named as in divider.spice (on this cell's own wiring)
 foreach {name x y layer} [list MC [expr {($xMC + $xmc) / 2}] -3.0 metal3 FCK 10.0 -5.0 metal3 \
-                              RSTN [expr {$xc + 51.0}] $yY metal3] {
+                              RSTN [expr {$xc + $CW + 1.0}] $yY metal3] {
     box values [U $x] [U $y] [U $x] [U $y]
     label $name c $layer
     select clear
