@@ -98,10 +98,52 @@ proc hw {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+
 # ---------------------------------------------------------------- blocks
 box values 0 0 0 0
 getcell prescaler child 0 0 parent 0 0
-# ILFD, mirrored: its tap tracks end at x = -8.025 (own coordinates) on the
-# left; mirrored they end at +8.025, the ring's outer edge at +10.23
-set xI [expr {-14.3 - 10.23}]
-set yI [expr {113.0 - 18.435}]
+# ILFD, mirrored: its tap tracks (met4, pins o1p..o4n at their left ends in
+# its own coordinates) face the bus.  Its labels and met1 come from ilfd.mag,
+# its extent from Magic (placed mirrored at the origin, then where it goes):
+# the ring's outer edge 14.3 um left of the prescaler, tap o1p at y 113
+proc mag_read {file} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    set labels {}; set m1 {}; set layer ""
+    foreach line [split $t \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer eq "metal1" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend m1 [lmap v [list $a $b $c $d] {expr {$v / 200.0}}]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> l a b c d n]} {
+            dict set labels $n [list $l [expr {($a + $c) / 400.0}] [expr {($b + $d) / 400.0}]]
+        }
+    }
+    return [dict create labels $labels m1 $m1]
+}
+set IL [mag_read [file join $outdir ilfd.mag]]
+proc ilab {name} {
+    if {![dict exists $::IL labels $name]} { error "ilfd.mag has no label $name" }
+    return [lrange [dict get $::IL labels $name] 1 2]
+}
+# a point (own um) on the ILFD's own met1, or an error: the supply vias below
+# land on its rails near their left ends
+proc on_m1 {x y what} {
+    foreach r [dict get $::IL m1] {
+        lassign $r a b c d
+        if {$x - 0.16 >= $a - 1e-6 && $x + 0.16 <= $c + 1e-6 && $y >= $b - 1e-6 && $y <= $d + 1e-6} { return }
+    }
+    # the rail may be drawn as abutting strips: accept the centre point on met1
+    foreach r [dict get $::IL m1] {
+        lassign $r a b c d
+        if {$x >= $a && $x <= $c && $y >= $b && $y <= $d} { return }
+    }
+    error "ILFD layout changed: no met1 of its $what at ($x, $y) (own um); divider_layout.tcl lands a via there"
+}
+box values 0 0 0 0
+getcell ilfd h child 0 0 parent 0 0
+select cell ilfd_0
+lassign [lmap v [box values] {expr {$v / 200.0}}] IL0 - IR0 -
+delete
+select clear
+lassign [ilab o1p] - ty0
+set xI [expr {-14.3 - $IR0}]
+set yI [expr {113.0 - $ty0}]
 box values 0 0 0 0
 getcell ilfd h child 0 0 parent [U $xI] [U $yI]
 # counters: the routed die (DIEAREA of the flow's 6_final.def, beside the GDS),
@@ -153,9 +195,14 @@ select clear
 proc yP {k} { expr {41.5 + 21.5 * $k} }
 proc yN {k} { expr {42.5 + 21.5 * $k} }
 set xpad 2.9
-# ILFD taps: p_k at y (tap track k of the mirrored array), track end x
-proc ytap {k} { expr {$::yI + 18.435 + $k} }
-set xtap_end [expr {$xI + 8.025}]
+# ILFD taps: p_k = o1p o2p o3p o4p o1n o2n o3n o4n; y of its pin, x of the pin's
+# centre (mirrored), where the met4 extension starts (on the track)
+set taps {o1p o2p o3p o4p o1n o2n o3n o4n}
+proc ytap {k} { expr {$::yI + [lindex [ilab [lindex $::taps $k]] 1]} }
+set xtap_end [expr {$xI - [lindex [ilab o1p] 0]}]
+foreach k {0 1 2 3 4 5 6 7} {
+    if {abs($xI - [lindex [ilab [lindex $taps $k]] 0] - $xtap_end) > 0.001} { error "ILFD tap pins not in one column" }
+}
 # slots: shields at -0.6 - 1.2j (j = 0..8), lines at -1.2 - 1.2m (m = 0..7);
 # the phases with the longer vertical run (p0..p3: 87 um) nearest the prescaler
 array set XL {}
@@ -183,7 +230,7 @@ foreach k {0 1 2 3 4 5 6 7} {
     set ytop [expr {max($ytop, $hi + $tail)}]
     # ILFD tap: met4 from the track end to the line, via3 + via2 down
     set yt [ytap $k]
-    hw metal4 $yt [expr {$xtap_end - 0.2}] $x
+    hw metal4 $yt $xtap_end $x
     v34 $x $yt
     v23v $x $yt
     # stubs to P_k and N_(k+4): via2 on the line, met3 to the pin, via2 on the pin track
@@ -214,7 +261,7 @@ v23v 2.0 $ysh
 
 # ---------------------------------------------------------------- supplies
 set yVDD [expr {$yc - 3.0}]; set yVSS [expr {$yc - 6.0}]; set ybot [expr {$yc - 8.0}]
-set xL [expr {$xI - 106.1 - 1.0}]
+set xL [expr {$xI + $IL0 - 1.0}]
 set xRt [expr {max(76.0, $xc + $CW + 8.0)}]
 hw metal3 $yVDD $xL $xRt 2.0
 hw metal4 $yVSS $xL $xRt 2.0
@@ -226,8 +273,10 @@ vw metal2 2.0 [expr {$yVSS - 0.4}] 2.5 0.4
 to_vdd 0.8; to_vss 2.0
 # ILFD (mirrored): VDD rail end (own x -7.725..-7.4, y 17.25), VSS rail (own y 0) inside
 # the ring; via1 up, met2 out over the ring; VSS lead met2 at x -12.2, VDD lead met3 at -13.4
-set xvI [expr {$xI + 7.55}]; set yvI [expr {$yI + 17.25}]
-set xsI [expr {$xI + 8.6}];  set ysI $yI
+on_m1 -7.55 [lindex [ilab VDD] 1] "VDD rail"
+on_m1 -8.6 [lindex [ilab VSS] 1] "VSS rail"
+set xvI [expr {$xI + 7.55}]; set yvI [expr {$yI + [lindex [ilab VDD] 1]}]
+set xsI [expr {$xI + 8.6}];  set ysI [expr {$yI + [lindex [ilab VSS] 1]}]
 v12 $xvI $yvI
 hw metal2 $yvI [expr {$xvI - 0.16}] -13.4 0.3
 v23v -13.4 $yvI
@@ -326,10 +375,11 @@ to_vdd $xp
 v12 $xg $yr
 vw metal2 $xg [expr {$yVSS - 0.4}] $yr 0.3
 to_vss $xg
-# RF: ILFD pins (own x 39.15 RFP, 27.6 RFN at y -6.2, met2), mirrored, straight down
-foreach {name own} {RFP 39.15 RFN 27.6} {
-    set x [expr {$xI - $own}]
-    vw metal2 $x $ybot [expr {$yI - 6.2}]
+# RF: ILFD pins (met2; own x 39.15 RFP, 27.6 RFN at y -6.2), mirrored, straight down
+foreach name {RFP RFN} {
+    lassign [ilab $name] ox oy
+    set x [expr {$xI - $ox}]
+    vw metal2 $x $ybot [expr {$yI + $oy}]
     dict set pinx $name $x
 }
 

@@ -108,7 +108,10 @@ routed netlist, `openroad write_verilog -include_pwr_gnd` through
 writes the LVS source (kit cells, leaf, bias, array, prescaler, counters,
 divider).
 
-Layout (`divider_layout.tcl`, floorplan in its header): the prescaler as
+Layout (`divider_layout.tcl`, floorplan in its header; the ILFD's tap, RF and
+supply positions are read from its labels in `ilfd.mag`, the counters' die,
+pins and straps from the routed DEF, so a re-drawn block moves the wiring with
+it or stops the script with the reason): the prescaler as
 Lab 3 draws it; left of it a bus of eight vertical met2 phase lines, each
 between two VSS met2 shields (1.2 um pitch), met3 stubs to the P/N pins; the
 ILFD mirrored so that its met4 tap tracks face the bus, docked at the middle
@@ -133,7 +136,7 @@ at load ~15):
 | KLayout sky130A_mr.drc, feol/beol/offgrid/floating_met | 0 items |
 | netgen LVS | `Circuits match uniquely`, no property errors; the top has 4 instances and 22 nets; divider, ilfd, delaycell, ilfd_bias, prescaler and divider_counters compared as cells (only the layout-only cells prescaler_fe, prescaler_logic and the gencell wrappers are flattened) |
 | extracted devices | 1553, flattened, parallel fingers counted apart (711 nfet_01v8, 104 special_nfet_01v8, 63 pfet_01v8, 674 pfet_01v8_hvt, 1 res_high_po_0p35) |
-| phase nets | 116.905 um of drawn centre line each (met2 85.0-93.4 including a tail of 0-6.4, met3 8.2-25.0, met4 6.9-15.3): equal in total, not per layer |
+| phase nets | 117.405 um of drawn centre line each, from the ILFD's tap pin to the prescaler's two pins (met2 85.0-93.4 including a tail of 0-6.4, met3 8.2-25.0, met4 7.4-15.8): equal in total, not per layer |
 | phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 53.3/50.7, p1 57.7/50.9, p2 57.5/51.0, p3 57.7/51.5, p4 57.3/50.4, p5 56.7/50.1, p6 57.6/51.1, p7 51.7/49.6 fF; effective spread max/min 1.038 (the end taps p0 and p7 have one neighbour track in the ILFD) |
 | flow time | 41-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.3-1.5 s LVS; 49-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused |
 
