@@ -138,7 +138,7 @@ at load ~15):
 | extracted devices | 1553, flattened, parallel fingers counted apart (711 nfet_01v8, 104 special_nfet_01v8, 63 pfet_01v8, 674 pfet_01v8_hvt, 1 res_high_po_0p35) |
 | phase nets | 117.405 um of drawn centre line each, from the ILFD's tap pin to the prescaler's two pins (met2 85.0-93.4 including a tail of 0-6.4, met3 8.2-25.0, met4 7.4-15.8): equal in total, not per layer |
 | phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 53.3/50.7, p1 57.7/50.9, p2 57.5/51.0, p3 57.7/51.5, p4 57.3/50.4, p5 56.7/50.1, p6 57.6/51.1, p7 51.7/49.6 fF; effective spread max/min 1.038 (the end taps p0 and p7 have one neighbour track in the ILFD) |
-| flow time | 41-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.3-1.5 s LVS; 46-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused |
+| flow time | 36-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.1-1.5 s LVS; 46-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused |
 
 Known limits: the phase nets are matched in drawn length (equal in total, not
 per layer) and come out within 4 % in effective wiring C; RFP and RFN run
