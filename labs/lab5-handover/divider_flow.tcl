@@ -142,7 +142,7 @@ timed magic {
 set llog [file join $work magic layout magic.log]
 if {[file exists $llog]} {
     set lt [slurp $llog]
-    foreach l [regexp -all -inline -line {^PHASE_LEN .*$} $lt] { puts "INFO  $l" }
+    foreach l [regexp -all -inline -line {^(?:PHASE|RF)_LEN .*$} $lt] { puts "INFO  $l" }
     if {[regexp -line {^LAYOUT_ERROR (.*)$} $lt -> e]} { fail_all $e }
 }
 if {![dict get $m ok]} { fail_all [dict get $m reason] }
@@ -237,6 +237,11 @@ if {[dict get $m lvs_spice] eq ""} {
         if {[regexp "Subcircuit summary:\[^\n\]*\n(?:\[^\n\]*\n){0,3}?\[^\n\]*Circuit 1: $c \\M" $rep] ||
             [regexp "Circuit 1: $c\\s+\\|Circuit 2: $c\\M" $rep]} { lappend matched $c }
     }
+    # what netgen flattened (cells of one side only): own cells would be a FAIL above
+    set fl [lsort -unique [lmap {- c} [regexp -all -inline {Flattening unmatched subcell (\S+)} $rep] {set c}]]
+    set wr [lsearch -all -inline -regexp $fl {^sky130_fd_pr__.*_[0-9A-Z]{6}$}]
+    set other [lmap c $fl { if {$c in $wr} continue; set c }]
+    puts "INFO  netgen flattened (unmatched, one side only): [join $other {, }] and [llength $wr] kit device wrappers (gencell)"
     ivdl::rows::row divider_lvs [dict get $v verdict] "layout vs labs/lab4-divider/reference/divider.spice (hierarchical)" \
         [expr {[dict get $v verdict] eq "match" ? "top $dev devices, pins and sizes; cells compared: [join $matched {, }]" : [join [dict get $v reasons] "; "]}]
 }

@@ -380,6 +380,7 @@ foreach name {RFP RFN} {
     lassign [ilab $name] ox oy
     set x [expr {$xI - $ox}]
     vw metal2 $x $ybot [expr {$yI + $oy}]
+    puts [format "RF_LEN %s %.3f met2 (from the ILFD pin down to the bottom edge)" $name [expr {$yI + $oy - $ybot}]]
     dict set pinx $name $x
 }
 

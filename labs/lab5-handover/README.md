@@ -134,7 +134,8 @@ at load ~15):
 | size | 207.63 x 298.58 um = 61995 um2 (0.0620 mm2; the prescaler's height and the ILFD's width set it: the area above and below the ILFD is empty) |
 | Magic drc(full) | 0 |
 | KLayout sky130A_mr.drc, feol/beol/offgrid/floating_met | 0 items |
-| netgen LVS | `Circuits match uniquely`, no property errors; the top has 4 instances and 22 nets; divider, ilfd, delaycell, ilfd_bias, prescaler and divider_counters compared as cells (only the layout-only cells prescaler_fe, prescaler_logic and the gencell wrappers are flattened) |
+| netgen LVS | `Circuits match uniquely`, no property errors; the top has 4 instances and 22 nets; divider, ilfd, delaycell, ilfd_bias, prescaler and divider_counters compared as cells (netgen flattens only cells of one side: prescaler_fe, prescaler_logic and 27 kit device wrappers of the gencells) |
+| RF inputs | RFP and RFN 154.360 um of met2 each, from the ILFD's pins straight down to the bottom edge |
 | extracted devices | 1553, flattened, parallel fingers counted apart (711 nfet_01v8, 104 special_nfet_01v8, 63 pfet_01v8, 674 pfet_01v8_hvt, 1 res_high_po_0p35) |
 | phase nets | 117.405 um of drawn centre line each, from the ILFD's tap pin to the prescaler's two pins (met2 85.0-93.4 including a tail of 0-6.4, met3 8.2-25.0, met4 7.4-15.8): equal in total, not per layer |
 | phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 53.3/50.7, p1 57.7/50.9, p2 57.5/51.0, p3 57.7/51.5, p4 57.3/50.4, p5 56.7/50.1, p6 57.6/51.1, p7 51.7/49.6 fF; effective spread max/min 1.038 (the end taps p0 and p7 have one neighbour track in the ILFD) |
@@ -142,7 +143,7 @@ at load ~15):
 
 Known limits: the phase nets are matched in drawn length (equal in total, not
 per layer) and come out within 4 % in effective wiring C; RFP and RFN run
-~154 um of met2 each, equal, from the ILFD down to the bottom edge; the
+154.36 um of met2 each (equal) from the ILFD down to the bottom edge; the
 whole divider has no RC-extracted bench of its own (the N = 519 chain of
 Lab 4 simulates the three blocks' extractions without the top wiring).
 
