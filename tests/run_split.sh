@@ -7,11 +7,14 @@
 # test_lab1 runs first in runner A: it is done long before test_lab5 (runner B, last)
 # looks for the leaf layout it leaves in build/cases/lab1.  Split measured on 2 cores
 # (2026-12-16, shared machine): A 2586 s + lab1 465 s, B 3481 s - lab1.
+# test_lab5_divider runs after test_lab5 in B: it reuses the whole-divider layout the
+# hand-over drew there (by its key) and adds 48-55 s (the planted fault's run); the
+# divider's own flow adds 46-59 s to test_lab5 on a fresh build.
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
 a="tests/test_lab1.tcl tests/test_bad_input.tcl tests/test_lab3.tcl tests/test_lib.tcl"
-b="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl"
+b="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
 # each runner gets half the cores for its own ngspice pool (unless IVDL_JOBS is set), so
 # that the two never oversubscribe the machine and per-job timeouts keep their meaning
 if [ -z "${IVDL_JOBS:-}" ]; then
