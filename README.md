@@ -95,21 +95,27 @@ than `make` (which grades every reference in its full form):
   transistor-level prescaler + counters count at N = 512 and 519 is in CI
   through test_lab5 (Verilog vs ngspice sequence).
 
-Measured on 2 cores (`taskset -c 0,1`, `IVDL_JOBS=2`, a clean clone, other
-jobs on the other cores), stage by stage (sum of test times):
+Measured on 2 cores: a clean clone of 3eb7a5b, `CI=true taskset -c 0,1 bash .ci/run`
+(2026-12-16; `nproc` is 2 under the mask, so each runner has one ngspice job),
+with the other six cores busy with other simulations (load 6-14): **2769 s
+(46 min 9 s), 148 passed, 0 failed**; runner A 2769 s, runner B 2589 s.  On all
+8 cores the CI of the previous landing took 1957 s (the CI report of that
+stop; its tree had Lab 2's older leaf).
 
-| stage | 2 cores |
-|---|---|
-| test_bad_input.tcl | 501 s with 26 cases (Labs 1, 3); 59 cases (Labs 1-5) now: 713 s against 1263 s for the old 26, both on the shared machine at load ~9 with one job, so about 280 s on 2 cores (Lab 1's grader is 600 s of it: it runs the leaf's layout flow and benches even on a broken netlist) |
-| test_lab1.tcl | 370 s |
-| test_lab2.tcl | 827 s with the known-bad case at three fins (now one) |
-| test_lab2_layout.tcl | 124 s |
-| test_lab4.tcl (RTL, gate, P&R, one RC-extracted counters transient; chain in make) | 113 s before the rcx step; 216 s with it (IVDL_JOBS=1, machine load ~10 of 8 cores); 245 s with the known-bad extraction (34.5 s of it: one rcx transient on the broken netlist, which stops early; `taskset -c 0,1`, IVDL_JOBS=2, load ~12) |
-| test_lab5_divider.tcl (the whole divider: reference sign-off, one planted fault) | 48 s, 49.5 s and 55.0 s in three runs (`taskset -c 2,3`, IVDL_JOBS=2, machine load ~6-15, 2026-12-16): 0-1.1 s for the reference (the hand-over's run that test_lab5 made, reused by its key) + 47-55 s for the p0-opened layout (a separate run of the flow: Magic 35.5 s, KLayout 8.9 s, LVS 0.9 s); in runner B after test_lab5; run alone, with the divider drawn fresh (ILFD, prescaler and the counters' GDS reused), 94 s (50 s + 44 s) |
-| test_lab5.tcl | 278 s for the reference; 562 s for the file on the shared machine (2 jobs), of which the ILFD, prescaler and leaf sign-off flows the hand-over runs are ~170 s on a fresh build (cached while their sources do not change); with the whole divider (issue 7) 491 s, 536 s, 364 s and 336 s for the file in four runs (`taskset -c 2,3`, IVDL_JOBS=2, load ~15, ~10, ~6 and ~6; ILFD/prescaler/leaf reused, fresh ngspice sequence), of which the divider's flow, drawn fresh, 58.9 s, 49.0 s, 46.3 s and 47.9 s (the counters' GDS reused from the Lab 4 run) |
-| test_lab3.tcl, reference at 2.0 GHz x tt/ss/ff | 348 s (3 jobs on other cores), before the per-phase converters |
-| test_lab3.tcl after the per-phase converters (reference 1001 s, known-bad 283 s, layout + extracted bench 169 s, faults 91 s) | 1535 s with IVDL_JOBS=2 on a machine at load 9-12; with one job per runner the reference's three transients run in series (tt 456 s, ss 416 s, ff ~700 s, measured one at a time) |
-| the whole `make test` | 3481 s (58 min) on a clean clone, `taskset -c 0,1 .ci/run`, 2026-12-16, with other sessions' jobs (4-6) on the same machine: runner A (bad inputs, Lab 3, lib) 2586 s, runner B (Lab 1, 2, 2 layout, 4, faults, 5) 3481 s; 124 passed, 12 failed (8 bad-input rows list and the Lab 5 count tolerance, both fixed after the run).  Test times summed per stage: bad inputs 504, Lab 3 1892, Lab 1 465, Lab 2 1050, Lab 2 layout 101, Lab 4 294, faults 146, Lab 5 ~1100 (two 460-520 s transistor-level sequences).  Lab 1 then moved to runner A to balance the runners (~3050 / ~3020 s at that load); the quiet 2-core time of this tree is not yet measured |
+| stage | runner | 2 cores (s) | what dominates |
+|---|---|---|---|
+| test_lab1.tcl | A | 508 | the reference grade (three corners, 30-run MC, leaf layout and RC extraction) and five known-bad leaves |
+| test_bad_input.tcl | A | 549 | 59 cases; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
+| test_lab3.tcl | A | 1707 | the reference at 2.0 GHz x tt/ss/ff in series (tt ~456, ss ~416, ff ~700), known-bad cases, the layout with its extracted bench (99 s), layout faults |
+| test_lib.tcl | A | 5 | |
+| test_lab2.tcl | B | 1069 | the known-bad case at 1.6/2.4 GHz RC-extracted; the reference's grade only in the full form |
+| test_lab2_layout.tcl | B | 102 | |
+| test_lab4.tcl | B | 317 | RTL, gate, P&R, one RC-extracted counters transient and the known-bad extraction |
+| test_faults.tcl | B | 231 | |
+| test_lab5.tcl | B | 870 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
+| test_lab5_divider.tcl (landed after this run) | B | 48-55 | the planted-fault layout's flow; the divider's own flow (46-59 s) runs inside test_lab5 |
+
+With the whole divider, runner B comes to about 2700 s on this load.
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
