@@ -78,8 +78,7 @@ than `make` (which grades every reference in its full form):
   rows; the full form bisects both tt edges, schematic and RC-extracted: the
   reference's grade took 2135 s with IVDL_JOBS=4 on the shared machine).
   The CI short form of test_lab2 (template, ideal element, the known-bad case
-  at 1.6/2.4 GHz) took 279 s with IVDL_JOBS=2 on the shared machine (not
-  taskset-measured).
+  at 1.6/2.4 GHz) took 1069 s on 2 cores with one job (table below).
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
   the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt, each
   with only the MC points that show its fault.  The reference layout run
