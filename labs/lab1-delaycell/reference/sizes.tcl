@@ -16,19 +16,19 @@ set sizes {
 set derived {
     gain_min 1.414
     gain_target 2
-    gain_est 2.129
+    gain_est 2.13
     f0_target 2.5e+08
     f0_est 2.5e+08
     i_t 0.0001288
-    i_cell 0.0002576
-    i_ilfd 0.00103
+    i_cell 0.0002577
+    i_ilfd 0.001031
     r_load 1449
     c_node 4.952e-14
     c_wire 2e-14
     vsw 0.7
-    vbp_tt 0.5734
-    vbn_tt 0.8138
-    i_tdc 3.006e-05
+    vbp_tt 0.5743
+    vbn_tt 0.8139
+    i_tdc 3.009e-05
     i_inj 9.874e-05
     latch_ratio 1.0
     vrf_dc 0.8
