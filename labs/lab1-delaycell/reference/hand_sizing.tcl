@@ -17,8 +17,9 @@
 #       the low lock edge (a fast ring races through a stage within one input cycle).
 #       Measured choice: see latch_ratio below.
 #     - loads: PMOS M7/M8 in triode, gate VBP from the array's bias (a constant-gm cell whose
-#       PMOS diode has the loads' L: Vov_load = 1/(k'p S1 R_poly), so the triode conductance
-#       k'p S_L Vov follows the poly resistor).  L = 0.15: the lowest |Vtp|, the most overdrive
+#       PMOS diode is near the loads' L: Vov_load ~ 1/(k'p S1 R_poly), so the triode conductance
+#       k'p S_L Vov follows the poly resistor; the diode's L is 0.18, not 0.15, so that the
+#       loads' large-signal conductance does not rise when hot: Lab 2 ilfd_bias.spice header).  L = 0.15: the lowest |Vtp|, the most overdrive
 #       left at 1.62 V.  Weak diodes M5/M6 only clamp the low level.
 #     - tails: DC mirror tails MT (gate VBN, same L as the bias mirror) set a floor of the
 #       pair current; the injection devices MB (RF 0.8 V DC +- 0.5 V, antiphase) carry the
@@ -65,7 +66,7 @@ set arf 0.5
 set l_in 0.15    ;# input/latch pair L: minimum -- least gate C per gm; the node C is the array's
                   ;# wiring and the mux load (measured), not the pairs' gates
 set l_p  0.15    ;# triode load L: minimum -- lowest |Vtp|, most triode overdrive at 1.62 V;
-                  ;# the bias diode (ilfd_bias MP1) has the same L, so the loads track it
+                  ;# the bias diode (ilfd_bias MP1, L 0.18) is near it, so the loads track it
 set l_d  1.0     ;# clamp diode L: long and narrow (0.42) -> weak, only limits the low level
 set l_b  0.15    ;# injection L: minimum, largest current per gate C at the RF swing
 set l_t  1.0     ;# DC tail L: the bias mirror's L (ilfd_bias MN2, VBN) -> MT mirrors it

@@ -17,9 +17,11 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
   pairs M1/M2 2/0.15 (nf 2), latch M3/M4 1/0.15 (nf 2, half of pair 1), loads M7/M8 3/0.15,
   injection MB1/MB2 8/0.15 (nf 2), DC mirror tails MT1/MT2 4/1 (gate VBN, mirror of the bias
   cell's MN2 4/1).  The layout follows sizes.tcl (leaf script unchanged).
-- Bias (`ilfd_bias.spice`): same device list and nets; MP1/MP2 now L = 0.15 (the loads' L, so
-  VBP tracks them; VBP 0.57 V at tt, 0.21-0.93 V over the 16 PVT points).  VBN now sets a
-  real share of the leaf's tail current (MT1/MT2 were minimum placeholders before).
+- Bias (`ilfd_bias.spice`): same device list and nets; MP1/MP2 at L = 0.18 (W 0.60 / 2.40),
+  R1 l = 8.43, MN1/MN2 3.27/1 (issue 4: at the loads' L = 0.15 the loads' large-signal
+  conductance rose 20 % at ss/1.62 V/125 C and the array locked /7 there at 1.8 GHz; the bias
+  header says why L = 0.18 holds it; VBP 0.574 V and VBN 0.814 V at tt as before).  VBN sets
+  a real share of the leaf's tail current (MT1/MT2 were minimum placeholders before).
 - Benches include, in order: `delaycell.spice`, `ilfd_bias.spice`, `ilfd.spice` (or the
   extracted `ilfd` netlist in place of the last two).
 
