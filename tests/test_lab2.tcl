@@ -12,10 +12,11 @@ proc grade_lab2 {dir args} {
 # Rows of the reference that FAIL today, each an open design problem (handout.md, "State"):
 # the test pins the list exactly: a fix must remove its line, a new failure fails the test.
 # Graded at typical (IVDL_CORNERS=typical: lock checked at the row's edges 1.6 and 2.4 GHz),
-# the PVT rows are "not measured" FAILs, one per view.  The leaf re-sized for the Lab 3
-# converter load (latch as wide as pair 1, loads 5/0.15) locks /8 at tt on the RC-extracted
-# array over 1.4-2.4 GHz (not 1.3, not 2.45); the common band over PVT is open on its own
-# (ss/1.62 V/125 C locks /7 at 1.8 GHz; handout.md, "State").
+# the PVT rows are "not measured" FAILs, one per view: the two lines below are those, not design
+# failures.  With the bias diode at L = 0.18 (issue 4) the RC-extracted array locks /8 at all four
+# bounding points (ss/sf 1.62 V 125 C, ff/fs 1.98 V -40 C) at 1.8, 2.0 and 2.2 GHz, the short
+# form's common-band points (before: ss/1.62 V/125 C locked /7 at 1.8 GHz), and at tt over
+# 1.6-2.4 GHz (handout.md, "State"); `make` (full form, all 16 points) grades the row itself.
 set lab2_known_open {
     {ilfd_common_band {schematic + 40 fF/phase parasitic estimate}}
     {ilfd_common_band RC-extracted}

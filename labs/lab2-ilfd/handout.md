@@ -35,7 +35,10 @@ the lock range is wide (`/work/shared/design-evidence.md`, Lab 1 hand analysis s
 reference `ilfd_bias` is a constant-gm (beta-multiplier) cell with a `res_high_po` reference:
 VBP = VDD − Vsg of a PMOS diode whose overdrive is set by the resistor, so the loads' Vsg no
 longer follows VDD; at the slow corners VBP runs into its floor and the loads are fully on.
-A start-up branch leaves the zero-current state.  No IREF pin is needed.
+A start-up branch leaves the zero-current state.  No IREF pin is needed.  The diode pair MP1/MP2
+is at L = 0.18, a little longer than the loads (0.15): at the loads' own L the constant-gm
+cell holds the loads' small-signal conductance, not the large-signal one they work at, and the
+hot slow corner ran fast (State, "The bias diode at L = 0.18").
 
 ## Benches (`benches/`)
 
@@ -82,7 +85,71 @@ all 16 points (extracted), schematic at tt and the four bounding points, MC 8 se
 
 ## State of the reference (measured on this machine)
 
-### The leaf re-sized for the converter load (the current reference)
+### The bias diode at L = 0.18 (issue 4: the hot slow corner; the current reference)
+
+With the re-sized leaf (next section) 11 of the 12 bounding points locked; ss/1.62 V/125 °C at
+1.8 GHz raced to /7.  On the reference RC netlist it locked at 2.35 GHz (0.44 %) but not at
+1.9 GHz (258.6 MHz): its band sat above the others'.  Why it runs fast there:
+
+- The constant-gm bias holds the loads' small-signal conductance k'p S Vov (Vsd → 0).  The loads
+  work at a large Vsd (0.35 V at balance), where g = k'p S (Vov − Vsd/2): where k'p is low
+  (hot, slow PMOS) the subtracted term shrinks and the loads get stronger.  Measured with
+  `tclsh tools/ilfd_bias_op.tcl` (bias cell alone, one load 5/0.15 at Vsd 0.35 V, one DC tail
+  4/1 at Vds 0.3 V; the old cell is `git show 3eb7a5b:labs/lab2-ilfd/reference/ilfd_bias.spice`),
+  relative to tt/1.8 V/27 °C:
+
+  | point | load g, MP1/MP2 L 0.15 (before) | load g, L 0.18 (now) | DC tail I, before | DC tail I, now |
+  |---|---|---|---|---|
+  | tt/1.8 V/27 °C | 1 (0.464 mS) | 1 (0.463 mS) | 1 (25.2 µA) | 1 (25.2 µA) |
+  | tt/1.8 V/−40 °C | 0.807 | 0.849 | 0.857 | 0.842 |
+  | tt/1.8 V/125 °C | 1.145 | 1.103 | 1.129 | 1.155 |
+  | ss/1.62 V/125 °C | **1.202** | 1.103 | 1.142 | 1.170 |
+  | sf/1.62 V/125 °C | 1.242 | 1.140 | 1.148 | 1.152 |
+  | ff/1.98 V/−40 °C | 0.679 | 0.766 | 0.848 | 0.809 |
+  | fs/1.98 V/−40 °C | 0.576 | 0.723 | 0.754 | 0.781 |
+
+- A slower ring there fixes it: the reference RC netlist with only the bias resistor lengthened
+  (XR1 l 8 → 8.75: loads and DC tails weaker at every point, tt too) locks ss/1.62 V/125 °C at
+  1.8 and 2.2 GHz; l 9.5 and 11 lock 1.8 but lose 2.2 GHz (233.8 / 192.1 MHz): the band there is
+  narrow, a small shift is enough and a large one overshoots
+  (`tclsh tools/ilfd_rc_points.tcl`, the netlist from `flow.tcl rc` with XR1 edited).
+
+The change, bias cell only (values; same devices and nets; leaf, array and Lab 1 sizes untouched):
+MP1/MP2 at L = 0.18 (W 0.60 / 2.40 µm, scaled with L), and R1 (l 8 → 8.43) and MN1/MN2
+(4/1 → 3.27/1) re-tuned so that the load conductance and the DC tail current at tt/27 °C stay
+what they were.  The diode's |Vtp| at L = 0.18 is above the loads', so part of the loads'
+overdrive is that offset and a smaller part the 1/(k'p S1 R) term that grows where k'p falls:
+the spread of the load conductance over PVT shrinks (table) — weaker when hot, stronger at the
+cold 1.98 V corners, unchanged at tt/27 °C (VBP 0.574 V, VBN 0.814 V).
+
+Measured on the RC-extracted array (`flow.tcl rc`, `tools/ilfd_rc_points.tcl`, the grader's lock
+bench and criteria; phase error in % of the output period, supply current locked):
+
+| point | 1.8 GHz | 2.0 GHz | 2.2 GHz | IDD locked |
+|---|---|---|---|---|
+| ss/1.62 V/125 °C | lock (0.34 %) | lock (0.32 %) | lock (0.50 %) | 1.31-1.33 mA |
+| sf/1.62 V/125 °C | lock (0.20 %) | lock (0.26 %) | lock (0.36 %) | 1.385-1.398 mA |
+| ff/1.98 V/−40 °C | lock (0.30 %) | lock (0.41 %) | lock (0.53 %) | 1.73-1.75 mA |
+| fs/1.98 V/−40 °C | lock (0.22 %) | lock (0.38 %) | lock (0.69 %) | 1.57-1.58 mA |
+
+(ss 1.8, sf 2.2, ff 1.8 and fs 1.8 GHz ran on the extraction `tools/ilfd_sizing_study.tcl` made
+from the same sources before the change was committed: same devices and element values.)
+12 of 12: the short form's common band (1.8-2.2 GHz at the four bounding points) holds.  tt:
+locks /8 at 1.4, 1.6, 2.0 and 2.4 GHz (phase error 0.18 / 0.22 / 0.30 / 1.10 %, 1.46-1.50 mA),
+not at 1.3 or 1.35 GHz (/7: 185.7 / 192.9 MHz) nor at 2.42 or 2.45 GHz (276.9 / 272.2 MHz): the
+`ilfd_lock_range` row (1.6-2.4 GHz) passes with 0.2-0.25 GHz below and under 0.02 GHz above
+(the bias at tt/27 °C is the old one within 0.3 %, so tt is the leaf's, as before: the upper
+edge is the open margin).  Current: worst 1.75 mA locked (ff/1.98 V/−40 °C, 2.2 GHz), under
+the 2 mA row.
+
+- Layout (`tclsh labs/lab2-ilfd/layout/flow.tcl signoff`): Magic `drc(full)` 0, KLayout full
+  deck 0, LVS match with sizes, dummies and guard ring present; 116.36 × 35.05 µm = 0.0041 mm².
+  `tests/test_lab2_layout.tcl`: 9 passed.
+- Not yet measured with this bias: the other 12 of the 16 PVT points (`make`, full form,
+  bisects every band), the schematic view's corners, the mismatch MC and Lab 1's rows at its
+  three corners (the Lab 1 benches use this bias cell: see below).
+
+### The leaf re-sized for the converter load (before issue 4's bias change)
 
 Lab 3's per-phase CML-to-CMOS converters load every tap with 24.8 fF, where the leaf had been
 sized for a transmission gate (~2 fF): the band fell to 1.5-2.0 GHz at tt (below).  Lab 1's
