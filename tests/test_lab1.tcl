@@ -14,10 +14,11 @@ proc grade_lab1 {dir args} {
 # (issue 3/4 notes).  The test pins this list exactly: a fix must remove its line, a new
 # failure fails the test.  The leaf was re-sized for the Lab 3 converter load (latch as wide as
 # pair 1, loads 5/0.15 um; hand_sizing.tcl): the RC-extracted leaf sits in the delay window
-# (567 ps at tt) and so does the schematic leaf at tt (448 ps); at the extremes the schematic
-# leaf, without its junction and internal wiring C, is outside it: 250.5 ps at ss/1.62 V/125 C
-# and 406.5 ps at ff/1.98 V/-40 C against 417-625 ps.  The offset row is the price of the small
-# (L = 0.15, W = 2 um) pairs and the latch: max |Vos| 46.7 mV (sigma 18.1 mV, 30 runs, seed 1)
+# (569 ps at tt) and so does the schematic leaf at tt (450 ps); at the extremes the schematic
+# leaf, without its junction and internal wiring C, is outside it: 336.9 ps at ss/1.62 V/125 C
+# and 402.2 ps at ff/1.98 V/-40 C against 417-625 ps (with the Lab 2 bias diode at L = 0.18,
+# issue 4; 250.5 / 406.5 ps before).  The offset row is the price of the small
+# (L = 0.15, W = 2 um) pairs and the latch: max |Vos| 46.0 mV (sigma 17.9 mV, 30 runs, seed 1)
 # against 22 mV.
 set lab1_known_open {
     {cell_delay ss_1.62V_125C}

@@ -145,9 +145,12 @@ the 2 mA row.
 - Layout (`tclsh labs/lab2-ilfd/layout/flow.tcl signoff`): Magic `drc(full)` 0, KLayout full
   deck 0, LVS match with sizes, dummies and guard ring present; 116.36 × 35.05 µm = 0.0041 mm².
   `tests/test_lab2_layout.tcl`: 9 passed.
+- Lab 1's benches bias the leaf with this cell: its grader on the reference (test_lab1) keeps
+  the same rows open (schematic delay at ss/1.62 V/125 °C 336.9 ps, was 250.5; ff/1.98 V/−40 °C
+  402.2 ps, was 406.5; tt 450.4 ps schematic, 569.4 ps RC-extracted; offset 46.0 mV) and passes
+  the others.
 - Not yet measured with this bias: the other 12 of the 16 PVT points (`make`, full form,
-  bisects every band), the schematic view's corners, the mismatch MC and Lab 1's rows at its
-  three corners (the Lab 1 benches use this bias cell: see below).
+  bisects every band), the schematic view's corners and the mismatch MC.
 
 ### The leaf re-sized for the converter load (before issue 4's bias change)
 
