@@ -3,8 +3,8 @@
 #
 #   tclsh tools/ilfd_bias_op.tcl ?BIAS.spice ...?     (default: the Lab 2 reference ilfd_bias.spice)
 #
-# For every bias file, at the five corners tt/1.8, ss/1.62, sf/1.62, ff/1.98, fs/1.98 V and at
-# -40/27/125 C, prints VBP, VBN and what they mean for the leaf:
+# For every bias file, at tt/1.8 V and ss/sf/ff/fs at 1.62 and 1.98 V, each at -40/27/125 C
+# (the 16 PVT points of the common-band row and more), prints VBP, VBN and what they mean for the leaf:
 #   gL_mS     large-signal conductance of one leaf load M7 (pfet 5/0.15, gate VBP, source VDD)
 #             at Vsd = 0.35 V (the loads' drop at balance): I/0.35 V
 #   itail_uA  current of one leaf DC tail MT1 (nfet 4/1, gate VBN) at Vds = 0.3 V
@@ -20,7 +20,7 @@ package require ivdl
 
 set files $argv
 if {![llength $files]} { set files [list [file join [ivdl::top] labs lab2-ilfd reference ilfd_bias.spice]] }
-set pts {{tt 1.8} {ss 1.62} {sf 1.62} {ff 1.98} {fs 1.98}}
+set pts {{tt 1.8} {ss 1.62} {ss 1.98} {sf 1.62} {sf 1.98} {ff 1.62} {ff 1.98} {fs 1.62} {fs 1.98}}
 set temps {-40 27 125}
 set jobs {}
 set n 0
@@ -49,21 +49,21 @@ end
 quit
 .endc
 .end"
-        lappend jobs [dict create name b${n}_$c text $text expect [lmap t $temps {set t r$t}]]
+        lappend jobs [dict create name b${n}_${c}_$v text $text expect [lmap t $temps {set t r$t}]]
     }
 }
 set res [ivdl::spice::run_jobs $jobs -area [file join study bias_op] -timeout 300 -quiet 1]
 set n 0
 foreach f $files {
     incr n
-    set r0 [dict get $res b${n}_tt results r27]
+    set r0 [dict get $res b${n}_tt_1.8 results r27]
     lassign $r0 - - g0 i0
     puts "bias [file normalize $f]"
     puts [format "  %-4s %5s %5s  %6s %6s  %7s %6s  %8s %6s" corner VDD T VBP VBN gL_mS /tt itail_uA /tt]
     foreach p $pts {
         lassign $p c v
-        set o [dict get $res b${n}_$c]
-        if {![dict get $o ok]} { puts stderr "b${n}_$c: [dict get $o error]"; exit 1 }
+        set o [dict get $res b${n}_${c}_$v]
+        if {![dict get $o ok]} { puts stderr "b${n}_${c}_$v: [dict get $o error]"; exit 1 }
         foreach t $temps {
             lassign [dict get $o results r$t] vbp vbn g i
             puts [format "  %-4s %5.2f %5d  %6.3f %6.3f  %7.3f %6.3f  %8.1f %6.3f" $c $v $t $vbp $vbn $g [expr {$g/$g0}] $i [expr {$i/$i0}]]

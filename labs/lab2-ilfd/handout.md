@@ -149,8 +149,36 @@ the 2 mA row.
   the same rows open (schematic delay at ss/1.62 V/125 °C 336.9 ps, was 250.5; ff/1.98 V/−40 °C
   402.2 ps, was 406.5; tt 450.4 ps schematic, 569.4 ps RC-extracted; offset 46.0 mV) and passes
   the others.
-- Not yet measured with this bias: the other 12 of the 16 PVT points (`make`, full form,
-  bisects every band), the schematic view's corners and the mismatch MC.
+- Spot checks beyond the four bounding points (RC-extracted, same bench): ss/1.98 V/−40 °C
+  locks at 1.8 and 2.2 GHz (0.26 / 0.27 %, 1.70-1.72 mA; the old state's fast outlier).
+  **fs/1.62 V/−40 °C locks at 1.8 GHz (0.70 %, 1.07 mA) but not at 2.0 (222.2 MHz, /9) nor
+  2.2 GHz (200.0 MHz, /11)**: the full form's 16-point common band is still open there.  The
+  old bias was no better at that point: 1.8 GHz locked (1.54 %), 2.2 GHz not (183.3 MHz).
+- Why fs/1.62 V/−40 °C is slow: its loads are the weakest of the 16 points.  Load conductance at
+  Vsd 0.35 V relative to tt/27 °C (`tools/ilfd_bias_op.tcl`, old → new bias):
+
+  | corner, VDD | −40 °C | 125 °C |
+  |---|---|---|
+  | ss 1.62 V | 0.963 → 0.944 | 1.202 → 1.103 |
+  | ss 1.98 V | 1.330 → 1.284 | 1.457 → 1.316 |
+  | sf 1.62 V | 1.018 → 0.937 | 1.242 → 1.140 |
+  | sf 1.98 V | 1.408 → 1.260 | 1.484 → 1.341 |
+  | ff 1.62 V | 0.423 → 0.533 | 0.892 → 0.932 |
+  | ff 1.98 V | 0.679 → 0.766 | 1.080 → 1.095 |
+  | fs 1.62 V | **0.311 → 0.476** | 0.846 → 0.884 |
+  | fs 1.98 V | 0.576 → 0.723 | 1.042 → 1.051 |
+
+  The L = 0.18 diode narrowed the spread over the 16 points from 0.31-1.48 to 0.48-1.34, but a
+  VDD dependence remains that a constant-gm cell should not have (ss: 0.94 at 1.62 V against
+  1.28 at 1.98 V, −40 °C).  A likely cause, not yet measured: MP2's headroom at 1.62 V (its drain
+  is VBN, ~0.8 V), so the cell leaves its constant-gm point at low VDD.  That is the next target
+  for the 16-point band (fast-NMOS, slow-PMOS, low-VDD, cold: weakest loads).
+- Free-running (RF at DC 0.8 V, 250 ns), ss/1.62 V at −40 / 27 / 125 °C: old bias 455.1 /
+  416.3 / 345.3 MHz, new 459.5 / 375.5 / 259.6 MHz (0.53-1.14 mA).  With RF at DC both pairs'
+  tails conduct and the ring runs well above its locked band (225-275 MHz out at 1.8-2.2 GHz):
+  this figure does not predict the lock band of this latch ring; the lock runs above do.
+- Not yet measured with this bias: the rest of the 16 PVT points (`make`, full form, bisects
+  every band), the schematic view's corners and the mismatch MC.
 
 ### The leaf re-sized for the converter load (before issue 4's bias change)
 
