@@ -172,7 +172,11 @@ the 2 mA row.
   VDD dependence remains that a constant-gm cell should not have (ss: 0.94 at 1.62 V against
   1.28 at 1.98 V, −40 °C).  A likely cause, not yet measured: MP2's headroom at 1.62 V (its drain
   is VBN, ~0.8 V), so the cell leaves its constant-gm point at low VDD.  That is the next target
-  for the 16-point band (fast-NMOS, slow-PMOS, low-VDD, cold: weakest loads).
+  for the 16-point band (fast-NMOS, slow-PMOS, low-VDD, cold: weakest loads).  Pushing the
+  same lever further does not do it: MP1/MP2 at L = 0.25 (W 0.83 / 3.32, R1 l 9.85, MN1/MN2
+  2.41/1, tt/27 °C matched the same way; `tools/ilfd_sizing_study.tcl T25 -bias ...`) narrows the
+  spread to 0.655-1.236 (fs/1.62 V/−40 °C 0.655) but at 2.2 GHz fs/1.62 V/−40 °C still runs at
+  220.0 MHz (/10) and ss/1.62 V/125 °C loses its lock (247.2 MHz); sf/1.62 V/125 °C and tt lock.
 - Free-running (RF at DC 0.8 V, 250 ns), ss/1.62 V at −40 / 27 / 125 °C: old bias 455.1 /
   416.3 / 345.3 MHz, new 459.5 / 375.5 / 259.6 MHz (0.53-1.14 mA).  With RF at DC both pairs'
   tails conduct and the ring runs well above its locked band (225-275 MHz out at 1.8-2.2 GHz):
