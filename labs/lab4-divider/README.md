@@ -303,6 +303,22 @@ cores; `taskset -c 2-4`):
 The /9 at 2.0 GHz was the old leaf at its upper lock edge (Lab 2: tt band
 1.5-2.0 GHz under the converter load then, 1.4-2.4 GHz now).
 
+With the Lab 2 bias diode at L = 0.18 (issue 4, merged at d8d92a9; leaf,
+prescaler and counters unchanged), `taskset -c 0,1`, cores shared with one
+other simulation:
+
+| RF | threads | tstop | wall | points | ILFD | sequences (S = 7) | row |
+|---|---|---|---|---|---|---|---|
+| 2.0 GHz | 2 | 745 ns | 1233 s | 29814 | locked /8, pull-in 1.7 ns, period error 0.000 %, drift 0.0° | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 | **PASS** |
+| 2.4 GHz (the lock row's upper edge) | 2 | 579.2 ns (default schedule) | 1792 s | 23181 | locked **/9** (period +12.5 % off 8/fin), pull-in 1.9 ns | N = 584: 7x37 9x36 (one period: the /9 periods are longer than the schedule's); in ILFD phase steps N = 519: 7x33 9x32 | **FAIL** |
+
+At 2.4 GHz the RC-extracted array divides by 9 under the extracted
+prescaler, where Lab 2's bench (RC-extracted array + `phaseload`) locks /8
+up to 2.40-2.42 GHz: the bench's load model is lighter than the extracted
+prescaler by enough to move the thin upper edge below 2.4 GHz.  The
+`ilfd_lock_range` row holds in Lab 2's bench but not in the chain: the ILFD
+needs margin above 2.4 GHz under the real load (open in Lab 2).
+
 So the extracted prescaler and counters count 7 × 33 + 9 × 32 with the
 extracted ILFD.  At 2.0 GHz the array does not divide by 8 under the
 extracted prescaler's load: it locks /9 from the start, within the first
@@ -325,7 +341,9 @@ measured on a quiet machine.
   with the re-sized leaf (7x33 9x32 in both periods, table above).
   Re-run after an ILFD change with `tclsh labs/lab4-divider/chain519.tcl`
   (22-45 min on 2-3 threads, depending on the machine's load).
-  Not run yet: the lock-range edges (full form) and ss/ff.  CI runs only
+  At 2.4 GHz (the lock row's upper edge) it FAILs: the ILFD divides by 9
+  under the extracted prescaler (table above).  Not run yet: 1.6 GHz and
+  ss/ff.  CI runs only
   the judge on generated waveforms: one extracted chain transient does not
   fit the 60-minute 2-core budget beside the other stages.
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
