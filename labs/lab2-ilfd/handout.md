@@ -183,6 +183,16 @@ the 2 mA row.
   this figure does not predict the lock band of this latch ring; the lock runs above do.
 - Not yet measured with this bias: the rest of the 16 PVT points (`make`, full form, bisects
   every band), the schematic view's corners and the mismatch MC.
+- Under the real load the upper edge is below 2.4 GHz.  Lab 4's RC-extracted N = 519 chain
+  (this array + the RC-extracted prescaler + the RC-extracted counters, tt,
+  `labs/lab4-divider/chain519.tcl`) locks /8 and counts 7x33 9x32 twice at 2.0 GHz, but at
+  2.4 GHz the array divides by 9 from the start (pull-in 1.9 ns, period +12.5 % off 8/fin):
+  `phaseload` (24.8 fF per tap) is lighter than the extracted prescaler by enough to move an
+  edge with under 0.02 GHz of margin.  The whole divider's top wiring adds 6.6-9.2 fF effective
+  per tap more (Lab 5 README).  What this asks of the next iteration: margin above 2.4 GHz
+  under the extracted prescaler + top wiring (a `phaseload` re-calibrated against the extracted
+  prescaler first, so that the Lab 2 bench sees what the chain sees), then the fs/1.62 V/−40 °C
+  point.
 
 ### The leaf re-sized for the converter load (before issue 4's bias change)
 
