@@ -4,13 +4,17 @@
 # width): hand_sizing.tcl quotes the figures it measured.
 #
 #   tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes "DEV {w W l L nf N} ..."? ?-bias FILE?
-#         ?-points "PROCESS VDD TEMP ..."? ?-fins "GHz ..."? ?-free 1?
+#         ?-points "PROCESS VDD TEMP ..."? ?-fins "GHz ..."? ?-free 1? ?-tapc FF?
 #
 # NAME: the variant's folder under build/study/.  -sizes overrides devices of the Lab 1
 # reference sizes (w = total width); the leaf schematic is the reference's with those sizes.
 # -bias: another ilfd_bias.spice.  The array is drawn by the Lab 2 reference layout script,
 # checked (Magic DRC, LVS with sizes) and RC-extracted; then every point x fin is one lock
-# run (ilfd_lock.spice), in parallel on IVDL_JOBS.  Prints one line per run:
+# run (ilfd_lock.spice), in parallel on IVDL_JOBS.  -tapc: extra load per tap, fF, a
+# grounded bench capacitor at each of the eight ILFD pins (the deck's CW element, 0 for an
+# RC-extracted DUT otherwise): a proxy for wiring beyond what the bench models, e.g. the
+# whole divider's top-level phase bus (labs/lab5-handover/divider_flow.tcl prints what the
+# top adds per phase as effective C).  Prints one line per run:
 #   CORNER FIN lock 0|1 fout MHz drift deg perr % ph % idd mA pull ns amp V
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
@@ -19,7 +23,7 @@ package require cmdline
 source [file join $here .. labs lab2-ilfd layout flow.tcl]
 source [file join $here .. labs lab2-ilfd benches ilfd_bench.tcl]
 
-set usage "usage: tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes OVERRIDES? ?-bias FILE? ?-points LIST? ?-fins LIST? ?-free 1?"
+set usage "usage: tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes OVERRIDES? ?-bias FILE? ?-points LIST? ?-fins LIST? ?-free 1? ?-tapc FF?"
 if {![llength $argv] || [string match -* [lindex $argv 0]]} { puts stderr $usage; exit 2 }
 set name [lindex $argv 0]
 set rest [lrange $argv 1 end]
@@ -29,8 +33,12 @@ if {[catch {cmdline::getoptions rest {
     {points.arg "tt 1.8 27" "process vdd temp triples"}
     {fins.arg "1.6 2.0 2.4" "input frequencies, GHz"}
     {free.arg 0 "free-running run instead of lock runs"}
+    {tapc.arg 0 "extra grounded C per ILFD tap, fF (bench proxy)"}
 } $usage} o]} { puts stderr $o; exit 2 }
 if {[llength [dict get $o points]] % 3} { puts stderr "-points takes process vdd temp triples"; exit 2 }
+if {![string is double -strict [dict get $o tapc]] || [dict get $o tapc] < 0 || [dict get $o tapc] > 1000} {
+    puts stderr "-tapc takes fF, 0..1000: [dict get $o tapc]"; exit 2
+}
 
 set top [ivdl::top]
 set ref [file join $top labs lab1-delaycell reference]
@@ -68,7 +76,8 @@ set r [ivdl::ilfd::signoff -work [file join $d flow] -sizes [file join $d sizes.
            -leafsch [file join $d delaycell.spice] -bias [file join $d ilfd_bias.spice] -klayout 0]
 puts "study $name: Magic DRC [dict get $r drc_magic], LVS [expr {[dict size [dict get $r lvs]] ? [dict get $r lvs verdict] : "not run"}] [dict get $r lvs_why]"
 if {[dict get $r rc_spice] eq ""} { puts stderr "study $name: no RC netlist: [dict get $r reason]"; exit 1 }
-set dut [dict create files [list [dict get $r rc_spice]] cw 0]
+set dut [dict create files [list [dict get $r rc_spice]] cw [format %ge-15 [dict get $o tapc]]]
+if {[dict get $o tapc] > 0} { puts "study $name: extra tap load [dict get $o tapc] fF per ILFD pin (bench capacitor to ground, proxy)" }
 set cs {}
 foreach {p v t} [dict get $o points] { lappend cs [ivdl::corner $p $v $t] }
 set ::ilfd::area [file join study $name runs]

@@ -153,33 +153,58 @@ if {[dict get $m lvs_spice] ne "" && ![catch {flat_devices [dict get $m lvs_spic
     puts "INFO  extracted divider: $tot devices, flattened, parallel fingers counted apart ([join [lmap {k v} $fd {string cat "$v " [string map {sky130_fd_pr__ ""} $k]}] {, }])"
 }
 
-# wiring C of the eight phase nets (named p0..p7 in the top): a flat C-only
-# netlist written from the LVS extraction's .ext files (ext2spice cthresh 0,
+# wiring C of the eight phase nets (named p0..p7 in the top): flat C-only
+# netlists written from the LVS extraction's .ext files (ext2spice cthresh 0,
 # seconds), every C touching the net; effective C weighs a coupling between two
-# phases k*45 deg apart by 1 - cos(k*45 deg), as the Lab 2 flow does
+# phases k*45 deg apart by 1 - cos(k*45 deg), as the Lab 2 flow does.  The same
+# .ext files give the ILFD alone (taps o1p..o4n = p0..p7) and the prescaler alone
+# (P_k = p_k, N_k = p_(k+4)): what the Lab 2 lock bench already models (its
+# RC-extracted array + `phaseload`, whose wiring share is the extracted
+# prescaler's input); whole - ILFD - prescaler is what the top wiring adds.
 set chk [file join $work magic check]
 set fh [open [file join $chk c_netlist.tcl] w]
-puts $fh [join [list "cd $chk" "load divider" "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on" \
-                    "ext2spice cthresh 0" "ext2spice -p ext_lvs -o divider_c.spice" "puts C_DONE" "quit -noprompt"] \n]
+puts $fh "cd $chk"
+foreach c {divider ilfd prescaler} {
+    puts $fh [join [list "load $c" "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on" \
+                        "ext2spice cthresh 0" "ext2spice -p ext_lvs -o ${c}_c.spice"] \n]
+}
+puts $fh "puts C_DONE\nquit -noprompt"
 close $fh
 lassign [ivdl::eda::magic [file join $chk cnet] [file join $chk c_netlist.tcl]] code text
-set cfile [file join $chk divider_c.spice]
-if {[regexp {C_DONE} $text] && [file isfile $cfile]} {
+# phase C of a C-only netlist: NETMAP net -> phase index 0..7; returns {total effective}
+# dicts index -> fF (a C between two nets of one phase is inside the phase: skipped)
+proc phase_c {file netmap} {
     array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
-    set lag {p0 p1 p2 p3 p4 p5 p6 p7}
-    foreach n $lag { set ctot($n) 0.0; set ceff($n) 0.0 }
     set pi [expr {acos(-1)}]
-    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} [slurp $cfile]] {
+    foreach k {0 1 2 3 4 5 6 7} { dict set tot $k 0.0; dict set eff $k 0.0 }
+    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} [slurp $file]] {
         set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
-        set ia [lsearch -exact $lag $a]; set ib [lsearch -exact $lag $b]
+        set ia [expr {[dict exists $netmap $a] ? [dict get $netmap $a] : -1}]
+        set ib [expr {[dict exists $netmap $b] ? [dict get $netmap $b] : -1}]
+        if {$ia >= 0 && $ia == $ib} continue
         set w [expr {$ia >= 0 && $ib >= 0 ? 1.0 - cos(($ia - $ib) * $pi / 4) : 1.0}]
-        foreach i [list $ia $ib] nn [list $a $b] {
-            if {$i >= 0} { set ctot($nn) [expr {$ctot($nn) + $ff}]; set ceff($nn) [expr {$ceff($nn) + $w * $ff}] }
+        foreach i [list $ia $ib] {
+            if {$i >= 0} { dict set tot $i [expr {[dict get $tot $i] + $ff}]; dict set eff $i [expr {[dict get $eff $i] + $w * $ff}] }
         }
     }
-    puts "INFO  phase wiring C of the whole divider (C-only, fF, total / effective): [join [lmap n $lag {format {%s %.1f/%.1f} $n $ctot($n) $ceff($n)}] {, }]"
-    set e [lmap n $lag {set ceff($n)}]
+    return [list $tot $eff]
+}
+set cfiles [lmap c {divider ilfd prescaler} {file join $chk ${c}_c.spice}]
+if {[regexp {C_DONE} $text] && [llength [lmap f $cfiles {if {[file isfile $f]} {set f} else continue}]] == 3} {
+    set maps {}
+    foreach k {0 1 2 3 4 5 6 7} n {o1p o2p o3p o4p o1n o2n o3n o4n} {
+        dict set maps divider p$k $k; dict set maps ilfd $n $k
+        dict set maps prescaler P$k $k; dict set maps prescaler N$k [expr {($k + 4) % 8}]
+    }
+    foreach c {divider ilfd prescaler} f $cfiles { lassign [phase_c $f [dict get $maps $c]] T($c) E($c) }
+    set ks {0 1 2 3 4 5 6 7}
+    puts "INFO  phase wiring C of the whole divider (C-only, fF, total / effective): [join [lmap k $ks {format {p%d %.1f/%.1f} $k [dict get $T(divider) $k] [dict get $E(divider) $k]}] {, }]"
+    set e [lmap k $ks {dict get $E(divider) $k}]
     puts [format "INFO  phase effective C spread: max/min %.3f" [expr {[tcl::mathfunc::max {*}$e] / max(1e-9, [tcl::mathfunc::min {*}$e])}]]
+    puts "INFO  phase effective C of the blocks alone (fF, ILFD tap / prescaler P_k + N_(k+4)): [join [lmap k $ks {format {p%d %.1f/%.1f} $k [dict get $E(ilfd) $k] [dict get $E(prescaler) $k]}] {, }]"
+    set add [lmap k $ks {expr {[dict get $E(divider) $k] - [dict get $E(ilfd) $k] - [dict get $E(prescaler) $k]}}]
+    puts [format "INFO  phase C the top wiring adds (whole - ILFD alone - prescaler alone, effective fF): %s; max %.1f" \
+              [join [lmap k $ks a $add {format {p%d %.1f} $k $a}] {, }] [tcl::mathfunc::max {*}$add]]
 } else {
     puts "INFO  phase wiring C: no C netlist (see [file join $chk cnet magic.log])"
 }
