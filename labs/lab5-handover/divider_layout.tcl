@@ -19,10 +19,15 @@
 #                   edge (x 2.9, one converter row each, 21.5 um apart), MC RST
 #                   OUT at its bottom edge (y 0)
 #   phase bus       left of the prescaler: eight vertical met2 lines, one per
-#                   ILFD phase, each between two VSS met2 shields (pitch 1.2);
+#                   ILFD phase, unshielded at 1.35 um pitch in phase order (a
+#                   neighbour 45 deg away costs 1 - cos 45 = 0.29 of its coupling
+#                   in effective C, a grounded shield all of it: with two VSS
+#                   shields per line the top added 18.9-20.3 fF per tap, now
+#                   6.6-9.2 fF; divider_flow.tcl prints it, the test bounds it);
 #                   line k carries phase p_k = ILFD tap k (o1p o2p o3p o4p o1n
 #                   o2n o3n o4n) to P_k and to N_(k+4 mod 8) (Nk = p(k+4), as the
-#                   chain benches wire it) through met3 stubs; every line spans
+#                   chain benches wire it) through met3 stubs (the antiphase P and
+#                   N stubs of a row jog 1.5 um apart left of the prescaler); every line spans
 #                   the two rows it feeds (4 rows apart), so the ILFD docks at
 #                   the middle (its taps between rows 3 and 4) and each phase
 #                   has the same length of wire: the shorter ones get a tail
@@ -36,8 +41,7 @@
 #                   reference): RST (prescaler, active high) -> rst_n (counters)
 #   supplies        VDD rail (met3) and VSS rail (met4) along the bottom; the
 #                   ILFD's rails, the prescaler's logic straps, the counters'
-#                   met4 straps and the inverter row go down to them; the
-#                   phase shields tie to VSS at the prescaler's VSS strap
+#                   met4 straps and the inverter row go down to them
 #   pins            VDD VSS on the rails; RFP RFN S0 S1 S2 RST OUT on met2 at
 #                   the bottom edge (port order of divider.sym)
 # Printed: PHASE_LEN k total met2 met3 met4 (um of drawn centre line per phase
@@ -203,18 +207,29 @@ set xtap_end [expr {$xI - [lindex [ilab o1p] 0]}]
 foreach k {0 1 2 3 4 5 6 7} {
     if {abs($xI - [lindex [ilab [lindex $taps $k]] 0] - $xtap_end) > 0.001} { error "ILFD tap pins not in one column" }
 }
-# slots: shields at -0.6 - 1.2j (j = 0..8), lines at -1.2 - 1.2m (m = 0..7);
-# the phases with the longer vertical run (p0..p3: 87 um) nearest the prescaler
+# slots: lines at -1.1 - 1.35m (m = 0..7), no shields: neighbours are one phase
+# step (45 deg) apart, the outer line 1.2 um clear of the ILFD's VSS lead (x -12.2)
+# and the inner one 1.55 um of the prescaler's VDD strap (x 0.8); the phases with
+# the longer vertical run (p0..p3: 87 um) nearest the prescaler
+set pitch 1.35
 array set XL {}
-foreach k {0 1 2 3 4 5 6 7} m {0 1 2 3 4 5 6 7} { set XL($k) [expr {-1.2 - 1.2 * $m}] }
+foreach k {0 1 2 3 4 5 6 7} m {0 1 2 3 4 5 6 7} { set XL($k) [expr {-1.1 - $pitch * $m}] }
+# stubs: P_k and N_k of one converter row are 1 um apart at the pins and carry
+# antiphase taps (p_k, p_(k+4)): weighted 1 - cos 180 = 2 in effective C.  They
+# run side by side only over the prescaler's edge (x >= xjog); left of it the P
+# stub jogs down and the N stub up by djog (met3), 1 + 2 djog um apart along the
+# bus.  yPs / yNs: the stub's y on the bus line.
+set xjog -0.3; set djog 1.5
+proc yPs {k} { expr {[yP $k] - $::djog} }
+proc yNs {k} { expr {[yN $k] + $::djog} }
 # geometry per phase: drawn lengths before the tail
 set len {}
 set tops {}
 foreach k {0 1 2 3 4 5 6 7} {
-    set ya [yP $k]; set yb [yN [expr {($k + 4) % 8}]]
+    set ya [yPs $k]; set yb [yNs [expr {($k + 4) % 8}]]
     set lo [expr {min($ya, $yb, [ytap $k])}]; set hi [expr {max($ya, $yb, [ytap $k])}]
     set m4 [expr {$XL($k) - $xtap_end}]
-    set m3 [expr {2 * ($xpad - $XL($k))}]
+    set m3 [expr {2 * ($xpad - $XL($k) + $djog)}]
     set m2 [expr {$hi - $lo}]
     dict set len $k [list $lo $hi $m2 $m3 $m4]
 }
@@ -233,31 +248,24 @@ foreach k {0 1 2 3 4 5 6 7} {
     hw metal4 $yt $xtap_end $x
     v34 $x $yt
     v23v $x $yt
-    # stubs to P_k and N_(k+4): via2 on the line, met3 to the pin, via2 on the pin track
-    foreach y [list [yP $k] [yN [expr {($k + 4) % 8}]]] {
-        v23v $x $y
-        hw metal3 $y $x $xpad
+    # stubs to P_k and N_(k+4): via2 on the line, met3 to xjog, the jog, met3 to
+    # the pin, via2 on the pin track
+    foreach y [list [yP $k] [yN [expr {($k + 4) % 8}]]] ys [list [yPs $k] [yNs [expr {($k + 4) % 8}]]] {
+        v23v $x $ys
+        hw metal3 $ys [expr {$x - 0.15}] [expr {$xjog + 0.15}]
+        vw metal3 $xjog $ys $y
+        hw metal3 $y [expr {$xjog - 0.15}] $xpad
         v23h $xpad $y
     }
     # the net's name on the line, between its lower pin stub and the ILFD tap
     # (the tests' planter cuts the line there: the lower pin comes off the phase)
-    set ylab [expr {(min([yP $k], [yN [expr {($k + 4) % 8}]]) + $yt) / 2.0}]
+    set ylab [expr {(min([yPs $k], [yNs [expr {($k + 4) % 8}]]) + $yt) / 2.0}]
     box values [U $x] [U $ylab] [U $x] [U $ylab]
     label p$k c metal2
     select clear
     puts [format "PHASE_LEN p%d %.3f met2 %.3f met3 %.3f met4 %.3f tail %.3f" $k [expr {$m2 + $tail + $m3 + $m4}] \
               [expr {$m2 + $tail}] $m3 $m4 $tail]
 }
-# shields: VSS, from the tie at y 39 to above the longest line
-set ysh 39.0
-for {set j 0} {$j <= 8} {incr j} {
-    set x [expr {-0.6 - 1.2 * $j}]
-    vw metal2 $x [expr {$ysh - 0.4}] [expr {$ytop + 0.6}]
-    v23v $x $ysh
-}
-# tie: met3 from the outer shield to the prescaler's VSS strap (met2, x 2.0)
-hw metal3 $ysh [expr {-0.6 - 1.2 * 8 - 0.31}] 2.31 0.53
-v23v 2.0 $ysh
 
 # ---------------------------------------------------------------- supplies
 set yVDD [expr {$yc - 3.0}]; set yVSS [expr {$yc - 6.0}]; set ybot [expr {$yc - 8.0}]

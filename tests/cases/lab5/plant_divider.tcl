@@ -16,7 +16,7 @@ switch -- $kind {
         goto p0
         lassign [box values] a b c d
         set x [expr {($a + $c) / 2}]; set y [expr {($b + $d) / 2}]
-        # the line is 0.3 um wide; its shields stand 0.3 um off each side
+        # the line is 0.3 um wide; its neighbour lines stand 1.05 um off
         box values [expr {$x - 40}] [expr {$y - 100}] [expr {$x + 40}] [expr {$y + 100}]
         erase metal2
         puts "PLANT: phase_open done at [expr {$x / 200.0}] [expr {$y / 200.0}] um"
