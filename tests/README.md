@@ -12,7 +12,7 @@ whose name matches (development).
 | `test_lab*.tcl` | each lab: reference PASS, template FAIL, known-bad cases FAIL on their rows |
 | `test_bad_input.tcl` | bad submissions for every grader; ends `bad inputs handled N/N` |
 | `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
-| `test_lab5_divider.tcl` | the whole-divider layout (`labs/lab5-handover/divider_flow.tcl`): the reference signs off (the hand-over's keyed run, reused after `test_lab5.tcl`), and the p0 phase wire cut in the top (`cases/lab5/plant_divider.tcl`, through the flow's `-fault`) FAILs LVS only; runner B, after `test_lab5.tcl` |
+| `test_lab5_divider.tcl` | the whole-divider layout (`labs/lab5-handover/divider_flow.tcl`): the reference signs off (the hand-over's keyed run, reused after `test_lab5.tcl`; equal phase lengths, effective phase C within 10 %, the phase C the top wiring adds at most 10 fF per tap), and the p0 phase wire cut in the top (`cases/lab5/plant_divider.tcl`, through the flow's `-fault`) FAILs LVS only; runner B, after `test_lab5.tcl` |
 | `cases/` | inputs the project writes (made at test time from the references) |
 | `fixtures/` | tool output taken as it came |
 

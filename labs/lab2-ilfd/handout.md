@@ -82,6 +82,39 @@ all 16 points (extracted), schematic at tt and the four bounding points, MC 8 se
 
 ## State of the reference (measured on this machine)
 
+### The assembled load (the whole divider, Lab 5): the leaf must be re-sized
+
+The whole divider (`labs/lab5-handover/divider_layout.tcl`) joins the taps to
+the prescaler's converter inputs through a top-level bus that this bench does
+not model: the bench's DUT is the array extracted alone and `phaseload` is the
+prescaler's input extracted alone.  `labs/lab5-handover/divider_flow.tcl`
+measures what the top adds (effective C, whole divider − ILFD alone −
+prescaler alone, C-only extraction): **6.6–9.2 fF per tap** (18.9–20.3 fF
+with the first layout's grounded shields, since removed).  The same lock bench
+with that load as a grounded capacitor at each ILFD pin (a proxy:
+`tclsh tools/ilfd_sizing_study.tcl NAME -tapc FF -fins ...`, RC-extracted
+reference, tt/1.8 V/27 °C):
+
+| extra C per tap | 1.6 GHz | 2.0 GHz | 2.1 GHz | 2.2 GHz | 2.4 GHz |
+|---|---|---|---|---|---|
+| 0 | lock (below) | lock (below) | | | lock (phase error 1.02 %, re-run) |
+| 3 | | | | | no (254 MHz) |
+| 9.2 (the divider today) | lock | lock | lock | no (243 MHz) | no (223 MHz) |
+| 10 | lock | lock | | | |
+| 20.3 (shielded bus) | lock | no (/10) | | | no (190 MHz) |
+
+So with the divider's wiring the tt band ends between 2.1 and 2.2 GHz and the
+`ilfd_lock_range` row (1.6–2.4 GHz) is not met in the assembled divider,
+although it passes here.  No top layout can give the margin back (3 fF already
+loses 2.4 GHz; each phase needs ≥ 86 µm of wire between the prescaler's P_k
+and N_(k+4) rows).  The leaf must be re-sized (or the array biased) for a node
+C of 49.5 + 10 = 59.5 fF instead of 49.5 fF in `hand_sizing.tcl` terms
+(`c_wire` 20 → 30 fF: +20 %, i.e. a ring ~20 % faster at equal hold), with
+the tt band checked at `-tapc 10` (the top-level C `tests/test_lab5_divider.tcl`
+allows), and the hot slow corner re-checked: in the sizing table below, every
+stronger load that moved the band up cost ss/1.62 V/125 °C at 1.8 GHz.  Not
+re-sized here (the bias is being changed separately).
+
 ### The leaf re-sized for the converter load (the current reference)
 
 Lab 3's per-phase CML-to-CMOS converters load every tap with 24.8 fF, where the leaf had been

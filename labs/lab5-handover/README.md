@@ -112,8 +112,10 @@ Layout (`divider_layout.tcl`, floorplan in its header; the ILFD's tap, RF and
 supply positions are read from its labels in `ilfd.mag`, the counters' die,
 pins and straps from the routed DEF, so a re-drawn block moves the wiring with
 it or stops the script with the reason): the prescaler as
-Lab 3 draws it; left of it a bus of eight vertical met2 phase lines, each
-between two VSS met2 shields (1.2 um pitch), met3 stubs to the P/N pins; the
+Lab 3 draws it; left of it a bus of eight vertical met2 phase lines in phase
+order, unshielded, 1.35 um apart (neighbours one phase step, 45 deg, apart),
+met3 stubs to the P/N pins (a row's P and N stubs carry antiphase taps: they
+jog 1.5 um apart left of the prescaler edge); the
 ILFD mirrored so that its met4 tap tracks face the bus, docked at the middle
 of the prescaler's converter rows (its taps between rows 3 and 4), so each
 phase line spans only the two rows it feeds (4 rows apart); the counters
@@ -127,7 +129,8 @@ counters' routed cell and its via cells are read from the GDS into
 `build/`.
 
 Measured by `divider_flow.tcl` (the reference, 2026-12-16, shared machine
-at load ~15):
+at load ~15; the phase nets and their C re-measured on the unshielded bus,
+`taskset -c 0-3`, load ~8-10):
 
 | figure | value |
 |---|---|
@@ -137,15 +140,57 @@ at load ~15):
 | netgen LVS | `Circuits match uniquely`, no property errors; the top has 4 instances and 22 nets; divider, ilfd, delaycell, ilfd_bias, prescaler and divider_counters compared as cells (netgen flattens only cells of one side: prescaler_fe, prescaler_logic and 27 kit device wrappers of the gencells) |
 | RF inputs | RFP and RFN 154.360 um of met2 each, from the ILFD's pins straight down to the bottom edge |
 | extracted devices | 1553, flattened, parallel fingers counted apart (711 nfet_01v8, 104 special_nfet_01v8, 63 pfet_01v8, 674 pfet_01v8_hvt, 1 res_high_po_0p35) |
-| phase nets | 117.405 um of drawn centre line each, from the ILFD's tap pin to the prescaler's two pins (met2 85.0-93.4 including a tail of 0-6.4, met3 8.2-25.0, met4 7.4-15.8): equal in total, not per layer |
-| phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 53.3/50.7, p1 57.7/50.9, p2 57.5/51.0, p3 57.7/51.5, p4 57.3/50.4, p5 56.7/50.1, p6 57.6/51.1, p7 51.7/49.6 fF; effective spread max/min 1.038 (the end taps p0 and p7 have one neighbour track in the ILFD) |
-| flow time | 36-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.1-1.5 s LVS; 46-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused |
+| phase nets | 120.955 um of drawn centre line each, from the ILFD's tap pin to the prescaler's two pins (met2 84.6-94.1 including a tail of 0-6.65, met3 11.0-29.9 with the stub jogs, met4 6.5-15.9): equal in total, not per layer (the shielded bus before: 117.405 um) |
+| phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 42.6/38.3, p1 48.8/38.3, p2 48.6/38.1, p3 46.7/37.9, p4 46.9/37.8, p5 48.3/38.1, p6 48.7/38.8, p7 42.4/38.5 fF; effective spread max/min 1.024 (the shielded bus before: 49.6-51.5 fF effective, spread 1.038) |
+| phase C the top wiring adds (effective; whole divider - ILFD alone - prescaler alone, the three C netlists written from the same .ext files, P_k = p_k, N_k = p_(k+4)) | p0 7.1, p1 6.9, p2 6.9, p3 6.6, p4 6.9, p5 6.9, p6 7.4, p7 9.2 fF (max 9.2); the blocks alone: ILFD taps 17.5-19.6 fF, prescaler P_k + N_(k+4) 11.8-11.9 fF.  With two VSS shields per line (the first layout): 19.5, 19.6, 19.8, 20.1, 19.4, 18.9, 19.8, 20.3 fF (max 20.3) |
+| flow time | 36-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.1-1.5 s LVS; 46-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused; the unshielded bus: Magic 43-83 s (now with the three C netlists), KLayout 8.9-21 s, LVS 0.9-1.8 s (three runs, `taskset -c 0-3`, 3 ngspice jobs beside them) |
 
 Known limits: the phase nets are matched in drawn length (equal in total, not
-per layer) and come out within 4 % in effective wiring C; RFP and RFN run
+per layer) and come out within 2.4 % in effective wiring C; RFP and RFN run
 154.36 um of met2 each (equal) from the ILFD down to the bottom edge; the
 whole divider has no RC-extracted bench of its own (the N = 519 chain of
 Lab 4 simulates the three blocks' extractions without the top wiring).
+
+**The top wiring loads the ILFD beyond what Lab 2 signed off, and the ILFD
+loses its upper band with it.**  The Lab 2 lock bench models the
+RC-extracted array and `phaseload` (the prescaler's converters with their
+extracted input wiring), i.e. the ILFD and the prescaler's inputs extracted
+alone; the bus between them is in neither.  `divider_flow.tcl` measures what
+the top adds (row "phase C the top wiring adds" above): 18.9-20.3 fF effective
+per phase with the first layout's two VSS shields per line, 6.6-9.2 fF
+without them (this layout).  Proxy: the Lab 2 lock bench (`ilfd_lock.spice`
+through `tools/ilfd_sizing_study.tcl NAME -tapc C -fins ...`) on the
+RC-extracted reference ILFD at tt/1.8 V/27 C, with C fF added as a grounded
+bench capacitor at each of the eight ILFD pins (the deck's CW element): a
+lumped stand-in at the ILFD's pins for the distributed top wiring, whose
+couplings are folded in through the effective C; not an extraction of the
+whole divider.  One ngspice job per run, 3 at a time, `taskset -c 0-3`
+(2026-12-16):
+
+| extra C per tap | 1.6 GHz | 2.0 GHz | 2.1 GHz | 2.2 GHz | 2.4 GHz | wall per batch |
+|---|---|---|---|---|---|---|
+| 0 (the reference, as Lab 2 signs it off) | lock (handout) | lock (handout) | | | **lock** (300.0 MHz, phase error 1.02 %) | 504 s |
+| 3.0 | | | | | no (254.2 MHz) | 493 s |
+| 9.2 (this layout's worst phase) | lock (0.20 %) | lock (0.49 %) | lock (0.75 %) | no (243.1 MHz) | **no** (223.1 MHz) | 520 s; 493 s (2.2); 338 s (2.1) |
+| 10.0 (the test's budget) | lock (0.19 %) | lock (0.51 %) | | | | 392 s |
+| 20.3 (the shielded bus's worst phase) | lock (0.26 %) | **no** (locks /10: 200.0 MHz) | | | **no** (189.8 MHz) | 509 s |
+
+So the assembled divider's ILFD would lock at tt up to 2.1 GHz, not at
+2.2 or 2.4 GHz: the `ilfd_lock_range` row (1.6-2.4 GHz) passes on the Lab 2
+bench but not with the top wiring.  The edges roughly follow f ~ 1/C on the
+Lab 1 node budget (49.5 fF, an estimate): the reference's upper edge (between
+2.40 and 2.45 GHz) x 49.5 / 58.7 = 2.02-2.07 GHz with 9.2 fF (measured:
+between 2.1 and 2.2), x 49.5 / 69.8 = 1.70-1.74 GHz with 20.3 fF (below 2.0),
+and 3 fF (6 %) is more than the < 0.05 GHz (2 %) margin at 2.4 GHz.  No layout of
+this floorplan brings the top to 0: every phase spans 86 um (P_k and N_(k+4)
+are four converter rows apart) and 3 fF already loses 2.4 GHz.  Tried and
+dropped: the lines on met4 (thicker metal, more coupling to the neighbour
+lines: 7.8-9.6 fF), a 1.2 um pitch (6.3-9.2 fF, the same worst phase).  The
+ILFD must be re-sized for the assembled load (labs/lab2-ilfd/handout.md,
+State): `tests/test_lab5_divider.tcl` holds the top to 10 fF effective per
+phase, the load that re-size is asked to carry.  Open: p7 (the line nearest
+the ILFD) adds 9.2 fF against 6.6-7.4 fF for the others, not explained yet
+(not the distance to the ILFD: the same 9.2 fF at 1.2 um pitch).
 
 Datasheet: `make` now runs `divider_flow.tcl -save build/results/lab5_divider.rows`
 after the graders, so the generated datasheet lists `divider_drc_magic`,
@@ -165,7 +210,8 @@ first proposed; the symbol file is unchanged).
 
 `tests/test_lab5_divider.tcl`: the reference signs off (rows PASS, every
 own cell compared as a cell, eight equal phase lengths, effective phase C
-within 10 %, the LVS netlist's pins = the symbol), and a planted fault (`tests/cases/lab5/plant_divider.tcl`,
+within 10 %, the phase C the top wiring adds at most 10 fF effective per
+phase, the LVS netlist's pins = the symbol), and a planted fault (`tests/cases/lab5/plant_divider.tcl`,
 the p0 line cut 1 um at its net label between P0's stub and the ILFD tap)
 FAILs `divider_lvs` with a connectivity mismatch (netgen: net p0 loses
 prescaler/P0) while both DRC rows still PASS.
