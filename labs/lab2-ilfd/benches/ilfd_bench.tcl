@@ -6,7 +6,8 @@
 #   ilfd::points DUT CORNERS FINS ?KEY VAL ...?                   -> dict corner-name -> fin -> results
 #   ilfd::bands DUT CORNERS -lo -hi -grid N -tol HZ -centre HZ    -> dict corner-name -> band dict
 # DUT: dict with `files` (list of netlists to .include, in order) and `cw` (F, bench wiring
-# estimate per phase node: >0 only for a schematic DUT).
+# estimate per phase node: >0 for a schematic DUT; for an RC-extracted one 0, or the extra
+# tap load of tools/ilfd_sizing_study.tcl -tapc, a proxy for the whole divider's top wiring).
 namespace eval ilfd {
     variable here [file dirname [file normalize [info script]]]
     variable tstep 20p

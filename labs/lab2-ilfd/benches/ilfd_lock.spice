@@ -6,7 +6,8 @@
 * MC > 0: mismatch Monte Carlo, MC runs after `setseed SEED` (corner tt_mm), each run judged.
 * Template: @MODELLIB@ @CORNER@ @VDD@ @TEMP@ @INCLUDES@ (.include lines: leaf, bias, ilfd)
 *   @FIN@ (Hz) @ARF@ (V, per side) @VRFCM@ (V) @TSTOP@ (ns) @TSTEP@ (s, max step)
-*   @CW@ (F, bench wiring estimate per phase node; 0 for an RC-extracted DUT) @SEED@ @MC@
+*   @CW@ (F, bench wiring estimate per phase node; 0 for an RC-extracted DUT, or the extra
+*   load per tap of tools/ilfd_sizing_study.tcl -tapc: the whole divider's top wiring) @SEED@ @MC@
 * Output load (every phase): the Lab 3 prescaler's input as kit devices (subckt phaseload,
 * ~24 fF per tap), supplied from VDDL so that IDD is the ILFD's alone.
 * Lock (all of):
@@ -29,7 +30,7 @@ VRP rfp 0 dc @VRFCM@ sin(@VRFCM@ @ARF@ @FIN@)
 VRN rfn 0 dc @VRFCM@ sin(@VRFCM@ -@ARF@ @FIN@)
 XDUT vdd 0 rfp rfn o1p o1n o2p o2n o3p o3n o4p o4n vbnm vbpm ilfd
 .include @BENCHDIR@/phaseload.spice
-* bench wiring estimate per phase (schematic DUT only; 0 for the RC-extracted one)
+* bench wiring estimate per phase (schematic DUT; for the RC-extracted one 0, or -tapc)
 CWo1p o1p 0 @CW@
 CWo1n o1n 0 @CW@
 CWo2p o2p 0 @CW@
