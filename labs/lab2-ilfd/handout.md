@@ -95,13 +95,13 @@ with that load as a grounded capacitor at each ILFD pin (a proxy:
 `tclsh tools/ilfd_sizing_study.tcl NAME -tapc FF -fins ...`, RC-extracted
 reference, tt/1.8 V/27 °C):
 
-| extra C per tap | 1.6 GHz | 2.0 GHz | 2.1 GHz | 2.2 GHz | 2.4 GHz |
-|---|---|---|---|---|---|
-| 0 | lock (below) | lock (below) | | | lock (phase error 1.02 %, re-run) |
-| 3 | | | | | no (254 MHz) |
-| 9.2 (the divider today) | lock | lock | lock | no (243 MHz) | no (223 MHz) |
-| 10 | lock | lock | | | |
-| 20.3 (shielded bus) | lock | no (/10) | | | no (190 MHz) |
+| extra C per tap | 1.4 GHz | 1.6 GHz | 2.0 GHz | 2.1 GHz | 2.2 GHz | 2.4 GHz |
+|---|---|---|---|---|---|---|
+| 0 | lock (below) | lock (below) | lock (below) | | | lock (phase error 1.02 %, re-run) |
+| 3 | | | | | | no (254 MHz) |
+| 9.2 (the divider today) | | lock | lock | lock | no (243 MHz) | no (223 MHz) |
+| 10 | lock | lock | lock | lock | no (233 MHz) | |
+| 20.3 (shielded bus) | | lock | no (/10) | | | no (190 MHz) |
 
 So with the divider's wiring the tt band ends between 2.1 and 2.2 GHz and the
 `ilfd_lock_range` row (1.6–2.4 GHz) is not met in the assembled divider,

@@ -167,13 +167,13 @@ couplings are folded in through the effective C; not an extraction of the
 whole divider.  One ngspice job per run, 3 at a time, `taskset -c 0-3`
 (2026-12-16):
 
-| extra C per tap | 1.6 GHz | 2.0 GHz | 2.1 GHz | 2.2 GHz | 2.4 GHz | wall per batch |
-|---|---|---|---|---|---|---|
-| 0 (the reference, as Lab 2 signs it off) | lock (handout) | lock (handout) | | | **lock** (300.0 MHz, phase error 1.02 %) | 504 s |
-| 3.0 | | | | | no (254.2 MHz) | 493 s |
-| 9.2 (this layout's worst phase) | lock (0.20 %) | lock (0.49 %) | lock (0.75 %) | no (243.1 MHz) | **no** (223.1 MHz) | 520 s; 493 s (2.2); 338 s (2.1) |
-| 10.0 (the test's budget) | lock (0.19 %) | lock (0.51 %) | | | | 392 s |
-| 20.3 (the shielded bus's worst phase) | lock (0.26 %) | **no** (locks /10: 200.0 MHz) | | | **no** (189.8 MHz) | 509 s |
+| extra C per tap | 1.4 GHz | 1.6 GHz | 2.0 GHz | 2.1 GHz | 2.2 GHz | 2.4 GHz | wall per batch |
+|---|---|---|---|---|---|---|---|
+| 0 (the reference, as Lab 2 signs it off) | lock (handout) | lock (handout) | lock (handout) | | | **lock** (300.0 MHz, phase error 1.02 %) | 504 s |
+| 3.0 | | | | | | no (254.2 MHz) | 493 s |
+| 9.2 (this layout's worst phase) | | lock (0.20 %) | lock (0.49 %) | lock (0.75 %) | no (243.1 MHz) | **no** (223.1 MHz) | 520 s; 493 s (2.2); 338 s (2.1) |
+| 10.0 (the test's budget) | lock (0.19 %) | lock (0.19 %) | lock (0.51 %) | lock (0.84 %) | no (232.7 MHz) | | 392 s (1.6, 2.0); 369 s (1.4, 2.1, 2.2) |
+| 20.3 (the shielded bus's worst phase) | | lock (0.26 %) | **no** (locks /10: 200.0 MHz) | | | **no** (189.8 MHz) | 509 s |
 
 So the assembled divider's ILFD would lock at tt up to 2.1 GHz, not at
 2.2 or 2.4 GHz: the `ilfd_lock_range` row (1.6-2.4 GHz) passes on the Lab 2
