@@ -103,6 +103,15 @@ reference, tt/1.8 V/27 °C):
 | 10 | lock | lock | lock | lock | no (233 MHz) | |
 | 20.3 (shielded bus) | | lock | no (/10) | | | no (190 MHz) |
 
+At the bounding points with +10 fF (same proxy, not all 12 points run):
+ss/1.62 V/125 °C **locks at 1.8 GHz** (0.34 %; the bench reference races to /7
+there) but not at 2.2 (247.6 MHz; the reference locks), sf/1.62 V/125 °C locks
+at 2.2 (0.53 %), ff/1.98 V/−40 °C locks at 2.2 (0.89 %), fs/1.98 V/−40 °C
+**locks neither 2.0 nor 2.2 GHz** (/9 at 2.0, 201.6 MHz at 2.2; the reference
+locks both).  The assembled load slows every point: the hot slow corner's low
+edge comes back, its high edge and the cold fs point's band are lost (226-286 s
+per batch of 1-2 runs).
+
 So with the divider's wiring the tt band ends between 2.1 and 2.2 GHz and the
 `ilfd_lock_range` row (1.6–2.4 GHz) is not met in the assembled divider,
 although it passes here.  No top layout can give the margin back (3 fF already

@@ -177,7 +177,10 @@ whole divider.  One ngspice job per run, 3 at a time, `taskset -c 0-3`
 
 So the assembled divider's ILFD would lock at tt up to 2.1 GHz, not at
 2.2 or 2.4 GHz: the `ilfd_lock_range` row (1.6-2.4 GHz) passes on the Lab 2
-bench but not with the top wiring.  The edges roughly follow f ~ 1/C on the
+bench but not with the top wiring.  At the bounding points (+10 fF, a few
+runs): ss/1.62 V/125 C locks 1.8 GHz (the bench reference does not) but not
+2.2, sf/1.62 V/125 C and ff/1.98 V/-40 C lock 2.2, fs/1.98 V/-40 C locks
+neither 2.0 (/9) nor 2.2 (labs/lab2-ilfd/handout.md, State).  The edges roughly follow f ~ 1/C on the
 Lab 1 node budget (49.5 fF, an estimate): the reference's upper edge (between
 2.40 and 2.45 GHz) x 49.5 / 58.7 = 2.02-2.07 GHz with 9.2 fF (measured:
 between 2.1 and 2.2), x 49.5 / 69.8 = 1.70-1.74 GHz with 20.3 fF (below 2.0),
