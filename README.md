@@ -97,9 +97,13 @@ than `make` (which grades every reference in its full form):
 Measured on 2 cores: a clean clone of 3eb7a5b, `CI=true taskset -c 0,1 bash .ci/run`
 (2026-12-16; `nproc` is 2 under the mask, so each runner has one ngspice job),
 with the other six cores busy with other simulations (load 6-14): **2769 s
-(46 min 9 s), 148 passed, 0 failed**; runner A 2769 s, runner B 2589 s.  On all
-8 cores the CI of the previous landing took 1957 s (the CI report of that
-stop; its tree had Lab 2's older leaf).
+(46 min 9 s), 148 passed, 0 failed**; runner A 2769 s, runner B 2589 s.  On 4 cores
+(`taskset -c 4-7`, two jobs per runner, a clean clone of d8d92a9: the new
+bias and the whole divider, before its unshielded bus) 1916 s (31 min 56 s),
+150 passed, 0 failed; runner A 1916 s (Lab 1 382, bad inputs 419, Lab 3 1110,
+lib 5), runner B 1646 s (Lab 2 647, Lab 2 layout 99, Lab 4 245, faults 180,
+Lab 5 431, Lab 5 divider 43).  On all 8 cores the CI of the previous landing
+took 1957 s (the CI report of that stop, on a busier machine).
 
 | stage | runner | 2 cores (s) | what dominates |
 |---|---|---|---|
