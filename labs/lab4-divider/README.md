@@ -310,6 +310,7 @@ other simulation:
 | RF | threads | tstop | wall | points | ILFD | sequences (S = 7) | row |
 |---|---|---|---|---|---|---|---|
 | 2.0 GHz | 2 | 745 ns | 1233 s | 29814 | locked /8, pull-in 1.7 ns, period error 0.000 %, drift 0.0° | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 | **PASS** |
+| 1.6 GHz (the lock row's lower edge; at a7c9472) | 4 | 818.8 ns (default schedule) | 878 s | 32764 | locked /8, pull-in 2.1 ns, period error 0.000 %, drift 0.0° | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 (output periods from 128.65 and 453.02 ns) | **PASS** |
 | 2.4 GHz (the lock row's upper edge) | 2 | 579.2 ns (default schedule) | 1792 s | 23181 | locked **/9** (period +12.5 % off 8/fin), pull-in 1.9 ns | N = 584: 7x37 9x36 (one period: the /9 periods are longer than the schedule's); in ILFD phase steps N = 519: 7x33 9x32 | **FAIL** |
 
 At 2.4 GHz the RC-extracted array divides by 9 under the extracted
@@ -342,8 +343,8 @@ measured on a quiet machine.
   Re-run after an ILFD change with `tclsh labs/lab4-divider/chain519.tcl`
   (22-45 min on 2-3 threads, depending on the machine's load).
   At 2.4 GHz (the lock row's upper edge) it FAILs: the ILFD divides by 9
-  under the extracted prescaler (table above).  Not run yet: 1.6 GHz and
-  ss/ff.  CI runs only
+  under the extracted prescaler (table above).  At 1.6 GHz, the lower edge,
+  it PASSes (878 s on 4 threads).  Not run yet: ss/ff.  CI runs only
   the judge on generated waveforms: one extracted chain transient does not
   fit the 60-minute 2-core budget beside the other stages.
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
