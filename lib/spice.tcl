@@ -193,3 +193,27 @@ proc ivdl::spice::run1 {name text expect args} {
     set r [run_jobs [list [dict create name $name text $text expect $expect]] {*}$args]
     return [dict get $r $name]
 }
+
+# Phase capacitance of a C-only netlist (ext2spice cthresh 0), fF.  NETMAP: net -> phase
+# index 0..7 (45 deg steps).  Returns {total effective}, dicts index -> fF: coupling to a
+# net that does not swing counts fully, coupling between two phases k*45 deg apart by
+# 1 - cos(k*45 deg) (0 in phase, 2 in antiphase: the Miller factor of a sine-like swing);
+# a C between two nets of one phase is inside the phase and skipped.  Used by the Lab 2
+# array flow and the whole divider's flow.
+proc ivdl::spice::phase_c {file netmap} {
+    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
+    set pi [expr {acos(-1)}]
+    foreach k {0 1 2 3 4 5 6 7} { dict set tot $k 0.0; dict set eff $k 0.0 }
+    set fh [open $file r]; set t [read $fh]; close $fh
+    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} $t] {
+        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
+        set ia [expr {[dict exists $netmap $a] ? [dict get $netmap $a] : -1}]
+        set ib [expr {[dict exists $netmap $b] ? [dict get $netmap $b] : -1}]
+        if {$ia >= 0 && $ia == $ib} continue
+        set w [expr {$ia >= 0 && $ib >= 0 ? 1.0 - cos(($ia - $ib) * $pi / 4) : 1.0}]
+        foreach i [list $ia $ib] {
+            if {$i >= 0} { dict set tot $i [expr {[dict get $tot $i] + $ff}]; dict set eff $i [expr {[dict get $eff $i] + $w * $ff}] }
+        }
+    }
+    return [list $tot $eff]
+}

@@ -171,24 +171,6 @@ foreach c {divider ilfd prescaler} {
 puts $fh "puts C_DONE\nquit -noprompt"
 close $fh
 lassign [ivdl::eda::magic [file join $chk cnet] [file join $chk c_netlist.tcl]] code text
-# phase C of a C-only netlist: NETMAP net -> phase index 0..7; returns {total effective}
-# dicts index -> fF (a C between two nets of one phase is inside the phase: skipped)
-proc phase_c {file netmap} {
-    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
-    set pi [expr {acos(-1)}]
-    foreach k {0 1 2 3 4 5 6 7} { dict set tot $k 0.0; dict set eff $k 0.0 }
-    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} [slurp $file]] {
-        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
-        set ia [expr {[dict exists $netmap $a] ? [dict get $netmap $a] : -1}]
-        set ib [expr {[dict exists $netmap $b] ? [dict get $netmap $b] : -1}]
-        if {$ia >= 0 && $ia == $ib} continue
-        set w [expr {$ia >= 0 && $ib >= 0 ? 1.0 - cos(($ia - $ib) * $pi / 4) : 1.0}]
-        foreach i [list $ia $ib] {
-            if {$i >= 0} { dict set tot $i [expr {[dict get $tot $i] + $ff}]; dict set eff $i [expr {[dict get $eff $i] + $w * $ff}] }
-        }
-    }
-    return [list $tot $eff]
-}
 set cfiles [lmap c {divider ilfd prescaler} {file join $chk ${c}_c.spice}]
 if {[regexp {C_DONE} $text] && [llength [lmap f $cfiles {if {[file isfile $f]} {set f} else continue}]] == 3} {
     set maps {}
@@ -196,7 +178,7 @@ if {[regexp {C_DONE} $text] && [llength [lmap f $cfiles {if {[file isfile $f]} {
         dict set maps divider p$k $k; dict set maps ilfd $n $k
         dict set maps prescaler P$k $k; dict set maps prescaler N$k [expr {($k + 4) % 8}]
     }
-    foreach c {divider ilfd prescaler} f $cfiles { lassign [phase_c $f [dict get $maps $c]] T($c) E($c) }
+    foreach c {divider ilfd prescaler} f $cfiles { lassign [ivdl::spice::phase_c $f [dict get $maps $c]] T($c) E($c) }
     set ks {0 1 2 3 4 5 6 7}
     puts "INFO  phase wiring C of the whole divider (C-only, fF, total / effective): [join [lmap k $ks {format {p%d %.1f/%.1f} $k [dict get $T(divider) $k] [dict get $E(divider) $k]}] {, }]"
     set e [lmap k $ks {dict get $E(divider) $k}]

@@ -115,27 +115,18 @@ proc ivdl::ilfd::node_caps {file nets} {
     return $out
 }
 
-# Effective (switched) capacitance of each phase node, fF: coupling to a net that does
-# not swing counts fully, coupling between two phases k*45 deg apart (lag order
-# o1p o2p o3p o4p o1n o2n o3n o4n) by 1 - cos(k*45 deg) (0 for in-phase, 2 for
-# antiphase: the Miller factor of a sine-like swing).  The measure of how evenly the
-# wiring loads the eight phases.
+# Effective (switched) capacitance of each phase node (lag order o1p o2p o3p o4p o1n o2n
+# o3n o4n), fF: ivdl::spice::phase_c's weighting (1 - cos of the phase step).  The measure
+# of how evenly the wiring loads the eight phases.
 proc ivdl::ilfd::phase_ceff {file} {
     set lag {o1p o2p o3p o4p o1n o2n o3n o4n}
     set out {}
     foreach n $lag { dict set out $n 0.0 }
     if {$file eq "" || ![file exists $file]} { return $out }
-    set fh [open $file r]; set t [read $fh]; close $fh
-    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
-    set pi [expr {acos(-1)}]
-    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} $t] {
-        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
-        set ia [lsearch -exact $lag $a]; set ib [lsearch -exact $lag $b]
-        set w [expr {$ia >= 0 && $ib >= 0 ? 1.0 - cos(($ia - $ib) * $pi / 4) : 1.0}]
-        foreach i [list $ia $ib] n [list $a $b] {
-            if {$i >= 0} { dict set out $n [expr {[dict get $out $n] + $w * $ff}] }
-        }
-    }
+    set map {}
+    foreach n $lag k {0 1 2 3 4 5 6 7} { dict set map $n $k }
+    set eff [lindex [ivdl::spice::phase_c $file $map] 1]
+    foreach n $lag k {0 1 2 3 4 5 6 7} { dict set out $n [dict get $eff $k] }
     return $out
 }
 
