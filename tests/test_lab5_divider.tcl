@@ -71,3 +71,18 @@ test "lab5 divider layout: the p0 phase wire opened in the top cell: LVS FAILs, 
     puts "      $l"
     expr {$code == 1}
 }
+
+test "lab5 divider layout: a met2 spacing cut on the p3 bus line: both DRC decks FAIL on met2 spacing, LVS still matches" {
+    lassign [grade $lab5d_flow -fault $lab5d_planter -fault_kind spacing_cut -work [file join $lab5d_work spacing_cut]] code out
+    set plog [file join $lab5d_work spacing_cut magic check magic.log]
+    set fh [open $plog r]; set ml [read $fh]; close $fh
+    if {![regexp -line {^PLANT: spacing_cut done} $ml]} { error "fault not planted (see $plog)" }
+    expect_rows $out {divider_drc_magic divider_drc_klayout} {divider_lvs}
+    # for the right reason: the met2 spacing rule in both tools
+    foreach {r pat} {divider_drc_magic {met2\.2} divider_drc_klayout {m2\.2}} {
+        set l [lindex [regexp -inline -line "^FAIL  $r .*\$" $out] 0]
+        if {![regexp $pat $l]} { error "$r failed for another reason: $l" }
+        puts "      [string range $l 0 120]"
+    }
+    expr {$code == 1}
+}
