@@ -217,7 +217,9 @@ within 10 %, the phase C the top wiring adds at most 10 fF effective per
 phase, the LVS netlist's pins = the symbol), and a planted fault (`tests/cases/lab5/plant_divider.tcl`,
 the p0 line cut 1 um at its net label between P0's stub and the ILFD tap)
 FAILs `divider_lvs` with a connectivity mismatch (netgen: net p0 loses
-prescaler/P0) while both DRC rows still PASS.
+prescaler/P0) while both DRC rows still PASS; a second (a met2 tab on the p3
+line to 0.10 um of its neighbour) FAILs `divider_drc_magic` (met2.2, 4) and
+`divider_drc_klayout` (m2.2, 1) while LVS keeps its match (44 s).
 
 ### Inputs checked first
 
