@@ -127,12 +127,13 @@ proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
 # the layout script).
 # Returns dict: ok reason drc (count or "") drc_why bbox {w h area_um2}
 #               gds lvs_spice rc_spice c_spice dir rc_seconds
+#               rc_conly (the C-only netlist of the flat extraction rc_spice came from)
 proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {opts {}}} {
     file delete -force $dir
     set laydir [file join $dir layout]
     set chkdir [file join $dir check]
     file mkdir $laydir
-    set res [dict create ok 0 reason "" drc "" drc_why {} bbox {} gds "" lvs_spice "" rc_spice "" c_spice "" rc_seconds "" dir $dir]
+    set res [dict create ok 0 reason "" drc "" drc_why {} bbox {} gds "" lvs_spice "" rc_spice "" rc_conly "" c_spice "" rc_seconds "" dir $dir]
     set lenv [dict create IVDL_SIZES $sizes IVDL_OUTDIR $laydir]
     if {[dict exists $opts env]} { set lenv [dict merge $lenv [dict get $opts env]] }
     lassign [magic $laydir $script $lenv] code text
@@ -174,6 +175,7 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {op
         set f [file join $rcdir ${cell}_rc.spice]
         if {[regexp {CHECK_RC_DONE} $text] && [file exists $f]} {
             dict set res rc_spice $f
+            dict set res rc_conly [file join $rcdir ${cell}_rc_conly.spice]
         } else {
             dict set res reason "RC extraction did not finish[expr {$code == 124 ? " (timed out)" : ""}] (see [file join $rcdir magic.log])"
         }

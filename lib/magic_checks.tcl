@@ -12,12 +12,14 @@
 #   4. write CELL.gds (for the KLayout deck)
 #   5. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
 # With IVDL_CHECK_STEP=rc (a second run, IVDL_MAGDIR = the first run's IVDL_OUTDIR):
-#   RC extraction (R+C, extresist) -> CELL_rc.spice, "CHECK_RC_DONE"
+#   RC extraction of the flattened cell (R+C, extresist, each C once) -> CELL_rc.spice,
+#   and the C-only netlist of the same extraction -> CELL_rc_conly.spice, "CHECK_RC_DONE"
 # Printed marker lines are what lib/eda.tcl and the graders parse.
 # Options (environment): IVDL_EXT_HIER=1 writes the LVS netlist hierarchically
 # (own subcells stay subcircuits, for LVS of an array against its hierarchical
 # schematic); IVDL_NO_RC=1 skips the RC extraction; IVDL_NO_DRC=1 skips Magic DRC
 # (fault cases that test other rows).
+set ivdl_lib [file dirname [file normalize [info script]]]
 proc ivdl_opt {name} { expr {[info exists ::env($name)] && $::env($name) eq "1"} }
 
 set magdir [file normalize $::env(IVDL_MAGDIR)]
@@ -44,24 +46,40 @@ if {[lindex $bb 2] - [lindex $bb 0] <= 1 || [lindex $bb 3] - [lindex $bb 1] <= 1
 # ---- step "rc" (a fresh Magic on the cells the checks step saved): RC extraction only.
 # It runs in its own process: after `gds write` or drc(full) Magic 8.3 extracts no device
 # from a poly resistor (res_high_po), and an extresist crash must not cost the DRC rows.
+# The cell is flattened first: extresist builds R networks only from the geometry of
+# the cell it extracts, so on a hierarchy every device sat on a net's own node with the
+# R network hanging off it as dead-end stubs.  Then each capacitance is counted once
+# (ivdl::rcx::count_once, lib/rcx.tcl) and the C-only netlist of the same flat
+# extraction is written beside the R+C one, for the per-net comparison.
 if {[info exists ::env(IVDL_CHECK_STEP)] && $::env(IVDL_CHECK_STEP) eq "rc"} {
-# ---- RC extraction
 set t0 [exec date +%s%N]
-file mkdir [file join $outdir ext_rc]
-extract path [file join $outdir ext_rc]
+source [file join $ivdl_lib rcx.tcl]
+# -dotoplabels: the subcells' labels would name nets by aliases (XC1.OUTP) that
+# extresist then uses for sub-nodes of another net
+flatten -dotoplabels ${cell}_rcflat
+load ${cell}_rcflat
+cellname delete $cell
+cellname rename ${cell}_rcflat $cell
+select top cell
+set ext [file join $outdir ext_rc]
+file mkdir $ext
+extract path $ext
 extract do resistance
 extract all
 ext2sim labels on
-ext2sim -p [file join $outdir ext_rc]
+ext2sim -p $ext
 extresist tolerance 10
 extresist all
+puts "CHECK_RC_COUNT_ONCE [ivdl::rcx::count_once [file join $ext $cell.ext] [file join $ext $cell.res.ext]]"
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
-ext2spice -p [file join $outdir ext_rc] -o [file join $outdir ${cell}_rc.spice]
+ext2spice -p $ext -o [file join $outdir ${cell}_rc.spice]
+ext2spice extresist off
+ext2spice -p $ext -o [file join $outdir ${cell}_rc_conly.spice]
 puts [format "CHECK_RC_SECONDS %.1f" [expr {([exec date +%s%N] - $t0) / 1e9}]]
 puts "CHECK_RC_DONE"
 quit -noprompt

@@ -63,6 +63,14 @@ set ::ivdl_spec_rows {
      limit 22 unit mV cond "tt_mm, 1.8 V, 27 C"
      brief "Use case 1: A mismatch-only Monte Carlo (30 runs, fixed seed) reports offset." revised {}
      derived "Lab 1 hand analysis sec. 6: a crossing moves by Vos/(2 pi A) of the period; half of the 2 % phase row to mismatch at A = 0.35 V -> 22 mV"}
+    {id rcx_net_c lab lab2 quantity "Extracted R+C netlist vs the C-only netlist of the same flat extraction: largest difference of a net's total capacitance" kind max
+     limit 3 unit % cond "every extracted block: leaf, ILFD array, prescaler, counters, whole divider"
+     brief "each layout ... meets its figures after parasitic extraction" revised {}
+     derived "each capacitance counted once (issue 14): Magic's R+C netlist had counted each net's coupling C a second time, to VSS; 3 % covers the rounding of small capacitors"}
+    {id rcx_terminals lab lab2 quantity "Device terminals on a net with wiring R that sit on the net's own node instead of behind a resistor" kind zero
+     limit 0 unit terminals cond "every extracted block; a netlist with no resistor FAILs"
+     brief "each layout ... meets its figures after parasitic extraction" revised {}
+     derived "the R network must lie between the devices and their wiring (issue 14): extracted on a hierarchy, every R was a dead-end stub"}
     {id leaf_drc_magic lab lab1 quantity "Leaf cell Magic drc(full) errors" kind zero
      limit 0 unit errors cond "layout"
      brief "Use case 1: DRC is clean and LVS matches with device sizes." revised {}}

@@ -148,7 +148,7 @@ proc ivdl::ilfd::signoff {args} {
     if {[dict get $o leafscript] ne ""} { dict set lenv IVDL_LEAF_SCRIPT [dict get $o leafscript] }
     set res [dict create ok 0 reason "" node_caps {} phase_ceff {} drc_magic "" drc_why {} drc_klayout "" klayout_cats {} \
                  klayout_why "" lvs {} lvs_why "" check "" check_lines {} area_mm2 "" bbox {} \
-                 rc_spice "" c_spice "" rc_counts {} c_counts {} rc_seconds "" seconds "" work $work]
+                 rc_spice "" rc_conly "" c_spice "" rc_counts {} c_counts {} rc_seconds "" seconds "" work $work]
     puts stderr "lab2 layout: drawing the array and running Magic checks"
     set flow [ivdl::eda::magic_flow [dict get $o layout] [dict get $o sizes] $cell [file join $work magic] \
                   [dict get $o fault] [dict get $o kind] \
@@ -160,7 +160,7 @@ proc ivdl::ilfd::signoff {args} {
     if {[llength [dict get $flow bbox]] == 3} {
         dict set res area_mm2 [format %.6f [expr {[lindex [dict get $flow bbox] 2] * 1e-6}]]
     }
-    foreach k {rc_spice c_spice rc_seconds} { dict set res $k [dict get $flow $k] }
+    foreach k {rc_spice rc_conly c_spice rc_seconds} { dict set res $k [dict get $flow $k] }
     dict set res rc_counts [rc_counts [dict get $flow rc_spice]]
     dict set res node_caps [node_caps [dict get $flow c_spice] {o1p o1n o2p o2n o3p o3n o4p o4n RFP RFN VBN VBP}]
     dict set res phase_ceff [phase_ceff [dict get $flow c_spice]]
@@ -253,6 +253,9 @@ proc ivdl::ilfd::rows {r} {
         lassign [dict get $r bbox] w h
         ivdl::rows::row ilfd_area [dict get $r area_mm2] "layout bounding box" [format "%.2f x %.2f um" $w $h]
     }
+    if {[dict exists $r rc_conly] && [dict get $r rc_conly] ne ""} {
+        ivdl::rcx::rows [dict get $r rc_spice] [dict get $r rc_conly] "ILFD array"
+    }
 }
 
 # The RC netlist for benches: draw and extract (no KLayout, no LVS), copy to DEST.
@@ -261,6 +264,7 @@ proc ivdl::ilfd::rc {{dest ""} args} {
     if {$dest eq ""} { set dest [file join [ivdl::build lab2] ilfd_rc.spice] }
     set r [signoff {*}$args -klayout 0 -work [file join [ivdl::build lab2] rc]]
     if {[dict get $r rc_spice] eq ""} { error "ilfd RC extraction failed: [dict get $r reason]" }
+    ivdl::rcx::verify [dict get $r rc_spice] [dict get $r rc_conly]
     file copy -force [dict get $r rc_spice] $dest
     if {[dict get $r c_spice] ne ""} { file copy -force [dict get $r c_spice] [file join [file dirname $dest] ilfd_c.spice] }
     puts stderr [format "lab2 layout: RC netlist %s: %d R, %d C (C-only: %d C), extraction %s s" $dest \
