@@ -14,7 +14,7 @@ set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
 a="tests/test_lab1.tcl tests/test_bad_input.tcl tests/test_lab3.tcl tests/test_lib.tcl"
-b="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
+b="tests/test_rcx.tcl tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
 # each runner gets half the cores for its own ngspice pool (unless IVDL_JOBS is set), so
 # that the two never oversubscribe the machine and per-job timeouts keep their meaning
 if [ -z "${IVDL_JOBS:-}" ]; then
