@@ -18,10 +18,10 @@ proc lab2_signoff {name args} {
     grade $::lab2_flow signoff -schematic $::lab2_sch -work [file join $::lab2_dir $name] {*}$args
 }
 
-test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check, area), RC netlist has the schematic's pins" {
+test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check, area, extracted netlist checked), RC netlist has the schematic's pins" {
     lassign [lab2_signoff reference] code out
     set v [row_verdicts $out]
-    foreach r {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area} {
+    foreach r {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area rcx_net_c rcx_terminals} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
     if {![regexp {RC (\d+) R (\d+) C, C-only (\d+) C} $out -> nr nc ncc] || $nr == 0 || $nc == 0 || $ncc == 0} {

@@ -93,6 +93,11 @@ if {"layout_ilfd.tcl" in $missing} {
         ivdl::ilfd::rows $lay
         set rc_spice [dict get $lay rc_spice]
         set rc_why "no RC-extracted netlist: [dict get $lay reason]"
+        # no figure is simulated on an extracted netlist that failed its check
+        if {$rc_spice ne "" && [catch {ivdl::rcx::verify $rc_spice [dict get $lay rc_conly]} err]} {
+            set rc_spice ""
+            set rc_why $err
+        }
     }
 }
 if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
