@@ -1,0 +1,495 @@
+# hand_cap.tcl -- prototype
+set ::ivdl_hc_here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $::ivdl_hc_here .. .. .. lib]
+package require ivdl
+
+namespace eval ivdl::handcap {
+    variable here $::ivdl_hc_here
+}
+
+# The extract section of a Magic tech file: the statements that apply to one style
+# (name and variant, e.g. ngspice and "()").  Returns a dict:
+#   units   microns | lambda
+#   stmts   {{keyword arg ...} ...} in file order
+proc ivdl::handcap::tech_extract {techfile style variant} {
+    set fh [open $techfile r]; set t [read $fh]; close $fh
+    set in 0; set cur ""; set vars {*}; set units lambda; set stmts {}
+    set styles {}
+    foreach line [split $t \n] {
+        regsub {#.*$} $line "" line
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set k [lindex $w 0]
+        if {!$in} { if {$k eq "extract" && [llength $w] == 1} { set in 1 }; continue }
+        if {$k eq "end"} break
+        switch -- $k {
+            style {
+                set cur [lindex $w 1]; lappend styles $cur
+                set vars {*}
+                continue
+            }
+            variants { set vars [split [lindex $w 1] ,]; continue }
+        }
+        if {$cur ne $style} continue
+        if {$vars ne "*" && $variant ni $vars} continue
+        if {$k eq "units"} { set units [lindex $w 1]; continue }
+        lappend stmts $w
+    }
+    if {$style ni $styles} { error "extract style $style not in [file tail $techfile] (styles: $styles)" }
+    return [dict create units $units stmts $stmts]
+}
+
+# Run Magic on MAGDIR/CELL.mag: flatten, select NET, save its geometry (hand_cap_magic.tcl).
+proc ivdl::handcap::magic_net {work magdir cell net aliases} {
+    variable here
+    lassign [ivdl::eda::magic $work [file join $here hand_cap_magic.tcl] \
+                 [dict create HC_MAGDIR [file normalize $magdir] HC_CELL $cell HC_NET $net \
+                      HC_OUTDIR [file normalize $work] HC_ALIASES $aliases] 300] code text
+    if {[regexp -line {^HC_ERROR (.*)$} $text -> why]} { error "Magic: $why" }
+    if {![regexp -line {^HC_DONE} $text]} { error "Magic did not finish (exit $code, see [file join $work magic.log])" }
+    set d [dict create]
+    regexp -line {^HC_SCALE (\S+)} $text -> s; dict set d scale $s
+    regexp -line {^HC_LAMBDA (\S+)} $text -> s; dict set d lambda $s
+    regexp -line {^HC_LABEL (.*)$} $text -> s; dict set d label $s
+    set st ""
+    regexp {The current style is "([^"(]+)\(([^)]*)\)"} $text -> sn sv
+    dict set d style [list $sn ($sv)]
+    dict set d canon {}
+    foreach {- a b} [regexp -all -inline -line {^HC_CANON (\S+) (\S+)$} $text] { dict set d canon $a $b }
+    dict set d alias {}
+    foreach {- a b} [regexp -all -inline -line {^HC_ALIAS (\S+): ?(.*)$} $text] { dict set d alias $a $b }
+    return $d
+}
+
+# Rectangles of a .mag file: dict type -> {{x1 y1 x2 y2} ...}; labels {{type x1 y1 x2 y2 text}}
+proc ivdl::handcap::read_mag {file} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    set rects [dict create]; set labels {}; set ty ""
+    foreach line [split $t \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> ty]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            if {$ty ni {checkpaint}} { dict lappend rects $ty [list $a $b $c $e] }
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (.*)$} $line -> lt a b c e txt]} {
+            lappend labels [list $lt $a $b $c $e $txt]
+        }
+    }
+    return [dict create rects $rects labels $labels]
+}
+
+# Area and perimeter of the union of rectangles (coordinate units): a grid over the
+# distinct x and y edges, each cell in or out; the perimeter is every cell side
+# between an inside cell and an outside one.
+proc ivdl::handcap::union_ap {rects} {
+    if {![llength $rects]} { return {0 0} }
+    set xs {}; set ys {}
+    foreach r $rects { lassign $r a b c e; lappend xs $a $c; lappend ys $b $e }
+    set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
+    set xi {}; set i 0; foreach x $xs { dict set xi $x $i; incr i }
+    set yi {}; set i 0; foreach y $ys { dict set yi $y $i; incr i }
+    array set in {}
+    foreach r $rects {
+        lassign $r a b c e
+        for {set i [dict get $xi $a]} {$i < [dict get $xi $c]} {incr i} {
+            for {set j [dict get $yi $b]} {$j < [dict get $yi $e]} {incr j} { set in($i,$j) 1 }
+        }
+    }
+    set area 0; set per 0
+    foreach k [array names in] {
+        lassign [split $k ,] i j
+        set w [expr {[lindex $xs [expr {$i+1}]] - [lindex $xs $i]}]
+        set h [expr {[lindex $ys [expr {$j+1}]] - [lindex $ys $j]}]
+        incr area [expr {$w * $h}]
+        if {![info exists in([expr {$i-1}],$j)]} { incr per $h }
+        if {![info exists in([expr {$i+1}],$j)]} { incr per $h }
+        if {![info exists in($i,[expr {$j-1}])]} { incr per $w }
+        if {![info exists in($i,[expr {$j+1}])]} { incr per $w }
+    }
+    return [list $area $per]
+}
+
+
+# ---- rectangles {x1 y1 x2 y2}
+proc ivdl::handcap::rect_and {a b} {
+    lassign $a a1 b1 c1 d1; lassign $b a2 b2 c2 d2
+    set x1 [expr {max($a1,$a2)}]; set y1 [expr {max($b1,$b2)}]
+    set x2 [expr {min($c1,$c2)}]; set y2 [expr {min($d1,$d2)}]
+    if {$x1 >= $x2 || $y1 >= $y2} { return "" }
+    return [list $x1 $y1 $x2 $y2]
+}
+# a minus b: up to four rectangles
+proc ivdl::handcap::rect_minus {a b} {
+    set i [rect_and $a $b]
+    if {$i eq ""} { return [list $a] }
+    lassign $a x1 y1 x2 y2; lassign $i u1 v1 u2 v2
+    set out {}
+    if {$v1 > $y1} { lappend out [list $x1 $y1 $x2 $v1] }
+    if {$v2 < $y2} { lappend out [list $x1 $v2 $x2 $y2] }
+    if {$u1 > $x1} { lappend out [list $x1 $v1 $u1 $v2] }
+    if {$u2 < $x2} { lappend out [list $u2 $v1 $x2 $v2] }
+    return $out
+}
+proc ivdl::handcap::rect_area {r} { lassign $r a b c d; expr {($c-$a)*($d-$b)} }
+
+# The boundary of the union of rectangles as merged edge segments
+# {dir coord lo hi}: dir E/W (a vertical edge at x=coord from y=lo to hi, the outside
+# towards +x / -x) or N/S (horizontal edge at y=coord, the outside towards +y / -y).
+proc ivdl::handcap::union_edges {rects} {
+    if {![llength $rects]} { return {} }
+    set xs {}; set ys {}
+    foreach r $rects { lassign $r a b c e; lappend xs $a $c; lappend ys $b $e }
+    set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
+    set xi {}; set i 0; foreach x $xs { dict set xi $x $i; incr i }
+    set yi {}; set i 0; foreach y $ys { dict set yi $y $i; incr i }
+    array set in {}
+    foreach r $rects {
+        lassign $r a b c e
+        for {set i [dict get $xi $a]} {$i < [dict get $xi $c]} {incr i} {
+            for {set j [dict get $yi $b]} {$j < [dict get $yi $e]} {incr j} { set in($i,$j) 1 }
+        }
+    }
+    set seg [dict create]
+    foreach k [array names in] {
+        lassign [split $k ,] i j
+        set x0 [lindex $xs $i]; set x1 [lindex $xs [expr {$i+1}]]
+        set y0 [lindex $ys $j]; set y1 [lindex $ys [expr {$j+1}]]
+        if {![info exists in([expr {$i-1}],$j)]} { dict lappend seg [list W $x0] [list $y0 $y1] }
+        if {![info exists in([expr {$i+1}],$j)]} { dict lappend seg [list E $x1] [list $y0 $y1] }
+        if {![info exists in($i,[expr {$j-1}])]} { dict lappend seg [list S $y0] [list $x0 $x1] }
+        if {![info exists in($i,[expr {$j+1}])]} { dict lappend seg [list N $y1] [list $x0 $x1] }
+    }
+    set out {}
+    dict for {key ivs} $seg {
+        set ivs [lsort -integer -index 0 $ivs]
+        lassign [lindex $ivs 0] lo hi
+        foreach iv [lrange $ivs 1 end] {
+            lassign $iv a b
+            if {$a <= $hi} { set hi [expr {max($hi,$b)}] } else { lappend out [list {*}$key $lo $hi]; set lo $a; set hi $b }
+        }
+        lappend out [list {*}$key $lo $hi]
+    }
+    return $out
+}
+
+# Intervals {{lo hi} ...} minus [a,b]
+proc ivdl::handcap::iv_minus {ivs a b} {
+    set out {}
+    foreach iv $ivs {
+        lassign $iv lo hi
+        if {$b <= $lo || $a >= $hi} { lappend out $iv; continue }
+        if {$a > $lo} { lappend out [list $lo $a] }
+        if {$b < $hi} { lappend out [list $b $hi] }
+    }
+    return $out
+}
+proc ivdl::handcap::iv_len {ivs} { set s 0; foreach iv $ivs { incr s [expr {[lindex $iv 1]-[lindex $iv 0]}] }; return $s }
+
+# What faces an edge {dir coord lo hi} from outside, nearest first, within halo
+# (coordinate units), among rects {{x1 y1 x2 y2 own} ...}: {{distance length own} ...}
+# and the length that nothing faces.  A nearer rect hides a farther one.
+proc ivdl::handcap::facing {edge rects halo} {
+    lassign $edge dir c lo hi
+    set cand {}
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2 own
+        switch -- $dir {
+            E { set s [expr {$x1 - $c}]; set a $y1; set b $y2 }
+            W { set s [expr {$c - $x2}]; set a $y1; set b $y2 }
+            N { set s [expr {$y1 - $c}]; set a $x1; set b $x2 }
+            S { set s [expr {$c - $y2}]; set a $x1; set b $x2 }
+        }
+        if {$s < 0 || $s > $halo || $b <= $lo || $a >= $hi} continue
+        lappend cand [list $s $a $b $own]
+    }
+    set free [list [list $lo $hi]]
+    set out {}
+    foreach cd [lsort -integer -index 0 $cand] {
+        lassign $cd s a b own
+        set before [iv_len $free]
+        set free [iv_minus $free $a $b]
+        set got [expr {$before - [iv_len $free]}]
+        if {$got > 0} { lappend out [list $s $got $own] }
+        if {![llength $free]} break
+    }
+    return [list $out [iv_len $free]]
+}
+
+# A bin index of rectangles (any list whose first four items are x1 y1 x2 y2): the
+# rectangles near a box without scanning all of them.
+proc ivdl::handcap::index {rects bin} {
+    set ix [dict create]
+    set i 0
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        for {set bx [expr {$x1 / $bin}]} {$bx <= ($x2 - 1) / $bin} {incr bx} {
+            for {set by [expr {$y1 / $bin}]} {$by <= ($y2 - 1) / $bin} {incr by} { dict lappend ix $bx,$by $i }
+        }
+        incr i
+    }
+    return [list $bin $rects $ix]
+}
+# the rectangles of an index that touch or come within grow of box {x1 y1 x2 y2}
+proc ivdl::handcap::near {index box {grow 0}} {
+    lassign $index bin rects ix
+    lassign $box x1 y1 x2 y2
+    set seen [dict create]
+    for {set bx [expr {($x1 - $grow) / $bin}]} {$bx <= ($x2 + $grow) / $bin} {incr bx} {
+        for {set by [expr {($y1 - $grow) / $bin}]} {$by <= ($y2 + $grow) / $bin} {incr by} {
+            if {[dict exists $ix $bx,$by]} { foreach i [dict get $ix $bx,$by] { dict set seen $i 1 } }
+        }
+    }
+    return [lmap i [dict keys $seen] { lindex $rects $i }]
+}
+
+# The type lists of the cap statements, for Magic to expand (HC_ALIASES).
+proc ivdl::handcap::type_tokens {te} {
+    set toks {}
+    foreach s [dict get $te stmts] {
+        switch -- [lindex $s 0] {
+            defaultareacap - defaultperimeter - defaultsidewall - height { lappend toks [lindex $s 1] }
+            defaultoverlap - defaultsideoverlap { lappend toks [lindex $s 1] [lindex $s 3] }
+        }
+    }
+    return [lsort -unique $toks]
+}
+
+# The capacitance model of the tech's extract section, in microns and aF:
+#   layers   {token {plane P types {...} area aF/um2 perim aF/um side {k offset} bottom um}}
+#   overlap  {{top plane types bottomplane bottomtypes aF/um2} ...}
+#   planes   {plane ...} bottom first (planeorder)
+#   sidehalo um
+# Lambda-based tech files (no `units microns`): areas per lambda^2, lengths per lambda,
+# converted with um_per_lambda.
+proc ivdl::handcap::model {te alias lambda_um} {
+    set ex {{tok} { upvar alias alias; if {![dict exists $alias $tok] || [dict get $alias $tok] eq ""} { error "Magic did not expand the type list $tok" }; dict get $alias $tok }}
+    set micron [expr {[dict get $te units] eq "microns"}]
+    set fa [expr {$micron ? 1.0 : 1.0 / ($lambda_um * $lambda_um)}]
+    set fl [expr {$micron ? 1.0 : 1.0 / $lambda_um}]
+    set m [dict create layers {} overlap {} planes {} sidehalo 0]
+    set order {}
+    set pend [dict create]
+    foreach s [dict get $te stmts] {
+        set k [lindex $s 0]
+        switch -- $k {
+            planeorder { lappend order [list [lindex $s 1] [lindex $s 2]] }
+            sidehalo { dict set m sidehalo [expr {[lindex $s 1] / $fl}] }
+            defaultareacap {
+                # the short form (types plane value): a conductor's area C to substrate;
+                # the long form names the plane it shields (nwell over dnwell): not a net's wiring
+                if {[llength $s] != 4} continue
+                lassign $s - tok plane v
+                set L [dict create plane $plane types [apply $ex $tok] area 0.0 perim 0.0 side {} bottom ""]
+                if {[dict exists $pend $tok]} { set L [dict merge $L [dict get $pend $tok]] }
+                dict set L area [expr {$v * $fa}]
+                dict set m layers $tok $L
+            }
+            defaultperimeter - defaultsidewall {
+                if {[llength $s] < 4} continue
+                set tok [lindex $s 1]
+                if {$k eq "defaultperimeter"} {
+                    set kv [list perim [expr {[lindex $s 3] * $fl}]]
+                } else {
+                    set off [expr {[llength $s] > 4 ? [lindex $s 4] : 0.0}]
+                    # k * length / (s + offset): k in aF per um of length times um of distance
+                    set kv [list side [list [lindex $s 3] [expr {$off / $fl}]]]
+                }
+                # the statements of one layer come in any order
+                if {[dict exists $m layers $tok]} { dict set m layers $tok {*}$kv } else { dict set pend $tok {*}$kv }
+            }
+            defaultoverlap {
+                lassign $s - tt tp bt bp v
+                dict lappend m overlap [list $tt $tp [apply $ex $tt] $bp [apply $ex $bt] [expr {$v * $fa}]]
+            }
+            areacap - perimc - overlap - sidewall - sideoverlap {
+                error "the extract style uses `$k` statements, which this hand count does not read"
+            }
+        }
+    }
+    dict set m planes [lmap p [lsort -integer -index 1 $order] {lindex $p 0}]
+    # each conductor's height above the substrate (bottom of the layer, um): `height types bottom thickness`
+    dict for {tok L} [dict get $m layers] {
+        foreach s [dict get $te stmts] {
+            if {[lindex $s 0] ne "height"} continue
+            set ht [apply $ex [lindex $s 1]]
+            if {[llength [lmap t [dict get $L types] { if {$t ni $ht} continue; set t }]]} {
+                dict set m layers $tok bottom [expr {[lindex $s 2] / $fl}]; break
+            }
+        }
+        if {[dict get $m layers $tok bottom] eq ""} { error "no height for $tok in the tech file" }
+    }
+    return $m
+}
+
+# The hand count.  net, other: read_mag dicts; canon: short name -> canonical type;
+# scale: um per coordinate unit; m: model.  Returns a dict per layer token:
+#   area perim (um2, um; the layer's union), plain (fF: area*Ca + perim*Cp)
+#   c_sub c_below c_above c_fringe c_side (fF; see the header of this file), c (their sum)
+proc ivdl::handcap::count {net other canon scale m} {
+    set planes [dict get $m planes]
+    # typed rectangles per plane: {x1 y1 x2 y2 own type}
+    set onplane [dict create]
+    dict for {tok L} [dict get $m layers] { }
+    set ptypes [dict create]
+    dict for {tok L} [dict get $m layers] { foreach t [dict get $L types] { dict lappend ptypes [dict get $L plane] $t } }
+    foreach ov [dict get $m overlap] { lassign $ov - tp tt bp bt; foreach t $tt { dict lappend ptypes $tp $t }; foreach t $bt { dict lappend ptypes $bp $t } }
+    foreach {src own} [list $net 1 $other 0] {
+        dict for {ty rs} [dict get $src rects] {
+            set ct [expr {[dict exists $canon $ty] ? [dict get $canon $ty] : $ty}]
+            dict for {p ts} $ptypes {
+                if {$ct ni $ts} continue
+                foreach r $rs { dict lappend onplane $p [list {*}$r $own $ct] }
+            }
+        }
+    }
+    set halo [expr {[dict get $m sidehalo] / $scale}]
+    # bins of about 2 um
+    set idx [dict create]
+    dict for {p rs} $onplane { dict set idx $p [index $rs [expr {max(1, int(round(2.0 / $scale)))}]] }
+    set a2 [expr {$scale * $scale}]
+    set res [dict create]
+    dict for {tok L} [dict get $m layers] {
+        set P [dict get $L plane]
+        set types [dict get $L types]
+        set pi [lsearch $planes $P]
+        set own {}; set pieces {}
+        foreach r [expr {[dict exists $onplane $P] ? [dict get $onplane $P] : {}}] {
+            if {[lindex $r 4] && [lindex $r 5] in $types} { lappend own [lrange $r 0 3]; lappend pieces $r }
+        }
+        lassign [union_ap $own] ua up
+        set area [expr {$ua * $a2}]; set perim [expr {$up * $scale}]
+        set d [dict create area $area perim $perim \
+                   plain [expr {($area * [dict get $L area] + $perim * [dict get $L perim]) / 1000.0}] \
+                   c_sub 0.0 c_below 0.0 c_above 0.0 c_fringe 0.0 c_side 0.0 a_sub 0.0 a_own 0.0 a_below 0.0 a_above 0.0 \
+                   p_free 0.0 p_own 0.0 p_other 0.0]
+        if {![llength $own]} { dict set res $tok $d; continue }
+        # area: down through the planes below, the first conductor under each part of the
+        # layer takes it (overlap C when on another net, none when on this net); what
+        # reaches the bottom sees the substrate (area C)
+        set as 0.0
+        foreach pc $pieces {
+            set rem [list [lrange $pc 0 3]]
+            for {set q [expr {$pi - 1}]} {$q >= 0 && [llength $rem]} {incr q -1} {
+                set Q [lindex $planes $q]
+                set cov [dict create]
+                foreach ov [dict get $m overlap] {
+                    lassign $ov ttok tp - bp bt v
+                    if {$ttok ne $tok || $bp ne $Q} continue
+                    foreach t $bt { if {![dict exists $cov $t]} { dict set cov $t $v } }
+                }
+                if {![dict size $cov] || ![dict exists $idx $Q]} continue
+                foreach r [near [dict get $idx $Q] [lrange $pc 0 3]] {
+                    if {![dict exists $cov [lindex $r 5]]} continue
+                    set v [dict get $cov [lindex $r 5]]
+                    set rr [lrange $r 0 3]
+                    set next {}
+                    foreach p $rem {
+                        set i [rect_and $p $rr]
+                        if {$i eq ""} { lappend next $p; continue }
+                        set a [expr {[rect_area $i] * $a2}]
+                        if {[lindex $r 4]} { dict set d a_own [expr {[dict get $d a_own] + $a}] } else {
+                            dict set d a_below [expr {[dict get $d a_below] + $a}]
+                            dict set d c_below [expr {[dict get $d c_below] + $a * $v / 1000.0}]
+                        }
+                        lappend next {*}[rect_minus $p $rr]
+                    }
+                    set rem $next
+                }
+            }
+            foreach p $rem { set as [expr {$as + [rect_area $p] * $a2}] }
+        }
+        dict set d a_sub $as
+        dict set d c_sub [expr {$as * [dict get $L area] / 1000.0}]
+        # area seen from above: up through the planes above, the first conductor over each
+        # part takes it (overlap C of that layer over this one when on another net)
+        foreach pc $pieces {
+            set rem [list [lrange $pc 0 3]]
+            set pt [lindex $pc 5]
+            for {set q [expr {$pi + 1}]} {$q < [llength $planes] && [llength $rem]} {incr q} {
+                set Q [lindex $planes $q]
+                set cov [dict create]
+                foreach ov [dict get $m overlap] {
+                    lassign $ov - tp tt bp bt v
+                    if {$tp ne $Q || $bp ne $P || $pt ni $bt} continue
+                    foreach t $tt { if {![dict exists $cov $t]} { dict set cov $t $v } }
+                }
+                if {![dict size $cov] || ![dict exists $idx $Q]} continue
+                foreach r [near [dict get $idx $Q] [lrange $pc 0 3]] {
+                    if {![dict exists $cov [lindex $r 5]]} continue
+                    set v [dict get $cov [lindex $r 5]]
+                    set rr [lrange $r 0 3]
+                    set next {}
+                    foreach p $rem {
+                        set i [rect_and $p $rr]
+                        if {$i eq ""} { lappend next $p; continue }
+                        if {![lindex $r 4]} {
+                            set a [expr {[rect_area $i] * $a2}]
+                            dict set d a_above [expr {[dict get $d a_above] + $a}]
+                            dict set d c_above [expr {[dict get $d c_above] + $a * $v / 1000.0}]
+                        }
+                        lappend next {*}[rect_minus $p $rr]
+                    }
+                    set rem $next
+                }
+            }
+        }
+        # edges: the nearest conductor of the same layer facing each part of the layer's
+        # outline, within the tech's sidehalo.  Another net there couples by the tech's
+        # sidewall law k*length/(s+offset); this net's own wire there couples nothing.
+        # Either way the neighbour at s takes the fringe field lines that would have reached
+        # the substrate beyond s: the substrate keeps the fraction (2/pi)*atan(s/h) of the
+        # perimeter C (h: the layer's height above the substrate; the charge a line edge at
+        # height h induces on a ground plane falls off as h/(x^2+h^2)).  Nothing facing:
+        # the whole perimeter C.
+        lassign [dict get $L side] k off
+        set h [dict get $L bottom]
+        set cp [dict get $L perim]
+        set pi2 [expr {2.0 / acos(-1)}]
+        foreach e [union_edges $own] {
+            lassign $e dir c lo hi
+            set box [expr {$dir in {E W} ? [list $c $lo $c $hi] : [list $lo $c $hi $c]}]
+            set same [lmap r [near [dict get $idx $P] $box [expr {int(ceil($halo))}]] {
+                if {[lindex $r 5] ni $types} continue; lrange $r 0 4 }]
+            lassign [facing $e $same $halo] hits free
+            set fl [expr {$free * $scale}]
+            dict set d p_free [expr {[dict get $d p_free] + $fl}]
+            set cf [expr {$fl * $cp}]
+            set cs 0.0
+            foreach hit $hits {
+                lassign $hit s len o
+                set s [expr {$s * $scale}]; set len [expr {$len * $scale}]
+                set cf [expr {$cf + $len * $cp * $pi2 * atan($s / $h)}]
+                if {$o} { dict set d p_own [expr {[dict get $d p_own] + $len}]; continue }
+                dict set d p_other [expr {[dict get $d p_other] + $len}]
+                if {$k ne ""} { set cs [expr {$cs + $k * $len / ($s + $off)}] }
+            }
+            dict set d c_fringe [expr {[dict get $d c_fringe] + $cf / 1000.0}]
+            dict set d c_side [expr {[dict get $d c_side] + $cs / 1000.0}]
+        }
+        dict set d c [expr {[dict get $d c_sub] + [dict get $d c_below] + [dict get $d c_above] + [dict get $d c_fringe] + [dict get $d c_side]}]
+        dict set res $tok $d
+    }
+    return $res
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set o [dict create magdir [file join [ivdl::top] build lab2 signoff magic check] cell ilfd net o1p work [file join [ivdl::top] build lab2 handcap]]
+    foreach {k v} $::argv { dict set o [string trimleft $k -] $v }
+    set tf [ivdl::pdk libs.tech magic sky130A.tech]
+    set te0 [ivdl::handcap::tech_extract $tf ngspice ()]
+    set d [ivdl::handcap::magic_net [dict get $o work] [dict get $o magdir] [dict get $o cell] [dict get $o net] [ivdl::handcap::type_tokens $te0]]
+    lassign [dict get $d style] sn sv
+    set te [ivdl::handcap::tech_extract $tf $sn $sv]
+    set m [ivdl::handcap::model $te [dict get $d alias] [dict get $d lambda]]
+    set net [ivdl::handcap::read_mag [file join [dict get $o work] hc_net.mag]]
+    set oth [ivdl::handcap::read_mag [file join [dict get $o work] hc_other.mag]]
+    set t0 [clock milliseconds]
+    set r [ivdl::handcap::count $net $oth [dict get $d canon] [dict get $d scale] $m]
+    puts "count [expr {[clock milliseconds]-$t0}] ms"
+    set tot 0; set pl 0
+    dict for {tok x} $r {
+        if {[dict get $x area] == 0} continue
+        puts [format "%-6s A %7.3f P %7.2f plain %6.3f | sub %6.3f below %6.3f above %6.3f fringe %6.3f side %6.3f = %6.3f | a_sub %.2f a_own %.2f a_below %.2f a_above %.2f p_free %.2f p_own %.2f p_other %.2f" $tok \
+            {*}[lmap k {area perim plain c_sub c_below c_above c_fringe c_side c a_sub a_own a_below a_above p_free p_own p_other} {dict get $x $k}]]
+        set tot [expr {$tot + [dict get $x c]}]; set pl [expr {$pl + [dict get $x plain]}]
+    }
+    puts "plain $pl hand $tot"
+}
