@@ -1,4 +1,53 @@
-# hand_cap.tcl -- prototype
+# hand_cap.tcl -- an independent hand count of one net's wiring capacitance, to check
+# the extractor (issue 14, item 3): the ILFD ring node o1p against its total C in the
+# C-only netlist of the flat extraction (lib/rcx.tcl: ivdl::rcx::net_caps).
+#
+#   tclsh labs/lab2-ilfd/layout/hand_cap.tcl ?-magdir DIR? ?-cell ilfd? ?-net o1p?
+#         ?-conly FILE? ?-refnet NET? ?-work DIR? ?-tol 0.15?
+#
+# Defaults: the .mag files of `flow.tcl signoff` (build/lab2/signoff/magic/check), the
+# C-only netlist beside them (../rc/CELL_rc_conly.spice), -refnet = -net (the net whose
+# C-only figure is compared; another one only to prove the check can fail).  Prints one
+# HAND_CAP line per layer, HAND_CAP_TOTAL, and "HAND_CAP PASS|FAIL"; exit 0 within tol,
+# 1 outside, 2 on an error (HAND_CAP ERROR).  Writes only in -work (default
+# MAGDIR/../handcap_NET).
+#
+# Geometry (hand_cap_magic.tcl, Magic in batch with the kit's magicrc): the cell
+# flattened, `goto` the net's label, `select net`, `select save` -> hc_net.mag; the
+# selection deleted -> hc_other.mag (every other conductor).  Each layer's area and
+# perimeter is that of the union of the rectangles of its types.
+# Coefficients: the extract section of the kit's tech file, for the style Magic runs
+# (ngspice(), `units microns`: aF/um^2 and aF/um): defaultareacap, defaultperimeter,
+# defaultsidewall (k, offset), defaultoverlap, sidehalo, height; a layer's types are
+# Magic's own expansion of the statement's type list (`tech layers allm1`).
+#
+# What is counted, and why.  The C-only figure is the node's whole C: to the substrate
+# (VSS) and the n-well (VDD) under it, and every coupling to other nets (for o1p:
+# 7.5 fF to o2p alone, its neighbour track).  The plain count, area*Ca + perimeter*Cp of
+# each layer to the substrate as if the wire were alone, gives 15.3 of 23.9 fF (0.64):
+# it misses the coupling to the neighbours, and it gives every edge its whole fringe to
+# the substrate although a close neighbour takes most of it.  Adding the neighbours'
+# sidewall C to the plain count would count those field lines twice (about 1.3x).  So
+# the hand count is the node's total C, each part once:
+#   sub     area with nothing under it (down to the wells): area C to the substrate/well
+#   below   area over another net's conductor: the tech's overlap C (the nearest
+#           conductor under each part takes it; under this net's own wire: nothing)
+#   above   area under another net's conductor (nearest above, nothing between)
+#   side    each part of the outline facing another net's wire of the same layer within
+#           sidehalo at distance s: k*length/(s+offset) (the tech's sidewall law)
+#   fringe  the perimeter C to the substrate, times (2/pi)*atan(s/h) where something of
+#           the same layer (any net) faces the edge at s, h the layer's height above the
+#           substrate (tech `height`): the charge a line edge at height h induces on a
+#           ground plane falls off as h/(x^2+h^2), the neighbour takes what would land
+#           beyond s.  At s = sidehalo (8 um) this plus the sidewall C is within a few %
+#           of the whole fringe, so the cut at the halo does not jump.
+# Not counted: fringe to conductors of other layers beside or above an edge (Magic's
+# sideoverlap; it mostly replaces fringe that is counted to the substrate here), and the
+# diffusion of the net's drains and its gate area (the device models carry those; the
+# tech file gives them no parasitic C, so the extraction does not count them either).
+# Result on the reference ILFD: o1p 23.3 fF by hand vs 23.9 fF C-only (0.975);
+# the other phases, RF and bias nets 0.89..0.98 (the hand count a little low: the
+# cross-layer fringe it leaves out).
 set ::ivdl_hc_here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $::ivdl_hc_here .. .. .. lib]
 package require ivdl
@@ -31,7 +80,7 @@ proc ivdl::handcap::tech_extract {techfile style variant} {
             variants { set vars [split [lindex $w 1] ,]; continue }
         }
         if {$cur ne $style} continue
-        if {$vars ne "*" && $variant ni $vars} continue
+        if {$vars ne "*" && $variant ne "*" && $variant ni $vars} continue
         if {$k eq "units"} { set units [lindex $w 1]; continue }
         lappend stmts $w
     }
@@ -352,13 +401,24 @@ proc ivdl::handcap::count {net other canon scale m} {
         set pi [lsearch $planes $P]
         set own {}; set pieces {}
         foreach r [expr {[dict exists $onplane $P] ? [dict get $onplane $P] : {}}] {
-            if {[lindex $r 4] && [lindex $r 5] in $types} { lappend own [lrange $r 0 3]; lappend pieces $r }
+            if {![lindex $r 4] || [lindex $r 5] ni $types} continue
+            lappend own [lrange $r 0 3]
+            # the .mag files write a contact on its own, over the wire it lands on (a
+            # local-interconnect contact stacked on a diffusion contact): the pieces of
+            # the layer are made disjoint, so that no area is counted twice
+            set new [list [lrange $r 0 3]]
+            foreach pc $pieces {
+                set next {}
+                foreach n $new { lappend next {*}[rect_minus $n [lrange $pc 0 3]] }
+                set new $next
+            }
+            foreach n $new { lappend pieces [list {*}$n {*}[lrange $r 4 5]] }
         }
         lassign [union_ap $own] ua up
         set area [expr {$ua * $a2}]; set perim [expr {$up * $scale}]
         set d [dict create area $area perim $perim \
                    plain [expr {($area * [dict get $L area] + $perim * [dict get $L perim]) / 1000.0}] \
-                   c_sub 0.0 c_below 0.0 c_above 0.0 c_fringe 0.0 c_side 0.0 a_sub 0.0 a_own 0.0 a_below 0.0 a_above 0.0 \
+                   c 0.0 c_sub 0.0 c_below 0.0 c_above 0.0 c_fringe 0.0 c_side 0.0 a_sub 0.0 a_own 0.0 a_below 0.0 a_above 0.0 \
                    p_free 0.0 p_own 0.0 p_other 0.0]
         if {![llength $own]} { dict set res $tok $d; continue }
         # area: down through the planes below, the first conductor under each part of the
@@ -470,26 +530,98 @@ proc ivdl::handcap::count {net other canon scale m} {
     return $res
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set o [dict create magdir [file join [ivdl::top] build lab2 signoff magic check] cell ilfd net o1p work [file join [ivdl::top] build lab2 handcap]]
-    foreach {k v} $::argv { dict set o [string trimleft $k -] $v }
-    set tf [ivdl::pdk libs.tech magic sky130A.tech]
-    set te0 [ivdl::handcap::tech_extract $tf ngspice ()]
-    set d [ivdl::handcap::magic_net [dict get $o work] [dict get $o magdir] [dict get $o cell] [dict get $o net] [ivdl::handcap::type_tokens $te0]]
-    lassign [dict get $d style] sn sv
-    set te [ivdl::handcap::tech_extract $tf $sn $sv]
-    set m [ivdl::handcap::model $te [dict get $d alias] [dict get $d lambda]]
-    set net [ivdl::handcap::read_mag [file join [dict get $o work] hc_net.mag]]
-    set oth [ivdl::handcap::read_mag [file join [dict get $o work] hc_other.mag]]
-    set t0 [clock milliseconds]
-    set r [ivdl::handcap::count $net $oth [dict get $d canon] [dict get $d scale] $m]
-    puts "count [expr {[clock milliseconds]-$t0}] ms"
-    set tot 0; set pl 0
-    dict for {tok x} $r {
-        if {[dict get $x area] == 0} continue
-        puts [format "%-6s A %7.3f P %7.2f plain %6.3f | sub %6.3f below %6.3f above %6.3f fringe %6.3f side %6.3f = %6.3f | a_sub %.2f a_own %.2f a_below %.2f a_above %.2f p_free %.2f p_own %.2f p_other %.2f" $tok \
-            {*}[lmap k {area perim plain c_sub c_below c_above c_fringe c_side c a_sub a_own a_below a_above p_free p_own p_other} {dict get $x $k}]]
-        set tot [expr {$tot + [dict get $x c]}]; set pl [expr {$pl + [dict get $x plain]}]
+# Run the hand count of NET and compare it with the C-only figure.  Options (see the
+# header): magdir cell net conly refnet work tol.  Returns a dict:
+#   layers (count's dict), hand plain conly (fF), ratio, ok, coupling {net fF ...}
+#   (the C-only figure split by the other end of each capacitor)
+proc ivdl::handcap::run {args} {
+    set o [dict create magdir [file join [ivdl::top] build lab2 signoff magic check] cell ilfd net o1p \
+               conly "" refnet "" work "" tol 0.15 tech [ivdl::pdk libs.tech magic sky130A.tech]]
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {![dict exists $o $k]} { error "hand_cap: unknown option -$k" }
+        dict set o $k $v
     }
-    puts "plain $pl hand $tot"
+    set magdir [file normalize [dict get $o magdir]]
+    set net [dict get $o net]
+    set refnet [expr {[dict get $o refnet] eq "" ? $net : [dict get $o refnet]}]
+    set conly [dict get $o conly]
+    if {$conly eq ""} { set conly [file join [file dirname $magdir] rc [dict get $o cell]_rc_conly.spice] }
+    set work [dict get $o work]
+    if {$work eq ""} { set work [file join [file dirname $magdir] handcap_$net] }
+    set work [file normalize $work]
+    file delete -force $work
+    file mkdir $work
+    # the tech file's statements for every style first (only to know which type lists
+    # Magic must expand); then those of the style Magic runs
+    set tf [dict get $o tech]
+    set toks {}
+    set fh [open $tf r]; set tt [read $fh]; close $fh
+    foreach {- st} [regexp -all -inline -line {^\s*style\s+(\S+)} $tt] {
+        catch { lappend toks {*}[type_tokens [tech_extract $tf $st *]] }
+    }
+    set g [magic_net $work $magdir [dict get $o cell] $net [lsort -unique $toks]]
+    lassign [dict get $g style] sn sv
+    if {$sn eq ""} { error "Magic did not report its extract style" }
+    set te [tech_extract $tf $sn $sv]
+    set m [model $te [dict get $g alias] [dict get $g lambda]]
+    set nm [read_mag [file join $work hc_net.mag]]
+    set om [read_mag [file join $work hc_other.mag]]
+    # the saved cells' coordinates are Magic's internal units: the net's label must sit
+    # where Magic's `goto` put the box
+    set lab [lsearch -inline -index 5 [dict get $nm labels] $net]
+    if {$lab eq "" || [lrange $lab 1 4] ne [dict get $g label]} {
+        error "the label $net in hc_net.mag ([lrange $lab 1 4]) is not where Magic found it ([dict get $g label])"
+    }
+    set layers [count $nm $om [dict get $g canon] [dict get $g scale] $m]
+    set hand 0.0; set plain 0.0
+    dict for {tok x} $layers { set hand [expr {$hand + [dict get $x c]}]; set plain [expr {$plain + [dict get $x plain]}] }
+    if {$hand <= 0} { error "no wiring of $net measured" }
+    set caps [ivdl::rcx::net_caps [ivdl::rcx::parse $conly]]
+    if {![dict exists $caps $refnet]} { error "net $refnet has no capacitance in [file tail $conly]" }
+    set c [dict get $caps $refnet]
+    set coup [dict create]
+    foreach cc [dict get [ivdl::rcx::parse $conly] caps] {
+        lassign $cc a b ff
+        set a [ivdl::rcx::net_of $a]; set b [ivdl::rcx::net_of $b]
+        if {$a eq $b || $refnet ni [list $a $b]} continue
+        set other [expr {$a eq $refnet ? $b : $a}]
+        dict set coup $other [expr {([dict exists $coup $other] ? [dict get $coup $other] : 0.0) + $ff}]
+    }
+    set ratio [expr {$hand / $c}]
+    return [dict create layers $layers hand $hand plain $plain conly $c ratio $ratio \
+                ok [expr {abs($ratio - 1.0) <= [dict get $o tol]}] coupling $coup net $net refnet $refnet \
+                conly_file $conly tol [dict get $o tol] work $work]
+}
+
+# The report: one line per layer, the totals, the verdict line.
+proc ivdl::handcap::report {r} {
+    puts [format "HAND_CAP %-7s %9s %9s %8s | %7s %7s %7s %7s %7s | %7s" layer "area_um2" "perim_um" "plain" \
+              sub below above fringe side "C_fF"]
+    dict for {tok x} [dict get $r layers] {
+        if {[dict get $x area] == 0} continue
+        puts [format "HAND_CAP %-7s %9.3f %9.2f %8.3f | %7.3f %7.3f %7.3f %7.3f %7.3f | %7.3f" $tok \
+                  {*}[lmap k {area perim plain c_sub c_below c_above c_fringe c_side c} {dict get $x $k}]]
+    }
+    set sums {}
+    foreach k {c_sub c_below c_above c_fringe c_side} {
+        set s 0.0; dict for {tok x} [dict get $r layers] { set s [expr {$s + [dict get $x $k]}] }
+        lappend sums $s
+    }
+    puts [format "HAND_CAP %-7s %9s %9s %8.3f | %7.3f %7.3f %7.3f %7.3f %7.3f | %7.3f" total "" "" [dict get $r plain] {*}$sums [dict get $r hand]]
+    set cp [lsort -real -decreasing -stride 2 -index 1 [dict get $r coupling]]
+    puts "HAND_CAP C-only [dict get $r refnet] by the other end (fF): [join [lmap {n v} [lrange $cp 0 19] {format {%s %.2f} $n $v}] {, }]"
+    puts [format "HAND_CAP plain count (area and perimeter to substrate, as if alone): %.2f fF = %.2f x C-only" \
+              [dict get $r plain] [expr {[dict get $r plain] / [dict get $r conly]}]]
+    puts [format "HAND_CAP_TOTAL net %s hand %.2f fF, C-only (%s, %s) %.2f fF, ratio %.3f" [dict get $r net] [dict get $r hand] \
+              [file tail [dict get $r conly_file]] [dict get $r refnet] [dict get $r conly] [dict get $r ratio]]
+    puts [format "HAND_CAP %s hand count within %.0f %% of the C-only figure" [expr {[dict get $r ok] ? "PASS" : "FAIL"}] \
+              [expr {100 * [dict get $r tol]}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] % 2} { puts stderr "usage: tclsh hand_cap.tcl ?-magdir DIR? ?-cell C? ?-net N? ?-conly FILE? ?-refnet N? ?-work DIR? ?-tol 0.15?"; exit 2 }
+    if {[catch {ivdl::handcap::run {*}$::argv} r]} { puts "HAND_CAP ERROR $r"; exit 2 }
+    ivdl::handcap::report $r
+    exit [expr {[dict get $r ok] ? 0 : 1}]
 }
