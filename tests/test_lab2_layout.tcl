@@ -48,6 +48,43 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
     expr {$code == 0}
 }
 
+# issue 14 item 3: an independent hand count of the ring node o1p's wiring C
+# (labs/lab2-ilfd/layout/hand_cap.tcl) against its total C in the C-only netlist of the
+# flat extraction, on the reference layout the first test built (built here when that
+# test did not run).
+set lab2_hand [file normalize [file join $here .. labs lab2-ilfd layout hand_cap.tcl]]
+proc lab2_hand_ref {} {
+    set d [file join $::lab2_dir reference magic]
+    if {![file exists [file join $d check ilfd.mag]] || ![file exists [file join $d rc ilfd_rc_conly.spice]]} {
+        lassign [lab2_signoff reference -klayout 0] code out
+    }
+    foreach f [list [file join $d check ilfd.mag] [file join $d rc ilfd_rc_conly.spice]] {
+        if {![file exists $f]} { error "no reference layout: $f" }
+    }
+    return $d
+}
+
+test "lab2 layout: the hand count of o1p's wiring C is within 15 % of the C-only extraction" {
+    set d [lab2_hand_ref]
+    lassign [grade $::lab2_hand -magdir [file join $d check] -conly [file join $d rc ilfd_rc_conly.spice] \
+                 -net o1p -work [file join $::lab2_dir handcap_o1p]] code out
+    if {![regexp -line {^HAND_CAP_TOTAL .* ratio (\S+)$} $out line ratio]} { error "no total:\n$out" }
+    foreach l [regexp -all -inline -line {^HAND_CAP (?:\S+ +[0-9.]+ |total).*$} $out] { puts "      $l" }
+    puts "      $line"
+    # the wiring must have been measured on the metals the ring is drawn in
+    if {![regexp -line {^HAND_CAP allm4 +[1-9]} $out]} { error "no metal4 wiring of o1p measured:\n$out" }
+    expr {$code == 0 && abs($ratio - 1.0) <= 0.15 && [regexp -line {^HAND_CAP PASS } $out]}
+}
+
+test "lab2 layout known-bad hand count: another net's geometry (VBN) against o1p's C-only figure FAILs" {
+    set d [lab2_hand_ref]
+    lassign [grade $::lab2_hand -magdir [file join $d check] -conly [file join $d rc ilfd_rc_conly.spice] \
+                 -net VBN -refnet o1p -work [file join $::lab2_dir handcap_VBN]] code out
+    if {![regexp -line {^HAND_CAP_TOTAL .* ratio (\S+)$} $out line ratio]} { error "no total:\n$out" }
+    puts "      $line"
+    expr {$code == 1 && abs($ratio - 1.0) > 0.15 && [regexp -line {^HAND_CAP FAIL } $out]}
+}
+
 test "lab2 layout: the array follows a resized leaf (DC tails MT1/MT2 at W=2 um in 2 fingers)" {
     set d [file join $::lab2_dir resized_src]
     file mkdir $d

@@ -6,7 +6,8 @@
 | `layout_bias.tcl` | draws cell `ilfd_bias` from `ilfd_bias.spice` (nfet/pfet/res_high_po rows, channel router) |
 | `layout_check.tcl` | Magic Tcl: proves the dummies and the closed VSS guard ring (row `ilfd_layout_check`) |
 | `flow.tcl` | `ivdl::ilfd::signoff`, `ivdl::ilfd::rows`, `ivdl::ilfd::rc` (see its header) |
-| `../../../tests/test_lab2_layout.tcl` | reference sign-off, resized leaf, six planted faults (`tests/cases/lab2/plant_fault.tcl`) |
+| `hand_cap.tcl`, `hand_cap_magic.tcl` | a hand count of one net's wiring C (area, overlap, sidewall, shielded fringe; the tech file's coefficients) against its C-only figure, exit 1 outside 15 % (see its header) |
+| `../../../tests/test_lab2_layout.tcl` | reference sign-off, hand count of o1p's C (and a case it must FAIL), resized leaf, six planted faults (`tests/cases/lab2/plant_fault.tcl`) |
 
 Everything is built under `build/` (GDS, extraction, reports).
 
@@ -15,6 +16,7 @@ Everything is built under `build/` (GDS, extraction, reports).
     tclsh labs/lab2-ilfd/layout/flow.tcl signoff     # rows ilfd_drc_magic ilfd_drc_klayout ilfd_lvs
                                                      #      ilfd_layout_check ilfd_area; exit 1 on a FAIL
     tclsh labs/lab2-ilfd/layout/flow.tcl rc          # build/lab2/ilfd_rc.spice (and ilfd_c.spice), path printed
+    tclsh labs/lab2-ilfd/layout/hand_cap.tcl -net o1p  # after signoff: per-layer hand count vs the C-only total
 
 From Tcl (a grader): `source labs/lab2-ilfd/layout/flow.tcl`, then
 `set r [ivdl::ilfd::signoff -work DIR -layout F -sizes F -schematic ilfd.spice -bias ilfd_bias.spice
