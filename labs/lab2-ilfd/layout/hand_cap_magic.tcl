@@ -53,6 +53,11 @@ if {[catch {goto $net} err]} {
     puts "HC_ERROR no label $net in $cell: $err"
     quit -noprompt
 }
+# `goto` a label that is not there leaves the box where it was (the 1e7 box above)
+if {[box values] eq {0 0 10000000 10000000}} {
+    puts "HC_ERROR no label $net in $cell"
+    quit -noprompt
+}
 puts "HC_LABEL [box values]"
 select net
 select save hc_net
