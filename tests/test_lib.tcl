@@ -168,3 +168,21 @@ test "plant judge: each expectation passes only its own catch" {
     # each expectation accepts exactly its own result (the diagonal)
     expr {$r eq {1 0 0 0 0 1 0 0 0 0 1 0}}
 }
+test "rcx terminals: a terminal on the own node of a net whose other terminals sit behind R counts as behind; dead-end stubs do not" {
+    set d [ivdl::build test rcx]
+    file mkdir $d
+    # count_once's anchor of an unlabelled two-terminal net (diffusion between two
+    # series transistors): one terminal on a#, the other on a.t1, one R between them
+    set fh [open [file join $d anchored.spice] w]
+    puts $fh ".subckt t VDD VSS\nX0 a.t1 g1 s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 d g2 a# VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 a.t1 a# 95\n.ends"
+    close $fh
+    # a hierarchy's dead-end stubs: every terminal on the net's own node
+    set fh [open [file join $d stub.spice] w]
+    puts $fh ".subckt t VDD VSS\nX0 a g1 s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 d g2 a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 a a.n1 95\n.ends"
+    close $fh
+    set an [ivdl::rcx::terminals [ivdl::rcx::parse [file join $d anchored.spice]]]
+    set st [ivdl::rcx::terminals [ivdl::rcx::parse [file join $d stub.spice]]]
+    if {$an ne {2 2}} { error "anchored net: {on behind} $an, expected {2 2}" }
+    if {$st ne {2 0}} { error "stub net: {on behind} $st, expected {2 0}" }
+    expr 1
+}
