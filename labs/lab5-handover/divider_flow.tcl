@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # divider_flow.tcl -- the whole divider's layout (cell `divider`) and its sign-off.
-#   tclsh labs/lab5-handover/divider_flow.tcl ?-work DIR? ?-fault TCL -fault_kind KIND? ?-save FILE?
+#   tclsh labs/lab5-handover/divider_flow.tcl ?-work DIR? ?-rc 1|0? ?-fault TCL -fault_kind KIND? ?-save FILE?
 # Steps (everything under -work, default build/lab5/divider):
 #   1. the block layouts, each signed off by its own flow: the ILFD (Lab 2
 #      layout/flow.tcl) and the prescaler (Lab 3 layout_flow.tcl) through
@@ -16,25 +16,33 @@
 #      LVS against labs/lab4-divider/reference/divider.spice with the blocks'
 #      schematics (ILFD, bias, leaf, prescaler), the counters' routed netlist
 #      and the kit's cell netlists; own cells may not be flattened
-# Rows: divider_drc_magic, divider_drc_klayout, divider_lvs.  INFO lines: area,
-# device count, the drawn length of each phase net.  -fault plants a layout
+#   4. RC extraction of the whole divider (magic_flow's step "rc": flattened with
+#      the top's labels only, extresist on every net, supplies included, each C
+#      counted once) against the C-only netlist of the same flat extraction
+#      (lib/rcx.tcl); -rc 0 skips it (the tests' planted DRC/LVS faults)
+# Rows: divider_drc_magic, divider_drc_klayout, divider_lvs, rcx_net_c,
+# rcx_terminals.  INFO lines: area, device count, the drawn length of each phase
+# net, R/C counts of the RC netlist.  -fault plants a layout
 # fault (tests only; lib/plant_magic.tcl style planter sourced in magic_checks).
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
 source [file join $here handover.tcl]
 
-set opt [dict create -work [ivdl::build lab5 divider] -fault "" -fault_kind "" -save ""]
+set opt [dict create -work [ivdl::build lab5 divider] -rc 1 -fault "" -fault_kind "" -save ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
-        puts stderr "usage: divider_flow.tcl ?-work DIR? ?-fault TCL -fault_kind KIND? ?-save FILE?"
+        puts stderr "usage: divider_flow.tcl ?-work DIR? ?-rc 1|0? ?-fault TCL -fault_kind KIND? ?-save FILE?"
         exit 2
     }
     dict set opt $k $v
 }
+if {[dict get $opt -rc] ni {0 1}} { puts stderr "-rc: 1 or 0"; exit 2 }
+set dorc [dict get $opt -rc]
 set work [file normalize [dict get $opt -work]]
 file mkdir $work
 set rows {divider_drc_magic divider_drc_klayout divider_lvs}
+if {$dorc} { lappend rows rcx_net_c rcx_terminals }
 proc finish {} {
     exit [ivdl::rows::finish "lab5 divider layout [file tail $::work]" [dict get $::opt -save]]
 }
@@ -137,7 +145,7 @@ set menv [dict create IVDL_BLOCK_DIRS [list [file dirname [dict get $mags ilfd]]
 timed magic {
     set m [ivdl::eda::magic_flow [file join $here divider_layout.tcl] "" divider [file join $work magic] \
                [expr {$fault eq "" ? "" : [file normalize $fault]}] [dict get $opt -fault_kind] \
-               [dict create hier 1 rc 0 env $menv]]
+               [dict create hier 1 rc $dorc env $menv]]
 }
 set llog [file join $work magic layout magic.log]
 if {[file exists $llog]} {
@@ -251,5 +259,22 @@ if {[dict get $m lvs_spice] eq ""} {
     puts "INFO  netgen flattened (unmatched, one side only): [join $other {, }] and [llength $wr] kit device wrappers (gencell)"
     ivdl::rows::row divider_lvs [dict get $v verdict] "layout vs labs/lab4-divider/reference/divider.spice (hierarchical)" \
         [expr {[dict get $v verdict] eq "match" ? "top $dev devices, pins and sizes; cells compared: [join $matched {, }]" : [join [dict get $v reasons] "; "]}]
+}
+
+# ---- 4. RC extraction: the R+C netlist against the C-only netlist of the same
+# flat extraction (magic_flow ran it after the checks, its own Magic process)
+if {$dorc} {
+    set rcs [dict get $m rc_spice]
+    if {$rcs eq ""} {
+        foreach r {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $r [dict get $m reason] "whole divider, R+C vs C-only" }
+    } else {
+        set nc {}
+        foreach f [list $rcs [dict get $m rc_conly]] { lappend nc [regexp -all -line {^C} [slurp $f]] }
+        timed rcx_compare { set d [ivdl::rcx::rows $rcs [dict get $m rc_conly] "whole divider"] }
+        if {[dict size $d]} {
+            puts [format "INFO  RC netlist of the whole divider: %d R, %d C (C-only: %d C), %d devices; extraction %s s (%s)" \
+                      [dict get $d resistors] {*}$nc [lindex [dict get $d devices] 0] [dict get $m rc_seconds] $rcs]
+        }
+    }
 }
 finish

@@ -68,8 +68,8 @@ proc lab5::blocks {} {
                      labs/lab4-divider/vlog2spice.tcl
                      labs/lab2-ilfd/layout labs/lab2-ilfd/reference labs/lab1-delaycell/reference
                      labs/lab3-prescaler/layout_flow.tcl labs/lab3-prescaler/layout labs/lab3-prescaler/reference
-                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
-            made_by "the whole-divider assembly (divider_flow.tcl: the signed-off ILFD and prescaler layouts, the routed counters, top wiring; Magic and KLayout DRC, hierarchical LVS)"
+                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/rcx.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
+            made_by "the whole-divider assembly (divider_flow.tcl: the signed-off ILFD and prescaler layouts, the routed counters, top wiring; Magic and KLayout DRC, hierarchical LVS, RC extraction checked against C-only)"
         }
     }
 }
