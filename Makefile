@@ -22,7 +22,7 @@ all: setup
 	@echo "=== labs/lab3-prescaler layout: DRC, LVS, RC extraction; bench on the extracted netlist (tt + two extremes, full form)"
 	@IVDL_FORM=full $(TCLSH) labs/lab3-prescaler/layout_flow.tcl -save build/results/lab3_layout.rows \
 	  -bench full -bench_save build/results/lab3_rc.rows || true
-	@echo "=== the whole divider: layout of the three blocks + top wiring, DRC (Magic, KLayout), LVS"
+	@echo "=== the whole divider: layout of the three blocks + top wiring, DRC (Magic, KLayout), LVS, RC extraction vs C-only"
 	@$(TCLSH) labs/lab5-handover/divider_flow.tcl -save build/results/lab5_divider.rows || true
 	@$(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory spec

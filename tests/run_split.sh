@@ -9,7 +9,8 @@
 # (2026-12-16, shared machine): A 2586 s + lab1 465 s, B 3481 s - lab1.
 # test_lab5_divider runs after test_lab5 in B: it reuses the whole-divider layout the
 # hand-over drew there (by its key) and adds 48-55 s (the planted fault's run); the
-# divider's own flow adds 46-59 s to test_lab5 on a fresh build.
+# divider's own flow adds 46-59 s to test_lab5 on a fresh build, and its RC extraction
+# (rcx rows, 2026-12-17) 7-14 s more (the planted runs skip it with -rc 0).
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build

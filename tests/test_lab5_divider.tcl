@@ -1,7 +1,8 @@
 # Lab 5: the whole-divider layout (labs/lab5-handover/divider_flow.tcl): the
 # reference signs off (Magic drc(full) and the KLayout full deck 0, hierarchical
 # LVS match against labs/lab4-divider/reference/divider.spice with the own cells
-# compared as cells), and a planted fault -- one phase wire of the top-level bus
+# compared as cells, its flat RC extraction checked against the C-only netlist of
+# the same extraction: rcx_net_c, rcx_terminals), and a planted fault -- one phase wire of the top-level bus
 # opened -- is caught by LVS and only there.
 # The good layout is the hand-over's own run (lab5::signoff_layout, keyed by its
 # sources): after tests/test_lab5.tcl in the same runner it is reused, not redrawn.
@@ -18,13 +19,13 @@ set lab5d_work [ivdl::build cases lab5divider]
 # 2.4 GHz with nothing added and loses it with 3 fF.
 set lab5d_top_c_budget 10.0
 
-test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS match with the own cells as cells), pins as divider.sym" {
+test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS match with the own cells as cells, R+C netlist vs C-only), pins as divider.sym" {
     set r [lab5::signoff_layout divider]
     set log [dict get $r log]
     if {![dict get $r ok]} { error "divider not signed off: [dict get $r why] (log $log)" }
     set fh [open $log r]; set out [read $fh]; close $fh
     set v [row_verdicts $out]
-    foreach row {divider_drc_magic divider_drc_klayout divider_lvs} {
+    foreach row {divider_drc_magic divider_drc_klayout divider_lvs rcx_net_c rcx_terminals} {
         if {[verdict $v $row] ne "PASS"} { error "row $row: [verdict $v $row]\n$out" }
     }
     # every own cell compared as a cell (none flattened), the top with its 4 instances
@@ -52,13 +53,21 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     set sym [lmap p [lab5::sym_pins [file join $lab5d_dir reference divider.sym]] {lindex $p 0}]
     set lvsnet [lab5::lvs_netlist_of divider]
     if {$lvsnet eq "" || [lab5::subckt_pins $lvsnet divider] ne $sym} { error "LVS netlist pins [expr {$lvsnet eq "" ? "missing" : [lab5::subckt_pins $lvsnet divider]}] != symbol $sym" }
-    foreach l [regexp -all -inline -line {^(?:INFO  divider layout|PASS  divider_lvs|INFO  PHASE_LEN p0|INFO  phase) .*$} $out] { puts "      [string range $l 0 200]" }
+    # the R+C netlist is the whole divider's: every device, resistors on the phase nets
+    if {![regexp -line {^INFO  RC netlist of the whole divider: (\d+) R, \d+ C .*, (\d+) devices} $out -> nr ndev] ||
+        $ndev != [lindex [regexp -inline -line {^INFO  extracted divider: (\d+) devices} $out] 1]} {
+        error "the RC netlist's device count differs from the LVS extraction's"
+    }
+    if {![regexp -line {^PASS  rcx_terminals .*of (\d+) terminals behind} $out -> nt] || $nt < $ndev} {
+        error "rcx_terminals counted fewer terminals than devices"
+    }
+    foreach l [regexp -all -inline -line {^(?:INFO  divider layout|PASS  divider_lvs|INFO  PHASE_LEN p0|INFO  phase|PASS  rcx_\S+|INFO  RC netlist|TIME  magic|TIME  rcx_\S+) .*$} $out] { puts "      [string range $l 0 200]" }
     puts "      sign-off flow [dict get $r seconds] s (the run that made this layout, build/lab5/layouts/)"
     expr 1
 }
 
 test "lab5 divider layout: the p0 phase wire opened in the top cell: LVS FAILs, both DRC decks stay clean" {
-    lassign [grade $lab5d_flow -fault $lab5d_planter -fault_kind phase_open -work [file join $lab5d_work phase_open]] code out
+    lassign [grade $lab5d_flow -rc 0 -fault $lab5d_planter -fault_kind phase_open -work [file join $lab5d_work phase_open]] code out
     set plog [file join $lab5d_work phase_open magic check magic.log]
     set fh [open $plog r]; set ml [read $fh]; close $fh
     if {![regexp -line {^PLANT: phase_open done} $ml]} { error "fault not planted (see $plog)" }
@@ -73,7 +82,7 @@ test "lab5 divider layout: the p0 phase wire opened in the top cell: LVS FAILs, 
 }
 
 test "lab5 divider layout: a met2 spacing cut on the p3 bus line: both DRC decks FAIL on met2 spacing, LVS still matches" {
-    lassign [grade $lab5d_flow -fault $lab5d_planter -fault_kind spacing_cut -work [file join $lab5d_work spacing_cut]] code out
+    lassign [grade $lab5d_flow -rc 0 -fault $lab5d_planter -fault_kind spacing_cut -work [file join $lab5d_work spacing_cut]] code out
     set plog [file join $lab5d_work spacing_cut magic check magic.log]
     set fh [open $plog r]; set ml [read $fh]; close $fh
     if {![regexp -line {^PLANT: spacing_cut done} $ml]} { error "fault not planted (see $plog)" }

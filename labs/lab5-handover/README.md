@@ -74,7 +74,8 @@ reference's, and otherwise routes them itself (`counters_flow.tcl -steps pnr`
 into its own folder).  The layout is handed over only
 when every sign-off row of that flow PASSes (ILFD: Magic and KLayout DRC 0,
 LVS match, dummies/guard ring, area; prescaler: both DRC decks 0, LVS match
-with sizes; divider: both DRC decks 0, hierarchical LVS match); otherwise the symbol and LEF rows FAIL with the flow's failing
+with sizes; divider: both DRC decks 0, hierarchical LVS match, its R+C
+netlist vs the C-only one: `rcx_net_c`, `rcx_terminals`); otherwise the symbol and LEF rows FAIL with the flow's failing
 rows.  Two graders asking at once share one run (a lock file with the
 owner's pid).  Measured on the shared machine: ILFD flow 32 s, prescaler
 flow 118 s (OpenROAD 33 s, Magic 90 s with RC extraction); on 2026-12-16 at
@@ -143,7 +144,8 @@ at load ~15; the phase nets and their C re-measured on the unshielded bus,
 | phase nets | 120.955 um of drawn centre line each, from the ILFD's tap pin to the prescaler's two pins (met2 84.6-94.1 including a tail of 0-6.65, met3 11.0-29.9 with the stub jogs, met4 6.5-15.9): equal in total, not per layer (the shielded bus before: 117.405 um) |
 | phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 42.6/38.3, p1 48.8/38.3, p2 48.6/38.1, p3 46.7/37.9, p4 46.9/37.8, p5 48.3/38.1, p6 48.7/38.8, p7 42.4/38.5 fF; effective spread max/min 1.024 (the shielded bus before: 49.6-51.5 fF effective, spread 1.038) |
 | phase C the top wiring adds (effective; whole divider - ILFD alone - prescaler alone, the three C netlists written from the same .ext files, P_k = p_k, N_k = p_(k+4)) | p0 7.1, p1 6.9, p2 6.9, p3 6.6, p4 6.9, p5 6.9, p6 7.4, p7 9.2 fF (max 9.2); the blocks alone: ILFD taps 17.5-19.6 fF, prescaler P_k + N_(k+4) 11.8-11.9 fF.  With two VSS shields per line (the first layout): 19.5, 19.6, 19.8, 20.1, 19.4, 18.9, 19.8, 20.3 fF (max 20.3) |
-| flow time | 36-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.1-1.5 s LVS; 46-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused; the unshielded bus: Magic 43-83 s (now with the three C netlists), KLayout 8.9-21 s, LVS 0.9-1.8 s (three runs, `taskset -c 0-3`, 3 ngspice jobs beside them) |
+| RC extraction (magic_flow's step "rc": flattened with the top's labels only, extresist on every net, the supplies included, each C counted once; 2026-12-17) | 14929 R (VDD 4779, VSS 4996, p0-p7 24 each), 17823 C (C-only of the same extraction: 9037 C), 1553 devices, 668 nets; extraction 5.3-6.1 s, the per-net comparison 1.1-1.9 s.  `rcx_net_c` 0.60 % (2302.5 vs 2302.6 fF in all; worst net a_3659_n8833 0.371 vs 0.373 fF, a kit-cell node), `rcx_terminals` 0 (6211 of 6211 terminals behind wiring R).  The R+C netlist is checked, not simulated: no bench takes the whole divider |
+| flow time | 36-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.1-1.5 s LVS; 46-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused; the unshielded bus: Magic 43-83 s (now with the three C netlists), KLayout 8.9-21 s, LVS 0.9-1.8 s (three runs, `taskset -c 0-3`, 3 ngspice jobs beside them); the RC extraction adds 6.5-14 s (CPU 6.5 s: 35.3 vs 29.1 s user for the whole flow with `-rc 1` / `-rc 0`, the others reused, load ~9) |
 
 Known limits: the phase nets are matched in drawn length (equal in total, not
 per layer) and come out within 2.4 % in effective wiring C; RFP and RFN run
@@ -211,7 +213,8 @@ Symbols: `make_symbols.tcl` reads the ILFD's pins from
 `labs/lab4-divider/reference/divider.spice` (the same 9 pins the hand-over
 first proposed; the symbol file is unchanged).
 
-`tests/test_lab5_divider.tcl`: the reference signs off (rows PASS, every
+`tests/test_lab5_divider.tcl`: the reference signs off (rows PASS, `rcx_net_c`
+and `rcx_terminals` included, the RC netlist with the LVS extraction's device count, every
 own cell compared as a cell, eight equal phase lengths, effective phase C
 within 10 %, the phase C the top wiring adds at most 10 fF effective per
 phase, the LVS netlist's pins = the symbol), and a planted fault (`tests/cases/lab5/plant_divider.tcl`,
@@ -219,7 +222,8 @@ the p0 line cut 1 um at its net label between P0's stub and the ILFD tap)
 FAILs `divider_lvs` with a connectivity mismatch (netgen: net p0 loses
 prescaler/P0) while both DRC rows still PASS; a second (a met2 tab on the p3
 line to 0.10 um of its neighbour) FAILs `divider_drc_magic` (met2.2, 4) and
-`divider_drc_klayout` (m2.2, 1) while LVS keeps its match (44 s).
+`divider_drc_klayout` (m2.2, 1) while LVS keeps its match (44 s).  The two
+planted runs skip the RC extraction (`-rc 0`): their rows are DRC and LVS.
 
 ### Inputs checked first
 
