@@ -5,7 +5,9 @@
 # hand-sizing script wrote) and layout_delaycell.tcl (Magic Tcl that draws
 # the leaf from IVDL_SIZES into IVDL_OUTDIR).  One row per accept criterion:
 # DC gain and delay at three corners (and on the RC-extracted leaf at tt),
-# mismatch MC offset, Magic DRC, KLayout DRC, LVS.  Exit 1 on any FAIL.
+# mismatch MC offset, Magic DRC, KLayout DRC, LVS, and the two checks of the
+# R+C extraction (rcx_net_c, rcx_terminals: lib/rcx.tcl) that must pass before
+# any figure is simulated on the RC netlist.  Exit 1 on any FAIL.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
@@ -17,7 +19,7 @@ set files {delaycell.spice sizes.tcl layout_delaycell.tcl}
 set a [ivdl::grade::args lab1 $argv]
 set work [dict get $a work]
 set sim_rows {cell_dc_gain cell_delay cell_offset}
-set lay_rows {leaf_drc_magic leaf_drc_klayout leaf_lvs}
+set lay_rows {leaf_drc_magic leaf_drc_klayout leaf_lvs rcx_net_c rcx_terminals}
 
 # Fail every row with one reason (nothing could be measured).
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
@@ -40,11 +42,15 @@ if {"sizes.tcl" ni $missing} {
     lassign [ivdl::grade::read_sizes [file join $sub sizes.tcl] $devices] sizes_ok sizes_why
 }
 
-# ---- layout: draw, Magic DRC, extraction, KLayout, LVS
+# ---- layout: draw, Magic DRC, extraction, KLayout, LVS, the R+C netlist's check
 set lay {}
+# why the RC-extracted leaf is not simulated ("" once its netlist passed every check)
+set rc_why "no layout"
 if {"layout_delaycell.tcl" in $missing} {
-    fail_all $lay_rows "missing file layout_delaycell.tcl"
+    set rc_why "missing file layout_delaycell.tcl"
+    fail_all $lay_rows $rc_why
 } elseif {!$sizes_ok} {
+    set rc_why $sizes_why
     fail_all $lay_rows $sizes_why
 } else {
     puts stderr "lab1: drawing the leaf and running Magic checks"
@@ -76,6 +82,22 @@ if {"layout_delaycell.tcl" in $missing} {
         set v [ivdl::eda::lvs [dict get $lay lvs_spice] $cell $sch $cell [file join $work lvs] $cell]
         ivdl::rows::row leaf_lvs [dict get $v verdict] "layout vs schematic" [join [dict get $v reasons] "; "]
     }
+    # the R+C netlist against the C-only netlist of the same flat extraction: each C
+    # counted once, every device terminal behind its net's wiring R (issue 14)
+    set rcx_cond "leaf, R+C vs C-only"
+    set rc_spice [dict get $lay rc_spice]
+    if {$rc_spice eq ""} {
+        set rc_why "no R+C netlist: [dict get $lay reason]"
+        foreach row {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $row $rc_why $rcx_cond }
+    } elseif {[catch {ivdl::rcx::rows $rc_spice [dict get $lay rc_conly] leaf} msg]} {
+        set rc_why "R+C netlist not readable: $msg"
+        foreach row {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $row $rc_why $rcx_cond }
+    } elseif {[catch {ivdl::rcx::verify $rc_spice [dict get $lay rc_conly]} msg]} {
+        set rc_why $msg
+    } else {
+        lassign [ivdl::grade::check_subckt $rc_spice $cell $pins] rc_ok rc_why
+        if {$rc_ok} { set rc_why "" }
+    }
 }
 
 # ---- simulation: schematic at three corners, RC-extracted leaf at tt, MC
@@ -83,10 +105,7 @@ if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
 set benches [file join $here benches]
 set jobs {}
 set duts [list sch $sch]
-if {[dict exists $lay rc_spice] && [dict get $lay rc_spice] ne ""} {
-    lassign [ivdl::grade::check_subckt [dict get $lay rc_spice] $cell $pins] rc_ok rc_why
-    if {$rc_ok} { lappend duts rc [dict get $lay rc_spice] }
-}
+if {$rc_why eq ""} { lappend duts rc [dict get $lay rc_spice] }
 # short form: tt/ss/ff, the extracted leaf at tt; full form: five corners, both views
 set corners [ivdl::corners [expr {[ivdl::form] eq "full" ? "five" : "three"}]]
 proc simulated {kind c} { expr {$kind eq "sch" || [ivdl::form] eq "full" || [dict get $c process] eq "tt"} }
@@ -110,11 +129,16 @@ puts stderr "lab1: [llength $jobs] ngspice jobs"
 set r [ivdl::spice::run_jobs $jobs -area [file join grade lab1 [file tail $work] spice] -timeout 90]
 
 foreach c $corners {
-    foreach {kind dut} $duts {
+    foreach kind {sch rc} {
         if {![simulated $kind $c]} continue
         set tag [dict get $c name]_$kind
         set cond "[dict get $c name][expr {$kind eq "rc" ? " RC-extracted" : ""}]"
         foreach {row job key note} {cell_dc_gain gain gain idd cell_delay delay tpd_ps ""} {
+            if {![dict exists $duts $kind]} {
+                # the RC netlist is missing or failed its check: no figure on it
+                ivdl::rows::unmeasured $row "RC-extracted leaf not simulated: $rc_why" $cond
+                continue
+            }
             set j [dict get $r ${job}_$tag]
             if {![dict get $j ok]} {
                 ivdl::rows::unmeasured $row [dict get $j error] $cond
