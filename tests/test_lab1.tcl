@@ -14,7 +14,9 @@ proc grade_lab1 {dir args} {
 # (issue 3/4 notes).  The test pins this list exactly: a fix must remove its line, a new
 # failure fails the test.  The leaf was re-sized for the Lab 3 converter load (latch as wide as
 # pair 1, loads 5/0.15 um; hand_sizing.tcl): the RC-extracted leaf sits in the delay window
-# (569 ps at tt) and so does the schematic leaf at tt (450 ps); at the extremes the schematic
+# (583.2 ps at tt with each C counted once and the devices behind their wiring R, issue 14;
+# 569.4 ps with the old double-counted C and dead-end R stubs) and so does the schematic leaf
+# at tt (450 ps); at the extremes the schematic
 # leaf, without its junction and internal wiring C, is outside it: 336.9 ps at ss/1.62 V/125 C
 # and 402.2 ps at ff/1.98 V/-40 C against 417-625 ps (with the Lab 2 bias diode at L = 0.18,
 # issue 4; 250.5 / 406.5 ps before).  The offset row is the price of the small
@@ -38,8 +40,22 @@ test "lab1: reference grades all PASS except the listed known-open rows" {
         dict set seen [dict get $e id] 1
         if {[dict get $e verdict] ne "PASS"} { lappend failing [list [dict get $e id] [dict get $e cond]] }
     }
-    foreach r {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs} {
+    foreach r {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs rcx_net_c rcx_terminals} {
         if {![dict exists $seen $r]} { error "row $r missing" }
+    }
+    # the leaf's R+C netlist passes its check (rows not in the known-open list: they PASS),
+    # and the RC-extracted figures are measured on it
+    foreach line $rows {
+        set e [lindex $line 0]
+        if {[dict get $e id] in {rcx_net_c rcx_terminals}} {
+            if {[dict get $e cond] ne "leaf, R+C vs C-only" || [dict get $e verdict] ne "PASS"} {
+                error "[dict get $e id] [dict get $e verdict] at [dict get $e cond]\n$out"
+            }
+        }
+        if {[string match "*RC-extracted" [dict get $e cond]]} { dict set seen rc_[dict get $e id] 1 }
+    }
+    foreach r {cell_dc_gain cell_delay} {
+        if {![dict exists $seen rc_$r]} { error "no RC-extracted $r row\n$out" }
     }
     if {[lsort $failing] ne [lsort $lab1_known_open]} { error "failing rows $failing, known open $lab1_known_open\n$out" }
     expr {$code == 1 && [tree_state [file join $lab1_dir reference]] eq $before}

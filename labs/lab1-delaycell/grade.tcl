@@ -86,13 +86,17 @@ if {"layout_delaycell.tcl" in $missing} {
     # counted once, every device terminal behind its net's wiring R (issue 14)
     set rcx_cond "leaf, R+C vs C-only"
     set rc_spice [dict get $lay rc_spice]
+    set rc_conly [dict get $lay rc_conly]
     if {$rc_spice eq ""} {
         set rc_why "no R+C netlist: [dict get $lay reason]"
         foreach row {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $row $rc_why $rcx_cond }
-    } elseif {[catch {ivdl::rcx::rows $rc_spice [dict get $lay rc_conly] leaf} msg]} {
+    } elseif {$rc_conly eq "" || ![file exists $rc_conly]} {
+        set rc_why "the extraction wrote no C-only netlist [file tail $rc_conly] to check the R+C netlist against"
+        foreach row {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $row $rc_why $rcx_cond }
+    } elseif {[catch {ivdl::rcx::rows $rc_spice $rc_conly leaf} msg]} {
         set rc_why "R+C netlist not readable: $msg"
         foreach row {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $row $rc_why $rcx_cond }
-    } elseif {[catch {ivdl::rcx::verify $rc_spice [dict get $lay rc_conly]} msg]} {
+    } elseif {[catch {ivdl::rcx::verify $rc_spice $rc_conly} msg]} {
         set rc_why $msg
     } else {
         lassign [ivdl::grade::check_subckt $rc_spice $cell $pins] rc_ok rc_why

@@ -24,7 +24,7 @@ proc badinput_graders {} {
     return [dict create \
         lab1 [dict create grader [file join $t labs lab1-delaycell grade.tcl] \
                   ref [file join $t labs lab1-delaycell reference] netlist delaycell.spice cell delaycell \
-                  rows {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs}] \
+                  rows {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs rcx_net_c rcx_terminals}] \
         lab3 [dict create grader [file join $t labs lab3-prescaler grade.tcl] \
                   ref [file join $t labs lab3-prescaler reference] netlist prescaler.spice cell prescaler \
                   rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}] \
