@@ -32,6 +32,11 @@ how the sizes are derived from kit parameters extracted by ngspice.
 | `leaf_drc_magic` | Magic `drc(full)` errors on the leaf | zero |
 | `leaf_drc_klayout` | KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) items | zero |
 | `leaf_lvs` | netgen LVS of the extracted leaf against your schematic, with pins and sizes | match |
+| `rcx_net_c` | the leaf's R+C netlist against the C-only netlist of the same extraction: largest difference of a net's total C | 3 % (each C counted once) |
+| `rcx_terminals` | device terminals on a net with wiring R that sit on the net's own node instead of behind a resistor | zero |
+
+The RC-extracted rows of `cell_dc_gain` and `cell_delay` are simulated only on
+an R+C netlist that passes both `rcx_` rows; otherwise they FAIL, naming why.
 
 The grader works in `build/grade/lab1/`, never in your folder.  A row that
 could not be measured says why and FAILs.
