@@ -9,10 +9,10 @@
 set lab1_ref [file normalize [file join [file dirname [info script]] .. .. .. labs lab1-delaycell reference]]
 set lab1_planter [file normalize [file join [file dirname [info script]] plant_fault.tcl]]
 
-# no_guard_ring: with no tap the pfets' nwell floats (LVS mismatch, and its R chain is an
-# unlabelled net): one pfet's body sits on that net's own node, so rcx_terminals reads 1
-# (71 of 72 terminals behind wiring R) and the RC-extracted figures are not simulated
-# (cell_dc_gain / cell_delay at tt RC-extracted FAIL unmeasured, the schematic ones PASS).
+# no_guard_ring: with no tap the pfets' nwell floats (LVS mismatch); its R chain is an
+# unlabelled net whose own node count_once puts on a pfet's body terminal, the other
+# bodies behind R: the extracted netlist still passes its check (rcx rows) and the
+# RC-extracted figures are simulated.
 proc lab1_cases {} {
     return {
         {name spacing_cut fail {leaf_drc_magic leaf_drc_klayout} pass {leaf_lvs cell_dc_gain}
@@ -23,7 +23,7 @@ proc lab1_cases {} {
          why "T1 wire cut in the layout: LVS fails"}
         {name outputs_shorted fail {leaf_lvs} pass {leaf_drc_klayout}
          why "OUTP and OUTN shorted in met1: LVS fails"}
-        {name no_guard_ring fail {leaf_drc_magic} pass {leaf_drc_klayout rcx_net_c}
+        {name no_guard_ring fail {leaf_drc_magic} pass {leaf_drc_klayout rcx_net_c rcx_terminals cell_dc_gain}
          why "taps / guard ring left out: Magic drc(full) tap rules fail"}
         {name sizes_disagree fail {leaf_lvs} pass {leaf_drc_magic leaf_drc_klayout}
          why "sizes.tcl has MB1 at another width than the schematic: LVS property error"}
