@@ -147,9 +147,13 @@ proc ivdl::rcx::compare {rcfile cfile {tol 0.03} {floor 0.1}} {
 # it; a negative one counts as none), and puts back the net's C to substrate (from its "node" line in the .ext)
 # in those shares: sub-node i gets G * w_i, and the net's own node, which ext2spice
 # gives G from the .ext, gets G * w_own - G more.  A killed net keeps its own node
-# instead: the heaviest sub-node is renamed to it (as Magic does for a labelled net).
+# instead, never on a device terminal (as Magic does for a labelled net: its own node
+# is where the label is): the heaviest wiring sub-node (NAME.nK) is renamed to it; a
+# net with terminal sub-nodes only (NAME.tK: the diffusion between two stacked
+# transistors of a kit cell) gets a new node halfway along its largest resistor.
 # Coupling capacitors stay on the net's own node, as written in the .ext.
-# Returns a dict {nets N anchored K}: nets rewritten, killed nets given back their node.
+# Returns a dict {nets N anchored K split J}: nets rewritten, killed nets given back
+# their node, and those of them whose node splits a resistor.
 proc ivdl::rcx::count_once {ext resext} {
     foreach f [list $ext $resext] { if {![file readable $f]} { error "no extraction file $f" } }
     set fh [open $ext r]; set et [read $fh]; close $fh
@@ -165,15 +169,23 @@ proc ivdl::rcx::count_once {ext resext} {
     regexp -line {^scale\s+\S+\s+(\S+)\s+\S+} $rt -> cs_res
     set killed [dict create]
     foreach {- n} [regexp -all -inline -line {^killnode\s+"([^"]+)"} $rt] { dict set killed $n 1 }
-    # rnodes grouped by net: key -> {{name C_aF} ...}
+    # rnodes grouped by net: key -> {{name C_aF} ...}; their positions: name -> {x y}
     set groups [dict create]
-    foreach {- n c} [regexp -all -inline -line {^rnode\s+"([^"]+)"\s+\S+\s+(\S+)} $rt] {
+    set pos [dict create]
+    foreach {- n c x y} [regexp -all -inline -line {^rnode\s+"([^"]+)"\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)} $rt] {
         set key [regsub {[#!]$} [regsub {\.[ntr][0-9]+$} $n ""] ""]
         # a negative rnode C (Magic writes some) gets no share: ext2spice drops it
         dict lappend groups $key [list $n [expr {max(0.0, $c * $cs_res)}]]
+        dict set pos $n [list $x $y]
+    }
+    # resistors by net: key -> {{a b ohm} ...}
+    set res [dict create]
+    foreach {- a b r} [regexp -all -inline -line {^resist\s+"([^"]+)"\s+"([^"]+)"\s+(\S+)} $rt] {
+        dict lappend res [regsub {[#!]$} [regsub {\.[ntr][0-9]+$} $a ""] ""] [list $a $b $r]
     }
     set newc [dict create]
     set rename {}
+    set split [dict create]
     set anchored 0
     dict for {key subs} $groups {
         if {![dict exists $nodes $key]} { error "extresist net $key has no node in [file tail $ext]" }
@@ -181,10 +193,16 @@ proc ivdl::rcx::count_once {ext resext} {
         set w 0.0
         foreach s $subs { set w [expr {$w + [lindex $s 1]}] }
         if {[dict exists $killed $own]} {
-            set heavy [lindex [lsort -real -decreasing -index 1 $subs] 0 0]
-            lappend rename "\"$heavy\"" "\"$own\""
+            set wires [lsearch -all -inline -regexp -index 0 $subs {\.n[0-9]+$}]
+            if {[llength $wires] || ![dict exists $res $key]} {
+                set heavy [lindex [lsort -real -decreasing -index 1 [expr {[llength $wires] ? $wires : $subs}]] 0 0]
+                lappend rename "\"$heavy\"" "\"$own\""
+                set subs [lmap s $subs { expr {[lindex $s 0] eq $heavy ? [list $own [lindex $s 1]] : $s} }]
+            } else {
+                dict set split [lrange [lindex [lsort -real -decreasing -index 2 [dict get $res $key]] 0] 0 1] $own
+                lappend subs [list $own 0.0]
+            }
             dict unset killed $own
-            set subs [lmap s $subs { expr {[lindex $s 0] eq $heavy ? [list $own [lindex $s 1]] : $s} }]
             incr anchored
         }
         set hasown 0
@@ -197,17 +215,31 @@ proc ivdl::rcx::count_once {ext resext} {
         }
         if {!$hasown} { error "extresist net $own keeps no node of its own and was not killed" }
     }
+    set nsplit [dict size $split]
     set out {}
     foreach line [split [string trimright $rt \n] \n] {
         if {[regexp {^killnode\s+"([^"]+)"} $line -> n] && ![dict exists $killed $n]} continue
+        if {[regexp {^resist\s+"([^"]+)"\s+"([^"]+)"\s+(\S+)} $line -> a b r] && [dict exists $split [list $a $b]]} {
+            # the killed net's own node, halfway along its largest resistor
+            set own [dict get $split [list $a $b]]
+            dict unset split [list $a $b]
+            lassign [dict get $pos $a] xa ya
+            lassign [dict get $pos $b] xb yb
+            lappend out [format {rnode "%s" 0 %.6g %d %d 0} $own [expr {[dict get $newc $own] / $cs_res}] \
+                             [expr {($xa + $xb) / 2}] [expr {($ya + $yb) / 2}]]
+            lappend out [format {resist "%s" "%s" %.6g} $a $own [expr {$r / 2.0}]]
+            lappend out [format {resist "%s" "%s" %.6g} $own $b [expr {$r / 2.0}]]
+            continue
+        }
         set line [string map $rename $line]
         if {[regexp {^rnode\s+"([^"]+)"\s+(\S+)\s+\S+\s+(.*)$} $line -> n r rest] && [dict exists $newc $n]} {
             set line [format {rnode "%s" %s %.6g %s} $n $r [expr {[dict get $newc $n] / $cs_res}] $rest]
         }
         lappend out $line
     }
+    if {[dict size $split]} { error "count_once: no resistor [join [dict keys $split] { / }] in [file tail $resext]" }
     set fh [open $resext w]; puts $fh [join $out \n]; close $fh
-    return [dict create nets [dict size $groups] anchored $anchored]
+    return [dict create nets [dict size $groups] anchored $anchored split $nsplit]
 }
 
 # The two rows of an extracted netlist's check, printed by each block's flow before
