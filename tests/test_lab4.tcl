@@ -37,12 +37,17 @@ test "lab4: reference grades PASS (RTL, gate, P&R, RC-extracted counters; chain 
     set before [tree_state $ref]
     lassign [grade_lab4 $ref -steps {rtl gate pnr rcx}] code out
     set v [row_verdicts $out]
-    foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs counters_spice_rcx} {
+    # rcx_net_c, rcx_terminals: the RC netlist against the C-only netlist of the same
+    # extraction (each capacitance counted once, every device terminal behind wiring R)
+    foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs
+               rcx_net_c rcx_terminals counters_spice_rcx} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
-    # the chain takes the RC-extracted counters: R and C in the netlist
+    # the chain takes the RC-extracted counters: R and C in the netlist, and it passes
+    # the check the rcx step and the chain make before simulating it
     set rc [file join $::lab4_casedir work reference flow pnr rcx divider_counters_rc.spice]
     if {[lab4chain::extraction $rc] ne "RC-extracted"} { error "[file tail $rc]: [lab4chain::extraction $rc]" }
+    ivdl::rcx::verify $rc [file join [file dirname $rc] divider_counters_rc_conly.spice]
     expr {$code == 0 && [tree_state $ref] eq $before}
 }
 
@@ -60,14 +65,19 @@ proc lab4_reference_gds {} {
 }
 
 # Known-bad extraction (tests/cases/lab4/cases.tcl): the routed reference extracted with
-# `extract no all` + `extract do ...`; the rcx step on it alone (one tt transient, ~25 s: the
+# `extract no all` + `extract do ...`; the rcx step on it alone (one tt transient, ~35 s: the
 # counters stop in the first clocks) must FAIL counters_spice_rcx because they do not count.
+# Its R+C and C-only netlists come from the same broken extraction, so they agree with each
+# other (rcx_net_c, rcx_terminals PASS, ivdl::rcx::verify lets the bench run): only the
+# simulation sees this fault.
 test "lab4 known-bad extraction (extract no all + extract do): counters_spice_rcx FAILs, counters do not count" {
     set w [file join $lab4_casedir rcx_bad_extraction]
     file delete -force $w
     set x [lab4_rcx_case_make [lab4_reference_gds] $w]
-    # the planted fault took: C in all far above the reference's ~0.5 pF
+    # the planted fault took: C in all far above the reference's ~0.36 pF
     if {[dict get $x ctotal_ff] < 5000} { error "bad extraction has only [dict get $x ctotal_ff] fF: fault not planted" }
+    # the check passes it: the FAIL below is the simulation's, not verify's refusal
+    ivdl::rcx::verify [dict get $x file] [dict get $x conly]
     lassign [lab4_run -work $w -steps rcx] code out
     if {![expect_rows $out counters_spice_rcx {}]} { return 0 }
     if {![regexp -line {^FAIL\s+counters_spice_rcx\s+mismatch\M.*the counters do not count} $out]} {

@@ -111,7 +111,8 @@ if {${-prescaler} eq "build"} {
 } else { dict set duts prescaler_raw [file normalize ${-prescaler}] }
 if {${-counters} eq "build"} {
     set f [file join $top build lab4 pnr rcx divider_counters_rc.spice]
-    set src [list [file join $top labs lab4-divider reference] [file join $top labs lab4-divider counters_flow.tcl]]
+    set src [list [file join $top labs lab4-divider reference] [file join $top labs lab4-divider counters_flow.tcl] \
+                 [file join $top labs lab4-divider extract_rc.tcl] [file join $top lib rcx.tcl]]
     if {![file exists $f] || [file mtime $f] < [newest $src]} {
         flow [file join $logs lab4_pnr.log] tclsh [file join $top labs lab4-divider counters_flow.tcl] -steps pnr
     } else { puts "INFO  counters RC netlist up to date: $f" }
@@ -121,6 +122,14 @@ if {${-counters} eq "build"} {
 foreach k {ilfd prescaler_raw counters} {
     if {[dict get $duts $k] eq "ideal"} continue
     if {![file isfile [dict get $duts $k]]} { ivdl::rows::unmeasured chain_519_sequence "no file [dict get $duts $k]" $cond; finish }
+}
+# the counters' RC netlist from the Lab 4 flow (build, or a file with the
+# C-only netlist of the same extraction beside it, as the grader passes):
+# no chain on a netlist that fails its check (rows rcx_net_c, rcx_terminals)
+set f [dict get $duts counters]
+set conly [file rootname $f]_conly.spice
+if {${-counters} eq "build" || [file exists $conly]} {
+    if {[catch {ivdl::rcx::verify $f $conly} err]} { ivdl::rows::unmeasured chain_519_sequence $err $cond; finish }
 }
 
 # copies for the deck: kit-cell subckts renamed (prepare_dut), the

@@ -14,10 +14,13 @@
 #          KLayout full deck on the GDS -> counters_drc_klayout; Magic
 #          extraction vs openroad write_verilog -include_pwr_gnd (netgen)
 #          -> counters_lvs; and the RC extraction of the routed layout
-#          (extract_rc.tcl) -> pnr/rcx/divider_counters_rc.spice
+#          (extract_rc.tcl) -> pnr/rcx/divider_counters_rc.spice, checked
+#          against the C-only netlist of the same extraction (beside it,
+#          divider_counters_rc_conly.spice) -> rcx_net_c, rcx_terminals
 #   spice  the gate netlist at transistor level (kit cell SPICE) in ngspice,
 #          S = 0 and 7 (full form: 0..7) at three corners -> counters_spice
-#   rcx    the same bench on the RC-extracted counters (needs pnr): short
+#   rcx    the same bench on the RC-extracted counters (needs pnr; refused
+#          when the netlist fails ivdl::rcx::verify): short
 #          form tt, S = 7 (one transient, ~1 min); full form S = 0 and 7 at
 #          three corners -> counters_spice_rcx
 # Exit code 1 on any FAIL.  IVDL_FORM=full|short (default short).
@@ -273,8 +276,7 @@ if {"pnr" in $steps} {
             info_line [format "die %.1f x %.1f um" [expr {($x1-$x0)/double($u)}] [expr {($y1-$y0)/double($u)}]]
         }
     } err]} {
-        ivdl::rows::unmeasured counters_drc_klayout $err
-        ivdl::rows::unmeasured counters_lvs $err
+        foreach r {counters_drc_klayout counters_lvs rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $r $err }
         set gds ""
     }
     if {$gds ne ""} {
@@ -316,13 +318,21 @@ if {"pnr" in $steps} {
                     [join [dict get $v reasons] "; "]
             }
         } err]} { ivdl::rows::unmeasured counters_lvs $err }
-        # RC extraction for the chain and the rcx step (no row of its own:
-        # the rcx step and the chain judge the netlist by simulating it)
+        # RC extraction for the chain and the rcx step, and its check against
+        # the C-only netlist of the same extraction (rows rcx_net_c,
+        # rcx_terminals; the rcx step and the chain judge the netlist by
+        # simulating it, after ivdl::rcx::verify)
+        set x {}
         if {[catch {
             timed rcx_extract { set x [lab4::extract_rc $gds $top [file join $d rcx]] }
-            info_line [format "RC extraction: %d resistors, %d capacitors, %.0f fF in all -> %s" \
-                           [dict get $x R] [dict get $x C] [dict get $x ctotal_ff] [dict get $x file]]
+            info_line [format "RC extraction: %d resistors, %d capacitors, %.0f fF in all (count_once: %s) -> %s" \
+                           [dict get $x R] [dict get $x C] [dict get $x ctotal_ff] [dict get $x count_once] [dict get $x file]]
         } err]} { info_line "RC extraction failed: $err" }
+        if {[llength $x]} {
+            ivdl::rcx::rows [dict get $x file] [dict get $x conly] counters
+        } else {
+            ivdl::rcx::rows "" "" counters
+        }
     }
 }
 
@@ -352,6 +362,8 @@ if {"rcx" in $steps} {
     if {[catch {
         set net [file join $work pnr rcx ${top}_rc.spice]
         if {![file exists $net]} { error "no RC-extracted counters (run the pnr step)" }
+        # no figure from a netlist that fails its check (rows rcx_net_c, rcx_terminals)
+        ivdl::rcx::verify $net [file join $work pnr rcx ${top}_rc_conly.spice]
         # short form: one transient (tt, S = 7: MC toggles, both counters
         # reload); 2 ns max step (README: samples equal to the 0.5 ns run)
         if {[ivdl::form] eq "full"} {

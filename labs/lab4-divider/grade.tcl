@@ -6,7 +6,8 @@
 # The submission holds counters.v (module divider_counters, ports clk rst_n
 # s[2:0] mc out).  The grader takes it from RTL to a routed, extracted
 # layout (counters_flow.tcl: rows counters_ratio_rtl, counters_ratio_gate,
-# counters_sequence, counters_drc_klayout, counters_lvs; step rcx:
+# counters_sequence, counters_drc_klayout, counters_lvs, and the check of
+# the RC extraction rcx_net_c, rcx_terminals; step rcx:
 # counters_spice_rcx, the RC-extracted counters alone) and simulates the
 # chain at transistor level (benches/chain.spice, chain.tcl):
 #   chain_ratio         ideal 8-phase stand-in for the ILFD + prescaler
@@ -56,7 +57,7 @@ set grade_steps $steps
 set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
                    [expr {"gate" in $steps ? "counters_ratio_gate" : ""}] \
                    [expr {"rtl" in $steps || "gate" in $steps ? "counters_sequence" : ""}] \
-                   [expr {"pnr" in $steps ? "counters_drc_klayout counters_lvs" : ""}] \
+                   [expr {"pnr" in $steps ? "counters_drc_klayout counters_lvs rcx_net_c rcx_terminals" : ""}] \
                    [expr {"rcx" in $steps ? "counters_spice_rcx" : ""}]]
 if {"chain" ni $steps} { set chain_rows {} }
 if {[dict get $a chain519] ni {0 1}} { puts stderr "-chain519: 0 or 1"; exit 2 }
@@ -108,6 +109,10 @@ if {"chain" ni $steps} done
 # lab4::extract_rc: signal nets R + C, supply nets C)
 set rcnet [file join $flow_work pnr rcx divider_counters_rc.spice]
 if {![file exists $rcnet]} { fail_all $chain_rows "no RC-extracted counters (the P&R or extraction step failed)"; done }
+# no chain on a netlist that fails its check (rows rcx_net_c, rcx_terminals)
+if {[catch {ivdl::rcx::verify $rcnet [file join $flow_work pnr rcx divider_counters_rc_conly.spice]} err]} {
+    fail_all $chain_rows $err; done
+}
 if {$dut(prescaler) eq "" || $dut(ilfd) eq "" || $dut(prescaler519) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
 
 # ---- chain benches

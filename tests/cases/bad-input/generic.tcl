@@ -35,7 +35,7 @@ proc badinput_graders {} {
         lab4 [dict create grader [file join $t labs lab4-divider grade.tcl] \
                   ref [file join $t labs lab4-divider reference] netlist counters.v cell divider_counters kind verilog \
                   rows {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs counters_spice_rcx
-                        chain_ratio counters_mc_slack chain_519_sequence}] \
+                        rcx_net_c rcx_terminals chain_ratio counters_mc_slack chain_519_sequence}] \
         lab5 [dict create grader [file join $t labs lab5-handover grade.tcl] \
                   ref [file join $t labs lab5-handover reference] netlist prescaler_3233.v cell prescaler_3233 kind verilog \
                   rows {handover_sequence handover_symbol handover_lef handover_datasheet}]]

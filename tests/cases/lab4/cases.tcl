@@ -43,15 +43,17 @@ proc lab4_case_make {name file} {
 # the reference's routed GDS extracted as a student writing their own Magic
 # script would (and as this flow first did): every option off, then the ones
 # that sound needed turned back on.  In Magic 8.3 that leaves a hidden option
-# off: node area/perimeter 0 and coupling C far too large (126 pF in all
-# against 0.49 pF), and the counters no longer count.  DRC and LVS (their own
-# extraction) cannot see it: only the simulation of the extraction does.
+# off: node area/perimeter 0 and coupling C far too large (102 pF in all
+# against 0.36 pF), and the counters no longer count.  DRC and LVS (their own
+# extraction) cannot see it, nor the R+C vs C-only check (both netlists come
+# from the same extraction): only the simulation of the extraction does.
 source [file normalize [file join [file dirname [info script]] .. .. .. labs lab4-divider extract_rc.tcl]]
 set lab4_rcx_bad_settings {"extract no all" "extract do local" "extract do capacitance"
                            "extract do coupling" "extract do resistance"}
 
-# Writes WORK/pnr/rcx/divider_counters_rc.spice (where counters_flow.tcl's
-# rcx step reads it) from the routed GDS; returns extract_rc's dict.
+# Writes WORK/pnr/rcx/divider_counters_rc.spice and the C-only
+# divider_counters_rc_conly.spice beside it (where counters_flow.tcl's rcx
+# step reads them) from the routed GDS; returns extract_rc's dict.
 proc lab4_rcx_case_make {gds work} {
     lab4::extract_rc $gds divider_counters [file join $work pnr rcx] $::lab4_rcx_bad_settings
 }
