@@ -41,8 +41,10 @@ sequence row catches it.
 The rcx row has a known-bad case of its own (`lab4_rcx_case_make`,
 `tests/test_lab4.tcl`): the routed reference GDS extracted with cause 1
 below (`extract no all` + `extract do local/capacitance/coupling/resistance`,
-flat R+C as the flow does otherwise: 126 pF in all against 0.49 pF).  The
-rcx step alone on it (tt, S = 7, ~25 s) gives `out` never rising in 50
+flat R+C as the flow does otherwise: 102 pF in all against 0.36 pF).  Its
+R+C and C-only netlists agree with each other (`rcx_net_c`, `rcx_terminals`
+PASS), so only the simulation sees it.  The
+rcx step alone on it (tt, S = 7, ~35 s) gives `out` never rising in 50
 clocks, and `counters_spice_rcx` must FAIL with "the counters do not
 count".  DRC and LVS (their own extraction) cannot see this fault.
 
@@ -52,8 +54,41 @@ Magic reads the routed GDS, flattens it, extracts with the extractor's
 defaults, and runs `extresist` on every net but VDD and VSS
 (`extresist tolerance 10`, `ext2spice extresist on`, `cthresh 0`,
 `rthresh 0`).  Signal nets come out as R networks with coupling C and C to
-ground; the two supplies keep their C only.  Measured on the reference:
-1764 resistors, 2133 capacitors, 491 fF in all, 3.5 s.
+ground; the two supplies keep their C only.  Each capacitance is counted
+once (issue 14): the flatten keeps only the top labels (`-dotoplabels`),
+`ivdl::rcx::count_once` rewrites the `.res.ext`, and the C-only netlist of
+the same extraction (`divider_counters_rc_conly.spice`) is checked against
+it (`rcx_net_c`, `rcx_terminals`, printed by the pnr step; the rcx step,
+the grader's chain and `chain519.tcl` refuse a netlist that fails them).
+Figures: the table below.
+
+### Measured: the counters' RC netlist before / after issue 14
+
+Same routed layout (identical DEF), short form
+`tclsh labs/lab4-divider/counters_flow.tcl -steps "pnr rcx"`, full form
+`IVDL_FORM=full tclsh labs/lab4-divider/counters_flow.tcl -steps rcx`
+(`IVDL_JOBS=2`); before = commit 811bdb2.  Edge delays: the bench's circuit
+(S = 7, 5 fF loads) with `tran 0.1n 560n` and `meas ... when v(X)=VDD/2`,
+from the clk edge at VDD/2; every such edge in the run, rounded to 10 ps.
+
+| | before | after |
+|---|---|---|
+| resistors / capacitors / C in all | 1764 / 2133 / 491 fF | 1578 / 4018 / 360 fF |
+| C to VSS / coupling C | 429 / 61 fF | 194 / 166 fF |
+| C of clk / mc / out | 6.29 / 2.19 / 1.83 fF | 4.46 / 1.71 / 1.29 fF (= C-only) |
+| `rcx_net_c` / `rcx_terminals` | — | 0.60 % / 0 (1047 of 1047 behind R) |
+| Magic RC extraction | 1.3 s | 1.3 s |
+| `counters_spice_rcx` short (tt, S = 7) | PASS | PASS |
+| `counters_spice_rcx` full (S = 0, 7 × tt/ss/ff) | PASS | PASS |
+| clk → MC fall / rise, tt | 1.16 / 1.22 ns | 1.24 / 1.28 ns |
+| clk → out fall / rise, tt | 1.28 / 1.41 ns | 1.34 / 1.43 ns |
+| clk → MC fall / rise, ss/1.62/125 | 1.79 / 1.84 ns | 1.91 / 1.93 ns |
+| clk → out fall / rise, ss/1.62/125 | 1.97 / 2.11 ns | 2.04 / 2.15 ns |
+
+Before, the unlabelled nets lost their coupling C and the labelled ones
+counted it again to VSS.  The C-only netlist of the same extraction gives
+clk → MC 1.20 / 1.25 ns at tt (the wiring R adds 0.03-0.04 ns).  The chain
+figures below were measured on the before netlist.
 
 Why the earlier RC netlist never toggled (each cause measured on this layout):
 
@@ -67,7 +102,7 @@ Why the earlier RC netlist never toggled (each cause measured on this layout):
    bench (`counters_tran.spice`, tt, S = 7) on that C netlist gives an out
    period of 9 clocks and MC high 2/0 periods, so `counters_spice_rcx` FAILs
    it.  The flow now keeps the defaults.  (The same settings on today's
-   flat R+C extraction: 126 pF in all, and `out` does not rise at all.)
+   flat R+C extraction: 102 pF in all, and `out` does not rise at all.)
 2. **`**FLOATING` after capacitor values.**  ngspice rejects Magic's
    remark ("unknown parameter (*)"), so the netlist does not load.  The
    flow strips it.
