@@ -75,32 +75,21 @@ proc ivdl::rcx::net_caps {parsed} {
 
 # Device terminals on nets that have wiring R: {on behind}.  A terminal sits behind
 # the wiring when its node is a sub-node of the net's R network (NAME.tK / NAME.nK),
-# not the net's own node (where the ports and a dead-end R stub would meet).  A
-# terminal on the own node of a net whose other terminals sit on sub-nodes is behind
-# the wiring too: the R lies between it and them.  That is the own node count_once
-# gives an unlabelled net: its heaviest sub-node, a device terminal when the net has
-# no wiring node (a diffusion between two series transistors: two terminals, one R).
-# A net whose every terminal sits on its own node, the R hanging off it as dead-end
-# stubs, still counts all of them as not behind.
+# not the net's own node (where the ports and a dead-end R stub would meet).
+# count_once never puts a net's own node on a device terminal, so on a sound flat
+# extraction every terminal is behind.
 proc ivdl::rcx::terminals {parsed} {
     set rnets [dict create]
     foreach r [dict get $parsed res] {
         lassign $r a b
         if {[net_of $a] eq [net_of $b]} { dict set rnets [net_of $a] 1 }
     }
-    # nets with a device terminal on a sub-node
-    set tnets [dict create]
-    foreach dv [dict get $parsed devs] {
-        foreach n [lindex $dv 1] {
-            if {[regexp {\.[ntr][0-9]+$} $n]} { dict set tnets [net_of $n] 1 }
-        }
-    }
     set on 0; set behind 0
     foreach dv [dict get $parsed devs] {
         foreach n [lindex $dv 1] {
             if {![dict exists $rnets [net_of $n]]} continue
             incr on
-            if {[regexp {\.[ntr][0-9]+$} $n] || [dict exists $tnets [net_of $n]]} { incr behind }
+            if {[regexp {\.[ntr][0-9]+$} $n]} { incr behind }
         }
     }
     return [list $on $behind]

@@ -168,21 +168,24 @@ test "plant judge: each expectation passes only its own catch" {
     # each expectation accepts exactly its own result (the diagonal)
     expr {$r eq {1 0 0 0 0 1 0 0 0 0 1 0}}
 }
-test "rcx terminals: a terminal on the own node of a net whose other terminals sit behind R counts as behind; dead-end stubs do not" {
+test "rcx terminals: terminals on sub-nodes are behind the R; on the net's own node (dead-end stubs) they are not" {
     set d [ivdl::build test rcx]
     file mkdir $d
-    # count_once's anchor of an unlabelled two-terminal net (diffusion between two
-    # series transistors): one terminal on a#, the other on a.t1, one R between them
-    set fh [open [file join $d anchored.spice] w]
+    # a flat extraction: both terminals on sub-nodes, the net's own node between them
+    set fh [open [file join $d flat.spice] w]
+    puts $fh ".subckt t VDD VSS\nX0 a.t1 g1 s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 d g2 a.t0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 a.t1 a# 45\nR1 a# a.t0 50\n.ends"
+    close $fh
+    # one terminal on the own node: the R lies between it and the other one only
+    set fh [open [file join $d half.spice] w]
     puts $fh ".subckt t VDD VSS\nX0 a.t1 g1 s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 d g2 a# VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 a.t1 a# 95\n.ends"
     close $fh
     # a hierarchy's dead-end stubs: every terminal on the net's own node
     set fh [open [file join $d stub.spice] w]
     puts $fh ".subckt t VDD VSS\nX0 a g1 s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 d g2 a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 a a.n1 95\n.ends"
     close $fh
-    set an [ivdl::rcx::terminals [ivdl::rcx::parse [file join $d anchored.spice]]]
-    set st [ivdl::rcx::terminals [ivdl::rcx::parse [file join $d stub.spice]]]
-    if {$an ne {2 2}} { error "anchored net: {on behind} $an, expected {2 2}" }
-    if {$st ne {2 0}} { error "stub net: {on behind} $st, expected {2 0}" }
+    foreach {f want} {flat {2 2} half {2 1} stub {2 0}} {
+        set got [ivdl::rcx::terminals [ivdl::rcx::parse [file join $d $f.spice]]]
+        if {$got ne $want} { error "$f net: {on behind} $got, expected $want" }
+    }
     expr 1
 }
