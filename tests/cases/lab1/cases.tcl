@@ -10,9 +10,8 @@ set lab1_ref [file normalize [file join [file dirname [info script]] .. .. .. la
 set lab1_planter [file normalize [file join [file dirname [info script]] plant_fault.tcl]]
 
 # no_guard_ring: with no tap the pfets' nwell floats (LVS mismatch); its R chain is an
-# unlabelled net whose own node count_once puts on a pfet's body terminal, the other
-# bodies behind R: the extracted netlist still passes its check (rcx rows) and the
-# RC-extracted figures are simulated.
+# unlabelled net like any other, so the extracted netlist still passes its check (rcx
+# rows) and the RC-extracted figures are simulated.
 proc lab1_cases {} {
     return {
         {name spacing_cut fail {leaf_drc_magic leaf_drc_klayout} pass {leaf_lvs cell_dc_gain}
