@@ -12,14 +12,16 @@ proc grade_lab2 {dir args} {
 # Rows of the reference that FAIL today, each an open design problem (handout.md, "State"):
 # the test pins the list exactly: a fix must remove its line, a new failure fails the test.
 # Graded at typical (IVDL_CORNERS=typical: lock checked at the row's edges 1.6 and 2.4 GHz),
-# the PVT rows are "not measured" FAILs, one per view: the two lines below are those, not design
-# failures.  With the bias diode at L = 0.18 (issue 4) the RC-extracted array locks /8 at all four
-# bounding points (ss/sf 1.62 V 125 C, ff/fs 1.98 V -40 C) at 1.8, 2.0 and 2.2 GHz, the short
-# form's common-band points (before: ss/1.62 V/125 C locked /7 at 1.8 GHz), and at tt over
-# 1.6-2.4 GHz (handout.md, "State"); `make` (full form, all 16 points) grades the row itself.
+# the PVT rows are "not measured" FAILs, one per view: the two ilfd_common_band lines are
+# those, not design failures.  The tt lock row of the RC-extracted array is open since the
+# extraction counts each capacitance once (issue 14: before, every net's coupling C was
+# counted again to VSS, 673 fF in all against 421 fF): the lighter array runs faster and
+# locks /8 at tt from 2.0 GHz (1.95 GHz divides by ~7) up to 3.2 GHz (3.4 does not lock),
+# not 1.6-2.4; it needs re-centring (more node C or weaker loads), not done here.
 set lab2_known_open {
     {ilfd_common_band {schematic + 40 fF/phase parasitic estimate}}
     {ilfd_common_band RC-extracted}
+    {ilfd_lock_range {tt_1.8V_27C, RC-extracted}}
 }
 
 # CI budget: the reference's RC-extracted transients cost ~12 min on 2 cores, as much as the
