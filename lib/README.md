@@ -11,7 +11,8 @@ One small package that every grader, bench driver and test uses
 | `rows.tcl` | `PASS\|FAIL  row-id  measured  limit  (brief: figure)  conditions`; `unmeasured` rows always FAIL; `finish` prints the summary, saves rows for the spec table, returns the exit code; `table` prints the whole spec table |
 | `eda.tcl` | Magic batch (`magic_flow`: layout script, then `magic_checks.tcl`: GDS, `drc(full)` count, LVS and RC extraction), KLayout `sky130A_mr.drc` with feol/beol/offgrid/floating_met on (count of `<item>`s), netgen LVS verdict that also fails on property errors, pin mismatch, silent flattening or black-boxing of own cells |
 | `grade.tcl` | grader arguments, a private copy of the submission (never written), required files, sizes files read safely, `.subckt` pin-order and TODO checks; `subset`/`subset_option`: an option taking some of a fixed set of values (Lab 3's `-mc`, `-fins`; numbers by value, one-line error, exit 2) |
-| `magic_checks.tcl` | the Magic script `magic_flow` runs on a drawn cell (`IVDL_NO_RC=1`: no RC extraction; a cell that does not load fails closed) |
+| `magic_checks.tcl` | the Magic script `magic_flow` runs on a drawn cell (`IVDL_NO_RC=1`: no RC extraction; a cell that does not load fails closed); its RC step flattens the cell (top labels only), runs `extresist`, counts each C once (`rcx.tcl`) and writes the C-only netlist of the same extraction beside the R+C one |
+| `rcx.tcl` | the extracted netlist's check: `count_once` (rewrites Magic's `.res.ext`: each net's C to substrate spread over its R network's sub-nodes, instead of its coupling C added again to VSS), `compare` / `rows` (rows `rcx_net_c`: each net's total C, R+C against C-only, within 3 %; `rcx_terminals`: every device terminal on a net with wiring R behind a resistor), `verify` (an error for a flow that is about to simulate a failing netlist) |
 | `plant.tcl` | planted layout faults for CI: a registry of layouts and faults, `check` (plant, Magic drc(full), KLayout, LVS), `judge` (caught by the right check for the right reason); see `tests/README.md` |
 | `plant_magic.tcl` | generic Magic planter: spacing cut, short, open, found from port labels |
 | `plant_gds_checks.tcl` | the Magic checks on a GDS layout (kit cells written back as read) |
