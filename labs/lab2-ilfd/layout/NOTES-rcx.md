@@ -23,8 +23,8 @@ figures in handout.md, State, measured on the double-counting netlist with the s
 | point | before | after |
 |---|---|---|
 | tt/1.8 V/27 °C | locks /8 at 1.4-2.4 GHz (not 1.35, not 2.42) | locks /8 at 2.0-3.2 GHz: not 1.4/1.6/1.8 (350/320/300 MHz: /4, /5, /6), not 1.85/1.9/1.95 (289/271/279 MHz), locks 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2, not 3.4 (356 MHz) |
-| ss/1.62 V/125 °C | locks 1.8, 2.0, 2.2 | locks none of 1.8/2.0/2.2 (348/341/334 MHz) |
-| sf/1.62 V/125 °C | locks 1.8, 2.0, 2.2 | locks none of 1.8/2.0/2.2 (343/333/314 MHz) |
+| ss/1.62 V/125 °C | locks 1.8, 2.0, 2.2 | locks none of 1.8/2.0/2.2 (348/341/334 MHz); locks 2.5 and 2.8 |
+| sf/1.62 V/125 °C | locks 1.8, 2.0, 2.2 | locks none of 1.8/2.0/2.2 (343/333/314 MHz); locks 2.5 and 2.8 |
 | ff/1.98 V/−40 °C | locks 1.8, 2.0, 2.2 | locks 2.0, 2.2, not 1.8 (319 MHz) |
 | fs/1.98 V/−40 °C | locks 1.8, 2.0, 2.2 | locks 1.8, 2.0, 2.2 |
 
