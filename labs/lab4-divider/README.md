@@ -300,6 +300,17 @@ ILFD's own phase steps.  ngspice streams its progress
 `WORK/wall.txt`.  The grader runs the same script for its row, beside the
 ratio transients.
 
+With every block's R+C netlist counting each capacitance once (issue 14:
+flattened before `extresist`, `ivdl::rcx::count_once`, each netlist checked
+against its C-only twin; ILFD at 421 fF in all instead of 673 fF), tt, 2.0
+GHz, 25 ps, KLU, one thread (main after the merge of wt-lab4):
+
+| RF | threads | tstop | wall | points | ILFD | sequences (S = 7) | row |
+|---|---|---|---|---|---|---|---|
+| 2.0 GHz | 1 | 675 ns | 1820 s | 27014 | locked /8, pull-in 1.6 ns, period error 0.000 %, drift 0.0° | N = 519: 7x33 9x32 \| N = 519: 7x33 9x32 (output periods from 123.49 and 382.97 ns) | **PASS** |
+
+The tables below were measured on the netlists that counted coupling C twice.
+
 Max step (`chain519_steps.tcl`: the first 150 ns, i.e. pull-in, reset
 release and three prescaler periods; one thread each, run side by side on
 the shared machine at load 7-12 of 8 cores; edges compared with the
