@@ -75,19 +75,29 @@ proc ivdl::rcx::net_caps {parsed} {
 
 # Device terminals on nets that have wiring R: {on behind}.  A terminal sits behind
 # the wiring when its node is a sub-node of the net's R network (NAME.tK / NAME.nK),
-# not the net's own node (where the ports and a dead-end R stub would meet).
+# not the net's own node (where the ports and a dead-end R stub would meet) -- or when
+# it is on the own node of a net whose R network reaches another terminal: the own
+# node is then a node of that network, e.g. the terminal sub-node that count_once
+# renamed to anchor a killed net whose only sub-nodes are terminals (the diffusion
+# between two series devices of a kit cell: NAME.t0 -R- NAME.t1).
 proc ivdl::rcx::terminals {parsed} {
     set rnets [dict create]
     foreach r [dict get $parsed res] {
         lassign $r a b
         if {[net_of $a] eq [net_of $b]} { dict set rnets [net_of $a] 1 }
     }
+    set reach [dict create]
+    foreach dv [dict get $parsed devs] {
+        foreach n [lindex $dv 1] {
+            if {[dict exists $rnets [net_of $n]] && [regexp {\.[ntr][0-9]+$} $n]} { dict set reach [net_of $n] 1 }
+        }
+    }
     set on 0; set behind 0
     foreach dv [dict get $parsed devs] {
         foreach n [lindex $dv 1] {
             if {![dict exists $rnets [net_of $n]]} continue
             incr on
-            if {[regexp {\.[ntr][0-9]+$} $n]} { incr behind }
+            if {[regexp {\.[ntr][0-9]+$} $n] || [dict exists $reach [net_of $n]]} { incr behind }
         }
     }
     return [list $on $behind]

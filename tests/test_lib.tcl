@@ -168,3 +168,20 @@ test "plant judge: each expectation passes only its own catch" {
     # each expectation accepts exactly its own result (the diagonal)
     expr {$r eq {1 0 0 0 0 1 0 0 0 0 1 0}}
 }
+test "rcx terminals: a killed net anchored on a terminal sub-node is behind R; a dead-end R stub is not" {
+    set f [file join [ivdl::build tests lib] rcx_terminals.spice]
+    set fh [open $f w]
+    # net a: count_once renamed a.t0 to the own node a# (two series devices, one R);
+    # net b: every device on the own node, the R network a dead-end stub (hierarchy)
+    puts $fh ".subckt t VDD VSS b
+X1 VSS g1 a# VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 a.t1 g2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R1 a# a.t1 87
+X3 b g1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R2 b b.n1 20
+R3 b.n1 b.n2 20
+.ends"
+    close $fh
+    lassign [ivdl::rcx::terminals [ivdl::rcx::parse $f]] on behind
+    expr {$on == 3 && $behind == 2}
+}
