@@ -62,6 +62,17 @@ test "lab3 layout: reference layout DRC-clean (KLayout full deck, Magic drc(full
     }
     expr {[regexp {match \((\d+) devices} $out -> n] && $n > 800}
 }
+# issue 14: the flat R+C extraction counts each C once (per net against the
+# C-only netlist of the same extraction) and puts the R between the devices;
+# the flow hands no netlist that fails this to the bench
+test "lab3 layout: reference R+C extraction -- rcx_net_c and rcx_terminals PASS" {
+    set out $::lab3_flow_out
+    set v [lab3_layout_rows $out]
+    foreach r {rcx_net_c rcx_terminals} {
+        if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n[string range $out end-1500 end]" }
+    }
+    regexp {INFO  RC netlist: } $out
+}
 test "lab3 layout: RC-extracted prescaler at tt, 2.0 GHz, MC=1 -- ratio 33, glitch, current and timing-margin rows PASS" {
     set out $::lab3_flow_out
     if {![regexp {extracted bench \(short form\)} $out]} { error "the layout flow ran no extracted bench:\n[string range $out end-1500 end]" }

@@ -14,8 +14,11 @@
 #      reference netlist (reference/prescaler.spice + the kit's cell netlists)
 # -netlist draws the layout from another netlist (a mis-sized device); LVS is
 # always against the reference.  -fault plants a layout fault (tests only).
-# Rows: prescaler_drc_klayout, prescaler_drc_magic, prescaler_lvs.
-# The RC netlist of the default run is copied to build/lab3/prescaler_rc.spice.
+# Rows: prescaler_drc_klayout, prescaler_drc_magic, prescaler_lvs; the default
+# run also rcx_net_c, rcx_terminals (lib/rcx.tcl: its R+C netlist against the
+# C-only netlist of the same flat extraction).  Its RC netlist is copied to
+# build/lab3/prescaler_rc.spice only when it passes them (ivdl::rcx::verify), and
+# only then does the extracted bench run.
 # -bench short|full: then the grader's ratio/glitch/current/margin bench runs on
 # the extracted netlist (supply mesh merged into the pins, layout/rc_lump_supply.tcl):
 # short = tt only, short form; full = tt + the two extremes (ss/1.62 V/125 C,
@@ -42,6 +45,9 @@ set netlist [file normalize [dict get $opt -netlist]]
 if {![file isfile $netlist]} { puts stderr "layout_flow: no netlist $netlist"; exit 2 }
 file mkdir $work
 set rows {prescaler_drc_klayout prescaler_drc_magic prescaler_lvs}
+# the default run (reference netlist, no fault) also checks its R+C extraction
+set want_rc [expr {[dict get $opt -fault] eq "" && $netlist eq $ref}]
+if {$want_rc} { lappend rows rcx_net_c rcx_terminals }
 set bench_failed 0
 proc finish {} {
     global opt
@@ -142,15 +148,32 @@ if {[dict get $m lvs_spice] eq ""} {
     ivdl::rows::row prescaler_lvs [dict get $v verdict] "layout vs reference/prescaler.spice" \
         [expr {[dict get $v verdict] eq "match" ? "$dev devices, pins and sizes" : [join [dict get $v reasons] "; "]}]
 }
-if {[dict get $m rc_spice] ne "" && $fault eq "" && $netlist eq $ref} {
-    file copy -force [dict get $m rc_spice] [file join [ivdl::build lab3] prescaler_rc.spice]
-    puts "INFO  RC netlist: [file join [ivdl::build lab3] prescaler_rc.spice]"
+# the R+C netlist against the C-only netlist of the same flat extraction (rows
+# rcx_net_c, rcx_terminals); one that fails them is neither copied nor benched
+set rc_ok 0
+if {$want_rc} {
+    set rcd [ivdl::rcx::rows [dict get $m rc_spice] [dict get $m rc_conly] prescaler]
+    if {[dict get $m rc_seconds] ne ""} { puts "INFO  RC extraction (flat, extresist): [dict get $m rc_seconds] s" }
+    set rcdest [file join [ivdl::build lab3] prescaler_rc.spice]
+    if {[dict size $rcd] && [catch {ivdl::rcx::verify [dict get $m rc_spice] [dict get $m rc_conly]} err] == 0} {
+        set rc_ok 1
+    } else {
+        if {![dict size $rcd]} { set err "no R+C netlist" }
+        # a copy from an earlier run would pass for this layout's
+        file delete -force $rcdest
+        puts "INFO  RC netlist not copied, no extracted bench: $err"
+        if {[dict get $opt -bench] in {short full}} { set bench_failed 1 }
+    }
+}
+if {$rc_ok} {
+    file copy -force [dict get $m rc_spice] $rcdest
+    puts "INFO  RC netlist: $rcdest"
     set bench [dict get $opt -bench]
     if {$bench in {short full}} {
         set sub [file join $work rc_sub]
         file mkdir $sub
         set n [lab3::rc_lump_supply [dict get $m rc_spice] [file join $sub prescaler.spice]]
-        puts "INFO  extracted bench ($bench form): $n supply-mesh resistors merged into VDD/VSS"
+        puts "INFO  extracted bench ($bench form): $n of [dict get $rcd resistors] resistors (the supply mesh) merged into VDD/VSS"
         set ::env(IVDL_VIEW) "extracted RC"
         set ::env(IVDL_FORM) $bench
         set bc [dict get $opt -bench_corners]

@@ -2,12 +2,14 @@
 # The RC netlist with the resistor mesh of the supply nets merged into their
 # pins: every resistor whose two nodes both belong to VDD (or both to VSS) is
 # removed and its nodes renamed to the pin; signal nets keep every R and every
-# C (to the supplies too).  Why: of the ~11 500 resistors of the extraction
-# ~10 000 are the rails and straps of the logic rows, which carry 0.2-0.3 mA
-# on average; they make the transient ~5x slower without moving a signal edge.
-# A node belongs to a supply when it is reached from the pin through supply
-# resistors only (union-find over the resistor list, seeded by node names
-# VDD/VSS and their .nK/.tK sub-nodes and the cells' VPWR/VPB/VGND/VNB).
+# C (to the supplies too).  Why: most resistors of the extraction are the
+# rails and straps of the logic rows, which carry 0.2-0.3 mA on average; they
+# make the transient ~5x slower without moving a signal edge.
+# A node belongs to a supply by its name: VDD/VSS and their .nK/.tK sub-nodes,
+# and (a hierarchical extraction only) the kit cells' VPWR/VPB/VGND/VNB.  The
+# R+C extraction is flat and keeps only the top cell's labels (issue 14), so
+# the rails and wells of the kit cells are sub-nodes of VDD/VSS there: 5824 of
+# 9058 resistors merged (the hierarchical extraction before: 8896 of 12651).
 namespace eval lab3 {}
 proc lab3::rc_lump_supply {in out {supplies {VDD VSS}}} {
     set fh [open $in r]; set t [read $fh]; close $fh
