@@ -368,6 +368,28 @@ proc ivdl::handcap::model {te alias lambda_um} {
     return $m
 }
 
+# The parts of REM (rectangles of the piece PC) that conductors of another plane cover:
+# each rectangle near PC in INDEX whose type has an overlap C in COV takes what it covers
+# of what is still uncovered.  Returns {rest hits}: the rectangles left uncovered, and
+# one {area own C_per_area} per covered part (own: the conductor is on this net).
+proc ivdl::handcap::cover {rem index cov pc} {
+    set hits {}
+    foreach r [near $index [lrange $pc 0 3]] {
+        if {![dict exists $cov [lindex $r 5]]} continue
+        set v [dict get $cov [lindex $r 5]]
+        set rr [lrange $r 0 3]
+        set next {}
+        foreach p $rem {
+            set i [rect_and $p $rr]
+            if {$i eq ""} { lappend next $p; continue }
+            lappend hits [list [rect_area $i] [lindex $r 4] $v]
+            lappend next {*}[rect_minus $p $rr]
+        }
+        set rem $next
+    }
+    return [list $rem $hits]
+}
+
 # The hand count.  net, other: read_mag dicts; canon: short name -> canonical type;
 # scale: um per coordinate unit; m: model.  Returns a dict per layer token:
 #   area perim (um2, um; the layer's union), plain (fF: area*Ca + perim*Cp)
@@ -436,22 +458,14 @@ proc ivdl::handcap::count {net other canon scale m} {
                     foreach t $bt { if {![dict exists $cov $t]} { dict set cov $t $v } }
                 }
                 if {![dict size $cov] || ![dict exists $idx $Q]} continue
-                foreach r [near [dict get $idx $Q] [lrange $pc 0 3]] {
-                    if {![dict exists $cov [lindex $r 5]]} continue
-                    set v [dict get $cov [lindex $r 5]]
-                    set rr [lrange $r 0 3]
-                    set next {}
-                    foreach p $rem {
-                        set i [rect_and $p $rr]
-                        if {$i eq ""} { lappend next $p; continue }
-                        set a [expr {[rect_area $i] * $a2}]
-                        if {[lindex $r 4]} { dict set d a_own [expr {[dict get $d a_own] + $a}] } else {
-                            dict set d a_below [expr {[dict get $d a_below] + $a}]
-                            dict set d c_below [expr {[dict get $d c_below] + $a * $v / 1000.0}]
-                        }
-                        lappend next {*}[rect_minus $p $rr]
+                lassign [cover $rem [dict get $idx $Q] $cov $pc] rem hits
+                foreach h $hits {
+                    lassign $h a mine v
+                    set a [expr {$a * $a2}]
+                    if {$mine} { dict set d a_own [expr {[dict get $d a_own] + $a}] } else {
+                        dict set d a_below [expr {[dict get $d a_below] + $a}]
+                        dict set d c_below [expr {[dict get $d c_below] + $a * $v / 1000.0}]
                     }
-                    set rem $next
                 }
             }
             foreach p $rem { set as [expr {$as + [rect_area $p] * $a2}] }
@@ -472,22 +486,13 @@ proc ivdl::handcap::count {net other canon scale m} {
                     foreach t $tt { if {![dict exists $cov $t]} { dict set cov $t $v } }
                 }
                 if {![dict size $cov] || ![dict exists $idx $Q]} continue
-                foreach r [near [dict get $idx $Q] [lrange $pc 0 3]] {
-                    if {![dict exists $cov [lindex $r 5]]} continue
-                    set v [dict get $cov [lindex $r 5]]
-                    set rr [lrange $r 0 3]
-                    set next {}
-                    foreach p $rem {
-                        set i [rect_and $p $rr]
-                        if {$i eq ""} { lappend next $p; continue }
-                        if {![lindex $r 4]} {
-                            set a [expr {[rect_area $i] * $a2}]
-                            dict set d a_above [expr {[dict get $d a_above] + $a}]
-                            dict set d c_above [expr {[dict get $d c_above] + $a * $v / 1000.0}]
-                        }
-                        lappend next {*}[rect_minus $p $rr]
-                    }
-                    set rem $next
+                lassign [cover $rem [dict get $idx $Q] $cov $pc] rem hits
+                foreach h $hits {
+                    lassign $h a mine v
+                    if {$mine} continue
+                    set a [expr {$a * $a2}]
+                    dict set d a_above [expr {[dict get $d a_above] + $a}]
+                    dict set d c_above [expr {[dict get $d c_above] + $a * $v / 1000.0}]
                 }
             }
         }
