@@ -125,11 +125,9 @@ proc ivdl::handcap::read_mag {file} {
     return [dict create rects $rects labels $labels]
 }
 
-# Area and perimeter of the union of rectangles (coordinate units): a grid over the
-# distinct x and y edges, each cell in or out; the perimeter is every cell side
-# between an inside cell and an outside one.
-proc ivdl::handcap::union_ap {rects} {
-    if {![llength $rects]} { return {0 0} }
+# The grid over the distinct x and y edges of rectangles: {xs ys cells}, cells a
+# flat list {i,j 1 ...} of the grid cells inside the union (for `array set`).
+proc ivdl::handcap::grid {rects} {
     set xs {}; set ys {}
     foreach r $rects { lassign $r a b c e; lappend xs $a $c; lappend ys $b $e }
     set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
@@ -142,6 +140,16 @@ proc ivdl::handcap::union_ap {rects} {
             for {set j [dict get $yi $b]} {$j < [dict get $yi $e]} {incr j} { set in($i,$j) 1 }
         }
     }
+    return [list $xs $ys [array get in]]
+}
+
+# Area and perimeter of the union of rectangles (coordinate units): a grid over the
+# distinct x and y edges, each cell in or out; the perimeter is every cell side
+# between an inside cell and an outside one.
+proc ivdl::handcap::union_ap {rects} {
+    if {![llength $rects]} { return {0 0} }
+    lassign [grid $rects] xs ys cells
+    array set in $cells
     set area 0; set per 0
     foreach k [array names in] {
         lassign [split $k ,] i j
@@ -184,18 +192,8 @@ proc ivdl::handcap::rect_area {r} { lassign $r a b c d; expr {($c-$a)*($d-$b)} }
 # towards +x / -x) or N/S (horizontal edge at y=coord, the outside towards +y / -y).
 proc ivdl::handcap::union_edges {rects} {
     if {![llength $rects]} { return {} }
-    set xs {}; set ys {}
-    foreach r $rects { lassign $r a b c e; lappend xs $a $c; lappend ys $b $e }
-    set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
-    set xi {}; set i 0; foreach x $xs { dict set xi $x $i; incr i }
-    set yi {}; set i 0; foreach y $ys { dict set yi $y $i; incr i }
-    array set in {}
-    foreach r $rects {
-        lassign $r a b c e
-        for {set i [dict get $xi $a]} {$i < [dict get $xi $c]} {incr i} {
-            for {set j [dict get $yi $b]} {$j < [dict get $yi $e]} {incr j} { set in($i,$j) 1 }
-        }
-    }
+    lassign [grid $rects] xs ys cells
+    array set in $cells
     set seg [dict create]
     foreach k [array names in] {
         lassign [split $k ,] i j
