@@ -28,6 +28,9 @@ figures in handout.md, State, measured on the double-counting netlist with the s
 | ff/1.98 V/−40 °C | locks 1.8, 2.0, 2.2 | locks 2.0, 2.2, not 1.8 (319 MHz) |
 | fs/1.98 V/−40 °C | locks 1.8, 2.0, 2.2 | locks 1.8, 2.0, 2.2 |
 
+The grader's own bisection at tt (`IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl`,
+the reference graded at typical, 3805 s on 4 jobs) puts the edges at 1.994 and 3.213 GHz.
+
 Locked: phase error 0.06-0.40 %, supply current 1.46-1.50 mA (tt), 1.54-1.68 mA (−40 °C
 points).  The array with its real wiring C is about 25 % faster than the double-counting
 netlist said: the tt band moved up by ~0.6 GHz and the hot, low-supply corners free-run
