@@ -62,3 +62,14 @@ after 3.472 / 3.160 / 3.636 Tin; current row (measured + 2 mA ILFD budget) befor
 | CI's short bench (tt, 2.0 GHz, MC=1; `-bench short -bench_mc 1`, one job) | 84.1 s, margin 1.834 | 121.3 s, margin 1.762 |
 
 CI's form: `IVDL_JOBS=1 IVDL_FORM=short tclsh labs/lab3-prescaler/layout_flow.tcl -work build/lab3/ci_short -def build/lab3/layout/pnr/prescaler_logic.def -bench short -bench_mc 1`.
+
+## On main after the merges
+
+Main's `count_once` (from the counters' work) anchors a net without a label on its
+heaviest wiring node, or, where the net has only device terminals (the diffusion between
+two series transistors in a kit cell, 132 nets here), on a node added halfway along its
+largest resistor: the prescaler's R+C netlist on main has 9190 R instead of 9058, each
+net's C is the same (rcx_net_c 0.35 %, 3880 of 3880 terminals behind R).  The tables
+above were measured with the branch's anchor (the heaviest sub-node, a terminal on those
+nets).  The CI point on main (the test_lab3 layout run, tt, 2.0 GHz, MC = 1, 2 cores):
+timing margin 1.762 Tin (branch 1.768, before 1.845), rows PASS.
