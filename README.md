@@ -94,31 +94,26 @@ than `make` (which grades every reference in its full form):
   transistor-level prescaler + counters count at N = 512 and 519 is in CI
   through test_lab5 (Verilog vs ngspice sequence).
 
-Measured on 2 cores: a clean clone of 3eb7a5b, `CI=true taskset -c 0,1 bash .ci/run`
-(2026-12-16; `nproc` is 2 under the mask, so each runner has one ngspice job),
-with the other six cores busy with other simulations (load 6-14): **2769 s
-(46 min 9 s), 148 passed, 0 failed**; runner A 2769 s, runner B 2589 s.  On 4 cores
-(`taskset -c 4-7`, two jobs per runner, a clean clone of d8d92a9: the new
-bias and the whole divider, before its unshielded bus) 1916 s (31 min 56 s),
-150 passed, 0 failed; runner A 1916 s (Lab 1 382, bad inputs 419, Lab 3 1110,
-lib 5), runner B 1646 s (Lab 2 647, Lab 2 layout 99, Lab 4 245, faults 180,
-Lab 5 431, Lab 5 divider 43).  On all 8 cores the CI of the previous landing
-took 1957 s (the CI report of that stop, on a busier machine).
+Measured on 2 cores: a clean clone of cb26508 (issue 14: each capacitance counted
+once), `HOME=$(mktemp -d) CI=true taskset -c 4,5 bash .ci/run` (2026-12-17; `nproc`
+is 2 under the mask, so each runner has one ngspice job), with four other cores busy
+with simulations: **1806 s (30 min 6 s), 162 passed, 0 failed**; runner A 1736 s,
+runner B 1806 s.  (Before, a clean clone of 3eb7a5b under a heavier load took 2769 s
+for 148 tests.)
 
 | stage | runner | 2 cores (s) | what dominates |
 |---|---|---|---|
-| test_lab1.tcl | A | 508 | the reference grade (three corners, 30-run MC, leaf layout and RC extraction) and five known-bad leaves |
-| test_bad_input.tcl | A | 549 | 59 cases; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
-| test_lab3.tcl | A | 1707 | the reference at 2.0 GHz x tt/ss/ff in series (tt ~456, ss ~416, ff ~700), known-bad cases, the layout with its extracted bench (99 s), layout faults |
+| test_lab1.tcl | A | 363 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
+| test_bad_input.tcl | A | 414 | 59 cases; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
+| test_lab3.tcl | A | 954 | the reference at 2.0 GHz x tt/ss/ff in series, known-bad cases, the layout with its extraction check and extracted bench (121 s), layout faults |
 | test_lib.tcl | A | 5 | |
-| test_lab2.tcl | B | 1069 | the known-bad case at 1.6/2.4 GHz RC-extracted; the reference's grade only in the full form |
-| test_lab2_layout.tcl | B | 102 | |
-| test_lab4.tcl | B | 317 | RTL, gate, P&R, one RC-extracted counters transient and the known-bad extraction |
-| test_faults.tcl | B | 231 | |
-| test_lab5.tcl | B | 870 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
-| test_lab5_divider.tcl (landed after this run) | B | 48-84 | the planted-fault layout's flow; the divider's own flow runs inside test_lab5 (46-59 s) or here when test_lab5 did not leave it (118 s fresh, with the top-C extraction; 204 s for the file run alone on 4 shared cores) |
-
-With the whole divider, runner B comes to about 2700 s on this load.
+| test_rcx.tcl | B | 2 | the leaf's R+C netlist checked; a doubled C, no parasitics, the pre-fix extraction FAIL |
+| test_lab2.tcl | B | 876 | the known-bad case at 1.6/2.4 GHz RC-extracted; the reference's grade only in the full form |
+| test_lab2_layout.tcl | B | 54 | sign-off, extraction check, the hand count of o1p's C |
+| test_lab4.tcl | B | 210 | RTL, gate, P&R, one RC-extracted counters transient and the known-bad extraction |
+| test_faults.tcl | B | 108 | |
+| test_lab5.tcl | B | 506 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs (the whole divider's R+C extraction and check, ~7 s) |
+| test_lab5_divider.tcl | B | 50 | the planted-fault layouts' flows |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
