@@ -85,6 +85,11 @@ all 16 points (extracted), schematic at tt and the four bounding points, MC 8 se
 
 ## State of the reference (measured on this machine)
 
+The RC-extracted figures in this section were measured on an R+C netlist that counted every
+net's coupling C a second time, to VSS.  With each capacitance counted once the array runs
+faster: at tt it locks /8 over 2.0-3.2 GHz and ss/sf at 1.62 V/125 °C lock none of 1.8/2.0/2.2
+GHz (`layout/NOTES-rcx.md`); the lock rows are open again.
+
 ### The bias diode at L = 0.18 (issue 4: the hot slow corner; the current reference)
 
 With the re-sized leaf (next section) 11 of the 12 bounding points locked; ss/1.62 V/125 °C at
