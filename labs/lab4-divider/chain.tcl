@@ -11,7 +11,7 @@
 #   lab4chain::deck OPTS -> deck text.  OPTS: corner vdd temp fin prescaler
 #       counters ilfd (ideal | FILE with .subckt ilfd, the Lab 2 array |
 #       FILE with .subckt delaycell, a 4-cell ring) schedule ({S periods} ...)
-#       tstep threads trst
+#       tstep trst
 #   lab4chain::read_data FILE -> dict of edge lists (ns) and s samples
 #       (and ph_rise: rising crossings of the phase-0 differential)
 #   lab4chain::ilfd_lock DATA FIN TFROM -> the ILFD's lock and pull-in
@@ -155,7 +155,7 @@ proc lab4chain::schedule {sched fin vdd trst} {
 
 proc lab4chain::deck {opts} {
     variable here
-    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts klu threads 1 vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
+    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts klu vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
                            vrfcm 0.8 arf 0.5 cw 15e-15 vbp 0 vbn 0] $opts]
     dict with o {}
     lassign [schedule $schedule $fin $vdd $trst] p0 p1 p2 tstop
@@ -181,7 +181,7 @@ proc lab4chain::deck {opts} {
         prescaler $prescaler counters $counters phases $ph phnets [prescaler_nets $phkind] \
         xcounters [counters_instance $counters] \
         spwl0 $p0 spwl1 $p1 spwl2 $p2 trst [format %g $trst] \
-        tranopts $tranopts tstep [format %g $tstep] tstop [format %.6g $tstop] threads $threads]]
+        tranopts $tranopts tstep [format %g $tstep] tstop [format %.6g $tstop]]]
     return [list $text $tstop]
 }
 

@@ -11,7 +11,7 @@
 # from the phase-0 waveform that the ILFD locked before the reset release.
 #
 #   tclsh labs/lab4-divider/chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE?
-#         ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-threads N?
+#         ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S?
 #         ?-trst S? ?-tstop S? ?-arf V? ?-work DIR? ?-save ROWS? ?-judge DATFILE?
 #
 # -ilfd build (default): runs `tclsh labs/lab2-ilfd/layout/flow.tcl rc` every
@@ -32,10 +32,10 @@ package require ivdl
 source [file join $here chain.tcl]
 
 set opt [dict create -ilfd build -prescaler build -counters build -corner tt -fin 2.0 \
-             -tstep 25e-12 -threads 3 -trst 100e-9 -arf 0.5 -tstop "" -work "" -save "" -judge ""]
+             -tstep 25e-12 -trst 100e-9 -arf 0.5 -tstop "" -work "" -save "" -judge ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
-        puts stderr "usage: chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE? ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-threads N? ?-trst S? ?-tstop S? ?-arf V? ?-work DIR? ?-save ROWS? ?-judge DATFILE?"
+        puts stderr "usage: chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE? ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-trst S? ?-tstop S? ?-arf V? ?-work DIR? ?-save ROWS? ?-judge DATFILE?"
         exit 2
     }
     dict set opt $k $v
@@ -48,7 +48,6 @@ if {![string is double -strict ${-arf}] || ${-arf} < 0} { puts stderr "-arf: V p
 foreach k {-fin -tstep -trst} {
     if {![string is double -strict [dict get $opt $k]] || [dict get $opt $k] <= 0} { puts stderr "$k: a positive number"; exit 2 }
 }
-if {![string is integer -strict ${-threads}] || ${-threads} < 1} { puts stderr "-threads: a positive integer"; exit 2 }
 set fin ${-fin}
 set work [expr {${-work} eq "" ? [ivdl::build lab4 chain519 ${-corner}] : [file normalize ${-work}]}]
 file mkdir $work
@@ -157,7 +156,7 @@ puts "INFO  DUTs: ILFD [dict get $kinds ILFD] ([dict get $duts ilfd]); prescaler
 
 # ---- the deck
 set dopts [dict create corner $proc vdd $vdd temp $temp fin $fin prescaler $prescaler counters $counters \
-               ilfd $ilfd schedule {{7 2}} tstep ${-tstep} threads ${-threads} trst ${-trst} arf ${-arf}]
+               ilfd $ilfd schedule {{7 2}} tstep ${-tstep} trst ${-trst} arf ${-arf}]
 if {[catch {lab4chain::deck $dopts} res]} { ivdl::rows::unmeasured chain_519_sequence "chain deck: $res" $cond; finish }
 lassign $res text tstop
 # -tstop shorter than the schedule's: a study run (no verdict); longer: the
@@ -171,11 +170,9 @@ if {${-tstop} ne ""} {
 set sim [file join $work sim]
 file delete -force $sim
 ivdl::spice::prepare $sim $text
-# the deck sets num_threads in its control block; say so in .spiceinit as well
-set fh [open [file join $sim .spiceinit] a]; puts $fh "set num_threads=${-threads}"; close $fh
 set log [file join $sim ngspice.log]
-puts [format "INFO  ngspice: tstop %.1f ns, max step %g ps, %d threads, reset release %.0f ns; progress: tail -c 200 %s" \
-          [expr {$tstop * 1e9}] [expr {${-tstep} * 1e12}] ${-threads} [expr {${-trst} * 1e9}] $log]
+puts [format "INFO  ngspice: tstop %.1f ns, max step %g ps, 1 thread, reset release %.0f ns; progress: tail -c 200 %s" \
+          [expr {$tstop * 1e9}] [expr {${-tstep} * 1e12}] [expr {${-trst} * 1e9}] $log]
 set t0 [clock milliseconds]
 set cwd [pwd]; cd $sim
 # IVDL_JOB_TIMEOUT caps the run (as ivdl::spice::run_jobs); default 4 h
@@ -191,10 +188,10 @@ set fh [open $log r]; set ltext [read $fh]; close $fh
 set bad [ivdl::spice::scan_log $ltext]
 set res [ivdl::spice::parse_results $ltext]
 set npts [expr {[dict exists $res npts] ? [dict get $res npts] : "?"}]
-puts [format "RESULT wall %.1f s  points %s  max step %g ps  threads %d  tstop %.1f ns" $wall $npts \
-          [expr {${-tstep} * 1e12}] ${-threads} [expr {$tstop * 1e9}]]
+puts [format "RESULT wall %.1f s  points %s  max step %g ps  1 thread  tstop %.1f ns" $wall $npts \
+          [expr {${-tstep} * 1e12}] [expr {$tstop * 1e9}]]
 set fh [open [file join $work wall.txt] w]
-puts $fh [list wall $wall npts $npts tstep ${-tstep} threads ${-threads} tstop $tstop trst ${-trst} \
+puts $fh [list wall $wall npts $npts tstep ${-tstep} threads 1 tstop $tstop trst ${-trst} \
               cpu_count [ivdl::njobs] date [clock format [clock seconds] -gmt 1]]
 close $fh
 # a short study run stops before the deck's current measurements (their
@@ -233,5 +230,5 @@ foreach p [lrange $s7 end-1 end] {
 }
 # the sequences and the note go into the conditions: a grader that re-reads
 # the saved row (grade.tcl) prints them as well
-ivdl::rows::row chain_519_sequence $v "$cond; $dutnote; max step [format %g [expr {${-tstep}*1e12}]] ps, ${-threads} threads, wall [format %.0f $wall] s; sequences $shown; $note"
+ivdl::rows::row chain_519_sequence $v "$cond; $dutnote; max step [format %g [expr {${-tstep}*1e12}]] ps, 1 thread, wall [format %.0f $wall] s; sequences $shown; $note"
 finish

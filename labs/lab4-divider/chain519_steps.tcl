@@ -26,7 +26,7 @@ foreach ts $steps {
     set dir [file join $area ts$ts]
     if {[dict get $opt -reuse] && [file exists [file join $dir sim chain.dat]]} continue
     lappend todo [list tclsh [file join $here chain519.tcl] -tstop [dict get $opt -tstop] -tstep $ts \
-                      -fin [dict get $opt -fin] -threads 1 -work $dir {*}$pass]
+                      -fin [dict get $opt -fin] -work $dir {*}$pass]
 }
 # run IVDL_JOBS at a time
 set running {}

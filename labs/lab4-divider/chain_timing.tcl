@@ -1,19 +1,19 @@
 #!/usr/bin/env tclsh
 # How long a step the chain transient can take: the chain at N = 519 (one
 # output period after the one from reset, ideal 8-phase source, reference
-# prescaler, given counters netlist) with several max steps (and thread
-# counts); prints the wall time of each run and the largest difference of
+# prescaler, given counters netlist) with several max steps (one ngspice
+# thread each); prints the wall time of each run and the largest difference of
 # the fck and out edge times against the finest run.
 #   tclsh labs/lab4-divider/chain_timing.tcl COUNTERS_NETLIST ?-steps {25e-12 50e-12 100e-12 200e-12}?
-#         ?-threads {1}? ?-ilfd ideal|FILE? ?-corner tt|ss|ff?
+#         ?-ilfd ideal|FILE? ?-corner tt|ss|ff?
 # Runs IVDL_JOBS jobs side by side (wall times are for that load).
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
 source [file join $here chain.tcl]
 
-if {[llength $argv] < 1} { puts stderr "usage: chain_timing.tcl COUNTERS_NETLIST ?-steps LIST? ?-threads LIST? ?-ilfd ideal|FILE? ?-corner tt|ss|ff?"; exit 2 }
-set opt [dict create -steps {25e-12 50e-12 100e-12 200e-12} -threads 1 -ilfd ideal -corner tt]
+if {[llength $argv] < 1} { puts stderr "usage: chain_timing.tcl COUNTERS_NETLIST ?-steps LIST? ?-ilfd ideal|FILE? ?-corner tt|ss|ff?"; exit 2 }
+set opt [dict create -steps {25e-12 50e-12 100e-12 200e-12} -ilfd ideal -corner tt]
 foreach {k v} [lrange $argv 1 end] {
     if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -28,13 +28,11 @@ set ilfd [dict get $opt -ilfd]
 if {$ilfd ne "ideal"} { set ilfd [file normalize $ilfd] }
 set jobs {}
 foreach ts [dict get $opt -steps] {
-    foreach th [dict get $opt -threads] {
-        lassign [lab4chain::deck [dict create corner $proc vdd $vdd temp $temp \
-            prescaler [file normalize [file join $here .. lab3-prescaler reference prescaler.spice]] \
-            counters $counters ilfd $ilfd schedule {{7 1}} tstep $ts threads $th]] text tstop
-        lappend jobs [dict create name [format "%s_step%gps_th%d" [dict get $opt -corner] [expr {$ts*1e12}] $th] \
-                          text $text expect npts ts $ts th $th]
-    }
+    lassign [lab4chain::deck [dict create corner $proc vdd $vdd temp $temp \
+        prescaler [file normalize [file join $here .. lab3-prescaler reference prescaler.spice]] \
+        counters $counters ilfd $ilfd schedule {{7 1}} tstep $ts]] text tstop
+    lappend jobs [dict create name [format "%s_step%gps" [dict get $opt -corner] [expr {$ts*1e12}]] \
+                      text $text expect npts ts $ts]
 }
 set r [ivdl::spice::run_jobs $jobs -area [file join lab4 chain_timing runs] -timeout 7200]
 set ref ""

@@ -152,8 +152,6 @@ set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab
 # for nper output periods
 set chunks {{0 1 2} {3 4 5} {6 7}}
 set njobs [expr {[llength $corners] * [llength $chunks]}]
-# threads per ngspice process: the cores IVDL_JOBS gives, shared by the jobs
-set threads [expr {max(1, [ivdl::njobs] / ($njobs + [dict get $a chain519]))}]
 set jobs {}
 # the N = 519 chain (chain519.tcl: builds the extracted ILFD and prescaler,
 # one long transient) runs beside the ratio transients (the pool runs
@@ -163,7 +161,7 @@ if {[dict get $a chain519]} {
     set save519 [file join $cdir chain519.rows]
     file delete $save519
     set cmd [list [info nameofexecutable] [file join $here chain519.tcl] -counters $rcnet -ilfd $dut(ilfd) \
-                 -prescaler $dut(prescaler519) -tstep [dict get $a tstep519] -threads $threads \
+                 -prescaler $dut(prescaler519) -tstep [dict get $a tstep519] \
                  -work [file join $cdir chain519] -save $save519]
     puts stderr "lab4: N=519 chain (chain519.tcl) in the background: [file join $cdir chain519 sim ngspice.log]"
     set t519 [clock milliseconds]
@@ -175,7 +173,7 @@ if {[catch {
             set sched [lmap s $h { list $s $nper }]
             lassign [lab4chain::deck [dict create corner [dict get $c process] vdd [dict get $c vdd] \
                 temp [dict get $c temp] fin $fin prescaler $prescaler counters $counters ilfd ideal \
-                schedule $sched tstep $tstep threads $threads]] text tstop
+                schedule $sched tstep $tstep]] text tstop
             lappend jobs [dict create name ratio_[dict get $c name]_S[join $h ""] text $text expect {npts} \
                               corner $c what ratio]
         }

@@ -14,7 +14,8 @@
 * The grader reads the waveforms: wrdata chain.dat (time, fck = prescaler
 * OUT, out = divider output, mc, s0, s1, s2, ph = v(p0)-v(p4), phase 0
 * differential: the ILFD's lock) and judges them in Tcl.
-* Fills: tstep (max step, s) tstop (s) trst (s) threads stdcells
+* Fills: tstep (max step, s) tstop (s) trst (s) stdcells
+* One ngspice thread (the .spiceinit ivdl::spice writes): runs go side by side instead.
 .lib @MODELLIB@ @CORNER@
 .include @STDCELLS@
 .include @PRESCALER@
@@ -37,7 +38,6 @@ XPRE vddp 0 @PHNETS@ mc rst fck prescaler
 * the phase detector's input as the divider output's load
 COUT out 0 10f
 .control
-set num_threads=@THREADS@
 tran @TSTEP@ @TSTOP@
 set wr_singlescale
 set wr_vecnames

@@ -178,7 +178,7 @@ per S, or leave out the RF-driven chain (the measurement below).
 The output period that starts at the first out edge after reset is judged
 too (the swallow counter is loaded one edge before it, as in every later one).
 
-`chain_timing.tcl COUNTERS_NETLIST -steps {...} -threads {...}` runs the
+`chain_timing.tcl COUNTERS_NETLIST -steps {...}` runs the
 N = 519 chain with several max steps and prints wall time and the edge
 differences against the finest run.
 
@@ -257,9 +257,9 @@ comparison, so it is still owed.  The grader uses 100 ps: counts are
 rounded to whole Tin with 0.25 Tin = 125 ps of tolerance, and the 23 ps
 period error is well inside it.  200 ps leaves too little margin.
 `.options klu` took a 60 ns run from 63 s to 44 s (Sparse 1.3 vs KLU); the
-deck uses it.  `set num_threads` is set per process to IVDL_JOBS / number
-of transients, so with 2 cores and 4 transients it is 1.  The speed-up of
-2 threads on one big job was not measured.
+deck uses it.  Every chain transient runs on one ngspice thread (the
+project's rule: parallel runs, not threads; the tables below that name 2-4
+threads were measured before).
 
 Wall times in the test run (100 ps, KLU, load ~11): N = 519 chain with the
 ring, 0.66 µs simulated, about 10.5 min; each S half (4 output periods,
@@ -272,7 +272,7 @@ checked by building the decks only, not by a full run.
 ## The RC-extracted chain at N = 519 (`chain519.tcl`, row `chain_519_sequence`)
 
     tclsh labs/lab4-divider/chain519.tcl                 # rebuilds the ILFD RC netlist, runs, judges
-    tclsh labs/lab4-divider/chain519.tcl -fin 1.8 -threads 2 -tstep 25e-12 -tstop 745e-9 ...
+    tclsh labs/lab4-divider/chain519.tcl -fin 1.8 -tstep 25e-12 -tstop 745e-9 ...
     tclsh labs/lab4-divider/chain519.tcl -judge build/lab4/chain519/tt/sim/chain.dat
 
 Three RC-extracted blocks, in one deck (`benches/chain.spice` with
@@ -377,7 +377,7 @@ free-running run (150 ns, 25 ps) gave 21 rising crossings, one short of the
 The ILFD and its load model are open in Lab 2.  Short runs (100 ns) at
 1.6 and 1.8 GHz locked /8 (phase 0 period 5.000 and 4.445 ns).
 
-Threads: with 2-3 threads on a machine loaded by other jobs (load 7-12 of 8
+Threads (before one thread per run became the rule): with 2-3 threads on a machine loaded by other jobs (load 7-12 of 8
 cores), a run advanced 20-37 ns of simulated time per minute, against
 about 25 ns/min for the one-thread 25 ps study run.  The gain was not
 measured on a quiet machine.
