@@ -115,7 +115,8 @@ proc ivdl::rcx::compare {rcfile cfile {tol 0.03} {floor 0.1}} {
     set bad {}
     set worst {}
     set wrel -1
-    foreach net [lsort -unique [concat [dict keys $crc] [dict keys $cc]]] {
+    set nets [lsort -unique [concat [dict keys $crc] [dict keys $cc]]]
+    foreach net $nets {
         set a [expr {[dict exists $crc $net] ? [dict get $crc $net] : 0.0}]
         set b [expr {[dict exists $cc $net] ? [dict get $cc $net] : 0.0}]
         set diff [expr {abs($a - $b)}]
@@ -125,7 +126,7 @@ proc ivdl::rcx::compare {rcfile cfile {tol 0.03} {floor 0.1}} {
         if {$b >= $floor && $rel > $wrel} { set wrel $rel; set worst [list $net $a $b $rel] }
     }
     set sum {{p} { set s 0.0; foreach c [dict get $p caps] { set s [expr {$s + [lindex $c 2]}] }; return $s }}
-    return [dict create nets [llength [lsort -unique [concat [dict keys $crc] [dict keys $cc]]]] \
+    return [dict create nets [llength $nets] \
                 worst $worst bad $bad \
                 total_rc [apply $sum $rc] total_c [apply $sum $co] \
                 resistors [llength [dict get $rc res]] \
@@ -146,8 +147,8 @@ proc ivdl::rcx::compare {rcfile cfile {tol 0.03} {floor 0.1}} {
 #
 # The rewrite keeps Magic's R network and the weights with which it spread the C over
 # the sub-nodes (each sub-node's share of the rnode C, i.e. of the wiring around
-# it; a negative one counts as none), and puts back the net's C to substrate (from its "node" line in the .ext)
-# in those shares: sub-node i gets G * w_i, and the net's own node, which ext2spice
+# it; a negative one counts as none), and puts back the net's C to substrate (from
+# its "node" line in the .ext) in those shares: sub-node i gets G * w_i, and the net's own node, which ext2spice
 # gives G from the .ext, gets G * w_own - G more.  A killed net keeps its own node
 # instead, never on a device terminal (as Magic does for a labelled net: its own node
 # is where the label is): the heaviest wiring sub-node (NAME.nK) is renamed to it; a
@@ -261,12 +262,11 @@ proc ivdl::rcx::rows {rcfile cfile block} {
     }
     set d [compare $rcfile $cfile]
     lassign [dict get $d worst] wnet wrc wc wrel
-    set bad [dict get $d bad]
-    set pct [expr {[llength $bad] ? 100.0 * [lindex [lsort -real -decreasing -index 3 $bad] 0 3] \
-                       : ($wrel eq "" ? 0.0 : 100.0 * $wrel)}]
+    set bad [lsort -real -decreasing -index 3 [dict get $d bad]]
+    set pct [expr {[llength $bad] ? 100.0 * [lindex $bad 0 3] : ($wrel eq "" ? 0.0 : 100.0 * $wrel)}]
     set note [format "%d nets, %.1f vs %.1f fF in all" [dict get $d nets] [dict get $d total_rc] [dict get $d total_c]]
     if {[llength $bad]} {
-        lassign [lindex [lsort -real -decreasing -index 3 $bad] 0] n a b
+        lassign [lindex $bad 0] n a b
         append note [format "; %d nets off, worst %s %.3f vs %.3f fF" [llength $bad] $n $a $b]
     } elseif {$wnet ne ""} {
         append note [format "; worst %s %.3f vs %.3f fF" $wnet $wrc $wc]
