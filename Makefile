@@ -2,6 +2,7 @@
 #   make        build, simulate and grade every lab's reference (full form),
 #               then print the spec table with measured figures
 #   make test   the test suite (short forms of the benches, known-bad cases)
+#   make release  tag a version: only with spec/open.tcl empty and make test green
 # All output goes to build/ (git-ignored).
 
 SHELL := /bin/bash
@@ -9,7 +10,7 @@ TCLSH ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 LABS := $(sort $(wildcard labs/lab*/grade.tcl))
 
-.PHONY: all test setup spec datasheet clean
+.PHONY: all test setup spec datasheet release clean
 
 all: setup
 	@echo "=== Lab 1 hand analysis (figures; regenerates labs/lab1-delaycell/hand-analysis.md)"
@@ -32,9 +33,16 @@ all: setup
 datasheet:
 	@$(TCLSH) labs/lab5-handover/datasheet.tcl
 
-# The spec table, every row with the brief's figure and what was measured.
+# The spec table, every row with the brief's figure and what was measured;
+# then the open list (spec/open.tcl), held against the saved rows.
 spec:
 	@$(TCLSH) spec/print_table.tcl
+	@$(TCLSH) spec/print_open.tcl -rows "$(wildcard build/results/*.rows)" || true
+
+# A version tag, refused while spec/open.tcl holds a row (it prints the list)
+# or make test fails.  RELEASE_FLAGS=-dry-run: check the list, tag nothing.
+release:
+	@$(TCLSH) spec/release.tcl $(RELEASE_FLAGS)
 
 test: setup
 	@IVDL_FORM=short bash tests/run_split.sh

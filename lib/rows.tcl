@@ -113,3 +113,24 @@ proc ivdl::rows::row_expect {id measured expected {cond ""} {note ""}} {
     lappend log [dict create id $id verdict $v measured $measured cond $cond]
     return $v
 }
+
+# Like `row` for a band row checked only at a few points: the conditions check
+# the spec band only over SPAN {lo hi} (the checked points' span inside it), so
+# a short form that checks one point PASSes when the DUT holds that point.  The
+# conditions must say so (e.g. "checked at 2.2 GHz").  SPAN outside the spec's
+# band is an error (it would loosen the row).
+proc ivdl::rows::row_within {id measured span {cond ""} {note ""}} {
+    variable log
+    set r [ivdl::spec::row $id]
+    set l [ivdl::spec::limit $id]
+    if {[dict get $r kind] ne "band" || [llength $span] != 2 ||
+        [lindex $span 0] < [lindex $l 0] || [lindex $span 1] > [lindex $l 1] || [lindex $span 0] > [lindex $span 1]} {
+        error "row_within $id: span {$span} is not inside the row's band {$l}"
+    }
+    set v [ivdl::spec::judge_limit band $span $measured]
+    set shown [_fmt $measured]
+    append shown " (judged over [_fmt $span] [dict get $r unit][expr {$note ne "" ? "; $note" : ""}])"
+    _print $v $id $shown $cond
+    lappend log [dict create id $id verdict $v measured $measured cond $cond]
+    return $v
+}

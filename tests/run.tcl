@@ -85,6 +85,80 @@ proc expect_rows {out fail pass} {
     return 1
 }
 
+# ---- the open list (spec/open.tcl) and the reference behind each known-bad case
+# Rows a grader printed, as dicts {verdict id cond} (the conditions follow the
+# brief's figure: "(brief: FIGURE)  CONDITIONS").
+proc printed_rows {out} {
+    set l {}
+    foreach line [split $out \n] {
+        if {![regexp {^(PASS|FAIL)\s+(\S+)\s} $line -> v id]} continue
+        set b [string first "(brief: " $line]
+        set e [expr {$b < 0 ? -1 : [string first ")  " $line $b]}]
+        set cond [expr {$e < 0 ? "" : [string trim [string range $line $e+3 end]]}]
+        lappend l [dict create verdict $v id $id cond $cond]
+    }
+    return $l
+}
+
+# A reference run's rows (a -save file's, or printed ones) held against the open
+# list: every FAIL listed with its figure, no listed row PASSing.  The entries it
+# confirmed are kept for the runner's closing check (every `source test` entry
+# confirmed by some test).  Errors with the problems, one per line.
+set ::open_confirmed {}
+proc open_check {rows} {
+    lassign [ivdl::open::check $rows] problems confirmed
+    lappend ::open_confirmed {*}$confirmed
+    if {[llength $problems]} { error "against spec/open.tcl:\n  [join $problems "\n  "]" }
+    foreach k $confirmed { puts "      listed open, confirmed: [lindex $k 0] at '[lindex $k 1]'" }
+    return 1
+}
+proc saved_rows {file} {
+    if {![file exists $file]} { error "no rows saved in $file" }
+    return [ivdl::open::read_rows [list $file]]
+}
+
+# Each lab's reference rows, as its reference test graded them in this run.
+set ::reference_rows {}
+proc reference_rows {lab rows} { dict set ::reference_rows $lab $rows }
+
+# A known-bad case proves a row only where the reference PASSes it: for every
+# row in FAIL, the case must FAIL it at some condition where the reference,
+# graded in the same run form, PASSes the same row.  Where the reference's row
+# is on the open list the test says so; the case must then be graded at a point
+# the reference holds.  OUT: the case's grader output.
+proc proven_where_reference_passes {lab out fail} {
+    if {![dict exists $::reference_rows $lab]} {
+        error "the $lab reference was not graded in this run: a known-bad case proves nothing without it"
+    }
+    set ref {}
+    foreach r [dict get $::reference_rows $lab] {
+        set k [list [dict get $r id] [dict get $r cond]]
+        if {![dict exists $ref $k] || [dict get $r verdict] ne "PASS"} { dict set ref $k [dict get $r verdict] }
+    }
+    set case [printed_rows $out]
+    foreach id $fail {
+        set conds [lsort -unique [lmap r $case { expr {[dict get $r id] eq $id && [dict get $r verdict] eq "FAIL" ? [dict get $r cond] : [continue]} }]]
+        if {![llength $conds]} { error "$id: the case does not FAIL it" }
+        set proven {}; set why {}
+        foreach c $conds {
+            set k [list $id $c]
+            if {![dict exists $ref $k]} {
+                lappend why "the reference was not graded at '$c'"
+            } elseif {[dict get $ref $k] eq "PASS"} {
+                lappend proven $c
+            } elseif {[llength [ivdl::open::entry $id $c]]} {
+                lappend why "the reference FAILs at '$c' too (on the open list)"
+            } else {
+                lappend why "the reference FAILs at '$c' too"
+            }
+        }
+        foreach w $why { puts "      $id: $w" }
+        if {![llength $proven]} { error "$id: the case FAILs it only where the reference does not PASS it" }
+        puts "      $id: FAILs at '[lindex $proven 0]', where the reference PASSes"
+    }
+    return 1
+}
+
 # A fingerprint of a folder (names, sizes, mtimes, permissions): a grader
 # writes nothing into and deletes nothing from a submission.
 proc tree_state {dir} {
@@ -114,6 +188,18 @@ foreach ::runner(file) $files {
 puts "time per stage:"
 foreach {f s} $stage_times { puts [format "  %-28s %7.1f s" $f $s] }
 puts "time total [expr {[clock seconds] - $t0}] s on [ivdl::njobs] jobs"
+# the open entries this run confirmed, for tests/run_split.sh's closing check
+if {[info exists ::env(IVDL_OPEN_CONFIRMED)] && $::env(IVDL_OPEN_CONFIRMED) ne ""} {
+    set fh [open $::env(IVDL_OPEN_CONFIRMED) w]
+    foreach k [lsort -unique $::open_confirmed] { puts $fh [list $k] }
+    close $fh
+}
+# run alone (not one runner of tests/run_split.sh): the open list before the closing line
+if {![info exists ::env(IVDL_OPEN_CONFIRMED)]} {
+    set st {}
+    foreach k $::open_confirmed { dict set st $k "confirmed by this run" }
+    ivdl::open::print $st
+}
 if {[llength $::failures]} { puts "failures: [join $::failures {, }]" }
 puts "$::passed passed, $::failed failed"
 exit [expr {$::failed > 0 || $::passed == 0}]

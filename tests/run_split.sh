@@ -22,8 +22,10 @@ if [ -z "${IVDL_JOBS:-}" ]; then
     n=$(nproc); export IVDL_JOBS=$(( n / 2 > 0 ? n / 2 : 1 ))
 fi
 t0=$(date +%s)
-tclsh tests/run.tcl $a > build/test-a.log 2>&1 & pa=$!
-tclsh tests/run.tcl $b > build/test-b.log 2>&1 & pb=$!
+# each runner writes the open-list entries its tests confirmed (tests/run.tcl)
+rm -f build/test-a.open build/test-b.open
+IVDL_OPEN_CONFIRMED=build/test-a.open tclsh tests/run.tcl $a > build/test-a.log 2>&1 & pa=$!
+IVDL_OPEN_CONFIRMED=build/test-b.open tclsh tests/run.tcl $b > build/test-b.log 2>&1 & pb=$!
 wait $pa; wait $pb
 p=0; f=0
 for l in build/test-a.log build/test-b.log; do
@@ -37,5 +39,8 @@ for l in build/test-a.log build/test-b.log; do
     fi
 done
 echo "time total (two runners side by side) $(( $(date +%s) - t0 )) s"
+# the open list (spec/open.tcl) just before the closing line: an entry listed as
+# measured in CI that no test confirmed is a failure
+tclsh spec/print_open.tcl -confirmed "build/test-a.open build/test-b.open" || f=$((f + 1))
 echo "$p passed, $f failed"
 [ "$f" -eq 0 ]

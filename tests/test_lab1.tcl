@@ -1,6 +1,6 @@
-# Lab 1: the grader on the reference (all PASS), the template (FAIL,
-# readable), every known-bad case (FAILs on its row and only there), and the
-# bad inputs a careless student hands in.
+# Lab 1: the grader on the reference (every row PASSes or is on spec/open.tcl),
+# the template (FAIL, readable), every known-bad case (FAILs on its row and only
+# there, where the reference PASSes it), and the schematic and hand analysis.
 set lab1_dir [file normalize [file join $here .. labs lab1-delaycell]]
 set lab1_grader [file join $lab1_dir grade.tcl]
 source [file join $here cases lab1 cases.tcl]
@@ -10,43 +10,18 @@ proc grade_lab1 {dir args} {
     grade $::lab1_grader {*}$args -work [file join $::casedir work [file tail $dir]] $dir
 }
 
-# Rows of the reference that FAIL today, each a known open design problem
-# (issue 3/4 notes).  The test pins this list exactly: a fix must remove its line, a new
-# failure fails the test.  The leaf was re-sized for the Lab 3 converter load (latch as wide as
-# pair 1, loads 5/0.15 um; hand_sizing.tcl): the RC-extracted leaf sits in the delay window
-# (583.2 ps at tt with each C counted once and the devices behind their wiring R, issue 14;
-# 569.4 ps with the old double-counted C and dead-end R stubs) and so does the schematic leaf
-# at tt (450 ps); at the extremes the schematic
-# leaf, without its junction and internal wiring C, is outside it: 336.9 ps at ss/1.62 V/125 C
-# and 402.2 ps at ff/1.98 V/-40 C against 417-625 ps (with the Lab 2 bias diode at L = 0.18,
-# issue 4; 250.5 / 406.5 ps before).  The offset row is the price of the small
-# (L = 0.15, W = 2 um) pairs and the latch: max |Vos| 46.0 mV (sigma 17.9 mV, 30 runs, seed 1)
-# against 22 mV.
-set lab1_known_open {
-    {cell_delay ss_1.62V_125C}
-    {cell_delay ff_1.98V_-40C}
-    {cell_offset {tt_mm 1.8V 27C seed 1}}
-}
-
-test "lab1: reference grades all PASS except the listed known-open rows" {
+test "lab1: reference: every row PASSes or is on the open list (spec/open.tcl); rcx rows PASS; RC-extracted rows measured" {
     set before [tree_state [file join $lab1_dir reference]]
     set save [file join $casedir reference.rows]
     lassign [grade_lab1 [file join $lab1_dir reference] -save $save] code out
-    set fh [open $save r]; set rows [split [string trim [read $fh]] \n]; close $fh
-    set failing {}
+    set rows [saved_rows $save]
     set seen {}
-    foreach line $rows {
-        set e [lindex $line 0]
-        dict set seen [dict get $e id] 1
-        if {[dict get $e verdict] ne "PASS"} { lappend failing [list [dict get $e id] [dict get $e cond]] }
-    }
+    foreach e $rows { dict set seen [dict get $e id] 1 }
     foreach r {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs rcx_net_c rcx_terminals} {
         if {![dict exists $seen $r]} { error "row $r missing" }
     }
-    # the leaf's R+C netlist passes its check (rows not in the known-open list: they PASS),
-    # and the RC-extracted figures are measured on it
-    foreach line $rows {
-        set e [lindex $line 0]
+    # the leaf's R+C netlist passes its check, and the RC-extracted figures are measured on it
+    foreach e $rows {
         if {[dict get $e id] in {rcx_net_c rcx_terminals}} {
             if {[dict get $e cond] ne "leaf, R+C vs C-only" || [dict get $e verdict] ne "PASS"} {
                 error "[dict get $e id] [dict get $e verdict] at [dict get $e cond]\n$out"
@@ -57,8 +32,10 @@ test "lab1: reference grades all PASS except the listed known-open rows" {
     foreach r {cell_dc_gain cell_delay} {
         if {![dict exists $seen rc_$r]} { error "no RC-extracted $r row\n$out" }
     }
-    if {[lsort $failing] ne [lsort $lab1_known_open]} { error "failing rows $failing, known open $lab1_known_open\n$out" }
-    expr {$code == 1 && [tree_state [file join $lab1_dir reference]] eq $before}
+    open_check $rows
+    reference_rows lab1 $rows
+    set nfail [llength [lmap e $rows { expr {[dict get $e verdict] eq "PASS" ? [continue] : 1} }]]
+    expr {$code == ($nfail ? 1 : 0) && [tree_state [file join $lab1_dir reference]] eq $before}
 }
 
 test "lab1: untouched template FAILs with readable reasons" {
@@ -74,7 +51,8 @@ foreach c [lab1_cases] {
         set d [file join $casedir $name]
         lab1_case_make $name $d
         lassign [grade_lab1 $d -corners typical] code out
-        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
+        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]
+              && [proven_where_reference_passes lab1 $out [dict get $c fail]]}
     }
 }
 

@@ -12,11 +12,15 @@ proc grade_lab3 {dir args} {
 test "lab3: reference grades all PASS" {
     set ref [file join $lab3_dir reference]
     set before [tree_state $ref]
-    lassign [grade_lab3 $ref] code out
+    set save [file join $lab3_casedir reference.rows]
+    lassign [grade_lab3 $ref -save $save] code out
+    set rows [saved_rows $save]
     set v [row_verdicts $out]
     foreach r {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
+    open_check $rows
+    reference_rows lab3 $rows
     expr {$code == 0 && [tree_state $ref] eq $before}
 }
 
@@ -28,14 +32,12 @@ test "lab3: untouched template FAILs with readable reasons" {
 
 foreach c [lab3_cases] {
     set name [dict get $c name]
-    # CI budget: the fourth case (a variant of the wrong-edge fault that only the timing-margin
-    # row sees) runs in the full form only (IVDL_FORM=full)
-    if {$name eq "commit_wrong_mux_edge" && [ivdl::form] ne "full"} continue
     test "lab3 known-bad $name: [dict get $c why]" {
         set d [file join $lab3_casedir $name]
         lab3_case_make $name $d
         lassign [grade_lab3 $d -corners typical -mc [dict get $c mc]] code out
-        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
+        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]
+              && [proven_where_reference_passes lab3 $out [dict get $c fail]]}
     }
 }
 
@@ -54,8 +56,16 @@ proc lab3_layout_rows {out} {
 # job (CI budget; `make` runs tt/ss/ff x 1.6/2.0/2.4 GHz in the full form).
 set lab3_flow_out ""
 test "lab3 layout: reference layout DRC-clean (KLayout full deck, Magic drc(full)) and LVS match with sizes" {
-    lassign [run_tcl $lab3_flow -work [file join $lab3_laydir ref] -bench short -bench_mc 1] code out
+    set save [file join $lab3_laydir ref.rows]
+    set bsave [file join $lab3_laydir ref_rc.rows]
+    file delete $save $bsave
+    lassign [run_tcl $lab3_flow -work [file join $lab3_laydir ref] -bench short -bench_mc 1 -save $save -bench_save $bsave] code out
     set ::lab3_flow_out $out
+    # the layout rows and the extracted bench's, held against the open list; the
+    # layout faults below are proven against these rows
+    set rows [concat [saved_rows $save] [saved_rows $bsave]]
+    open_check $rows
+    reference_rows lab3_layout $rows
     set v [lab3_layout_rows $out]
     foreach r {prescaler_drc_klayout prescaler_drc_magic prescaler_lvs} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n[string range $out end-1500 end]" }
@@ -131,6 +141,7 @@ foreach c [lab3_layout_cases] {
         if {$lab3_fault_err ne ""} { error $lab3_fault_err }
         set fh [open [file join $lab3_laydir $name.log] r]; set out [read $fh]; close $fh
         lab3_layout_rows $out
-        expr {[regexp {, (\d+) rows FAIL} $out -> nf] && $nf > 0 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
+        expr {[regexp {, (\d+) rows FAIL} $out -> nf] && $nf > 0 && [expect_rows $out [dict get $c fail] [dict get $c pass]]
+              && [proven_where_reference_passes lab3_layout $out [dict get $c fail]]}
     }
 }

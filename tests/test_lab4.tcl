@@ -35,7 +35,11 @@ test "lab4 counters: flow on the reference (RTL, gate, ngspice at three corners)
 test "lab4: reference grades PASS (RTL, gate, P&R, RC-extracted counters; chain step in make)" {
     set ref [file join $lab4_dir reference]
     set before [tree_state $ref]
-    lassign [grade_lab4 $ref -steps {rtl gate pnr rcx}] code out
+    set save [file join $::lab4_casedir reference.rows]
+    lassign [grade_lab4 $ref -steps {rtl gate pnr rcx} -save $save] code out
+    set rows [saved_rows $save]
+    open_check $rows
+    reference_rows lab4 $rows
     set v [row_verdicts $out]
     # rcx_net_c, rcx_terminals: the RC netlist against the C-only netlist of the same
     # extraction (each capacitance counted once, every device terminal behind wiring R)
@@ -80,6 +84,7 @@ test "lab4 known-bad extraction (extract no all + extract do): counters_spice_rc
     ivdl::rcx::verify [dict get $x file] [dict get $x conly]
     lassign [lab4_run -work $w -steps rcx] code out
     if {![expect_rows $out counters_spice_rcx {}]} { return 0 }
+    proven_where_reference_passes lab4 $out counters_spice_rcx
     if {![regexp -line {^FAIL\s+counters_spice_rcx\s+mismatch\M.*the counters do not count} $out]} {
         error "counters_spice_rcx FAILs for another reason:\n$out"
     }
@@ -117,6 +122,7 @@ foreach c [lab4_cases] {
         set d [file join $lab4_casedir $name]
         lab4_case_make $name [file join $d counters.v]
         lassign [grade_lab4 $d {*}[dict get $c args]] code out
-        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]}
+        expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]
+              && [proven_where_reference_passes lab4 $out [dict get $c fail]]}
     }
 }

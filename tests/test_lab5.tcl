@@ -1,8 +1,8 @@
-# Lab 5 hand-over: the grader on the reference (every row PASS except the
-# listed blocks whose layouts are not there, each FAIL saying "not yet
-# available"; the whole divider is assembled and signed off by
-# divider_flow.tcl since issue 7, see tests/test_lab5_divider.tcl), the template (FAIL with its TODO), and the known-bad cases
-# (generated at test time from the reference, tests/cases/lab5/cases.tcl).
+# Lab 5 hand-over: the grader on the reference (every row PASSes or is on
+# spec/open.tcl; the whole divider is assembled and signed off by divider_flow.tcl,
+# see tests/test_lab5_divider.tcl), the template (FAIL with its TODO), and the
+# known-bad cases (generated at test time from the reference,
+# tests/cases/lab5/cases.tcl), each proven where the reference PASSes.
 set lab5_dir [file normalize [file join $here .. labs lab5-handover]]
 set lab5_grader [file join $lab5_dir grade.tcl]
 source [file join $here cases lab5 cases.tcl]
@@ -13,20 +13,12 @@ proc grade_lab5 {dir args} {
     grade $::lab5_grader {*}$args -work [file join $::lab5_casedir work [file tail $dir]] $dir
 }
 
-# Rows of the reference that FAIL because a layout is not there (the Lab 4
-# counters' LEF when no Lab 4 run left its routed GDS; every flow-built block
-# -- leaf, ILFD, prescaler, whole divider -- is built by the hand-over itself).  Pinned exactly: a
-# block that lands must be removed from this list, and each of these rows
-# may fail for no other reason than the missing layout.
-proc lab5_expected_open {} {
-    set open {}
-    foreach b {delaycell prescaler ilfd divider} {
-        if {[lab5::layout_of $b] eq ""} { lappend open [list handover_symbol $b.sym] }
-    }
-    dict for {b d} [lab5::blocks] {
-        if {[lab5::layout_of $b] eq ""} { lappend open [list handover_lef "[dict get $d cell] ([dict get $d lab])"] }
-    }
-    return $open
+# The Lab 4 counters' routed layout, which the hand-over takes from a Lab 4 run (test_lab4
+# leaves it in this runner; run alone, this P&R makes it, ~1.5 min): its LEF row needs it.
+proc lab5_counters_layout {} {
+    if {[lab5::layout_of divider_counters] ne ""} return
+    lassign [run_tcl [file join $::here .. labs lab4-divider counters_flow.tcl] -work [ivdl::build test lab4 reference] -steps pnr] code out
+    if {[lab5::layout_of divider_counters] eq ""} { error "no routed counters layout: [string range $out end-400 end]" }
 }
 
 # The rows of a grader's output: list of {verdict id rest-of-line}
@@ -42,30 +34,16 @@ set lab5_ref_out ""
 test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol rows PASS where the layout exists" {
     # a fresh transistor-level run (no cached result) for the reference
     foreach d [glob -nocomplain -directory [ivdl::build lab5 seq] -type d *] { file delete -force [file join $d cache] }
+    lab5_counters_layout
     set ref [file join $lab5_dir reference]
     set before [tree_state $ref]
-    lassign [grade_lab5 $ref] code out
+    set save [file join $lab5_casedir reference.rows]
+    lassign [grade_lab5 $ref -save $save] code out
     set ::lab5_ref_out $out
-    set open [lab5_expected_open]
-    set seen {}
-    set nseq 0
-    foreach r [lab5_rows $out] {
-        lassign $r v id rest
-        if {$id eq "handover_sequence"} { incr nseq }
-        if {$v eq "PASS"} continue
-        set known 0
-        foreach o $open {
-            lassign $o oid key
-            if {$id eq $oid && [string first $key $rest] >= 0} {
-                # only the missing layout may fail it
-                if {![regexp {not yet available} $rest]} { error "open row $id $key fails for another reason: $rest" }
-                if {$id eq "handover_symbol" && [regexp {!=|xschem:|has no} $rest]} { error "symbol $key also mismatches: $rest" }
-                set known 1; lappend seen $o
-            }
-        }
-        if {!$known} { error "unexpected FAIL: $id $rest\n[string range $out 0 3000]" }
-    }
-    foreach o $open { if {$o ni $seen} { error "expected-open row $o did not FAIL (remove it from the list?)" } }
+    set rows [saved_rows $save]
+    open_check $rows
+    reference_rows lab5 $rows
+    set nseq [llength [lmap r $rows { expr {[dict get $r id] eq "handover_sequence" ? 1 : [continue]} }]]
     if {$nseq != 2} { error "expected 2 handover_sequence rows, got $nseq\n$out" }
     if {[lab5::layout_of delaycell] ne "" && ![regexp -line {^PASS  handover_symbol .*delaycell\.sym} $out]} { error "the leaf's symbol check did not PASS\n$out" }
     # the ILFD (Lab 2), prescaler (Lab 3) and whole-divider layouts are signed off:
@@ -81,8 +59,8 @@ test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol
     }
     # side-by-side print of both sides
     if {![regexp {Verilog\s+32\s+33} $out] || ![regexp {ngspice\s+32\s+33} $out]} { error "no side-by-side sequence print\n$out" }
-    # exit 1 only while some row is open (a layout not there), else 0
-    expr {$code == ([llength $open] ? 1 : 0) && [tree_state $ref] eq $before}
+    set nfail [llength [lmap e $rows { expr {[dict get $e verdict] eq "PASS" ? [continue] : 1} }]]
+    expr {$code == ($nfail ? 1 : 0) && [tree_state $ref] eq $before}
 }
 
 test "lab5: untouched template FAILs the sequence with its TODO" {
@@ -122,6 +100,7 @@ foreach c [lab5_cases] {
                 lab5_case_make $name $d $leaf_lef
                 lassign [grade_lab5 $d -corners typical] code out
                 expect_rows $out [dict get $c fail] [dict get $c pass]
+                proven_where_reference_passes lab5 $out [dict get $c fail]
                 if {$name eq "symbol_pin_swapped" && ![regexp -line {^FAIL  handover_symbol .*symbol pins \{[^\}]*RST MC OUT\} != \.subckt.*prescaler\.sym} $out]} {
                     error "the swapped symbol did not fail on its pin order\n$out"
                 }

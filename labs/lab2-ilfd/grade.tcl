@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Lab 2 grader: the ring-array ILFD (divide-by-8, 8 phases).
-#   tclsh labs/lab2-ilfd/grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR
+#   tclsh labs/lab2-ilfd/grade.tcl ?-save FILE? ?-work DIR? ?-fins GHZ_LIST? SUBMISSION_DIR
 # The submission holds ilfd.spice (.subckt ilfd, pins below; instances of the Lab 1 leaf,
 # dummies and ilfd_bias), ilfd_bias.spice (.subckt ilfd_bias, kit devices only) and
 # layout_ilfd.tcl (Magic Tcl drawing the array).  The leaf (delaycell.spice, sizes.tcl,
@@ -9,7 +9,8 @@
 # schematic (with a bench wiring estimate) and on the RC-extracted layout.
 # Rows: ilfd_lock_range (tt), ilfd_common_band (PVT), ilfd_phase_error (tt, extremes, MC),
 # ilfd_current (every PVT point, with the free-running frequency), layout rows and area.
-# Short form: lock checked at fixed points inside the row's band; full form: both edges by
+# Short form: lock checked at fixed points inside the row's band (-fins: chosen ones), the
+# lock row judged over their span and its conditions naming them; full form: both edges by
 # bisection at every point.  Exit 1 on any FAIL.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
@@ -21,9 +22,19 @@ set pins {VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP}
 set files {ilfd.spice ilfd_bias.spice layout_ilfd.tcl}
 set sim_rows {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current}
 set lay_rows {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}
-set a [ivdl::grade::args lab2 $argv]
+set a [ivdl::grade::args lab2 $argv {{fins.arg "" "short form: input frequencies in GHz at which the tt lock is checked, inside the lock row's band (default 1.6 2.0 2.4; IVDL_CORNERS=typical: 1.6 2.4)"}}]
 set work [dict get $a work]
 set full [expr {[ivdl::form] eq "full"}]
+# -fins: the short form's tt lock points; the lock row is then judged over their span
+set fins_opt [dict get $a fins]
+if {$fins_opt ne ""} {
+    lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
+    if {$full} { puts stderr "lab2 grade: -fins is for the short form (the full form finds both edges by bisection)"; exit 2 }
+    if {[catch {llength $fins_opt}] || [llength [lmap f $fins_opt { expr {[string is double -strict $f] && $f >= $blo && $f <= $bhi ? [continue] : $f} }]]} {
+        puts stderr "lab2 grade: -fins takes input frequencies in GHz from $blo to $bhi (the lock row's band), not '[string range $fins_opt 0 60]'"; exit 2
+    }
+    set fins_opt [lsort -real -unique $fins_opt]
+}
 set lab1 [file join $here .. lab1-delaycell reference]
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
@@ -124,10 +135,14 @@ set ::ilfd::area [file join grade lab2 [file tail $work] spice]
 set fin_ph 2.0e9
 # lock rows are signed off on the RC-extracted array; the schematic's figures print beside
 # them as INFO lines (judged the same way, but not rows)
-proc lockrow {kind id measured cond note} {
-    if {$kind eq "rc"} { return [ivdl::rows::row $id $measured $cond $note] }
-    puts [format "INFO  %-20s %-18s %s  %s (%s; %s)" $id [ivdl::rows::_fmt $measured] \
-              [ivdl::spec::judge $id $measured] $cond $note "schematic, not a sign-off row"]
+# SPAN: the short form's checked span (the row is judged over it), {} in the full form
+proc lockrow {kind id measured cond note {span {}}} {
+    if {$kind eq "rc"} {
+        if {[llength $span]} { return [ivdl::rows::row_within $id $measured $span $cond $note] }
+        return [ivdl::rows::row $id $measured $cond $note]
+    }
+    set v [expr {[llength $span] ? [ivdl::spec::judge_limit band $span $measured] : [ivdl::spec::judge $id $measured]}]
+    puts [format "INFO  %-20s %-18s %s  %s (%s; %s)" $id [ivdl::rows::_fmt $measured] $v $cond $note "schematic, not a sign-off row"]
 }
 proc ghz {l} { join [lmap f $l {format %.2f [expr {$f/1e9}]}] "," }
 
@@ -180,6 +195,8 @@ foreach {kind dut} $duts {
             # (the free-running run is dropped instead, below), so that a case that narrows the
             # band (injection tail at a quarter) is told from the reference at the same CI cost
             if {$only_tt} { set tfins {1.6e9 2.4e9} }
+            # -fins: the points asked for (a known-bad case at a point the reference holds)
+            if {[llength $fins_opt]} { set tfins [lmap f $fins_opt { expr {$f * 1e9} }] }
             set pfins {1.8e9 2.0e9 2.2e9}
             puts stderr "lab2: $kind: lock at [ghz $tfins] GHz (tt) and [ghz $pfins] GHz ([llength $pvt] PVT points)"
             set rt [ilfd::points $dut $tt $tfins]
@@ -191,8 +208,17 @@ foreach {kind dut} $duts {
         }
         # lock range at tt
         set b [dict get $bands [ilfd::tag [lindex $tt 0]]]
-        set how [expr {$full ? [format "bisection, pull-in %s / %s ns at the edges" [dict get $b pull_lo] [dict get $b pull_hi]] : "short form: [locked_list $rt [ilfd::tag [lindex $tt 0]] $tfins]"}]
-        lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] "[ilfd::tag [lindex $tt 0]], $v" $how
+        if {$full} {
+            lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] "[ilfd::tag [lindex $tt 0]], $v" \
+                [format "bisection, pull-in %s / %s ns at the edges" [dict get $b pull_lo] [dict get $b pull_hi]]
+        } else {
+            # the short form checks points: the row is judged over their span inside the band,
+            # and its conditions name them (a short-form figure is not the full form's)
+            lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
+            set span [list [expr {max($blo, [tcl::mathfunc::min {*}$tfins] / 1e9)}] [expr {min($bhi, [tcl::mathfunc::max {*}$tfins] / 1e9)}]]
+            lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] \
+                "[ilfd::tag [lindex $tt 0]], $v, checked at [ghz $tfins] GHz" [locked_list $rt [ilfd::tag [lindex $tt 0]] $tfins] $span
+        }
         # phase spacing (tt and extremes): at the locked point nearest 2.0 GHz
         foreach c [concat $tt [ivdl::corners pvt_short]] {
             set t [ilfd::tag $c]
@@ -213,7 +239,7 @@ foreach {kind dut} $duts {
         foreach k [dict keys $ph] { dict lappend current [list $kind [lindex $k 0]] [list [dict get $ph $k idd_ma] [format "RF at %.2f GHz" [expr {[lindex $k 1]/1e9}]]] }
         # common band
         if {![llength $pvt]} {
-            if {$kind eq "rc" || $only_tt} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run ([expr {$only_tt ? "IVDL_CORNERS=typical" : "short form"}])" $v }
+            if {$kind eq "rc"} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run ([expr {$only_tt ? "IVDL_CORNERS=typical" : "short form"}])" $v }
             error skip
         }
         set lo 0; set hi 1e9; set per {}

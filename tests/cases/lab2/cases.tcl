@@ -2,7 +2,8 @@
 # Each case: a name, how it is made from a copy of the reference (plus the Lab 1 leaf the
 # reference uses), the rows that must FAIL and rows that must still PASS.
 #   lab2_case_make NAME DIR   writes the submission for case NAME into DIR
-#   lab2_cases                list of {name fail {rows} pass {rows} why}
+#   lab2_cases                list of {name fins GHZ fail {rows} pass {rows} why}
+#                             (fins: the tt lock point, one the reference holds)
 # Layout faults (ring tap opened, ...) are added by the layout side in the same form.
 
 set lab2_ref [file normalize [file join [file dirname [info script]] .. .. .. labs lab2-ilfd reference]]
@@ -10,8 +11,8 @@ set lab2_leaf [file normalize [file join [file dirname [info script]] .. .. .. l
 
 proc lab2_cases {} {
     return {
-        {name inj_tail_quarter fail {ilfd_lock_range} pass {ilfd_lvs}
-         why "injection tails MB1/MB2 at a quarter of their width (schematic and layout agree): the lock range falls below its row"}
+        {name inj_tail_quarter fins 2.2 fail {ilfd_lock_range} pass {ilfd_lvs}
+         why "injection tails MB1/MB2 at a quarter of their width (schematic and layout agree): the RC-extracted array no longer locks at 2.2 GHz, where the reference does"}
     }
 }
 

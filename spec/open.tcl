@@ -1,0 +1,49 @@
+# The one list of figures not yet met.
+#
+# One entry per spec row and condition that FAILs today.  Nothing else in the
+# tree pins a failing row: `make test` holds every reference run against this
+# list (a FAIL not listed fails CI, a listed row that PASSes fails CI, a listed
+# figure measured again must be the figure here, within 2 %), `make` holds its
+# saved rows against it, and `make release` refuses while it holds a row.
+# The list only shrinks by fixing the design (or by a bench that now fits CI).
+#
+# Fields of an entry:
+#   id        spec row (spec/spec.tcl; its limit is printed from there)
+#   cond      the row's conditions exactly as the grader prints them
+#   measured  the figure the row measured ("not measured ..." / "not run ..."
+#             for a row a form does not measure)
+#   reason    why it is not met, one line
+#   source    test    a test in `make test` measures it (CI confirms the entry
+#                     in every run and fails when no test did)
+#             make    `make` (the full form) measures it; its saved rows
+#                     under build/results/ confirm it
+#             tool    only the evidence command measures it
+#             notrun  the bench does not fit CI yet: CI does not measure the row
+#   evidence  the bench and the command that measured it
+
+set ::ivdl_open_rows {
+    {id cell_delay cond "ss_1.62V_125C" measured 336.9 source test
+     reason "the schematic leaf has no junction and internal wiring C: it runs fast at the slow corner (the RC-extracted leaf is in the window at tt)"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id cell_delay cond "ff_1.98V_-40C" measured 402.2 source test
+     reason "the schematic leaf has no junction and internal wiring C: below the window at the fast corner"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id cell_offset cond "tt_mm 1.8V 27C seed 1" measured 46.0 source test
+     reason "small input pairs (L = 0.15, W = 2 um) and the latch: sigma 17.9 mV over 30 runs"
+     evidence "labs/lab1-delaycell/benches/delaycell_offset_mc.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted" measured {1.994 3.213} source make
+     reason "with each capacitance counted once (issue 14) the extracted array runs fast: the band sits above 1.6-2.4 GHz; the ring needs re-centring"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, edges by bisection: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
+    {id ilfd_common_band cond "RC-extracted" measured "not measured" source test
+     reason "CI grades the array at tt only: the four bounding PVT points of the short form cost ~60 CPU-min of RC-extracted transients (issue 16)"
+     evidence "IVDL_CORNERS=typical tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
+    {id prescaler_timing_margin cond "extracted RC ss_1.62V_125C MC=1" measured -0.082 source make
+     reason "the RC-extracted mux select path is slow at ss/1.62 V/125 C: at 2.4 GHz the select edge falls inside the window where the phases differ"
+     evidence "labs/lab3-prescaler/benches/prescaler_ratio.spice on the extracted layout: IVDL_FORM=full tclsh labs/lab3-prescaler/layout_flow.tcl -bench full (make)"}
+    {id prescaler_ratio cond "extracted RC ss_1.62V_125C fin 2.4 GHz MC=1, 2 skipped" measured {32.75 33 33 33 33 33 33 33} source make
+     reason "the same late select edge at ss/1.62 V/125 C, 2.4 GHz: the first judged period counts 32.75"
+     evidence "labs/lab3-prescaler/benches/prescaler_ratio.spice on the extracted layout: IVDL_FORM=full tclsh labs/lab3-prescaler/layout_flow.tcl -bench full (make)"}
+    {id chain_519_sequence cond "in CI (make test)" measured "not run" source notrun
+     reason "the RF-driven RC-extracted chain is one transient of ~30 min on one thread: over CI's budget; CI checks the judge on generated waveforms"
+     evidence "labs/lab4-divider/chain519.tcl: tclsh labs/lab4-divider/grade.tcl labs/lab4-divider/reference (make)"}
+}
