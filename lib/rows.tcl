@@ -10,9 +10,12 @@ namespace eval ivdl::rows {
 proc ivdl::rows::reset {} { variable log; set log {} }
 
 proc ivdl::rows::_fmt {v} {
+    # a measured value the judge FAILs (NaN, not a list) prints as it came
     if {[string is double -strict $v] && ![string is integer -strict $v]} {
-        return [format %.4g $v]
+        if {[catch {format %.4g $v} s]} { return $v }
+        return $s
     }
+    if {![string is list $v]} { return $v }
     if {[llength $v] > 1} {
         set o {}
         foreach x $v { lappend o [_fmt $x] }
@@ -106,7 +109,8 @@ proc ivdl::rows::table {resultfiles} {
 proc ivdl::rows::row_expect {id measured expected {cond ""} {note ""}} {
     variable log
     set v [ivdl::spec::judge $id $measured]
-    foreach m $measured { if {$m ni $expected} { set v FAIL } }
+    # (the judge FAILs a measured value that is not a list before it is narrowed)
+    if {$v eq "PASS"} { foreach m $measured { if {$m ni $expected} { set v FAIL } } }
     set shown [_fmt $measured]
     if {$note ne ""} { append shown " ($note)" }
     _print $v $id $shown $cond

@@ -24,6 +24,31 @@
 #             hand analysis (labs/lab1-delaycell/hand-analysis.md).  When set,
 #             L replaces limit and the brief's figure still prints beside it.
 #   derived   for rows the brief does not state: where the limit comes from
+#   domain    (optional; min, max, range and band rows only) where the measured
+#             value can lie at all:
+#               nonneg  (the default) >= 0: a current, area, delay, gain,
+#                       frequency, pulse width, % or offset magnitude
+#               signed  may be negative: a margin or a slack
+#
+# What a measured value must be (lib/spec.tcl ivdl::spec::judge; anything
+# else is FAIL, never an error, whatever the limit):
+#   min, max, range   one plain decimal number in the row's unit ("1.5",
+#                     "-0.25", "4.17e-10"): finite (no NaN, Inf, -Inf, nor a
+#                     figure that overflows to Inf), non-empty, no unit suffix
+#                     or space ("1.5mA", "2 GHz", "1.5m" FAIL), no hex or
+#                     leading zero ("0x10", "017"), and in the row's domain
+#                     (any negative value FAILs a nonneg row)
+#   band              two such numbers {lo hi} with lo <= hi (a reversed or
+#                     half-infinite band FAILs; {0 0}, nothing locked, is a
+#                     band that covers nothing)
+#   zero              a non-negative decimal integer (a count): 0 PASSes;
+#                     -1, 0.5, 0.0 and "" FAIL
+#   set, list         a non-empty list of non-negative decimal integers
+#                     (cycles); set: every element one of the limit's; list:
+#                     as many elements as the limit, each equal to its own
+#   match             exactly the word "match"
+# A limit that is not well formed for its kind and domain, an unknown kind or
+# domain is a bug of this table: loading it is an error.
 
 set ::ivdl_spec_rows {
     {id ilfd_lock_range lab lab2 quantity "ILFD input lock range" kind band
@@ -98,7 +123,7 @@ set ::ivdl_spec_rows {
      brief "Use case 3: No glitch narrower than half an input period appears at the mux output." revised {}}
     {id prescaler_timing_margin lab lab3 quantity "Prescaler phase-step timing margin: slack of the select edges before the windows where the old and new phases differ" kind min
      limit 0.25 unit Tin cond "every phase step in the window, MC=1"
-     brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {}
+     brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {} domain signed
      derived "a select edge inside the window where the two phases differ is a glitch and a miscount; keep 0.25 Tin of slack for the ILFD phase spacing error (2 % of Tout = 0.16 Tin) and mux/extraction skew"}
     {id prescaler_drc_klayout lab lab3 quantity "Prescaler layout KLayout full deck items" kind zero
      limit 0 unit errors cond "layout (analog front end + routed slow logic)"
@@ -131,7 +156,7 @@ set ::ivdl_spec_rows {
      brief "each layout ... meets its figures after parasitic extraction" revised {}}
     {id counters_mc_slack lab lab4 quantity "MC settles before the prescaler samples it: falling edge of the prescaler output minus the MC edge, in the chain transient" kind min
      limit 2.0 unit ns cond "every MC edge in the window; tt, and ss/1.62/125 (slow corner) in the full form"
-     brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {}
+     brief "Use case 3: The enable is clocked from the divide-by-4 output and steps the mux to the adjacent phase, one input period later." revised {} domain signed
      derived "setup time of the prescaler's MC flip-flop (sky130_fd_sc_hd__dfrtp_1): at most 1.99 ns in the kit's ss_100C_1v60 liberty (slowest slews)"}
     {id counters_drc_klayout lab lab4 quantity "Counters P&R GDS (OpenROAD flow) KLayout sky130A_mr.drc items" kind zero
      limit 0 unit errors cond "layout, density rules not applied (not a finished tile)"
