@@ -20,7 +20,8 @@ if {$n > 0} {
     puts "release refused: $n open figure[expr {$n == 1 ? "" : "s"}] on [file tail [ivdl::open::path]] (fix them first)"
     exit 1
 }
-if {[catch {exec git status --porcelain --untracked-files=no} dirty] || [string trim $dirty] ne ""} {
+# (-dry-run skips this: it checks the list gate, e.g. in a test on a working tree)
+if {!$dry && ([catch {exec git status --porcelain --untracked-files=no} dirty] || [string trim $dirty] ne "")} {
     puts "release refused: the tree has uncommitted changes (or is not a git checkout)"
     exit 1
 }

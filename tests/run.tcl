@@ -86,16 +86,21 @@ proc expect_rows {out fail pass} {
 }
 
 # ---- the open list (spec/open.tcl) and the reference behind each known-bad case
-# Rows a grader printed, as dicts {verdict id cond} (the conditions follow the
-# brief's figure: "(brief: FIGURE)  CONDITIONS").
+# Rows a grader printed, as dicts {verdict id measured cond} (the conditions follow
+# the brief's figure: "(brief: FIGURE)  CONDITIONS"; measured: the printed text
+# before the limit, as shown, with its note).
 proc printed_rows {out} {
     set l {}
     foreach line [split $out \n] {
-        if {![regexp {^(PASS|FAIL)\s+(\S+)\s} $line -> v id]} continue
-        set b [string first "(brief: " $line]
-        set e [expr {$b < 0 ? -1 : [string first ")  " $line $b]}]
-        set cond [expr {$e < 0 ? "" : [string trim [string range $line $e+3 end]]}]
-        lappend l [dict create verdict $v id $id cond $cond]
+        if {![regexp {^(PASS|FAIL)\s+(\S+)\s+(.*)$} $line -> v id rest]} continue
+        set b [string first "(brief: " $rest]
+        set e [expr {$b < 0 ? -1 : [string first ")  " $rest $b]}]
+        set cond [expr {$e < 0 ? "" : [string trim [string range $rest $e+3 end]]}]
+        set shown [string trim [string range $rest 0 [expr {$b < 0 ? "end" : $b - 1}]]]
+        if {![catch {ivdl::spec::limit_text $id} lt] && [string match "*$lt" $shown]} {
+            set shown [string trim [string range $shown 0 end-[string length $lt]]]
+        }
+        lappend l [dict create verdict $v id $id measured $shown cond $cond]
     }
     return $l
 }

@@ -24,6 +24,8 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
     foreach r {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area rcx_net_c rcx_terminals} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
+    open_check [printed_rows $out]
+    reference_rows lab2_layout [printed_rows $out]
     if {![regexp {RC (\d+) R (\d+) C, C-only (\d+) C} $out -> nr nc ncc] || $nr == 0 || $nc == 0 || $ncc == 0} {
         error "no RC counts: $out"
     }
@@ -143,6 +145,6 @@ foreach c $lab2_layout_cases {
     test "lab2 layout known-bad $name: $why" {
         lassign [lab2_signoff $name -rc 0 -fault $::lab2_planter -kind $kind] code out
         if {![regexp "fault planted: $kind" $out]} { error "fault not planted:\n$out" }
-        expr {$code == 1 && [expect_rows $out $fail $pass]}
+        expr {$code == 1 && [expect_rows $out $fail $pass] && [proven_where_reference_passes lab2_layout $out $fail]}
     }
 }

@@ -8,8 +8,13 @@ prescaler, and swallow/program counters giving N = 32P + S = 512..519.
 ## Two commands
 
     make         # build, simulate and grade every lab's reference (full form),
-                 # then print the spec table with the measured figures
-    make test    # the test suite (short forms, known-bad cases, bad inputs)
+                 # then print the spec table and the open list (spec/open.tcl)
+    make test    # the test suite (short forms, known-bad cases, bad inputs),
+                 # the open list, then "N passed, N failed"
+
+`make release` tags the next version (`v0.N`) only when `spec/open.tcl` is
+empty and `make test` passes; with a row on the list it prints the list and
+exits non-zero.
 
 Both first run `tools/setup.sh`: it installs `tcllib` and `gnuplot` from Debian
 when missing, and checks that `magic`, `netgen`, `klayout`, `ngspice`,
@@ -40,6 +45,7 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 | path | what |
 |---|---|
 | `spec/spec.tcl` | the one table of limits, each with the brief's figure; `spec/print_table.tcl` prints it |
+| `spec/open.tcl` | the one list of figures not yet met; `spec/print_open.tcl` prints it, `spec/release.tcl` is `make release` |
 | `lib/` | the `ivdl` Tcl package (see `lib/README.md`) |
 | `labs/lab1-delaycell/` | delay cell: `reference/`, `template/`, `benches/`, `grade.tcl` |
 | `labs/lab2-ilfd/` | ring-array ILFD: `reference/`, `template/`, `benches/`, `layout/`, `grade.tcl`, `handout.md` |
@@ -53,13 +59,20 @@ and exits non-zero on any FAIL.  The grader works on a copy under
 
 ## Where the labs stand
 
-| lab | state |
+What is not met is in one place: **`spec/open.tcl`**, one entry per row and
+condition with the measured figure, the reason and the command that measured it.
+`make test` prints it before its closing line, `make` after the spec table,
+`tclsh spec/print_open.tcl` alone; `make release` refuses while it holds a row.
+The tests hold every reference run against it (a FAIL not listed, or a listed row
+that PASSes, fails CI), so no other file restates a figure that is not met.
+
+| lab | what is there |
 |---|---|
-| 1 delay cell | reference (leaf re-sized for the Lab 3 converter load: L = 0.15 pairs, a latch as wide as pair 1 that holds on RF-, triode loads 5/0.15 and DC tails on the array's bias; `hand_sizing.tcl` derives the load from the measured node C), template, grader, known-bad cases, hand analysis and the spec decision; the delay at tt is in its window, schematic 450.4 ps and RC-extracted 583.2 ps (569.4 ps before each capacitance was counted once, issue 14); known open, pinned in `tests/test_lab1.tcl`: the schematic delay at ss/ff (no junction/internal C: 336.9 / 402.2 ps against 417-625) and the offset (46.0 mV against 22) |
-| 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area 0.0041 mm²; the R+C netlist checked net by net against its C-only twin, and o1p's wiring C against a hand count from the layout), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC; the load is Lab 3's converters, `benches/phaseload.spice`), grader, template, known-bad cases; **open**: with each capacitance counted once (issue 14; before, every net's coupling C was counted again to VSS) the RC-extracted array runs faster: it locks /8 at tt over 2.0-3.2 GHz, not 1.6-2.4, and ss/sf at 1.62 V/125 °C lock none of 1.8/2.0/2.2 GHz (they lock at 2.5 and 2.8): `ilfd_lock_range` and `ilfd_common_band` fail until the ring is re-centred (`labs/lab2-ilfd/layout/NOTES-rcx.md`; the handout's State was measured on the double-counting netlist) |
-| 3 prescaler | transistor-level reference (one CML-to-CMOS converter per ILFD phase, logic mux, per-phase copy register) with an ideal 8-phase source, meets its rows schematic at tt/ss/ff and RC-extracted at tt/ff and at ss up to 2.0 GHz; **open**: RC-extracted at ss/1.62 V/125 °C and 2.4 GHz the timing margin is −0.08 Tin (0.08 before each capacitance was counted once, issue 14; limit 0.25) and the MC=1 ratio's first judged period 32.75 (`labs/lab3-prescaler/layout/NOTES-rcx.md`); grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC-clean on the KLayout full deck and Magic `drc(full)`, LVS match with sizes, RC extraction and the bench on the extracted netlist (`labs/lab3-prescaler/layout_flow.tcl`); planted layout faults in the tests |
-| 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters) counts 512..519 at tt and ss/1.62/125 (MC slack 6.75 / 6.21 ns); the RF-driven extracted N = 519 chain (ILFD + prescaler + counters, all RC-extracted; `labs/lab4-divider/chain519.tcl`) counts 7x33 9x32 in both output periods at 2.0 GHz (also with each capacitance counted once, issue 14: 1820 s on one thread) (the row's point; ILFD locked /8, pull-in 1.7 ns) and at 1.8 GHz, with the re-sized leaf, before and after the L = 0.18 bias diode (before the re-size the extracted ILFD locked /9 at 2.0 GHz: the old leaf's upper lock edge); at 2.4 GHz, the lock row's upper edge, it FAILs: the ILFD divides by 9 under the extracted prescaler (Lab 2's bench, with its lighter `phaseload`, locks /8 up to 2.40-2.42 GHz); at 1.6 GHz, the lower edge, it PASSes; 25 ps max step, 878-2685 s per run on 2-4 threads; not run yet at ss/ff |
-| 5 hand-over | Verilog model = ngspice count sequence at N = 512 and 519 (tt); symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF (Magic `lef write`, read back) of the leaf, the ILFD array, the prescaler, the counters and the whole divider (each flow-built block taken through its sign-off flow by the hand-over, re-run when its sources change); the generated datasheet; the whole divider is laid out (`labs/lab5-handover/divider_flow.tcl`: the signed-off ILFD, prescaler and routed counters + top wiring with a length-matched, unshielded phase bus; schematic `labs/lab4-divider/reference/divider.spice`): 207.6 x 298.6 um, Magic drc(full) 0, KLayout full deck 0, hierarchical LVS match (own cells compared as cells), all 12 hand-over rows PASS; a phase wire opened in the top is caught by LVS (`tests/test_lab5_divider.tcl`); the top wiring adds 6.6-9.2 fF effective per ILFD tap beyond the Lab 2 bench (18.9-20.3 fF with the first, shielded bus), and with it as a bench proxy the RC-extracted ILFD locks at tt at 1.6/2.0/2.1 GHz, not 2.2/2.4: **open, the ILFD must be re-sized for the assembled load** (test holds the top to 10 fF); open: no RC-extracted bench of the whole layout (the top wiring is not in the Lab 4 N = 519 chain) |
+| 1 delay cell | reference (`hand_sizing.tcl` derives the load from the measured node C), template, grader, known-bad cases, hand analysis and the spec decision |
+| 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area; the R+C netlist checked net by net against its C-only twin, and o1p's wiring C against a hand count from the layout), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC; the load is Lab 3's converters, `benches/phaseload.spice`), grader, template, known-bad cases |
+| 3 prescaler | transistor-level reference (one CML-to-CMOS converter per ILFD phase, logic mux, per-phase copy register) with an ideal 8-phase source; grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC (KLayout full deck, Magic `drc(full)`), LVS with sizes, RC extraction and the bench on the extracted netlist (`layout_flow.tcl`); planted layout faults in the tests |
+| 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; the transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters); the RF-driven extracted N = 519 chain (ILFD + prescaler + counters, all RC-extracted; `chain519.tcl`) |
+| 5 hand-over | Verilog model vs ngspice count sequence at N = 512 and 519; symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF of every signed-off layout, read back; the generated datasheet; the whole divider laid out and signed off (`divider_flow.tcl`: DRC, hierarchical LVS with the own cells as cells, R+C extraction checked against C-only) |
 
 ## Test time
 

@@ -2,17 +2,21 @@
 
 `tests/run.tcl` sources every `tests/test_*.tcl` (or the files named on its
 command line), prints `ok`/`FAIL` per test with its time, the time per stage,
-and ends with `N passed, N failed`.  `test_faults.tcl` runs last: it reuses
+then the open list (`spec/open.tcl`), and ends with `N passed, N failed`
+(`tests/run_split.sh`, `make test`: two runners, then the list, where an entry
+listed as measured in CI that no test confirmed is a failure).  `test_faults.tcl` runs last: it reuses
 the layouts the lab stages built.  `IVDL_TEST_MATCH=GLOB` runs only the tests
 whose name matches (development).
 
 | file | what |
 |---|---|
 | `test_lib.tcl` | the `ivdl` package on fixtures and small decks |
-| `test_lab*.tcl` | each lab: reference PASS, template FAIL, known-bad cases FAIL on their rows |
+| `test_gates.tcl` | every row of `spec/spec.tcl` judged just inside and just past its limit on each side of its kind, and impossible values (NaN, Inf, empty, a unit typo, a negative current) FAIL; generated from the table, prints the count |
+| `test_open.tcl` | the open list (`spec/open.tcl`): its rules, malformed lists refused, `make release` refused while it holds a row |
+| `test_lab*.tcl` | each lab: the reference's rows PASS or are on `spec/open.tcl` (`open_check`), template FAIL, known-bad cases FAIL on their rows where the reference PASSes them (`proven_where_reference_passes`) |
 | `test_bad_input.tcl` | bad submissions for every grader; ends `bad inputs handled N/N` |
 | `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
-| `test_lab5_divider.tcl` | the whole-divider layout (`labs/lab5-handover/divider_flow.tcl`): the reference signs off (the hand-over's keyed run, reused after `test_lab5.tcl`; equal phase lengths, effective phase C within 10 %, the phase C the top wiring adds at most 10 fF per tap), and the p0 phase wire cut in the top (`cases/lab5/plant_divider.tcl`, through the flow's `-fault`) FAILs LVS only; runner B, after `test_lab5.tcl` |
+| `test_lab5_divider.tcl` | the whole-divider layout (`labs/lab5-handover/divider_flow.tcl`): the reference signs off (the hand-over's keyed run, reused after `test_lab5.tcl`; equal phase lengths, effective phase C within 10 %, the phase C the top wiring adds printed), and the p0 phase wire cut in the top (`cases/lab5/plant_divider.tcl`, through the flow's `-fault`) FAILs LVS only; runner B, after `test_lab5.tcl` |
 | `cases/` | inputs the project writes (made at test time from the references) |
 | `fixtures/` | tool output taken as it came |
 

@@ -18,7 +18,7 @@ recipe; after: `flow.tcl signoff`.)
 
 Lock of the RC-extracted array (the grader's lock bench and criteria, `tclsh
 tools/ilfd_rc_points.tcl NAME build/lab2/ilfd_rc.spice "P V T ..." "GHz ..."`; before: the
-figures in handout.md, State, measured on the double-counting netlist with the same bias):
+figures in NOTES-history.md (once the handout's State), measured on the double-counting netlist with the same bias):
 
 | point | before | after |
 |---|---|---|
