@@ -153,17 +153,3 @@ proc ivdl::open::check {rows} {
     }
     return [list $problems $confirmed]
 }
-
-# Read rows files (lib/rows.tcl format, one dict per line) into one list.
-proc ivdl::open::read_rows {files} {
-    set rows {}
-    foreach f $files {
-        if {![file exists $f]} continue
-        set fh [open $f r]; fconfigure $fh -encoding utf-8
-        foreach line [split [read $fh] \n] {
-            if {[string trim $line] ne ""} { lappend rows [lindex $line 0] }
-        }
-        close $fh
-    }
-    return $rows
-}

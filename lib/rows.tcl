@@ -67,20 +67,25 @@ proc ivdl::rows::finish {title {save ""}} {
     return [expr {($f > 0 || $p == 0) ? 1 : 0}]
 }
 
+# The rows saved by `finish` in FILES (missing files are skipped), one list.
+proc ivdl::rows::read_saved {files} {
+    set rows {}
+    foreach f $files {
+        if {![file exists $f]} continue
+        set fh [open $f r]; fconfigure $fh -encoding utf-8
+        foreach line [split [read $fh] \n] {
+            if {[string trim $line] ne ""} { lappend rows [lindex $line 0] }
+        }
+        close $fh
+    }
+    return $rows
+}
+
 # The whole spec table with measured figures from saved grader results.
 # Rows with no saved figure print "not yet measured" and are never PASS.
 proc ivdl::rows::table {resultfiles} {
     set meas {}
-    foreach rf $resultfiles {
-        if {![file exists $rf]} continue
-        set fh [open $rf r]; fconfigure $fh -encoding utf-8
-        foreach line [split [read $fh] \n] {
-            if {[string trim $line] eq ""} continue
-            set e [lindex $line 0]
-            dict lappend meas [dict get $e id] $e
-        }
-        close $fh
-    }
+    foreach e [read_saved $resultfiles] { dict lappend meas [dict get $e id] $e }
     puts [format "%-6s %-20s %-26s %-30s %s" verdict row limit measured "brief figure"]
     foreach r [ivdl::spec::load] {
         set id [dict get $r id]

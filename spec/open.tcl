@@ -22,14 +22,20 @@
 #   evidence  the bench and the command that measured it
 
 set ::ivdl_open_rows {
-    {id cell_delay cond "ss_1.62V_125C" measured 336.9 source test
+    {id cell_delay cond "ss_1.62V_125C" measured 336.88 source test
      reason "the schematic leaf has no junction and internal wiring C: it runs fast at the slow corner (the RC-extracted leaf is in the window at tt)"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_delay cond "ff_1.98V_-40C" measured 402.2 source test
+    {id cell_delay cond "ff_1.98V_-40C" measured 402.19 source test
      reason "the schematic leaf has no junction and internal wiring C: below the window at the fast corner"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_offset cond "tt_mm 1.8V 27C seed 1" measured 46.0 source test
-     reason "small input pairs (L = 0.15, W = 2 um) and the latch: sigma 17.9 mV over 30 runs"
+    {id cell_delay cond "sf_1.62V_125C" measured 340.4 source make
+     reason "the schematic leaf has no junction and internal wiring C: fast at the skewed slow-n corner (the RC-extracted leaf is in the window there)"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
+    {id cell_delay cond "fs_1.98V_-40C" measured 390.9 source make
+     reason "the schematic leaf has no junction and internal wiring C: below the window at the skewed fast-n corner (the RC-extracted leaf is in the window there)"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
+    {id cell_offset cond "tt_mm 1.8V 27C seed 1" measured 45.97 source test
+     reason "small input pairs (L = 0.15, W = 2 um) and the latch (30 runs, fixed seed)"
      evidence "labs/lab1-delaycell/benches/delaycell_offset_mc.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
     {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted" measured {1.994 3.213} source make
      reason "with each capacitance counted once (issue 14) the extracted array runs fast: the band sits above 1.6-2.4 GHz; the ring needs re-centring"

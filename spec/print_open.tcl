@@ -46,7 +46,7 @@ if {[llength $o(confirmed)]} {
 }
 if {[llength $o(rows)]} {
     set files [lmap f $o(rows) { expr {[file exists $f] ? $f : [continue]} }]
-    lassign [ivdl::open::check [ivdl::open::read_rows $files]] p confirmed
+    lassign [ivdl::open::check [ivdl::rows::read_saved $files]] p confirmed
     lappend problems {*}$p
     foreach k $confirmed { dict set status $k "confirmed by the saved rows" }
 }

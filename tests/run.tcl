@@ -119,7 +119,7 @@ proc open_check {rows} {
 }
 proc saved_rows {file} {
     if {![file exists $file]} { error "no rows saved in $file" }
-    return [ivdl::open::read_rows [list $file]]
+    return [ivdl::rows::read_saved [list $file]]
 }
 
 # Each lab's reference rows, as its reference test graded them in this run.

@@ -243,10 +243,12 @@ if {"gate" in $steps} {
 if {[llength $sequence_verdicts]} {
     set bad {}; set where {}
     foreach {w b} $sequence_verdicts { lappend where $w; set bad [concat $bad $b] }
+    # one condition for both verdicts: a known-bad case is held against the reference's row
+    set cond "[join $where " + "], S=0..7: S x 33 then (16-S) x 32"
     if {[llength $bad]} {
-        ivdl::rows::row counters_sequence mismatch "[join $where " + "]" [join [lrange $bad 0 2] "; "]
+        ivdl::rows::row counters_sequence mismatch $cond [join [lrange $bad 0 2] "; "]
     } else {
-        ivdl::rows::row counters_sequence match "[join $where " + "], S=0..7: S x 33 then (16-S) x 32"
+        ivdl::rows::row counters_sequence match $cond
     }
 }
 
