@@ -135,6 +135,38 @@ test "bad option lab3 -fins/-mc: good values pass the option check (no such fold
     expr 1
 }
 
+# Lab 2's -fins: tt lock points in GHz inside the lock row's band (the row is then judged
+# over their span), short form only; a bad value is one line, exit 2, nothing run.
+set lab2_grader [dict get [badinput_graders] lab2 grader]
+set lab2_ref [dict get [badinput_graders] lab2 ref]
+test "bad option lab2 -fins: a value outside the lock row's band, not a number or not a list exits 2 in one line, nothing run" {
+    lassign [ivdl::spec::limit ilfd_lock_range] lo hi
+    foreach {form val} [list short 3.0 short 1.5 short {2.0 2.5} short 2GHz short "\{2.0" short NaN full 2.2] {
+        set w [file join $bad_dir work lab2 bad_option]
+        file delete -force $w
+        set ::env(IVDL_FORM) $form
+        lassign [grade $lab2_grader -work $w -fins $val $lab2_ref] code out
+        unset ::env(IVDL_FORM)
+        regsub {\n?child process exited abnormally$} $out "" out
+        set want [expr {$form eq "full" ? "lab2 grade: -fins is for the short form*" : "lab2 grade: -fins takes input frequencies in GHz from $lo to $hi (the lock row's band), not '$val'"}]
+        if {$code != 2 || ![string match $want [string trim $out]] || [llength [split [string trim $out] \n]] != 1} {
+            error "-fins '$val' ($form form): exit $code, output:\n$out"
+        }
+        if {[file exists $w]} { error "-fins '$val': the grader went on (work folder written)" }
+    }
+    expr 1
+}
+test "bad option lab2 -fins: good values pass the option check (no such folder: rows FAIL, exit 1)" {
+    foreach val {2.2 {2.4 1.6} {}} {
+        lassign [grade $lab2_grader -work [file join $bad_dir work lab2 good_option] -fins $val \
+                     [file join $bad_dir lab2 no_such_option_folder]] code out
+        if {$code != 1 || [regexp {takes} $out] || ![regexp -line {^FAIL\s+ilfd_lock_range\M.*does not exist} $out]} {
+            error "-fins '$val': exit $code, output:\n$out"
+        }
+    }
+    expr 1
+}
+
 set n 0; set t 0; set per {}
 foreach lab [dict keys [badinput_graders]] {
     set k [expr {[dict exists $bad_handled $lab.ok] ? [dict get $bad_handled $lab.ok] : 0}]

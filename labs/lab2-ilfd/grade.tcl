@@ -30,7 +30,7 @@ set fins_opt [dict get $a fins]
 if {$fins_opt ne ""} {
     lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
     if {$full} { puts stderr "lab2 grade: -fins is for the short form (the full form finds both edges by bisection)"; exit 2 }
-    if {[catch {llength $fins_opt}] || [llength [lmap f $fins_opt { expr {[string is double -strict $f] && $f >= $blo && $f <= $bhi ? [continue] : $f} }]]} {
+    if {[catch {llength $fins_opt}] || [llength [lmap f $fins_opt { if {[ivdl::spec::number $f nonneg x] && $x >= $blo && $x <= $bhi} continue; set f }]]} {
         puts stderr "lab2 grade: -fins takes input frequencies in GHz from $blo to $bhi (the lock row's band), not '[string range $fins_opt 0 60]'"; exit 2
     }
     set fins_opt [lsort -real -unique $fins_opt]
