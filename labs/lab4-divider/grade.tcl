@@ -2,7 +2,7 @@
 # Lab 4 grader: the programmable divider N = 32P + S (swallow and program
 # counters around the 32/33 prescaler).
 #   tclsh labs/lab4-divider/grade.tcl ?-save FILE? ?-work DIR?
-#         ?-prescaler FILE? ?-ilfd FILE|ideal? SUBMISSION_DIR
+#         ?-prescaler FILE? ?-ilfd FILE|ideal? ?-svals LIST? SUBMISSION_DIR
 # The submission holds counters.v (module divider_counters, ports clk rst_n
 # s[2:0] mc out).  The grader takes it from RTL to a routed, extracted
 # layout (counters_flow.tcl: rows counters_ratio_rtl, counters_ratio_gate,
@@ -12,12 +12,15 @@
 # chain at transistor level (benches/chain.spice, chain.tcl):
 #   chain_ratio         ideal 8-phase stand-in for the ILFD + prescaler
 #                       (-prescaler, default the Lab 3 reference) + the
-#                       counters RC-extracted from the routed layout; S stepped 0..7 by the bench in
-#                       one transient per corner; every output period of
-#                       the window must count exactly 512 + S input cycles
-#                       with S x 33 then (16-S) x 32 prescaler cycles
-#                       (short form: tt, one period per S; full: tt/ss/ff,
-#                       two periods per S)
+#                       counters RC-extracted from the routed layout; S stepped 0..7 by the bench,
+#                       three transients per corner (S 0-2, 3-5, 6-7); every
+#                       output period of the window must count exactly 512 + S
+#                       input cycles with S x 33 then (16-S) x 32 prescaler
+#                       cycles (short form: tt, one period per S; full:
+#                       tt/ss/ff, two periods per S).  -svals LIST checks only
+#                       those S values (at most three per transient; `make
+#                       test` runs -svals {0 7}: N = 512 and 519 in one
+#                       transient); every row's cond says which S were checked
 #   counters_mc_slack   MC edge to the prescaler's sampling edge, same runs
 #   chain_519_sequence  the chain driven by RF at 2.0 GHz through the ILFD
 #                       at N = 519 (chain519.tcl, run beside the ratio
@@ -44,6 +47,7 @@ set a [ivdl::grade::args lab4 $argv [list \
     [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"] \
     [list corners.arg "" "corners of the ratio transients: a set name (typical three five) or p/vdd/temp points, e.g. {ss/1.62/125 ff/1.98/-40} (default typical, full form three)"] \
     [list periods.arg "" "output periods per S in the ratio transients (default 1, full form 2)"] \
+    [list svals.arg "" "S values of the ratio transients, e.g. {0 7} (default: all eight, 0..7)"] \
     [list chain519.arg 1 "run the RF-driven N=519 chain (0: skip it and its row)"]]]
 set work [dict get $a work]
 set steps [dict get $a steps]
@@ -62,6 +66,11 @@ set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
 if {"chain" ni $steps} { set chain_rows {} }
 if {[dict get $a chain519] ni {0 1}} { puts stderr "-chain519: 0 or 1"; exit 2 }
 if {![dict get $a chain519]} { set chain_rows [lsearch -all -inline -not $chain_rows chain_519_sequence] }
+# S values of the ratio transients (a bad value: one line, exit 2)
+set svals [ivdl::grade::subset_option lab4 -svals [dict get $a svals] {0 1 2 3 4 5 6 7}]
+if {![llength $svals]} { set svals {0 1 2 3 4 5 6 7} }
+# in every chain_ratio and counters_mc_slack cond: which S the run checked
+set schecked [expr {[llength $svals] == 8 ? "S checked: 0..7" : "S checked: [join $svals ,] of 0..7"}]
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
 proc done {} {
@@ -148,9 +157,18 @@ lassign [ivdl::grade::check_subckt $prescaler prescaler {VDD VSS P0 P1 P2 P3 P4 
 if {!$ok} { fail_all $chain_rows "prescaler: $why"; done }
 set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab4chain::extraction $prescaler]]
 
-# S = 0..7 in three transients per corner (S 0-2, 3-5, 6-7), each S held
-# for nper output periods
-set chunks {{0 1 2} {3 4 5} {6 7}}
+# the S values in ceil(n/3) transients per corner, the longer ones first
+# (S = 0..7: S 0-2, 3-5, 6-7; -svals {0 7}: one), each S held for nper
+# output periods
+set chunks {}
+set nsv [llength $svals]
+set nt [expr {($nsv + 2) / 3}]
+set i 0
+for {set k 0} {$k < $nt} {incr k} {
+    set m [expr {$nsv / $nt + ($k < $nsv % $nt)}]
+    lappend chunks [lrange $svals $i [expr {$i + $m - 1}]]
+    incr i $m
+}
 set njobs [expr {[llength $corners] * [llength $chunks]}]
 set jobs {}
 # the N = 519 chain (chain519.tcl: builds the extracted ILFD and prescaler,
@@ -181,7 +199,7 @@ if {[catch {
 } err]} {
     fail_all $chain_rows "chain bench: $err"; done
 }
-puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, max step [format %g [expr {$tstep*1e12}]] ps)"
+puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, $schecked, $nper period(s) per S, max step [format %g [expr {$tstep*1e12}]] ps)"
 set r [ivdl::spice::run_jobs $jobs -area [file join grade lab4 [file tail $work] chain] -timeout 5400 \
            -jobs [expr {max(1, [ivdl::njobs] - ($p519 ne ""))}]]
 
@@ -211,7 +229,7 @@ foreach c $corners {
     set cond "$cn, ideal 8-phase, $dutnote"
     set ps [expr {[dict exists $per ratio/$cn] ? [dict get $per ratio/$cn] : {}}]
     set why [expr {[dict exists $errs ratio/$cn] ? [join [dict get $errs ratio/$cn] "; "] : ""}]
-    for {set s 0} {$s < 8} {incr s} {
+    foreach s $svals {
         set ns {}; set bad {}; set seq ""
         foreach p $ps {
             if {[dict get $p S] ne $s} continue
@@ -221,11 +239,11 @@ foreach c $corners {
                 lappend bad "[lab4chain::seq_text [dict get $p seq]] [join [dict get $p why] {; }]"
             }
         }
-        if {![llength $ns] && $why ne ""} { ivdl::rows::unmeasured chain_ratio $why "$cn S=$s"; continue }
+        if {![llength $ns] && $why ne ""} { ivdl::rows::unmeasured chain_ratio $why "$cn S=$s, $schecked"; continue }
         set note ""
         if {[llength $ns] < $nper} { set note "[llength $ns] of $nper periods"; lappend ns short }
         if {[llength $bad]} { lappend ns wrong-sequence; set note [string trim "$note sequence [lindex $bad 0]"] }
-        ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), ideal 8-phase, $dutnote" $note
+        ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), $schecked, ideal 8-phase, $dutnote" $note
     }
     set sl {}; set n 0; set dmax 0
     if {[dict exists $mcs ratio/$cn]} {
@@ -237,11 +255,12 @@ foreach c $corners {
         }
     }
     if {$n == 0} {
-        ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : "no MC edge in the run"}] $cn
+        set nomc [expr {$svals eq "0" ? "no MC edge in the run (S = 0 only: MC stays low)" : "no MC edge in the run"}]
+        ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : $nomc}] "$cn, $schecked"
     } else {
-        ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns" \
+        ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns, $schecked" \
             [expr {$why ne "" ? "one run failed: $why" : ""}]
-        if {$why ne ""} { ivdl::rows::unmeasured counters_mc_slack $why $cn }
+        if {$why ne ""} { ivdl::rows::unmeasured counters_mc_slack $why "$cn, $schecked" }
     }
 }
 
