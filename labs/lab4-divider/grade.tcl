@@ -30,6 +30,9 @@
 #                       two consecutive output periods of 7 x 33 then 9 x 32,
 #                       the ILFD locked before the reset release.  PASS needs
 #                       all three DUTs RC-extracted; the row says which are not.
+# -steps STEPS grades only those of rtl gate pnr rcx chain; chain without pnr
+# reuses the counters an earlier grade of the same counters.v routed in the
+# same -work folder (when they are current; else it routes them first).
 # Exit 1 on any FAIL.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
@@ -54,9 +57,12 @@ set steps [dict get $a steps]
 foreach st $steps {
     if {$st ni {rtl gate pnr rcx chain}} { puts stderr "-steps: unknown step '$st' (rtl gate pnr rcx chain)"; exit 2 }
 }
-foreach st {rcx chain} {
-    if {$st in $steps && "pnr" ni $steps} { puts stderr "-steps: $st needs pnr (the extracted counters)"; exit 2 }
-}
+if {"rcx" in $steps && "pnr" ni $steps} { puts stderr "-steps: rcx needs pnr (the extracted counters)"; exit 2 }
+# chain without pnr: the chain takes the counters that an earlier grade of the
+# same counters.v routed and RC-extracted in this -work folder (WORK/flow/pnr,
+# kept across the fresh copy of the submission) when they are current
+# (pnr_current); else the pnr step runs first, with its rows
+set reuse_pnr [expr {"chain" in $steps && "pnr" ni $steps}]
 set grade_steps $steps
 set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
                    [expr {"gate" in $steps ? "counters_ratio_gate" : ""}] \
@@ -67,18 +73,47 @@ if {"chain" ni $steps} { set chain_rows {} }
 if {[dict get $a chain519] ni {0 1}} { puts stderr "-chain519: 0 or 1"; exit 2 }
 if {![dict get $a chain519]} { set chain_rows [lsearch -all -inline -not $chain_rows chain_519_sequence] }
 # S values of the ratio transients (a bad value: one line, exit 2)
-set svals [ivdl::grade::subset_option lab4 -svals [dict get $a svals] {0 1 2 3 4 5 6 7}]
-if {![llength $svals]} { set svals {0 1 2 3 4 5 6 7} }
+set chain_svals [ivdl::grade::subset_option lab4 -svals [dict get $a svals] {0 1 2 3 4 5 6 7}]
+if {![llength $chain_svals]} { set chain_svals {0 1 2 3 4 5 6 7} }
 # in every chain_ratio and counters_mc_slack cond: which S the run checked
-set schecked [expr {[llength $svals] == 8 ? "S checked: 0..7" : "S checked: [join $svals ,] of 0..7"}]
+set schecked [expr {[llength $chain_svals] == 8 ? "S checked: 0..7" : "S checked: [join $chain_svals ,] of 0..7"}]
 
 proc fail_all {rows reason} { foreach r $rows { ivdl::rows::unmeasured $r $reason } }
+proc slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
+# "" when PNR (an earlier grade's WORK/flow/pnr) holds the RC-extracted
+# counters of RTL, routed with this grader's config.mk and counters.sdc, and
+# newer than the scripts that made them; else why not
+proc pnr_current {pnr rtl} {
+    global here
+    set rc [file join $pnr rcx divider_counters_rc.spice]
+    if {![file exists $rc]} { return "no RC-extracted counters from an earlier grade in [file dirname $pnr]" }
+    foreach {f want} [list [file join $pnr src counters.v] $rtl [file join $pnr src config.mk] [file join $here reference config.mk] \
+                          [file join $pnr src counters.sdc] [file join $here reference counters.sdc]] {
+        if {![file isfile $f] || [slurp $f] ne [slurp $want]} { return "the earlier grade routed another [file tail $f]" }
+    }
+    foreach s [list [file join $here counters_flow.tcl] [file join $here extract_rc.tcl] [file join $here vlog2spice.tcl] \
+                   [file join $here .. .. lib rcx.tcl] [file join $here .. .. lib eda.tcl]] {
+        if {[file mtime $s] > [file mtime $rc]} { return "the earlier grade's extraction is older than [file tail $s]" }
+    }
+    return ""
+}
 proc done {} {
     global a
     exit [ivdl::rows::finish "lab4 [file tail [dict get $a sub]]" [dict get $a save]]
 }
 
+set oldpnr [file join $work flow pnr]
+set kept ""
+if {$reuse_pnr && [file isdirectory $oldpnr]} {
+    set kept $work.pnr-kept
+    file delete -force $kept
+    file rename $oldpnr $kept
+}
 lassign [ivdl::grade::copy_submission [dict get $a sub] $work] ok why
+if {$kept ne ""} {
+    file mkdir [file dirname $oldpnr]
+    file rename $kept $oldpnr
+}
 if {!$ok} { fail_all [concat $flow_rows $chain_rows] $why; done }
 set sub [file join $work sub]
 set rtl [file join $sub counters.v]
@@ -103,6 +138,18 @@ foreach k {prescaler ilfd prescaler519} {
     set dut($k) [expr {$f in {ideal build ""} ? $f : [file normalize $f]}]
 }
 
+if {$reuse_pnr} {
+    set why [pnr_current $oldpnr $rtl]
+    if {$why eq ""} {
+        puts "INFO  chain: the counters routed and RC-extracted by an earlier grade of this counters.v: $oldpnr"
+    } else {
+        puts "INFO  chain: routing the counters first (pnr step and its rows): $why"
+        file delete -force $oldpnr
+        lappend grade_steps pnr
+        set steps $grade_steps
+    }
+}
+
 # ---- counters: RTL, gate level, P&R, DRC, LVS, extraction
 puts stderr "lab4: counters flow (RTL, synthesis, P&R, DRC, LVS, extraction)"
 set ::lab4_flow_embedded 1
@@ -122,7 +169,8 @@ if {![file exists $rcnet]} { fail_all $chain_rows "no RC-extracted counters (the
 if {[catch {ivdl::rcx::verify $rcnet [file join $flow_work pnr rcx divider_counters_rc_conly.spice]} err]} {
     fail_all $chain_rows $err; done
 }
-if {$dut(prescaler) eq "" || $dut(ilfd) eq "" || $dut(prescaler519) eq ""} { fail_all {chain_519_sequence} "bad DUT option"; done }
+# a missing DUT file: the chain rows said so above
+if {$dut(prescaler) eq "" || $dut(ilfd) eq "" || $dut(prescaler519) eq ""} done
 
 # ---- chain benches
 set full [expr {[ivdl::form] eq "full"}]
@@ -161,12 +209,12 @@ set kinds [dict create counters [lab4chain::extraction $counters] prescaler [lab
 # (S = 0..7: S 0-2, 3-5, 6-7; -svals {0 7}: one), each S held for nper
 # output periods
 set chunks {}
-set nsv [llength $svals]
+set nsv [llength $chain_svals]
 set nt [expr {($nsv + 2) / 3}]
 set i 0
 for {set k 0} {$k < $nt} {incr k} {
     set m [expr {$nsv / $nt + ($k < $nsv % $nt)}]
-    lappend chunks [lrange $svals $i [expr {$i + $m - 1}]]
+    lappend chunks [lrange $chain_svals $i [expr {$i + $m - 1}]]
     incr i $m
 }
 set njobs [expr {[llength $corners] * [llength $chunks]}]
@@ -229,7 +277,7 @@ foreach c $corners {
     set cond "$cn, ideal 8-phase, $dutnote"
     set ps [expr {[dict exists $per ratio/$cn] ? [dict get $per ratio/$cn] : {}}]
     set why [expr {[dict exists $errs ratio/$cn] ? [join [dict get $errs ratio/$cn] "; "] : ""}]
-    foreach s $svals {
+    foreach s $chain_svals {
         set ns {}; set bad {}; set seq ""
         foreach p $ps {
             if {[dict get $p S] ne $s} continue
@@ -255,7 +303,7 @@ foreach c $corners {
         }
     }
     if {$n == 0} {
-        set nomc [expr {$svals eq "0" ? "no MC edge in the run (S = 0 only: MC stays low)" : "no MC edge in the run"}]
+        set nomc [expr {$chain_svals eq "0" ? "no MC edge in the run (S = 0 only: MC stays low)" : "no MC edge in the run"}]
         ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : $nomc}] "$cn, $schecked"
     } else {
         ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns, $schecked" \
