@@ -131,6 +131,7 @@ foreach c [lab4_cases] {
 test "lab4 chain, CI form (-svals {0 7}, tt, one period per S): chain_ratio and counters_mc_slack PASS, conds name S 0,7" {
     set ref [file join $lab4_dir reference]
     lassign [grade_lab4 $ref -svals {0 8}] code out
+    regsub {\n?child process exited abnormally$} $out "" out
     if {$code != 2 || [llength [split [string trim $out] \n]] != 1 || ![string match {*-svals takes 0, 1,*not '8'*} $out]} {
         error "-svals {0 8}: exit $code, want 2 and one line:\n$out"
     }

@@ -175,6 +175,16 @@ in three transients (one output period per S) + the N = 519 chain;
 full form (`make`): tt, ss/1.62/125, ff/1.98/−40, two periods per S.
 `-corners`, `-periods` and `-chain519 0` choose other corners, periods
 per S, or leave out the RF-driven chain (the measurement below).
+`-svals LIST` checks only those S values (up to three per transient); every
+`chain_ratio` and `counters_mc_slack` cond says which S were checked
+(`S checked: 0..7`, or e.g. `S checked: 0,7 of 0..7`).  `-steps chain`
+without `pnr` reuses the counters that an earlier grade of the same
+`counters.v` routed in the same `-work` folder, or routes them first when
+there are none or they are older than the flow's scripts.
+CI (`make test`, `tests/test_lab4.tcl`) grades the reference's chain as
+`grade.tcl -steps chain -chain519 0 -svals {0 7} -corners typical -periods 1`
+after the reference grade: S = 0 and 7 (N = 512 and 519) in one tt
+transient, one output period each.
 The output period that starts at the first out edge after reset is judged
 too (the swallow counter is loaded one edge before it, as in every later one).
 

@@ -51,7 +51,9 @@ and then transistor-level transients of the whole chain.
 | `chain_519_sequence` | RF at 2.0 GHz (differential sine at RFP/RFN, 0.8 V DC, 0.5 V per side) → Lab 2 ILFD array → Lab 3 prescaler → your counters at N = 519, the prescaler and counters released from reset after the ILFD's pull-in; two consecutive output periods | 7 × 33 + 9 × 32 each, ILFD locked /8 before the reset release, all three blocks RC-extracted |
 
 Short form: tt only, one output period per S.  Full form: tt, ss/1.62 V/125 °C
-and ff/1.98 V/−40 °C, two output periods per S.  `chain_519_sequence` runs
+and ff/1.98 V/−40 °C, two output periods per S.  `-svals {0 7}` checks only
+those S values (one transient; each row says which S were checked): a
+quicker first look, not the full check.  `chain_519_sequence` runs
 `chain519.tcl` beside the ratio transients: by default the ILFD is the Lab 2
 array RC-extracted by `labs/lab2-ilfd/layout/flow.tcl rc` and the prescaler
 the Lab 3 layout RC-extracted by `layout_flow.tcl`.  The ILFD's eight taps
