@@ -410,11 +410,13 @@ measured on a quiet machine.
   64 min to meet the deadline.  Why ff at −40 °C is this slow (prescaler
   or counters) is not known yet.  Rerun with
   `grade.tcl -corners ff/1.98/-40 -periods 1 -chain519 0`.
-* The short form of the chain (tt, four transients) takes longer than the
+* The short form of the chain (tt, three transients) takes longer than the
   ~12 min asked for.  With the RC counters a tt transient of three output
   periods took 13-14 min at 2 jobs, against about 14 min with the LVS
-  netlist, so the extraction costs little there.  CI runs only the rcx
-  step (one transient of the counters alone, about 2 min).
+  netlist, so the extraction costs little there.  CI runs the chain in
+  its CI form instead (S = 0 and 7, one tt transient; command above):
+  on one job, machine load 8 of 8 cores, the test took 503 s, reusing the
+  reference grade's routed counters.
 * The full form (`make`: tt/ss/ff, two periods per S, and the ring
   chain) has not been run end to end.  Its runtime is the corner times
   above, doubled, plus the ring chain.
