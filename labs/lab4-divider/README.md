@@ -415,7 +415,8 @@ measured on a quiet machine.
   periods took 13-14 min at 2 jobs, against about 14 min with the LVS
   netlist, so the extraction costs little there.  CI runs the chain in
   its CI form instead (S = 0 and 7, one tt transient; command above):
-  on one job, machine load 8 of 8 cores, the test took 503 s, reusing the
+  on one job, machine load 8-9 of 8 cores, the test took 503 and 599 s
+  (two runs; the transient is all but 2 s of it), reusing the
   reference grade's routed counters.
 * The full form (`make`: tt/ss/ff, two periods per S, and the ring
   chain) has not been run end to end.  Its runtime is the corner times
