@@ -38,7 +38,7 @@ proc ivdl::rows::row {id measured {cond ""} {note ""}} {
     set shown [_fmt $measured]
     if {$note ne ""} { append shown " ($note)" }
     _print $v $id $shown $cond
-    lappend log [dict create id $id verdict $v measured $measured cond $cond]
+    lappend log [dict create id $id verdict $v measured $measured cond $cond note $note]
     return $v
 }
 
@@ -119,7 +119,7 @@ proc ivdl::rows::row_expect {id measured expected {cond ""} {note ""}} {
     set shown [_fmt $measured]
     if {$note ne ""} { append shown " ($note)" }
     _print $v $id $shown $cond
-    lappend log [dict create id $id verdict $v measured $measured cond $cond]
+    lappend log [dict create id $id verdict $v measured $measured cond $cond note $note]
     return $v
 }
 
@@ -140,6 +140,6 @@ proc ivdl::rows::row_within {id measured span {cond ""} {note ""}} {
     set shown [_fmt $measured]
     append shown " (judged over [_fmt $span] [dict get $r unit][expr {$note ne "" ? "; $note" : ""}])"
     _print $v $id $shown $cond
-    lappend log [dict create id $id verdict $v measured $measured cond $cond]
+    lappend log [dict create id $id verdict $v measured $measured cond $cond note $note]
     return $v
 }

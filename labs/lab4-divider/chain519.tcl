@@ -81,7 +81,7 @@ if {${-judge} ne ""} {
     set kinds {}
     lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds] v shown note
     puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
-    ivdl::rows::row chain_519_sequence $v "$cond; judged from [file tail ${-judge}] only; sequences $shown; $note"
+    ivdl::rows::row chain_519_sequence $v "$cond; judged from [file tail ${-judge}] only" "sequences $shown; $note"
     finish
 }
 
@@ -228,7 +228,8 @@ set s7 [lmap p [lab4chain::periods $d $fin] { if {[dict get $p S] ne 7} continue
 foreach p [lrange $s7 end-1 end] {
     puts "INFO  output period at [format %.2f [dict get $p t]] ns: N=[dict get $p N], moduli [dict get $p seq]"
 }
-# the sequences and the note go into the conditions: a grader that re-reads
-# the saved row (grade.tcl) prints them as well
-ivdl::rows::row chain_519_sequence $v "$cond; $dutnote; max step [format %g [expr {${-tstep}*1e12}]] ps, 1 thread, wall [format %.0f $wall] s; sequences $shown; $note"
+# the conditions say what was simulated (the open list and the known-bad cases match
+# on them); the figures go into the note, which the saved row keeps for grade.tcl
+ivdl::rows::row chain_519_sequence $v "$cond; $dutnote; max step [format %g [expr {${-tstep}*1e12}]] ps" \
+    "sequences $shown; $note; 1 thread, wall [format %.0f $wall] s"
 finish

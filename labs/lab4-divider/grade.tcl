@@ -328,7 +328,8 @@ if {[file exists $save519]} {
         if {[dict get $e measured] eq ""} {
             ivdl::rows::unmeasured chain_519_sequence [dict get $e reason] [dict get $e cond]
         } else {
-            ivdl::rows::row chain_519_sequence [dict get $e measured] [dict get $e cond]
+            ivdl::rows::row chain_519_sequence [dict get $e measured] [dict get $e cond] \
+                [expr {[dict exists $e note] ? [dict get $e note] : ""}]
         }
         incr got
     }
