@@ -1,6 +1,7 @@
 # Lab 4: the counters flow (transistor-level counters alone at three
 # corners), the grader on the reference (RTL, gate, P&R, RC-extracted
-# counters; the chain step and the RC-extracted N=519 chain run in `make`),
+# counters; the chain step in its CI form at the end; the RC-extracted N=519
+# chain runs in `make` and is on spec/open.tcl as not run in CI),
 # the N=519 judge on generated waveforms (it must FAIL a wrong chain),
 # the template (FAIL, readable) and the known-bad counters (made from the
 # reference at test time, graded by the grader: they fail their rows).
@@ -26,13 +27,10 @@ test "lab4 counters: flow on the reference (RTL, gate, ngspice at three corners)
     expr {$code == 0}
 }
 
-# CI budget: the transistor-level chain (eight S values in three transients plus the N=519
-# chain) took 37 min on 2 cores, over CI's 60-minute budget with the other labs; CI grades the
-# reference's RTL, gate, P&R steps and one transient of the RC-extracted counters (rcx step:
-# tt, S = 7, ~2 min on one core), and the transistor-level prescaler + counters count at S = 0
-# and 7 (N = 512, 519) is checked by test_lab5 (Verilog vs ngspice sequence).
-# `make` runs the chain step (full form).
-test "lab4: reference grades PASS (RTL, gate, P&R, RC-extracted counters; chain step in make)" {
+# The reference's RTL, gate, P&R steps and one transient of the RC-extracted counters (rcx
+# step: tt, S = 7); the chain step follows in its CI form (last test).  The full chain step
+# (eight S values in three transients per corner plus the N=519 chain) runs in `make`.
+test "lab4: reference grades PASS (RTL, gate, P&R, RC-extracted counters)" {
     set ref [file join $lab4_dir reference]
     set before [tree_state $ref]
     set save [file join $::lab4_casedir reference.rows]
@@ -143,6 +141,7 @@ test "lab4 chain, CI form (-svals {0 7}, tt, one period per S): chain_ratio and 
     }
     lassign [grade_lab4 $ref -steps chain -chain519 0 -svals {0 7} -corners typical -periods 1] code out
     if {![expect_rows $out {} {chain_ratio counters_mc_slack}]} { return 0 }
+    open_check [printed_rows $out]
     # one chain_ratio row per S checked, S = 0 and 7 only, each saying it is the subset
     set cr [regexp -all -inline -line {^PASS\s+chain_ratio\s.*$} $out]
     set got [lmap l $cr { if {![regexp { S=(\d) \(} $l -> s]} { error "no S in: $l" }; set s }]

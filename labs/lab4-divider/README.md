@@ -394,15 +394,16 @@ measured on a quiet machine.
 
 ## Open
 
-* The extracted N = 519 chain (`chain_519_sequence`) PASSes at 2.0 GHz
-  with the re-sized leaf (7x33 9x32 in both periods, table above).
-  Re-run after an ILFD change with `tclsh labs/lab4-divider/chain519.tcl`
-  (22-45 min on 2-3 threads, depending on the machine's load).
-  At 2.4 GHz (the lock row's upper edge) it FAILs: the ILFD divides by 9
-  under the extracted prescaler (table above).  At 1.6 GHz, the lower edge,
-  it PASSes (878 s on 4 threads).  Not run yet: ss/ff.  CI runs only
-  the judge on generated waveforms: one extracted chain transient does not
-  fit the 60-minute 2-core budget beside the other stages.
+* The extracted N = 519 chain (`chain_519_sequence`): what it does not meet
+  today, at which input frequency and with which figure, is on
+  `spec/open.tcl` (`tclsh spec/print_open.tcl`).  The tables above were
+  measured on the R+C netlists that counted each coupling C twice (before
+  issue 14); with each C counted once the array runs faster, and the 2.4 GHz
+  /9 and the 1.6 GHz PASS above no longer hold.  Re-run after an ILFD change
+  with `tclsh labs/lab4-divider/chain519.tcl -fin GHZ`.  Not run yet: ss/ff.
+  CI runs only the judge on generated waveforms: one extracted chain
+  transient does not fit the 60-minute 2-core budget beside the other stages
+  (on the open list too).
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
   transient took 2217 s against 798 s at tt: 10179 accepted points
   against 8303, so most of the extra time went to more Newton iterations
