@@ -16,8 +16,10 @@
 #       as xschem netlists an instance) = the ports of its layout
 #   handover_lef       Magic `lef write` of every signed-off layout; the LEF
 #       read back (Magic `lef read`, and its text) has the layout's pins and size
-#   handover_datasheet the datasheet generated from the saved rows lists every
-#       spec row, with the figures the graders measured
+#   handover_datasheet the datasheet (datasheet.md handed in, optional, with
+#       its datasheet.rows; else generated now from the saved rows) lists every
+#       spec row and is what datasheet.tcl renders from the rows under
+#       build/results: a missing row or a stale figure FAILs
 # A block whose layout has not landed is a FAIL "not yet available".
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
@@ -270,24 +272,18 @@ foreach b {delaycell divider_counters ilfd prescaler divider} {
 
 part_time LEF
 # ------------------------------------------------------------ 4. datasheet
-set ds [file join $work datasheet datasheet.md]
-if {[catch {exec tclsh [file join $here datasheet.tcl] -out $ds -plots [file join $work datasheet] 2>@1} out]} {
-    ivdl::rows::unmeasured handover_datasheet "datasheet.tcl failed: [string range $out end-300 end]"
+# The datasheet judged: datasheet.md handed in with the submission (with the
+# inputs file it names, datasheet.rows, and its plots) when there is one,
+# else the one datasheet.tcl generates now from build/results/*.rows and
+# build/lab5.  FAIL when a spec row is missing, when its text is not what
+# datasheet.tcl renders from its inputs, or when those inputs are not the rows
+# saved under build/results (stale); dsheet::check in datasheet.tcl.
+if {![llength [info commands dsheet::grade]]} { source [file join $here datasheet.tcl] }
+lassign [dsheet::grade $sub $work [ivdl::build results] [ivdl::build lab5]] v cond note
+if {$v eq "unmeasured"} {
+    ivdl::rows::unmeasured handover_datasheet $note $cond
 } else {
-    set fh [open $ds r]; set t [read $fh]; close $fh
-    set bad {}
-    foreach r [ivdl::spec::load] {
-        set id [dict get $r id]
-        if {![regexp "\\m$id\\M" $t]} { lappend bad "row $id missing" }
-    }
-    foreach {- png} [regexp -all -inline {\]\(([^)]+\.png)\)} $t] {
-        if {![file exists [file join [file dirname $ds] $png]]} { lappend bad "plot $png not written" }
-    }
-    if {![regexp {GENERATED} $t]} { lappend bad "no generation stamp" }
-    set nmeas [regexp -all -line {^\| `[a-z0-9_]+` \|[^\n]*\| (PASS|FAIL) \|} $t]
-    ivdl::rows::row handover_datasheet [expr {[llength $bad] ? "mismatch" : "match"}] \
-        "generated from build/results/*.rows" \
-        [expr {[llength $bad] ? [join [lrange $bad 0 3] "; "] : "[llength [ivdl::spec::load]] spec rows, $nmeas measured"}]
+    ivdl::rows::row handover_datasheet $v $cond $note
 }
 part_time datasheet
 done
