@@ -172,7 +172,8 @@ test "datasheet: the committed labs/lab5-handover/datasheet.md is what its commi
     # against the sha1 recorded there
     set md [file join $ds_dir datasheet.md]
     set p [dsheet::check $md]
-    if {[llength $p]} { error "committed datasheet: [join $p {; }]" }
-    set t [dsheet::slurp $md]
-    regexp {^Generated from `datasheet\.rows`} [lindex [regexp -all -inline -line {^Generated from .*$} $t] 0]
+    if {[llength $p]} {
+        error "committed datasheet stale (after a spec/spec.tcl or symbol change: tclsh labs/lab5-handover/datasheet.tcl -inputs labs/lab5-handover/datasheet.rows; after the graders: make datasheet): [join $p {; }]"
+    }
+    expr 1
 }
