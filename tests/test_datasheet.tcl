@@ -89,7 +89,7 @@ test "datasheet: generated from rows, checked against the saved rows with one fi
     ds_edit [file join $res lab1.rows] {measured 601\.5 cond ss_1} {measured 640.5 cond ss_1}
     set md [file join $ds_fresh datasheet.md]
     ds_expect [dsheet::check $md -results $res] \
-        {^stale: lab1\.rows saved in rows_changed/ .* is not the lab1\.rows the datasheet was generated from} \
+        {^stale: lab1\.rows saved in .*rows_changed/ .* is not the lab1\.rows the datasheet was generated from} \
         {^row cell_delay stale: max '601\.5' where the saved rows give '640\.5', margin '23\.5 ps' where the saved rows give '-15\.5 ps'$}
 }
 
@@ -100,8 +100,8 @@ test "datasheet: a rows file saved after generation, or one gone, FAILs as stale
     dsheet::spit [file join $res lab4.rows] "[list [dict create id chain_ratio verdict PASS measured {512 519} cond tt]]\n"
     file delete [file join $res lab2.rows]
     ds_expect [dsheet::check [file join $ds_fresh datasheet.md] -results $res] \
-        {^stale: lab4\.rows is saved in rows_added/ but the datasheet was not generated from it$} \
-        {^stale: generated from lab2\.rows, which is not saved in rows_added/$} \
+        {^stale: lab4\.rows is saved in .*rows_added/ but the datasheet was not generated from it$} \
+        {^stale: generated from lab2\.rows, which is not saved in .*rows_added/$} \
         {^row chain_ratio stale: min '-' where the saved rows give '512'} {^row ilfd_lock_range stale}
 }
 

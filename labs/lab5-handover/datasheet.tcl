@@ -619,17 +619,17 @@ proc dsheet::check {md args} {
         set old [expr {$b eq "" ? {} : [dict get $b rows]}]
         dict for {f r} [dict get $fresh rows] {
             if {![dict exists $old $f]} {
-                lappend bad "stale: $f is saved in [file tail $res]/ but the datasheet was not generated from it"
+                lappend bad "stale: $f is saved in [shown $res]/ but the datasheet was not generated from it"
             } elseif {[dict get $old $f sha1] ne [dict get $r sha1]} {
-                lappend bad "stale: $f saved in [file tail $res]/ (digest [string range [dict get $r sha1] 0 11]) is not the $f the datasheet was generated from ([string range [dict get $old $f sha1] 0 11])"
+                lappend bad "stale: $f saved in [shown $res]/ (digest [string range [dict get $r sha1] 0 11]) is not the $f the datasheet was generated from ([string range [dict get $old $f sha1] 0 11])"
             }
         }
         dict for {f r} $old {
-            if {![dict exists $fresh rows $f]} { lappend bad "stale: generated from $f, which is not saved in [file tail $res]/" }
+            if {![dict exists $fresh rows $f]} { lappend bad "stale: generated from $f, which is not saved in [shown $res]/" }
         }
         if {$b ne ""} {
             foreach k {seq lef} what {"the Lab 5 sequences" "the LEF views"} {
-                if {[dict get $fresh $k] ne [dict get $b $k]} { lappend bad "stale: $what differ from those in [dict get $o -lab5]" }
+                if {[dict get $fresh $k] ne [dict get $b $k]} { lappend bad "stale: $what differ from those in [shown [dict get $o -lab5]]" }
             }
         }
         set ft [render $fresh [file tail [expr {$inputs eq "" ? "datasheet.rows" : $inputs}]] ""]
