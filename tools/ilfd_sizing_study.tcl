@@ -4,7 +4,7 @@
 # width): hand_sizing.tcl quotes the figures it measured.
 #
 #   tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes "DEV {w W l L nf N} ..."? ?-bias FILE?
-#         ?-points "PROCESS VDD TEMP ..."? ?-fins "GHz ..."? ?-free 1? ?-tapc FF?
+#         ?-points "PROCESS VDD TEMP ..." | CORNER_SET? ?-fins "GHz ..."? ?-free 1? ?-tapc FF?
 #
 # NAME: the variant's folder under build/study/.  -sizes overrides devices of the Lab 1
 # reference sizes (w = total width); the leaf schematic is the reference's with those sizes.
@@ -16,6 +16,7 @@
 # whole divider's top-level phase bus (labs/lab5-handover/divider_flow.tcl prints what the
 # top adds per phase as effective C).  Prints one line per run:
 #   CORNER FIN lock 0|1 fout MHz drift deg perr % ph % idd mA pull ns amp V
+# then each point's band over the checked fins and the band common to all points.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require ivdl
@@ -35,7 +36,12 @@ if {[catch {cmdline::getoptions rest {
     {free.arg 0 "free-running run instead of lock runs"}
     {tapc.arg 0 "extra grounded C per ILFD tap, fF (bench proxy)"}
 } $usage} o]} { puts stderr $o; exit 2 }
-if {[llength [dict get $o points]] % 3} { puts stderr "-points takes process vdd temp triples"; exit 2 }
+# -points: triples, or the name of a corner set of lib/pdk.tcl (pvt16: the common band's 16)
+if {[llength [dict get $o points]] == 1} {
+    if {[catch {ivdl::corners [dict get $o points]} cs]} { puts stderr "-points: $cs"; exit 2 }
+    dict set o points [concat {*}[lmap c $cs { list [dict get $c process] [dict get $c vdd] [dict get $c temp] }]]
+}
+if {[llength [dict get $o points]] % 3} { puts stderr "-points takes process vdd temp triples or a corner set name"; exit 2 }
 if {![string is double -strict [dict get $o tapc]] || [dict get $o tapc] < 0 || [dict get $o tapc] > 1000} {
     puts stderr "-tapc takes fF, 0..1000: [dict get $o tapc]"; exit 2
 }
@@ -96,5 +102,16 @@ if {[dict get $o free]} {
                   [dict get $v drift_deg] [dict get $v per_err_pct] [dict get $v phase_err_pct] \
                   [dict get $v idd_ma] [dict get $v pullin_ns]]
     }
+    # per point, the band over the checked fins (the Lab 2 grader's short-form rule), and
+    # the band common to all points (0-0: some point locks at none)
+    set fins [lmap f [dict get $o fins] {expr {$f*1e9}}]
+    set lo 0; set hi 1e9
+    foreach c $cs {
+        lassign [ilfd::checked_band $res [ilfd::tag $c] $fins] l h
+        puts [format "band %-20s %.2f-%.2f GHz" [ilfd::tag $c] $l $h]
+        set lo [expr {max($lo, $l)}]; set hi [expr {min($hi, $h)}]
+    }
+    if {$hi < $lo || $hi == 0} { set lo 0; set hi 0 }
+    puts [format "common band over %d points, checked at %s GHz: %.2f-%.2f GHz" [llength $cs] [join [dict get $o fins] ,] $lo $hi]
 }
 puts "study $name: wall [expr {[clock seconds]-$t0}] s"

@@ -146,19 +146,6 @@ proc lockrow {kind id measured cond note {span {}}} {
 }
 proc ghz {l} { join [lmap f $l {format %.2f [expr {$f/1e9}]}] "," }
 
-# band over a set of checked points: the contiguous locked run around the locked point
-# nearest 2.0 GHz ({0 0} when none locks)
-proc checked_band {res t fins} {
-    set l [lmap f $fins {ilfd::locked [dict get $res [list $t $f]]}]
-    set c -1
-    foreach f $fins x $l i [lsearch -all $fins *] {
-        if {$x && ($c < 0 || abs($f-2.0e9) < abs([lindex $fins $c]-2.0e9))} { set c $i }
-    }
-    if {$c < 0} { return {0 0} }
-    set a $c; while {$a > 0 && [lindex $l [expr {$a-1}]]} { incr a -1 }
-    set b $c; while {$b < [llength $fins]-1 && [lindex $l [expr {$b+1}]]} { incr b }
-    return [list [expr {[lindex $fins $a]/1e9}] [expr {[lindex $fins $b]/1e9}]]
-}
 proc locked_list {res t fins} {
     set o [lmap f $fins {expr {[ilfd::locked [dict get $res [list $t $f]]] ? [format %.2f [expr {$f/1e9}]] : [continue]}}]
     expr {[llength $o] ? "locked at [join $o ,] of [ghz $fins] GHz" : "no lock at [ghz $fins] GHz"}
@@ -202,8 +189,8 @@ foreach {kind dut} $duts {
             set rt [ilfd::points $dut $tt $tfins]
             set rp [ilfd::points $dut $pvt $pfins]
             set bands {}
-            foreach c $tt { lassign [checked_band $rt [ilfd::tag $c] $tfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
-            foreach c $pvt { lassign [checked_band $rp [ilfd::tag $c] $pfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
+            foreach c $tt { lassign [ilfd::checked_band $rt [ilfd::tag $c] $tfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
+            foreach c $pvt { lassign [ilfd::checked_band $rp [ilfd::tag $c] $pfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
             set ph [dict merge $rt $rp]
         }
         # lock range at tt

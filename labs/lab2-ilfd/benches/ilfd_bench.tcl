@@ -81,6 +81,20 @@ proc ilfd::freerun {dut corners} {
     return [run $batch]
 }
 
+# band over a set of checked points: the contiguous locked run around the locked point
+# nearest 2.0 GHz ({0 0} when none locks)
+proc ilfd::checked_band {res t fins} {
+    set l [lmap f $fins {ilfd::locked [dict get $res [list $t $f]]}]
+    set c -1
+    foreach f $fins x $l i [lsearch -all $fins *] {
+        if {$x && ($c < 0 || abs($f-2.0e9) < abs([lindex $fins $c]-2.0e9))} { set c $i }
+    }
+    if {$c < 0} { return {0 0} }
+    set a $c; while {$a > 0 && [lindex $l [expr {$a-1}]]} { incr a -1 }
+    set b $c; while {$b < [llength $fins]-1 && [lindex $l [expr {$b+1}]]} { incr b }
+    return [list [expr {[lindex $fins $a]/1e9}] [expr {[lindex $fins $b]/1e9}]]
+}
+
 # Lock edges at every corner, lockstep.  Grid of N points over [lo,hi]; the band is the
 # contiguous locked run of grid points nearest the centre; then each round bisects both
 # edges of every corner (one point per edge) until both brackets are narrower than tol.
