@@ -43,6 +43,9 @@ set ::ivdl_open_rows {
     {id ilfd_common_band cond "RC-extracted" measured "not measured" source test
      reason "CI grades the array at tt only: the four bounding PVT points of the short form cost ~60 CPU-min of RC-extracted transients (issue 16)"
      evidence "IVDL_CORNERS=typical tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
+    {id ilfd_common_band cond "16 PVT points, RC-extracted, checked at 1.8,2.0,2.2 GHz" measured {0 0} source tool
+     reason "no point at 125 C locks at 1.8, 2.0 or 2.2 GHz (its output stays at 314-424 MHz, above fin/8: the band lies higher when hot); at 1.98 V/-40 C ss, ff, sf miss 1.8 GHz"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice on the reference array: IVDL_JOBS=4 tclsh tools/ilfd_sizing_study.tcl ref16 -points pvt16 -fins {1.8 2.0 2.2}"}
     {id prescaler_timing_margin cond "extracted RC ss_1.62V_125C MC=1" measured -0.082 source make
      reason "the RC-extracted mux select path is slow at ss/1.62 V/125 C: at 2.4 GHz the select edge falls inside the window where the phases differ"
      evidence "labs/lab3-prescaler/benches/prescaler_ratio.spice on the extracted layout: IVDL_FORM=full tclsh labs/lab3-prescaler/layout_flow.tcl -bench full (make)"}
