@@ -40,6 +40,9 @@ set ::ivdl_open_rows {
     {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted" measured {1.994 3.213} source make
      reason "with each capacitance counted once (issue 14) the extracted array runs fast: the band sits above 1.6-2.4 GHz; the ring needs re-centring"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, edges by bisection: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
+    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, + 9.2 fF per tap (the whole divider's top wiring, grounded proxy), checked at 1.6-3.2 GHz in 0.2 GHz steps" measured {1.8 2.6} source tool
+     reason "the phase bus of the assembled divider (divider_flow.tcl: at most 9.2 fF effective per tap more than the array and the prescaler alone) slows the array: no lock at 1.6 GHz"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice: IVDL_JOBS=2 tclsh tools/ilfd_sizing_study.tcl ref_tapc -tapc 9.2 -fins {1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0 3.2}"}
     {id ilfd_common_band cond "RC-extracted" measured "not measured" source test
      reason "CI grades the array at tt only: the four bounding PVT points of the short form cost ~60 CPU-min of RC-extracted transients (issue 16)"
      evidence "IVDL_CORNERS=typical tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}

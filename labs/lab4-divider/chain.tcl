@@ -155,7 +155,7 @@ proc lab4chain::schedule {sched fin vdd trst} {
 
 proc lab4chain::deck {opts} {
     variable here
-    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts klu vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
+    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts {} vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
                            vrfcm 0.8 arf 0.5 cw 15e-15 vbp 0 vbn 0] $opts]
     dict with o {}
     lassign [schedule $schedule $fin $vdd $trst] p0 p1 p2 tstop

@@ -21,7 +21,10 @@
 .include @PRESCALER@
 .include @COUNTERS@
 .option temp=@TEMP@
-* solver and integration options (KLU: 1.6x faster than Sparse 1.3 on this deck)
+* solver options (TRANOPTS, default none: ngspice's Sparse 1.3).  Not KLU: with the
+* RC-extracted counters clocked by the prescaler, KLU took 44 Newton iterations per
+* timepoint (30 ns of the S = 0,7 run: 340 s), Sparse 7.4 (30 s); with an ideal clock
+* in place of the prescaler KLU needed 6.6.
 .option @TRANOPTS@
 VSUP vdd 0 @VDD@
 VPRE vdd vddp 0

@@ -197,7 +197,8 @@ differences against the finest run.
 Ideal 8-phase stand-in at 2.0 GHz → Lab 3 reference prescaler (schematic,
 the current `labs/lab3-prescaler/reference/prescaler.spice`) → counters
 RC-extracted from the routed layout.  One output period per S, S = 0-2,
-3-5 and 6-7 in three transients per corner, 100 ps max step, KLU.  Run:
+3-5 and 6-7 in three transients per corner, 100 ps max step, KLU (since
+changed to Sparse, see below).  Run:
 `grade.tcl -corners three -periods 1 -chain519 0 labs/lab4-divider/reference`
 (`IVDL_JOBS=2`, 2 transients at a time, machine load 6-11 of 8 cores):
 
@@ -266,8 +267,11 @@ Only 50 ps keeps edges within a few ps (its period error is 0.2 ps).  A
 comparison, so it is still owed.  The grader uses 100 ps: counts are
 rounded to whole Tin with 0.25 Tin = 125 ps of tolerance, and the 23 ps
 period error is well inside it.  200 ps leaves too little margin.
-`.options klu` took a 60 ns run from 63 s to 44 s (Sparse 1.3 vs KLU); the
-deck uses it.  Every chain transient runs on one ngspice thread (the
+`.options klu` took a 60 ns run from 63 s to 44 s (Sparse 1.3 vs KLU), on the
+counters before their RC extraction.  With the RC-extracted counters clocked by the
+prescaler, KLU needs 44 Newton iterations per timepoint (30 ns of the S = 0,7 CI
+transient: 340 s, 998 points) where Sparse needs 7.4 (30 s, 316 points): the deck
+uses Sparse (`tranopts`, default none).  Every chain transient runs on one ngspice thread (the
 project's rule: parallel runs, not threads; the tables below that name 2-4
 threads were measured before).
 
