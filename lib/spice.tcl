@@ -81,7 +81,9 @@ proc ivdl::spice::prepare {dir text} {
 #   name   unique job name (folder under build/<area>/)
 #   text   deck text (from deck)
 #   expect list of RESULT keys that must appear (missing -> error)
-# options: -area DIR (under build/), -timeout seconds, -jobs N, -quiet 0|1
+# options: -area DIR (under build/, or an absolute folder: graders run in their own work
+#   folder, so two grades of folders with the same name never share a run folder),
+#   -timeout seconds, -jobs N, -quiet 0|1
 # Returns dict name -> {ok 0|1 results DICT error MSG log PATH seconds S}
 proc ivdl::spice::run_jobs {jobs args} {
     variable pool

@@ -130,7 +130,7 @@ lappend jobs [dict create name offset_mc expect {offset_mean_mv offset_sigma_mv 
                   text [ivdl::spice::deck $benches/delaycell_offset_mc.spice \
                             [dict create corner tt_mm vdd 1.8 temp 27 dut $sch seed $mc_seed runs $mc_runs]]]
 puts stderr "lab1: [llength $jobs] ngspice jobs"
-set r [ivdl::spice::run_jobs $jobs -area [file join grade lab1 [file tail $work] spice] -timeout 90]
+set r [ivdl::spice::run_jobs $jobs -area [file join $work spice] -timeout 90]
 
 foreach c $corners {
     foreach kind {sch rc} {

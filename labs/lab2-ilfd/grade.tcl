@@ -131,7 +131,7 @@ set pvt_of [dict create rc [ivdl::corners [expr {$full ? "pvt16" : "pvt_short"}]
                 sch [expr {$full ? [ivdl::corners pvt_short] : {}}]]
 set only_tt [expr {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"}]
 if {$only_tt} { dict set pvt_of rc {}; dict set pvt_of sch {} }
-set ::ilfd::area [file join grade lab2 [file tail $work] spice]
+set ::ilfd::area [file join $work spice]
 set fin_ph 2.0e9
 # lock rows are signed off on the RC-extracted array; the schematic's figures print beside
 # them as INFO lines (judged the same way, but not rows)

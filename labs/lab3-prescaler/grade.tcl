@@ -94,7 +94,7 @@ puts stderr "lab3: [llength $jobs] ngspice jobs ([ivdl::form] form)"
 # merged) runs several times longer than the schematic: the per-job timeout
 # scales with it
 set big [expr {[file size $dut] > 300000 ? 4 : 1}]
-set r [ivdl::spice::run_jobs $jobs -area [file join grade lab3 [file tail $work] spice] \
+set r [ivdl::spice::run_jobs $jobs -area [file join $work spice] \
            -timeout [expr {($full ? 1800 : 1200) * $big}]]
 
 # counts as printed by ngspice -> integers where whole

@@ -248,7 +248,7 @@ if {[catch {
     fail_all $chain_rows "chain bench: $err"; done
 }
 puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, $schecked, $nper period(s) per S, max step [format %g [expr {$tstep*1e12}]] ps)"
-set r [ivdl::spice::run_jobs $jobs -area [file join grade lab4 [file tail $work] chain] -timeout 5400 \
+set r [ivdl::spice::run_jobs $jobs -area [file join $work chain runs] -timeout 5400 \
            -jobs [expr {max(1, [ivdl::njobs] - ($p519 ne ""))}]]
 
 set dutnote "counters [dict get $kinds counters], prescaler [dict get $kinds prescaler]"

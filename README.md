@@ -82,30 +82,29 @@ time of each stage, and ends with the summed `N passed, N failed`.  CI runs
 it on 2 cores within 60 minutes, so the short forms below sample fewer points
 than `make` (which grades every reference in its full form):
 
-- Lab 2: the RC-extracted array costs ~3.5-6 CPU-min per transient (400-500 ns).  The
-  short form checks the tt row at 1.6/2.0/2.4 GHz; in CI the known-bad case
-  is graded at tt at the row's two edges, 1.6 and 2.4 GHz, with no free-running
-  run (before: one free-running run + 2.0 GHz, 800 ns of RC transient; now
-  900 ns), and the reference's own grade runs only with
-  `IVDL_FORM=full tclsh tests/run.tcl tests/test_lab2.tcl` (pins the known-open
-  rows; the full form bisects both tt edges, schematic and RC-extracted: the
-  reference's grade took 2135 s with IVDL_JOBS=4 on the shared machine).
-  The CI short form of test_lab2 (template, ideal element, the known-bad case
-  at 1.6/2.4 GHz) took 1069 s on 2 cores with one job (table below).
+- Lab 2: the RC-extracted array costs ~3.5-6 CPU-min per lock transient (400-500 ns).
+  CI grades the reference and the known-bad case at tt (`IVDL_CORNERS=typical`), the
+  lock checked at the case's point (`-fins 2.2`, where the reference locks), so the case
+  is told from the reference at the same point; the PVT rows are not run in CI
+  (`ilfd_common_band` is on the open list: not measured in CI, and its 16-point figure
+  from `tools/ilfd_sizing_study.tcl -points pvt16`).  `make` bisects both edges at
+  every point (full form).
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
   the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt, each
   with only the MC points that show its fault.  The reference layout run
   also grades its RC extraction (supply mesh merged) at tt, 2.0 GHz, MC=1:
   one transient, 121 s (84 s before the R sat between the devices, issue 14).  `make` grades the extraction at tt/ss/ff in the
   full form.
-- Lab 4: CI grades the RTL, gate-level and P&R steps and one transient of
-  the RC-extracted counters (tt, S = 7, about 2 min on one core); the
-  transistor-level chain (eight S values, 37 min on 2 cores) runs in `make`, and so
-  does the RC-extracted N = 519 chain (`chain519.tcl`, 1300-1336 s on 2-3 threads);
-  CI checks only its judge on generated waveforms (7 cases, ~1 s each: the right
-  sequence PASSes, wrong ratio/sequence/unlocked or /9 ILFD FAIL).  The
-  transistor-level prescaler + counters count at N = 512 and 519 is in CI
-  through test_lab5 (Verilog vs ngspice sequence).
+- Lab 4: CI grades the RTL, gate-level and P&R steps, one transient of the
+  RC-extracted counters (tt, S = 7) and the chain step in its CI form: S = 0 and 7
+  (N = 512 and 519) in one tt transient of the RC-extracted counters behind the Lab 3
+  prescaler and the ideal 8-phase source, one output period each (573 ns, about
+  10 min on one core with Sparse; KLU took 44 Newton iterations per point on it).
+  `make` runs the full chain (S = 0..7 at tt/ss/ff, two periods per S) and the
+  RC-extracted N = 519 chain (`chain519.tcl`); CI checks only the latter's judge on
+  generated waveforms (7 cases: the right sequence PASSes, wrong ratio/sequence/
+  unlocked or /9 ILFD FAIL).  The transistor-level prescaler + counters count at
+  N = 512 and 519 is in CI through test_lab5 (Verilog vs ngspice sequence).
 
 Measured on 2 cores: a clean clone of cb26508 (issue 14: each capacitance counted
 once), `HOME=$(mktemp -d) CI=true taskset -c 4,5 bash .ci/run` (2026-12-17; `nproc`
