@@ -49,6 +49,18 @@ set ::ivdl_open_rows {
     {id ilfd_common_band cond "16 PVT points, RC-extracted, checked at 1.8,2.0,2.2 GHz" measured {0 0} source tool
      reason "no point at 125 C locks at 1.8, 2.0 or 2.2 GHz (its output stays at 314-424 MHz, above fin/8: the band lies higher when hot); at 1.98 V/-40 C ss, ff, sf miss 1.8 GHz"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice on the reference array: IVDL_JOBS=4 tclsh tools/ilfd_sizing_study.tcl ref16 -points pvt16 -fins {1.8 2.0 2.2}"}
+    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, checked at 1.60,2.00,2.40 GHz" measured {2.0 2.4} source tool
+     reason "the short form's tt points: no lock at 1.6 GHz (the band starts at 1.994 GHz, entry above)"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, short form: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference"}
+    {id ilfd_common_band cond "4 PVT points, RC-extracted" measured {0 0} source tool
+     reason "the short form's four bounding points at 1.8/2.0/2.2 GHz: ss and sf at 1.62 V/125 C lock at none (the 16-point entry above)"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, short form: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference"}
+    {id ilfd_phase_error cond "ss_1.62V_125C RC-extracted" measured 100 source tool
+     reason "the array locks at none of the short form's 1.8/2.0/2.2 GHz there, and the phase spacing is judged on a locked run only"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, short form: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference"}
+    {id ilfd_phase_error cond "sf_1.62V_125C RC-extracted" measured 100 source tool
+     reason "as at ss: no lock at 1.8/2.0/2.2 GHz at 1.62 V/125 C, so no locked run to measure the spacing on"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, short form: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference"}
     {id prescaler_timing_margin cond "extracted RC ss_1.62V_125C MC=1" measured -0.082 source make
      reason "the RC-extracted mux select path is slow at ss/1.62 V/125 C: at 2.4 GHz the select edge falls inside the window where the phases differ"
      evidence "labs/lab3-prescaler/benches/prescaler_ratio.spice on the extracted layout: IVDL_FORM=full tclsh labs/lab3-prescaler/layout_flow.tcl -bench full (make)"}
