@@ -10,6 +10,21 @@ proc grade_lab2 {dir args} {
     grade $::lab2_grader {*}$args -work [file join $::lab2_casedir work [file tail $dir]] $dir
 }
 
+# the band rules of the short form and of tools/ilfd_sizing_study.tcl, on made-up lock results
+source [file join $lab2_dir benches ilfd_bench.tcl]
+test "lab2: the checked band is the locked run around the point nearest 2.0 GHz; the common band their overlap" {
+    set fins {1.6e9 1.8e9 2.0e9 2.2e9 2.4e9}
+    set res {}
+    foreach f $fins x {1 0 1 1 0} { dict set res [list a $f] [dict create lock $x] }
+    foreach f $fins x {0 0 0 0 0} { dict set res [list b $f] [dict create lock $x] }
+    foreach f $fins x {1 1 1 0 1} { dict set res [list c $f] [dict create lock $x] }
+    set got [lmap t {a b c} { ilfd::checked_band $res $t $fins }]
+    if {$got ne {{2.0 2.2} {0 0} {1.6 2.0}}} { error "checked bands: $got" }
+    set cb [list [ilfd::common_band [lrange $got 0 0]] [ilfd::common_band [list [lindex $got 0] [lindex $got 2]]] [ilfd::common_band $got]]
+    if {$cb ne {{2.0 2.2} {2.0 2.0} {0 0}}} { error "common bands: $cb" }
+    expr 1
+}
+
 # CI grades the reference and the known-bad cases at tt (IVDL_CORNERS=typical), the lock
 # checked at one input frequency: an RC-extracted lock run costs ~3.5 CPU-min, and the
 # known-bad case must be graded at a point the reference holds (its lock row at the

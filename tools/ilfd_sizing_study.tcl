@@ -105,13 +105,13 @@ if {[dict get $o free]} {
     # per point, the band over the checked fins (the Lab 2 grader's short-form rule), and
     # the band common to all points (0-0: some point locks at none)
     set fins [lmap f [dict get $o fins] {expr {$f*1e9}}]
-    set lo 0; set hi 1e9
+    set each {}
     foreach c $cs {
         lassign [ilfd::checked_band $res [ilfd::tag $c] $fins] l h
         puts [format "band %-20s %.2f-%.2f GHz" [ilfd::tag $c] $l $h]
-        set lo [expr {max($lo, $l)}]; set hi [expr {min($hi, $h)}]
+        lappend each [list $l $h]
     }
-    if {$hi < $lo || $hi == 0} { set lo 0; set hi 0 }
+    lassign [ilfd::common_band $each] lo hi
     puts [format "common band over %d points, checked at %s GHz: %.2f-%.2f GHz" [llength $cs] [join [dict get $o fins] ,] $lo $hi]
 }
 puts "study $name: wall [expr {[clock seconds]-$t0}] s"

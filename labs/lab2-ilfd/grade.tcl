@@ -229,13 +229,13 @@ foreach {kind dut} $duts {
             if {$kind eq "rc"} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run ([expr {$only_tt ? "IVDL_CORNERS=typical" : "short form"}])" $v }
             error skip
         }
-        set lo 0; set hi 1e9; set per {}
+        set per {}; set each {}
         foreach c $pvt {
             set b [dict get $bands [ilfd::tag $c]]
             lappend per [format "%s %.2f-%.2f" [ilfd::tag $c] [dict get $b lo] [dict get $b hi]]
-            set lo [expr {max($lo, [dict get $b lo])}]; set hi [expr {min($hi, [dict get $b hi])}]
+            lappend each [list [dict get $b lo] [dict get $b hi]]
         }
-        if {$hi < $lo} { set lo 0; set hi 0 }
+        lassign [ilfd::common_band $each] lo hi
         puts "INFO  lab2 per-PVT locked bands ($v): [join $per {; }]"
         lockrow $kind ilfd_common_band [list $lo $hi] "[llength $pvt] PVT points, $v" \
             [expr {$full ? "bisection per point" : "short form: checked at [ghz $pfins] GHz"}]

@@ -95,6 +95,13 @@ proc ilfd::checked_band {res t fins} {
     return [list [expr {[lindex $fins $a]/1e9}] [expr {[lindex $fins $b]/1e9}]]
 }
 
+# the band common to every point's {lo hi} ({0 0} when they do not overlap)
+proc ilfd::common_band {bands} {
+    set lo 0; set hi 1e9
+    foreach b $bands { lassign $b l h; set lo [expr {max($lo, $l)}]; set hi [expr {min($hi, $h)}] }
+    expr {$hi < $lo ? {0 0} : [list $lo $hi]}
+}
+
 # Lock edges at every corner, lockstep.  Grid of N points over [lo,hi]; the band is the
 # contiguous locked run of grid points nearest the centre; then each round bisects both
 # edges of every corner (one point per edge) until both brackets are narrower than tol.
