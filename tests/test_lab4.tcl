@@ -127,30 +127,31 @@ foreach c [lab4_cases] {
 
 # The chain step in CI (issue 15: nothing skipped, fewer points): the reference's counters,
 # routed and RC-extracted, behind the Lab 3 reference prescaler and the ideal 8-phase source,
-# S = 0 and 7 (N = 512 and 519, the two ends) in one tt transient, one output period each.
+# S = 7 (N = 519, the swallow count at its end; N = 512 at transistor level is in
+# test_lab5) in one tt transient, one output period (~300 ns, ~6 min on one core).
 # `-steps chain` in the reference grade's work folder reuses the counters that grade routed
 # (same counters.v, newer than the flow's scripts); without them (IVDL_TEST_MATCH) the grader
 # routes them first (~2 min more).  `make` runs the full form (S = 0..7, tt/ss/ff, two periods
 # per S).  A bad -svals value is refused first, in one line (exit 2).
-test "lab4 chain, CI form (-svals {0 7}, tt, one period per S): chain_ratio and counters_mc_slack PASS, conds name S 0,7" {
+test "lab4 chain, CI form (-svals 7, tt, one period): chain_ratio and counters_mc_slack PASS, conds name S 7" {
     set ref [file join $lab4_dir reference]
     lassign [grade_lab4 $ref -svals {0 8}] code out
     regsub {\n?child process exited abnormally$} $out "" out
     if {$code != 2 || [llength [split [string trim $out] \n]] != 1 || ![string match {*-svals takes 0, 1,*not '8'*} $out]} {
         error "-svals {0 8}: exit $code, want 2 and one line:\n$out"
     }
-    lassign [grade_lab4 $ref -steps chain -chain519 0 -svals {0 7} -corners typical -periods 1] code out
+    lassign [grade_lab4 $ref -steps chain -chain519 0 -svals 7 -corners typical -periods 1] code out
     if {![expect_rows $out {} {chain_ratio counters_mc_slack}]} { return 0 }
     open_check [printed_rows $out]
-    # one chain_ratio row per S checked, S = 0 and 7 only, each saying it is the subset
+    # one chain_ratio row, S = 7 only, saying it is the subset
     set cr [regexp -all -inline -line {^PASS\s+chain_ratio\s.*$} $out]
     set got [lmap l $cr { if {![regexp { S=(\d) \(} $l -> s]} { error "no S in: $l" }; set s }]
-    if {$got ne {0 7} || [llength [regexp -all -inline -line {^\S+\s+chain_ratio\s} $out]] != 2} {
-        error "chain_ratio rows for S = {$got}, want {0 7}:\n$out"
+    if {$got ne {7} || [llength [regexp -all -inline -line {^\S+\s+chain_ratio\s} $out]] != 1} {
+        error "chain_ratio rows for S = {$got}, want {7}:\n$out"
     }
-    foreach l $cr { if {![string match "*S checked: 0,7 of 0..7*" $l]} { error "cond does not name S 0,7: $l" } }
-    if {![regexp -line {^PASS\s+counters_mc_slack\s.*S checked: 0,7 of 0\.\.7} $out]} {
-        error "counters_mc_slack cond does not name S 0,7:\n$out"
+    foreach l $cr { if {![string match "*S checked: 7 of 0..7*" $l] || ![regexp {\m519\M} $l]} { error "cond does not name S 7 or N is not 519: $l" } }
+    if {![regexp -line {^PASS\s+counters_mc_slack\s.*S checked: 7 of 0\.\.7} $out]} {
+        error "counters_mc_slack cond does not name S 7:\n$out"
     }
     expr {$code == 0}
 }

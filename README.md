@@ -96,10 +96,10 @@ than `make` (which grades every reference in its full form):
   one transient, 121 s (84 s before the R sat between the devices, issue 14).  `make` grades the extraction at tt/ss/ff in the
   full form.
 - Lab 4: CI grades the RTL, gate-level and P&R steps, one transient of the
-  RC-extracted counters (tt, S = 7) and the chain step in its CI form: S = 0 and 7
-  (N = 512 and 519) in one tt transient of the RC-extracted counters behind the Lab 3
-  prescaler and the ideal 8-phase source, one output period each (573 ns, about
-  10 min on one core with Sparse; KLU took 44 Newton iterations per point on it).
+  RC-extracted counters (tt, S = 7) and the chain step in its CI form: S = 7
+  (N = 519) in one tt transient of the RC-extracted counters behind the Lab 3
+  prescaler and the ideal 8-phase source, one output period (with S = 0 as well,
+  573 ns took 603 s on one core with Sparse; KLU took 44 Newton iterations per point).
   `make` runs the full chain (S = 0..7 at tt/ss/ff, two periods per S) and the
   RC-extracted N = 519 chain (`chain519.tcl`); CI checks only the latter's judge on
   generated waveforms (7 cases: the right sequence PASSes, wrong ratio/sequence/

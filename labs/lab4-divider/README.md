@@ -182,9 +182,9 @@ without `pnr` reuses the counters that an earlier grade of the same
 `counters.v` routed in the same `-work` folder, or routes them first when
 there are none or they are older than the flow's scripts.
 CI (`make test`, `tests/test_lab4.tcl`) grades the reference's chain as
-`grade.tcl -steps chain -chain519 0 -svals {0 7} -corners typical -periods 1`
-after the reference grade: S = 0 and 7 (N = 512 and 519) in one tt
-transient, one output period each.
+`grade.tcl -steps chain -chain519 0 -svals 7 -corners typical -periods 1`
+after the reference grade: S = 7 (N = 519) in one tt transient, one output
+period (N = 512 at transistor level is in CI through Lab 5's sequence).
 The output period that starts at the first out edge after reset is judged
 too (the swallow counter is loaded one edge before it, as in every later one).
 
