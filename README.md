@@ -106,25 +106,23 @@ than `make` (which grades every reference in its full form):
   unlocked or /9 ILFD FAIL).  The transistor-level prescaler + counters count at
   N = 512 and 519 is in CI through test_lab5 (Verilog vs ngspice sequence).
 
-Measured on 2 cores: a clean clone of cb26508 (issue 14: each capacitance counted
-once), `HOME=$(mktemp -d) CI=true taskset -c 4,5 bash .ci/run` (2026-12-17; `nproc`
-is 2 under the mask, so each runner has one ngspice job), with four other cores busy
-with simulations: **1806 s (30 min 6 s), 162 passed, 0 failed**; runner A 1736 s,
-runner B 1806 s.  (Before, a clean clone of 3eb7a5b under a heavier load took 2769 s
-for 148 tests.)
+Stage times on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a
+clean clone, 2026-12-17, `nproc` 2 under the mask, one ngspice job per runner).  This
+machine's speed varies by 2x from hour to hour (the same Lab 1 reference test took 56.6 s
+in one run and 113.8 s in another), so the column gives the faster run of ca45fdc; the
+Lab 4 chain form was measured alone, and the Lab 5 stages come from the run of cb26508.
 
 | stage | runner | 2 cores (s) | what dominates |
 |---|---|---|---|
-| test_lab1.tcl | A | 363 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
-| test_bad_input.tcl | A | 414 | 59 cases; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
-| test_lab3.tcl | A | 954 | the reference at 2.0 GHz x tt/ss/ff in series, known-bad cases, the layout with its extraction check and extracted bench (121 s), layout faults |
-| test_lib.tcl | A | 5 | |
-| test_rcx.tcl | B | 2 | the leaf's R+C netlist checked; a doubled C, no parasitics, the pre-fix extraction FAIL |
-| test_lab2.tcl | B | 876 | the known-bad case at 1.6/2.4 GHz RC-extracted; the reference's grade only in the full form |
-| test_lab2_layout.tcl | B | 54 | sign-off, extraction check, the hand count of o1p's C |
-| test_lab4.tcl | B | 210 | RTL, gate, P&R, one RC-extracted counters transient and the known-bad extraction |
+| test_lab1.tcl | A | 373 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
+| test_lab3.tcl | A | 1040 | the reference at 2.0 GHz x tt/ss/ff in series (664), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
+| test_bad_input.tcl | A | 442 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
+| test_rcx, lib, gates, open, datasheet | A | 11 | 1440 gate cases, the open list's rules, the datasheet check |
+| test_lab2.tcl | B | 919 | the reference and the known-bad case at tt, the lock at 2.2 GHz RC-extracted |
+| test_lab2_layout.tcl | B | 56 | sign-off, extraction check, the hand count of o1p's C |
+| test_lab4.tcl | B | 281 + 606 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 606 s measured alone in a slow hour) |
 | test_faults.tcl | B | 108 | |
-| test_lab5.tcl | B | 506 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs (the whole divider's R+C extraction and check, ~7 s) |
+| test_lab5.tcl | B | 506 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
 | test_lab5_divider.tcl | B | 50 | the planted-fault layouts' flows |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
