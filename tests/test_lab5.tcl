@@ -104,11 +104,11 @@ foreach c [lab5_cases] {
                 if {$name eq "symbol_pin_swapped" && ![regexp -line {^FAIL  handover_symbol .*symbol pins \{[^\}]*RST MC OUT\} != \.subckt.*prescaler\.sym} $out]} {
                     error "the swapped symbol did not fail on its pin order\n$out"
                 }
-                if {$name eq "lef_missing_pin_graded" && ![regexp -line {^FAIL  handover_lef .*missing \{RFN\}.*delaycell \(lab1\), submitted lef/delaycell\.lef} $out]} {
+                if {$name eq "lef_missing_pin_graded" && ![regexp -line {^FAIL  handover_lef .*submitted lef/delaycell\.lef: .*missing \{RFN\}.*delaycell \(lab1\)} $out]} {
                     error "the cut LEF did not fail on its missing pin\n$out"
                 }
                 if {$name eq "mc_one_period_late" && ![regexp {\^} $out]} { error "no difference marked in the side-by-side print\n$out" }
-                if {$name eq "ilfd_lef_wrong_direction" && ![regexp -line {^FAIL  handover_lef .*PIN RFP DIRECTION 'OUTPUT', the symbol says INPUT.*ilfd \(lab2\), submitted lef/ilfd\.lef} $out]} {
+                if {$name eq "ilfd_lef_wrong_direction" && ![regexp -line {^FAIL  handover_lef .*submitted lef/ilfd\.lef: .*PIN RFP DIRECTION 'OUTPUT', the symbol says INPUT.*ilfd \(lab2\)} $out]} {
                     error "the ILFD LEF with a wrong direction did not fail on it\n$out"
                 }
                 expr {$code == 1}

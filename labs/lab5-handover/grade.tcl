@@ -256,17 +256,20 @@ foreach b {delaycell divider_counters ilfd prescaler divider} {
     }
     # a LEF handed in with the submission (lef/CELL.lef) is checked as it is;
     # otherwise the one Magic just wrote, kept in build/lab5/lef/
+    # (where it came from goes into the note: the cond names the block, so a handed-in
+    # LEF is judged at the same point as the reference's)
     set given [file join $sub lef $cell.lef]
+    set from ""
     if {[file isfile $given]} {
         set lef $given
-        append cond ", submitted lef/$cell.lef"
+        set from "submitted lef/$cell.lef: "
     } else {
         set lef [file join $lefdir $cell.lef]
         file copy -force [dict get $lv lef] $lef
     }
     lassign [lab5::lef_check $lef $cell $lv [file join $work lef $b read]] v notes
     lassign [dict get $lv bbox] w h
-    ivdl::rows::row handover_lef $v $cond [expr {$v eq "match" ? \
+    ivdl::rows::row handover_lef $v $cond $from[expr {$v eq "match" ? \
         "[llength [dict get $lv ports]] pins[expr {[lab5::port_dirs $cell] ne "" ? " (DIRECTION/USE as the symbol)" : ""}], $w x $h um, OBS, read back, [file tail $lef]" : [join $notes "; "]}]
 }
 
