@@ -20,6 +20,9 @@ all: setup
 	  l=$$(basename $$d); \
 	  IVDL_FORM=full $(TCLSH) $$g -save build/results/$${l%%-*}.rows $$d/reference || true; \
 	done
+	@echo "=== labs/lab2-ilfd benches: the swept bench held against the fine one (tt and the four bounding points; 1.8/2.0/2.2 GHz and each edge +- 20 MHz)"
+	@$(TCLSH) tools/ilfd_bench_study.tcl -compare -name make -netlist build/grade/lab2/reference/layout/magic/rc/ilfd_rc.spice \
+	  -points "tt 1.8 27 ss 1.62 125 ff 1.98 -40 sf 1.62 125 fs 1.98 -40" -fins "1.8 2.0 2.2" || true
 	@echo "=== labs/lab3-prescaler layout: DRC, LVS, RC extraction; bench on the extracted netlist (tt + two extremes, full form)"
 	@IVDL_FORM=full $(TCLSH) labs/lab3-prescaler/layout_flow.tcl -save build/results/lab3_layout.rows \
 	  -bench full -bench_save build/results/lab3_rc.rows || true

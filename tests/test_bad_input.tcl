@@ -136,19 +136,19 @@ test "bad option lab3 -fins/-mc: good values pass the option check (no such fold
 }
 
 # Lab 2's -fins: tt lock points in GHz inside the lock row's band (the row is then judged
-# over their span), short form only; a bad value is one line, exit 2, nothing run.
+# over their span), in either form; a bad value is one line, exit 2, nothing run.
 set lab2_grader [dict get [badinput_graders] lab2 grader]
 set lab2_ref [dict get [badinput_graders] lab2 ref]
 test "bad option lab2 -fins: a value outside the lock row's band, not a number or not a list exits 2 in one line, nothing run" {
     lassign [ivdl::spec::limit ilfd_lock_range] lo hi
-    foreach {form val} [list short 3.0 short 1.5 short {2.0 2.5} short 2GHz short "\{2.0" short NaN full 2.2] {
+    foreach {form val} [list short 3.0 short 1.5 short {2.0 2.5} short 2GHz short "\{2.0" short NaN full 2.5] {
         set w [file join $bad_dir work lab2 bad_option]
         file delete -force $w
         set ::env(IVDL_FORM) $form
         lassign [grade $lab2_grader -work $w -fins $val $lab2_ref] code out
         unset ::env(IVDL_FORM)
         regsub {\n?child process exited abnormally$} $out "" out
-        set want [expr {$form eq "full" ? "lab2 grade: -fins is for the short form*" : "lab2 grade: -fins takes input frequencies in GHz from $lo to $hi (the lock row's band), not '$val'"}]
+        set want "lab2 grade: -fins takes input frequencies in GHz from $lo to $hi (the lock row's band), not '$val'"
         if {$code != 2 || ![string match $want [string trim $out]] || [llength [split [string trim $out] \n]] != 1} {
             error "-fins '$val' ($form form): exit $code, output:\n$out"
         }

@@ -25,26 +25,128 @@ test "lab2: the checked band is the locked run around the point nearest 2.0 GHz;
     expr 1
 }
 
-# CI grades the reference and the known-bad cases at tt (IVDL_CORNERS=typical), the lock
-# checked at one input frequency: an RC-extracted lock run costs ~3.5 CPU-min, and the
-# known-bad case must be graded at a point the reference holds (its lock row at the
-# short form's 1.6/2.0/2.4 GHz is on the open list), so both run at the cases' point.
-# Rows that FAIL are held against spec/open.tcl (the PVT rows are not run in CI).
+# Made-up waveforms for the judge: the 8 phases of a ring whose output phase (in output
+# cycles) is PHI(t); v_k = sin(2 pi (PHI - k/8)) (k = 0..3; the n side is the complement).
+proc lab2_wave {tstop dt phi} {
+    set w [dict create t {} v1 {} v2 {} v3 {} v4 {} i {} vbp {}]
+    set pi2 [expr {2*acos(-1)}]
+    for {set n 0} {$n * $dt <= $tstop} {incr n} {
+        set t [expr {$n * $dt}]
+        set p [apply $phi $t]
+        dict lappend w t $t
+        foreach k {1 2 3 4} { dict lappend w v$k [expr {sin($pi2 * ($p - ($k-1)/8.0))}] }
+        dict lappend w i -1.5e-3; dict lappend w vbp 0.55
+    }
+    return $w
+}
+test "lab2 judge: a ring locked at FIN/8 locks with its phases 45 deg apart; at FIN/7.9 (a beat) or with one phase 3 % late it does not / FAILs the phase row" {
+    set fin 2.0e9
+    set ok [ilfd::judge_lock [lab2_wave 400e-9 20e-12 [list t "expr {\$t * $fin / 8.0 + 0.1}"]] $fin 400e-9]
+    set beat [ilfd::judge_lock [lab2_wave 400e-9 20e-12 [list t "expr {\$t * $fin / 7.9}"]] $fin 400e-9]
+    # phase 2 late by 3 % of the period: only the phase row moves
+    set w [lab2_wave 400e-9 20e-12 [list t "expr {\$t * $fin / 8.0}"]]
+    dict set w v2 [lmap t [dict get $w t] { expr {sin(2*acos(-1) * ($t * $fin / 8.0 - 1/8.0 - 0.03))} }]
+    set late [ilfd::judge_lock $w $fin 400e-9]
+    expr {[dict get $ok lock] == 1 && [dict get $ok phase_err_pct] < 0.05 && abs([dict get $ok fout_mhz] - 250) < 0.01
+          && abs([dict get $ok idd_ma] - 1.5) < 1e-9
+          && [dict get $beat lock] == 0 && [dict get $late lock] == 1 && abs([dict get $late phase_err_pct] - 3) < 0.05}
+}
+test "lab2 judge: a swept input locks the ring from 1.5 to 2.5 GHz (off it the ring runs free): the span is read within 20 MHz; a /7 false lock is no lock" {
+    # input 1.0 GHz, ramped at 2 GHz/us from 40 ns; the output follows FIN(t)/8 inside the band
+    # (phase continuous), 200 MHz outside it, FIN(t)/7 where FALSE is set
+    set sweep [dict create fin 1.0e9 frate 2e15 tsw 40e-9 win 20]
+    foreach false {0 1} {
+        set dt 20e-12; set p 0.0; set w [dict create t {} v1 {} v2 {} v3 {} v4 {} i {} vbp {}]
+        for {set n 0} {$n * $dt <= 1040e-9} {incr n} {
+            set t [expr {$n * $dt}]
+            set f [expr {1.0e9 + 2e15 * max($t - 40e-9, 0)}]
+            set fo [expr {$f >= 1.5e9 && $f <= 2.5e9 ? $f / ($false ? 7.0 : 8.0) : 200e6}]
+            set p [expr {$p + $fo * $dt}]
+            dict lappend w t $t; dict lappend w v1 [expr {sin(2*acos(-1)*$p)}]
+        }
+        set r($false) [ilfd::judge_sweep $w $sweep]
+    }
+    lassign [lindex [dict get $r(0) spans] 0] a b
+    expr {[llength [dict get $r(0) spans]] == 1 && abs($a - 1.5e9) < 20e6 && abs($b - 2.5e9) < 20e6
+          && [dict get $r(1) spans] eq {}
+          && [ilfd::swept_band [dict get $r(0) spans] 2.0e9] eq [list [expr {round($a/1e6)/1e3}] [expr {round($b/1e6)/1e3}]]}
+}
+test "lab2 bench check: the fine bench's verdicts at the swept edges +- 20 MHz and the phase spacing of the sweep and the fast bench are held; a band 30 MHz off, a fast verdict, a phase 0.2 % apart is reported" {
+    # the fine bench locks from 1.985 to 3.225 GHz (phase 0.30 %)
+    proc fine_at {f} { dict create lock [expr {$f >= 1.985e9 && $f <= 3.225e9}] phase_err_pct 0.30 }
+    set fins [lmap f {1.8e9 2.0e9 2.2e9} {ilfd::hz $f}]
+    foreach {case band sweepph fastph fastlock} {good {1.992 3.235} 0.32 0.35 1  off {2.015 3.235} 0.32 0.35 1
+                                                 ph {1.992 3.235} 0.32 0.50 1  sweepph {1.992 3.235} 0.10 0.35 1
+                                                 verdict {1.992 3.235} 0.32 0.35 0} {
+        set fine {}; set fast {}; set at {}
+        foreach f [ilfd::probes $band $fins 20e6] { dict set fine [list tt $f] [fine_at $f] }
+        foreach f $fins {
+            set l [ilfd::in_band $band $f]
+            dict set at $f [dict create lock $l phase_err_pct [expr {$l ? $sweepph : 100}]]
+            dict set fast [list tt $f] [dict create lock [expr {$f == 2000000000 ? $fastlock : [ilfd::locked [fine_at $f]]}] phase_err_pct $fastph]
+        }
+        set d($case) [ilfd::disagreements $fine $fast [dict create tt [dict create band $band at $at]]]
+    }
+    expr {$d(good) eq {} && [regexp {1.995 GHz: the fine bench locks, the swept band 2.015 3.235 says unlocked} $d(off)]
+          && [llength $d(ph)] == 2 && [regexp {2.000 GHz: phase error 0.500 % \(fast\) vs 0.300 %} $d(ph)]
+          && [llength $d(sweepph)] == 2 && [regexp {2.200 GHz: phase error 0.100 % \(sweep\) vs 0.300 %} $d(sweepph)]
+          && [llength $d(verdict)] == 1 && [regexp {2.000 GHz: the fine bench locks, the fast one does not} $d(verdict)]}
+}
+
+# CI grades the reference in the short form: the swept-injection bench at tt (both lock edges)
+# and at the two extremes of speed (ss/1.62 V/125 C, ff/1.98 V/-40 C), RC-extracted; -fins 2.2
+# reads the tt lock at the known-bad case's point from the same sweep, so the case (graded at tt
+# only, IVDL_CORNERS=typical) is told from the reference where the reference holds.  Rows that
+# FAIL are held against spec/open.tcl.
 set lab2_fins [lsort -unique [lmap c [lab2_cases] { dict get $c fins }]]
-test "lab2: reference at tt, lock checked at $lab2_fins GHz: every row PASSes or is on the open list" {
+set lab2_ref_work [file join $lab2_casedir work reference]
+test "lab2: reference, short form (swept, RC-extracted at tt and two extremes), lock read at $lab2_fins GHz: every row PASSes or is on the open list" {
     set ref [file join $lab2_dir reference]
     set before [tree_state $ref]
     set save [file join $lab2_casedir reference.rows]
-    lassign [grade_lab2 $ref -corners typical -fins $lab2_fins -save $save] code out
+    lassign [grade_lab2 $ref -fins $lab2_fins -save $save] code out
     set rows [saved_rows $save]
     set seen [lsort -unique [lmap e $rows { dict get $e id }]]
     foreach r {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current ilfd_area ilfd_lvs ilfd_drc_klayout ilfd_drc_magic ilfd_layout_check rcx_net_c rcx_terminals} {
         if {$r ni $seen} { error "row $r missing\n$out" }
     }
+    # the PVT rows are measured at the two extremes, not skipped
+    set cb [lsearch -inline -all -index 1 $rows ilfd_common_band]
+    if {![regexp {2 PVT points, RC-extracted, swept} $cb]} { error "ilfd_common_band not measured at the two extremes: $cb" }
     open_check $rows
     reference_rows lab2 $rows
     set nfail [llength [lmap e $rows { expr {[dict get $e verdict] eq "PASS" ? [continue] : 1} }]]
     expr {$code == ($nfail ? 1 : 0) && [tree_state $ref] eq $before}
+}
+
+# The swept bench held against the fine one (the subset CI affords: the lower edge at tt; `make`
+# checks both edges and 1.8/2.0/2.2 GHz at the four bounding points, tools/ilfd_bench_study.tcl
+# -compare): the fine bench (Sparse, 20 ps, 800 input cycles) must not lock 20 MHz below the
+# reference's swept lower edge and must lock 20 MHz above it, with the phase spacing the sweep
+# reads there within 0.1 % of the period.
+test "lab2: the swept bench agrees with the fine one at tt: no lock 20 MHz below its lower edge, lock 20 MHz above it, phase spacing within 0.1 %" {
+    set row [lsearch -inline -all -regexp [saved_rows [file join $lab2_casedir reference.rows]] {ilfd_lock_range .* swept}]
+    if {[llength $row] != 1} { error "no swept lock row from the reference test: $row" }
+    lassign [dict get [lindex $row 0] measured] lo hi
+    if {!($hi > $lo && $lo > 0)} { error "the reference's swept band is $lo-$hi GHz" }
+    set probes [lmap d {-20e6 20e6} { ilfd::hz [expr {$lo * 1e9 + $d}] }]
+    # the sweep the reference's grader ran, read again at the probes
+    set sw [file join $lab2_ref_work spice rc_sweep_tt_1.8V_27C wave0.txt]
+    lassign [ilfd::sweep_range] from to rate settle
+    set k [expr {$to > $from ? $rate : -$rate}]
+    set r [ilfd::judge_sweep [ilfd::wave $sw] [dict create fin $from frate $k tsw [expr {$settle*1e-9}] win 20 at $probes]]
+    set swept [dict create tt_1.8V_27C [dict create band [ilfd::swept_band [dict get $r spans] 2.0e9] at [dict get $r at]]]
+    if {[dict get $swept tt_1.8V_27C band] ne [list $lo $hi]} { error "the sweep read again gives [dict get $swept tt_1.8V_27C band], the row $lo $hi" }
+    set ::ilfd::bench fine
+    set ::ilfd::area [file join $lab2_casedir compare]
+    set batch {}
+    foreach f $probes { lappend batch [list tt_1.8V_27C $f] [ilfd::job fine_$f tt 1.8 27 $f 0.5 [dict create files [list [file join $lab2_ref_work layout magic rc ilfd_rc.spice]] cw 0]] }
+    set fine [ilfd::run $batch]
+    set ::ilfd::bench fast
+    set d [ilfd::disagreements $fine {} $swept]
+    foreach l $d { puts "      $l" }
+    dict for {k x} $fine { puts [format "      fine %s: lock %d phase %.3f %%" $k [dict get $x lock] [dict get $x phase_err_pct]] }
+    expr {$d eq {}}
 }
 
 test "lab2: untouched template FAILs with readable reasons" {

@@ -9,9 +9,10 @@
 # schematic (with a bench wiring estimate) and on the RC-extracted layout.
 # Rows: ilfd_lock_range (tt), ilfd_common_band (PVT), ilfd_phase_error (tt, extremes, MC),
 # ilfd_current (every PVT point, with the free-running frequency), layout rows and area.
-# Short form: lock checked at fixed points inside the row's band (-fins: chosen ones), the
-# lock row judged over their span and its conditions naming them; full form: both edges by
-# bisection at every point.  Exit 1 on any FAIL.
+# The lock rows come from one swept-injection run per point (both edges); phase spacing is
+# read where the sweep passes 2.0 GHz.  Short form: tt and the two extremes of speed; full
+# form: tt and all 16 PVT points.  -fins: the tt lock row judged at those points as well.
+# Exit 1 on any FAIL.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
@@ -22,14 +23,13 @@ set pins {VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP}
 set files {ilfd.spice ilfd_bias.spice layout_ilfd.tcl}
 set sim_rows {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current}
 set lay_rows {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}
-set a [ivdl::grade::args lab2 $argv {{fins.arg "" "short form: input frequencies in GHz at which the tt lock is checked, inside the lock row's band (default 1.6 2.0 2.4; IVDL_CORNERS=typical: 1.6 2.4)"}}]
+set a [ivdl::grade::args lab2 $argv {{fins.arg "" "input frequencies in GHz, inside the lock row's band, at which the tt lock row is judged as well (read from the sweep)"}}]
 set work [dict get $a work]
 set full [expr {[ivdl::form] eq "full"}]
-# -fins: the short form's tt lock points; the lock row is then judged over their span
+# -fins: tt lock points; a second tt lock row is judged over their span
 set fins_opt [dict get $a fins]
 if {$fins_opt ne ""} {
     lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
-    if {$full} { puts stderr "lab2 grade: -fins is for the short form (the full form finds both edges by bisection)"; exit 2 }
     if {[catch {llength $fins_opt}] || [llength [lmap f $fins_opt { if {[ivdl::spec::number $f nonneg x] && $x >= $blo && $x <= $bhi} continue; set f }]]} {
         puts stderr "lab2 grade: -fins takes input frequencies in GHz from $blo to $bhi (the lock row's band), not '[string range $fins_opt 0 60]'"; exit 2
     }
@@ -124,18 +124,22 @@ set duts [list sch [dict create files [list $leaf(leafsch) [file join $sub ilfd_
 if {$rc_spice ne ""} { lappend duts rc [dict create files [list $rc_spice] cw 0] }
 proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + [format %.0f [expr {$::sch_cw*1e15}]] fF/phase parasitic estimate"} }
 set tt [ivdl::corners typical]
-# PVT points per view: the RC-extracted array is signed off at every point (full: 16, short:
-# the four bounding ones); the schematic is reported beside it (full: the four, short: tt only).
-# IVDL_CORNERS=typical (known-bad cases): tt only, the PVT rows then say so.
-set pvt_of [dict create rc [ivdl::corners [expr {$full ? "pvt16" : "pvt_short"}]] \
-                sch [expr {$full ? [ivdl::corners pvt_short] : {}}]]
+set ttag [ilfd::tag [lindex $tt 0]]
+# PVT points per view: the RC-extracted array is signed off at every point (full: 16; short: the
+# two extremes of speed, `ivdl::corners three`); the schematic is reported beside it (full: the
+# four bounding points, short: tt only).  IVDL_CORNERS=typical (known-bad cases): tt only.
 set only_tt [expr {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"}]
+set pvt_of [dict create rc [expr {$full ? [ivdl::corners pvt16] : [lrange [ivdl::corners three] 1 end]}] \
+                sch [expr {$full ? [ivdl::corners pvt_short] : {}}]]
 if {$only_tt} { dict set pvt_of rc {}; dict set pvt_of sch {} }
-set ::ilfd::area [file join $work spice]
+# phase spacing is a 2.0 GHz figure (the band's centre), at tt and the extremes of the form
 set fin_ph 2.0e9
+set ph_pts [expr {$only_tt ? $tt : ($full ? [ivdl::corners five] : [ivdl::corners three])}]
+set ::ilfd::area [file join $work spice]
 # lock rows are signed off on the RC-extracted array; the schematic's figures print beside
 # them as INFO lines (judged the same way, but not rows)
-# SPAN: the short form's checked span (the row is judged over it), {} in the full form
+# SPAN: the checked span of fixed-frequency lock runs (the row is judged over it), {} for a
+# swept band
 proc lockrow {kind id measured cond note {span {}}} {
     if {$kind eq "rc"} {
         if {[llength $span]} { return [ivdl::rows::row_within $id $measured $span $cond $note] }
@@ -145,131 +149,118 @@ proc lockrow {kind id measured cond note {span {}}} {
     puts [format "INFO  %-20s %-18s %s  %s (%s; %s)" $id [ivdl::rows::_fmt $measured] $v $cond $note "schematic, not a sign-off row"]
 }
 proc ghz {l} { join [lmap f $l {format %.2f [expr {$f/1e9}]}] "," }
-
 proc locked_list {res t fins} {
     set o [lmap f $fins {expr {[ilfd::locked [dict get $res [list $t $f]]] ? [format %.2f [expr {$f/1e9}]] : [continue]}}]
     expr {[llength $o] ? "locked at [join $o ,] of [ghz $fins] GHz" : "no lock at [ghz $fins] GHz"}
 }
 
+# Every run of the form in one batch on the job pool (progress: runs done / total):
+#   free-running (RF at DC) at every point: the current row and the ring's own frequency
+#   one swept-injection run per point (ilfd::sweep_job, down through the band): both lock
+#   edges, and the phase spacing and the current read where the input passes 2.0 GHz
+#   the mismatch MC at 2.0 GHz on the schematic (tt_mm, fixed seeds, fixed-frequency runs)
+# -fins: the tt lock row judged at those points as well, read from the same sweep.
+set seeds [expr {$full ? 8 : ($only_tt ? 1 : 2)}]
+set tfins [lmap f $fins_opt { expr {$f * 1e9} }]
+proc points_of {kind} {
+    global tt pvt_of full only_tt
+    if {$kind eq "sch" && $only_tt} { return {} }
+    concat $tt [dict get $pvt_of $kind]
+}
+# the longest runs first (the sweeps), so that the pool does not end on one of them
+set sweeps {}; set others {}
+foreach kind {rc sch} {
+    if {![dict exists $duts $kind]} continue
+    set dut [dict get $duts $kind]
+    foreach c [points_of $kind] {
+        set t [ilfd::tag $c]; lassign [list [dict get $c process] [dict get $c vdd] [dict get $c temp]] p vdd temp
+        lappend sweeps [list $kind sweep $t] [ilfd::sweep_job ${kind}_sweep_$t $p $vdd $temp {*}[ilfd::sweep_range] $dut [concat $fin_ph $tfins]]
+        if {!$only_tt} { lappend others [list $kind free $t] [ilfd::job ${kind}_free_$t $p $vdd $temp 2e9 0 $dut] }
+    }
+}
+for {set s 1} {$s <= $seeds} {incr s} {
+    lappend others [list sch mc $s] [ilfd::job mc_seed$s tt_mm 1.8 27 $fin_ph 0.5 [dict get $duts sch] mc 1 seed $s]
+}
+set batch [concat $sweeps $others]
+puts stderr "lab2: [expr {[llength $batch]/2}] runs ([ilfd::sweep_text]; RC-extracted at [llength [points_of rc]] points)"
+if {[catch {ilfd::run $batch -progress 1} res]} {
+    foreach r $sim_rows { ivdl::rows::unmeasured $r $res }
+    done
+}
+proc got {args} { dict get $::res $args }
+
 set phase {}; set current {}
-set mc_fin $fin_ph
 foreach {kind dut} $duts {
     set v [view $kind]
-    set pvt [dict get $pvt_of $kind]
-    if {[catch {
-        # free-running at every point (IVDL_CORNERS=typical: skipped, its CPU goes to the
-        # second lock edge; the current row then takes the locked runs)
-        set fr [expr {$only_tt ? {} : [ilfd::freerun $dut [concat $tt $pvt]]}]
-        foreach c [expr {$only_tt ? {} : [concat $tt $pvt]}] {
-            set r [dict get $fr [ilfd::tag $c]]
-            dict lappend current [list $kind [ilfd::tag $c]] [list [dict get $r idd_ma] [format "free-running %.0f MHz" [dict get $r fout_mhz]]]
+    set bands {}
+    foreach c [points_of $kind] {
+        set t [ilfd::tag $c]
+        set sw [got $kind sweep $t]
+        dict set bands $t [ilfd::swept_band [dict get $sw spans] $fin_ph]
+        set at [dict get $sw at $fin_ph]
+        dict lappend current [list $kind $t] [list [dict get $at idd_ma] [format "RF at %.2f GHz (swept)" [expr {$fin_ph/1e9}]]]
+        if {[dict exists $res [list $kind free $t]]} {
+            set r [got $kind free $t]
+            dict lappend current [list $kind $t] [list [dict get $r idd_ma] [format "free-running %.0f MHz" [dict get $r fout_mhz]]]
         }
-        if {$full} {
-            puts stderr "lab2: $kind: lock edges by bisection at [llength [concat $tt $pvt]] points"
-            set bands [ilfd::bands $dut [concat $tt $pvt] -lo 1.0e9 -hi 3.4e9 -grid 9 -tol 20e6]
-            # phase spacing at the centre of each point's locked band (tt and the extremes)
-            set ph {}
-            foreach c [concat $tt [expr {[llength $pvt] ? [ivdl::corners pvt_short] : {}}]] {
-                set b [dict get $bands [ilfd::tag $c]]
-                set f [expr {[dict get $b hi] > 0 ? round(([dict get $b lo] + [dict get $b hi]) / 2.0 * 1e9 / 1e6) * 1e6 : $fin_ph}]
-                set ph [dict merge $ph [ilfd::points $dut [list $c] [list $f]]]
+        # phase spacing at 2.0 GHz (tt and the extremes)
+        if {$t in [lmap x $ph_pts {ilfd::tag $x}]} {
+            if {[dict get $at lock]} {
+                set ph [list [dict get $at phase_err_pct] "$t $v" [format "locked at %.3f GHz (swept)" [expr {[dict get $at fin]/1e9}]]]
+            } else {
+                set ph [list 100 "$t $v" [format "not locked at %.2f GHz (swept)" [expr {$fin_ph/1e9}]]]
             }
-        } else {
-            # the row's edges and centre: an RC-extracted run costs ~3.5 CPU-min, and CI runs
-            # the short form on 2 cores within its 60-minute budget
-            set tfins {1.6e9 2.0e9 2.4e9}
-            # IVDL_CORNERS=typical (known-bad cases): the row's two edges only, 1.6 and 2.4 GHz
-            # (the free-running run is dropped instead, below), so that a case that narrows the
-            # band (injection tail at a quarter) is told from the reference at the same CI cost
-            if {$only_tt} { set tfins {1.6e9 2.4e9} }
-            # -fins: the points asked for (a known-bad case at a point the reference holds)
-            if {[llength $fins_opt]} { set tfins [lmap f $fins_opt { expr {$f * 1e9} }] }
-            set pfins {1.8e9 2.0e9 2.2e9}
-            puts stderr "lab2: $kind: lock at [ghz $tfins] GHz (tt) and [ghz $pfins] GHz ([llength $pvt] PVT points)"
-            set rt [ilfd::points $dut $tt $tfins]
-            set rp [ilfd::points $dut $pvt $pfins]
-            set bands {}
-            foreach c $tt { lassign [ilfd::checked_band $rt [ilfd::tag $c] $tfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
-            foreach c $pvt { lassign [ilfd::checked_band $rp [ilfd::tag $c] $pfins] l h; dict set bands [ilfd::tag $c] [dict create lo $l hi $h pull_lo - pull_hi -] }
-            set ph [dict merge $rt $rp]
-        }
-        # lock range at tt
-        set b [dict get $bands [ilfd::tag [lindex $tt 0]]]
-        if {$full} {
-            lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] "[ilfd::tag [lindex $tt 0]], $v" \
-                [format "bisection, pull-in %s / %s ns at the edges" [dict get $b pull_lo] [dict get $b pull_hi]]
-        } else {
-            # the short form checks points: the row is judged over their span inside the band,
-            # and its conditions name them (a short-form figure is not the full form's)
-            lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
-            set span [list [expr {max($blo, [tcl::mathfunc::min {*}$tfins] / 1e9)}] [expr {min($bhi, [tcl::mathfunc::max {*}$tfins] / 1e9)}]]
-            lockrow $kind ilfd_lock_range [list [dict get $b lo] [dict get $b hi]] \
-                "[ilfd::tag [lindex $tt 0]], $v, checked at [ghz $tfins] GHz" [locked_list $rt [ilfd::tag [lindex $tt 0]] $tfins] $span
-        }
-        # phase spacing (tt and extremes): at the locked point nearest 2.0 GHz
-        foreach c [concat $tt [ivdl::corners pvt_short]] {
-            set t [ilfd::tag $c]
-            set runs [lsort -real -index 0 [lmap k [dict keys $ph] {expr {[lindex $k 0] eq $t ? [list [expr {abs([lindex $k 1] - 2.0e9)}] $k] : [continue]}}]]
-            if {![llength $runs]} continue
-            set got 0
-            foreach e $runs {
-                set r [dict get $ph [lindex $e 1]]
-                if {[ilfd::locked $r]} {
-                    set f [lindex $e 1 1]
-                    lappend phase [list [dict get $r phase_err_pct] "$t $v" [format "locked at %.2f GHz" [expr {$f/1e9}]]]
-                    if {$kind eq "sch" && $t eq [ilfd::tag [lindex $tt 0]]} { set mc_fin $f }
-                    set got 1; break
-                }
-            }
-            if {!$got} { lappend phase [list 100 "$t $v" "not locked at any run fin"] }
-        }
-        foreach k [dict keys $ph] { dict lappend current [list $kind [lindex $k 0]] [list [dict get $ph $k idd_ma] [format "RF at %.2f GHz" [expr {[lindex $k 1]/1e9}]]] }
-        # common band
-        if {![llength $pvt]} {
-            if {$kind eq "rc"} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run ([expr {$only_tt ? "IVDL_CORNERS=typical" : "short form"}])" $v }
-            error skip
-        }
-        set per {}; set each {}
-        foreach c $pvt {
-            set b [dict get $bands [ilfd::tag $c]]
-            lappend per [format "%s %.2f-%.2f" [ilfd::tag $c] [dict get $b lo] [dict get $b hi]]
-            lappend each [list [dict get $b lo] [dict get $b hi]]
-        }
-        lassign [ilfd::common_band $each] lo hi
-        puts "INFO  lab2 per-PVT locked bands ($v): [join $per {; }]"
-        lockrow $kind ilfd_common_band [list $lo $hi] "[llength $pvt] PVT points, $v" \
-            [expr {$full ? "bisection per point" : "short form: checked at [ghz $pfins] GHz"}]
-    } err]} {
-        if {$err ne "skip"} {
-            if {$kind eq "rc"} { foreach r {ilfd_lock_range ilfd_common_band} { ivdl::rows::unmeasured $r $err $v } } \
-            else { puts "INFO  schematic benches failed: $err" }
+            if {$kind eq "rc"} { lappend phase $ph } else { lockrow sch ilfd_phase_error {*}$ph }
         }
     }
+    # lock range at tt: the swept band
+    set sw [got $kind sweep $ttag]
+    lockrow $kind ilfd_lock_range [dict get $bands $ttag] "$ttag, $v, swept" \
+        "[ilfd::sweep_text]; locked [ilfd::spans_text [dict get $sw spans]]"
+    # -fins: the row judged over the span of the points checked (read from the sweep)
+    if {[llength $tfins]} {
+        lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
+        set span [list [expr {max($blo, [tcl::mathfunc::min {*}$tfins] / 1e9)}] [expr {min($bhi, [tcl::mathfunc::max {*}$tfins] / 1e9)}]]
+        set fixed {}
+        foreach f $tfins { dict set fixed [list $ttag $f] [dict get $sw at $f] }
+        lockrow $kind ilfd_lock_range [ilfd::checked_band $fixed $ttag $tfins] \
+            "$ttag, $v, checked at [ghz $tfins] GHz" "[locked_list $fixed $ttag $tfins] ([ilfd::sweep_text])" $span
+    }
+    # common band over the PVT points
+    set pvt [expr {$kind eq "rc" || $full ? [dict get $pvt_of $kind] : {}}]
+    if {![llength $pvt]} {
+        if {$kind eq "rc"} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run (IVDL_CORNERS=typical)" $v }
+        continue
+    }
+    set per {}; set each {}
+    foreach c $pvt {
+        set b [dict get $bands [ilfd::tag $c]]
+        lappend per [format "%s %.3f-%.3f" [ilfd::tag $c] {*}$b]
+        lappend each $b
+    }
+    lassign [ilfd::common_band $each] lo hi
+    puts "INFO  lab2 per-PVT locked bands ($v, swept): [join $per {; }]"
+    lockrow $kind ilfd_common_band [list $lo $hi] "[llength $pvt] PVT points, $v, swept" \
+        [expr {$full ? "every point of the brief" : "[join [lmap c $pvt {ilfd::tag $c}] {, }]: the extremes of speed"}]
 }
 if {$rc_spice eq ""} {
     foreach r {ilfd_lock_range ilfd_common_band} { ivdl::rows::unmeasured $r $rc_why "RC-extracted" }
+    foreach c $ph_pts { lappend phase [list 100 "[ilfd::tag $c] RC-extracted" $rc_why] }
 }
-# mismatch MC (tt_mm, fixed seeds) on the schematic, at tt's locked fin nearest 2.0 GHz
-set seeds [expr {$full ? 8 : ($only_tt ? 1 : 2)}]
-set batch {}
+# mismatch MC (tt_mm, fixed seeds) on the schematic, at 2.0 GHz
+set w {}
 for {set s 1} {$s <= $seeds} {incr s} {
-    lappend batch $s [ilfd::job mc_seed$s tt_mm 1.8 27 $mc_fin 0.5 [dict get $duts sch] mc 1 seed $s]
+    set r [got sch mc $s]
+    lappend w [expr {[ilfd::locked $r] ? [dict get $r phase_err_pct] : 100}]
 }
-if {[catch {ilfd::run $batch} mc]} {
-    ivdl::rows::unmeasured ilfd_phase_error "MC: $mc" "tt_mm"
-} else {
-    set w {}
-    dict for {s r} $mc {
-        lappend w [expr {[ilfd::locked $r] ? [dict get $r phase_err_pct] : 100}]
-    }
-    lappend phase [list [tcl::mathfunc::max {*}$w] "tt_mm MC $seeds seeds (setseed 1..$seeds), schematic" [format "worst run, fin %.2f GHz" [expr {$mc_fin/1e9}]]]
-}
+lappend phase [list [tcl::mathfunc::max {*}$w] "tt_mm MC $seeds seeds (setseed 1..$seeds), schematic" \
+                   [format "worst run, fin %.2f GHz%s" [expr {$fin_ph/1e9}] [expr {[tcl::mathfunc::max {*}$w] >= 100 ? " (a sample not locked)" : ""}]]]
 foreach p $phase { ivdl::rows::row ilfd_phase_error [lindex $p 0] [lindex $p 1] [lindex $p 2] }
 # supply current: the worst run (free-running or locked) at each point; the free-running
 # frequency is printed beside it
 dict for {k v} $current {
     set w [lindex [lsort -real -decreasing -index 0 $v] 0]
     set f [lsearch -inline -glob -index 1 $v "free-running*"]
-    ivdl::rows::row ilfd_current [lindex $w 0] "[lindex $k 1] [view [lindex $k 0]]" "worst: [lindex $w 1]; [lindex $f 1]"
+    ivdl::rows::row ilfd_current [lindex $w 0] "[lindex $k 1] [view [lindex $k 0]]" "worst: [lindex $w 1][expr {$f ne "" ? "; [lindex $f 1]" : ""}]"
 }
 done

@@ -10,10 +10,24 @@
 # tap load of tools/ilfd_sizing_study.tcl -tapc, a proxy for the whole divider's top wiring).
 namespace eval ilfd {
     variable here [file dirname [file normalize [info script]]]
-    variable tstep 20p
     variable area lab2/spice
     variable timeout 1200
+    # Bench settings.  fine: the bench as first written (Sparse, 20 ps max step, 800 input
+    # cycles and at least 400 ns), the reference the fast one is held against
+    # (tests/test_lab2.tcl, tools/ilfd_bench_study.tcl); fast: chosen from that side-by-side
+    # study (benches/README.md).
+    variable settings {
+        fine {solver sparse tstep 20p cycles 800 min_ns 400}
+        fast {solver klu tstep 20p cycles 800 min_ns 400}
+    }
+    variable bench fast
+    # the swept-injection bench (Hz, Hz, Hz/s, ns): one run per point, down through the band,
+    # gives both lock edges (the upper one as the ring acquires lock, the lower one as it
+    # loses it) and, at 2.0 GHz, phase spacing on a ring locked since the upper edge.  The
+    # rate and the direction: benches/README.md (the side-by-side study).
+    variable sweep {from 3.4e9 to 1.0e9 rate 2e15 settle 40}
 }
+source [file join $ilfd::here ilfd_judge.tcl]
 
 proc ilfd::includes {files} {
     set l {}
@@ -21,39 +35,92 @@ proc ilfd::includes {files} {
     return [join $l \n]
 }
 
-# run length: long enough for pull-in near the edges (measured: pullin_ns, run_margin_ns)
+proc ilfd::setting {key} { variable settings; variable bench; dict get $settings $bench $key }
+
+# run length (ns): long enough for pull-in near the edges; free-running (ARF = 0): 250 ns
+# leaves >= 22 judged cycles down to ~90 MHz
 proc ilfd::tstop_ns {fin arf} {
-    # free-running: 250 ns leaves >= 22 judged cycles down to ~90 MHz
     if {$arf == 0} { return 250 }
-    return [format %.0f [expr {max(400.0, 800.0 / $fin * 1e9)}]]
+    return [format %.0f [expr {max([setting min_ns], [setting cycles] / $fin * 1e9)}]]
 }
 
-proc ilfd::job {name corner vdd temp fin arf dut args} {
-    variable here; variable tstep
+proc ilfd::deck_values {corner vdd temp fin arf dut args} {
     set s [dict create corner $corner vdd $vdd temp $temp fin $fin arf $arf vrfcm 0.8 \
-               tstop [tstop_ns $fin $arf] tstep $tstep cw [dict get $dut cw] \
-               includes [includes [dict get $dut files]] seed 1 mc 0]
-    set s [dict merge $s $args]
-    return [dict create name $name \
-                expect {lock per_err_pct drift_deg pullin_ns run_margin_ns phase_err_pct idd_ma fout_mhz} \
+               frate 0 tsw 0 tstop [tstop_ns $fin $arf] tstep [setting tstep] solver [setting solver] \
+               cw [dict get $dut cw] includes [includes [dict get $dut files]] seed 1 mc 0]
+    return [dict merge $s $args]
+}
+
+# A fixed-frequency run (lock, or free-running with ARF = 0).
+proc ilfd::job {name corner vdd temp fin arf dut args} {
+    variable here
+    set s [deck_values $corner $vdd $temp $fin $arf $dut {*}$args]
+    return [dict create name $name expect wave judge [list lock $fin [expr {[dict get $s tstop] * 1e-9}]] \
+                text [ivdl::spice::deck [file join $here ilfd_lock.spice] $s]]
+}
+
+# A swept-injection run: FROM held for SETTLE ns, then ramped at RATE (Hz/s) to TO; AT: the
+# input frequencies where the phase spacing and the current are read (ilfd::judge_sweep).
+proc ilfd::sweep_job {name corner vdd temp from to rate settle dut {at 2.0e9}} {
+    variable here
+    set k [expr {$to > $from ? abs($rate) : -abs($rate)}]
+    set tsw [expr {$settle * 1e-9}]
+    set tstop [format %.0f [expr {($tsw + ($to - $from) / $k) * 1e9}]]
+    set s [deck_values $corner $vdd $temp $from 0.5 $dut frate $k tsw $tsw tstop $tstop]
+    return [dict create name $name expect wave judge [list sweep [dict create fin $from frate $k tsw $tsw win 20 at $at]] \
                 text [ivdl::spice::deck [file join $here ilfd_lock.spice] $s]]
 }
 
 proc ilfd::tag {c} { return [dict get $c name] }
 
-# Run a batch {key job} ...; an ngspice error is an error (never "unlocked").
-proc ilfd::run {batch} {
+# Run a batch {key job} ...; each run's waveform is judged here (ilfd_judge.tcl).  An
+# ngspice error is an error (never "unlocked").
+proc ilfd::run {batch args} {
     variable area; variable timeout
+    set o [dict merge {-progress 0} $args]
     set jobs {}
     foreach {k j} $batch { lappend jobs $j }
-    set out [ivdl::spice::run_jobs $jobs -area $area -timeout $timeout -quiet 1]
+    set out [ivdl::spice::run_jobs $jobs -area $area -timeout $timeout -quiet [expr {![dict get $o -progress]}]]
     set res {}
     foreach {k j} $batch {
         set o [dict get $out [dict get $j name]]
         if {![dict get $o ok]} { error "[dict get $j name]: [dict get $o error]" }
-        dict set res $k [dict get $o results]
+        set w [wave [file join [file dirname [dict get $o log]] wave0.txt]]
+        set jd [dict get $j judge]
+        set r [switch -- [lindex $jd 0] {
+            lock { judge_lock $w [lindex $jd 1] [lindex $jd 2] }
+            sweep { judge_sweep $w [lindex $jd 1] }
+        }]
+        dict set r cpu_s [dict get $o seconds]
+        dict set res $k $r
     }
     return $res
+}
+
+# The swept-injection runs: up from FROM to TO at RATE after SETTLE (ns) at FROM.
+proc ilfd::sweep_range {} {
+    variable sweep
+    list [dict get $sweep from] [dict get $sweep to] [dict get $sweep rate] [dict get $sweep settle]
+}
+proc ilfd::sweep_text {} {
+    variable sweep
+    format "swept %s %.1f-%.1f GHz at %g GHz/us" [expr {[dict get $sweep to] < [dict get $sweep from] ? "down" : "up"}] \
+        [expr {[dict get $sweep from]/1e9}] [expr {[dict get $sweep to]/1e9}] [expr {[dict get $sweep rate]/1e15}]
+}
+# the locked band of a sweep, GHz: the span holding CENTRE, else the nearest ({0 0}: none)
+proc ilfd::swept_band {spans centre} {
+    set best {}; set bd 1e99
+    foreach s $spans {
+        lassign [lsort -real $s] a b
+        set d [expr {$centre < $a ? $a - $centre : ($centre > $b ? $centre - $b : 0)}]
+        if {$d < $bd} { set bd $d; set best [list $a $b] }
+    }
+    if {![llength $best]} { return {0 0} }
+    lmap f $best { expr {round($f / 1e6) / 1e3} }
+}
+proc ilfd::spans_text {spans} {
+    if {![llength $spans]} { return "nowhere" }
+    join [lmap s $spans { format "%.3f-%.3f" {*}[lmap f $s {expr {$f/1e9}}] }] ", "
 }
 
 proc ilfd::locked {r} { expr {[dict get $r lock] > 0.5} }
@@ -102,10 +169,94 @@ proc ilfd::common_band {bands} {
     expr {$hi < $lo ? {0 0} : [list $lo $hi]}
 }
 
+# The cheap benches held against the fine one (tests/test_lab2.tcl, `make`'s bench check).
+# Probes of a point: the input frequencies FINS, and each edge of its swept band (GHz) +- TOL
+# (Hz): the fine bench must find no lock just outside an edge and lock just inside it, so an
+# edge more than TOL from the fine bench's shows as a verdict that differs.
+# An edge at either end of the sweep is the sweep's limit, not the ring's: no probes there.
+proc ilfd::probes {band fins tol} {
+    variable sweep
+    set ends [list [dict get $sweep from] [dict get $sweep to]]
+    set p $fins
+    lassign $band lo hi
+    if {$hi > 0} {
+        foreach e [list [expr {$lo*1e9}] [expr {$hi*1e9}]] {
+            if {[lsearch -exact [lmap x $ends {expr {abs($x - $e) < 2e6}}] 1] >= 0} continue
+            lappend p [expr {$e - $tol}] [expr {$e + $tol}]
+        }
+    }
+    lsort -integer -unique [lmap f $p { hz $f }]
+}
+# a frequency as a key: whole MHz, in Hz
+proc ilfd::hz {f} { expr {wide(round($f / 1e6)) * 1000000} }
+# is FIN (Hz) inside the swept band {lo hi} (GHz)?
+proc ilfd::in_band {band fin} { lassign $band lo hi; expr {$hi > 0 && $fin >= $lo*1e9 && $fin <= $hi*1e9} }
+# FINE, FAST: dict {corner-name fin} -> fixed-run results (fine, fast settings; FAST may lack a
+# probe); SWEPT: corner-name -> dict band {lo hi} (GHz) and at (fin -> ilfd::judge_sweep's
+# reading there).  Returns the disagreements, one line each (none: the benches agree): the
+# swept band's verdict or the fast bench's differs from the fine bench's, or a phase spacing
+# (the sweep's, the fast bench's) is more than 0.1 % of the period from the fine bench's.
+proc ilfd::disagreements {fine fast swept} {
+    set out {}
+    dict for {k r} $fine {
+        lassign $k t f
+        set at [format "%s %.3f GHz" $t [expr {$f/1e9}]]
+        set lf [locked $r]
+        set band [dict get $swept $t band]
+        if {[in_band $band $f] != $lf} {
+            lappend out "$at: the fine bench [expr {$lf ? "locks" : "does not lock"}], the swept band $band says [expr {$lf ? "unlocked" : "locked"}]"
+        }
+        set others {}
+        if {[dict exists $swept $t at $f]} { lappend others sweep [dict get $swept $t at $f] }
+        if {[dict exists $fast $k]} { lappend others fast [dict get $fast $k] }
+        foreach {b q} $others {
+            if {$b eq "fast" && [locked $q] != $lf} {
+                lappend out "$at: the fine bench [expr {$lf ? "locks" : "does not lock"}], the fast one [expr {$lf ? "does not" : "does"}]"
+            } elseif {$lf && [locked $q] && abs([dict get $q phase_err_pct] - [dict get $r phase_err_pct]) > 0.1} {
+                lappend out [format "%s: phase error %.3f %% (%s) vs %.3f %% (fine), more than 0.1 %% of the period apart" $at [dict get $q phase_err_pct] $b [dict get $r phase_err_pct]]
+            }
+        }
+    }
+    return $out
+}
+
+# The side-by-side check: at every corner, the swept band, then the fine bench at FINS and at
+# the swept edges +- TOL, and (-fast 1) the fast fixed-frequency bench at FINS.  Returns dict
+# swept (corner-name -> {band at}), fine, fast, sweeps (raw results) and disagreements.
+proc ilfd::compare {dut corners fins args} {
+    variable bench
+    set o [dict merge {-tol 20e6 -progress 0 -fast 1} $args]
+    set fins [lmap f $fins {hz $f}]
+    set keep $bench
+    set bench fast
+    set batch {}
+    foreach c $corners {
+        lappend batch [tag $c] [sweep_job sweep_[tag $c] [dict get $c process] [dict get $c vdd] [dict get $c temp] {*}[sweep_range] $dut $fins]
+    }
+    set sw [run $batch -progress [dict get $o -progress]]
+    set swept [dict map {t r} $sw { dict create band [swept_band [dict get $r spans] 2.0e9] at [dict get $r at] }]
+    set fine {}; set fast {}
+    foreach b [expr {[dict get $o -fast] ? {fine fast} : {fine}}] {
+        set bench $b
+        set batch {}
+        foreach c $corners {
+            set t [tag $c]
+            set fl [expr {$b eq "fine" ? [probes [dict get $swept $t band] $fins [dict get $o -tol]] : $fins}]
+            foreach f $fl {
+                lappend batch [list $t $f] [job [format %s_%s_%.3f $b $t [expr {$f/1e9}]] [dict get $c process] [dict get $c vdd] [dict get $c temp] $f 0.5 $dut]
+            }
+        }
+        set $b [run $batch -progress [dict get $o -progress]]
+    }
+    set bench $keep
+    return [dict create swept $swept fine $fine fast $fast sweeps $sw disagreements [disagreements $fine $fast $swept]]
+}
+
 # Lock edges at every corner, lockstep.  Grid of N points over [lo,hi]; the band is the
 # contiguous locked run of grid points nearest the centre; then each round bisects both
 # edges of every corner (one point per edge) until both brackets are narrower than tol.
-# Returns corner-name -> {lo GHz hi GHz pull_lo ns pull_hi ns grid {fin lock ...} nrun N}
+# Returns corner-name -> {lo GHz hi GHz pull_lo ns pull_hi ns grid {fin lock ...} nrun N cpu_s S}
+# (the bench the graders used first; tools/ilfd_bench_study.tcl -bisect runs it beside the sweep)
 proc ilfd::bands {dut corners args} {
     set o [dict merge [dict create -lo 1.0e9 -hi 3.4e9 -grid 9 -tol 20e6 -centre 2.0e9 -progress 1] $args]
     set lo [dict get $o -lo]; set hi [dict get $o -hi]; set n [dict get $o -grid]
@@ -117,7 +268,7 @@ proc ilfd::bands {dut corners args} {
         set t [tag $c]
         set g {}; set locks {}
         foreach f $grid { lappend g [expr {$f/1e9}] [expr {int([locked [dict get $r [list $t $f]]])}]; lappend locks [locked [dict get $r [list $t $f]]] }
-        set s [dict create grid $g nrun [llength $grid] done 0]
+        set s [dict create grid $g nrun [llength $grid] done 0 cpu_s [tcl::mathop::+ {*}[lmap f $grid {dict get $r [list $t $f] cpu_s}]]]
         # locked grid point nearest the centre
         set best -1
         foreach f $grid l $locks i [lsearch -all $grid *] {
@@ -161,6 +312,7 @@ proc ilfd::bands {dut corners args} {
             lassign $k t e f
             set s [dict get $st $t]
             dict incr s nrun
+            dict set s cpu_s [expr {[dict get $s cpu_s] + [dict get $v cpu_s]}]
             if {[locked $v]} { dict set s ${e}_in $f; dict set s pull_$e [dict get $v pullin_ns] } else { dict set s ${e}_out $f }
             dict set st $t $s
         }

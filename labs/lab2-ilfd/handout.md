@@ -42,19 +42,25 @@ hot slow corner ran fast (`layout/NOTES-history.md`, "The bias diode at L = 0.18
 
 ## Benches (`benches/`)
 
-One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
+One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`; the deck writes the waveform and
+`ilfd_judge.tcl` reads the figures from it:
 
 - **free-running**: RF pins held at 0.8 V DC; output frequency and supply current at every PVT point.
-- **lock**: RF 1 V peak differential at 0.8 V DC (as in Lab 1).  Locked when the mean output
-  period over the last 20 cycles is 8/fin within 0.1 % **and** the output phase against the
-  input grid drifts less than 20° over those cycles **and** ≥ 60 cycles ran.  A ratio test alone
-  is wrong: the ring also locks to /16 or beats near /7../9 with the right mean period over a
-  short window.  The run is 800/fin long (100 output cycles) (≥ 400 ns); the pull-in time (last crossing more than
-  10° from its final phase) is measured, and a run whose pull-in reaches into the judged
-  cycles is not a lock (`run_margin_ns`).
-- **phase spacing**: at lock (2.0 GHz), the differential crossings of the 8 phases against
-  45° steps, worst over two cycles, in % of the output period; plus a fixed-seed mismatch Monte
-  Carlo (`tt_mm`, `setseed`, `mc_source`).
+- **swept injection** (the lock rows): RF 1 V peak differential at 0.8 V DC (as in Lab 1), its
+  frequency swept down from 3.4 to 1.0 GHz at 2 GHz/µs in one run.  For every window of 20
+  output cycles the judge asks whether the input advanced 8 cycles per output cycle (within
+  0.1 %) **and** the output's phase against the input stayed within 20°: the band is the run of
+  locked windows around 2.0 GHz — its upper edge where the ring acquires lock, its lower edge
+  where it loses it.  A ratio test alone is wrong: the ring also locks to /16 or beats near
+  /7../9 with the right mean period over a short window.
+- **phase spacing**: where the sweep passes 2.0 GHz (the band's centre), the differential
+  crossings of the 8 phases against the input's own phase (45° of output per input cycle),
+  worst over two cycles, in % of the output period; plus a fixed-seed mismatch Monte Carlo
+  (`tt_mm`, `setseed`, `mc_source`) at a fixed 2.0 GHz.
+- **fixed-frequency lock** (the Monte Carlo, and the check of the sweep): the same deck at one
+  frequency for 800 input cycles (≥ 400 ns), locked by the same rules over its last 20 cycles,
+  with ≥ 60 % of its output cycles run and its pull-in (last crossing more than 10° from its
+  final phase) before them.  `benches/README.md` shows how the sweep is held against it.
 - **load**: every phase drives the Lab 3 prescaler's input as kit devices (`phaseload.spice`, also the Lab 1 delay bench's load: two
   replicas of its CML-to-CMOS converter, one per role of the tap, plus its extracted input
   wiring: 24.8 fF per tap against 24 fF measured on the extracted prescaler); the schematic DUT
@@ -76,13 +82,13 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`:
 | `ilfd_area` | layout bounding box | ≤ 0.02 mm² |
 | `ilfd_drc_magic`, `ilfd_drc_klayout`, `ilfd_lvs`, `ilfd_layout_check` | layout sign-off (see `layout/README.md`) | 0 / 0 / match / match |
 
-Schematic figures print beside the extracted ones as `INFO` lines.  Short form:
-lock checked at 1.6/2.0/2.4 GHz at tt (`-fins` picks other points inside 1.6–2.4 GHz: the row
-is then judged over the checked points' span, and its conditions name them; with
-`IVDL_CORNERS=typical` no free-running run) and at 1.8/2.0/2.2 GHz at the four bounding PVT
-points (ss/1.62 V/125 °C, ff/1.98 V/−40 °C, sf/1.62 V/125 °C, fs/1.98 V/−40 °C), schematic
-at tt only, MC 2 seeds.  Full form (`make`): both lock edges by bisection (20 MHz) at tt and
-all 16 points (extracted), schematic at tt and the four bounding points, MC 8 seeds.
+Schematic figures print beside the extracted ones as `INFO` lines.  Short form: the sweep
+at tt and at the two extremes of speed (ss/1.62 V/125 °C, ff/1.98 V/−40 °C), RC-extracted;
+schematic at tt; MC 2 seeds.  `-fins` also judges the tt lock row at chosen points inside
+1.6–2.4 GHz, read from the same sweep (the row's conditions name them).  `IVDL_CORNERS=typical`:
+tt only, no free-running run, MC 1 seed.  Full form (`make`): the sweep at tt and all 16 points
+(extracted), schematic at tt and the four bounding points (sf/1.62 V/125 °C and fs/1.98 V/−40 °C
+added), MC 8 seeds.
 
 ## State of the reference
 

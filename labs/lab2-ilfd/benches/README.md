@@ -1,0 +1,69 @@
+# Lab 2 benches
+
+| file | what |
+|---|---|
+| `ilfd_lock.spice` | the one deck: the ILFD (schematic or RC-extracted) with its load, RF at one frequency, at DC, or swept; writes the waveform |
+| `ilfd_judge.tcl` | the figures from the waveform: lock, pull-in, phase spacing, current; the swept band |
+| `ilfd_bench.tcl` | jobs and runs on the lib's pool; bench settings; the sweep; the check against the fine bench; bisection |
+| `phaseload.spice` | the load every phase drives: the Lab 3 prescaler's input as kit devices |
+
+## Bench settings
+
+`ilfd::settings` holds two: **fine** (KLU off: ngspice's default Sparse solver, 20 ps max step,
+800 input cycles and at least 400 ns), the lock bench as first written, kept as the reference;
+and **fast** (KLU, the rest the same), which the graders use.  The swept-injection bench
+(`ilfd::sweep`) runs under the fast settings.
+
+## What a lock answer cost (issue 16)
+
+One fixed-frequency transient of the RC-extracted reference array (118 transistors, 1101 R,
+840 C; plus 152 transistors of the eight `phaseload`s), tt, measured with ngspice's `rusage`
+on the deck as first written (the judge in ngspice's control language):
+
+| point | CPU | simulated | timepoints | Newton iterations | of which |
+|---|---|---|---|---|---|
+| 2.0 GHz (locked) | 254 s | 400 ns | 20008 | 80719 | 167 s transient (88 s matrix factor, 55 s device load), ~80 s the control-language loop over the timepoints, 5 s loading |
+| 3.2 GHz (edge) | 264 s | 400 ns | 20008 | | |
+
+A lock range at one PVT point took the graders' bisection: a 9-point grid over 1.0–3.4 GHz
+(runs of 800 input cycles: up to 800 ns), then each edge halved to 20 MHz: 17 such runs.
+
+## The levers, side by side
+
+Measured with `tools/ilfd_bench_study.tcl` (one run per core, one ngspice thread each; CPU is
+each run's wall time):
+
+- **the judge in Tcl**: the deck writes the waveform (`wrdata`) and `ilfd_judge.tcl` reads the
+  figures; the control-language loop (a third of the CPU) is gone.  Same figures: at tt/2.0 GHz
+  per_err −1.21e-5 % and drift 0.00087° from both judges; phase spacing 0.0950 vs 0.0950 %.
+- **KLU**: the same timepoints and iterations, the factor time 5.0 s instead of 23.8 s per
+  100 ns (`option klu` vs Sparse, tt, 20 ps); verdicts, pull-in and phase spacing equal to the
+  fine bench's at all eight points of the edge study (1.96–1.99 and 3.21–3.24 GHz).
+- **max step**: not relaxed.  At 40 ps the lock edges move by 10–20 MHz (3.22 GHz locks at
+  20 ps, not at 40 ps; 1.97 GHz the other way) and the phase spacing at 3.2 GHz reads 0.73 %
+  against 0.40 %; at 60 ps 3.2 GHz no longer locks.  20 ps stays.
+- **swept injection**: one run per point gives both edges.  Rates 1, 2 and 4 GHz/µs were run
+  up and down (`-sweep`); at 2 GHz/µs the edges read up and down agree within 15 MHz and both
+  fall within 20 MHz of the fine bench's; the phase spacing, read against the input's own phase
+  (a fixed T/8 grid reads the chirp: +0.15 % at 2 GHz/µs), is within 0.01 % of the fine bench's
+  at 2.0 GHz.  The grader sweeps **down** from 3.4 GHz: the upper edge is read as the ring
+  acquires lock, the lower as it loses it, and at 2.0 GHz the ring has been locked since the
+  upper edge (read up, 2.0 GHz lay 8 MHz above acquisition at tt).
+- **netlist reduction**: not needed once KLU is on: device evaluation, not the 1101 R, is most of
+  a timepoint.
+
+## The ratio
+
+STUDY-RATIO
+
+## The check against the fine bench
+
+`ilfd::compare` (run by `make`: `tools/ilfd_bench_study.tcl -compare` at tt and the four bounding
+PVT points, 1.8/2.0/2.2 GHz) runs the sweep, then the fine bench at those frequencies and at
+each swept edge ± 20 MHz (an edge more than 20 MHz from the fine bench's shows as a verdict that
+differs), and the fast bench at the same frequencies; `ilfd::disagreements` lists every verdict
+that differs and every phase spacing more than 0.1 % of the period apart.  CI runs the subset
+it affords (`tests/test_lab2.tcl`: the lower edge at tt, ± 20 MHz, on the sweep the reference's
+grade ran), and a test feeds the check made-up results that must be reported.
+
+COMPARE-RESULT
