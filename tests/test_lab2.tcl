@@ -55,6 +55,7 @@ test "lab2 judge: a swept input locks the ring from 1.5 to 2.5 GHz (off it the r
     # input 1.0 GHz, ramped at 2 GHz/us from 40 ns; the output follows FIN(t)/8 inside the band
     # (phase continuous), 200 MHz outside it, FIN(t)/7 where FALSE is set
     set sweep [dict create fin 1.0e9 frate 2e15 tsw 40e-9 win 20]
+    set swept_of {}
     foreach false {0 1} {
         set dt 20e-12; set p 0.0; set w [dict create t {} v1 {} v2 {} v3 {} v4 {} i {} vbp {}]
         for {set n 0} {$n * $dt <= 1040e-9} {incr n} {
@@ -64,17 +65,19 @@ test "lab2 judge: a swept input locks the ring from 1.5 to 2.5 GHz (off it the r
             set p [expr {$p + $fo * $dt}]
             dict lappend w t $t; dict lappend w v1 [expr {sin(2*acos(-1)*$p)}]
         }
-        set r($false) [ilfd::judge_sweep $w $sweep]
+        dict set swept_of $false [ilfd::judge_sweep $w $sweep]
     }
-    lassign [lindex [dict get $r(0) spans] 0] a b
-    expr {[llength [dict get $r(0) spans]] == 1 && abs($a - 1.5e9) < 20e6 && abs($b - 2.5e9) < 20e6
-          && [dict get $r(1) spans] eq {}
-          && [ilfd::swept_band [dict get $r(0) spans] 2.0e9] eq [list [expr {round($a/1e6)/1e3}] [expr {round($b/1e6)/1e3}]]}
+    set spans [dict get $swept_of 0 spans]
+    lassign [lindex $spans 0] a b
+    expr {[llength $spans] == 1 && abs($a - 1.5e9) < 20e6 && abs($b - 2.5e9) < 20e6
+          && [dict get $swept_of 1 spans] eq {}
+          && [ilfd::swept_band $spans 2.0e9] eq [list [expr {round($a/1e6)/1e3}] [expr {round($b/1e6)/1e3}]]}
 }
 test "lab2 bench check: the fine bench's verdicts at the swept edges +- 20 MHz and the phase spacing of the sweep and the fast bench are held; a band 30 MHz off, a fast verdict, a phase 0.2 % apart is reported" {
     # the fine bench locks from 1.985 to 3.225 GHz (phase 0.30 %)
     proc fine_at {f} { dict create lock [expr {$f >= 1.985e9 && $f <= 3.225e9}] phase_err_pct 0.30 }
     set fins [lmap f {1.8e9 2.0e9 2.2e9} {ilfd::hz $f}]
+    set said {}
     foreach {case band sweepph fastph fastlock} {good {1.992 3.235} 0.32 0.35 1  off {2.015 3.235} 0.32 0.35 1
                                                  ph {1.992 3.235} 0.32 0.50 1  sweepph {1.992 3.235} 0.10 0.35 1
                                                  verdict {1.992 3.235} 0.32 0.35 0} {
@@ -85,12 +88,12 @@ test "lab2 bench check: the fine bench's verdicts at the swept edges +- 20 MHz a
             dict set at $f [dict create lock $l phase_err_pct [expr {$l ? $sweepph : 100}]]
             dict set fast [list tt $f] [dict create lock [expr {$f == 2000000000 ? $fastlock : [ilfd::locked [fine_at $f]]}] phase_err_pct $fastph]
         }
-        set d($case) [ilfd::disagreements $fine $fast [dict create tt [dict create band $band at $at]]]
+        dict set said $case [ilfd::disagreements $fine $fast [dict create tt [dict create band $band at $at]]]
     }
-    expr {$d(good) eq {} && [regexp {1.995 GHz: the fine bench locks, the swept band 2.015 3.235 says unlocked} $d(off)]
-          && [llength $d(ph)] == 2 && [regexp {2.000 GHz: phase error 0.500 % \(fast\) vs 0.300 %} $d(ph)]
-          && [llength $d(sweepph)] == 2 && [regexp {2.200 GHz: phase error 0.100 % \(sweep\) vs 0.300 %} $d(sweepph)]
-          && [llength $d(verdict)] == 1 && [regexp {2.000 GHz: the fine bench locks, the fast one does not} $d(verdict)]}
+    expr {[dict get $said good] eq {} && [regexp {1.995 GHz: the fine bench locks, the swept band 2.015 3.235 says unlocked} [dict get $said off]]
+          && [llength [dict get $said ph]] == 2 && [regexp {2.000 GHz: phase error 0.500 % \(fast\) vs 0.300 %} [dict get $said ph]]
+          && [llength [dict get $said sweepph]] == 2 && [regexp {2.200 GHz: phase error 0.100 % \(sweep\) vs 0.300 %} [dict get $said sweepph]]
+          && [llength [dict get $said verdict]] == 1 && [regexp {2.000 GHz: the fine bench locks, the fast one does not} [dict get $said verdict]]}
 }
 
 # CI grades the reference in the short form: the swept-injection bench at tt (both lock edges)

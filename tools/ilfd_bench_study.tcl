@@ -40,12 +40,13 @@ set dut [dict create files [list [file normalize $net]] cw 0]
 set ::ilfd::area [file join study bench $o(name)]
 set ::ilfd::timeout 6000
 
-if {$o(compare)} {
-    set cs {}
-    foreach {p v t} $o(points) { lappend cs [ivdl::corner $p $v $t] }
-    set r [ilfd::compare $dut $cs [lmap f $o(fins) {expr {$f*1e9}}] -progress 1]
-    dict for {t b} [dict get $r bands] {
-        puts [format "band  %-16s %.3f-%.3f GHz (%s)  %6.1f s" $t {*}$b [ilfd::sweep_text] [dict get $r sweeps $t cpu_s]]
+proc report_compare {r} {
+    dict for {t x} [dict get $r swept] {
+        puts [format "sweep %-16s band %.3f-%.3f GHz (%s)%s" $t {*}[dict get $x band] [ilfd::sweep_text] \
+                  [expr {[dict exists $r sweeps $t cpu_s] ? [format "  %6.1f s" [dict get $r sweeps $t cpu_s]] : ""}]]
+        dict for {f a} [dict get $x at] {
+            puts [format "sweep %-16s %.3f GHz lock %d ph %.3f %%" $t [expr {$f/1e9}] [dict get $a lock] [dict get $a phase_err_pct]]
+        }
     }
     foreach b {fine fast} {
         dict for {k x} [dict get $r $b] {
@@ -53,6 +54,12 @@ if {$o(compare)} {
                       [dict get $x lock] [dict get $x pullin_ns] [dict get $x phase_err_pct] [dict get $x cpu_s]]
         }
     }
+}
+if {$o(compare)} {
+    set cs {}
+    foreach {p v t} $o(points) { lappend cs [ivdl::corner $p $v $t] }
+    set r [ilfd::compare $dut $cs [lmap f $o(fins) {expr {$f*1e9}}] -progress 1]
+    report_compare $r
     foreach d [dict get $r disagreements] { puts "DISAGREE $d" }
     puts "compare: [llength [dict get $r disagreements]] disagreements"
     exit [expr {[llength [dict get $r disagreements]] > 0}]

@@ -82,13 +82,13 @@ time of each stage, and ends with the summed `N passed, N failed`.  CI runs
 it on 2 cores within 60 minutes, so the short forms below sample fewer points
 than `make` (which grades every reference in its full form):
 
-- Lab 2: the RC-extracted array costs ~3.5-6 CPU-min per lock transient (400-500 ns).
-  CI grades the reference and the known-bad case at tt (`IVDL_CORNERS=typical`), the
-  lock checked at the case's point (`-fins 2.2`, where the reference locks), so the case
-  is told from the reference at the same point; the PVT rows are not run in CI
-  (`ilfd_common_band` is on the open list: not measured in CI, and its 16-point figure
-  from `tools/ilfd_sizing_study.tcl -points pvt16`).  `make` bisects both edges at
-  every point (full form).
+- Lab 2: one swept-injection run per PVT point gives both lock edges and the phase spacing
+  at 2.0 GHz (`labs/lab2-ilfd/benches/README.md`: the bench and its cost against the fixed-
+  frequency bisection it replaced).  CI grades the reference at tt and the two extremes of
+  speed, RC-extracted, and the known-bad case at tt, both read at 2.2 GHz (`-fins 2.2`, where
+  the reference locks), and holds the sweep against the fine fixed-frequency bench at tt's
+  lower edge ± 20 MHz.  `make` sweeps all 16 points and checks both edges and 1.8/2.0/2.2 GHz
+  at the four bounding points against the fine bench.
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
   the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt, each
   with only the MC points that show its fault.  The reference layout run
