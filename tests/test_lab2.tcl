@@ -54,7 +54,8 @@ test "lab2 judge: a ring locked at FIN/8 locks with its phases 45 deg apart; at 
 test "lab2 judge: a swept input locks the ring from 1.5 to 2.5 GHz (off it the ring runs free): the span is read within 20 MHz; a /7 false lock is no lock" {
     # input 1.0 GHz, ramped at 2 GHz/us from 40 ns; the output follows FIN(t)/8 inside the band
     # (phase continuous), 200 MHz outside it, FIN(t)/7 where FALSE is set
-    set sweep [dict create fin 1.0e9 frate 2e15 tsw 40e-9 win 20]
+    # read at one frequency: the key is the frequency as given
+    set sweep [dict create fin 1.0e9 frate 2e15 tsw 40e-9 win 20 at 2.0e9]
     set swept_of {}
     foreach false {0 1} {
         set dt 20e-12; set p 0.0; set w [dict create t {} v1 {} v2 {} v3 {} v4 {} i {} vbp {}]
@@ -63,14 +64,17 @@ test "lab2 judge: a swept input locks the ring from 1.5 to 2.5 GHz (off it the r
             set f [expr {1.0e9 + 2e15 * max($t - 40e-9, 0)}]
             set fo [expr {$f >= 1.5e9 && $f <= 2.5e9 ? $f / ($false ? 7.0 : 8.0) : 200e6}]
             set p [expr {$p + $fo * $dt}]
-            dict lappend w t $t; dict lappend w v1 [expr {sin(2*acos(-1)*$p)}]
+            dict lappend w t $t; dict lappend w i -1.5e-3; dict lappend w vbp 0.55
+            foreach k {1 2 3 4} { dict lappend w v$k [expr {sin(2*acos(-1) * ($p - ($k-1)/8.0))}] }
         }
         dict set swept_of $false [ilfd::judge_sweep $w $sweep]
     }
     set spans [dict get $swept_of 0 spans]
     lassign [lindex $spans 0] a b
     expr {[llength $spans] == 1 && abs($a - 1.5e9) < 20e6 && abs($b - 2.5e9) < 20e6
-          && [dict get $swept_of 1 spans] eq {}
+          && [dict get $swept_of 1 spans] eq {} && [dict get $swept_of 0 at 2.0e9 lock] == 1
+          && abs([dict get $swept_of 0 at 2.0e9 fin] - 2.0e9) < 5e6 && [dict get $swept_of 0 at 2.0e9 phase_err_pct] < 0.05
+          && abs([dict get $swept_of 0 at 2.0e9 idd_ma] - 1.5) < 1e-9 && [dict get $swept_of 1 at 2.0e9 lock] == 0
           && [ilfd::swept_band $spans 2.0e9] eq [list [expr {round($a/1e6)/1e3}] [expr {round($b/1e6)/1e3}]]}
 }
 test "lab2 bench check: the fine bench's verdicts at the swept edges +- 20 MHz and the phase spacing of the sweep and the fast bench are held; a band 30 MHz off, a fast verdict, a phase 0.2 % apart is reported" {

@@ -56,18 +56,21 @@ proc ilfd::cross_after {t v td dir} {
     return ""
 }
 
-# time-weighted mean, max and min of V over [FROM, TO] (trapezoids between timepoints)
+# time-weighted mean, max and min of V over the timepoints in [FROM, TO] (trapezoids)
 proc ilfd::stats {t v from to} {
     set s 0.0; set mx -1e30; set mn 1e30
-    set tp ""; set vp ""
+    set tp ""; set vp ""; set t0 ""
     foreach tc $t vc $v {
         if {$tc >= $from && $tc <= $to} {
+            if {$t0 eq ""} { set t0 $tc }
             if {$tp ne "" && $tp >= $from} { set s [expr {$s + 0.5 * ($vc + $vp) * ($tc - $tp)}] }
             set mx [expr {max($mx, $vc)}]; set mn [expr {min($mn, $vc)}]
+            set t1 $tc
         }
         set tp $tc; set vp $vc
     }
-    return [list [expr {$s / ($to - $from)}] $mx $mn]
+    if {$t0 eq "" || $t1 <= $t0} { error "no timepoints in [format %.3g $from]-[format %.3g $to] s" }
+    return [list [expr {$s / ($t1 - $t0)}] $mx $mn]
 }
 
 # The fixed-frequency figures (the rules of the Lab 2 handout):
@@ -191,7 +194,10 @@ proc ilfd::judge_sweep {w sweep} {
         }
     }
     set at {}
-    foreach F [expr {[dict exists $sweep at] ? [dict get $sweep at] : {}}] {
+    # (not through expr: a lone frequency would come back as a double, 2000000000.0)
+    set fs {}
+    if {[dict exists $sweep at]} { set fs [dict get $sweep at] }
+    foreach F $fs {
         set j -1; set bd 1e99
         foreach x [lrange $f 0 end-3] i [lsearch -all [lrange $f 0 end-3] *] {
             if {abs($x - $F) < $bd} { set bd [expr {abs($x - $F)}]; set j $i }

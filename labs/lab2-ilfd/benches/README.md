@@ -66,4 +66,17 @@ that differs and every phase spacing more than 0.1 % of the period apart.  CI ru
 it affords (`tests/test_lab2.tcl`: the lower edge at tt, ± 20 MHz, on the sweep the reference's
 grade ran), and a test feeds the check made-up results that must be reported.
 
-COMPARE-RESULT
+Result on the reference array (2026-12-17, `tools/ilfd_bench_study.tcl -compare -points "tt 1.8
+27 ss 1.62 125 ff 1.98 -40 sf 1.62 125 fs 1.98 -40" -fins "1.8 2.0 2.2"`): **0 disagreements**
+over 33 fine runs and 15 fast runs.
+
+| point | swept band (GHz) | fine, 20 MHz outside / inside each edge | fine at 1.8 / 2.0 / 2.2 GHz | phase at 2.0 GHz, sweep / fine |
+|---|---|---|---|---|
+| tt/1.8 V/27 °C | 1.978–3.236 | 1.958 no, 1.998 lock; 3.216 lock, 3.256 no | no / lock / lock | 0.125 / 0.119 % |
+| ss/1.62 V/125 °C | 2.442–3.027 | 2.422 no, 2.462 lock; 3.007 lock, 3.047 no | no / no / no | — |
+| ff/1.98 V/−40 °C | 1.955–3.400 (sweep's top) | 1.935 no, 1.975 lock | no / lock / lock | 0.098 / 0.092 % |
+| sf/1.62 V/125 °C | 2.278–3.295 | 2.258 no, 2.298 lock; 3.275 lock, 3.315 no | no / no / no | — |
+| fs/1.98 V/−40 °C | 1.734–3.124 | 1.714 no, 1.754 lock; 3.104 lock, 3.144 no | lock / lock / lock | 0.066 / 0.069 % |
+
+The fast bench (KLU) gave the fine bench's verdict at all 15 points and its phase spacing to
+0.001 %.
