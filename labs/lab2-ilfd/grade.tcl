@@ -125,13 +125,11 @@ if {$rc_spice ne ""} { lappend duts rc [dict create files [list $rc_spice] cw 0]
 proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + [format %.0f [expr {$::sch_cw*1e15}]] fF/phase parasitic estimate"} }
 set tt [ivdl::corners typical]
 set ttag [ilfd::tag [lindex $tt 0]]
-# PVT points per view: the RC-extracted array is signed off at every point (full: 16; short: the
-# two extremes of speed, `ivdl::corners three`); the schematic is reported beside it (full: the
-# four bounding points, short: tt only).  IVDL_CORNERS=typical (known-bad cases): tt only.
+# PVT points: the RC-extracted array is signed off at every point (full: 16; short: the two
+# extremes of speed, `ivdl::corners three`); the schematic is reported beside it at tt.
+# IVDL_CORNERS=typical (known-bad cases): tt only, and no schematic run but the MC.
 set only_tt [expr {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"}]
-set pvt_of [dict create rc [expr {$full ? [ivdl::corners pvt16] : [lrange [ivdl::corners three] 1 end]}] \
-                sch [expr {$full ? [ivdl::corners pvt_short] : {}}]]
-if {$only_tt} { dict set pvt_of rc {}; dict set pvt_of sch {} }
+set pvt_of [dict create rc [expr {$only_tt ? {} : ($full ? [ivdl::corners pvt16] : [lrange [ivdl::corners three] 1 end])}] sch {}]
 # phase spacing is a 2.0 GHz figure (the band's centre), at tt and the extremes of the form
 set fin_ph 2.0e9
 set ph_pts [expr {$only_tt ? $tt : ($full ? [ivdl::corners five] : [ivdl::corners three])}]
@@ -216,7 +214,7 @@ foreach {kind dut} $duts {
     # lock range at tt: the swept band
     set sw [got $kind sweep $ttag]
     lockrow $kind ilfd_lock_range [dict get $bands $ttag] "$ttag, $v, swept" \
-        "[ilfd::sweep_text]; locked [ilfd::spans_text [dict get $sw spans]]"
+        "[ilfd::sweep_text]; locked [ilfd::spans_text [dict get $sw spans]][ilfd::band_ends [dict get $bands $ttag]]"
     # -fins: the row judged over the span of the points checked (read from the sweep)
     if {[llength $tfins]} {
         lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
@@ -227,7 +225,7 @@ foreach {kind dut} $duts {
             "$ttag, $v, checked at [ghz $tfins] GHz" "[locked_list $fixed $ttag $tfins] ([ilfd::sweep_text])" $span
     }
     # common band over the PVT points
-    set pvt [expr {$kind eq "rc" || $full ? [dict get $pvt_of $kind] : {}}]
+    set pvt [dict get $pvt_of $kind]
     if {![llength $pvt]} {
         if {$kind eq "rc"} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run (IVDL_CORNERS=typical)" $v }
         continue

@@ -1,10 +1,13 @@
-# ilfd_bench.tcl -- Lab 2 bench driver (sourced by grade.tcl and the study scripts).
+# ilfd_bench.tcl -- Lab 2 bench driver (sourced by grade.tcl, the tests and the study tools).
 # Builds ilfd_lock.spice jobs for a DUT (schematic: leaf + bias + array files; extracted: one
-# netlist) and finds lock edges at many PVT points at once (lockstep bisection on the lib's
-# job pool, so 16 corners keep every core busy).
-#   ilfd::job NAME CORNER VDD TEMP FIN ARF DUT ?KEY VAL ...?      -> job dict
-#   ilfd::points DUT CORNERS FINS ?KEY VAL ...?                   -> dict corner-name -> fin -> results
-#   ilfd::bands DUT CORNERS -lo -hi -grid N -tol HZ -centre HZ    -> dict corner-name -> band dict
+# netlist), runs them on the lib's job pool and judges each waveform (ilfd_judge.tcl).
+#   ilfd::job NAME CORNER VDD TEMP FIN ARF DUT ?KEY VAL ...?        fixed frequency (ARF 0: free-running)
+#   ilfd::sweep_job NAME CORNER VDD TEMP FROM TO RATE SETTLE DUT ?AT?   swept injection
+#   ilfd::run BATCH ?-progress 1?                 {key job ...} -> dict key -> figures
+#   ilfd::swept_band SPANS CENTRE                 the locked band of a sweep, GHz
+#   ilfd::compare DUT CORNERS FINS                the sweep held against the fine bench
+#   ilfd::points / freerun / bands                fixed-frequency runs at many points; the
+#                                                 edges by bisection (the bench first used)
 # DUT: dict with `files` (list of netlists to .include, in order) and `cw` (F, bench wiring
 # estimate per phase node: >0 for a schematic DUT; for an RC-extracted one 0, or the extra
 # tap load of tools/ilfd_sizing_study.tcl -tapc, a proxy for the whole divider's top wiring).
@@ -24,8 +27,9 @@ namespace eval ilfd {
     # the swept-injection bench (Hz, Hz, Hz/s, ns): one run per point, down through the band,
     # gives both lock edges (the upper one as the ring acquires lock, the lower one as it
     # loses it) and, at 2.0 GHz, phase spacing on a ring locked since the upper edge.  The
-    # rate and the direction: benches/README.md (the side-by-side study).
-    variable sweep {from 3.4e9 to 1.0e9 rate 2e15 settle 40}
+    # rate and the direction: benches/README.md (the side-by-side study).  3.4-1.4 GHz holds
+    # the rows' bands (1.6-2.4 GHz) with margin; an edge beyond it reads as the sweep's end.
+    variable sweep {from 3.4e9 to 1.4e9 rate 2e15 settle 40}
 }
 source [file join $ilfd::here ilfd_judge.tcl]
 
@@ -37,10 +41,10 @@ proc ilfd::includes {files} {
 
 proc ilfd::setting {key} { variable settings; variable bench; dict get $settings $bench $key }
 
-# run length (ns): long enough for pull-in near the edges; free-running (ARF = 0): 250 ns
-# leaves >= 22 judged cycles down to ~90 MHz
+# run length (ns): long enough for pull-in near the edges; free-running (ARF = 0): 150 ns
+# leaves >= 22 judged cycles down to ~150 MHz (a ring that slow is far from the band)
 proc ilfd::tstop_ns {fin arf} {
-    if {$arf == 0} { return 250 }
+    if {$arf == 0} { return 150 }
     return [format %.0f [expr {max([setting min_ns], [setting cycles] / $fin * 1e9)}]]
 }
 
@@ -117,6 +121,17 @@ proc ilfd::swept_band {spans centre} {
     }
     if {![llength $best]} { return {0 0} }
     lmap f $best { expr {round($f / 1e6) / 1e3} }
+}
+# "" or a note that an edge of BAND (GHz) is the sweep's end, not the ring's
+proc ilfd::band_ends {band} {
+    variable sweep
+    set n {}
+    foreach e $band {
+        foreach end [list [dict get $sweep from] [dict get $sweep to]] {
+            if {$e > 0 && abs($e * 1e9 - $end) < 2e6} { lappend n [format "locked at the sweep's end, %.1f GHz" [expr {$end/1e9}]] }
+        }
+    }
+    expr {[llength $n] ? "; [join $n {; }]" : ""}
 }
 proc ilfd::spans_text {spans} {
     if {![llength $spans]} { return "nowhere" }

@@ -47,7 +47,8 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`; the deck writes the wav
 
 - **free-running**: RF pins held at 0.8 V DC; output frequency and supply current at every PVT point.
 - **swept injection** (the lock rows): RF 1 V peak differential at 0.8 V DC (as in Lab 1), its
-  frequency swept down from 3.4 to 1.0 GHz at 2 GHz/µs in one run.  For every window of 20
+  frequency swept down from 3.4 to 1.4 GHz at 2 GHz/µs in one run (an edge beyond reads as the
+  sweep's end, and the row's note says so).  For every window of 20
   output cycles the judge asks whether the input advanced 8 cycles per output cycle (within
   0.1 %) **and** the output's phase against the input stayed within 20°: the band is the run of
   locked windows around 2.0 GHz — its upper edge where the ring acquires lock, its lower edge
@@ -86,9 +87,9 @@ Schematic figures print beside the extracted ones as `INFO` lines.  Short form: 
 at tt and at the two extremes of speed (ss/1.62 V/125 °C, ff/1.98 V/−40 °C), RC-extracted;
 schematic at tt; MC 2 seeds.  `-fins` also judges the tt lock row at chosen points inside
 1.6–2.4 GHz, read from the same sweep (the row's conditions name them).  `IVDL_CORNERS=typical`:
-tt only, no free-running run, MC 1 seed.  Full form (`make`): the sweep at tt and all 16 points
-(extracted), schematic at tt and the four bounding points (sf/1.62 V/125 °C and fs/1.98 V/−40 °C
-added), MC 8 seeds.
+tt only, no free-running run, no schematic run, MC 1 seed.  Full form (`make`): the sweep at tt
+and all 16 points (extracted), phase spacing at tt and the four bounding points (sf/1.62 V/125 °C
+and fs/1.98 V/−40 °C added), schematic at tt, MC 8 seeds.
 
 ## State of the reference
 
