@@ -39,22 +39,22 @@ set ::ivdl_open_rows {
      evidence "labs/lab1-delaycell/benches/delaycell_offset_mc.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
     {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, swept" measured {1.978 3.236} source test
      reason "with each capacitance counted once (issue 14) the extracted array runs fast: the band sits above 1.6-2.4 GHz; the ring needs re-centring"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.0 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
     {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, + 9.2 fF per tap (the whole divider's top wiring, grounded proxy), checked at 1.6-3.2 GHz in 0.2 GHz steps" measured {1.8 2.6} source tool
      reason "the phase bus of the assembled divider (divider_flow.tcl: at most 9.2 fF effective per tap more than the array and the prescaler alone) slows the array: no lock at 1.6 GHz"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice: IVDL_JOBS=2 tclsh tools/ilfd_sizing_study.tcl ref_tapc -tapc 9.2 -fins {1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0 3.2}"}
     {id ilfd_common_band cond "2 PVT points, RC-extracted, swept" measured {2.442 3.027} source test
      reason "hot and slow the band lies higher (ss/1.62 V/125 C locks at 2.442-3.027 GHz; ff/1.98 V/-40 C at 1.955-3.4): the bias does not hold the ring's frequency over PVT"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.0 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
-    {id ilfd_common_band cond "16 PVT points, RC-extracted, swept" measured {0 0} source make
-     reason "the bands of the 16 points do not overlap 1.8-2.2 GHz: hot they lie higher, at 1.62 V/-40 C lower (figures per point: make's INFO line)"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.0 GHz at 2 GHz/us at all 16 points: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
+    {id ilfd_common_band cond "16 PVT points, RC-extracted, swept" measured {2.46 2.683} source make
+     reason "the 16 bands overlap only at 2.46-2.683 GHz: hot they lie higher (ss/1.98 V/125 C from 2.460 GHz), at 1.62 V/-40 C lower (fs up to 2.683 GHz); the bias does not hold the ring's frequency over PVT (per point: make's INFO line)"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us at all 16 points: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
     {id ilfd_phase_error cond "ss_1.62V_125C RC-extracted" measured 100 source test
      reason "the array does not lock at 2.0 GHz there (its band is 2.442-3.027 GHz), and the phase spacing is judged on a locked ring only"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.0 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
     {id ilfd_phase_error cond "sf_1.62V_125C RC-extracted" measured 100 source make
      reason "as at ss: no lock at 2.0 GHz at 1.62 V/125 C (band 2.278-3.295 GHz), so no locked ring to measure the spacing on"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.0 GHz at 2 GHz/us at all 16 points: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us at all 16 points: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
     {id prescaler_timing_margin cond "extracted RC ss_1.62V_125C MC=1" measured -0.082 source make
      reason "the RC-extracted mux select path is slow at ss/1.62 V/125 C: at 2.4 GHz the select edge falls inside the window where the phases differ"
      evidence "labs/lab3-prescaler/benches/prescaler_ratio.spice on the extracted layout: IVDL_FORM=full tclsh labs/lab3-prescaler/layout_flow.tcl -bench full (make)"}

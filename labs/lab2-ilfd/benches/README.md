@@ -48,7 +48,10 @@ each run's wall time):
   (a fixed T/8 grid reads the chirp: +0.15 % at 2 GHz/µs), is within 0.01 % of the fine bench's
   at 2.0 GHz.  The grader sweeps **down** from 3.4 GHz: the upper edge is read as the ring
   acquires lock, the lower as it loses it, and at 2.0 GHz the ring has been locked since the
-  upper edge (read up, 2.0 GHz lay 8 MHz above acquisition at tt).
+  upper edge (read up, 2.0 GHz lay 8 MHz above acquisition at tt).  It ends at 1.4 GHz: every
+  edge of the reference's 16 points lies inside 3.4–1.4 GHz but the four upper edges at the
+  sweep's start, and the rows need 1.6–2.4 GHz; an edge beyond reads as the sweep's end and the
+  row's note says so.
 - **netlist reduction**: not needed once KLU is on: device evaluation, not the 1101 R, is most of
   a timepoint.
 
