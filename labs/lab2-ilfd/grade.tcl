@@ -189,6 +189,8 @@ proc got {args} { dict get $::res $args }
 
 set phase {}; set current {}
 foreach {kind dut} $duts {
+    # (IVDL_CORNERS=typical: no schematic run but the MC)
+    if {![llength [points_of $kind]]} continue
     set v [view $kind]
     set bands {}
     foreach c [points_of $kind] {
