@@ -9,7 +9,7 @@
 
 ## Bench settings
 
-`ilfd::settings` holds two: **fine** (KLU off: ngspice's default Sparse solver, 20 ps max step,
+`ilfd::settings` holds two: **fine** (ngspice's default solver, Sparse; 20 ps max step;
 800 input cycles and at least 400 ns), the lock bench as first written, kept as the reference;
 and **fast** (KLU, the rest the same), which the graders use.  The swept-injection bench
 (`ilfd::sweep`) runs under the fast settings.
@@ -42,10 +42,18 @@ each run's wall time):
 - **max step**: not relaxed.  At 40 ps the lock edges move by 10–20 MHz (3.22 GHz locks at
   20 ps, not at 40 ps; 1.97 GHz the other way) and the phase spacing at 3.2 GHz reads 0.73 %
   against 0.40 %; at 60 ps 3.2 GHz no longer locks.  20 ps stays.
-- **swept injection**: one run per point gives both edges.  Rates 1, 2 and 4 GHz/µs were run
-  up and down (`-sweep`); at 2 GHz/µs the edges read up and down agree within 15 MHz and both
-  fall within 20 MHz of the fine bench's; the phase spacing, read against the input's own phase
-  (a fixed T/8 grid reads the chirp: +0.15 % at 2 GHz/µs), is within 0.01 % of the fine bench's
+- **swept injection**: one run per point gives both edges.  At tt (20 ps, KLU; the fine bench
+  locks at 1.99 GHz and not at 1.98, at 3.22 GHz and not at 3.23):
+
+  | rate | up: locked span | down: locked span | phase at 2.0 GHz, down (fine 0.119 %) |
+  |---|---|---|---|
+  | 2 GHz/µs | 1.9923–3.2352 | 3.2357–1.9776 | 0.125 % |
+  | 4 GHz/µs | 1.9784–3.2417 | 3.2354–1.9693 | 0.211 % |
+
+  At 4 GHz/µs the edge where the ring loses lock lags by up to 21 MHz and the phase spacing
+  reads 0.09 % high; 2 GHz/µs holds both within the check's 20 MHz and 0.1 %.  The phase
+  spacing is read against the input's own phase (a fixed T/8 grid reads the chirp: +0.15 % at
+  2 GHz/µs), within 0.01 % of the fine bench's
   at 2.0 GHz.  The grader sweeps **down** from 3.4 GHz: the upper edge is read as the ring
   acquires lock, the lower as it loses it, and at 2.0 GHz the ring has been locked since the
   upper edge (read up, 2.0 GHz lay 8 MHz above acquisition at tt).  It ends at 1.4 GHz: every
@@ -57,7 +65,31 @@ each run's wall time):
 
 ## The ratio
 
-STUDY-RATIO
+Measured side by side in one run (2026-12-17, tt, the reference array; the machine loaded
+with other runs throughout, so every run's wall time is inflated, both sides alike):
+`IVDL_JOBS=9 tclsh tools/ilfd_bench_study.tcl -name ratio -points "tt 1.8 27" -benches "fine
+fast" -fins 2.0 -sweep "1.4 3.4 2 40" -bisect`.
+
+| answer | fine bench (as first written, Tcl judge) | fast / swept | ratio |
+|---|---|---|---|
+| both lock edges of a PVT point (the rows' unit) | bisection, 17 runs: 12754 s; edges 1.9937–3.2125 GHz (last locked points of 18.75 MHz brackets) | one sweep down: 547 s; 1.978–3.236 GHz | **23.3** (up: 22.5) |
+| a lock verdict and phase spacing at 2.0 GHz | one run: 521 s, lock, 0.119 % | KLU: 216.5 s, lock, 0.119 %; or read in the sweep above: 0.125 % | 2.4 (free with the sweep) |
+
+The bisection's grid ran while the pool was most crowded; held at the 2.0 GHz run's rate
+(521 s per 400 ns) its 17 runs (7536 ns in all) cost 9816 s: 17.9 times one sweep.  The
+fine bench's upper edge, from finer fixed runs (the edge study: 3.22 GHz locks, 3.23 does
+not), lies 6–16 MHz below the sweep's 3.236; the bisection's 3.2125 is the locked end of its
+last bracket, up to 18.75 MHz below the edge by its own tolerance.
+
+## The full form (`make`)
+
+`IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference`: the layout flow, then
+44 runs on the pool, the sweeps first, one progress line per run (`ngspice N/44 ...`): 17
+RC-extracted sweeps and 17 free-running runs, the schematic's sweep and free-running run at
+tt, 8 MC runs.  Measured 2026-12-17: **15 min 57 s** on 6 cores (`taskset -c 2-7`,
+`IVDL_JOBS=6`, beside a CI run on the other two), 5403 CPU-s; a sweep 231–277 s.  (Before
+the sweep ended at 1.4 GHz and the schematic was run at tt only: 52 runs, 17 min 29 s on 8
+idle cores, 7975 CPU-s; the same again in a slower hour, 25 min 36 s, 11330 CPU-s.)
 
 ## The check against the fine bench
 
