@@ -110,16 +110,18 @@ Stage times on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` 
 clean clone, 2026-12-17, `nproc` 2 under the mask, one ngspice job per runner).  This
 machine's speed varies by 2x from hour to hour (the same Lab 1 reference test took 56.6 s
 in one run and 113.8 s in another), so the column gives the faster run of ca45fdc; the
-Lab 4 chain form was measured alone, and the Lab 5 stages come from the run of cb26508.
+Lab 4 chain form was measured alone, the Lab 5 stages come from the run of cb26508, and the
+Lab 2 stages from the run of ff7a08e (a slow hour: Lab 3 took 1596 s there, Lab 1 452 s;
+that run ended in 3200 s, runner B last).
 
 | stage | runner | 2 cores (s) | what dominates |
 |---|---|---|---|
 | test_lab1.tcl | A | 373 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
-| test_lab3.tcl | A | 1040 | the reference at 2.0 GHz x tt/ss/ff in series (664), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
+| test_lab2.tcl | A | 1791 | the reference short form (1015: three RC-extracted sweeps, free-running runs, the schematic at tt, MC 2), the sweep held against two fine runs at tt's lower edge (472), the known-bad case at tt (303) |
+| test_lab2_layout.tcl | A | 81 | sign-off, extraction check, the hand count of o1p's C |
 | test_bad_input.tcl | A | 442 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
 | test_rcx, lib, gates, open, datasheet | A | 11 | 1440 gate cases, the open list's rules, the datasheet check |
-| test_lab2.tcl | B | 919 | the reference and the known-bad case at tt, the lock at 2.2 GHz RC-extracted |
-| test_lab2_layout.tcl | B | 56 | sign-off, extraction check, the hand count of o1p's C |
+| test_lab3.tcl | B | 1040 | the reference at 2.0 GHz x tt/ss/ff in series (664), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
 | test_lab4.tcl | B | 281 + 606 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 606 s measured alone in a slow hour) |
 | test_faults.tcl | B | 108 | |
 | test_lab5.tcl | B | 506 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
