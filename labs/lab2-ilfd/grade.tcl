@@ -129,15 +129,14 @@ set ttag [ilfd::tag [lindex $tt 0]]
 # extremes of speed, `ivdl::corners three`); the schematic is reported beside it at tt.
 # IVDL_CORNERS=typical (known-bad cases): tt only, and no schematic run but the MC.
 set only_tt [expr {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"}]
-set pvt_of [dict create rc [expr {$only_tt ? {} : ($full ? [ivdl::corners pvt16] : [lrange [ivdl::corners three] 1 end])}] sch {}]
+set pvt [expr {$only_tt ? {} : ($full ? [ivdl::corners pvt16] : [lrange [ivdl::corners three] 1 end])}]
 # phase spacing is a 2.0 GHz figure (the band's centre), at tt and the extremes of the form
 set fin_ph 2.0e9
 set ph_pts [expr {$only_tt ? $tt : ($full ? [ivdl::corners five] : [ivdl::corners three])}]
 set ::ilfd::area [file join $work spice]
 # lock rows are signed off on the RC-extracted array; the schematic's figures print beside
 # them as INFO lines (judged the same way, but not rows)
-# SPAN: the checked span of fixed-frequency lock runs (the row is judged over it), {} for a
-# swept band
+# SPAN: the span of the -fins points (the row is judged over it), {} for the swept band
 proc lockrow {kind id measured cond note {span {}}} {
     if {$kind eq "rc"} {
         if {[llength $span]} { return [ivdl::rows::row_within $id $measured $span $cond $note] }
@@ -161,9 +160,8 @@ proc locked_list {res t fins} {
 set seeds [expr {$full ? 8 : ($only_tt ? 1 : 2)}]
 set tfins [lmap f $fins_opt { expr {$f * 1e9} }]
 proc points_of {kind} {
-    global tt pvt_of full only_tt
-    if {$kind eq "sch" && $only_tt} { return {} }
-    concat $tt [dict get $pvt_of $kind]
+    global tt pvt only_tt
+    expr {$kind eq "rc" ? [concat $tt $pvt] : ($only_tt ? {} : $tt)}
 }
 # the longest runs first (the sweeps), so that the pool does not end on one of them
 set sweeps {}; set others {}
@@ -221,15 +219,15 @@ foreach {kind dut} $duts {
     if {[llength $tfins]} {
         lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
         set span [list [expr {max($blo, [tcl::mathfunc::min {*}$tfins] / 1e9)}] [expr {min($bhi, [tcl::mathfunc::max {*}$tfins] / 1e9)}]]
-        set fixed {}
-        foreach f $tfins { dict set fixed [list $ttag $f] [dict get $sw at $f] }
-        lockrow $kind ilfd_lock_range [ilfd::checked_band $fixed $ttag $tfins] \
-            "$ttag, $v, checked at [ghz $tfins] GHz" "[locked_list $fixed $ttag $tfins] ([ilfd::sweep_text])" $span
+        set checked {}
+        foreach f $tfins { dict set checked [list $ttag $f] [dict get $sw at $f] }
+        lockrow $kind ilfd_lock_range [ilfd::checked_band $checked $ttag $tfins] \
+            "$ttag, $v, checked at [ghz $tfins] GHz" "[locked_list $checked $ttag $tfins] ([ilfd::sweep_text])" $span
     }
-    # common band over the PVT points
-    set pvt [dict get $pvt_of $kind]
+    # common band over the PVT points (the RC-extracted array's)
+    if {$kind ne "rc"} continue
     if {![llength $pvt]} {
-        if {$kind eq "rc"} { ivdl::rows::unmeasured ilfd_common_band "PVT points not run (IVDL_CORNERS=typical)" $v }
+        ivdl::rows::unmeasured ilfd_common_band "PVT points not run (IVDL_CORNERS=typical)" $v
         continue
     }
     set per {}; set each {}
