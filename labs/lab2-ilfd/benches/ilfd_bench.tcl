@@ -124,14 +124,16 @@ proc ilfd::swept_band {spans centre} {
 }
 # "" or a note that an edge of BAND (GHz) is the sweep's end, not the ring's
 proc ilfd::band_ends {band} {
-    variable sweep
     set n {}
     foreach e $band {
-        foreach end [list [dict get $sweep from] [dict get $sweep to]] {
-            if {$e > 0 && abs($e * 1e9 - $end) < 2e6} { lappend n [format "locked at the sweep's end, %.1f GHz" [expr {$end/1e9}]] }
-        }
+        if {$e > 0 && [at_sweep_end [expr {$e * 1e9}]]} { lappend n [format "locked at the sweep's end, %.1f GHz" $e] }
     }
     expr {[llength $n] ? "; [join $n {; }]" : ""}
+}
+# is the edge E (Hz) at either end of the sweep (within 2 MHz)?
+proc ilfd::at_sweep_end {e} {
+    variable sweep
+    expr {abs($e - [dict get $sweep from]) < 2e6 || abs($e - [dict get $sweep to]) < 2e6}
 }
 proc ilfd::spans_text {spans} {
     if {![llength $spans]} { return "nowhere" }
@@ -190,13 +192,11 @@ proc ilfd::common_band {bands} {
 # edge more than TOL from the fine bench's shows as a verdict that differs.
 # An edge at either end of the sweep is the sweep's limit, not the ring's: no probes there.
 proc ilfd::probes {band fins tol} {
-    variable sweep
-    set ends [list [dict get $sweep from] [dict get $sweep to]]
     set p $fins
     lassign $band lo hi
     if {$hi > 0} {
         foreach e [list [expr {$lo*1e9}] [expr {$hi*1e9}]] {
-            if {[lsearch -exact [lmap x $ends {expr {abs($x - $e) < 2e6}}] 1] >= 0} continue
+            if {[at_sweep_end $e]} continue
             lappend p [expr {$e - $tol}] [expr {$e + $tol}]
         }
     }
