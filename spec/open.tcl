@@ -62,10 +62,10 @@ set ::ivdl_open_rows {
      reason "the same late select edge at ss/1.62 V/125 C, 2.4 GHz: the first judged period counts 32.75"
      evidence "labs/lab3-prescaler/benches/prescaler_ratio.spice on the extracted layout: IVDL_FORM=full tclsh labs/lab3-prescaler/layout_flow.tcl -bench full (make)"}
     {id handover_sequence cond "N=512 ff_1.98V_-40C, 2 output periods after reset" measured "not measured" source make
-     reason "the transistor-level prescaler + counters transient at ff/1.98 V/-40 C ran past the grader's 1500 s per-run guard (one core, machine loaded 8 of 8): a wall-clock limit, not a design verdict (issue 17)"
+     reason "the transistor-level prescaler + counters transient at ff/1.98 V/-40 C did not finish in 1500 s on one core (machine loaded 8 of 8), where the guard then stopped it: not measured, not a design verdict (issue 17)"
      evidence "labs/lab5-handover/benches/divider_seq.spice, three corners: IVDL_FORM=full tclsh labs/lab5-handover/grade.tcl labs/lab5-handover/reference (make)"}
     {id handover_sequence cond "N=519 ff_1.98V_-40C, 2 output periods after reset" measured "not measured" source make
-     reason "the transistor-level prescaler + counters transient at ff/1.98 V/-40 C ran past the grader's 1500 s per-run guard (one core, machine loaded 8 of 8): a wall-clock limit, not a design verdict (issue 17)"
+     reason "the transistor-level prescaler + counters transient at ff/1.98 V/-40 C did not finish in 1500 s on one core (machine loaded 8 of 8), where the guard then stopped it: not measured, not a design verdict (issue 17)"
      evidence "labs/lab5-handover/benches/divider_seq.spice, three corners: IVDL_FORM=full tclsh labs/lab5-handover/grade.tcl labs/lab5-handover/reference (make)"}
     {id chain_519_sequence cond "tt/1.8 V/27 C, RF 1.6 GHz (0.8 V DC, 0.5 V/side), N=519; ILFD RC-extracted, prescaler RC-extracted (supply mesh merged), counters RC-extracted; max step 25 ps" measured mismatch source tool
      reason "at the lock row's lower edge the RC-extracted ILFD does not lock /8 (it runs free near 2.44 GHz / 8): the chain counts N = 340-341"

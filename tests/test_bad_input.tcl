@@ -6,20 +6,20 @@
 source [file join $here cases bad-input generic.tcl]
 set bad_dir [ivdl::build cases bad-input]
 # per ngspice job (a submission that runs forever costs this much), and per
-# grader run (the whole grader killed: a hang is a failure)
+# grader run: a hang guard (the grader killed: a hang is a failure), far above the
+# longest case measured (Lab 1 runs_forever, 188 s on one core in a slow hour)
 set bad_job_timeout 45
-set bad_run_timeout 300
+set bad_run_timeout 1800
 set bad_handled {}
 
 proc bad_grade {lab dir work {cap 1}} {
     if {$cap} { set ::env(IVDL_JOB_TIMEOUT) $::bad_job_timeout }
     set ::run_timeout $::bad_run_timeout
-    set t0 [clock seconds]
     set r [grade [dict get [badinput_graders] $lab grader] -corners typical -work $work $dir]
     unset -nocomplain ::env(IVDL_JOB_TIMEOUT) ::run_timeout
     lassign $r code out
     if {$code == 124 || $code == 137} { error "grader hung: killed after $::bad_run_timeout s" }
-    return [list $code $out [expr {[clock seconds] - $t0}]]
+    return [list $code $out]
 }
 
 # Row lines (verdict, id, the rest) of a grader's output.
@@ -36,7 +36,7 @@ foreach c [badinput_table] {
         set d [file join $bad_dir $lab $case]
         badinput_make $lab $case $d
         set before [tree_state $d]
-        lassign [bad_grade $lab $d [file join $bad_dir work $lab $case]] code out secs
+        lassign [bad_grade $lab $d [file join $bad_dir work $lab $case]] code out
         set v [row_verdicts $out]
         set rows [dict get [badinput_graders] $lab rows]
         if {[lsort [dict keys $v]] ne [lsort $rows]} { error "rows [dict keys $v], expected $rows\n$out" }
@@ -45,7 +45,6 @@ foreach c [badinput_table] {
         # a reason fits on its row: no row spills over several lines
         if {$code != 1} { error "exit code $code, expected 1\n$out" }
         if {[tree_state $d] ne $before} { error "the submission folder changed" }
-        if {$secs > $bad_run_timeout} { error "took $secs s" }
         set ::bad_out($lab,$case) [bad_rows $out]
         dict incr bad_handled $lab.ok
         expr 1

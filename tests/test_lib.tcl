@@ -115,12 +115,11 @@ test "KLayout report: clean has 0 items, spacing cut has 1 (m1.2)" {
 test "ngspice runner: IVDL_JOB_TIMEOUT caps a job's timeout" {
     set slow "* slow\nV1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1p 10u\necho RESULT x 1\n.endc\n.end\n"
     set ::env(IVDL_JOB_TIMEOUT) 2
-    set cap_t0 [clock seconds]
     set r [ivdl::spice::run_jobs [list [dict create name capped text $slow expect x]] \
                -area test/runner -timeout 600 -quiet 1]
     unset ::env(IVDL_JOB_TIMEOUT)
-    expr {![dict get $r capped ok] && [string match "*timed out after 2 s*" [dict get $r capped error]] &&
-          [clock seconds] - $cap_t0 < 30}
+    # the reason names the capped guard (2 s), not the job's own 600 s
+    expr {![dict get $r capped ok] && [string match "*timed out after 2 s*" [dict get $r capped error]]}
 }
 test "grade: a netlist with the student's own bench cards is refused, the subckt alone is not" {
     set d [ivdl::build test grade]

@@ -130,7 +130,9 @@ lappend jobs [dict create name offset_mc expect {offset_mean_mv offset_sigma_mv 
                   text [ivdl::spice::deck $benches/delaycell_offset_mc.spice \
                             [dict create corner tt_mm vdd 1.8 temp 27 dut $sch seed $mc_seed runs $mc_runs]]]
 puts stderr "lab1: [llength $jobs] ngspice jobs"
-set r [ivdl::spice::run_jobs $jobs -area [file join $work spice] -timeout 90]
+# hang guard, not a limit on the design: the longest job (the 30-run offset MC) took 29 s on
+# one core in a slow hour; a job past 10x that is a hung ngspice
+set r [ivdl::spice::run_jobs $jobs -area [file join $work spice] -timeout 300]
 
 foreach c $corners {
     foreach kind {sch rc} {

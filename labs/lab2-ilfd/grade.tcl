@@ -11,7 +11,8 @@
 # ilfd_current (every PVT point, with the free-running frequency), layout rows and area.
 # The lock rows come from one swept-injection run per point (both edges); phase spacing is
 # read where the sweep passes 2.0 GHz.  Short form: tt and the two extremes of speed; full
-# form: tt and all 16 PVT points.  -fins: the tt lock row judged at those points as well.
+# form: tt and all 16 PVT points, and the schematic at tt beside them.  -fins: the tt lock
+# row judged at those points as well.
 # Exit 1 on any FAIL.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
@@ -126,8 +127,10 @@ proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + [format %
 set tt [ivdl::corners typical]
 set ttag [ilfd::tag [lindex $tt 0]]
 # PVT points: the RC-extracted array is signed off at every point (full: 16; short: the two
-# extremes of speed, `ivdl::corners three`); the schematic is reported beside it at tt.
-# IVDL_CORNERS=typical (known-bad cases): tt only, and no schematic run but the MC.
+# extremes of speed, `ivdl::corners three`).  The schematic is reported beside it at tt in
+# the full form only: its figures are INFO lines, not rows, and its two runs at tt cost CI a
+# fifth of the short form.  IVDL_CORNERS=typical (known-bad cases): tt only.  The mismatch MC
+# runs on the schematic in every form (the phase row's MC figure).
 set only_tt [expr {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"}]
 set pvt [expr {$only_tt ? {} : ($full ? [ivdl::corners pvt16] : [lrange [ivdl::corners three] 1 end])}]
 # phase spacing is a 2.0 GHz figure (the band's centre), at tt and the extremes of the form
@@ -160,8 +163,8 @@ proc locked_list {res t fins} {
 set seeds [expr {$full ? 8 : ($only_tt ? 1 : 2)}]
 set tfins [lmap f $fins_opt { expr {$f * 1e9} }]
 proc points_of {kind} {
-    global tt pvt only_tt
-    expr {$kind eq "rc" ? [concat $tt $pvt] : ($only_tt ? {} : $tt)}
+    global tt pvt full
+    expr {$kind eq "rc" ? [concat $tt $pvt] : ($full ? $tt : {})}
 }
 # the longest runs first (the sweeps), so that the pool does not end on one of them
 set sweeps {}; set others {}
@@ -187,7 +190,7 @@ proc got {args} { dict get $::res $args }
 
 set phase {}; set current {}
 foreach {kind dut} $duts {
-    # (IVDL_CORNERS=typical: no schematic run but the MC)
+    # (short form: no schematic run but the MC)
     if {![llength [points_of $kind]]} continue
     set v [view $kind]
     set bands {}

@@ -73,6 +73,7 @@ set phref [regexp -line -nocase {^\s*[xm]\S*\s.*\mPH0\M} $text]
 dict set bench phref $phref
 set tpl [file join $here benches prescaler_ratio.spice]
 set jobs {}
+set sim_ns 0
 foreach c $corners {
     foreach f $fins {
         set ms [expr {$f eq $mc_toggle_fin ? [concat $mcs 2] : $mcs}]
@@ -87,15 +88,20 @@ foreach c $corners {
         }
         if {2 in $ms} { lappend expect mcbits_${f}_2 }
         lappend jobs [dict create name [dict get $c name]_$f expect $expect text [ivdl::spice::deck $tpl $s]]
+        # simulated time of the job (ns): one transient per MC mode, from t0 = 2 ns
+        set tstop_ns [expr {2.0 + (($nskip + $nper + 1) * 33 + 2) / $f}]
+        set sim_ns [expr {max($sim_ns, [llength $ms] * $tstop_ns * [dict get $bench stepdiv] / 6.0)}]
     }
 }
 puts stderr "lab3: [llength $jobs] ngspice jobs ([ivdl::form] form)"
-# an extracted netlist (~1.7 MB of R and C, 0.8 MB with the supply mesh
-# merged) runs several times longer than the schematic: the per-job timeout
-# scales with it
+# hang guard, not a limit on the design, scaled by what the longest job simulates: the
+# slowest point, ff/1.98 V/-40 C at 2.0 GHz (18 Newton iterations per timepoint), ran 3 CPU-s
+# per simulated ns at a step of Tin/6 (915 s for MC 0/1/2, machine loaded 8 of 8); the guard
+# is 10x that.  An extracted netlist (~1.7 MB of R and C, 0.8 MB with the supply mesh merged)
+# runs several times longer than the schematic: 4x more.
 set big [expr {[file size $dut] > 300000 ? 4 : 1}]
 set r [ivdl::spice::run_jobs $jobs -area [file join $work spice] \
-           -timeout [expr {($full ? 1800 : 1200) * $big}]]
+           -timeout [expr {round(10 * 3.0 * $sim_ns * $big)}]]
 
 # counts as printed by ngspice -> integers where whole
 proc norm {l} {

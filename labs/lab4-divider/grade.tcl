@@ -248,7 +248,9 @@ if {[catch {
     fail_all $chain_rows "chain bench: $err"; done
 }
 puts stderr "lab4: [llength $jobs] chain transients ([ivdl::form] form, $schecked, $nper period(s) per S, max step [format %g [expr {$tstep*1e12}]] ps)"
-set r [ivdl::spice::run_jobs $jobs -area [file join $work chain runs] -timeout 5400 \
+# hang guard, not a limit on the design: the CI form's transient (S = 7, one period) took
+# 640 s on one core in a slow hour
+set r [ivdl::spice::run_jobs $jobs -area [file join $work chain runs] -timeout 7200 \
            -jobs [expr {max(1, [ivdl::njobs] - ($p519 ne ""))}]]
 
 set dutnote "counters [dict get $kinds counters], prescaler [dict get $kinds prescaler]"

@@ -577,7 +577,9 @@ proc lab5::spice_edges {svals counters_v args} {
         } else { lappend torun $j }
     }
     if {[llength $torun]} {
-        set rr [ivdl::spice::run_jobs $torun -area [file join $area runs] -timeout 1500]
+        # hang guard, not a limit on the design: a sequence at tt took up to ~600 s on one
+        # core in a slow hour (ff runs longer: its open-list entry)
+        set rr [ivdl::spice::run_jobs $torun -area [file join $area runs] -timeout 7200]
         foreach j $torun {
             set x [dict get $rr [dict get $j name]]
             if {[dict get $x ok]} {

@@ -14,7 +14,9 @@
 namespace eval ilfd {
     variable here [file dirname [file normalize [info script]]]
     variable area lab2/spice
-    variable timeout 1200
+    # hang guard per ngspice run, not a limit on the design: the longest runs (an RC-extracted
+    # sweep, a fine run of 800 input cycles) took up to 605 s on one core in a slow hour
+    variable timeout 7200
     # Bench settings.  fine: the bench as first written (Sparse, 20 ps max step, 800 input
     # cycles and at least 400 ns), the reference the fast one is held against
     # (tests/test_lab2.tcl, tools/ilfd_bench_study.tcl); fast: chosen from that side-by-side

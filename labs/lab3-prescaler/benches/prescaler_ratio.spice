@@ -40,7 +40,11 @@
 .lib @MODELLIB@ @CORNER@
 .include @STDCELLS@
 .include @DUT@
-.option temp=@TEMP@
+.option temp=@TEMP@ klu
+* KLU, not Sparse: the same timepoints, a cheaper factor.  Side by side on the reference
+* (2.0 GHz, MC 0/1/2): tt 206 s vs 265 s with every RESULT equal; ff/1.98 V/-40 C (18
+* Newton iterations per timepoint either way) 915 s vs 1223 s, the counts equal, the
+* timing margin 2.603 vs 2.649 Tin and the glitch 3.911 vs 3.890 Tin (the step is Tin/6).
 .param vdd=@VDD@ fin=2.0 mcv=0 vcm=@VCM@ vsw=@VSW@ trf=@TRF@
 .param tin={1n/fin} t0={2n}
 * smooth phases (no breakpoints): tanh-shaped sine, 10-90 % edge = trf*Tin

@@ -18,7 +18,9 @@
 .include @STDCELLS@
 .include @PRESCALER@
 .include @COUNTERS@
-.option temp=@TEMP@
+.option temp=@TEMP@ klu
+* KLU, not Sparse: side by side on the reference at tt, S = 7: 362 s vs 558 s, the
+* output edges within 0.07 ns (the same sequence), IDD 0.8544 vs 0.8550 mA.
 .param vdd=@VDD@ fin=@FIN@ vcm=@VCM@ vsw=@VSW@ trf=@TRF@
 .param t0={2n}
 .param wo={0.785398163397448*fin*1e9} ash={2.8/trf}
