@@ -43,5 +43,11 @@ echo "time total (two runners side by side) $(( $(date +%s) - t0 )) s"
 # the open list (spec/open.tcl) just before the closing line: an entry listed as
 # measured in CI that no test confirmed is a failure
 tclsh spec/print_open.tcl -confirmed "build/test-a.open build/test-b.open" || f=$((f + 1))
+# the last lines name what failed and where the time went: a CI page that shows only the
+# end of the output still tells which tests to look at and how fast the machine ran
+for l in build/test-a.log build/test-b.log; do
+    echo "stage times, $(basename "$l" .log): $(awk '/^time per stage:/ {s = 1; next} s && /^  test_/ {printf "%s %s s; ", $1, $2} /^time total/ {s = 0}' "$l")"
+    grep -h '^failures: ' "$l" | cut -c1-600
+done
 echo "$p passed, $f failed"
 [ "$f" -eq 0 ]
