@@ -21,6 +21,42 @@ proc ivdl::pdk_root {} {
 }
 proc ivdl::pdk {args} { return [file join [pdk_root] sky130A {*}$args] }
 proc ivdl::model_lib {} { return [pdk libs.tech combined sky130.lib.spice] }
+# The kit's library cut down to one corner's section (build/models/sky130_CORNER.lib.spice):
+# the section's lines as they are, each relative .include made absolute, so the kit's files
+# are read where they lie.  Why: ngspice reads the include files of every section of a .lib
+# file, not only the one called; the kit's file has 19 sections, and loading it cost 7.9 s
+# per ngspice run against 0.36 s for one section (a deck with no devices; a Lab 1 gain deck
+# 8.9 s against 0.7 s, every RESULT the same).  Written to a temporary name and renamed, so
+# that workers writing it at once leave one whole file (the content is the same); rewritten
+# when the kit's file changes (its path, size and time are on the first line).
+proc ivdl::corner_lib {corner} {
+    set kit [model_lib]
+    set out [file join [build models] sky130_$corner.lib.spice]
+    set stamp "* one section ($corner) of $kit, [file size $kit] bytes, mtime [file mtime $kit]"
+    if {[file readable $out]} {
+        set fh [open $out r]; set first [gets $fh]; close $fh
+        if {$first eq $stamp} { return $out }
+    }
+    set fh [open $kit r]; set text [read $fh]; close $fh
+    set lines [list $stamp]
+    set in 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.lib\s+(\S+)\s*$} $line -> name]} { set in [expr {$name eq $corner}] }
+        if {!$in} continue
+        if {[regexp {^(\.include\s+)"?([^"\s]+)"?\s*$} $line -> inc path] && [file pathtype $path] eq "relative"} {
+            set line "$inc[file join [file dirname $kit] $path]"
+        }
+        lappend lines $line
+        if {[regexp {^\.endl\M} $line]} break
+    }
+    if {[llength $lines] < 3 || ![regexp {^\.endl\M} [lindex $lines end]]} {
+        error "model library $kit has no section '.lib $corner'"
+    }
+    set tmp $out.[pid].tmp
+    set fh [open $tmp w]; puts $fh [join $lines \n]; close $fh
+    file rename -force $tmp $out
+    return $out
+}
 proc ivdl::magicrc {} { return [pdk libs.tech magic sky130A.magicrc] }
 
 # Number of parallel jobs: IVDL_JOBS overrides, else the cores we may use.

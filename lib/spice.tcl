@@ -19,7 +19,21 @@ proc ivdl::spice::deck {template subst} {
     if {[regexp {@[A-Z_0-9]+@} $text left]} {
         error "deck [file tail $template]: placeholder $left not filled"
     }
-    return $text
+    return [corner_libs $text]
+}
+
+# Every `.lib <kit library> CORNER` line of a deck calls the one-section copy of the
+# kit's library instead (ivdl::corner_lib: the same model files, 20x faster to load).
+proc ivdl::spice::corner_libs {text} {
+    set kit [ivdl::model_lib]
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$} $line -> path corner] && $path eq $kit} {
+            set line ".lib [ivdl::corner_lib $corner] $corner"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 # Errors that ngspice reports in its log while still exiting 0.
@@ -74,7 +88,8 @@ proc ivdl::spice::prepare {dir text} {
     # one thread per process: the pool runs processes in parallel instead
     puts $fh "$init\nset num_threads=1"
     close $fh
-    set fh [open [file join $dir deck.spice] w]; puts $fh $text; close $fh
+    # decks written by hand (not from a template) load the one-corner library too
+    set fh [open [file join $dir deck.spice] w]; puts $fh [corner_libs $text]; close $fh
 }
 
 # Run jobs in parallel.  jobs: list of dicts with keys

@@ -90,6 +90,43 @@ test "deck template: an unfilled placeholder is an error" {
     set fh [open $f w]; puts $fh "* x\n.lib @MODELLIB@ @CORNER@\nV1 a 0 @VDDX@\n.end"; close $fh
     expr {[catch {ivdl::spice::deck $f {corner tt}} e] && [string match *VDDX* $e]}
 }
+test "deck template: .lib of the kit's library calls its one-corner copy, which holds the kit's section line for line (includes made absolute)" {
+    set f [file join [ivdl::build test] tpl_lib.spice]
+    set fh [open $f w]; puts $fh "* x\n.lib @MODELLIB@ @CORNER@\n.end"; close $fh
+    set d [ivdl::spice::deck $f {corner ss}]
+    set lib [ivdl::corner_lib ss]
+    if {[lindex [split $d \n] 1] ne ".lib $lib ss"} { error "deck: $d" }
+    # the kit's own section, read here independently of ivdl::corner_lib
+    set kit [ivdl::model_lib]
+    set sec [regexp -inline -line {^\.lib ss$(?:.|\n)*?^\.endl ss$} [slurp $kit]]
+    set want [lmap l [split [lindex $sec 0] \n] {
+        expr {[regexp {^\.include\s+(\S+)$} $l -> p] ? ".include [file join [file dirname $kit] $p]" : $l}
+    }]
+    set got [lrange [split [string trimright [slurp $lib] \n] \n] 1 end]
+    if {$got ne $want} { error "the copy differs from the kit's section" }
+    expr {[llength $want] > 10 && [catch {ivdl::corner_lib nokit} e] && [string match "*no section*nokit*" $e]}
+}
+test "deck template: a transistor and a mismatch sample give the same figures through the kit's library and its one-corner copy" {
+    # a mismatch (tt_mm) sample at a fixed seed (drawn as the benches draw it: setseed, then
+    # mc_source) and the nominal device: the drain current of an nfet_01v8 and a pfet_01v8,
+    # simulated once with each library
+    set jobs {}
+    foreach corner {tt tt_mm} {
+        set tail "V1 d 0 1.8\nV2 g 0 0.9\nXN d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\nXP 0 g d d sky130_fd_pr__pfet_01v8 W=1 L=0.15\n.control\nsetseed 7\nmc_source\nop\necho RESULT id \$&i(V1)\n.endc\n.end\n"
+        lappend jobs [dict create name kit_$corner expect id text "* kit\n.lib [ivdl::model_lib] $corner\n$tail"]
+        lappend jobs [dict create name one_$corner expect id text [ivdl::spice::corner_libs "* one\n.lib [ivdl::model_lib] $corner\n$tail"]]
+    }
+    set r [ivdl::spice::run_jobs $jobs -area test/corner_lib -timeout 300 -quiet 1]
+    set id {}
+    foreach j {kit_tt one_tt kit_tt_mm one_tt_mm} {
+        if {![dict get $r $j ok]} { error "$j: [dict get $r $j error]" }
+        dict set id $j [lindex [dict get $r $j results id] 0]
+    }
+    puts "      id (A): [dict values $id]"
+    # the same figure both ways; the mismatch sample moved it (so the sample was drawn)
+    expr {[dict get $id kit_tt] == [dict get $id one_tt] && [dict get $id kit_tt_mm] == [dict get $id one_tt_mm]
+          && [dict get $id kit_tt] != [dict get $id kit_tt_mm] && abs([dict get $id kit_tt]) > 1e-5}
+}
 test "netgen verdict: the clean leaf report is a match" {
     set v [ivdl::eda::lvs_verdict [slurp $fx/netgen/delaycell_match.out] "" delaycell]
     expr {[dict get $v verdict] eq "match"}
