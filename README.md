@@ -85,8 +85,8 @@ than `make` (which grades every reference in its full form):
 - Lab 2: one swept-injection run per PVT point gives both lock edges and the phase spacing
   at 2.0 GHz (`labs/lab2-ilfd/benches/README.md`: the bench and its cost against the fixed-
   frequency bisection it replaced).  CI grades the reference at tt and the two extremes of
-  speed, RC-extracted, and the known-bad case at tt, both read at 2.2 GHz (`-fins 2.2`, where
-  the reference locks), and holds the sweep against the fine fixed-frequency bench at tt's
+  speed, RC-extracted (the schematic only in `make`), and the known-bad case at tt, both
+  read at 2.2 GHz (`-fins 2.2`, where the reference locks), and holds the sweep against the fine fixed-frequency bench at tt's
   lower edge ± 20 MHz.  `make` sweeps all 16 points and checks both edges and 1.8/2.0/2.2 GHz
   at the four bounding points against the fine bench.
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
@@ -107,25 +107,24 @@ than `make` (which grades every reference in its full form):
   N = 512 and 519 is in CI through test_lab5 (Verilog vs ngspice sequence).
 
 Stage times on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a
-clean clone, 2026-12-17, `nproc` 2 under the mask, one ngspice job per runner).  This
-machine's speed varies by 2x from hour to hour (the same Lab 1 reference test took 56.6 s
-in one run and 113.8 s in another), so the column gives the faster run of ca45fdc; the
-Lab 4 chain form was measured alone, the Lab 5 stages come from the run of cb26508, and the
-Lab 2 stages from the run of ff7a08e (a slow hour: Lab 3 took 1596 s there, Lab 1 452 s;
-that run ended in 3200 s, runner B last).
+clean clone of 690e756, 2026-12-17, `nproc` 2 under the mask, one ngspice job per runner):
+237 passed in 5030 s, runner A 5030 s, runner B 4970 s.  This machine's speed varies by
+2x and more from hour to hour; this run fell in a slow one (an RC-extracted sweep took
+587-678 s, against 231-277 s in a fast hour).  `make test` ends with both runners' stage
+times and the names of any failed tests, so every run reports its own.
 
 | stage | runner | 2 cores (s) | what dominates |
 |---|---|---|---|
-| test_lab1.tcl | A | 373 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
-| test_lab2.tcl | A | 1791 | the reference short form (1015: three RC-extracted sweeps, free-running runs, the schematic at tt, MC 2), the sweep held against two fine runs at tt's lower edge (472), the known-bad case at tt (303) |
-| test_lab2_layout.tcl | A | 81 | sign-off, extraction check, the hand count of o1p's C |
-| test_bad_input.tcl | A | 442 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
-| test_rcx, lib, gates, open, datasheet | A | 11 | 1440 gate cases, the open list's rules, the datasheet check |
-| test_lab3.tcl | B | 1040 | the reference at 2.0 GHz x tt/ss/ff in series (664), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
-| test_lab4.tcl | B | 281 + 606 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 606 s measured alone in a slow hour) |
-| test_faults.tcl | B | 108 | |
-| test_lab5.tcl | B | 506 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
-| test_lab5_divider.tcl | B | 50 | the planted-fault layouts' flows |
+| test_lab2.tcl | A | 4440 | the reference short form (2466: three RC-extracted sweeps, three free-running runs, MC 2), the sweep held against two fine runs at tt's lower edge (1275), the known-bad case at tt (694) |
+| test_lab2_layout.tcl | A | 133 | sign-off, extraction check, the hand count of o1p's C |
+| test_bad_input.tcl | A | 441 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
+| test_rcx, lib, gates, open, datasheet | A | 17 | 1440 gate cases, the open list's rules, the datasheet check |
+| test_lab1.tcl | B | 344 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
+| test_lab3.tcl | B | 1816 | the reference at 2.0 GHz x tt/ss/ff in series (1089, ff/1.98 V/-40 C two thirds of it), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
+| test_lab4.tcl | B | 1413 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 845) |
+| test_faults.tcl | B | 262 | |
+| test_lab5.tcl | B | 1019 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
+| test_lab5_divider.tcl | B | 117 | the planted-fault layouts' flows |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
