@@ -19,11 +19,12 @@ proc ivdl::spice::deck {template subst} {
     if {[regexp {@[A-Z_0-9]+@} $text left]} {
         error "deck [file tail $template]: placeholder $left not filled"
     }
-    return [corner_libs $text]
+    return $text
 }
 
 # Every `.lib <kit library> CORNER` line of a deck calls the one-section copy of the
 # kit's library instead (ivdl::corner_lib: the same model files, 20x faster to load).
+# Applied where every deck is written (prepare).
 proc ivdl::spice::corner_libs {text} {
     set kit [ivdl::model_lib]
     set out {}
@@ -88,7 +89,7 @@ proc ivdl::spice::prepare {dir text} {
     # one thread per process: the pool runs processes in parallel instead
     puts $fh "$init\nset num_threads=1"
     close $fh
-    # decks written by hand (not from a template) load the one-corner library too
+    # the one-corner model library, for template and hand-written decks alike
     set fh [open [file join $dir deck.spice] w]; puts $fh [corner_libs $text]; close $fh
 }
 

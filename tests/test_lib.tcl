@@ -93,7 +93,9 @@ test "deck template: an unfilled placeholder is an error" {
 test "deck template: .lib of the kit's library calls its one-corner copy, which holds the kit's section line for line (includes made absolute)" {
     set f [file join [ivdl::build test] tpl_lib.spice]
     set fh [open $f w]; puts $fh "* x\n.lib @MODELLIB@ @CORNER@\n.end"; close $fh
-    set d [ivdl::spice::deck $f {corner ss}]
+    set dir [file join [ivdl::build test] tpl_lib]
+    ivdl::spice::prepare $dir [ivdl::spice::deck $f {corner ss}]
+    set d [slurp [file join $dir deck.spice]]
     set lib [ivdl::corner_lib ss]
     if {[lindex [split $d \n] 1] ne ".lib $lib ss"} { error "deck: $d" }
     # the kit's own section, read here independently of ivdl::corner_lib
@@ -110,16 +112,23 @@ test "deck template: a transistor and a mismatch sample give the same figures th
     # a mismatch (tt_mm) sample at a fixed seed (drawn as the benches draw it: setseed, then
     # mc_source) and the nominal device: the drain current of an nfet_01v8 and a pfet_01v8,
     # simulated once with each library
+    # the kit's file called by another spelling of its path (/./), so that the pool's deck
+    # writer leaves it alone and ngspice reads the whole kit library
+    set kit [ivdl::model_lib]
+    set kit_alias [file join [file dirname $kit] . [file tail $kit]]
     set jobs {}
     foreach corner {tt tt_mm} {
         set tail "V1 d 0 1.8\nV2 g 0 0.9\nXN d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\nXP 0 g d d sky130_fd_pr__pfet_01v8 W=1 L=0.15\n.control\nsetseed 7\nmc_source\nop\necho RESULT id \$&i(V1)\n.endc\n.end\n"
-        lappend jobs [dict create name kit_$corner expect id text "* kit\n.lib [ivdl::model_lib] $corner\n$tail"]
-        lappend jobs [dict create name one_$corner expect id text [ivdl::spice::corner_libs "* one\n.lib [ivdl::model_lib] $corner\n$tail"]]
+        lappend jobs [dict create name kit_$corner expect id text "* kit\n.lib $kit_alias $corner\n$tail"]
+        lappend jobs [dict create name one_$corner expect id text "* one\n.lib $kit $corner\n$tail"]
     }
     set r [ivdl::spice::run_jobs $jobs -area test/corner_lib -timeout 300 -quiet 1]
     set id {}
     foreach j {kit_tt one_tt kit_tt_mm one_tt_mm} {
         if {![dict get $r $j ok]} { error "$j: [dict get $r $j error]" }
+        # each deck read the library it was meant to
+        set lib [lindex [regexp -inline -line {^\.lib (\S+)} [slurp [file join [ivdl::build test corner_lib $j] deck.spice]]] 1]
+        if {$lib ne [expr {[string match kit_* $j] ? $kit_alias : [ivdl::corner_lib [string range $j 4 end]]}]} { error "$j read $lib" }
         dict set id $j [lindex [dict get $r $j results id] 0]
     }
     puts "      id (A): [dict values $id]"
