@@ -128,8 +128,8 @@ set tt [ivdl::corners typical]
 set ttag [ilfd::tag [lindex $tt 0]]
 # PVT points: the RC-extracted array is signed off at every point (full: 16; short: the two
 # extremes of speed, `ivdl::corners three`).  The schematic is reported beside it at tt in
-# the full form only: its figures are INFO lines, not rows, and its two runs at tt cost CI a
-# fifth of the short form.  IVDL_CORNERS=typical (known-bad cases): tt only.  The mismatch MC
+# the full form only: its figures are INFO lines, not rows, and its two runs at tt cost the
+# short form 299 of 2503 s (one core, a slow hour).  IVDL_CORNERS=typical (known-bad cases): tt only.  The mismatch MC
 # runs on the schematic in every form (the phase row's MC figure).
 set only_tt [expr {[info exists ::env(IVDL_CORNERS)] && $::env(IVDL_CORNERS) eq "typical"}]
 set pvt [expr {$only_tt ? {} : ($full ? [ivdl::corners pvt16] : [lrange [ivdl::corners three] 1 end])}]
