@@ -223,6 +223,8 @@ proc ivdl::grade::check_instances {files} {
             regsub {\s[;$].*$} $rest "" rest
             set words {}
             foreach w $rest { if {[string first = $w] >= 0} break; lappend words $w }
+            # ngspice's optional params: word before the parameters
+            if {[string tolower [lindex $words end]] eq "params:"} { set words [lrange $words 0 end-1] }
             set cell [string tolower [lindex $words end]]
             set nodes [expr {[llength $words] - 1}]
             if {[dict exists $pins $cell]} {
@@ -241,6 +243,120 @@ proc ivdl::grade::check_instances {files} {
             }
         }
     }
+    return [list 1 ""]
+}
+
+# What a block netlist may hold: a graded block is a circuit of real devices, so an ideal
+# element in it would hide the very faults the rows are for (a capacitor on a select line,
+# a resistor, a behavioural source) and no LVS stands beside every grader.  Allowed inside
+# .subckt definitions: X instances of a kit device (a .subckt of the kit's model library:
+# sky130_fd_pr__nfet_01v8, __res_high_po_0p35, __cap_mim_m3_1, ...), of a sky130_fd_sc_hd
+# cell, or of a subcircuit FILES define (its body checked the same way); an element of
+# another letter only with a model of the kit (a metal resistor R ... sky130_fd_pr__res_generic_m1);
+# .param.  Refused, naming the file and the element: an ideal R, C, L, K, source or switch,
+# a behavioural (B) or XSPICE (A) element, a device on a model of its own, an element
+# outside every .subckt (it would sit in the bench), a call of a name that neither the kit
+# nor FILES define, a .subckt that takes a kit name, and every other card (.include, .lib,
+# .model, .global, .func, .if, ...: the grader reads the handed-in files and the kit,
+# nothing else).  MODE extracted: a netlist a layout extraction wrote, whose R and C with a
+# plain value are the wiring's parasitics and which may define the kit cells it extracted
+# (and carry Magic's .option scale); every other rule holds.  check_instances runs after
+# the cards and elements, before a call of an unknown name is judged (a line cut short is
+# named as such).  Returns {ok reason}.
+proc ivdl::grade::check_devices {files {mode schematic}} {
+    if {$mode ni {schematic extracted}} { error "check_devices: mode schematic or extracted, not '$mode'" }
+    set kit [ivdl::kit_devices]
+    set kind {r "an ideal resistor" c "an ideal capacitor" l "an ideal inductor" k "a coupling of ideal inductors"
+              v "an ideal voltage source" i "an ideal current source" e "an ideal controlled source"
+              f "an ideal controlled source" g "an ideal controlled source" h "an ideal controlled source"
+              b "a behavioural source" a "an XSPICE code model" s "an ideal switch" w "an ideal switch"
+              d "a diode on a model of its own" q "a bipolar on a model of its own" j "a JFET on a model of its own"
+              m "a MOSFET on a model of its own" z "a MESFET on a model of its own" n "a compact device of its own"
+              t "an ideal transmission line" o "an ideal transmission line" u "an ideal RC line"
+              y "an ideal transmission line" p "an ideal coupled line"}
+    set allowed "inside a block only X instances of kit devices (sky130_fd_pr__*), sky130_fd_sc_hd cells or your own subcircuits"
+    # every file's lines, continuation lines joined and comments cut
+    set lines {}
+    set own {}
+    foreach f $files {
+        set fh [open $f r]; fconfigure $fh -encoding binary; set t [read $fh]; close $fh
+        regsub -all {\r} $t "" t
+        regsub -all {\n[ \t]*\+} $t " " t
+        set l {}
+        foreach line [split $t \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            regsub {;.*$} $line "" line
+            regsub {\s\$.*$} $line "" line
+            regsub {\s//.*$} $line "" line
+            if {[set line [string trim $line]] eq ""} continue
+            lappend l $line
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> n]} { dict set own [string tolower $n] 1 }
+        }
+        dict set lines $f $l
+    }
+    dict for {f l} $lines {
+        set where [file tail $f]
+        set depth 0
+        foreach line $l {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {[string index $first 0] eq "."} {
+                switch -- $first {
+                    .subckt {
+                        set n [string tolower [lindex $words 1]]
+                        if {[regexp {^sky130_} $n] || [dict exists $kit subckt $n]} {
+                            if {!($mode eq "extracted" && [regexp {^sky130_fd_sc_hd__} $n])} {
+                                return [list 0 "$where: .subckt [lindex $words 1] takes a kit name: call the kit's device or cell by reference, do not define it"]
+                            }
+                        }
+                        incr depth
+                    }
+                    .ends { incr depth -1 }
+                    .end - .param {}
+                    .option - .options {
+                        if {$mode ne "extracted"} {
+                            return [list 0 "$where: card '[string range $line 0 40]' is not allowed in a block netlist: the bench sets the options"]
+                        }
+                    }
+                    default {
+                        return [list 0 "$where: card '[string range $line 0 40]' is not allowed in a block netlist: the grader reads only the handed-in files and the kit (.subckt, .ends, .param, X instances)"]
+                    }
+                }
+                continue
+            }
+            set name [lindex $words 0]
+            set letter [string tolower [string index $name 0]]
+            if {$depth <= 0} {
+                return [list 0 "$where: element $name is outside every .subckt: the block is its subcircuit, the bench supplies what is around it"]
+            }
+            if {$letter eq "x"} {
+                # the called name: the last word before the first param=value (and an ngspice params: word)
+                set call {}
+                foreach w [lrange $words 1 end] { if {[string first = $w] >= 0} break; lappend call $w }
+                if {[string tolower [lindex $call end]] eq "params:"} { set call [lrange $call 0 end-1] }
+                set n [string tolower [lindex $call end]]
+                if {[dict exists $own $n] || [dict exists $kit subckt $n]} continue
+                if {![info exists unknown]} {
+                    set unknown "$where: $name calls '[lindex $call end]', which is not a kit device, a sky130_fd_sc_hd cell or a subcircuit of the files handed in"
+                }
+                continue
+            }
+            if {$mode eq "extracted" && $letter in {r c} && [llength $words] >= 4 && [regexp {^[0-9.]} [lindex $words 3]]} continue
+            # a device on one of the kit's models (the submission can define none: .model is refused)
+            set onkit 0
+            foreach w [lrange $words 1 end] {
+                if {[string first = $w] >= 0} break
+                if {[dict exists $kit model [string tolower $w]]} { set onkit 1; break }
+            }
+            if {$onkit} continue
+            set what [expr {[dict exists $kind $letter] ? [dict get $kind $letter] : "not a SPICE element"}]
+            return [list 0 "$where: element $name is not a kit device ($what): $allowed"]
+        }
+    }
+    lassign [check_instances $files] ok why
+    if {!$ok} { return [list 0 $why] }
+    if {[info exists unknown]} { return [list 0 $unknown] }
     return [list 1 ""]
 }
 

@@ -114,3 +114,38 @@ proc ivdl::corners {set} {
         default { error "unknown corner set '$set' (typical three five pvt16 pvt_short)" }
     }
 }
+
+# The names a block netlist may call as kit devices, read from the kit where it lies:
+# every .subckt and every top-level .model (bin suffix .N cut) of the files the
+# model library's tt section includes (the same files at every corner), and every
+# .subckt of the kit's sky130_fd_sc_hd.spice.  Returns dict {subckt NAMES model NAMES},
+# names lower-case; read once per process.
+proc ivdl::kit_devices {} {
+    variable kit_devices
+    if {[info exists kit_devices]} { return $kit_devices }
+    set subckts {}; set models {}
+    set todo [list [corner_lib tt] [pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    set seen {}
+    while {[llength $todo]} {
+        set todo [lassign $todo f]
+        if {[dict exists $seen $f]} continue
+        dict set seen $f 1
+        set fh [open $f r]; set text [read $fh]; close $fh
+        set depth 0
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> inc]} {
+                lappend todo [file join [file dirname $f] $inc]
+            } elseif {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> n]} {
+                dict set subckts [string tolower $n] 1
+                incr depth
+            } elseif {[regexp -nocase {^\s*\.ends\M} $line]} {
+                incr depth -1
+            } elseif {$depth <= 0 && [regexp -nocase {^\s*\.model\s+(\S+)} $line -> n]} {
+                dict set models [string tolower [regsub {\.\d+$} $n ""]] 1
+            }
+        }
+    }
+    if {![dict size $subckts]} { error "no device found in the kit's model library [model_lib]" }
+    set kit_devices [dict create subckt $subckts model $models]
+    return $kit_devices
+}

@@ -7,7 +7,8 @@ source [file join $here cases bad-input generic.tcl]
 set bad_dir [ivdl::build cases bad-input]
 # per ngspice job (a submission that runs forever costs this much), and per
 # grader run: a hang guard (the grader killed: a hang is a failure), far above the
-# longest case measured (Lab 1 runs_forever, 188 s on one core in a slow hour)
+# longest case measured (Lab 1's ideal clock source, 188 s on one core in a slow hour
+# while it was simulated; since issue 32 it is refused before any simulation)
 set bad_job_timeout 45
 set bad_run_timeout 1800
 set bad_handled {}

@@ -107,6 +107,20 @@ foreach c [lab4_chain519_cases] {
     }
 }
 
+# An ILFD or prescaler netlist handed to chain519.tcl (or through the grader's -ilfd and
+# -prescaler519) holds kit devices only (issue 32): issue 32's prescaler, with its ideal CX,
+# is refused by name before anything is built or simulated (-ilfd ideal: no flow runs).
+test "lab4 chain519: a prescaler netlist with an ideal capacitor is refused by name, nothing simulated" {
+    set bad [file join $here fixtures c-lab3-ideal-element prescaler.spice]
+    set w [file join [ivdl::build cases lab4 chain519] ideal_prescaler]
+    file delete -force $w
+    lassign [run_tcl [file join $lab4_dir chain519.tcl] -ilfd ideal -prescaler $bad -counters $bad -work $w] code out
+    if {$code != 1 || ![regexp -line {^FAIL\s+chain_519_sequence\M.*-prescaler: prescaler.spice: element CX is not a kit device} $out]} {
+        error "exit $code\n$out"
+    }
+    expr {![file exists [file join $w sim]]}
+}
+
 test "lab4: untouched template FAILs with readable reasons" {
     lassign [grade_lab4 [file join $lab4_dir template]] code out
     set v [row_verdicts $out]

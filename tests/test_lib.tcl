@@ -178,6 +178,130 @@ test "grade: a netlist with the student's own bench cards is refused, the subckt
     }
     set ok
 }
+# ivdl::grade::check_devices: a block netlist holds kit devices only (issue 32: a Lab 3
+# prescaler with an ideal CX passed every row).  Each case is one netlist: the block below
+# with one line added inside it (or after it); every element letter SPICE has, each card
+# the check refuses, and the spellings a netlist may use (lower case, leading blanks, a
+# continuation line) must be refused, naming the element; kit devices, kit cells, own
+# subcircuits and comments must pass.
+proc devcheck_file {body {after ""}} {
+    set f [file join [ivdl::build test grade] devices.spice]
+    set fh [open $f w]
+    puts $fh "* block\n.subckt blk VDD VSS A Y\nXM1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n$body\n.ends blk\n$after"
+    close $fh
+    return $f
+}
+test "kit devices: read from the kit (fets, resistors, MIM cap, sc_hd cells, metal-resistor models), nothing else" {
+    set k [ivdl::kit_devices]
+    set ok 1
+    foreach n {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__cap_mim_m3_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfrtp_1} {
+        if {![dict exists $k subckt $n]} { set ok 0; puts "  no subckt $n" }
+    }
+    if {![dict exists $k model sky130_fd_pr__res_generic_m1]} { set ok 0; puts "  no model res_generic_m1" }
+    foreach n {prescaler delaycell sky130_fd_pr__cap_ideal nmos} {
+        if {[dict exists $k subckt $n] || [dict exists $k model $n]} { set ok 0; puts "  $n taken for a kit device" }
+    }
+    set ok
+}
+test "grade devices: every ideal or own-model element, card and hiding place is refused by name" {
+    set ok 1
+    foreach {body after want} {
+        "CX MX VSS 20f"                 "" {element CX is not a kit device \(an ideal capacitor\)}
+        "cx Y VSS 20f"                  "" {element cx is not a kit device \(an ideal capacitor\)}
+        "   \tCX Y VSS 20f"             "" {element CX is not a kit device}
+        "CX Y VSS\n+ 20f"               "" {element CX is not a kit device}
+        "RX A Y 1k"                     "" {element RX is not a kit device \(an ideal resistor\)}
+        "LX A Y 1n"                     "" {element LX is not a kit device \(an ideal inductor\)}
+        "KX LA LB 0.9"                  "" {element KX is not a kit device}
+        "VX A Y 0"                      "" {element VX is not a kit device \(an ideal voltage source\)}
+        "IX A Y 1u"                     "" {element IX is not a kit device \(an ideal current source\)}
+        "EX Y VSS A VSS 2"              "" {element EX is not a kit device \(an ideal controlled source\)}
+        "GX Y VSS A VSS 1m"             "" {element GX is not a kit device}
+        "FX Y VSS VX 1"                 "" {element FX is not a kit device}
+        "HX Y VSS VX 1"                 "" {element HX is not a kit device}
+        "BX Y VSS V=v(A)"               "" {element BX is not a kit device \(a behavioural source\)}
+        "AX \[A\] \[Y\] buf1"           "" {element AX is not a kit device \(an XSPICE code model\)}
+        "SX A Y Y VSS sw1"              "" {element SX is not a kit device \(an ideal switch\)}
+        "WX A Y VX sw1"                 "" {element WX is not a kit device}
+        "DX Y VSS dmod"                 "" {element DX is not a kit device \(a diode on a model of its own\)}
+        "MX Y A VSS VSS nmos w=1u l=1u" "" {element MX is not a kit device \(a MOSFET on a model of its own\)}
+        "QX Y A VSS qmod"               "" {element QX is not a kit device}
+        "JX Y A VSS jmod"               "" {element JX is not a kit device}
+        "ZX Y A VSS zmod"               "" {element ZX is not a kit device}
+        "NX Y A osdimod"                "" {element NX is not a kit device}
+        "TX A VSS Y VSS z0=50 td=1n"    "" {element TX is not a kit device}
+        "OX A VSS Y VSS lmod"           "" {element OX is not a kit device}
+        "UX A Y VSS umod l=1u"          "" {element UX is not a kit device}
+        "YX A VSS Y VSS ymod"           "" {element YX is not a kit device}
+        "PX A VSS Y VSS pmod"           "" {element PX is not a kit device}
+        "XH Y VSS helper"               ".subckt helper a b\nC1 a b 20f\n.ends helper" {element C1 is not a kit device}
+        "XS Y A VSS VSS sky130_fd_pr__nfet_01v8"
+                                        ".subckt sky130_fd_pr__nfet_01v8 d g s b\nXM d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends" {takes a kit name}
+        "XC Y VSS sky130_fd_pr__cap_ideal" "" {XC calls 'sky130_fd_pr__cap_ideal', which is not a kit device}
+        ""                              "CX Y 0 20f" {element CX is outside every .subckt}
+        ""                              "XT A Y helper2\n.subckt helper2 a b\n.ends" {element XT is outside every .subckt}
+        ".include extra.spice"          "" {card '.include extra.spice' is not allowed}
+        ".lib /x/models.spice tt"       "" {card '.lib /x/models.spice tt' is not allowed}
+        ".model dmod d is=1e-14"        "" {card '.model dmod d is=1e-14' is not allowed}
+        ".global A"                     "" {card '.global A' is not allowed}
+        ".func f(x) {x}"                "" {card '.func f\(x\) \{x\}' is not allowed}
+        ".option scale=1e-6"            "" {card '.option scale=1e-6' is not allowed}
+    } {
+        lassign [ivdl::grade::check_devices [list [devcheck_file $body $after]]] got why
+        if {$got || ![regexp -- $want $why] || ![string match "devices.spice: *" $why] || [string first \n $why] >= 0} {
+            set ok 0; puts "  '[string map {\n \\n} $body$after]': $got '$why'"
+        }
+    }
+    set ok
+}
+test "grade devices: kit fets, resistors, MIM cap and cells, own subcircuits, kit models, params and comments pass" {
+    set ok 1
+    foreach {body after} {
+        "XR A Y VSS sky130_fd_pr__res_high_po_0p35 l=8"          ""
+        "XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2"             ""
+        "XI A VSS VSS VDD VDD Y sky130_fd_sc_hd__inv_1"           ""
+        "XO Y VSS own\n.param w1=2"                               ".subckt own a b\nXM a b b b sky130_fd_pr__pfet_01v8 w=\{w1\} l=0.15\n.ends own"
+        "XP Y VSS own2 params: w=1"                               ".subckt own2 a b w=1\nXM a b b b sky130_fd_pr__pfet_01v8 w=\{w\} l=0.15\n.ends own2"
+        "RM A Y sky130_fd_pr__res_generic_m1 w=1 l=10"            ""
+        "* CX Y VSS 20f (a comment)\n  * VX A Y 0"                ""
+        "XD Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 \$ CX Y VSS 20f"  ""
+        "XE Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; RX A Y 1k"      ""
+    } {
+        lassign [ivdl::grade::check_devices [list [devcheck_file $body $after]]] got why
+        if {!$got} { set ok 0; puts "  '[string map {\n \\n} $body$after]': $why" }
+    }
+    set ok
+}
+test "grade devices: an extraction's plain R and C, Magic's .option and its kit-cell definitions pass only as extracted; sources never" {
+    set ok 1
+    foreach {body after ext sch} {
+        "C0 Y VSS 1.2f\nR0 A Y 12.5"   ""                                                  1 0
+        ".option scale=0.01u"          ""                                                  1 0
+        "XI A VSS VSS VDD VDD Y sky130_fd_sc_hd__inv_1" ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nXM Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 A VGND 0.1f\n.ends" 1 0
+        "V0 Y VSS 0"                   ""                                                  0 0
+        "C0 Y VSS cmod"                ""                                                  0 0
+        "L0 Y VSS 1n"                  ""                                                  0 0
+        "XS Y A VSS VSS sky130_fd_pr__nfet_01v8" ".subckt sky130_fd_pr__nfet_01v8 d g s b\nR0 d s 1\n.ends" 0 0
+    } {
+        lassign [ivdl::grade::check_devices [list [devcheck_file $body $after]] extracted] gext whye
+        lassign [ivdl::grade::check_devices [list [devcheck_file $body $after]]] gsch whys
+        if {$gext != $ext || $gsch != $sch} { set ok 0; puts "  '[string map {\n \\n} $body]': extracted $gext '$whye', schematic $gsch '$whys'" }
+    }
+    expr {$ok && [catch {ivdl::grade::check_devices [list [devcheck_file ""]] layout}]}
+}
+test "grade devices: every lab's reference and the Lab 1 and 3 templates pass; issue 32's prescaler (the reference + CX MX VSS 20f) is refused naming CX" {
+    set t [ivdl::top]
+    set ok 1
+    foreach fs [list \
+        [list labs/lab1-delaycell/reference/delaycell.spice] [list labs/lab1-delaycell/template/delaycell.spice] \
+        [list labs/lab2-ilfd/reference/ilfd.spice labs/lab2-ilfd/reference/ilfd_bias.spice labs/lab1-delaycell/reference/delaycell.spice] \
+        [list labs/lab3-prescaler/reference/prescaler.spice] [list labs/lab3-prescaler/template/prescaler.spice]] {
+        lassign [ivdl::grade::check_devices [lmap f $fs { file join $t $f }]] got why
+        if {!$got} { set ok 0; puts "  $fs: $why" }
+    }
+    lassign [ivdl::grade::check_devices [list [file join $t tests fixtures c-lab3-ideal-element prescaler.spice]]] got why
+    expr {$ok && !$got && [string match "prescaler.spice: element CX is not a kit device (an ideal capacitor)*" $why]}
+}
 test "grade subset: values by number in the allowed spelling and order, once each; {} is the default" {
     expr {[ivdl::grade::subset -fins {2.4 2 1.60 2.0} {1.6 2.0 2.4}] eq {1.6 2.0 2.4} &&
           [ivdl::grade::subset -fins 2 {1.6 2.0 2.4}] eq {2.0} &&

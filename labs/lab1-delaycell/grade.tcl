@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Lab 1 grader: the delay cell.
 #   tclsh labs/lab1-delaycell/grade.tcl ?-save FILE? ?-work DIR? SUBMISSION_DIR
-# The submission holds delaycell.spice (schematic), sizes.tcl (the sizes the
+# The submission holds delaycell.spice (schematic, kit devices only:
+# ivdl::grade::check_devices), sizes.tcl (the sizes the
 # hand-sizing script wrote) and layout_delaycell.tcl (Magic Tcl that draws
 # the leaf from IVDL_SIZES into IVDL_OUTDIR).  One row per accept criterion:
 # DC gain and delay at three corners (and on the RC-extracted leaf at tt),
@@ -36,6 +37,8 @@ set sch [file join $sub delaycell.spice]
 set sch_ok [expr {"delaycell.spice" ni $missing}]
 set sch_why "missing file delaycell.spice"
 if {$sch_ok} { lassign [ivdl::grade::check_subckt $sch $cell $pins] sch_ok sch_why }
+# kit devices only: an ideal element would pass the simulated rows unseen (LVS alone sees it)
+if {$sch_ok} { lassign [ivdl::grade::check_devices [list $sch]] sch_ok sch_why }
 set sizes_ok 0
 set sizes_why "missing file sizes.tcl"
 if {"sizes.tcl" ni $missing} {

@@ -57,20 +57,11 @@ foreach {f cell p} [list ilfd.spice ilfd $pins ilfd_bias.spice ilfd_bias {VDD VS
     lassign [ivdl::grade::check_subckt $path $cell $p] ok why
     if {!$ok} { set sch_ok 0; set sch_why $why; break }
 }
-# no ideal element inside the block: kit devices (X...) only, no R/C/L/V/I/E/G/B elements
+# every subcircuit call resolves with the right node count (a line cut short fails here, in
+# milliseconds, not in the layout flow and the benches), and no ideal element sits inside
+# the block (the array, its bias, the leaf): kit devices only
 if {$sch_ok} {
-    foreach f [list [file join $sub ilfd.spice] [file join $sub ilfd_bias.spice]] {
-        set fh [open $f r]; set t [read $fh]; close $fh
-        if {[regexp -line -nocase {^\s*([rclvibegfh][^\s]*)\s} $t -> el]} {
-            set sch_ok 0; set sch_why "[file tail $f]: element $el is not a kit device (only X instances inside the block)"
-        }
-    }
-}
-# every subcircuit call resolves, with the right node count (a line cut short fails
-# here, in milliseconds, not in the layout flow and the benches)
-if {$sch_ok} {
-    lassign [ivdl::grade::check_instances [list [file join $sub ilfd.spice] [file join $sub ilfd_bias.spice] $leaf(leafsch)]] sch_ok why
-    if {!$sch_ok} { set sch_why $why }
+    lassign [ivdl::grade::check_devices [list [file join $sub ilfd.spice] [file join $sub ilfd_bias.spice] $leaf(leafsch)]] sch_ok sch_why
 }
 # the layout script runs to its end and its ilfd.mag loads (Magic, seconds): a
 # script that stops halfway or a .mag that is not one fails every row here,

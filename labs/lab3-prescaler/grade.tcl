@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Lab 3 grader: the phase-switching 32/33 prescaler.
-#   tclsh labs/lab3-prescaler/grade.tcl ?-save FILE? ?-work DIR? ?-mc {0 1 2}? ?-fins {1.6 2.0 2.4}? SUBMISSION_DIR
+#   tclsh labs/lab3-prescaler/grade.tcl ?-save FILE? ?-work DIR? ?-mc {0 1 2}? ?-fins {1.6 2.0 2.4}? ?-extracted? SUBMISSION_DIR
 # The submission holds prescaler.spice (.subckt prescaler, pins below, kit
-# devices and sky130_fd_sc_hd cells only; internal select nets SEL0..SEL7).
+# devices and sky130_fd_sc_hd cells only, checked before anything runs:
+# ivdl::grade::check_devices; internal select nets SEL0..SEL7).  -extracted:
+# the netlist is the layout flow's RC extraction (its R and C are the wiring's).
 # One transistor-level transient per corner and fin (MC=0 and MC=1 looped in
 # the process), driven by an ideal 8-phase stand-in for the ILFD.
 # Rows: prescaler_ratio (every period 32 with MC=0, 33 with MC=1, per corner,
@@ -16,7 +18,8 @@ set cell prescaler
 set pins {VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 N0 N1 N2 N3 N4 N5 N6 N7 MC RST OUT}
 set rows {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin}
 set a [ivdl::grade::args lab3 $argv {{mc.arg "" "modulus-control points to run (subset of 0 1 2; default all)"}
-                                   {fins.arg "" "input frequencies in GHz (subset of 1.6 2.0 2.4; default: the form's)"}}]
+                                   {fins.arg "" "input frequencies in GHz (subset of 1.6 2.0 2.4; default: the form's)"}
+                                   {extracted "prescaler.spice is the layout's RC extraction (layout_flow.tcl): R and C with plain values are its wiring"}}]
 set work [dict get $a work]
 # -mc: a subset of the MC points (CI's extracted bench runs MC=1 only: the
 # 33 count and the timing margin of every step, at a third of the cost);
@@ -41,6 +44,9 @@ if {[regexp -line {^.*\mTODO\M.*$} $text line]} {
     fail_all $rows "prescaler.spice still has a TODO: [string trim $line]"; done
 }
 lassign [ivdl::grade::check_subckt $dut $cell $pins] ok why
+if {!$ok} { fail_all $rows $why; done }
+# kit devices and cells only: no ideal element in the graded block
+lassign [ivdl::grade::check_devices [list $dut] [expr {[dict get $a extracted] ? "extracted" : "schematic"}]] ok why
 if {!$ok} { fail_all $rows $why; done }
 
 # Operating points.  Short form: tt/ss/ff x 1.6/2.0/2.4 GHz x MC 0/1, 1 output

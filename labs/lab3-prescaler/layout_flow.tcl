@@ -179,7 +179,7 @@ if {$rc_ok} {
         set bc [dict get $opt -bench_corners]
         if {$bc eq ""} { set bc [expr {$bench eq "short" ? "typical" : "three"}] }
         set ::env(IVDL_CORNERS) $bc
-        set cmd [list tclsh [file join $here grade.tcl] -work [file join $work rc_grade]]
+        set cmd [list tclsh [file join $here grade.tcl] -extracted -work [file join $work rc_grade]]
         if {[dict get $opt -bench_save] ne ""} { lappend cmd -save [dict get $opt -bench_save] }
         if {[dict get $opt -bench_mc] ne ""} { lappend cmd -mc [dict get $opt -bench_mc] }
         timed rc_bench { set bench_failed [catch {exec {*}$cmd $sub 2>@1} out] }

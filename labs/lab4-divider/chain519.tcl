@@ -122,6 +122,14 @@ foreach k {ilfd prescaler_raw counters} {
     if {[dict get $duts $k] eq "ideal"} continue
     if {![file isfile [dict get $duts $k]]} { ivdl::rows::unmeasured chain_519_sequence "no file [dict get $duts $k]" $cond; finish }
 }
+# an ILFD or prescaler netlist given here (not built by the flows) holds kit devices only: an
+# ideal element would pass the row unseen; an extraction's R and C are its wiring
+foreach {k o} {ilfd -ilfd prescaler_raw -prescaler} {
+    if {[set $o] in {build ideal}} continue
+    set f [dict get $duts $k]
+    lassign [ivdl::grade::check_devices [list $f] [expr {[lab4chain::extraction $f] eq "schematic" ? "schematic" : "extracted"}]] ok why
+    if {!$ok} { ivdl::rows::unmeasured chain_519_sequence "$o: $why" $cond; finish }
+}
 # the counters' RC netlist from the Lab 4 flow (build, or a file with the
 # C-only netlist of the same extraction beside it, as the grader passes):
 # no chain on a netlist that fails its check (rows rcx_net_c, rcx_terminals)

@@ -30,6 +30,8 @@
 #                       two consecutive output periods of 7 x 33 then 9 x 32,
 #                       the ILFD locked before the reset release.  PASS needs
 #                       all three DUTs RC-extracted; the row says which are not.
+# A netlist given to -prescaler (and to -ilfd, -prescaler519: chain519.tcl) holds kit
+# devices only (ivdl::grade::check_devices; an extraction's R and C are its wiring).
 # -steps STEPS grades only those of rtl gate pnr rcx chain; chain without pnr
 # reuses the counters an earlier grade of the same counters.v routed in the
 # same -work folder (when they are current; else it routes them first).
@@ -136,6 +138,13 @@ foreach k {prescaler ilfd prescaler519} {
         set f ""
     }
     set dut($k) [expr {$f in {ideal build ""} ? $f : [file normalize $f]}]
+}
+# a DUT netlist given here holds kit devices only (an ideal element would pass the chain rows
+# unseen); an extraction's R and C are its wiring.  chain519.tcl checks -ilfd and -prescaler519.
+if {$dut(prescaler) ne ""} {
+    lassign [ivdl::grade::check_devices [list $dut(prescaler)] \
+                 [expr {[lab4chain::extraction $dut(prescaler)] eq "schematic" ? "schematic" : "extracted"}]] ok why
+    if {!$ok} { fail_all $chain_rows "-prescaler: $why"; set dut(prescaler) "" }
 }
 
 if {$reuse_pnr} {

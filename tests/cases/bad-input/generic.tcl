@@ -8,8 +8,12 @@
 #   badinput_make LAB CASE DIR  writes the submission for CASE into DIR
 # Generic cases (any grader whose submission holds a SPICE netlist):
 #   empty_folder no_such_folder wrong_file_name spice_syntax_error
-#   wrong_pin_order wrong_pin_names non_ascii_netlist nonconvergent
-#   runs_forever huge_timestep
+#   spice_param_error wrong_pin_order wrong_pin_names non_ascii_netlist
+#   ideal_source_short ideal_clock_source huge_timestep
+# (ideal_source_short and ideal_clock_source were the non-convergent and the
+# never-ending submissions; since issue 32 every grader refuses an ideal
+# element by name before it simulates: spice_param_error is the netlist of kit
+# devices that ngspice refuses, and a job past its time is killed in test_lib.)
 # readonly_non_ascii_name is run by test_bad_input.tcl itself.  Lab-specific
 # makers: badinput_<lab>_make (tests/cases/bad-input/<lab>.tcl); a grader
 # whose submission is Verilog (kind verilog: Labs 4 and 5) gets only
@@ -17,7 +21,7 @@
 # maker (Verilog syntax error, port names, non-ASCII names, a zero-delay
 # loop, and Lab 5's symbol and LEF files).
 set badinput_top [file normalize [file join [file dirname [info script]] .. .. ..]]
-foreach badinput_f {lab1.tcl lab2.tcl lab4.tcl lab5.tcl} { source [file join [file dirname [info script]] $badinput_f] }
+foreach badinput_f {lab1.tcl lab2.tcl lab3.tcl lab4.tcl lab5.tcl} { source [file join [file dirname [info script]] $badinput_f] }
 
 proc badinput_graders {} {
     set t $::badinput_top
@@ -47,12 +51,13 @@ proc badinput_table {} {
         {lab1 no_such_folder      {does not exist}}
         {lab1 wrong_file_name     {missing file delaycell.spice}}
         {lab1 missing_sizes       {missing file sizes.tcl}}
-        {lab1 spice_syntax_error  {ngspice: }}
+        {lab1 spice_syntax_error  {delaycell.spice: XM1 calls subcircuit 'INP', which no file defines}}
+        {lab1 spice_param_error   {ngspice: Formula\(\) error}}
         {lab1 wrong_pin_order     {pins are .* expected}}
         {lab1 wrong_pin_names     {pins are .* expected}}
         {lab1 non_ascii_netlist   {non-ASCII}}
-        {lab1 nonconvergent       {ngspice: .*(timestep too small|singular|converge|iteration limit)}}
-        {lab1 runs_forever        {timed out after}}
+        {lab1 ideal_source_short  {element Vshort is not a kit device}}
+        {lab1 ideal_clock_source  {element Vclk is not a kit device}}
         {lab1 huge_timestep       {test-bench card '\.tran}}
         {lab1 magic_script_error  {layout script wrote no delaycell.mag}}
         {lab1 mag_does_not_load   {delaycell.mag did not load}}
@@ -60,13 +65,18 @@ proc badinput_table {} {
         {lab3 empty_folder        {missing file prescaler.spice}}
         {lab3 no_such_folder      {does not exist}}
         {lab3 wrong_file_name     {missing file prescaler.spice}}
-        {lab3 spice_syntax_error  {ngspice: }}
+        {lab3 spice_syntax_error  {prescaler.spice: XMBP calls subcircuit 'VSS', which no file defines}}
+        {lab3 spice_param_error   {ngspice: Formula\(\) error}}
         {lab3 wrong_pin_order     {pins are .* expected}}
         {lab3 wrong_pin_names     {pins are .* expected}}
         {lab3 non_ascii_netlist   {non-ASCII}}
-        {lab3 nonconvergent       {ngspice: .*(timestep too small|singular|converge|iteration limit)}}
-        {lab3 runs_forever        {timed out after}}
+        {lab3 ideal_source_short  {element Vshort is not a kit device}}
+        {lab3 ideal_clock_source  {element Vclk is not a kit device}}
         {lab3 huge_timestep       {test-bench card '\.tran}}
+        {lab3 ideal_capacitor     {prescaler.spice: element CX is not a kit device \(an ideal capacitor\)}}
+        {lab3 ideal_in_own_subckt {prescaler.spice: element RSEL is not a kit device \(an ideal resistor\)}}
+        {lab3 include_card        {prescaler.spice: card '\.include sel_load.spice' is not allowed}}
+        {lab3 fake_kit_device     {prescaler.spice: XCX calls 'sky130_fd_pr__cap_ideal', which is not a kit device}}
         {lab2 empty_folder        {missing file ilfd.spice}}
         {lab2 no_such_folder      {does not exist}}
         {lab2 wrong_file_name     {missing file ilfd.spice}}
@@ -74,8 +84,10 @@ proc badinput_table {} {
         {lab2 wrong_pin_order     {pins are .* expected}}
         {lab2 wrong_pin_names     {pins are .* expected}}
         {lab2 non_ascii_netlist   {non-ASCII}}
-        {lab2 nonconvergent       {element Vshort is not a kit device}}
-        {lab2 runs_forever        {element Vclk is not a kit device}}
+        {lab2 ideal_source_short  {element Vshort is not a kit device}}
+        {lab2 ideal_clock_source  {element Vclk is not a kit device}}
+        {lab2 ideal_in_leaf       {delaycell.spice: element CL is not a kit device \(an ideal capacitor\)}}
+        {lab2 diode_in_bias       {ilfd_bias.spice: element DSU is not a kit device \(a diode on a model of its own\)}}
         {lab2 huge_timestep       {test-bench card '\.tran}}
         {lab2 magic_script_error  {layout script wrote no ilfd.mag}}
         {lab2 mag_does_not_load   {ilfd.mag did not load}}
@@ -144,6 +156,10 @@ proc badinput_make {lab case dir} {
             # the first instance line inside the subckt cut to two nodes
             badinput_edit $sp {^([XxMm]\S*\s+\S+\s+\S+)\s.*$} {\1}
         }
+        spice_param_error {
+            # kit devices only, but the first width an expression ngspice cannot parse
+            badinput_edit $sp {^([Xx]\S*\s.*\msky130_fd_pr__\S+\s.*\m[Ww]=)([0-9.]+)} "\\1{\\2*}"
+        }
         wrong_pin_order {
             lassign $pins a b
             badinput_edit $sp "^(\\s*\\.subckt\\s+$cell\\s+)$a\\s+$b\\M" "\\1$b $a"
@@ -156,14 +172,14 @@ proc badinput_make {lab case dir} {
         non_ascii_netlist {
             badinput_edit $sp "^(\\s*\\.subckt\\s+$cell\\s)" "* Schaltung f\u00fcr \u00dcbung \u2014 Referenz\n\\1"
         }
-        nonconvergent {
+        ideal_source_short {
             # supply shorted by a voltage source inside the block: the bench's
-            # VDD source and this one form a loop (singular matrix)
+            # VDD source and this one would form a loop (singular matrix)
             badinput_edit $sp "^(\\s*\\.ends\\M)" "Vshort [lindex $pins 0] [lindex $pins 1] 0\n\\1"
         }
-        runs_forever {
+        ideal_clock_source {
             # a clock source with its period typed in fs instead of ns: every
-            # edge is a breakpoint, the transient crawls at 1 fs steps
+            # edge would be a breakpoint, the transient crawling at 1 fs steps
             badinput_edit $sp "^(\\s*\\.ends\\M)" "Vclk ivdl_clk [lindex $pins 1] PULSE(0 0.1 0 1f 1f 1f 4f)\nCclk ivdl_clk [lindex $pins end] 1f\n\\1"
         }
         huge_timestep {

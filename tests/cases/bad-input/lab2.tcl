@@ -22,6 +22,16 @@ proc badinput_lab2_make {name dir} {
             puts $fh {quit -noprompt}
             close $fh
         }
+        ideal_in_leaf {
+            # the leaf handed in beside the array (the grader takes it before Lab 1's), with
+            # a capacitor on its output: the leaf is checked as the array and its bias are
+            file copy -force [file join $::badinput_top labs lab1-delaycell reference delaycell.spice] $dir
+            badinput_edit [file join $dir delaycell.spice] {^(\.ends delaycell)} "CL OUTP VSS 5f\n\\1"
+        }
+        diode_in_bias {
+            # a clamp diode on a model of its own in the bias (the .model in the bench's place)
+            badinput_edit [file join $dir ilfd_bias.spice] {^(\.ends ilfd_bias)} "DSU VSS SU dclamp\n\\1"
+        }
         default { error "unknown bad-input case lab2 $name" }
     }
 }

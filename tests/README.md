@@ -63,9 +63,13 @@ read-only copy under a non-ASCII folder name must grade exactly like a
 writable copy.  Add a grader with one entry in `badinput_graders` (grader,
 reference folder, netlist, cell, rows) and one line per case in
 `badinput_table`; the generic cases (empty folder, no such folder, netlist
-under the wrong name, SPICE syntax error, pin order, pin names, non-ASCII
-netlist, non-convergent, runs forever, a test-bench `.tran` card left in)
-work on any grader whose submission is a SPICE subcircuit.  Lab-specific
+under the wrong name, a line cut short, a width ngspice cannot parse, pin
+order, pin names, non-ASCII netlist, an ideal source shorting the supply, an
+ideal clock source, a test-bench `.tran` card left in) work on any grader
+whose submission is a SPICE subcircuit.  Every SPICE grader refuses an ideal
+element, a card or a call of a name neither the kit nor the submission
+defines by name before anything runs (`ivdl::grade::check_devices`, issue 32;
+its rules are tested element by element in `test_lib.tcl`).  Lab-specific
 cases go in `cases/bad-input/<lab>.tcl` as `badinput_<lab>_make`.
 A grader whose submission is Verilog (`kind verilog` in `badinput_graders`:
 Labs 4 and 5) takes only the empty/no-such folder and wrong file name cases
@@ -79,9 +83,9 @@ anything is copied or run; good values (`2` is `2.0`) must pass the check
 
 | grader | cases | what fails fast, before any flow |
 |---|---|---|
-| Lab 1 | 14 + read-only | (grader unchanged: the leaf's layout flow runs even when the netlist is broken) |
-| Lab 2 | 12 + read-only | pins, non-ASCII, bench cards, non-kit elements, subcircuit calls and node counts (`ivdl::grade::check_instances`), the Magic script run once and its `ilfd.mag` loaded (`check_magic_script`, ~3 s) |
-| Lab 3 | 10 + read-only | (as before) |
+| Lab 1 | 15 + read-only | pins, non-ASCII, bench cards, subcircuit calls, kit devices only (`check_devices`); the leaf's layout flow runs even when the netlist is broken |
+| Lab 2 | 14 + read-only | pins, non-ASCII, bench cards, kit devices only in the array, its bias and a leaf handed in, subcircuit calls and node counts (`ivdl::grade::check_devices`, `check_instances`), the Magic script run once and its `ilfd.mag` loaded (`check_magic_script`, ~3 s) |
+| Lab 3 | 15 + read-only | pins, non-ASCII, bench cards, subcircuit calls, kit devices only: issue 32's prescaler with an ideal `CX` (`tests/fixtures/c-lab3-ideal-element`), a resistor in a subcircuit of its own, an `.include`, a kit-looking name the kit does not have (`cases/bad-input/lab3.tcl`) |
 | Lab 4 | 8 + read-only | `counters.v`: TODO, module name, ASCII code, iverilog compile, ports by name, a 300 ns simulation that must finish (`check_verilog`): no synthesis or P&R on a broken file |
 | Lab 5 | 10 + read-only | every file in one pass: Verilog as Lab 4, symbols parse as xschem subcircuit symbols, `lef/CELL.lef` names a hand-over block and holds its MACRO; no ngspice run, no layout flow |
 

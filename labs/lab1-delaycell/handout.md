@@ -12,7 +12,7 @@ driven by the ring array's bias circuit in Lab 2.
 
 | file | what |
 |---|---|
-| `delaycell.spice` | `.subckt delaycell VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP` (this pin order) |
+| `delaycell.spice` | `.subckt delaycell VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP` (this pin order); only `X` instances of kit devices inside (no ideal resistor, capacitor or source: the grader refuses the file and names the element) |
 | `sizes.tcl` | `set sizes {M1 {w <total um> l <um> nf <n>} ...}` for all 12 devices, written by your hand-sizing script |
 | `layout_delaycell.tcl` | Magic Tcl that draws the leaf from `IVDL_SIZES` into `IVDL_OUTDIR` (devices with `magic::gencell`, your wiring, taps and guard ring inside the leaf, the 12 ports) |
 

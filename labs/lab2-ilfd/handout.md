@@ -9,7 +9,7 @@ Hand in a folder with
 | file | what |
 |---|---|
 | `ilfd.spice` | `.subckt ilfd VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP`: instances of `delaycell`, two dummies, one `ilfd_bias`; only `X` instances (kit devices or your own cells) |
-| `ilfd_bias.spice` | `.subckt ilfd_bias VDD VSS VBP VBN`, kit devices only (no ideal source, resistor or capacitor) |
+| `ilfd_bias.spice` | `.subckt ilfd_bias VDD VSS VBP VBN`, kit devices only (no ideal source, resistor or capacitor; the grader refuses one by name, as in `ilfd.spice` and your `delaycell.spice`) |
 | `layout_ilfd.tcl` | Magic Tcl that draws `ilfd` (see `reference/layout_ilfd.tcl` and `layout/README.md`) |
 | `delaycell.spice`, `sizes.tcl`, `layout_delaycell.tcl` | optional: your own leaf; without them Lab 1's reference leaf is used |
 

@@ -7,7 +7,9 @@ adjacent *lagging* phase, so that period is one Tin longer: 32 -> 33.
 
 Hand in `prescaler.spice` with `.subckt prescaler VDD VSS P0..P7 N0..N7 MC RST OUT`
 (start from `template/`).  Kit devices and `sky130_fd_sc_hd` cells by
-reference only; the select of phase k must be the net `SEL<k>` (active high),
+reference only (`X` instances; the grader refuses an ideal resistor, capacitor,
+source or any other element, a `.model` or `.include`, naming it, before it
+simulates anything); the select of phase k must be the net `SEL<k>` (active high),
 and the mux output as the divide-by-4 sees it the net `MX`.  If you restore
 each phase before the mux (as the reference does), name the restored phase k
 `PH<k>`: the bench then times each step's window at those nets, the mux's
