@@ -116,9 +116,10 @@ proc ivdl::corners {set} {
 }
 
 # The names a block netlist may call as kit devices, read from the kit where it lies:
-# every .subckt and every top-level .model (bin suffix .N cut) of the files the
-# model library's tt section includes (the same files at every corner), and every
-# .subckt of the kit's sky130_fd_sc_hd.spice.  Returns dict {subckt NAMES model NAMES},
+# every .subckt and every top-level .model of a primitive device, sky130_fd_pr__* (bin
+# suffix .N cut; not the legacy parasitic models such as mcm1f, which stand for wiring),
+# of the files the model library's tt section includes (the same files at every corner),
+# and every .subckt of the kit's sky130_fd_sc_hd.spice.  Returns dict {subckt NAMES model NAMES},
 # names lower-case; read once per process.
 proc ivdl::kit_devices {} {
     variable kit_devices
@@ -140,7 +141,7 @@ proc ivdl::kit_devices {} {
                 incr depth
             } elseif {[regexp -nocase {^\s*\.ends\M} $line]} {
                 incr depth -1
-            } elseif {$depth <= 0 && [regexp -nocase {^\s*\.model\s+(\S+)} $line -> n]} {
+            } elseif {$depth <= 0 && [regexp -nocase {^\s*\.model\s+(sky130_fd_pr__\S+)} $line -> n]} {
                 dict set models [string tolower [regsub {\.\d+$} $n ""]] 1
             }
         }

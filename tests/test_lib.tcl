@@ -198,7 +198,7 @@ test "kit devices: read from the kit (fets, resistors, MIM cap, sc_hd cells, met
         if {![dict exists $k subckt $n]} { set ok 0; puts "  no subckt $n" }
     }
     if {![dict exists $k model sky130_fd_pr__res_generic_m1]} { set ok 0; puts "  no model res_generic_m1" }
-    foreach n {prescaler delaycell sky130_fd_pr__cap_ideal nmos} {
+    foreach n {prescaler delaycell sky130_fd_pr__cap_ideal nmos mcm1f} {
         if {[dict exists $k subckt $n] || [dict exists $k model $n]} { set ok 0; puts "  $n taken for a kit device" }
     }
     set ok
@@ -225,6 +225,7 @@ test "grade devices: every ideal or own-model element, card and hiding place is 
         "WX A Y VX sw1"                 "" {element WX is not a kit device}
         "DX Y VSS dmod"                 "" {element DX is not a kit device \(a diode on a model of its own\)}
         "MX Y A VSS VSS nmos w=1u l=1u" "" {element MX is not a kit device \(a MOSFET on a model of its own\)}
+        "CW Y VSS mcm1f w=100 l=100"    "" {element CW is not a kit device \(an ideal capacitor\)}
         "QX Y A VSS qmod"               "" {element QX is not a kit device}
         "JX Y A VSS jmod"               "" {element JX is not a kit device}
         "ZX Y A VSS zmod"               "" {element ZX is not a kit device}
