@@ -37,7 +37,11 @@ has measured yet.
 prints one row per check,
 `PASS|FAIL  row-id  measured  limit  (brief: figure)  conditions`,
 and exits non-zero on any FAIL.  The grader works on a copy under
-`build/grade/` and never writes into your folder.  Start from the lab's
+`build/grade/` and never writes into your folder.  A SPICE netlist handed in
+(Labs 1-3) may hold only `X` instances of kit devices, `sky130_fd_sc_hd` cells
+and its own subcircuits: an ideal element (R, C, L, a source, a behavioural
+or switch element), a `.model` or `.include` fails every row, named, before
+anything is simulated.  Start from the lab's
 `template/`: the grader run on it FAILs with the TODOs it finds.
 
 ## Tree
@@ -129,7 +133,8 @@ times and the names of any failed tests, so every run reports its own.
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
 fault and bad-input harnesses (`faults caught 8/8`, `bad inputs handled
-59/59`: Lab 1 15, Lab 2 13, Lab 3 11, Lab 4 9, Lab 5 11; Lab 2 and Lab 3 layouts carry their own planted
+67/67`: Lab 1 16, Lab 2 15, Lab 3 16, Lab 4 9, Lab 5 11, with issue 32's prescaler and the other
+ideal-element cases refused by name before any simulation; Lab 2 and Lab 3 layouts carry their own planted
 faults, 6/6 and 4/4; Lab 4's RC extraction has a known-bad extraction in
 `tests/test_lab4.tcl`; Lab 3's `-fins`/`-mc` bad values are tested in
 `tests/test_bad_input.tcl`, outside the count).
