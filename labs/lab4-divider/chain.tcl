@@ -102,6 +102,13 @@ proc lab4chain::extraction {file} {
     return "extracted without parasitics"
 }
 
+# A DUT netlist given on a command line (the grader's -prescaler, chain519.tcl's -ilfd and
+# -prescaler) holds kit devices only: ivdl::grade::check_devices, in the mode its header
+# gives (an extraction's R and C are its wiring).  Returns {ok reason}.
+proc lab4chain::check_dut {file} {
+    ivdl::grade::check_devices [list $file] [expr {[extraction $file] eq "schematic" ? "schematic" : "extracted"}]
+}
+
 proc lab4chain::counters_instance {file} {
     set map {clk fck rst_n rstn s[0] s0 s[1] s1 s[2] s2 mc mc out out VDD vddc VSS 0}
     set nets {}

@@ -126,8 +126,7 @@ foreach k {ilfd prescaler_raw counters} {
 # ideal element would pass the row unseen; an extraction's R and C are its wiring
 foreach {k o} {ilfd -ilfd prescaler_raw -prescaler} {
     if {[set $o] in {build ideal}} continue
-    set f [dict get $duts $k]
-    lassign [ivdl::grade::check_devices [list $f] [expr {[lab4chain::extraction $f] eq "schematic" ? "schematic" : "extracted"}]] ok why
+    lassign [lab4chain::check_dut [dict get $duts $k]] ok why
     if {!$ok} { ivdl::rows::unmeasured chain_519_sequence "$o: $why" $cond; finish }
 }
 # the counters' RC netlist from the Lab 4 flow (build, or a file with the

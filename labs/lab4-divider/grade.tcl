@@ -142,8 +142,7 @@ foreach k {prescaler ilfd prescaler519} {
 # a DUT netlist given here holds kit devices only (an ideal element would pass the chain rows
 # unseen); an extraction's R and C are its wiring.  chain519.tcl checks -ilfd and -prescaler519.
 if {$dut(prescaler) ne ""} {
-    lassign [ivdl::grade::check_devices [list $dut(prescaler)] \
-                 [expr {[lab4chain::extraction $dut(prescaler)] eq "schematic" ? "schematic" : "extracted"}]] ok why
+    lassign [lab4chain::check_dut $dut(prescaler)] ok why
     if {!$ok} { fail_all $chain_rows "-prescaler: $why"; set dut(prescaler) "" }
 }
 
