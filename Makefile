@@ -1,7 +1,9 @@
 # ivdividerlabs -- two commands:
 #   make        build, simulate and grade every lab's reference (full form),
 #               then print the spec table with measured figures
-#   make test   the test suite (short forms of the benches, known-bad cases)
+#   make test   the test suite (short forms of the benches, known-bad cases);
+#               it holds the hand-over datasheet against the rows it measured
+#   make datasheet  the hand-over datasheet, from the rows the last make test saved
 #   make release  tag a version: only with spec/open.tcl empty and make test green
 # All output goes to build/ (git-ignored).
 
@@ -13,6 +15,7 @@ LABS := $(sort $(wildcard labs/lab*/grade.tcl))
 .PHONY: all test setup spec datasheet release clean
 
 all: setup
+	@rm -rf build/results
 	@echo "=== Lab 1 hand analysis (figures; regenerates labs/lab1-delaycell/hand-analysis.md)"
 	@$(TCLSH) labs/lab1-delaycell/hand_analysis.tcl -md labs/lab1-delaycell/hand-analysis.md
 	@for g in $(LABS); do \
@@ -27,14 +30,18 @@ all: setup
 	@IVDL_FORM=full $(TCLSH) labs/lab3-prescaler/layout_flow.tcl -save build/results/lab3_layout.rows \
 	  -bench full -bench_save build/results/lab3_rc.rows || true
 	@echo "=== the whole divider: layout of the three blocks + top wiring, DRC (Magic, KLayout), LVS, RC extraction vs C-only"
-	@$(TCLSH) labs/lab5-handover/divider_flow.tcl -save build/results/lab5_divider.rows || true
-	@$(MAKE) --no-print-directory datasheet
+	@IVDL_FORM=full $(TCLSH) labs/lab5-handover/divider_flow.tcl -save build/results/lab5_divider.rows || true
+	@echo "=== the full form's datasheet (build/datasheet/datasheet.md; the hand-over one is make test's: make datasheet)"
+	@$(TCLSH) labs/lab5-handover/datasheet.tcl -form full -out build/datasheet/datasheet.md || true
 	@$(MAKE) --no-print-directory spec
 
-# The hand-over datasheet (and its PNG plots), generated from the rows the
-# graders saved under build/results/ and the Lab 5 grader's sequences.
+# The hand-over datasheet (labs/lab5-handover/reference/datasheet.md, its
+# inputs file datasheet.rows and PNG plots), generated from the rows `make test`
+# saved under build/results/ (the short form of the benches) and the Lab 5
+# grader's sequences and LEF views: the figures every landing measures again
+# and holds the committed datasheet against (tests/test_datasheet.tcl).
 datasheet:
-	@$(TCLSH) labs/lab5-handover/datasheet.tcl
+	@$(TCLSH) labs/lab5-handover/datasheet.tcl -form short
 
 # The spec table, every row with the brief's figure and what was measured;
 # then the open list (spec/open.tcl), held against the saved rows.

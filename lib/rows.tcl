@@ -60,21 +60,49 @@ proc ivdl::rows::finish {title {save ""}} {
     puts "$title: $p rows PASS, $f rows FAIL"
     if {$save ne ""} {
         file mkdir [file dirname $save]
-        set fh [open $save w]; fconfigure $fh -encoding utf-8
+        # written whole, then renamed: a reader of build/results (the Lab 5
+        # grader, the datasheet check) never sees half a file
+        set fh [open $save.tmp w]; fconfigure $fh -encoding utf-8
+        puts $fh [provenance]
         foreach e $log { puts $fh [list $e] }
         close $fh
+        file rename -force $save.tmp $save
     }
     return [expr {($f > 0 || $p == 0) ? 1 : 0}]
 }
 
-# The rows saved by `finish` in FILES (missing files are skipped), one list.
+# The first line of a saved rows file: which form of the benches measured the
+# rows and at which commit, so that a figure copied elsewhere (the hand-over
+# datasheet) names where it came from.
+#   # ivdl-rows form short|full commit SHA12[+changes] date YYYY-MM-DD
+proc ivdl::rows::provenance {} {
+    set commit unknown
+    if {![catch {exec git -C [ivdl::top] rev-parse --short=12 HEAD 2>/dev/null} c]} {
+        set commit [string trim $c]
+        if {![catch {exec git -C [ivdl::top] status --porcelain --untracked-files=no 2>/dev/null} st] && [string trim $st] ne ""} {
+            append commit +changes
+        }
+    }
+    return "# ivdl-rows [list form [ivdl::form] commit $commit date [clock format [clock seconds] -gmt 1 -format %Y-%m-%d]]"
+}
+# The provenance dict of a rows file's text (form commit date), empty when it has none.
+proc ivdl::rows::provenance_of {text} {
+    foreach line [split $text \n] {
+        if {[regexp {^# ivdl-rows (.*)$} $line -> d] && ![catch {dict size $d}]} { return $d }
+        if {[string trim $line] ne "" && [string index $line 0] ne "#"} break
+    }
+    return {}
+}
+
+# The rows saved by `finish` in FILES (missing files are skipped; comment
+# lines, the provenance among them, are not rows), one list.
 proc ivdl::rows::read_saved {files} {
     set rows {}
     foreach f $files {
         if {![file exists $f]} continue
         set fh [open $f r]; fconfigure $fh -encoding utf-8
         foreach line [split [read $fh] \n] {
-            if {[string trim $line] ne ""} { lappend rows [lindex $line 0] }
+            if {[string trim $line] ne "" && [string index $line 0] ne "#"} { lappend rows [lindex $line 0] }
         }
         close $fh
     }

@@ -184,7 +184,7 @@ set ::ivdl_spec_rows {
      limit match unit verdict cond "every signed-off layout"
      brief "Use case 5: The hand-over set is a symbol, LEF, behavioural Verilog of the prescaler and a datasheet table." revised {}
      derived "size within one 0.005 um grid step; every layout port a LEF pin and no other"}
-    {id handover_datasheet lab lab5 quantity "Datasheet generated from the graders' saved rows: every spec row listed with its measured figures" kind match
+    {id handover_datasheet lab lab5 quantity "Datasheet handed over: every spec row listed, each figure the one the graders saved now (same condition and verdict, within 2 %)" kind match
      limit match unit verdict cond "build/results/*.rows"
      brief "Use case 5: The hand-over set is a symbol, LEF, behavioural Verilog of the prescaler and a datasheet table." revised {}}
 }

@@ -122,6 +122,14 @@ proc saved_rows {file} {
     return [ivdl::rows::read_saved [list $file]]
 }
 
+# The graders' present rows: a reference run's saved rows file, kept as
+# build/results/NAME.rows (the names `make` saves under) for the check of the
+# hand-over datasheet after both runners (tests/test_datasheet.tcl).
+proc present_rows {name file} {
+    if {![file isfile $file]} { error "no rows saved in $file" }
+    file copy -force $file [file join [ivdl::build results] $name.rows]
+}
+
 # Each lab's reference rows, as its reference test graded them in this run.
 set ::reference_rows {}
 proc reference_rows {lab rows} { dict set ::reference_rows $lab $rows }

@@ -15,8 +15,11 @@
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
-a="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_bad_input.tcl tests/test_rcx.tcl tests/test_lib.tcl tests/test_gates.tcl tests/test_open.tcl tests/test_datasheet.tcl"
+a="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_bad_input.tcl tests/test_rcx.tcl tests/test_lib.tcl tests/test_gates.tcl tests/test_open.tcl"
 b="tests/test_lab1.tcl tests/test_lab3.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
+# after both: the hand-over datasheet held against the rows both runners' reference
+# tests saved under build/results (seconds)
+c="tests/test_datasheet.tcl"
 # each runner gets half the cores for its own ngspice pool (unless IVDL_JOBS is set), so
 # that the two never oversubscribe the machine and per-job timeouts keep their meaning
 if [ -z "${IVDL_JOBS:-}" ]; then
@@ -24,12 +27,16 @@ if [ -z "${IVDL_JOBS:-}" ]; then
 fi
 t0=$(date +%s)
 # each runner writes the open-list entries its tests confirmed (tests/run.tcl)
-rm -f build/test-a.open build/test-b.open
+rm -f build/test-a.open build/test-b.open build/test-c.open
+# build/results holds the rows of this run's reference grades only (present_rows in
+# tests/run.tcl), not those of an earlier `make` or `make test`
+rm -rf build/results
 IVDL_OPEN_CONFIRMED=build/test-a.open tclsh tests/run.tcl $a > build/test-a.log 2>&1 & pa=$!
 IVDL_OPEN_CONFIRMED=build/test-b.open tclsh tests/run.tcl $b > build/test-b.log 2>&1 & pb=$!
 wait $pa; wait $pb
+IVDL_OPEN_CONFIRMED=build/test-c.open tclsh tests/run.tcl $c > build/test-c.log 2>&1
 p=0; f=0
-for l in build/test-a.log build/test-b.log; do
+for l in build/test-a.log build/test-b.log build/test-c.log; do
     echo "=== runner log $l"
     last=$(tail -n 1 "$l")
     head -n -1 "$l"
@@ -39,13 +46,13 @@ for l in build/test-a.log build/test-b.log; do
         echo "runner $l ended without its summary line: $last"; f=$((f + 1))
     fi
 done
-echo "time total (two runners side by side) $(( $(date +%s) - t0 )) s"
+echo "time total (two runners side by side, then the datasheet check) $(( $(date +%s) - t0 )) s"
 # the open list (spec/open.tcl) just before the closing line: an entry listed as
 # measured in CI that no test confirmed is a failure
-tclsh spec/print_open.tcl -confirmed "build/test-a.open build/test-b.open" || f=$((f + 1))
+tclsh spec/print_open.tcl -confirmed "build/test-a.open build/test-b.open build/test-c.open" || f=$((f + 1))
 # the last lines name what failed and where the time went: a CI page that shows only the
 # end of the output still tells which tests to look at and how fast the machine ran
-for l in build/test-a.log build/test-b.log; do
+for l in build/test-a.log build/test-b.log build/test-c.log; do
     echo "stage times, $(basename "$l" .log): $(awk '/^time per stage:/ {s = 1; next} s && /^  test_/ {printf "%s %s s; ", $1, $2} /^time total/ {s = 0}' "$l")"
     grep -h '^failures: ' "$l" | cut -c1-600
 done

@@ -15,6 +15,7 @@ test "lab1: reference: every row PASSes or is on the open list (spec/open.tcl); 
     set save [file join $casedir reference.rows]
     lassign [grade_lab1 [file join $lab1_dir reference] -save $save] code out
     set rows [saved_rows $save]
+    present_rows lab1 $save
     set seen {}
     foreach e $rows { dict set seen [dict get $e id] 1 }
     foreach r {cell_dc_gain cell_delay cell_offset leaf_drc_magic leaf_drc_klayout leaf_lvs rcx_net_c rcx_terminals} {

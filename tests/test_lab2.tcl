@@ -113,6 +113,7 @@ test "lab2: reference, short form (swept, RC-extracted at tt and two extremes), 
     set save [file join $lab2_casedir reference.rows]
     lassign [grade_lab2 $ref -fins $lab2_fins -save $save] code out
     set rows [saved_rows $save]
+    present_rows lab2 $save
     set seen [lsort -unique [lmap e $rows { dict get $e id }]]
     foreach r {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current ilfd_area ilfd_lvs ilfd_drc_klayout ilfd_drc_magic ilfd_layout_check rcx_net_c rcx_terminals} {
         if {$r ni $seen} { error "row $r missing\n$out" }

@@ -15,6 +15,7 @@ test "lab3: reference grades all PASS" {
     set save [file join $lab3_casedir reference.rows]
     lassign [grade_lab3 $ref -save $save] code out
     set rows [saved_rows $save]
+    present_rows lab3 $save
     set v [row_verdicts $out]
     foreach r {prescaler_ratio prescaler_glitch prescaler_current prescaler_timing_margin} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
@@ -64,6 +65,8 @@ test "lab3 layout: reference layout DRC-clean (KLayout full deck, Magic drc(full
     # the layout rows and the extracted bench's, held against the open list; the
     # layout faults below are proven against these rows
     set rows [concat [saved_rows $save] [saved_rows $bsave]]
+    present_rows lab3_layout $save
+    present_rows lab3_rc $bsave
     open_check $rows
     reference_rows lab3_layout $rows
     set v [lab3_layout_rows $out]

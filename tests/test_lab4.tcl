@@ -19,11 +19,13 @@ proc grade_lab4 {dir args} {
 }
 
 test "lab4 counters: flow on the reference (RTL, gate, ngspice at three corners) all PASS" {
-    lassign [lab4_run -work [ivdl::build test lab4 reference] -steps {rtl gate spice}] code out
+    set save [file join $::lab4_casedir counters.rows]
+    lassign [lab4_run -work [ivdl::build test lab4 reference] -steps {rtl gate spice} -save $save] code out
     set v [row_verdicts $out]
     foreach r {counters_ratio_rtl counters_ratio_gate counters_sequence counters_spice} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
     }
+    present_rows lab4_counters $save
     expr {$code == 0}
 }
 
@@ -36,6 +38,7 @@ test "lab4: reference grades PASS (RTL, gate, P&R, RC-extracted counters)" {
     set save [file join $::lab4_casedir reference.rows]
     lassign [grade_lab4 $ref -steps {rtl gate pnr rcx} -save $save] code out
     set rows [saved_rows $save]
+    present_rows lab4 $save
     open_check $rows
     reference_rows lab4 $rows
     set v [row_verdicts $out]
@@ -154,8 +157,10 @@ test "lab4 chain, CI form (-svals 7, tt, one period): chain_ratio and counters_m
     if {$code != 2 || [llength [split [string trim $out] \n]] != 1 || ![string match {*-svals takes 0, 1,*not '8'*} $out]} {
         error "-svals {0 8}: exit $code, want 2 and one line:\n$out"
     }
-    lassign [grade_lab4 $ref -steps chain -chain519 0 -svals 7 -corners typical -periods 1] code out
+    set save [file join $::lab4_casedir chain.rows]
+    lassign [grade_lab4 $ref -steps chain -chain519 0 -svals 7 -corners typical -periods 1 -save $save] code out
     if {![expect_rows $out {} {chain_ratio counters_mc_slack}]} { return 0 }
+    present_rows lab4_chain $save
     open_check [printed_rows $out]
     # one chain_ratio row, S = 7 only, saying it is the subset
     set cr [regexp -all -inline -line {^PASS\s+chain_ratio\s.*$} $out]

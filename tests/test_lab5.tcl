@@ -41,6 +41,7 @@ test "lab5: reference: sequence matches ngspice at N=512 and 519; LEF and symbol
     lassign [grade_lab5 $ref -save $save] code out
     set ::lab5_ref_out $out
     set rows [saved_rows $save]
+    present_rows lab5 $save
     open_check $rows
     reference_rows lab5 $rows
     set nseq [llength [lmap r $rows { expr {[dict get $r id] eq "handover_sequence" ? 1 : [continue]} }]]

@@ -41,6 +41,7 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     # every row of the whole divider's sign-off PASSes or is on the open list
     open_check [printed_rows $out]
     reference_rows lab5_divider [printed_rows $out]
+    present_rows lab5_divider [file join [file dirname $log] rows.rows]
     # the extracted netlist LVS matched has the symbol's pins in its order
     set sym [lmap p [lab5::sym_pins [file join $lab5d_dir reference divider.sym]] {lindex $p 0}]
     set lvsnet [lab5::lvs_netlist_of divider]

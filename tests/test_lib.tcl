@@ -58,6 +58,29 @@ test "rows: all PASS gives exit 0, no rows gives exit 1" {
     set b [ivdl::rows::finish t]
     expr {$a == 0 && $b == 1}
 }
+test "rows: a saved rows file starts with its provenance (form, commit, date), which is not a row; the form follows IVDL_FORM" {
+    set d [ivdl::build cases lib rows_saved]
+    set ok {}
+    set saved_form [expr {[info exists ::env(IVDL_FORM)] ? $::env(IVDL_FORM) : ""}]
+    foreach form {short full} {
+        set f [file join $d $form.rows]
+        set ::env(IVDL_FORM) $form
+        ivdl::rows::reset
+        ivdl::rows::row leaf_drc_magic 0 layout
+        ivdl::rows::finish t $f
+        ivdl::rows::reset
+        if {$saved_form eq ""} { unset ::env(IVDL_FORM) } else { set ::env(IVDL_FORM) $saved_form }
+        set t [slurp $f]
+        set p [ivdl::rows::provenance_of $t]
+        set head [lindex [split $t \n] 0]
+        lappend ok [expr {[regexp {^# ivdl-rows form (short|full) commit ([0-9a-f]{12}(\+changes)?|unknown) date \d{4}-\d\d-\d\d$} $head]
+                          && [dict get $p form] eq $form
+                          && [ivdl::rows::read_saved [list $f]] eq [list [dict create id leaf_drc_magic verdict PASS measured 0 cond layout note {}]]
+                          && ![file exists $f.tmp]}]
+    }
+    if {0 in $ok} { error "short/full: $ok" }
+    expr {[ivdl::rows::provenance_of "{id x verdict PASS measured 0 cond c}\n"] eq ""}
+}
 test "ngspice log: an error line is found, warnings are not" {
     set bad [ivdl::spice::scan_log [slurp [file join $cs ngspice_error.log]]]
     set good [ivdl::spice::scan_log [slurp [file join $cs ngspice_clean.log]]]

@@ -1,12 +1,16 @@
 #!/usr/bin/env tclsh
 # Generate the divider's datasheet from what the graders measured.
-#   tclsh labs/lab5-handover/datasheet.tcl ?-out FILE? ?-plots DIR? ?-results DIR? ?-lab5 DIR? ?-plotdata DIR?
+#   tclsh labs/lab5-handover/datasheet.tcl ?-out FILE? ?-form short|full? ?-plots DIR? ?-results DIR? ?-lab5 DIR? ?-plotdata DIR?
 #   tclsh labs/lab5-handover/datasheet.tcl -inputs FILE ?-out FILE?
-# Defaults: -out labs/lab5-handover/datasheet.md, -plots labs/lab5-handover
-# (PNG files beside the datasheet), -results build/results, -lab5 build/lab5,
-# -plotdata build/lab5/plotdata (gnuplot's data files).
+# Defaults: -out labs/lab5-handover/reference/datasheet.md (the hand-over set's),
+# -plots beside the datasheet, -results build/results, -lab5 build/lab5,
+# -plotdata build/lab5/plotdata (gnuplot's data files).  -form F: refuse rows
+# files measured in another form of the benches (`make datasheet` asks for the
+# short form, the one `make test` measures and checks on every landing).
 # Inputs, all measured, none typed:
-#   RESULTS/*.rows         rows saved by the graders (`make` runs them)
+#   RESULTS/*.rows         rows saved by the graders (`make test` and `make`
+#                          save them; each file's first line names the form
+#                          and the commit that measured it)
 #   spec/spec.tcl          limits and the brief's figures
 #   LAB5/lef/*.lef         sizes of the LEF views (Lab 5 grader)
 #   LAB5/sequence_tt_1.8V_27C.txt, LAB5/seq/*/runs/s7/wave.dat
@@ -26,14 +30,20 @@
 #
 # Sourced (not run), it only defines the dsheet:: procs:
 #   dsheet::generate OPTS         write datasheet + inputs (+ plots); returns a summary line
-#   dsheet::check MD ?-inputs F? ?-results DIR? ?-lab5 DIR?
+#   dsheet::check MD ?-inputs F? ?-results DIR? ?-lab5 DIR? ?-partial 0|1?
 #                                 list of problems; empty when MD is fresh
+#   dsheet::against B RESULTS LAB5 PARTIAL   {problems compared skipped}:
+#                                 a bundle's figures against the rows saved now
 #   dsheet::grade SUB WORK RESULTS LAB5   {verdict cond note} for handover_datasheet
 namespace eval dsheet {
     variable here [file dirname [file normalize [info script]]]
     variable seqname sequence_tt_1.8V_27C.txt
     # the spec table's columns, in order
     variable cols {row quantity min typ max limit brief margin verdict {conditions measured}}
+    # the row about the datasheet itself: its verdict is the Lab 5 grader's
+    # judgement of this very file, so it is not copied into the file
+    variable self_row handover_datasheet
+    variable self_verdict "judged by the Lab 5 grader"
 }
 lappend auto_path [file join $dsheet::here .. .. lib]
 package require ivdl
@@ -76,18 +86,30 @@ proc dsheet::rows_digest {lines} { sha1_text [join $lines \n] }
 #   seq   {LINE ..}                             lines of LAB5/sequence_tt_1.8V_27C.txt
 #   lef   {CELL {pins .. size .. info .. obs ..} ..}
 #   plots {{REL SHA1 CAPTION} ..}               REL: relative to the datasheet's folder
+#   rows FILE: {sha1 S lines {LINE ..} prov {form F commit C date D}}: prov is
+#   the file's first line (lib/rows.tcl), empty for a file saved without one
 proc dsheet::collect_rows {results} {
     set rows {}
     foreach rf [lsort [glob -nocomplain -directory $results *.rows]] {
-        set lines [rows_lines [slurp $rf]]
-        dict set rows [file tail $rf] [dict create sha1 [rows_digest $lines] lines $lines]
+        set text [slurp $rf]
+        set lines {}
+        foreach l [rows_lines $text] {
+            if {[string index $l 0] eq "#"} continue
+            if {![catch {dict get [lindex $l 0] id} id] && $id eq $::dsheet::self_row} continue
+            lappend lines $l
+        }
+        dict set rows [file tail $rf] [dict create sha1 [rows_digest $lines] lines $lines prov [ivdl::rows::provenance_of $text]]
     }
     return $rows
+}
+# The Lab 5 sequence lines as kept: the run's wall time is not a figure
+proc dsheet::seq_lines {text} {
+    lmap l [rows_lines $text] { regsub { seconds \S+} $l "" }
 }
 proc dsheet::collect {results lab5} {
     set b [dict create rows [collect_rows $results] seq {} lef {} plots {}]
     set sf [file join $lab5 $::dsheet::seqname]
-    if {[file exists $sf]} { dict set b seq [rows_lines [slurp $sf]] }
+    if {[file exists $sf]} { dict set b seq [seq_lines [slurp $sf]] }
     dict for {blk d} [lab5::blocks] {
         set cell [dict get $d cell]
         set lef [file join $lab5 lef $cell.lef]
@@ -99,11 +121,11 @@ proc dsheet::collect {results lab5} {
 proc dsheet::bundle_text {b mdname} {
     set L {}
     lappend L "# Inputs of $mdname, written by labs/lab5-handover/datasheet.tcl with it: do not edit."
-    lappend L "# One Tcl list a line: rows FILE SHA1 / row FILE LINE (each line of the rows file) /"
+    lappend L "# One Tcl list a line: rows FILE SHA1 PROVENANCE / row FILE LINE (each row of the rows file) /"
     lappend L "# seq LINE (Lab 5 sequence file) / lef CELL FACTS / plot PNG SHA1 CAPTION."
     lappend L "# tclsh labs/lab5-handover/datasheet.tcl -inputs THIS_FILE renders $mdname from it again."
     dict for {f r} [dict get $b rows] {
-        lappend L [list rows $f [dict get $r sha1]]
+        lappend L [list rows $f [dict get $r sha1] [dict get $r prov]]
         foreach line [dict get $r lines] { lappend L [list row $f $line] }
     }
     foreach line [dict get $b seq] { lappend L [list seq $line] }
@@ -114,14 +136,14 @@ proc dsheet::bundle_text {b mdname} {
 
 proc dsheet::bundle_parse {text} {
     set b [dict create rows {} seq {} lef {} plots {}]
-    set sha {}; set rl {}
+    set sha {}; set rl {}; set prov {}
     set n 0
     foreach line [split $text \n] {
         incr n
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         if {[catch {lindex $line 0} kind]} { error "line $n is not a Tcl list" }
         switch -- $kind {
-            rows { dict set sha [lindex $line 1] [lindex $line 2]; dict set rl [lindex $line 1] {} }
+            rows { dict set sha [lindex $line 1] [lindex $line 2]; dict set rl [lindex $line 1] {}; dict set prov [lindex $line 1] [lindex $line 3] }
             row  {
                 set f [lindex $line 1]
                 if {![dict exists $sha $f]} { error "line $n: row of $f before its 'rows' line" }
@@ -133,16 +155,21 @@ proc dsheet::bundle_parse {text} {
             default { error "line $n: unknown kind '$kind'" }
         }
     }
-    dict for {f s} $sha { dict set b rows $f [dict create sha1 $s lines [dict get $rl $f]] }
+    dict for {f s} $sha { dict set b rows $f [dict create sha1 $s lines [dict get $rl $f] prov [dict get $prov $f]] }
     return $b
 }
 
 # id -> list of saved entries (dicts id verdict measured cond ...)
+# The same measurement saved by two graders (e.g. the counters' RTL rows by
+# the Lab 4 grader and by its counters flow) counts once.
 proc dsheet::meas {b} {
-    set meas {}
+    set meas {}; set seen {}
     dict for {f r} [dict get $b rows] {
         foreach line [dict get $r lines] {
             set e [lindex $line 0]
+            set k [list [dict get $e id] [dict get $e cond] [dict get $e verdict] [dict get $e measured]]
+            if {[dict exists $seen $k]} continue
+            dict set seen $k 1
             dict lappend meas [dict get $e id] $e
         }
     }
@@ -156,27 +183,54 @@ proc dsheet::f {x} {
     if {$x == round($x) && abs($x) < 1e6} { return [expr {int(round($x))}] }
     return [format %.4g $x]
 }
-proc dsheet::is_typ {cond} { regexp {\mtt[_ ]|\mtt$|typical|tt_1\.8V_27C} $cond }
+# Conditions, as the graders write them:
+#   a mismatch Monte Carlo (tt_mm, seeds): never the typical figure
+#   RC-extracted ("RC-extracted", "extracted RC"): the signed-off block
+#   a point check of a band ("checked at F GHz"): locked there, not an edge
+proc dsheet::is_mc {cond} { regexp {\mtt_mm\M|\mseeds?\M} $cond }
+proc dsheet::is_typ {cond} { expr {![is_mc $cond] && [regexp {\mtt_1\.8V_27C\M|\mtt[, ]|\mtt$|typical} $cond]} }
+proc dsheet::is_rc {cond} { regexp {RC-extracted|extracted RC} $cond }
+proc dsheet::is_point_check {cond} { regexp {\mchecked at\M} $cond }
+proc dsheet::pvt {cond} { if {[regexp {\m(?:tt|ss|ff|sf|fs)_[0-9.]+V_-?[0-9]+C\M} $cond p]} { return $p }; return "" }
+# The entries a row's figures are read from: where the block was measured
+# RC-extracted at a PVT point, its schematic entries at that point are listed
+# among the conditions but give no figure (the extracted block is the one
+# handed over); band point checks give none either.
+proc dsheet::figure_entries {kind es} {
+    set rcpts {}
+    foreach e $es { if {[is_rc [dict get $e cond]] && [pvt [dict get $e cond]] ne ""} { dict set rcpts [pvt [dict get $e cond]] 1 } }
+    lmap e $es {
+        set c [dict get $e cond]
+        if {![is_rc $c] && ![is_mc $c] && [pvt $c] ne "" && [dict exists $rcpts [pvt $c]]} continue
+        if {$kind eq "band" && [is_point_check $c]} continue
+        set e
+    }
+}
 
 # Summary of one spec row over its saved entries: dict min typ max margin n npass conds
 proc dsheet::summary {r es} {
     set kind [dict get $r kind]
     set lim [ivdl::spec::limit [dict get $r id]]
-    set vals {}; set typ ""; set conds {}; set npass 0
+    set vals {}; set typ ""; set typ_rc 0; set conds {}; set npass 0
     foreach e $es {
         if {[dict get $e verdict] eq "PASS"} { incr npass }
         set c [dict get $e cond]
         if {$c ni $conds} { lappend conds $c }
+    }
+    foreach e [figure_entries $kind $es] {
+        set c [dict get $e cond]
         set m [dict get $e measured]
+        # typ: tt, the RC-extracted entry where there is one
+        set typ_here [expr {[is_typ $c] && ($typ eq "" || ([is_rc $c] && !$typ_rc))}]
         # an unmeasured entry (FAIL with a reason) has no figure: counted, not shown
         if {$m eq ""} continue
         if {$kind eq "band"} {
             if {[llength $m] == 2 && [num [lindex $m 0]] && [num [lindex $m 1]]} {
                 lappend vals $m
-                if {$typ eq "" && [is_typ $c]} { set typ $m }
+                if {$typ_here} { set typ $m; set typ_rc [is_rc $c] }
             }
         } elseif {$kind in {min max range zero}} {
-            if {[num $m]} { lappend vals $m; if {$typ eq "" && [is_typ $c]} { set typ $m } }
+            if {[num $m]} { lappend vals $m; if {$typ_here} { set typ $m; set typ_rc [is_rc $c] } }
         } elseif {$kind in {set list}} {
             foreach x $m { if {[num $x]} { lappend vals $x } }
             # typ: every value seen at tt (e.g. 32 and 33 for the ratio row)
@@ -228,6 +282,7 @@ proc dsheet::lock_points {meas} {
     foreach id {ilfd_lock_range ilfd_common_band} {
         if {![dict exists $meas $id]} continue
         foreach e [dict get $meas $id] {
+            if {[is_point_check [dict get $e cond]]} continue
             set m [dict get $e measured]
             if {[llength $m] == 2 && [num [lindex $m 0]] && [num [lindex $m 1]]} { lappend lock [list [dict get $e cond] {*}$m] }
         }
@@ -239,8 +294,8 @@ proc dsheet::lock_points {meas} {
 proc dsheet::sequences {lines} {
     set seqs {}; set seqidd {}
     foreach line $lines {
-        if {[regexp {^N=(\d+) ngspice idd (\S+) seconds (\S+) stepdiv (\S+)} $line -> n i sec sd]} {
-            dict set seqidd $n [list $i $sec $sd]
+        if {[regexp {^N=(\d+) ngspice idd (\S+) (?:seconds \S+ )?stepdiv (\S+)} $line -> n i sd]} {
+            dict set seqidd $n [list $i $sd]
         }
         if {[regexp {^N=(\d+) (verilog|ngspice) prescaler \{([^\}]*)\} output \{([^\}]*)\}} $line -> n w p op]} {
             dict set seqs $n $w [dict create prescaler $p output $op]
@@ -363,20 +418,31 @@ plot '$dat' u 1:2 w impulses lw 6 t 'ngspice', '' u 1:3 w p pt 7 ps 1 t 'Verilog
 proc dsheet::render {b inputs_name inputs_sha1} {
     variable here
     set meas [meas $b]
-    set sources {}
+    set sources {}; set forms {}
     dict for {f r} [dict get $b rows] {
-        lappend sources "$f ([llength [dict get $r lines]] rows, sha1 [string range [dict get $r sha1] 0 11])"
+        set pv [dict get $r prov]
+        set form [expr {[dict exists $pv form] ? [dict get $pv form] : "?"}]
+        dict lappend forms $form $f
+        set from [expr {[dict size $pv] ? "$form form, commit [dict get $pv commit], [dict get $pv date]" : "form and commit not recorded"}]
+        lappend sources "$f ([llength [dict get $r lines]] rows, sha1 [string range [dict get $r sha1] 0 11]; $from)"
     }
     lassign [sequences [dict get $b seq]] seqs seqidd
 
     set L {}
     lappend L "# Divider datasheet (SKY130, N = 32P + S = 512..519)" ""
-    lappend L "GENERATED by \`labs/lab5-handover/datasheet.tcl\` (\`make\` runs it after the graders); do not edit."
-    lappend L "Every figure below is read from the rows the graders saved:"
-    lappend L "[expr {[llength $sources] ? [join $sources ", "] : "no saved rows yet (run make)"}]."
+    lappend L "GENERATED by \`labs/lab5-handover/datasheet.tcl\` (\`make datasheet\`) from the rows the graders saved; do not edit."
+    lappend L "Every figure below is read from these rows files, each measured by the benches in the form and at the commit it names:"
+    lappend L "[expr {[llength $sources] ? [join $sources ", "] : "no saved rows yet (run make test)"}]."
+    set fl {}
+    foreach {form what} {short "short form: the benches as \`make test\` runs them on every landing, which fails when a figure here is no longer what the graders measure" \
+                         full "full form: the benches as \`make\` runs them (more corners and points; CI does not measure them again)"} {
+        if {[dict exists $forms $form]} { lappend fl "[join [dict get $forms $form] {, }]: $what" }
+    }
+    if {[dict exists $forms ?]} { lappend fl "[join [dict get $forms ?] {, }]: saved without a form; nothing checks them against the graders" }
+    if {[llength $fl]} { lappend L "Forms: [join $fl {; }]." }
     lappend L "Generated from \`$inputs_name\` (sha1 $inputs_sha1), the copy of those rows and of the Lab 5 grader's sequences and LEF views kept beside this file: the check (\`dsheet::check\`, \`tests/test_datasheet.tcl\`) renders the text again from it and requires it equal." ""
     lappend L "## Specification table" ""
-    lappend L "min / typ / max over the corners measured (typ = tt, 1.8 V, 27 C); margin = worst measured against the limit; a verdict is PASS only when every saved entry passed."
+    lappend L "min / typ / max over the conditions measured (typ = tt, 1.8 V, 27 C; a mismatch Monte Carlo is never typ); where the block was measured RC-extracted at a PVT point, its figures there are the extracted block's (the schematic's are listed among the conditions, not shown as figures); a band checked at single input frequencies (\"checked at\") shows no edge from those points; margin = worst figure shown against the limit; a verdict is PASS only when every saved entry passed."
     lappend L ""
     lappend L "| [join $::dsheet::cols { | }] |"
     lappend L "|[string repeat ---| [llength $::dsheet::cols]]"
@@ -387,6 +453,11 @@ proc dsheet::render {b inputs_name inputs_sha1} {
         set q [string map {| /} [dict get $r quantity]]
         set lt [string map {| /} [ivdl::spec::limit_text $id]]
         set br [string map {| /} [dict get $r brief]]
+        if {$id eq $::dsheet::self_row} {
+            incr ntot -1
+            lappend L "| `$id` | $q | - | - | - | $lt | $br | - | $::dsheet::self_verdict | this file, against the rows saved under build/results/ (not a figure of the design) |"
+            continue
+        }
         if {![dict exists $meas $id]} {
             lappend L "| `$id` | $q | - | - | - | $lt | $br | - | not yet measured | - |"
             continue
@@ -400,7 +471,7 @@ proc dsheet::render {b inputs_name inputs_sha1} {
         set ct [string map {| /} $ct]
         lappend L "| `$id` | $q | [dict get $s min] | [dict get $s typ] | [dict get $s max] | $lt | $br | [dict get $s margin] | $v | [dict get $s npass]/[dict get $s n] pass: $ct |"
     }
-    lappend L "" "$nmeas of $ntot spec rows measured."
+    lappend L "" "$nmeas of $ntot spec rows measured (and \`$::dsheet::self_row\`, the row of this file)."
 
     # current
     lappend L "" "## Supply current" ""
@@ -414,7 +485,7 @@ proc dsheet::render {b inputs_name inputs_sha1} {
         }
     }
     dict for {n v} $seqidd {
-        lassign $v i sec sd
+        lassign $v i sd
         lappend L "| prescaler without ILFD + counters, N = $n, tt (Lab 5 sequence bench, mean from reset release) | [f $i] mA | - | lab5 grader |"
     }
 
@@ -466,8 +537,8 @@ proc dsheet::render {b inputs_name inputs_sha1} {
                 }
             }
             if {[dict exists $seqidd $n]} {
-                lassign [dict get $seqidd $n] i sec sd
-                lappend L "- N = $n: ngspice run [f $sec] s wall (max step Tin/$sd, the machine shared)"
+                lassign [dict get $seqidd $n] i sd
+                lappend L "- N = $n: ngspice max step Tin/$sd"
             }
         }
     } else { lappend L "not yet measured (Lab 5 grader)" }
@@ -504,6 +575,19 @@ proc dsheet::generate {opts} {
     } else {
         set lab5 [dict get $opts lab5]
         set b [collect [dict get $opts results] $lab5]
+        # the hand-over datasheet holds one form's figures: the one CI re-measures
+        if {[dict exists $opts form] && [dict get $opts form] ne ""} {
+            set want [dict get $opts form]
+            set other {}
+            dict for {f r} [dict get $b rows] {
+                set fo [expr {[dict exists $r prov form] ? [dict get $r prov form] : "unrecorded"}]
+                if {$fo ne $want} { lappend other "$f ($fo)" }
+            }
+            if {[llength $other]} {
+                error "[shown [dict get $opts results]]/ holds rows not of the $want form: [join $other {, }] (the hand-over datasheet takes the rows of one `make test`; -out elsewhere for another form)"
+            }
+            if {![dict size [dict get $b rows]]} { error "no rows saved in [shown [dict get $opts results]]/ (run make test first)" }
+        }
         # gnuplot's data files are build products; only the PNGs sit beside the datasheet
         set pdata [expr {[dict exists $opts plotdata] && [dict get $opts plotdata] ne "" ?
                          [file normalize [dict get $opts plotdata]] : [file join [ivdl::top] build lab5 plotdata]}]
@@ -552,11 +636,13 @@ proc dsheet::cells {l} {
 #   3. the text equals what datasheet.tcl renders from those inputs, byte for
 #      byte (a row's line that differs is named, with the cells that differ)
 #   4. every plot the inputs list is beside the datasheet with the sha1 recorded
-#   5. with -results: the rows saved there (and with -lab5 the sequences and
-#      LEF views) are the ones the datasheet was generated from, and the text
-#      equals what they render to (each stale row named)
+#   5. with -results: its figures are the ones the graders saved there now
+#      (dsheet::against: every row entry, both ways, the same verdict and
+#      figure; with -lab5 the sequences and LEF views as well); -partial 1
+#      skips the rows files not saved there yet (the Lab 5 grader, while the
+#      other labs' tests still run)
 proc dsheet::check {md args} {
-    set o [dict merge {-inputs "" -results "" -lab5 ""} $args]
+    set o [dict merge {-inputs "" -results "" -lab5 "" -partial 0} $args]
     set bad {}
     if {![file isfile $md]} { return [list "no datasheet $md"] }
     set t [slurp $md]
@@ -569,7 +655,8 @@ proc dsheet::check {md args} {
         set id [dict get $r id]
         if {![dict exists $tab $id]} { lappend bad "row $id missing"; continue }
         set v [lindex [cells [dict get $tab $id]] $vcol]
-        if {$v ni {PASS FAIL {not yet measured}}} { lappend bad "row $id: verdict column '$v' (PASS, FAIL or 'not yet measured')" }
+        set allowed [expr {$id eq $::dsheet::self_row ? [list $::dsheet::self_verdict] : {PASS FAIL {not yet measured}}}]
+        if {$v ni $allowed} { lappend bad "row $id: verdict column '$v' (not [join $allowed { or }])" }
     }
 
     # 2. the inputs it names
@@ -606,42 +693,96 @@ proc dsheet::check {md args} {
         }
     }
 
-    # 5. against the saved rows (and Lab 5 outputs)
+    # 5. against the rows the graders saved (and the Lab 5 outputs)
     if {[dict get $o -results] ne ""} {
-        set res [dict get $o -results]
-        set fresh [expr {$b eq "" ? [dict create rows {} seq {} lef {} plots {}] : $b}]
-        dict set fresh rows [collect_rows $res]
-        if {[dict get $o -lab5] ne ""} {
-            set c [collect $res [dict get $o -lab5]]
-            dict set fresh seq [dict get $c seq]
-            dict set fresh lef [dict get $c lef]
+        if {$b eq ""} {
+            lappend bad "no inputs to hold against [shown [dict get $o -results]]/"
+        } else {
+            lassign [against $b [dict get $o -results] [dict get $o -lab5] [dict get $o -partial]] p
+            set bad [concat $bad $p]
         }
-        set old [expr {$b eq "" ? {} : [dict get $b rows]}]
-        dict for {f r} [dict get $fresh rows] {
-            if {![dict exists $old $f]} {
-                lappend bad "stale: $f is saved in [shown $res]/ but the datasheet was not generated from it"
-            } elseif {[dict get $old $f sha1] ne [dict get $r sha1]} {
-                lappend bad "stale: $f saved in [shown $res]/ (digest [string range [dict get $r sha1] 0 11]) is not the $f the datasheet was generated from ([string range [dict get $old $f sha1] 0 11])"
-            }
-        }
-        dict for {f r} $old {
-            if {![dict exists $fresh rows $f]} { lappend bad "stale: generated from $f, which is not saved in [shown $res]/" }
-        }
-        if {$b ne ""} {
-            foreach k {seq lef} what {"the Lab 5 sequences" "the LEF views"} {
-                if {[dict get $fresh $k] ne [dict get $b $k]} { lappend bad "stale: $what differ from those in [shown [dict get $o -lab5]]" }
-            }
-        }
-        set ft [render $fresh [file tail [expr {$inputs eq "" ? "datasheet.rows" : $inputs}]] ""]
-        # the stamp names the inputs' sha1: compare all but the stamp line
-        set flines [lmap l [split $ft \n] { if {[string match "Generated from *" $l]} continue; set l }]
-        set mlines [lmap l $lines { if {[string match "Generated from *" $l]} continue; set l }]
-        set bad [concat $bad [compare $mlines "[join $flines \n]" "the saved rows give"]]
     }
     set u {}
     foreach x $bad { if {$x ni $u} { lappend u $x } }
     return $u
 }
+
+# A bundle's figures against the rows saved in RESULTS now (and, LAB5 not
+# empty, the Lab 5 sequences and LEF views there).  Rows files are matched by
+# name; within a file every entry {id cond} both ways, with the same verdict
+# and the same figure (numbers within ivdl::open::same_figure's tolerance, the
+# last digits ngspice moves between machines; words exactly).  A file saved
+# in another form of the benches cannot confirm the datasheet's.  PARTIAL:
+# files (and Lab 5 outputs) not saved yet are skipped, not problems.
+# Returns {problems compared skipped}: compared/skipped name the files.
+proc dsheet::against {b results lab5 partial} {
+    set bad {}; set compared {}; set skipped {}
+    set res [shown $results]
+    set now [collect_rows $results]
+    set old [dict get $b rows]
+    dict for {f r} $now {
+        if {![dict exists $old $f]} { lappend bad "stale: $f is saved in $res/ but the datasheet has no figures from it" }
+    }
+    dict for {f r} $old {
+        if {![dict exists $now $f]} {
+            if {$partial} { lappend skipped "$f (not saved yet)" } else { lappend bad "stale: the datasheet's figures from $f are not confirmed: no $f saved in $res/" }
+            continue
+        }
+        set fo [expr {[dict exists $r prov form] ? [dict get $r prov form] : "?"}]
+        set fn [expr {[dict exists $now $f prov form] ? [dict get $now $f prov form] : "?"}]
+        # a file saved without its form (before lib/rows.tcl wrote one) is compared figure by figure
+        if {$fo ne $fn && "?" ni [list $fo $fn]} {
+            if {$partial} { lappend skipped "$f ($fn form saved, the datasheet's is $fo)" } else {
+                lappend bad "stale: $f in $res/ is the $fn form's, the datasheet's the $fo form's: not the same figures" }
+            continue
+        }
+        lappend compared $f
+        set eo [entries [dict get $r lines]]
+        set en [entries [dict get $now $f lines]]
+        dict for {k vs} $en {
+            lassign $k id cond
+            if {![dict exists $eo $k]} { lappend bad "row $id stale: $f now measures it at '$cond' ([show $vs]), the datasheet does not"; continue }
+            set vo [dict get $eo $k]
+            set same [expr {[llength $vo] == [llength $vs]}]
+            foreach a $vo n $vs {
+                if {!$same} break
+                if {[lindex $a 0] ne [lindex $n 0] || ![ivdl::open::same_figure [lindex $a 1] [lindex $n 1]]} { set same 0 }
+            }
+            if {!$same} { lappend bad "row $id stale: at '$cond' the datasheet gives [show $vo] where $f saved now gives [show $vs]" }
+        }
+        dict for {k vo} $eo {
+            if {![dict exists $en $k]} { lappend bad "row [lindex $k 0] stale: the datasheet gives [show $vo] at '[lindex $k 1]', which $f no longer measures" }
+        }
+    }
+    if {$lab5 ne ""} {
+        set c [collect $results $lab5]
+        foreach k {seq lef} what {"the Lab 5 sequences" "the LEF views"} {
+            if {![llength [dict get $c $k]]} {
+                if {$partial} { lappend skipped "$what (not written yet)" } else { lappend bad "stale: $what of the datasheet are not confirmed: none in [shown $lab5]/" }
+                continue
+            }
+            lappend compared $what
+            if {$k eq "lef"} {
+                set same [expr {[dict get $c lef] eq [dict get $b lef]}]
+            } else {
+                set same [expr {[llength [dict get $c seq]] == [llength [dict get $b seq]]}]
+                foreach a [dict get $b seq] n [dict get $c seq] { if {$same && ![ivdl::open::same_figure $a $n]} { set same 0 } }
+            }
+            if {!$same} { lappend bad "stale: $what in the datasheet differ from those in [shown $lab5]/" }
+        }
+    }
+    return [list $bad $compared $skipped]
+}
+# {id cond} -> list of {verdict measured}, in the order saved
+proc dsheet::entries {lines} {
+    set d {}
+    foreach l $lines {
+        set e [lindex $l 0]
+        dict lappend d [list [dict get $e id] [dict get $e cond]] [list [dict get $e verdict] [dict get $e measured]]
+    }
+    return $d
+}
+proc dsheet::show {vs} { join [lmap v $vs { string range "[lindex $v 0] [lindex $v 1]" 0 60 }] ", " }
 
 # Problems of text lines against the text expected: spec rows by name (the
 # cells that differ), the other lines by content.
@@ -684,11 +825,22 @@ proc dsheet::compare {lines expected from} {
 
 # The Lab 5 grader's handover_datasheet row: {verdict cond note}.
 # The datasheet judged is the one handed in (SUB/datasheet.md, with the
-# inputs file it names) when the submission has one, else the one
-# datasheet.tcl generates now into WORK/datasheet from RESULTS and LAB5.
-# Either must pass dsheet::check against its inputs and against RESULTS/LAB5.
+# inputs file it names: the Lab 5 reference hands in the project's) when the
+# submission has one, else the one datasheet.tcl generates now into
+# WORK/datasheet from RESULTS and LAB5.  It must pass dsheet::check against its
+# inputs and against the rows saved in RESULTS now (partial: a lab whose rows
+# are not saved yet is named in the note, not judged).  With no rows saved
+# there is nothing to hold a datasheet against: not measured.
+proc dsheet::row_cond {sub results} {
+    expr {[file isfile [file join $sub datasheet.md]] ? "datasheet.md handed in, vs [shown $results]/*.rows" : "generated from [shown $results]/*.rows"}
+}
 proc dsheet::grade {sub work results lab5} {
     variable here
+    set given [file join $sub datasheet.md]
+    set cond [row_cond $sub $results]
+    if {![llength [glob -nocomplain -directory $results *.rows]]} {
+        return [list unmeasured $cond "no rows saved under [shown $results]/ to hold a datasheet against"]
+    }
     set dir [file join $work datasheet]
     file delete -force $dir
     file mkdir $dir
@@ -696,29 +848,28 @@ proc dsheet::grade {sub work results lab5} {
     # the generator as `make` runs it (a separate process: its failure is the row's)
     if {[catch {exec [info nameofexecutable] [file join $here datasheet.tcl] -out $gen -plots $dir \
                     -results $results -lab5 $lab5 -plotdata [file join $work datasheet_plotdata] 2>@1} out]} {
-        return [list unmeasured "generated from [shown $results]/*.rows" "datasheet.tcl failed: [string range $out end-300 end]"]
+        return [list unmeasured $cond "datasheet.tcl failed: [string range $out end-300 end]"]
     }
-    set given [file join $sub datasheet.md]
-    if {[file isfile $given]} {
-        set md $given
-        set cond "datasheet.md handed in, vs [shown $results]/*.rows"
-    } else {
-        set md $gen
-        set cond "generated from [shown $results]/*.rows"
+    set md [expr {[file isfile $given] ? $given : $gen}]
+    set bad [check $md -results $results -lab5 $lab5 -partial 1]
+    set skipped {}; set compared {}
+    if {![catch {bundle_parse [slurp [file join [file dirname $md] datasheet.rows]]} b]} {
+        lassign [against $b $results $lab5 1] - compared skipped
     }
-    set bad [check $md -results $results -lab5 $lab5]
     if {[llength $bad]} {
         set more [expr {[llength $bad] > 4 ? " (+[expr {[llength $bad] - 4}] more)" : ""}]
         return [list mismatch $cond "[join [lrange $bad 0 3] {; }]$more"]
     }
     set t [slurp $md]
     set nmeas [regexp -all -line {^\| `[a-z0-9_]+` \|[^\n]*\| (PASS|FAIL) \|} $t]
-    return [list match $cond "[llength [ivdl::spec::load]] spec rows, $nmeas measured, equal to what its inputs and the saved rows give"]
+    set sk [expr {[llength $skipped] ? "; not judged: [join $skipped {, }]" : ""}]
+    return [list match $cond "[llength [ivdl::spec::load]] spec rows, $nmeas measured; its figures are the saved ones of [join $compared {, }]$sk"]
 }
 
 # ---------------------------------------------------------------- main
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set opts [list [list out.arg [file join $dsheet::here datasheet.md] "datasheet file (its inputs file: same name, .rows)"] \
+    set opts [list [list out.arg [file join $dsheet::here reference datasheet.md] "datasheet file (its inputs file: same name, .rows)"] \
+                  [list form.arg "" "refuse rows files not measured in this form (short or full)"] \
                   [list plots.arg "" "folder of the PNG plots (default: beside the datasheet)"] \
                   [list results.arg [file join [ivdl::top] build results] "folder of saved *.rows"] \
                   [list lab5.arg [file join [ivdl::top] build lab5] "the Lab 5 grader's outputs (sequences, lef/, seq/)"] \
@@ -727,5 +878,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {[catch {array set o [cmdline::getoptions argv $opts "datasheet.tcl ?options?"]} msg]} {
         puts stderr $msg; exit 2
     }
-    puts [dsheet::generate [array get o]]
+    if {$o(form) ni {"" short full}} { puts stderr "datasheet.tcl: -form takes short or full, not '$o(form)'"; exit 2 }
+    if {[catch {dsheet::generate [array get o]} msg]} { puts stderr "datasheet.tcl: $msg"; exit 2 }
+    puts $msg
 }

@@ -17,14 +17,17 @@
 #   handover_lef       Magic `lef write` of every signed-off layout; the LEF
 #       read back (Magic `lef read`, and its text) has the layout's pins and size
 #   handover_datasheet the datasheet (datasheet.md handed in, optional, with
-#       its datasheet.rows; else generated now from the saved rows) lists every
-#       spec row and is what datasheet.tcl renders from the rows under
-#       build/results: a missing row or a stale figure FAILs
+#       its datasheet.rows and plots, as the reference hands in the project's;
+#       else generated now from the saved rows) lists every spec row, is what
+#       datasheet.tcl renders from its inputs, and its figures are the ones the
+#       graders saved under build/results now: a missing row or a stale figure
+#       FAILs; with no rows saved there it is not measured
 # A block whose layout has not landed is a FAIL "not yet available".
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
 source [file join $here handover.tcl]
+source [file join $here datasheet.tcl]
 
 set files {prescaler_3233.v divider.v prescaler.sym ilfd.sym divider.sym}
 set a [ivdl::grade::args lab5 $argv]
@@ -101,7 +104,7 @@ if {[dict size $problems]} {
     dict for {b d} [lab5::blocks] {
         ivdl::rows::unmeasured handover_lef [own [list lef/[dict get $d cell].lef]] "[dict get $d cell] ([dict get $d lab])"
     }
-    ivdl::rows::unmeasured handover_datasheet [own {}] "generated from build/results/*.rows"
+    ivdl::rows::unmeasured handover_datasheet [own {}] [dsheet::row_cond $sub [ivdl::build results]]
     done
 }
 
@@ -279,9 +282,8 @@ part_time LEF
 # inputs file it names, datasheet.rows, and its plots) when there is one,
 # else the one datasheet.tcl generates now from build/results/*.rows and
 # build/lab5.  FAIL when a spec row is missing, when its text is not what
-# datasheet.tcl renders from its inputs, or when those inputs are not the rows
-# saved under build/results (stale); dsheet::check in datasheet.tcl.
-if {![llength [info commands dsheet::grade]]} { source [file join $here datasheet.tcl] }
+# datasheet.tcl renders from its inputs, or when its figures are not the ones
+# saved under build/results now (stale); dsheet::grade in datasheet.tcl.
 lassign [dsheet::grade $sub $work [ivdl::build results] [ivdl::build lab5]] v cond note
 if {$v eq "unmeasured"} {
     ivdl::rows::unmeasured handover_datasheet $note $cond

@@ -62,7 +62,7 @@ proc lab5::blocks {} {
         divider {
             lab lab4 cell divider
             schematic labs/lab4-divider/reference/divider.spice symbol divider.sym
-            flow {labs/lab5-handover/divider_flow.tcl}
+            flow {labs/lab5-handover/divider_flow.tcl} saves 1
             sources {labs/lab5-handover/divider_flow.tcl labs/lab5-handover/divider_layout.tcl labs/lab5-handover/handover.tcl
                      labs/lab4-divider/reference labs/lab4-divider/counters_flow.tcl labs/lab4-divider/extract_rc.tcl
                      labs/lab4-divider/vlog2spice.tcl
@@ -182,8 +182,12 @@ proc lab5::_run_signoff {b dir} {
     set flow [dict get $d flow]
     set script [file join [ivdl::top] [lindex $flow 0]]
     puts stderr "lab5: running the $b sign-off flow ([lindex $flow 0]) into $dir"
+    # a flow that saves its rows (-save) leaves them beside its log: the
+    # divider's sign-off rows, which `make test` keeps as the graders' present rows
+    set save {}
+    if {[dict exists $d saves] && [dict get $d saves]} { set save [list -save [file join $dir rows.rows]] }
     set t0 [clock milliseconds]
-    set rc [catch {exec timeout -k 5 2400 tclsh $script {*}[lrange $flow 1 end] -work [file join $dir work] \
+    set rc [catch {exec timeout -k 5 2400 tclsh $script {*}[lrange $flow 1 end] -work [file join $dir work] {*}$save \
                        < /dev/null >& $log} msg]
     set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set fh [open $log r]; set text [read $fh]; close $fh

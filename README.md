@@ -22,9 +22,16 @@ when missing, and checks that `magic`, `netgen`, `klayout`, `ngspice`,
 are there, naming whatever is not.  Every generated file (GDS, extraction,
 raw files, logs, DRC reports) goes to `build/`, which git ignores.
 
-`make datasheet` regenerates `labs/lab5-handover/datasheet.md` (and its
-plots) from the rows the graders saved under `build/results/`; `make` runs
-it after the graders.
+The hand-over datasheet, `labs/lab5-handover/reference/datasheet.md`, states
+the figures of the benches in the form `make test` runs them: every reference
+test saves its rows under `build/results/` (each file's first line names the
+form and the commit that measured it), and the last test of `make test` holds
+the committed datasheet against those rows, figure by figure and condition by
+condition (2 % for another machine's last digits), with the Lab 5 sequences
+and LEF views.  A change that moves a figure fails there until the datasheet
+is generated again from a run's rows: `make test`, then `make datasheet`.
+`make` saves the full form's rows and writes their datasheet to
+`build/datasheet/datasheet.md`; CI does not measure those again.
 
 `make spec` prints the spec table alone: every row of the brief with the
 brief's figure beside the limit, and `not yet measured` for rows no lab
@@ -55,7 +62,7 @@ anything is simulated.  Start from the lab's
 | `labs/lab2-ilfd/` | ring-array ILFD: `reference/`, `template/`, `benches/`, `layout/`, `grade.tcl`, `handout.md` |
 | `labs/lab3-prescaler/` | 32/33 phase-switching prescaler: `reference/`, `template/`, `benches/`, `grade.tcl`, `handout.md`; `layout/` and `layout_flow.tcl` (layout, DRC, LVS, RC extraction, bench on the extracted netlist) |
 | `labs/lab4-divider/` | programmable divider: counters (Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice: `counters_flow.tcl`), the chain bench (`benches/chain.spice`, `chain.tcl`), `template/`, `grade.tcl`, `handout.md` |
-| `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated `datasheet.md`, `grade.tcl`; the whole divider's layout and sign-off (`divider_flow.tcl`, `divider_layout.tcl`) |
+| `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated datasheet (`reference/datasheet.md`, with its inputs `datasheet.rows` and plots), `grade.tcl`; the whole divider's layout and sign-off (`divider_flow.tcl`, `divider_layout.tcl`) |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
 | `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
 | `tests/fixtures/` | tool output taken as it came, for the verdict logic |
@@ -122,7 +129,8 @@ times and the names of any failed tests, so every run reports its own.
 | test_lab2.tcl | A | 4440 | the reference short form (2466: three RC-extracted sweeps, three free-running runs, MC 2), the sweep held against two fine runs at tt's lower edge (1275), the known-bad case at tt (694) |
 | test_lab2_layout.tcl | A | 133 | sign-off, extraction check, the hand count of o1p's C |
 | test_bad_input.tcl | A | 441 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
-| test_rcx, lib, gates, open, datasheet | A | 17 | 1440 gate cases, the open list's rules, the datasheet check |
+| test_rcx, lib, gates, open | A | 17 | 1440 gate cases, the open list's rules |
+| test_datasheet | after A and B | a few | the datasheet check's rules; the committed datasheet against the rows both runners saved |
 | test_lab1.tcl | B | 344 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
 | test_lab3.tcl | B | 1816 | the reference at 2.0 GHz x tt/ss/ff in series (1089, ff/1.98 V/-40 C two thirds of it), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
 | test_lab4.tcl | B | 1413 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 845) |

@@ -13,7 +13,7 @@ whose name matches (development).
 | `test_lib.tcl` | the `ivdl` package on fixtures and small decks |
 | `test_gates.tcl` | every row of `spec/spec.tcl` judged just inside and just past its limit on each side of its kind, and impossible values (NaN, Inf, empty, a unit typo, a negative current) FAIL; generated from the table, prints the count |
 | `test_open.tcl` | the open list (`spec/open.tcl`): its rules, malformed lists refused, `make release` refused while it holds a row |
-| `test_datasheet.tcl` | the hand-over datasheet's check (`dsheet::check`): generated from fixture rows it passes; a deleted row, an edited figure, rows saved since, an edited inputs file or a replaced plot FAIL; the committed `labs/lab5-handover/datasheet.md` is what its committed `datasheet.rows` render to |
+| `test_datasheet.tcl` | the hand-over datasheet's check (`dsheet::check`, `dsheet::grade`): generated from fixture rows it passes; a deleted row, an edited figure, an edited inputs file or a replaced plot FAIL; against rows saved now, a figure 2.1 % off, doubled, edges swapped, moved to another corner or with another verdict, a condition added or dropped, a rows file added or missing, another form's rows and a changed Lab 5 sequence FAIL, 1.9 % off passes; the committed `labs/lab5-handover/reference/datasheet.md` is what its committed `datasheet.rows` render to, and its figures are the ones this run's reference tests saved under `build/results/` (`present_rows` in `run.tcl`); `tests/run_split.sh` runs it after both runners |
 | `test_lab*.tcl` | each lab: the reference's rows PASS or are on `spec/open.tcl` (`open_check`), template FAIL, known-bad cases FAIL on their rows where the reference PASSes them (`proven_where_reference_passes`) |
 | `test_bad_input.tcl` | bad submissions for every grader; ends `bad inputs handled N/N` |
 | `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
