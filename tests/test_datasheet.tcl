@@ -164,7 +164,7 @@ test "datasheet: rows saved now by the other form of the benches cannot confirm 
     expr {$p eq "" && $skipped eq {{lab3.rows (full form saved, the datasheet's is short)}}}
 }
 
-test "datasheet: the Lab 5 sequences: a supply current 5 % off or a count changed FAILs; the run's wall time is not a figure" {
+test "datasheet: the Lab 5 sequences: a supply current 5 % off, a count changed or another form's run FAILs; the run's wall time is not a figure" {
     set base [file join $ds_work lab5_now]
     file mkdir $base
     set ok {}
@@ -180,7 +180,13 @@ test "datasheet: the Lab 5 sequences: a supply current 5 % off or a count change
         set p [ds_against [file join $ds_fix results] -lab5 $d]
         lappend ok [expr {$want eq "pass" ? ![llength $p] : [lsearch -regexp $p {^stale: the Lab 5 sequences in the datasheet differ}] >= 0}]
     }
-    if {0 in $ok} { error "seconds/idd/count: $ok" }
+    # written by the full form (max step Tin/6): not comparable, named
+    set d [file join $base full]
+    file delete -force $d
+    file copy [file join $ds_fix lab5] $d
+    ds_edit [file join $d sequence_tt_1.8V_27C.txt] {^# ivdl-rows form short} {# ivdl-rows form full}
+    lappend ok [expr {[lsearch -regexp [ds_against [file join $ds_fix results] -lab5 $d] {^stale: the Lab 5 sequences in .*/full/ are the full form's, the datasheet's the short form's}] >= 0}]
+    if {0 in $ok} { error "seconds/idd/count/full: $ok" }
     expr 1
 }
 

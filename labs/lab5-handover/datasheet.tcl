@@ -84,6 +84,7 @@ proc dsheet::rows_digest {lines} { sha1_text [join $lines \n] }
 # An inputs bundle: dict
 #   rows  {FILE {sha1 S lines {LINE ..}} ..}   (FILE = tail, sorted)
 #   seq   {LINE ..}                             lines of LAB5/sequence_tt_1.8V_27C.txt
+#   seqprov {form F commit C date D}            that file's provenance line
 #   lef   {CELL {pins .. size .. info .. obs ..} ..}
 #   plots {{REL SHA1 CAPTION} ..}               REL: relative to the datasheet's folder
 #   rows FILE: {sha1 S lines {LINE ..} prov {form F commit C date D}}: prov is
@@ -102,14 +103,18 @@ proc dsheet::collect_rows {results} {
     }
     return $rows
 }
-# The Lab 5 sequence lines as kept: the run's wall time is not a figure
+# The Lab 5 sequence lines as kept: the run's wall time is not a figure, the
+# provenance line (the form and commit of the run) is kept apart (seqprov)
 proc dsheet::seq_lines {text} {
-    lmap l [rows_lines $text] { regsub { seconds \S+} $l "" }
+    lmap l [rows_lines $text] { if {[string index $l 0] eq "#"} continue; regsub { seconds \S+} $l "" }
 }
 proc dsheet::collect {results lab5} {
-    set b [dict create rows [collect_rows $results] seq {} lef {} plots {}]
+    set b [dict create rows [collect_rows $results] seq {} seqprov {} lef {} plots {}]
     set sf [file join $lab5 $::dsheet::seqname]
-    if {[file exists $sf]} { dict set b seq [seq_lines [slurp $sf]] }
+    if {[file exists $sf]} {
+        dict set b seq [seq_lines [slurp $sf]]
+        dict set b seqprov [ivdl::rows::provenance_of [slurp $sf]]
+    }
     dict for {blk d} [lab5::blocks] {
         set cell [dict get $d cell]
         set lef [file join $lab5 lef $cell.lef]
@@ -122,20 +127,21 @@ proc dsheet::bundle_text {b mdname} {
     set L {}
     lappend L "# Inputs of $mdname, written by labs/lab5-handover/datasheet.tcl with it: do not edit."
     lappend L "# One Tcl list a line: rows FILE SHA1 PROVENANCE / row FILE LINE (each row of the rows file) /"
-    lappend L "# seq LINE (Lab 5 sequence file) / lef CELL FACTS / plot PNG SHA1 CAPTION."
+    lappend L "# seq LINE (Lab 5 sequence file) / seqprov PROVENANCE / lef CELL FACTS / plot PNG SHA1 CAPTION."
     lappend L "# tclsh labs/lab5-handover/datasheet.tcl -inputs THIS_FILE renders $mdname from it again."
     dict for {f r} [dict get $b rows] {
         lappend L [list rows $f [dict get $r sha1] [dict get $r prov]]
         foreach line [dict get $r lines] { lappend L [list row $f $line] }
     }
     foreach line [dict get $b seq] { lappend L [list seq $line] }
+    if {[dict size [dict get $b seqprov]]} { lappend L [list seqprov [dict get $b seqprov]] }
     dict for {cell p} [dict get $b lef] { lappend L [list lef $cell $p] }
     foreach p [dict get $b plots] { lappend L [list plot {*}$p] }
     return "[join $L \n]\n"
 }
 
 proc dsheet::bundle_parse {text} {
-    set b [dict create rows {} seq {} lef {} plots {}]
+    set b [dict create rows {} seq {} seqprov {} lef {} plots {}]
     set sha {}; set rl {}; set prov {}
     set n 0
     foreach line [split $text \n] {
@@ -150,6 +156,7 @@ proc dsheet::bundle_parse {text} {
                 dict lappend rl $f [lindex $line 2]
             }
             seq  { dict lappend b seq [lindex $line 1] }
+            seqprov { dict set b seqprov [lindex $line 1] }
             lef  { dict set b lef [lindex $line 1] [lindex $line 2] }
             plot { dict lappend b plots [lrange $line 1 3] }
             default { error "line $n: unknown kind '$kind'" }
@@ -425,6 +432,10 @@ proc dsheet::render {b inputs_name inputs_sha1} {
         dict lappend forms $form $f
         set from [expr {[dict size $pv] ? "$form form, commit [dict get $pv commit], [dict get $pv date]" : "form and commit not recorded"}]
         lappend sources "$f ([llength [dict get $r lines]] rows, sha1 [string range [dict get $r sha1] 0 11]; $from)"
+    }
+    if {[llength [dict get $b seq]]} {
+        set pv [dict get $b seqprov]
+        lappend sources "the Lab 5 grader's $::dsheet::seqname ([expr {[dict size $pv] ? "[dict get $pv form] form, commit [dict get $pv commit], [dict get $pv date]" : "form and commit not recorded"}])"
     }
     lassign [sequences [dict get $b seq]] seqs seqidd
 
@@ -760,6 +771,16 @@ proc dsheet::against {b results lab5 partial} {
             if {![llength [dict get $c $k]]} {
                 if {$partial} { lappend skipped "$what (not written yet)" } else { lappend bad "stale: $what of the datasheet are not confirmed: none in [shown $lab5]/" }
                 continue
+            }
+            # the sequences are measured in a form of the bench (max step): another form's cannot confirm them
+            if {$k eq "seq"} {
+                set fo [expr {[dict exists $b seqprov form] ? [dict get $b seqprov form] : "?"}]
+                set fn [expr {[dict exists $c seqprov form] ? [dict get $c seqprov form] : "?"}]
+                if {$fo ne $fn && "?" ni [list $fo $fn]} {
+                    if {$partial} { lappend skipped "$what ($fn form written, the datasheet's are $fo)" } else {
+                        lappend bad "stale: $what in [shown $lab5]/ are the $fn form's, the datasheet's the $fo form's: not the same figures" }
+                    continue
+                }
             }
             lappend compared $what
             if {$k eq "lef"} {

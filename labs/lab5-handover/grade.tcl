@@ -161,6 +161,8 @@ if {$verr ne ""} {
             # for the datasheet (sequence table and plot), when the rows are saved
             if {[dict get $a save] ne ""} {
             set fh [open [file join [ivdl::build lab5] sequence_[dict get $c name].txt] [expr {$n == [lindex $nvals 0] ? "w" : "a"}]]
+            # the form and commit of the run, as a rows file's first line
+            if {$n == [lindex $nvals 0]} { puts $fh [ivdl::rows::provenance] }
             puts $fh "N=$n verilog prescaler {[dict get $vq prescaler]} output {[dict get $vq output]}"
             puts $fh "N=$n ngspice prescaler {[dict get $sq prescaler]} output {[dict get $sq output]}"
             puts $fh "N=$n ngspice idd [dict get $j idd] seconds [dict get $j seconds] stepdiv $stepdiv"
