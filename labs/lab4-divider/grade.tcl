@@ -330,10 +330,7 @@ puts stderr [format "lab4: %-28s %6.0f s wall" chain519 [expr {([clock milliseco
 foreach l [split $out519 \n] { if {[regexp {^(INFO|RESULT|TIME)\s} $l]} { puts $l } }
 set got 0
 if {[file exists $save519]} {
-    set fh [open $save519 r]; set rows [read $fh]; close $fh
-    foreach e [split $rows \n] {
-        if {[string trim $e] eq ""} continue
-        set e [lindex $e 0]
+    foreach e [ivdl::rows::read_saved [list $save519]] {
         if {[dict get $e id] ne "chain_519_sequence"} continue
         if {[dict get $e measured] eq ""} {
             ivdl::rows::unmeasured chain_519_sequence [dict get $e reason] [dict get $e cond]
