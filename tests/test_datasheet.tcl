@@ -63,6 +63,9 @@ test "datasheet: generated from fixture rows passes the check (against its input
     # typ: the RC-extracted block at tt, not the schematic there, not the Monte Carlo;
     # min: the schematic's 1.5e-10 at tt gives no figure where the extracted block was measured
     if {![regexp -line {^\| `ilfd_phase_error` \| [^|]+ \| 0\.12 \| 0\.12 \| 0\.17 \|.*\| 3/3 pass: } $t]} { error "phase error row:\n[regexp -inline -line {^\| `ilfd_phase_error`.*$} $t]" }
+    # the ratio row at tt: 32 (schematic, MC=0) and 33 (extracted, MC=1); the schematic's
+    # MC=1 entry gives no figure where the extracted block was measured under it
+    if {![regexp -line {^\| `prescaler_ratio` \| [^|]+ \| 32 \| 32 33 \| 33 \|.*\| 4/4 pass: } $t]} { error "ratio row:\n[regexp -inline -line {^\| `prescaler_ratio`.*$} $t]" }
     # the row of the datasheet itself is the grader's, not a copied verdict
     if {![regexp -line {^\| `handover_datasheet` \|.*\| judged by the Lab 5 grader \| } $t]} { error "handover_datasheet row" }
     # the Lab 5 inputs: the sequence, the LEF size, both plots

@@ -198,17 +198,21 @@ proc dsheet::is_mc {cond} { regexp {\mtt_mm\M|\mseeds?\M} $cond }
 proc dsheet::is_typ {cond} { expr {![is_mc $cond] && [regexp {\mtt_1\.8V_27C\M|\mtt[, ]|\mtt$|typical} $cond]} }
 proc dsheet::is_rc {cond} { regexp {RC-extracted|extracted RC} $cond }
 proc dsheet::is_point_check {cond} { regexp {\mchecked at\M} $cond }
-proc dsheet::pvt {cond} { if {[regexp {\m(?:tt|ss|ff|sf|fs)_[0-9.]+V_-?[0-9]+C\M} $cond p]} { return $p }; return "" }
+# a condition without the words that say schematic or extracted: the same
+# measurement of the two netlists has the same bare condition
+proc dsheet::bare {cond} {
+    string trim [regsub -all {,? ?\m(?:RC-extracted|extracted RC)\M ?| schematic\M[^,;]*} $cond ""]
+}
 # The entries a row's figures are read from: where the block was measured
-# RC-extracted at a PVT point, its schematic entries at that point are listed
-# among the conditions but give no figure (the extracted block is the one
-# handed over); band point checks give none either.
+# RC-extracted under a condition, its schematic entry under the same
+# condition is listed among the conditions but gives no figure (the extracted
+# block is the one handed over); band point checks give none either.
 proc dsheet::figure_entries {kind es} {
-    set rcpts {}
-    foreach e $es { if {[is_rc [dict get $e cond]] && [pvt [dict get $e cond]] ne ""} { dict set rcpts [pvt [dict get $e cond]] 1 } }
+    set rc {}
+    foreach e $es { if {[is_rc [dict get $e cond]]} { dict set rc [bare [dict get $e cond]] 1 } }
     lmap e $es {
         set c [dict get $e cond]
-        if {![is_rc $c] && ![is_mc $c] && [pvt $c] ne "" && [dict exists $rcpts [pvt $c]]} continue
+        if {![is_rc $c] && ![is_mc $c] && [dict exists $rc [bare $c]]} continue
         if {$kind eq "band" && [is_point_check $c]} continue
         set e
     }
@@ -453,7 +457,7 @@ proc dsheet::render {b inputs_name inputs_sha1} {
     if {[llength $fl]} { lappend L "Forms: [join $fl {; }]." }
     lappend L "Generated from \`$inputs_name\` (sha1 $inputs_sha1), the copy of those rows and of the Lab 5 grader's sequences and LEF views kept beside this file: the check (\`dsheet::check\`, \`tests/test_datasheet.tcl\`) renders the text again from it and requires it equal." ""
     lappend L "## Specification table" ""
-    lappend L "min / typ / max over the conditions measured (typ = tt, 1.8 V, 27 C; a mismatch Monte Carlo is never typ); where the block was measured RC-extracted at a PVT point, its figures there are the extracted block's (the schematic's are listed among the conditions, not shown as figures); a band checked at single input frequencies (\"checked at\") shows no edge from those points; margin = worst figure shown against the limit; a verdict is PASS only when every saved entry passed."
+    lappend L "min / typ / max over the conditions measured (typ = tt, 1.8 V, 27 C; a mismatch Monte Carlo is never typ); where the block was measured RC-extracted under a condition, the figure there is the extracted block's (the schematic's under the same condition is listed among the conditions, not shown as a figure); a band checked at single input frequencies (\"checked at\") shows no edge from those points; margin = worst figure shown against the limit; a verdict is PASS only when every saved entry passed."
     lappend L ""
     lappend L "| [join $::dsheet::cols { | }] |"
     lappend L "|[string repeat ---| [llength $::dsheet::cols]]"
