@@ -130,7 +130,7 @@ times and the names of any failed tests, so every run reports its own.
 | test_lab2_layout.tcl | A | 133 | sign-off, extraction check, the hand count of o1p's C |
 | test_bad_input.tcl | A | 441 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
 | test_rcx, lib, gates, open | A | 17 | 1440 gate cases, the open list's rules |
-| test_datasheet | after A and B | a few | the datasheet check's rules; the committed datasheet against the rows both runners saved |
+| test_datasheet | after A and B | 6 (3.8-5.6 s measured on 8 cores) | the datasheet check's rules; the committed datasheet against the rows both runners saved |
 | test_lab1.tcl | B | 344 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
 | test_lab3.tcl | B | 1816 | the reference at 2.0 GHz x tt/ss/ff in series (1089, ff/1.98 V/-40 C two thirds of it), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
 | test_lab4.tcl | B | 1413 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 845) |
