@@ -876,10 +876,12 @@ proc dsheet::grade {sub work results lab5} {
         return [list unmeasured $cond "datasheet.tcl failed: [string range $out end-300 end]"]
     }
     set md [expr {[file isfile $given] ? $given : $gen}]
-    set bad [check $md -results $results -lab5 $lab5 -partial 1]
+    # its own consistency (rules 1-4), then its figures against the saved rows
+    set bad [check $md]
     set skipped {}; set compared {}
     if {![catch {bundle_parse [slurp [file join [file dirname $md] datasheet.rows]]} b]} {
-        lassign [against $b $results $lab5 1] - compared skipped
+        lassign [against $b $results $lab5 1] p compared skipped
+        set bad [concat $bad $p]
     }
     if {[llength $bad]} {
         set more [expr {[llength $bad] > 4 ? " (+[expr {[llength $bad] - 4}] more)" : ""}]
