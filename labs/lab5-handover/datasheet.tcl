@@ -103,6 +103,12 @@ proc dsheet::collect_rows {results} {
     }
     return $rows
 }
+# A provenance dict (lib/rows.tcl): its form, "?" when not recorded, and the
+# words the datasheet names it by
+proc dsheet::form_of {prov} { expr {[dict exists $prov form] ? [dict get $prov form] : "?"} }
+proc dsheet::prov_text {prov} {
+    expr {[dict size $prov] ? "[form_of $prov] form, commit [dict get $prov commit], [dict get $prov date]" : "form and commit not recorded"}
+}
 # The Lab 5 sequence lines as kept: the run's wall time is not a figure, the
 # provenance line (the form and commit of the run) is kept apart (seqprov)
 proc dsheet::seq_lines {text} {
@@ -432,14 +438,11 @@ proc dsheet::render {b inputs_name inputs_sha1} {
     set sources {}; set forms {}
     dict for {f r} [dict get $b rows] {
         set pv [dict get $r prov]
-        set form [expr {[dict exists $pv form] ? [dict get $pv form] : "?"}]
-        dict lappend forms $form $f
-        set from [expr {[dict size $pv] ? "$form form, commit [dict get $pv commit], [dict get $pv date]" : "form and commit not recorded"}]
-        lappend sources "$f ([llength [dict get $r lines]] rows, sha1 [string range [dict get $r sha1] 0 11]; $from)"
+        dict lappend forms [form_of $pv] $f
+        lappend sources "$f ([llength [dict get $r lines]] rows, sha1 [string range [dict get $r sha1] 0 11]; [prov_text $pv])"
     }
     if {[llength [dict get $b seq]]} {
-        set pv [dict get $b seqprov]
-        lappend sources "the Lab 5 grader's $::dsheet::seqname ([expr {[dict size $pv] ? "[dict get $pv form] form, commit [dict get $pv commit], [dict get $pv date]" : "form and commit not recorded"}])"
+        lappend sources "the Lab 5 grader's $::dsheet::seqname ([prov_text [dict get $b seqprov]])"
     }
     lassign [sequences [dict get $b seq]] seqs seqidd
 
@@ -595,8 +598,8 @@ proc dsheet::generate {opts} {
             set want [dict get $opts form]
             set other {}
             dict for {f r} [dict get $b rows] {
-                set fo [expr {[dict exists $r prov form] ? [dict get $r prov form] : "unrecorded"}]
-                if {$fo ne $want} { lappend other "$f ($fo)" }
+                set fo [form_of [dict get $r prov]]
+                if {$fo ne $want} { lappend other "$f ([expr {$fo eq "?" ? "unrecorded" : $fo}])" }
             }
             if {[llength $other]} {
                 error "[shown [dict get $opts results]]/ holds rows not of the $want form: [join $other {, }] (the hand-over datasheet takes the rows of one `make test`; -out elsewhere for another form)"
@@ -743,8 +746,8 @@ proc dsheet::against {b results lab5 partial} {
             if {$partial} { lappend skipped "$f (not saved yet)" } else { lappend bad "stale: the datasheet's figures from $f are not confirmed: no $f saved in $res/" }
             continue
         }
-        set fo [expr {[dict exists $r prov form] ? [dict get $r prov form] : "?"}]
-        set fn [expr {[dict exists $now $f prov form] ? [dict get $now $f prov form] : "?"}]
+        set fo [form_of [dict get $r prov]]
+        set fn [form_of [dict get $now $f prov]]
         # a file saved without its form (before lib/rows.tcl wrote one) is compared figure by figure
         if {$fo ne $fn && "?" ni [list $fo $fn]} {
             if {$partial} { lappend skipped "$f ($fn form saved, the datasheet's is $fo)" } else {
@@ -778,8 +781,8 @@ proc dsheet::against {b results lab5 partial} {
             }
             # the sequences are measured in a form of the bench (max step): another form's cannot confirm them
             if {$k eq "seq"} {
-                set fo [expr {[dict exists $b seqprov form] ? [dict get $b seqprov form] : "?"}]
-                set fn [expr {[dict exists $c seqprov form] ? [dict get $c seqprov form] : "?"}]
+                set fo [form_of [dict get $b seqprov]]
+                set fn [form_of [dict get $c seqprov]]
                 if {$fo ne $fn && "?" ni [list $fo $fn]} {
                     if {$partial} { lappend skipped "$what ($fn form written, the datasheet's are $fo)" } else {
                         lappend bad "stale: $what in [shown $lab5]/ are the $fn form's, the datasheet's the $fo form's: not the same figures" }
