@@ -5,6 +5,7 @@
 #
 #   tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes "DEV {w W l L nf N} ..."? ?-bias FILE?
 #         ?-points "PROCESS VDD TEMP ..." | CORNER_SET? ?-fins "GHz ..."? ?-free 1? ?-tapc FF?
+#         ?-swept 1?
 #
 # NAME: the variant's folder under build/study/.  -sizes overrides devices of the Lab 1
 # reference sizes (w = total width); the leaf schematic is the reference's with those sizes.
@@ -17,6 +18,9 @@
 # top adds per phase as effective C).  Prints one line per run:
 #   CORNER FIN lock 0|1 fout MHz drift deg perr % ph % idd mA pull ns amp V
 # then each point's band over the checked fins and the band common to all points.
+# -swept 1: one swept-injection run per point instead (the Lab 2 grader's: down 3.4-1.4 GHz
+# at 2 GHz/us): each point's locked band, phase spacing and current at 2.0 GHz, and the band
+# common to all points.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require ivdl
@@ -24,7 +28,7 @@ package require cmdline
 source [file join $here .. labs lab2-ilfd layout flow.tcl]
 source [file join $here .. labs lab2-ilfd benches ilfd_bench.tcl]
 
-set usage "usage: tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes OVERRIDES? ?-bias FILE? ?-points LIST? ?-fins LIST? ?-free 1? ?-tapc FF?"
+set usage "usage: tclsh tools/ilfd_sizing_study.tcl NAME ?-sizes OVERRIDES? ?-bias FILE? ?-points LIST? ?-fins LIST? ?-free 1? ?-tapc FF? ?-swept 1?"
 if {![llength $argv] || [string match -* [lindex $argv 0]]} { puts stderr $usage; exit 2 }
 set name [lindex $argv 0]
 set rest [lrange $argv 1 end]
@@ -35,6 +39,7 @@ if {[catch {cmdline::getoptions rest {
     {fins.arg "1.6 2.0 2.4" "input frequencies, GHz"}
     {free.arg 0 "free-running run instead of lock runs"}
     {tapc.arg 0 "extra grounded C per ILFD tap, fF (bench proxy)"}
+    {swept.arg 0 "one swept-injection run per point instead of fixed-frequency runs"}
 } $usage} o]} { puts stderr $o; exit 2 }
 # -points: triples, or the name of a corner set of lib/pdk.tcl (pvt16: the common band's 16)
 if {[llength [dict get $o points]] == 1} {
@@ -88,8 +93,28 @@ set cs {}
 foreach {p v t} [dict get $o points] { lappend cs [ivdl::corner $p $v $t] }
 set ::ilfd::area [file join study $name runs]
 set t0 [clock seconds]
-puts stderr "study $name: [expr {[dict get $o free] ? [llength $cs] : [llength $cs]*[llength [dict get $o fins]]}] runs on [ivdl::njobs] jobs"
-if {[dict get $o free]} {
+if {![dict get $o swept]} {
+    puts stderr "study $name: [expr {[dict get $o free] ? [llength $cs] : [llength $cs]*[llength [dict get $o fins]]}] runs on [ivdl::njobs] jobs"
+}
+if {[dict get $o swept]} {
+    set batch {}
+    foreach c $cs {
+        lappend batch [ilfd::tag $c] [ilfd::sweep_job sweep_[ilfd::tag $c] [dict get $c process] [dict get $c vdd] [dict get $c temp] {*}[ilfd::sweep_range] $dut 2.0e9]
+    }
+    puts stderr "study $name: [ilfd::sweep_text], [llength $cs] runs on [ivdl::njobs] jobs"
+    set res [ilfd::run $batch -progress 1]
+    set each {}
+    foreach c $cs {
+        set t [ilfd::tag $c]; set r [dict get $res $t]
+        set b [ilfd::swept_band [dict get $r spans] 2.0e9]
+        set a [dict get $r at 2.0e9]
+        puts [format "swept %-20s band %.3f-%.3f GHz  at 2.0 GHz lock %d ph %.3f %% idd %.3f mA  spans %s" $t {*}$b \
+                  [dict get $a lock] [dict get $a phase_err_pct] [dict get $a idd_ma] [ilfd::spans_text [dict get $r spans]]]
+        lappend each $b
+    }
+    lassign [ilfd::common_band $each] lo hi
+    puts [format "common band over %d points, swept: %.3f-%.3f GHz" [llength $cs] $lo $hi]
+} elseif {[dict get $o free]} {
     dict for {k v} [ilfd::freerun $dut $cs] {
         puts [format "%-20s free fout %.1f idd %.3f" $k [dict get $v fout_mhz] [dict get $v idd_ma]]
     }

@@ -87,12 +87,19 @@ foreach dv $bdevs {
         box values 0 0 0 0
         magic::gencell sky130::[dict get $dv model] X$n l [dict get $dv l] w [dict get $dv w] nx 1 guard 0
         set child [instance list celldef X$n]
+        # out of the way until placed: a second resistor of the same size is the same child
+        # cell, and Magic refuses an instance on an exact copy of another
+        select cell X$n
+        move to [expr {-100000 - 5000 * [llength [array names BGEO]]}] -100000
+        select clear
         writeall force $child
         select clear
         set g [ivdl_parse_mag [file join [pwd] $child.mag]]
         set pads [lsort -integer -index 1 [dict get $g xpolycontact]]
         set bb {1e9 1e9 -1e9 -1e9}
-        foreach r [concat [dict get $g xpolycontact] [dict get $g ppolyres]] {
+        # the body: ppolyres (res_high_po) or xpolyres (res_xhigh_po)
+        set body [lindex [lmap k {ppolyres xpolyres} { if {[dict exists $g $k]} { dict get $g $k } else continue }] 0]
+        foreach r [concat [dict get $g xpolycontact] $body] {
             lassign $r a b c e; lassign $bb A B Cc E
             set bb [list [expr {min($A,$a)}] [expr {min($B,$b)}] [expr {max($Cc,$c)}] [expr {max($E,$e)}]]
         }
