@@ -125,6 +125,32 @@ test "lab2 layout: the bias cell follows its schematic (MS2 at W=2 in 2 fingers,
     expect_rows $out {} {ilfd_drc_magic ilfd_lvs ilfd_layout_check ilfd_area}
 }
 
+test "lab2 layout: the bias generator draws resistors of one size more than once, and res_xhigh_po (a re-centring attempt's servo bias)" {
+    # issue 34's servo bias: 17 res_high_po, 16 of them one unit size (Magic makes them one
+    # child cell); two units switched to res_xhigh_po (the generator's other resistor kind)
+    set d [file join $::lab2_dir bias_units_src]
+    file mkdir $d
+    set fh [open [file join $::here .. labs lab2-ilfd layout recentre servo-vsd026-slow.bias.spice] r]; set t [read $fh]; close $fh
+    set n [regsub -all -line {^(XR[NM]8 .*) sky130_fd_pr__res_high_po_0p35 } $t {\1 sky130_fd_pr__res_xhigh_po_0p35 } t]
+    if {$n != 2} { error "XRN8 / XRM8 not found in the attempt's bias" }
+    set fh [open [file join $d ilfd_bias.spice] w]; puts -nonewline $fh $t; close $fh
+    lassign [lab2_signoff bias_units -bias [file join $d ilfd_bias.spice] -rc 0 -klayout 0] code out
+    set fh [open [file join $::lab2_dir bias_units magic layout magic.log] r]; set log [read $fh]; close $fh
+    if {![regexp -line {ilfd_bias: (\d+) devices} $log -> nd] || $nd != 36} { error "bias devices drawn: [expr {[info exists nd] ? $nd : "none"}] of 36" }
+    expect_rows $out {} {ilfd_drc_magic ilfd_lvs ilfd_layout_check ilfd_area}
+}
+
+test "lab2 layout: the re-centring note is what tools/ilfd_attempts.tcl writes from the saved study reports" {
+    set out [file join $::lab2_dir NOTES-recentre.md]
+    lassign [run_tcl [file join $::here .. tools ilfd_attempts.tcl] -md $out] code log
+    if {$code != 0} { error "ilfd_attempts.tcl failed:\n$log" }
+    set fh [open $out r]; set new [read $fh]; close $fh
+    set fh [open [file join $::here .. labs lab2-ilfd layout NOTES-recentre.md] r]; set old [read $fh]; close $fh
+    if {$new ne $old} { error "NOTES-recentre.md is stale: tclsh tools/ilfd_attempts.tcl -md labs/lab2-ilfd/layout/NOTES-recentre.md" }
+    # the verdicts the note prints are the rows' (spec limits), one line per attempt
+    expr {[regexp -all -line {^- \*\*\S+\*\*: ilfd_lock_range (PASS|FAIL) } $new] == 4}
+}
+
 # name kind fail pass why
 set lab2_layout_cases {
     {ring_tap_open ring_tap_open {ilfd_lvs} {ilfd_drc_magic ilfd_drc_klayout}

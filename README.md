@@ -77,6 +77,18 @@ condition with the measured figure, the reason and the command that measured it.
 The tests hold every reference run against it (a FAIL not listed, or a listed row
 that PASSes, fails CI), so no other file restates a figure that is not met.
 
+**Not mended: the ILFD's lock range and common band** (`ilfd_lock_range`,
+`ilfd_common_band`, binding rows of the brief).  The reference array, RC-extracted,
+locks at tt over a band that lies above 1.6-2.4 GHz, and its 16 PVT bands overlap
+in less than 1.8-2.2 GHz (figures: `spec/open.tcl`).  Re-centring alone cannot fit
+that spread, and three attempts at a replica-servoed load bias, each measured at
+all 16 points after extraction, did not meet the common band: the best came within
+a few per cent at the fast-NMOS, 1.98 V, −40 °C point.  Two of them met the tt row
+in that study (one also under the assembled divider's extra wiring), but none is the
+reference: the servo moves the load's bias point, so the Lab 1 hand sizing, the
+leaf and every figure after it would have to be re-derived and re-measured.  The analysis, the three attempts and every band they
+reached: `labs/lab2-ilfd/layout/NOTES-recentre.md`.
+
 | lab | what is there |
 |---|---|
 | 1 delay cell | reference (`hand_sizing.tcl` derives the load from the measured node C), template, grader, known-bad cases, hand analysis and the spec decision |
