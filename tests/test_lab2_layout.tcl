@@ -147,6 +147,18 @@ test "lab2 layout: the re-centring note is what tools/ilfd_attempts.tcl writes f
     set fh [open $out r]; set new [read $fh]; close $fh
     set fh [open [file join $::here .. labs lab2-ilfd layout NOTES-recentre.md] r]; set old [read $fh]; close $fh
     if {$new ne $old} { error "NOTES-recentre.md is stale: tclsh tools/ilfd_attempts.tcl -md labs/lab2-ilfd/layout/NOTES-recentre.md" }
+    # the README's statement quotes the best figures the note gives (attempt 3's common band,
+    # attempt 2's tt band, alone and with the divider's wiring)
+    set fh [open [file join $::here .. README.md] r]; set readme [read $fh]; close $fh
+    regsub -all {\s+} $readme " " readme
+    foreach {pat what} {
+        {servo-vsd026-slow\*\*: ilfd_lock_range \S+ \([\d.-]+ GHz\), ilfd_common_band FAIL \(([\d.]+-[\d.]+) GHz\)} "attempt 3's common band"
+        {servo-vsd026\*\*: ilfd_lock_range PASS \(([\d.]+-[\d.]+) GHz\)} "attempt 2's tt band"
+        {attempt 2 ([\d.]+-[\d.]+) GHz,} "attempt 2's tt band with the divider's wiring"
+    } {
+        if {![regexp $pat $new -> fig]} { error "the note gives no $what" }
+        if {[string first "$fig GHz" $readme] < 0} { error "README does not quote $what, $fig GHz" }
+    }
     # the verdicts the note prints are the rows' (spec limits), one line per attempt
     expr {[regexp -all -line {^- \*\*\S+\*\*: ilfd_lock_range (PASS|FAIL) } $new] == 4}
 }

@@ -80,14 +80,16 @@ that PASSes, fails CI), so no other file restates a figure that is not met.
 **Not mended: the ILFD's lock range and common band** (`ilfd_lock_range`,
 `ilfd_common_band`, binding rows of the brief).  The reference array, RC-extracted,
 locks at tt over a band that lies above 1.6-2.4 GHz, and its 16 PVT bands overlap
-in less than 1.8-2.2 GHz (figures: `spec/open.tcl`).  Re-centring alone cannot fit
-that spread, and three attempts at a replica-servoed load bias, each measured at
-all 16 points after extraction, did not meet the common band: the best came within
-a few per cent at the fast-NMOS, 1.98 V, −40 °C point.  Two of them met the tt row
-in that study (one also under the assembled divider's extra wiring), but none is the
-reference: the servo moves the load's bias point, so the Lab 1 hand sizing, the
-leaf and every figure after it would have to be re-derived and re-measured.  The analysis, the three attempts and every band they
-reached: `labs/lab2-ilfd/layout/NOTES-recentre.md`.
+in less than 1.8-2.2 GHz (its figures: `spec/open.tcl`).  Re-centring alone cannot
+fit that spread.  Three attempts at a replica-servoed load bias, each measured at
+tt and all 16 points after extraction, reached at best: a common band of
+1.871-2.268 GHz (attempt 3: short at ff/1.98 V/−40 °C), and a tt band of
+1.577-2.894 GHz (attempt 2; 1.404-2.469 GHz with the assembled divider's extra
+wiring on every tap).  None is the reference: the servo moves the load's bias
+point, so the Lab 1 hand sizing, the leaf and every figure after it would have to
+be re-derived and re-measured.  The analysis, the attempts and every band they
+reached: `labs/lab2-ilfd/layout/NOTES-recentre.md` (a test holds these figures
+to it).
 
 | lab | what is there |
 |---|---|
