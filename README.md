@@ -141,7 +141,7 @@ times and the names of any failed tests, so every run reports its own.
 | stage | runner | 2 cores (s) | what dominates |
 |---|---|---|---|
 | test_lab2.tcl | A | 4440 | the reference short form (2466: three RC-extracted sweeps, three free-running runs, MC 2), the sweep held against two fine runs at tt's lower edge (1275), the known-bad case at tt (694) |
-| test_lab2_layout.tcl | A | 133 | sign-off, extraction check, the hand count of o1p's C |
+| test_lab2_layout.tcl | A | 133 | sign-off, extraction check, the hand count of o1p's C (before issue 34 added a second bias sign-off without KLayout) |
 | test_bad_input.tcl | A | 441 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
 | test_rcx, lib, gates, open | A | 17 | 1440 gate cases, the open list's rules |
 | test_datasheet | after A and B | 6 (3.8-5.6 s measured on 8 cores) | the datasheet check's rules; the committed datasheet against the rows both runners saved |
