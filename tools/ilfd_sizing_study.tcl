@@ -47,6 +47,9 @@ if {[llength [dict get $o points]] == 1} {
     dict set o points [concat {*}[lmap c $cs { list [dict get $c process] [dict get $c vdd] [dict get $c temp] }]]
 }
 if {[llength [dict get $o points]] % 3} { puts stderr "-points takes process vdd temp triples or a corner set name"; exit 2 }
+if {[dict get $o swept] ni {0 1} || [dict get $o free] ni {0 1} || [dict get $o swept] && [dict get $o free]} {
+    puts stderr "-free 1 and -swept 1: one of them (each 0 or 1)"; exit 2
+}
 if {![string is double -strict [dict get $o tapc]] || [dict get $o tapc] < 0 || [dict get $o tapc] > 1000} {
     puts stderr "-tapc takes fF, 0..1000: [dict get $o tapc]"; exit 2
 }
@@ -93,9 +96,6 @@ set cs {}
 foreach {p v t} [dict get $o points] { lappend cs [ivdl::corner $p $v $t] }
 set ::ilfd::area [file join study $name runs]
 set t0 [clock seconds]
-if {![dict get $o swept]} {
-    puts stderr "study $name: [expr {[dict get $o free] ? [llength $cs] : [llength $cs]*[llength [dict get $o fins]]}] runs on [ivdl::njobs] jobs"
-}
 if {[dict get $o swept]} {
     set batch {}
     foreach c $cs {
@@ -115,10 +115,12 @@ if {[dict get $o swept]} {
     lassign [ilfd::common_band $each] lo hi
     puts [format "common band over %d points, swept: %.3f-%.3f GHz" [llength $cs] $lo $hi]
 } elseif {[dict get $o free]} {
+    puts stderr "study $name: [llength $cs] free-running runs on [ivdl::njobs] jobs"
     dict for {k v} [ilfd::freerun $dut $cs] {
         puts [format "%-20s free fout %.1f idd %.3f" $k [dict get $v fout_mhz] [dict get $v idd_ma]]
     }
 } else {
+    puts stderr "study $name: [expr {[llength $cs]*[llength [dict get $o fins]]}] runs on [ivdl::njobs] jobs"
     set res [ilfd::points $dut $cs [lmap f [dict get $o fins] {expr {$f*1e9}}]]
     foreach k [lsort [dict keys $res]] {
         set v [dict get $res $k]
