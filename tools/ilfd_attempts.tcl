@@ -58,14 +58,11 @@ proc read_biasop {f} {
     dict map {b l} $g { list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
 }
 set G [read_biasop [file join $rdir bias_op.txt]]
-set R {}
-foreach a $CHECKS {
-    set f [file join $rdir $a.txt]
-    if {![file readable $f]} { puts stderr "no report $f"; exit 2 }
-    dict set R $a [read_report $f]
-}
 foreach a $ATTEMPTS {
     if {![dict exists $G [bias_of $a]] || [llength [dict get $G [bias_of $a]]] != 2} { puts stderr "bias_op.txt has no 16 points of [bias_of $a]"; exit 2 }
+}
+set R {}
+foreach a [concat $ATTEMPTS $CHECKS] {
     set f [file join $rdir $a.txt]
     if {![file readable $f]} { puts stderr "no report $f"; exit 2 }
     dict set R $a [read_report $f]
