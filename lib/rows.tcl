@@ -136,6 +136,25 @@ proc ivdl::rows::table {resultfiles} {
     }
 }
 
+# The worst of several measured points, the one value a row judges: SENSE min (the
+# least: a pulse width, a margin, a slack) or max (the greatest: a current, an error);
+# POINTS a list of {value tag ...}.  Returns the point with the least / greatest value
+# (the first of equal ones).  Every grader takes its worst over points here, so that
+# one test on unequal inputs in both orders (tests/test_lib.tcl) holds them all.
+proc ivdl::rows::worst {sense points} {
+    if {$sense ni {min max}} { error "worst: sense is min or max, not '$sense'" }
+    if {![llength $points]} { error "worst: no points" }
+    foreach p $points {
+        if {![string is double -strict [lindex $p 0]]} { error "worst: '[lindex $p 0]' is not a number" }
+    }
+    set w [lindex $points 0]
+    foreach p [lrange $points 1 end] {
+        set v [lindex $p 0]; set b [lindex $w 0]
+        if {$sense eq "min" ? $v < $b : $v > $b} { set w $p }
+    }
+    return $w
+}
+
 # Like `row`, but the conditions narrow the spec row's set to `expected`
 # (e.g. the ratio row allows {32 33}; with MC=1 every period must be 33).
 # PASS only when the spec row passes and every measured value is expected.

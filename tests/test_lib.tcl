@@ -58,6 +58,17 @@ test "rows: all PASS gives exit 0, no rows gives exit 1" {
     set b [ivdl::rows::finish t]
     expr {$a == 0 && $b == 1}
 }
+test "rows worst: the least and the greatest of unequal points, in both orders and from the middle; ties keep the first; no point or a word is an error" {
+    set pts {{3.9 a} {3.7 b} {4.2 c}}
+    set ok 1
+    foreach order [list $pts [lreverse $pts] [list {3.9 a} {4.2 c} {3.7 b}]] {
+        if {[ivdl::rows::worst min $order] ne {3.7 b} || [ivdl::rows::worst max $order] ne {4.2 c}} { set ok 0 }
+    }
+    # negative margins (a signed row): the least is the most negative
+    if {[ivdl::rows::worst min {{0.5 x} {-1.25 y}}] ne {-1.25 y} || [ivdl::rows::worst min {{-1.25 y} {0.5 x}}] ne {-1.25 y}} { set ok 0 }
+    if {[ivdl::rows::worst max {{2 first} {2 second}}] ne {2 first}} { set ok 0 }
+    expr {$ok && [catch {ivdl::rows::worst min {}}] && [catch {ivdl::rows::worst min {{none x}}}] && [catch {ivdl::rows::worst least $pts}]}
+}
 test "rows: a saved rows file starts with its provenance (form, commit, date), which is not a row; the form follows IVDL_FORM" {
     set d [ivdl::build cases lib rows_saved]
     set ok {}

@@ -172,12 +172,12 @@ foreach c $corners {
     set why [expr {$err ne "" ? $err : "no point simulated"}]
     # narrowest pulse over every fin and MC of this corner
     if {[llength $gl]} {
-        lassign [lindex [lsort -real -index 0 $gl] 0] v w
+        lassign [ivdl::rows::worst min $gl] v w
         ivdl::rows::row prescaler_glitch $v "$cn, every pulse" "worst at $w, [llength $gl] points"
     } else { ivdl::rows::unmeasured prescaler_glitch $why $cn }
     # current: measured part (mux, converter, /4, enable, pointer) + the ILFD's budget
     if {[llength $id]} {
-        lassign [lindex [lsort -real -decreasing -index 0 $id] 0] v w
+        lassign [ivdl::rows::worst max $id] v w
         ivdl::rows::row prescaler_current [expr {$v + $ilfd}] $cn \
             [format "worst at %s: measured %.3f mA without ILFD + ILFD budget %g mA from ilfd_current" $w $v $ilfd]
     } else { ivdl::rows::unmeasured prescaler_current $why $cn }
@@ -187,7 +187,7 @@ foreach c $corners {
         if {[llength $bad]} {
             ivdl::rows::unmeasured prescaler_timing_margin [lindex $bad 0 1] "$cn MC=1"
         } else {
-            lassign [lindex [lsort -real -index 0 $num] 0] v w
+            lassign [ivdl::rows::worst min $num] v w
             ivdl::rows::row prescaler_timing_margin $v "$cn MC=1" "worst at $w"
         }
     } else { ivdl::rows::unmeasured prescaler_timing_margin $why "$cn MC=1" }
