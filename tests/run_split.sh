@@ -18,10 +18,14 @@ mkdir -p build
 a="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_bad_input.tcl tests/test_rcx.tcl tests/test_lib.tcl tests/test_gates.tcl tests/test_open.tcl"
 b="tests/test_lab1.tcl tests/test_lab3.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
 # after both: the hand-over datasheet held against the rows both runners' reference
-# tests saved under build/results (seconds)
-c="tests/test_datasheet.tcl"
+# tests saved under build/results (seconds); every reported figure against a known answer
+# and an independent measurement of the reference (the rows both runners saved), then the
+# deliberate bugs on scratch copies (tests/test_mutants.tcl), which must FAIL those checks
+c="tests/test_datasheet.tcl tests/test_figures.tcl tests/test_mutants.tcl"
 # each runner gets half the cores for its own ngspice pool (unless IVDL_JOBS is set), so
 # that the two never oversubscribe the machine and per-job timeouts keep their meaning
+# (runner C, alone after both, gets them all)
+jobs_c=${IVDL_JOBS:-$(nproc)}
 if [ -z "${IVDL_JOBS:-}" ]; then
     n=$(nproc); export IVDL_JOBS=$(( n / 2 > 0 ? n / 2 : 1 ))
 fi
@@ -34,7 +38,7 @@ rm -rf build/results
 IVDL_OPEN_CONFIRMED=build/test-a.open tclsh tests/run.tcl $a > build/test-a.log 2>&1 & pa=$!
 IVDL_OPEN_CONFIRMED=build/test-b.open tclsh tests/run.tcl $b > build/test-b.log 2>&1 & pb=$!
 wait $pa; wait $pb
-IVDL_OPEN_CONFIRMED=build/test-c.open tclsh tests/run.tcl $c > build/test-c.log 2>&1
+IVDL_JOBS=$jobs_c IVDL_OPEN_CONFIRMED=build/test-c.open tclsh tests/run.tcl $c > build/test-c.log 2>&1
 p=0; f=0
 for l in build/test-a.log build/test-b.log build/test-c.log; do
     echo "=== runner log $l"
