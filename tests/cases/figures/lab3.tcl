@@ -255,20 +255,22 @@ fig::indep "lab3 reference at tt, 2.0 GHz, MC 0/1/toggled, own deck and edge cod
         set want [expr {$m == 2 ? [lmap b [dict get $meas 2 mcbits] { expr {32 + $b} }] : [lrepeat 4 [expr {32 + $m}]]}]
         if {$mine ne $want} { error "MC $tag: own count $mine, expected $want from MC" }
     }
-    # the narrowest pulse over the three points, to 2 % (the rows' and own timepoints are
-    # the same steps of Tin/6; the widest pulse of each point is 4 Tin and more: 7 % away)
+    # the narrowest pulse over the three points, to 0.5 %: both decks step by Tin/6 and
+    # interpolate the crossings linearly (they agree to 0.1 %); the three points' narrowest
+    # pulses lie 1.3-1.6 % apart at tt (a worst taken the wrong way), their widest 4 Tin and more
     set all {}
     foreach m {0 1 2} { foreach x [dict get $meas $m widths] { lappend all [list $x "MC $m"] } }
     lassign [ivdl::rows::worst min $all] gmin where
     lassign [ivdl::rows::worst max $all] gmax
     puts [format "      MX pulses: narrowest %.3f Tin (%s), widest %.3f Tin" $gmin $where $gmax]
-    fig::near "prescaler_glitch at $cond (Tin)" [dict get [fig::row lab3 prescaler_glitch "$cond, every pulse"] measured] $gmin 0.02
-    # the measured current (the row less the ILFD's budget), the greatest of the three, to 2 %
+    fig::near "prescaler_glitch at $cond (Tin)" [dict get [fig::row lab3 prescaler_glitch "$cond, every pulse"] measured] $gmin 0.005
+    # the measured current (the row less the ILFD's budget), the greatest of the three, to
+    # 0.5 %: the three points' currents lie 0.4-1.5 % apart
     set row [fig::row lab3 prescaler_current $cond]
     set ilfd [ivdl::spec::limit ilfd_current]
     lassign [ivdl::rows::worst max [lmap m {0 1 2} { list [dict get $meas $m idd] "MC $m" }]] imax
     puts [format "      supply current: %s mA (MC 0/1/toggled)" [join [lmap m {0 1 2} { format %.4f [dict get $meas $m idd] }] /]]
-    fig::near "prescaler_current at $cond less the ILFD budget (mA)" [expr {[dict get $row measured] - $ilfd}] $imax 0.02
+    fig::near "prescaler_current at $cond less the ILFD budget (mA)" [expr {[dict get $row measured] - $ilfd}] $imax 0.005
     # the step margin at MC 1: the least over every add and removal, to 0.05 Tin (add and
     # removal differ by 0.5 Tin at tt)
     set ad [dict get $meas 1 add]; set rm [dict get $meas 1 rem]

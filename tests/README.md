@@ -18,6 +18,8 @@ whose name matches (development).
 | `test_bad_input.tcl` | bad submissions for every grader; ends `bad inputs handled N/N` |
 | `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
 | `test_lab5_divider.tcl` | the whole-divider layout (`labs/lab5-handover/divider_flow.tcl`): the reference signs off (the hand-over's keyed run, reused after `test_lab5.tcl`; equal phase lengths, effective phase C within 10 %, the phase C the top wiring adds printed), and the p0 phase wire cut in the top (`cases/lab5/plant_divider.tcl`, through the flow's `-fault`) FAILs LVS only; runner B, after `test_lab5.tcl` |
+| `test_figures.tcl` | every reported figure against a measurement that shares none of its bench's measuring code (`cases/figures/`, one file per lab): **known answer**, the lab's own deck or judge on a made-up DUT or made-up waveforms whose figures are known by construction (unequal values in both orders, rise and fall apart, non-round currents), and **independent**, an own deck of the reference at one point measured by own Tcl code, held against the row the lab's reference test saved in this run; tolerances tighter than a factor of 2, a swapped edge or sense, and the gap between a point's least and greatest value. Runs after both runners (it reads the rows both saved) |
+| `test_mutants.tcl` | deliberate bugs on scratch copies of the tree (`build/mutants/`): each script of the issue-35 case (`../shared/cases/c-figure-crosscheck`, or its copies in `fixtures/figure-crosscheck/`) and of `cases/mutants/` plants one bug in a copy, whose known-answer figure checks must then FAIL; a bugged copy that passes, or a script that no longer applies, FAILs |
 | `cases/` | inputs the project writes (made at test time from the references) |
 | `fixtures/` | tool output taken as it came |
 
