@@ -28,9 +28,10 @@ proc lab3fig::square {init toggles} {
 proc lab3fig::pwl {name n1 n2 pts} {
     return "$name $n1 $n2 pwl([join [lmap x $pts { format %.6g $x }] { }])"
 }
-# The made-up DUT and its known figures.  ORDER a: the narrowest MX pulse (a low one) early
-# and the widest late, the phase steps' add margins {2.9 1.35 2.2 3.1} and removal margins
-# {1.8 2.6 0.95 2.3}; ORDER b: everything reversed (the narrowest a high pulse, late).
+# The made-up DUT and its known figures.  ORDER a: the narrowest MX pulse (a low one, 1.7 Tin)
+# early and the widest late, the phase steps' add margins {2.9 1.35 2.2 3.1} and removal margins
+# {1.8 2.6 0.95 2.3}; ORDER b: everything reversed (the narrowest a high pulse of 0.45 Tin, a
+# glitch, late).
 # PHREF: the bench's window at the DUT's restored phases (1) or at the ideal ones (0).
 proc lab3fig::dut {file order phref} {
     variable tin; variable t0; variable tstart; variable tstop
@@ -56,11 +57,13 @@ proc lab3fig::dut {file order phref} {
     set tre [lindex $inwin 4]
     # MX: pulses of 4 Tin, one of 1.7 and one of 5.3
     set w [lrepeat 21 4.0]
-    if {$order eq "a"} { lset w 1 1.7; lset w 17 5.3 } else { lset w 2 5.3; lset w 18 1.7 }
+    # order b's narrowest, 0.45 Tin, lies just past the row's limit (0.5 Tin): a glitch
+    set narrow [expr {$order eq "a" ? 1.7 : 0.45}]
+    if {$order eq "a"} { lset w 1 $narrow; lset w 17 5.3 } else { lset w 2 5.3; lset w 18 $narrow }
     set tog [list 19e-9]
     foreach x $w { lappend tog [expr {[lindex $tog end] + $x * $tin}] }
     lappend lines [pwl VMX MX VSS [square 0 $tog]]
-    dict set expect glitch 1.7
+    dict set expect glitch $narrow
     # supply current: 0.6137 mA, 1.2417 mA from 40 to 60 ns; the mean over the bench's window
     # (from the window's start to the last OUT rise it times)
     set ip [list 0 0.6137e-3 40e-9 0.6137e-3 40.1e-9 1.2417e-3 60e-9 1.2417e-3 60.1e-9 0.6137e-3 200e-9 0.6137e-3]
@@ -136,9 +139,11 @@ fig::kat "lab3 prescaler_ratio.spice on a made-up prescaler, unequal pulses, mar
         foreach m {1 2} {
             set got [dict get $r counts_2.0_$m]
             if {[lmap x $got { expr {round($x)} }] ne [dict get $e counts] || [llength $got] != 4} { error "$name MC $m counts $got, built [dict get $e counts]" }
-            # widths to 1 % (the made-up edges are exact; the bench interpolates its steps);
-            # the widest pulse is 5.3 Tin, 3x the narrowest
-            fig::near "$name MC $m narrowest MX pulse (Tin)" [dict get $r glitch_2.0_$m] [dict get $e glitch] 0.01
+            # widths to 0.01 Tin (the made-up edges are exact; the bench interpolates its
+            # steps); the widest pulse is 5.3 Tin.  The row passes 1.7 Tin and fails the glitch
+            fig::near "$name MC $m narrowest MX pulse (Tin)" [dict get $r glitch_2.0_$m] [dict get $e glitch] 0 0.01
+            set v [ivdl::spec::judge prescaler_glitch [dict get $r glitch_2.0_$m]]
+            if {$v ne [expr {$order eq "a" ? "PASS" : "FAIL"}]} { error "$name MC $m: prescaler_glitch $v on a narrowest pulse of [dict get $e glitch] Tin" }
             # the mean current to 0.5 %: half of it, its peak (1.24 mA) or a mean over another
             # window (0.76 mA from t = 0) are 5 % and more away
             fig::near "$name MC $m mean supply current (mA)" [dict get $r idd_2.0_$m] [dict get $e idd] 0.005
