@@ -33,6 +33,15 @@ is generated again from a run's rows: `make test`, then `make datasheet`.
 `make` saves the full form's rows and writes their datasheet to
 `build/datasheet/datasheet.md`; CI does not measure those again.
 
+Every figure a grader reports is also measured a second way (`tests/test_figures.tcl`,
+after both runners): the lab's own bench on a made-up circuit whose figures are known by
+construction (unequal values in both orders, rise and fall apart), and an own deck of the
+reference at one point, measured by its own code and held against the row the lab's
+reference test saved.  A bench or grader that reports a figure doubled or halved, the
+widest for the narrowest or a swapped edge fails there; `tests/test_mutants.tcl` plants
+such bugs in scratch copies of the tree (the issue-35 case's scripts and
+`tests/cases/mutants/`) and fails if a bugged copy passes.
+
 `make spec` prints the spec table alone: every row of the brief with the
 brief's figure beside the limit, and `not yet measured` for rows no lab
 has measured yet.
@@ -64,7 +73,7 @@ anything is simulated.  Start from the lab's
 | `labs/lab4-divider/` | programmable divider: counters (Verilog, yosys, OpenROAD P&R, DRC/LVS, ngspice: `counters_flow.tcl`), the chain bench (`benches/chain.spice`, `chain.tcl`), `template/`, `grade.tcl`, `handout.md` |
 | `labs/lab5-handover/` | hand-over set: behavioural Verilog of the prescaler and the divider, xschem symbols, LEF views, the generated datasheet (`reference/datasheet.md`, with its inputs `datasheet.rows` and plots), `grade.tcl`; the whole divider's layout and sign-off (`divider_flow.tcl`, `divider_layout.tcl`) |
 | `tests/run.tcl`, `tests/test_*.tcl` | the test suite; ends with `N passed, N failed` |
-| `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs |
+| `tests/cases/` | inputs we write: known-bad submissions (generated from the references at test time by fault planters), bad inputs, the figure checks (`figures/`) and deliberate bugs (`mutants/`) |
 | `tests/fixtures/` | tool output taken as it came, for the verdict logic |
 | `tools/` | set-up and measurement scripts |
 
