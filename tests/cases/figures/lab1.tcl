@@ -32,6 +32,15 @@ proc lab1fig::fixture {name {map {}} {as ""}} {
     set fh [open $out w]; puts -nonewline $fh $new; close $fh
     return $out
 }
+# The numbers of a fixture's .param lines (name -> value; no unit suffixes).
+proc lab1fig::params {file} {
+    set fh [open $file r]; set text [read $fh]; close $fh
+    set p {}
+    foreach {- line} [regexp -all -inline -line {^\.param\s+(.*)$} $text] {
+        foreach {- k v} [regexp -all -inline {(\w+)=([-+0-9.eE]+)(?=\s|$)} $line] { dict set p $k $v }
+    }
+    return $p
+}
 proc lab1fig::wavefile {job file} { file join [ivdl::build figures] $job $file }
 # v(a) - v(b) of a fig::wave dict.
 proc lab1fig::diff {w a b} { lmap x [dict get $w $a] y [dict get $w $b] { expr {$x - $y} } }
@@ -56,8 +65,9 @@ proc lab1fig::latch_expect {ll yo kk ww vos} {
 # gives a negative gain and trips 166 mV off, a level taken twice (2*vhi or -2*vlo for
 # vhi - vlo) 9 %.  The supply current is one ideal source: 0.1 %.
 fig::kat "lab1 dc gain: the bench's gain, trip points and idd on a made-up latch of known folds (unequal trips and levels)" {
-    set x [lab1fig::latch_expect 0.41 0.037 0.23 0.004 0.0073]
     set dut [lab1fig::fixture lab1_dut_gain.spice]
+    set p [lab1fig::params $dut]
+    set x [lab1fig::latch_expect {*}[lmap k {ll yo kk ww vos} { dict get $p $k }]]
     set r [fig::run lab1_kat_gain [lab1fig::bench delaycell_dcgain.spice \
                [dict create corner tt vdd 1.8 temp 27 dut $dut]] {gain idd trip_up_mv trip_down_mv}]
     fig::near "idd (A)" [dict get $r idd] 137.9e-6 0.001
