@@ -212,7 +212,7 @@ foreach {kind dut} $duts {
     # -fins: the row judged over the span of the points checked (read from the sweep)
     if {[llength $tfins]} {
         lassign [ivdl::spec::limit ilfd_lock_range] blo bhi
-        set span [list [expr {max($blo, [tcl::mathfunc::min {*}$tfins] / 1e9)}] [expr {min($bhi, [tcl::mathfunc::max {*}$tfins] / 1e9)}]]
+        set span [ilfd::fins_span $tfins $blo $bhi]
         set checked {}
         foreach f $tfins { dict set checked [list $ttag $f] [dict get $sw at $f] }
         lockrow $kind ilfd_lock_range [ilfd::checked_band $checked $ttag $tfins] \
@@ -245,13 +245,14 @@ for {set s 1} {$s <= $seeds} {incr s} {
     set r [got sch mc $s]
     lappend w [expr {[ilfd::locked $r] ? [dict get $r phase_err_pct] : 100}]
 }
-lappend phase [list [tcl::mathfunc::max {*}$w] "tt_mm MC $seeds seeds (setseed 1..$seeds), schematic" \
-                   [format "worst run, fin %.2f GHz%s" [expr {$fin_ph/1e9}] [expr {[tcl::mathfunc::max {*}$w] >= 100 ? " (a sample not locked)" : ""}]]]
+set wmc [ilfd::worst_mc $w]
+lappend phase [list $wmc "tt_mm MC $seeds seeds (setseed 1..$seeds), schematic" \
+                   [format "worst run, fin %.2f GHz%s" [expr {$fin_ph/1e9}] [expr {$wmc >= 100 ? " (a sample not locked)" : ""}]]]
 foreach p $phase { ivdl::rows::row ilfd_phase_error [lindex $p 0] [lindex $p 1] [lindex $p 2] }
 # supply current: the worst run (free-running or locked) at each point; the free-running
 # frequency is printed beside it
 dict for {k v} $current {
-    set w [lindex [lsort -real -decreasing -index 0 $v] 0]
+    set w [ilfd::worst_current $v]
     set f [lsearch -inline -glob -index 1 $v "free-running*"]
     ivdl::rows::row ilfd_current [lindex $w 0] "[lindex $k 1] [view [lindex $k 0]]" "worst: [lindex $w 1][expr {$f ne "" ? "; [lindex $f 1]" : ""}]"
 }

@@ -181,11 +181,24 @@ proc ilfd::checked_band {res t fins} {
     return [list [expr {[lindex $fins $a]/1e9}] [expr {[lindex $fins $b]/1e9}]]
 }
 
-# the band common to every point's {lo hi} ({0 0} when they do not overlap)
+# The grader's reductions over points and runs, each through ivdl::rows::worst (the one least /
+# greatest of the lib, tested on unequal points in both orders); tests/cases/figures/lab2.tcl
+# holds each of these on unequal inputs in both orders.
+# the band common to every point's {lo hi}: the greatest low, the least high ({0 0} when they
+# do not overlap)
 proc ilfd::common_band {bands} {
-    set lo 0; set hi 1e9
-    foreach b $bands { lassign $b l h; set lo [expr {max($lo, $l)}]; set hi [expr {min($hi, $h)}] }
+    set lo [lindex [ivdl::rows::worst max [concat {0} [lmap b $bands { list [lindex $b 0] }]]] 0]
+    set hi [lindex [ivdl::rows::worst min [concat {1e9} [lmap b $bands { list [lindex $b 1] }]]] 0]
     expr {$hi < $lo ? {0 0} : [list $lo $hi]}
+}
+# a point's current row: of its runs {{mA note} ...} the one drawing the most
+proc ilfd::worst_current {runs} { ivdl::rows::worst max $runs }
+# the MC phase row: the greatest of the seeds' errors (%, 100 for a seed not locked)
+proc ilfd::worst_mc {errs} { lindex [ivdl::rows::worst max [lmap e $errs { list $e }]] 0 }
+# the span {lo hi} (GHz) of the -fins points FINS (Hz), clipped to the row's band BLO-BHI (GHz)
+proc ilfd::fins_span {fins blo bhi} {
+    set pts [lmap f $fins { list $f }]
+    list [expr {max($blo, [lindex [ivdl::rows::worst min $pts] 0] / 1e9)}] [expr {min($bhi, [lindex [ivdl::rows::worst max $pts] 0] / 1e9)}]
 }
 
 # The cheap benches held against the fine one (tests/test_lab2.tcl, `make`'s bench check).
