@@ -62,12 +62,11 @@ proc lab2fig::judge_wave {starts errs tstop dt i {pos {}}} {
     dict set w vbp [lrepeat [llength $t] 0.55]
     return $w
 }
-# The greatest |error| of a list of cycles' errors (the known answer)
-proc lab2fig::maxabs {args} { tcl::mathfunc::max {*}[lmap e [concat {*}$args] { expr {abs($e)} }] }
 
 # error patterns (% of the output period, the v1 rise first): worst phase first (v2 rising),
-# worst last (v4 falling, negative), worst in the middle, a quieter one and a background one
-# (worse than all but first/last: the judge must read the last two cycles only)
+# worst last (v4 falling, negative), worst in the middle (v3 rising), a quieter one (1.2 %), and
+# a background one on every other cycle, worse than all (2.9 %): the judge must read its two
+# cycles only
 namespace eval lab2fig {
     variable P_first {0 2.1 -0.6 0.9 0.4 -1.1 0.5 -1.4}
     variable P_last  {0 0.6 -0.9 1.3 -0.5 1.0 0.8 -2.3}
@@ -100,8 +99,8 @@ fig::kat "lab2 judge phase error, fixed input: the worst |error| over the 8 phas
 
 fig::kat "lab2 judge phase error, swept input: at 2.0 GHz the worst |error| against the input's own phase over the 8 phases and the cycle there and the next (each order); the current over them" {
     # the input: 2.3 GHz, ramped down at 5 GHz/us from 10 ns; the ring locked at fin/8 all
-    # along (output cycle n starts at input cycle 8 n + 3); an edge at fraction x of cycle n
-    # sits where the input has run 8 (n + x) + 3 cycles
+    # along (output cycle n starts at input cycle 8 n + 19, after the judge's first 5 ns); an
+    # edge at fraction x of cycle n sits where the input has run 8 (n + x) + 19 cycles
     set f0 2.3e9; set k -5e15; set tsw 10e-9
     set N2t [list {m} "expr {\$m / $f0 <= $tsw ? \$m / $f0 : $tsw + (-($f0) + sqrt(($f0)**2 + 2 * ($k) * (\$m - $f0 * $tsw))) / ($k)}"]
     set starts {}
