@@ -21,6 +21,7 @@
 #       {t N S seq ok why} (N in input cycles, seq the prescaler moduli)
 #   lab4chain::mc_slack DATA -> smallest time (ns) from an MC edge to the
 #       next falling edge of the prescaler output (where it samples MC)
+#   lab4chain::mc_worst RUNS -> the counters_mc_slack figures over runs
 namespace eval lab4chain {
     variable here [file dirname [file normalize [info script]]]
     # default prescaler/counters reset release (s); the ideal phases start
@@ -261,7 +262,8 @@ proc lab4chain::ilfd_lock {d fin tfrom} {
     set tper [expr {([lindex $w end] - [lindex $w 0]) / ([llength $w] - 1)}]
     set perr [expr {($tper - $tnom) / $tnom * 100}]
     set dev [lmap t $w { expr {($t - [lindex $w 0] - round(($t - [lindex $w 0]) / $tnom) * $tnom) / $tnom * 360} }]
-    set drift [expr {[tcl::mathfunc::max {*}$dev] - [tcl::mathfunc::min {*}$dev]}]
+    set pts [lmap x $dev { list $x }]
+    set drift [expr {[lindex [ivdl::rows::worst max $pts] 0] - [lindex [ivdl::rows::worst min $pts] 0]}]
     set tl [lindex $all end]
     set tpull [lindex $all 0]
     foreach t $all {
@@ -409,24 +411,38 @@ proc lab4chain::seq_text {seq} {
 # every MC edge: slack = (first fck falling edge after the fck rising edge
 # that precedes the MC edge) - (MC edge), ns; negative = MC too late.
 # Returns {smallest slack, number of MC edges, largest fck-rise-to-MC delay}
+# ("" "" for no MC edge); the least and greatest through ivdl::rows::worst.
 proc lab4chain::mc_slack {d} {
     set fr [dict get $d fck_rise]
     set ff [dict get $d fck_fall]
-    set best ""; set n 0; set dmax ""
+    set slacks {}; set delays {}
     foreach tm [concat [dict get $d mc_rise] [dict get $d mc_fall]] {
         set tr ""
         foreach x $fr { if {$x <= $tm} { set tr $x } else break }
         if {$tr eq ""} continue
         foreach tf $ff {
             if {$tf > $tr} {
-                set sl [expr {$tf - $tm}]
-                if {$best eq "" || $sl < $best} { set best $sl }
-                set dl [expr {$tm - $tr}]
-                if {$dmax eq "" || $dl > $dmax} { set dmax $dl }
-                incr n
+                lappend slacks [list [expr {$tf - $tm}] $tm]
+                lappend delays [list [expr {$tm - $tr}] $tm]
                 break
             }
         }
     }
-    return [list $best $n $dmax]
+    if {![llength $slacks]} { return [list "" 0 ""] }
+    return [list [lindex [ivdl::rows::worst min $slacks] 0] [llength $slacks] [lindex [ivdl::rows::worst max $delays] 0]]
+}
+
+# The counters_mc_slack figures of one corner over its runs: RUNS a list of
+# mc_slack results; runs without an MC edge are left out.  Returns {least slack,
+# MC edges in all, greatest fck-rise-to-MC delay} ("" 0 "" for no MC edge).
+proc lab4chain::mc_worst {runs} {
+    set sl {}; set dl {}; set n 0
+    foreach m $runs {
+        lassign $m s k d
+        if {$k == 0} continue
+        lappend sl [list $s]; lappend dl [list $d]
+        incr n $k
+    }
+    if {!$n} { return [list "" 0 ""] }
+    return [list [lindex [ivdl::rows::worst min $sl] 0] $n [lindex [ivdl::rows::worst max $dl] 0]]
 }

@@ -303,15 +303,7 @@ foreach c $corners {
         if {[llength $bad]} { lappend ns wrong-sequence; set note [string trim "$note sequence [lindex $bad 0]"] }
         ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), $schecked, ideal 8-phase, $dutnote" $note
     }
-    set sl {}; set n 0; set dmax 0
-    if {[dict exists $mcs ratio/$cn]} {
-        foreach m [dict get $mcs ratio/$cn] {
-            lassign $m msl k d
-            if {$k == 0} continue
-            if {$sl eq "" || $msl < $sl} { set sl $msl }
-            incr n $k; set dmax [expr {max($dmax, $d)}]
-        }
-    }
+    lassign [lab4chain::mc_worst [expr {[dict exists $mcs ratio/$cn] ? [dict get $mcs ratio/$cn] : {}}]] sl n dmax
     if {$n == 0} {
         set nomc [expr {$chain_svals eq "0" ? "no MC edge in the run (S = 0 only: MC stays low)" : "no MC edge in the run"}]
         ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : $nomc}] "$cn, $schecked"
