@@ -22,6 +22,8 @@
 #   lab4chain::mc_slack DATA -> smallest time (ns) from an MC edge to the
 #       next falling edge of the prescaler output (where it samples MC)
 #   lab4chain::mc_worst RUNS -> the counters_mc_slack figures over runs
+#   lab4chain::corner_rows ... -> the chain_ratio and counters_mc_slack rows of
+#       one corner (grade.tcl)
 namespace eval lab4chain {
     variable here [file dirname [file normalize [info script]]]
     # default prescaler/counters reset release (s); the ideal phases start
@@ -445,4 +447,36 @@ proc lab4chain::mc_worst {runs} {
     }
     if {!$n} { return [list "" 0 ""] }
     return [list [lindex [ivdl::rows::worst min $sl] 0] $n [lindex [ivdl::rows::worst max $dl] 0]]
+}
+
+# The chain_ratio rows (one per S in SVALS) and the counters_mc_slack row of corner CN:
+# PS its output periods (periods), MCS its runs' mc_slack results, WHY the failed
+# runs' errors ("" for none), NPER output periods wanted per S; SCHECKED, DUTNOTE
+# text for the conditions.
+proc lab4chain::corner_rows {cn ps mcs why svals nper schecked dutnote} {
+    foreach s $svals {
+        set ns {}; set bad {}; set seq ""
+        foreach p $ps {
+            if {[dict get $p S] ne $s} continue
+            lappend ns [dict get $p N]
+            if {$seq eq ""} { set seq [seq_text [dict get $p seq]] }
+            if {![period_ok $p]} {
+                lappend bad "[seq_text [dict get $p seq]] [join [dict get $p why] {; }]"
+            }
+        }
+        if {![llength $ns] && $why ne ""} { ivdl::rows::unmeasured chain_ratio $why "$cn S=$s, $schecked"; continue }
+        set note ""
+        if {[llength $ns] < $nper} { set note "[llength $ns] of $nper periods"; lappend ns short }
+        if {[llength $bad]} { lappend ns wrong-sequence; set note [string trim "$note sequence [lindex $bad 0]"] }
+        ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), $schecked, ideal 8-phase, $dutnote" $note
+    }
+    lassign [mc_worst $mcs] sl n dmax
+    if {$n == 0} {
+        set nomc [expr {$svals eq "0" ? "no MC edge in the run (S = 0 only: MC stays low)" : "no MC edge in the run"}]
+        ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : $nomc}] "$cn, $schecked"
+    } else {
+        ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns, $schecked" \
+            [expr {$why ne "" ? "one run failed: $why" : ""}]
+        if {$why ne ""} { ivdl::rows::unmeasured counters_mc_slack $why "$cn, $schecked" }
+    }
 }

@@ -284,34 +284,10 @@ foreach j $jobs {
 
 foreach c $corners {
     set cn [dict get $c name]
-    set cond "$cn, ideal 8-phase, $dutnote"
-    set ps [expr {[dict exists $per ratio/$cn] ? [dict get $per ratio/$cn] : {}}]
-    set why [expr {[dict exists $errs ratio/$cn] ? [join [dict get $errs ratio/$cn] "; "] : ""}]
-    foreach s $chain_svals {
-        set ns {}; set bad {}; set seq ""
-        foreach p $ps {
-            if {[dict get $p S] ne $s} continue
-            lappend ns [dict get $p N]
-            if {$seq eq ""} { set seq [lab4chain::seq_text [dict get $p seq]] }
-            if {![lab4chain::period_ok $p]} {
-                lappend bad "[lab4chain::seq_text [dict get $p seq]] [join [dict get $p why] {; }]"
-            }
-        }
-        if {![llength $ns] && $why ne ""} { ivdl::rows::unmeasured chain_ratio $why "$cn S=$s, $schecked"; continue }
-        set note ""
-        if {[llength $ns] < $nper} { set note "[llength $ns] of $nper periods"; lappend ns short }
-        if {[llength $bad]} { lappend ns wrong-sequence; set note [string trim "$note sequence [lindex $bad 0]"] }
-        ivdl::rows::row_expect chain_ratio $ns [list [expr {512 + $s}]] "$cn S=$s ($seq), $schecked, ideal 8-phase, $dutnote" $note
-    }
-    lassign [lab4chain::mc_worst [expr {[dict exists $mcs ratio/$cn] ? [dict get $mcs ratio/$cn] : {}}]] sl n dmax
-    if {$n == 0} {
-        set nomc [expr {$chain_svals eq "0" ? "no MC edge in the run (S = 0 only: MC stays low)" : "no MC edge in the run"}]
-        ivdl::rows::unmeasured counters_mc_slack [expr {$why ne "" ? $why : $nomc}] "$cn, $schecked"
-    } else {
-        ivdl::rows::row counters_mc_slack $sl "$cn, $n MC edges, fck rise to MC at most [format %.2f $dmax] ns, $schecked" \
-            [expr {$why ne "" ? "one run failed: $why" : ""}]
-        if {$why ne ""} { ivdl::rows::unmeasured counters_mc_slack $why "$cn, $schecked" }
-    }
+    lab4chain::corner_rows $cn [expr {[dict exists $per ratio/$cn] ? [dict get $per ratio/$cn] : {}}] \
+        [expr {[dict exists $mcs ratio/$cn] ? [dict get $mcs ratio/$cn] : {}}] \
+        [expr {[dict exists $errs ratio/$cn] ? [join [dict get $errs ratio/$cn] "; "] : ""}] \
+        $chain_svals $nper $schecked $dutnote
 }
 
 # the extracted chain at N = 519 (chain519.tcl): its row joins ours

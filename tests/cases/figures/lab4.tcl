@@ -116,7 +116,8 @@ proc lab4fig::chain_jobs {} {
     return $jobs
 }
 
-fig::kat "lab4 chain bench + judge (chain.spice, read_data, periods, mc_slack) on made-up waveforms: N, sequence, least slack first and last, greatest delay" {
+fig::kat "lab4 chain bench + judge (chain.spice, read_data, periods, mc_slack, corner_rows) on made-up waveforms: N, sequence, least slack first and last, greatest delay" {
+    set pers {}
     set jobs [lab4fig::chain_jobs]
     set res [fig::run_all [lmap j $jobs { lrange $j 0 2 }]]
     set got {}
@@ -139,6 +140,29 @@ fig::kat "lab4 chain bench + judge (chain.spice, read_data, periods, mc_slack) o
         fig::near "$name greatest fck-rise-to-MC delay" $dm [dict get $c dmax] 0 0.2
         if {$n != [dict get $c nmc]} { error "$name: $n MC edges, want [dict get $c nmc]" }
         dict set got $name [lab4chain::mc_slack $d]
+        dict set pers $name $ps
+    }
+    # the rows the grader makes of them (lab4chain::corner_rows): A's N 519 PASSes,
+    # B's 520 with its sequence FAILs; the slack row over both runs takes B's least
+    # slack and greatest delay, 6 MC edges
+    set saved $::ivdl::rows::log
+    set ::ivdl::rows::log {}
+    foreach n {A B} {
+        lab4chain::corner_rows tt [dict get $pers lab4_chain_kat_$n] [list [dict get $got lab4_chain_kat_$n]] "" 7 1 "S checked: 7" kat
+    }
+    lab4chain::corner_rows tt {} [dict values $got] "" {} 1 "S checked: 7" kat
+    set rows $::ivdl::rows::log
+    set ::ivdl::rows::log $saved
+    set cr [lmap r $rows { expr {[dict get $r id] eq "chain_ratio" ? [list [dict get $r verdict] [dict get $r measured]] : [continue]} }]
+    if {$cr ne {{PASS 519} {FAIL {520 wrong-sequence}}}} { error "chain_ratio rows {$cr}, want {PASS 519} {FAIL {520 wrong-sequence}}" }
+    set ms [lmap r $rows { expr {[dict get $r id] eq "counters_mc_slack" ? $r : [continue]} }]
+    if {[llength $ms] != 3} { error "[llength $ms] counters_mc_slack rows, want 3" }
+    foreach r $ms want [list [dict get $got lab4_chain_kat_A] [dict get $got lab4_chain_kat_B] [dict get $got lab4_chain_kat_B]] \
+            nmc {3 3 6} {
+        fig::near "counters_mc_slack row" [dict get $r measured] [lindex $want 0] 0 1e-9
+        if {![string match "tt, $nmc MC edges, fck rise to MC at most [format %.2f [lindex $want 2]] ns, *" [dict get $r cond]]} {
+            error "counters_mc_slack cond '[dict get $r cond]', want $nmc edges, at most [format %.2f [lindex $want 2]] ns"
+        }
     }
     # the grader's reduction over runs (lab4chain::mc_worst) in both orders
     set a [dict get $got lab4_chain_kat_A]; set b [dict get $got lab4_chain_kat_B]
