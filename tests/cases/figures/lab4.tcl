@@ -145,14 +145,23 @@ fig::kat "lab4 chain bench + judge (chain.spice, read_data, periods, mc_slack, c
     # the rows the grader makes of them (lab4chain::corner_rows): A's N 519 PASSes,
     # B's 520 with its sequence FAILs; the slack row over both runs takes B's least
     # slack and greatest delay, 6 MC edges
+    # (the rows are logged, not printed: a FAIL row in the runner's output would read
+    # as a failed test)
     set saved $::ivdl::rows::log
     set ::ivdl::rows::log {}
-    foreach n {A B} {
-        lab4chain::corner_rows tt [dict get $pers lab4_chain_kat_$n] [list [dict get $got lab4_chain_kat_$n]] "" 7 1 "S checked: 7" kat
+    rename ivdl::rows::_print ::lab4fig::_print_saved
+    proc ivdl::rows::_print {args} {}
+    try {
+        foreach n {A B} {
+            lab4chain::corner_rows tt [dict get $pers lab4_chain_kat_$n] [list [dict get $got lab4_chain_kat_$n]] "" 7 1 "S checked: 7" kat
+        }
+        lab4chain::corner_rows tt {} [dict values $got] "" {} 1 "S checked: 7" kat
+    } finally {
+        rename ivdl::rows::_print {}
+        rename ::lab4fig::_print_saved ivdl::rows::_print
+        set rows $::ivdl::rows::log
+        set ::ivdl::rows::log $saved
     }
-    lab4chain::corner_rows tt {} [dict values $got] "" {} 1 "S checked: 7" kat
-    set rows $::ivdl::rows::log
-    set ::ivdl::rows::log $saved
     set cr [lmap r $rows { expr {[dict get $r id] eq "chain_ratio" ? [list [dict get $r verdict] [dict get $r measured]] : [continue]} }]
     if {$cr ne {{PASS 519} {FAIL {520 wrong-sequence}}}} { error "chain_ratio rows {$cr}, want {PASS 519} {FAIL {520 wrong-sequence}}" }
     set ms [lmap r $rows { expr {[dict get $r id] eq "counters_mc_slack" ? $r : [continue]} }]
@@ -238,8 +247,9 @@ fig::kat "lab4 counters_tran.spice + tran_judge on made-up counters: out period,
 # fck periods; out high for 5 then 2 fck periods, alternating, so its falling edges
 # are not 16 fck periods apart); MC high for the prescaler periods LO(S) ..
 # LO(S)+F(S)-1 of each output period.  F = S except F(2) = 3 (N 515, one more) and
-# F(6) = 5 (N 517, one fewer); LO = 0 except LO(4) = 1 (the 33-block one period
-# late: N 516 right, the sequence 32 then 4 x 33 wrong).
+# F(6) = 5 (N 517, one fewer) and F(5) = 5, 6 alternately (N 517 and 518: the ratio
+# shows both, neither the least nor the greatest alone); LO = 0 except LO(4) = 1
+# (the 33-block one period late: N 516 right, the sequence 32 then 4 x 33 wrong).
 set lab4fig::tb_dut {
 module divider_counters (input clk, input rst_n, input [2:0] s, output mc, output out);
     reg [3:0] c;
@@ -248,21 +258,25 @@ module divider_counters (input clk, input rst_n, input [2:0] s, output mc, outpu
         if (!rst_n) begin c <= 4'd15; t <= 1'b0; end
         else begin c <= c + 4'd1; if (c == 4'd15) t <= ~t; end
     wire [3:0] j = c + 4'd1;          // the prescaler period that this state's MC sets
-    wire [3:0] f = (s == 3'd2) ? 4'd3 : (s == 3'd6) ? 4'd5 : {1'b0, s};
+    wire [3:0] f = (s == 3'd2) ? 4'd3 : (s == 3'd6) ? 4'd5 : (s == 3'd5) ? 4'd5 + t : {1'b0, s};
     wire [3:0] lo = (s == 3'd4) ? 4'd1 : 4'd0;
     assign mc = (j >= lo) && (j < lo + f);
     assign out = c < (t ? 4'd2 : 4'd5);
 endmodule
 }
-fig::kat "lab4 tb_counters.v + judge_periods on made-up counters: ratio list with one more / one fewer, a 33 one period late" {
+fig::kat "lab4 tb_counters.v + judge_periods on made-up counters: ratio list with one more / one fewer / two values, a 33 one period late" {
     set f [lab4fig::flow]
     set dut [lab4fig::spit [file join [ivdl::build figures lab4_tb_dut] counters.v] $::lab4fig::tb_dut]
     set per [$f eval [list simulate [ivdl::build figures lab4_tb_dut sim] [list [file join $::lab4fig_dir benches tb_counters.v] $dut] {}]]
     lassign [$f eval [list judge_periods $per 16]] ratios bad
-    if {$ratios ne {512 513 515 515 516 517 517 519}} { error "ratios {$ratios}, want {512 513 515 515 516 517 517 519}" }
-    # every period of S = 2, 4, 6 at both MC sample points (3 each) is wrong, no other
+    if {$ratios ne {512 513 515 515 516 517/518 517 519}} { error "ratios {$ratios}, want {512 513 515 515 516 517/518 517 519}" }
+    # every period of S = 2, 4, 6 at both MC sample points (3 each) is wrong, and the
+    # N = 518 ones of S = 5; no other
     set ss [lsort -unique [lmap b $bad { regexp {^S=(\d)} $b -> s; set s }]]
-    if {$ss ne {2 4 6} || [llength $bad] != 18} { error "sequence faults at S {$ss} ([llength $bad]): $bad" }
+    set n5 [llength [lsearch -all $bad "S=5 *"]]
+    if {$ss ne {2 4 5 6} || [llength $bad] != 18 + $n5 || [llength [lsearch -all $bad "S=5 *N=518 *"]] != $n5} {
+        error "sequence faults at S {$ss} ([llength $bad]): $bad"
+    }
     set s4 [lsearch -inline $bad "S=4 K=0*"]
     if {![string match "*N=516 seq \{32 33 33 33 33 32 *" $s4]} { error "S=4: $s4" }
     expr 1
