@@ -195,6 +195,21 @@ fig::kat "lab4 mc slack: mc_worst over runs takes the least slack and greatest d
     expr {[lab4chain::mc_worst {{"" 0 ""}}] eq {{} 0 {}}}
 }
 
+# lab4chain::ilfd_lock (the N=519 judge's lock check): the phase drift is the greatest
+# minus the least deviation of phase 0's rising crossings from a fixed grid (4 ns at
+# 2 GHz / 8); made-up crossings with +0.08 ns and -0.05 ns among exact ones, the
+# greatest first and the least first: 0.13 ns of 4 ns = 11.7 degrees either way.
+fig::kat "lab4 ilfd lock: phase drift = greatest - least deviation, both orders" {
+    foreach devs {{0 0.08 0.02 -0.05 0 0.01 0 0 0 0 0 0} {0 -0.05 0.01 0.08 0 0.02 0 0 0 0 0 0}} {
+        set ph {}; set i 0
+        foreach dv $devs { lappend ph [expr {10.0 + 4.0 * $i + $dv}]; incr i }
+        set r [lab4chain::ilfd_lock [dict create ph_rise $ph] 2.0 5.0]
+        fig::near "drift (deg) for deviations {$devs}" [dict get $r drift_deg] 11.7 0 0.05
+        fig::near "period error (%)" [dict get $r per_err_pct] 0 0 0.001
+    }
+    expr 1
+}
+
 # ---------------------------------------------------------------- counters_tran.spice
 # A made-up counters block: mc and out PWL sources (each change 3 ns after a clock
 # edge, rise 0.2 ns, fall 1 ns); the lab's deck samples them at mid-period.  O, M:
