@@ -27,6 +27,21 @@ proc mut_copy {dest} {
     exec tar -C $::mut_top -cf - -T [file join [file dirname $dest] files.txt] | tar -C $dest -xf -
 }
 
+# The files of the copy that differ from this tree's (paths relative to the top).
+proc mut_changed {tree} {
+    set out {}
+    foreach f [split [exec git -C $::mut_top ls-files --cached --others --exclude-standard] \n] {
+        set a [file join $::mut_top $f]; set b [file join $tree $f]
+        if {![file exists $b]} { lappend out $f; continue }
+        if {[file size $a] != [file size $b]} { lappend out $f; continue }
+        set fa [open $a rb]; set fb [open $b rb]
+        set same [expr {[read $fa] eq [read $fb]}]
+        close $fa; close $fb
+        if {!$same} { lappend out $f }
+    }
+    return $out
+}
+
 test "mutants: at least the issue's two deliberate bugs are found" {
     expr {[dict exists $mut_scripts b1_glitch_widest.patch.sh] && [dict exists $mut_scripts b2_prescaler_current_half.patch.sh]}
 }
@@ -38,11 +53,22 @@ dict for {name script} $mut_scripts {
         # the script plants its bug relative to the folder it runs in: the copy
         set rc [catch {exec sh -c "cd '$tree' && bash '$script'" 2>@1} out]
         if {$rc} { error "$name does not apply to this tree: [string range $out 0 300]" }
-        set env_saved [array get ::env]
+        # the known-answer checks of the labs the bug touched (all of them when it touched
+        # anything outside labs/): a copy costs seconds, not the whole set's half minute
+        set changed [mut_changed $tree]
+        if {![llength $changed]} { error "$name changed nothing in the copy" }
+        set labs [lsort -unique [lmap f $changed { expr {[regexp {^labs/(lab\d)-} $f -> l] ? $l : "all"} }]]
+        # (the variables the copy's run must see, set and put back one by one: `array unset`
+        # on ::env cuts Tcl's link to the process environment)
+        set env_vars {IVDL_FIGURES IVDL_TEST_MATCH IVDL_OPEN_CONFIRMED}
+        set env_saved {}
+        foreach v $env_vars { if {[info exists ::env($v)]} { dict set env_saved $v $::env($v) }; unset -nocomplain ::env($v) }
         set ::env(IVDL_FIGURES) kat
-        unset -nocomplain ::env(IVDL_TEST_MATCH) ::env(IVDL_OPEN_CONFIRMED)
+        if {"all" ni $labs && [llength $labs] == 1} { set ::env(IVDL_TEST_MATCH) "figures kat: [lindex $labs 0] *" }
+        puts "      [join $changed {, }] changed: known-answer checks of [join $labs {, }]"
         set rc [catch {exec sh -c "cd '$tree' && tclsh tests/run.tcl tests/test_figures.tcl" 2>@1} out]
-        array unset ::env; array set ::env $env_saved
+        foreach v $env_vars { unset -nocomplain ::env($v) }
+        dict for {v x} $env_saved { set ::env($v) $x }
         set fh [open [file join $dir run.log] w]; puts $fh $out; close $fh
         # (exec adds "child process exited abnormally" after the runner's last line)
         if {![regexp -line {^(\d+) passed, (\d+) failed$} $out -> np nf]} { error "no summary line from the copy's run ([file join $dir run.log])" }
