@@ -420,14 +420,21 @@ fig::indep "lab4 chain ratio: chain_ratio (N at S=7) and its sequence from chain
     expr 1
 }
 
+# The counters' verdict at S = 7 from waveforms W (clock vector CLK): match when at least
+# MIN output periods are seen and each is 16 clock periods with MC high in the first 7 only.
+# Returns {verdict periods}.
+proc lab4fig::s7_verdict {w clk min} {
+    set p [lab4fig::out_periods [dict get $w time] [dict get $w $clk] [dict get $w v(mc)] [dict get $w v(out)] 0.9]
+    puts "      output periods: $p"
+    set want [list 16 [concat [lrepeat 7 1] [lrepeat 9 0]]]
+    return [list [expr {[llength $p] >= $min && [lsearch -not -exact $p $want] < 0 ? "match" : "mismatch"}] $p]
+}
+
 # counters_spice_rcx (match): the RC-extracted counters in the same chain run, read
 # at their pins: 16 fck periods per output period, MC marking exactly the first 7
 fig::indep "lab4 counters rcx: counters_spice_rcx (match) from the RC-extracted counters in chain.dat, own count" {
     set w [lab4fig::read_single [lab4fig::chain_dat]]
-    set p [lab4fig::out_periods [dict get $w time] [dict get $w v(fck)] [dict get $w v(mc)] [dict get $w v(out)] 0.9]
-    puts "      output periods: $p"
-    set want [list 16 [concat [lrepeat 7 1] [lrepeat 9 0]]]
-    set v [expr {[llength $p] >= 1 && [lsearch -not -exact $p $want] < 0 ? "match" : "mismatch"}]
+    lassign [lab4fig::s7_verdict $w v(fck) 1] v p
     set row [fig::row lab4 counters_spice_rcx *]
     if {[dict get $row measured] ne $v} { error "counters_spice_rcx [dict get $row measured], own count $v ($p)" }
     expr 1
@@ -521,10 +528,7 @@ fig::indep "lab4 counters spice: counters_spice (match) at tt S=7 against an own
         "wrdata lab4_counters.dat v(clk) v(mc) v(out)" "echo RESULT done 1" "quit" ".endc" ".end"] \n]
     fig::run lab4_counters_own $deck {done}
     set w [lab4fig::read_single [file join [ivdl::build figures lab4_counters_own] lab4_counters.dat]]
-    set p [lab4fig::out_periods [dict get $w time] [dict get $w v(clk)] [dict get $w v(mc)] [dict get $w v(out)] 0.9]
-    puts "      output periods: $p"
-    set want [list 16 [concat [lrepeat 7 1] [lrepeat 9 0]]]
-    set v [expr {[llength $p] >= 2 && [lsearch -not -exact $p $want] < 0 ? "match" : "mismatch"}]
+    lassign [lab4fig::s7_verdict $w v(clk) 2] v p
     set row [fig::row lab4_counters counters_spice *]
     if {[dict get $row measured] ne $v} { error "counters_spice [dict get $row measured], own deck $v ($p)" }
     expr 1
