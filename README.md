@@ -154,6 +154,8 @@ times and the names of any failed tests, so every run reports its own.
 | test_bad_input.tcl | A | 441 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
 | test_rcx, lib, gates, open | A | 17 | 1440 gate cases, the open list's rules |
 | test_datasheet | after A and B | 6 (3.8-5.6 s measured on 8 cores) | the datasheet check's rules; the committed datasheet against the rows both runners saved |
+| test_figures | after A and B (all cores) | 99 (8 cores, clean clone of b7eccdd, 2026-12-18) | the known-answer checks (Lab 2's deck on a made-up ring, 18 s, most of them) and the own decks of the references (Lab 3 at tt, three points, about 45 s; Lab 2's own 100 ns transient; Lab 1, Lab 4's kit-cell counters) |
+| test_mutants | after test_figures | 37 (same run) | nine deliberate bugs, each on a scratch copy, each running the known-answer checks of the lab it touched |
 | test_lab1.tcl | B | 344 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
 | test_lab3.tcl | B | 1816 | the reference at 2.0 GHz x tt/ss/ff in series (1089, ff/1.98 V/-40 C two thirds of it), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
 | test_lab4.tcl | B | 1413 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 845) |
