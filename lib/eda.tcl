@@ -80,7 +80,54 @@ proc ivdl::eda::lvs {layspice laycell schspice schcell dir {own_cells {}} {timeo
         return [dict create verdict mismatch reasons [list "netgen wrote no report"] report $out]
     }
     set fh [open $out r]; set rep [read $fh]; close $fh
-    return [lvs_verdict $rep $text $own_cells $out]
+    set v [lvs_verdict $rep $text $own_cells $out]
+    # netgen pairs a top cell's pins by name ("Cell pin lists are equivalent"
+    # for INP and INN swapped on the .subckt line); a parent instantiates the
+    # cell by position, so the order is part of what must match
+    foreach {side f c} [list layout $layspice $laycell schematic $schspice $schcell] {
+        if {[catch {ivdl::spice::subckt_pins $f $c} p]} {
+            set why "$side: $p"
+            break
+        }
+        set pins($side) $p
+    }
+    if {![info exists why]} { set why [pin_order $pins(layout) $pins(schematic)] }
+    if {$why ne ""} {
+        dict lappend v reasons $why
+        dict set v verdict mismatch
+    }
+    return $v
+}
+
+# "" when the layout's .subckt pins are the schematic's, in the same order
+# (SPICE names are case-blind), else the reason.  Pure: tested on lists.
+proc ivdl::eda::pin_order {laypins schpins} {
+    set l [string toupper $laypins]
+    set s [string toupper $schpins]
+    if {$l eq $s} { return "" }
+    if {[lsort $l] eq [lsort $s]} {
+        return "pin order differs: layout ($laypins), schematic ($schpins)"
+    }
+    return "pins differ: layout ($laypins), schematic ($schpins)"
+}
+
+# The kit's netgen tolerance on DEV's properties, as the setup LVS reads states it:
+# dict {w 0.01 l 0.01} for the 1.8 V MOS.  Planted mis-sizes are set just past and
+# just inside it (tests/cases/faults/layouts.tcl).  An error for a device the setup
+# does not list.
+proc ivdl::eda::netgen_tolerance {dev {setup ""}} {
+    if {$setup eq ""} { set setup [ivdl::pdk libs.tech netgen sky130A_setup.tcl] }
+    set fh [open $setup r]; set t [read $fh]; close $fh
+    # the setup lists a class of devices (set devices {}; lappend devices ...),
+    # then sets their properties in one foreach loop
+    foreach seg [lrange [split [string map [list "set devices \{\}" \x01] $t] \x01] 1 end] {
+        if {![regexp -line "^\\s*lappend devices [string map {. \\.} $dev]\\s*$" $seg]} continue
+        if {![regexp {tolerance((?:\s+\{\w+ [0-9.eE+-]+\})+)} $seg -> tl]} break
+        set tol {}
+        foreach pair $tl { dict set tol {*}$pair }
+        return $tol
+    }
+    error "the netgen setup [file tail $setup] states no tolerance for $dev"
 }
 
 # The verdict from a netgen report (and its console log).  Pure: tested on fixtures.

@@ -10,6 +10,8 @@
 #                mag DIR  | gds FILE   the good layout (.mag folder or GDS)
 #                schematic  SPICE netlist LVS compares with; schcell (default cell)
 #                own_cells  cells netgen must not flatten (default the cell)
+#                port_order (GDS only) the interface's pin order: a GDS holds no
+#                           port order, so the extraction numbers the ports so
 #     FAULTS   list of dicts, one per fault:
 #                name       short id
 #                kind       passed to the planter as IVDL_FAULT_KIND
@@ -21,6 +23,7 @@
 #                           schematic with the fault (a mis-size on the reference side)
 #                expect     what must catch it, the right way:
 #                  lvs         match | mismatch (no property error) | property (only)
+#                              | pins (the pin list or its order only)
 #                  drc_magic   same | RE (a drc(full) rule matching RE gains errors)
 #                  drc_klayout same | RE (a deck category matching RE gains errors)
 #                why        one line for the test name
@@ -92,6 +95,7 @@ proc ivdl::plant::check {name fault dir} {
         set lay [file join $chk ${cell}_lvs.spice]
     } else {
         dict set env IVDL_GDS [dict get $p gds]
+        if {[dict exists $p port_order]} { dict set env IVDL_PORT_ORDER [dict get $p port_order] }
         set script [file join $here plant_gds_checks.tcl]
         set lay [file join $chk ${cell}_lay.spice]
     }
@@ -144,10 +148,12 @@ proc ivdl::plant::judge {base res expect} {
     set reasons [dict get $lvs reasons]
     set prop [expr {"device property (W/L) errors" in $reasons}]
     set mism [expr {[lsearch -regexp $reasons {do not match}] >= 0}]
+    set pins [expr {[lsearch -regexp $reasons {^pin}] >= 0}]
     switch -- [dict get $expect lvs] {
         match    { if {[dict get $lvs verdict] ne "match"} { lappend bad "LVS should still match: $reasons" } }
         mismatch { if {!$mism || $prop} { lappend bad "LVS should fail on connectivity only, got: [expr {$reasons eq {} ? {match} : $reasons}]" } }
-        property { if {!$prop || $mism} { lappend bad "LVS should fail on device properties only, got: [expr {$reasons eq {} ? {match} : $reasons}]" } }
+        property { if {!$prop || $mism || $pins} { lappend bad "LVS should fail on device properties only, got: [expr {$reasons eq {} ? {match} : $reasons}]" } }
+        pins     { if {!$pins || $prop || $mism} { lappend bad "LVS should fail on the pin list only, got: [expr {$reasons eq {} ? {match} : $reasons}]" } }
         default  { error "plant: expect lvs [dict get $expect lvs]?" }
     }
     foreach {k count cats label} {drc_magic drc_magic drc_why "Magic drc(full)" drc_klayout klayout klayout_cats "KLayout deck"} {

@@ -6,6 +6,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         lib/plant_gds_checks.tcl
 #
+# IVDL_PORT_ORDER: the interface's pin order (the ports are numbered so).
 # Prints the same marker lines as lib/magic_checks.tcl (DRC_WHY, DRC_COUNT,
 # CHECK_DONE); writes CELL.gds (the planted layout, for KLayout) and
 # CELL_lay.spice, extracted the way labs/lab4-divider/counters_flow.tcl
@@ -33,6 +34,15 @@ if {[info exists ::env(IVDL_FAULT)] && $::env(IVDL_FAULT) ne ""} {
 }
 
 gds write [file join $outdir $cell.gds]
+
+# a GDS holds no port order: number the ports in the interface's order, as
+# the flow's extraction does (IVDL_PORT_ORDER; a name with no label is left
+# out, and LVS then reports the pin lists differ)
+if {[info exists ::env(IVDL_PORT_ORDER)]} {
+    select top cell
+    set i 0
+    foreach p $::env(IVDL_PORT_ORDER) { catch {port $p index [incr i]} }
+}
 
 drc style drc(full)
 drc euclidean on

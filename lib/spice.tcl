@@ -37,6 +37,25 @@ proc ivdl::spice::corner_libs {text} {
     return [join $out \n]
 }
 
+# The pins of `.subckt CELL` in FILE, in order (continuation lines joined,
+# NAME=VALUE parameters left out), looked up through FILE's `.include`s as
+# netgen and ngspice read them; an error when no file defines CELL.
+proc ivdl::spice::subckt_pins {file cell {seen {}}} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t " " t
+    if {[regexp -line -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)\$" $t -> pins]} {
+        return [lmap p $pins { if {[string match *=* $p]} continue; set p }]
+    }
+    lappend seen [file normalize $file]
+    foreach {- inc} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)} $t] {
+        set inc [file normalize [file join [file dirname $file] $inc]]
+        if {$inc in $seen || ![file readable $inc]} continue
+        lappend seen $inc
+        if {![catch {subckt_pins $inc $cell $seen} pins]} { return $pins }
+    }
+    error "[file tail $file] has no .subckt $cell"
+}
+
 # Errors that ngspice reports in its log while still exiting 0.
 namespace eval ivdl::spice { variable error_patterns {
     {\merror\M} {\mfatal\M} {\maborted\M} {there aren't any circuits}

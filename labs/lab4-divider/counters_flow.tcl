@@ -299,13 +299,19 @@ if {"pnr" in $steps} {
             timed lvs {
                 run_log $lv openroad.log [list openroad -no_init -exit write_pwr.tcl]
                 set fh [open [file join $lv extract.tcl] w]
-                puts $fh [join [list "gds read $gds" "load $top" "select top cell" \
+                # a GDS holds no port order: the ports are numbered in the
+                # interface's order (lab4::counters_pins), which the schematic
+                # side is written in too; a pin with no label is left out and
+                # LVS reports the pin lists differ
+                set pidx 0
+                set order [lmap p $lab4::counters_pins { format {catch {port %s index %d}} [list $p] [incr pidx] }]
+                puts $fh [join [list "gds read $gds" "load $top" "select top cell" {*}$order \
                     "extract no all" "extract do local" "extract all" "ext2spice lvs" \
                     "ext2spice -o ${top}_lay.spice" "quit -noprompt"] \n]
                 close $fh
                 lassign [ivdl::eda::magic $lv [file join $lv extract.tcl]] code text
                 if {![file exists [file join $lv ${top}_lay.spice]]} { error "Magic extraction wrote no netlist" }
-                set sch [lab4::vlog2spice [file join $lv ${top}_pwr.v] [file join $lv ${top}_sch.spice] -power {}]
+                set sch [lab4::vlog2spice [file join $lv ${top}_pwr.v] [file join $lv ${top}_sch.spice] -power {} -ports $lab4::counters_pins]
                 set v [ivdl::eda::lvs [file join $lv ${top}_lay.spice] $top [file join $lv ${top}_sch.spice] $top $lv $top]
             }
             set n 0; set logic {}
@@ -351,7 +357,7 @@ if {"spice" in $steps} {
         set d [file join $work spice]
         file mkdir $d
         set net [file join $d ${top}_cells.spice]
-        lab4::vlog2spice $gate_v $net -ports {clk rst_n s[0] s[1] s[2] mc out VDD VSS}
+        lab4::vlog2spice $gate_v $net -ports $lab4::counters_pins
         set svals [expr {[ivdl::form] eq "full" ? {0 1 2 3 4 5 6 7} : {0 7}}]
         set jobs [lab4::tran_jobs $net $top [ivdl::corners three] $svals 0.5e-9 ""]
         timed spice { lassign [lab4::tran_judge $jobs [build_area $d runs]] verdict bad }

@@ -12,7 +12,13 @@
 # them itself.  Bus ports s[2:0] become s[0] s[1] s[2] (Magic's names).
 # Returns a dict: cells (instance count per cell type), ports, open
 # (instance.pin left unconnected in the Verilog, each given a net of its own).
-namespace eval lab4 {}
+namespace eval lab4 {
+    # The interface of divider_counters, in the order every netlist of it is
+    # written in and reference/divider.spice instantiates it: the RTL's ports,
+    # then the supplies.  The LVS extraction of its routed GDS numbers the
+    # layout's ports in this order (a GDS holds none).
+    variable counters_pins {clk rst_n s[0] s[1] s[2] mc out VDD VSS}
+}
 
 proc lab4::kit_cells_spice {} {
     return [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]

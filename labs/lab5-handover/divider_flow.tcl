@@ -218,7 +218,7 @@ if {$n eq ""} {
 # schematic: divider.spice over the blocks' schematics, the routed counters and the kit's cells
 set sch [file join $lvd divider_sch.spice]
 set cnt [file join $lvd divider_counters_sch.spice]
-lab4::vlog2spice $pwr $cnt -power {} -include 0 -ports {clk rst_n s[0] s[1] s[2] mc out VDD VSS}
+lab4::vlog2spice $pwr $cnt -power {} -include 0 -ports $lab4::counters_pins
 set fh [open $sch w]
 puts $fh "* LVS source of the divider (divider_flow.tcl): kit cells, Lab 1 leaf, Lab 2 bias + array,"
 puts $fh "* Lab 3 prescaler, routed Lab 4 counters, the divider top"

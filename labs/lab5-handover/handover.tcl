@@ -547,7 +547,7 @@ proc lab5::spice_edges {svals counters_v args} {
     set area [file join lab5 seq [dict get $c name]_d[dict get $opt -stepdiv][dict get $opt -tag]]
     set d [ivdl::build $area]
     set net [file join $d divider_counters_cells.spice]
-    lab4::vlog2spice $counters_v $net -ports {clk rst_n s[0] s[1] s[2] mc out VDD VSS} -include 0
+    lab4::vlog2spice $counters_v $net -ports $lab4::counters_pins -include 0
     set jobs {}
     foreach s $svals {
         # reset + first fck (<= 2 prescaler periods) + (nout-1) output periods + slack
