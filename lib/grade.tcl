@@ -119,17 +119,14 @@ proc ivdl::grade::check_subckt {file cell pins} {
     if {[regexp -line {^[^*].*\mTODO\M} $text line]} {
         return [list 0 "[file tail $file] still has a TODO: [string trim $line]"]
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
-            set got {}
-            foreach w $rest { if {[string first = $w] < 0} { lappend got [string toupper $w] } }
-            if {$got ne [string toupper $pins]} {
-                return [list 0 "subckt $cell pins are '$got', expected '$pins' (this order)"]
-            }
-            return [list 1 ""]
-        }
+    if {[catch {ivdl::spice::subckt_pins $file $cell} got]} {
+        return [list 0 "[file tail $file] has no .subckt $cell"]
     }
-    return [list 0 "[file tail $file] has no .subckt $cell"]
+    set got [string toupper $got]
+    if {$got ne [string toupper $pins]} {
+        return [list 0 "subckt $cell pins are '$got', expected '$pins' (this order)"]
+    }
+    return [list 1 ""]
 }
 
 # Check a Verilog submission before any flow runs on it (fast, seconds):

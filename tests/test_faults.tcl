@@ -5,8 +5,32 @@
 # the right check for the right reason: a spacing cut by the layer's spacing
 # rule in Magic drc(full) AND the KLayout deck (LVS unchanged), a short or an
 # open by an LVS connectivity mismatch (no property error, DRC unchanged), a
-# mis-size by an LVS property error only.  Cheap checks only: no simulation.
+# mis-size by an LVS property error only; two ports swapped on the schematic's
+# .subckt line by LVS's pin order only; a W or L 1.2x the kit's netgen tolerance
+# off by a property error, 0.8x off matches (issue 36: the case's four files on
+# the Lab 1 leaf, the same damages on the Lab 4 counters).  Cheap checks only:
+# no simulation.
 source [file join $here cases faults layouts.tcl]
+
+test "faults: the issue-36 files are read, three fail LVS alone, the one inside the tolerance matches" {
+    set want {delaycell_port_swap pins delaycell_w_past property delaycell_l_past property delaycell_w_within match}
+    set got {}
+    foreach f $faults_lab1_lvs { dict set got [dict get $f name] [dict get $f expect lvs] }
+    puts "      [dict size [lvs_edges_files]] files: [join [lmap d [lvs_edges_dirs] { expr {[file isdirectory $d] ? $d : [continue]} }] {, }]"
+    dict for {n e} $want {
+        if {![dict exists $got $n] || [dict get $got $n] ne $e} { error "$n: expected LVS $e, the case gives [expr {[dict exists $got $n] ? [dict get $got $n] : {no file}}]" }
+    }
+    # the expectation is worked out from the files: a damage too close to the tolerance, or two at once, is refused
+    set d [ivdl::build faults expect]
+    file mkdir $d
+    set ref [file join $faults_top labs lab1-delaycell reference delaycell.spice]
+    lvs_edges_spit $d/near.spice [string map {"W=5 L=0.15 nf=1\nXM8" "W=5.05 L=0.15 nf=1\nXM8"} [lvs_edges_slurp $ref]]
+    lvs_edges_spit $d/both.spice [string map {"W=5 L=0.15 nf=1\nXM8" "W=5.1 L=0.15 nf=1\nXM8" "INP INN CPP" "INN INP CPP"} [lvs_edges_slurp $ref]]
+    foreach f {near both} {
+        if {![catch {lvs_edges_expect $ref $d/$f.spice delaycell} e]} { error "$f.spice: judged $e" }
+    }
+    expr {[lvs_edges_expect $ref $ref delaycell] eq "match"}
+}
 set fault_dir [ivdl::build faults]
 set faults_caught 0
 set faults_total 0
@@ -35,13 +59,20 @@ foreach layout [ivdl::plant::names] {
     }
 }
 
-# The judge itself: the good layout offered as each fault is "not caught".
+# The judge itself: the good layout offered as each fault is "not caught"; a
+# damage inside the tolerance (LVS must match, DRC the same: the good layout's
+# own answer) is offered a property error instead, which must not pass as a match.
 test "faults: the judge calls an unplanted layout not caught, for every expectation" {
     set n 0
     foreach layout [array names fault_base] {
         foreach f [ivdl::plant::faults $layout] {
             set e [dict get $f expect]
-            if {![llength [ivdl::plant::judge $fault_base($layout) $fault_base($layout) $e]]} {
+            set offered $fault_base($layout)
+            if {[dict get $e lvs] eq "match" && [dict get $e drc_magic] eq "same" && [dict get $e drc_klayout] eq "same"} {
+                dict set offered lvs reasons [list "device property (W/L) errors"]
+                dict set offered lvs verdict mismatch
+            }
+            if {![llength [ivdl::plant::judge $fault_base($layout) $offered $e]]} {
                 error "$layout [dict get $f name]: the good layout passes as caught"
             }
             incr n

@@ -57,6 +57,30 @@ foreach c [lab1_cases] {
     }
 }
 
+# LVS at its edges (issue 36): the reference with each case file as its
+# delaycell.spice (pins swapped on the .subckt line, a W or L just past or just
+# inside the kit's netgen tolerance); leaf_lvs says what lvs_edges_expect worked
+# out, for LVS's own reason, and the layout rows PASS
+source [file join $here cases lvs_edges.tcl]
+dict for {n f} [lvs_edges_files] {
+    set e [lvs_edges_expect [file join $lab1_dir reference delaycell.spice] $f delaycell]
+    test "lab1 LVS edge [file rootname $n]: leaf_lvs [expr {$e eq "match" ? "PASSes" : "FAILs on $e"}], the DRC rows PASS" {
+        set d [file join $casedir lvs_edge_[file rootname $n]]
+        lab1_copy_ref $d
+        file copy -force $f [file join $d delaycell.spice]
+        lassign [grade_lab1 $d -corners typical] code out
+        set line [lsearch -inline -regexp [split $out \n] {^(PASS|FAIL)\s+leaf_lvs\s}]
+        set drc {leaf_drc_magic leaf_drc_klayout}
+        switch -- $e {
+            match    { expect_rows $out {} [concat leaf_lvs $drc] }
+            pins     { expect_rows $out leaf_lvs $drc; set re {mismatch \((?:[^)]*; )?pin order differs} }
+            property { expect_rows $out leaf_lvs $drc; set re {mismatch \((?:[^)]*; )?device property} }
+        }
+        if {$e ne "match" && ![regexp $re $line]} { error "leaf_lvs fails for another reason: $line" }
+        expr {$e eq "match" || ($code == 1 && [proven_where_reference_passes lab1 $out leaf_lvs])}
+    }
+}
+
 test "lab1: the xschem schematic netlists headless to the reference circuit (LVS with sizes)" {
     lassign [run_tcl [file join $lab1_dir reference check_schematic.tcl] [ivdl::build cases lab1 schematic]] code out
     expr {$code == 0 && [string match "*SCHEMATIC match*" $out]}

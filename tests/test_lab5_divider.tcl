@@ -45,7 +45,7 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     # the extracted netlist LVS matched has the symbol's pins in its order
     set sym [lmap p [lab5::sym_pins [file join $lab5d_dir reference divider.sym]] {lindex $p 0}]
     set lvsnet [lab5::lvs_netlist_of divider]
-    if {$lvsnet eq "" || [lab5::subckt_pins $lvsnet divider] ne $sym} { error "LVS netlist pins [expr {$lvsnet eq "" ? "missing" : [lab5::subckt_pins $lvsnet divider]}] != symbol $sym" }
+    if {$lvsnet eq "" || [ivdl::spice::subckt_pins $lvsnet divider] ne $sym} { error "LVS netlist pins [expr {$lvsnet eq "" ? "missing" : [ivdl::spice::subckt_pins $lvsnet divider]}] != symbol $sym" }
     # the R+C netlist is the whole divider's: every device, resistors on the phase nets
     if {![regexp -line {^INFO  RC netlist of the whole divider: (\d+) R, \d+ C .*, (\d+) devices} $out -> nr ndev] ||
         $ndev != [lindex [regexp -inline -line {^INFO  extracted divider: (\d+) devices} $out] 1]} {

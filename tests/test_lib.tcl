@@ -187,6 +187,28 @@ test "netgen verdict: silent flattening of an own cell FAILs" {
     set v [ivdl::eda::lvs_verdict $rep "" {delaycell ilfd}]
     expr {[dict get $v verdict] eq "mismatch" && [string match *flattened* [dict get $v reasons]]}
 }
+test "LVS pin order: the same pins in the same order match (case-blind); two swapped, or a name off, do not" {
+    set ref {VDD VSS INP INN OUT}
+    expr {[ivdl::eda::pin_order $ref $ref] eq "" && [ivdl::eda::pin_order $ref [string tolower $ref]] eq ""
+          && [string match "pin order differs: layout (VDD VSS INP INN OUT), schematic (VDD VSS INN INP OUT)" [ivdl::eda::pin_order $ref {VDD VSS INN INP OUT}]]
+          && [string match "pin order differs:*" [ivdl::eda::pin_order {VDD VSS INN INP OUT} $ref]]
+          && [string match "pins differ:*" [ivdl::eda::pin_order $ref {VDD VSS INP INN OUTX}]]
+          && [string match "pins differ:*" [ivdl::eda::pin_order $ref {VDD VSS INP INN}]]}
+}
+test "subckt pins: continuation lines, parameters left out, found through .include, error when absent" {
+    set d [ivdl::build test subckt_pins]
+    file mkdir $d
+    set fh [open $d/inner.spice w]; puts $fh ".subckt cellb A B\n+ C W=1\nR1 A B 1k\n.ends\n.subckt cella X Y\n.ends"; close $fh
+    set fh [open $d/top.spice w]; puts $fh "* top\n.include inner.spice\n.subckt cella P Q\n.ends"; close $fh
+    set ok [expr {[ivdl::spice::subckt_pins $d/top.spice cella] eq {P Q} && [ivdl::spice::subckt_pins $d/top.spice CELLB] eq {A B C}}]
+    expr {$ok && [catch {ivdl::spice::subckt_pins $d/top.spice nokit_cell} e] && [string match "*has no .subckt nokit_cell" $e]}
+}
+test "netgen tolerance: the kit's setup holds the 1.8 V MOS W and L to 1 %; a device it does not list is an error" {
+    set n [ivdl::eda::netgen_tolerance sky130_fd_pr__nfet_01v8]
+    set p [ivdl::eda::netgen_tolerance sky130_fd_pr__pfet_01v8]
+    expr {[dict get $n w] == 0.01 && [dict get $n l] == 0.01 && [dict get $p w] == 0.01 && [dict get $p l] == 0.01
+          && [catch {ivdl::eda::netgen_tolerance nokit_nfet}]}
+}
 test "KLayout report: clean has 0 items, spacing cut has 1 (m1.2)" {
     expr {[ivdl::eda::lyrdb_count $fx/klayout/delaycell_clean.lyrdb.xml] == 0 &&
           [ivdl::eda::lyrdb_count $fx/klayout/delaycell_spacing_cut.lyrdb.xml] == 1 &&

@@ -79,11 +79,19 @@ if {"layout_delaycell.tcl" in $missing} {
     }
     if {[dict get $lay lvs_spice] eq ""} {
         ivdl::rows::unmeasured leaf_lvs "no extracted netlist: [dict get $lay reason]" "layout vs schematic"
-    } elseif {!$sch_ok} {
+    } elseif {"delaycell.spice" in $missing} {
         ivdl::rows::unmeasured leaf_lvs $sch_why "layout vs schematic"
     } else {
+        # LVS judges the netlist even when the checks above refused it for the
+        # benches: a pin order or name off is LVS's own finding (the layout's
+        # ports against the .subckt line); a netlist LVS matches but the checks
+        # refused still FAILs, with their reason
         set v [ivdl::eda::lvs [dict get $lay lvs_spice] $cell $sch $cell [file join $work lvs] $cell]
-        ivdl::rows::row leaf_lvs [dict get $v verdict] "layout vs schematic" [join [dict get $v reasons] "; "]
+        if {[dict get $v verdict] eq "match" && !$sch_ok} {
+            ivdl::rows::unmeasured leaf_lvs "LVS matches, but $sch_why" "layout vs schematic"
+        } else {
+            ivdl::rows::row leaf_lvs [dict get $v verdict] "layout vs schematic" [join [dict get $v reasons] "; "]
+        }
     }
     # the R+C netlist against the C-only netlist of the same flat extraction: each C
     # counted once, every device terminal behind its net's wiring R (issue 14)

@@ -47,16 +47,6 @@ proc lab4chain::prepare_dut {file out prefix} {
     return [llength [lsort -unique $names]]
 }
 
-# The .subckt line of CELL in FILE (continuations joined) -> pin list
-proc lab4chain::subckt_pins {file cell} {
-    set fh [open $file r]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t " " t
-    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $t -> pins]} {
-        error "[file tail $file] has no .subckt $cell"
-    }
-    return [lmap p $pins { if {[string match *=* $p]} continue; set p }]
-}
-
 proc lab4chain::has_subckt {file cell} {
     set fh [open $file r]; set t [read $fh]; close $fh
     return [regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $t]
@@ -71,7 +61,7 @@ proc lab4chain::ilfd_instance {file} {
     set map {VDD vddi VSS 0 RFP rfp RFN rfn VBN vbnm VBP vbpm
              O1P p0 O2P p1 O3P p2 O4P p3 O1N p4 O2N p5 O3N p6 O4N p7}
     set nets {}
-    set pins [subckt_pins $file ilfd]
+    set pins [ivdl::spice::subckt_pins $file ilfd]
     foreach p $pins {
         set u [string toupper $p]
         if {![dict exists $map $u]} { error "ilfd pin '$p' is not one of: [dict keys $map]" }
@@ -115,7 +105,7 @@ proc lab4chain::check_dut {file} {
 proc lab4chain::counters_instance {file} {
     set map {clk fck rst_n rstn s[0] s0 s[1] s1 s[2] s2 mc mc out out VDD vddc VSS 0}
     set nets {}
-    set pins [subckt_pins $file divider_counters]
+    set pins [ivdl::spice::subckt_pins $file divider_counters]
     foreach p $pins {
         if {![dict exists $map $p]} { error "divider_counters pin '$p' is not one of: [dict keys $map]" }
         lappend nets [dict get $map $p]
@@ -181,7 +171,7 @@ proc lab4chain::deck {opts} {
                          xilfd [ilfd_instance $ilfd]]]
         set phkind array
     } else {
-        subckt_pins $ilfd delaycell
+        ivdl::spice::subckt_pins $ilfd delaycell
         set ph [ivdl::spice::deck [file join $here benches phases_ring4.spice] \
                     [dict create ilfd $ilfd fin $fin vrfcm $vrfcm arf $arf cw $cw vbp $vbp vbn $vbn vddi $vdd]]
     }

@@ -204,7 +204,7 @@ foreach b {delaycell prescaler ilfd divider} {
     set schf [file join [ivdl::top] [dict get $d schematic]]
     if {![file exists $schf]} {
         lappend bad "schematic [dict get $d schematic] not yet available"
-    } elseif {[catch {lab5::subckt_pins $schf [dict get $d cell]} sub_pins]} {
+    } elseif {[catch {ivdl::spice::subckt_pins $schf [dict get $d cell]} sub_pins]} {
         lappend bad $sub_pins
     } else {
         lappend checked ".subckt"
@@ -233,7 +233,7 @@ foreach b {delaycell prescaler ilfd divider} {
         set lvsnet [lab5::lvs_netlist_of $b]
         if {$lvsnet eq ""} {
             lappend bad "no extracted LVS netlist beside [file tail $lay]"
-        } elseif {[catch {lab5::subckt_pins $lvsnet [dict get $d cell]} lp]} {
+        } elseif {[catch {ivdl::spice::subckt_pins $lvsnet [dict get $d cell]} lp]} {
             lappend bad "LVS netlist: $lp"
         } else {
             lappend checked "LVS netlist"

@@ -208,19 +208,6 @@ proc lab5::_run_signoff {b dir} {
                 rows [lmap l $rows {lrange $l 0 2}]]
 }
 
-# ---------------------------------------------------------------- netlists
-# Pins of .subckt CELL in FILE (in order), or error.
-proc lab5::subckt_pins {file cell} {
-    set fh [open $file r]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t " " t
-    foreach line [split $t \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
-            return [lmap w $rest { if {[string first = $w] >= 0} continue; set w }]
-        }
-    }
-    error "[file tail $file] has no .subckt $cell"
-}
-
 # ------------------------------------------------------------------ symbols
 # Pins of an xschem symbol in file order (the order xschem netlists them):
 # list of {name dir}.

@@ -27,13 +27,13 @@ proc dir_side {p} {
 }
 set ilfd_sch [file join $here .. lab2-ilfd reference ilfd.spice]
 if {[file exists $ilfd_sch]} {
-    set ilfd_pins [lab5::subckt_pins $ilfd_sch ilfd]
+    set ilfd_pins [ivdl::spice::subckt_pins $ilfd_sch ilfd]
 } else {
     set ilfd_pins {VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP}
 }
-set pres [lab5::subckt_pins [file join $here .. lab3-prescaler reference prescaler.spice] prescaler]
+set pres [ivdl::spice::subckt_pins [file join $here .. lab3-prescaler reference prescaler.spice] prescaler]
 set div_sch [file join $here .. lab4-divider reference divider.spice]
-set div_pins [expr {[file exists $div_sch] ? [lab5::subckt_pins $div_sch divider] : {VDD VSS RFP RFN S0 S1 S2 RST OUT}}]
+set div_pins [expr {[file exists $div_sch] ? [ivdl::spice::subckt_pins $div_sch divider] : {VDD VSS RFP RFN S0 S1 S2 RST OUT}}]
 set lists [dict create \
     prescaler $pres \
     ilfd $ilfd_pins \

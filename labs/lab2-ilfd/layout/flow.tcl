@@ -86,11 +86,8 @@ proc ivdl::ilfd::lvs_source {schematic extra out} {
 
 # The pin list of .subckt CELL in FILE ("" when absent).
 proc ivdl::ilfd::pins_of {file cell} {
-    if {![file exists $file]} { return "" }
-    set fh [open $file r]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t " " t
-    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(\[^\\n\]*)$" $t -> pl]} { return "" }
-    return [lmap p $pl { if {[string match *=* $p]} continue; set p }]
+    if {![file exists $file] || [catch {ivdl::spice::subckt_pins $file $cell} pins]} { return "" }
+    return $pins
 }
 
 # Count R and C elements of an extracted netlist.

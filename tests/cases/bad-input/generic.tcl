@@ -119,13 +119,6 @@ proc badinput_edit {file from to} {
     set fh [open $file w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $t; close $fh
 }
 
-# The .subckt line's pins (continuation lines joined).
-proc badinput_pins {file cell} {
-    set fh [open $file r]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t " " t
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $t -> pins]} { error "no .subckt $cell in [file tail $file]" }
-    return [lmap p $pins {expr {[string first = $p] < 0 ? $p : [continue]}}]
-}
 
 proc badinput_make {lab case dir} {
     set g [dict get [badinput_graders] $lab]
@@ -149,7 +142,7 @@ proc badinput_make {lab case dir} {
     set net [dict get $g netlist]
     set sp [file join $dir $net]
     set cell [dict get $g cell]
-    set pins [badinput_pins $sp $cell]
+    set pins [ivdl::spice::subckt_pins $sp $cell]
     switch -- $case {
         wrong_file_name { file rename $sp [file join $dir [file rootname $net].sp] }
         spice_syntax_error {

@@ -7,6 +7,10 @@
 #   ivdl::plant::register lab2_ilfd faults_lab2_prepare [faults_generic \
 #       {net T1 layer metal1} {nets {T1 T2} layer metal1} {net T3 layer metal1}]
 set faults_top [file normalize [file join [file dirname [info script]] .. .. ..]]
+# lab4::counters_pins: the counters' interface order
+source [file join $faults_top labs lab4-divider vlog2spice.tcl]
+# lvs_edges_files, lvs_edges_expect: the issue-36 case files and what LVS must say of them
+source [file join $faults_top tests cases lvs_edges.tcl]
 
 # The four generic layout faults by label: spacing cut beside SPACING's wire,
 # a bar shorting SHORT {A B}, the wire under OPEN cut.  Each arg is a dict
@@ -45,7 +49,34 @@ proc faults_lab1_prepare {dir} {
     return [dict create cell delaycell mag $lay schematic [file join $ref delaycell.spice]]
 }
 set faults_lab1_planter [file join $faults_top tests cases lab1 plant_fault.tcl]
-ivdl::plant::register lab1_leaf faults_lab1_prepare [list \
+
+# ---- LVS at its edges (issue 36): pins swapped on the .subckt line only, and a
+# width or length just past, or just inside, the kit's netgen tolerance
+# (ivdl::eda::netgen_tolerance).  The layout stays the good one; the schematic
+# LVS reads is the damaged one.
+
+# The schematic a damage gives, from the reference one (a command prefix for a
+# fault's `schematic`, called with {in out}).
+proc faults_sch_copy {file in out} { file copy -force $file $out }
+proc faults_sch_swap_pins {cell a b in out} {
+    set t [lvs_edges_slurp $in]
+    set pins [ivdl::spice::subckt_pins $in $cell]
+    set ia [lsearch -exact $pins $a]; set ib [lsearch -exact $pins $b]
+    if {$ia < 0 || $ib < 0} { error "$a or $b is not a pin of $cell ($pins)" }
+    lset pins $ia $b; lset pins $ib $a
+    set re "(?n)^(\\s*\\.subckt\\s+$cell\\s)\[^\\n\]*(?:\\n\\+\[^\\n\]*)*"
+    if {![regsub -nocase $re $t "\\1[string map {& \\& \\ \\\\} [join $pins]]" t]} { error "no .subckt $cell in [file tail $in]" }
+    lvs_edges_spit $out $t
+}
+set faults_lab1_lvs {}
+dict for {n f} [lvs_edges_files] {
+    set e [lvs_edges_expect [file join $faults_top labs lab1-delaycell reference delaycell.spice] $f delaycell]
+    lappend faults_lab1_lvs [dict create name [file rootname $n] kind lvs planter "" \
+        schematic [list faults_sch_copy $f] expect [dict create lvs $e drc_magic same drc_klayout same] \
+        why "schematic [file tail $f] against the good leaf: LVS [expr {$e eq "match" ? "matches" : "fails on $e only"}], DRC unchanged"]
+}
+
+ivdl::plant::register lab1_leaf faults_lab1_prepare [concat $faults_lab1_lvs [list \
     [dict create name spacing_cut kind spacing planter $faults_lab1_planter \
          expect {lvs match drc_magic {met1\.2} drc_klayout {^m1\.2$}} \
          why "met1 block 0.07 um from the OUTP bar: DRC fails in Magic and KLayout, LVS still matches"] \
@@ -57,7 +88,7 @@ ivdl::plant::register lab1_leaf faults_lab1_prepare [list \
          why "T1 stub cut: LVS mismatch, DRC clean"] \
     [dict create name outputs_shorted kind short planter $faults_lab1_planter \
          expect {lvs mismatch drc_magic same drc_klayout same} \
-         why "OUTP-OUTN met1 bridge: LVS mismatch, DRC clean"]]
+         why "OUTP-OUTN met1 bridge: LVS mismatch, DRC clean"]]]
 
 # ---- Lab 4 counters: the routed GDS of the OpenROAD flow.  test_lab4.tcl
 # builds it (run.tcl runs this stage after the labs); run alone, the flow's
@@ -70,31 +101,41 @@ proc faults_lab4_prepare {dir} {
         set gds [file join $w pnr orfs results sky130hd lab4_counters base 6_final.gds]
         set sch [file join $w pnr lvs divider_counters_sch.spice]
         if {[file exists $gds] && [file exists $sch] && [file mtime $gds] >= $newest} {
-            return [dict create cell divider_counters gds $gds schematic $sch]
+            return [dict create cell divider_counters gds $gds schematic $sch port_order $lab4::counters_pins]
         }
     }
     puts "  (faults: no current counters layout: running the Lab 4 P&R step)"
     set w [file join $dir lab4]
     set rc [catch {exec tclsh $cf -work $w -steps pnr 2>@1} out]
     if {![file exists $gds] || ![file exists $sch]} { error "Lab 4 P&R gave no layout:\n[string range $out end-800 end]" }
-    return [dict create cell divider_counters gds $gds schematic $sch]
+    return [dict create cell divider_counters gds $gds schematic $sch port_order $lab4::counters_pins]
 }
 # mis-size on the reference side: the flip-flop's Q pull-down (X5 of
-# sky130_fd_sc_hd__dfrtp_1, W 0.65 um) at half width in the schematic's
+# sky130_fd_sc_hd__dfrtp_1, W 0.65 um) scaled by FACTOR in the schematic's
 # copy of the kit cells; the routed layout keeps the kit's width
-proc faults_lab4_dff_half {in out} {
-    set fh [open $in r]; set t [read $fh]; close $fh
+proc faults_lab4_dff_w {factor in out} {
+    set t [lvs_edges_slurp $in]
     if {![regexp -line {^\.include (.*sky130_fd_sc_hd\.spice)$} $t -> kit]} { error "no kit include in [file tail $in]" }
-    set fh [open $kit r]; set k [read $fh]; close $fh
+    set k [lvs_edges_slurp $kit]
     set re {(\.subckt sky130_fd_sc_hd__dfrtp_1 [^\n]*\n(?:[^\n]*\n)*?X5 VGND a_1283_21# Q VNB sky130_fd_pr__nfet_01v8 w=)650000u}
-    if {![regsub $re $k {\1325000u} k]} { error "dfrtp_1 X5 not found in the kit netlist" }
+    if {![regsub $re $k "\\1[expr {round(650000 * $factor)}]u" k]} { error "dfrtp_1 X5 not found in the kit netlist" }
     set kc [file join [file dirname $out] sky130_fd_sc_hd_misized.spice]
-    set fh [open $kc w]; puts -nonewline $fh $k; close $fh
-    set fh [open $out w]; puts -nonewline $fh [string map [list $kit $kc] $t]; close $fh
+    lvs_edges_spit $kc $k
+    lvs_edges_spit $out [string map [list $kit $kc] $t]
 }
+set faults_nfet_w_tol [dict get [ivdl::eda::netgen_tolerance sky130_fd_pr__nfet_01v8] w]
 ivdl::plant::register lab4_counters faults_lab4_prepare [concat \
     [faults_generic {net mc layer metal2} {nets {out rst_n} layer metal3} \
          {net clk layer metal3 klayout {^m3\.x$}}] \
-    [list [dict create name dff_half_width kind size planter "" schematic faults_lab4_dff_half \
+    [list [dict create name dff_half_width kind size planter "" schematic {faults_lab4_dff_w 0.5} \
                expect {lvs property drc_magic same drc_klayout same} \
-               why "flip-flop Q pull-down at half width against the layout: LVS property error"]]]
+               why "flip-flop Q pull-down at half width against the layout: LVS property error"] \
+          [dict create name dff_w_past kind size planter "" schematic [list faults_lab4_dff_w [expr {1 + 1.2 * $faults_nfet_w_tol}]] \
+               expect {lvs property drc_magic same drc_klayout same} \
+               why "flip-flop Q pull-down W 1.2x the netgen tolerance wider than drawn: LVS property error"] \
+          [dict create name dff_w_within kind size planter "" schematic [list faults_lab4_dff_w [expr {1 + 0.8 * $faults_nfet_w_tol}]] \
+               expect {lvs match drc_magic same drc_klayout same} \
+               why "flip-flop Q pull-down W 0.8x the netgen tolerance wider: inside it, LVS matches"] \
+          [dict create name port_swap kind pins planter "" schematic {faults_sch_swap_pins divider_counters mc out} \
+               expect {lvs pins drc_magic same drc_klayout same} \
+               why "mc and out swapped on the schematic's .subckt line only: LVS fails on the pin order"]]]
