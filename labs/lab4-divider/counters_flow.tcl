@@ -79,9 +79,7 @@ proc run_log {dir log cmd {timeout 1800}} {
 # The instance line of the counters subckt in FILE for counters_tran.spice,
 # pins matched by name
 proc lab4::tran_instance {file top} {
-    set fh [open $file r]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t " " t
-    if {![regexp -line "^\\.subckt\\s+$top\\s+(.*)\$" $t -> pins]} { error "[file tail $file] has no .subckt $top" }
+    set pins [ivdl::spice::subckt_pins $file $top]
     set map {clk clk rst_n rst_n s[0] s0 s[1] s1 s[2] s2 mc mc out out VDD vdd VSS 0}
     set nets {}
     foreach p $pins {

@@ -42,6 +42,17 @@ widest for the narrowest or a swapped edge fails there; `tests/test_mutants.tcl`
 such bugs in scratch copies of the tree (the issue-35 case's scripts and
 `tests/cases/mutants/`) and fails if a bugged copy passes.
 
+LVS (`ivdl::eda::lvs`, in every grader and layout flow) holds the schematic's `.subckt`
+pin order to the layout's port order: netgen pairs a top cell's pins by name, so two
+ports swapped on the `.subckt` line alone would match, while a parent connects the cell
+by position.  Sizes are held to the kit's netgen tolerance (1 % of W and L, read from
+`sky130A_setup.tcl`).  `tests/test_faults.tcl` plants both at their edges, LVS alone
+judging with DRC unchanged: the issue-36 case's files on the Lab 1 leaf (a port swap, W
+and L 1.2 % off FAIL, W 0.8 % off matches; also graded whole in `test_lab1.tcl`) and the
+same damages on the Lab 4 counters.  A GDS holds no port order, so the counters'
+extraction numbers its ports in the interface's order (`lab4::counters_pins`, the order
+`divider.spice` instantiates them in) and the schematic side is written in it.
+
 `make spec` prints the spec table alone: every row of the brief with the
 brief's figure beside the limit, and `not yet measured` for rows no lab
 has measured yet.
@@ -165,7 +176,7 @@ times and the names of any failed tests, so every run reports its own.
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
-fault and bad-input harnesses (`faults caught 8/8`, `bad inputs handled
+fault and bad-input harnesses (`faults caught 15/15`, `bad inputs handled
 67/67`: Lab 1 16, Lab 2 15, Lab 3 16, Lab 4 9, Lab 5 11, with issue 32's prescaler and the other
 ideal-element cases refused by name before any simulation; Lab 2 and Lab 3 layouts carry their own planted
 faults, 6/6 and 4/4; Lab 4's RC extraction has a known-bad extraction in

@@ -34,6 +34,17 @@ copy and must be caught by the right check for the right reason:
 | spacing cut | the layer's spacing rule in Magic drc(full) **and** the KLayout deck; LVS still matches |
 | short, open | LVS connectivity mismatch, no property error; DRC counts unchanged (or the deck category named, e.g. floating metal for a pin stub cut off) |
 | mis-size | LVS property error only; DRC unchanged |
+| W or L 1.2x the kit's netgen tolerance off (`ivdl::eda::netgen_tolerance`) | LVS property error only; DRC unchanged |
+| W 0.8x the tolerance off | LVS matches; DRC unchanged |
+| two ports swapped on the schematic's `.subckt` line only | LVS fails on the pin order only; DRC unchanged |
+
+The Lab 1 leaf takes the issue-36 case's files (`../shared/cases/c-lvs-ports-tol`, or their
+copies in `fixtures/lvs-ports-tol/`) as its schematic, one per fault; what LVS must say of
+each is worked out from the file against the reference without netgen
+(`cases/lvs_edges.tcl`: pins, property or match; a change within 10 % of the tolerance
+is refused as too close to call).  The Lab 4 counters take the same damages
+(`mc`/`out` swapped, the flip-flop's Q pull-down 1.2x and 0.8x the tolerance wider).
+`test_lab1.tcl` grades the reference with each of the case's files too.
 
 Register a layout with one call (Lab 2's ILFD array, Lab 3's prescaler):
 

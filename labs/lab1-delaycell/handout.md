@@ -35,6 +35,12 @@ how the sizes are derived from kit parameters extracted by ngspice.
 | `rcx_net_c` | the leaf's R+C netlist against the C-only netlist of the same extraction: largest difference of a net's total C | 3 % (each C counted once) |
 | `rcx_terminals` | device terminals on a net with wiring R that sit on the net's own node instead of behind a resistor | zero |
 
+`leaf_lvs` holds the pins to their order too: the ports of your layout, numbered
+in the order you make them (`port make N`), must come in the order of your
+`.subckt` line, because the array connects the cell by position.  Sizes are held
+to the kit's netgen tolerance, 1 % of W and of L: a width 1.2 % off FAILs, 0.8 %
+off matches.
+
 The RC-extracted rows of `cell_dc_gain` and `cell_delay` are simulated only on
 an R+C netlist that passes both `rcx_` rows; otherwise they FAIL, naming why.
 

@@ -116,8 +116,11 @@ Why the earlier RC netlist never toggled (each cause measured on this layout):
    without them at 0.5 ns max step.  The rails of a 50 µm block are ideal
    enough: VDD and VSS keep their C only.
 
-The port order (VDD VSS clk out rst_n s[0] s[1] s[2] mc) and the device
-terminals are the ones in the LVS netlist.  The substrate and wells are
+The RC netlist's ports come in Magic's order of the GDS labels (VDD VSS
+clk out rst_n s[0] s[1] s[2] mc; the benches connect them by name); the
+LVS extraction numbers them in the interface's order
+(`lab4::counters_pins`), the order its schematic side is written in.  The
+device terminals are the ones in the LVS netlist.  The substrate and wells are
 VSS/VDD through the cells' taps, with no floating well node (`VPB`/`VNB`
 merge into VDD/VSS in the flat netlist).
 
