@@ -125,6 +125,25 @@ test "lab2 layout: the bias cell follows its schematic (MS2 at W=2 in 2 fingers,
     expect_rows $out {} {ilfd_drc_magic ilfd_lvs ilfd_layout_check ilfd_area}
 }
 
+# issue 36: the layout numbers its ports in the interface's order
+# (reference/INTERFACE.md), not in the schematic's, so two ports swapped on a
+# .subckt line alone fail LVS: the array's by the pin order, the bias's (which the
+# array instantiates by position) by the array's connectivity
+test "lab2 layout: two ports swapped on the .subckt line of ilfd, or of ilfd_bias, fail ilfd_lvs; DRC unchanged" {
+    set d [file join $::lab2_dir ports_swapped_src]
+    file mkdir $d
+    foreach {f cell a b} {ilfd.spice ilfd o1p o1n ilfd_bias.spice ilfd_bias VBP VBN} {
+        set fh [open [file join [file dirname $::lab2_sch] $f] r]; set t [read $fh]; close $fh
+        if {![regsub -line "^(\\.subckt $cell .*)\\m$a $b\\M" $t "\\1$b $a" t]} { error "$a $b not found on the .subckt $cell line" }
+        set fh [open [file join $d $f] w]; puts -nonewline $fh $t; close $fh
+    }
+    lassign [lab2_signoff ports_ilfd -schematic [file join $d ilfd.spice] -rc 0 -klayout 0] code out
+    expect_rows $out ilfd_lvs {ilfd_drc_magic ilfd_layout_check}
+    if {![regexp -line {^FAIL\s+ilfd_lvs\s+mismatch \(pin order differs: layout \(VDD VSS RFP RFN o1p o1n} $out]} { error "ilfd: not the pin order:\n$out" }
+    lassign [lab2_signoff ports_bias -bias [file join $d ilfd_bias.spice] -rc 0 -klayout 0] code out
+    expect_rows $out ilfd_lvs {ilfd_drc_magic ilfd_layout_check}
+}
+
 test "lab2 layout: the bias generator draws resistors of one size more than once, and res_xhigh_po (a re-centring attempt's servo bias)" {
     # issue 34's servo bias: 17 res_high_po, 16 of them one unit size (Magic makes them one
     # child cell); two units switched to res_xhigh_po (the generator's other resistor kind)

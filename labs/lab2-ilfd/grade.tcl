@@ -23,7 +23,7 @@ source [file join $here layout flow.tcl]
 set pins {VDD VSS RFP RFN o1p o1n o2p o2n o3p o3n o4p o4n VBN VBP}
 set files {ilfd.spice ilfd_bias.spice layout_ilfd.tcl}
 set sim_rows {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current}
-set lay_rows {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}
+set lay_rows {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area rcx_net_c rcx_terminals}
 set a [ivdl::grade::args lab2 $argv {{fins.arg "" "input frequencies in GHz, inside the lock row's band, at which the tt lock row is judged as well (read from the sweep)"}}]
 set work [dict get $a work]
 set full [expr {[ivdl::form] eq "full"}]
@@ -49,13 +49,17 @@ set missing [ivdl::grade::missing $sub $files]
 foreach {k f} {leafsch delaycell.spice sizes sizes.tcl leafscript layout_delaycell.tcl} {
     set leaf($k) [expr {[file isfile [file join $sub $f]] ? [file join $sub $f] : [file join $lab1 $f]}]
 }
-set sch_ok 1; set sch_why ""
+# a netlist whose pins are off (order or names) is refused for the benches, but
+# the layout is still signed off: LVS finds a pin order off itself (pins_why)
+set sch_ok 1; set sch_why ""; set pins_why ""
 foreach {f cell p} [list ilfd.spice ilfd $pins ilfd_bias.spice ilfd_bias {VDD VSS VBP VBN} \
                         [file tail $leaf(leafsch)] delaycell {VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP}] {
     set path [expr {$f eq "delaycell.spice" ? $leaf(leafsch) : [file join $sub $f]}]
     if {$f in $missing} { set sch_ok 0; set sch_why "missing file $f"; break }
     lassign [ivdl::grade::check_subckt $path $cell $p] ok why
-    if {!$ok} { set sch_ok 0; set sch_why $why; break }
+    if {!$ok && [regexp {^subckt \S+ pins are } $why]} {
+        if {$pins_why eq ""} { set pins_why $why }
+    } elseif {!$ok} { set sch_ok 0; set sch_why $why; break }
 }
 # every subcircuit call resolves with the right node count (a line cut short fails here, in
 # milliseconds, not in the layout flow and the benches), and no ideal element sits inside
@@ -93,7 +97,17 @@ if {"layout_ilfd.tcl" in $missing} {
         set lay [ivdl::ilfd::signoff -work [file join $work layout] -layout [file join $sub layout_ilfd.tcl] \
                      -sizes $leaf(sizes) -schematic [file join $sub ilfd.spice] \
                      -bias [file join $sub ilfd_bias.spice] -leafsch $leaf(leafsch) -leafscript $leaf(leafscript)]
+        if {$pins_why ne "" && [dict get $lay lvs] ne "" && [dict get $lay lvs verdict] eq "match"} {
+            dict set lay lvs ""
+            dict set lay lvs_why "LVS matches, but $pins_why"
+        }
         ivdl::ilfd::rows $lay
+        # rows rcx_net_c, rcx_terminals: printed by ivdl::ilfd::rows when the extraction ran
+        if {[dict get $lay rc_conly] eq ""} {
+            foreach r {rcx_net_c rcx_terminals} {
+                ivdl::rows::unmeasured $r "no R+C netlist: [dict get $lay reason]" "ILFD array, R+C vs C-only"
+            }
+        }
         set rc_spice [dict get $lay rc_spice]
         set rc_why "no RC-extracted netlist: [dict get $lay reason]"
         # no figure is simulated on an extracted netlist that failed its check
@@ -104,6 +118,7 @@ if {"layout_ilfd.tcl" in $missing} {
     }
 }
 if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
+if {$pins_why ne ""} { fail_all $sim_rows $pins_why; done }
 
 # ---- simulation
 # schematic DUT: a lumped C per phase stands for what the schematic lacks -- the phase track's

@@ -330,9 +330,14 @@ proc bpin {name layer x y idx} {
     port make $idx
     select clear
 }
-set idx 1
+# ports numbered in the interface's order (reference/INTERFACE.md: VDD VSS VBP VBN,
+# the order the array instantiates the bias in), any further pin of the schematic
+# after them: the layout keeps its own order, and LVS holds the .subckt line to it
+set port_order [concat [lmap p {VDD VSS VBP VBN} { expr {$p in $bpins ? $p : [continue]} }] \
+                       [lmap p $bpins { expr {$p in {VDD VSS VBP VBN} ? [continue] : $p} }]]
 set BIAS [dict create yvss 0 yvdd $yVDDb]
 foreach p $bpins {
+    set idx [expr {[lsearch -exact $port_order $p] + 1}]
     switch -- $p {
         VDD { bpin VDD metal1 [expr {$xbl + 60}] $yVDDb $idx }
         VSS { bpin VSS metal1 [expr {$xbl + 60}] 0 $idx }
@@ -342,7 +347,6 @@ foreach p $bpins {
             dict set BIAS pin $p [list $xpin $BT($side,$p) $side]
         }
     }
-    incr idx
 }
 foreach p {VDD VSS} { catch {port $p use power} }
 select top cell

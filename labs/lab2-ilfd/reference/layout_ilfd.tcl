@@ -14,8 +14,6 @@
 #   IVDL_LEAF_SCRIPT  the leaf generator (default: layout_delaycell.tcl beside this script,
 #                     else labs/lab1-delaycell/reference/layout_delaycell.tcl).  It is run
 #                     first, so the array follows any resizing of the leaf.
-#   IVDL_ILFD_SPICE   the array schematic (default: ilfd.spice beside this script): only
-#                     its `.subckt ilfd` pin list is read, for the port order.
 #   IVDL_BIAS_SPICE   the bias schematic (default: ilfd_bias.spice beside this script); when
 #                     it exists, layout_bias.tcl (beside this script, else the course's in
 #                     labs/lab2-ilfd/layout/) draws cell ilfd_bias from its sizes and
@@ -55,7 +53,6 @@ set outdir [ivdl_env IVDL_OUTDIR [file join $ivdl_repo build lab2 layout]]
 set leaf_script [file join $ivdl_here layout_delaycell.tcl]
 if {![file exists $leaf_script]} { set leaf_script [file join $ivdl_repo labs lab1-delaycell reference layout_delaycell.tcl] }
 set leaf_script [ivdl_env IVDL_LEAF_SCRIPT $leaf_script]
-set ilfd_spice [ivdl_env IVDL_ILFD_SPICE [file join $ivdl_here ilfd.spice]]
 set bias_spice [ivdl_env IVDL_BIAS_SPICE [file join $ivdl_here ilfd_bias.spice]]
 # the bias generator: beside this script, else the course's (labs/lab2-ilfd/layout)
 set bias_script [file join $ivdl_here layout_bias.tcl]
@@ -67,18 +64,11 @@ set ::env(IVDL_OUTDIR) $outdir
 file mkdir $outdir
 
 # ---------------------------------------------------------------- port order
-# The array's pins, in the order of the schematic's .subckt line when it exists.
+# The array's pins in the interface's order (INTERFACE.md), the order the
+# divider and the benches connect it in.  The layout keeps its own order: LVS
+# holds the schematic's .subckt line to it (a pin swapped there fails).
 set ring_nets {o1p o1n o2p o2n o3p o3n o4p o4n}
 set pin_order [concat {VDD VSS RFP RFN} $ring_nets {VBN VBP}]
-if {[file exists $ilfd_spice]} {
-    set fh [open $ilfd_spice r]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t " " t
-    if {[regexp -line -nocase {^\s*\.subckt\s+ilfd\s+([^\n]*)$} $t -> pl]} {
-        set pin_order {}
-        foreach p $pl { if {![string match *=* $p]} { lappend pin_order $p } }
-    }
-}
-puts "IVDL: ilfd pin order $pin_order"
 
 # ---------------------------------------------------------------- leaf
 # The leaf script ends with quit: run it with quit disabled.
@@ -437,10 +427,10 @@ foreach n $ring_nets { pin $n metal4 [expr {$xrow0 + 100}] $YT($n) }
 # bias monitor pins on the met4 bias lines
 pin VBN metal4 [expr {$xbias1 - 40}] [LY VBN]
 pin VBP metal4 [expr {$xbias1 - 40}] [LY VBP]
-# port numbers in the schematic's order; every schematic pin must be drawn
+# port numbers in the interface's order; every interface pin must be drawn
 set idx 1
 foreach p $pin_order {
-    if {[catch {goto $p}]} { error "schematic pin $p has no label in the layout" }
+    if {[catch {goto $p}]} { error "interface pin $p has no label in the layout" }
     select area label
     port make $idx
     select clear

@@ -35,7 +35,7 @@ proc badinput_graders {} {
         lab2 [dict create grader [file join $t labs lab2-ilfd grade.tcl] \
                   ref [file join $t labs lab2-ilfd reference] netlist ilfd.spice cell ilfd \
                   rows {ilfd_lock_range ilfd_common_band ilfd_phase_error ilfd_current
-                        ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area}] \
+                        ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area rcx_net_c rcx_terminals}] \
         lab4 [dict create grader [file join $t labs lab4-divider grade.tcl] \
                   ref [file join $t labs lab4-divider reference] netlist counters.v cell divider_counters kind verilog \
                   rows {counters_ratio_rtl counters_ratio_gate counters_sequence counters_drc_klayout counters_lvs counters_spice_rcx
@@ -53,8 +53,8 @@ proc badinput_table {} {
         {lab1 missing_sizes       {missing file sizes.tcl}}
         {lab1 spice_syntax_error  {delaycell.spice: XM1 calls subcircuit 'INP', which no file defines}}
         {lab1 spice_param_error   {ngspice: Formula\(\) error}}
-        {lab1 wrong_pin_order     {pins are .* expected}}
-        {lab1 wrong_pin_names     {pins are .* expected}}
+        {lab1 wrong_pin_order     {(?s)leaf_lvs +mismatch \((?:[^\n]*; )?pin order differs: layout.*pins are .* expected}}
+        {lab1 wrong_pin_names     {(?s)leaf_lvs +mismatch \([^\n]*pins differ: layout.*pins are .* expected}}
         {lab1 non_ascii_netlist   {non-ASCII}}
         {lab1 ideal_source_short  {element Vshort is not a kit device}}
         {lab1 ideal_clock_source  {element Vclk is not a kit device}}
@@ -81,8 +81,8 @@ proc badinput_table {} {
         {lab2 no_such_folder      {does not exist}}
         {lab2 wrong_file_name     {missing file ilfd.spice}}
         {lab2 spice_syntax_error  {ilfd.spice: X1 calls subcircuit 'VSS', which no file defines}}
-        {lab2 wrong_pin_order     {pins are .* expected}}
-        {lab2 wrong_pin_names     {pins are .* expected}}
+        {lab2 wrong_pin_order     {(?s)ilfd_lvs +mismatch \((?:[^\n]*; )?pin order differs: layout.*pins are .* expected}}
+        {lab2 wrong_pin_names     {(?s)ilfd_lvs +mismatch \([^\n]*pins differ: layout.*pins are .* expected}}
         {lab2 non_ascii_netlist   {non-ASCII}}
         {lab2 ideal_source_short  {element Vshort is not a kit device}}
         {lab2 ideal_clock_source  {element Vclk is not a kit device}}

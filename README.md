@@ -45,8 +45,11 @@ such bugs in scratch copies of the tree (the issue-35 case's scripts and
 LVS (`ivdl::eda::lvs`, in every grader and layout flow) holds the schematic's `.subckt`
 pin order to the layout's port order: netgen pairs a top cell's pins by name, so two
 ports swapped on the `.subckt` line alone would match, while a parent connects the cell
-by position.  Sizes are held to the kit's netgen tolerance (1 % of W and L, read from
-`sky130A_setup.tcl`).  `tests/test_faults.tcl` plants both at their edges, LVS alone
+by position.  Each layout numbers its ports in its block's interface order; none takes
+it from the schematic it is checked against.  The Lab 1 and Lab 2 graders run LVS on a
+netlist whose pins their own check refused for the benches, so `leaf_lvs` and `ilfd_lvs`
+name LVS's finding.  Sizes are held to the kit's netgen tolerance (1 % of W and L, read
+from `sky130A_setup.tcl`).  `tests/test_faults.tcl` plants both at their edges, LVS alone
 judging with DRC unchanged: the issue-36 case's files on the Lab 1 leaf (a port swap, W
 and L 1.2 % off FAIL, W 0.8 % off matches; also graded whole in `test_lab1.tcl`) and the
 same damages on the Lab 4 counters.  A GDS holds no port order, so the counters'

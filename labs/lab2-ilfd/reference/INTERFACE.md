@@ -30,7 +30,9 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
 - Layout script: `layout_ilfd.tcl` (this folder).  It runs the leaf script first (so a leaf
   resize is followed), draws `ilfd_bias` from `ilfd_bias.spice` (generator
   `../layout/layout_bias.tcl`; nfet, pfet and `res_high_po_*` only, nfet bulk VSS, pfet bulk
-  VDD, no `m=`), and reads the `ilfd` pin order from `ilfd.spice`.  Instance names in the layout:
+  VDD, no `m=`), and numbers its ports in the pin order of the table above (the bias's
+  likewise): LVS holds each schematic's `.subckt` line to that order, so two pins swapped
+  there fail `ilfd_lvs`.  Instance names in the layout:
   `X1..X4`, `XDL`, `XDR`, `XB` (as in `ilfd.spice`).
 - Sign-off rows (`ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area`):
   `source ../layout/flow.tcl`, `set r [ivdl::ilfd::signoff -work DIR -layout ... -sizes ...
