@@ -75,6 +75,23 @@ test "lab3 layout: reference layout DRC-clean (KLayout full deck, Magic drc(full
     }
     expr {[regexp {match \((\d+) devices} $out -> n] && $n > 800}
 }
+# issue 36: LVS holds the schematic's pin order to the layout's (the floorplan's
+# order): MC and RST swapped on the reference's .subckt line alone FAIL, on the pin
+# order only, against the reference layout the test above extracted
+source [file join $here cases lvs_edges.tcl]
+test "lab3 layout: MC and RST swapped on the reference's .subckt line alone: LVS of the reference layout FAILs on the pin order" {
+    set lay [file join $lab3_laydir ref magic check prescaler_lvs.spice]
+    if {![file exists $lay]} { error "no extracted LVS netlist of the reference layout (the test above did not run)" }
+    set d [file join $lab3_laydir ports_swapped]
+    file mkdir $d
+    lvs_edges_swap_pins prescaler MC RST [file join $lab3_dir reference prescaler.spice] [file join $d prescaler.spice]
+    lvs_edges_spit [file join $d prescaler_sch.spice] \
+        ".include [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\n.include [file join $d prescaler.spice]\n"
+    set v [ivdl::eda::lvs $lay prescaler [file join $d prescaler_sch.spice] prescaler [file join $d lvs] prescaler]
+    puts "      [dict get $v reasons]"
+    expr {[dict get $v verdict] eq "mismatch" && [llength [dict get $v reasons]] == 1
+          && [string match "pin order differs: layout (VDD VSS P0 * MC RST OUT), schematic (VDD VSS P0 * RST MC OUT)" [lindex [dict get $v reasons] 0]]}
+}
 # issue 14: the flat R+C extraction counts each C once (per net against the
 # C-only netlist of the same extraction) and puts the R between the devices;
 # the flow hands no netlist that fails this to the bench

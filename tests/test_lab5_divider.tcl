@@ -59,6 +59,24 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     expr 1
 }
 
+# issue 36: LVS holds the schematic's pin order to the layout's (divider.sym's):
+# S0 and S1 swapped on divider's .subckt line alone FAIL on the pin order only
+source [file join $here cases lvs_edges.tcl]
+test "lab5 divider layout: S0 and S1 swapped on divider's .subckt line alone: LVS of the reference layout FAILs on the pin order" {
+    set r [lab5::signoff_layout divider]
+    set src [file join [file dirname [dict get $r log]] work lvs divider_sch.spice]
+    set lay [lab5::lvs_netlist_of divider]
+    if {![dict get $r ok] || ![file exists $src] || $lay eq ""} { error "no signed-off divider layout with its LVS source" }
+    set d [ivdl::build cases lab5_divider ports_swapped]
+    file mkdir $d
+    lvs_edges_swap_pins divider S0 S1 $src [file join $d divider_sch.spice]
+    set v [ivdl::eda::lvs $lay divider [file join $d divider_sch.spice] divider [file join $d lvs] \
+               {divider ilfd delaycell ilfd_bias prescaler divider_counters}]
+    puts "      [dict get $v reasons]"
+    expr {[dict get $v verdict] eq "mismatch" && [llength [dict get $v reasons]] == 1
+          && [string match "pin order differs: layout (VDD VSS RFP RFN S0 S1 *), schematic (VDD VSS RFP RFN S1 S0 *)" [lindex [dict get $v reasons] 0]]}
+}
+
 test "lab5 divider layout: the p0 phase wire opened in the top cell: LVS FAILs, both DRC decks stay clean" {
     lassign [grade $lab5d_flow -rc 0 -fault $lab5d_planter -fault_kind phase_open -work [file join $lab5d_work phase_open]] code out
     set plog [file join $lab5d_work phase_open magic check magic.log]

@@ -6,6 +6,7 @@
 #
 #   lvs_edges_files              dict file-name -> path
 #   lvs_edges_expect REF FILE CELL   pins | property | match (worked out without netgen)
+#   lvs_edges_swap_pins CELL A B IN OUT   IN with pins A and B swapped on .subckt CELL only
 set lvs_edges_top [file normalize [file join [file dirname [info script]] .. ..]]
 
 # The case files: the issue's case folder beside the checkout (or
@@ -26,6 +27,16 @@ proc lvs_edges_files {} {
     return $files
 }
 
+proc lvs_edges_swap_pins {cell a b in out} {
+    set t [lvs_edges_slurp $in]
+    set pins [ivdl::spice::subckt_pins $in $cell]
+    set ia [lsearch -exact $pins $a]; set ib [lsearch -exact $pins $b]
+    if {$ia < 0 || $ib < 0} { error "$a or $b is not a pin of $cell ($pins)" }
+    lset pins $ia $b; lset pins $ib $a
+    set re "(?n)^(\\s*\\.subckt\\s+$cell\\s)\[^\\n\]*(?:\\n\\+\[^\\n\]*)*"
+    if {![regsub -nocase $re $t "\\1[string map {& \\& \\ \\\\} [join $pins]]" t]} { error "no .subckt $cell in [file tail $in]" }
+    lvs_edges_spit $out $t
+}
 proc lvs_edges_slurp {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
 proc lvs_edges_spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 

@@ -58,16 +58,6 @@ set faults_lab1_planter [file join $faults_top tests cases lab1 plant_fault.tcl]
 # The schematic a damage gives, from the reference one (a command prefix for a
 # fault's `schematic`, called with {in out}).
 proc faults_sch_copy {file in out} { file copy -force $file $out }
-proc faults_sch_swap_pins {cell a b in out} {
-    set t [lvs_edges_slurp $in]
-    set pins [ivdl::spice::subckt_pins $in $cell]
-    set ia [lsearch -exact $pins $a]; set ib [lsearch -exact $pins $b]
-    if {$ia < 0 || $ib < 0} { error "$a or $b is not a pin of $cell ($pins)" }
-    lset pins $ia $b; lset pins $ib $a
-    set re "(?n)^(\\s*\\.subckt\\s+$cell\\s)\[^\\n\]*(?:\\n\\+\[^\\n\]*)*"
-    if {![regsub -nocase $re $t "\\1[string map {& \\& \\ \\\\} [join $pins]]" t]} { error "no .subckt $cell in [file tail $in]" }
-    lvs_edges_spit $out $t
-}
 set faults_lab1_lvs {}
 dict for {n f} [lvs_edges_files] {
     set e [lvs_edges_expect [file join $faults_top labs lab1-delaycell reference delaycell.spice] $f delaycell]
@@ -136,6 +126,6 @@ ivdl::plant::register lab4_counters faults_lab4_prepare [concat \
           [dict create name dff_w_within kind size planter "" schematic [list faults_lab4_dff_w [expr {1 + 0.8 * $faults_nfet_w_tol}]] \
                expect {lvs match drc_magic same drc_klayout same} \
                why "flip-flop Q pull-down W 0.8x the netgen tolerance wider: inside it, LVS matches"] \
-          [dict create name port_swap kind pins planter "" schematic {faults_sch_swap_pins divider_counters mc out} \
+          [dict create name port_swap kind pins planter "" schematic {lvs_edges_swap_pins divider_counters mc out} \
                expect {lvs pins drc_magic same drc_klayout same} \
                why "mc and out swapped on the schematic's .subckt line only: LVS fails on the pin order"]]]
