@@ -125,6 +125,7 @@ test "lab2 layout: the bias cell follows its schematic (MS2 at W=2 in 2 fingers,
     expect_rows $out {} {ilfd_drc_magic ilfd_lvs ilfd_layout_check ilfd_area}
 }
 
+source [file join $here cases lvs_edges.tcl]
 # issue 36: the layout numbers its ports in the interface's order
 # (reference/INTERFACE.md), not in the schematic's, so two ports swapped on a
 # .subckt line alone fail LVS: the array's by the pin order, the bias's (which the
@@ -133,9 +134,7 @@ test "lab2 layout: two ports swapped on the .subckt line of ilfd, or of ilfd_bia
     set d [file join $::lab2_dir ports_swapped_src]
     file mkdir $d
     foreach {f cell a b} {ilfd.spice ilfd o1p o1n ilfd_bias.spice ilfd_bias VBP VBN} {
-        set fh [open [file join [file dirname $::lab2_sch] $f] r]; set t [read $fh]; close $fh
-        if {![regsub -line "^(\\.subckt $cell .*)\\m$a $b\\M" $t "\\1$b $a" t]} { error "$a $b not found on the .subckt $cell line" }
-        set fh [open [file join $d $f] w]; puts -nonewline $fh $t; close $fh
+        lvs_edges_swap_pins $cell $a $b [file join [file dirname $::lab2_sch] $f] [file join $d $f]
     }
     lassign [lab2_signoff ports_ilfd -schematic [file join $d ilfd.spice] -rc 0 -klayout 0] code out
     expect_rows $out ilfd_lvs {ilfd_drc_magic ilfd_layout_check}
