@@ -38,16 +38,31 @@ proc ivdl::eda::magic_drc_count {text} {
     return ""
 }
 
+# The kit's full KLayout deck on GDS (top cell TOP), report to RPT.  The deck runs a
+# rule group only when told to: every group a block's layout can break is turned on
+# here (seal, the seal-ring group, has nothing to check in a block).  Each group has a
+# planted shape that only it reports (ivdl::plant::rule_groups, tests/test_faults.tcl).
+proc ivdl::eda::klayout_cmd {gds top rpt} {
+    return [list klayout -b -r [ivdl::pdk libs.tech klayout drc sky130A_mr.drc] \
+                -rd input=[file normalize $gds] -rd top_cell=$top -rd report=[file normalize $rpt] \
+                -rd feol=true -rd beol=true -rd offgrid=true -rd floating_met=true \
+                -rd thr=[ivdl::njobs]]
+}
+
 # KLayout full deck on a GDS.  Returns {count|"" reason}.
-proc ivdl::eda::klayout_drc {gds top dir {timeout 900}} {
+# off: rule groups to turn off (a test's proof that each planted shape is reported by
+# its own group alone); every grader and flow runs the deck whole.
+proc ivdl::eda::klayout_drc {gds top dir {off {}} {timeout 900}} {
     file mkdir $dir
     set rpt [file normalize [file join $dir $top.lyrdb]]
     file delete -force $rpt
-    lassign [_exec $dir [file join $dir klayout.log] $timeout \
-                 [list klayout -b -r [ivdl::pdk libs.tech klayout drc sky130A_mr.drc] \
-                      -rd input=[file normalize $gds] -rd top_cell=$top -rd report=$rpt \
-                      -rd feol=true -rd beol=true -rd offgrid=true -rd floating_met=true \
-                      -rd thr=[ivdl::njobs]]] code text
+    set cmd [klayout_cmd $gds $top $rpt]
+    foreach g $off {
+        set i [lsearch -exact $cmd $g=true]
+        if {$i < 0} { error "klayout_drc: rule group '$g' is not on in the deck's command" }
+        lset cmd $i $g=false
+    }
+    lassign [_exec $dir [file join $dir klayout.log] $timeout $cmd] code text
     if {![file exists $rpt]} { return [list "" "KLayout wrote no report (exit $code)"] }
     return [list [lyrdb_count $rpt] ""]
 }

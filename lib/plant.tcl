@@ -30,10 +30,31 @@
 #
 #   ivdl::plant::check NAME FAULT DIR   -> result dict (FAULT "" = the good layout)
 #   ivdl::plant::judge BASE RESULT EXPECT -> list of problems (empty: caught right)
+#
+# The KLayout deck's rule groups (below): one shape per group, each reported by
+# that group alone, planted into a good layout's GDS (lib/plant_klayout.py):
+#   ivdl::plant::check_groups BASE DIR ?OFF? -> result dict (BASE: the good check's result)
+#   ivdl::plant::groups_expected ?OFF?      -> dict category -> items the deck must add
+#   ivdl::plant::judge_groups BASE RESULT EXPECTED -> list of problems
 namespace eval ivdl::plant {
     variable layouts {}
     variable prepared {}
     variable here [file dirname [file normalize [info script]]]
+    # The groups ivdl::eda::klayout_cmd turns on, each with a shape only it reports
+    # (sky130A_mr.drc; measured on the Lab 1 leaf: the deck with that group off does
+    # not report it, every other group's shape still is): shape {layer/datatype W H}
+    # in um; category and items: what the deck adds for it; needs: the groups the
+    # deck runs it under (its floating-metal checks sit inside the back-end group).
+    variable rule_groups {
+        feol         {shape {66/20 0.10 1.0}  category poly.1a    items 1 needs {}
+                      why "poly sliver 0.10 um wide (poly.1a: 0.15 um)"}
+        beol         {shape {67/20 0.10 1.0}  category li.1       items 1 needs {}
+                      why "local-interconnect sliver 0.10 um wide (li.1: 0.17 um)"}
+        offgrid      {shape {67/20 1.003 1.0} category li_OFFGRID items 2 needs {}
+                      why "li square whose right edge is 3 nm off the 5 nm grid (x.1b: its two vertices)"}
+        floating_met {shape {68/20 1.0 1.0}   category m1.x       items 1 needs beol
+                      why "met1 square on no contact or via (m1.x)"}
+    }
 }
 
 proc ivdl::plant::register {name prepare faults} {
@@ -122,6 +143,8 @@ proc ivdl::plant::check {name fault dir} {
     if {$n eq ""} { dict set res reason "KLayout: $why"; return $res }
     dict set res klayout $n
     dict set res klayout_cats [ivdl::eda::lyrdb_categories [file join $d klayout $cell.lyrdb]]
+    dict set res gds [file join $chk $cell.gds]
+    dict set res cell $cell
     set sch [dict get $p schematic]
     if {$fault ne "" && [dict exists $fault schematic]} {
         set s2 [file join $d [file tail $sch]]
@@ -165,6 +188,90 @@ proc ivdl::plant::judge {base res expect} {
         } elseif {[_count [dict get $res $cats] $e] <= [_count [dict get $base $cats] $e]} {
             lappend bad "$label shows no new '$e' error (got [dict get $res $cats])"
         }
+    }
+    return $bad
+}
+
+# ---- the KLayout deck's rule groups
+
+proc ivdl::plant::rule_groups {} { variable rule_groups; return $rule_groups }
+
+# What the deck must add for the planted shapes with the groups OFF turned off:
+# dict category -> items, for every group that still runs (with all it needs).
+proc ivdl::plant::groups_expected {{off {}}} {
+    variable rule_groups
+    set want {}
+    dict for {g r} $rule_groups {
+        set runs 1
+        foreach n [concat $g [dict get $r needs]] { if {$n in $off} { set runs 0 } }
+        if {$runs} { dict set want [dict get $r category] [dict get $r items] }
+    }
+    return $want
+}
+
+# Plant every group's shape into the good layout's GDS (BASE: the result of
+# `check NAME "" DIR`), run the deck with the groups OFF turned off, and read its
+# report twice: ivdl::eda's count and categories, and KLayout's own report reader.
+# Returns dict ok reason klayout N klayout_cats {cat n ...} rdb N rdb_cats {cat n ...}.
+proc ivdl::plant::check_groups {base dir {off {}}} {
+    variable here
+    variable rule_groups
+    set res [dict create ok 0 reason "" klayout "" klayout_cats {} rdb "" rdb_cats {}]
+    set cell [dict get $base cell]
+    set py [file join $here plant_klayout.py]
+    # planted once per good GDS (the runs with a group off read the same file)
+    set gds [file join $dir groups_planted ${cell}.gds]
+    if {![file exists $gds] || [file mtime $gds] < [file mtime [dict get $base gds]]} {
+        file delete -force [file dirname $gds]
+        file mkdir [file dirname $gds]
+        set shapes [lmap {g r} $rule_groups { join [dict get $r shape] : }]
+        if {[catch {exec klayout -b -r $py -rd job=plant -rd src=[dict get $base gds] -rd cell=$cell \
+                        -rd dst=$gds -rd shapes=$shapes 2>@1} out] || ![file exists $gds]} {
+            dict set res reason "planting the rule-group shapes failed: [string range $out 0 300]"
+            return $res
+        }
+    }
+    set d [file join $dir groups[expr {[llength $off] ? "_[join $off _]_off" : ""}]]
+    file delete -force $d
+    lassign [ivdl::eda::klayout_drc $gds $cell [file join $d klayout] $off] n why
+    if {$n eq ""} { dict set res reason "KLayout: $why"; return $res }
+    set rpt [file join $d klayout $cell.lyrdb]
+    dict set res klayout $n
+    dict set res klayout_cats [ivdl::eda::lyrdb_categories $rpt]
+    if {[catch {exec klayout -b -r $py -rd job=read -rd rpt=$rpt 2>@1} out]
+        || ![regexp -line {^ITEMS (\d+)$} $out -> nr]} {
+        dict set res reason "KLayout's report reader failed: [string range $out 0 300]"
+        return $res
+    }
+    dict set res rdb $nr
+    foreach {- c k} [regexp -all -inline -line {^CATEGORY (\S+) (\d+)$} $out] { dict set res rdb_cats $c $k }
+    dict set res ok 1
+    return $res
+}
+
+# Did the deck add exactly the EXPECTED items (dict category -> n) over the good
+# layout's BASE, and is its report read right (count = the items the categories
+# hold = KLayout's own reading)?  Returns the problems (empty: right).
+proc ivdl::plant::judge_groups {base res expected} {
+    if {![dict get $res ok]} { return [list [dict get $res reason]] }
+    set bad {}
+    set cats [dict get $res klayout_cats]
+    set sum 0
+    dict for {c n} $cats { incr sum $n }
+    if {$sum != [dict get $res klayout]} { lappend bad "the report's count [dict get $res klayout] is not the $sum items its categories hold" }
+    if {[dict get $res rdb] != [dict get $res klayout]} { lappend bad "the report is read as [dict get $res klayout] items, KLayout reads [dict get $res rdb]" }
+    if {[lsort -stride 2 $cats] ne [lsort -stride 2 [dict get $res rdb_cats]]} {
+        lappend bad "the report's categories are read as {$cats}, KLayout reads {[dict get $res rdb_cats]}"
+    }
+    set want 0
+    dict for {c n} $expected { incr want $n }
+    set added [expr {[dict get $res klayout] - [dict get $base klayout]}]
+    if {$added != $want} { lappend bad "the deck added $added items, $want expected" }
+    set bcats [dict get $base klayout_cats]
+    foreach c [lsort -unique [concat [dict keys $bcats] [dict keys $cats] [dict keys $expected]]] {
+        set got [expr {([dict exists $cats $c] ? [dict get $cats $c] : 0) - ([dict exists $bcats $c] ? [dict get $bcats $c] : 0)}]
+        set exp [expr {[dict exists $expected $c] ? [dict get $expected $c] : 0}]
+        if {$got != $exp} { lappend bad "$c: $got items added, $exp expected" }
     }
     return $bad
 }

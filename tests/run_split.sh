@@ -21,6 +21,7 @@ b="tests/test_lab1.tcl tests/test_lab3.tcl tests/test_lab4.tcl tests/test_faults
 # tests saved under build/results (seconds); every reported figure against a known answer
 # and an independent measurement of the reference (the rows both runners saved), then the
 # deliberate bugs on scratch copies (tests/test_mutants.tcl), which must FAIL those checks
+# or the KLayout rule-group test of test_faults.tcl
 c="tests/test_datasheet.tcl tests/test_figures.tcl tests/test_mutants.tcl"
 # each runner gets half the cores for its own ngspice pool (unless IVDL_JOBS is set), so
 # that the two never oversubscribe the machine and per-job timeouts keep their meaning

@@ -41,7 +41,7 @@ foreach layout [ivdl::plant::names] {
         set b [ivdl::plant::check $layout "" [file join $fault_dir $layout]]
         if {![dict get $b ok]} { error [dict get $b reason] }
         if {[dict get $b drc_magic] != 0 || [dict get $b klayout] != 0 || [dict get $b lvs verdict] ne "match"} {
-            error "good layout: Magic [dict get $b drc_why], KLayout [dict get $b klayout_cats], LVS [dict get $b lvs reasons]"
+            error "good layout: Magic [dict get $b drc_magic] {[dict get $b drc_why]}, KLayout [dict get $b klayout] {[dict get $b klayout_cats]}, LVS [dict get $b lvs verdict] {[dict get $b lvs reasons]}"
         }
         set fault_base($layout) $b
         expr 1
@@ -57,6 +57,51 @@ foreach layout [ivdl::plant::names] {
             expr 1
         }
     }
+}
+
+# The KLayout deck's rule groups (issue 37): the deck runs a group only when told to,
+# and a group switched off reports nothing, so each group the graders run gets a shape
+# that only it reports (ivdl::plant::rule_groups), planted beside a real layout: the
+# Lab 1 leaf (every row's KLayout figure comes from the one command,
+# ivdl::eda::klayout_cmd; the leaf is the quickest layout to draw and check).  The
+# deck as every grader runs it must add exactly those items, read the same by
+# ivdl::eda and by KLayout's own report reader; the second test proves the shapes:
+# with one group off, that group's items (and only they) are gone.
+set groups_layout lab1_leaf
+set groups_names [dict keys [ivdl::plant::rule_groups]]
+test "faults $groups_layout: the KLayout full deck, as the graders run it, reports each rule group's planted shape ([join [lmap {g r} [ivdl::plant::rule_groups] { expr {"$g [dict get $r category]"} }] {, }])" {
+    if {![info exists fault_base($groups_layout)]} { error "no good-layout result to plant into" }
+    set bad {}
+    # the deck's rule groups (each read as `if $NAME == "1" || $NAME == "true"`): the
+    # ones the command turns on are the ones planted for
+    set cmd [ivdl::eda::klayout_cmd x.gds $groups_layout x.lyrdb]
+    set deck [lvs_edges_slurp [lindex $cmd [expr {[lsearch -exact $cmd -r] + 1}]]]
+    set deck_groups [lmap {- g} [regexp -all -inline {if \$(\w+) *== *"1" *\|\| *\$\w+ *== *"true"} $deck] { set g }]
+    set on {}
+    foreach g $deck_groups {
+        if {[lsearch -exact $cmd $g=true] >= 0 || [lsearch -exact $cmd $g=1] >= 0} { lappend on $g }
+    }
+    if {[lsort $on] ne [lsort $groups_names]} { lappend bad "the deck's command turns on {$on} of its groups {$deck_groups}, shapes are planted for {$groups_names}" }
+    set r [ivdl::plant::check_groups $fault_base($groups_layout) [file join $fault_dir $groups_layout]]
+    set bad [concat $bad [ivdl::plant::judge_groups $fault_base($groups_layout) $r [ivdl::plant::groups_expected]]]
+    if {[llength $bad]} { error [join $bad {; }] }
+    dict for {g x} [ivdl::plant::rule_groups] {
+        puts "      $g: [dict get $x why] -> [dict get $x category] [dict get $r klayout_cats [dict get $x category]]"
+    }
+    puts "      [dict get $r klayout] items added (KLayout's own reader: [dict get $r rdb])"
+    expr 1
+}
+test "faults $groups_layout: each planted rule-group shape is reported by its own group alone (the deck run with each group off in turn)" {
+    if {![info exists fault_base($groups_layout)]} { error "no good-layout result to plant into" }
+    set bad {}
+    foreach g $groups_names {
+        set r [ivdl::plant::check_groups $fault_base($groups_layout) [file join $fault_dir $groups_layout] $g]
+        set p [ivdl::plant::judge_groups $fault_base($groups_layout) $r [ivdl::plant::groups_expected $g]]
+        if {[llength $p]} { lappend bad "$g off: [join $p {, }]" }
+        puts "      $g off: [dict get $r klayout_cats]"
+    }
+    if {[llength $bad]} { error [join $bad {; }] }
+    expr 1
 }
 
 # The judge itself: the good layout offered as each fault is "not caught"; a

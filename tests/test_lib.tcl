@@ -394,6 +394,32 @@ test "plant judge: each expectation passes only its own catch" {
     # each expectation accepts exactly its own result (the diagonal)
     expr {$r eq {1 0 0 0 0 1 0 0 0 0 1 0}}
 }
+test "plant judge_groups: the deck's exact additions pass; a group missing, an extra item, a count or category misread, each fail" {
+    set base {klayout 0 klayout_cats {}}
+    set want [ivdl::plant::groups_expected]
+    set n 0
+    dict for {c k} $want { incr n $k }
+    set right [dict create ok 1 reason "" klayout $n klayout_cats $want rdb $n rdb_cats $want]
+    if {[llength [ivdl::plant::judge_groups $base $right $want]]} { error "the right result is judged wrong" }
+    # with one group off, its category (and those run under it) are not expected
+    if {[dict exists [ivdl::plant::groups_expected feol] poly.1a] || [dict exists [ivdl::plant::groups_expected beol] m1.x]
+        || ![dict exists [ivdl::plant::groups_expected beol] li_OFFGRID]} { error "groups_expected: [ivdl::plant::groups_expected beol]" }
+    set first [lindex [dict keys $want] 0]
+    set k1 [dict get $want $first]
+    set off [dict remove $want $first]
+    set wrong [dict create \
+        unplanted   [dict merge $right [dict create klayout 0 klayout_cats {} rdb 0 rdb_cats {}]] \
+        group_off   [dict merge $right [dict create klayout [expr {$n - $k1}] klayout_cats $off rdb [expr {$n - $k1}] rdb_cats $off]] \
+        extra       [dict merge $right [dict create klayout [expr {$n + 1}] klayout_cats [dict merge $want {m1.1 1}] rdb [expr {$n + 1}] rdb_cats [dict merge $want {m1.1 1}]]] \
+        count_read  [dict merge $right [dict create klayout [expr {$n * 2}]]] \
+        cats_read   [dict merge $right [dict create klayout_cats [dict merge $want [list $first [expr {$k1 + 1}]]]]] \
+        rdb_differs [dict merge $right [dict create rdb_cats $off]] \
+        not_run     {ok 0 reason "KLayout wrote no report"}]
+    dict for {name res} $wrong {
+        if {![llength [ivdl::plant::judge_groups $base $res $want]]} { error "$name passes" }
+    }
+    expr 1
+}
 test "rcx terminals: terminals on sub-nodes are behind the R; on the net's own node (dead-end stubs) they are not" {
     set d [ivdl::build test rcx]
     file mkdir $d

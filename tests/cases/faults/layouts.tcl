@@ -87,7 +87,8 @@ proc faults_lab4_prepare {dir} {
     set cf [file join $::faults_top labs lab4-divider counters_flow.tcl]
     set srcs [concat [list $cf] [glob [file join $::faults_top labs lab4-divider reference *]]]
     set newest [tcl::mathfunc::max {*}[lmap f $srcs {file mtime $f}]]
-    foreach w [list [file join $::faults_top build test lab4 reference] [file join $dir lab4]] {
+    # the Lab 4 reference grade's flow folder (tests/test_lab4.tcl, runner B before this stage)
+    foreach w [list [file join $::faults_top build cases lab4 work reference flow] [file join $dir lab4]] {
         set gds [file join $w pnr orfs results sky130hd lab4_counters base 6_final.gds]
         set sch [file join $w pnr lvs divider_counters_sch.spice]
         if {[file exists $gds] && [file exists $sch] && [file mtime $gds] >= $newest} {

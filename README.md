@@ -40,7 +40,18 @@ reference at one point, measured by its own code and held against the row the la
 reference test saved.  A bench or grader that reports a figure doubled or halved, the
 widest for the narrowest or a swapped edge fails there; `tests/test_mutants.tcl` plants
 such bugs in scratch copies of the tree (the issue-35 case's scripts and
-`tests/cases/mutants/`) and fails if a bugged copy passes.
+`tests/cases/mutants/figures/`) and fails if a bugged copy passes.
+
+The KLayout rows (`*_drc_klayout`, zero items) run the kit's `sky130A_mr.drc` with its
+feol, beol, offgrid and floating_met rule groups on (`ivdl::eda::klayout_cmd`, one command
+for every layout).  The deck runs a group only when told to, and a group left off reports
+nothing, so `tests/test_faults.tcl` plants one shape per group beside the Lab 1 leaf that
+only that group reports (a poly sliver, `poly.1a`; a li sliver, `li.1`; a li square 3 nm
+off the grid, `li_OFFGRID`; a met1 square on no via, `m1.x`).  The deck as the graders run
+it must add exactly those items, its report read alike by our parser and KLayout's own;
+with each group off in turn, that group's items alone must go.  `tests/test_mutants.tcl`
+turns a group off, or drops it, or misreads the report, in scratch copies (the issue-37
+case's script and `tests/cases/mutants/klayout/`): each copy must fail that test.
 
 LVS (`ivdl::eda::lvs`, in every grader and layout flow) holds the schematic's `.subckt`
 pin order to the layout's port order: netgen pairs a top cell's pins by name, so two
@@ -169,11 +180,11 @@ times and the names of any failed tests, so every run reports its own.
 | test_rcx, lib, gates, open | A | 17 | 1440 gate cases, the open list's rules |
 | test_datasheet | after A and B | 6 (3.8-5.6 s measured on 8 cores) | the datasheet check's rules; the committed datasheet against the rows both runners saved |
 | test_figures | after A and B (all cores) | 99 (8 cores, clean clone of b7eccdd, 2026-12-18) | the known-answer checks (Lab 2's deck on a made-up ring, 18 s, most of them) and the own decks of the references (Lab 3 at tt, three points, about 45 s; Lab 2's own 100 ns transient; Lab 1, Lab 4's kit-cell counters) |
-| test_mutants | after test_figures | 37 (same run) | nine deliberate bugs, each on a scratch copy, each running the known-answer checks of the lab it touched |
+| test_mutants | after test_figures | 153 (2 cores, clean clone of 41f26e8, 2026-12-19, a slow hour) | 14 deliberate bugs, each on a scratch copy: eight figure bugs, each running the known-answer checks of the lab it touched (67); six KLayout bugs, each drawing the leaf and running the rule-group test (86) |
 | test_lab1.tcl | B | 344 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check) and seven known-bad leaves |
 | test_lab3.tcl | B | 1816 | the reference at 2.0 GHz x tt/ss/ff in series (1089, ff/1.98 V/-40 C two thirds of it), known-bad cases (commit_wrong_mux_edge included), the layout with its extraction check and extracted bench, layout faults |
 | test_lab4.tcl | B | 1413 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form (S = 7, 845) |
-| test_faults.tcl | B | 262 | |
+| test_faults.tcl | B | 262 | (201 in the 41f26e8 run: the rule-group tests 48 of it, no second P&R of the counters) |
 | test_lab5.tcl | B | 1019 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
 | test_lab5_divider.tcl | B | 117 | the planted-fault layouts' flows |
 

@@ -19,7 +19,7 @@ whose name matches (development).
 | `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
 | `test_lab5_divider.tcl` | the whole-divider layout (`labs/lab5-handover/divider_flow.tcl`): the reference signs off (the hand-over's keyed run, reused after `test_lab5.tcl`; equal phase lengths, effective phase C within 10 %, the phase C the top wiring adds printed), and the p0 phase wire cut in the top (`cases/lab5/plant_divider.tcl`, through the flow's `-fault`) FAILs LVS only; runner B, after `test_lab5.tcl` |
 | `test_figures.tcl` | every reported figure against a measurement that shares none of its bench's measuring code (`cases/figures/`, one file per lab): **known answer**, the lab's own deck or judge on a made-up DUT or made-up waveforms whose figures are known by construction (unequal values in both orders, rise and fall apart, non-round currents), and **independent**, an own deck of the reference at one point measured by own Tcl code, held against the row the lab's reference test saved in this run; tolerances tighter than a factor of 2, a swapped edge or sense, and the gap between a point's least and greatest value. Runs after both runners (it reads the rows both saved) |
-| `test_mutants.tcl` | deliberate bugs on scratch copies of the tree (`build/mutants/`): each script of the issue-35 case (`../shared/cases/c-figure-crosscheck`, or its copies in `fixtures/figure-crosscheck/`) and of `cases/mutants/` plants one bug in a copy, whose known-answer figure checks must then FAIL; a bugged copy that passes, or a script that no longer applies, FAILs |
+| `test_mutants.tcl` | deliberate bugs on scratch copies of the tree (`build/mutants/`), in two sets: **figures**, the issue-35 case's scripts (`../shared/cases/c-figure-crosscheck`, or their copies in `fixtures/figure-crosscheck/`) and `cases/mutants/figures/`, whose copies' known-answer figure checks must FAIL; **klayout**, the issue-37 case's script (`c-klayout-groups`, copy in `fixtures/klayout-groups/`) and `cases/mutants/klayout/` (a rule group off or dropped, the report's count or categories misread), whose copies' rule-group test of `test_faults.tcl` must FAIL; a bugged copy that passes, or a script that no longer applies, FAILs |
 | `cases/` | inputs the project writes (made at test time from the references) |
 | `fixtures/` | tool output taken as it came |
 
@@ -45,6 +45,17 @@ each is worked out from the file against the reference without netgen
 is refused as too close to call).  The Lab 4 counters take the same damages
 (`mc`/`out` swapped, the flip-flop's Q pull-down 1.2x and 0.8x the tolerance wider).
 `test_lab1.tcl` grades the reference with each of the case's files too.
+
+The KLayout deck runs a rule group only when told to (`ivdl::eda::klayout_cmd` turns on
+feol, beol, offgrid and floating_met), and a group left off reports nothing, so each group
+has a shape that it alone reports (`ivdl::plant::rule_groups`), planted by
+`lib/plant_klayout.py` in a column beside the good Lab 1 leaf: a poly sliver 0.10 um wide
+(feol, `poly.1a`), a li sliver 0.10 um wide (beol, `li.1`), a li square with one edge 3 nm
+off the grid (offgrid, `li_OFFGRID`, two vertices), a met1 square on no contact or via
+(floating_met, `m1.x`).  The deck as every grader runs it must add exactly those items,
+with its report read the same by `ivdl::eda` and by KLayout's own report reader; run with
+each group off in turn (`klayout_drc`'s `off`), it must drop that group's items only (and
+floating_met's with beol: the deck runs those checks inside the back-end group).
 
 Register a layout with one call (Lab 2's ILFD array, Lab 3's prescaler):
 
