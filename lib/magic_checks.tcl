@@ -8,7 +8,7 @@
 # Steps (all outputs in IVDL_OUTDIR, the .mag directory is only read):
 #   1. load the cell; if IVDL_FAULT is set, source it (it edits the loaded cell, saved)
 #   2. LVS extraction -> CELL_lvs.spice
-#   3. C-only extraction -> CELL_c.spice
+#   3. C-only extraction of the flattened cell -> CELL_c.spice (lib/magic_conly.tcl)
 #   4. write CELL.gds (for the KLayout deck)
 #   5. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
 # With IVDL_CHECK_STEP=rc (a second run, IVDL_MAGDIR = the first run's IVDL_OUTDIR):
@@ -111,13 +111,12 @@ ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
 ext2spice subcircuit top on
 ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
 
-# ---- C-only extraction (flat, every coupling and ground C), for comparison with RC
+# ---- C-only extraction of the flattened cell (every coupling and ground C): the
+# netlist per-net C figures are read from (lib/magic_conly.tcl says why flat)
 if {![ivdl_opt IVDL_NO_RC]} {
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice cthresh 0
-    ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_c.spice]
+    source [file join $ivdl_lib magic_conly.tcl]
+    ivdl_flat_conly $cell [file join $outdir ext_c] [file join $outdir ${cell}_c.spice]
+    select top cell
 }
 
 # ---- GDS

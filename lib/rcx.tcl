@@ -1,6 +1,7 @@
 # Checks on an extracted netlist before any figure is simulated on it: each net's
-# capacitance in the R+C netlist against the C-only netlist of the same layout, and
-# the device terminals that sit behind the wiring R.
+# capacitance in the R+C netlist (and in the C-only netlist per-net C figures are read
+# from) against the C-only netlist of the same flat extraction, and the device
+# terminals that sit behind the wiring R.
 #
 # Magic's R+C netlist (extresist, ext2spice extresist on) splits a net NAME into
 # sub-nodes NAME.nK (inside the wiring) and NAME.tK (a device terminal); the C-only
@@ -247,12 +248,16 @@ proc ivdl::rcx::count_once {ext resext} {
 
 # The two rows of an extracted netlist's check, printed by each block's flow before
 # any figure is simulated on its R+C netlist:
-#   rcx_net_c      largest per-net difference of total C, R+C vs C-only, %
+#   rcx_net_c      largest per-net difference of total C against the C-only netlist
+#                  of the flat RC extraction (CFILE): of the R+C netlist, and of
+#                  FIGFILE when given (the C-only netlist the flow reads per-net C
+#                  figures from, a second extraction of the same layout), %
 #   rcx_terminals  device terminals on nets with wiring R that sit on the net's own
 #                  node (not behind a resistor)
 # A netlist with no resistor at all is not an R+C netlist: rcx_terminals FAILs.
-# Returns the compare dict (empty when a netlist is missing).
-proc ivdl::rcx::rows {rcfile cfile block} {
+# Returns the compare dict of the R+C netlist (empty when a netlist is missing), with
+# key fig: the compare dict of FIGFILE (empty without one).
+proc ivdl::rcx::rows {rcfile cfile block {figfile ""}} {
     set cond "$block, R+C vs C-only"
     if {$rcfile eq "" || $cfile eq "" || ![file exists $rcfile] || ![file exists $cfile]} {
         set why "no R+C or C-only netlist ($rcfile / $cfile)"
@@ -261,17 +266,23 @@ proc ivdl::rcx::rows {rcfile cfile block} {
         return {}
     }
     set d [compare $rcfile $cfile]
-    lassign [dict get $d worst] wnet wrc wc wrel
-    set bad [lsort -real -decreasing -index 3 [dict get $d bad]]
-    set pct [expr {[llength $bad] ? 100.0 * [lindex $bad 0 3] : ($wrel eq "" ? 0.0 : 100.0 * $wrel)}]
+    set pct [worst_pct $d]
     set note [format "%d nets, %.1f vs %.1f fF in all" [dict get $d nets] [dict get $d total_rc] [dict get $d total_c]]
-    if {[llength $bad]} {
-        lassign [lindex $bad 0] n a b
-        append note [format "; %d nets off, worst %s %.3f vs %.3f fF" [llength $bad] $n $a $b]
-    } elseif {$wnet ne ""} {
-        append note [format "; worst %s %.3f vs %.3f fF" $wnet $wrc $wc]
+    append note [worst_note $d]
+    dict set d fig {}
+    if {$figfile ne ""} {
+        if {![file exists $figfile]} {
+            ivdl::rows::unmeasured rcx_net_c "no C-only netlist for the per-net C figures ($figfile)" $cond
+            set pct ""
+        } else {
+            set f [compare $figfile $cfile]
+            dict set d fig $f
+            set pct [expr {max($pct, [worst_pct $f])}]
+            append note [format "; figures' C-only netlist %s: %.1f fF in all" [file tail $figfile] [dict get $f total_rc]]
+            append note [worst_note $f]
+        }
     }
-    ivdl::rows::row rcx_net_c $pct $cond $note
+    if {$pct ne ""} { ivdl::rows::row rcx_net_c $pct $cond $note }
     lassign [dict get $d terminals] on behind
     set nr [dict get $d resistors]
     if {$nr == 0} {
@@ -283,13 +294,42 @@ proc ivdl::rcx::rows {rcfile cfile block} {
     return $d
 }
 
-# An error unless the R+C netlist passes both checks: for flows that hand an extracted
-# netlist to a bench, so that no figure is simulated on a netlist that failed them.
-proc ivdl::rcx::verify {rcfile cfile} {
+# The largest per-net difference of a compare dict, %: of the nets outside the
+# tolerance when there are any, else of the worst net.
+proc ivdl::rcx::worst_pct {d} {
+    set bad [lsort -real -decreasing -index 3 [dict get $d bad]]
+    if {[llength $bad]} { return [expr {100.0 * [lindex $bad 0 3]}] }
+    set w [dict get $d worst]
+    return [expr {[llength $w] ? 100.0 * [lindex $w 3] : 0.0}]
+}
+
+# "; N nets off, worst NET a vs b fF" or "; worst NET a vs b fF" of a compare dict.
+proc ivdl::rcx::worst_note {d} {
+    set bad [lsort -real -decreasing -index 3 [dict get $d bad]]
+    if {[llength $bad]} {
+        lassign [lindex $bad 0] n a b
+        return [format "; %d nets off, worst %s %.3f vs %.3f fF" [llength $bad] $n $a $b]
+    }
+    if {[llength [dict get $d worst]]} {
+        lassign [dict get $d worst] n a b
+        return [format "; worst %s %.3f vs %.3f fF" $n $a $b]
+    }
+    return ""
+}
+
+# An error unless the R+C netlist passes both checks (and FIGFILE, when given, agrees
+# with CFILE net by net): for flows that hand an extracted netlist to a bench, so that
+# no figure is simulated on, or read from, a netlist that failed them.
+proc ivdl::rcx::verify {rcfile cfile {figfile ""}} {
     set d [compare $rcfile $cfile]
     set why {}
     foreach b [lrange [lsort -real -decreasing -index 3 [dict get $d bad]] 0 2] {
         lappend why [format "net %s %.3f fF R+C vs %.3f fF C-only" {*}[lrange $b 0 2]]
+    }
+    if {$figfile ne ""} {
+        foreach b [lrange [lsort -real -decreasing -index 3 [dict get [compare $figfile $cfile] bad]] 0 2] {
+            lappend why [format "net %s %.3f fF in the figures' C-only netlist vs %.3f fF C-only" {*}[lrange $b 0 2]]
+        }
     }
     lassign [dict get $d terminals] on behind
     if {[dict get $d resistors] == 0} { lappend why "no resistor" }

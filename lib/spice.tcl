@@ -242,6 +242,8 @@ proc ivdl::spice::phase_c {file netmap} {
     set pi [expr {acos(-1)}]
     foreach k {0 1 2 3 4 5 6 7} { dict set tot $k 0.0; dict set eff $k 0.0 }
     set fh [open $file r]; set t [read $fh]; close $fh
+    # ext2spice ends some cards with a comment ("$ **FLOATING"): the card still counts
+    regsub -all -line {\s\$.*$} $t "" t
     foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} $t] {
         set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
         set ia [expr {[dict exists $netmap $a] ? [dict get $netmap $a] : -1}]

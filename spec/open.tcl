@@ -40,9 +40,9 @@ set ::ivdl_open_rows {
     {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, swept" measured {1.978 3.236} source test
      reason "the extracted ring runs fast, its band above 1.6-2.4 GHz; a replica-servoed load bias re-centres it in a study (labs/lab2-ilfd/layout/NOTES-recentre.md, attempts 2-3) but is not the reference: landing it re-derives the Lab 1 load sizing and every figure after it"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
-    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, + 9.2 fF per tap (the whole divider's top wiring, grounded proxy), checked at 1.6-3.2 GHz in 0.2 GHz steps" measured {1.8 2.6} source tool
-     reason "the phase bus of the assembled divider (divider_flow.tcl: at most 9.2 fF effective per tap more than the array and the prescaler alone) slows the array: no lock at 1.6 GHz"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice: IVDL_JOBS=2 tclsh tools/ilfd_sizing_study.tcl ref_tapc -tapc 9.2 -fins {1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0 3.2}"}
+    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, + 10.5 fF per tap (the whole divider's top wiring, flat C-only extraction, grounded proxy), checked at 1.6-3.2 GHz in 0.2 GHz steps" measured {1.8 2.6} source tool
+     reason "the phase bus of the assembled divider (divider_flow.tcl: at most 10.5 fF effective per tap more than the array and the prescaler alone, p0 and p7) slows the array: no lock at 1.6 GHz"
+     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice: IVDL_JOBS=4 tclsh tools/ilfd_sizing_study.tcl ref_tapc -tapc 10.5 -fins '1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0 3.2'"}
     {id ilfd_common_band cond "2 PVT points, RC-extracted, swept" measured {2.442 3.027} source test
      reason "hot and slow the band lies higher (ss/1.62 V/125 C locks at 2.442-3.027 GHz; ff/1.98 V/-40 C at 1.955-3.4): the bias does not hold the ring's frequency over PVT; re-centring alone cannot fit, and three servo-bias attempts did not either (labs/lab2-ilfd/layout/NOTES-recentre.md)"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}

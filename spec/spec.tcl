@@ -88,10 +88,10 @@ set ::ivdl_spec_rows {
      limit 22 unit mV cond "tt_mm, 1.8 V, 27 C"
      brief "Use case 1: A mismatch-only Monte Carlo (30 runs, fixed seed) reports offset." revised {}
      derived "Lab 1 hand analysis sec. 6: a crossing moves by Vos/(2 pi A) of the period; half of the 2 % phase row to mismatch at A = 0.35 V -> 22 mV"}
-    {id rcx_net_c lab lab2 quantity "Extracted R+C netlist vs the C-only netlist of the same flat extraction: largest difference of a net's total capacitance" kind max
+    {id rcx_net_c lab lab2 quantity "Extracted R+C netlist, and the flat C-only extraction per-net C figures are read from, vs the C-only netlist of the R+C netlist's flat extraction: largest difference of a net's total capacitance" kind max
      limit 3 unit % cond "every extracted block: leaf, ILFD array, prescaler, counters, whole divider"
      brief "each layout ... meets its figures after parasitic extraction" revised {}
-     derived "each capacitance counted once (issue 14): Magic's R+C netlist had counted each net's coupling C a second time, to VSS; 3 % covers the rounding of small capacitors"}
+     derived "each capacitance counted once (issue 14): Magic's R+C netlist had counted each net's coupling C a second time, to VSS; 3 % covers the rounding of small capacitors; the figures' C-only netlist is held to the same 3 % (issue 38: extracted on the hierarchy it had lost 17 % of the ILFD's o4n)"}
     {id rcx_terminals lab lab2 quantity "Device terminals on a net with wiring R that sit on the net's own node instead of behind a resistor" kind zero
      limit 0 unit terminals cond "every extracted block; a netlist with no resistor FAILs"
      brief "each layout ... meets its figures after parasitic extraction" revised {}

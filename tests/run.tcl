@@ -73,6 +73,19 @@ proc grade {script args} {
 
 proc verdict {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "absent"} }
 
+# Rows printed by ivdl::rcx::rows for an R+C netlist, the C-only netlist of its flat
+# extraction and (optional) the C-only netlist figures are read from: {verdicts output}.
+proc rcx_rows {rc conly {block leaf} {fig ""}} {
+    set ch [open |[list tclsh << "
+        lappend auto_path [list [file join $::here .. lib]]
+        package require ivdl
+        ivdl::rcx::rows [list $rc] [list $conly] [list $block] [list $fig]
+    "] r]
+    set out [read $ch]
+    catch {close $ch}
+    return [list [row_verdicts $out] $out]
+}
+
 # Rows that must FAIL and rows that must still PASS (a fault fails only its rows).
 proc expect_rows {out fail pass} {
     set v [row_verdicts $out]

@@ -20,6 +20,7 @@ proc lab2_signoff {name args} {
 
 test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check, area, extracted netlist checked), RC netlist has the schematic's pins" {
     lassign [lab2_signoff reference] code out
+    set ::lab2_ref_out $out
     set v [row_verdicts $out]
     foreach r {ilfd_drc_magic ilfd_drc_klayout ilfd_lvs ilfd_layout_check ilfd_area rcx_net_c rcx_terminals} {
         if {[verdict $v $r] ne "PASS"} { error "row $r: [verdict $v $r]\n$out" }
@@ -50,6 +51,73 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
     expr {$code == 0}
 }
 
+# issue 38: the wiring and phase C figures the flow prints are read from a C-only
+# extraction that agrees net by net with the RC extraction's (row rcx_net_c holds it);
+# here they are recomputed from the RC extraction's C-only netlist, independently of
+# the flow's code (its own parse, its own 1 - cos weighting).
+proc lab2_ref_run {} {
+    if {![info exists ::lab2_ref_out]} { lassign [lab2_signoff reference -klayout 0] code ::lab2_ref_out }
+    return $::lab2_ref_out
+}
+proc lab2_printed_caps {out pat} {
+    if {![regexp -line $pat $out -> caps]} { error "no line $pat in:\n$out" }
+    set d {}
+    foreach item [split $caps ,] { lassign $item n v; dict set d $n $v }
+    return $d
+}
+
+test "lab2 layout: the printed wiring and effective phase C are those of the RC extraction's C-only netlist, every net within 0.05 fF" {
+    set out [lab2_ref_run]
+    set raw [lab2_printed_caps $out {^lab2 layout: wiring C per node[^:]*: (.*)$}]
+    set eff [lab2_printed_caps $out {^lab2 layout: effective phase C[^:]*: (.*)$}]
+    set conly [file join $::lab2_dir reference magic rc ilfd_rc_conly.spice]
+    # C cards: name a b value[f] (a trailing comment allowed)
+    set caps {}
+    set fh [open $conly r]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> a b v]} { lappend caps [list $a $b $v] }
+    }
+    close $fh
+    set lag {o1p o2p o3p o4p o1n o2n o3n o4n}
+    set pi [expr {acos(-1)}]
+    set n 0
+    foreach net [dict keys $raw] {
+        set t 0.0; set e 0.0
+        foreach c $caps {
+            lassign $c a b v
+            if {$a ne $net && $b ne $net} continue
+            set o [expr {$a eq $net ? $b : $a}]
+            set ka [lsearch $lag $net]; set kb [lsearch $lag $o]
+            set t [expr {$t + $v}]
+            set e [expr {$e + ($ka >= 0 && $kb >= 0 ? 1.0 - cos(($ka - $kb) * $pi / 4) : 1.0) * $v}]
+        }
+        if {abs($t - [dict get $raw $net]) > 0.05} { error "$net: printed [dict get $raw $net] fF, C-only [format %.3f $t] fF" }
+        if {[dict exists $eff $net] && abs($e - [dict get $eff $net]) > 0.05} {
+            error "$net: printed effective [dict get $eff $net] fF, C-only [format %.3f $e] fF"
+        }
+        incr n
+    }
+    puts "      [llength $caps] C cards; [dict size $raw] nets and [dict size $eff] phases agree"
+    expr {$n == 12 && [dict size $eff] == 8}
+}
+
+test "lab2 layout known-bad: the hierarchical C-only extraction (the figures' netlist before issue 38) FAILs rcx_net_c, o4n 17 % short" {
+    set d [file join $::lab2_dir reference magic]
+    lab2_ref_run
+    set w [file join $::lab2_dir conly_hier]
+    lassign [ivdl::eda::magic $w [file join $::here cases rcx conly_hier.tcl] \
+                 [dict create IVDL_MAGDIR [file join $d check] IVDL_CELL ilfd IVDL_OUTDIR $w]] code text
+    set hier [file join $w ilfd_c_hier.spice]
+    if {![file exists $hier]} { error "Magic wrote no hierarchical C-only netlist (exit $code)" }
+    lassign [rcx_rows [file join $d rc ilfd_rc.spice] [file join $d rc ilfd_rc_conly.spice] "ILFD array" $hier] v out
+    puts "      [string trim [lindex [regexp -all -inline -line {^\S+ +rcx_net_c.*$} $out] 0]]"
+    # its subcells' nets are named apart (X1/...), and o4n, named alike, is 17 % short
+    set o4n [lsearch -inline -index 0 [dict get [ivdl::rcx::compare $hier [file join $d rc ilfd_rc_conly.spice]] bad] o4n]
+    if {$o4n eq ""} { error "o4n not off in the hierarchical netlist" }
+    puts [format "      o4n: %.2f fF hierarchical vs %.2f fF flat" {*}[lrange $o4n 1 2]]
+    expr {[verdict $v rcx_net_c] eq "FAIL" && [verdict $v rcx_terminals] eq "PASS" && [lindex $o4n 3] > 0.1}
+}
+
 # issue 14 item 3: an independent hand count of the ring node o1p's wiring C
 # (labs/lab2-ilfd/layout/hand_cap.tcl) against its total C in the C-only netlist of the
 # flat extraction, on the reference layout the first test built (built here when that
@@ -76,6 +144,19 @@ test "lab2 layout: the hand count of o1p's wiring C is within 15 % of the C-only
     # the wiring must have been measured on the metals the ring is drawn in
     if {![regexp -line {^HAND_CAP allm4 +[1-9]} $out]} { error "no metal4 wiring of o1p measured:\n$out" }
     expr {$code == 0 && abs($ratio - 1.0) <= 0.15 && [regexp -line {^HAND_CAP PASS } $out]}
+}
+
+# o4n: the net the hierarchical extraction short-changed by 17 % (issue 38).  Its hand
+# count must side with the printed figure: within 5 % (the phases' hand counts come
+# out 0.96-0.98 of the flat extraction; the hierarchical figure was 1.16 off).
+test "lab2 layout: the hand count of o4n's wiring C is within 5 % of the printed wiring C figure" {
+    set d [lab2_hand_ref]
+    set fig [dict get [lab2_printed_caps [lab2_ref_run] {^lab2 layout: wiring C per node[^:]*: (.*)$}] o4n]
+    lassign [grade $::lab2_hand -magdir [file join $d check] -conly [file join $d rc ilfd_rc_conly.spice] \
+                 -net o4n -work [file join $::lab2_dir handcap_o4n]] code out
+    if {![regexp -line {^HAND_CAP_TOTAL net o4n hand (\S+) fF} $out -> hand]} { error "no total:\n$out" }
+    puts "      o4n: hand count $hand fF, printed figure $fig fF"
+    expr {$code == 0 && abs($hand / $fig - 1.0) <= 0.05}
 }
 
 test "lab2 layout known-bad hand count: another net's geometry (VBN) against o1p's C-only figure FAILs" {

@@ -28,9 +28,11 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     set lens [lmap {- l} [regexp -all -inline -line {^INFO  PHASE_LEN p\d (\S+)} $out] {set l}]
     if {[llength $lens] != 8} { error "expected 8 PHASE_LEN lines, got [llength $lens]" }
     if {[tcl::mathfunc::max {*}$lens] - [tcl::mathfunc::min {*}$lens] > 0.01} { error "phase lengths differ: $lens" }
-    # their wiring C (C-only extraction of the whole divider: ILFD taps, bus, prescaler
-    # tracks) evenly spread: effective C within 10 % (the Lab 2 test allows 15 % in the array)
-    if {![regexp -line {^INFO  phase effective C spread: max/min (\S+)} $out -> spread] || $spread > 1.10} {
+    # their wiring C (C-only extraction of the whole divider flattened: ILFD taps, bus,
+    # prescaler tracks) evenly spread: effective C within 15 %, as the Lab 2 test allows in
+    # the array, whose own taps spread 11 % (o4n, the crossover, carries the most); one
+    # line drawn twice as long would add some 10 fF to one phase of ~42 fF
+    if {![regexp -line {^INFO  phase effective C spread: max/min (\S+)} $out -> spread] || $spread > 1.15} {
         error "phase effective C spread [expr {[info exists spread] ? $spread : {not printed}}]"
     }
     # the phase C the top wiring adds beyond what the Lab 2 lock bench models is printed
@@ -38,6 +40,17 @@ test "lab5 divider layout: the reference signs off (Magic and KLayout DRC 0, LVS
     if {![regexp -line {^INFO  phase C the top wiring adds .*; max (\S+)$} $out -> addc] || ![string is double -strict $addc] || $addc < 0} {
         error "the phase C the top wiring adds was not printed"
     }
+    # ... and it is the load the open list's proxy entry was measured with (issue 38: the
+    # entry had kept a figure of the hierarchical extraction)
+    set proxy [lsearch -all -inline -regexp [lmap e [ivdl::open::load] {
+        expr {[dict get $e id] eq "ilfd_lock_range" ? [dict get $e cond] : ""}}] {fF per tap}]
+    if {[llength $proxy] != 1 || ![regexp {\+ ([0-9.]+) fF per tap} [lindex $proxy 0] -> listed]} {
+        error "no ilfd_lock_range entry with the top wiring's C on spec/open.tcl"
+    }
+    if {abs($listed - $addc) > $ivdl::open::tolerance * $addc} {
+        error "spec/open.tcl's proxy entry is measured with + $listed fF per tap; the top wiring adds $addc fF"
+    }
+    puts "      the top wiring adds at most $addc fF per phase (effective); the open list's proxy: + $listed fF"
     # every row of the whole divider's sign-off PASSes or is on the open list
     open_check [printed_rows $out]
     reference_rows lab5_divider [printed_rows $out]

@@ -8,18 +8,6 @@
 set rcx_dir [ivdl::build cases rcx]
 set rcx_ref [file normalize [file join $here .. labs lab1-delaycell reference]]
 
-# Rows printed by ivdl::rcx::rows for one pair of netlists, as a verdict dict.
-proc rcx_rows {rc conly} {
-    set ch [open |[list tclsh << "
-        lappend auto_path [list [file join $::here .. lib]]
-        package require ivdl
-        ivdl::rcx::rows [list $rc] [list $conly] leaf
-    "] r]
-    set out [read $ch]
-    catch {close $ch}
-    return [list [row_verdicts $out] $out]
-}
-
 # A netlist rewritten line by line: BODY gets `line` and returns the new line ("" drops it).
 proc rcx_doctor {in out body} {
     set fh [open $in r]; set t [read $fh]; close $fh
@@ -45,16 +33,46 @@ test "rcx: the leaf's R+C netlist counts each C once and puts every terminal beh
           [dict get $d resistors] > 0 && $on > 0 && $on == $behind}
 }
 
-test "rcx: the labelled nets' C also matches the hierarchical C-only extraction (an independent run)" {
-    set rc [ivdl::rcx::net_caps [ivdl::rcx::parse [dict get $rcx_lay rc_spice]]]
+test "rcx: the checks step's flat C-only extraction (a second, independent run) agrees with the RC extraction's on every net" {
+    set d [ivdl::rcx::compare [dict get $rcx_lay c_spice] [dict get $rcx_lay rc_conly]]
+    lassign [rcx_rows [dict get $rcx_lay rc_spice] [dict get $rcx_lay rc_conly] leaf [dict get $rcx_lay c_spice]] v out
+    puts "      [string trim [lindex [regexp -all -inline -line {^PASS +rcx_net_c.*$|^FAIL +rcx_net_c.*$} $out] 0]]"
+    # every labelled net is in both, and the whole C too
     set hc [ivdl::rcx::net_caps [ivdl::rcx::parse [dict get $rcx_lay c_spice]]]
-    set n 0
-    foreach net {OUTP OUTN INP INN CPP CPN RFP RFN VBN VBP} {
-        set a [dict get $rc $net]; set b [dict get $hc $net]
-        if {abs($a - $b) > 0.03 * $b} { error "$net: [format %.3f $a] fF R+C vs [format %.3f $b] fF hierarchical C-only" }
-        incr n
+    foreach net {OUTP OUTN INP INN CPP CPN RFP RFN VBN VBP} { if {![dict exists $hc $net]} { error "no net $net" } }
+    expr {[llength [dict get $d bad]] == 0 && [dict get $d nets] >= 10 &&
+          abs([dict get $d total_rc] - [dict get $d total_c]) <= 0.03 * [dict get $d total_c] &&
+          [verdict $v rcx_net_c] eq "PASS" && [regexp {figures' C-only netlist delaycell_c.spice} $out]}
+}
+
+# The figures' C-only netlist with every C on OUTP scaled by F (OUTP's total by F).
+proc rcx_fig_scaled {f name} {
+    rcx_doctor [dict get $::rcx_lay c_spice] [file join $::rcx_dir $name] [string map [list @F@ $f] {
+        if {[regexp {^(C\S*\s+(\S+)\s+(\S+)\s+)([0-9.eE+-]+)f(.*)$} $line -> pre a b v post] &&
+            ("OUTP" in [list [ivdl::rcx::net_of $a] [ivdl::rcx::net_of $b]])} {
+            return "$pre[expr {@F@ * $v}]f$post"
+        }
+        return $line
+    }]]
+}
+
+test "rcx: the figures' C-only netlist 3.1 % high or low on one net FAILs rcx_net_c, 2.9 % high PASSes (gate edges of the second extraction)" {
+    set got {}
+    foreach {f want} {1.031 FAIL 0.969 FAIL 1.029 PASS} {
+        set fig [rcx_fig_scaled $f leaf_fig_outp_$f.spice]
+        lassign [rcx_rows [dict get $rcx_lay rc_spice] [dict get $rcx_lay rc_conly] leaf $fig] v out
+        lappend got $f [verdict $v rcx_net_c] [verdict $v rcx_terminals]
+        if {$want eq "FAIL" && ![regexp {worst OUTP} $out]} { error "$f: OUTP not named:\n$out" }
+        set bad [catch {ivdl::rcx::verify [dict get $rcx_lay rc_spice] [dict get $rcx_lay rc_conly] $fig} msg]
+        if {$bad != ($want eq "FAIL")} { error "$f: verify [expr {$bad ? "refused" : "let it pass"}]: $msg" }
     }
-    expr {$n == 10}
+    puts "      $got"
+    expr {$got eq {1.031 FAIL PASS 0.969 FAIL PASS 1.029 PASS PASS}}
+}
+
+test "rcx: a figures' C-only netlist named but missing leaves rcx_net_c not measured (a FAIL)" {
+    lassign [rcx_rows [dict get $rcx_lay rc_spice] [dict get $rcx_lay rc_conly] leaf [file join $rcx_dir no_such_c.spice]] v out
+    expr {[verdict $v rcx_net_c] eq "FAIL" && [regexp {not measured.*no C-only netlist for the per-net C figures} $out]}
 }
 
 test "rcx: one net's C doubled FAILs rcx_net_c (terminals still PASS)" {

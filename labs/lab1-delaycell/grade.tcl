@@ -94,7 +94,8 @@ if {"layout_delaycell.tcl" in $missing} {
         }
     }
     # the R+C netlist against the C-only netlist of the same flat extraction: each C
-    # counted once, every device terminal behind its net's wiring R (issue 14)
+    # counted once, every device terminal behind its net's wiring R (issue 14); the
+    # checks step's own flat C-only extraction must agree with it net by net (issue 38)
     set rcx_cond "leaf, R+C vs C-only"
     set rc_spice [dict get $lay rc_spice]
     set rc_conly [dict get $lay rc_conly]
@@ -104,7 +105,7 @@ if {"layout_delaycell.tcl" in $missing} {
     } elseif {$rc_conly eq "" || ![file exists $rc_conly]} {
         set rc_why "the extraction wrote no C-only netlist [file tail $rc_conly] to check the R+C netlist against"
         foreach row {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $row $rc_why $rcx_cond }
-    } elseif {[catch {ivdl::rcx::rows $rc_spice $rc_conly leaf} msg]} {
+    } elseif {[catch {ivdl::rcx::rows $rc_spice $rc_conly leaf [dict get $lay c_spice]} msg]} {
         set rc_why "R+C netlist not readable: $msg"
         foreach row {rcx_net_c rcx_terminals} { ivdl::rows::unmeasured $row $rc_why $rcx_cond }
     } elseif {[catch {ivdl::rcx::verify $rc_spice $rc_conly} msg]} {

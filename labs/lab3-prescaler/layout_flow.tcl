@@ -149,10 +149,11 @@ if {[dict get $m lvs_spice] eq ""} {
         [expr {[dict get $v verdict] eq "match" ? "$dev devices, pins and sizes" : [join [dict get $v reasons] "; "]}]
 }
 # the R+C netlist against the C-only netlist of the same flat extraction (rows
-# rcx_net_c, rcx_terminals); one that fails them is neither copied nor benched
+# rcx_net_c, rcx_terminals; the checks step's own flat C-only extraction is held to
+# it too); one that fails them is neither copied nor benched
 set rc_ok 0
 if {$want_rc} {
-    set rcd [ivdl::rcx::rows [dict get $m rc_spice] [dict get $m rc_conly] prescaler]
+    set rcd [ivdl::rcx::rows [dict get $m rc_spice] [dict get $m rc_conly] prescaler [dict get $m c_spice]]
     if {[dict get $m rc_seconds] ne ""} { puts "INFO  RC extraction (flat, extresist): [dict get $m rc_seconds] s" }
     set rcdest [file join [ivdl::build lab3] prescaler_rc.spice]
     if {[dict size $rcd] && [catch {ivdl::rcx::verify [dict get $m rc_spice] [dict get $m rc_conly]} err] == 0} {

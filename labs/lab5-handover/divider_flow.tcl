@@ -22,8 +22,9 @@
 #      (lib/rcx.tcl); -rc 0 skips it (the tests' planted DRC/LVS faults)
 # Rows: divider_drc_magic, divider_drc_klayout, divider_lvs, rcx_net_c,
 # rcx_terminals.  INFO lines: area, device count, the drawn length of each phase
-# net, R/C counts of the RC netlist.  -fault plants a layout
-# fault (tests only; lib/plant_magic.tcl style planter sourced in magic_checks).
+# net; with -rc 1 the phase nets' wiring C and R/C counts of the RC netlist.
+# -fault plants a layout fault (tests only; lib/plant_magic.tcl style planter
+# sourced in magic_checks).
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
@@ -161,42 +162,57 @@ if {[dict get $m lvs_spice] ne "" && ![catch {flat_devices [dict get $m lvs_spic
     puts "INFO  extracted divider: $tot devices, flattened, parallel fingers counted apart ([join [lmap {k v} $fd {string cat "$v " [string map {sky130_fd_pr__ ""} $k]}] {, }])"
 }
 
-# wiring C of the eight phase nets (named p0..p7 in the top): flat C-only
-# netlists written from the LVS extraction's .ext files (ext2spice cthresh 0,
-# seconds), every C touching the net; effective C weighs a coupling between two
-# phases k*45 deg apart by 1 - cos(k*45 deg), as the Lab 2 flow does.  The same
-# .ext files give the ILFD alone (taps o1p..o4n = p0..p7) and the prescaler alone
-# (P_k = p_k, N_k = p_(k+4)): what the Lab 2 lock bench already models (its
-# RC-extracted array + `phaseload`, whose wiring share is the extracted
-# prescaler's input); whole - ILFD - prescaler is what the top wiring adds.
-set chk [file join $work magic check]
-set fh [open [file join $chk c_netlist.tcl] w]
-puts $fh "cd $chk"
-foreach c {divider ilfd prescaler} {
-    puts $fh [join [list "load $c" "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on" \
-                        "ext2spice cthresh 0" "ext2spice -p ext_lvs -o ${c}_c.spice"] \n]
-}
-puts $fh "puts C_DONE\nquit -noprompt"
-close $fh
-lassign [ivdl::eda::magic [file join $chk cnet] [file join $chk c_netlist.tcl]] code text
-set cfiles [lmap c {divider ilfd prescaler} {file join $chk ${c}_c.spice}]
-if {[regexp {C_DONE} $text] && [llength [lmap f $cfiles {if {[file isfile $f]} {set f} else continue}]] == 3} {
-    set maps {}
-    foreach k {0 1 2 3 4 5 6 7} n {o1p o2p o3p o4p o1n o2n o3n o4n} {
-        dict set maps divider p$k $k; dict set maps ilfd $n $k
-        dict set maps prescaler P$k $k; dict set maps prescaler N$k [expr {($k + 4) % 8}]
-    }
-    foreach c {divider ilfd prescaler} f $cfiles { lassign [ivdl::spice::phase_c $f [dict get $maps $c]] T($c) E($c) }
-    set ks {0 1 2 3 4 5 6 7}
-    puts "INFO  phase wiring C of the whole divider (C-only, fF, total / effective): [join [lmap k $ks {format {p%d %.1f/%.1f} $k [dict get $T(divider) $k] [dict get $E(divider) $k]}] {, }]"
-    set e [lmap k $ks {dict get $E(divider) $k}]
-    puts [format "INFO  phase effective C spread: max/min %.3f" [expr {[tcl::mathfunc::max {*}$e] / max(1e-9, [tcl::mathfunc::min {*}$e])}]]
-    puts "INFO  phase effective C of the blocks alone (fF, ILFD tap / prescaler P_k + N_(k+4)): [join [lmap k $ks {format {p%d %.1f/%.1f} $k [dict get $E(ilfd) $k] [dict get $E(prescaler) $k]}] {, }]"
-    set add [lmap k $ks {expr {[dict get $E(divider) $k] - [dict get $E(ilfd) $k] - [dict get $E(prescaler) $k]}}]
-    puts [format "INFO  phase C the top wiring adds (whole - ILFD alone - prescaler alone, effective fF): %s; max %.1f" \
-              [join [lmap k $ks a $add {format {p%d %.1f} $k $a}] {, }] [tcl::mathfunc::max {*}$add]]
+# wiring C of the eight phase nets (named p0..p7 in the top): C-only netlists of
+# each cell flattened first (lib/magic_conly.tcl, as the checks step writes the
+# whole divider's when the RC extraction runs), every C touching the net;
+# effective C weighs a coupling between two phases k*45 deg apart by
+# 1 - cos(k*45 deg), as the Lab 2 flow does.  The same cells alone give the ILFD
+# (taps o1p..o4n = p0..p7) and the prescaler (P_k = p_k, N_k = p_(k+4)): what the
+# Lab 2 lock bench already models (its RC-extracted array + `phaseload`, whose
+# wiring share is the extracted prescaler's input); whole - ILFD - prescaler is
+# what the top wiring adds.
+# -rc 0 (the planted DRC/LVS faults) measures none: without the RC extraction there
+# is no C-only netlist of the flat extraction to hold these to (row rcx_net_c).
+if {!$dorc} {
+    puts "INFO  phase wiring C: not measured (-rc 0)"
 } else {
-    puts "INFO  phase wiring C: no C netlist (see [file join $chk cnet magic.log])"
+    set chk [file join $work magic check]
+    set cnet [file join $chk cnet]
+    file mkdir $cnet
+    set fh [open [file join $cnet c_netlist.tcl] w]
+    puts $fh "source [file join [ivdl::top] lib magic_conly.tcl]"
+    puts $fh "cd $chk"
+    set cfiles {}
+    foreach c {divider ilfd prescaler} {
+        set f [file join $cnet ${c}_c.spice]
+        if {$c eq "divider" && [dict get $m c_spice] ne ""} {
+            set f [dict get $m c_spice]
+        } else {
+            puts $fh "ivdl_flat_conly $c [file join $cnet ext_$c] $f"
+        }
+        lappend cfiles $f
+    }
+    puts $fh "puts C_DONE\nquit -noprompt"
+    close $fh
+    lassign [ivdl::eda::magic $cnet [file join $cnet c_netlist.tcl]] code text
+    if {[regexp {C_DONE} $text] && [llength [lmap f $cfiles {if {[file isfile $f]} {set f} else continue}]] == 3} {
+        set maps {}
+        foreach k {0 1 2 3 4 5 6 7} n {o1p o2p o3p o4p o1n o2n o3n o4n} {
+            dict set maps divider p$k $k; dict set maps ilfd $n $k
+            dict set maps prescaler P$k $k; dict set maps prescaler N$k [expr {($k + 4) % 8}]
+        }
+        foreach c {divider ilfd prescaler} f $cfiles { lassign [ivdl::spice::phase_c $f [dict get $maps $c]] T($c) E($c) }
+        set ks {0 1 2 3 4 5 6 7}
+        puts "INFO  phase wiring C of the whole divider (flat C-only, fF, total / effective): [join [lmap k $ks {format {p%d %.1f/%.1f} $k [dict get $T(divider) $k] [dict get $E(divider) $k]}] {, }]"
+        set e [lmap k $ks {dict get $E(divider) $k}]
+        puts [format "INFO  phase effective C spread: max/min %.3f" [expr {[tcl::mathfunc::max {*}$e] / max(1e-9, [tcl::mathfunc::min {*}$e])}]]
+        puts "INFO  phase effective C of the blocks alone (fF, ILFD tap / prescaler P_k + N_(k+4)): [join [lmap k $ks {format {p%d %.1f/%.1f} $k [dict get $E(ilfd) $k] [dict get $E(prescaler) $k]}] {, }]"
+        set add [lmap k $ks {expr {[dict get $E(divider) $k] - [dict get $E(ilfd) $k] - [dict get $E(prescaler) $k]}}]
+        puts [format "INFO  phase C the top wiring adds (whole - ILFD alone - prescaler alone, effective fF): %s; max %.1f" \
+                  [join [lmap k $ks a $add {format {p%d %.1f} $k $a}] {, }] [tcl::mathfunc::max {*}$add]]
+    } else {
+        puts "INFO  phase wiring C: no C netlist (see [file join $chk cnet magic.log])"
+    }
 }
 
 # ---- 3. sign-off
@@ -262,7 +278,8 @@ if {[dict get $m lvs_spice] eq ""} {
 }
 
 # ---- 4. RC extraction: the R+C netlist against the C-only netlist of the same
-# flat extraction (magic_flow ran it after the checks, its own Magic process)
+# flat extraction (magic_flow ran it after the checks, its own Magic process), and
+# the C-only netlist the phase C figures above were read from against it too
 if {$dorc} {
     set rcs [dict get $m rc_spice]
     if {$rcs eq ""} {
@@ -270,7 +287,7 @@ if {$dorc} {
     } else {
         set nc {}
         foreach f [list $rcs [dict get $m rc_conly]] { lappend nc [regexp -all -line {^C} [slurp $f]] }
-        timed rcx_compare { set d [ivdl::rcx::rows $rcs [dict get $m rc_conly] "whole divider"] }
+        timed rcx_compare { set d [ivdl::rcx::rows $rcs [dict get $m rc_conly] "whole divider" [dict get $m c_spice]] }
         if {[dict size $d]} {
             puts [format "INFO  RC netlist of the whole divider: %d R, %d C (C-only: %d C), %d devices; extraction %s s (%s)" \
                       [dict get $d resistors] {*}$nc [lindex [dict get $d devices] 0] [dict get $m rc_seconds] $rcs]

@@ -31,7 +31,8 @@ proc lab5::blocks {} {
             schematic labs/lab1-delaycell/reference/delaycell.spice symbol ""
             flow {labs/lab5-handover/leaf_signoff.tcl}
             sources {labs/lab5-handover/leaf_signoff.tcl labs/lab1-delaycell/reference
-                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/spice.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
+                     lib/eda.tcl lib/magic_checks.tcl lib/magic_conly.tcl lib/pdk.tcl lib/spice.tcl lib/rcx.tcl
+                     lib/rows.tcl lib/spec.tcl spec/spec.tcl}
             made_by "the Lab 1 leaf's layout sign-off (leaf_signoff.tcl: Lab 1 reference script, the Lab 1 grader's layout checks)"
         }
         divider_counters {
@@ -48,7 +49,8 @@ proc lab5::blocks {} {
             schematic labs/lab2-ilfd/reference/ilfd.spice symbol ilfd.sym
             flow {labs/lab2-ilfd/layout/flow.tcl signoff -rc 0}
             sources {labs/lab2-ilfd/layout labs/lab2-ilfd/reference labs/lab1-delaycell/reference
-                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/spice.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
+                     lib/eda.tcl lib/magic_checks.tcl lib/magic_conly.tcl lib/pdk.tcl lib/spice.tcl lib/rcx.tcl
+                     lib/rows.tcl lib/spec.tcl spec/spec.tcl}
             made_by "Lab 2 layout/flow.tcl signoff"
         }
         prescaler {
@@ -56,7 +58,8 @@ proc lab5::blocks {} {
             schematic labs/lab3-prescaler/reference/prescaler.spice symbol prescaler.sym
             flow {labs/lab3-prescaler/layout_flow.tcl}
             sources {labs/lab3-prescaler/layout_flow.tcl labs/lab3-prescaler/layout labs/lab3-prescaler/reference
-                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/spice.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
+                     lib/eda.tcl lib/magic_checks.tcl lib/magic_conly.tcl lib/pdk.tcl lib/spice.tcl lib/rcx.tcl
+                     lib/rows.tcl lib/spec.tcl spec/spec.tcl}
             made_by "Lab 3 layout_flow.tcl"
         }
         divider {
@@ -68,7 +71,8 @@ proc lab5::blocks {} {
                      labs/lab4-divider/vlog2spice.tcl
                      labs/lab2-ilfd/layout labs/lab2-ilfd/reference labs/lab1-delaycell/reference
                      labs/lab3-prescaler/layout_flow.tcl labs/lab3-prescaler/layout labs/lab3-prescaler/reference
-                     lib/eda.tcl lib/magic_checks.tcl lib/pdk.tcl lib/spice.tcl lib/rcx.tcl lib/rows.tcl lib/spec.tcl spec/spec.tcl}
+                     lib/eda.tcl lib/magic_checks.tcl lib/magic_conly.tcl lib/pdk.tcl lib/spice.tcl lib/rcx.tcl
+                     lib/rows.tcl lib/spec.tcl spec/spec.tcl}
             made_by "the whole-divider assembly (divider_flow.tcl: the signed-off ILFD and prescaler layouts, the routed counters, top wiring; Magic and KLayout DRC, hierarchical LVS, RC extraction checked against C-only)"
         }
     }

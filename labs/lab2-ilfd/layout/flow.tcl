@@ -97,18 +97,15 @@ proc ivdl::ilfd::rc_counts {file} {
     return [dict create r [regexp -all -line -nocase {^R} $t] c [regexp -all -line -nocase {^C} $t]]
 }
 
-# Total capacitance (fF) on each of NETS in an extracted netlist: every C element
-# touching the net (to ground or coupling), as a dict net -> fF.
+# Total capacitance (fF) on each of NETS in a C-only netlist (the flat one of
+# lib/magic_conly.tcl): every C element touching the net (to ground or coupling), as a
+# dict net -> fF (ivdl::rcx::net_caps, which reads commented cards too).
 proc ivdl::ilfd::node_caps {file nets} {
     set out {}
     foreach n $nets { dict set out $n 0.0 }
     if {$file eq "" || ![file exists $file]} { return $out }
-    set fh [open $file r]; set t [read $fh]; close $fh
-    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
-    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} $t] {
-        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
-        foreach n [list $a $b] { if {[dict exists $out $n]} { dict set out $n [expr {[dict get $out $n] + $ff}] } }
-    }
+    set all [ivdl::rcx::net_caps [ivdl::rcx::parse $file]]
+    foreach n $nets { if {[dict exists $all $n]} { dict set out $n [dict get $all $n] } }
     return $out
 }
 
@@ -251,7 +248,8 @@ proc ivdl::ilfd::rows {r} {
         ivdl::rows::row ilfd_area [dict get $r area_mm2] "layout bounding box" [format "%.2f x %.2f um" $w $h]
     }
     if {[dict exists $r rc_conly] && [dict get $r rc_conly] ne ""} {
-        ivdl::rcx::rows [dict get $r rc_spice] [dict get $r rc_conly] "ILFD array"
+        # c_spice: the C-only netlist the per-node and phase C figures are read from
+        ivdl::rcx::rows [dict get $r rc_spice] [dict get $r rc_conly] "ILFD array" [dict get $r c_spice]
     }
 }
 
@@ -261,7 +259,7 @@ proc ivdl::ilfd::rc {{dest ""} args} {
     if {$dest eq ""} { set dest [file join [ivdl::build lab2] ilfd_rc.spice] }
     set r [signoff {*}$args -klayout 0 -work [file join [ivdl::build lab2] rc]]
     if {[dict get $r rc_spice] eq ""} { error "ilfd RC extraction failed: [dict get $r reason]" }
-    ivdl::rcx::verify [dict get $r rc_spice] [dict get $r rc_conly]
+    ivdl::rcx::verify [dict get $r rc_spice] [dict get $r rc_conly] [dict get $r c_spice]
     file copy -force [dict get $r rc_spice] $dest
     if {[dict get $r c_spice] ne ""} { file copy -force [dict get $r c_spice] [file join [file dirname $dest] ilfd_c.spice] }
     puts stderr [format "lab2 layout: RC netlist %s: %d R, %d C (C-only: %d C), extraction %s s" $dest \
@@ -280,7 +278,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             puts [format "lab2 layout: RC %d R %d C, C-only %d C; extraction %s s; flow %s s" \
                 [dict get $r rc_counts r] [dict get $r rc_counts c] [dict get $r c_counts c] \
                 [dict get $r rc_seconds] [dict get $r seconds]]
-            puts "lab2 layout: wiring C per node (C-only extraction, fF): [join [lmap {n c} [dict get $r node_caps] {format {%s %.1f} $n $c}] {, }]"
+            puts "lab2 layout: wiring C per node (flat C-only extraction, fF): [join [lmap {n c} [dict get $r node_caps] {format {%s %.1f} $n $c}] {, }]"
             puts "lab2 layout: effective phase C (couplings weighted by 1-cos of the phase step, fF): [join [lmap {n c} [dict get $r phase_ceff] {format {%s %.1f} $n $c}] {, }]"
             exit [ivdl::rows::finish "lab2 layout"]
         }

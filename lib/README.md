@@ -12,7 +12,8 @@ One small package that every grader, bench driver and test uses
 | `eda.tcl` | Magic batch (`magic_flow`: layout script, then `magic_checks.tcl`: GDS, `drc(full)` count, LVS and RC extraction), KLayout `sky130A_mr.drc` with feol/beol/offgrid/floating_met on (`klayout_cmd`; `klayout_drc` counts the report's `<item>`s, `lyrdb_categories` per category), netgen LVS verdict that also fails on property errors, pin mismatch, a `.subckt` pin order other than the layout's (`pin_order`: netgen pairs a top cell's pins by name), silent flattening or black-boxing of own cells; `netgen_tolerance` (a device's W/L tolerance as the kit's setup states it) |
 | `grade.tcl` | grader arguments, a private copy of the submission (never written), required files, sizes files read safely, `.subckt` pin-order and TODO checks; `check_devices`: a block netlist holds kit devices only (X instances of the kit's devices and `sky130_fd_sc_hd` cells, read from the kit by `ivdl::kit_devices`, or of its own subcircuits; an ideal element, a `.model`/`.include`, an element outside the subcircuit is refused by name; `extracted`: an extraction's plain R and C pass); `subset`/`subset_option`: an option taking some of a fixed set of values (Lab 3's `-mc`, `-fins`; numbers by value, one-line error, exit 2) |
 | `magic_checks.tcl` | the Magic script `magic_flow` runs on a drawn cell (`IVDL_NO_RC=1`: no RC extraction; a cell that does not load fails closed); its RC step flattens the cell (top labels only), runs `extresist`, counts each C once (`rcx.tcl`) and writes the C-only netlist of the same extraction beside the R+C one |
-| `rcx.tcl` | the extracted netlist's check: `count_once` (rewrites Magic's `.res.ext`: each net's C to substrate spread over its R network's sub-nodes, instead of its coupling C added again to VSS), `compare` / `rows` (rows `rcx_net_c`: each net's total C, R+C against C-only, within 3 %; `rcx_terminals`: every device terminal on a net with wiring R behind a resistor), `verify` (an error for a flow that is about to simulate a failing netlist) |
+| `magic_conly.tcl` | `ivdl_flat_conly`: the C-only netlist per-net C figures are read from (`CELL_c.spice`, and the whole divider's phase C), of the cell flattened first: Magic's hierarchical extraction lost 17 % of a net's C where a parent wire lies over a subcell's shape of the same net |
+| `rcx.tcl` | the extracted netlist's check: `count_once` (rewrites Magic's `.res.ext`: each net's C to substrate spread over its R network's sub-nodes, instead of its coupling C added again to VSS), `compare` / `rows` (rows `rcx_net_c`: each net's total C, R+C, and the figures' C-only netlist when a flow passes one, against the flat extraction's C-only netlist, within 3 %; `rcx_terminals`: every device terminal on a net with wiring R behind a resistor), `verify` (an error for a flow that is about to simulate a failing netlist) |
 | `plant.tcl` | planted layout faults for CI: a registry of layouts and faults, `check` (plant, Magic drc(full), KLayout, LVS), `judge` (caught by the right check for the right reason); the KLayout deck's rule groups, one shape each that only that group reports (`rule_groups`, `check_groups`, `groups_expected`, `judge_groups`); see `tests/README.md` |
 | `plant_klayout.py` | KLayout Python: plants rectangles beside a GDS's top cell; reads a `.lyrdb`'s items per category with KLayout's own report reader |
 | `plant_magic.tcl` | generic Magic planter: spacing cut, short, open, found from port labels |

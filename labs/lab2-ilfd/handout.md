@@ -65,9 +65,9 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`; the deck writes the wav
 - **load**: every phase drives the Lab 3 prescaler's input as kit devices (`phaseload.spice`, also the Lab 1 delay bench's load: two
   replicas of its CML-to-CMOS converter, one per role of the tap, plus its extracted input
   wiring: 24.8 fF per tap against 24 fF measured on the extracted prescaler); the schematic DUT
-  adds 40 fF per phase for what the schematic lacks (the phase track's wiring, measured effective
-  phase C 15.8–18.1 fF on the reference layout, and the leaf's own junction and internal wiring
-  C).  The 40 fF was calibrated with the earlier transmission-gate load (tt, RF at DC: schematic
+  adds 40 fF per phase for what the schematic lacks (the phase track's wiring, whose effective
+  phase C `layout/flow.tcl signoff` prints for the reference layout, and the leaf's own junction
+  and internal wiring C).  The 40 fF was calibrated with the earlier transmission-gate load (tt, RF at DC: schematic
   + 40 fF 181.8 MHz, RC-extracted 191.9 MHz); with the converter load the two views still agree
   at tt (both lock at 2.0 GHz and not at 2.2) but not at fs/1.98 V/−40 °C (`layout/NOTES-history.md`).  The
   RC-extracted DUT adds none.

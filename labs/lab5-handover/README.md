@@ -150,8 +150,8 @@ at load ~15; the phase nets and their C re-measured on the unshielded bus,
 | RF inputs | RFP and RFN 154.360 um of met2 each, from the ILFD's pins straight down to the bottom edge |
 | extracted devices | 1553, flattened, parallel fingers counted apart (711 nfet_01v8, 104 special_nfet_01v8, 63 pfet_01v8, 674 pfet_01v8_hvt, 1 res_high_po_0p35) |
 | phase nets | 120.955 um of drawn centre line each, from the ILFD's tap pin to the prescaler's two pins (met2 84.6-94.1 including a tail of 0-6.65, met3 11.0-29.9 with the stub jogs, met4 6.5-15.9): equal in total, not per layer (the shielded bus before: 117.405 um) |
-| phase wiring C (C-only extraction of the whole divider, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step) | p0 42.6/38.3, p1 48.8/38.3, p2 48.6/38.1, p3 46.7/37.9, p4 46.9/37.8, p5 48.3/38.1, p6 48.7/38.8, p7 42.4/38.5 fF; effective spread max/min 1.024 (the shielded bus before: 49.6-51.5 fF effective, spread 1.038) |
-| phase C the top wiring adds (effective; whole divider - ILFD alone - prescaler alone, the three C netlists written from the same .ext files, P_k = p_k, N_k = p_(k+4)) | p0 7.1, p1 6.9, p2 6.9, p3 6.6, p4 6.9, p5 6.9, p6 7.4, p7 9.2 fF (max 9.2); the blocks alone: ILFD taps 17.5-19.6 fF, prescaler P_k + N_(k+4) 11.8-11.9 fF.  With two VSS shields per line (the first layout): 19.5, 19.6, 19.8, 20.1, 19.4, 18.9, 19.8, 20.3 fF (max 20.3) |
+| phase wiring C (C-only extraction of the whole divider flattened, every C on the net: ILFD tap tracks, bus, prescaler P/N tracks; total / effective with couplings weighted by 1 - cos of the phase step; 2026-12-20) | p0 46.5/42.2, p1 51.0/40.4, p2 51.3/40.8, p3 51.2/42.4, p4 51.2/42.2, p5 51.9/41.7, p6 52.3/42.4, p7 48.4/44.5 fF; effective spread max/min 1.101 (the array's own taps spread 11 %, o4n = p7 the most) |
+| phase C the top wiring adds (effective; whole divider - ILFD alone - prescaler alone, each cell flattened and extracted alone, P_k = p_k, N_k = p_(k+4); 2026-12-20) | p0 10.5, p1 8.7, p2 8.7, p3 9.8, p4 9.8, p5 8.8, p6 9.2, p7 10.5 fF (max 10.5); the blocks alone: ILFD taps 19.8-22.0 fF, prescaler P_k + N_(k+4) 11.9 fF.  Before issue 38 these came from the hierarchical extraction, which lost substrate C (p7 9.2, the others 6.6-7.4 fF; with two VSS shields per line, the first layout: 18.9-20.3 fF) |
 | RC extraction (magic_flow's step "rc": flattened with the top's labels only, extresist on every net, the supplies included, each C counted once; 2026-12-17) | 14929 R (VDD 4779, VSS 4996, p0-p7 24 each), 17823 C (C-only of the same extraction: 9037 C), 1553 devices, 668 nets; extraction 5.3-6.1 s, the per-net comparison 1.1-1.9 s.  `rcx_net_c` 0.60 % (2302.5 vs 2302.6 fF in all; worst net a_3659_n8833 0.371 vs 0.373 fF, a kit-cell node), `rcx_terminals` 0 (6211 of 6211 terminals behind wiring R).  The R+C netlist is checked, not simulated: no bench takes the whole divider |
 | flow time | 36-57 s Magic (assembly, GDS, drc(full), extraction), 9.5-13 s KLayout, 1.1-1.5 s LVS; 46-59 s in all (the hand-over's runs) with the ILFD and prescaler layouts reused; the unshielded bus: Magic 43-83 s (now with the three C netlists), KLayout 8.9-21 s, LVS 0.9-1.8 s (three runs, `taskset -c 0-3`, 3 ngspice jobs beside them); the RC extraction adds 6.5-14 s (CPU 6.5 s: 35.3 vs 29.1 s user for the whole flow with `-rc 1` / `-rc 0`, the others reused, load ~9) |
 
@@ -166,9 +166,9 @@ loses its upper band with it.**  The Lab 2 lock bench models the
 RC-extracted array and `phaseload` (the prescaler's converters with their
 extracted input wiring), i.e. the ILFD and the prescaler's inputs extracted
 alone; the bus between them is in neither.  `divider_flow.tcl` measures what
-the top adds (row "phase C the top wiring adds" above): 18.9-20.3 fF effective
-per phase with the first layout's two VSS shields per line, 6.6-9.2 fF
-without them (this layout).  Proxy: the Lab 2 lock bench (`ilfd_lock.spice`
+the top adds (row "phase C the top wiring adds" above): 8.7-10.5 fF effective
+per phase on this layout (the first layout's two VSS shields per line added
+18.9-20.3 fF, as the hierarchical extraction counted it).  Proxy: the Lab 2 lock bench (`ilfd_lock.spice`
 through `tools/ilfd_sizing_study.tcl NAME -tapc C -fins ...`) on the
 RC-extracted reference ILFD at tt/1.8 V/27 C, with C fF added as a grounded
 bench capacitor at each of the eight ILFD pins (the deck's CW element): a
@@ -181,7 +181,7 @@ whole divider.  One ngspice job per run, 3 at a time, `taskset -c 0-3`
 |---|---|---|---|---|---|---|---|
 | 0 (the reference, as Lab 2 signs it off) | lock (handout) | lock (handout) | lock (handout) | | | **lock** (300.0 MHz, phase error 1.02 %) | 504 s |
 | 3.0 | | | | | | no (254.2 MHz) | 493 s |
-| 9.2 (this layout's worst phase) | | lock (0.20 %) | lock (0.49 %) | lock (0.75 %) | no (243.1 MHz) | **no** (223.1 MHz) | 520 s; 493 s (2.2); 338 s (2.1) |
+| 9.2 (this layout's worst phase, as the hierarchical extraction gave it) | | lock (0.20 %) | lock (0.49 %) | lock (0.75 %) | no (243.1 MHz) | **no** (223.1 MHz) | 520 s; 493 s (2.2); 338 s (2.1) |
 | 10.0 (the former test budget) | lock (0.19 %) | lock (0.19 %) | lock (0.51 %) | lock (0.84 %) | no (232.7 MHz) | | 392 s (1.6, 2.0); 369 s (1.4, 2.1, 2.2) |
 | 20.3 (the shielded bus's worst phase) | | lock (0.26 %) | **no** (locks /10: 200.0 MHz) | | | **no** (189.8 MHz) | 509 s |
 
@@ -201,10 +201,15 @@ dropped: the lines on met4 (thicker metal, more coupling to the neighbour
 lines: 7.8-9.6 fF), a 1.2 um pitch (6.3-9.2 fF, the same worst phase).  The
 ILFD must be re-sized for the assembled load.  The table above was measured
 before issue 14 (each capacitance counted once); the lock range with this load,
-measured now, is on `spec/open.tcl` (no test holds the top to a C budget: the
-figure that counts is the ILFD's lock under the load).  Open: p7 (the line nearest
-the ILFD) adds 9.2 fF against 6.6-7.4 fF for the others, not explained yet
-(not the distance to the ILFD: the same 9.2 fF at 1.2 um pitch).
+measured now, is on `spec/open.tcl` (its tool row: + 10.5 fF per tap, the
+flat extraction's worst phase, locks at 1.8-2.6 GHz in 0.2 GHz steps, not at
+1.6; `tests/test_lab5_divider.tcl` holds that row's load to the figure this
+flow prints, within the open list's 2 %).  No test holds the top to a C
+budget: the figure that counts is the ILFD's lock under the load.  The p7
+outlier of the earlier figures (9.2 fF against 6.6-7.4 fF) was the
+hierarchical extraction's: it lost 4.5 fF of the ILFD's o4n (p7's tap) to
+VSS in "ILFD alone" (issue 38).  Extracted flat, the two end lines of the
+bus, p0 and p7, add the most (10.5 fF each).
 
 Datasheet: the whole divider's sign-off rows reach it from `divider_flow.tcl`'s
 `-save` (`make`) and from the hand-over's keyed run of the same flow (`make

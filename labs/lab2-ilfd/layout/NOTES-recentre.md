@@ -100,7 +100,8 @@ that reads within a few MHz of 1.4 at its bottom, where the sweep ends.
   that falls where the NMOS is fast.
 - **`ilfd_lock_range`: met by attempts 2 and 3 in this study, not by the reference.**  Under
   the assembled divider's load (its top wiring as 9.2 fF per tap more, a
-  grounded proxy: `-tapc`, the figure of the tool row in `spec/open.tcl`) the tt band moves
+  grounded proxy: `-tapc`; the figure of the hierarchical C-only extraction, which the flat
+  one now used raises, issue 38: the tool row in `spec/open.tcl` has it) the tt band moves
   down: attempt 2 1.404-2.469 GHz,
   attempt 3 1.404-2.316 GHz
   (`recentre/*-tapc.txt`; both bottoms are the sweep's end): attempt 2 keeps the row under that

@@ -42,11 +42,12 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
   inside), or from the shell `tclsh labs/lab2-ilfd/layout/flow.tcl rc` ->
   `build/lab2/ilfd_rc.spice` (C-only beside it: `ilfd_c.spice`).  The RC netlist calls
   `sky130_fd_pr__res_high_po_0p35` (from the model library).
-- Wiring C per node is printed by `flow.tcl signoff` (C-only extraction, leaf internals
-  excluded), both raw and as effective C (phase-to-phase coupling weighted by 1 - cos of the
+- Wiring C per node is printed by `flow.tcl signoff` (C-only extraction of the flattened
+  array, held net by net to the RC extraction's in row `rcx_net_c`; leaf internals not
+  listed), both raw and as effective C (phase-to-phase coupling weighted by 1 - cos of the
   phase step).  The phase tracks run the full row length (same wire on every phase) in lag
   order, so neighbours are 45 deg apart; the end tracks (o1p, o4n) have one neighbour and
-  less raw C.  Lab 1's bench estimate `cw` was 15 fF per node.
+  less raw C, and o4n, which also carries the ring's crossover, the most effective C.  Lab 1's bench estimate `cw` was 15 fF per node.
 
 ## What the grader (`labs/lab2-ilfd/grade.tcl`) expects in a submission folder
 
