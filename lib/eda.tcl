@@ -185,11 +185,13 @@ proc ivdl::eda::lvs_verdict {rep log own_cells {path ""}} {
 # into IVDL_OUTDIR), then run lib/magic_checks.tcl on it: GDS, drc(full),
 # LVS and RC extraction.  fault: optional fault-planter script (tests only).
 # opts (dict, all optional): hier 1 (hierarchical LVS netlist), rc 0 (no RC
-# extraction), drc 0 (no Magic DRC), env {NAME VALUE ...} (more environment for
-# the layout script).
+# extraction, no c_spice), drc 0 (no Magic DRC), env {NAME VALUE ...} (more
+# environment for the layout script).
 # Returns dict: ok reason drc (count or "") drc_why bbox {w h area_um2}
-#               gds lvs_spice rc_spice c_spice dir rc_seconds
+#               gds lvs_spice rc_spice dir rc_seconds
 #               rc_conly (the C-only netlist of the flat extraction rc_spice came from)
+#               c_spice (a C-only netlist of the flattened cell from a Magic run of its
+#                        own: the one per-net C figures are read from; "" when it failed)
 proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {opts {}}} {
     file delete -force $dir
     set laydir [file join $dir layout]
@@ -215,8 +217,7 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {op
     dict set res drc [magic_drc_count $text]
     foreach {- r n} [regexp -all -inline -line {^DRC_WHY \{(.*)\} (\d+)$} $text] { dict lappend res drc_why "$r: $n" }
     if {[regexp -line {^CHECK_BBOX (\S+) (\S+) (\S+)} $text -> w h a]} { dict set res bbox [list $w $h $a] }
-    dict set res c_spice ""
-    foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice c_spice ${cell}_c.spice] {
+    foreach {k f} [list gds $cell.gds lvs_spice ${cell}_lvs.spice] {
         if {[file exists [file join $chkdir $f]]} { dict set res $k [file join $chkdir $f] }
     }
     if {[regexp -line {^CHECK_ERROR (.*)$} $text -> err]} {
@@ -241,6 +242,12 @@ proc ivdl::eda::magic_flow {script sizes cell dir {fault ""} {fault_kind ""} {op
         } else {
             dict set res reason "RC extraction did not finish[expr {$code == 124 ? " (timed out)" : ""}] (see [file join $rcdir magic.log])"
         }
+        # the C-only netlist per-net C figures are read from: a third Magic process
+        set cdir [file join $dir conly]
+        lassign [magic $cdir [file join [ivdl::top] lib magic_checks.tcl] \
+                     [dict create IVDL_MAGDIR $chkdir IVDL_CELL $cell IVDL_OUTDIR $cdir IVDL_CHECK_STEP conly]] code text
+        set f [file join $cdir ${cell}_c.spice]
+        if {[regexp {CHECK_CONLY_DONE} $text] && [file exists $f]} { dict set res c_spice $f }
     }
     return $res
 }

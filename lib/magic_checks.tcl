@@ -8,16 +8,17 @@
 # Steps (all outputs in IVDL_OUTDIR, the .mag directory is only read):
 #   1. load the cell; if IVDL_FAULT is set, source it (it edits the loaded cell, saved)
 #   2. LVS extraction -> CELL_lvs.spice
-#   3. C-only extraction of the flattened cell -> CELL_c.spice (lib/magic_conly.tcl)
-#   4. write CELL.gds (for the KLayout deck)
-#   5. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
+#   3. write CELL.gds (for the KLayout deck)
+#   4. Magic full DRC: prints "DRC_COUNT n" and one "DRC_WHY <rule> <n>" per rule
 # With IVDL_CHECK_STEP=rc (a second run, IVDL_MAGDIR = the first run's IVDL_OUTDIR):
 #   RC extraction of the flattened cell (R+C, extresist, each C once) -> CELL_rc.spice,
 #   and the C-only netlist of the same extraction -> CELL_rc_conly.spice, "CHECK_RC_DONE"
+# With IVDL_CHECK_STEP=conly (a third run, on the same cells): the C-only netlist of
+#   the flattened cell per-net C figures are read from -> CELL_c.spice, "CHECK_CONLY_DONE"
 # Printed marker lines are what lib/eda.tcl and the graders parse.
 # Options (environment): IVDL_EXT_HIER=1 writes the LVS netlist hierarchically
 # (own subcells stay subcircuits, for LVS of an array against its hierarchical
-# schematic); IVDL_NO_RC=1 skips the RC extraction; IVDL_NO_DRC=1 skips Magic DRC
+# schematic); IVDL_NO_DRC=1 skips Magic DRC
 # (fault cases that test other rows).
 set ivdl_lib [file dirname [file normalize [info script]]]
 proc ivdl_opt {name} { expr {[info exists ::env($name)] && $::env($name) eq "1"} }
@@ -85,6 +86,18 @@ puts "CHECK_RC_DONE"
 quit -noprompt
 }
 
+# ---- step "conly" (a fresh Magic on the cells the checks step saved): the C-only
+# netlist per-net C figures are read from, of the cell flattened first
+# (lib/magic_conly.tcl says why).  Its own process: extraction with resistance on can
+# crash on a faulty layout (two ports shorted), which must cost neither the DRC rows
+# nor the RC extraction.
+if {[info exists ::env(IVDL_CHECK_STEP)] && $::env(IVDL_CHECK_STEP) eq "conly"} {
+    source [file join $ivdl_lib magic_conly.tcl]
+    ivdl_flat_conly $cell [file join $outdir ext_c] [file join $outdir ${cell}_c.spice]
+    puts "CHECK_CONLY_DONE"
+    quit -noprompt
+}
+
 if {[info exists ::env(IVDL_FAULT)] && $::env(IVDL_FAULT) ne ""} {
     source $::env(IVDL_FAULT)
     load $cell
@@ -110,14 +123,6 @@ ext2spice lvs
 ext2spice hierarchy [expr {[ivdl_opt IVDL_EXT_HIER] ? "on" : "off"}]
 ext2spice subcircuit top on
 ext2spice -p [file join $outdir ext_lvs] -o [file join $outdir ${cell}_lvs.spice]
-
-# ---- C-only extraction of the flattened cell (every coupling and ground C): the
-# netlist per-net C figures are read from (lib/magic_conly.tcl says why flat)
-if {![ivdl_opt IVDL_NO_RC]} {
-    source [file join $ivdl_lib magic_conly.tcl]
-    ivdl_flat_conly $cell [file join $outdir ext_c] [file join $outdir ${cell}_c.spice]
-    select top cell
-}
 
 # ---- GDS
 gds write [file join $outdir $cell.gds]

@@ -303,7 +303,9 @@ proc ivdl::rcx::worst_pct {d} {
     return [expr {[llength $w] ? 100.0 * [lindex $w 3] : 0.0}]
 }
 
-# "; N nets off, worst NET a vs b fF" or "; worst NET a vs b fF" of a compare dict.
+# "; N nets off, worst NET a vs b fF" or "; worst NET a vs b fF" of a compare dict;
+# "; every net equal" when no net differs by 1e-6 or more (which net is "worst" among
+# equal ones would depend on the last bit of a sum, and the note must not).
 proc ivdl::rcx::worst_note {d} {
     set bad [lsort -real -decreasing -index 3 [dict get $d bad]]
     if {[llength $bad]} {
@@ -311,7 +313,8 @@ proc ivdl::rcx::worst_note {d} {
         return [format "; %d nets off, worst %s %.3f vs %.3f fF" [llength $bad] $n $a $b]
     }
     if {[llength [dict get $d worst]]} {
-        lassign [dict get $d worst] n a b
+        lassign [dict get $d worst] n a b rel
+        if {$rel < 1e-6} { return "; every net equal" }
         return [format "; worst %s %.3f vs %.3f fF" $n $a $b]
     }
     return ""

@@ -105,8 +105,8 @@ test "lab2 layout known-bad: the hierarchical C-only extraction (the figures' ne
     set d [file join $::lab2_dir reference magic]
     lab2_ref_run
     set w [file join $::lab2_dir conly_hier]
-    lassign [ivdl::eda::magic $w [file join $::here cases rcx conly_hier.tcl] \
-                 [dict create IVDL_MAGDIR [file join $d check] IVDL_CELL ilfd IVDL_OUTDIR $w]] code text
+    lassign [ivdl::eda::magic $w [file join $::here cases rcx extract_unfixed.tcl] \
+                 [dict create IVDL_MAGDIR [file join $d check] IVDL_CELL ilfd IVDL_OUTDIR $w IVDL_UNFIXED conly]] code text
     set hier [file join $w ilfd_c_hier.spice]
     if {![file exists $hier]} { error "Magic wrote no hierarchical C-only netlist (exit $code)" }
     lassign [rcx_rows [file join $d rc ilfd_rc.spice] [file join $d rc ilfd_rc_conly.spice] "ILFD array" $hier] v out
@@ -146,17 +146,23 @@ test "lab2 layout: the hand count of o1p's wiring C is within 15 % of the C-only
     expr {$code == 0 && abs($ratio - 1.0) <= 0.15 && [regexp -line {^HAND_CAP PASS } $out]}
 }
 
-# o4n: the net the hierarchical extraction short-changed by 17 % (issue 38).  Its hand
-# count must side with the printed figure: within 5 % (the phases' hand counts come
-# out 0.96-0.98 of the flat extraction; the hierarchical figure was 1.16 off).
-test "lab2 layout: the hand count of o4n's wiring C is within 5 % of the printed wiring C figure" {
+# Every phase net's hand count against its printed wiring C figure, within 5 %: the hand
+# count leaves out cross-layer fringe and comes out 0.96-0.98 of the flat extraction on
+# the phases; the hierarchical figure of issue 38 had o4n 1.16 off.
+test "lab2 layout: the hand count of each phase net's wiring C is within 5 % of the printed figure" {
     set d [lab2_hand_ref]
-    set fig [dict get [lab2_printed_caps [lab2_ref_run] {^lab2 layout: wiring C per node[^:]*: (.*)$}] o4n]
-    lassign [grade $::lab2_hand -magdir [file join $d check] -conly [file join $d rc ilfd_rc_conly.spice] \
-                 -net o4n -work [file join $::lab2_dir handcap_o4n]] code out
-    if {![regexp -line {^HAND_CAP_TOTAL net o4n hand (\S+) fF} $out -> hand]} { error "no total:\n$out" }
-    puts "      o4n: hand count $hand fF, printed figure $fig fF"
-    expr {$code == 0 && abs($hand / $fig - 1.0) <= 0.05}
+    set figs [lab2_printed_caps [lab2_ref_run] {^lab2 layout: wiring C per node[^:]*: (.*)$}]
+    set got {}
+    foreach net {o1p o1n o2p o2n o3p o3n o4p o4n} {
+        lassign [grade $::lab2_hand -magdir [file join $d check] -conly [file join $d rc ilfd_rc_conly.spice] \
+                     -net $net -work [file join $::lab2_dir handcap_$net]] code out
+        if {$code != 0 || ![regexp -line "^HAND_CAP_TOTAL net $net hand (\\S+) fF" $out -> hand]} { error "$net: no total (exit $code):\n$out" }
+        set r [expr {$hand / [dict get $figs $net]}]
+        lappend got [format "%s %.2f/%.1f" $net $hand [dict get $figs $net]]
+        if {abs($r - 1.0) > 0.05} { error "$net: hand count $hand fF vs printed [dict get $figs $net] fF" }
+    }
+    puts "      hand count / printed fF: [join $got {, }]"
+    expr {[llength $got] == 8}
 }
 
 test "lab2 layout known-bad hand count: another net's geometry (VBN) against o1p's C-only figure FAILs" {

@@ -33,7 +33,7 @@ test "rcx: the leaf's R+C netlist counts each C once and puts every terminal beh
           [dict get $d resistors] > 0 && $on > 0 && $on == $behind}
 }
 
-test "rcx: the checks step's flat C-only extraction (a second, independent run) agrees with the RC extraction's on every net" {
+test "rcx: the flat C-only extraction of its own Magic run (step conly) agrees with the RC extraction's on every net" {
     set d [ivdl::rcx::compare [dict get $rcx_lay c_spice] [dict get $rcx_lay rc_conly]]
     lassign [rcx_rows [dict get $rcx_lay rc_spice] [dict get $rcx_lay rc_conly] leaf [dict get $rcx_lay c_spice]] v out
     puts "      [string trim [lindex [regexp -all -inline -line {^PASS +rcx_net_c.*$|^FAIL +rcx_net_c.*$} $out] 0]]"

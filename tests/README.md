@@ -14,6 +14,7 @@ whose name matches (development).
 | `test_gates.tcl` | every row of `spec/spec.tcl` judged just inside and just past its limit on each side of its kind, and impossible values (NaN, Inf, empty, a unit typo, a negative current) FAIL; generated from the table, prints the count |
 | `test_open.tcl` | the open list (`spec/open.tcl`): its rules, malformed lists refused, `make release` refused while it holds a row |
 | `test_datasheet.tcl` | the hand-over datasheet's check (`dsheet::check`, `dsheet::grade`): generated from fixture rows it passes; a deleted row, an edited figure, an edited inputs file or a replaced plot FAIL; against rows saved now, a figure 2.1 % off, doubled, edges swapped, moved to another corner or with another verdict, a condition added or dropped, a rows file added or missing, another form's rows and a changed Lab 5 sequence FAIL, 1.9 % off passes; the committed `labs/lab5-handover/reference/datasheet.md` is what its committed `datasheet.rows` render to, and its figures are the ones this run's reference tests saved under `build/results/` (`present_rows` in `run.tcl`); `tests/run_split.sh` runs it after both runners |
+| `test_rcx.tcl` | the extracted netlist's check (`lib/rcx.tcl`, rows `rcx_net_c`, `rcx_terminals`) on the Lab 1 leaf: the reference passes; one net's C doubled, every parasitic dropped, the extraction before issue 14, and the figures' C-only netlist 3.1 % off one net (2.9 % passes) fail.  `test_lab2_layout.tcl` adds the ILFD's: the printed per-node and phase C recomputed from the RC extraction's C-only netlist, the hierarchical C-only extraction of issue 38 failing, o4n's hand count |
 | `test_lab*.tcl` | each lab: the reference's rows PASS or are on `spec/open.tcl` (`open_check`), template FAIL, known-bad cases FAIL on their rows where the reference PASSes them (`proven_where_reference_passes`) |
 | `test_bad_input.tcl` | bad submissions for every grader; ends `bad inputs handled N/N` |
 | `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
