@@ -71,11 +71,13 @@ test "lab2 layout: the printed wiring and effective phase C are those of the RC 
     set raw [lab2_printed_caps $out {^lab2 layout: wiring C per node[^:]*: (.*)$}]
     set eff [lab2_printed_caps $out {^lab2 layout: effective phase C[^:]*: (.*)$}]
     set conly [file join $::lab2_dir reference magic rc ilfd_rc_conly.spice]
-    # C cards: name a b value[f] (a trailing comment allowed)
+    # C cards: name a b value f|p (a trailing comment allowed)
     set caps {}
     set fh [open $conly r]
     while {[gets $fh line] >= 0} {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> a b v]} { lappend caps [list $a $b $v] }
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp])} $line -> a b v u]} {
+            lappend caps [list $a $b [expr {$u eq "p" ? 1000.0 * $v : $v}]]
+        }
     }
     close $fh
     set lag {o1p o2p o3p o4p o1n o2n o3n o4n}
