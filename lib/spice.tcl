@@ -238,14 +238,12 @@ proc ivdl::spice::run1 {name text expect args} {
 # a C between two nets of one phase is inside the phase and skipped.  Used by the Lab 2
 # array flow and the whole divider's flow.
 proc ivdl::spice::phase_c {file netmap} {
-    array set mult {f 1.0 a 1e-3 p 1e3 n 1e6}
     set pi [expr {acos(-1)}]
     foreach k {0 1 2 3 4 5 6 7} { dict set tot $k 0.0; dict set eff $k 0.0 }
-    set fh [open $file r]; set t [read $fh]; close $fh
-    # ext2spice ends some cards with a comment ("$ **FLOATING"): the card still counts
-    regsub -all -line {\s\$.*$} $t "" t
-    foreach {- a b v u} [regexp -all -inline -line -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fapn]?)\s*$} $t] {
-        set ff [expr {$u eq "" ? $v * 1e15 : $v * $mult([string tolower $u])}]
+    # ivdl::rcx::parse reads every C card (a trailing "$ **FLOATING" comment too)
+    foreach c [dict get [ivdl::rcx::parse $file] caps] {
+        lassign $c a b ff
+        set a [ivdl::rcx::net_of $a]; set b [ivdl::rcx::net_of $b]
         set ia [expr {[dict exists $netmap $a] ? [dict get $netmap $a] : -1}]
         set ib [expr {[dict exists $netmap $b] ? [dict get $netmap $b] : -1}]
         if {$ia >= 0 && $ia == $ib} continue

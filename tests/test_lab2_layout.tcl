@@ -18,6 +18,19 @@ proc lab2_signoff {name args} {
     grade $::lab2_flow signoff -schematic $::lab2_sch -work [file join $::lab2_dir $name] {*}$args
 }
 
+# The reference's sign-off output (the first test's, or a run of its own), and the
+# per-net C a line of it prints, as a dict net -> fF.
+proc lab2_ref_run {} {
+    if {![info exists ::lab2_ref_out]} { lassign [lab2_signoff reference -klayout 0] code ::lab2_ref_out }
+    return $::lab2_ref_out
+}
+proc lab2_printed_caps {out pat} {
+    if {![regexp -line $pat $out -> caps]} { error "no line $pat in:\n$out" }
+    set d {}
+    foreach item [split $caps ,] { lassign $item n v; dict set d $n $v }
+    return $d
+}
+
 test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check, area, extracted netlist checked), RC netlist has the schematic's pins" {
     lassign [lab2_signoff reference] code out
     set ::lab2_ref_out $out
@@ -38,11 +51,8 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
     puts "      [lindex [regexp -inline -line {^lab2 layout: effective phase C.*$} $out] 0]"
     # layout symmetry: the eight phases' effective wiring C within 15 % of each other,
     # RF+ and RF- wiring C within 20 %
-    foreach {key pat} {eff {^lab2 layout: effective phase C[^:]*: (.*)$} raw {^lab2 layout: wiring C[^:]*: (.*)$}} {
-        if {![regexp -line $pat $out -> caps]} { error "no $key C line" }
-        set capsd($key) {}
-        foreach item [split $caps ,] { lassign $item n v; dict set capsd($key) $n $v }
-    }
+    set capsd(eff) [lab2_printed_caps $out {^lab2 layout: effective phase C[^:]*: (.*)$}]
+    set capsd(raw) [lab2_printed_caps $out {^lab2 layout: wiring C per node[^:]*: (.*)$}]
     set ph [dict values $capsd(eff)]
     set lo [tcl::mathfunc::min {*}$ph]; set hi [tcl::mathfunc::max {*}$ph]
     if {[llength $ph] != 8 || $lo <= 0 || $hi / $lo > 1.15} { error "effective phase C spread $lo..$hi fF" }
@@ -55,17 +65,6 @@ test "lab2 layout: reference array signs off (DRC both tools, LVS, layout check,
 # extraction that agrees net by net with the RC extraction's (row rcx_net_c holds it);
 # here they are recomputed from the RC extraction's C-only netlist, independently of
 # the flow's code (its own parse, its own 1 - cos weighting).
-proc lab2_ref_run {} {
-    if {![info exists ::lab2_ref_out]} { lassign [lab2_signoff reference -klayout 0] code ::lab2_ref_out }
-    return $::lab2_ref_out
-}
-proc lab2_printed_caps {out pat} {
-    if {![regexp -line $pat $out -> caps]} { error "no line $pat in:\n$out" }
-    set d {}
-    foreach item [split $caps ,] { lassign $item n v; dict set d $n $v }
-    return $d
-}
-
 test "lab2 layout: the printed wiring and effective phase C are those of the RC extraction's C-only netlist, every net within 0.05 fF" {
     set out [lab2_ref_run]
     set raw [lab2_printed_caps $out {^lab2 layout: wiring C per node[^:]*: (.*)$}]
