@@ -95,7 +95,7 @@ if {"layout_delaycell.tcl" in $missing} {
     }
     # the R+C netlist against the C-only netlist of the same flat extraction: each C
     # counted once, every device terminal behind its net's wiring R (issue 14); the
-    # checks step's own flat C-only extraction must agree with it net by net (issue 38)
+    # flat C-only extraction of magic_flow's step conly must agree with it net by net (issue 38)
     set rcx_cond "leaf, R+C vs C-only"
     set rc_spice [dict get $lay rc_spice]
     set rc_conly [dict get $lay rc_conly]

@@ -149,7 +149,7 @@ if {[dict get $m lvs_spice] eq ""} {
         [expr {[dict get $v verdict] eq "match" ? "$dev devices, pins and sizes" : [join [dict get $v reasons] "; "]}]
 }
 # the R+C netlist against the C-only netlist of the same flat extraction (rows
-# rcx_net_c, rcx_terminals; the checks step's own flat C-only extraction is held to
+# rcx_net_c, rcx_terminals; the flat C-only extraction of magic_flow's step conly is held to
 # it too); one that fails them is neither copied nor benched
 set rc_ok 0
 if {$want_rc} {

@@ -163,7 +163,7 @@ if {[dict get $m lvs_spice] ne "" && ![catch {flat_devices [dict get $m lvs_spic
 }
 
 # wiring C of the eight phase nets (named p0..p7 in the top): C-only netlists of
-# each cell flattened first (lib/magic_conly.tcl, as the checks step writes the
+# each cell flattened first (lib/magic_conly.tcl, as magic_flow's step conly writes the
 # whole divider's when the RC extraction runs), every C touching the net;
 # effective C weighs a coupling between two phases k*45 deg apart by
 # 1 - cos(k*45 deg), as the Lab 2 flow does.  The same cells alone give the ILFD
@@ -211,7 +211,7 @@ if {!$dorc} {
         puts [format "INFO  phase C the top wiring adds (whole - ILFD alone - prescaler alone, effective fF): %s; max %.1f" \
                   [join [lmap k $ks a $add {format {p%d %.1f} $k $a}] {, }] [tcl::mathfunc::max {*}$add]]
     } else {
-        puts "INFO  phase wiring C: no C netlist (see [file join $chk cnet magic.log])"
+        puts "INFO  phase wiring C: no C netlist (see [file join $cnet magic.log])"
     }
 }
 
