@@ -70,7 +70,4 @@ set ::ivdl_open_rows {
     {id chain_519_sequence cond "tt/1.8 V/27 C, RF 1.6 GHz (0.8 V DC, 0.5 V/side), N=519; ILFD RC-extracted, prescaler RC-extracted (supply mesh merged), counters RC-extracted; max step 25 ps" measured mismatch source tool
      reason "at the lock row's lower edge the RC-extracted ILFD does not lock /8 (it runs free near 2.44 GHz / 8): the chain counts N = 340-341"
      evidence "labs/lab4-divider/benches/chain.spice through chain519.tcl: tclsh labs/lab4-divider/chain519.tcl -fin 1.6"}
-    {id chain_519_sequence cond "in CI (make test)" measured "not run" source notrun
-     reason "the RF-driven RC-extracted chain is one transient of ~30 min on one thread: over CI's budget; CI checks the judge on generated waveforms"
-     evidence "labs/lab4-divider/chain519.tcl: tclsh labs/lab4-divider/grade.tcl labs/lab4-divider/reference (make)"}
 }

@@ -15,8 +15,9 @@
 #   lab4chain::read_data FILE -> dict of edge lists (ns) and s samples
 #       (and ph_rise: rising crossings of the phase-0 differential)
 #   lab4chain::ilfd_lock DATA FIN TFROM -> the ILFD's lock and pull-in
-#   lab4chain::judge519 DATA FIN TRST KINDS -> {verdict sequences note} of
-#       the chain_519_sequence row (used by grade.tcl and chain519.tcl)
+#   lab4chain::judge519 DATA FIN TRST KINDS ?NPER? -> {verdict sequences note}
+#       of the chain_519_sequence row over the last NPER (2) output periods
+#       (used by chain519.tcl)
 #   lab4chain::periods DATA FIN -> list of output periods, each a dict
 #       {t N S seq ok why} (N in input cycles, seq the prescaler moduli)
 #   lab4chain::mc_slack DATA -> smallest time (ns) from an MC edge to the
@@ -155,7 +156,7 @@ proc lab4chain::schedule {sched fin vdd trst} {
 
 proc lab4chain::deck {opts} {
     variable here
-    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts {} vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
+    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts klu vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
                            vrfcm 0.8 arf 0.5 cw 15e-15 vbp 0 vbn 0] $opts]
     dict with o {}
     lassign [schedule $schedule $fin $vdd $trst] p0 p1 p2 tstop
@@ -275,18 +276,19 @@ proc lab4chain::ilfd_lock {d fin tfrom} {
     return $r
 }
 
-# The N = 519 judgement: the last two output periods with S = 7 must each
-# be 7 x 33 then 9 x 32 (period_ok), the ILFD locked before the reset
-# release (ilfd_lock, when the phase waveform is there).  kinds: dict
-# DUT -> extraction (RC-extracted needed for a match).  Returns
-# {verdict shown note}: verdict match | mismatch | not-extracted | not-locked.
-proc lab4chain::judge519 {d fin trst_ns kinds} {
+# The N = 519 judgement: the last NPER output periods with S = 7 (two in the
+# full form, one in the short form) must each be 7 x 33 then 9 x 32
+# (period_ok), the ILFD locked before the reset release (ilfd_lock, when the
+# phase waveform is there).  kinds: dict DUT -> extraction (RC-extracted
+# needed for a match).  Returns {verdict shown note}: verdict match |
+# mismatch | not-extracted | not-locked.
+proc lab4chain::judge519 {d fin trst_ns kinds {nper 2}} {
     set per [periods $d $fin]
     set s7 [lmap p $per { if {[dict get $p S] ne 7} continue; set p }]
-    set last [lrange $s7 end-1 end]
+    set last [lrange $s7 end-[expr {$nper - 1}] end]
     set shown [join [lmap p $last { format "N=%s: %s" [dict get $p N] [seq_text [dict get $p seq]] }] " | "]
     if {$shown eq ""} { set shown "no output period with S=7" }
-    set ok [expr {[llength $last] == 2}]
+    set ok [expr {[llength $last] == $nper}]
     set bad {}
     foreach p $last {
         if {![period_ok $p]} { set ok 0; lappend bad "seq {[dict get $p seq]} [join [dict get $p why] {; }]" }
@@ -303,7 +305,7 @@ proc lab4chain::judge519 {d fin trst_ns kinds} {
     }
     set note $lknote
     if {[llength $bad]} { append note "; [llength $last] periods: [join $bad { | }]" }
-    if {[llength $last] < 2} { append note "; [llength $last] of 2 periods with S=7" }
+    if {[llength $last] < $nper} { append note "; [llength $last] of $nper periods with S=7" }
     if {[llength $notex]} { append note "; not extracted: [join $notex {, }]" }
     set v ""
     if {!$ok} { set v mismatch }
@@ -318,7 +320,7 @@ proc lab4chain::judge519 {d fin trst_ns kinds} {
         set feff [expr {$fin / (1 + [dict get $lk per_err_pct] / 100.0)}]
         set pe [lmap p [periods $d $feff] { if {[dict get $p S] ne 7} continue; set p }]
         append note [format "; counted in ILFD phase steps (%.4f GHz = 8/its period): %s" $feff \
-            [join [lmap p [lrange $pe end-1 end] { format "N=%s: %s" [dict get $p N] [seq_text [dict get $p seq]] }] " | "]]
+            [join [lmap p [lrange $pe end-[expr {$nper - 1}] end] { format "N=%s: %s" [dict get $p N] [seq_text [dict get $p seq]] }] " | "]]
     }
     if {$v eq ""} { set v [expr {[llength $notex] ? "not-extracted" : "match"}] }
     return [list $v $shown $note]

@@ -6,14 +6,28 @@
 # layout), driven by the RF input (differential sine at RFP/RFN, 0.8 V DC,
 # 0.5 V peak per side, as labs/lab2-ilfd/benches/ilfd_lock.spice) at -fin GHz.
 # The prescaler and counters are held in reset for -trst while the ILFD pulls
-# in; the judge (lab4chain::judge519) reads the last two output periods with
-# S = 7 from the waveforms and prints their prescaler moduli; it also checks
-# from the phase-0 waveform that the ILFD locked before the reset release.
+# in; the judge (lab4chain::judge519) reads the output periods with S = 7
+# from the waveforms (two in the full form, one in the short form) and prints
+# their prescaler moduli; it also checks from the phase-0 waveform that the
+# ILFD locked before the reset release.
 #
 #   tclsh labs/lab4-divider/chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE?
 #         ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S?
-#         ?-trst S? ?-tstop S? ?-arf V? ?-work DIR? ?-save ROWS? ?-judge DATFILE?
+#         ?-trst S? ?-periods 1|2? ?-tstop S? ?-arf V? ?-solver klu|sparse? ?-work DIR?
+#         ?-save ROWS? ?-judge DATFILE?
 #
+# Forms (IVDL_FORM, as every grader): the same deck, DUTs, RF drive and judge.
+# The short form (`make test`, every landing) judges one output period, the
+# first after the reset (its seven 33s step the prescaler's phase pointer from
+# its reset phase 6 through the wrap 7 -> 0), at a coarser max step and after a
+# shorter reset; the full form (`make`) judges two consecutive periods at the
+# max step the study chose (Lab 4 README: the runs held against each other edge
+# by edge):
+#   short  -periods 1  -tstep 50e-12  -trst 20e-9   (ILFD pull-in ~1.7 ns)
+#   full   -periods 2  -tstep 25e-12  -trst 100e-9
+# Options given override the form's.
+# -solver: KLU (default; 3x faster than Sparse on this deck, where Sparse spends
+#     most of its time factoring; same iterations) or Sparse.
 # -ilfd build (default): runs `tclsh labs/lab2-ilfd/layout/flow.tcl rc` every
 #     time (seconds), so a changed ILFD (leaf, bias, array) is what runs.
 # -prescaler build / -counters build (default): the Lab 3 layout flow / the
@@ -24,18 +38,23 @@
 # -arf: RF amplitude per side (0: the ILFD runs free, loaded by the prescaler).
 # -judge FILE: only judge an existing chain.dat (no simulation).
 # ngspice runs in the foreground with its progress ("Reference value : t")
-# streaming into WORK/ngspice.log; wall time is printed.  Exit 1 on a FAIL.
+# streaming into WORK/sim/ngspice.log; wall time is printed.  Exit 1 on a FAIL.
 set here [file dirname [file normalize [info script]]]
 set top [file normalize [file join $here .. ..]]
 lappend auto_path [file join $top lib]
 package require ivdl
 source [file join $here chain.tcl]
 
+# the forms' max step and reset release (s)
+set forms [dict create short {periods 1 tstep 50e-12 trst 20e-9} full {periods 2 tstep 25e-12 trst 100e-9}]
+set form [ivdl::form]
 set opt [dict create -ilfd build -prescaler build -counters build -corner tt -fin 2.0 \
-             -tstep 25e-12 -trst 100e-9 -arf 0.5 -tstop "" -work "" -save "" -judge ""]
+             -tstep [dict get $forms $form tstep] -trst [dict get $forms $form trst] \
+             -periods [dict get $forms $form periods] -arf 0.5 \
+             -solver klu -tstop "" -work "" -save "" -judge ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
-        puts stderr "usage: chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE? ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-trst S? ?-tstop S? ?-arf V? ?-work DIR? ?-save ROWS? ?-judge DATFILE?"
+        puts stderr "usage: chain519.tcl ?-ilfd build|FILE? ?-prescaler build|FILE? ?-counters build|FILE? ?-corner tt|ss|ff? ?-fin GHz? ?-tstep S? ?-trst S? ?-periods 1|2? ?-tstop S? ?-arf V? ?-solver klu|sparse? ?-work DIR? ?-save ROWS? ?-judge DATFILE?"
         exit 2
     }
     dict set opt $k $v
@@ -45,13 +64,18 @@ set cset [dict create tt {tt 1.8 27} ss {ss 1.62 125} ff {ff 1.98 -40}]
 if {![dict exists $cset ${-corner}]} { puts stderr "-corner: tt, ss or ff"; exit 2 }
 lassign [dict get $cset ${-corner}] proc vdd temp
 if {![string is double -strict ${-arf}] || ${-arf} < 0} { puts stderr "-arf: V per side, >= 0"; exit 2 }
+if {${-solver} ni {klu sparse}} { puts stderr "-solver: klu or sparse"; exit 2 }
+set solvername [dict get {klu KLU sparse Sparse} ${-solver}]
+if {${-periods} ni {1 2}} { puts stderr "-periods: 1 or 2 (output periods judged)"; exit 2 }
+set nper ${-periods}
 foreach k {-fin -tstep -trst} {
     if {![string is double -strict [dict get $opt $k]] || [dict get $opt $k] <= 0} { puts stderr "$k: a positive number"; exit 2 }
 }
 set fin ${-fin}
 set work [expr {${-work} eq "" ? [ivdl::build lab4 chain519 ${-corner}] : [file normalize ${-work}]}]
 file mkdir $work
-set cond [format "%s/%g V/%g C, RF %g GHz (0.8 V DC, 0.5 V/side), N=519" $proc $vdd $temp $fin]
+set cond [format "%s/%g V/%g C, RF %g GHz (0.8 V DC, 0.5 V/side), N=519, %s output period%s" $proc $vdd $temp $fin \
+              [lindex {"" one two} $nper] [expr {$nper > 1 ? "s" : ""}]]
 
 proc finish {} {
     global opt
@@ -79,7 +103,7 @@ if {${-judge} ne ""} {
     set d [lab4chain::read_data [file normalize ${-judge}] $vdd]
     # only the sequence and the lock are judged here: the DUTs are unknown
     set kinds {}
-    lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds] v shown note
+    lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds $nper] v shown note
     puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
     ivdl::rows::row chain_519_sequence $v "$cond; judged from [file tail ${-judge}] only" "sequences $shown; $note"
     finish
@@ -163,7 +187,8 @@ puts "INFO  DUTs: ILFD [dict get $kinds ILFD] ([dict get $duts ilfd]); prescaler
 
 # ---- the deck
 set dopts [dict create corner $proc vdd $vdd temp $temp fin $fin prescaler $prescaler counters $counters \
-               ilfd $ilfd schedule {{7 2}} tstep ${-tstep} trst ${-trst} arf ${-arf}]
+               ilfd $ilfd schedule [list [list 7 $nper]] tstep ${-tstep} trst ${-trst} arf ${-arf} \
+               tranopts [expr {${-solver} eq "klu" ? "klu" : ""}]]
 if {[catch {lab4chain::deck $dopts} res]} { ivdl::rows::unmeasured chain_519_sequence "chain deck: $res" $cond; finish }
 lassign $res text tstop
 # -tstop shorter than the schedule's: a study run (no verdict); longer: the
@@ -178,8 +203,8 @@ set sim [file join $work sim]
 file delete -force $sim
 ivdl::spice::prepare $sim $text
 set log [file join $sim ngspice.log]
-puts [format "INFO  ngspice: tstop %.1f ns, max step %g ps, 1 thread, reset release %.0f ns; progress: tail -c 200 %s" \
-          [expr {$tstop * 1e9}] [expr {${-tstep} * 1e12}] [expr {${-trst} * 1e9}] $log]
+puts [format "INFO  ngspice (%s form): tstop %.1f ns, max step %g ps, %s, 1 thread, reset release %g ns; progress: tail -c 200 %s" \
+          $form [expr {$tstop * 1e9}] [expr {${-tstep} * 1e12}] $solvername [expr {${-trst} * 1e9}] $log]
 set t0 [clock milliseconds]
 set cwd [pwd]; cd $sim
 # IVDL_JOB_TIMEOUT caps the run (as ivdl::spice::run_jobs); default 4 h
@@ -198,7 +223,7 @@ set npts [expr {[dict exists $res npts] ? [dict get $res npts] : "?"}]
 puts [format "RESULT wall %.1f s  points %s  max step %g ps  1 thread  tstop %.1f ns" $wall $npts \
           [expr {${-tstep} * 1e12}] [expr {$tstop * 1e9}]]
 set fh [open [file join $work wall.txt] w]
-puts $fh [list wall $wall npts $npts tstep ${-tstep} threads 1 tstop $tstop trst ${-trst} \
+puts $fh [list wall $wall npts $npts tstep ${-tstep} threads 1 tstop $tstop trst ${-trst} solver ${-solver} form $form \
               cpu_count [ivdl::njobs] date [clock format [clock seconds] -gmt 1]]
 close $fh
 # a short study run stops before the deck's current measurements (their
@@ -229,14 +254,15 @@ if {$study} {
     puts "INFO  prescaler rising edges (ns): [lmap x [dict get $d fck_rise] { format %.3f $x }]"
     exit 0
 }
-lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds] v shown note
+lassign [lab4chain::judge519 $d $fin [expr {${-trst} * 1e9}] $kinds $nper] v shown note
 puts "INFO  chain N=519 sequences (prescaler cycles per output period): $shown"
 set s7 [lmap p [lab4chain::periods $d $fin] { if {[dict get $p S] ne 7} continue; set p }]
-foreach p [lrange $s7 end-1 end] {
+foreach p [lrange $s7 end-[expr {$nper - 1}] end] {
     puts "INFO  output period at [format %.2f [dict get $p t]] ns: N=[dict get $p N], moduli [dict get $p seq]"
 }
 # the conditions say what was simulated (the open list and the known-bad cases match
 # on them); the figures go into the note, which the saved row keeps for grade.tcl
-ivdl::rows::row chain_519_sequence $v "$cond; $dutnote; max step [format %g [expr {${-tstep}*1e12}]] ps" \
+ivdl::rows::row chain_519_sequence $v [format "%s; %s; max step %g ps, reset release %g ns, %s" $cond $dutnote \
+    [expr {${-tstep}*1e12}] [expr {${-trst}*1e9}] $solvername] \
     "sequences $shown; $note; 1 thread, wall [format %.0f $wall] s"
 finish

@@ -47,7 +47,7 @@ set a [ivdl::grade::args lab4 $argv [list \
     [list prescaler.arg [file join $here .. lab3-prescaler reference prescaler.spice] "prescaler netlist (.subckt prescaler)"] \
     [list ilfd.arg build "ILFD for the N=519 chain: 'build' (the Lab 2 array, RC-extracted by its flow), a netlist with .subckt ilfd or delaycell, or 'ideal'"] \
     [list prescaler519.arg build "prescaler for the N=519 chain: 'build' (Lab 3 layout flow, RC-extracted) or a netlist"] \
-    [list tstep519.arg 25e-12 "max step of the N=519 chain transient, s (chain519.tcl; see the Lab 4 README)"] \
+    [list tstep519.arg "" "max step of the N=519 chain transient, s (default: chain519.tcl's for the form, 50 ps short, 25 ps full; see the Lab 4 README)"] \
     [list steps.arg "rtl gate pnr rcx chain" "grade only these steps (rows of the others are not printed)"] \
     [list tstep.arg 100e-12 "max step of the chain transients, s (see chain_timing.tcl)"] \
     [list corners.arg "" "corners of the ratio transients: a set name (typical three five) or p/vdd/temp points, e.g. {ss/1.62/125 ff/1.98/-40} (default typical, full form three)"] \
@@ -74,6 +74,10 @@ set flow_rows [concat [expr {"rtl" in $steps ? "counters_ratio_rtl" : ""}] \
 if {"chain" ni $steps} { set chain_rows {} }
 if {[dict get $a chain519] ni {0 1}} { puts stderr "-chain519: 0 or 1"; exit 2 }
 if {![dict get $a chain519]} { set chain_rows [lsearch -all -inline -not $chain_rows chain_519_sequence] }
+set tstep519 [dict get $a tstep519]
+if {$tstep519 ne "" && (![string is double -strict $tstep519] || $tstep519 <= 0 || $tstep519 > 1e-9)} {
+    puts stderr "-tstep519: a max step in s, up to 1e-9"; exit 2
+}
 # S values of the ratio transients (a bad value: one line, exit 2)
 set chain_svals [ivdl::grade::subset_option lab4 -svals [dict get $a svals] {0 1 2 3 4 5 6 7}]
 if {![llength $chain_svals]} { set chain_svals {0 1 2 3 4 5 6 7} }
@@ -235,8 +239,8 @@ if {[dict get $a chain519]} {
     set save519 [file join $cdir chain519.rows]
     file delete $save519
     set cmd [list [info nameofexecutable] [file join $here chain519.tcl] -counters $rcnet -ilfd $dut(ilfd) \
-                 -prescaler $dut(prescaler519) -tstep [dict get $a tstep519] \
-                 -work [file join $cdir chain519] -save $save519]
+                 -prescaler $dut(prescaler519) -work [file join $cdir chain519] -save $save519]
+    if {[dict get $a tstep519] ne ""} { lappend cmd -tstep [dict get $a tstep519] }
     puts stderr "lab4: N=519 chain (chain519.tcl) in the background: [file join $cdir chain519 sim ngspice.log]"
     set t519 [clock milliseconds]
     set p519 [open "|$cmd 2>@1" r]

@@ -21,10 +21,12 @@
 .include @PRESCALER@
 .include @COUNTERS@
 .option temp=@TEMP@
-* solver options (TRANOPTS, default none: ngspice's Sparse 1.3).  Not KLU: with the
-* RC-extracted counters clocked by the prescaler, KLU took 44 Newton iterations per
-* timepoint (30 ns of the S = 0,7 run: 340 s), Sparse 7.4 (30 s); with an ideal clock
-* in place of the prescaler KLU needed 6.6.
+* solver options (TRANOPTS, chain.tcl's default klu).  KLU, not ngspice's Sparse 1.3:
+* on the CI form (ideal phases, Lab 3 prescaler, RC-extracted counters, S = 7, 317 ns)
+* both took 3191 points and the same iterations, with every fck and out edge and both
+* currents identical; Sparse spent 332 s, KLU 203 s (2026-12-20).  On the RC-extracted
+* N = 519 chain Sparse spends most of its time factoring: 40 ns at 50 ps took 247 s
+* (97 s of it factoring) against KLU's 86 s (13 s), the same 914 points.
 .option @TRANOPTS@
 VSUP vdd 0 @VDD@
 VPRE vdd vddp 0
@@ -41,6 +43,10 @@ XPRE vddp 0 @PHNETS@ mc rst fck prescaler
 * the phase detector's input as the divider output's load
 COUT out 0 10f
 .control
+* only the vectors the judge and the measurements read: ngspice keeps every saved
+* vector of every timepoint in memory (the RC-extracted N = 519 chain: 2.2 GB with
+* all nodes, 13500 points; the CI machine runs two simulations side by side)
+save fck out mc s0 s1 s2 p0 p4 vpre#branch vcnt#branch
 tran @TSTEP@ @TSTOP@
 set wr_singlescale
 set wr_vecnames

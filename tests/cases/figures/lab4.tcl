@@ -420,6 +420,62 @@ fig::indep "lab4 chain ratio: chain_ratio (N at S=7) and its sequence from chain
     expr 1
 }
 
+# chain_519_sequence (issue 39): the RF-driven chain of test_lab4's CI form (chain519.tcl
+# in its short form: the three blocks RC-extracted, S = 7), read from its own waveforms
+# with this file's edge code.  One input cycle is 1/fin of the RF the row names; the
+# ILFD's phase 0 (ph = p0 - p4) must run at 8 input cycles after the reset release; each
+# judged output period (out rising to rising; as many as the row names, the last ones)
+# must be 519 input cycles within 0.25 and its prescaler periods (fck rising to rising,
+# from the fck edge at or before out's rise) 7 x 33 then 9 x 32.  The row (a verdict)
+# must say match exactly when they all do, and its note must show the same sequences.
+fig::indep "lab4 chain519: chain_519_sequence (match) and its two sequences from the extracted chain's chain.dat, own edge code; the ILFD's phase 0 at 8 input cycles" {
+    set f [file join [ivdl::build cases lab4] work reference chain chain519 sim chain.dat]
+    if {![file isfile $f]} { error "no $f: test_lab4's chain form has not run chain519.tcl in this build" }
+    set row [fig::row lab4_chain chain_519_sequence "*N=519*"]
+    if {![regexp {RF ([0-9.]+) GHz} [dict get $row cond] -> fin] || ![regexp {reset release ([0-9.]+) ns} [dict get $row cond] -> trel]
+        || ![regexp {N=519, (one|two) output period} [dict get $row cond] -> nword]} {
+        error "no RF frequency, reset release or period count in '[dict get $row cond]'"
+    }
+    set nper [dict get {one 1 two 2} $nword]
+    set tin [expr {1.0 / $fin}]
+    set w [lab4fig::read_single $f]
+    set t [dict get $w time]
+    set ph [lmap x [lab4fig::edges $t [dict get $w ph] 0.0 rise] { expr {$x > $trel ? $x : [continue]} }]
+    if {[llength $ph] < 10} { error "[llength $ph] phase-0 rises after the reset release" }
+    set ph8 [expr {([lindex $ph end] - [lindex $ph 0]) / ([llength $ph] - 1) / $tin}]
+    set or [lab4fig::edges $t [dict get $w v(out)] 0.9 rise]
+    set fr [lab4fig::edges $t [dict get $w v(fck)] 0.9 rise]
+    set periods {}
+    foreach a [lrange $or 0 end-1] b [lrange $or 1 end] {
+        set k0 [lindex [lmap x $fr { expr {$x <= $a ? $x : [continue]} }] end]
+        set ks [lmap x $fr { expr {$x >= $k0 && $x <= $b ? $x : [continue]} }]
+        set mods [lmap x [lrange $ks 0 end-1] y [lrange $ks 1 end] { expr {($y - $x) / $tin} }]
+        lappend periods [list [expr {($b - $a) / $tin}] $mods]
+    }
+    puts [format "      phase 0: %.4f input cycles; output periods: %s" $ph8 \
+              [join [lmap p $periods { format "%.3f (%s)" [lindex $p 0] [lmap m [lindex $p 1] { format %.2f $m }] }] ", "]]
+    if {[llength $periods] < $nper} { error "[llength $periods] output periods in the run, the row judges $nper" }
+    set want [concat [lrepeat 7 33] [lrepeat 9 32]]
+    set ok [expr {abs($ph8 - 8) < 0.008}]
+    set shown {}
+    foreach p [lrange $periods end-[expr {$nper - 1}] end] {
+        lassign $p n mods
+        set whole [lmap m $mods { expr {abs($m - round($m)) < 0.25 ? round($m) : $m} }]
+        if {abs($n - 519) > 0.25 || $whole ne $want} { set ok 0 }
+        # the judge's text: runs of equal moduli in order
+        set runs {}; set prev ""; set c 0
+        foreach m $whole { if {$m eq $prev} { incr c } else { if {$prev ne ""} { lappend runs ${c}x$prev }; set prev $m; set c 1 } }
+        lappend runs ${c}x$prev
+        lappend shown "N=[expr {round($n)}]: [join $runs { }]"
+    }
+    set mine [expr {$ok ? "match" : "mismatch"}]
+    if {[dict get $row measured] ne $mine} { error "chain_519_sequence [dict get $row measured], own reading $mine" }
+    if {![string match "sequences [join $shown { | }];*" [dict get $row note]]} {
+        error "the row's note '[dict get $row note]', own reading '[join $shown { | }]'"
+    }
+    expr 1
+}
+
 # The counters' verdict at S = 7 from waveforms W (clock vector CLK): match when at least
 # MIN output periods are seen and each is 16 clock periods with MC high in the first 7 only.
 # Returns {verdict periods}.

@@ -1,8 +1,9 @@
 # Lab 4 N=519 chain: recorded-form waveform cases for the judge
 # (lab4chain::judge519 through `chain519.tcl -judge FILE`), generated at
-# test time by this code, never committed as data.  The full chain transient
-# (RC-extracted ILFD + prescaler + counters) is far over CI's budget; these
-# cases prove in seconds that the judging code FAILs a wrong chain.
+# test time by this code, never committed as data.  The chain transient itself
+# (RC-extracted ILFD + prescaler + counters) runs once per landing in its short
+# form and shows the right chain; these cases prove in seconds that the judging
+# code FAILs a wrong one.
 #
 #   lab4_chain519_cases            list of {name seqs ilfd want why}
 #       seqs  the prescaler moduli of each output period (the last two are
@@ -10,6 +11,8 @@
 #       ilfd  locked | drift (phase-0 period 0.5 % off 8/fin) | late
 #             (pulls in 60 ns after the reset release) | div9 (locked /9)
 #       want  PASS | FAIL (the chain_519_sequence row)
+#       last  1 when the case's verdict shows in its last period alone (the
+#             short form's one-period judge gives the same verdict), else 0
 #   lab4_chain519_write NAME FILE  writes chain.dat (the columns chain.spice
 #       writes: time fck out mc s0 s1 s2 ph) for the case
 #
@@ -20,19 +23,19 @@
 proc lab4_chain519_cases {} {
     set good [concat [lrepeat 7 33] [lrepeat 9 32]]
     return [list \
-        [list name good seqs [list $good $good $good] ilfd locked want PASS \
+        [list name good seqs [list $good $good $good] ilfd locked want PASS last 1 \
              why "7 x 33 then 9 x 32 in each period, ILFD locked (the judge's PASS case)"] \
-        [list name six_swallow seqs [list $good [concat [lrepeat 6 33] [lrepeat 10 32]] $good] ilfd locked want FAIL \
+        [list name six_swallow seqs [list $good [concat [lrepeat 6 33] [lrepeat 10 32]] $good] ilfd locked want FAIL last 0 \
              why "one period 6 x 33 + 10 x 32 = 518"] \
-        [list name late_block seqs [list $good $good [concat 32 [lrepeat 7 33] [lrepeat 8 32]]] ilfd locked want FAIL \
+        [list name late_block seqs [list $good $good [concat 32 [lrepeat 7 33] [lrepeat 8 32]]] ilfd locked want FAIL last 1 \
              why "N = 519 but the 33-block one period late: the sequence, not only the ratio, is judged"] \
-        [list name all32 seqs [list [lrepeat 16 32] [lrepeat 16 32] [lrepeat 16 32]] ilfd locked want FAIL \
+        [list name all32 seqs [list [lrepeat 16 32] [lrepeat 16 32] [lrepeat 16 32]] ilfd locked want FAIL last 1 \
              why "MC never reaches the prescaler: 16 x 32 = 512"] \
-        [list name ilfd_drift seqs [list $good $good $good] ilfd drift want FAIL \
+        [list name ilfd_drift seqs [list $good $good $good] ilfd drift want FAIL last 1 \
              why "right sequence, ILFD not locked (phase-0 period 0.5 % off)"] \
-        [list name ilfd_div9 seqs [lrepeat 3 [concat [lrepeat 7 37.125] [lrepeat 9 36]]] ilfd div9 want FAIL \
+        [list name ilfd_div9 seqs [lrepeat 3 [concat [lrepeat 7 37.125] [lrepeat 9 36]]] ilfd div9 want FAIL last 1 \
              why "the ILFD locked /9 (as the RC-extracted array with the extracted prescaler at 2.0 GHz, 2026-12-16): every prescaler cycle 9/8 long"] \
-        [list name ilfd_late seqs [list $good $good $good] ilfd late want FAIL \
+        [list name ilfd_late seqs [list $good $good $good] ilfd late want FAIL last 1 \
              why "right sequence, ILFD pull-in after the reset release"] \
     ]
 }

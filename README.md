@@ -157,13 +157,19 @@ than `make` (which grades every reference in its full form):
 - Lab 4: CI grades the RTL, gate-level and P&R steps, one transient of the
   RC-extracted counters (tt, S = 7) and the chain step in its CI form: S = 7
   (N = 519) in one tt transient of the RC-extracted counters behind the Lab 3
-  prescaler and the ideal 8-phase source, one output period (with S = 0 as well,
-  573 ns took 603 s on one core with Sparse; KLU took 44 Newton iterations per point).
+  prescaler and the ideal 8-phase source, one output period (KLU: 203 s against
+  Sparse's 332 s, every edge the same).  Beside it runs the RF-driven N = 519
+  chain (`chain519.tcl`: the Lab 2 ILFD, the Lab 3 prescaler and these counters,
+  all three RC-extracted) in its short form: one output period, the first after
+  the reset (its seven 33s step the prescaler's phase pointer through the wrap
+  7 -> 0), 50 ps max step, reset released at 20 ns, one transient of 336 ns.
   `make` runs the full chain (S = 0..7 at tt/ss/ff, two periods per S) and the
-  RC-extracted N = 519 chain (`chain519.tcl`); CI checks only the latter's judge on
-  generated waveforms (7 cases: the right sequence PASSes, wrong ratio/sequence/
-  unlocked or /9 ILFD FAIL).  The transistor-level prescaler + counters count at
-  N = 512 and 519 is in CI through test_lab5 (Verilog vs ngspice sequence).
+  N = 519 chain in its full form (two consecutive output periods, 25 ps, 100 ns
+  reset); the Lab 4 README holds the two forms against each other edge by edge.
+  The judge is also held on generated waveforms (7 cases over two periods, 6
+  over one: the right sequence PASSes, wrong ratio/sequence/unlocked or /9 ILFD
+  FAIL).  The transistor-level prescaler + counters count at N = 512 and 519 is
+  in CI through test_lab5 (Verilog vs ngspice sequence).
 
 Stage times on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a
 clean clone of 690e756, 2026-12-17, `nproc` 2 under the mask, one ngspice job per runner):
