@@ -1,7 +1,7 @@
 # Lab 4: the counters flow (transistor-level counters alone at three
 # corners), the grader on the reference (RTL, gate, P&R, RC-extracted
-# counters; the chain step in its CI form at the end; the RC-extracted N=519
-# chain runs in `make` and is on spec/open.tcl as not run in CI),
+# counters; the chain step in its CI form at the end, with the RF-driven
+# RC-extracted N=519 chain beside it in its short form),
 # the N=519 judge on generated waveforms (it must FAIL a wrong chain),
 # the template (FAIL, readable) and the known-bad counters (made from the
 # reference at test time, graded by the grader: they fail their rows).

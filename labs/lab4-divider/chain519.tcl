@@ -45,7 +45,7 @@ lappend auto_path [file join $top lib]
 package require ivdl
 source [file join $here chain.tcl]
 
-# the forms' max step and reset release (s)
+# each form's output periods judged, max step (s) and reset release (s)
 set forms [dict create short {periods 1 tstep 50e-12 trst 20e-9} full {periods 2 tstep 25e-12 trst 100e-9}]
 set form [ivdl::form]
 set opt [dict create -ilfd build -prescaler build -counters build -corner tt -fin 2.0 \

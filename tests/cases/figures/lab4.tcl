@@ -428,7 +428,7 @@ fig::indep "lab4 chain ratio: chain_ratio (N at S=7) and its sequence from chain
 # must be 519 input cycles within 0.25 and its prescaler periods (fck rising to rising,
 # from the fck edge at or before out's rise) 7 x 33 then 9 x 32.  The row (a verdict)
 # must say match exactly when they all do, and its note must show the same sequences.
-fig::indep "lab4 chain519: chain_519_sequence (match) and its two sequences from the extracted chain's chain.dat, own edge code; the ILFD's phase 0 at 8 input cycles" {
+fig::indep "lab4 chain519: chain_519_sequence (match) and its sequences from the extracted chain's chain.dat, own edge code; the ILFD's phase 0 at 8 input cycles" {
     set f [file join [ivdl::build cases lab4] work reference chain chain519 sim chain.dat]
     if {![file isfile $f]} { error "no $f: test_lab4's chain form has not run chain519.tcl in this build" }
     set row [fig::row lab4_chain chain_519_sequence "*N=519*"]

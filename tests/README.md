@@ -15,12 +15,12 @@ whose name matches (development).
 | `test_open.tcl` | the open list (`spec/open.tcl`): its rules, malformed lists refused, `make release` refused while it holds a row |
 | `test_datasheet.tcl` | the hand-over datasheet's check (`dsheet::check`, `dsheet::grade`): generated from fixture rows it passes; a deleted row, an edited figure, an edited inputs file or a replaced plot FAIL; against rows saved now, a figure 2.1 % off, doubled, edges swapped, moved to another corner or with another verdict, a condition added or dropped, a rows file added or missing, another form's rows and a changed Lab 5 sequence FAIL, 1.9 % off passes; the committed `labs/lab5-handover/reference/datasheet.md` is what its committed `datasheet.rows` render to, and its figures are the ones this run's reference tests saved under `build/results/` (`present_rows` in `run.tcl`); `tests/run_split.sh` runs it after both runners |
 | `test_rcx.tcl` | the extracted netlist's check (`lib/rcx.tcl`, rows `rcx_net_c`, `rcx_terminals`) on the Lab 1 leaf: the reference passes; one net's C doubled, every parasitic dropped, the extraction before issue 14, and the figures' C-only netlist 3.1 % off one net (2.9 % passes) fail.  `test_lab2_layout.tcl` adds the ILFD's: the printed per-node and phase C recomputed from the RC extraction's C-only netlist, the hierarchical C-only extraction of issue 38 failing, o4n's hand count |
-| `test_lab*.tcl` | each lab: the reference's rows PASS or are on `spec/open.tcl` (`open_check`), template FAIL, known-bad cases FAIL on their rows where the reference PASSes them (`proven_where_reference_passes`) |
+| `test_lab*.tcl` | each lab: the reference's rows PASS or are on `spec/open.tcl` (`open_check`), template FAIL, known-bad cases FAIL on their rows where the reference PASSes them (`proven_where_reference_passes`).  `test_lab4.tcl`'s chain form runs the RF-driven N = 519 chain (`chain519.tcl`, all three blocks RC-extracted) in its short form beside the ratio transient, and holds its judge on generated waveforms over two periods and over one |
 | `test_bad_input.tcl` | bad submissions for every grader; ends `bad inputs handled N/N` |
 | `test_faults.tcl` | planted layout faults; ends `faults caught N/N` |
 | `test_lab5_divider.tcl` | the whole-divider layout (`labs/lab5-handover/divider_flow.tcl`): the reference signs off (the hand-over's keyed run, reused after `test_lab5.tcl`; equal phase lengths, effective phase C within 10 %, the phase C the top wiring adds printed), and the p0 phase wire cut in the top (`cases/lab5/plant_divider.tcl`, through the flow's `-fault`) FAILs LVS only; runner B, after `test_lab5.tcl` |
 | `test_figures.tcl` | every reported figure against a measurement that shares none of its bench's measuring code (`cases/figures/`, one file per lab): **known answer**, the lab's own deck or judge on a made-up DUT or made-up waveforms whose figures are known by construction (unequal values in both orders, rise and fall apart, non-round currents), and **independent**, an own deck of the reference at one point measured by own Tcl code, held against the row the lab's reference test saved in this run; tolerances tighter than a factor of 2, a swapped edge or sense, and the gap between a point's least and greatest value. Runs after both runners (it reads the rows both saved) |
-| `test_mutants.tcl` | deliberate bugs on scratch copies of the tree (`build/mutants/`), in two sets: **figures**, the issue-35 case's scripts (`../shared/cases/c-figure-crosscheck`, or their copies in `fixtures/figure-crosscheck/`) and `cases/mutants/figures/`, whose copies' known-answer figure checks must FAIL; **klayout**, the issue-37 case's script (`c-klayout-groups`, copy in `fixtures/klayout-groups/`) and `cases/mutants/klayout/` (a rule group off or dropped, the report's count or categories misread), whose copies' rule-group test of `test_faults.tcl` must FAIL; a bugged copy that passes, or a script that no longer applies, FAILs |
+| `test_mutants.tcl` | deliberate bugs on scratch copies of the tree (`build/mutants/`), in two sets: **figures**, the issue-35 case's scripts (`../shared/cases/c-figure-crosscheck`, or their copies in `fixtures/figure-crosscheck/`) and `cases/mutants/figures/`, whose copies' known-answer figure checks must FAIL; **klayout**, the issue-37 case's script (`c-klayout-groups`, copy in `fixtures/klayout-groups/`) and `cases/mutants/klayout/` (a rule group off or dropped, the report's count or categories misread), whose copies' rule-group test of `test_faults.tcl` must FAIL; a bugged copy that passes, or a script that no longer applies, FAILs; runner A, last |
 | `cases/` | inputs the project writes (made at test time from the references) |
 | `fixtures/` | tool output taken as it came |
 

@@ -171,11 +171,12 @@ release).
 Rows: `chain_ratio` (one row per corner and S: every output period of the
 window exactly 512 + S input cycles, with S × 33 then (16 − S) × 32 prescaler
 periods), `counters_mc_slack` (every MC edge to the next fck falling edge,
-where the prescaler samples MC), `chain_519_sequence` (the last two output
-periods at S = 7 of the RF-driven chain; PASS needs all three DUTs
-RC-extracted, the row names those that are not).  Short form: tt, S 0-2, 3-5 and 6-7
-in three transients (one output period per S) + the N = 519 chain;
-full form (`make`): tt, ss/1.62/125, ff/1.98/−40, two periods per S.
+where the prescaler samples MC), `chain_519_sequence` (the output periods at
+S = 7 of the RF-driven chain, two in the full form, the first after the reset
+in the short form; PASS needs all three DUTs RC-extracted, the row names those
+that are not).  Short form: tt, S 0-2, 3-5 and 6-7 in three transients (one
+output period per S) + the N = 519 chain in its short form; full form (`make`):
+tt, ss/1.62/125, ff/1.98/−40, two periods per S + the N = 519 chain in its full form.
 `-corners`, `-periods` and `-chain519 0` choose other corners, periods
 per S, or leave out the RF-driven chain (the measurement below).
 `-svals LIST` checks only those S values (up to three per transient); every
@@ -185,9 +186,10 @@ without `pnr` reuses the counters that an earlier grade of the same
 `counters.v` routed in the same `-work` folder, or routes them first when
 there are none or they are older than the flow's scripts.
 CI (`make test`, `tests/test_lab4.tcl`) grades the reference's chain as
-`grade.tcl -steps chain -chain519 0 -svals 7 -corners typical -periods 1`
+`grade.tcl -steps chain -svals 7 -corners typical -periods 1`
 after the reference grade: S = 7 (N = 519) in one tt transient, one output
-period (N = 512 at transistor level is in CI through Lab 5's sequence).
+period (N = 512 at transistor level is in CI through Lab 5's sequence), and
+beside it the RF-driven N = 519 chain in its short form (below).
 The output period that starts at the first out edge after reset is judged
 too (the swallow counter is loaded one edge before it, as in every later one).
 
@@ -288,9 +290,10 @@ checked by building the decks only, not by a full run.
 
 ## The RC-extracted chain at N = 519 (`chain519.tcl`, row `chain_519_sequence`)
 
-    tclsh labs/lab4-divider/chain519.tcl                 # rebuilds the ILFD RC netlist, runs, judges
+    tclsh labs/lab4-divider/chain519.tcl                 # short form: rebuilds the ILFD RC netlist, runs, judges
+    IVDL_FORM=full tclsh labs/lab4-divider/chain519.tcl  # full form (as `make` grades it)
     tclsh labs/lab4-divider/chain519.tcl -fin 1.8 -tstep 25e-12 -tstop 745e-9 ...
-    tclsh labs/lab4-divider/chain519.tcl -judge build/lab4/chain519/tt/sim/chain.dat
+    tclsh labs/lab4-divider/chain519.tcl -judge build/lab4/chain519/tt/sim/chain.dat -trst 20e-9 -periods 1
 
 Three RC-extracted blocks, in one deck (`benches/chain.spice` with
 `phases_ilfd.spice`):
@@ -301,26 +304,70 @@ Three RC-extracted blocks, in one deck (`benches/chain.spice` with
   runs.  It is driven at RFP/RFN as in `ilfd_lock.spice`: 0.8 V DC, 0.5 V
   per side, with the same `.ic` kick.
 * prescaler: the Lab 3 layout's RC netlist, `build/lab3/prescaler_rc.spice`.
-  Its supply mesh is merged into VDD/VSS (`rc_lump_supply`, 8896 R, as in
+  Its supply mesh is merged into VDD/VSS (`rc_lump_supply`, 5824 R, as in
   Lab 3's extracted bench).  It is re-made by `layout_flow.tcl` when its
   sources are newer.
 * counters: `build/lab4/pnr/rcx/divider_counters_rc.spice`, re-made by
-  `counters_flow.tcl -steps pnr` when `reference/` is newer.
+  `counters_flow.tcl -steps pnr` when `reference/` is newer (the grader
+  passes the counters it routed).
 
-The prescaler and counters stay in reset for 100 ns (`-trst`) while the
-ILFD pulls in.  The judge (`lab4chain::judge519`) takes the last two output
-periods with S = 7 and prints their moduli.  It also checks the ILFD's lock
-from `ph` (period 8/fin, drift, pull-in before the reset release).  When the
-ILFD runs at another ratio, the note also gives the moduli counted in the
-ILFD's own phase steps.  ngspice streams its progress
+The prescaler and counters stay in reset (`-trst`) while the ILFD pulls in
+(1.6-1.7 ns).  The judge (`lab4chain::judge519`) takes the last output
+periods with S = 7 (`-periods`) and prints their moduli.  It also checks the
+ILFD's lock from `ph` (period 8/fin, drift, pull-in before the reset
+release).  When the ILFD runs at another ratio, the note also gives the
+moduli counted in the ILFD's own phase steps.  ngspice streams its progress
 (`Reference value : t`) into `WORK/sim/ngspice.log`; the wall time goes to
 `WORK/wall.txt`.  The grader runs the same script for its row, beside the
 ratio transients.
 
+Two forms of the same deck, DUTs, RF drive and judge (`IVDL_FORM`):
+
+| form | output periods judged | max step | reset release | tstop | run by |
+|---|---|---|---|---|---|
+| short | 1, the first after the reset | 50 ps | 20 ns | 335.5 ns | `make test` (test_lab4's chain form), every landing |
+| full | 2, consecutive | 25 ps | 100 ns | 675 ns | `make` (the reference grade) |
+
+The short form's one period holds the whole count: its seven 33s step the
+prescaler's phase pointer from its reset phase 6 through the wrap 7 → 0, and
+the program counter runs its full cycle to the load that starts the next
+period.  What it does not see is a second period after a load that was not
+made from reset (the full form does).
+
+The forms held against each other (2026-12-20, main at eb1eb40 + this change;
+tt/1.8 V/27 °C, 2.0 GHz; one thread each, up to 9 runs side by side on 8
+cores, so the walls are of a loaded machine; edges after the reset release,
+the runs with a 20 ns reset shifted by 80 ns; the first row is the full form):
+
+| solver | max step | reset | tstop | points | wall | fck edges vs 25 ps KLU | out edges | phase 0 | output periods (input cycles), moduli |
+|---|---|---|---|---|---|---|---|---|---|
+| KLU | 25 ps | 100 ns | 675 ns | 27014 | 1998 s | — | — | — | 518.970, 519.000; 7x33 9x32 each (33.04 32.87 33.05 33.07 33.05 32.89 33.00, then 32.00) |
+| Sparse (the default before) | 25 ps | 100 ns | 675 ns | 27014 | 4996 s | 0.0 ps | 0.0 ps | 0.0 ps | as KLU's, every edge |
+| KLU | 35 ps | 100 ns | 675 ns | 19300 | 1539 s | 11.3 ps | 15.2 ps | 1.4 ps | 518.977, 518.991; 7x33 9x32 each |
+| KLU | 50 ps | 100 ns | 675 ns | 13514 | 1228 s | 30.0 ps | 29.5 ps | 4.8 ps | 518.962, 518.998; 7x33 9x32 each (33.06 32.85 33.06 33.06 33.06 32.89 32.99) |
+| KLU | 50 ps | 20 ns | 595 ns | 11914 | 1113 s | 30.0 ps | 29.8 ps | 5.4 ps | 518.962, 518.998 (edges within 1.6 ps of the 100 ns run's) |
+| KLU | 70 ps | 20 ns | 595 ns | 8521 | 753 s | 72.7 ps | 78.2 ps | 12.7 ps | 7x33 9x32 each |
+| KLU | 100 ps | 20 ns | 595 ns | 6431 | 689 s | 131.3 ps | 164.5 ps | 20.4 ps | 7x33 9x32 each, but edges a quarter input period off |
+| KLU | 50 ps | 20 ns | 335.5 ns (short form, one period) | 6724 | 668 s | as the 595 ns run | | | 518.962; 7x33 9x32 |
+
+A modulus is counted whole within a quarter input period (125 ps): the
+33s that come out 32.85-32.89 are the array's phase spacing (the same in
+every run), so the step must stay far below what is left of the quarter.
+50 ps moves an edge by 30 ps at most and a modulus by 0.03 input cycles;
+100 ps moves an edge by more than the quarter.  The 20 ns reset changes no
+edge after it by more than 1.6 ps.  KLU against Sparse: Sparse spends most
+of its time factoring (40 ns of this chain at 50 ps: 247 s, 97 s of it
+factoring, against KLU's 86 s and 13 s, the same 914 points and iterations).
+
+CI cost (the short form inside test_lab4's chain form, beside the ratio
+transient): see the stage table in the top README.
+
+### Earlier measurements
+
 With every block's R+C netlist counting each capacitance once (issue 14:
 flattened before `extresist`, `ivdl::rcx::count_once`, each netlist checked
 against its C-only twin; ILFD at 421 fF in all instead of 673 fF), tt, 2.0
-GHz, 25 ps, KLU, one thread (main after the merge of wt-lab4):
+GHz, 25 ps, one thread (main after the merge of wt-lab4):
 
 | RF | threads | tstop | wall | points | ILFD | sequences (S = 7) | row |
 |---|---|---|---|---|---|---|---|
@@ -340,8 +387,8 @@ the shared machine at load 7-12 of 8 cores; edges compared with the
 | 50 ps | 234 s | 3016 | 25.4 ps | 2.9 ps |
 | 100 ps | 223 s | 1956 | 1091 ps | 1283 ps |
 
-25 ps is the largest step that keeps the edges within a few ps, so it is
-the default (`-tstep`, grader `-tstep519`).  At 100 ps the ILFD's phase
+25 ps was the largest step that kept the edges within a few ps, so it
+became the default (now the full form's; `-tstep`, grader `-tstep519`).  At 100 ps the ILFD's phase
 comes out wrong by more than 2 input periods.  The 2.0 GHz runs below
 are at 25 ps with `.option klu`.
 
@@ -407,10 +454,8 @@ measured on a quiet machine.
   measured on the R+C netlists that counted each coupling C twice (before
   issue 14); with each C counted once the array runs faster, and the 2.4 GHz
   /9 and the 1.6 GHz PASS above no longer hold.  Re-run after an ILFD change
-  with `tclsh labs/lab4-divider/chain519.tcl -fin GHZ`.  Not run yet: ss/ff.
-  CI runs only the judge on generated waveforms: one extracted chain
-  transient does not fit the 60-minute 2-core budget beside the other stages
-  (on the open list too).
+  with `IVDL_FORM=full tclsh labs/lab4-divider/chain519.tcl -fin GHZ`.  Not
+  run yet: ss/ff.  CI runs the short form at 2.0 GHz, tt (one output period).
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
   transient took 2217 s against 798 s at tt: 10179 accepted points
   against 8303, so most of the extra time went to more Newton iterations

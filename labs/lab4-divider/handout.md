@@ -48,7 +48,7 @@ and then transistor-level transients of the whole chain.
 | `counters_drc_klayout`, `counters_lvs` | the routed counters | 0 items, match |
 | `chain_ratio` | ideal 8-phase source → Lab 3 prescaler (transistors) → your counters as extracted from the routed layout; S stepped by the bench (0-2, 3-5, 6-7: three transients); every output period in the window | exactly 512 + S, with S × 33 then (16 − S) × 32 |
 | `counters_mc_slack` | fck falling edge minus every MC edge, same transient | ≥ 2 ns |
-| `chain_519_sequence` | RF at 2.0 GHz (differential sine at RFP/RFN, 0.8 V DC, 0.5 V per side) → Lab 2 ILFD array → Lab 3 prescaler → your counters at N = 519, the prescaler and counters released from reset after the ILFD's pull-in; two consecutive output periods | 7 × 33 + 9 × 32 each, ILFD locked /8 before the reset release, all three blocks RC-extracted |
+| `chain_519_sequence` | RF at 2.0 GHz (differential sine at RFP/RFN, 0.8 V DC, 0.5 V per side) → Lab 2 ILFD array → Lab 3 prescaler → your counters at N = 519, the prescaler and counters released from reset after the ILFD's pull-in; two consecutive output periods (short form: the first output period) | 7 × 33 + 9 × 32 each, ILFD locked /8 before the reset release, all three blocks RC-extracted |
 
 Short form: tt only, one output period per S.  Full form: tt, ss/1.62 V/125 °C
 and ff/1.98 V/−40 °C, two output periods per S.  `-svals {0 7}` checks only
@@ -65,4 +65,5 @@ phase 0 is not at 8/fin, drifts, or pulls in after the reset release), or
 `-prescaler519 FILE` and `-ilfd FILE` (a netlist with `.subckt ilfd` or the
 Lab 1 `.subckt delaycell`, or `ideal`) choose other blocks for that row;
 `-prescaler FILE` is the prescaler of the ratio rows.  The N = 519 transient
-is long (see the Lab 4 README), so `make test` only checks its judge.
+is long: in the short form it judges the first output period after the reset
+(about 11 minutes on one core), in the full form two (about half an hour).
