@@ -93,15 +93,16 @@ proc ivdl::open::print {{status {}}} {
 }
 
 # Is the re-measured figure M the listed figure L?  Numbers (and lists of
-# numbers) within the tolerance; anything else by text.
-proc ivdl::open::same_figure {l m} {
+# numbers) within the tolerance, or within RESOLUTION (the row's, in its unit:
+# ivdl::spec::resolution) where that is more; anything else by text.
+proc ivdl::open::same_figure {l m {resolution 0}} {
     variable tolerance
     if {[catch {llength $l}] || [catch {llength $m}] || [llength $l] != [llength $m] || ![llength $l]} {
         return [expr {$l eq $m}]
     }
     foreach a $l b $m {
         if {[string is double -strict $a] && [string is double -strict $b]} {
-            if {[catch {expr {abs($a - $b) > $tolerance * max(abs($a), abs($b)) + 1e-12}} off] || $off} { return 0 }
+            if {[catch {expr {abs($a - $b) > max($tolerance * max(abs($a), abs($b)), $resolution) + 1e-12}} off] || $off} { return 0 }
         } elseif {$a ne $b} {
             return 0
         }
@@ -145,7 +146,7 @@ proc ivdl::open::check {rows} {
                 lappend problems "$id at '$cond' was not measured, but [file tail [path]] lists [ivdl::rows::_fmt $l]"
                 continue
             }
-        } elseif {![same_figure $l $m]} {
+        } elseif {![same_figure $l $m [ivdl::spec::resolution $id]]} {
             lappend problems "$id at '$cond' measures [ivdl::rows::_fmt $m], [file tail [path]] lists [ivdl::rows::_fmt $l]: update the entry"
             continue
         }

@@ -36,6 +36,14 @@ proc ivdl::spec::load {} {
             set why [check_limit [dict get $r kind] [dict get $rev limit] $dom]
             if {$why ne ""} { error "spec row $id: revised $why" }
         }
+        if {[dict exists $r resolution]} {
+            set res [dict get $r resolution]
+            if {[llength $res] % 2 || ![dict exists $res value] || ![dict exists $res reason]
+                || ![string is double -strict [dict get $res value]] || [dict get $res value] <= 0
+                || [string trim [dict get $res reason]] eq "" || [dict get $r kind] ni {min max range}} {
+                error "spec row $id: resolution is not {value V reason R} with V > 0 on a min, max or range row"
+            }
+        }
     }
     set rows $all
     return $rows
@@ -44,6 +52,18 @@ proc ivdl::spec::load {} {
 proc ivdl::spec::row {id} {
     foreach r [load] { if {[dict get $r id] eq $id} { return $r } }
     error "no spec row '$id' in spec/spec.tcl"
+}
+
+# The smallest difference row ID's measurement resolves, in its unit (its
+# `resolution` field), or 0 (none given, or no such row): two figures closer
+# than this are the same figure (ivdl::open::same_figure).
+proc ivdl::spec::resolution {id} {
+    foreach r [load] {
+        if {[dict get $r id] eq $id} {
+            return [expr {[dict exists $r resolution] ? [dict get $r resolution value] : 0}]
+        }
+    }
+    return 0
 }
 
 # The limit in force: the revised one when Lab 1 revised it.

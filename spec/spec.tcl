@@ -24,6 +24,11 @@
 #             hand analysis (labs/lab1-delaycell/hand-analysis.md).  When set,
 #             L replaces limit and the brief's figure still prints beside it.
 #   derived   for rows the brief does not state: where the limit comes from
+#   resolution (optional; min, max and range rows) {value V reason R}: the
+#             smallest difference the measurement resolves, in the row's unit,
+#             and why.  Two figures of the row closer than V are the same
+#             figure where the open list and the hand-over datasheet compare a
+#             figure measured again (ivdl::open::same_figure: within 2 % or V)
 #   domain    (optional; min, max, range and band rows only) where the measured
 #             value can lie at all:
 #               nonneg  (the default) >= 0: a current, area, delay, gain,
@@ -91,7 +96,8 @@ set ::ivdl_spec_rows {
     {id rcx_net_c lab lab2 quantity "Extracted R+C netlist, and the flat C-only extraction per-net C figures are read from, vs the C-only netlist of the R+C netlist's flat extraction: largest difference of a net's total capacitance" kind max
      limit 3 unit % cond "every extracted block: leaf, ILFD array, prescaler, counters, whole divider"
      brief "each layout ... meets its figures after parasitic extraction" revised {}
-     derived "each capacitance counted once (issue 14): Magic's R+C netlist had counted each net's coupling C a second time, to VSS; 3 % covers the rounding of small capacitors; the figures' C-only netlist is held to the same 3 % (issue 38: extracted on the hierarchy it had lost 17 % of the ILFD's o4n)"}
+     derived "each capacitance counted once (issue 14): Magic's R+C netlist had counted each net's coupling C a second time, to VSS; 3 % covers the rounding of small capacitors; the figures' C-only netlist is held to the same 3 % (issue 38: extracted on the hierarchy it had lost 17 % of the ILFD's o4n)"
+     resolution {value 0.01 reason "Magic prints each C card to 5-6 significant digits, so a net's total is known only to half a last digit summed over its cards: 0.0025 % (R+C netlist) and 0.0035 % (C-only) on the ILFD's VDD, 154 fF; two extractions of the same ILFD layout gave 0.00063 and 0.00071 % (their cards in another order)"}}
     {id rcx_terminals lab lab2 quantity "Device terminals on a net with wiring R that sit on the net's own node instead of behind a resistor" kind zero
      limit 0 unit terminals cond "every extracted block; a netlist with no resistor FAILs"
      brief "each layout ... meets its figures after parasitic extraction" revised {}

@@ -47,6 +47,25 @@ test "open list: a listed FAIL with its figure is confirmed; a changed figure, a
     expr 1
 }
 
+# A row's resolution (spec/spec.tcl, rcx_net_c: 0.01 %, the rounding of Magic's printed C
+# cards): two figures closer than it are the same figure, for the open list and the
+# hand-over datasheet alike; just past it they are not; a row without one keeps 2 %.
+test "open list: same_figure within a row's resolution (rcx_net_c 0.01 %) and just past it; 2 % without one" {
+    set r [ivdl::spec::resolution rcx_net_c]
+    set ok [list [expr {$r == 0.01}] [expr {[ivdl::spec::resolution ilfd_current] == 0}]]
+    # two extractions of the same ILFD layout (issue 39's clean clone): 12 % apart, far below the resolution
+    lappend ok [ivdl::open::same_figure 0.0006294927203863256 0.0007073681084981737 $r]
+    lappend ok [expr {![ivdl::open::same_figure 0.0006294927203863256 0.0007073681084981737]}]
+    # 0.0094 % apart: the same; 0.0106 % apart: not
+    lappend ok [ivdl::open::same_figure 0.0006 0.0100 $r]
+    lappend ok [expr {![ivdl::open::same_figure 0.0006 0.0112 $r]}]
+    # above the resolution the 2 % rule decides: 0.597 vs 0.608 (1.8 %) same, vs 0.611 (2.3 %) not
+    lappend ok [ivdl::open::same_figure 0.597 0.608 $r]
+    lappend ok [expr {![ivdl::open::same_figure 0.597 0.611 $r]}]
+    if {0 in $ok} { error "checks: $ok" }
+    expr 1
+}
+
 foreach {f want} {bad_field {field 'reason' missing} bad_id {no spec row 'ilfd_curent'} bad_source {source 'ci' is not one of} twice {appears twice}} {
     test "open list: $f.tcl is refused in one line ($want)" {
         with_open_list [file join $open_cases $f.tcl] {

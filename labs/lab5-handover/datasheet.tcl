@@ -729,7 +729,8 @@ proc dsheet::check {md args} {
 # empty, the Lab 5 sequences and LEF views there).  Rows files are matched by
 # name; within a file every entry {id cond} both ways, with the same verdict
 # and the same figure (numbers within ivdl::open::same_figure's tolerance, the
-# last digits ngspice moves between machines; words exactly).  A file saved
+# last digits ngspice moves between machines, or the row's resolution where
+# that is more; words exactly).  A file saved
 # in another form of the benches cannot confirm the datasheet's.  PARTIAL:
 # files (and Lab 5 outputs) not saved yet are skipped, not problems.
 # Returns {problems compared skipped}: compared/skipped name the files.
@@ -764,7 +765,7 @@ proc dsheet::against {b results lab5 partial} {
             set same [expr {[llength $vo] == [llength $vs]}]
             foreach a $vo n $vs {
                 if {!$same} break
-                if {[lindex $a 0] ne [lindex $n 0] || ![ivdl::open::same_figure [lindex $a 1] [lindex $n 1]]} { set same 0 }
+                if {[lindex $a 0] ne [lindex $n 0] || ![ivdl::open::same_figure [lindex $a 1] [lindex $n 1] [ivdl::spec::resolution $id]]} { set same 0 }
             }
             if {!$same} { lappend bad "row $id stale: at '$cond' the datasheet gives [show $vo] where $f saved now gives [show $vs]" }
         }

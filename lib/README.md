@@ -6,7 +6,7 @@ One small package that every grader, bench driver and test uses
 | file | what it gives |
 |---|---|
 | `pdk.tcl` | repo and `build/` paths, `$PDK_ROOT` (default `/opt/pdk`), `kit_devices` (every device and cell name the kit defines), model library and its one-corner copies (`corner_lib`: ngspice reads every section's files of a `.lib` file, so one section loads in 0.36 s instead of 7.9 s), magicrc; corner sets `typical`, `three` (tt/1.8/27, ss/1.62/125, ff/1.98/-40), `pvt16`, `pvt_short`; `njobs` (`nproc`, or `IVDL_JOBS`); `form` (`IVDL_FORM=short|full`) |
-| `spec.tcl` | reads `spec/spec.tcl` in a safe interpreter and checks every limit (`check_limit`: a malformed limit, unknown kind or domain is an error); `limit` (the revised limit when Lab 1 revised it), `domain` (a row's `nonneg`/`signed` field, `nonneg` by default for min/max/range/band), `judge` (fails closed, never an error for a measured string: anything but a finite plain decimal number in the row's domain, a non-negative integer count/cycle list, an ordered band or the word `match` is FAIL; rules in the header of `spec/spec.tcl`; `tests/test_gates.tcl` checks every row at both sides of its limits and on impossible values) |
+| `spec.tcl` | reads `spec/spec.tcl` in a safe interpreter and checks every limit (`check_limit`: a malformed limit, unknown kind or domain is an error); `limit` (the revised limit when Lab 1 revised it), `resolution` (a row's optional `resolution {value V reason R}`: figures closer than V are the same figure for `ivdl::open::same_figure`, the open list and the datasheet check), `domain` (a row's `nonneg`/`signed` field, `nonneg` by default for min/max/range/band), `judge` (fails closed, never an error for a measured string: anything but a finite plain decimal number in the row's domain, a non-negative integer count/cycle list, an ordered band or the word `match` is FAIL; rules in the header of `spec/spec.tcl`; `tests/test_gates.tcl` checks every row at both sides of its limits and on impossible values) |
 | `spice.tcl` | bench templates (`@KEY@` placeholders; an unfilled one is an error; `.lib` of the kit's library becomes the one-corner copy, in every deck the pool writes), a job pool running up to `njobs` ngspice processes with a per-job timeout (coreutils `timeout`), the kit's `spinit` as `.spiceinit` with `num_threads=1`, log scan for errors (the exit code is not a verdict), `RESULT key value` parsing; a key a job `expect`s and does not print is an error; `subckt_pins` (a `.subckt` line's pins in order, through `.include`s) |
 | `rows.tcl` | `PASS\|FAIL  row-id  measured  limit  (brief: figure)  conditions`; `unmeasured` rows always FAIL; `finish` prints the summary, saves rows for the spec table, returns the exit code; `table` prints the whole spec table |
 | `eda.tcl` | Magic batch (`magic_flow`: layout script, then `magic_checks.tcl`: GDS, `drc(full)` count, LVS and RC extraction), KLayout `sky130A_mr.drc` with feol/beol/offgrid/floating_met on (`klayout_cmd`; `klayout_drc` counts the report's `<item>`s, `lyrdb_categories` per category), netgen LVS verdict that also fails on property errors, pin mismatch, a `.subckt` pin order other than the layout's (`pin_order`: netgen pairs a top cell's pins by name), silent flattening or black-boxing of own cells; `netgen_tolerance` (a device's W/L tolerance as the kit's setup states it) |

@@ -51,7 +51,8 @@ symbols, LEF views and a datasheet, each checked by the grader.
   on the one generated from the saved rows): every spec row listed, its text
   what `datasheet.tcl` renders from its inputs file, and its figures the ones
   the graders saved under `build/results/` now, entry by entry (same
-  condition, same verdict, the figure within 2 %).  A lab whose rows are not
+  condition, same verdict, the figure within 2 % or the row's resolution in
+  `spec/spec.tcl`, where it has one).  A lab whose rows are not
   saved yet is named in the note, not judged; with no rows saved at all the
   row is not measured.  `make test` holds the committed datasheet against
   every lab's rows of its own run once both runners are done
