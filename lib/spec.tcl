@@ -36,14 +36,8 @@ proc ivdl::spec::load {} {
             set why [check_limit [dict get $r kind] [dict get $rev limit] $dom]
             if {$why ne ""} { error "spec row $id: revised $why" }
         }
-        if {[dict exists $r resolution]} {
-            set res [dict get $r resolution]
-            if {[llength $res] % 2 || ![dict exists $res value] || ![dict exists $res reason]
-                || ![string is double -strict [dict get $res value]] || [dict get $res value] <= 0
-                || [string trim [dict get $res reason]] eq "" || [dict get $r kind] ni {min max range}} {
-                error "spec row $id: resolution is not {value V reason R} with V > 0 on a min, max or range row"
-            }
-        }
+        set why [check_resolution $r]
+        if {$why ne ""} { error "spec row $id: $why" }
     }
     set rows $all
     return $rows
@@ -52,6 +46,22 @@ proc ivdl::spec::load {} {
 proc ivdl::spec::row {id} {
     foreach r [load] { if {[dict get $r id] eq $id} { return $r } }
     error "no spec row '$id' in spec/spec.tcl"
+}
+
+# A row's optional resolution field: "" when absent or well formed ({value V
+# reason R}, V > 0, on a min, max or range row), else what is wrong.
+proc ivdl::spec::check_resolution {r} {
+    if {![dict exists $r resolution]} { return "" }
+    set res [dict get $r resolution]
+    if {[catch {llength $res} n] || $n % 2 || ![dict exists $res value] || ![dict exists $res reason]} {
+        return "resolution is not {value V reason R}"
+    }
+    if {![string is double -strict [dict get $res value]] || [dict get $res value] <= 0} {
+        return "resolution value '[dict get $res value]' is not a positive number"
+    }
+    if {[string trim [dict get $res reason]] eq ""} { return "resolution has no reason" }
+    if {[dict get $r kind] ni {min max range}} { return "resolution on a [dict get $r kind] row (min, max or range only)" }
+    return ""
 }
 
 # The smallest difference row ID's measurement resolves, in its unit (its

@@ -153,7 +153,7 @@ foreach c [lab4_cases] {
 # The chain step in CI (issue 15: nothing skipped, fewer points): the reference's counters,
 # routed and RC-extracted, behind the Lab 3 reference prescaler and the ideal 8-phase source,
 # S = 7 (N = 519, the swallow count at its end; N = 512 at transistor level is in
-# test_lab5) in one tt transient, one output period (~300 ns, ~6 min on one core).
+# test_lab5) in one tt transient, one output period (317 ns, 203 s on one core with KLU).
 # Beside it the grader runs the RF-driven N = 519 chain in its short form (issue 39:
 # chain519.tcl, the Lab 2 ILFD, the Lab 3 prescaler and these counters, all three
 # RC-extracted; the full form's deck and judge over one output period, the first after

@@ -31,6 +31,26 @@ test "spec judge: min/max/zero/set/band/match decide both ways" {
           [ivdl::spec::judge_limit range {1 2} 2.5] eq "FAIL" &&
           [ivdl::spec::judge leaf_lvs mismatch] eq "FAIL"}
 }
+# a row's resolution (rcx_net_c's in spec/spec.tcl): well formed it loads; a bad one is a
+# spec bug, named
+test "spec resolution: {value V reason R} with V > 0 on a min/max/range row; anything else is named" {
+    set r [ivdl::spec::row rcx_net_c]
+    set ok [list [expr {[ivdl::spec::check_resolution $r] eq ""}] [expr {[ivdl::spec::resolution rcx_net_c] == 0.01}]]
+    foreach {res kind want} {
+        {value 0.01} max "*not {value V reason R}*"
+        {value 0 reason x} max "*not a positive number*"
+        {value -1 reason x} max "*not a positive number*"
+        {value abc reason x} max "*not a positive number*"
+        {value 0.01 reason { }} max "*no reason*"
+        {value 0.01 reason x} match "*on a match row*"
+    } {
+        set why [ivdl::spec::check_resolution [dict replace $r resolution $res kind $kind]]
+        lappend ok [string match $want $why]
+    }
+    if {0 in $ok} { error "checks: $ok" }
+    expr 1
+}
+
 test "spec judge: a missing or non-numeric measurement is FAIL" {
     expr {[ivdl::spec::judge ilfd_current ""] eq "FAIL" &&
           [ivdl::spec::judge ilfd_current nan] eq "FAIL" &&
