@@ -332,7 +332,11 @@ The short form's one period holds the whole count: its seven 33s step the
 prescaler's phase pointer from its reset phase 6 through the wrap 7 → 0, and
 the program counter runs its full cycle to the load that starts the next
 period.  What it does not see is a second period after a load that was not
-made from reset (the full form does).
+made from reset (the full form does).  Test_lab4's known-bad
+`swallow_reload_late` counters (the swallow counter reloaded one fck period
+late: N = 519 still, the 33-block moved), routed, RC-extracted and graded with
+`-steps "pnr chain" -svals 7 -corners typical -periods 1`: the short form's
+row FAILs, `mismatch`, N=519: 1x32 7x33 8x32 (506 s, 2026-12-20).
 
 The forms held against each other (2026-12-20, main at eb1eb40 + this change;
 tt/1.8 V/27 °C, 2.0 GHz; one thread each, up to 9 runs side by side on 8
@@ -348,7 +352,7 @@ the runs with a 20 ns reset shifted by 80 ns; the first row is the full form):
 | KLU | 50 ps | 20 ns | 595 ns | 11914 | 1113 s | 30.0 ps | 29.8 ps | 5.4 ps | 518.962, 518.998 (edges within 1.6 ps of the 100 ns run's) |
 | KLU | 70 ps | 20 ns | 595 ns | 8521 | 753 s | 72.7 ps | 78.2 ps | 12.7 ps | 7x33 9x32 each |
 | KLU | 100 ps | 20 ns | 595 ns | 6431 | 689 s | 131.3 ps | 164.5 ps | 20.4 ps | 7x33 9x32 each, but edges a quarter input period off |
-| KLU | 50 ps | 20 ns | 335.5 ns (short form, one period) | 6724 | 668 s | as the 595 ns run | | | 518.962; 7x33 9x32 |
+| KLU | 50 ps | 20 ns | 335.5 ns (short form, one period) | 6724 | 668 s (556 s in the 2-core clean clone's test_lab4) | as the 595 ns run | | | 518.962; 7x33 9x32 |
 
 A modulus is counted whole within a quarter input period (125 ps): the
 33s that come out 32.85-32.89 are the array's phase spacing (the same in
@@ -367,7 +371,7 @@ transient): see the stage table in the top README.
 With every block's R+C netlist counting each capacitance once (issue 14:
 flattened before `extresist`, `ivdl::rcx::count_once`, each netlist checked
 against its C-only twin; ILFD at 421 fF in all instead of 673 fF), tt, 2.0
-GHz, 25 ps, one thread (main after the merge of wt-lab4):
+GHz, 25 ps, KLU, one thread (main after the merge of wt-lab4):
 
 | RF | threads | tstop | wall | points | ILFD | sequences (S = 7) | row |
 |---|---|---|---|---|---|---|---|
