@@ -352,7 +352,7 @@ the runs with a 20 ns reset shifted by 80 ns; the first row is the full form):
 | KLU | 50 ps | 20 ns | 595 ns | 11914 | 1113 s | 30.0 ps | 29.8 ps | 5.4 ps | 518.962, 518.998 (edges within 1.6 ps of the 100 ns run's) |
 | KLU | 70 ps | 20 ns | 595 ns | 8521 | 753 s | 72.7 ps | 78.2 ps | 12.7 ps | 7x33 9x32 each |
 | KLU | 100 ps | 20 ns | 595 ns | 6431 | 689 s | 131.3 ps | 164.5 ps | 20.4 ps | 7x33 9x32 each, but edges a quarter input period off |
-| KLU | 50 ps | 20 ns | 335.5 ns (short form, one period) | 6724 | 668 s (556 s in the 2-core clean clone's test_lab4) | as the 595 ns run | | | 518.962; 7x33 9x32 |
+| KLU | 50 ps | 20 ns | 335.5 ns (short form, one period) | 6724 | 668 s (556 and 588 s in two 2-core clean clones' test_lab4) | as the 595 ns run | | | 518.962; 7x33 9x32 |
 
 A modulus is counted whole within a quarter input period (125 ps): the
 33s that come out 32.85-32.89 are the array's phase spacing (the same in
