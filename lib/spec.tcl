@@ -68,12 +68,8 @@ proc ivdl::spec::check_resolution {r} {
 # `resolution` field), or 0 (none given, or no such row): two figures closer
 # than this are the same figure (ivdl::open::same_figure).
 proc ivdl::spec::resolution {id} {
-    foreach r [load] {
-        if {[dict get $r id] eq $id} {
-            return [expr {[dict exists $r resolution] ? [dict get $r resolution value] : 0}]
-        }
-    }
-    return 0
+    if {[catch {row $id} r] || ![dict exists $r resolution]} { return 0 }
+    return [dict get $r resolution value]
 }
 
 # The limit in force: the revised one when Lab 1 revised it.

@@ -240,7 +240,7 @@ if {[dict get $a chain519]} {
     file delete $save519
     set cmd [list [info nameofexecutable] [file join $here chain519.tcl] -counters $rcnet -ilfd $dut(ilfd) \
                  -prescaler $dut(prescaler519) -work [file join $cdir chain519] -save $save519]
-    if {[dict get $a tstep519] ne ""} { lappend cmd -tstep [dict get $a tstep519] }
+    if {$tstep519 ne ""} { lappend cmd -tstep $tstep519 }
     puts stderr "lab4: N=519 chain (chain519.tcl) in the background: [file join $cdir chain519 sim ngspice.log]"
     set t519 [clock milliseconds]
     set p519 [open "|$cmd 2>@1" r]
