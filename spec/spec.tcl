@@ -81,10 +81,10 @@ set ::ivdl_spec_rows {
      limit {512 513 514 515 516 517 518 519} unit cycles cond "P=16, S=0..7"
      brief "Chain ratios: 512-519." revised {}}
 
-    {id cell_dc_gain lab lab1 quantity "Delay cell small-signal differential gain per pair, loaded by the next cell" kind min
+    {id cell_dc_gain lab lab1 quantity "Delay cell DC gain, loaded by the next cell: A(0) at the balanced point if monostable; if bistable, 2 L / trip width, L the level a latched cell drives" kind min
      limit 2.0 unit V/V cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}
-     derived "Lab 1 hand analysis sec. 1: 4-stage ring, 45 deg per cell, |A| >= 1/cos45 = 1.41; x sqrt(2) margin for start-up and ss/125 C"}
+     derived "Lab 1 hand analysis sec. 1: 4-stage ring, 45 deg per cell: monostable A(0) >= 1/cos45 = 1.41, x sqrt(2) margin for start-up and ss/125 C; bistable 2 L / trip width >= 1 (a latched cell's level passes the next cell's trips), x2 margin"}
     {id cell_delay lab lab1 quantity "Delay cell propagation delay driving an identical cell" kind range
      limit {417 625} unit ps cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}

@@ -57,6 +57,84 @@ foreach c [lab1_cases] {
     }
 }
 
+# The gain row on cells of both kinds (issue 48): each case graded at the grader's own
+# corners; per condition the gain row's verdict and the kind its note names, the layout rows
+# PASS, and the reference PASSes where the case FAILs.  gain_monostable is issue 48's hand-in:
+# when the case folder is beside the checkout, the copy made here must be that hand-in.
+set lab1_gain_case_dir [file join [file dirname [file normalize [file join $here ..]]] shared cases c-lab1-gain-monostable sub]
+foreach c [lab1_gain_cases] {
+    set name [dict get $c name]
+    test "lab1 gain case $name: cell_dc_gain's verdict and kind at each corner" {
+        set d [file join $casedir $name]
+        lab1_gain_case_make $c $d
+        if {$name eq "gain_monostable" && [file isdirectory $lab1_gain_case_dir]} {
+            foreach f {delaycell.spice sizes.tcl layout_delaycell.tcl} {
+                set fa [open [file join $d $f] r]; set fb [open [file join $lab1_gain_case_dir $f] r]
+                set same [expr {[read $fa] eq [read $fb]}]
+                close $fa; close $fb
+                if {!$same} { error "$f differs from issue 48's hand-in $lab1_gain_case_dir" }
+            }
+        }
+        set save [file join $casedir $name.rows]
+        lassign [grade_lab1 $d -save $save] code out
+        set rows [lmap r [saved_rows $save] { expr {[dict get $r id] eq "cell_dc_gain" ? $r : [continue]} }]
+        dict for {cond want} [dict get $c expect] {
+            lassign $want verdict kind
+            set r [lsearch -inline -index 1 -exact [lmap r $rows { list $r [dict get $r cond] }] $cond]
+            if {$r eq ""} { error "no cell_dc_gain row at $cond\n$out" }
+            set r [lindex $r 0]
+            set got [list [dict get $r verdict] [lab1_gain_kind [dict get $r note]]]
+            if {$got ne $want} { error "cell_dc_gain at $cond: [dict get $r verdict] [dict get $r measured] ([dict get $r note]), expected $want" }
+        }
+        expr {$code == 1 && [expect_rows $out cell_dc_gain {leaf_drc_magic leaf_drc_klayout leaf_lvs}]
+              && [proven_where_reference_passes lab1 $out cell_dc_gain]}
+    }
+}
+
+# The gain row against the ground truth it stands for: a ring of four of the cell
+# (tests/cases/lab1/ring4_start.spice) at each schematic corner, for the reference and the
+# gain cases (their rows saved above).  A PASS must come with a ring that runs (over 0.5 V
+# p-p); a figure under the bare start condition (A(0) 1/cos45 = 1.41 for a monostable cell,
+# step / width 1 for a bistable one: the row's limit 2.0 adds the margin) with a ring that
+# stands still (under 1 mV p-p after 120 ns).  A figure between the two claims nothing.
+test "lab1: the gain row's verdict against a ring of four of the cells (reference and gain cases, schematic corners)" {
+    set subs [list reference [file join $lab1_dir reference delaycell.spice]]
+    foreach c [lab1_gain_cases] { lappend subs [dict get $c name] [file join $casedir [dict get $c name] delaycell.spice] }
+    set jobs {}; set claims {}
+    foreach {name dut} $subs {
+        foreach r [saved_rows [file join $casedir $name.rows]] {
+            if {[dict get $r id] ne "cell_dc_gain" || [string match "*RC*" [dict get $r cond]]} continue
+            set kind [lab1_gain_kind [dict get $r note]]
+            set bare [expr {$kind eq "monostable" ? 1.0 / cos(atan(1)) : 1.0}]
+            if {[dict get $r verdict] eq "PASS"} {
+                set claim runs
+            } elseif {[string is double -strict [dict get $r measured]] && [dict get $r measured] < $bare} {
+                set claim stalls
+            } else continue
+            if {![regexp {^(\w+)_([0-9.]+)V_(-?[0-9]+)C$} [dict get $r cond] -> p vdd temp]} { error "condition [dict get $r cond]: not a corner" }
+            set job ring_${name}_[dict get $r cond]
+            dict set claims $job [list $claim [dict get $r measured] $kind]
+            lappend jobs [dict create name $job expect pp text [ivdl::spice::deck [file join $here cases lab1 ring4_start.spice] \
+                [dict create corner $p vdd $vdd temp $temp dut $dut labs [file dirname $lab1_dir]]]]
+        }
+    }
+    if {[llength $jobs] < 8} { error "[llength $jobs] claims to hold, fewer than the cases give" }
+    set res [ivdl::spice::run_jobs $jobs -area [file join $casedir ring4] -timeout 600]
+    set bad {}
+    dict for {job claim} $claims {
+        set j [dict get $res $job]
+        if {![dict get $j ok]} { lappend bad "$job: [dict get $j error]"; continue }
+        set pp [dict get $j results pp]
+        lassign $claim want fig kind
+        puts [format "      %-44s %-10s gain %-8.4g ring %.3g V p-p, %s" $job $kind $fig $pp $want]
+        if {($want eq "runs" && $pp < 0.5) || ($want eq "stalls" && $pp > 1e-3)} {
+            lappend bad "$job: gain $fig ($kind) says the ring $want, ring $pp V p-p"
+        }
+    }
+    if {[llength $bad]} { error [join $bad \n] }
+    expr 1
+}
+
 # LVS at its edges (issue 36): the reference with each case file as its
 # delaycell.spice (pins swapped on the .subckt line, a W or L just past or just
 # inside the kit's netgen tolerance); leaf_lvs says what lvs_edges_expect worked

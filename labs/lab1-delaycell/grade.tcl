@@ -130,7 +130,7 @@ foreach c $corners {
         if {![simulated $kind $c]} continue
         set s [dict create corner [dict get $c process] vdd [dict get $c vdd] temp [dict get $c temp] dut $dut]
         set tag [dict get $c name]_$kind
-        lappend jobs [dict create name gain_$tag expect {gain idd} \
+        lappend jobs [dict create name gain_$tag expect {gain a0 bistable idd} \
                           text [ivdl::spice::deck $benches/delaycell_dcgain.spice $s]]
         lappend jobs [dict create name delay_$tag expect {tpd_ps} \
                           text [ivdl::spice::deck $benches/delaycell_delay.spice $s]]
@@ -142,16 +142,35 @@ lappend jobs [dict create name offset_mc expect {offset_mean_mv offset_sigma_mv 
                   text [ivdl::spice::deck $benches/delaycell_offset_mc.spice \
                             [dict create corner tt_mm vdd 1.8 temp 27 dut $sch seed $mc_seed runs $mc_runs]]]
 puts stderr "lab1: [llength $jobs] ngspice jobs"
-# hang guard, not a limit on the design: the longest job (the 30-run offset MC) took 29 s on
-# one core in a slow hour; a job past 10x that is a hung ngspice
-set r [ivdl::spice::run_jobs $jobs -area [file join $work spice] -timeout 300]
+# hang guard, not a limit on the design: the longest job seen is the gain bench's S-curve on
+# an RC-extracted leaf whose nwell floats (test_lab1's no_guard_ring: every point by gmin
+# stepping), 74 s on one core; the reference's longest, the 30-run offset MC, 29 s in a slow
+# hour.  A job past 10x the first is a hung ngspice
+set r [ivdl::spice::run_jobs $jobs -area [file join $work spice] -timeout 750]
 
+# The gain row's note: the supply current, which kind of cell the bench found (the sign of
+# A(0) at the balanced point) and so what the figure is (delaycell_dcgain.spice): A(0), or
+# 2 L / trip width with L the level a latched cell drives; a trip past L holds the ring
+proc gain_note {m} {
+    set n [format "idd %.1f uA; " [expr {1e6 * [dict get $m idd]}]]
+    if {![dict get $m bistable]} { return "${n}monostable: A(0) at the balanced point" }
+    append n [format "bistable (A(0) %.3g at balance): " [dict get $m a0]]
+    foreach k {level_mv trip_up_mv trip_down_mv} {
+        if {![dict exists $m $k]} { return "${n}no $k read" }
+    }
+    lassign [lmap k {level_mv trip_up_mv trip_down_mv} { dict get $m $k }] lev up dn
+    set trips [format "trips %+.1f/%+.1f mV" $up $dn]
+    if {$up >= $lev || $dn <= -$lev} {
+        return [format "%s%s past a latched cell's level L %.0f mV: the latch holds, the ring stalls" $n $trips $lev]
+    }
+    return [format "%s2 L / trip width, L %.0f mV, %s" $n $lev $trips]
+}
 foreach c $corners {
     foreach kind {sch rc} {
         if {![simulated $kind $c]} continue
         set tag [dict get $c name]_$kind
         set cond "[dict get $c name][expr {$kind eq "rc" ? " RC-extracted" : ""}]"
-        foreach {row job key note} {cell_dc_gain gain gain idd cell_delay delay tpd_ps ""} {
+        foreach {row job key} {cell_dc_gain gain gain cell_delay delay tpd_ps} {
             if {![dict exists $duts $kind]} {
                 # the RC netlist is missing or failed its check: no figure on it
                 ivdl::rows::unmeasured $row "RC-extracted leaf not simulated: $rc_why" $cond
@@ -161,8 +180,9 @@ foreach c $corners {
             if {![dict get $j ok]} {
                 ivdl::rows::unmeasured $row [dict get $j error] $cond
             } else {
-                set n [expr {$note eq "" ? "" : [format "idd %.1f uA" [expr {1e6 * [dict get $j results $note]}]]}]
-                ivdl::rows::row $row [dict get $j results $key] $cond $n
+                set m [dict get $j results]
+                set n [expr {$row eq "cell_dc_gain" ? [gain_note $m] : ""}]
+                ivdl::rows::row $row [dict get $m $key] $cond $n
             }
         }
     }

@@ -27,7 +27,7 @@ proc say {s} { puts "\n$s" }
 
 # ---------------------------------------------------------------- inputs
 set ref [file join $here reference]
-lassign [ivdl::grade::read_sizes [file join $ref sizes.tcl] {M1 MB1 MT1 M5 M7}] ok sizes
+lassign [ivdl::grade::read_sizes [file join $ref sizes.tcl] {M1 M3 MB1 MT1 M5 M7}] ok sizes
 if {!$ok} { error $sizes }
 set si [interp create -safe]
 set fh [open [file join $ref sizes.tcl] r]; $si eval [read $fh]; close $fh
@@ -57,9 +57,16 @@ say "1. Oscillation condition of the 8-phase array"
 # A 4-stage differential ring (one inversion) gives 8 phases 45 deg apart: each
 # cell supplies 45 deg.  Pair 2 is cross-coupled on the cell's own outputs
 # (regeneration: it subtracts gm2 from the load conductance), so one cell is
-# A(jw) = gm1 / (G_L - gm2 + jwC):  |A(0)| cos45 >= 1  ->  |A(0)| >= 1/cos45.
+# A(jw) = gm1 / (G_L - gm2 + jwC).  Monostable (A(0) > 0): A(0) cos45 >= 1 ->
+# A(0) >= 1/cos45.  Bistable (A(0) < 0 at balance): output step / trip width >= 1.
 set phi [fig phase_per_cell_deg 45 %.1f]
 set gmin [fig gain_min [expr {1.0/cos($phi*$pi/180)}]]
+fig latch_width_ratio [expr {[dict get $sizes M3 w] / $w_in}] %.2f
+# square law at the pair current i_t/2 (hand_sizing.tcl's estimate): gm2 = gm1 sqrt(W2/W1)
+set gm1r [expr {[dict get $D i_t] / [dict get $D vov_in] * [dict get $D r_load]}]
+set gm2r [fig gm2r_estimate [expr {$gm1r * sqrt([dict get $sizes M3 w] / $w_in)}] %.2f]
+dict set F latch_kind_estimate [expr {$gm2r < 1 ? "monostable" : "bistable"}]
+fig gain_estimate [expr {$gm1r / abs(1.0 - $gm2r)}] %.2f
 # margin sqrt(2): start-up with the tail current swinging with the RF, and
 # the ss/125 C corner where gm falls
 set gmargin [fig gain_row_limit [expr {$gmin*sqrt(2)}] %.2f]

@@ -49,31 +49,66 @@ proc lab1fig::diff {w a b} { lmap x [dict get $w $a] y [dict get $w $b] { expr {
 # The latch of lab1_dut_gain.spice: y = yo + ll*tanh((x - vos + kk*y)/ww).  Along a branch
 # x(y) = ww*atanh((y-yo)/ll) - kk*y + vos; a branch ends where dx/dy = 0, at
 # (y-yo)/ll = +-s, s = sqrt(1 - ww/(kk*ll)): the upper branch at the falling trip, the lower
-# at the rising one.  Levels at |x| = 0.3 V: tanh of more than 70, i.e. yo +- ll exactly.
+# at the rising one (no fold when kk*ll <= ww: monostable).  The balanced point y = 0 lies at
+# x0 = vos - ww*atanh(yo/ll), where dy/dx = A(0) = g/(1 - kk*g), g = (ll/ww)(1 - (yo/ll)^2):
+# negative when kk*g > 1 (bistable).  A latched cell (x = y, started high) settles at the fixed
+# point L of y = yo + ll*tanh(((1+kk)*y - vos)/ww); the bench's figure is 2 L / (up - down).
 proc lab1fig::latch_expect {ll yo kk ww vos} {
+    set g [expr {$ll / $ww * (1.0 - ($yo / $ll) ** 2)}]
+    set a0 [expr {$g / (1.0 - $kk * $g)}]
+    set x0 [expr {$vos - $ww * 0.5 * log((1.0 + $yo / $ll) / (1.0 - $yo / $ll))}]
+    set e [dict create a0 $a0 x0 $x0 bistable [expr {$a0 < 0}]]
+    if {$a0 > 0} { return [dict set e gain $a0] }
+    set lev [expr {$yo + $ll}]
+    for {set i 0} {$i < 50} {incr i} { set lev [expr {$yo + $ll * tanh(((1.0 + $kk) * $lev - $vos) / $ww)}] }
     set s [expr {sqrt(1.0 - $ww / ($kk * $ll))}]
     set a [expr {$ww * 0.5 * log((1.0 + $s) / (1.0 - $s))}]
     set down [expr {$a - $kk * ($yo + $ll * $s) + $vos}]
     set up [expr {-$a - $kk * ($yo - $ll * $s) + $vos}]
-    set hi [expr {$yo + $ll}]; set lo [expr {$yo - $ll}]
-    return [dict create up $up down $down hi $hi lo $lo gain [expr {($hi - $lo) / ($up - $down)}]]
+    return [dict merge $e [dict create level $lev up $up down $down gain [expr {2 * $lev / ($up - $down)}]]]
 }
 
-# Tolerances: the bench steps at most 0.2 ns on a 6 mV/ns ramp and the fixture jumps within
-# one step, so a trip point is known to one step, 1.2 mV (1.3 allowed); the gain's
-# denominator (166 mV) then to 2.4 mV, 1.5 %.  A factor 2 is 100 %, a swapped trip pair
-# gives a negative gain and trips 166 mV off, a level taken twice (2*vhi or -2*vlo for
-# vhi - vlo) 9 %.  The supply current is one ideal source: 0.1 %.
-fig::kat "lab1 dc gain: the bench's gain, trip points and idd on a made-up latch of known folds (unequal trips and levels)" {
-    set dut [lab1fig::fixture lab1_dut_gain.spice]
-    set p [lab1fig::params $dut]
-    set x [lab1fig::latch_expect {*}[lmap k {ll yo kk ww vos} { dict get $p $k }]]
-    set r [fig::run lab1_kat_gain [lab1fig::bench delaycell_dcgain.spice \
-               [dict create corner tt vdd 1.8 temp 27 dut $dut]] {gain idd trip_up_mv trip_down_mv}]
-    fig::near "idd (A)" [dict get $r idd] 137.9e-6 0.001
-    fig::near "trip_up_mv" [dict get $r trip_up_mv] [expr {1000 * [dict get $x up]}] 0 1.3
-    fig::near "trip_down_mv" [dict get $r trip_down_mv] [expr {1000 * [dict get $x down]}] 0 1.3
-    fig::near "gain" [dict get $r gain] [dict get $x gain] 0.015
+# Three made-up cells of known answers (the fixture as it is, and two copies with other
+# parameters): a bistable latch of unequal trips, a monostable cell whose balanced point is
+# off zero input, and a latch whose trips lie past its latched level (it holds: gain under 1).
+# Tolerances: the bench samples the S-curve in steps of L/125 (3.6 mV of vod); at a fold x(y)
+# is flat to second order, 0.12 mV off at most here: 0.3 mV allowed on a trip, 0.5 % on the
+# gain, where a factor 2 is 100 %, a swapped trip pair gives a negative gain, L taken once
+# instead of twice 50 %, and a trip read at the balanced point instead of the fold a width off
+# by 80 mV or more.  A(0) comes from an AC analysis at the servo's point (vod held to 1/100 of
+# the input there): 0.5 % allowed (the monostable cell's 6.8 against the latch's -4.5: a sign
+# or the kind swapped is far off); the balanced input 0.02 mV; the level 1 mV (the fixed
+# point, exact).  The supply current is one ideal source: 0.1 %.
+fig::kat "lab1 dc gain: the bench's kind, A(0), balanced input, level, trips, gain and idd on three made-up cells of known answers" {
+    set cells [list latch {} monostable {ww=0.004 ww=0.1 kk=0.23 kk=0.1} holds {kk=0.23 kk=2.0 ww=0.004 ww=0.1}]
+    set jobs {}
+    foreach {name map} $cells {
+        set dut [lab1fig::fixture lab1_dut_gain.spice $map lab1_dut_gain_$name.spice]
+        lappend jobs [list lab1_kat_gain_$name [lab1fig::bench delaycell_dcgain.spice \
+                          [dict create corner tt vdd 1.8 temp 27 dut $dut]] {gain a0 bistable idd vid_bal_mv}]
+        dict set duts $name $dut
+    }
+    set res [fig::run_all $jobs]
+    foreach {name map} $cells {
+        set r [dict get $res lab1_kat_gain_$name]
+        set p [lab1fig::params [dict get $duts $name]]
+        set x [lab1fig::latch_expect {*}[lmap k {ll yo kk ww vos} { dict get $p $k }]]
+        if {[dict get $r bistable] != [dict get $x bistable]} { error "$name: bistable [dict get $r bistable], known [dict get $x bistable]" }
+        fig::near "$name idd (A)" [dict get $r idd] 137.9e-6 0.001
+        fig::near "$name a0" [dict get $r a0] [dict get $x a0] 0.005
+        # the servo's point: vod = -vid/100, so vid = x0 A(0) / (A(0) + 1/100)
+        set a0 [dict get $x a0]
+        fig::near "$name vid_bal_mv" [dict get $r vid_bal_mv] [expr {1000 * [dict get $x x0] * $a0 / ($a0 + 0.01)}] 0 0.02
+        if {[dict exists $x level]} {
+            fig::near "$name level_mv" [dict get $r level_mv] [expr {1000 * [dict get $x level]}] 0 1.0
+        }
+        if {[dict exists $x up]} {
+            fig::near "$name trip_up_mv" [dict get $r trip_up_mv] [expr {1000 * [dict get $x up]}] 0 0.3
+            fig::near "$name trip_down_mv" [dict get $r trip_down_mv] [expr {1000 * [dict get $x down]}] 0 0.3
+        }
+        fig::near "$name gain" [dict get $r gain] [dict get $x gain] 0.005
+    }
+    expr 1
 }
 
 # Delay: the fixture's crossings are exact; the bench interpolates on 5 ps steps
@@ -163,39 +198,82 @@ proc lab1fig::own {name subst} {
 }
 proc lab1fig::tag {cond} { expr {[string match "*RC*" $cond] ? "rc" : "sch"} }
 
-# Gain: output step between the flat holds at +-0.3 V over the input's trip width, the trips
-# found as vod's zero crossings and the input there taken from the triangle as defined here.
-# The bench ramps at 6 mV/ns with no hold; the ramp here has the same slew (the figure
-# moves 3 % between 10 and 5 mV/ns: the latch's trips lag the ramp); 0.5 % seen, 2 % allowed,
-# a factor 2 50 %.  idd: the ground lead at the bench's operating point (input 0: the
-# balanced latch on the schematic, a latched state on the RC leaf, whose wiring is not
-# symmetric; the same state as the bench's, 0.1 uA the same seen); a latched and the
-# balanced state draw 1.2 % apart, so 2 % allowed, where half the current is 50 % off.
-fig::indep "lab1 dc gain and idd: the reference at tt (schematic and RC-extracted) by an own ramp-and-hold deck" {
-    set T 100
-    set t1 [expr {20 + $T}]; set t2 [expr {$t1 + 40}]; set t3 [expr {$t2 + $T}]; set t4 [expr {$t3 + 20}]
-    set pwl [list 0 -0.3 20n -0.3 ${t1}n 0.3 ${t2}n 0.3 ${t3}n -0.3 ${t4}n -0.3]
+# Gain, every row of it: tt, ss and ff on the schematic and tt RC-extracted.  Own decks
+# (lab1_indep_gain_op.spice, lab1_indep_gain.spice): the kind and A(0) by finite differences
+# of servoed operating points (vod at 0 and +-2 mV; the bench: AC at its servo's point), the
+# latched level L and its CM from a two-cell loop (the bench: one cell on its own outputs);
+# for a bistable cell the S-curve by an own servo (gain 50, no low pass; the bench: 100 behind
+# a low pass) in steps of L/400 (the bench: L/125), its folds found here in Tcl, the gain
+# 2 L / (fold up - fold down).  A(0) against the bench's AC: 0.1 % seen, 1 % allowed; the
+# gain: 0.1 % seen, 1 % allowed (a factor 2 is 50 %, the kind swapped a figure of the other
+# kind, L once for twice 50 %, a trip taken at the balanced point instead of the fold 100 %
+# or more).  idd: the ground lead at the balanced point, the bench's supply lead at its own
+# balanced point (0.05 % seen), 0.5 % allowed.
+proc lab1fig::gain_duts {} {
+    variable labs
+    set sch [file join $labs lab1-delaycell reference delaycell.spice]
+    return [concat [lab1fig::duts] [list ss_1.62V_125C $sch ff_1.98V_-40C $sch]]
+}
+proc lab1fig::corner_of {cond} {
+    if {![regexp {^(\w+)_([0-9.]+)V_(-?[0-9]+)C} $cond -> p vdd temp]} { error "condition $cond: not a corner" }
+    return [dict create corner $p vdd $vdd temp $temp]
+}
+proc lab1fig::gtag {cond} { string map {" " _ . p - m} $cond }
+# The fold of an S-curve file (vt, outp, outn, x) on one side: the greatest input (up) or the
+# least (down), read as 2 V past 2 V (the bench's convention: no input within the rails flips it).
+proc lab1fig::fold {file side} {
+    set w [fig::wave $file {p n x}]
+    set xs [dict get $w x]
+    if {[llength $xs] < 100} { error "$file: [llength $xs] points" }
+    if {$side eq "up"} { return [expr {min(2.0, [tcl::mathfunc::max {*}$xs])}] }
+    return [expr {max(-2.0, [tcl::mathfunc::min {*}$xs])}]
+}
+fig::indep "lab1 dc gain and idd: the reference at every row (tt, ss, ff; tt RC-extracted) by own finite differences and an own S-curve" {
     set jobs {}
-    foreach {cond dut} [lab1fig::duts] {
-        lappend jobs [list lab1_indep_gain_[lab1fig::tag $cond] \
-                          [lab1fig::own lab1_indep_gain.spice [dict create dut $dut pwl $pwl tstop ${t4}n]] {idd_gnd vod_op}]
+    foreach {cond dut} [lab1fig::gain_duts] {
+        lappend jobs [list lab1_indep_gainop_[lab1fig::gtag $cond] \
+                          [lab1fig::own lab1_indep_gain_op.spice [dict merge [lab1fig::corner_of $cond] [dict create dut $dut]]] \
+                          {idd_gnd x_p x_n vod_p vod_n level cml}]
     }
-    set r [fig::run_all $jobs]
-    foreach {cond dut} [lab1fig::duts] {
-        set job lab1_indep_gain_[lab1fig::tag $cond]
-        set w [fig::wave [lab1fig::wavefile $job lab1_gain.txt] {p n}]
-        set t [dict get $w t]; set vod [lab1fig::diff $w p n]
-        set c [fig::crossings $t $vod 0]
-        if {[lmap x $c {lindex $x 1}] ne {rise fall}} { error "$cond: vod crossings $c, not one rise then one fall" }
-        set xu [expr {-0.3 + 0.6 * ([lindex $c 0 0] * 1e9 - 20) / $T}]
-        set xd [expr {0.3 - 0.6 * ([lindex $c 1 0] * 1e9 - $t2) / $T}]
-        set lo [fig::mean $t $vod 10e-9 20e-9]
-        set hi [fig::mean $t $vod [expr {($t2 - 20) * 1e-9}] [expr {$t2 * 1e-9}]]
-        set gain [expr {($hi - $lo) / ($xu - $xd)}]
+    set op [fig::run_all $jobs]
+    set curves {}; set own {}
+    foreach {cond dut} [lab1fig::gain_duts] {
+        set o [dict get $op lab1_indep_gainop_[lab1fig::gtag $cond]]
+        set a0 [expr {([dict get $o vod_p] - [dict get $o vod_n]) / ([dict get $o x_p] - [dict get $o x_n])}]
+        dict set own $cond a0 $a0
+        if {$a0 > 0} continue
+        set L [dict get $o level]
+        lappend curves [list lab1_indep_gain_[lab1fig::gtag $cond] \
+                            [lab1fig::own lab1_indep_gain.spice [dict merge [lab1fig::corner_of $cond] \
+                                 [dict create dut $dut cm [dict get $o cml] level $L step [expr {$L / 400}]]]] {}]
+    }
+    if {[llength $curves]} { fig::run_all $curves }
+    foreach {cond dut} [lab1fig::gain_duts] {
         set row [fig::row lab1 cell_dc_gain $cond]
-        fig::near "$cond cell_dc_gain (row [dict get $row measured])" [dict get $row measured] $gain 0.02
+        set a0 [dict get $own $cond a0]
+        set kind [expr {$a0 > 0 ? "monostable" : "bistable"}]
+        if {![string match "*$kind*" [dict get $row note]]} {
+            error "$cond: own A(0) [format %.4g $a0] ($kind), the row's note '[dict get $row note]'"
+        }
+        if {$kind eq "monostable"} {
+            set gain $a0
+        } else {
+            if {![regexp {A\(0\) (-?[0-9.e+-]+) at balance} [dict get $row note] -> ra0]} {
+                error "$cond: no A(0) in the note '[dict get $row note]'"
+            }
+            fig::near "$cond A(0) (note)" $ra0 $a0 0.01 0.01
+            set job lab1_indep_gain_[lab1fig::gtag $cond]
+            set up [lab1fig::fold [lab1fig::wavefile $job lab1_scurve_down.txt] up]
+            set dn [lab1fig::fold [lab1fig::wavefile $job lab1_scurve_up.txt] down]
+            set L [dict get $op lab1_indep_gainop_[lab1fig::gtag $cond] level]
+            set gain [expr {2 * $L / ($up - $dn)}]
+            puts [format "      %-28s own trips %+.2f/%+.2f mV, L %.1f mV" $cond [expr {1e3 * $up}] [expr {1e3 * $dn}] [expr {1e3 * $L}]]
+        }
+        puts [format "      %-28s %-10s row %-8.5g own %-8.5g (A(0) own %.4g)" $cond $kind [dict get $row measured] $gain $a0]
+        fig::near "$cond cell_dc_gain ($kind; row [dict get $row measured])" [dict get $row measured] $gain 0.01
         if {![regexp {idd ([0-9.]+) uA} [dict get $row note] -> idd]} { error "$cond: no idd in the note '[dict get $row note]'" }
-        fig::near "$cond idd uA (note; own op vod [format %.3g [dict get $r $job vod_op]] V)" $idd [expr {1e6 * [dict get $r $job idd_gnd]}] 0.02
+        set o [dict get $op lab1_indep_gainop_[lab1fig::gtag $cond]]
+        fig::near "$cond idd uA (note)" $idd [expr {1e6 * [dict get $o idd_gnd]}] 0.005
     }
     expr 1
 }

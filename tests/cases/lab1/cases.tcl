@@ -99,3 +99,49 @@ proc lab1_case_make {name dir} {
         default { error "unknown lab1 case $name" }
     }
 }
+
+# Gain cases (issue 48): the reference with its pairs resized, graded at the grader's own
+# corners (the gain row's kind changes with the corner).  `expect` gives, per condition, the
+# gain row's verdict and what its note must say: monostable (A(0) is the figure), bistable
+# (2 L / trip width, L the level a latched cell drives) or holds (a trip past L: the cell
+# does not flip when a latched cell drives it; the figure then falls under 1).  The layout rows PASS: the reference's layout script draws the new sizes.
+#   gain_monostable  issue 48's hand-in (shared/cases/c-lab1-gain-monostable/sub): input pair
+#                    L = 1.5 um, latch at 0.42 um; A(0) 0.75 at tt, its ring dies; at ff it is
+#                    bistable and its ring runs
+#   latch_holds      input pair 0.42 um at L = 1 um against a latch of 4 um: the latch holds
+#                    against a latched cell's level at every corner; its ring stands still
+proc lab1_gain_cases {} {
+    return {
+        {name gain_monostable
+         pairs {M1 {w 2.20 l 1.5 nf 1} M3 {w 0.42 l 0.15 nf 1}}
+         expect {tt_1.8V_27C {FAIL monostable} {tt_1.8V_27C RC-extracted} {FAIL monostable}
+                 ss_1.62V_125C {FAIL monostable} ff_1.98V_-40C {PASS bistable}}}
+        {name latch_holds
+         pairs {M1 {w 0.42 l 1 nf 1} M3 {w 4.00 l 0.15 nf 2}}
+         expect {tt_1.8V_27C {FAIL holds} {tt_1.8V_27C RC-extracted} {FAIL holds}
+                 ss_1.62V_125C {FAIL holds} ff_1.98V_-40C {FAIL holds}}}
+    }
+}
+# The note's words for each kind (labs/lab1-delaycell/grade.tcl, gain_note).
+proc lab1_gain_kind {note} {
+    if {[string match "*monostable: A(0)*" $note]} { return monostable }
+    if {[string match "*bistable*the ring stalls*" $note]} { return holds }
+    if {[string match "*bistable*2 L / trip width*" $note]} { return bistable }
+    return unknown
+}
+# Write gain case C into DIR: the reference with M1/M2 and M3/M4 (the pairs) at the case's
+# sizes, in the schematic and in sizes.tcl alike.
+proc lab1_gain_case_make {c dir} {
+    lab1_copy_ref $dir
+    foreach {dev s} [dict get $c pairs] {
+        set twin [dict get {M1 M2 M3 M4} $dev]
+        dict with s {
+            foreach d [list $dev $twin] {
+                lab1_edit [file join $dir delaycell.spice] "^(X$d \\S+ \\S+ \\S+ VSS sky130_fd_pr__nfet_01v8) W=\\S+ L=\\S+ nf=\\S+" \
+                    "\\1 W=[format %g $w] L=[format %g $l] nf=$nf"
+                lab1_edit [file join $dir sizes.tcl] "^(\\s*$d\\s+)\\{\[^\}\]*\\}" \
+                    "\\1{w [format %.2f $w] l [format %g $l] nf $nf}"
+            }
+        }
+    }
+}

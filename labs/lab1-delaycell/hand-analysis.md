@@ -19,16 +19,34 @@ The array is a 4-stage differential ring with one inversion: cell k's pair 1
 takes cell k−1's output, so the four differential outputs are 8 phases 45°
 apart and every cell supplies 45.0°.  Pair 2 (M3/M4) is
 cross-coupled on the cell's own outputs: it regenerates, subtracting its gm
-from the load conductance, which sharpens the switching (section 3).  It is
-drawn at half the width of pair 1 (gm2 R < 1): a latch as strong as pair 1
-(the first reference leaf) makes the stage bistable, and its delay then
-follows the NMOS corner (the stage must overpower its own latch).  With one pole per cell, A(jω) = gm1 / (G_L − gm2 + jωC), and
+from the load conductance, which sharpens the switching (section 3).  The
+reference draws it at 1.00 × the width of pair 1 (`hand_sizing.tcl`,
+`latch_ratio`: the latch's hold sets the low lock edge).  With one pole per
+cell, A(jω) = gm1 / (G_L − gm2 + jωC), and the cell is one of two kinds:
 
-    |A(0)| · cos 45° ≥ 1   →   |A(0)| ≥ 1.41.
+- monostable, gm2 < G_L: A(0) > 0 and the balanced point is the only DC
+  state.  The ring leaves it when
 
-**Derived row `cell_dc_gain` ≥ 2.00** (√2 margin over the
-condition: start-up while the tail current swings with the RF, and gm
-falling at ss/125 °C).
+      A(0) · cos 45° ≥ 1   →   A(0) ≥ 1.41.
+
+- bistable, gm2 > G_L: A(0) < 0 at the balanced point, which is then unstable
+  in the ring whatever its size; but each cell alone is a latch with an input
+  hysteresis, and a ring of latches can rest in a latched state.  It runs only
+  if a latched cell's level L (its differential output, which is what drives
+  the next cell) lies past the next cell's trip points:
+  2 L / trip width ≥ 1.
+
+The square-law estimate at the reference's current puts gm2 R at
+0.68 (monostable, |A(0)| ≈ 2.13), but square law at
+L = 0.15 µm against a triode load cannot tell the two kinds apart, and
+gm2 / G_L moves with the corner.  The bench decides: it finds the balanced
+point with a DC servo, reads A(0) there by an AC analysis, and the row's note
+names the kind at each corner.
+
+**Derived row `cell_dc_gain` ≥ 2.00**: A(0) of a monostable cell (√2
+margin over 1.41: start-up while the tail current swings with the RF, and
+gm falling at ss/125 °C), 2 L / trip width of a bistable one (2× over 1; the
+trips are the folds of the DC transfer at the latched level's common mode).
 
 Why not feed pair 2 from the other ring, as the report's figure 6 suggests?
 Pair 2 then adds a second linear input 45° away: the cell becomes a smooth,

@@ -9,7 +9,7 @@ give the rest.  Every deck prints `RESULT key value` lines.  By hand:
 
 | deck | measures | RESULT keys |
 |---|---|---|
-| `delaycell_dcgain.spice` | large-signal gain of one cell (pair 2 latched on its own outputs, as in the ring), loaded by an identical cell; slow triangle input, gain = output step / hysteresis width | `gain gain_db idd trip_up_mv trip_down_mv vbn vbp vocm` |
+| `delaycell_dcgain.spice` | DC gain of one cell (pair 2 latched on its own outputs, as in the ring), loaded by an identical cell: a DC servo finds the balanced point (vod = 0) and an AC analysis there gives A(0); monostable (A(0) > 0): gain = A(0); bistable: gain = 2 L / trip width, L the level of a latched identical cell, the trips the folds of the DC transfer at that level's CM (the servo sweeps vod out to -L and +L; a trip past 2 V reads 2 V); a trip past L (the ring stalls) gives a gain under 1 | `gain a0 bistable idd vid_bal_mv vbn vbp vocm`; bistable: `level_mv trip_up_mv trip_down_mv` |
 | `delaycell_delay.spice` | propagation delay, driver and load are identical cells | `tpd_ps tphl_ps tplh_ps swing_pp_v` |
 | `delaycell_offset_mc.spice` | mismatch-only Monte Carlo (`setseed @SEED@`, `mc_source` per run, `tt_mm`): offset = mean of the two trip points | `offset_mean_mv offset_sigma_mv offset_max_mv runs` |
 | `ring4_lockrange.spice` | the 4-stage latch ring (8 phases) at one fin: lock = mean period over the last 20 output cycles within 0.1 % of 8/fin AND output-to-input phase drift < 20°, ≥ 60 cycles; crossings counted with 50 mV hysteresis | `lock per_err_pct drift_deg pullin_ns amp_v nrise idd_ring_ma idd_total_ma` |
