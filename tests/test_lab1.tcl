@@ -95,8 +95,9 @@ foreach c [lab1_gain_cases] {
 # (tests/cases/lab1/ring4_start.spice) at each schematic corner, for the reference and the
 # gain cases (their rows saved above).  A PASS must come with a ring that runs (over 0.5 V
 # p-p); a figure under the bare start condition (A(0) 1/cos45 = 1.41 for a monostable cell,
-# step / width 1 for a bistable one: the row's limit 2.0 adds the margin) with a ring that
-# stands still (under 1 mV p-p after 120 ns).  A figure between the two claims nothing.
+# 2 L / trip width 1 for a bistable one: the row's limit 2.0 adds the margin) with a ring
+# that stands still (under 1 mV p-p after 120 ns).  A figure between the two claims nothing.
+# (Each ring run takes 3-7 s; the 600 s guard is there for a hung ngspice.)
 test "lab1: the gain row's verdict against a ring of four of the cells (reference and gain cases, schematic corners)" {
     set subs [list reference [file join $lab1_dir reference delaycell.spice]]
     foreach c [lab1_gain_cases] { lappend subs [dict get $c name] [file join $casedir [dict get $c name] delaycell.spice] }
