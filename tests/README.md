@@ -47,6 +47,21 @@ is refused as too close to call).  The Lab 4 counters take the same damages
 (`mc`/`out` swapped, the flip-flop's Q pull-down 1.2x and 0.8x the tolerance wider).
 `test_lab1.tcl` grades the reference with each of the case's files too.
 
+## The Lab 1 gain row (`test_lab1.tcl`, issue 48)
+
+`cell_dc_gain` is held against what it stands for.  Two cells made from the
+reference by resizing its pairs (`cases/lab1/cases.tcl`, `lab1_gain_cases`) are
+graded at the grader's corners: issue 48's hand-in (input pair 2.2 um at
+L = 1.5 um, latch 0.42 um; made here byte-equal to
+`../shared/cases/c-lab1-gain-monostable/sub`, checked when that folder is there),
+monostable and FAILing at tt, tt RC-extracted and ss, bistable and PASSing at ff;
+and a latch that holds (pair 1 0.42 um at L = 1 um, latch 4 um), FAILing at every
+corner with its trips past its level.  Each row's verdict and the kind its note
+names are checked.  Then `cases/lab1/ring4_start.spice` runs a ring of four of each
+cell (and of the reference) at each schematic corner: every PASS must come with a
+ring that oscillates, every figure under the bare start condition (1.41 for a
+monostable cell, 1 for a bistable one) with a ring that stands still.
+
 The KLayout deck runs a rule group only when told to (`ivdl::eda::klayout_cmd` turns on
 feol, beol, offgrid and floating_met), and a group left off reports nothing, so each group
 has a shape that it alone reports (`ivdl::plant::rule_groups`), planted by
