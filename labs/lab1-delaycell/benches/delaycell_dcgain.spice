@@ -4,8 +4,8 @@
 *  - monostable (latch gm2 < load G_L): one DC state; the ring starts when the small-signal
 *    gain at the balanced point A(0) = gm1/(G_L - gm2) meets A(0) cos45 >= 1.
 *  - bistable (gm2 > G_L): at the balanced point A(0) is negative (regenerative); the ring
-*    runs only if each cell flips when its input is the level a latched cell drives, so the
-*    gain that counts is the large-signal one: output step over input hysteresis width (>= 1).
+*    runs only if each cell flips when its input is the level L a latched cell drives, so the
+*    gain that counts is the large-signal one: 2 L over the input hysteresis width (>= 1).
 * A DC servo sets the input where vod = 0 (the balanced point, on the middle branch of a
 * bistable cell's S-curve; off zero input on a leaf whose wiring is not symmetric) and an AC
 * analysis there gives A(0); its sign is the kind.

@@ -104,7 +104,8 @@ proc lab1_case_make {name dir} {
 # corners (the gain row's kind changes with the corner).  `expect` gives, per condition, the
 # gain row's verdict and what its note must say: monostable (A(0) is the figure), bistable
 # (2 L / trip width, L the level a latched cell drives) or holds (a trip past L: the cell
-# does not flip when a latched cell drives it; the figure then falls under 1).  The layout rows PASS: the reference's layout script draws the new sizes.
+# does not flip when a latched cell drives it; the figure then falls under 1).  The layout
+# rows PASS: the reference's layout script draws the new sizes.
 #   gain_monostable  issue 48's hand-in (shared/cases/c-lab1-gain-monostable/sub): input pair
 #                    L = 1.5 um, latch at 0.42 um; A(0) 0.75 at tt, its ring dies; at ff it is
 #                    bistable and its ring runs
