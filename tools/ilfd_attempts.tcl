@@ -9,7 +9,8 @@
 # PVT point and the common band) for the attempts listed in ATTEMPTS below, prints the table,
 # and with -md writes the note from NOTES-recentre.md.in (@TABLE@, @VERDICTS@ and @FIG:...@
 # placeholders: @FIG:REPORT:POINT:lo|hi|idd@ a point's band edge or current, @TT:ATTEMPT@ and
-# @COMMON:ATTEMPT@ the row figures, @LOAD:REPORT@ the extra load per tap of a check).  A test
+# @COMMON:ATTEMPT@ the row figures, @LOAD:REPORT@ the extra load per tap of a check,
+# @WLOAD:ATTEMPT@ the load width Lab 1's hand_sizing.tcl derives at that attempt's bias).  A test
 # regenerates the note and compares it with the committed copy.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
@@ -19,14 +20,16 @@ if {[catch {cmdline::getoptions argv {{md.arg "" "write the note to FILE"}} \
         "usage: tclsh tools/ilfd_attempts.tcl ?-md FILE?"} o]} { puts stderr $o; exit 2 }
 set dir [file join [ivdl::top] labs lab2-ilfd layout]
 set rdir [file join $dir recentre]
-# the attempts in the order they were made (the reference first)
-set ATTEMPTS {reference servo-vsd033 servo-vsd026 servo-vsd026-slow}
+# the attempts in the order they were made: the constant-gm bias (the reference before issue 49)
+# first, the last (servo-vsd026-slow) the reference since
+set ATTEMPTS {constgm servo-vsd033 servo-vsd026 servo-vsd026-slow}
+set REFERENCE servo-vsd026-slow
 # single-point checks of attempts under another load (tt, + the assembled divider's top wiring
 # per tap as a grounded proxy: ilfd_sizing_study.tcl -tapc), quoted in the prose only
 set CHECKS {servo-vsd026-tapc servo-vsd026-slow-tapc}
 # the bias each attempt simulated (bias_op.txt: tools/ilfd_bias_op.tcl on these files)
 proc bias_of {a} {
-    expr {$a eq "reference" ? "labs/lab2-ilfd/reference/ilfd_bias.spice" : "labs/lab2-ilfd/layout/recentre/$a.bias.spice"}
+    expr {$a eq $::REFERENCE ? "labs/lab2-ilfd/reference/ilfd_bias.spice" : "labs/lab2-ilfd/layout/recentre/$a.bias.spice"}
 }
 
 # one report -> dict: points {tag {lo hi lock idd}} common {lo hi}
@@ -67,6 +70,18 @@ foreach a [concat $ATTEMPTS $CHECKS] {
     if {![file readable $f]} { puts stderr "no report $f"; exit 2 }
     dict set R $a [read_report $f]
 }
+# Lab 1's hand sizing at each attempt's bias, k_ls calibrated on the attempt's tt band: the load
+# width it derives (the drawn leaf's is sizes.tcl's) -- is the attempt a fixed point of the sizing?
+set hs [file join [ivdl::top] labs lab1-delaycell reference hand_sizing.tcl]
+set SZ {}
+foreach a $ATTEMPTS {
+    set w [ivdl::build study hand_sizing $a]
+    if {[catch {exec [info nameofexecutable] $hs $w [file join $w sizes.tcl] -bias [file join [ivdl::top] [bias_of $a]] \
+                    -report [file join $rdir $a.txt] 2>@1} log]} { puts stderr "hand_sizing.tcl at $a:\n$log"; exit 1 }
+    if {![regexp -line {^CALIBRATE k_ls: .* W ([\d.]+) R_ohm .* k_ls ([\d.]+)$} $log -> wd kls]
+        || ![regexp -line {^DERIVE r_load_ohm .* -> W_load ([\d.]+) } $log -> wl]} { puts stderr "hand_sizing.tcl at $a: no k_ls or W_load:\n$log"; exit 1 }
+    dict set SZ $a [dict create drawn $wd k_ls $kls w_load $wl]
+}
 lassign [ivdl::spec::limit ilfd_lock_range] tlo thi
 lassign [ivdl::spec::limit ilfd_common_band] clo chi
 set imax [ivdl::spec::limit ilfd_current]
@@ -92,7 +107,7 @@ proc verdicts {a} {
 }
 
 set rows {}
-set pts [dict keys [dict get $R reference points]]
+set pts [dict keys [dict get $R [lindex $ATTEMPTS 0] points]]
 lappend rows "| point | [join $ATTEMPTS { | }] |"
 lappend rows "|---|[string repeat ---| [llength $ATTEMPTS]]"
 foreach t $pts {
@@ -120,6 +135,8 @@ lappend rows "| bands scaled by 1/s fit the common row for s in (empty: no re-ce
 lappend rows "| highest low edge | [join [lmap a $ATTEMPTS {dict get $v $a wlo}] { | }] |"
 lappend rows "| lowest high edge | [join [lmap a $ATTEMPTS {dict get $v $a whi}] { | }] |"
 lappend rows "| load conductance at Vsd 0.35 V over the 16 points, /tt (bias_op.txt) | [join [lmap a $ATTEMPTS {format %.3f-%.3f {*}[dict get $G [bias_of $a]]}] { | }] |"
+lappend rows "| Lab 1 hand sizing at this bias: k_ls from the tt band | [join [lmap a $ATTEMPTS {dict get $SZ $a k_ls}] { | }] |"
+lappend rows "| ... the load width it derives, µm (drawn: [dict get $SZ [lindex $ATTEMPTS 0] drawn]) | [join [lmap a $ATTEMPTS {dict get $SZ $a w_load}] { | }] |"
 lappend rows "| worst current at 2.0 GHz, mA (row: $imax) | [join [lmap a $ATTEMPTS {format "%.3f (%s)" [dict get $v $a idd] [dict get $v $a iw]}] { | }] |"
 set table [join $rows \n]
 set verd {}
@@ -146,6 +163,10 @@ if {[dict get $o md] ne ""} {
     foreach {m k a} [regexp -all -inline {@(COMMON|TT):([^@]+)@} $out] {
         if {![dict exists $v $a]} { puts stderr "$m: no such attempt"; exit 2 }
         set out [string map [list $m [format %.3f-%.3f {*}[dict get $v $a [string tolower $k]]]] $out]
+    }
+    foreach {m a} [regexp -all -inline {@WLOAD:([^@]+)@} $out] {
+        if {![dict exists $SZ $a]} { puts stderr "$m: no such attempt"; exit 2 }
+        set out [string map [list $m [dict get $SZ $a w_load]] $out]
     }
     foreach {m a} [regexp -all -inline {@LOAD:([^@]+)@} $out] {
         if {![dict exists $R $a]} { puts stderr "$m: no such report"; exit 2 }

@@ -58,7 +58,9 @@ foreach f $files {
     incr n
     set r0 [dict get $res b${n}_tt_1.8 results r27]
     lassign $r0 - - g0 i0
-    puts "bias [file normalize $f]"
+    # the path from the top of the tree when the file is in it (recentre/bias_op.txt is this output)
+    set fn [file normalize $f]; set top [file normalize [ivdl::top]]
+    puts "bias [expr {[string first $top/ $fn] == 0 ? [string range $fn [string length $top/] end] : $fn}]"
     puts [format "  %-4s %5s %5s  %6s %6s  %7s %6s  %8s %6s" corner VDD T VBP VBN gL_mS /tt itail_uA /tt]
     foreach p $pts {
         lassign $p c v

@@ -35,10 +35,20 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. .. lib]
 package require ivdl
-if {[llength $argv] < 1} { puts stderr "usage: tclsh hand_sizing.tcl OUTDIR ?SIZES_OUT?"; exit 2 }
-set outdir [file normalize [lindex $argv 0]]
+package require cmdline
+set usage "usage: tclsh hand_sizing.tcl OUTDIR ?SIZES_OUT? ?-bias ILFD_BIAS.spice -report STUDY_REPORT?"
+# -bias/-report: size for another bias cell, k_ls calibrated on that bias's study report
+# (tools/ilfd_sizing_study.tcl -swept 1 on the array drawn with sizes.tcl and that bias)
+set pos {}
+while {[llength $argv] && ![string match -* [lindex $argv 0]]} { lappend pos [lindex $argv 0]; set argv [lrange $argv 1 end] }
+if {[catch {cmdline::getoptions argv {{bias.arg "" "bias cell"} {report.arg "" "study report"}} $usage} opt]
+    || [llength $pos] < 1 || [llength $pos] > 2 || [llength $argv]} { puts stderr $usage; exit 2 }
+set outdir [file normalize [lindex $pos 0]]
 # where sizes.tcl goes (default beside this script; checks write elsewhere)
-set sizes_out [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : [file join $here sizes.tcl]}]
+set sizes_out [expr {[llength $pos] > 1 ? [file normalize [lindex $pos 1]] : [file join $here sizes.tcl]}]
+foreach k {bias report} {
+    if {[dict get $opt $k] ne "" && ![file readable [dict get $opt $k]]} { puts stderr "-$k: cannot read [dict get $opt $k]"; exit 2 }
+}
 file mkdir $outdir
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 if {[file exists $pdk/sky130A]} { set pdk $pdk/sky130A }
@@ -93,13 +103,16 @@ set c_mux 24.8e-15 ;# the prescaler's input per ILFD tap (Lab 3: one CML-to-CMOS
                   ;# a tap drives the P input of one and the N input of another, Miller on the
                   ;# latter): measured 24 fF per tap on the extracted prescaler; the Lab 2 bench's
                   ;# `phaseload` (kit devices + the extracted input wiring) gives 24.8 fF
-set k_ls 0.099   ;# CALIBRATION (not hand): f0 measured / f(RC estimate 1/(8*0.69 R C)) on the
-                  ;# RC-extracted Lab 2 array at tt with the converter load: locks 1.4-2.4 GHz,
-                  ;# not 1.3 or 2.45 (tools/ilfd_sizing_study.tcl), centre ~1.89 GHz, f0 ~236 MHz,
-                  ;# with this R_load and C; 0.095 with the transmission-gate load before.
-                  ;# Small because the RC estimate misses most of the real node C: the kit's Cdd
-                  ;# at AD = AS = 0 has no junction C, and the leaf's own wiring is not in c_wire;
-                  ;# and the stage must overcome its latch and its saturating load
+# k_ls: CALIBRATION (not hand), computed below (a'') from a measurement: f0 measured / f of the
+#   RC estimate 1/(8*0.69 R C), R the hand's load resistance of the load as drawn (sizes.tcl
+#   beside this script) at this bias.  f0 measured is the centre of the tt lock band / 8 of the
+#   RC-extracted Lab 2 array with the converter load (tools/ilfd_sizing_study.tcl -swept 1, the
+#   report named by k_ls_report; tests/test_lab2.tcl holds it to the Lab 2 grader's tt band).
+#   Small because the RC estimate misses most of the real node C: the kit's Cdd at AD = AS = 0
+#   has no junction C, and the leaf's own wiring is not in c_wire; and the stage must overcome
+#   its latch and its saturating load.
+set k_ls_report [file normalize [expr {[dict get $opt report] ne "" ? [dict get $opt report]
+    : [file join $here .. .. lab2-ilfd layout recentre servo-vsd026-slow.txt]}]]
 set k_inj 0.17   ;# CALIBRATION (not hand): mean injection current / saturated square-law estimate:
                   ;# the tail node sits ~0.1-0.3 V, MB run in triode and velocity-saturated at L = 0.15
 
@@ -173,12 +186,25 @@ foreach corner {tt ss} {
 }
 # ---------------------------------------------------------------- (a') the array's bias at tt
 # VBP (load gate) and VBN (DC tail gate) come from the Lab 2 bias cell, kit devices only.
-set bias_spice [file normalize [file join $here .. .. lab2-ilfd reference ilfd_bias.spice]]
+set bias_spice [file normalize [expr {[dict get $opt bias] ne "" ? [dict get $opt bias]
+    : [file join $here .. .. lab2-ilfd reference ilfd_bias.spice]}]]
 set bdeck "* ilfd_bias operating point\n.lib $modellib tt\n.include $bias_spice\n.option temp=27\n"
 append bdeck "VDD vdd 0 1.8\nXB vdd 0 vbp vbn ilfd_bias\n.control\nop\n"
 append bdeck "echo RESULT bias \$&v(vbp) \$&v(vbn)\nquit\n.endc\n.end\n"
 lassign [lindex [run_ng $outdir bias_tt $bdeck $pdk] 0] - vbp_tt vbn_tt
 say "BIAS tt 1.8 V 27 C (ilfd_bias.spice op): VBP_V [fmt $vbp_tt] VBN_V [fmt $vbn_tt]"
+
+# ---------------------------------------------------------------- (a'') k_ls from the measured band
+# the load as drawn (the reference sizes.tcl) and the tt band the array drawn with it locked over
+set si [interp create -safe]
+set fh [open [file join $here sizes.tcl] r]; $si eval [read $fh]; close $fh
+set w_drawn [dict get [$si eval {set sizes}] M7 w]
+interp delete $si
+set fh [open $k_ls_report r]; set rep [read $fh]; close $fh
+if {![regexp -line {^swept tt_1.8V_27C\s+band ([\d.]+)-([\d.]+) GHz} $rep -> band_lo band_hi]} {
+    puts stderr "no tt band in $k_ls_report"; exit 1
+}
+set f0_meas [expr {($band_lo+$band_hi)/2.0*1e9/8.0}]
 
 # ---------------------------------------------------------------- (b) derivation
 # 1. pair current i_t (mean, under RF drive): array = 4 cells x 2 pairs
@@ -222,12 +248,25 @@ set vov_p [expr {1.8-$vbp_tt-$vtp}]
 set nf_in 2
 set w_2 [format %.2f [expr {max($nf_in*0.42, $latch_ratio*$w_in)}]]
 set w_d 0.42
+# the hand's triode resistance of a load of width w at balance (it carries i_t):
+#   1 = R k'p S (Vov - R i_t/2)  ->  the smaller root of (k'p S i_t/2) R^2 - k'p S Vov R + 1 = 0
+proc r_triode {w} {
+    global kp_p l_p vov_p i_t
+    set a [expr {$kp_p*$w/$l_p*$i_t/2.0}]; set b [expr {$kp_p*$w/$l_p*$vov_p}]
+    expr {($b - sqrt($b*$b - 4*$a))/(2*$a)}
+}
+proc node_c {w_l} {
+    global c_wire c_mux cg_d w_d l_d cd_pd cd_p cg_in l_in w_in w_2 cd_n
+    expr {$c_wire + $c_mux + $cg_d*$w_d*$l_d + $cd_pd*$w_d + $cd_p*$w_l + $cg_in*$l_in*($w_in+$w_2) + $cd_n*($w_in+$w_2)}
+}
+set r_drawn [r_triode $w_drawn]
+set k_ls [expr {$f0_meas*8*0.69*$r_drawn*[node_c $w_drawn]}]
+say "CALIBRATE k_ls: tt band [fmt $band_lo]-[fmt $band_hi] GHz ([file tail $k_ls_report]) -> f0_meas_hz [fmt $f0_meas]; load as drawn W $w_drawn R_ohm [fmt $r_drawn] c_node_F [fmt [node_c $w_drawn]] -> k_ls [fmt $k_ls]"
 set w_l 3.0
 foreach pass {1 2} {
     # per node: wire + converter + own diode gate + drains of M5, M7; gate of the next pair 1
     # + own latch gate + drains of own M1, M3
-    set c_node [expr {$c_wire + $c_mux + $cg_d*$w_d*$l_d + $cd_pd*$w_d + $cd_p*$w_l
-                      + $cg_in*$l_in*($w_in+$w_2) + $cd_n*($w_in+$w_2)}]
+    set c_node [node_c $w_l]
     set r_load [expr {$k_ls/(8*$f0*0.69*$c_node)}]
     set v_bal [expr {$r_load*$i_t}]
     set wl_l [expr {1.0/($r_load*$kp_p*($vov_p-$v_bal/2))}]
@@ -275,7 +314,7 @@ puts $f "\}"
 puts $f "set derived \{"
 foreach {k v} [list gain_min [fmt $gain_min] gain_target [fmt $gain_tgt] gain_est [fmt $gain_est] \
     f0_target [fmt $f0] f0_est [fmt $f0_est] i_t [fmt $i_t] i_cell [fmt $i_cell] i_ilfd [fmt $i_ilfd] \
-    r_load [fmt $r_load] c_node [fmt $c_node] c_wire [fmt $c_wire] vsw [fmt $vsw] vbp_tt [fmt $vbp_tt] vbn_tt [fmt $vbn_tt] i_tdc [fmt $i_tdc] i_inj [fmt $i_inj] latch_ratio $latch_ratio vrf_dc $vrf_dc arf $arf vov_in [fmt $vov_in] k_ls $k_ls k_inj $k_inj] {
+    r_load [fmt $r_load] c_node [fmt $c_node] c_wire [fmt $c_wire] vsw [fmt $vsw] vbp_tt [fmt $vbp_tt] vbn_tt [fmt $vbn_tt] i_tdc [fmt $i_tdc] i_inj [fmt $i_inj] latch_ratio $latch_ratio vrf_dc $vrf_dc arf $arf vov_in [fmt $vov_in] k_ls [fmt $k_ls] k_inj $k_inj] {
     puts $f "    $k $v"
     say "DERIVED $k $v"
 }

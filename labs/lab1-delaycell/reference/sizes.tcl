@@ -16,17 +16,17 @@ set sizes {
 set derived {
     gain_min 1.414
     gain_target 2
-    gain_est 2.13
+    gain_est 7.853
     f0_target 2.5e+08
     f0_est 2.5e+08
     i_t 0.0001288
     i_cell 0.0002577
     i_ilfd 0.001031
-    r_load 1449
+    r_load 1888
     c_node 4.952e-14
     c_wire 2e-14
     vsw 0.7
-    vbp_tt 0.5743
+    vbp_tt 0.6465
     vbn_tt 0.8139
     i_tdc 3.009e-05
     i_inj 9.874e-05
@@ -34,6 +34,6 @@ set derived {
     vrf_dc 0.8
     arf 0.5
     vov_in 0.2742
-    k_ls 0.099
+    k_ls 0.129
     k_inj 0.17
 }

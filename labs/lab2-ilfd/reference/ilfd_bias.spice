@@ -1,32 +1,62 @@
 * ilfd_bias -- bias of the ILFD ring array (Lab 2 reference), kit devices only.
 * Pins: VDD VSS VBP VBN
 *   VBP: gate of the leaf's triode PMOS loads M7/M8.  VBN: gate of the leaf's DC tails MT1/MT2.
-* Constant-gm (beta-multiplier) cell with the reference resistor in poly (res_high_po_0p35):
-*   MP1 (diode, W/L = S1) and MP2 (4 x S1) carry equal currents (NMOS mirror MN1/MN2);
-*   Vsg1 - Vsg2 = I R  ->  Vov1 = 2 (1 - 1/sqrt 4) / (k'p S1 R) = 1 / (k'p S1 R).
-* VBP = VDD - Vsg1: a load PMOS with its gate at VBP has the small-signal triode conductance
-* k'p S_L Vov (Vsd -> 0), which follows the poly resistor instead of VDD and the PMOS corner.
-* But the loads work at a large Vsd (0.35 V at balance), where g = k'p S_L (Vov - Vsd/2): where
-* k'p is low (hot, slow PMOS) the subtracted term shrinks and the loads get STRONGER.  With
-* MP1/MP2 at the loads' L (0.15) the load conductance at Vsd 0.35 V was 1.20x its tt/27 C value
-* at ss/1.62 V/125 C and 0.58-0.68x at the 1.98 V/-40 C corners (tools/ilfd_bias_op.tcl): the
-* hot slow corner ran fast (the array locked /7 there at 1.8 GHz).
-* MP1/MP2 at L = 0.18 (W scaled with L), R1 and MN1/MN2 re-tuned so that the load conductance
-* and the DC tail current at tt/27 C are the L = 0.15 cell's (0.463 mS, 25.2 uA): the diode's
-* |Vtp| at L = 0.18 is above the loads' (L = 0.15), so part of the loads' overdrive is that
-* offset and a smaller part the 1/(k'p S1 R) term that grows where k'p falls.  Measured: load
-* conductance 1.10x its tt/27 C value at ss/1.62 V/125 C, 0.72-0.77x at the cold 1.98 V
-* corners, tt/27 C unchanged; the array now locks /8 at ss/1.62 V/125 C at 1.8 GHz.
-* VBN (MN2 diode, L = 1, the leaf's DC tails MT1/MT2 4/1 mirror it 4/3.27).
-* Start-up: MS1 (long, always on) pulls SU high while no current flows; MS3 then pulls VBP
-* low until MN2's current lifts VBN and MS2 pulls SU down again.
+* Replica-servoed load bias (re-centring attempt 3 of issue 34, the reference since issue 49;
+* the attempts and the constant-gm cell before it: labs/lab2-ilfd/layout/NOTES-recentre.md).
+* Why a servo: a constant-gm cell holds the loads' small-signal conductance k'p S Vov (Vsd -> 0),
+* but the loads work at a large drop, where g = k'p S (Vov - Vsd/2): where k'p is low (hot, slow
+* PMOS) they got stronger and the ring ran fast; the array's band spread over PVT by more than
+* the lock range is wide.  Here VBP is set so that a replica load carries, at a fixed fraction
+* of VDD, the current of a poly target resistor: the loads' large-signal resistance follows the
+* poly resistor instead of k'p.
+* - Constant-gm core (MP1/MP2/R1/MN1/MN2, start-up MS1-MS3): VBN (the leaf's DC tails mirror
+*   MN2 4/3.27, and the OTA tail).  Its diode node PB biases nothing else.
+* - Bridge: VDD-XRA-8 units-VSS (target) against VDD-XMR-8 units-VSS (replica, gate VBP),
+*   compared at the taps NT/MT 3 units down (inside the OTA's input range).  The replica then
+*   has XRA's resistance at Vsd* = VDD XRA/(XRA + 8 units), about 0.15 VDD.
+* - Symmetrical OTA (MI1/MI2, tail MT on VBN, mirrors MP3-MP6, MN7/MN8): VBP rises when MT > NT.
+* - XMC: VBP to VDD, the loop's dominant pole; VBP moves with VDD like the loads' sources.
+* XRA's length sets the ring's speed: Lab 1 hand_sizing.tcl sizes the loads from VBP at tt, with
+* k_ls calibrated on the array's measured tt band.
 .subckt ilfd_bias VDD VSS VBP VBN
-XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.60 L=0.18 nf=1
-XMP2 VBN VBP S2 VDD sky130_fd_pr__pfet_01v8 W=2.40 L=0.18 nf=4
+* constant-gm core: VBN
+XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.60 L=0.18 nf=1
+XMP2 VBN PB S2 VDD sky130_fd_pr__pfet_01v8 W=2.40 L=0.18 nf=4
 XR1 VDD S2 VSS sky130_fd_pr__res_high_po_0p35 l=8.43
-XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.27 L=1 nf=1
+XMN1 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.27 L=1 nf=1
 XMN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.27 L=1 nf=1
 XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
-XMS3 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XMS3 PB SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+* bridge: reference arm RA (target) + 8 unit resistors; replica arm XMR + 8 unit resistors; taps after 3 units
+XRA VDD N VSS sky130_fd_pr__res_high_po_0p35 l=6.7
+XRN1 N N1 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRN2 N1 N2 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRN3 N2 NT VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRN4 NT N4 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRN5 N4 N5 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRN6 N5 N6 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRN7 N6 N7 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRN8 N7 VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XMR M VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1
+* symmetrical OTA: VBP rises when MT > NT
+XRM1 M M1 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRM2 M1 M2 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRM3 M2 MT VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRM4 MT M4 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRM5 M4 M5 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRM6 M5 M6 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRM7 M6 M7 VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRM8 M7 VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XMI1 X1 NT T VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
+XMI2 X2 MT T VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
+XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XMP3 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
+XMP4 X2 X2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
+XMP5 VBP X2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
+XMP6 Y X1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
+XMN7 Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
+XMN8 VBP Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
+* VBP decoupling to VDD (dominant pole)
+XMC VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5 nf=1
 .ends ilfd_bias

@@ -1,26 +1,29 @@
-# Re-centring the ILFD (issue 34): analysis and attempts
+# Re-centring the ILFD (issues 34 and 49): analysis and attempts
 
 The rows: `ilfd_lock_range` (lock /8 over at least 1.6-2.4 GHz at tt) and `ilfd_common_band`
 (a band of at least 1.8-2.2 GHz locked at all 16 PVT points: ss/ff/sf/fs × 1.62/1.98 V ×
 −40/125 °C), both on the RC-extracted array under the Lab 2 bench's load (`phaseload` on every
 tap).  This note is written by `tclsh tools/ilfd_attempts.tcl -md FILE` from the saved study
-reports in `recentre/`; a test regenerates it and compares.
+reports in `recentre/`; a test regenerates it and compares.  The first column, `constgm`, is the
+constant-gm bias that was the reference until issue 49 (`recentre/constgm.bias.spice`); the
+last, attempt 3 `servo-vsd026-slow`, is the reference's bias since
+(`labs/lab2-ilfd/reference/ilfd_bias.spice`).
 
 ## How each attempt was measured
 
 One swept-injection run per point, the Lab 2 grader's bench (`ilfd_lock.spice`, down
 3.4-1.4 GHz at 2 GHz/µs, 20 ps max step, KLU, one ngspice thread; `benches/README.md` holds it
 against the fixed-frequency bench), on the array drawn by the reference layout script with the
-attempt's bias cell, checked by Magic DRC and LVS with sizes and RC-extracted (1101 R for the
-reference): `tools/ilfd_sizing_study.tcl NAME -bias recentre/NAME.bias.spice -points "tt 1.8 27
-+ the 16" -swept 1 > recentre/NAME.txt` (`recentre/reference.txt`: no `-bias`, the reference).
+attempt's bias cell, checked by Magic DRC and LVS with sizes and RC-extracted:
+`tools/ilfd_sizing_study.tcl NAME -bias BIAS -points "tt 1.8 27 + the 16" -swept 1 >
+recentre/NAME.txt` (BIAS: `recentre/NAME.bias.spice`; for attempt 3, the reference's).
 `recentre/bias_op.txt` is `tools/ilfd_bias_op.tcl` on the same bias files (bias cell alone:
 VBP, and one leaf load's conductance at Vsd 0.35 V at every point).  A report's first line
 names the study's own run folder.
 
 ## Per point: the locked band, GHz
 
-| point | reference | servo-vsd033 | servo-vsd026 | servo-vsd026-slow |
+| point | constgm | servo-vsd033 | servo-vsd026 | servo-vsd026-slow |
 |---|---|---|---|---|
 | tt_1.8V_27C | 1.978-3.236 | 1.868-3.140 | 1.577-2.894 | 1.420-2.724 |
 | ss_1.62V_-40C | 1.681-2.773 | 1.994-3.053 | 1.531-2.678 | 1.410-2.498 |
@@ -45,26 +48,28 @@ names the study's own run folder.
 | highest low edge | ss_1.98V_125C | ff_1.98V_-40C | ff_1.98V_-40C | ff_1.98V_-40C |
 | lowest high edge | fs_1.62V_-40C | ss_1.62V_125C | ss_1.62V_125C | ss_1.62V_125C |
 | load conductance at Vsd 0.35 V over the 16 points, /tt (bias_op.txt) | 0.476-1.341 | 0.886-1.188 | 0.894-1.140 | 0.888-1.145 |
+| Lab 1 hand sizing at this bias: k_ls from the tt band | 0.1305 | 0.1252 | 0.1265 | 0.129 |
+| ... the load width it derives, µm (drawn: 5.00) | 4.00 | 4.00 | 4.50 | 5.00 |
 | worst current at 2.0 GHz, mA (row: 2) | 1.874 (ff_1.98V_125C) | 1.997 (ff_1.98V_-40C) | 1.827 (ff_1.98V_-40C) | 1.725 (ff_1.98V_-40C) |
 
 A band that reads 3.400 at its top was locked where the sweep starts (it may reach higher); one
 that reads within a few MHz of 1.4 at its bottom, where the sweep ends.
 
-- **reference**: ilfd_lock_range FAIL (1.978-3.236 GHz), ilfd_common_band FAIL (2.460-2.683 GHz), ilfd_current PASS (1.874 mA)
+- **constgm**: ilfd_lock_range FAIL (1.978-3.236 GHz), ilfd_common_band FAIL (2.460-2.683 GHz), ilfd_current PASS (1.874 mA)
 - **servo-vsd033**: ilfd_lock_range FAIL (1.868-3.140 GHz), ilfd_common_band FAIL (2.275-2.731 GHz), ilfd_current PASS (1.997 mA)
 - **servo-vsd026**: ilfd_lock_range PASS (1.577-2.894 GHz), ilfd_common_band FAIL (2.006-2.455 GHz), ilfd_current PASS (1.827 mA)
 - **servo-vsd026-slow**: ilfd_lock_range PASS (1.420-2.724 GHz), ilfd_common_band FAIL (1.871-2.268 GHz), ilfd_current PASS (1.725 mA)
 
 ## Analysis
 
-- **Re-centring alone cannot meet the common band with the reference's spread.**  Scale every
+- **Re-centring alone cannot meet the common band with the constant-gm bias's spread.**  Scale every
   band by 1/s (a slower or faster ring, same spread): the common row needs the highest low edge
   ≤ 1.8 GHz and the lowest high edge ≥ 2.2 GHz, i.e. s in the row "bands scaled by 1/s" of
-  the table.  For the reference that interval is empty: its hot bands (low edges up to
+  the table.  For `constgm` that interval is empty: its hot bands (low edges up to
   2.460 GHz at ss/1.98 V/125 °C) lie above its cold ones (high edge
   2.683 GHz at fs/1.62 V/−40 °C).  The frequency moves over PVT by
   more than the lock range is wide; the spread has to shrink first.
-- **Why the reference spreads.**  Its constant-gm bias holds the loads' small-signal
+- **Why `constgm` spreads.**  A constant-gm bias holds the loads' small-signal
   conductance k'p S Vov, but the loads work at a large drop, where the conductance is
   k'p S (Vov − Vsd/2): where k'p is low (hot, slow PMOS) the subtracted term shrinks and the
   ring runs fast (`NOTES-history.md`); the load conductance at Vsd 0.35 V spans the row
@@ -75,7 +80,7 @@ that reads within a few MHz of 1.4 at its bottom, where the sweep ends.
   shrinks (table) and the temperature trend reverses: the hot bands now lie below the cold ones,
   and the fast-NMOS cold points lie highest (the injection devices' current at the fixed RF
   common mode follows the NMOS corner).  The interval of s is still empty, though narrowly;
-  the tt band has hardly moved (the replica was set to the reference's VBP at tt).
+  the tt band has hardly moved (the replica was set to `constgm`'s VBP at tt).
 - **Attempt 2, `servo-vsd026`: the replica at a lower drop, weaker loads.**  A smaller replica
   drop moves the temperature trend back towards flat, and a longer target resistor slows the
   ring: the tt band is 1.577-2.894 GHz, and its spread is the first that a uniform
@@ -88,6 +93,24 @@ that reads within a few MHz of 1.4 at its bottom, where the sweep ends.
 
 ## Where this leaves the rows
 
+- **`ilfd_lock_range`: met since issue 49 by the reference, which is attempt 3.**  tt band
+  1.420-2.724 GHz on the Lab 2 bench.  Attempt 2 met the row too, its bottom at
+  1.577 GHz, but it is not what Lab 1's hand sizing gives at its
+  bias: `hand_sizing.tcl` sizes the load from VBP at tt and from k_ls, calibrated on the array's
+  measured tt band (rows "Lab 1 hand sizing" of the table).  At attempt 2 it asks for a
+  4.50 µm load, so the leaf would change and the array move; at attempt 3 it
+  gives the drawn 5.00 µm back (a test holds the re-derived sizes to
+  `sizes.tcl`, and the saved band to the Lab 2 grader's): the leaf, its layout and every size
+  are unchanged, the bias cell and every figure after it are new.  The constant-gm reference
+  was not at that point either (4.00 µm): its k_ls, typed in from an earlier array,
+  had gone stale as the array moved, and nothing compared the sizing with the array again.
+  Under the assembled divider's load (its top wiring as 9.2 fF per tap
+  more, a grounded proxy: `-tapc`) the tt band moves down: attempt 2
+  1.404-2.469 GHz, attempt 3
+  1.404-2.316 GHz
+  (`recentre/*-tapc.txt`; both bottoms are the sweep's end): attempt 3 loses the row's top
+  there.  That condition is a row of its own in `spec/open.tcl` (the flat extraction's top
+  wiring, re-measured on the reference).
 - **`ilfd_common_band`: not met by any attempt.**  The best, attempt 3, misses at
   ff/1.98 V/−40 °C: its low edge there is 1.871 GHz while the
   hot slow-PMOS points' high edges already sit near 2.2 GHz (ss/1.62 V/125 °C
@@ -95,29 +118,9 @@ that reads within a few MHz of 1.4 at its bottom, where the sweep ends.
   (the row "bands scaled by 1/s"): the fast-NMOS, high-VDD, cold point runs fastest.  Likely
   causes, not yet separated by a measurement: the injection devices' current at the fixed RF
   common mode follows the NMOS corner and VDD, and the replica's drop is a fixed fraction of
-  VDD (a larger drop at 1.98 V: loads stronger at small drops).  The next lever is there: a drop independent of VDD (a reference that neither the
-  constant-gm current, which moves with VDD and temperature, nor VDD sets) or a tail current
-  that falls where the NMOS is fast.
-- **`ilfd_lock_range`: met by attempts 2 and 3 in this study, not by the reference.**  Under
-  the assembled divider's load (its top wiring as 9.2 fF per tap more, a
-  grounded proxy: `-tapc`; the figure of the hierarchical C-only extraction, which the flat
-  one now used raises, issue 38: the tool row in `spec/open.tcl` has it) the tt band moves
-  down: attempt 2 1.404-2.469 GHz,
-  attempt 3 1.404-2.316 GHz
-  (`recentre/*-tapc.txt`; both bottoms are the sweep's end): attempt 2 keeps the row under that
-  load, attempt 3 loses its top.  A servo
-  bias is more than a new bias cell: Lab 1's `hand_sizing.tcl` sizes the load from the bias'
-  VBP at tt, which the servo moves, so the leaf, its layout and Lab 1's rows would follow; and
-  the rows that only `make` and the tools measure (the 16 points' bands, the assembled divider's
-  extra wiring per tap, the RF-driven N = 519 chain) must be measured again on it.  None of that
-  is done here, so the reference and `spec/open.tcl` stay as they are.
-- **The Lab 1 gate.**  Lab 1's `cell_delay` row times one cell driven by an ideal ±0.3 V step;
-  the reference leaf passes it at tt while the array built from it runs about 1.5 times as
-  fast as the row's delay predicts (issue 34's independent bench).  A ring of four leaves in the row's place
-  was tried: it reads closer to the array but still slow, because the phase-track C the bench
-  adds (20 fF, the flat array's effective phase C) overlaps the extracted leaf's own wiring on
-  the ring nodes.  Not changed here: what the row's bench should add per node is a measurement
-  of its own.
+  VDD (a larger drop at 1.98 V: loads stronger at small drops).  The next lever is there: a
+  drop independent of VDD (a reference that neither the constant-gm current, which moves with
+  VDD and temperature, nor VDD sets) or a tail current that falls where the NMOS is fast.
 - Each attempt also has to keep the other rows: the worst current at 2.0 GHz is in the table
   (row `ilfd_current`: 2 mA); each attempt's array was DRC-clean (Magic) and LVS-matched with
   sizes before it was extracted (the first line of each report).
