@@ -22,19 +22,31 @@
 #   evidence  the bench and the command that measured it
 
 set ::ivdl_open_rows {
-    {id cell_delay cond "ss_1.62V_125C" measured 336.88 source test
-     reason "the schematic leaf has no junction and internal wiring C: it runs fast at the slow corner (the RC-extracted leaf is in the window at tt)"
+    {id cell_delay cond "tt_1.8V_27C" measured 638.8 source test
+     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at tt/1.8 V/27 C over 1.420-2.724 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 367-704 ps"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_delay cond "ff_1.98V_-40C" measured 402.19 source test
-     reason "the schematic leaf has no junction and internal wiring C: below the window at the fast corner"
+    {id cell_delay cond "tt_1.8V_27C RC-extracted" measured 807.8 source test
+     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at tt/1.8 V/27 C over 1.420-2.724 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 367-704 ps"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_delay cond "sf_1.62V_125C" measured 340.4 source make
-     reason "the schematic leaf has no junction and internal wiring C: fast at the skewed slow-n corner (the RC-extracted leaf is in the window there)"
+    {id cell_delay cond "ss_1.62V_125C" measured 672 source test
+     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at ss/1.62 V/125 C over 1.407-2.268 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 441-711 ps"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id cell_delay cond "ss_1.62V_125C RC-extracted" measured 848 source make
+     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at ss/1.62 V/125 C over 1.407-2.268 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 441-711 ps"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
-    {id cell_delay cond "fs_1.98V_-40C" measured 390.9 source make
-     reason "the schematic leaf has no junction and internal wiring C: below the window at the skewed fast-n corner (the RC-extracted leaf is in the window there)"
+    {id cell_delay cond "ff_1.98V_-40C" measured 399.6 source test
+     reason "the delay bench does not stand for the array (issue 50), and the schematic leaf has no junction and internal wiring C: it reads fast; the RC-extracted array built from this leaf locks at ff/1.98 V/-40 C over 1.871-3.400 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 294-534 ps"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id cell_delay cond "sf_1.62V_125C" measured 350.5 source make
+     reason "the delay bench does not stand for the array (issue 50), and the schematic leaf has no junction and internal wiring C: it reads fast; the RC-extracted array built from this leaf locks at sf/1.62 V/125 C over 1.468-2.637 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 379-681 ps"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
-    {id cell_offset cond "tt_mm 1.8V 27C seed 1" measured 45.97 source test
+    {id cell_delay cond "fs_1.98V_-40C" measured 307.6 source make
+     reason "the delay bench does not stand for the array (issue 50), and the schematic leaf has no junction and internal wiring C: it reads fast; the RC-extracted array built from this leaf locks at fs/1.98 V/-40 C over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 365-709 ps"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
+    {id cell_delay cond "fs_1.98V_-40C RC-extracted" measured 355.5 source make
+     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads fast; the RC-extracted array built from this leaf locks at fs/1.98 V/-40 C over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 365-709 ps"
+     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
+    {id cell_offset cond "tt_mm 1.8V 27C seed 1" measured 39.24 source test
      reason "small input pairs (L = 0.15, W = 2 um) and the latch (30 runs, fixed seed)"
      evidence "labs/lab1-delaycell/benches/delaycell_offset_mc.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
     {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, swept" measured {1.978 3.236} source test

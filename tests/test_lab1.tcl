@@ -175,6 +175,22 @@ test "lab1: a schematic with one width changed is caught" {
     expr {$code == 1 && [string match "*property*" $out]}
 }
 
+# The sizing at its fixed point (issue 49): hand_sizing.tcl, at the reference's bias and with
+# k_ls calibrated on the measured tt band of the array drawn with these sizes, writes the
+# committed sizes.tcl again, byte for byte (sizes and derived figures): the leaf is what the
+# hand sizing gives for the array it is in.  (test_lab2 holds that band to the grader's.)
+test "lab1: hand_sizing.tcl at the reference's bias gives back the committed sizes.tcl (the sizing's fixed point)" {
+    set d [ivdl::build cases lab1 hand_sizing]
+    lassign [run_tcl [file join $lab1_dir reference hand_sizing.tcl] [file join $d work] [file join $d sizes.tcl]] code log
+    if {$code != 0} { error "hand_sizing.tcl failed:\n[string range $log end-800 end]" }
+    set fh [open [file join $d sizes.tcl] r]; set new [read $fh]; close $fh
+    set fh [open [file join $lab1_dir reference sizes.tcl] r]; set old [read $fh]; close $fh
+    regexp -line {^CALIBRATE k_ls: .*$} $log cal
+    puts "      $cal"
+    if {$new ne $old} { error "sizes.tcl is not what hand_sizing.tcl derives now:\n$new" }
+    return 1
+}
+
 test "lab1: hand analysis regenerates the committed hand-analysis.md and the derived limits in the spec table" {
     set out [file join [ivdl::build cases lab1] hand-analysis.md]
     lassign [run_tcl [file join $lab1_dir hand_analysis.tcl] -md $out] code log

@@ -127,6 +127,22 @@ test "lab2: reference, short form (swept, RC-extracted at tt and two extremes), 
     expr {$code == ($nfail ? 1 : 0) && [tree_state $ref] eq $before}
 }
 
+# Lab 1's hand sizing calibrates k_ls on the tt band of a saved study report (the array drawn
+# with the leaf's sizes and the reference's bias); that report must still be the reference's
+# array: its tt band within 10 MHz of the grader's at each edge (issue 49: a calibration typed
+# in once went stale as the array moved, and the sizing drifted off the array it sized).
+test "lab2: the study report Lab 1's k_ls is calibrated on is the reference array's tt band (within 10 MHz)" {
+    set row [lsearch -inline -all -regexp [saved_rows [file join $lab2_casedir reference.rows]] {ilfd_lock_range .* swept}]
+    if {[llength $row] != 1} { error "no swept lock row from the reference test: $row" }
+    lassign [dict get [lindex $row 0] measured] lo hi
+    set fh [open [file join $lab2_dir .. lab1-delaycell reference hand_sizing.tcl] r]; set hs [read $fh]; close $fh
+    if {![regexp {lab2-ilfd layout recentre (\S+\.txt)\]} $hs -> rep]} { error "hand_sizing.tcl names no study report" }
+    set fh [open [file join $lab2_dir layout recentre $rep] r]; set t [read $fh]; close $fh
+    if {![regexp -line {^swept tt_1.8V_27C\s+band ([\d.]+)-([\d.]+) GHz} $t -> slo shi]} { error "$rep: no tt band" }
+    puts "      $rep: tt $slo-$shi GHz; the grader: $lo-$hi GHz"
+    expr {abs($slo - $lo) <= 0.010 && abs($shi - $hi) <= 0.010}
+}
+
 # The swept bench held against the fine one (the subset CI affords: the lower edge at tt; `make`
 # checks both edges and 1.8/2.0/2.2 GHz at the four bounding points, tools/ilfd_bench_study.tcl
 # -compare): the fine bench (Sparse, 20 ps, 800 input cycles) must not lock 20 MHz below the

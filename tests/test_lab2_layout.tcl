@@ -231,12 +231,12 @@ test "lab2 layout: two ports swapped on the .subckt line of ilfd, or of ilfd_bia
     expect_rows $out ilfd_lvs {ilfd_drc_magic ilfd_layout_check}
 }
 
-test "lab2 layout: the bias generator draws resistors of one size more than once, and res_xhigh_po (a re-centring attempt's servo bias)" {
-    # issue 34's servo bias: 17 res_high_po, 16 of them one unit size (Magic makes them one
-    # child cell); two units switched to res_xhigh_po (the generator's other resistor kind)
+test "lab2 layout: the bias generator draws resistors of one size more than once, and res_xhigh_po (the reference's servo bias)" {
+    # the servo bias: 17 res_high_po, 16 of them one unit size (Magic makes them one child
+    # cell); two units switched to res_xhigh_po (the generator's other resistor kind)
     set d [file join $::lab2_dir bias_units_src]
     file mkdir $d
-    set fh [open [file join $::here .. labs lab2-ilfd layout recentre servo-vsd026-slow.bias.spice] r]; set t [read $fh]; close $fh
+    set fh [open [file join [file dirname $::lab2_sch] ilfd_bias.spice] r]; set t [read $fh]; close $fh
     set n [regsub -all -line {^(XR[NM]8 .*) sky130_fd_pr__res_high_po_0p35 } $t {\1 sky130_fd_pr__res_xhigh_po_0p35 } t]
     if {$n != 2} { error "XRN8 / XRM8 not found in the attempt's bias" }
     set fh [open [file join $d ilfd_bias.spice] w]; puts -nonewline $fh $t; close $fh
@@ -253,14 +253,14 @@ test "lab2 layout: the re-centring note is what tools/ilfd_attempts.tcl writes f
     set fh [open $out r]; set new [read $fh]; close $fh
     set fh [open [file join $::here .. labs lab2-ilfd layout NOTES-recentre.md] r]; set old [read $fh]; close $fh
     if {$new ne $old} { error "NOTES-recentre.md is stale: tclsh tools/ilfd_attempts.tcl -md labs/lab2-ilfd/layout/NOTES-recentre.md" }
-    # the README's statement quotes the best figures the note gives (attempt 3's common band,
-    # attempt 2's tt band, alone and with the divider's wiring)
+    # the README's statement quotes the figures the note gives: the reference's (attempt 3's)
+    # tt band and common band, and the constant-gm bias's tt band
     set fh [open [file join $::here .. README.md] r]; set readme [read $fh]; close $fh
     regsub -all {\s+} $readme " " readme
     foreach {pat what} {
-        {servo-vsd026-slow\*\*: ilfd_lock_range \S+ \([\d.-]+ GHz\), ilfd_common_band FAIL \(([\d.]+-[\d.]+) GHz\)} "attempt 3's common band"
-        {servo-vsd026\*\*: ilfd_lock_range PASS \(([\d.]+-[\d.]+) GHz\)} "attempt 2's tt band"
-        {attempt 2 ([\d.]+-[\d.]+) GHz,} "attempt 2's tt band with the divider's wiring"
+        {servo-vsd026-slow\*\*: ilfd_lock_range PASS \(([\d.]+-[\d.]+) GHz\)} "the reference's tt band"
+        {servo-vsd026-slow\*\*: ilfd_lock_range \S+ \([\d.-]+ GHz\), ilfd_common_band FAIL \(([\d.]+-[\d.]+) GHz\)} "the reference's common band"
+        {constgm\*\*: ilfd_lock_range FAIL \(([\d.]+-[\d.]+) GHz\)} "the constant-gm bias's tt band"
     } {
         if {![regexp $pat $new -> fig]} { error "the note gives no $what" }
         if {[string first "$fig GHz" $readme] < 0} { error "README does not quote $what, $fig GHz" }

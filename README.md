@@ -111,19 +111,16 @@ condition with the measured figure, the reason and the command that measured it.
 The tests hold every reference run against it (a FAIL not listed, or a listed row
 that PASSes, fails CI), so no other file restates a figure that is not met.
 
-**Not mended: the ILFD's lock range and common band** (`ilfd_lock_range`,
-`ilfd_common_band`, binding rows of the brief).  The reference array, RC-extracted,
-locks at tt over a band that lies above 1.6-2.4 GHz, and its 16 PVT bands overlap
-in less than 1.8-2.2 GHz (its figures: `spec/open.tcl`).  Re-centring alone cannot
-fit that spread.  Three attempts at a replica-servoed load bias, each measured at
-tt and all 16 points after extraction, reached at best: a common band of
-1.871-2.268 GHz (attempt 3: short at ff/1.98 V/−40 °C), and a tt band of
-1.577-2.894 GHz (attempt 2; 1.404-2.469 GHz with the assembled divider's extra
-wiring on every tap).  None is the reference: the servo moves the load's bias
-point, so the Lab 1 hand sizing, the leaf and every figure after it would have to
-be re-derived and re-measured.  The analysis, the attempts and every band they
-reached: `labs/lab2-ilfd/layout/NOTES-recentre.md` (a test holds these figures
-to it).
+**Not mended: the ILFD's common band** (`ilfd_common_band`, a binding row of the
+brief).  Since issue 49 the reference's bias is a replica-servoed load bias (the third
+of three attempts; the constant-gm bias before it left the tt band at 1.978-3.236 GHz).
+The RC-extracted array locks at tt over 1.420-2.724 GHz (the lock-range row, met), but
+its 16 PVT bands overlap only at 1.871-2.268 GHz: the fast-NMOS, high-VDD, cold point
+runs fastest, and no attempt fitted that spread.  Under the assembled divider's top
+wiring the tt band loses its top (`spec/open.tcl`).  The analysis, the attempts, every
+band they reached, and why Lab 1's hand sizing gives back the drawn leaf at this bias
+and not at attempt 2's: `labs/lab2-ilfd/layout/NOTES-recentre.md` (a test holds these
+figures to it).
 
 | lab | what is there |
 |---|---|

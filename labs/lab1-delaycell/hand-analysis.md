@@ -37,7 +37,7 @@ cell, A(jω) = gm1 / (G_L − gm2 + jωC), and the cell is one of two kinds:
   2 L / trip width ≥ 1.
 
 The square-law estimate at the reference's current puts gm2 R at
-0.68 (monostable, |A(0)| ≈ 2.13), but square law at
+0.89 (monostable, |A(0)| ≈ 7.84), but square law at
 L = 0.15 µm against a triode load cannot tell the two kinds apart, and
 gm2 / G_L moves with the corner.  The bench decides: it finds the balanced
 point with a DC servo, reads A(0) there by an AC analysis, and the row's note
@@ -57,10 +57,10 @@ measure both wirings.
 ## 2. Free-running frequency against load and current
 
 A single-pole cell at 45° oscillates where ω R C = tan 45° = 1:
-f0 = 1 / (2π R C) in the linear model.  With R = 1.45 kΩ (the load
+f0 = 1 / (2π R C) in the linear model.  With R = 1.89 kΩ (the load
 with the latch's negative conductance) and C = 49.5 fF (next cell's
 pair-1 gates, own pair-2 gates, drains and a wiring estimate) the linear
-estimate is 2.22e+03 MHz; the large-signal ring runs at k_ls times that
+estimate is 1.7e+03 MHz; the large-signal ring runs at k_ls times that
 (k_ls is a calibration measured on the RC-extracted Lab 2 array, labelled in
 `hand_sizing.tcl`; it also absorbs the junction and leaf-internal wiring C that
 this estimate leaves out): 220 MHz.  The wiring part of C is the
