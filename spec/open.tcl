@@ -23,49 +23,40 @@
 
 set ::ivdl_open_rows {
     {id cell_delay cond "tt_1.8V_27C" measured 638.8 source test
-     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at tt/1.8 V/27 C over 1.420-2.724 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 367-704 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at tt/1.8 V/27 C the RC-extracted array built from this leaf free-runs at 194 MHz (644 ps a stage, the Lab 2 grader) and locks over 1.420-2.724 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
     {id cell_delay cond "tt_1.8V_27C RC-extracted" measured 807.8 source test
-     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at tt/1.8 V/27 C over 1.420-2.724 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 367-704 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at tt/1.8 V/27 C the RC-extracted array built from this leaf free-runs at 194 MHz (644 ps a stage, the Lab 2 grader) and locks over 1.420-2.724 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
     {id cell_delay cond "ss_1.62V_125C" measured 672 source test
-     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at ss/1.62 V/125 C over 1.407-2.268 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 441-711 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at ss/1.62 V/125 C the RC-extracted array built from this leaf free-runs at 180 MHz (694 ps a stage, the Lab 2 grader) and locks over 1.407-2.268 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
     {id cell_delay cond "ss_1.62V_125C RC-extracted" measured 848 source make
-     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads slow; the RC-extracted array built from this leaf locks at ss/1.62 V/125 C over 1.407-2.268 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 441-711 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at ss/1.62 V/125 C the RC-extracted array built from this leaf free-runs at 180 MHz (694 ps a stage, the Lab 2 grader) and locks over 1.407-2.268 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
     {id cell_delay cond "ff_1.98V_-40C" measured 399.6 source test
-     reason "the delay bench does not stand for the array (issue 50), and the schematic leaf has no junction and internal wiring C: it reads fast; the RC-extracted array built from this leaf locks at ff/1.98 V/-40 C over 1.871-3.400 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 294-534 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at ff/1.98 V/-40 C the RC-extracted array built from this leaf free-runs at 273 MHz (458 ps a stage, the Lab 2 grader) and locks over 1.871-3.400 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
     {id cell_delay cond "sf_1.62V_125C" measured 350.5 source make
-     reason "the delay bench does not stand for the array (issue 50), and the schematic leaf has no junction and internal wiring C: it reads fast; the RC-extracted array built from this leaf locks at sf/1.62 V/125 C over 1.468-2.637 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 379-681 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at sf/1.62 V/125 C the RC-extracted array built from this leaf locks over 1.468-2.637 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt); the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
     {id cell_delay cond "fs_1.98V_-40C" measured 307.6 source make
-     reason "the delay bench does not stand for the array (issue 50), and the schematic leaf has no junction and internal wiring C: it reads fast; the RC-extracted array built from this leaf locks at fs/1.98 V/-40 C over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 365-709 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at fs/1.98 V/-40 C the RC-extracted array built from this leaf locks over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt); the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
     {id cell_delay cond "fs_1.98V_-40C RC-extracted" measured 355.5 source make
-     reason "the delay bench does not stand for the array (issue 50): it times one cell from a driver with 20 fF per output on top of the leaf, and reads fast; the RC-extracted array built from this leaf locks at fs/1.98 V/-40 C over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): locked, a stage takes 1/fin, 365-709 ps"
+     reason "the bench and the window do not stand for the array (issue 50): at fs/1.98 V/-40 C the RC-extracted array built from this leaf locks over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt); the bench adds 20 fF per output on top of the leaf"
      evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
     {id cell_offset cond "tt_mm 1.8V 27C seed 1" measured 39.24 source test
      reason "small input pairs (L = 0.15, W = 2 um) and the latch (30 runs, fixed seed)"
      evidence "labs/lab1-delaycell/benches/delaycell_offset_mc.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, swept" measured {1.978 3.236} source test
-     reason "the extracted ring runs fast, its band above 1.6-2.4 GHz; a replica-servoed load bias re-centres it in a study (labs/lab2-ilfd/layout/NOTES-recentre.md, attempts 2-3) but is not the reference: landing it re-derives the Lab 1 load sizing and every figure after it"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
-    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, + 10.5 fF per tap (the whole divider's top wiring, flat C-only extraction, grounded proxy), checked at 1.6-3.2 GHz in 0.2 GHz steps" measured {1.8 2.6} source tool
-     reason "the phase bus of the assembled divider (divider_flow.tcl: at most 10.5 fF effective per tap more than the array and the prescaler alone, p0 and p7) slows the array: no lock at 1.6 GHz"
+    {id ilfd_lock_range cond "tt_1.8V_27C, RC-extracted, + 10.5 fF per tap (the whole divider's top wiring, flat C-only extraction, grounded proxy), checked at 1.6-3.2 GHz in 0.2 GHz steps" measured {1.6 2.2} source tool
+     reason "the phase bus of the assembled divider (divider_flow.tcl: at most 10.5 fF effective per tap more than the array and the prescaler alone, p0 and p7) slows the array: locked at 1.6-2.2 GHz, not at 2.4 GHz (without that load the tt band is 1.420-2.724 GHz)"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice: IVDL_JOBS=4 tclsh tools/ilfd_sizing_study.tcl ref_tapc -tapc 10.5 -fins '1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0 3.2'"}
-    {id ilfd_common_band cond "2 PVT points, RC-extracted, swept" measured {2.442 3.027} source test
-     reason "hot and slow the band lies higher (ss/1.62 V/125 C locks at 2.442-3.027 GHz; ff/1.98 V/-40 C at 1.955-3.4): the bias does not hold the ring's frequency over PVT; re-centring alone cannot fit, and three servo-bias attempts did not either (labs/lab2-ilfd/layout/NOTES-recentre.md)"
+    {id ilfd_common_band cond "2 PVT points, RC-extracted, swept" measured {1.871 2.268} source test
+     reason "the fast-NMOS, high-VDD, cold point runs fastest: ff/1.98 V/-40 C locks from 1.871 GHz while ss/1.62 V/125 C locks up to 2.268 GHz; the replica-servoed bias holds the loads, not that spread (labs/lab2-ilfd/layout/NOTES-recentre.md: three attempts, this the best)"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
-    {id ilfd_common_band cond "16 PVT points, RC-extracted, swept" measured {2.46 2.683} source make
-     reason "the 16 bands overlap only at 2.46-2.683 GHz: hot they lie higher (ss/1.98 V/125 C from 2.460 GHz), at 1.62 V/-40 C lower (fs up to 2.683 GHz); no re-centring fits this spread, and three replica-servo bias attempts missed too (labs/lab2-ilfd/layout/NOTES-recentre.md)"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us at all 16 points: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
-    {id ilfd_phase_error cond "ss_1.62V_125C RC-extracted" measured 100 source test
-     reason "the array does not lock at 2.0 GHz there (its band is 2.442-3.027 GHz), and the phase spacing is judged on a locked ring only"
-     evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us: tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (tests/test_lab2.tcl)"}
-    {id ilfd_phase_error cond "sf_1.62V_125C RC-extracted" measured 100 source make
-     reason "as at ss: no lock at 2.0 GHz at 1.62 V/125 C (band 2.278-3.295 GHz), so no locked ring to measure the spacing on"
+    {id ilfd_common_band cond "16 PVT points, RC-extracted, swept" measured {1.871 2.268} source make
+     reason "the 16 bands overlap only at 1.871-2.268 GHz: the highest low edge is ff/1.98 V/-40 C's, the lowest high edge ss/1.62 V/125 C's (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt, the same bench at all 16 points); no attempt fitted that spread (labs/lab2-ilfd/layout/NOTES-recentre.md)"
      evidence "labs/lab2-ilfd/benches/ilfd_lock.spice, swept down 3.4-1.4 GHz at 2 GHz/us at all 16 points: IVDL_FORM=full tclsh labs/lab2-ilfd/grade.tcl labs/lab2-ilfd/reference (make)"}
     {id prescaler_timing_margin cond "extracted RC ss_1.62V_125C MC=1" measured -0.082 source make
      reason "the RC-extracted mux select path is slow at ss/1.62 V/125 C: at 2.4 GHz the select edge falls inside the window where the phases differ"

@@ -68,11 +68,17 @@ foreach c [lab1_gain_cases] {
         set d [file join $casedir $name]
         lab1_gain_case_make $c $d
         if {$name eq "gain_monostable" && [file isdirectory $lab1_gain_case_dir]} {
+            # the design, not its notes: the netlist's device lines, the sizes (not the
+            # hand sizing's derived figures, which follow the reference's bias), the layout script
             foreach f {delaycell.spice sizes.tcl layout_delaycell.tcl} {
                 set fa [open [file join $d $f] r]; set fb [open [file join $lab1_gain_case_dir $f] r]
-                set same [expr {[read $fa] eq [read $fb]}]
+                set a [read $fa]; set b [read $fb]
                 close $fa; close $fb
-                if {!$same} { error "$f differs from issue 48's hand-in $lab1_gain_case_dir" }
+                switch -- $f {
+                    delaycell.spice { set a [lsearch -all -inline -not [split $a \n] {[*]*}]; set b [lsearch -all -inline -not [split $b \n] {[*]*}] }
+                    sizes.tcl { set a [lab1_sizes_of $a]; set b [lab1_sizes_of $b] }
+                }
+                if {$a ne $b} { error "$f differs from issue 48's hand-in $lab1_gain_case_dir" }
             }
         }
         set save [file join $casedir $name.rows]
@@ -188,7 +194,7 @@ test "lab1: hand_sizing.tcl at the reference's bias gives back the committed siz
     regexp -line {^CALIBRATE k_ls: .*$} $log cal
     puts "      $cal"
     if {$new ne $old} { error "sizes.tcl is not what hand_sizing.tcl derives now:\n$new" }
-    return 1
+    expr {$new eq $old}
 }
 
 test "lab1: hand analysis regenerates the committed hand-analysis.md and the derived limits in the spec table" {

@@ -3,8 +3,8 @@
 * ---- bench bias ----
 * The cell is biased exactly as it works in the array: VBP and VBN come from the array's own
 * bias cell (Lab 2 reference ilfd_bias, kit devices only; the deck includes its netlist):
-*  - VBP: gate of the triode PMOS loads M7/M8, set by a constant-gm cell whose PMOS diode has
-*    the loads' L, so the loads' conductance follows the poly reference resistor (not VDD).
+*  - VBP: gate of the triode PMOS loads M7/M8, set by a replica servo: a replica load carries
+*    a poly target resistor's current at the same drop, so the loads' resistance follows it.
 *  - VBN: gate of the DC mirror tails MT1/MT2 (mirror of the bias cell's MN2); the rest of the
 *    tail current is the injection devices' current at the RF common mode VRFCM (0.8 V).
 *  - node repcm: output common mode of a balanced cell = a replica cell with every input and

@@ -2,8 +2,8 @@
 * Pins: supply, pair-1 input (previous ring stage), pair-2 input (in the ring: the cell's own
 * outputs, CPP=OUTP CPN=OUTN, i.e. a regenerative latch), differential output, injection gates
 * RF+/RF-, bias pins from the array's bias cell (Lab 2 ilfd_bias): VBN = gate of the DC mirror
-* tails, VBP = gate of the triode PMOS loads (constant-gm bias: the loads' conductance follows
-* the poly reference resistor).
+* tails, VBP = gate of the triode PMOS loads (a replica servo: the loads' large-signal
+* resistance follows a poly target resistor).
 * No capacitor: the node C is the devices' own gate/drain C plus wiring and the mux load.
 * Sizes: W is total width (w per finger * nf); they are the values written by
 * hand_sizing.tcl into sizes.tcl (a test keeps the two equal).

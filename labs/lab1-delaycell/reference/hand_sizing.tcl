@@ -16,11 +16,10 @@
 #       pair 1 and RF- the latch, so each cell passes on RF+ and holds on RF-; the hold sets
 #       the low lock edge (a fast ring races through a stage within one input cycle).
 #       Measured choice: see latch_ratio below.
-#     - loads: PMOS M7/M8 in triode, gate VBP from the array's bias (a constant-gm cell whose
-#       PMOS diode is near the loads' L: Vov_load ~ 1/(k'p S1 R_poly), so the triode conductance
-#       k'p S_L Vov follows the poly resistor; the diode's L is 0.18, not 0.15, so that the
-#       loads' large-signal conductance does not rise when hot: Lab 2 ilfd_bias.spice header).  L = 0.15: the lowest |Vtp|, the most overdrive
-#       left at 1.62 V.  Weak diodes M5/M6 only clamp the low level.
+#     - loads: PMOS M7/M8 in triode, gate VBP from the array's bias (a replica servo: VBP
+#       makes a replica load carry a poly target resistor's current at the same drop, so the
+#       loads' large-signal resistance follows the poly resistor: Lab 2 ilfd_bias.spice
+#       header).  L = 0.15: the lowest |Vtp|, the most overdrive left at 1.62 V.  Weak diodes M5/M6 only clamp the low level.
 #     - tails: DC mirror tails MT (gate VBN, same L as the bias mirror) set a floor of the
 #       pair current; the injection devices MB (RF 0.8 V DC +- 0.5 V, antiphase) carry the
 #       rest and inject.
@@ -29,8 +28,9 @@
 # (c) writes sizes.tcl (dict device -> {w l nf}, plus derived figures).
 #
 # Two numbers are not hand analysis and are labelled CALIBRATION: k_ls (large-signal delay of
-# the stage against the RC estimate) and k_inj (mean injection-tail current against the
-# saturated square law), both measured on the RC-extracted Lab 2 array at tt (lock bench).
+# the stage against the RC estimate), computed here from the saved tt lock band of the
+# RC-extracted Lab 2 array, and k_inj (mean injection-tail current against the saturated
+# square law), measured once on that array at tt (lock bench).
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. .. lib]

@@ -107,21 +107,31 @@ proc lab1_case_make {name dir} {
 # does not flip when a latched cell drives it; the figure then falls under 1).  The layout
 # rows PASS: the reference's layout script draws the new sizes.
 #   gain_monostable  issue 48's hand-in (shared/cases/c-lab1-gain-monostable/sub): input pair
-#                    L = 1.5 um, latch at 0.42 um; A(0) 0.75 at tt, its ring dies; at ff it is
-#                    bistable and its ring runs
+#                    L = 1.5 um, latch at 0.42 um.  With the constant-gm bias of its day A(0)
+#                    was 0.75 at tt and its ring died; on the reference's servo bias (issue 49:
+#                    weaker loads) A(0) is about 6 at tt and its ring runs, at ss/1.62 V/125 C
+#                    it is monostable under 1 and its ring dies, at ff bistable and running
 #   latch_holds      input pair 0.42 um at L = 1 um against a latch of 4 um: the latch holds
 #                    against a latched cell's level at every corner; its ring stands still
 proc lab1_gain_cases {} {
     return {
         {name gain_monostable
          pairs {M1 {w 2.20 l 1.5 nf 1} M3 {w 0.42 l 0.15 nf 1}}
-         expect {tt_1.8V_27C {FAIL monostable} {tt_1.8V_27C RC-extracted} {FAIL monostable}
+         expect {tt_1.8V_27C {PASS monostable} {tt_1.8V_27C RC-extracted} {PASS monostable}
                  ss_1.62V_125C {FAIL monostable} ff_1.98V_-40C {PASS bistable}}}
         {name latch_holds
          pairs {M1 {w 0.42 l 1 nf 1} M3 {w 4.00 l 0.15 nf 2}}
          expect {tt_1.8V_27C {FAIL holds} {tt_1.8V_27C RC-extracted} {FAIL holds}
                  ss_1.62V_125C {FAIL holds} ff_1.98V_-40C {FAIL holds}}}
     }
+}
+# The `sizes` dict of a sizes.tcl text (its `derived` figures left out).
+proc lab1_sizes_of {text} {
+    set si [interp create -safe]
+    $si eval $text
+    set s [$si eval {set sizes}]
+    interp delete $si
+    return $s
 }
 # The note's words for each kind (labs/lab1-delaycell/grade.tcl, gain_note).
 proc lab1_gain_kind {note} {

@@ -125,7 +125,7 @@ figures to it).
 | lab | what is there |
 |---|---|
 | 1 delay cell | reference (`hand_sizing.tcl` derives the load from the measured node C), template, grader, known-bad cases, hand analysis and the spec decision |
-| 2 ILFD array | reference array + constant-gm bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area; the R+C netlist and the flat C-only netlist the per-net C figures come from checked net by net against the RC extraction's C-only twin, o1p's and o4n's wiring C against a hand count from the layout), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC; the load is Lab 3's converters, `benches/phaseload.spice`), grader, template, known-bad cases |
+| 2 ILFD array | reference array + replica-servoed load bias (kit devices), layout signed off (DRC, LVS, dummies/guard ring, area; the R+C netlist and the flat C-only netlist the per-net C figures come from checked net by net against the RC extraction's C-only twin, o1p's and o4n's wiring C against a hand count from the layout), benches (free-running, lock with ratio and phase-drift test, phase spacing, MC; the load is Lab 3's converters, `benches/phaseload.spice`), grader, template, known-bad cases |
 | 3 prescaler | transistor-level reference (one CML-to-CMOS converter per ILFD phase, logic mux, per-phase copy register) with an ideal 8-phase source; grader, known-bad cases; layout (Magic Tcl analog front end + OpenROAD-routed kit cells by reference), DRC (KLayout full deck, Magic `drc(full)`), LVS with sizes, RC extraction and the bench on the extracted netlist (`layout_flow.tcl`); planted layout faults in the tests |
 | 4 divider | counters RTL to routed, DRC- and LVS-clean layout, RC-extracted (flat, signal nets R+C) and simulated; grader, template, known-bad cases; the transistor-level chain (ideal 8-phase source, Lab 3 prescaler, RC-extracted counters); the RF-driven extracted N = 519 chain (ILFD + prescaler + counters, all RC-extracted; `chain519.tcl`) |
 | 5 hand-over | Verilog model vs ngspice count sequence at N = 512 and 519; symbols checked against `.subckt`, xschem, layout ports and the extracted LVS netlist; LEF of every signed-off layout, read back; the generated datasheet; the whole divider laid out and signed off (`divider_flow.tcl`: DRC, hierarchical LVS with the own cells as cells, R+C extraction checked against C-only) |

@@ -52,9 +52,11 @@ is refused as too close to call).  The Lab 4 counters take the same damages
 `cell_dc_gain` is held against what it stands for.  Two cells made from the
 reference by resizing its pairs (`cases/lab1/cases.tcl`, `lab1_gain_cases`) are
 graded at the grader's corners: issue 48's hand-in (input pair 2.2 um at
-L = 1.5 um, latch 0.42 um; made here byte-equal to
-`../shared/cases/c-lab1-gain-monostable/sub`, checked when that folder is there),
-monostable and FAILing at tt, tt RC-extracted and ss, bistable and PASSing at ff;
+L = 1.5 um, latch 0.42 um; made here equal to
+`../shared/cases/c-lab1-gain-monostable/sub` in its devices, sizes and layout script,
+checked when that folder is there), monostable at tt, tt RC-extracted and ss (PASSing at
+tt on the servo bias of issue 49, where its ring runs; FAILing at ss, where it dies),
+bistable and PASSing at ff;
 and a latch that holds (pair 1 0.42 um at L = 1 um, latch 4 um), FAILing at every
 corner with its trips past its level.  Each row's verdict and the kind its note
 names are checked.  Then `cases/lab1/ring4_start.spice` runs a ring of four of each

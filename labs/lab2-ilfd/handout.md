@@ -32,13 +32,14 @@ the pair-2 tails of every cell (antiphase injection into both pairs).
 A fixed load gate (VBP = 0 V, Lab 1) lets the free-running frequency follow VDD, the PMOS
 corner and the mobility's temperature drift: the band moves more over the 16 PVT points than
 the lock range is wide (`/work/shared/design-evidence.md`, Lab 1 hand analysis sec. 7).  The
-reference `ilfd_bias` is a constant-gm (beta-multiplier) cell with a `res_high_po` reference:
-VBP = VDD − Vsg of a PMOS diode whose overdrive is set by the resistor, so the loads' Vsg no
-longer follows VDD; at the slow corners VBP runs into its floor and the loads are fully on.
-A start-up branch leaves the zero-current state.  No IREF pin is needed.  The diode pair MP1/MP2
-is at L = 0.18, a little longer than the loads (0.15): at the loads' own L the constant-gm
-cell holds the loads' small-signal conductance, not the large-signal one they work at, and the
-hot slow corner ran fast (`layout/NOTES-history.md`, "The bias diode at L = 0.18").
+reference `ilfd_bias` servos the loads to a `res_high_po` resistor: an OTA sets VBP so that a
+replica of the load carries the current of a target resistor at the same drop (a bridge of
+two arms, compared at taps inside the OTA's input range), so the loads' large-signal
+resistance follows the poly resistor, not VDD or the PMOS corner.  A constant-gm
+(beta-multiplier) core with a start-up branch sets VBN.  No IREF pin is needed.  Why not a
+constant-gm cell for VBP as well: it holds the loads' small-signal conductance, not the
+large-signal one they work at, and the band spread over PVT by more than the lock range is
+wide (`layout/NOTES-recentre.md`, the attempts and the figures).
 
 ## Benches (`benches/`)
 

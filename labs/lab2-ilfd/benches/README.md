@@ -7,6 +7,11 @@
 | `ilfd_bench.tcl` | jobs and runs on the lib's pool; bench settings; the sweep; the check against the fine bench; bisection |
 | `phaseload.spice` | the load every phase drives: the Lab 3 prescaler's input as kit devices |
 
+The studies below (2026-12-17) chose the bench on the reference array of that day, with the
+constant-gm bias that was the reference until issue 49; their figures are that array's.  The
+bench has not changed since; the reference's figures now: the Lab 2 grader and
+`layout/NOTES-recentre.md`.
+
 ## Bench settings
 
 `ilfd::settings` holds two: **fine** (ngspice's default solver, Sparse; 20 ps max step;
@@ -101,7 +106,8 @@ that differs and every phase spacing more than 0.1 % of the period apart.  CI ru
 it affords (`tests/test_lab2.tcl`: the lower edge at tt, ± 20 MHz, on the sweep the reference's
 grade ran), and a test feeds the check made-up results that must be reported.
 
-Result on the reference array (2026-12-17, `tools/ilfd_bench_study.tcl -compare -points "tt 1.8
+Result on the reference array of the time (2026-12-17, with the constant-gm bias that was the
+reference until issue 49, `tools/ilfd_bench_study.tcl -compare -points "tt 1.8
 27 ss 1.62 125 ff 1.98 -40 sf 1.62 125 fs 1.98 -40" -fins "1.8 2.0 2.2"`): **0 disagreements**
 over 33 fine runs and 15 fast runs.
 

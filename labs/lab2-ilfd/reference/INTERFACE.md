@@ -12,16 +12,14 @@ Circuit side owns `ilfd.spice` and `ilfd_bias.spice` (this folder); the layout d
   outputs to VDD), bias `XB`.
 - Phases in lag order: o1p o2p o3p o4p o1n o2n o3n o4n (45 deg apart at fin/8).
 - VBN / VBP are pins for monitoring only (benches leave them open); the bias is inside.
-- No IREF pin: the bias is a self-biased constant-gm cell referenced to a poly resistor.
-- Leaf sizes (Lab 1 `sizes.tcl`): RESIZED for the array (same 12 devices, same connections):
-  pairs M1/M2 2/0.15 (nf 2), latch M3/M4 1/0.15 (nf 2, half of pair 1), loads M7/M8 3/0.15,
-  injection MB1/MB2 8/0.15 (nf 2), DC mirror tails MT1/MT2 4/1 (gate VBN, mirror of the bias
-  cell's MN2 4/1).  The layout follows sizes.tcl (leaf script unchanged).
-- Bias (`ilfd_bias.spice`): same device list and nets; MP1/MP2 at L = 0.18 (W 0.60 / 2.40),
-  R1 l = 8.43, MN1/MN2 3.27/1 (issue 4: at the loads' L = 0.15 the loads' large-signal
-  conductance rose 20 % at ss/1.62 V/125 C and the array locked /7 there at 1.8 GHz; the bias
-  header says why L = 0.18 holds it; VBP 0.574 V and VBN 0.814 V at tt as before).  VBN sets
-  a real share of the leaf's tail current (MT1/MT2 were minimum placeholders before).
+- No IREF pin: the bias is self-biased, referenced to poly resistors (a constant-gm core for
+  VBN, a replica servo for VBP).
+- Leaf sizes: Lab 1 `sizes.tcl` (the layout follows it; the DC mirror tails MT1/MT2 mirror
+  the bias cell's MN2).
+- Bias (`ilfd_bias.spice`, since issue 49): the constant-gm core sets VBN; an OTA servos VBP
+  so that a replica load carries a poly target resistor's current at the same drop (its
+  header says why; the constant-gm bias before it and the attempts:
+  `layout/NOTES-recentre.md`).
 - Benches include, in order: `delaycell.spice`, `ilfd_bias.spice`, `ilfd.spice` (or the
   extracted `ilfd` netlist in place of the last two).
 
