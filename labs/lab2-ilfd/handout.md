@@ -97,5 +97,5 @@ and fs/1.98 V/−40 °C added), schematic at tt, MC 8 seeds.
 What the reference does not meet yet is in `spec/open.tcl` (print it with
 `tclsh spec/print_open.tcl`), with the figure, the reason and the command that
 measured it.  How the leaf, the bias and the load came to be what they are is in
-`layout/NOTES-history.md` and `layout/NOTES-rcx.md`; why the lock rows are still open,
-and what was tried, in `layout/NOTES-recentre.md`.
+`layout/NOTES-history.md` and `layout/NOTES-rcx.md`; how the bias came to meet the lock
+range, why the common band is still open, and what was tried, in `layout/NOTES-recentre.md`.

@@ -34,6 +34,6 @@ the reference graded at typical, 3805 s on 4 jobs) puts the edges at 1.994 and 3
 Locked: phase error 0.06-0.40 %, supply current 1.46-1.50 mA (tt), 1.54-1.68 mA (−40 °C
 points).  With its wiring C counted once the array runs faster: at tt the band's edges moved up by
 a third to two fifths (1.4 -> 2.0 GHz, 2.4 -> 3.2 GHz), and the hot, low-supply corners
-free-run above the band.  `ilfd_lock_range` and `ilfd_common_band` are open (tests/test_lab2.tcl);
-re-centring the ring (more node C, weaker loads or a lower bias at the hot corners) is the
-next design step, not done here.
+free-run above the band.  `ilfd_lock_range` and `ilfd_common_band` were open then; the
+re-centring that followed (a replica-servoed load bias, the reference since issue 49: the lock
+range met, the common band not) is in `NOTES-recentre.md`.
