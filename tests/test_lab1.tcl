@@ -197,6 +197,23 @@ test "lab1: hand_sizing.tcl at the reference's bias gives back the committed siz
     expr {$new eq $old}
 }
 
+test "lab1: hand_sizing.tcl refuses a bias without its array's report, and a report with no tt band, in one line" {
+    set d [ivdl::build cases lab1 hand_sizing_bad]
+    set fh [open [file join $d no_tt.txt] w]; puts $fh "study nokit: Magic DRC 0, LVS match"; close $fh
+    set hs [file join $lab1_dir reference hand_sizing.tcl]
+    set bias [file join $lab1_dir .. lab2-ilfd reference ilfd_bias.spice]
+    set bad {}
+    foreach {opts want} [list [list -bias $bias] {^-bias and -report go together} \
+                             [list -bias $bias -report [file join $d no_tt.txt]] {^no tt band in }] {
+        lassign [run_tcl $hs [file join $d work] [file join $d sizes.tcl] {*}$opts] code out
+        # (exec adds its own line for a child that exits non-zero)
+        set out [string trim [regsub -line {^child process exited abnormally$} $out ""]]
+        if {$code == 0 || [llength [split $out \n]] != 1 || ![regexp -- $want $out]} { lappend bad "$opts: exit $code, '$out'" }
+    }
+    if {[llength $bad]} { error [join $bad \n] }
+    expr {![file exists [file join $d sizes.tcl]]}
+}
+
 test "lab1: hand analysis regenerates the committed hand-analysis.md and the derived limits in the spec table" {
     set out [file join [ivdl::build cases lab1] hand-analysis.md]
     lassign [run_tcl [file join $lab1_dir hand_analysis.tcl] -md $out] code log

@@ -49,6 +49,17 @@ set sizes_out [expr {[llength $pos] > 1 ? [file normalize [lindex $pos 1]] : [fi
 foreach k {bias report} {
     if {[dict get $opt $k] ne "" && ![file readable [dict get $opt $k]]} { puts stderr "-$k: cannot read [dict get $opt $k]"; exit 2 }
 }
+# k_ls belongs to the array the bias drives: a bias without the report of its own array would
+# be sized with another array's calibration
+if {([dict get $opt bias] eq "") != ([dict get $opt report] eq "")} { puts stderr "-bias and -report go together (k_ls is calibrated on the tt band of the array with that bias)"; exit 2 }
+# the report k_ls is calibrated on (see k_ls below)
+set k_ls_report [file normalize [expr {[dict get $opt report] ne "" ? [dict get $opt report]
+    : [file join $here .. .. lab2-ilfd layout recentre servo-vsd026-slow.txt]}]]
+# read first: a report without the band stops the script before any ngspice run
+set fh [open $k_ls_report r]; set rep [read $fh]; close $fh
+if {![regexp -line {^swept tt_1.8V_27C\s+band ([\d.]+)-([\d.]+) GHz} $rep -> band_lo band_hi]} {
+    puts stderr "no tt band in $k_ls_report (a report of tools/ilfd_sizing_study.tcl -swept 1)"; exit 2
+}
 file mkdir $outdir
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 if {[file exists $pdk/sky130A]} { set pdk $pdk/sky130A }
@@ -111,8 +122,6 @@ set c_mux 24.8e-15 ;# the prescaler's input per ILFD tap (Lab 3: one CML-to-CMOS
 #   Small because the RC estimate misses most of the real node C: the kit's Cdd at AD = AS = 0
 #   has no junction C, and the leaf's own wiring is not in c_wire; and the stage must overcome
 #   its latch and its saturating load.
-set k_ls_report [file normalize [expr {[dict get $opt report] ne "" ? [dict get $opt report]
-    : [file join $here .. .. lab2-ilfd layout recentre servo-vsd026-slow.txt]}]]
 set k_inj 0.17   ;# CALIBRATION (not hand): mean injection current / saturated square-law estimate:
                   ;# the tail node sits ~0.1-0.3 V, MB run in triode and velocity-saturated at L = 0.15
 
@@ -200,10 +209,6 @@ set si [interp create -safe]
 set fh [open [file join $here sizes.tcl] r]; $si eval [read $fh]; close $fh
 set w_drawn [dict get [$si eval {set sizes}] M7 w]
 interp delete $si
-set fh [open $k_ls_report r]; set rep [read $fh]; close $fh
-if {![regexp -line {^swept tt_1.8V_27C\s+band ([\d.]+)-([\d.]+) GHz} $rep -> band_lo band_hi]} {
-    puts stderr "no tt band in $k_ls_report"; exit 1
-}
 set f0_meas [expr {($band_lo+$band_hi)/2.0*1e9/8.0}]
 
 # ---------------------------------------------------------------- (b) derivation
