@@ -19,7 +19,8 @@
 #     - loads: PMOS M7/M8 in triode, gate VBP from the array's bias (a replica servo: VBP
 #       makes a replica load carry a poly target resistor's current at the same drop, so the
 #       loads' large-signal resistance follows the poly resistor: Lab 2 ilfd_bias.spice
-#       header).  L = 0.15: the lowest |Vtp|, the most overdrive left at 1.62 V.  Weak diodes M5/M6 only clamp the low level.
+#       header).  L = 0.15: the lowest |Vtp|, the most overdrive left at 1.62 V.  Weak
+#       diodes M5/M6 only clamp the low level.
 #     - tails: DC mirror tails MT (gate VBN, same L as the bias mirror) set a floor of the
 #       pair current; the injection devices MB (RF 0.8 V DC +- 0.5 V, antiphase) carry the
 #       rest and inject.
