@@ -70,7 +70,4 @@ set ::ivdl_open_rows {
     {id handover_sequence cond "N=519 ff_1.98V_-40C, 2 output periods after reset" measured "not measured" source make
      reason "the transistor-level prescaler + counters transient at ff/1.98 V/-40 C did not finish in 1500 s on one core (machine loaded 8 of 8), where the guard then stopped it: not measured, not a design verdict (issue 17)"
      evidence "labs/lab5-handover/benches/divider_seq.spice, three corners: IVDL_FORM=full tclsh labs/lab5-handover/grade.tcl labs/lab5-handover/reference (make)"}
-    {id chain_519_sequence cond "tt/1.8 V/27 C, RF 1.6 GHz (0.8 V DC, 0.5 V/side), N=519, two output periods; ILFD RC-extracted, prescaler RC-extracted (supply mesh merged), counters RC-extracted; max step 25 ps, reset release 100 ns, KLU" measured mismatch source tool
-     reason "at the lock row's lower edge the RC-extracted ILFD does not lock /8 (it runs free near 2.44 GHz / 8): the chain counts N = 340-341"
-     evidence "labs/lab4-divider/benches/chain.spice through chain519.tcl, full form: IVDL_FORM=full tclsh labs/lab4-divider/chain519.tcl -fin 1.6"}
 }

@@ -132,8 +132,11 @@ foreach {case tlh thl} {{rise slower} 377 211 {fall slower} 196 341} {
 # negated): the greatest |offset| is once a negative value, once a positive one, so a signed
 # max, a -min or a least |offset| FAILs one of the two.  The fixture's lag cancels in the
 # mean of the trips (0.01 mV seen): 0.1 mV allowed on each run, the max, the mean and sigma,
-# where the signed max or -min lies 14 mV off, a factor 2 24 mV, a population sigma for the
-# sample one (n-1) 1.7 mV.
+# where (seed 4) the signed max or -min lies 12 mV off, a factor 2 22 mV, a population sigma
+# for the sample one (n-1) 1.5 mV.  The draws follow the seed and every mismatched device of
+# the deck, the bias cell's too: seed 4 gives both named cases with the servo bias (issue 49;
+# seed 1 did with the constant-gm bias); a deck that changes them is told so ("not the case
+# named").
 proc lab1fig::offset_truth_deck {bench_text seed runs} {
     if {![regexp {^(.*\n)\.control\n} $bench_text -> net]} { error "offset bench: no .control" }
     append net ".control\nlet k = 0\nsetseed $seed\nwhile k < $runs\n  mc_source\n  op\n"
@@ -148,7 +151,7 @@ proc lab1fig::std {xs} {
 }
 foreach {case sgn} {{draws as drawn: greatest |offset| negative} 1 {draws negated: greatest |offset| positive} -1} {
     fig::kat "lab1 offset MC: the bench's max |offset|, mean, sigma over 8 runs on a made-up latch of known per-run offsets ($case)" [format {
-        set seed 1; set runs 8
+        set seed 4; set runs 8
         set dut [lab1fig::fixture lab1_dut_offset.spice {".param lab1_sign=1" ".param lab1_sign=%1$s"} lab1_dut_offset_%2$s.spice]
         set text [lab1fig::bench delaycell_offset_mc.spice \
                       [dict create corner tt_mm vdd 1.8 temp 27 dut $dut seed $seed runs $runs]]
