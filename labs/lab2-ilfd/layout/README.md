@@ -4,7 +4,7 @@
 |---|---|
 | `../reference/layout_ilfd.tcl` | Magic Tcl: runs the leaf script (Lab 1), tiles the array `ilfd`, draws and places `ilfd_bias` |
 | `layout_bias.tcl` | draws cell `ilfd_bias` from `ilfd_bias.spice` (nfet/pfet rows, a column of res_high_po/res_xhigh_po, channel router) |
-| `NOTES-recentre.md`, `recentre/` | issue 34: why the lock rows are not met, three re-centring attempts (bias netlists, study reports); the note is written by `tools/ilfd_attempts.tcl` |
+| `NOTES-recentre.md`, `recentre/` | issues 34 and 49: three re-centring attempts (bias netlists, study reports), the third the reference's bias since; why the common band is not met; the note is written by `tools/ilfd_attempts.tcl` |
 | `layout_check.tcl` | Magic Tcl: proves the dummies and the closed VSS guard ring (row `ilfd_layout_check`) |
 | `flow.tcl` | `ivdl::ilfd::signoff`, `ivdl::ilfd::rows`, `ivdl::ilfd::rc` (see its header) |
 | `hand_cap.tcl`, `hand_cap_magic.tcl` | a hand count of one net's wiring C (area, overlap, sidewall, shielded fringe; the tech file's coefficients) against its C-only figure, exit 1 outside 15 % (see its header) |
