@@ -238,7 +238,7 @@ test "lab2 layout: the bias generator draws resistors of one size more than once
     file mkdir $d
     set fh [open [file join [file dirname $::lab2_sch] ilfd_bias.spice] r]; set t [read $fh]; close $fh
     set n [regsub -all -line {^(XR[NM]8 .*) sky130_fd_pr__res_high_po_0p35 } $t {\1 sky130_fd_pr__res_xhigh_po_0p35 } t]
-    if {$n != 2} { error "XRN8 / XRM8 not found in the attempt's bias" }
+    if {$n != 2} { error "XRN8 / XRM8 not found in the reference's bias" }
     set fh [open [file join $d ilfd_bias.spice] w]; puts -nonewline $fh $t; close $fh
     lassign [lab2_signoff bias_units -bias [file join $d ilfd_bias.spice] -rc 0 -klayout 0] code out
     set fh [open [file join $::lab2_dir bias_units magic layout magic.log] r]; set log [read $fh]; close $fh

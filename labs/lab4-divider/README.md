@@ -458,8 +458,8 @@ measured on a quiet machine.
   measured on the R+C netlists that counted each coupling C twice (before
   issue 14); with each C counted once the array ran faster, and the 2.4 GHz
   /9 and the 1.6 GHz PASS above no longer held.  With the servo bias of
-  issue 49 the full form at 1.6 GHz PASSes again (N = 519 over both output
-  periods, the ILFD locked /8).  Re-run after an ILFD change
+  issue 49 the full form PASSes at 1.6 and at 2.4 GHz (N = 519 over both
+  output periods, the ILFD locked /8).  Re-run after an ILFD change
   with `IVDL_FORM=full tclsh labs/lab4-divider/chain519.tcl -fin GHZ`.  Not
   run yet: ss/ff.  CI runs the short form at 2.0 GHz, tt (one output period).
 * ff/1.98/−40 with the RC counters: S = 3-7 not measured.  The S 0-2
