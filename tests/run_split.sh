@@ -7,9 +7,9 @@
 # takes the prescaler's RC netlist test_lab3's reference layout run leaves in build/lab3)
 # and test_lab4 before test_faults (the faults reuse the routed counters).  The split
 # (stage times in the README): Lab 2 (RC-extracted swept-injection runs, the longest stage:
-# with the servo bias of issue 49 its runs take a third longer), its layout, the quick tests
-# and the deliberate bugs (scratch copies of the tree, nothing another runner writes) in A;
-# Lab 1, the bad-input cases (own work folders), Lab 3, Lab 4 (its chain form with the
+# with the servo bias of issue 49 its sweeps take a third longer), its layout, the bad-input
+# cases (own work folders), the quick tests and the deliberate bugs (scratch copies of the
+# tree, nothing another runner writes) in A; Lab 1, Lab 3, Lab 4 (its chain form with the
 # RF-driven N = 519 chain beside it) and the Lab 5 stages in B.
 # test_lab5_divider runs after test_lab5 in B: it reuses the whole-divider layout the
 # hand-over drew there (by its key) and adds 48-55 s (the planted fault's run); the
@@ -18,8 +18,8 @@
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
-a="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_rcx.tcl tests/test_lib.tcl tests/test_gates.tcl tests/test_open.tcl tests/test_mutants.tcl"
-b="tests/test_lab1.tcl tests/test_bad_input.tcl tests/test_lab3.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
+a="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_bad_input.tcl tests/test_rcx.tcl tests/test_lib.tcl tests/test_gates.tcl tests/test_open.tcl tests/test_mutants.tcl"
+b="tests/test_lab1.tcl tests/test_lab3.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
 # after both: the hand-over datasheet held against the rows both runners' reference
 # tests saved under build/results (seconds); every reported figure against a known answer
 # and an independent measurement of the reference (the rows both runners saved).  The

@@ -182,7 +182,7 @@ runners' stage times and the names of any failed tests, so every run reports its
 | test_lab1.tcl | B | 708 | 317 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check), seven known-bad leaves, the two gain cases and the ring check of the gain row (issue 48) |
 | test_lab2.tcl | A | 3934 | 1749 | the reference short form (three RC-extracted sweeps, three free-running runs, MC 2), the sweep held against two fine runs at tt's lower edge, the known-bad case at tt |
 | test_lab2_layout.tcl | A | 191 | 69 | sign-off, extraction check, the hand counts of the phase nets' C |
-| test_bad_input.tcl | B | 321 | 162 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
+| test_bad_input.tcl | A | 321 | 162 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
 | test_rcx, lib, gates, open | A | 30 | 16 | 1440 gate cases, the open list's rules |
 | test_mutants | A (last) | 272 | 115 | 16 deliberate bugs, each on a scratch copy: ten figure bugs, each running the known-answer checks of the lab it touched; six KLayout bugs, each drawing the leaf and running the rule-group test |
 | test_lab3.tcl | B | 1549 | 871 | the reference at 2.0 GHz x tt/ss/ff in series (ff/1.98 V/-40 C the longest), known-bad cases, the layout with its extraction check and extracted bench (this leaves `build/lab3/prescaler_rc.spice` for the N = 519 chain), layout faults |
