@@ -22,30 +22,24 @@
 #   evidence  the bench and the command that measured it
 
 set ::ivdl_open_rows {
-    {id cell_delay cond "tt_1.8V_27C" measured 638.8 source test
-     reason "the bench and the window do not stand for the array (issue 50): at tt/1.8 V/27 C the RC-extracted array built from this leaf free-runs at 194 MHz (644 ps a stage, the Lab 2 grader) and locks over 1.420-2.724 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_delay cond "tt_1.8V_27C RC-extracted" measured 807.8 source test
-     reason "the bench and the window do not stand for the array (issue 50): at tt/1.8 V/27 C the RC-extracted array built from this leaf free-runs at 194 MHz (644 ps a stage, the Lab 2 grader) and locks over 1.420-2.724 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_delay cond "ss_1.62V_125C" measured 672 source test
-     reason "the bench and the window do not stand for the array (issue 50): at ss/1.62 V/125 C the RC-extracted array built from this leaf free-runs at 180 MHz (694 ps a stage, the Lab 2 grader) and locks over 1.407-2.268 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_delay cond "ss_1.62V_125C RC-extracted" measured 848 source make
-     reason "the bench and the window do not stand for the array (issue 50): at ss/1.62 V/125 C the RC-extracted array built from this leaf free-runs at 180 MHz (694 ps a stage, the Lab 2 grader) and locks over 1.407-2.268 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
-    {id cell_delay cond "ff_1.98V_-40C" measured 399.6 source test
-     reason "the bench and the window do not stand for the array (issue 50): at ff/1.98 V/-40 C the RC-extracted array built from this leaf free-runs at 273 MHz (458 ps a stage, the Lab 2 grader) and locks over 1.871-3.400 GHz, not around 8 x that as the window assumes; the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
-    {id cell_delay cond "sf_1.62V_125C" measured 350.5 source make
-     reason "the bench and the window do not stand for the array (issue 50): at sf/1.62 V/125 C the RC-extracted array built from this leaf locks over 1.468-2.637 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt); the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
-    {id cell_delay cond "fs_1.98V_-40C" measured 307.6 source make
-     reason "the bench and the window do not stand for the array (issue 50): at fs/1.98 V/-40 C the RC-extracted array built from this leaf locks over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt); the bench adds 20 fF per output on top of the leaf, and the schematic leaf has no junction or internal wiring C"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
-    {id cell_delay cond "fs_1.98V_-40C RC-extracted" measured 355.5 source make
-     reason "the bench and the window do not stand for the array (issue 50): at fs/1.98 V/-40 C the RC-extracted array built from this leaf locks over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt); the bench adds 20 fF per output on top of the leaf"
-     evidence "labs/lab1-delaycell/benches/delaycell_delay.spice, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
+    {id cell_delay cond "tt_1.8V_27C" measured 657.7 source test
+     reason "the ring of four runs free at 190.1 MHz, slower than fin/8 at 1.6 GHz, yet the array built from this leaf locks over 1.420-2.724 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): the injection pulls this latch ring well above 8 x its free-running frequency, so the window's premise (a lock band centred on 8 f0) does not hold for it"
+     evidence "labs/lab1-delaycell/benches/delay_ring.tcl: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id cell_delay cond "tt_1.8V_27C RC-extracted" measured 657.7 source test
+     reason "the ring of four runs free at 190.1 MHz, slower than fin/8 at 1.6 GHz, yet the array built from this leaf locks over 1.420-2.724 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): the injection pulls this latch ring well above 8 x its free-running frequency, so the window's premise (a lock band centred on 8 f0) does not hold for it"
+     evidence "labs/lab1-delaycell/benches/delay_ring.tcl: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id cell_delay cond "ss_1.62V_125C" measured 714.7 source test
+     reason "the ring of four runs free at 174.9 MHz, slower than fin/8 at 1.6 GHz, yet the array built from this leaf locks over 1.407-2.268 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): the injection pulls this latch ring well above 8 x its free-running frequency, so the window's premise (a lock band centred on 8 f0) does not hold for it"
+     evidence "labs/lab1-delaycell/benches/delay_ring.tcl: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}
+    {id cell_delay cond "ss_1.62V_125C RC-extracted" measured 707.9 source make
+     reason "the ring of four runs free at 176.6 MHz, slower than fin/8 at 1.6 GHz, yet the array built from this leaf locks over 1.407-2.268 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt): the injection pulls this latch ring well above 8 x its free-running frequency, so the window's premise (a lock band centred on 8 f0) does not hold for it"
+     evidence "labs/lab1-delaycell/benches/delay_ring.tcl, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
+    {id cell_delay cond "fs_1.98V_-40C" measured 301.1 source make
+     reason "at fs/1.98 V/-40 C the cell is monostable (the gain row's note): the ring of four runs free at 415.1 MHz with a 0.79 V p-p swing (2.9 V at tt), yet the array built from this leaf locks over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt)"
+     evidence "labs/lab1-delaycell/benches/delay_ring.tcl, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
+    {id cell_delay cond "fs_1.98V_-40C RC-extracted" measured 292.4 source make
+     reason "at fs/1.98 V/-40 C the cell is monostable (the gain row's note): the ring of four runs free at 427.6 MHz with a 0.73 V p-p swing (2.9 V at tt), yet the array built from this leaf locks over 1.410-2.743 GHz (labs/lab2-ilfd/layout/recentre/servo-vsd026-slow.txt)"
+     evidence "labs/lab1-delaycell/benches/delay_ring.tcl, five corners: IVDL_FORM=full tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference (make)"}
     {id cell_offset cond "tt_mm 1.8V 27C seed 1" measured 39.24 source test
      reason "small input pairs (L = 0.15, W = 2 um) and the latch (30 runs, fixed seed)"
      evidence "labs/lab1-delaycell/benches/delaycell_offset_mc.spice: tclsh labs/lab1-delaycell/grade.tcl labs/lab1-delaycell/reference"}

@@ -85,7 +85,7 @@ set ::ivdl_spec_rows {
      limit 2.0 unit V/V cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}
      derived "Lab 1 hand analysis sec. 1: 4-stage ring, 45 deg per cell: monostable A(0) >= 1/cos45 = 1.41, x sqrt(2) margin for start-up and ss/125 C; bistable 2 L / trip width >= 1 (a latched cell's level passes the next cell's trips), x2 margin"}
-    {id cell_delay lab lab1 quantity "Delay cell propagation delay driving an identical cell" kind range
+    {id cell_delay lab lab1 quantity "Delay cell stage delay: T/8 of the ring four cells make as the array connects them, running free (RF at DC), loaded as in the divider" kind range
      limit {417 625} unit ps cond "tt/ss/ff with their VDD and T; tt RC-extracted"
      brief "Use case 1: DC gain and delay at three corners are measured." revised {}
      derived "Lab 1 hand analysis sec. 2: 4 stages and one inversion make half a period, T = 8 tpd; f0 = fin/8 over 1.6-2.4 GHz -> tpd 417-625 ps"}

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # The Lab 1 leaf's delay and DC gain at several corners, schematic and RC-extracted,
-# on the grader's benches (delaycell_delay.spice, delaycell_dcgain.spice: same
+# on the grader's benches (benches/delay_ring.tcl, delaycell_dcgain.spice: same
 # loading, bias and corner substitution as labs/lab1-delaycell/grade.tcl, which
-# simulates the RC netlist at tt only).  Figures only, no verdict.
+# simulates the RC netlist at tt only in its short form).  Figures only, no verdict.
 #
 #   tclsh tools/leaf_rc_corners.tcl ?-tree DIR? ?-rc NETLIST? ?-out DIR?
 #                                   ?-corners "tt/1.8/27 ss/1.62/125 ff/1.98/-40"?
@@ -35,6 +35,7 @@ file mkdir $out
 set lab [file join $tree labs lab1-delaycell]
 set ref [file join $lab reference]
 set benches [file join $lab benches]
+source [file join $benches delay_ring.tcl]
 set cell delaycell
 set t0 [clock milliseconds]
 
@@ -59,6 +60,7 @@ if {$conly ne "" && [info commands ivdl::rcx::rows] ne ""} { ivdl::rcx::rows $rc
 # ---- benches: schematic and RC netlist at each corner
 set duts [list sch [file join $ref delaycell.spice] rc $rc]
 set jobs {}
+set ring {}
 set cs {}
 foreach c [dict get $opt corners] {
     lassign [split $c /] p vdd temp
@@ -69,18 +71,18 @@ foreach c [dict get $opt corners] {
         set tag [dict get $cn name]_$kind
         lappend jobs [dict create name gain_$tag expect {gain idd} \
                           text [ivdl::spice::deck $benches/delaycell_dcgain.spice $s]]
-        lappend jobs [dict create name delay_$tag expect {tpd_ps} \
-                          text [ivdl::spice::deck $benches/delaycell_delay.spice $s]]
+        dict set ring $tag [delayring::job delay_$tag $p $vdd $temp $dut $kind]
+        lappend jobs [dict get $ring $tag]
     }
 }
 puts stderr "leaf_rc_corners: [llength $jobs] ngspice jobs, [ivdl::njobs] at a time"
 set t1 [clock milliseconds]
-set r [ivdl::spice::run_jobs $jobs -area [file join $out spice] -timeout 300]
+set r [ivdl::spice::run_jobs $jobs -area [file join $out spice] -timeout 750]
 set sim_s [expr {([clock milliseconds] - $t1) / 1e3}]
 
 set fail 0
 set lines {}
-lappend lines [format "%-16s %-4s %10s %10s %10s %10s %8s" corner view tpd_ps tphl_ps tplh_ps gain idd_uA]
+lappend lines [format "%-16s %-4s %10s %10s %8s" corner view tpd_ps gain idd_uA]
 foreach cn $cs {
     foreach {kind dut} $duts {
         set tag [dict get $cn name]_$kind
@@ -90,13 +92,16 @@ foreach cn $cs {
             if {![dict get $j ok]} { puts "ERROR ${what}_$tag: [dict get $j error]"; set fail 1 }
         }
         set f {}
-        foreach {j k s} [list $d tpd_ps 1 $d tphl_ps 1 $d tplh_ps 1 $g gain 1 $g idd 1e6] {
+        if {[dict get $d ok] && ![catch {delayring::figure [ilfd::judged [dict get $ring $tag] $d]} fig]} {
+            dict set d results tpd_ps [lindex $fig 0]
+        } elseif {[dict get $d ok]} { puts "ERROR delay_$tag: $fig"; set fail 1 }
+        foreach {j k s} [list $d tpd_ps 1 $g gain 1 $g idd 1e6] {
             set v [expr {[dict exists $j results $k] ? [dict get $j results $k] : ""}]
             if {[string is double -strict $v]} { set v [format %.2f [expr {$v * $s}]] } else { set v - }
             puts "RESULT $tag $k $v"
             lappend f $v
         }
-        lappend lines [format "%-16s %-4s %10s %10s %10s %10s %8s" [dict get $cn name] $kind {*}$f]
+        lappend lines [format "%-16s %-4s %10s %10s %8s" [dict get $cn name] $kind {*}$f]
     }
 }
 puts [join $lines \n]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Run one bench template by hand and print its RESULT lines.
 #   tclsh tools/run_bench.tcl BENCH CORNER VDD TEMP ?KEY=VAL ...?
-# e.g. tclsh tools/run_bench.tcl labs/lab1-delaycell/benches/delaycell_delay.spice ss 1.62 125 \
+# e.g. tclsh tools/run_bench.tcl labs/lab1-delaycell/benches/delaycell_dcgain.spice ss 1.62 125 \
 #          DUT=labs/lab1-delaycell/reference/delaycell.spice
 # The run folder is build/manual/<bench>_<corner>; exit 1 on an ngspice error.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]

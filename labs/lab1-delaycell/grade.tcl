@@ -12,6 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require ivdl
+source [file join $here benches delay_ring.tcl]
 
 set cell delaycell
 set pins {VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP}
@@ -120,6 +121,7 @@ if {"layout_delaycell.tcl" in $missing} {
 if {!$sch_ok} { fail_all $sim_rows $sch_why; done }
 set benches [file join $here benches]
 set jobs {}
+set ring_jobs {}
 set duts [list sch $sch]
 if {$rc_why eq ""} { lappend duts rc [dict get $lay rc_spice] }
 # short form: tt/ss/ff, the extracted leaf at tt; full form: five corners, both views
@@ -132,8 +134,8 @@ foreach c $corners {
         set tag [dict get $c name]_$kind
         lappend jobs [dict create name gain_$tag expect {gain a0 bistable idd} \
                           text [ivdl::spice::deck $benches/delaycell_dcgain.spice $s]]
-        lappend jobs [dict create name delay_$tag expect {tpd_ps} \
-                          text [ivdl::spice::deck $benches/delaycell_delay.spice $s]]
+        dict set ring_jobs $tag [delayring::job delay_$tag [dict get $c process] [dict get $c vdd] [dict get $c temp] $dut $kind]
+        lappend jobs [dict get $ring_jobs $tag]
     }
 }
 set mc_seed 1
@@ -170,7 +172,7 @@ foreach c $corners {
         if {![simulated $kind $c]} continue
         set tag [dict get $c name]_$kind
         set cond "[dict get $c name][expr {$kind eq "rc" ? " RC-extracted" : ""}]"
-        foreach {row job key} {cell_dc_gain gain gain cell_delay delay tpd_ps} {
+        foreach {row job} {cell_dc_gain gain cell_delay delay} {
             if {![dict exists $duts $kind]} {
                 # the RC netlist is missing or failed its check: no figure on it
                 ivdl::rows::unmeasured $row "RC-extracted leaf not simulated: $rc_why" $cond
@@ -179,10 +181,13 @@ foreach c $corners {
             set j [dict get $r ${job}_$tag]
             if {![dict get $j ok]} {
                 ivdl::rows::unmeasured $row [dict get $j error] $cond
-            } else {
+            } elseif {$row eq "cell_dc_gain"} {
                 set m [dict get $j results]
-                set n [expr {$row eq "cell_dc_gain" ? [gain_note $m] : ""}]
-                ivdl::rows::row $row [dict get $m $key] $cond $n
+                ivdl::rows::row $row [dict get $m gain] $cond [gain_note $m]
+            } elseif {[catch {delayring::figure [ilfd::judged [dict get $ring_jobs $tag] $j]} fig]} {
+                ivdl::rows::unmeasured $row $fig $cond
+            } else {
+                ivdl::rows::row $row [lindex $fig 0] $cond [lindex $fig 1]
             }
         }
     }

@@ -122,11 +122,10 @@ if {$pins_why ne ""} { fail_all $sim_rows $pins_why; done }
 
 # ---- simulation
 # schematic DUT: a lumped C per phase stands for what the schematic lacks -- the phase track's
-# wiring (measured on the reference layout: 15.8-18.1 fF effective) AND the leaf's own junction
-# and internal wiring C.  Calibrated on the reference at tt: free-running with RF at DC, the
-# schematic with 40 fF runs at 181.8 MHz, the RC-extracted array at 191.9 MHz (with 20 fF, the
-# estimate before, the schematic ran at 306.2 MHz).
-set sch_cw 40e-15
+# wiring AND the leaf's own junction and internal wiring C: ilfd::sch_c, the estimate at which
+# a ring of schematic leaves runs at the frequency of a ring of RC-extracted ones with the
+# reference track (phase_wiring.tcl, from tools/phase_wiring.tcl; Lab 1's delay row uses it too)
+set sch_cw $ilfd::sch_c
 set duts [list sch [dict create files [list $leaf(leafsch) [file join $sub ilfd_bias.spice] [file join $sub ilfd.spice]] cw $sch_cw]]
 if {$rc_spice ne ""} { lappend duts rc [dict create files [list $rc_spice] cw 0] }
 proc view {kind} { expr {$kind eq "rc" ? "RC-extracted" : "schematic + [format %.0f [expr {$::sch_cw*1e15}]] fF/phase parasitic estimate"} }

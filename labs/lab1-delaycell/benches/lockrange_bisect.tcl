@@ -6,7 +6,7 @@
 #   Start: -fc if given and locked, else a grid of -jobs points over [-lo,-hi]; the locked band is
 #   assumed contiguous around the start point. Each step tests -jobs/2 points per edge inside the
 #   current bracket (bisection when -jobs 2), until both brackets are narrower than -tol.
-#   KEY=VAL: bench placeholders (defaults VRFCM=0.8 VSW=0.35 RLEN=10 CW=15e-15 ARF=0.5 TSTEP=20p VBP=0 VBN=0).
+#   KEY=VAL: bench placeholders (defaults below: VRFCM=0.8 VSW=0.35 RLEN=10 CW=ilfd::sch_c ARF=0.5 TSTEP=20p VBP VBN).
 #   -tstop auto: 120 output cycles (960/fin), at least 400 ns.
 # Prints RESULT lock_lo_ghz / lock_hi_ghz (0 when no lock found), pull-in times at the innermost
 # locked points next to each edge, and the number of ngspice runs / wall time.
@@ -16,9 +16,11 @@ if {[llength $argv] < 4} { puts stderr "usage: tclsh lockrange_bisect.tcl OUTDIR
 lassign $argv outdir corner vdd temp
 set opt [dict create -dut $here/../reference/delaycell.spice -lo 1.0e9 -hi 3.4e9 -fc "" -tol 10e6 -jobs 8 -tstop auto]
 # defaults: the array bias' tt operating point (ilfd_bias.spice op: VBP 0.573 V, VBN 0.814 V;
-# at other corners pass its VBP=/VBN= there) and 40 fF per node (the Lab 2 grader's schematic
-# estimate, calibrated against the RC-extracted array at tt)
-set kv [dict create VRFCM 0.8 VSW 0.35 RLEN 10 CW 40e-15 ARF 0.5 TSTEP 20p VBP 0.573 VBN 0.814]
+# at other corners pass its VBP=/VBN= there) and per node the Lab 2 grader's schematic estimate
+# of the wiring (ilfd::sch_c, labs/lab2-ilfd/benches/phase_wiring.tcl)
+namespace eval ilfd {}
+source [file join $here .. .. lab2-ilfd benches phase_wiring.tcl]
+set kv [dict create VRFCM 0.8 VSW 0.35 RLEN 10 CW $ilfd::sch_c ARF 0.5 TSTEP 20p VBP 0.573 VBN 0.814]
 set rest [lrange $argv 4 end]
 for {set i 0} {$i < [llength $rest]} {incr i} {
     set a [lindex $rest $i]

@@ -8,9 +8,18 @@
 #   ilfd::compare DUT CORNERS FINS                the sweep held against the fine bench
 #   ilfd::points / freerun / bands                fixed-frequency runs at many points; the
 #                                                 edges by bisection (the bench first used)
+#   ilfd::track_ceff ARRAY_C LEAF_C ILFD     the array's own phase wiring (below), per phase
 # DUT: dict with `files` (list of netlists to .include, in order) and `cw` (F, bench wiring
-# estimate per phase node: >0 for a schematic DUT; for an RC-extracted one 0, or the extra
-# tap load of tools/ilfd_sizing_study.tcl -tapc, a proxy for the whole divider's top wiring).
+# estimate per phase node: sch_c for a schematic DUT; for an RC-extracted array 0, or the extra
+# tap load of tools/ilfd_sizing_study.tcl -tapc, a proxy for the whole divider's top wiring;
+# track_c for the ring of RC-extracted leaves of Lab 1's delay row).
+# The wiring model, phase_wiring.tcl (written by tools/phase_wiring.tcl from the reference's
+# extractions, held by tests/cases/figures/lab1.tcl):
+#   track_c  the reference array's top-level phase track, between the leaves: effective C per
+#            phase node (ilfd::track_ceff), what a ring of RC-extracted leaves lacks
+#   sch_c    the schematic's estimate: the C per phase node at which the ring of schematic
+#            leaves runs at the frequency of the ring of RC-extracted leaves with track_c (tt),
+#            i.e. the leaf's own junction and wiring C and the track
 namespace eval ilfd {
     variable here [file dirname [file normalize [info script]]]
     variable area lab2/spice
@@ -34,11 +43,41 @@ namespace eval ilfd {
     variable sweep {from 3.4e9 to 1.4e9 rate 2e15 settle 40}
 }
 source [file join $ilfd::here ilfd_judge.tcl]
+source [file join $ilfd::here phase_wiring.tcl]
 
 proc ilfd::includes {files} {
     set l {}
     foreach f $files { lappend l ".include [file normalize $f]" }
     return [join $l \n]
+}
+
+# The effective C (fF) of the array's own phase wiring on each phase node, as a dict net ->
+# fF in lag order: the array's effective phase C (ARRAY_C, its flat C-only extraction;
+# ivdl::spice::phase_c: a coupling between two phases weighted by 1 - cos of their phase
+# step, to any other net by 1) less that of the leaves' own C cards (LEAF_C, the leaf's
+# C-only extraction), each instance of the array netlist ILFD (.subckt ilfd) mapping its
+# pins onto the phase nodes they join.  What a ring of RC-extracted leaves lacks.
+proc ilfd::track_ceff {array_c leaf_c ilfd} {
+    set lag {o1p o2p o3p o4p o1n o2n o3n o4n}
+    set phase {}
+    foreach n $lag k {0 1 2 3 4 5 6 7} { dict set phase $n $k }
+    set eff [lindex [ivdl::spice::phase_c $array_c $phase] 1]
+    set fh [open $ilfd r]; set text [read $fh]; close $fh
+    set leafpins {VDD VSS INP INN CPP CPN OUTP OUTN RFP RFN VBN VBP}
+    set n 0
+    foreach {- nodes} [regexp -all -inline -line -nocase {^X\S+\s+(.*)\s+delaycell\s*$} $text] {
+        if {[llength $nodes] != [llength $leafpins]} { error "[file tail $ilfd]: a delaycell instance of [llength $nodes] nodes" }
+        set map {}
+        foreach p $leafpins x $nodes { if {[dict exists $phase $x]} { dict set map $p [dict get $phase $x] } }
+        if {![dict size $map]} continue
+        incr n
+        set own [lindex [ivdl::spice::phase_c $leaf_c $map] 1]
+        dict for {k c} $own { dict set eff $k [expr {[dict get $eff $k] - $c}] }
+    }
+    if {$n != 4} { error "[file tail $ilfd]: $n leaf instances on the phase nodes, not 4" }
+    set out {}
+    foreach n $lag k {0 1 2 3 4 5 6 7} { dict set out $n [dict get $eff $k] }
+    return $out
 }
 
 proc ilfd::setting {key} { variable settings; variable bench; dict get $settings $bench $key }
@@ -61,7 +100,8 @@ proc ilfd::deck_values {corner vdd temp fin arf dut args} {
 proc ilfd::job {name corner vdd temp fin arf dut args} {
     variable here
     set s [deck_values $corner $vdd $temp $fin $arf $dut {*}$args]
-    return [dict create name $name expect wave judge [list lock $fin [expr {[dict get $s tstop] * 1e-9}]] \
+    set tstop [expr {[dict get $s tstop] * 1e-9}]
+    return [dict create name $name expect wave judge [expr {$arf == 0 ? [list free $tstop] : [list lock $fin $tstop]}] \
                 text [ivdl::spice::deck [file join $here ilfd_lock.spice] $s]]
 }
 
@@ -91,16 +131,22 @@ proc ilfd::run {batch args} {
     foreach {k j} $batch {
         set o [dict get $out [dict get $j name]]
         if {![dict get $o ok]} { error "[dict get $j name]: [dict get $o error]" }
-        set w [wave [file join [file dirname [dict get $o log]] wave0.txt]]
-        set jd [dict get $j judge]
-        set r [switch -- [lindex $jd 0] {
-            lock { judge_lock $w [lindex $jd 1] [lindex $jd 2] }
-            sweep { judge_sweep $w [lindex $jd 1] }
-        }]
-        dict set r cpu_s [dict get $o seconds]
-        dict set res $k $r
+        dict set res $k [judged $j $o]
     }
     return $res
+}
+# The figures of job J (ilfd::job, ilfd::sweep_job) from its run O (one entry of
+# ivdl::spice::run_jobs' result, run ok): its waveform judged as the job says.
+proc ilfd::judged {j o} {
+    set w [wave [file join [file dirname [dict get $o log]] wave0.txt]]
+    set jd [dict get $j judge]
+    set r [switch -- [lindex $jd 0] {
+        lock { judge_lock $w [lindex $jd 1] [lindex $jd 2] }
+        free { judge_free $w [lindex $jd 1] }
+        sweep { judge_sweep $w [lindex $jd 1] }
+    }]
+    dict set r cpu_s [dict get $o seconds]
+    return $r
 }
 
 # The swept-injection runs: up from FROM to TO at RATE after SETTLE (ns) at FROM.

@@ -4,6 +4,7 @@
 # third of a run's CPU (measured: 80 s of 254 s at tt/2.0 GHz).
 #   ilfd::wave FILE                          -> dict t v1 v2 v3 v4 i vbp (lists)
 #   ilfd::judge_lock WAVE FIN TSTOP          -> the fixed-frequency figures (keys below)
+#   ilfd::judge_free WAVE TSTOP              -> the free-running figures (RF at DC)
 #   ilfd::judge_sweep WAVE SWEEP             -> the swept-injection figures (locked spans)
 namespace eval ilfd {}
 
@@ -121,6 +122,29 @@ proc ilfd::judge_lock {w fin tstop} {
     dict set r run_margin_ns $margin
     dict set r phase_err_pct $perr8
     dict set r lock [expr {int($lk)}]
+    return $r
+}
+
+# The free-running figures (RF at DC): judge_lock's keys (lock 0), with fout_mhz the
+# ring's own frequency: the mean period of the rising crossings of o1p-o1n in the second half
+# of the run (the ring started from an imbalance has settled by then: a ring's period drifts
+# 0.1-0.3 % after its first 40 ns, tests/cases/figures/lab1.tcl), at least 3 periods there;
+# fout_mhz 0 when the ring does not run (under 0.1 V amplitude or too few crossings).
+proc ilfd::judge_free {w tstop} {
+    set t [dict get $w t]
+    set v1 [dict get $w v1]
+    set tw [expr {0.5 * $tstop}]
+    lassign [stats $t $v1 $tw $tstop] - vmax vmin
+    set amp [expr {($vmax - $vmin) / 2.0}]
+    set idd [expr {-1e3 * [lindex [stats $t [dict get $w i] $tw $tstop] 0]}]
+    set vbp [lindex [stats $t [dict get $w vbp] $tw $tstop] 0]
+    set tr [rises $t $v1 0.05 $tw]
+    set r [dict create amp_v $amp nrise [llength $tr] idd_ma $idd vbp $vbp fout_mhz 0 tper_s 0 \
+               per_err_pct 100 drift_deg 360 pullin_ns -1 run_margin_ns -1 phase_err_pct 100 lock 0]
+    if {[llength $tr] < 4 || $amp <= 0.1} { return $r }
+    set tper [expr {([lindex $tr end] - [lindex $tr 0]) / ([llength $tr] - 1)}]
+    dict set r tper_s $tper
+    dict set r fout_mhz [expr {1e-6 / $tper}]
     return $r
 }
 

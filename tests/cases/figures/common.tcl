@@ -111,3 +111,22 @@ proc fig::mean {t v a b} {
     }
     return [expr {$s / ($b - $a)}]
 }
+
+# A made-up free-running ring's waveform in the form of ilfd::wave (t v1..v4 i vbp): v_k the
+# sine of the ring's phase less (k-1)/8 of a cycle, amplitude AMP(t); the phase integrated on the
+# grid DT at the period PERIOD(t) (AMP, PERIOD: lambdas of t in seconds); supply current I (A,
+# into the ring: the judge's idd is -I).
+proc fig::ring_wave {tstop dt period amp i} {
+    set pi2 [expr {2 * acos(-1)}]
+    set w [dict create t {} v1 {} v2 {} v3 {} v4 {} i {} vbp {}]
+    set ph 0.0
+    for {set n 0} {$n * $dt <= $tstop} {incr n} {
+        set t [expr {$n * $dt}]
+        set a [apply $amp $t]
+        dict lappend w t $t
+        foreach k {1 2 3 4} { dict lappend w v$k [expr {$a * sin($pi2 * ($ph - ($k - 1) / 8.0))}] }
+        dict lappend w i $i; dict lappend w vbp 0.55
+        set ph [expr {$ph + $dt / [apply $period $t]}]
+    }
+    return $w
+}

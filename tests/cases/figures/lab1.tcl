@@ -1,7 +1,8 @@
 # Lab 1 figure cross-checks (issue 35; tests/cases/figures/common.tcl says how).
 # Figures of labs/lab1-delaycell/grade.tcl:
 #   cell_dc_gain  V/V per corner and RC-extracted at tt; note "idd N uA" (delaycell_dcgain.spice)
-#   cell_delay    ps, mean of the rising and the falling edge (delaycell_delay.spice)
+#   cell_delay    ps, T/8 of the ring of four cells running free (benches/delay_ring.tcl:
+#                 Lab 2's deck, judged by ilfd::judge_free)
 #   cell_offset   mV, max |offset| over the mismatch MC; note mean and sigma (delaycell_offset_mc.spice)
 # The grader takes no worst over points itself: each corner is its own row, and the one
 # greatest value (max |offset| over the runs) is taken inside the deck, so it is held by the
@@ -111,19 +112,26 @@ fig::kat "lab1 dc gain: the bench's kind, A(0), balanced input, level, trips, ga
     expr 1
 }
 
-# Delay: the fixture's crossings are exact; the bench interpolates on 5 ps steps
-# (0.5 ps seen), 2 ps allowed, where tplh and tphl lie 166 / 145 ps apart, the mean 83 / 72 ps
-# from either (a max or min for the mean), a factor 2 150 ps or more.  Both cases: the
-# rising output the slower one, then the falling one.
-foreach {case tlh thl} {{rise slower} 377 211 {fall slower} 196 341} {
-    fig::kat "lab1 delay: the bench's tplh, tphl, tpd on a made-up cell of known edge delays ($case: $tlh / $thl ps)" [format {
-        set dut [lab1fig::fixture lab1_dut_delay.spice {".param tlh=377p thl=211p" ".param tlh=%1$sp thl=%2$sp"} lab1_dut_delay_%1$s_%2$s.spice]
-        set r [fig::run lab1_kat_delay_%1$s [lab1fig::bench delaycell_delay.spice \
-                   [dict create corner tt vdd 1.8 temp 27 dut $dut]] {tpd_ps tplh_ps tphl_ps}]
-        fig::near tplh_ps [dict get $r tplh_ps] %1$s 0 2
-        fig::near tphl_ps [dict get $r tphl_ps] %2$s 0 2
-        fig::near tpd_ps [dict get $r tpd_ps] [expr {(%1$s + %2$s) / 2.0}] 0 2
-    } $tlh $thl]
+# Delay: the row's figure from a judged ring (ilfd::judge_free, then delayring::figure, as
+# grade.tcl takes it) on made-up waveforms of a ring settling to a known period T (from 20 %
+# slow, then from 20 % fast) over its first half: the figure is T/8, 0.01 ps allowed (linear
+# interpolation of a sine sampled every 5 ps), where T/4 or T is 100 % off and the period of the
+# whole run 2 % or more; a ring that stops yields no figure.
+source [file join $lab1fig::benches delay_ring.tcl]
+fig::kat "lab1 delay: the row's figure is T/8 of the ring's period over the second half (made-up rings settling to 5.123 and 3.3 ns from slow and from fast; one that stops)" {
+    set bad {}
+    foreach {T k} {5.123e-9 0.2 3.3e-9 -0.2} {
+        set w [fig::ring_wave 100e-9 5e-12 [list t "expr {$T * (1 + $k * exp(-\$t / 10e-9) * (\$t < 50e-9))}"] {t {expr 0.7}} -1.2e-3]
+        lassign [delayring::figure [ilfd::judge_free $w 100e-9]] tpd note
+        puts [format "      ring settling to %.3f ns: %.3f ps (%s)" [expr {$T * 1e9}] $tpd $note]
+        if {abs($tpd - $T * 1e12 / 8) > 0.01} { lappend bad "T $T: [format %.3f $tpd] ps, want [expr {$T * 1e12 / 8}]" }
+    }
+    set w [fig::ring_wave 100e-9 5e-12 {t {expr 4e-9}} {t {expr {$t < 40e-9 ? 0.7 : 0.02}}} -1.2e-3]
+    if {![catch {delayring::figure [ilfd::judge_free $w 100e-9]} msg] || ![string match "*does not run*" $msg]} {
+        lappend bad "a ring that stops at 40 ns: '$msg'"
+    }
+    if {[llength $bad]} { error [join $bad "; "] }
+    expr 1
 }
 
 # Offset MC: the bench's deck on lab1_dut_offset.spice, and the same netlist text with its
@@ -281,44 +289,47 @@ fig::indep "lab1 dc gain and idd: the reference at every row (tt, ss, ff; tt RC-
     expr 1
 }
 
-# Delay: every edge of the cell's input (the driver's output) from 6 ns on, paired with the
-# output's next crossing of the same sense before the input's next edge; tpd the mean of the
-# rising and the falling delays.  Own source (0.7 V per side, 60 ps edges, 6 ns period) into
-# the same driver cell; 0.5 % seen, 2 % allowed (9 ps at tt), where tplh and tphl lie 11 %
-# apart (a max or min taken for the mean is 5 % off) and a factor 2 is 50 %.
-proc lab1fig::edge_delays {t vin vout from} {
-    set ci [fig::crossings $t $vin 0 $from]
-    set co [fig::crossings $t $vout 0 $from]
-    set d [dict create rise {} fall {}]
-    foreach c $ci next [lrange $ci 1 end] {
-        lassign $c tc sense
-        set tn [expr {$next eq "" ? 1e99 : [lindex $next 0]}]
-        foreach o $co {
-            if {[lindex $o 0] <= $tc} continue
-            if {[lindex $o 0] < $tn && [lindex $o 1] eq $sense} { dict lappend d $sense [expr {[lindex $o 0] - $tc}] }
-            break
-        }
+# Delay: each row against the array it stands for, the RC-extracted ILFD of the Lab 2
+# reference test in this run, running free (RF at DC, the converter load on every tap) at the
+# same corner: its saved waveform reread, own rising crossings of o1p-o1n after 75 ns, T the
+# mean of the whole cycles there, the row against T/8.  The Lab 1 ring is four leaves with the
+# track's C lumped per phase (RC-extracted leaf) or the schematic's estimate (phase_wiring.tcl);
+# the array has its wiring distributed: 2 % apart or less seen, 4 % allowed, where a factor 2 is
+# 50 % and the bench this row had before (a driven chain, 20 fF on top of the extracted leaf)
+# read 25 % over the array at tt.
+fig::indep "lab1 delay: every row (tt, ss, ff; tt RC-extracted) against T/8 of the RC-extracted array running free at its corner (Lab 2's saved runs, own crossings)" {
+    set bad {}; set nrows 0
+    foreach r [fig::rows lab1] {
+        if {[dict get $r id] ne "cell_delay"} continue
+        set cond [dict get $r cond]
+        set p [lindex $cond 0]
+        set wf [file join [ivdl::build cases lab2 work reference spice] rc_free_$p wave0.txt]
+        if {![file isfile $wf]} { error "no free-running run of the RC-extracted array at $p ($wf): the Lab 2 reference test has not run" }
+        set w [fig::wave $wf {v1}]
+        set rs [lmap x [fig::crossings [dict get $w t] [dict get $w v1] 0.0 75e-9] { expr {[lindex $x 1] eq "rise" ? [lindex $x 0] : [continue]} }]
+        if {[llength $rs] < 4} { error "$p: [llength $rs] rising crossings after 75 ns in $wf" }
+        set tpd [expr {1e12 * ([lindex $rs end] - [lindex $rs 0]) / ([llength $rs] - 1) / 8}]
+        puts [format "      %-28s row %-8s array T/8 %.1f ps (%s)" $cond [dict get $r measured] $tpd [dict get $r note]]
+        if {[catch {fig::near "$cond cell_delay ps" [dict get $r measured] $tpd 0.04} msg]} { lappend bad $msg }
+        incr nrows
     }
-    return $d
-}
-fig::indep "lab1 delay: the reference at tt (schematic and RC-extracted) driven and loaded as in the bench, every edge measured" {
-    set jobs {}
-    foreach {cond dut} [lab1fig::duts] {
-        lappend jobs [list lab1_indep_delay_[lab1fig::tag $cond] \
-                          [lab1fig::own lab1_indep_delay.spice [dict create dut $dut pulse {-0.7 0.7 0.5n 60p 60p 2.94n 6n} tstop 14n]] {}]
-    }
-    fig::run_all $jobs
-    foreach {cond dut} [lab1fig::duts] {
-        set w [fig::wave [lab1fig::wavefile lab1_indep_delay_[lab1fig::tag $cond] lab1_delay.txt] {ap an op on}]
-        set d [lab1fig::edge_delays [dict get $w t] [lab1fig::diff $w ap an] [lab1fig::diff $w op on] 6e-9]
-        if {![llength [dict get $d rise]] || ![llength [dict get $d fall]]} { error "$cond: edges paired: $d" }
-        set tplh [expr {1e12 * [tcl::mathop::+ {*}[dict get $d rise]] / [llength [dict get $d rise]]}]
-        set tphl [expr {1e12 * [tcl::mathop::+ {*}[dict get $d fall]] / [llength [dict get $d fall]]}]
-        set row [fig::row lab1 cell_delay $cond]
-        fig::near "$cond cell_delay ps (row; own tplh [format %.1f $tplh] tphl [format %.1f $tphl])" \
-            [dict get $row measured] [expr {($tplh + $tphl) / 2}] 0.02
-    }
+    if {$nrows < 4} { error "lab1.rows: $nrows cell_delay rows, not 4 or more" }
+    if {[llength $bad]} { error [join $bad "; "] }
     expr 1
+}
+
+# The wiring model the rows are measured with: phase_wiring.tcl's track_c against the
+# extractions of this run (the Lab 2 array's flat C-only netlist and the Lab 1 leaf's, both
+# reference tests), ilfd::track_ceff's mean over the eight phases; the file rounds to 0.01 fF,
+# 0.05 fF allowed.  (sch_c is held by the rows above: the schematic rows against the array.)
+fig::indep "lab1 delay: the bench's track C (phase_wiring.tcl) is that of this run's extractions of the reference array and leaf" {
+    set ac [file join [ivdl::build cases lab2 work reference layout magic conly] ilfd_c.spice]
+    set lc [file join [ivdl::build cases lab1 work reference magic conly] delaycell_c.spice]
+    foreach f [list $ac $lc] { if {![file isfile $f]} { error "no $f: the lab's reference test has not run" } }
+    set t [ilfd::track_ceff $ac $lc [file join $lab1fig::labs lab2-ilfd reference ilfd.spice]]
+    set mean [expr {[tcl::mathop::+ {*}[dict values $t]] / 8.0}]
+    puts [format "      track C per phase node %s fF: mean %.3f, phase_wiring.tcl %.3f" [lmap {n c} $t { format %s=%.2f $n $c }] $mean [expr {$ilfd::track_c * 1e15}]]
+    fig::near "track_c fF" [expr {$ilfd::track_c * 1e15}] $mean 0 0.05
 }
 
 # Offset: an own MC deck of the same circuit, its kit devices in the bench's order, so the

@@ -27,7 +27,7 @@ proc lab1_cases {} {
         {name sizes_disagree fail {leaf_lvs} pass {leaf_drc_magic leaf_drc_klayout}
          why "sizes.tcl has MB1 at another width than the schematic: LVS property error"}
         {name swapped_input_pair fail {leaf_lvs} pass {leaf_drc_magic leaf_drc_klayout}
-         why "M1/M2 gates swapped in the schematic: the cell inverts and LVS fails (its delay FAILs too, not held: the reference's delay row FAILs at every short-form corner, spec/open.tcl)"}
+         why "M1/M2 gates swapped in the schematic: the cell inverts and LVS fails"}
     }
 }
 

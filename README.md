@@ -122,6 +122,17 @@ band they reached, and why Lab 1's hand sizing gives back the drawn leaf at this
 and not at attempt 2's: `labs/lab2-ilfd/layout/NOTES-recentre.md` (a test holds these
 figures to it).
 
+**Lab 1's delay row against the array** (issue 50).  `cell_delay` is T/8 of the ring
+four of the cells make as the array connects them, running free on the array's bias with
+the divider's load on every phase (`labs/lab1-delaycell/benches/delay_ring.tcl`); the
+figure checks hold each of its short-form rows (tt, ss, ff; tt RC-extracted) within 4 % of
+the RC-extracted array running free at the same corner.  The reference FAILs it at tt and
+ss (its ring runs slower than fin/8 at 1.6 GHz) while its array meets the lock-range row:
+the injection pulls this latch ring well above eight times its free-running frequency, so
+the row's window (a lock band centred on 8 f0) asks more than the lock row does.  At
+fs/1.98 V/-40 C the cell is monostable and its ring runs fast at a small swing.  The
+figures: `spec/open.tcl`.
+
 | lab | what is there |
 |---|---|
 | 1 delay cell | reference (`hand_sizing.tcl` derives the load from the measured node C), template, grader, known-bad cases, hand analysis and the spec decision |

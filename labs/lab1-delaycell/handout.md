@@ -27,7 +27,7 @@ how the sizes are derived from kit parameters extracted by ngspice.
 | row | what | where the limit comes from |
 |---|---|---|
 | `cell_dc_gain` | DC gain of the cell with its latch on its own outputs, loaded by the next cell, at tt/ss/ff (and tt on the RC-extracted leaf): the small-signal gain at the balanced point if your cell is monostable there; if it is bistable, twice the level a latched cell drives over the trip width, under 1 when the latch holds (the note says which) | oscillation condition of the 8-phase array for either kind, `hand-analysis.md` section 1 |
-| `cell_delay` | propagation delay, same conditions | the output band fin/8, `hand-analysis.md` |
+| `cell_delay` | stage delay, T/8: four of your cells connected as the array connects them (two coupled 4-stage rings, one inversion, `labs/lab2-ilfd/reference/ilfd.spice`), on the array's bias, RF at DC, every phase loaded by the prescaler's input and the array's wiring; T the ring's free-running period (`benches/README.md`), same corners | the output band fin/8, `hand-analysis.md` |
 | `cell_offset` | max input-referred offset in a 30-run mismatch Monte Carlo (tt_mm, seed 1) | the 2 % phase-spacing row |
 | `leaf_drc_magic` | Magic `drc(full)` errors on the leaf | zero |
 | `leaf_drc_klayout` | KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) items | zero |

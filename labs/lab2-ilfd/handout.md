@@ -46,7 +46,8 @@ wide (`layout/NOTES-recentre.md`, the attempts and the figures).
 One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`; the deck writes the waveform and
 `ilfd_judge.tcl` reads the figures from it:
 
-- **free-running**: RF pins held at 0.8 V DC; output frequency and supply current at every PVT point.
+- **free-running**: RF pins held at 0.8 V DC; output frequency (the mean period of the rising
+  crossings of o1p−o1n over the second half of the run) and supply current at every PVT point.
 - **swept injection** (the lock rows): RF 1 V peak differential at 0.8 V DC (as in Lab 1), its
   frequency swept down from 3.4 to 1.4 GHz at 2 GHz/µs in one run (an edge beyond reads as the
   sweep's end, and the row's note says so).  For every window of 20
@@ -66,12 +67,12 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`; the deck writes the wav
 - **load**: every phase drives the Lab 3 prescaler's input as kit devices (`phaseload.spice`, also the Lab 1 delay bench's load: two
   replicas of its CML-to-CMOS converter, one per role of the tap, plus its extracted input
   wiring: 24.8 fF per tap against 24 fF measured on the extracted prescaler); the schematic DUT
-  adds 40 fF per phase for what the schematic lacks (the phase track's wiring, whose effective
-  phase C `layout/flow.tcl signoff` prints for the reference layout, and the leaf's own junction
-  and internal wiring C).  The 40 fF was calibrated with the earlier transmission-gate load (tt, RF at DC: schematic
-  + 40 fF 181.8 MHz, RC-extracted 191.9 MHz); with the converter load the two views still agree
-  at tt (both lock at 2.0 GHz and not at 2.2) but not at fs/1.98 V/−40 °C (`layout/NOTES-history.md`).  The
-  RC-extracted DUT adds none.
+  adds `ilfd::sch_c` per phase for what the schematic lacks (the phase track's wiring and the
+  leaf's own junction and internal wiring C): the C at which a ring of schematic leaves runs at
+  the frequency of a ring of RC-extracted leaves with the reference's track, both measured by
+  `tools/phase_wiring.tcl` and kept, with the figures behind them, in
+  `benches/phase_wiring.tcl` (Lab 1's delay row runs the same ring).  The RC-extracted DUT adds
+  none.
 
 ## Rows
 
