@@ -88,15 +88,11 @@ proc ilfd::stats {t v from to} {
 proc ilfd::judge_lock {w fin tstop} {
     set t [dict get $w t]
     set v1 [dict get $w v1]
-    set tw [expr {0.5 * $tstop}]
-    lassign [stats $t $v1 $tw $tstop] - vmax vmin
-    set amp [expr {($vmax - $vmin) / 2.0}]
-    set idd [expr {-1e3 * [lindex [stats $t [dict get $w i] $tw $tstop] 0]}]
-    set vbp [lindex [stats $t [dict get $w vbp] $tw $tstop] 0]
     set tr [rises $t $v1 0.05 5e-9]
     set nrise [llength $tr]
-    set r [dict create amp_v $amp nrise $nrise idd_ma $idd vbp $vbp fout_mhz 0 per_err_pct 100 \
-               drift_deg 360 pullin_ns -1 run_margin_ns -1 phase_err_pct 100 lock 0]
+    set r [dict merge [second_half $w $tstop] [dict create nrise $nrise fout_mhz 0 per_err_pct 100 \
+               drift_deg 360 pullin_ns -1 run_margin_ns -1 phase_err_pct 100 lock 0]]
+    set amp [dict get $r amp_v]
     if {$nrise < 22 || $amp <= 0.1} { return $r }
     set tnom [expr {8.0 / $fin}]
     set tk [lrange $tr end-20 end]
@@ -127,25 +123,28 @@ proc ilfd::judge_lock {w fin tstop} {
 
 # The free-running figures (RF at DC): judge_lock's keys (lock 0), with fout_mhz the
 # ring's own frequency: the mean period of the rising crossings of o1p-o1n in the second half
-# of the run (the ring started from an imbalance has settled by then: a ring's period drifts
-# 0.1-0.3 % after its first 40 ns, tests/cases/figures/lab1.tcl), at least 3 periods there;
-# fout_mhz 0 when the ring does not run (under 0.1 V amplitude or too few crossings).
+# of the run (a ring started from an imbalance has settled by then; how far the reference's
+# still is: tools/phase_wiring.tcl), at least 3 periods there; fout_mhz 0 when the ring does
+# not run (under 0.1 V amplitude, or too few crossings there).
 proc ilfd::judge_free {w tstop} {
-    set t [dict get $w t]
-    set v1 [dict get $w v1]
-    set tw [expr {0.5 * $tstop}]
-    lassign [stats $t $v1 $tw $tstop] - vmax vmin
-    set amp [expr {($vmax - $vmin) / 2.0}]
-    set idd [expr {-1e3 * [lindex [stats $t [dict get $w i] $tw $tstop] 0]}]
-    set vbp [lindex [stats $t [dict get $w vbp] $tw $tstop] 0]
-    set tr [rises $t $v1 0.05 $tw]
-    set r [dict create amp_v $amp nrise [llength $tr] idd_ma $idd vbp $vbp fout_mhz 0 tper_s 0 \
-               per_err_pct 100 drift_deg 360 pullin_ns -1 run_margin_ns -1 phase_err_pct 100 lock 0]
-    if {[llength $tr] < 4 || $amp <= 0.1} { return $r }
+    set tr [rises [dict get $w t] [dict get $w v1] 0.05 [expr {0.5 * $tstop}]]
+    set r [dict merge [second_half $w $tstop] [dict create nrise [llength $tr] fout_mhz 0 tper_s 0 \
+               per_err_pct 100 drift_deg 360 pullin_ns -1 run_margin_ns -1 phase_err_pct 100 lock 0]]
+    if {[llength $tr] < 4 || [dict get $r amp_v] <= 0.1} { return $r }
     set tper [expr {([lindex $tr end] - [lindex $tr 0]) / ([llength $tr] - 1)}]
     dict set r tper_s $tper
     dict set r fout_mhz [expr {1e-6 / $tper}]
     return $r
+}
+
+# Over the second half of a run of TSTOP (s): amp_v (half the p-p of o1p-o1n), idd_ma (the
+# mean current drawn from VDD), vbp (the mean VBP).
+proc ilfd::second_half {w tstop} {
+    set t [dict get $w t]
+    set tw [expr {0.5 * $tstop}]
+    lassign [stats $t [dict get $w v1] $tw $tstop] - vmax vmin
+    dict create amp_v [expr {($vmax - $vmin) / 2.0}] idd_ma [expr {-1e3 * [lindex [stats $t [dict get $w i] $tw $tstop] 0]}] \
+        vbp [lindex [stats $t [dict get $w vbp] $tw $tstop] 0]
 }
 
 # Phase spacing error, % of the period TPER: for each output cycle starting at a rising
