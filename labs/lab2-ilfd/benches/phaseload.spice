@@ -1,5 +1,5 @@
 * phaseload -- the Lab 3 prescaler's input as one ILFD tap sees it (kit devices only).
-* Used by the Lab 2 lock bench (every phase) and the Lab 1 delay bench (the cell's outputs),
+* Used by the Lab 2 deck on every phase (ilfd_lock.spice; Lab 1's delay row runs it on its ring),
 * so that the leaf is sized and measured against the load it drives in the divider.
 .subckt phaseload PH VDDL
 * The Lab 3 prescaler's input as one ILFD tap sees it (kit devices, the
