@@ -207,7 +207,6 @@ proc lab1fig::own {name subst} {
     variable labs
     return [ivdl::spice::deck [fixture $name] [dict merge [dict create corner tt vdd 1.8 temp 27 labs $labs] $subst]]
 }
-proc lab1fig::tag {cond} { expr {[string match "*RC*" $cond] ? "rc" : "sch"} }
 
 # Gain, every row of it: tt, ss and ff on the schematic and tt RC-extracted.  Own decks
 # (lab1_indep_gain_op.spice, lab1_indep_gain.spice): the kind and A(0) by finite differences
@@ -294,7 +293,7 @@ fig::indep "lab1 dc gain and idd: the reference at every row (tt, ss, ff; tt RC-
 # same corner: its saved waveform reread, own rising crossings of o1p-o1n after 75 ns, T the
 # mean of the whole cycles there, the row against T/8.  The Lab 1 ring is four leaves with the
 # track's C lumped per phase (RC-extracted leaf) or the schematic's estimate (phase_wiring.tcl);
-# the array has its wiring distributed: 2 % apart or less seen, 4 % allowed, where a factor 2 is
+# the array has its wiring distributed: 0.5-2.9 % apart seen, 4 % allowed, where a factor 2 is
 # 50 % and the bench this row had before (a driven chain, 20 fF on top of the extracted leaf)
 # read 25 % over the array at tt.
 fig::indep "lab1 delay: every row (tt, ss, ff; tt RC-extracted) against T/8 of the RC-extracted array running free at its corner (Lab 2's saved runs, own crossings)" {
