@@ -130,3 +130,10 @@ proc fig::ring_wave {tstop dt period amp i} {
     }
     return $w
 }
+# The two made-up rings of the free-running checks (lab1.tcl, lab2.tcl), 100 ns on a 5 ps grid,
+# 0.7 V, drawing I: one settling to the period T, from (1 + K) T (the deviation decaying in
+# 10 ns, none from 50 ns on, the judged half); one at 4 ns that stops at 40 ns (0.02 V after).
+proc fig::settling_ring {T k i} {
+    ring_wave 100e-9 5e-12 [list t "expr {$T * (1 + $k * exp(-\$t / 10e-9) * (\$t < 50e-9))}"] {t {expr 0.7}} $i
+}
+proc fig::stopping_ring {i} { ring_wave 100e-9 5e-12 {t {expr 4e-9}} {t {expr {$t < 40e-9 ? 0.7 : 0.02}}} $i }

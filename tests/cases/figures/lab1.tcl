@@ -121,12 +121,12 @@ source [file join $lab1fig::benches delay_ring.tcl]
 fig::kat "lab1 delay: the row's figure is T/8 of the ring's period over the second half (made-up rings settling to 5.123 and 3.3 ns from slow and from fast; one that stops)" {
     set bad {}
     foreach {T k} {5.123e-9 0.2 3.3e-9 -0.2} {
-        set w [fig::ring_wave 100e-9 5e-12 [list t "expr {$T * (1 + $k * exp(-\$t / 10e-9) * (\$t < 50e-9))}"] {t {expr 0.7}} -1.2e-3]
+        set w [fig::settling_ring $T $k -1.2e-3]
         lassign [delayring::figure [ilfd::judge_free $w 100e-9]] tpd note
         puts [format "      ring settling to %.3f ns: %.3f ps (%s)" [expr {$T * 1e9}] $tpd $note]
         if {abs($tpd - $T * 1e12 / 8) > 0.01} { lappend bad "T $T: [format %.3f $tpd] ps, want [expr {$T * 1e12 / 8}]" }
     }
-    set w [fig::ring_wave 100e-9 5e-12 {t {expr 4e-9}} {t {expr {$t < 40e-9 ? 0.7 : 0.02}}} -1.2e-3]
+    set w [fig::stopping_ring -1.2e-3]
     if {![catch {delayring::figure [ilfd::judge_free $w 100e-9]} msg] || ![string match "*does not run*" $msg]} {
         lappend bad "a ring that stops at 40 ns: '$msg'"
     }

@@ -104,14 +104,14 @@ fig::kat "lab2 judge phase error, fixed input: the worst |error| over the 8 phas
 fig::kat "lab2 judge, free-running: the period over the second half of the run (rings settling to 5.123 and 3.3 ns from slow and from fast), the current, none for a ring that stops" {
     set bad {}
     foreach {T k} {5.123e-9 0.2 3.3e-9 -0.2} {
-        set w [fig::ring_wave 100e-9 5e-12 [list t "expr {$T * (1 + $k * exp(-\$t / 10e-9) * (\$t < 50e-9))}"] {t {expr 0.7}} -1.2345e-3]
+        set w [fig::settling_ring $T $k -1.2345e-3]
         set r [ilfd::judge_free $w 100e-9]
         puts [format "      settling to %.3f ns: fout %.4f MHz, idd %.5f mA, amplitude %.3f V" [expr {$T * 1e9}] [dict get $r fout_mhz] [dict get $r idd_ma] [dict get $r amp_v]]
         if {abs([dict get $r fout_mhz] * 1e6 * $T - 1) > 1e-5} { lappend bad "T $T: fout [dict get $r fout_mhz] MHz, want [expr {1e-6 / $T}]" }
         if {abs([dict get $r idd_ma] - 1.2345) > 1e-6} { lappend bad "T $T: current [dict get $r idd_ma] mA, want 1.2345" }
         if {[dict get $r lock] != 0} { lappend bad "T $T: a free-running run judged locked" }
     }
-    set r [ilfd::judge_free [fig::ring_wave 100e-9 5e-12 {t {expr 4e-9}} {t {expr {$t < 40e-9 ? 0.7 : 0.02}}} -1.2345e-3] 100e-9]
+    set r [ilfd::judge_free [fig::stopping_ring -1.2345e-3] 100e-9]
     if {[dict get $r fout_mhz] != 0} { lappend bad "a ring that stops at 40 ns: fout [dict get $r fout_mhz] MHz" }
     if {[llength $bad]} { error [join $bad "; "] }
     expr 1
