@@ -166,7 +166,10 @@ proc ivdl::spice::_start {job} {
     set cmd [list timeout -k 5 $t ngspice -b deck.spice]
     set cwd [pwd]
     cd $dir
-    set fh [open "|$cmd 2>@1" r]
+    # stderr to its own file, not joined to the pipe: ngspice's stdout into a pipe is written
+    # in blocks and its stderr at once, so a note on stderr could land inside a RESULT line
+    # (issue 51).  The log is stdout, then stderr.
+    set fh [open |[concat $cmd [list 2> ngspice.stderr]] r]
     cd $cwd
     fconfigure $fh -blocking 0
     set st [dict create fh $fh log $log buf "" t0 [clock milliseconds] job $job dir $dir]
@@ -189,9 +192,15 @@ proc ivdl::spice::_read {name} {
     }
     set st [dict get $pool jobs $name]
     set text [dict get $st buf]
+    set res [parse_results $text]
+    set errf [file join [dict get $st dir] ngspice.stderr]
+    if {[file exists $errf]} {
+        set fh2 [open $errf r]; set etext [read $fh2]; close $fh2
+        file delete $errf
+        if {$etext ne ""} { append text "\n--- ngspice stderr ---\n$etext" }
+    }
     set fh2 [open [dict get $st log] w]; puts -nonewline $fh2 $text; close $fh2
     set secs [expr {([clock milliseconds] - [dict get $st t0]) / 1000.0}]
-    set res [parse_results $text]
     set err ""
     if {$status == 124 || $status == 137} {
         set err "timed out after [dict get $pool timeout] s"

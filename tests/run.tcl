@@ -6,6 +6,8 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require ivdl
 
+# a line at a time, also into a log file: tests/run_split.sh shows each verdict as it comes
+fconfigure stdout -buffering line
 set ::passed 0
 set ::failed 0
 set ::failures {}
@@ -202,7 +204,7 @@ set stage_times {}
 # test files run at global level: keep the runner's own state in ::runner
 foreach ::runner(file) $files {
     set ::runner(name) [file tail $::runner(file)]
-    puts "== $::runner(name)"
+    puts "== $::runner(name) ([expr {[clock seconds] - $t0}] s)"
     set ::runner(t) [clock milliseconds]
     if {[catch {source $::runner(file)} err]} {
         incr ::failed

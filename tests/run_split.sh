@@ -6,11 +6,13 @@
 # Runner B keeps test_lab3 before test_lab4 (the N = 519 chain of test_lab4's chain form
 # takes the prescaler's RC netlist test_lab3's reference layout run leaves in build/lab3)
 # and test_lab4 before test_faults (the faults reuse the routed counters).  The split
-# (stage times in the README): Lab 2 (RC-extracted swept-injection runs, the longest stage:
-# with the servo bias of issue 49 its sweeps take a third longer), its layout, the bad-input
-# cases (own work folders), the quick tests and the deliberate bugs (scratch copies of the
-# tree, nothing another runner writes) in A; Lab 1, Lab 3, Lab 4 (its chain form with the
-# RF-driven N = 519 chain beside it) and the Lab 5 stages in B.
+# (stage times in the README), each runner about half of the work: Lab 1 and Lab 2 (its
+# RC-extracted swept-injection runs are the longest stage), the bad-input cases (own work
+# folders) and the quick tests in A; Lab 3, Lab 4 (its chain form with the RF-driven N = 519
+# chain beside it), the Lab 5 stages, the Lab 2 layout (own folder, build/cases/lab2layout)
+# and the deliberate bugs (scratch copies of the tree, nothing another runner writes) in B.
+# Nothing in B waits for A: the hand-over (test_lab5) runs the sign-off flows of the blocks
+# it needs itself, keyed by their sources.
 # test_lab5_divider runs after test_lab5 in B: it reuses the whole-divider layout the
 # hand-over drew there (by its key) and adds 48-55 s (the planted fault's run); the
 # divider's own flow adds 46-59 s to test_lab5 on a fresh build, and its RC extraction
@@ -18,8 +20,8 @@
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
-a="tests/test_lab2.tcl tests/test_lab2_layout.tcl tests/test_bad_input.tcl tests/test_rcx.tcl tests/test_lib.tcl tests/test_gates.tcl tests/test_open.tcl tests/test_mutants.tcl"
-b="tests/test_lab1.tcl tests/test_lab3.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl"
+a="tests/test_lab1.tcl tests/test_lab2.tcl tests/test_bad_input.tcl tests/test_rcx.tcl tests/test_lib.tcl tests/test_gates.tcl tests/test_open.tcl"
+b="tests/test_lab3.tcl tests/test_lab4.tcl tests/test_faults.tcl tests/test_lab5.tcl tests/test_lab5_divider.tcl tests/test_lab2_layout.tcl tests/test_mutants.tcl"
 # after both: the hand-over datasheet held against the rows both runners' reference
 # tests saved under build/results (seconds); every reported figure against a known answer
 # and an independent measurement of the reference (the rows both runners saved).  The
@@ -39,10 +41,22 @@ rm -f build/test-a.open build/test-b.open build/test-c.open
 # build/results holds the rows of this run's reference grades only (present_rows in
 # tests/run.tcl), not those of an earlier `make` or `make test`
 rm -rf build/results
+# Progress while the runners work: each stage's start and each test's verdict as it comes,
+# with its runner and the seconds since the start (the whole logs follow at the end).  A run
+# stopped from outside (a CI time limit) still shows which tests ended and where it was.
+progress() {
+    tail --pid="$2" -n +1 -F "$1" 2>/dev/null | grep --line-buffered -E '^(ok|FAIL|==) ' |
+        while IFS= read -r l; do echo "[$3 $(( $(date +%s) - t0 )) s] ${l:0:150}"; done
+}
 IVDL_OPEN_CONFIRMED=build/test-a.open tclsh tests/run.tcl $a > build/test-a.log 2>&1 & pa=$!
 IVDL_OPEN_CONFIRMED=build/test-b.open tclsh tests/run.tcl $b > build/test-b.log 2>&1 & pb=$!
-wait $pa; wait $pb
-IVDL_JOBS=$jobs_c IVDL_OPEN_CONFIRMED=build/test-c.open tclsh tests/run.tcl $c > build/test-c.log 2>&1
+progress build/test-a.log $pa A & fa=$!
+progress build/test-b.log $pb B & fb=$!
+wait $pa; wait $pb; wait $fa $fb
+IVDL_JOBS=$jobs_c IVDL_OPEN_CONFIRMED=build/test-c.open tclsh tests/run.tcl $c > build/test-c.log 2>&1 & pc=$!
+progress build/test-c.log $pc C & fc=$!
+wait $pc; wait $fc
+echo "=== the whole logs"
 p=0; f=0
 for l in build/test-a.log build/test-b.log build/test-c.log; do
     echo "=== runner log $l"

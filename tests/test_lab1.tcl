@@ -46,6 +46,21 @@ test "lab1: untouched template FAILs with readable reasons" {
     expr {$code == 1 && [verdict $v leaf_lvs] eq "FAIL" && [regexp {TODO} $out]}
 }
 
+# A layout LVS does not match is not the cell: no figure is simulated on its extraction.  Its
+# RC-extracted gain and delay rows FAIL as not measured for that reason, while the schematic's
+# rows are still measured (the gain row at tt).  Also CI time: each such case ran two RC
+# transients for nothing (about 40 s each).
+proc lab1_rc_not_simulated {out} {
+    set rc [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL)\s+cell_(dc_gain|delay)\s.*RC-extracted}]
+    if {[llength $rc] != 2} { error "expected the gain and delay rows RC-extracted at tt, got: $rc" }
+    foreach l $rc {
+        # (a short can also stop the R+C extraction first: no netlist, nothing simulated either)
+        if {![regexp {^FAIL .*not measured: RC-extracted leaf not simulated: (the layout does not match the schematic \(leaf_lvs\)|no R\+C netlist: )} $l]} { error "an RC-extracted row of a layout that fails LVS: $l" }
+    }
+    set sch [lsearch -inline -regexp [split $out \n] {^(PASS|FAIL)\s+cell_dc_gain\s.*tt_1.8V_27C$}]
+    if {$sch eq "" || [regexp {not measured} $sch]} { error "the schematic's gain row at tt was not measured: $sch" }
+    return 1
+}
 foreach c [lab1_cases] {
     set name [dict get $c name]
     test "lab1 known-bad $name: [dict get $c why]" {
@@ -53,7 +68,8 @@ foreach c [lab1_cases] {
         lab1_case_make $name $d
         lassign [grade_lab1 $d -corners typical] code out
         expr {$code == 1 && [expect_rows $out [dict get $c fail] [dict get $c pass]]
-              && [proven_where_reference_passes lab1 $out [dict get $c fail]]}
+              && [proven_where_reference_passes lab1 $out [dict get $c fail]]
+              && ("leaf_lvs" ni [dict get $c fail] || [lab1_rc_not_simulated $out])}
     }
 }
 

@@ -143,12 +143,16 @@ test "lab2: the study report Lab 1's k_ls is calibrated on is the reference arra
     expr {abs($slo - $lo) <= 0.010 && abs($shi - $hi) <= 0.010}
 }
 
-# The swept bench held against the fine one (the subset CI affords: the lower edge at tt; `make`
-# checks both edges and 1.8/2.0/2.2 GHz at the four bounding points, tools/ilfd_bench_study.tcl
-# -compare): the fine bench (Sparse, 20 ps, 800 input cycles) must not lock 20 MHz below the
-# reference's swept lower edge and must lock 20 MHz above it, with the phase spacing the sweep
-# reads there within 0.1 % of the period.
-test "lab2: the swept bench agrees with the fine one at tt: no lock 20 MHz below its lower edge, lock 20 MHz above it, phase spacing within 0.1 %" {
+# The swept bench held against fixed-frequency runs (the subset CI affords: the lower edge at
+# tt; `make` checks both edges and 1.8/2.0/2.2 GHz at the four bounding points against the
+# fine bench, tools/ilfd_bench_study.tcl -compare): a run at one input frequency (20 ps, 800
+# input cycles) must not lock 20 MHz below the reference's swept lower edge and must lock 20 MHz
+# above it, with the phase spacing the sweep reads there within 0.1 % of the period.  The runs
+# are the fast bench's (KLU): the fine bench differs from it in the solver alone (Sparse), and
+# the two took the same timepoints with equal verdicts, pull-in and phase spacing at all eight
+# points of the edge study (benches/README.md); Sparse's factor made each run 2.4 times longer
+# (two runs: 1060 s of runner A's time in ci71, 2026-12-21).
+test "lab2: the swept bench agrees with fixed-frequency runs at tt: no lock 20 MHz below its lower edge, lock 20 MHz above it, phase spacing within 0.1 %" {
     set row [lsearch -inline -all -regexp [saved_rows [file join $lab2_casedir reference.rows]] {ilfd_lock_range .* swept}]
     if {[llength $row] != 1} { error "no swept lock row from the reference test: $row" }
     lassign [dict get [lindex $row 0] measured] lo hi
@@ -161,15 +165,14 @@ test "lab2: the swept bench agrees with the fine one at tt: no lock 20 MHz below
     set r [ilfd::judge_sweep [ilfd::wave $sw] [dict create fin $from frate $k tsw [expr {$settle*1e-9}] win 20 at $probes]]
     set swept [dict create tt_1.8V_27C [dict create band [ilfd::swept_band [dict get $r spans] 2.0e9] at [dict get $r at]]]
     if {[dict get $swept tt_1.8V_27C band] ne [list $lo $hi]} { error "the sweep read again gives [dict get $swept tt_1.8V_27C band], the row $lo $hi" }
-    set ::ilfd::bench fine
+    if {$::ilfd::bench ne "fast" || [ilfd::setting solver] ne "klu" || [ilfd::setting tstep] ne "20p"} { error "the fixed runs are not the fast bench (KLU, 20 ps): $::ilfd::bench" }
     set ::ilfd::area [file join $lab2_casedir compare]
     set batch {}
-    foreach f $probes { lappend batch [list tt_1.8V_27C $f] [ilfd::job fine_$f tt 1.8 27 $f 0.5 [dict create files [list [file join $lab2_ref_work layout magic rc ilfd_rc.spice]] cw 0]] }
-    set fine [ilfd::run $batch]
-    set ::ilfd::bench fast
-    set d [ilfd::disagreements $fine {} $swept]
+    foreach f $probes { lappend batch [list tt_1.8V_27C $f] [ilfd::job fixed_$f tt 1.8 27 $f 0.5 [dict create files [list [file join $lab2_ref_work layout magic rc ilfd_rc.spice]] cw 0]] }
+    set fixed [ilfd::run $batch]
+    set d [ilfd::disagreements $fixed {} $swept]
     foreach l $d { puts "      $l" }
-    dict for {k x} $fine { puts [format "      fine %s: lock %d phase %.3f %%" $k [dict get $x lock] [dict get $x phase_err_pct]] }
+    dict for {k x} $fixed { puts [format "      fixed %s: lock %d phase %.3f %%" $k [dict get $x lock] [dict get $x phase_err_pct]] }
     expr {$d eq {}}
 }
 

@@ -133,6 +133,33 @@ test "ngspice runner: deck error and missing measurement are errors, good deck p
           ![dict get $r miss ok] && [string match *missing* [dict get $r miss error]] &&
           ![dict get $r err ok]}
 }
+# ngspice writes its notes on stderr at once and its stdout into a pipe in blocks: a runner
+# that joins the two streams can find a note inside a RESULT line and lose the key (issue
+# 51).  Each `op` of this deck prints a note on stderr (a PWL source's DC value used for op),
+# then eight RESULT lines; four copies at once must each give all 480 keys, whole.
+test "ngspice runner: notes on stderr never cut a RESULT line (60 op runs, 480 keys, four copies at once)" {
+    set keys {}
+    set d "* stderr notes between RESULT lines\nVid id 0 0 pwl(0 -0.4 100n 0.4 200n -0.4)\nR1 id mid 1k\nR2 mid 0 3k\n.control\nlet k = 0\nwhile k < 60\n  op\n  let v = v(mid)*1000+k\n"
+    for {set i 0} {$i < 8} {incr i} { append d "  echo RESULT notes_${i}_\$&k \$&v\n" }
+    append d "  let k = k + 1\nend\nquit\n.endc\n.end\n"
+    for {set k 0} {$k < 60} {incr k} { for {set i 0} {$i < 8} {incr i} { lappend keys notes_${i}_$k } }
+    set jobs [lmap n {1 2 3 4} { dict create name notes$n text $d expect $keys }]
+    set r [ivdl::spice::run_jobs $jobs -area test/runner -jobs 4 -quiet 1]
+    set bad {}
+    foreach n {1 2 3 4} {
+        set j [dict get $r notes$n]
+        if {![dict get $j ok]} { lappend bad "notes$n: [dict get $j error]"; continue }
+        # every value is the key's own: 1000 v(mid) + k, v(mid) = 0 at op (the source's DC value)
+        foreach key $keys {
+            regexp {_(\d+)$} $key -> k
+            if {abs([dict get $j results $key] - $k) > 1e-6} { lappend bad "notes$n $key = [dict get $j results $key]" }
+        }
+        set log [slurp [dict get $j log]]
+        if {![regexp {Note: vid: dc value used for op} $log]} { lappend bad "notes$n: the stderr notes are not in the log" }
+    }
+    if {[llength $bad]} { error [join [lrange $bad 0 3] "; "] }
+    expr {[dict size $r] == 4}
+}
 test "ngspice runner: a job over its timeout is killed and reported" {
     set slow "* slow\nV1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1p 10u\necho RESULT x 1\n.endc\n.end\n"
     set r [ivdl::spice::run_jobs [list [dict create name slow text $slow expect x]] \

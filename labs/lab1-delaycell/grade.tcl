@@ -50,6 +50,9 @@ if {"sizes.tcl" ni $missing} {
 set lay {}
 # why the RC-extracted leaf is not simulated ("" once its netlist passed every check)
 set rc_why "no layout"
+# LVS's verdict: a layout that does not match the schematic is not this cell, and a figure
+# simulated on its extraction would stand for nothing (its RC rows are not measured)
+set lvs_match 0
 if {"layout_delaycell.tcl" in $missing} {
     set rc_why "missing file layout_delaycell.tcl"
     fail_all $lay_rows $rc_why
@@ -88,6 +91,7 @@ if {"layout_delaycell.tcl" in $missing} {
         # ports against the .subckt line); a netlist LVS matches but the checks
         # refused still FAILs, with their reason
         set v [ivdl::eda::lvs [dict get $lay lvs_spice] $cell $sch $cell [file join $work lvs] $cell]
+        set lvs_match [expr {[dict get $v verdict] eq "match"}]
         if {[dict get $v verdict] eq "match" && !$sch_ok} {
             ivdl::rows::unmeasured leaf_lvs "LVS matches, but $sch_why" "layout vs schematic"
         } else {
@@ -115,6 +119,7 @@ if {"layout_delaycell.tcl" in $missing} {
         lassign [ivdl::grade::check_subckt $rc_spice $cell $pins] rc_ok rc_why
         if {$rc_ok} { set rc_why "" }
     }
+    if {$rc_why eq "" && !$lvs_match} { set rc_why "the layout does not match the schematic (leaf_lvs)" }
 }
 
 # ---- simulation: schematic at three corners, RC-extracted leaf at tt, MC

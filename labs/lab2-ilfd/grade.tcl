@@ -110,6 +110,11 @@ if {"layout_ilfd.tcl" in $missing} {
         }
         set rc_spice [dict get $lay rc_spice]
         set rc_why "no RC-extracted netlist: [dict get $lay reason]"
+        # a layout LVS does not match is not the array: no figure is simulated on its extraction
+        if {$rc_spice ne "" && ([dict get $lay lvs] eq "" || [dict get $lay lvs verdict] ne "match")} {
+            set rc_spice ""
+            set rc_why "the layout does not match the schematic (ilfd_lvs)"
+        }
         # no figure is simulated on an extracted netlist that failed its check
         if {$rc_spice ne "" && [catch {ivdl::rcx::verify $rc_spice [dict get $lay rc_conly]} err]} {
             set rc_spice ""

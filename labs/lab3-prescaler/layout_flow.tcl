@@ -136,6 +136,8 @@ puts $fh "* LVS source: reference prescaler + sky130_fd_sc_hd cells (by referenc
 puts $fh ".include [ivdl::pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
 puts $fh ".include $ref"
 close $fh
+# a layout LVS does not match is not the prescaler: no figure is simulated on its extraction
+set lvs_match 0
 if {[dict get $m lvs_spice] eq ""} {
     ivdl::rows::unmeasured prescaler_lvs "Magic wrote no LVS netlist" "layout vs reference"
 } else {
@@ -147,6 +149,7 @@ if {[dict get $m lvs_spice] eq ""} {
     regexp {Number of devices: (\d+)} $rep -> dev
     ivdl::rows::row prescaler_lvs [dict get $v verdict] "layout vs reference/prescaler.spice" \
         [expr {[dict get $v verdict] eq "match" ? "$dev devices, pins and sizes" : [join [dict get $v reasons] "; "]}]
+    set lvs_match [expr {[dict get $v verdict] eq "match"}]
 }
 # the R+C netlist against the C-only netlist of the same flat extraction (rows
 # rcx_net_c, rcx_terminals; the flat C-only extraction of magic_flow's step conly is held to
@@ -156,10 +159,14 @@ if {$want_rc} {
     set rcd [ivdl::rcx::rows [dict get $m rc_spice] [dict get $m rc_conly] prescaler [dict get $m c_spice]]
     if {[dict get $m rc_seconds] ne ""} { puts "INFO  RC extraction (flat, extresist): [dict get $m rc_seconds] s" }
     set rcdest [file join [ivdl::build lab3] prescaler_rc.spice]
-    if {[dict size $rcd] && [catch {ivdl::rcx::verify [dict get $m rc_spice] [dict get $m rc_conly]} err] == 0} {
+    if {!$lvs_match} {
+        set err "the layout does not match the schematic (prescaler_lvs)"
+    } elseif {[dict size $rcd] && [catch {ivdl::rcx::verify [dict get $m rc_spice] [dict get $m rc_conly]} err] == 0} {
         set rc_ok 1
-    } else {
-        if {![dict size $rcd]} { set err "no R+C netlist" }
+    } elseif {![dict size $rcd]} {
+        set err "no R+C netlist"
+    }
+    if {!$rc_ok} {
         # a copy from an earlier run would pass for this layout's
         file delete -force $rcdest
         puts "INFO  RC netlist not copied, no extracted bench: $err"

@@ -272,7 +272,9 @@ proc ilfd::in_band {band fin} { lassign $band lo hi; expr {$hi > 0 && $fin >= $l
 # reading there).  Returns the disagreements, one line each (none: the benches agree): the
 # swept band's verdict or the fast bench's differs from the fine bench's, or a phase spacing
 # (the sweep's, the fast bench's) is more than 0.1 % of the period from the fine bench's.
-proc ilfd::disagreements {fine fast swept} {
+# NAME: what the messages call the FINE runs (tests/test_lab2.tcl holds the sweep against
+# the fast bench's fixed-frequency runs).
+proc ilfd::disagreements {fine fast swept {name fine}} {
     set out {}
     dict for {k r} $fine {
         lassign $k t f
@@ -280,16 +282,16 @@ proc ilfd::disagreements {fine fast swept} {
         set lf [locked $r]
         set band [dict get $swept $t band]
         if {[in_band $band $f] != $lf} {
-            lappend out "$at: the fine bench [expr {$lf ? "locks" : "does not lock"}], the swept band $band says [expr {$lf ? "unlocked" : "locked"}]"
+            lappend out "$at: the $name bench [expr {$lf ? "locks" : "does not lock"}], the swept band $band says [expr {$lf ? "unlocked" : "locked"}]"
         }
         set others {}
         if {[dict exists $swept $t at $f]} { lappend others sweep [dict get $swept $t at $f] }
         if {[dict exists $fast $k]} { lappend others fast [dict get $fast $k] }
         foreach {b q} $others {
             if {$b eq "fast" && [locked $q] != $lf} {
-                lappend out "$at: the fine bench [expr {$lf ? "locks" : "does not lock"}], the fast one [expr {$lf ? "does not" : "does"}]"
+                lappend out "$at: the $name bench [expr {$lf ? "locks" : "does not lock"}], the fast one [expr {$lf ? "does not" : "does"}]"
             } elseif {$lf && [locked $q] && abs([dict get $q phase_err_pct] - [dict get $r phase_err_pct]) > 0.1} {
-                lappend out [format "%s: phase error %.3f %% (%s) vs %.3f %% (fine), more than 0.1 %% of the period apart" $at [dict get $q phase_err_pct] $b [dict get $r phase_err_pct]]
+                lappend out [format "%s: phase error %.3f %% (%s) vs %.3f %% (%s), more than 0.1 %% of the period apart" $at [dict get $q phase_err_pct] $b [dict get $r phase_err_pct] $name]
             }
         }
     }

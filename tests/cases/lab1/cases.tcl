@@ -11,7 +11,8 @@ set lab1_planter [file normalize [file join [file dirname [info script]] plant_f
 
 # no_guard_ring: with no tap the pfets' nwell floats (LVS mismatch); its R chain is an
 # unlabelled net like any other, so the extracted netlist still passes its check (rcx
-# rows) and the RC-extracted figures are simulated.
+# rows).  A layout that fails LVS is not the cell: its RC-extracted figures are not
+# simulated (every case that fails leaf_lvs; tests/test_lab1.tcl checks the rows say so).
 proc lab1_cases {} {
     return {
         {name spacing_cut fail {leaf_drc_magic leaf_drc_klayout} pass {leaf_lvs cell_dc_gain}
@@ -22,7 +23,7 @@ proc lab1_cases {} {
          why "T1 wire cut in the layout: LVS fails"}
         {name outputs_shorted fail {leaf_lvs} pass {leaf_drc_klayout}
          why "OUTP and OUTN shorted in met1: LVS fails"}
-        {name no_guard_ring fail {leaf_drc_magic} pass {leaf_drc_klayout rcx_net_c rcx_terminals cell_dc_gain}
+        {name no_guard_ring fail {leaf_drc_magic leaf_lvs} pass {leaf_drc_klayout rcx_net_c rcx_terminals}
          why "taps / guard ring left out: Magic drc(full) tap rules fail"}
         {name sizes_disagree fail {leaf_lvs} pass {leaf_drc_magic leaf_drc_klayout}
          why "sizes.tcl has MB1 at another width than the schematic: LVS property error"}

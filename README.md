@@ -153,8 +153,9 @@ than `make` (which grades every reference in its full form):
   at 2.0 GHz (`labs/lab2-ilfd/benches/README.md`: the bench and its cost against the fixed-
   frequency bisection it replaced).  CI grades the reference at tt and the two extremes of
   speed, RC-extracted (the schematic only in `make`), and the known-bad case at tt, both
-  read at 2.2 GHz (`-fins 2.2`, where the reference locks), and holds the sweep against the
-  fine fixed-frequency bench at tt's lower edge ± 20 MHz.  `make` sweeps all 16 points and checks both edges and 1.8/2.0/2.2 GHz
+  read at 2.2 GHz (`-fins 2.2`, where the reference locks), and holds the sweep against
+  fixed-frequency runs at tt's lower edge ± 20 MHz (the fast bench: KLU, which the bench study
+  found equal to the fine bench's Sparse run for run, in 1/2.4 of the time).  `make` sweeps all 16 points and checks both edges and 1.8/2.0/2.2 GHz
   at the four bounding points against the fine bench.
 - Lab 3: the short form grades 2.0 GHz (the MC-toggled point) at tt/ss/ff;
   the full form 1.6/2.0/2.4 GHz at five corners; known-bad cases at tt, each

@@ -42,7 +42,8 @@ to the kit's netgen tolerance, 1 % of W and of L: a width 1.2 % off FAILs, 0.8 %
 off matches.
 
 The RC-extracted rows of `cell_dc_gain` and `cell_delay` are simulated only on
-an R+C netlist that passes both `rcx_` rows; otherwise they FAIL, naming why.
+an R+C netlist that passes both `rcx_` rows, of a layout that matches your schematic
+(`leaf_lvs`); otherwise they FAIL, naming why.
 
 The grader works in `build/grade/lab1/`, never in your folder.  A row that
 could not be measured says why and FAILs.

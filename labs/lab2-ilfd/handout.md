@@ -85,8 +85,9 @@ One deck, `ilfd_lock.spice`, driven by `ilfd_bench.tcl`; the deck writes the wav
 | `ilfd_area` | layout bounding box | ≤ 0.02 mm² |
 | `ilfd_drc_magic`, `ilfd_drc_klayout`, `ilfd_lvs`, `ilfd_layout_check` | layout sign-off (see `layout/README.md`) | 0 / 0 / match / match |
 
-In the full form the schematic's figures at tt print beside the extracted ones as `INFO`
-lines.  Short form: the sweep at tt and at the two extremes of speed (ss/1.62 V/125 °C,
+The extracted rows are simulated only on a layout that matches your schematic (`ilfd_lvs`);
+otherwise they FAIL, naming why.  In the full form the schematic's figures at tt print beside
+the extracted ones as `INFO` lines.  Short form: the sweep at tt and at the two extremes of speed (ss/1.62 V/125 °C,
 ff/1.98 V/−40 °C), RC-extracted; MC 2 seeds (on the schematic).  `-fins` also judges the tt lock row at chosen points inside
 1.6–2.4 GHz, read from the same sweep (the row's conditions name them).  `IVDL_CORNERS=typical`:
 tt only, no free-running run, no schematic run, MC 1 seed.  Full form (`make`): the sweep at tt
