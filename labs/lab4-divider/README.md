@@ -354,6 +354,14 @@ the runs with a 20 ns reset shifted by 80 ns; the first row is the full form):
 | KLU | 100 ps | 20 ns | 595 ns | 6431 | 689 s | 131.3 ps | 164.5 ps | 20.4 ps | 7x33 9x32 each, but edges a quarter input period off |
 | KLU | 50 ps | 20 ns | 335.5 ns (short form, one period) | 6724 | 668 s (556 and 588 s in two 2-core clean clones' test_lab4) | as the 595 ns run | | | 518.962; 7x33 9x32 |
 
+KLU's pivot threshold (`pivrel`, ngspice's default 1e-3) is set to 0.1 for this chain
+(2026-12-22).  Magic writes the ILFD's C cards in no fixed order, and one order (a clean
+clone's) made KLU at the default threshold solve the chain so poorly that Newton took 34
+iterations a point and 43 of the first 210 points were rejected: 14 ns of the 336 in 38 min.
+At 0.1 that order and the usual one both take the same 208 points and ~1300 iterations over
+the first 10 ns (35 s; Sparse 91 s).  The Lab 2 bench with the same ILFD netlist was not
+affected (the same 5008 points and 20956 iterations over 100 ns with either order).
+
 A modulus is counted whole within a quarter input period (125 ps): the
 33s that come out 32.85-32.89 are the array's phase spacing (the same in
 every run), so the step must stay far below what is left of the quarter.
