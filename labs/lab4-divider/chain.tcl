@@ -154,9 +154,13 @@ proc lab4chain::schedule {sched fin vdd trst} {
     return [list [dict get $pts 0] [dict get $pts 1] [dict get $pts 2] $tstop]
 }
 
+# tranopts: KLU with a pivot threshold of 0.1, not ngspice's 1e-3: with some orders of an
+# extraction's cards KLU at 1e-3 solves the chain poorly (Newton 34-44 iterations a point, the
+# run crawls; README, "The forms held against each other").  On the CI ratio run (S = 7) 0.1
+# gave the same 3191 points and both currents to the last digit, every node within 0.4 uV.
 proc lab4chain::deck {opts} {
     variable here
-    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts klu vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
+    set o [dict merge [dict create trst $::lab4chain::trst fin 2.0 tstep 50e-12 tranopts {klu pivrel=0.1} vcm 1.45 vsw 0.35 trf 1 rsrc 1000 \
                            vrfcm 0.8 arf 0.5 cw 15e-15 vbp 0 vbn 0] $opts]
     dict with o {}
     lassign [schedule $schedule $fin $vdd $trst] p0 p1 p2 tstop

@@ -21,7 +21,7 @@
 .include @PRESCALER@
 .include @COUNTERS@
 .option temp=@TEMP@
-* solver options (TRANOPTS, chain.tcl's default klu).  KLU, not ngspice's Sparse 1.3:
+* solver options (TRANOPTS, chain.tcl's default klu pivrel=0.1).  KLU, not ngspice's Sparse 1.3:
 * on the CI form (ideal phases, Lab 3 prescaler, RC-extracted counters, S = 7, 317 ns)
 * both took 3191 points and the same iterations, with every fck and out edge and both
 * currents identical; Sparse spent 332 s, KLU 203 s (2026-12-20).  On the RC-extracted
