@@ -146,8 +146,10 @@ figures: `spec/open.tcl`.
 `make test` runs two test runners side by side (`tests/run_split.sh`, half
 the cores each: most stages keep one core busy), prints both logs with the
 time of each stage, and ends with the summed `N passed, N failed`.  CI runs
-it on 2 cores within 60 minutes, so the short forms below sample fewer points
-than `make` (which grades every reference in its full form):
+it on 2 cores, where it should end within 60 minutes.  It does not yet: 5189 s
+(86 min) in the last clean clone on 2 cores here (the table below), and the CI
+runner took 2057-4458 s for the last trees that landed.  The short forms below
+sample fewer points than `make` (which grades every reference in its full form):
 
 - Lab 2: one swept-injection run per PVT point gives both lock edges and the phase spacing
   at 2.0 GHz (`labs/lab2-ilfd/benches/README.md`: the bench and its cost against the fixed-
@@ -181,29 +183,34 @@ than `make` (which grades every reference in its full form):
   in CI through test_lab5 (Verilog vs ngspice sequence).
 
 Stage times on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a
-clean clone of 93d51fc, 2026-12-21, `nproc` 2 under the mask, one ngspice job per runner,
-the machine's other cores idle): 354 passed in 5831 s, runner A 5457 s, runner B 4207 s,
-then 374 s for the datasheet and figure checks.  That was a slow hour: every stage took
-1.6-2.3x what it took in the clean clone of 3bd7d4e a day earlier (349 passed in 2573 s, A
-2428 s, B 2326 s; the second column), and the CI runner took 2057 s for that tree.  This
-machine's speed varies by 2x and more from hour to hour; `make test` ends with both
-runners' stage times and the names of any failed tests, so every run reports its own.
+clean clone, `nproc` 2 under the mask, one ngspice job per runner).  First column: 379effe
+(2026-12-22), 359 passed in 5189 s, runner A 4919 s, runner B 4546 s, then 268 s for the
+datasheet and figure checks; a second clean clone ran on two other cores at the same time.
+Second column: 044ac67 (2026-12-21, the runners split as before), 358 passed in 5845 s, A
+5134 s, B 5489 s.  The Lab 2 reference grade, the same work in both, took 2637 s in the first
+and 2318 s in the second: the first hour was the slower one.  The CI runner did not finish
+7745919 (044ac67 and two test-only commits) within its 7200 s; a clean clone of the next tree
+showed the likely cause, the RF-driven N = 519 chain crawling at the default KLU pivot
+threshold (`labs/lab4-divider/README.md`).  This machine's speed varies by 2x and more from
+hour to hour; `make test` prints each verdict as it comes (runner and seconds since the
+start) and ends with both runners' stage times and the names of any failed tests, so every
+run reports its own.
 
-| stage | runner | 2 cores, 93d51fc (s) | 3bd7d4e (s) | what dominates |
+| stage | runner | 2 cores, 379effe (s) | 044ac67 (s) | what dominates |
 |---|---|---|---|---|
-| test_lab1.tcl | B | 708 | 317 | the reference grade (three corners, 30-run MC, leaf layout, R+C extraction and its check), seven known-bad leaves, the two gain cases and the ring check of the gain row (issue 48) |
-| test_lab2.tcl | A | 3934 | 1749 | the reference short form (three RC-extracted sweeps, three free-running runs, MC 2), the sweep held against two fine runs at tt's lower edge, the known-bad case at tt |
-| test_lab2_layout.tcl | A | 191 | 69 | sign-off, extraction check, the hand counts of the phase nets' C |
-| test_bad_input.tcl | A | 321 | 162 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
-| test_rcx, lib, gates, open | A | 30 | 16 | 1440 gate cases, the open list's rules |
-| test_mutants | A (last) | 272 | 115 | 16 deliberate bugs, each on a scratch copy: ten figure bugs, each running the known-answer checks of the lab it touched; six KLayout bugs, each drawing the leaf and running the rule-group test |
-| test_lab3.tcl | B | 1549 | 871 | the reference at 2.0 GHz x tt/ss/ff in series (ff/1.98 V/-40 C the longest), known-bad cases, the layout with its extraction check and extracted bench (this leaves `build/lab3/prescaler_rc.spice` for the N = 519 chain), layout faults |
-| test_lab4.tcl | B | 1359 | 833 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form: the ratio transient (S = 7, ideal phases, KLU) and beside it the RF-driven N = 519 chain in its short form (one output period, 336 ns, all three blocks RC-extracted) |
-| test_faults.tcl | B | 224 | 131 | the planted layout faults, the rule-group tests |
-| test_lab5.tcl | B | 931 | 435 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
-| test_lab5_divider.tcl | B | 144 | 56 | the planted-fault layouts' flows |
-| test_datasheet | after A and B | 12 | 5 | the datasheet check's rules; the committed datasheet against the rows both runners saved |
-| test_figures | after A and B (both cores) | 362 | 140 | the known-answer checks and the own decks and readings of the references (Lab 3 at tt, three points; Lab 2's own 100 ns transient; Lab 1; Lab 4's kit-cell counters and the N = 519 chain's waveforms read with own edge code) |
+| test_lab1.tcl | A | 920 | 1172 (B) | the reference grade (three corners, the ring of four per corner and view, 30-run MC, leaf layout, R+C extraction and its check), seven known-bad leaves (those that fail LVS run no RC-extracted transient), the two gain cases and the ring check of the gain row (issue 48) |
+| test_lab2.tcl | A | 3649 | 4240 | the reference short form (three RC-extracted sweeps, three free-running runs, MC 2), the sweep held against two fixed-frequency runs (KLU) at tt's lower edge, the known-bad case at tt |
+| test_bad_input.tcl | A | 327 | 372 | 59 cases and the `-fins`/`-mc` bad values; Lab 1's grader runs the leaf's layout flow even on a broken netlist |
+| test_rcx, lib, gates, open | A | 23 | 29 | 1440 gate cases, the open list's rules, the ngspice runner (stderr notes between RESULT lines) |
+| test_lab3.tcl | B | 1593 | 1715 | the reference at 2.0 GHz x tt/ss/ff in series (ff/1.98 V/-40 C the longest), known-bad cases, the layout with its extraction check and extracted bench (this leaves `build/lab3/prescaler_rc.spice` for the N = 519 chain), layout faults |
+| test_lab4.tcl | B | 1325 | 1298 | RTL, gate, P&R, one RC-extracted counters transient, the known-bad extraction; the chain form: the ratio transient (S = 7, ideal phases, KLU) and beside it the RF-driven N = 519 chain in its short form (one output period, 336 ns, all three blocks RC-extracted) |
+| test_faults.tcl | B | 205 | 217 | the planted layout faults, the rule-group tests |
+| test_lab5.tcl | B | 901 | 953 | two transistor-level sequences (N = 512, 519) and the sign-off flows the hand-over runs |
+| test_lab5_divider.tcl | B | 111 | 135 | the planted-fault layouts' flows |
+| test_lab2_layout.tcl | B | 172 | 195 (A) | sign-off, extraction check, the hand counts of the phase nets' C |
+| test_mutants | B (last) | 239 | 298 (A) | 16 deliberate bugs, each on a scratch copy: figure bugs, each running the known-answer checks of the lab it touched; KLayout bugs, each drawing the leaf and running the rule-group test |
+| test_datasheet | after A and B | 8 | 12 | the datasheet check's rules; the committed datasheet against the rows both runners saved |
+| test_figures | after A and B (both cores) | 260 | 344 | the known-answer checks and the own decks and readings of the references (Lab 3 at tt, three points; Lab 2's own 100 ns transient; Lab 1; Lab 4's kit-cell counters and the N = 519 chain's waveforms read with own edge code) |
 
 Earlier figures (before Labs 2, 5, the Lab 3 layout and issue 8): 17 min 3 s
 on 2 cores, 11 min 29 s on 8 (45 passed).  See `tests/README.md` for the
