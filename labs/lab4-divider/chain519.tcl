@@ -186,15 +186,16 @@ set kinds [dict create ILFD $ilfdkind prescaler [lab4chain::extraction $prescale
 puts "INFO  DUTs: ILFD [dict get $kinds ILFD] ([dict get $duts ilfd]); prescaler [dict get $kinds prescaler] ($nl supply-mesh R merged; [dict get $duts prescaler_raw]); counters [dict get $kinds counters] ([dict get $duts counters])"
 
 # ---- the deck
-# KLU with a pivot threshold of 0.1 (ngspice's default 1e-3): Magic writes the ILFD's C cards
-# in no fixed order, and with one order (the clean clone ci72, 2026-12-22) KLU at the default
-# threshold solved this chain so poorly that Newton took 34 iterations a point, 43 of 210 points
-# were rejected, and the run crawled at 12 ps steps: 14 ns of 336 in 38 min, where the other
-# order takes 901 s for all of it.  With pivrel=0.1 both orders take the same 208 points and
-# ~1300 iterations over the first 10 ns (35 s; Sparse 91 s), as the good order did at 1e-3.
+# Solver: the chain deck's own (lab4chain::deck: KLU with a pivot threshold of 0.1, not
+# ngspice's 1e-3).  Magic writes the ILFD's C cards in no fixed order, and with one order (the
+# clean clone ci72, 2026-12-22) KLU at 1e-3 solved this chain so poorly that Newton took 34
+# iterations a point, 43 of 210 points were rejected, and the run crawled at 12 ps steps: 14 ns
+# of 336 in 38 min, where the other order takes 901 s for all of it.  At 0.1 both orders take
+# the same 208 points and ~1300 iterations over the first 10 ns (35 s; Sparse 91 s), as the good
+# order did at 1e-3.  -solver sparse: ngspice's default solver, no option.
 set dopts [dict create corner $proc vdd $vdd temp $temp fin $fin prescaler $prescaler counters $counters \
-               ilfd $ilfd schedule [list [list 7 $nper]] tstep ${-tstep} trst ${-trst} arf ${-arf} \
-               tranopts [expr {${-solver} eq "klu" ? "klu pivrel=0.1" : ""}]]
+               ilfd $ilfd schedule [list [list 7 $nper]] tstep ${-tstep} trst ${-trst} arf ${-arf}]
+if {${-solver} eq "sparse"} { dict set dopts tranopts "" }
 if {[catch {lab4chain::deck $dopts} res]} { ivdl::rows::unmeasured chain_519_sequence "chain deck: $res" $cond; finish }
 lassign $res text tstop
 # -tstop shorter than the schedule's: a study run (no verdict); longer: the
