@@ -187,12 +187,9 @@ puts "INFO  DUTs: ILFD [dict get $kinds ILFD] ([dict get $duts ilfd]); prescaler
 
 # ---- the deck
 # Solver: the chain deck's own (lab4chain::deck: KLU with a pivot threshold of 0.1, not
-# ngspice's 1e-3).  Magic writes the ILFD's C cards in no fixed order, and with one order (the
-# clean clone ci72, 2026-12-22) KLU at 1e-3 solved this chain so poorly that Newton took 34
-# iterations a point, 43 of 210 points were rejected, and the run crawled at 12 ps steps: 14 ns
-# of 336 in 38 min, where the other order takes 901 s for all of it.  At 0.1 both orders take
-# the same 208 points and ~1300 iterations over the first 10 ns (35 s; Sparse 91 s), as the good
-# order did at 1e-3.  -solver sparse: ngspice's default solver, no option.
+# ngspice's 1e-3, which crawled on this chain with one order of the ILFD's C cards: 14 ns of
+# 336 in 38 min; the measurements are in labs/lab4-divider/README.md).  -solver sparse:
+# ngspice's default solver, no option.
 set dopts [dict create corner $proc vdd $vdd temp $temp fin $fin prescaler $prescaler counters $counters \
                ilfd $ilfd schedule [list [list 7 $nper]] tstep ${-tstep} trst ${-trst} arf ${-arf}]
 if {${-solver} eq "sparse"} { dict set dopts tranopts "" }
